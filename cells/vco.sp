@@ -1,0 +1,117 @@
+.subckt vco band0 band1 band2 band3 band4 vfine pbias settle vring ckp ckn vdd vss
+
+* FEED MIRROR
+Rfilter pbias pfeed {2meg*rscale}
+Cfilter pfeed vdd {0.5p*cscale}
+Nsettle pbias settle pfeed vss nmos_lvt l=20n nfin=4 $ shorts the filter resistor in reset
+Nfeed vring pfeed vdd vdd pmos_lvt l=40n nfin=2 m=255 $ 255 bias units
+
+* FINE CONTROL
+Ngmin gmd vfine vss vss nmos_slvt l=40n nfin=16 $ slvt for headroom at vcm
+Ngmdiode gmd gmd vdd vdd pmos_lvt l=40n nfin=16 $ mirror input, wide to stay saturated
+Ngmout vring gmd vdd vdd pmos_lvt l=40n nfin=32 $ 2x gain into vring
+
+* RING
+Nmpp1 p1 ckn vring vring pmos_lvt l=40n nfin=192 $ main inverter, 2x Lmin for flicker
+Nmnp1 p1 ckn vss vss nmos_lvt l=40n nfin=192 $ main inverter, 2x Lmin for flicker
+Nmpn1 n1 ckp vring vring pmos_lvt l=40n nfin=192 $ main inverter, 2x Lmin for flicker
+Nmnn1 n1 ckp vss vss nmos_lvt l=40n nfin=192 $ main inverter, 2x Lmin for flicker
+Nlpp1 p1 n1 vring vring pmos_lvt l=40n nfin=78 $ latch, 0.4 of the main inverter
+Nlnp1 p1 n1 vss vss nmos_lvt l=40n nfin=78 $ latch, 0.4 of the main inverter
+Nlpn1 n1 p1 vring vring pmos_lvt l=40n nfin=78 $ latch, 0.4 of the main inverter
+Nlnn1 n1 p1 vss vss nmos_lvt l=40n nfin=78 $ latch, 0.4 of the main inverter
+Nmpp2 p2 p1 vring vring pmos_lvt l=40n nfin=192 $ main inverter, 2x Lmin for flicker
+Nmnp2 p2 p1 vss vss nmos_lvt l=40n nfin=192 $ main inverter, 2x Lmin for flicker
+Nmpn2 n2 n1 vring vring pmos_lvt l=40n nfin=192 $ main inverter, 2x Lmin for flicker
+Nmnn2 n2 n1 vss vss nmos_lvt l=40n nfin=192 $ main inverter, 2x Lmin for flicker
+Nlpp2 p2 n2 vring vring pmos_lvt l=40n nfin=78 $ latch, 0.4 of the main inverter
+Nlnp2 p2 n2 vss vss nmos_lvt l=40n nfin=78 $ latch, 0.4 of the main inverter
+Nlpn2 n2 p2 vring vring pmos_lvt l=40n nfin=78 $ latch, 0.4 of the main inverter
+Nlnn2 n2 p2 vss vss nmos_lvt l=40n nfin=78 $ latch, 0.4 of the main inverter
+Nmpp3 p3 p2 vring vring pmos_lvt l=40n nfin=192 $ main inverter, 2x Lmin for flicker
+Nmnp3 p3 p2 vss vss nmos_lvt l=40n nfin=192 $ main inverter, 2x Lmin for flicker
+Nmpn3 n3 n2 vring vring pmos_lvt l=40n nfin=192 $ main inverter, 2x Lmin for flicker
+Nmnn3 n3 n2 vss vss nmos_lvt l=40n nfin=192 $ main inverter, 2x Lmin for flicker
+Nlpp3 p3 n3 vring vring pmos_lvt l=40n nfin=78 $ latch, 0.4 of the main inverter
+Nlnp3 p3 n3 vss vss nmos_lvt l=40n nfin=78 $ latch, 0.4 of the main inverter
+Nlpn3 n3 p3 vring vring pmos_lvt l=40n nfin=78 $ latch, 0.4 of the main inverter
+Nlnn3 n3 p3 vss vss nmos_lvt l=40n nfin=78 $ latch, 0.4 of the main inverter
+Nmpckp ckp p3 vring vring pmos_lvt l=40n nfin=192 $ main inverter, 2x Lmin for flicker
+Nmnckp ckp p3 vss vss nmos_lvt l=40n nfin=192 $ main inverter, 2x Lmin for flicker
+Nmpckn ckn n3 vring vring pmos_lvt l=40n nfin=192 $ main inverter, 2x Lmin for flicker
+Nmnckn ckn n3 vss vss nmos_lvt l=40n nfin=192 $ main inverter, 2x Lmin for flicker
+Nlpckp ckp ckn vring vring pmos_lvt l=40n nfin=78 $ latch, 0.4 of the main inverter
+Nlnckp ckp ckn vss vss nmos_lvt l=40n nfin=78 $ latch, 0.4 of the main inverter
+Nlpckn ckn ckp vring vring pmos_lvt l=40n nfin=78 $ latch, 0.4 of the main inverter
+Nlnckn ckn ckp vss vss nmos_lvt l=40n nfin=78 $ latch, 0.4 of the main inverter
+
+* START-UP
+Nkick p1 settle vss vss nmos_lvt l=20n nfin=192 $ unbalances the ring in reset
+Nkickn n2 settle vss vss nmos_lvt l=20n nfin=192 $ with Nkick leaves one edge in the ring
+Ndummyn n1 vss vss vss nmos_lvt l=20n nfin=192 $ matches the kick load on p1
+Ndummyp p2 vss vss vss nmos_lvt l=20n nfin=192 $ matches the kick load on n2
+
+* BAND CAPACITORS
+Nb0p1 band0 p1 band0 vdd pmos_lvt l=100n nfin=15 $ 15 fins for band0, long for a high on/off ratio
+Nb0n1 band0 n1 band0 vdd pmos_lvt l=100n nfin=15 $ 15 fins for band0, long for a high on/off ratio
+Nb0p2 band0 p2 band0 vdd pmos_lvt l=100n nfin=15 $ 15 fins for band0, long for a high on/off ratio
+Nb0n2 band0 n2 band0 vdd pmos_lvt l=100n nfin=15 $ 15 fins for band0, long for a high on/off ratio
+Nb0p3 band0 p3 band0 vdd pmos_lvt l=100n nfin=15 $ 15 fins for band0, long for a high on/off ratio
+Nb0n3 band0 n3 band0 vdd pmos_lvt l=100n nfin=15 $ 15 fins for band0, long for a high on/off ratio
+Nb0ckp band0 ckp band0 vdd pmos_lvt l=100n nfin=15 $ 15 fins for band0, long for a high on/off ratio
+Nb0ckn band0 ckn band0 vdd pmos_lvt l=100n nfin=15 $ 15 fins for band0, long for a high on/off ratio
+Nb1p1 band1 p1 band1 vdd pmos_lvt l=100n nfin=31 $ 31 fins for band1, long for a high on/off ratio
+Nb1n1 band1 n1 band1 vdd pmos_lvt l=100n nfin=31 $ 31 fins for band1, long for a high on/off ratio
+Nb1p2 band1 p2 band1 vdd pmos_lvt l=100n nfin=31 $ 31 fins for band1, long for a high on/off ratio
+Nb1n2 band1 n2 band1 vdd pmos_lvt l=100n nfin=31 $ 31 fins for band1, long for a high on/off ratio
+Nb1p3 band1 p3 band1 vdd pmos_lvt l=100n nfin=31 $ 31 fins for band1, long for a high on/off ratio
+Nb1n3 band1 n3 band1 vdd pmos_lvt l=100n nfin=31 $ 31 fins for band1, long for a high on/off ratio
+Nb1ckp band1 ckp band1 vdd pmos_lvt l=100n nfin=31 $ 31 fins for band1, long for a high on/off ratio
+Nb1ckn band1 ckn band1 vdd pmos_lvt l=100n nfin=31 $ 31 fins for band1, long for a high on/off ratio
+Nb2p1 band2 p1 band2 vdd pmos_lvt l=100n nfin=61 $ 61 fins for band2, long for a high on/off ratio
+Nb2n1 band2 n1 band2 vdd pmos_lvt l=100n nfin=61 $ 61 fins for band2, long for a high on/off ratio
+Nb2p2 band2 p2 band2 vdd pmos_lvt l=100n nfin=61 $ 61 fins for band2, long for a high on/off ratio
+Nb2n2 band2 n2 band2 vdd pmos_lvt l=100n nfin=61 $ 61 fins for band2, long for a high on/off ratio
+Nb2p3 band2 p3 band2 vdd pmos_lvt l=100n nfin=61 $ 61 fins for band2, long for a high on/off ratio
+Nb2n3 band2 n3 band2 vdd pmos_lvt l=100n nfin=61 $ 61 fins for band2, long for a high on/off ratio
+Nb2ckp band2 ckp band2 vdd pmos_lvt l=100n nfin=61 $ 61 fins for band2, long for a high on/off ratio
+Nb2ckn band2 ckn band2 vdd pmos_lvt l=100n nfin=61 $ 61 fins for band2, long for a high on/off ratio
+Nb3p1 band3 p1 band3 vdd pmos_lvt l=100n nfin=121 $ 121 fins for band3, long for a high on/off ratio
+Nb3n1 band3 n1 band3 vdd pmos_lvt l=100n nfin=121 $ 121 fins for band3, long for a high on/off ratio
+Nb3p2 band3 p2 band3 vdd pmos_lvt l=100n nfin=121 $ 121 fins for band3, long for a high on/off ratio
+Nb3n2 band3 n2 band3 vdd pmos_lvt l=100n nfin=121 $ 121 fins for band3, long for a high on/off ratio
+Nb3p3 band3 p3 band3 vdd pmos_lvt l=100n nfin=121 $ 121 fins for band3, long for a high on/off ratio
+Nb3n3 band3 n3 band3 vdd pmos_lvt l=100n nfin=121 $ 121 fins for band3, long for a high on/off ratio
+Nb3ckp band3 ckp band3 vdd pmos_lvt l=100n nfin=121 $ 121 fins for band3, long for a high on/off ratio
+Nb3ckn band3 ckn band3 vdd pmos_lvt l=100n nfin=121 $ 121 fins for band3, long for a high on/off ratio
+Nb4p1 band4 p1 band4 vdd pmos_lvt l=100n nfin=242 $ 242 fins for band4, long for a high on/off ratio
+Nb4n1 band4 n1 band4 vdd pmos_lvt l=100n nfin=242 $ 242 fins for band4, long for a high on/off ratio
+Nb4p2 band4 p2 band4 vdd pmos_lvt l=100n nfin=242 $ 242 fins for band4, long for a high on/off ratio
+Nb4n2 band4 n2 band4 vdd pmos_lvt l=100n nfin=242 $ 242 fins for band4, long for a high on/off ratio
+Nb4p3 band4 p3 band4 vdd pmos_lvt l=100n nfin=242 $ 242 fins for band4, long for a high on/off ratio
+Nb4n3 band4 n3 band4 vdd pmos_lvt l=100n nfin=242 $ 242 fins for band4, long for a high on/off ratio
+Nb4ckp band4 ckp band4 vdd pmos_lvt l=100n nfin=242 $ 242 fins for band4, long for a high on/off ratio
+Nb4ckn band4 ckn band4 vdd pmos_lvt l=100n nfin=242 $ 242 fins for band4, long for a high on/off ratio
+
+* FIXED LOAD AND DECOUPLING
+Nfixp1 vdd p1 vdd vdd pmos_lvt l=100n nfin=128 $ holds band 0 near 6 GHz
+Nfixn1 vdd n1 vdd vdd pmos_lvt l=100n nfin=128 $ holds band 0 near 6 GHz
+Nfixp2 vdd p2 vdd vdd pmos_lvt l=100n nfin=128 $ holds band 0 near 6 GHz
+Nfixn2 vdd n2 vdd vdd pmos_lvt l=100n nfin=128 $ holds band 0 near 6 GHz
+Nfixp3 vdd p3 vdd vdd pmos_lvt l=100n nfin=128 $ holds band 0 near 6 GHz
+Nfixn3 vdd n3 vdd vdd pmos_lvt l=100n nfin=128 $ holds band 0 near 6 GHz
+Nfixckp vdd ckp vdd vdd pmos_lvt l=100n nfin=128 $ holds band 0 near 6 GHz
+Nfixckn vdd ckn vdd vdd pmos_lvt l=100n nfin=128 $ holds band 0 near 6 GHz
+Ndecap vss vring vss vss nmos_lvt l=40n nfin=2 m=100 $ vring decoupling
+Cw_pfeed pfeed vss {0.15f*wire*cscale}
+Cw_gmd gmd vss {0.15f*wire*cscale}
+Cw_p1 p1 vss {0.15f*wire*cscale}
+Cw_n1 n1 vss {0.15f*wire*cscale}
+Cw_p2 p2 vss {0.15f*wire*cscale}
+Cw_n2 n2 vss {0.15f*wire*cscale}
+Cw_p3 p3 vss {0.15f*wire*cscale}
+Cw_n3 n3 vss {0.15f*wire*cscale}
+Cw_ckp ckp vss {0.15f*wire*cscale}
+Cw_ckn ckn vss {0.15f*wire*cscale}
+.ends
+

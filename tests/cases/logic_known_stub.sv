@@ -1,0 +1,18 @@
+// Stand-in logic for the reset test's own test: every output is known.
+`timescale 1ps/1ps
+
+module cavquad_logic (
+  input  logic        clk, rst_n, div_ck, early, duty_hi, quad_hi,
+  input  logic [3:0]  addr,
+  input  logic [7:0]  wdata,
+  input  logic        we,
+  output logic [7:0]  rdata,
+  output logic [4:0]  band,
+  output logic [10:0] dac,
+  output logic [4:0]  icp, n,
+  output logic [5:0]  dcc, dly,
+  output logic [1:0]  pi_i,
+  output logic        chop, cmp_ck, lock, lol, cal_done, cal_fail, settle
+);
+  assign {rdata, band, dac, icp, n, dcc, dly, pi_i, chop, cmp_ck, lock, lol, cal_done, cal_fail, settle} = '1;
+endmodule

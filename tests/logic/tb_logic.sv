@@ -1,0 +1,714 @@
+// Self-checking Icarus testbench of cavquad_logic, one cold and one warm instance.
+`timescale 1ps/1fs
+
+module tb_logic;
+
+  localparam real TREF = 4000.0;  // ps
+
+  int passed = 0;
+  int failed = 0;
+
+  task automatic check(input string name, input bit ok);
+    if (ok) begin
+      passed++;
+    end else begin
+      failed++;
+      $display("FAIL %0t: %s", $time, name);
+    end
+  endtask
+
+  // REFERENCE CLOCK
+  logic ref_clk = 1'b0;
+  logic run_cold = 1'b1;
+  logic run_warm = 1'b1;
+  logic clk_cold;
+  logic clk_warm;
+
+  always #(TREF / 2.0) ref_clk = ~ref_clk;
+
+  // run enables change only while ref_clk is low, so no clock pulse is cut short
+  assign clk_cold = ref_clk & run_cold;
+  assign clk_warm = ref_clk & run_warm;
+
+  // COLD INSTANCE
+  logic        rst_cold_n;
+  logic        div_cold;
+  logic        early_cold = 1'b0;
+  logic        duty_hi_cold = 1'b0;
+  logic        quad_hi_cold = 1'b0;
+  logic [3:0]  addr_cold = 4'd0;
+  logic [7:0]  wdata_cold = 8'd0;
+  logic        we_cold = 1'b0;
+  logic [7:0]  rdata_cold;
+  logic [4:0]  band_cold;
+  logic [10:0] dac_cold;
+  logic [4:0]  icp_cold;
+  logic [4:0]  n_cold;
+  logic [5:0]  dcc_cold;
+  logic [5:0]  dly_cold;
+  logic [1:0]  pi_i_cold;
+  logic        chop_cold;
+  logic        cmp_ck_cold;
+  logic        lock_cold;
+  logic        lol_cold;
+  logic        cal_done_cold;
+  logic        cal_fail_cold;
+  logic        settle_cold;
+
+  cavquad_logic dut_cold (
+    .clk      (clk_cold),
+    .rst_n    (rst_cold_n),
+    .div_ck   (div_cold),
+    .early    (early_cold),
+    .duty_hi  (duty_hi_cold),
+    .quad_hi  (quad_hi_cold),
+    .addr     (addr_cold),
+    .wdata    (wdata_cold),
+    .we       (we_cold),
+    .rdata    (rdata_cold),
+    .band     (band_cold),
+    .dac      (dac_cold),
+    .icp      (icp_cold),
+    .n        (n_cold),
+    .dcc      (dcc_cold),
+    .dly      (dly_cold),
+    .pi_i     (pi_i_cold),
+    .chop     (chop_cold),
+    .cmp_ck   (cmp_ck_cold),
+    .lock     (lock_cold),
+    .lol      (lol_cold),
+    .cal_done (cal_done_cold),
+    .cal_fail (cal_fail_cold),
+    .settle   (settle_cold)
+  );
+
+  // WARM INSTANCE
+  // parameters of the transistor loop run
+  logic        rst_warm_n;
+  logic        div_warm;
+  logic        early_warm = 1'b1;
+  logic [3:0]  addr_warm = 4'd0;
+  logic [7:0]  wdata_warm = 8'd0;
+  logic        we_warm = 1'b0;
+  logic [7:0]  rdata_warm;
+  logic [4:0]  band_warm;
+  logic [10:0] dac_warm;
+  logic [4:0]  icp_warm;
+  logic [4:0]  n_warm;
+  logic [5:0]  dcc_warm;
+  logic [5:0]  dly_warm;
+  logic [1:0]  pi_i_warm;
+  logic        chop_warm;
+  logic        cmp_ck_warm;
+  logic        lock_warm;
+  logic        lol_warm;
+  logic        cal_done_warm;
+  logic        cal_fail_warm;
+  logic        settle_warm;
+
+  cavquad_logic #(
+    .WARM  (1'b1),
+    .GEAR0 (1),
+    .DWELL (15),
+    .BAND0 (5'd12),
+    .DAC0  (11'd1032)
+  ) dut_warm (
+    .clk      (clk_warm),
+    .rst_n    (rst_warm_n),
+    .div_ck   (div_warm),
+    .early    (early_warm),
+    .duty_hi  (1'b0),
+    .quad_hi  (1'b0),
+    .addr     (addr_warm),
+    .wdata    (wdata_warm),
+    .we       (we_warm),
+    .rdata    (rdata_warm),
+    .band     (band_warm),
+    .dac      (dac_warm),
+    .icp      (icp_warm),
+    .n        (n_warm),
+    .dcc      (dcc_warm),
+    .dly      (dly_warm),
+    .pi_i     (pi_i_warm),
+    .chop     (chop_warm),
+    .cmp_ck   (cmp_ck_warm),
+    .lock     (lock_warm),
+    .lol      (lol_warm),
+    .cal_done (cal_done_warm),
+    .cal_fail (cal_fail_warm),
+    .settle   (settle_warm)
+  );
+
+  // UNKNOWN OUTPUT MONITOR
+  // Reduction XOR is used because $isunknown on a concatenation misreads in Icarus.
+  logic [66:0] outputs_cold;
+  logic [66:0] outputs_warm;
+  bit          unknown_cold = 1'b0;
+  bit          unknown_warm = 1'b0;
+
+  assign outputs_cold = {rdata_cold, band_cold, dac_cold, icp_cold, n_cold, dcc_cold, dly_cold,
+                         pi_i_cold, chop_cold, cmp_ck_cold, lock_cold, lol_cold, cal_done_cold,
+                         cal_fail_cold, settle_cold};
+  assign outputs_warm = {rdata_warm, band_warm, dac_warm, icp_warm, n_warm, dcc_warm, dly_warm,
+                         pi_i_warm, chop_warm, cmp_ck_warm, lock_warm, lol_warm, cal_done_warm,
+                         cal_fail_warm, settle_warm};
+
+  always @(negedge ref_clk) begin
+    if ((^outputs_cold) === 1'bx) begin
+      if (!unknown_cold) $display("FAIL %0t: unknown output on the cold instance", $time);
+      unknown_cold = 1'b1;
+    end
+    if ((^outputs_warm) === 1'bx) begin
+      if (!unknown_warm) $display("FAIL %0t: unknown output on the warm instance", $time);
+      unknown_warm = 1'b1;
+    end
+  end
+
+  // RING AND DIVIDER MODEL FOR THE COLD INSTANCE
+  // Divided edges are paired with reference edges like a PFD, and the pump removes
+  // alpha of the paired error each cycle. The PFD zero is placed at the detector's
+  // sampling instant, 15 ps after the reference edge, so the two paths share one lock point.
+  real ring_f0    = 6.2e9;
+  real band_ratio = 0.965;
+  real dac_gain   = 6.84e-5;
+  real alpha0     = 0.13;
+  real drift      = 0.0;
+  real last_ref   = 0.0;
+  real paired     = 0.0;
+  real phase_err  = 0.0;
+  int  seed       = 7;
+  bit  early_stuck = 1'b0;
+
+  always @(posedge clk_cold) last_ref = $realtime;
+
+  initial begin : ring
+    real t;
+    real f_ring;
+    real period;
+    div_cold = 1'b0;
+    #(1234.0);
+    forever begin
+      t = $realtime;
+      if (t - last_ref > 2.0 * TREF) begin
+        paired    = t;
+        phase_err = 0.0;
+      end else begin
+        paired = paired + TREF;
+        while (t - paired > TREF) paired = paired + TREF;
+        while (paired - t > TREF) paired = paired - TREF;
+        paired    = last_ref + TREF * $floor((paired - last_ref) / TREF + 0.5);
+        phase_err = t - paired - 15.0;
+      end
+      f_ring = ring_f0 * (band_ratio ** band_cold) * (1.0 + (real'(dac_cold) - 1024.0) * dac_gain)
+               * (1.0 + drift);
+      period = real'(n_cold) * 1.0e12 / f_ring - alpha0 * real'(icp_cold) / 16.0 * phase_err;
+      if (period < 1000.0) period = 1000.0;
+      div_cold = 1'b1;
+      #(period / 2.0);
+      div_cold = 1'b0;
+      #(period / 2.0);
+    end
+  end
+
+  // bang-bang detector: div sampled 15 ps after the reference edge with 1.5 ps rms noise
+  real  detector_noise;
+  logic detector_sample;
+
+  always @(posedge clk_cold) begin
+    detector_noise = real'($dist_normal(seed, 0, 1500)) / 1000.0;
+    if (detector_noise > 12.0) detector_noise = 12.0;
+    if (detector_noise < -12.0) detector_noise = -12.0;
+    fork
+      begin
+        #(15.0 + detector_noise) detector_sample = div_cold;
+        #(45.0) early_cold = early_stuck ? 1'b1 : detector_sample;
+      end
+    join_none
+  end
+
+  // DUTY AND QUADRATURE DETECTOR MODEL
+  real duty_start  = 0.53;
+  real duty_offset = 0.005;
+  real theta_start = 72.0;
+
+  real  duty_now;
+  real  theta_now;
+  logic duty_decision;
+
+  always @(posedge cmp_ck_cold) begin
+    duty_now      = duty_start + 0.0025 * real'($signed(dcc_cold));
+    theta_now     = theta_start + 0.5 * real'(dly_cold);
+    duty_decision = chop_cold ? (0.5 - duty_now + duty_offset > 0.0)
+                              : (duty_now - 0.5 + duty_offset > 0.0);
+    #(50.0);
+    duty_hi_cold = duty_decision;
+    quad_hi_cold = (theta_now > 90.0);
+  end
+
+  // DIVIDED CLOCK FOR THE WARM INSTANCE
+  real warm_period = TREF;
+
+  initial begin : warm_divider
+    div_warm = 1'b0;
+    #(777.0);
+    forever begin
+      div_warm = 1'b1;
+      #(warm_period / 2.0);
+      div_warm = 1'b0;
+      #(warm_period / 2.0);
+    end
+  end
+
+  // REGISTER ACCESS
+  task automatic write_cold(input logic [3:0] address, input logic [7:0] value);
+    @(negedge ref_clk);
+    addr_cold = address; wdata_cold = value; we_cold = 1'b1;
+    @(negedge ref_clk);
+    we_cold = 1'b0;
+  endtask
+
+  task automatic read_cold(input logic [3:0] address, output logic [7:0] value);
+    @(negedge ref_clk);
+    addr_cold = address;
+    #1;
+    value = rdata_cold;
+  endtask
+
+  task automatic write_warm(input logic [3:0] address, input logic [7:0] value);
+    @(negedge ref_clk);
+    addr_warm = address; wdata_warm = value; we_warm = 1'b1;
+    @(negedge ref_clk);
+    we_warm = 1'b0;
+  endtask
+
+  task automatic read_warm(input logic [3:0] address, output logic [7:0] value);
+    @(negedge ref_clk);
+    addr_warm = address;
+    #1;
+    value = rdata_warm;
+  endtask
+
+  task automatic cycles(input int count);
+    repeat (count) @(posedge ref_clk);
+  endtask
+
+  // ACCUMULATOR REFERENCE MODEL
+  // Follows the DUT capture: sample at the falling edge, decision at the rising edge,
+  // step on the next rising edge.
+  bit          model_on = 1'b0;
+  logic [18:0] acc_model;
+  logic        model_fall;
+  logic        model_decision;
+  int          model_errors = 0;
+  logic [3:0]  model_shift;
+
+  always @(negedge clk_warm) model_fall = early_warm;
+
+  int model_step;
+  int model_next;
+
+  always @(posedge clk_warm) begin
+    if (model_on) begin
+      model_step = 1 << model_shift;
+      model_next = model_decision ? int'(acc_model) - model_step : int'(acc_model) + model_step;
+      if (model_next < 0) model_next = 0;
+      if (model_next > 'h7FFFF) model_next = 'h7FFFF;
+      acc_model      = 19'(model_next);
+      model_decision = model_fall;
+      #1;
+      if (dut_warm.u_integral.acc !== acc_model) begin
+        if (model_errors == 0)
+          $display("acc %h, model %h at %0t ps", dut_warm.u_integral.acc, acc_model, $time);
+        model_errors++;
+      end
+    end
+  end
+
+  // early moved at a random point within 100 ps of each rising edge
+  bit jitter_on = 1'b0;
+
+  int   jitter_offset;
+  logic jitter_value;
+
+  always @(posedge clk_warm) begin
+    if (jitter_on) begin
+      jitter_offset = int'($urandom_range(200)) - 100;
+      jitter_value  = 1'($urandom_range(1));
+      fork
+        begin
+          if (jitter_offset >= 0) #(real'(jitter_offset));
+          else #(TREF + real'(jitter_offset));
+          early_warm = jitter_value;
+        end
+      join_none
+    end
+  end
+
+  // TESTS
+  logic [7:0]  value;
+  logic [18:0] acc_before;
+  logic [18:0] acc_now;
+  int          step_count;
+  int          wrong_steps;
+  int          idle_cycles;
+  int          settle_cycles;
+  int          bad_dac;
+  bit          lol_seen;
+  bit          pump_seen;
+  logic [10:0] dac_last;
+  logic [10:0] dac_frozen;
+  logic [4:0]  band_done;
+  logic [5:0]  dcc_done;
+  logic [5:0]  dly_done;
+  time         start_time;
+  time         done_time;
+
+  initial begin
+    $timeformat(-9, 3, " ns", 12);
+    rst_cold_n = 1'b0;
+    rst_warm_n = 1'b0;
+
+    // RESET WITH CLOCKS RUNNING
+    cycles(10);
+    @(negedge ref_clk);
+    check("reset: cold outputs known", (^outputs_cold) !== 1'bx);
+    check("reset: warm outputs known", (^outputs_warm) !== 1'bx);
+    check("reset: cold settle asserted", settle_cold === 1'b1);
+    check("reset: cold pump off", icp_cold === 5'd0);
+    check("reset: cold dac at centre", dac_cold === 11'd1024);
+    check("reset: warm band preset", band_warm === 5'd12);
+    check("reset: warm dac preset", dac_warm === 11'd1032);
+    check("reset: warm pump on", icp_warm === 5'd16);
+    check("reset: warm settle low", settle_warm === 1'b0);
+    check("reset: n default", n_cold === 5'd16 && n_warm === 5'd16);
+    check("reset: flags low", {lock_cold, lol_cold, cal_done_cold, cal_fail_cold} === 4'b0);
+
+    // COLD SEQUENCE
+    // the cold instance runs through band search, lock and trim in the background
+    fork
+      begin : cold_sequence
+        @(negedge ref_clk);
+        rst_cold_n = 1'b1;
+        start_time = $time;
+        // With the pump removing 13% of the error a cycle, the 1/2 LSB gear overshoots by
+        // about ten steps, and 32 cycles at 1/16 LSB leave about 2 LSB that the tracking gear
+        // removes one-sidedly, firing the armed rule. The model is run with 64 cycles a gear.
+        fork
+          begin
+            cycles(4);
+            write_cold(4'h6, 8'd64);
+          end
+        join_none
+        settle_cycles = 0;
+        pump_seen = 1'b0;
+        lol_seen = 1'b0;
+        while (!cal_done_cold && !cal_fail_cold && $time - start_time < 64'd6_000_000) begin
+          @(posedge clk_cold);
+          #1;
+          if (settle_cold) settle_cycles++;
+          if (dut_cold.state <= 4'd2 && icp_cold != 5'd0) pump_seen = 1'b1;
+          if (lol_cold) lol_seen = 1'b1;
+        end
+        done_time = $time;
+      end
+      begin : warm_tests
+        // WARM START GEARS
+        @(negedge ref_clk);
+        early_warm = 1'b1;
+        rst_warm_n = 1'b1;
+        acc_before = dut_warm.u_integral.acc;
+        check("warm: preset accumulator 1032.0", acc_before == 19'(1032 * 256));
+        step_count = 0;
+        wrong_steps = 0;
+        idle_cycles = 0;
+        while (step_count < 40) begin
+          @(posedge clk_warm);
+          #1;
+          acc_now = dut_warm.u_integral.acc;
+          if (acc_now == acc_before) begin
+            if (step_count == 0) idle_cycles++;
+            else wrong_steps++;
+          end else begin
+            if (acc_before - acc_now != (step_count < 15 ? 19'd128 : step_count < 30 ? 19'd16 : 19'd1))
+              wrong_steps++;
+            step_count++;
+          end
+          acc_before = acc_now;
+        end
+        check("warm: steps 1/2, 1/16, 1/256 LSB for 15, 15, then on", wrong_steps == 0);
+        check("warm: first step within 4 cycles of reset", idle_cycles <= 4);
+        check("warm: gear 3 after 30 steps", dut_warm.gear == 2'd3);
+        check("warm: accumulator at 1032 - 7.5 - 0.9375 - 10/256",
+              dut_warm.u_integral.acc == 19'(1032 * 256 - 15 * 128 - 15 * 16 - 10));
+        check("warm: band held", band_warm === 5'd12);
+        early_warm = 1'b0;
+        cycles(3);
+        acc_before = dut_warm.u_integral.acc;
+        cycles(10);
+        check("warm: early = 0 steps up", dut_warm.u_integral.acc == acc_before + 19'd10);
+
+        // EARLY NEAR THE CLOCK EDGE
+        write_warm(4'h5, 8'h64);              // gear 3 at 1/4 LSB
+        @(negedge clk_warm);
+        model_shift    = 4'd6;
+        acc_model      = dut_warm.u_integral.acc;
+        model_decision = dut_warm.decision;
+        model_errors   = 0;
+        jitter_on      = 1'b1;
+        model_on       = 1'b1;
+        bad_dac        = 0;
+        dac_last       = dac_warm;
+        repeat (400) begin
+          @(posedge clk_warm);
+          #2;
+          if ((^dac_warm) === 1'bx || int'(dac_warm) > int'(dac_last) + 2 || int'(dac_last) > int'(dac_warm) + 2)
+            bad_dac++;
+          dac_last = dac_warm;
+        end
+        model_on  = 1'b0;
+        jitter_on = 1'b0;
+        cycles(2);
+        check("early within 100 ps of the edge: accumulator follows the falling-edge capture",
+              model_errors == 0);
+        check("early within 100 ps of the edge: dac moves at most 2 a cycle", bad_dac == 0);
+
+        // SATURATION AT FULL SCALE
+        write_warm(4'h8, 8'hFE);
+        write_warm(4'h9, 8'h07);
+        write_warm(4'h0, 8'h04);              // dac override
+        cycles(2);
+        check("override: dac 2046", dac_warm === 11'd2046);
+        write_warm(4'h5, 8'h54);              // gear 3 at 1/8 LSB
+        write_warm(4'hC, 8'h02);              // clear lol
+        early_warm = 1'b0;
+        cycles(3);
+        write_warm(4'h0, 8'h00);
+        bad_dac = 0;
+        repeat (60) begin
+          @(posedge clk_warm);
+          #2;
+          if (dac_warm < 11'd2046) bad_dac++;
+        end
+        check("full scale: dac never wraps", bad_dac == 0);
+        check("full scale: accumulator saturated", dut_warm.u_integral.acc == 19'h7FFFF);
+        bad_dac = 0;
+        repeat (20) begin
+          @(posedge clk_warm);
+          #2;
+          if (dac_warm !== 11'd2047) bad_dac++;
+        end
+        check("full scale: sigma-delta carry held at 2047", bad_dac == 0);
+        check("full scale: clamp flags loss of lock", lol_warm === 1'b1);
+
+        // SATURATION AT ZERO
+        write_warm(4'h5, 8'hA4);              // gear 3 at 4 LSB
+        early_warm = 1'b1;
+        cycles(2);
+        bad_dac  = 0;
+        dac_last = dac_warm;
+        repeat (600) begin
+          @(posedge clk_warm);
+          #2;
+          if (int'(dac_warm) > int'(dac_last) + 1) bad_dac++;
+          dac_last = dac_warm;
+        end
+        check("zero: dac never wraps upward", bad_dac == 0);
+        check("zero: accumulator saturated", dut_warm.u_integral.acc == 19'd0);
+        check("zero: dac at 0", dac_warm === 11'd0);
+        write_warm(4'h5, 8'h04);              // gear 3 at 1/256 LSB
+        early_warm = 1'b0;
+        bad_dac = 0;
+        repeat (100) begin
+          @(posedge clk_warm);
+          #2;
+          if (dac_warm > 11'd1) bad_dac++;
+        end
+        check("zero: fraction dithers between 0 and 1", bad_dac == 0);
+        write_warm(4'h5, 8'h04);
+
+        // DIVIDED CLOCK COUNT
+        warm_period = 4000.0;
+        cycles(180);
+        read_warm(4'hD, value);
+        check($sformatf("count at 4000 ps: %0d, 64 +- 1", value), value >= 8'd63 && value <= 8'd65);
+        warm_period = 3657.0;
+        cycles(180);
+        read_warm(4'hD, value);
+        check($sformatf("count at 3657 ps: %0d, 70 +- 1", value), value >= 8'd69 && value <= 8'd71);
+        warm_period = 4414.0;
+        cycles(180);
+        read_warm(4'hD, value);
+        check($sformatf("count at 4414 ps: %0d, 58 +- 1", value), value >= 8'd57 && value <= 8'd59);
+        warm_period = 2000.0;
+        cycles(180);
+        read_warm(4'hD, value);
+        check($sformatf("count at 2000 ps: %0d, 128 +- 1", value), value >= 8'd127 && value <= 8'd129);
+        warm_period = 4000.0;
+
+        // N WRITES
+        write_warm(4'hC, 8'h1F);
+        write_warm(4'h1, 8'd12);
+        read_warm(4'hC, value);
+        check("n = 12 refused, bad_write set", n_warm === 5'd16 && value[4] === 1'b1);
+        write_warm(4'hC, 8'h10);
+        read_warm(4'hC, value);
+        check("bad_write cleared by writing 1", value[4] === 1'b0);
+        write_warm(4'h1, 8'd20);
+        check("n = 20 refused", n_warm === 5'd16);
+        write_warm(4'h1, 8'd0);
+        check("n = 0 refused", n_warm === 5'd16);
+        write_warm(4'h1, 8'd240);
+        check("n = 240 refused", n_warm === 5'd16);
+        read_warm(4'hC, value);
+        check("bad_write still set", value[4] === 1'b1);
+        write_warm(4'h1, 8'd13);
+        #1;
+        check("n = 13 accepted", n_warm === 5'd13);
+        read_warm(4'h2, value);
+        check("n = 13 reloads icp", value === 8'd13);
+        check("n = 13 reloads pi_i", pi_i_warm === 2'd3);
+        check("n = 13 restarts the sequencer", dut_warm.state == 4'd0 && settle_warm === 1'b1);
+        check("restart turns the pump off", icp_warm === 5'd0);
+        write_warm(4'h1, 8'd19);
+        check("n = 19 accepted, pi_i 0", n_warm === 5'd19 && pi_i_warm === 2'd0);
+        write_warm(4'h1, 8'd17);
+        check("n = 17 accepted, pi_i 1", n_warm === 5'd17 && pi_i_warm === 2'd1);
+        write_warm(4'h1, 8'd16);
+        check("n = 16 accepted, pi_i 2", n_warm === 5'd16 && pi_i_warm === 2'd2);
+        write_warm(4'h2, 8'd9);
+        read_warm(4'h2, value);
+        check("icp written directly", value === 8'd9);
+      end
+    join
+
+    // COLD SEQUENCE RESULTS
+    check($sformatf("cold: done in %0d ns, within 4.5 us", (done_time - start_time) / 1000),
+          cal_done_cold === 1'b1 && done_time - start_time < 64'd4_500_000);
+    check("cold: no cal_fail", cal_fail_cold === 1'b0);
+    check($sformatf("cold: settle for %0d cycles", settle_cycles),
+          settle_cycles >= 25 && settle_cycles <= 27);
+    check("cold: pump off through bias wait and band search", !pump_seen);
+    check("cold: lol never rose during start-up", !lol_seen);
+    check($sformatf("cold: band %0d, nearest to target is 12", band_cold), band_cold === 5'd12);
+    check($sformatf("cold: dcc %0d, -12 +- 1", $signed(dcc_cold)),
+          $signed(dcc_cold) >= -13 && $signed(dcc_cold) <= -11);
+    check($sformatf("cold: dly %0d, 36", dly_cold), dly_cold === 6'd36);
+    check("cold: lock", lock_cold === 1'b1);
+    check("cold: chop low and cmp_ck parked", chop_cold === 1'b0 && cmp_ck_cold === 1'b0);
+
+    // CODES FROZEN AT DONE
+    band_done = band_cold;
+    dcc_done  = dcc_cold;
+    dly_done  = dly_cold;
+    cycles(500);
+    check("done: codes frozen", band_cold === band_done && dcc_cold === dcc_done && dly_cold === dly_done);
+    check("done: still locked, no lol", lock_cold === 1'b1 && lol_cold === 1'b0);
+
+    // REFERENCE STOPPED
+    @(negedge ref_clk);
+    run_cold = 1'b0;
+    dac_frozen = dac_cold;
+    #(200_000);
+    check("ref stopped: lock cleared", lock_cold === 1'b0);
+    check("ref stopped: lol set", lol_cold === 1'b1);
+    check("ref stopped: pump off", icp_cold === 5'd0);
+    #(600_000);
+    check("ref stopped: dac held", dac_cold === dac_frozen);
+    @(negedge ref_clk);
+    run_cold = 1'b1;
+    cycles(8);
+    check("ref back: holdover state", dut_cold.state == 4'd9 || dut_cold.state == 4'd4);
+    fork
+      begin : relock
+        wait (lock_cold === 1'b1);
+      end
+      begin
+        cycles(1000);
+      end
+    join_any
+    disable fork;
+    check("ref back: lock again", lock_cold === 1'b1);
+    check("ref back: done kept, codes kept",
+          cal_done_cold === 1'b1 && band_cold === band_done && dly_cold === dly_done);
+    check("ref back: lol sticky", lol_cold === 1'b1);
+    write_cold(4'hC, 8'h02);
+    #1;
+    check("lol cleared by writing 1", lol_cold === 1'b0);
+
+    // N WRITTEN WHILE LOCKED
+    write_cold(4'h1, 8'd17);
+    #1;
+    check("n = 17 while locked restarts", cal_done_cold === 1'b0 && lock_cold === 1'b0 &&
+          settle_cold === 1'b1 && n_cold === 5'd17);
+    start_time = $time;
+    fork
+      begin : second_run
+        wait (cal_done_cold === 1'b1 || cal_fail_cold === 1'b1);
+      end
+      begin
+        #(5_000_000);
+      end
+    join_any
+    disable fork;
+    check($sformatf("n = 17: done in %0d ns", ($time - start_time) / 1000),
+          cal_done_cold === 1'b1 && cal_fail_cold === 1'b0 && $time - start_time < 64'd4_500_000);
+    check($sformatf("n = 17: band %0d, 10 or 11", band_cold), (band_cold === 5'd10 || band_cold === 5'd11));
+    check("n = 17: icp", icp_cold === 5'd17);
+
+    // CALIBRATION THAT CANNOT SUCCEED
+    early_stuck = 1'b1;
+    write_cold(4'h0, 8'h01);
+    start_time = $time;
+    #(4_400_000);
+    check("dead detector: no cal_fail before 4.5 us", cal_fail_cold === 1'b0 && cal_done_cold === 1'b0);
+    #(200_000);
+    check("dead detector: cal_fail at 4.5 us", cal_fail_cold === 1'b1);
+    check("dead detector: cal_done low", cal_done_cold === 1'b0);
+    check("dead detector: lol set", lol_cold === 1'b1);
+    early_stuck = 1'b0;
+
+    // BAND RE-STEP
+    // the ring drifts 6.5% slow once acquisition starts, beyond the DAC's 5% window
+    write_cold(4'h1, 8'd16);
+    start_time = $time;
+    write_cold(4'hC, 8'h1F);
+    wait (dut_cold.state == 4'd3);
+    @(negedge ref_clk);
+    band_done = band_cold;
+    drift = -0.065;
+    fork
+      begin : restep_run
+        wait (cal_done_cold === 1'b1);
+      end
+      begin
+        #(6_000_000);
+      end
+    join_any
+    disable fork;
+    check($sformatf("re-step: band %0d after %0d", band_cold, band_done),
+          band_cold === band_done - 5'd1 && dut_cold.restep_used === 1'b1);
+    check($sformatf("re-step: done in %0d ns, lock", ($time - start_time) / 1000),
+          cal_done_cold === 1'b1 && lock_cold === 1'b1 && lol_cold === 1'b0);
+    check("re-step: cal_fail only from the 4.5 us time-out",
+          cal_fail_cold === ($time - start_time > 64'd4_500_000));
+    drift = 0.0;
+
+    // TARGET BEYOND THE FASTEST BAND
+    ring_f0 = 3.0e9;
+    write_cold(4'h0, 8'h01);
+    write_cold(4'hC, 8'h08);
+    wait (dut_cold.state == 4'd3);
+    @(negedge ref_clk);
+    check($sformatf("band out of reach: band %0d, cal_fail", band_cold),
+          band_cold === 5'd0 && cal_fail_cold === 1'b1 && cal_done_cold === 1'b0);
+    ring_f0 = 6.2e9;
+
+    // WHOLE-RUN CHECKS
+    check("no unknown output on the cold instance", !unknown_cold);
+    check("no unknown output on the warm instance", !unknown_warm);
+
+    $display("%0d passed, %0d failed", passed, failed);
+    $finish_and_return(failed == 0 ? 0 : 1);
+  end
+
+endmodule

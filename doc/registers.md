@@ -1,0 +1,106 @@
+# cavquad logic registers
+
+The register port is synchronous to the reference clock (ref_ck, on the `clk` pin). A write takes place at the rising edge of `clk` while `we` is high, and `rdata` is a combinational read of the register at `addr`. Register writes are ignored for the two cycles after reset while the reset synchroniser releases.
+
+## Register map
+
+| Address | Name | Bits | Reset | Access | Use |
+|---|---|---|---|---|---|
+| 0x0 | ctrl | [0] start, [1] band override, [2] dac override, [3] dcc override, [4] dly override | 0 | R/W, start reads 0 | start = 1 restarts the sequencer. An override drives the output from the written value. |
+| 0x1 | n | [4:0] | 16 | R/W | Divider ratio N. Only 13 to 19 is accepted. |
+| 0x2 | icp | [4:0] | 16 | R/W | Pump current in units of Iu. Reloaded with N when n is accepted. |
+| 0x3 | pi_i | [1:0] | 2 | R/W | Interpolator current. Reloaded from N when n is accepted. |
+| 0x4 | ki01 | [3:0] gear 0, [7:4] gear 1 | 0x7A | R/W | Integral step of gears 0 and 1 |
+| 0x5 | ki23 | [3:0] gear 2, [7:4] gear 3 | 0x04 | R/W | Integral step of gears 2 and 3 |
+| 0x6 | dwell | [7:0] | 32 | R/W | Cycles in each of gears 1 and 2 |
+| 0x7 | band | [4:0] | 16 | R/W | Reads the band output. A write takes effect under band override. |
+| 0x8 | dac_lo | [7:0] | 0 | R/W | Reads dac[7:0]. A write takes effect under dac override. |
+| 0x9 | dac_hi | [2:0] | 4 | R/W | Reads dac[10:8]. A write takes effect under dac override. |
+| 0xA | dcc | [5:0] | 0 | R/W | Reads the dcc output (two's complement). A write takes effect under dcc override. |
+| 0xB | dly | [5:0] | 32 | R/W | Reads the dly output. A write takes effect under dly override. |
+| 0xC | status | see below | 0 | R, write 1 to clear | Flags |
+| 0xD | count | [7:0] | 0 | R | Last div_ck count over 64 reference cycles |
+| 0xE | state | [3:0] state, [5:4] gear | | R | Sequencer state and integral gear |
+| 0xF | | | 0 | R | Reads 0 |
+
+Reads of band, dac, dcc and dly return the outputs, so they show the calibrated codes when no override is set. The reset values of band and dac are BAND0 and DAC0 when the logic is built for a warm start.
+
+| Status bit | Name | Behaviour |
+|---|---|---|
+| 0 | lock | Decisions balanced over a 64-cycle window and the count at 64 ± 1. Read only. |
+| 1 | lol | Sticky. Set by DAC saturation, the armed one-sided rule, a missed count while locked, or a stopped reference. Write 1 to clear. |
+| 2 | cal_done | Calibration finished. Cleared by a restart. |
+| 3 | cal_fail | Sticky. Set by the 4.5 µs time-out, a band search that ends at either end of the bands with the target out of reach, or a duty or delay code at either end of its range. Cleared by writing 1 or by a restart. |
+| 4 | bad_write | Sticky. Set when n is written outside 13 to 19. Write 1 to clear. |
+| 5 | holdover | The div_ck watchdog reports a stopped reference. Read only. |
+
+A flag raised in the same cycle as its write-1-to-clear stays set.
+
+## Codes
+
+- The integral step of gear g is 2^ki[g] fraction LSBs, and the fraction has 8 bits. The defaults 10, 7, 4 and 0 give 4, 1/2, 1/16 and 1/256 DAC LSB per decision.
+- dcc is two's complement with 0 meaning no correction, and a positive code is taken to raise the duty of ck0. The calibration searches it as an offset-binary code.
+- A higher dly code is taken to add delay, so quad_hi = 1 (θ above 90°) clears the trial bit.
+- pi_i follows N as below.
+
+| N | 13, 14 | 15, 16 | 17, 18 | 19 |
+|---|---|---|---|---|
+| pi_i | 3 | 2 | 1 | 0 |
+
+| State | Code |
+|---|---|
+| bias wait | 0 |
+| band search | 1 |
+| band pick | 2 |
+| acquisition | 3 |
+| gear-down | 4 |
+| lock detection | 5 |
+| duty trim | 6 |
+| delay trim | 7 |
+| done | 8 |
+| holdover | 9 |
+
+## Sequence
+
+After reset the sequencer holds `settle` high for 25 cycles (100 ns) with the pump off (icp output 0) and the accumulator at 1024.0. The band search then counts div_ck over 64 reference cycles for each band bit from the MSB, keeping a bit while the count is at least 64, and finally counts the band found and the next slower one and keeps the nearer. The pump stays off for all seven counts.
+
+Acquisition runs in gear 0 until the decisions have reversed four times (at most 255 cycles). If the DAC then lies more than 731 codes (5% of fout) from 1024, the band steps once towards the DAC centre, the accumulator returns to 1024.0 and acquisition repeats. Gears 1 and 2 then last `dwell` cycles each, and gear 3 tracks from then on.
+
+Lock detection counts early decisions in 64-cycle windows and declares lock when a window holds 24 to 40 of them and the latest count is 64 ± 1. The one-sided rule (32 equal decisions in a row) is armed after 64 cycles in gear 3.
+
+The duty trim runs a 6-bit successive approximation twice, the second time with `chop` high, and keeps the rounded mean of the two codes. The delay trim then runs one search on dly. Each decision takes four cycles, with `cmp_ck` at fref/2 and the comparator output sampled one cycle after its rising edge. The band, dcc and dly codes freeze at done, and the accumulator keeps tracking.
+
+## Special cases
+
+- An accepted write to n restarts the sequencer from the bias wait and reloads icp and pi_i. A refused write keeps the old N and sets bad_write.
+- The watchdog counts div_ck cycles without a reference edge. After 16 it clears the lock output, raises lol, turns the pump off and the sequencer holds its codes. The reference must then run steadily for 64 div_ck cycles before the watchdog releases. After release a calibrated part goes back through gears 1 and 2 to lock detection and done, and a part that had not finished restarts.
+- The dac override loads the accumulator with the written value every cycle, so tracking resumes from it when the override is cleared.
+
+## Warm start
+
+The module parameters below set the state left by reset. With WARM = 1 the sequencer starts in acquisition (GEAR0 = 0), gear-down (GEAR0 = 1 or 2) or lock detection (GEAR0 = 3), with the pump on, `settle` low, band = BAND0 and the accumulator at DAC0.0. The first decision is taken on the second rising edge after the reset synchroniser releases.
+
+| Parameter | Default | Loop run |
+|---|---|---|
+| WARM | 0 | 1 |
+| BAND0 | 16 | settled band of the model |
+| DAC0 | 1024 | settled code of the model, offset by 8 LSB |
+| GEAR0 | 0 | 1 |
+| DWELL | 32 | 15 |
+| N0 | 16 | 16 |
+| BIAS_CYCLES | 25 | 25 |
+| TIMEOUT_CYCLES | 1125 | 1125 |
+
+With GEAR0 = 1 and DWELL = 15 decisions 0 to 14 step 1/2 LSB, 15 to 29 step 1/16 LSB and the rest 1/256 LSB.
+
+## Co-simulation wrapper
+
+`cavquad_cosim` packs the ports into one input vector and two output vectors for ngspice's d_cosim with Icarus, whose shim carries at most 32 bits a port. The d_cosim instance lists every output node in one bracket (loop_vec, then aux_vec), and the first node of each vector is its MSB. The wrapper is left out of synthesis by `ifndef SYNTHESIS`.
+
+| Vector | Bits, MSB first |
+|---|---|
+| in_vec[18:0] | clk, rst_n, div_ck, early, duty_hi, quad_hi, we, addr[3:0], wdata[7:0] |
+| loop_vec[30:0] | band[4:0], dac[10:0], icp[4:0], n[4:0], settle, lock, lol, cal_done, cal_fail |
+| aux_vec[23:0] | dcc[5:0], dly[5:0], pi_i[1:0], chop, cmp_ck, rdata[7:0] |
+
+d_cosim delays its outputs by 1 ns unless its `delay` parameter is set, so the deck sets it to 5 ps.
