@@ -1,6 +1,7 @@
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -61,26 +62,26 @@ class Setup:
         (init / ".spiceinit").write_text("\n".join(SPICEINIT + [f"osdi {root}/asap7/models/osdi/bsimcmg.osdi"]) + "\n")
         os.environ["SPICE_USERINIT_DIR"] = str(init)
 
-    def kit_cells(self, names):
-        """A file with the kit cells that these names need and the netlist does not already define."""
-        have = set(re.findall(r"(?im)^\.subckt\s+(\S+)", self.netlist.read_text()))
-        have = {name.lower() for name in have}
+    def kit_cells(self, *files):
+        """A file with the kit cells that the netlist and these files use and the netlist does not define."""
+        texts = [self.netlist.read_text()] + [Path(path).read_text() for path in files]
+        names = {name.lower() for text in texts for name in re.findall(r"(?i)\b(\w+_ASAP7_75t_[A-Z]+)\b", text)}
+        have = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", texts[0])}
         if not KIT.is_file():
             raise BenchError(f"{KIT} is missing: run make build")
-        text = KIT.read_text()
-        blocks = {match[1].lower(): match[0] for match in re.finditer(r"(?ims)^\.subckt\s+(\S+).*?^\.ends\b[^\n]*\n", text)}
-        wanted, out = list(names), []
+        blocks = {match[1].lower(): match[0] for match in re.finditer(r"(?ims)^\.subckt\s+(\S+).*?^\.ends\b[^\n]*\n", KIT.read_text())}
+        wanted, out = sorted(names), []
         while wanted:
-            name = wanted.pop().lower()
+            name = wanted.pop()
             if name in have:
                 continue
             if name not in blocks:
                 raise BenchError(f"the kit has no cell {name}")
             have.add(name)
             out.append(blocks[name])
-            wanted += [word for word in re.findall(r"(?m)^x\S*\s.*?\s(\S+)\s*$", blocks[name].replace("\n+", " "))]
+            wanted += [word.lower() for word in re.findall(r"(?im)^x\S*\s.*?\s(\S+)\s*$", blocks[name].replace("\n+", " "))]
         path = self.dir / "kit_cells.spice"
-        path.write_text("".join(out))
+        path.write_text("* kit cells used by this bench\n" + "".join(out))
         return path
 
 
@@ -100,11 +101,10 @@ def run_ngspice(deck, path, log=None, minutes=None):
     return text
 
 
-def cpu_seconds(text):
-    found = re.findall(r"Total analysis time \(seconds\) = (\S+)", text)
-    if not found:
-        raise BenchError("ngspice printed no analysis time")
-    return sum(float(value) for value in found)
+def cpu_seconds():
+    """CPU time of this process and of the simulators it has waited for."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def figure(name, value):

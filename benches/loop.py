@@ -1,7 +1,7 @@
 import math
+import re
 import subprocess
 import sys
-import time
 
 import numpy as np
 
@@ -21,11 +21,16 @@ PHASE_ERROR = 30e-12
 DAC_OFFSET = -8
 START_GEAR = 1
 DWELL = 15
-SETTLE_TIME = 3e-9
+SETTLE_TIME = 20e-9
+RAMP = 1e-9
+RELEASE = 12e-9
+RING_STOP = 10e-9
+RING_WINDOW = 4e-9
 REF_EDGE = 40e-12
-# One edge stored in an otherwise static ring: with every ring node held, the operating point is unique
-RING_IC_NODES = [("p1", 0), ("n1", 0.75), ("p2", 0.75), ("n2", 0), ("p3", 0), ("n3", 0.75)]
-RING_IC_PORTS = [("ckp", 0.75), ("ckn", 0)]
+# One edge stored in the ring at start, as shares of vring
+RING_IC_NODES = [("p1", 0), ("n1", 1), ("p2", 1), ("n2", 0), ("p3", 0), ("n3", 1)]
+RING_IC_PORTS = [("ckp", 1), ("ckn", 0)]
+VRING_GUESS = 0.8
 
 # Nodes, as the bench deck names them through the hierarchy
 REF_NODE = "xip.xpll.ref"
@@ -55,9 +60,52 @@ def includes(setup, kit):
     return "\n".join(f'.include "{name}"' for name in names)
 
 
+# BIAS POINT
+# The ring has several DC solutions, so no run takes an operating point. Each starts with uic from
+# the bias cell's own operating point, the feed filter charged and one edge stored in the ring.
+
+def bias_point(setup):
+    """Every node of the bias cell at its operating point, by name inside the cell, and its three lines."""
+    deck = f"""* bias operating point
+.include "{setup.header}"
+.include "{setup.netlist}"
+Vdd vdd 0 {{vdd}}
+xbias pbias nbias vcm vdd 0 bias
+.control
+op
+print all
+echo {common.DONE}
+.endc
+.end
+"""
+    text = run_ngspice(deck, setup.dir / "bias.sp")
+    found = {name.lower(): float(value) for name, value in re.findall(r"(?m)^(?:v\()?([\w.#]+)\)? = (\S+)", text)
+             if name.lower() not in ("vdd", "vdd#branch")}
+    lines = {name: found.get(name) for name in ("pbias", "nbias", "vcm")}
+    inner = {name.removeprefix("xbias."): value for name, value in found.items() if name.startswith("xbias.") and "#" not in name}
+    if None in lines.values() or not inner:
+        raise BenchError(f"the bias operating point gave no value for {[name for name, value in lines.items() if value is None] or 'its inner nodes'}")
+    return lines | {"inner": inner}
+
+
+def bias_ic(point, at):
+    """The bias instance that drives the lines under the prefix at, at its operating point."""
+    nodes = [(f"{at}{name}", point[name]) for name in ("pbias", "nbias", "vcm")]
+    nodes += [(f"{at}xbias.{name}", value) for name, value in point["inner"].items()]
+    return ".ic " + " ".join(f"v({node})={volts:.5g}" for node, volts in nodes)
+
+
+def ring_ic(point, at, fine):
+    """The feed filter at its operating point, vfine at vcm, and one edge in the ring under the prefix at."""
+    nodes = [(f"{at}xvco.pfeed", point["pbias"]), (fine, point["vcm"])]
+    nodes += [(f"{at}xvco.{node}", level * point["vring"]) for node, level in RING_IC_NODES]
+    nodes += [(f"{at}{node}", level * point["vring"]) for node, level in RING_IC_PORTS]
+    return ".ic " + " ".join(f"v({node})={volts:.4g}" for node, volts in nodes)
+
+
 # PRESET: BAND AND DAC CODE FOR 4 GHZ
 
-def ring_deck(setup, kit, band, dac, stop, table):
+def ring_deck(setup, kit, point, band, dac, stop, table):
     """The oscillator with its real loads: bias, DAC, buffer, divider and the lane's duty corrector."""
     levels = {f"band{bit}": value for bit, value in enumerate(bits(band, 5))}
     levels |= {f"dac{bit}": value for bit, value in enumerate(bits(dac, 11))}
@@ -79,13 +127,16 @@ xdcc ck {' '.join(f'dcc{bit}' for bit in range(6))} pbias nbias lckp lckn vdd 0 
 Cw_ck ck 0 {{1f*wire*cscale}}
 Cw_lckp lckp 0 {{2f*cscale}}
 Cw_lckn lckn 0 {{2f*cscale}}
-{ring_ic('')}
+# uic takes every node left out of .ic as 0, the supply too, when it charges the capacitors
+.ic v(vdd)={setup.vdd}
+{bias_ic(point, '')}
+{ring_ic(point, '', 'vcm')}
 .options rshunt=1e10
 .control
 set wr_singlescale
 set wr_vecnames
 save v(ck)
-tran 1p {stop:.4g} 0 2p
+tran 1p {stop:.4g} 0 2p uic
 wrdata {table} v(ck)
 echo {common.DONE}
 .endc
@@ -93,29 +144,21 @@ echo {common.DONE}
 """
 
 
-def ring_ic(parent):
-    """Initial conditions of the ring, whose instance is xvco inside parent ('' at the top)."""
-    inside = [(f"{parent}xvco.{node}", level) for node, level in RING_IC_NODES]
-    ports = [(f"{parent}{node}", level) for node, level in RING_IC_PORTS]
-    return ".ic " + " ".join(f"v({node})={level * 0.7:.3g}" for node, level in inside + ports)
-
-
-def ring_frequency(setup, kit, band, dac):
+def ring_frequency(setup, kit, point, band, dac):
     name = f"ring_b{band}_d{dac}"
     table = setup.dir / f"{name}.txt"
-    text = run_ngspice(ring_deck(setup, kit, band, dac, 5e-9, table.name), setup.dir / f"{name}.sp")
+    run_ngspice(ring_deck(setup, kit, point, band, dac, RING_STOP, table.name), setup.dir / f"{name}.sp")
     data = measure.read_table(table)
-    return measure.frequency(data["time"], data["v(ck)"], setup.vdd / 2, start=1.5e-9), common.cpu_seconds(text)
+    return measure.frequency(data["time"], data["v(ck)"], setup.vdd / 2, start=RING_STOP - RING_WINDOW)
 
 
-def preset(setup, kit):
+def preset(setup, kit, point):
     """The band whose mid-code frequency lies nearest 4 GHz, and the DAC code that gives 4 GHz there."""
-    cpu, low, high = 0.0, 0, 31
+    low, high = 0, 31
     tried = {}
     while low <= high:
         band = (low + high) // 2
-        tried[band], spent = ring_frequency(setup, kit, band, 1024)
-        cpu += spent
+        tried[band] = ring_frequency(setup, kit, point, band, 1024)
         if tried[band] > F_TARGET:
             low = band + 1
         else:
@@ -123,18 +166,16 @@ def preset(setup, kit):
     band = min(tried, key=lambda one: abs(math.log(tried[one] / F_TARGET)))
     codes = {1024: tried[band]}
     for code in (768, 1280):
-        codes[code], spent = ring_frequency(setup, kit, band, code)
-        cpu += spent
+        codes[code] = ring_frequency(setup, kit, point, band, code)
     slope = (codes[1280] - codes[768]) / 512
     if slope <= 0:
         raise BenchError(f"the DAC does not raise the frequency at band {band}: {codes}")
     code = int(round(1024 + (F_TARGET - codes[1024]) / slope))
     if not 0 < code < 2047:
         raise BenchError(f"band {band} reaches 4 GHz only outside the DAC's range (code {code})")
-    found, spent = ring_frequency(setup, kit, band, code)
-    cpu += spent
+    found = ring_frequency(setup, kit, point, band, code)
     code = int(round(code + (F_TARGET - found) / slope))
-    return band, code, slope, cpu
+    return band, code, slope
 
 
 # THE WHOLE TRANSISTOR DECK
@@ -155,16 +196,16 @@ def loop_deck(setup, kit, first_edge, stop, table, reference):
     return f"""* cavquad closed loop, {setup.corner}
 {includes(setup, kit)}
 
-* SUPPLIES
-Vdd vdd 0 {{vdd}}
-Vdds vdds 0 {{vdd}}
+* SUPPLIES FROM REST
+Vdd vdd 0 PWL(0 0 {RAMP:.3g} {{vdd}})
+Vdds vdds 0 PWL(0 0 {RAMP:.3g} {{vdd}})
 
 * REFERENCE THROUGH 50 OHM
 {ref}
 Rref ref_src ref_in 50
 
 * LOGIC
-Vrst v_rst_n 0 PWL(0 0 1n 0 1.02n {{vdd}})
+Vrst v_rst_n 0 PWL(0 0 {RELEASE:.4g} 0 {RELEASE + 20e-12:.4g} {{vdd}})
 Vzero v_zero 0 0
 {chr(10).join(f'V{name} v_{name} 0 0' for name in LOGIC_INPUTS if name not in ('clk', 'rst_n', 'div_ck', 'early', 'duty_hi', 'quad_hi'))}
 Aclk [xip_ref_ck] [d_clk] to_logic
@@ -187,13 +228,12 @@ xip ref_in {' '.join(CONTROLS)} ck0 ck90 ck180 ck270 xip_div_ck xip_ref_ck xip_e
 * SERIALIZER LOAD ON ITS OWN SUPPLY
 {data}
 xser ck0 ck90 ck180 ck270 {serial} dout vdds 0 serializer
-{ring_ic('xip.xpll.')}
 .options rshunt=1e10
 .control
 set wr_singlescale
 set wr_vecnames
 save v({REF_NODE}) v({DIV_NODE}) v({CK_NODE}) v(ck0) i(vdd) {' '.join(f'v({name})' for name in CONTROLS[:16])}
-tran 1p {stop:.6g} 0 {MAX_STEP:.3g}
+tran 1p {stop:.6g} 0 {MAX_STEP:.3g} uic
 wrdata {table} v({REF_NODE}) v({DIV_NODE}) v({CK_NODE}) v(ck0) i(vdd) {' '.join(f'v({name})' for name in CONTROLS[:16])}
 echo {common.DONE}
 .endc
@@ -214,7 +254,7 @@ def compile_logic(setup, band, dac):
         raise BenchError(f"iverilog failed: {done.stderr.strip()[:400]}")
 
 
-def reference_delay(setup):
+def reference_delay(setup, kit):
     """From the 50 ohm source's midpoint to the reference at the detectors, with their real loads."""
     table = setup.dir / "refbuf.txt"
     deck = f"""* reference buffer delay
@@ -239,21 +279,20 @@ echo {common.DONE}
 .endc
 .end
 """
-    kit = setup.kit_cells(["DFFASRHQNx1_ASAP7_75t_R"])
     deck = deck.replace(f'.include "{setup.netlist}"', f'.include "{setup.netlist}"\n.include "{kit}"')
-    text = run_ngspice(deck, setup.dir / "refbuf.sp")
+    run_ngspice(deck, setup.dir / "refbuf.sp")
     data = measure.read_table(table)
     edges = measure.crossings(data["time"], data["v(ref)"], setup.vdd / 2)
     if edges.size == 0:
         raise BenchError("the reference buffer gave no rising edge")
-    return edges[0] - 1e-9, common.cpu_seconds(text)
+    return edges[0] - 1e-9
 
 
 def main():
     setup = common.Setup("Closed loop on transistors at one corner")
-    started = time.process_time()
-    kit = setup.kit_cells(["BUFx2_ASAP7_75t_R"])
-    band, settled, slope, cpu = preset(setup, kit)
+    kit = setup.kit_cells(ROOT / "top" / "cavquad.sp", ROOT / "benches" / "serializer.sp")
+    point = bias_point(setup) | {"vring": VRING_GUESS * setup.vdd}
+    band, settled, slope = preset(setup, kit, point)
     start_code = settled + DAC_OFFSET
     figure("preset_band", band)
     figure("preset_dac", settled)
@@ -261,15 +300,13 @@ def main():
     figure("dac_step_mhz", slope / 1e6)
     compile_logic(setup, band, start_code)
 
-    delay, spent = reference_delay(setup)
-    cpu += spent
+    delay = reference_delay(setup, kit)
     figure("refbuf_delay_ps", delay * 1e12)
 
     # Free-running divider edges fix where the first reference edge lands
     table = setup.dir / "free.txt"
     free = SETTLE_TIME + T_REF + 1e-9
-    text = run_ngspice(loop_deck(setup, kit, 0, free, table.name, False), setup.dir / "free.sp")
-    cpu += common.cpu_seconds(text)
+    run_ngspice(loop_deck(setup, kit, 0, free, table.name, False), setup.dir / "free.sp")
     data = measure.read_table(table)
     div_edges = measure.crossings(data["time"], data[f"v({DIV_NODE})"], setup.vdd / 2)
     div_edges = div_edges[div_edges > SETTLE_TIME]
@@ -281,10 +318,9 @@ def main():
 
     table = setup.dir / "loop.txt"
     stop = first_edge + CYCLES * T_REF + 0.5e-9
-    text = run_ngspice(loop_deck(setup, kit, first_edge, stop, table.name, True), setup.dir / "loop.sp")
-    cpu += common.cpu_seconds(text)
+    run_ngspice(loop_deck(setup, kit, first_edge, stop, table.name, True), setup.dir / "loop.sp")
     report(setup, measure.read_table(table), first_edge)
-    figure("cpu_s", cpu + time.process_time() - started)
+    figure("cpu_s", common.cpu_seconds())
 
 
 def report(setup, data, first_edge):

@@ -2,33 +2,33 @@
 
 * BIT SELECTION
 * Bit k is passed while ck(k) and ck(k+90) are both high, one quarter of the clock period.
-Nmps0a s0 ck0 vdds vdds pmos_lvt l=20n nfin=6 $ sized for a realistic clock load
-Nmps0b s0 ck90 vdds vdds pmos_lvt l=20n nfin=6 $ sized for a realistic clock load
+Nmps0a s0 ck0 vdds vdds pmos_lvt l=20n nfin=12 $ about 3 fF on each clock
+Nmps0b s0 ck90 vdds vdds pmos_lvt l=20n nfin=12 $ about 3 fF on each clock
 Nmps0c s0 d0 vdds vdds pmos_lvt l=20n nfin=4 $ data pull-up
-Nmns0a s0 ck0 n0a vss nmos_lvt l=20n nfin=9 $ three-high stack
-Nmns0b n0a ck90 n0b vss nmos_lvt l=20n nfin=9 $ three-high stack
-Nmns0c n0b d0 vss vss nmos_lvt l=20n nfin=9 $ data at the bottom, settled early
+Nmns0a s0 ck0 n0a vss nmos_lvt l=20n nfin=18 $ three-high stack
+Nmns0b n0a ck90 n0b vss nmos_lvt l=20n nfin=18 $ three-high stack
+Nmns0c n0b d0 vss vss nmos_lvt l=20n nfin=18 $ data at the bottom, settled early
 
-Nmps1a s1 ck90 vdds vdds pmos_lvt l=20n nfin=6 $ sized for a realistic clock load
-Nmps1b s1 ck180 vdds vdds pmos_lvt l=20n nfin=6 $ sized for a realistic clock load
+Nmps1a s1 ck90 vdds vdds pmos_lvt l=20n nfin=12 $ about 3 fF on each clock
+Nmps1b s1 ck180 vdds vdds pmos_lvt l=20n nfin=12 $ about 3 fF on each clock
 Nmps1c s1 d1 vdds vdds pmos_lvt l=20n nfin=4 $ data pull-up
-Nmns1a s1 ck90 n1a vss nmos_lvt l=20n nfin=9 $ three-high stack
-Nmns1b n1a ck180 n1b vss nmos_lvt l=20n nfin=9 $ three-high stack
-Nmns1c n1b d1 vss vss nmos_lvt l=20n nfin=9 $ data at the bottom, settled early
+Nmns1a s1 ck90 n1a vss nmos_lvt l=20n nfin=18 $ three-high stack
+Nmns1b n1a ck180 n1b vss nmos_lvt l=20n nfin=18 $ three-high stack
+Nmns1c n1b d1 vss vss nmos_lvt l=20n nfin=18 $ data at the bottom, settled early
 
-Nmps2a s2 ck180 vdds vdds pmos_lvt l=20n nfin=6 $ sized for a realistic clock load
-Nmps2b s2 ck270 vdds vdds pmos_lvt l=20n nfin=6 $ sized for a realistic clock load
+Nmps2a s2 ck180 vdds vdds pmos_lvt l=20n nfin=12 $ about 3 fF on each clock
+Nmps2b s2 ck270 vdds vdds pmos_lvt l=20n nfin=12 $ about 3 fF on each clock
 Nmps2c s2 d2 vdds vdds pmos_lvt l=20n nfin=4 $ data pull-up
-Nmns2a s2 ck180 n2a vss nmos_lvt l=20n nfin=9 $ three-high stack
-Nmns2b n2a ck270 n2b vss nmos_lvt l=20n nfin=9 $ three-high stack
-Nmns2c n2b d2 vss vss nmos_lvt l=20n nfin=9 $ data at the bottom, settled early
+Nmns2a s2 ck180 n2a vss nmos_lvt l=20n nfin=18 $ three-high stack
+Nmns2b n2a ck270 n2b vss nmos_lvt l=20n nfin=18 $ three-high stack
+Nmns2c n2b d2 vss vss nmos_lvt l=20n nfin=18 $ data at the bottom, settled early
 
-Nmps3a s3 ck270 vdds vdds pmos_lvt l=20n nfin=6 $ sized for a realistic clock load
-Nmps3b s3 ck0 vdds vdds pmos_lvt l=20n nfin=6 $ sized for a realistic clock load
+Nmps3a s3 ck270 vdds vdds pmos_lvt l=20n nfin=12 $ about 3 fF on each clock
+Nmps3b s3 ck0 vdds vdds pmos_lvt l=20n nfin=12 $ about 3 fF on each clock
 Nmps3c s3 d3 vdds vdds pmos_lvt l=20n nfin=4 $ data pull-up
-Nmns3a s3 ck270 n3a vss nmos_lvt l=20n nfin=9 $ three-high stack
-Nmns3b n3a ck0 n3b vss nmos_lvt l=20n nfin=9 $ three-high stack
-Nmns3c n3b d3 vss vss nmos_lvt l=20n nfin=9 $ data at the bottom, settled early
+Nmns3a s3 ck270 n3a vss nmos_lvt l=20n nfin=18 $ three-high stack
+Nmns3b n3a ck0 n3b vss nmos_lvt l=20n nfin=18 $ three-high stack
+Nmns3c n3b d3 vss vss nmos_lvt l=20n nfin=18 $ data at the bottom, settled early
 
 * MERGE
 Nmpm0 m s0 vdds vdds pmos_lvt l=20n nfin=4 $ one input low at a time

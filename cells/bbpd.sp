@@ -2,7 +2,7 @@
 
 * MID-RAIL REFERENCE
 Nvp vmid vmid vdd vdd pmos_lvt l=40n nfin=1 $ self-biased inverter, trips with the logic
-Nvn vmid vmid vss vss nmos_lvt l=40n nfin=1 $ matches Nvp, about 10 uA
+Nvn vmid vmid vss vss nmos_lvt l=40n nfin=1 $ matches Nvp, a few uA
 Cmid vmid vss {20f*cscale}
 
 * DIV INPUT

@@ -51,9 +51,9 @@ Nno4 ng4 icpb4 vss vss nmos_rvt l=20n nfin=1 $ parks gate low, low leakage
 * STEERING
 * An idle bank is steered into vcm rather than switched off, so its drain stays near vfine and no
 * charge is shared at the edges. The vfine and vcm switches are sized alike for that reason.
-Nsup vfine upb sp vdd pmos_slvt l=20n nfin=48 $ triode at mid supply, 50 mV at 160 uA (ss)
+Nsup vfine upb sp vdd pmos_slvt l=20n nfin=48 $ wide, gate drive is only about vdd/2
 Nsui vcm up sp vdd pmos_slvt l=20n nfin=48 $ matches the vfine switch
-Nsdn vfine dn sn vss nmos_slvt l=20n nfin=32 $ triode at mid supply, 50 mV at 160 uA (ss)
+Nsdn vfine dn sn vss nmos_slvt l=20n nfin=32 $ wide, gate drive is only about vdd/2
 Nsdi vcm dnb sn vss nmos_slvt l=20n nfin=32 $ matches the vfine switch
 
 * PROPORTIONAL FILTER

@@ -1,12 +1,12 @@
 .subckt dcd ck0 ck180 chop vdp vdn vdd vss
 
 * FILTERS
-R1a ck0 a0 {8k*rscale}
-C1a a0 vss {125f*cscale}
+R1a ck0 a0 {16k*rscale}
+C1a a0 vss {62.5f*cscale}
 R2a a0 f0 {50k*rscale}
 C2a f0 vss {20f*cscale}
-R1b ck180 a180 {8k*rscale}
-C1b a180 vss {125f*cscale}
+R1b ck180 a180 {16k*rscale}
+C1b a180 vss {62.5f*cscale}
 R2b a180 f180 {50k*rscale}
 C2b f180 vss {20f*cscale}
 

@@ -1,7 +1,7 @@
 .subckt divider ck n0 n1 n2 n3 n4 div div_ck vdd vss
 
 * PRESCALER FLIP-FLOP A, a <= nor(a, b & mc)
-Nmpa1 pa1 a vdd vdd pmos_lvt l=20n nfin=1 $ AOI pull-up, min size, 11 GHz at ss
+Nmpa1 pa1 a vdd vdd pmos_lvt l=20n nfin=1 $ AOI pull-up, min size still counts to 12.9 GHz at ss
 Nmpa2 pa2 b pa1 vdd pmos_lvt l=20n nfin=1 $ AOI pull-up
 Nmpa3 pa2 mc pa1 vdd pmos_lvt l=20n nfin=1 $ AOI pull-up
 Nmpa4 xa ck pa2 vdd pmos_lvt l=20n nfin=1 $ clock gate of input stage

@@ -1,7 +1,9 @@
 .subckt idac dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9 dac10 pbias vring vdd vss
+
 * SINK BIAS
 Nref nref pbias vdd vdd pmos_lvt l=40n nfin=2 $ one bias unit, 10 uA
-Ndiode nref nref vss vss nmos_lvt l=40n nfin=45 $ one fin of sink carries Iu/45, the LSB
+Ndiode nref nref vss vss nmos_lvt l=40n nfin=41 $ one fin of sink carries Iu/41, the LSB
+
 * BINARY SINKS
 * A cleared bit connects its sink to vring, so the current left in vring rises with the code.
 Nsink0 sink0 nref vss vss nmos_lvt l=40n nfin=1 $ LSB weight
@@ -26,6 +28,7 @@ Nsink9 sink9 nref vss vss nmos_lvt l=40n nfin=4 m=128 $ 512 LSB
 Nswitch9 sink9 dac9 vring vdd pmos_slvt l=20n nfin=16 $ on while dac9 is low, slvt for drive at vring
 Nsink10 sink10 nref vss vss nmos_lvt l=40n nfin=4 m=256 $ 1024 LSB
 Nswitch10 sink10 dac10 vring vdd pmos_slvt l=20n nfin=32 $ on while dac10 is low, slvt for drive at vring
+
 * WIRE LOADS
 Cw_nref nref vss {0.15f*wire*cscale}
 Cw_sink0 sink0 vss {0.15f*wire*cscale}

@@ -24,8 +24,8 @@ Nu1p yu qnu vdd vdd pmos_lvt l=20n nfin=2 $ restores the flip-flop edge
 Nu1n yu qnu vss vss nmos_lvt l=20n nfin=2 $ restores the flip-flop edge
 Nu2p upb yu vdd vdd pmos_lvt l=20n nfin=3 $ drives pump switch gates
 Nu2n upb yu vss vss nmos_lvt l=20n nfin=3 $ drives pump switch gates
-Nutn up vdd yu vss nmos_lvt l=20n nfin=3 $ pass gate matched to inverter delay
-Nutp up vss yu vdd pmos_lvt l=20n nfin=3 $ pass gate matched to inverter delay
+Nutn up vdd yu vss nmos_lvt l=20n nfin=2 $ pass gate, sized to match inverter delay
+Nutp up vss yu vdd pmos_lvt l=20n nfin=2 $ pass gate, sized to match inverter delay
 Nulap upb up vdd vdd pmos_lvt l=20n nfin=1 $ weak crossing latch
 Nulan upb up vss vss nmos_lvt l=20n nfin=1 $ weak crossing latch
 Nulbp up upb vdd vdd pmos_lvt l=20n nfin=1 $ weak crossing latch
@@ -36,8 +36,8 @@ Nd1pa yd qnd vdd vdd pmos_lvt l=20n nfin=2 $ restores the flip-flop edge
 Nd1na yd qnd vss vss nmos_lvt l=20n nfin=2 $ restores the flip-flop edge
 Nd2pa dnb yd vdd vdd pmos_lvt l=20n nfin=3 $ drives pump switch gates
 Nd2na dnb yd vss vss nmos_lvt l=20n nfin=3 $ drives pump switch gates
-Ndtn dn vdd yd vss nmos_lvt l=20n nfin=3 $ pass gate matched to inverter delay
-Ndtp dn vss yd vdd pmos_lvt l=20n nfin=3 $ pass gate matched to inverter delay
+Ndtn dn vdd yd vss nmos_lvt l=20n nfin=2 $ pass gate, sized to match inverter delay
+Ndtp dn vss yd vdd pmos_lvt l=20n nfin=2 $ pass gate, sized to match inverter delay
 Ndlap dnb dn vdd vdd pmos_lvt l=20n nfin=1 $ weak crossing latch
 Ndlan dnb dn vss vss nmos_lvt l=20n nfin=1 $ weak crossing latch
 Ndlbp dn dnb vdd vdd pmos_lvt l=20n nfin=1 $ weak crossing latch

@@ -44,6 +44,8 @@ Nmnwb x b nb vss nmos_slvt l=20n nfin=3 $ switch, slvt for headroom
 Cx x vss {20f*cscale}
 
 * SELF-BIASED INVERTER
+* Rf*Cc is kept near 1 ns so that the chain settles within two reference cycles after a trim step.
+* A longer constant lowers the plateau droop, and with it the residue, but delays the trim decisions.
 Cc x xi {4f*cscale}
 Rf y xi {250k*rscale}
 Nmpi y xi vdd vdd pmos_lvt l=20n nfin=2 $ gain stage, crowbar kept low

@@ -1,38 +1,39 @@
 .subckt qed ck1p ck2p vqp vqn vdd vss
 
 * COMPLEMENTS
-Nap ck1n ck1p vdd vdd pmos_lvt l=20n nfin=1 $ same on both inputs
-Nan ck1n ck1p vss vss nmos_lvt l=20n nfin=1 $ same on both inputs
-Nbp ck2n ck2p vdd vdd pmos_lvt l=20n nfin=1 $ same on both inputs
-Nbn ck2n ck2p vss vss nmos_lvt l=20n nfin=1 $ same on both inputs
+Nap ck1n ck1p vdd vdd pmos_lvt l=20n nfin=2 $ same on both inputs, drives four gates
+Nan ck1n ck1p vss vss nmos_lvt l=20n nfin=2 $ same on both inputs, drives four gates
+Nbp ck2n ck2p vdd vdd pmos_lvt l=20n nfin=2 $ same on both inputs, drives four gates
+Nbn ck2n ck2p vss vss nmos_lvt l=20n nfin=2 $ same on both inputs, drives four gates
 
 * XOR
-Nxp1 xm ck1p vdd vdd pmos_lvt l=20n nfin=1 $ high when the inputs differ
-Nxp2 xm ck2p vdd vdd pmos_lvt l=20n nfin=1 $ high when the inputs differ
-Nxp3 xo ck1n xm vdd pmos_lvt l=20n nfin=1 $ high when the inputs differ
-Nxp4 xo ck2n xm vdd pmos_lvt l=20n nfin=1 $ high when the inputs differ
-Nxn1 xo ck1p xs1 vss nmos_lvt l=20n nfin=1 $ low when both are high
-Nxn2 xs1 ck2p vss vss nmos_lvt l=20n nfin=1 $ low when both are high
-Nxn3 xo ck1n xs2 vss nmos_lvt l=20n nfin=1 $ low when both are low
-Nxn4 xs2 ck2n vss vss nmos_lvt l=20n nfin=1 $ low when both are low
+* Three fins keep the on-resistance well below the 16k filter resistor, which sets the pole.
+Nxp1 xm ck1p vdd vdd pmos_lvt l=20n nfin=3 $ pull-up when the inputs differ
+Nxp2 xm ck2p vdd vdd pmos_lvt l=20n nfin=3 $ pull-up when the inputs differ
+Nxp3 xo ck1n xm vdd pmos_lvt l=20n nfin=3 $ pull-up when the inputs differ
+Nxp4 xo ck2n xm vdd pmos_lvt l=20n nfin=3 $ pull-up when the inputs differ
+Nxn1 xo ck1p xs1 vss nmos_lvt l=20n nfin=3 $ pull-down when both are high
+Nxn2 xs1 ck2p vss vss nmos_lvt l=20n nfin=3 $ pull-down when both are high
+Nxn3 xo ck1n xs2 vss nmos_lvt l=20n nfin=3 $ pull-down when both are low
+Nxn4 xs2 ck2n vss vss nmos_lvt l=20n nfin=3 $ pull-down when both are low
 
 * XNOR
-Nyp1 ym ck1p vdd vdd pmos_lvt l=20n nfin=1 $ same gate as the XOR
-Nyp2 ym ck2n vdd vdd pmos_lvt l=20n nfin=1 $ same gate as the XOR
-Nyp3 yo ck1n ym vdd pmos_lvt l=20n nfin=1 $ same gate as the XOR
-Nyp4 yo ck2p ym vdd pmos_lvt l=20n nfin=1 $ same gate as the XOR
-Nyn1 yo ck2n ys1 vss nmos_lvt l=20n nfin=1 $ stack order mirrors the XOR
-Nyn2 ys1 ck1p vss vss nmos_lvt l=20n nfin=1 $ stack order mirrors the XOR
-Nyn3 yo ck2p ys2 vss nmos_lvt l=20n nfin=1 $ stack order mirrors the XOR
-Nyn4 ys2 ck1n vss vss nmos_lvt l=20n nfin=1 $ stack order mirrors the XOR
+Nyp1 ym ck1p vdd vdd pmos_lvt l=20n nfin=3 $ same as the XOR
+Nyp2 ym ck2n vdd vdd pmos_lvt l=20n nfin=3 $ same as the XOR
+Nyp3 yo ck1n ym vdd pmos_lvt l=20n nfin=3 $ same as the XOR
+Nyp4 yo ck2p ym vdd pmos_lvt l=20n nfin=3 $ same as the XOR
+Nyn1 yo ck2n ys1 vss nmos_lvt l=20n nfin=3 $ stack order mirrors the XOR
+Nyn2 ys1 ck1p vss vss nmos_lvt l=20n nfin=3 $ stack order mirrors the XOR
+Nyn3 yo ck2p ys2 vss nmos_lvt l=20n nfin=3 $ stack order mirrors the XOR
+Nyn4 ys2 ck1n vss vss nmos_lvt l=20n nfin=3 $ stack order mirrors the XOR
 
 * FILTERS
-R1x xo ax {8k*rscale}
-C1x ax vss {125f*cscale}
+R1x xo ax {16k*rscale}
+C1x ax vss {62.5f*cscale}
 R2x ax vqp {50k*rscale}
 C2x vqp vss {20f*cscale}
-R1y yo ay {8k*rscale}
-C1y ay vss {125f*cscale}
+R1y yo ay {16k*rscale}
+C1y ay vss {62.5f*cscale}
 R2y ay vqn {50k*rscale}
 C2y vqn vss {20f*cscale}
 

@@ -52,46 +52,46 @@ Ndummyn n1 vss vss vss nmos_lvt l=20n nfin=192 $ matches the kick load on p1
 Ndummyp p2 vss vss vss nmos_lvt l=20n nfin=192 $ matches the kick load on n2
 
 * BAND CAPACITORS
-Nb0p1 band0 p1 band0 vdd pmos_lvt l=100n nfin=15 $ 15 fins for band0, long for a high on/off ratio
-Nb0n1 band0 n1 band0 vdd pmos_lvt l=100n nfin=15 $ 15 fins for band0, long for a high on/off ratio
-Nb0p2 band0 p2 band0 vdd pmos_lvt l=100n nfin=15 $ 15 fins for band0, long for a high on/off ratio
-Nb0n2 band0 n2 band0 vdd pmos_lvt l=100n nfin=15 $ 15 fins for band0, long for a high on/off ratio
-Nb0p3 band0 p3 band0 vdd pmos_lvt l=100n nfin=15 $ 15 fins for band0, long for a high on/off ratio
-Nb0n3 band0 n3 band0 vdd pmos_lvt l=100n nfin=15 $ 15 fins for band0, long for a high on/off ratio
-Nb0ckp band0 ckp band0 vdd pmos_lvt l=100n nfin=15 $ 15 fins for band0, long for a high on/off ratio
-Nb0ckn band0 ckn band0 vdd pmos_lvt l=100n nfin=15 $ 15 fins for band0, long for a high on/off ratio
-Nb1p1 band1 p1 band1 vdd pmos_lvt l=100n nfin=31 $ 31 fins for band1, long for a high on/off ratio
-Nb1n1 band1 n1 band1 vdd pmos_lvt l=100n nfin=31 $ 31 fins for band1, long for a high on/off ratio
-Nb1p2 band1 p2 band1 vdd pmos_lvt l=100n nfin=31 $ 31 fins for band1, long for a high on/off ratio
-Nb1n2 band1 n2 band1 vdd pmos_lvt l=100n nfin=31 $ 31 fins for band1, long for a high on/off ratio
-Nb1p3 band1 p3 band1 vdd pmos_lvt l=100n nfin=31 $ 31 fins for band1, long for a high on/off ratio
-Nb1n3 band1 n3 band1 vdd pmos_lvt l=100n nfin=31 $ 31 fins for band1, long for a high on/off ratio
-Nb1ckp band1 ckp band1 vdd pmos_lvt l=100n nfin=31 $ 31 fins for band1, long for a high on/off ratio
-Nb1ckn band1 ckn band1 vdd pmos_lvt l=100n nfin=31 $ 31 fins for band1, long for a high on/off ratio
-Nb2p1 band2 p1 band2 vdd pmos_lvt l=100n nfin=61 $ 61 fins for band2, long for a high on/off ratio
-Nb2n1 band2 n1 band2 vdd pmos_lvt l=100n nfin=61 $ 61 fins for band2, long for a high on/off ratio
-Nb2p2 band2 p2 band2 vdd pmos_lvt l=100n nfin=61 $ 61 fins for band2, long for a high on/off ratio
-Nb2n2 band2 n2 band2 vdd pmos_lvt l=100n nfin=61 $ 61 fins for band2, long for a high on/off ratio
-Nb2p3 band2 p3 band2 vdd pmos_lvt l=100n nfin=61 $ 61 fins for band2, long for a high on/off ratio
-Nb2n3 band2 n3 band2 vdd pmos_lvt l=100n nfin=61 $ 61 fins for band2, long for a high on/off ratio
-Nb2ckp band2 ckp band2 vdd pmos_lvt l=100n nfin=61 $ 61 fins for band2, long for a high on/off ratio
-Nb2ckn band2 ckn band2 vdd pmos_lvt l=100n nfin=61 $ 61 fins for band2, long for a high on/off ratio
-Nb3p1 band3 p1 band3 vdd pmos_lvt l=100n nfin=121 $ 121 fins for band3, long for a high on/off ratio
-Nb3n1 band3 n1 band3 vdd pmos_lvt l=100n nfin=121 $ 121 fins for band3, long for a high on/off ratio
-Nb3p2 band3 p2 band3 vdd pmos_lvt l=100n nfin=121 $ 121 fins for band3, long for a high on/off ratio
-Nb3n2 band3 n2 band3 vdd pmos_lvt l=100n nfin=121 $ 121 fins for band3, long for a high on/off ratio
-Nb3p3 band3 p3 band3 vdd pmos_lvt l=100n nfin=121 $ 121 fins for band3, long for a high on/off ratio
-Nb3n3 band3 n3 band3 vdd pmos_lvt l=100n nfin=121 $ 121 fins for band3, long for a high on/off ratio
-Nb3ckp band3 ckp band3 vdd pmos_lvt l=100n nfin=121 $ 121 fins for band3, long for a high on/off ratio
-Nb3ckn band3 ckn band3 vdd pmos_lvt l=100n nfin=121 $ 121 fins for band3, long for a high on/off ratio
-Nb4p1 band4 p1 band4 vdd pmos_lvt l=100n nfin=242 $ 242 fins for band4, long for a high on/off ratio
-Nb4n1 band4 n1 band4 vdd pmos_lvt l=100n nfin=242 $ 242 fins for band4, long for a high on/off ratio
-Nb4p2 band4 p2 band4 vdd pmos_lvt l=100n nfin=242 $ 242 fins for band4, long for a high on/off ratio
-Nb4n2 band4 n2 band4 vdd pmos_lvt l=100n nfin=242 $ 242 fins for band4, long for a high on/off ratio
-Nb4p3 band4 p3 band4 vdd pmos_lvt l=100n nfin=242 $ 242 fins for band4, long for a high on/off ratio
-Nb4n3 band4 n3 band4 vdd pmos_lvt l=100n nfin=242 $ 242 fins for band4, long for a high on/off ratio
-Nb4ckp band4 ckp band4 vdd pmos_lvt l=100n nfin=242 $ 242 fins for band4, long for a high on/off ratio
-Nb4ckn band4 ckn band4 vdd pmos_lvt l=100n nfin=242 $ 242 fins for band4, long for a high on/off ratio
+Nb0p1 band0 p1 band0 vdd pmos_lvt l=100n nfin=14 $ 14 fins for band0, long for a high on/off ratio
+Nb0n1 band0 n1 band0 vdd pmos_lvt l=100n nfin=14 $ 14 fins for band0, long for a high on/off ratio
+Nb0p2 band0 p2 band0 vdd pmos_lvt l=100n nfin=14 $ 14 fins for band0, long for a high on/off ratio
+Nb0n2 band0 n2 band0 vdd pmos_lvt l=100n nfin=14 $ 14 fins for band0, long for a high on/off ratio
+Nb0p3 band0 p3 band0 vdd pmos_lvt l=100n nfin=14 $ 14 fins for band0, long for a high on/off ratio
+Nb0n3 band0 n3 band0 vdd pmos_lvt l=100n nfin=14 $ 14 fins for band0, long for a high on/off ratio
+Nb0ckp band0 ckp band0 vdd pmos_lvt l=100n nfin=14 $ 14 fins for band0, long for a high on/off ratio
+Nb0ckn band0 ckn band0 vdd pmos_lvt l=100n nfin=14 $ 14 fins for band0, long for a high on/off ratio
+Nb1p1 band1 p1 band1 vdd pmos_lvt l=100n nfin=28 $ 28 fins for band1, long for a high on/off ratio
+Nb1n1 band1 n1 band1 vdd pmos_lvt l=100n nfin=28 $ 28 fins for band1, long for a high on/off ratio
+Nb1p2 band1 p2 band1 vdd pmos_lvt l=100n nfin=28 $ 28 fins for band1, long for a high on/off ratio
+Nb1n2 band1 n2 band1 vdd pmos_lvt l=100n nfin=28 $ 28 fins for band1, long for a high on/off ratio
+Nb1p3 band1 p3 band1 vdd pmos_lvt l=100n nfin=28 $ 28 fins for band1, long for a high on/off ratio
+Nb1n3 band1 n3 band1 vdd pmos_lvt l=100n nfin=28 $ 28 fins for band1, long for a high on/off ratio
+Nb1ckp band1 ckp band1 vdd pmos_lvt l=100n nfin=28 $ 28 fins for band1, long for a high on/off ratio
+Nb1ckn band1 ckn band1 vdd pmos_lvt l=100n nfin=28 $ 28 fins for band1, long for a high on/off ratio
+Nb2p1 band2 p1 band2 vdd pmos_lvt l=100n nfin=57 $ 57 fins for band2, long for a high on/off ratio
+Nb2n1 band2 n1 band2 vdd pmos_lvt l=100n nfin=57 $ 57 fins for band2, long for a high on/off ratio
+Nb2p2 band2 p2 band2 vdd pmos_lvt l=100n nfin=57 $ 57 fins for band2, long for a high on/off ratio
+Nb2n2 band2 n2 band2 vdd pmos_lvt l=100n nfin=57 $ 57 fins for band2, long for a high on/off ratio
+Nb2p3 band2 p3 band2 vdd pmos_lvt l=100n nfin=57 $ 57 fins for band2, long for a high on/off ratio
+Nb2n3 band2 n3 band2 vdd pmos_lvt l=100n nfin=57 $ 57 fins for band2, long for a high on/off ratio
+Nb2ckp band2 ckp band2 vdd pmos_lvt l=100n nfin=57 $ 57 fins for band2, long for a high on/off ratio
+Nb2ckn band2 ckn band2 vdd pmos_lvt l=100n nfin=57 $ 57 fins for band2, long for a high on/off ratio
+Nb3p1 band3 p1 band3 vdd pmos_lvt l=100n nfin=114 $ 114 fins for band3, long for a high on/off ratio
+Nb3n1 band3 n1 band3 vdd pmos_lvt l=100n nfin=114 $ 114 fins for band3, long for a high on/off ratio
+Nb3p2 band3 p2 band3 vdd pmos_lvt l=100n nfin=114 $ 114 fins for band3, long for a high on/off ratio
+Nb3n2 band3 n2 band3 vdd pmos_lvt l=100n nfin=114 $ 114 fins for band3, long for a high on/off ratio
+Nb3p3 band3 p3 band3 vdd pmos_lvt l=100n nfin=114 $ 114 fins for band3, long for a high on/off ratio
+Nb3n3 band3 n3 band3 vdd pmos_lvt l=100n nfin=114 $ 114 fins for band3, long for a high on/off ratio
+Nb3ckp band3 ckp band3 vdd pmos_lvt l=100n nfin=114 $ 114 fins for band3, long for a high on/off ratio
+Nb3ckn band3 ckn band3 vdd pmos_lvt l=100n nfin=114 $ 114 fins for band3, long for a high on/off ratio
+Nb4p1 band4 p1 band4 vdd pmos_lvt l=100n nfin=228 $ 228 fins for band4, long for a high on/off ratio
+Nb4n1 band4 n1 band4 vdd pmos_lvt l=100n nfin=228 $ 228 fins for band4, long for a high on/off ratio
+Nb4p2 band4 p2 band4 vdd pmos_lvt l=100n nfin=228 $ 228 fins for band4, long for a high on/off ratio
+Nb4n2 band4 n2 band4 vdd pmos_lvt l=100n nfin=228 $ 228 fins for band4, long for a high on/off ratio
+Nb4p3 band4 p3 band4 vdd pmos_lvt l=100n nfin=228 $ 228 fins for band4, long for a high on/off ratio
+Nb4n3 band4 n3 band4 vdd pmos_lvt l=100n nfin=228 $ 228 fins for band4, long for a high on/off ratio
+Nb4ckp band4 ckp band4 vdd pmos_lvt l=100n nfin=228 $ 228 fins for band4, long for a high on/off ratio
+Nb4ckn band4 ckn band4 vdd pmos_lvt l=100n nfin=228 $ 228 fins for band4, long for a high on/off ratio
 
 * FIXED LOAD AND DECOUPLING
 Nfixp1 vdd p1 vdd vdd pmos_lvt l=100n nfin=128 $ holds band 0 near 6 GHz

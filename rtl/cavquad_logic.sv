@@ -87,10 +87,9 @@ module cavquad_logic #(
   localparam logic [10:0] START_CODE = WARM ? DAC0 : CENTRE;
 
   function automatic logic [1:0] pi_default(input logic [4:0] ratio);
-    if (ratio <= 5'd14)      return 2'd3;
-    else if (ratio <= 5'd16) return 2'd2;
-    else if (ratio <= 5'd18) return 2'd1;
-    else                     return 2'd0;
+    if (ratio <= 5'd14)      return 2'd0;
+    else if (ratio <= 5'd16) return 2'd1;
+    else                     return 2'd2;
   endfunction
 
   // RESETS
@@ -706,7 +705,8 @@ module cavquad_logic #(
   assign pi_i     = pi_code;
   assign chop     = chop_q;
   assign cmp_ck   = cmp_ck_q;
-  assign settle   = settle_q;
+  // The bias filter is bypassed while reset is applied, before the clock has released the synchroniser.
+  assign settle   = settle_q | !rst_n;
   assign lock     = lock_q && !ref_lost;
   assign lol      = lol_flag || ref_lost;
   assign cal_done = done_flag;

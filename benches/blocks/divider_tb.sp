@@ -85,7 +85,8 @@ foreach nv 13 14 15 16 17 18 19
   let t2 = edges[1]
   meas tran tf when v(div)=$&vh fall=1 td=$&t2
   let tc0 = -1
-  meas tran tc0 when v(ck)=$&vh rise=1
+  let tsearch = t2 - 0.9 * tck
+  meas tran tc0 when v(ck)=$&vh rise=1 td=$&tsearch
   let iavg = 0
   let t6 = edges[5]
   meas tran iavg avg i(vddd) from=$&t2 to=$&t6
@@ -94,9 +95,13 @@ foreach nv 13 14 15 16 17 18 19
     quit 1
   end
   let duty = 100 * (tf - t2) / (edges[2] - t2)
-  let delay = t2 - tc0 - floor((t2 - tc0) / tck + 0.001) * tck
+  let delay = t2 - tc0
   let power = -iavg * v(vdd)[0]
-  echo RESULT N=$nv duty=$&duty % delay_ps=$&delay power_W=$&power
+  echo RESULT N=$nv duty=$&duty % delay=$&delay s power=$&power W
+  if delay <= 0 or delay >= tck
+    echo FAIL N=$nv ck to div delay not within one clock period
+    let fails = fails + 1
+  end
   if duty < 40 or duty > 60
     echo FAIL N=$nv duty outside 40 to 60 %
     let fails = fails + 1

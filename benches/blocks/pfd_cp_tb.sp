@@ -1,7 +1,7 @@
 pfd_cp_tb: phase detector and charge pump, charge transfer and pump currents
 * The corner header (models, .temp, vdd, rscale, cscale, wire) is placed ahead of this deck.
 .param vdd=0.7 rscale=1 cscale=1 wire=1
-.param tref=4n tfirst=1n estart=-140p estep=20p rpin=1m
+.param tref=4n tfirst=1n estart=-140p estep=20p rpin=1
 .include ../../build/kit/asap7_cells.sp
 .include ../../cells/pfd.sp
 .include ../../cells/cp.sp
@@ -18,10 +18,10 @@ Vcm vcm 0 {vdd/2}
 * div runs estep slower than ref, so the phase error steps by estep every cycle from estart.
 Vref_src ref_src 0 pulse(0 {vdd} {tfirst} 20p 20p {tref/2-20p} {tref})
 Vdiv_src div_src 0 pulse(0 {vdd} {tfirst+estart} 20p 20p {tref/2-20p} {tref+estep})
-Xref_buf 0 vdd ref_src ref_drv BUFx2_ASAP7_75t_R
-Xdiv_buf 0 vdd div_src div_drv BUFx2_ASAP7_75t_R
-Vref_sense ref_drv ref 0
-Vdiv_sense div_drv div 0
+* A 10 ohm source resistance carries each input's charge; the net's wire load is left off so that the
+* measured charge is the detector's own.
+Rref_sense ref_src ref 10
+Rdiv_sense div_src div 10
 
 * DETECTOR AND PUMP
 Xpfd ref div up upb dn dnb vdd 0 pfd
@@ -36,29 +36,29 @@ Vc4 c4 0 {vdd}
 Vpin_sense vfine pin 0
 Rpin pin vcm {rpin}
 
-* STATIC PUMP FOR CURRENT SWEEPS
-Xcps sup supb sdn sdnb s0 s1 s2 s3 s4 pbias nbias sfine vcm vdd 0 cp
-Vsup sup 0 0
-Vsupb supb 0 {vdd}
-Vsdn sdn 0 0
-Vsdnb sdnb 0 {vdd}
+* STATIC PUMPS FOR CURRENT SWEEPS
+* Three copies share the code and the output voltage: one idle, one sourcing, one sinking.
+Xcp_idle 0 vdd 0 vdd s0 s1 s2 s3 s4 pbias nbias fidle vcm vdd 0 cp
+Xcp_up vdd 0 0 vdd s0 s1 s2 s3 s4 pbias nbias fup vcm vdd 0 cp
+Xcp_dn 0 vdd vdd 0 s0 s1 s2 s3 s4 pbias nbias fdn vcm vdd 0 cp
 Vs0 s0 0 0
 Vs1 s1 0 0
 Vs2 s2 0 0
 Vs3 s3 0 0
 Vs4 s4 0 {vdd}
-Vsfine sfine vcm 0
+Vsweep sweep vcm 0
+Vidle_sense fidle sweep 0
+Vup_sense fup sweep 0
+Vdn_sense fdn sweep 0
 
 * WIRE LOADS
-Cw_ref ref_drv 0 {1f*wire*cscale}
-Cw_div div_drv 0 {1f*wire*cscale}
 Cw_up up 0 {1f*wire*cscale}
 Cw_upb upb 0 {1f*wire*cscale}
 Cw_dn dn 0 {1f*wire*cscale}
 Cw_dnb dnb 0 {1f*wire*cscale}
 Cw_vfine vfine 0 {1f*wire*cscale}
 
-.options method=trap rshunt=1e12
+.options method=trap
 
 .control
 * Every figure is kept in a shell variable; the final block counts the ones that arrived and the run
@@ -85,24 +85,10 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   alter vs2 dc = $&bit2
   alter vs3 dc = $&bit3
   alter vs4 dc = $&bit4
-  alter vsup dc = 0
-  alter vsupb dc = $vh
-  alter vsdn dc = 0
-  alter vsdnb dc = $vh
   op
-  let ioffk = i(vsfine)
-  set ioff = "$&ioffk"
-  alter vsup dc = $vh
-  alter vsupb dc = 0
-  op
-  let iupk = i(vsfine) - $ioff
+  let iupk = i(vup_sense) - i(vidle_sense)
+  let idnk = i(vidle_sense) - i(vdn_sense)
   set iup = "$&iupk"
-  alter vsup dc = 0
-  alter vsupb dc = $vh
-  alter vsdn dc = $vh
-  alter vsdnb dc = 0
-  op
-  let idnk = $ioff - i(vsfine)
   let iupua = $iup*1e6
   let idnua = idnk*1e6
   let mism = 200*($iup - idnk)/($iup + idnk + 1e-15)
@@ -128,26 +114,10 @@ alter vs1 dc = 0
 alter vs2 dc = 0
 alter vs3 dc = 0
 alter vs4 dc = $vh
-alter vsup dc = 0
-alter vsupb dc = $vh
-alter vsdn dc = 0
-alter vsdnb dc = $vh
-dc vsfine -0.15 0.15 0.01
-let ioffv = i(vsfine)
-alter vsup dc = $vh
-alter vsupb dc = 0
-dc vsfine -0.15 0.15 0.01
-let iupv = i(vsfine) - dc1.ioffv
-alter vsup dc = 0
-alter vsupb dc = $vh
-alter vsdn dc = $vh
-alter vsdnb dc = 0
-dc vsfine -0.15 0.15 0.01
-let idnv = dc1.ioffv - i(vsfine)
-let iupv = dc2.iupv
-let offset = v(sfine) - v(vcm)
-alter vsdn dc = 0
-alter vsdnb dc = $vh
+dc vsweep -0.15 0.15 0.01
+let iupv = i(vup_sense) - i(vidle_sense)
+let idnv = i(vidle_sense) - i(vdn_sense)
+let offset = v(sweep) - v(vcm)
 let npts = length(offset)
 let jj = 0
 let iupmid = iupv[15]
@@ -266,18 +236,20 @@ let tdr = sentinel
 let trr = sentinel
 meas tran tdr when v(div)=$half rise=1 td=0
 meas tran trr when v(ref)=$half rise=1 td=0
+let idiv = (v(div_src) - v(div))/10
+let iref = (v(ref_src) - v(ref))/10
 let ta = tdr - 60p
 let tb = tdr + 60p
-meas tran qdr integ i(vdiv_sense) from=$&ta to=$&tb
+meas tran qdr integ idiv from=$&ta to=$&tb
 let ta = trr - 60p
 let tb = trr + 60p
-meas tran qrr integ i(vref_sense) from=$&ta to=$&tb
+meas tran qrr integ iref from=$&ta to=$&tb
 let ta = tdr + tref/2 - 60p
 let tb = tdr + tref/2 + 60p
-meas tran qdf integ i(vdiv_sense) from=$&ta to=$&tb
+meas tran qdf integ idiv from=$&ta to=$&tb
 let ta = trr + tref/2 - 60p
 let tb = trr + tref/2 + 60p
-meas tran qrf integ i(vref_sense) from=$&ta to=$&tb
+meas tran qrf integ iref from=$&ta to=$&tb
 if tdr < 1 and trr < 1 and abs(qdr) < 1 and abs(qrr) < 1 and abs(qdf) < 1 and abs(qrf) < 1
   let cdr = qdr/$vh*1e15
   let cdf = -qdf/$vh*1e15
@@ -324,7 +296,7 @@ let ex = errs[2,12]
 let qy = qnet[2,12]
 let exm = mean(ex)
 let qym = mean(qy)
-let slope = sum((ex - exm)*(qy - qym))/sum((ex - exm)*(ex - exm))
+let slope = mean((ex - exm)*(qy - qym))/mean((ex - exm)*(ex - exm))
 let icept = qym - slope*exm
 let resid = qy - (icept + slope*ex)
 let rmax = vecmax(abs(resid))*1e15
@@ -350,9 +322,10 @@ let t2 = t1 + 4n
 let vmax = 1e30
 let vmin = 1e30
 let vavg = 1e30
-meas tran vmax max v(vfine,vcm) from=$&t1 to=$&t2
-meas tran vmin min v(vfine,vcm) from=$&t1 to=$&t2
-meas tran vavg avg v(vfine,vcm) from=$&t1 to=$&t2
+let vdev = v(vfine) - v(vcm)
+meas tran vmax max vdev from=$&t1 to=$&t2
+meas tran vmin min vdev from=$&t1 to=$&t2
+meas tran vavg avg vdev from=$&t1 to=$&t2
 if vmax < 1 and vmin < 1 and vavg < 1
   let ripple = (vmax - vmin)*1e3
   let vmean = vavg*1e6

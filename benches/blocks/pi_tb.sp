@@ -102,6 +102,7 @@ Cdout dout 0 4f
 tran 1p 1.2000e-08 0 1p
 let vsup = mean(v(vdd))
 let vh = vsup/2
+echo supply V: $&vsup
 let period = 2.5000e-10
 let tstart = 8.4000e-09
 

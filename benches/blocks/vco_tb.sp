@@ -7,7 +7,7 @@ Ring oscillator testbench: start from rest, one band and DAC code, ck frequency 
 
 .temp 25
 .param vdd=0.7 rscale=1 cscale=1 wire=1
-.param band=10 code=1024 dvfine=0
+.param band=16 code=1100 dvfine=0
 .param b0={band-2*floor(band/2)} b1={floor(band/2)-2*floor(band/4)} b2={floor(band/4)-2*floor(band/8)}
 .param b3={floor(band/8)-2*floor(band/16)} b4={floor(band/16)-2*floor(band/32)}
 
@@ -19,14 +19,14 @@ Vmeter_buf vdd vdd_buf 0
 Xbias pbias nbias vcm vdd 0 bias
 
 * CONTROLS
-* Levels rise with the supply; settle is held until 8 ns, so the ring starts from its reset state.
+* Levels rise with the supply; settle is held until 12 ns, after the bias has settled, so the ring starts from its reset state.
 Vband0 band0 0 pwl(0 0 1n {b0*vdd})
 Vband1 band1 0 pwl(0 0 1n {b1*vdd})
 Vband2 band2 0 pwl(0 0 1n {b2*vdd})
 Vband3 band3 0 pwl(0 0 1n {b3*vdd})
 Vband4 band4 0 pwl(0 0 1n {b4*vdd})
 Vdac_level dac_level 0 pwl(0 0 1n {vdd})
-Vsettle settle 0 pwl(0 0 1n {vdd} 8n {vdd} 8.01n 0)
+Vsettle settle 0 pwl(0 0 1n {vdd} 12n {vdd} 12.01n 0)
 Efine vfine fine_offset vcm 0 1
 Vfine fine_offset 0 {dvfine}
 Rdac0 dac0 dac_level {1/(floor(code/1)-2*floor(code/2)+1e-9)}
@@ -65,13 +65,13 @@ Cw_ckp ckp 0 {1f*wire*cscale}
 Cw_ckn ckn 0 {1f*wire*cscale}
 Cw_ck ck 0 {1f*wire*cscale}
 
-.tran 2p 12n 0 2p uic
+.tran 2p 18n 0 2p uic
 .options method=trap
-.meas tran t_first when v(ck)={vdd/2} rise=1 td=10n
-.meas tran t_last when v(ck)={vdd/2} rise=9 td=10n
+.meas tran t_first when v(ck)={vdd/2} rise=1 td=14n
+.meas tran t_last when v(ck)={vdd/2} rise=9 td=14n
 .meas tran f_ghz param='8/(t_last-t_first)/1g'
-.meas tran vring_avg avg v(vring) from=10n to=12n
-.meas tran p_vco_mw avg par('-i(vmeter_vco)*vdd*1e3') from=10n to=12n
-.meas tran p_dac_mw avg par('-i(vmeter_dac)*vdd*1e3') from=10n to=12n
-.meas tran p_buf_mw avg par('-i(vmeter_buf)*vdd*1e3') from=10n to=12n
+.meas tran vring_avg avg v(vring) from=14n to=18n
+.meas tran p_vco_mw avg par('i(vmeter_vco)*vdd*1e3') from=14n to=18n
+.meas tran p_dac_mw avg par('i(vmeter_dac)*vdd*1e3') from=14n to=18n
+.meas tran p_buf_mw avg par('i(vmeter_buf)*vdd*1e3') from=14n to=18n
 .end

@@ -9,7 +9,7 @@ The register port is synchronous to the reference clock (ref_ck, on the `clk` pi
 | 0x0 | ctrl | [0] start, [1] band override, [2] dac override, [3] dcc override, [4] dly override | 0 | R/W, start reads 0 | start = 1 restarts the sequencer. An override drives the output from the written value. |
 | 0x1 | n | [4:0] | 16 | R/W | Divider ratio N. Only 13 to 19 is accepted. |
 | 0x2 | icp | [4:0] | 16 | R/W | Pump current in units of Iu. Reloaded with N when n is accepted. |
-| 0x3 | pi_i | [1:0] | 2 | R/W | Interpolator current. Reloaded from N when n is accepted. |
+| 0x3 | pi_i | [1:0] | 1 | R/W | Interpolator current. Reloaded from N when n is accepted. |
 | 0x4 | ki01 | [3:0] gear 0, [7:4] gear 1 | 0x7A | R/W | Integral step of gears 0 and 1 |
 | 0x5 | ki23 | [3:0] gear 2, [7:4] gear 3 | 0x04 | R/W | Integral step of gears 2 and 3 |
 | 0x6 | dwell | [7:0] | 32 | R/W | Cycles in each of gears 1 and 2 |
@@ -43,9 +43,9 @@ A flag raised in the same cycle as its write-1-to-clear stays set.
 - A higher dly code is taken to add delay, so quad_hi = 1 (θ above 90°) clears the trial bit.
 - pi_i follows N as below.
 
-| N | 13, 14 | 15, 16 | 17, 18 | 19 |
-|---|---|---|---|---|
-| pi_i | 3 | 2 | 1 | 0 |
+| N | 13, 14 | 15, 16 | 17, 18, 19 |
+|---|---|---|---|
+| pi_i | 0 | 1 | 2 |
 
 | State | Code |
 |---|---|
