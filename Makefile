@@ -19,7 +19,8 @@ pytest: build
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
-	cat signoff/pending
+	@echo "open items (signoff/pending):"
+	@grep -v '^#' signoff/pending
 	signoff run signoff/cavquad.toml
 
 # BENCHES BY HAND

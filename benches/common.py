@@ -13,6 +13,7 @@ import header as corner_header  # noqa: E402
 
 DONE = "cavquad_run_done"
 KIT = ROOT / "build" / "kit" / "asap7_cells.sp"
+KIT_CDL = ROOT / "build" / "kit" / "asap7_cells_cdl.sp"
 SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
 FATAL = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|simulation\(s\) aborted|Timestep too small|"
                    r"interrupted due to error|Unable to open|no such command|Too (few|many) parameters|"
@@ -62,24 +63,31 @@ class Setup:
         (init / ".spiceinit").write_text("\n".join(SPICEINIT + [f"osdi {root}/asap7/models/osdi/bsimcmg.osdi"]) + "\n")
         os.environ["SPICE_USERINIT_DIR"] = str(init)
 
-    def kit_cells(self, *files):
-        """A file with the kit cells that the netlist and these files use and the netlist does not define."""
+    def kit_cells(self, *files, plain=()):
+        """A file with the kit cells that the netlist and these files use and the netlist does not define.
+
+        Cells named in plain are taken from the kit's CDL, without the extracted parasitics."""
         texts = [self.netlist.read_text()] + [Path(path).read_text() for path in files]
         names = {name.lower() for text in texts for name in re.findall(r"(?i)\b(\w+_ASAP7_75t_[A-Z]+)\b", text)}
         have = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", texts[0])}
-        if not KIT.is_file():
-            raise BenchError(f"{KIT} is missing: run make build")
-        blocks = {match[1].lower(): match[0] for match in re.finditer(r"(?ims)^\.subckt\s+(\S+).*?^\.ends\b[^\n]*\n", KIT.read_text())}
+        plain = {name.lower() for name in plain}
+        blocks = {}
+        for path, view in ((KIT, "extracted"), (KIT_CDL, "plain")):
+            if not path.is_file():
+                raise BenchError(f"{path} is missing: run make build")
+            blocks[view] = {match[1].lower(): match[0]
+                            for match in re.finditer(r"(?ims)^\.subckt\s+(\S+).*?^\.ends\b[^\n]*\n", path.read_text())}
         wanted, out = sorted(names), []
         while wanted:
             name = wanted.pop()
             if name in have:
                 continue
-            if name not in blocks:
+            view = blocks["plain" if name in plain else "extracted"]
+            if name not in view:
                 raise BenchError(f"the kit has no cell {name}")
             have.add(name)
-            out.append(blocks[name])
-            wanted += [word.lower() for word in re.findall(r"(?im)^x\S*\s.*?\s(\S+)\s*$", blocks[name].replace("\n+", " "))]
+            out.append(view[name])
+            wanted += [word.lower() for word in re.findall(r"(?im)^x\S*\s.*?\s(\S+)\s*$", view[name].replace("\n+", " "))]
         path = self.dir / "kit_cells.spice"
         path.write_text("* kit cells used by this bench\n" + "".join(out))
         return path
@@ -99,6 +107,15 @@ def run_ngspice(deck, path, log=None, minutes=None):
         reason = fatal[0] if fatal else f"exit code {done.returncode}" if done.returncode else "the run stopped before its end"
         raise BenchError(f"ngspice failed on {path.name}: {reason}; see {log}")
     return text
+
+
+def read_run(path, stop):
+    """A run's table, refused when the run ended before its stop time (ASAP7 runs can stop with exit code 0)."""
+    import measure
+    table = measure.read_table(path)
+    if table["time"][-1] < stop * (1 - 1e-6):
+        raise BenchError(f"{Path(path).name} ends at {table['time'][-1]:.4g} s, before the stop time {stop:.4g} s")
+    return table
 
 
 def cpu_seconds():

@@ -22,7 +22,9 @@ DAC_OFFSET = -8
 START_GEAR = 1
 DWELL = 15
 SETTLE_TIME = 20e-9
+INTERFACE_BUFFER = "BUFx2_ASAP7_75t_R"
 RAMP = 1e-9
+FREE_WINDOW = 8e-9
 RELEASE = 12e-9
 RING_STOP = 10e-9
 RING_WINDOW = 4e-9
@@ -47,6 +49,9 @@ AUX_OUTPUTS = [f"dcc{bit}" for bit in range(5, -1, -1)] + [f"dly{bit}" for bit i
 CONTROLS = [f"band{bit}" for bit in range(5)] + [f"dac{bit}" for bit in range(11)] + \
     [f"icp{bit}" for bit in range(5)] + [f"n{bit}" for bit in range(5)] + ["settle"] + \
     [f"dcc{bit}" for bit in range(6)] + [f"dly{bit}" for bit in range(6)] + ["pi_i0", "pi_i1", "chop", "cmp_ck"]
+SAVED = [f"v({node})" for node in (REF_NODE, DIV_NODE, CK_NODE, "ck0", "xip.xpll.pbias", "xip.xpll.vring",
+                                     "xip.xpll.vfine", "xip.xpll.xvco.pfeed")] + ["i(vdd)"] + \
+    [f"v({name})" for name in CONTROLS[:16]]
 FLAGS = ["lock", "lol", "cal_done", "cal_fail"] + [f"r{bit}" for bit in range(8)]
 
 
@@ -148,7 +153,7 @@ def ring_frequency(setup, kit, point, band, dac):
     name = f"ring_b{band}_d{dac}"
     table = setup.dir / f"{name}.txt"
     run_ngspice(ring_deck(setup, kit, point, band, dac, RING_STOP, table.name), setup.dir / f"{name}.sp")
-    data = measure.read_table(table)
+    data = common.read_run(table, RING_STOP)
     return measure.frequency(data["time"], data["v(ck)"], setup.vdd / 2, start=RING_STOP - RING_WINDOW)
 
 
@@ -220,7 +225,7 @@ Alogic [{digital_in}] [{loop_out} {aux_out}] logic
 .model logic d_cosim simulation="ivlng" sim_args=["logic.vvp"] delay=5p
 Aout [{' '.join(f'd_{name}' for name in driven)}] [{' '.join(driven)}] to_analog
 Aflags [{' '.join(f'd_{name}' for name in FLAGS)}] [{' '.join(f'f_{name}' for name in FLAGS)}] to_analog
-.model to_analog dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=5p t_fall=5p)
+.model to_analog dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=20p t_fall=20p)
 
 * THE IP
 xip ref_in {' '.join(CONTROLS)} ck0 ck90 ck180 ck270 xip_div_ck xip_ref_ck xip_early duty_hi quad_hi vdd 0 cavquad
@@ -228,13 +233,19 @@ xip ref_in {' '.join(CONTROLS)} ck0 ck90 ck180 ck270 xip_div_ck xip_ref_ck xip_e
 * SERIALIZER LOAD ON ITS OWN SUPPLY
 {data}
 xser ck0 ck90 ck180 ck270 {serial} dout vdds 0 serializer
+* the line driver's input; a bare dout stops ngspice without a word
+Cdout dout 0 4f
+
+* The quadrature chain idles at mid-rail while reset holds the ring, and at the default reltol ngspice stops
+* there with a time step too small
+.options reltol=1e-4
 .options rshunt=1e10
 .control
 set wr_singlescale
 set wr_vecnames
-save v({REF_NODE}) v({DIV_NODE}) v({CK_NODE}) v(ck0) i(vdd) {' '.join(f'v({name})' for name in CONTROLS[:16])}
+save {' '.join(SAVED)}
 tran 1p {stop:.6g} 0 {MAX_STEP:.3g} uic
-wrdata {table} v({REF_NODE}) v({DIV_NODE}) v({CK_NODE}) v(ck0) i(vdd) {' '.join(f'v({name})' for name in CONTROLS[:16])}
+wrdata {table} {' '.join(SAVED)}
 echo {common.DONE}
 .endc
 .end
@@ -281,35 +292,46 @@ echo {common.DONE}
 """
     deck = deck.replace(f'.include "{setup.netlist}"', f'.include "{setup.netlist}"\n.include "{kit}"')
     run_ngspice(deck, setup.dir / "refbuf.sp")
-    data = measure.read_table(table)
+    data = common.read_run(table, 3e-9)
     edges = measure.crossings(data["time"], data["v(ref)"], setup.vdd / 2)
     if edges.size == 0:
         raise BenchError("the reference buffer gave no rising edge")
     return edges[0] - 1e-9
 
 
+def free_run(setup, kit, band, code, name):
+    """The whole deck with the reference held low and the logic in reset at the given codes."""
+    compile_logic(setup, band, code)
+    table = setup.dir / f"{name}.txt"
+    stop = SETTLE_TIME + T_REF + 1e-9
+    run_ngspice(loop_deck(setup, kit, 0, stop, table.name, False), setup.dir / f"{name}.sp")
+    data = common.read_run(table, stop)
+    half = setup.vdd / 2
+    inside = data["time"] >= stop - FREE_WINDOW
+    return {"f": measure.frequency(data["time"][inside], data[f"v({CK_NODE})"][inside], half, stop - FREE_WINDOW),
+            "div": measure.crossings(data["time"], data[f"v({DIV_NODE})"], half)}
+
+
 def main():
     setup = common.Setup("Closed loop on transistors at one corner")
-    kit = setup.kit_cells(ROOT / "top" / "cavquad.sp", ROOT / "benches" / "serializer.sp")
+    # The interface buffers' extracted view stalls ngspice's first time steps under uic; see doc/failures.md
+    kit = setup.kit_cells(ROOT / "top" / "cavquad.sp", ROOT / "benches" / "serializer.sp", plain=[INTERFACE_BUFFER])
     point = bias_point(setup) | {"vring": VRING_GUESS * setup.vdd}
     band, settled, slope = preset(setup, kit, point)
-    start_code = settled + DAC_OFFSET
     figure("preset_band", band)
     figure("preset_dac", settled)
-    figure("start_dac", start_code)
     figure("dac_step_mhz", slope / 1e6)
-    compile_logic(setup, band, start_code)
 
     delay = reference_delay(setup, kit)
     figure("refbuf_delay_ps", delay * 1e12)
 
-    # Free-running divider edges fix where the first reference edge lands
-    table = setup.dir / "free.txt"
-    free = SETTLE_TIME + T_REF + 1e-9
-    run_ngspice(loop_deck(setup, kit, 0, free, table.name, False), setup.dir / "free.sp")
-    data = measure.read_table(table)
-    div_edges = measure.crossings(data["time"], data[f"v({DIV_NODE})"], setup.vdd / 2)
-    div_edges = div_edges[div_edges > SETTLE_TIME]
+    # The whole deck, running free at the start code, fixes where the first reference edge lands
+    start_code = settled + DAC_OFFSET
+    figure("start_dac", start_code)
+    free = free_run(setup, kit, band, start_code, "free")
+    figure("f_free_start_ghz", free["f"] / 1e9)
+    figure("start_offset_lsb", (free["f"] - F_TARGET) / slope)
+    div_edges = free["div"][free["div"] > SETTLE_TIME]
     if div_edges.size == 0:
         raise BenchError("the divider gave no edge before the reference starts")
     arrival = div_edges[0] - PHASE_ERROR
@@ -319,7 +341,7 @@ def main():
     table = setup.dir / "loop.txt"
     stop = first_edge + CYCLES * T_REF + 0.5e-9
     run_ngspice(loop_deck(setup, kit, first_edge, stop, table.name, True), setup.dir / "loop.sp")
-    report(setup, measure.read_table(table), first_edge)
+    report(setup, common.read_run(table, stop), first_edge)
     figure("cpu_s", common.cpu_seconds())
 
 

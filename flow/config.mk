@@ -1,0 +1,35 @@
+export PLATFORM    = asap7
+export DESIGN_NAME = cavquad_logic
+
+FLOW_SOURCES := $(abspath $(dir $(DESIGN_CONFIG)))
+RTL_SOURCES  := $(abspath $(FLOW_SOURCES)/../rtl)
+
+# SOURCES
+# cavquad_cosim.sv is a simulation wrapper and stays out.
+export VERILOG_FILES = $(addprefix $(RTL_SOURCES)/, \
+  cavquad_logic.sv cavquad_integral.sv cavquad_count.sv \
+  cavquad_watchdog.sv cavquad_sync.sv cavquad_reset_sync.sv)
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE           = $(FLOW_SOURCES)/constraint.sdc
+export POST_FINAL_REPORT_TCL = $(FLOW_SOURCES)/corner_slack.tcl
+
+# CORNERS
+# Synthesis maps at the slow corner, and every later step times slow and fast together.
+export CORNER         = WC
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
+
+# The flow cannot read a period held in an SDC variable, so ABC is given the
+# divided clock's period here.
+export ABC_CLOCK_PERIOD_IN_PS = 1900
+
+# FLOORPLAN AND PLACEMENT
+export CORE_UTILIZATION  = 40
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN       = 2
+export PLACE_DENSITY     = 0.60
+
+# REPAIR AND ROUTING
+export HOLD_SLACK_MARGIN = 20
+export OR_SEED           = 7

@@ -1,0 +1,110 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "flow"))
+
+import run  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+FIGURES = ("setup_slack_ns", "hold_slack_ns", "route_violations")
+
+# Stand-in for the flow's Makefile, which copies typed-in reports where the real one writes its own.
+FAKE_MAKEFILE = """\
+VARIANT = asap7/cavquad_logic/base
+
+all:
+\tmkdir -p $(WORK_HOME)/reports/$(VARIANT) $(WORK_HOME)/logs/$(VARIANT)
+\t$(if $(SLACK_CASE),cp $(SLACK_CASE) $(WORK_HOME)/reports/$(VARIANT)/6_corner_slack.rpt)
+\t$(if $(ROUTE_CASE),cp $(ROUTE_CASE) $(WORK_HOME)/logs/$(VARIANT)/5_2_route.log)
+\t@exit $(or $(EXIT_CODE),0)
+"""
+
+
+def slack(name):
+    return run.worst_slack((CASES / name).read_text())
+
+
+def route(name):
+    return run.route_violations((CASES / name).read_text())
+
+
+def fake_flow(tmp_path, **variables):
+    flow_home = tmp_path / "orfs"
+    flow_home.mkdir()
+    (flow_home / "Makefile").write_text(FAKE_MAKEFILE)
+    build = tmp_path / "build"
+    env = dict(os.environ, FLOW_HOME=str(flow_home), SIGNOFF_DIR=str(build), NUM_CORES="1")
+    env.pop("FLOW_VARIANT", None)
+    env.update({key: str(value) for key, value in variables.items()})
+    return subprocess.run([sys.executable, str(ROOT / "flow" / "run.py")], capture_output=True, text=True, env=env)
+
+
+# SLACK
+def test_known_slack_in_ns():
+    assert slack("flow_slack_known.rpt") == pytest.approx((1.2345, 0.0201))
+
+
+def test_negative_setup_slack_kept():
+    assert slack("flow_slack_negative.rpt") == pytest.approx((-0.0874, 0.0128))
+
+
+def test_worst_corner_picked_in_either_order():
+    # setup is worst at the slow corner, listed last, and hold at the fast one, listed first
+    assert slack("flow_slack_fast_first.rpt") == pytest.approx((0.31, -0.0045))
+    swapped = "\n".join(reversed((CASES / "flow_slack_fast_first.rpt").read_text().splitlines()))
+    assert run.worst_slack(swapped) == pytest.approx((0.31, -0.0045))
+
+
+@pytest.mark.parametrize("name", ["flow_slack_missing.rpt", "flow_slack_garbled.rpt", "flow_slack_unconstrained.rpt"])
+def test_bad_slack_report_refused(name):
+    with pytest.raises(run.FlowError):
+        slack(name)
+
+
+def test_empty_and_repeated_slack_refused():
+    with pytest.raises(run.FlowError):
+        run.worst_slack("")
+    text = (CASES / "flow_slack_known.rpt").read_text()
+    with pytest.raises(run.FlowError):
+        run.worst_slack(text + "fast hold 99.000 ps\n")
+
+
+def test_missing_report_refused(tmp_path):
+    with pytest.raises(run.FlowError):
+        run.read_report(tmp_path / "6_corner_slack.rpt")
+
+
+# ROUTING
+def test_last_violation_count_taken():
+    assert route("flow_route_clean.log") == 0
+    assert route("flow_route_dirty.log") == 3
+
+
+def test_route_log_without_count_refused():
+    with pytest.raises(run.FlowError):
+        route("flow_route_cut.log")
+
+
+# WHOLE SCRIPT
+def test_script_prints_figures(tmp_path):
+    done = fake_flow(tmp_path, SLACK_CASE=CASES / "flow_slack_negative.rpt", ROUTE_CASE=CASES / "flow_route_dirty.log")
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.splitlines() == ["setup_slack_ns = -0.0874", "hold_slack_ns = 0.0128", "route_violations = 3"]
+
+
+@pytest.mark.parametrize("variables", [
+    {"EXIT_CODE": 2, "SLACK_CASE": CASES / "flow_slack_known.rpt", "ROUTE_CASE": CASES / "flow_route_clean.log"},
+    {"ROUTE_CASE": CASES / "flow_route_clean.log"},
+    {"SLACK_CASE": CASES / "flow_slack_known.rpt"},
+    {"SLACK_CASE": CASES / "flow_slack_garbled.rpt", "ROUTE_CASE": CASES / "flow_route_clean.log"},
+])
+def test_script_fails_without_figures(tmp_path, variables):
+    done = fake_flow(tmp_path, **variables)
+    assert done.returncode != 0
+    assert "flow failed" in done.stderr
+    assert not any(figure in done.stdout for figure in FIGURES)
