@@ -68,7 +68,8 @@ class Setup:
 
         Cells named in plain are taken from the kit's CDL, without the extracted parasitics."""
         texts = [self.netlist.read_text()] + [Path(path).read_text() for path in files]
-        names = {name.lower() for text in texts for name in re.findall(r"(?i)\b(\w+_ASAP7_75t_[A-Z]+)\b", text)}
+        used = [word for text in texts for word in re.findall(r"(?im)^x\S*\s.*?\s(\S+)\s*$", text.replace("\n+", " "))]
+        names = {name.lower() for name in used if re.fullmatch(r"(?i)\w+_ASAP7_75t_[A-Z]+", name)}
         have = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", texts[0])}
         plain = {name.lower() for name in plain}
         blocks = {}

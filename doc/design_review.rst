@@ -88,7 +88,7 @@ finding whose cover is not built yet says so and stands in ``signoff/pending``.
      - The bias has a zero-current state and a symmetric ring can sit latched.
      - minor
      - Start-up paths in both; benches start from an asymmetric state.
-     - Oscillator bench prints start_ok from rest.
+     - Oscillator bench prints start_ok from rest, and the loop bench starts the whole IP from rest.
    * - DR-13
      - A sigma-delta carry at full scale wraps the DAC code to 0.
      - minor
@@ -104,30 +104,37 @@ finding whose cover is not built yet says so and stands in ``signoff/pending``.
        reads slow and the search picks too fast a band.
      - serious
      - A transistor driven by ``settle`` shorts the filter resistor during the bias wait.
-     - Switch in ``cells/vco.sp``; cold start on the model: pending.
+     - Switch in ``cells/vco.sp``, driven by the logic's ``settle`` output, which is high during reset and
+       the bias wait. Cold start on the model: pending.
    * - R-2
      - The 40-cycle loop run passes with the integral path dead or inverted, because the proportional
        path alone removes the 30 ps error.
      - serious
      - The loop run starts 8 LSB from the settled DAC code in the 1/2 LSB gear, and the tracking gear
        acts in the last 10 cycles, so a dead integral path leaves about 17 ps.
-     - Loop bench ``benches/loop.py`` (DAC_OFFSET, START_GEAR, DWELL).
+     - Loop bench ``benches/loop.py``: the logic is built for a warm start 8 codes below the code that
+       the oscillator preset found for 4 GHz, in the 1/2 LSB gear with 15 cycles a gear, so the last 10
+       cycles run in the tracking gear. The bench prints the start offset that the free run measured.
    * - R-3
      - A narrow divider pulse is low again at the reference edge when div leads by more than its
        width, so the detector steers acquisition the wrong way.
      - serious
      - div is high for 40 to 60% of its period at every N.
-     - Divider block bench ``benches/blocks/divider_tb.sp``. Model detector sampling the waveform:
-       pending.
+     - Divider bench ``benches/divider.py`` prints div's duty at every N and corner (42 to 58%).
+       Model detector sampling the waveform: pending.
    * - R-4
      - With frozen bands only 3.4% of tracking range is left, and no row limits drift over
        temperature and supply.
      - serious
      - DAC span sized for 3.6% plus the measured drift over temperature and supply on each side.
-     - Oscillator bench prints each band's drift.
+     - Oscillator bench prints each band's drift over -40 to 125 C and the shift at +-5% supply. The
+       drift reaches 27% at tt and 103% at ss, far beyond the DAC's span, because the bias current is PTAT:
+       still open and listed in ``signoff/pending``.
    * - R-5
      - Transistors run only at N = 16, so a divider that fails at odd N passes.
      - serious
      - Run the transistor divider at all seven N up to the ring's highest frequency at each corner,
        and qgen at N = 13, 16 and 19.
-     - Divider block bench at every N by hand; a signoff bench for it and qgen at three N: pending.
+     - Divider bench ``benches/divider.py`` at every corner: every N from 13 to 19 at 3 GHz and at the
+       ring's highest frequency, with the project row divider_counts (no miscount allowed). qgen at
+       N = 13, 16 and 19: pending, as the qgen bench is not built.
