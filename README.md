@@ -38,6 +38,33 @@ The rows are those of `signoff/cavquad.limits.toml`; what is not met yet is list
 | logic slack and routing | 0 or more, 0 | 0.838 ns setup, 0.026 ns hold, 0 violations | `flow/run.py`, stock OpenROAD flow |
 | lock_typical | 10 ps or less | see `signoff/pending` and the CI log | `benches/loop.py`, schematic |
 
+The closed-loop run in `benches/loop.py` simulates the whole IP on transistors: the PLL, one quadrature
+generator lane at its preset codes and a transistor 4:1 serializer on its own supply as the lane's load,
+with the logic running in Icarus through ngspice's d_cosim. It first finds the band and DAC code for 4 GHz on
+the oscillator with its real loads, then starts the deck from rest with the logic built for a warm start 8
+codes below that code, in the 1/2 LSB gear. The first reference edge arrives 30 ps before the divider's edge,
+and the run lasts 40 reference cycles at a 5 ps maximum step. Its lock figure is the largest error at the
+bang-bang detector's inputs over the last 10 cycles, with the ring's count checked in each of them.
+
+## Ports
+
+| Block | Ports |
+|---|---|
+| pll (`top/pll.sp`) | ref_in, band[4:0], dac[10:0], icp[4:0], n[4:0], settle, ck, div_ck, ref_ck, early, vdd, vss |
+| qgen (`top/qgen.sp`) | ck, dcc[5:0], dly[5:0], pi_i[1:0], chop, cmp_ck, ck0, ck90, ck180, ck270, duty_hi, quad_hi, vdd, vss |
+| cavquad (`top/cavquad.sp`) | the two above, with a kit BUFx2 on every logic output |
+| logic (`rtl/cavquad_logic.sv`) | clk, rst_n, div_ck, early, duty_hi, quad_hi, addr[3:0], wdata[7:0], we, rdata[7:0], band, dac, icp, n, dcc, dly, pi_i, chop, cmp_ck, lock, lol, cal_done, cal_fail, settle |
+
+`settle` is high while reset is applied and during the bias wait. It shorts the ring's bias filter resistor
+and holds the ring stopped with one edge stored in it. The register map is in `doc/registers.md`.
+
+## Documents
+
+- `doc/design_review.rst`: the findings of the plan's review and what covers each.
+- `doc/failures.md`: each design failure met, with its cause and fix.
+- `doc/plots/`: band tuning ranges (`tools/plot_tuning.py`) and the lock transient (`tools/plot_lock.py`),
+  each made from a signoff run's output.
+
 ## Commands
 
 On a fresh machine, from the repository root:

@@ -114,5 +114,9 @@ open are not fixed and are tracked in `signoff/pending` where they touch a row.
 - **Interface buffers stopped the first time steps.** With the kit's extracted BUFx2 netlists on the logic's
   outputs, a run stopped at 10 ps with "timestep too small" at a buffer's inner node. Fix: the interface
   buffers are simulated from the kit's CDL netlist of the same cell, and the bridges rise in 20 ps.
+- **Time step too small at 7.2 ns, while reset holds the ring.** The quadrature chain, AC-coupled at every
+  stage, idles near mid-rail without a clock and wanders through its thresholds; with the serializer on its
+  outputs, ngspice failed there at a 5 ps maximum step (a 2 ps step ran through, at 3.5 times the cost).
+  Fix: reltol of 1e-4 in the loop deck, which ran through the 25 ns start at about twice the default cost.
 - **uic charged capacitors to the supply from 0 V.** A node set by .ic next to a capacitor to vdd jumped by
   vdd at t = 0. Fix: the supply is listed in .ic wherever .ic is used.
