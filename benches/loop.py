@@ -141,7 +141,7 @@ Cw_lckn lckn 0 {{2f*cscale}}
 set wr_singlescale
 set wr_vecnames
 save v(ck)
-tran 1p {stop:.4g} 0 2p uic
+tran 1p {stop:.10g} 0 2p uic
 wrdata {table} v(ck)
 echo {common.DONE}
 .endc
@@ -244,7 +244,7 @@ Cdout dout 0 4f
 set wr_singlescale
 set wr_vecnames
 save {' '.join(SAVED)}
-tran 1p {stop:.6g} 0 {MAX_STEP:.3g} uic
+tran 1p {stop:.10g} 0 {MAX_STEP:.3g} uic
 wrdata {table} {' '.join(SAVED)}
 echo {common.DONE}
 .endc

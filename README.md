@@ -36,7 +36,7 @@ The rows are those of `signoff/cavquad.limits.toml`; what is not met yet is list
 | divider_counts (project row) | 0 | 0 at tt, ss, ff | `benches/divider.py` by hand at each corner, schematic |
 | logic_bench, logic_reset | 0 | 0 failed checks, 0 unknown outputs | `benches/logic.py`, RTL in Icarus |
 | logic slack and routing | 0 or more, 0 | 0.838 ns setup, 0.026 ns hold, 0 violations | `flow/run.py`, stock OpenROAD flow |
-| lock_typical | 10 ps or less | see `signoff/pending` and the CI log | `benches/loop.py`, schematic |
+| lock_typical | 10 ps or less | not met yet: the tt run stopped at 126.8 ns (time step too small), see `signoff/pending` | `benches/loop.py` under `signoff run`, schematic |
 
 The closed-loop run in `benches/loop.py` simulates the whole IP on transistors: the PLL, one quadrature
 generator lane at its preset codes and a transistor 4:1 serializer on its own supply as the lane's load,
@@ -64,6 +64,10 @@ and holds the ring stopped with one edge stored in it. The register map is in `d
 - `doc/failures.md`: each design failure met, with its cause and fix.
 - `doc/plots/`: band tuning ranges (`tools/plot_tuning.py`) and the lock transient (`tools/plot_lock.py`),
   each made from a signoff run's output.
+
+The first full run of `.ci/run` here took 48 minutes to the end of the closed-loop runs (tt stopped at 126.8
+ns after 37 CPU-minutes in its last deck); the oscillator preset taken from the ring alone missed the whole
+deck's frequency by 1% at tt and 7% at ss, because the whole deck starts its bias from rest. Both are open.
 
 ## Commands
 
