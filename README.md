@@ -65,7 +65,7 @@ and holds the ring stopped with one edge stored in it. The register map is in `d
 - `doc/plots/`: band tuning ranges (`tools/plot_tuning.py`) and the lock transient (`tools/plot_lock.py`),
   each made from a signoff run's output.
 
-The first full run of `.ci/run` here took 48 minutes to the end of the closed-loop runs (tt stopped at 126.8
+The first full run of `.ci/run` here took 54 minutes on 8 cores (its closed-loop run at tt stopped at 126.8
 ns after 37 CPU-minutes in its last deck); the oscillator preset taken from the ring alone missed the whole
 deck's frequency by 1% at tt and 7% at ss, because the whole deck starts its bias from rest. Both are open.
 
