@@ -66,8 +66,9 @@ def includes(setup, kit):
 
 
 # BIAS POINT
-# The ring has several DC solutions, so no run takes an operating point. Each starts with uic from
-# the bias cell's own operating point, the feed filter charged and one edge stored in the ring.
+# The ring has several DC solutions, so no run takes an operating point. The oscillator preset starts
+# with uic from the bias cell's own operating point, the feed filter charged and one edge stored in the
+# ring; the whole deck starts from rest, with reset holding the ring until the bias has started.
 
 def bias_point(setup):
     """Every node of the bias cell at its operating point, by name inside the cell, and its three lines."""
@@ -191,11 +192,9 @@ def loop_deck(setup, kit, first_edge, stop, table, reference):
         ref = f"Vref ref_src 0 PULSE(0 {{vdd}} {edge:.6g} {REF_EDGE:.3g} {REF_EDGE:.3g} {T_REF / 2 - REF_EDGE:.6g} {T_REF:.6g})"
     else:
         ref = "Vref ref_src 0 0"
-    inputs = " ".join(f"v_{name}" for name in LOGIC_INPUTS)
     digital_in = " ".join(f"d_{name}" for name in LOGIC_INPUTS)
     loop_out = " ".join(f"d_{name}" for name in LOOP_OUTPUTS)
     aux_out = " ".join(f"d_{name}" for name in AUX_OUTPUTS)
-    driven = [name for name in CONTROLS]
     serial = " ".join(f"sd{bit}" for bit in range(4))
     data = "\n".join(f"Vsd{bit} sd{bit} 0 {{{(0b1011 >> bit) & 1}*vdd}}" for bit in range(4))
     return f"""* cavquad closed loop, {setup.corner}
@@ -211,7 +210,6 @@ Rref ref_src ref_in 50
 
 * LOGIC
 Vrst v_rst_n 0 PWL(0 0 {RELEASE:.4g} 0 {RELEASE + 20e-12:.4g} {{vdd}})
-Vzero v_zero 0 0
 {chr(10).join(f'V{name} v_{name} 0 0' for name in LOGIC_INPUTS if name not in ('clk', 'rst_n', 'div_ck', 'early', 'duty_hi', 'quad_hi'))}
 Aclk [xip_ref_ck] [d_clk] to_logic
 Adivck [xip_div_ck] [d_div_ck] to_logic
@@ -223,7 +221,7 @@ Arest [{' '.join(f'v_{name}' for name in LOGIC_INPUTS if name not in ('clk', 'di
 .model to_logic adc_bridge(in_low={{0.4*vdd}} in_high={{0.6*vdd}} rise_delay=1p fall_delay=1p)
 Alogic [{digital_in}] [{loop_out} {aux_out}] logic
 .model logic d_cosim simulation="ivlng" sim_args=["logic.vvp"] delay=5p
-Aout [{' '.join(f'd_{name}' for name in driven)}] [{' '.join(driven)}] to_analog
+Aout [{' '.join(f'd_{name}' for name in CONTROLS)}] [{' '.join(CONTROLS)}] to_analog
 Aflags [{' '.join(f'd_{name}' for name in FLAGS)}] [{' '.join(f'f_{name}' for name in FLAGS)}] to_analog
 .model to_analog dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=20p t_fall=20p)
 
