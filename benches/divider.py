@@ -14,18 +14,25 @@ F_LOW = 3e9
 F_HIGH = {"ss": 6.5e9, "tt": 7.0e9, "ff": 7.5e9}  # above the ring's top at each corner, with margin
 DELAY_N = 16
 
-PERIODS = 4  # output periods counted per modulus
-START_CYCLES = 36  # from an unused power-up state the counter reaches its terminal state within 15 counts
-MARGIN_CYCLES = 2
+# The band search starts at band 16 (mid-range) with the DAC at its centre and steps to a faster band only
+# after a slower one counted below the target, so with modulus N the ring stays at band 16 or within 8 bands
+# (1.04^8 = 1.37) above N x 250 MHz, and acquisition stays within the DAC's span of the target. N = 13 to 16
+# thus stay under 5.5 GHz, below the ring's top at every corner, while N = 17 to 19 can reach it.
+MODULI_HIGH = [17, 18, 19]
 
-# The output period in which N changes is left out, because its count mixes both moduli. The counter
-# loads N two counts after div rises, so the periods from the first div edge after the change are clean.
+PERIODS = 3  # output periods judged per modulus
+START_CYCLES = 32  # the counter reaches its terminal state within 15 counts of two cycles from an unused state
+MARGIN_CYCLES = 1
+
+# The output period in which N changes is left out, because its count mixes both moduli. N changes as ck
+# falls, half a cycle away from the rising edges at which the counter loads, and a load for N = 13 to 15
+# opens its period one cycle later, so the periods from the first div edge a cycle after the change are clean.
 SETTLE_CYCLES = 1
 
 EDGE = 10e-12
 CONTROL_EDGE = 20e-12
-MAX_STEP = 4e-12
 STEPS_PER_CYCLE = 50
+MAX_STEP = 4e-12  # at 3 GHz and ff a 6.7 ps step stopped the run with a time step too small on ck
 
 DIV_PINS = 1.5e-15  # flip-flop clock pin and comparator input
 DIV_WIRE = 1e-15
@@ -88,11 +95,11 @@ def delays(div_edges, ck_edges):
 
 # DECK
 
-def plan(frequency):
+def plan(frequency, moduli):
     """Per modulus, the time N changes, the time counting begins and the end of its window."""
     cycle = 1 / frequency
-    windows, time, previous = [], 0.0, None
-    for modulus in MODULI:
+    windows, time, previous = [], cycle / 4, None
+    for modulus in moduli:
         wait = START_CYCLES if previous is None else SETTLE_CYCLES
         cycles = wait + max(previous or modulus, modulus) + PERIODS * modulus + MARGIN_CYCLES
         windows.append((time, time + wait * cycle, time + cycles * cycle))
@@ -101,11 +108,11 @@ def plan(frequency):
     return windows
 
 
-def controls(vdd, starts):
+def controls(vdd, starts, moduli):
     """The modulus lines from kit buffers, as static levels stepped at each window's start."""
     lines = []
     for bit in range(5):
-        levels = [vdd * bits(modulus, 5)[bit] for modulus in MODULI]
+        levels = [vdd * bits(modulus, 5)[bit] for modulus in moduli]
         points = [(0.0, levels[0])]
         for level, start in zip(levels[1:], starts[1:]):
             if level != points[-1][1]:
@@ -115,11 +122,11 @@ def controls(vdd, starts):
     return lines
 
 
-def deck(setup, name, frequency, stop):
+def deck(setup, name, frequency, moduli, stop):
     cycle = 1 / frequency
     high = cycle / 2 - EDGE
     step = min(MAX_STEP, cycle / STEPS_PER_CYCLE)
-    starts = [start for start, _, _ in plan(frequency)]
+    starts = [start for start, _, _ in plan(frequency, moduli)]
     lines = [f"* divider bench, {name}, {frequency / 1e9:g} GHz",
              f'.include "{setup.header}"', f'.include "{setup.netlist}"',
              "Vdd vdd 0 {vdd}",
@@ -130,7 +137,7 @@ def deck(setup, name, frequency, stop):
              "Nmnck ck ck_src 0 0 nmos_lvt l=20n nfin=6",
              f"Cw_ck ck 0 {{{CK_WIRE:g}*wire*cscale}}",
              "",
-             "* MODULUS"] + controls(setup.vdd, starts) + [
+             "* MODULUS"] + controls(setup.vdd, starts, moduli) + [
              "",
              "* DIVIDER AND ITS LOADS",
              "xdivider ck n0 n1 n2 n3 n4 div div_ck vdd 0 divider",
@@ -152,17 +159,17 @@ def deck(setup, name, frequency, stop):
     return "\n".join(lines)
 
 
-def sweep(setup, name, frequency):
-    """Counts, duty and delay of div for every modulus at one input frequency."""
-    windows = plan(frequency)
+def sweep(setup, name, frequency, moduli):
+    """Counts, duty and delay of div for each modulus at one input frequency."""
+    windows = plan(frequency, moduli)
     stop = windows[-1][2]
-    run_ngspice(deck(setup, name, frequency, stop), setup.dir / f"{name}.sp")
+    run_ngspice(deck(setup, name, frequency, moduli, stop), setup.dir / f"{name}.sp")
     table = common.read_run(setup.dir / f"{name}.txt", stop)
     t, level = table["time"], setup.vdd / 2
     ck = measure.crossings(t, table["v(ck)"], level, "rise")
     div = measure.crossings(t, table["v(div)"], level, "rise")
     results = {}
-    for modulus, (_, begin, end) in zip(MODULI, windows):
+    for modulus, (_, begin, end) in zip(moduli, windows):
         try:
             edges, counts = period_counts(div, ck, begin, end)
         except MeasureError as error:
@@ -182,7 +189,9 @@ def main():
     if setup.corner not in F_HIGH:
         raise BenchError(f"no top frequency is set for corner {setup.corner}")
     frequencies = {"f3": F_LOW, "fmax": F_HIGH[setup.corner]}
-    results = {label: sweep(setup, f"div_{label}", frequency) for label, frequency in frequencies.items()}
+    moduli = {"f3": MODULI, "fmax": MODULI_HIGH}
+    results = {label: sweep(setup, f"div_{label}", frequency, moduli[label])
+               for label, frequency in frequencies.items()}
 
     # FIGURES
     wrong = sum(miscounts(one["counts"], modulus) for runs in results.values() for modulus, one in runs.items())

@@ -77,13 +77,95 @@ def test_delay_back_to_the_last_ck_edge():
     assert divider.delays(div, ck) == pytest.approx([DELAY] * 4)
 
 
+# PLAN AGAINST A CYCLE MODEL OF THE COUNTER
+
+def modelled_run(frequency, moduli, state, offset, sample=0.25, delay=0.3, settle=0.25):
+    """ck and div rising edges, in seconds, of a cycle model of the divider on the bench's plan.
+
+    Times are in input cycles. ck rises three quarters into each cycle. The counter counts down from
+    state, reads the swallow bit a cycle into its terminal count and loads N // 2 as that count ends,
+    reading the lines a fraction sample of a cycle after the ck edge. A read within settle of a change
+    returns garbage (load 15 and a count of four). div rises a cycle and delay after the edge that
+    raises q2."""
+    cycle = 1 / frequency
+    windows = divider.plan(frequency, moduli)
+    changes = [start / cycle for start, _, _ in windows[1:]]
+    stop = windows[-1][2] / cycle
+
+    def read(time):
+        passed = [change for change in changes if change <= time]
+        if passed and time - passed[-1] < settle:
+            return None
+        return moduli[len(passed)]
+
+    edge, q, div = offset, state, []
+    while edge + 0.75 < stop:
+        length = 2
+        if q == 1:
+            modulus = read(edge + 1.75 + sample)
+            length = 4 if modulus is None else 2 + (modulus & 1)
+        end = edge + length
+        if q == 1:
+            modulus = read(end + 0.75 + sample)
+            following = 15 if modulus is None else modulus >> 1
+        else:
+            following = (q - 1) % 16
+        if following & 4 and not q & 4:
+            div.append(end + 1.75 + delay)
+        edge, q = end, following
+    ck = np.arange(int(stop)) + 0.75
+    return ck * cycle, np.array(div) * cycle, windows
+
+
+@pytest.mark.parametrize("frequency, moduli", [(divider.F_LOW, divider.MODULI),
+                                               (max(divider.F_HIGH.values()), divider.MODULI_HIGH),
+                                               (min(divider.F_HIGH.values()), divider.MODULI)])
+@pytest.mark.parametrize("sample, delay", [(0.15, 0.1), (0.3, 0.45)])
+def test_every_window_judges_clean_periods_from_any_power_up_state(frequency, moduli, sample, delay):
+    for state in range(16):
+        for offset in range(3):
+            ck, div, windows = modelled_run(frequency, moduli, state, offset, sample, delay)
+            for modulus, (_, begin, end) in zip(moduli, windows):
+                _, counts = divider.period_counts(div, ck, begin, end)
+                assert counts == [modulus] * len(counts), (state, offset, modulus)
+
+
+@pytest.mark.parametrize("setting, value", [("SETTLE_CYCLES", 0), ("START_CYCLES", 16)])
+def test_the_model_catches_a_short_wait(monkeypatch, setting, value):
+    monkeypatch.setattr(divider, setting, value)
+    caught = False
+    for state in range(16):
+        ck, div, windows = modelled_run(divider.F_LOW, divider.MODULI, state, 0)
+        for modulus, (_, begin, end) in zip(divider.MODULI, windows):
+            try:
+                _, counts = divider.period_counts(div, ck, begin, end)
+            except MeasureError:
+                caught = True
+                continue
+            caught = caught or divider.miscounts(counts, modulus) > 0
+    assert caught
+
+
+def test_modulus_lines_hold_each_window_value():
+    windows = divider.plan(divider.F_LOW, divider.MODULI)
+    sources = divider.controls(0.7, [start for start, _, _ in windows], divider.MODULI)[::2]
+    for modulus, (start, _, end) in zip(divider.MODULI, windows):
+        value = 0
+        for bit, source in enumerate(sources):
+            assert source.startswith(f"Vn{bit} ")
+            points = np.array(source[source.index("pwl(") + 4:-1].split(), float).reshape(-1, 2)
+            value += int(np.interp((start + end) / 2, points[:, 0], points[:, 1]) > 0.35) << bit
+        assert value == modulus
+
+
 # MISSING OR GARBLED INPUT
 
 def test_too_few_periods_fail():
     ck = clock(100)
-    div = divided(ck, [16] * 3)
+    _, counts = divider.period_counts(divided(ck, [16] * divider.PERIODS), ck, 0.0, ck[-1])
+    assert counts == [16] * divider.PERIODS
     with pytest.raises(MeasureError):
-        divider.period_counts(div, ck, 0.0, ck[-1])
+        divider.period_counts(divided(ck, [16] * (divider.PERIODS - 1)), ck, 0.0, ck[-1])
 
 
 @pytest.mark.parametrize("div, ck", [
