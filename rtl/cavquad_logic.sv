@@ -45,6 +45,8 @@ module cavquad_logic #(
   localparam logic [6:0]  LOCK_HIGH     = 7'd40;
   localparam logic [2:0]  REVERSALS     = 3'd4;      // decision reversals that end acquisition
   localparam logic [7:0]  ACQ_LIMIT     = 8'd255;
+  localparam int          RETARGET      = 7;         // 128 LSB a count, about half of one count's 1.6%
+  localparam logic [1:0]  FREQ_TRIES    = 2'd3;
   localparam logic [10:0] BIAS_LAST     = 11'(BIAS_CYCLES - 1);
   localparam logic [10:0] TIMEOUT_LAST  = 11'(TIMEOUT_CYCLES - 1);
   localparam logic [15:0] KI_DEFAULT    = 16'h047A;  // shifts 10, 7, 4, 0: 4, 1/2, 1/16, 1/256 LSB
@@ -76,7 +78,8 @@ module cavquad_logic #(
     S_DUTY   = 4'd6,
     S_DELAY  = 4'd7,
     S_DONE   = 4'd8,
-    S_HOLD   = 4'd9
+    S_HOLD   = 4'd9,
+    S_FREQ   = 4'd10
   } state_t;
 
   localparam state_t     START_STATE = !WARM      ? S_BIAS :
@@ -255,6 +258,7 @@ module cavquad_logic #(
   logic [6:0]  ones,         ones_next;
   logic        count_ok,     count_ok_next;
   logic        count_fresh,  count_fresh_next;
+  logic [1:0]  freq_tries,   freq_tries_next;
 
   // INTEGRAL PATH
   logic        acc_load;
@@ -264,9 +268,11 @@ module cavquad_logic #(
   logic [10:0] code;
   logic        acc_clamped;
   logic        recentre;
+  logic        retarget;
+  logic [10:0] retarget_code;
 
-  assign acc_load      = override_dac || recentre;
-  assign acc_load_code = override_dac ? dac_write : CENTRE;
+  assign acc_load      = override_dac || recentre || retarget;
+  assign acc_load_code = override_dac ? dac_write : recentre ? CENTRE : retarget_code;
   assign acc_shift     = ki[{gear, 2'b00} +: 4];
 
   always_comb begin
@@ -309,6 +315,17 @@ module cavquad_logic #(
   assign mon_accept  = checking && !seq_request && !mon_wait && !count_busy;
   assign count_start = seq_accept || mon_accept;
 
+  // COUNT-DIRECTED STEP
+  // The step is about half of what a count is worth, so that it does not overshoot for a
+  // DAC gain up to nearly twice the nominal one.
+  logic signed [8:0]  count_error;
+  logic signed [17:0] retarget_sum;
+
+  assign count_error   = $signed({1'b0, TARGET}) - $signed({1'b0, count});
+  assign retarget_sum  = $signed({7'd0, code}) + (18'(count_error) <<< RETARGET);
+  assign retarget_code = (retarget_sum < 0) ? 11'd0 :
+                         (retarget_sum > 18'sd2047) ? 11'h7FF : retarget_sum[10:0];
+
   // SEQUENCER AND LOCK MONITOR
   logic [7:0]  distance_first;
   logic [7:0]  distance_second;
@@ -321,6 +338,7 @@ module cavquad_logic #(
   logic        trim_decide;
   logic        trim_high;
   logic        cold_start;
+  logic        acquire_failed;
   logic        lol_set;
   logic        fail_set;
 
@@ -333,6 +351,8 @@ module cavquad_logic #(
   assign one_sided       = track_cycles[6] && (run_length == 5'd31);
   assign trim_decide     = (trim_phase == 2'd3);
   assign cold_start      = restart || (state == S_HOLD && !ref_lost_sync && !done_flag);
+  assign acquire_failed  = (state == S_GEAR || (state == S_LOCK && !lock_q)) &&
+                           ((count_valid && mon_wait && !count_in_range) || one_sided);
 
   always_comb begin
     state_next        = state;
@@ -365,7 +385,9 @@ module cavquad_logic #(
     ones_next         = 7'd0;
     count_ok_next     = count_ok;
     count_fresh_next  = 1'b0;
+    freq_tries_next   = freq_tries;
     recentre          = 1'b0;
+    retarget          = 1'b0;
     lol_set           = 1'b0;
     fail_set          = 1'b0;
     sar_code          = 6'd0;
@@ -398,7 +420,7 @@ module cavquad_logic #(
       if (count_valid && mon_wait) begin
         count_ok_next    = count_in_range;
         count_fresh_next = 1'b1;
-        if (lock_q && !count_in_range) lol_set = 1'b1;
+        if (!count_in_range) lol_set = 1'b1;
       end
     end
     if (acc_clamped && acc_enable) lol_set = 1'b1;
@@ -473,11 +495,11 @@ module cavquad_logic #(
         if (reversals == REVERSALS || wait_count[7:0] == ACQ_LIMIT) begin
           wait_next      = 11'd0;
           reversals_next = 3'd0;
-          if (!restep_used && code > CENTRE + RESTEP_RANGE && band_seq != 5'd0) begin
+          if (!restep_used && !done_flag && code > CENTRE + RESTEP_RANGE && band_seq != 5'd0) begin
             band_seq_next    = band_seq - 5'd1;
             restep_used_next = 1'b1;
             recentre         = 1'b1;
-          end else if (!restep_used && code < CENTRE - RESTEP_RANGE && band_seq != 5'd31) begin
+          end else if (!restep_used && !done_flag && code < CENTRE - RESTEP_RANGE && band_seq != 5'd31) begin
             band_seq_next    = band_seq + 5'd1;
             restep_used_next = 1'b1;
             recentre         = 1'b1;
@@ -558,6 +580,39 @@ module cavquad_logic #(
         end
       end
 
+      // frequency steps with the pump off, so that the proportional path cannot pull the count,
+      // then the unused band re-step in the count's direction, then a calibration failure
+      S_FREQ: begin
+        if (count_valid && seq_wait) begin
+          if (count_in_range) begin
+            state_next     = S_ACQ;
+            wait_next      = 11'd0;
+            reversals_next = 3'd0;
+          end else if (freq_tries != FREQ_TRIES) begin
+            retarget         = 1'b1;
+            freq_tries_next  = freq_tries + 2'd1;
+            seq_request_next = 1'b1;
+          end else if (!restep_used && !done_flag && count > TARGET && band_seq != 5'd31) begin
+            band_seq_next    = band_seq + 5'd1;
+            restep_used_next = 1'b1;
+            recentre         = 1'b1;
+            freq_tries_next  = 2'd0;
+            seq_request_next = 1'b1;
+          end else if (!restep_used && !done_flag && count < TARGET && band_seq != 5'd0) begin
+            band_seq_next    = band_seq - 5'd1;
+            restep_used_next = 1'b1;
+            recentre         = 1'b1;
+            freq_tries_next  = 2'd0;
+            seq_request_next = 1'b1;
+          end else begin
+            fail_set       = 1'b1;
+            state_next     = S_ACQ;
+            wait_next      = 11'd0;
+            reversals_next = 3'd0;
+          end
+        end
+      end
+
       // holdover: codes and accumulator frozen until the reference returns
       S_HOLD: begin
         if (!ref_lost_sync && done_flag) begin
@@ -569,6 +624,19 @@ module cavquad_logic #(
 
       default: ;
     endcase
+
+    // RE-ACQUISITION
+    // A count that misses, or the armed one-sided rule, before lock means the gear-down began
+    // too far off, and both have already set lol. Inside the proportional path's hold range
+    // the count reads exact, and beyond half a period of static phase error the decisions take
+    // the wrong sign, so the frequency is measured again with the pump off.
+    if (acquire_failed) begin
+      state_next       = S_FREQ;
+      gear_next        = 2'd0;
+      dwell_next       = 8'd0;
+      freq_tries_next  = 2'd0;
+      seq_request_next = 1'b1;
+    end
 
     // REFERENCE LOSS
     if (ref_lost_sync && state != S_HOLD) begin
@@ -615,8 +683,8 @@ module cavquad_logic #(
 
   always_comb begin
     case (state_next)
-      S_BIAS, S_SEARCH, S_PICK, S_HOLD: pump_next = 1'b0;
-      default:                          pump_next = 1'b1;
+      S_BIAS, S_SEARCH, S_PICK, S_FREQ, S_HOLD: pump_next = 1'b0;
+      default:                                  pump_next = 1'b1;
     endcase
     settle_next = (state_next == S_BIAS);
     cmp_ck_next = (state_next == S_DUTY || state_next == S_DELAY) && trim_phase_next[0];
@@ -657,6 +725,7 @@ module cavquad_logic #(
       ones         <= 7'd0;
       count_ok     <= 1'b0;
       count_fresh  <= 1'b0;
+      freq_tries   <= 2'd0;
     end else if (primed) begin
       state        <= state_next;
       gear         <= gear_next;
@@ -691,6 +760,7 @@ module cavquad_logic #(
       ones         <= ones_next;
       count_ok     <= count_ok_next;
       count_fresh  <= count_fresh_next;
+      freq_tries   <= freq_tries_next;
     end
   end
 

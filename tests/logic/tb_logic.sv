@@ -1,4 +1,4 @@
-// Self-checking Icarus testbench of cavquad_logic, one cold and one warm instance.
+// Self-checking Icarus testbench of cavquad_logic with behavioural loops around its instances.
 `timescale 1ps/1fs
 
 module tb_logic;
@@ -138,6 +138,32 @@ module tb_logic;
     .cal_fail (cal_fail_warm),
     .settle   (settle_warm)
   );
+
+  // ACQUISITION FROM 7% OFF
+  // Alpha is the slow corner's: 0.13 scaled by the oscillator bench's Kf at ss (0.84 against
+  // 2 GHz/V). The pump then holds the ring up to 5.5% off and slips beyond, as in the ss loop run.
+  localparam real ALPHA_SS = 0.055;
+
+  bit  acquire_done [4];
+  real acquire_start [4];
+  real acquire_least [4];
+  real acquire_worst [4];
+  real acquire_delay [4];
+  int  acquire_missing [4];
+  bit  acquire_locked [4];
+
+  acquire_loop #(.WARM(1'b1), .SHIFT(0.07), .ALPHA(ALPHA_SS), .SEED(11)) loop_warm_fast (
+    acquire_done[0], acquire_start[0], acquire_least[0], acquire_worst[0], acquire_delay[0],
+    acquire_missing[0], acquire_locked[0]);
+  acquire_loop #(.WARM(1'b1), .SHIFT(-0.07), .ALPHA(ALPHA_SS), .SEED(12)) loop_warm_slow (
+    acquire_done[1], acquire_start[1], acquire_least[1], acquire_worst[1], acquire_delay[1],
+    acquire_missing[1], acquire_locked[1]);
+  acquire_loop #(.WARM(1'b0), .SHIFT(0.07), .ALPHA(ALPHA_SS), .SEED(13)) loop_cold_fast (
+    acquire_done[2], acquire_start[2], acquire_least[2], acquire_worst[2], acquire_delay[2],
+    acquire_missing[2], acquire_locked[2]);
+  acquire_loop #(.WARM(1'b0), .SHIFT(-0.07), .ALPHA(ALPHA_SS), .SEED(14)) loop_cold_slow (
+    acquire_done[3], acquire_start[3], acquire_least[3], acquire_worst[3], acquire_delay[3],
+    acquire_missing[3], acquire_locked[3]);
 
   // UNKNOWN OUTPUT MONITOR
   // Reduction XOR is used because $isunknown on a concatenation misreads in Icarus.
@@ -324,6 +350,12 @@ module tb_logic;
     end
   end
 
+  // reference loss seen by the warm instance's watchdog
+  bit watch_lost = 1'b0;
+  bit lost_seen  = 1'b0;
+
+  always @(posedge div_warm) if (watch_lost && dut_warm.ref_lost) lost_seen = 1'b1;
+
   // early moved at a random point within 100 ps of each rising edge
   bit jitter_on = 1'b0;
 
@@ -362,6 +394,7 @@ module tb_logic;
   logic [5:0]  dly_done;
   time         start_time;
   time         done_time;
+  string       name;
 
   initial begin
     $timeformat(-9, 3, " ns", 12);
@@ -543,6 +576,16 @@ module tb_logic;
         cycles(180);
         read_warm(4'hD, value);
         check($sformatf("count at 2000 ps: %0d, 128 +- 1", value), value >= 8'd127 && value <= 8'd129);
+
+        // A ring near half its target, as in a search through the slow bands, must not read as a
+        // lost reference.
+        warm_period = 7800.0;
+        watch_lost  = 1'b1;
+        cycles(180);
+        read_warm(4'hD, value);
+        watch_lost  = 1'b0;
+        check($sformatf("count at 7800 ps: %0d, 33 +- 1", value), value >= 8'd32 && value <= 8'd34);
+        check("divided clock at half rate: no reference loss", !lost_seen);
         warm_period = 4000.0;
 
         // N WRITES
@@ -703,12 +746,253 @@ module tb_logic;
           band_cold === 5'd0 && cal_fail_cold === 1'b1 && cal_done_cold === 1'b0);
     ring_f0 = 6.2e9;
 
+    // ACQUISITION FROM 7% OFF
+    // Until lock or a flag the pump stays on and the sequencer acquires. A flag must come well
+    // before the 4.5 us time-out, and the ring's own error must fall to half or less. Before the
+    // flag, one acquisition pass may drift while the detector slips, by less than 1%.
+    fork
+      begin : acquire_wait
+        wait (acquire_done[0] && acquire_done[1] && acquire_done[2] && acquire_done[3]);
+      end
+      begin
+        #(10_000_000);
+      end
+    join_any
+    disable fork;
+    foreach (acquire_done[index]) begin
+      case (index)
+        0:       name = "warm start, ring 7% fast";
+        1:       name = "warm start, ring 7% slow";
+        2:       name = "cold start, ring 7% fast";
+        default: name = "cold start, ring 7% slow";
+      endcase
+      check($sformatf("%s: acquisition began and ran 5 us", name), acquire_done[index]);
+      check($sformatf("%s: pump on and acquiring until lock or a flag (%0d cycles missed)",
+                      name, acquire_missing[index]), acquire_missing[index] == 0);
+      check($sformatf("%s: lock or a flag %0.0f ns after acquisition began, within 1200",
+                      name, acquire_delay[index]), acquire_delay[index] <= 1200.0);
+      check($sformatf("%s: error %0.2f%% at most before lock or a flag, from %0.2f%%",
+                      name, 100.0 * acquire_worst[index], 100.0 * acquire_start[index]),
+            acquire_worst[index] <= acquire_start[index] + 0.01);
+      check($sformatf("%s: error down to %0.2f%% from %0.2f%%, %s",
+                      name, 100.0 * acquire_least[index], 100.0 * acquire_start[index],
+                      acquire_locked[index] ? "locked" : "not locked"),
+            acquire_least[index] <= 0.5 * acquire_start[index]);
+    end
+
     // WHOLE-RUN CHECKS
     check("no unknown output on the cold instance", !unknown_cold);
     check("no unknown output on the warm instance", !unknown_warm);
 
     $display("%0d passed, %0d failed", passed, failed);
     $finish_and_return(failed == 0 ? 0 : 1);
+  end
+
+endmodule
+
+// ACQUISITION LOOP
+// One logic instance in a closed loop whose ring runs SHIFT off 4 GHz when acquisition begins:
+// a warm start in the gear-down form of the transistor settling run, or a cold start whose ring
+// moves by SHIFT as the sequencer enters acquisition. The proportional path follows a
+// three-state PFD pulse by pulse, so the pump holds the ring up to ALPHA off with a static phase
+// error, and slips beyond that.
+module acquire_loop #(
+  parameter bit  WARM  = 1'b1,
+  parameter real SHIFT = 0.07,
+  parameter real ALPHA = 0.055,
+  parameter int  SEED  = 11
+) (
+  output bit  done,          // RUN after acquisition began
+  output real start_error,   // open-loop ring error, as a fraction
+  output real least_error,
+  output real worst_error,   // largest before lock or a flag
+  output real flag_delay,    // ns from the start of acquisition to lock or a flag
+  output int  pump_missing,  // cycles before lock or a flag with the pump off or acquisition left
+  output bit  locked
+);
+
+  localparam real TREF     = 4000.0;
+  localparam real RUN      = 5_000_000.0;
+  localparam real F0       = 6.2e9;
+  localparam real RATIO    = 0.965;
+  localparam real DAC_GAIN = 6.84e-5;
+
+  logic        ref_clk = 1'b0;
+  logic        ref_run = 1'b0;
+  logic        clk;
+  logic        rst_n = 1'b1;
+  logic        div = 1'b0;
+  logic        early = 1'b0;
+  logic [7:0]  rdata;
+  logic [4:0]  band;
+  logic [10:0] dac;
+  logic [4:0]  icp;
+  logic [4:0]  n;
+  logic [5:0]  dcc;
+  logic [5:0]  dly;
+  logic [1:0]  pi_i;
+  logic        chop;
+  logic        cmp_ck;
+  logic        lock;
+  logic        lol;
+  logic        cal_done;
+  logic        cal_fail;
+  logic        settle;
+
+  assign clk = ref_clk & ref_run;
+
+  cavquad_logic #(
+    .WARM  (WARM),
+    .GEAR0 (WARM ? 1 : 0),
+    .DWELL (WARM ? 15 : 32),
+    .BAND0 (5'd12),
+    .DAC0  (11'd1032)
+  ) dut (
+    .clk      (clk),
+    .rst_n    (rst_n),
+    .div_ck   (div),
+    .early    (early),
+    .duty_hi  (1'b0),
+    .quad_hi  (1'b0),
+    .addr     (4'd0),
+    .wdata    (8'd0),
+    .we       (1'b0),
+    .rdata    (rdata),
+    .band     (band),
+    .dac      (dac),
+    .icp      (icp),
+    .n        (n),
+    .dcc      (dcc),
+    .dly      (dly),
+    .pi_i     (pi_i),
+    .chop     (chop),
+    .cmp_ck   (cmp_ck),
+    .lock     (lock),
+    .lol      (lol),
+    .cal_done (cal_done),
+    .cal_fail (cal_fail),
+    .settle   (settle)
+  );
+
+  always #(TREF / 2.0) ref_clk = ~ref_clk;
+
+  // RING OFFSET
+  // The warm preset (band 12, code 1032) runs exactly SHIFT off. A cold start takes SHIFT on top
+  // of the search's residue when acquisition begins.
+  real drift = 0.0;
+
+  initial if (WARM) drift = (1.0 + SHIFT) * 4.0e9 / (F0 * RATIO ** 12 * (1.0 + 8.0 * DAC_GAIN)) - 1.0;
+
+  function automatic real ring_error();
+    return F0 * RATIO ** real'(band) * (1.0 + (real'(dac) - 1024.0) * DAC_GAIN) * (1.0 + drift) / 4.0e9 - 1.0;
+  endfunction
+
+  // THREE-STATE PFD AND PUMP
+  // The PFD sees the reference at the detector's sampling instant, so both paths share one
+  // lock point. charge is the signed pump time within the last divided period.
+  bit   up = 1'b0;
+  bit   dn = 1'b0;
+  real  since = 0.0;
+  real  charge = 0.0;
+  event pfd_ref;
+
+  always @(posedge clk) fork begin #(15.0) -> pfd_ref; end join_none
+
+  always @(pfd_ref) begin
+    if (dn) begin
+      charge = charge - ($realtime - since);
+      dn     = 1'b0;
+    end else if (!up) begin
+      up    = 1'b1;
+      since = $realtime;
+    end
+  end
+
+  // RING AND DIVIDER
+  real f_ring;
+  real period;
+
+  initial begin : ring
+    #(13_000.0);
+    forever begin
+      if (up) begin
+        charge = charge + ($realtime - since);
+        up     = 1'b0;
+      end else if (dn) begin
+        charge = charge - ($realtime - since);
+        since  = $realtime;
+      end else begin
+        dn    = 1'b1;
+        since = $realtime;
+      end
+      f_ring = 4.0e9 * (1.0 + ring_error());
+      period = real'(n) * 1.0e12 / f_ring - ALPHA * real'(icp) / 16.0 * charge;
+      charge = 0.0;
+      if (period < 1000.0) period = 1000.0;
+      div = 1'b1;
+      #(period / 2.0);
+      div = 1'b0;
+      #(period / 2.0);
+    end
+  end
+
+  // bang-bang detector: div sampled 15 ps after the reference edge with 1.5 ps rms noise
+  int  seed = SEED;
+  real noise;
+
+  always @(posedge clk) begin
+    noise = real'($dist_normal(seed, 0, 1500)) / 1000.0;
+    fork
+      begin
+        #(15.0 + noise) early = div;
+      end
+    join_none
+  end
+
+  // RESET AND REFERENCE
+  // as in the transistor deck: reset released with the ring running, the reference 10 ns later
+  initial begin
+    #1 rst_n = 1'b0;
+    #(12_000.0) rst_n = 1'b1;
+    #(9_700.0) ref_run = 1'b1;
+  end
+
+  // MONITOR
+  bit  acquiring = 1'b0;
+  bit  flagged = 1'b0;
+  real start_time;
+  real error_now;
+
+  always @(posedge clk) begin
+    #1;
+    if (!acquiring && !done && (WARM ? dut.primed : dut.state == 4'd3)) begin
+      if (!WARM) drift = SHIFT;
+      acquiring    = 1'b1;
+      start_time   = $realtime;
+      start_error  = ring_error() < 0.0 ? -ring_error() : ring_error();
+      least_error  = start_error;
+      worst_error  = start_error;
+      pump_missing = 0;
+    end
+    if (acquiring) begin
+      error_now = ring_error() < 0.0 ? -ring_error() : ring_error();
+      if (error_now < least_error) least_error = error_now;
+      if (!flagged) begin
+        if (lock || lol || cal_fail) begin
+          flagged    = 1'b1;
+          flag_delay = ($realtime - start_time) / 1000.0;
+        end else begin
+          if (error_now > worst_error) worst_error = error_now;
+          if (icp !== 5'd16 || !(dut.state == 4'd3 || dut.state == 4'd4 || dut.state == 4'd5)) pump_missing++;
+        end
+      end
+      if (lock) locked = 1'b1;
+      if ($realtime - start_time > RUN) begin
+        acquiring = 1'b0;
+        done      = 1'b1;
+        if (!flagged) flag_delay = RUN / 1000.0;
+      end
+    end
   end
 
 endmodule
