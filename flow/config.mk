@@ -25,11 +25,16 @@ export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 export ABC_CLOCK_PERIOD_IN_PS = 1900
 
 # FLOORPLAN AND PLACEMENT
-export CORE_UTILIZATION  = 40
+# A site of padding on each side keeps cells from abutting, so pin access analysis has
+# no neighbours to combine. That cuts its time to about a third, in global and in
+# detailed routing alike. Utilization and density are lowered to make room for it.
+export CORE_UTILIZATION  = 30
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
-export PLACE_DENSITY     = 0.60
+export PLACE_DENSITY     = 0.50
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # REPAIR AND ROUTING
-export HOLD_SLACK_MARGIN = 20
+export HOLD_SLACK_MARGIN = 40   # ps, repaired at both corners
 export OR_SEED           = 7

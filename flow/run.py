@@ -16,6 +16,10 @@ CORNERS = ("slow", "fast")
 SLACK_LINE = re.compile(r"^(\w+) (setup|hold) (\S+) ps$")
 VIOLATIONS = re.compile(r"Number of violations = (\d+)")
 NO_PATH_PS = 1e6  # larger slack is the timer's infinity, from a corner with no constrained path
+DERATE = 0.05
+DERATE_SENSES = ("early", "late")
+DERATE_KINDS = ("cell_delay", "cell_check", "net_delay")
+DERATE_OPTIONS = {f"-{word}" for word in DERATE_SENSES + DERATE_KINDS}
 
 
 class FlowError(Exception):
@@ -65,6 +69,38 @@ def route_violations(text):
     return int(counts[-1])
 
 
+def derate_factors(text):
+    factors = {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] != "set_timing_derate":
+            continue
+        options = words[1:-1]
+        if any(option not in DERATE_OPTIONS for option in options):
+            raise FlowError(f"unreadable derate '{line.strip()}'")
+        try:
+            factor = float(words[-1])
+        except ValueError:
+            raise FlowError(f"unreadable derate '{line.strip()}'") from None
+        senses = [sense for sense in DERATE_SENSES if f"-{sense}" in options] or DERATE_SENSES
+        kinds = [kind for kind in DERATE_KINDS if f"-{kind}" in options] or DERATE_KINDS
+        for sense in senses:
+            for kind in kinds:
+                factors[sense, kind] = factor
+    return factors
+
+
+def check_derate(text):
+    factors = derate_factors(text)
+    for sense, sign in (("early", -1), ("late", 1)):
+        for kind in ("cell_delay", "net_delay"):
+            factor = factors.get((sense, kind))
+            if factor is None:
+                raise FlowError(f"the final constraints carry no {sense} derate on {kind}")
+            if sign * (factor - 1) < DERATE - 1e-9:
+                raise FlowError(f"the {sense} derate on {kind} is {factor}, short of {DERATE:.0%}")
+
+
 def run_flow(build, log):
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home:
@@ -92,6 +128,9 @@ def main():
     try:
         run_flow(build, build / "flow.log")
         variant = Path(PLATFORM, DESIGN, os.environ.get("FLOW_VARIANT", "base"))
+        # The final report times with the constraints of the fill step, as the SDC writer
+        # left them, so the derate is checked there.
+        check_derate(read_report(build / "results" / variant / "6_1_fill.sdc"))
         setup, hold = worst_slack(read_report(build / "reports" / variant / "6_corner_slack.rpt"))
         violations = route_violations(read_report(build / "logs" / variant / "5_2_route.log"))
     except FlowError as error:

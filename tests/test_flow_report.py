@@ -18,9 +18,10 @@ FAKE_MAKEFILE = """\
 VARIANT = asap7/cavquad_logic/base
 
 all:
-\tmkdir -p $(WORK_HOME)/reports/$(VARIANT) $(WORK_HOME)/logs/$(VARIANT)
+\tmkdir -p $(WORK_HOME)/reports/$(VARIANT) $(WORK_HOME)/logs/$(VARIANT) $(WORK_HOME)/results/$(VARIANT)
 \t$(if $(SLACK_CASE),cp $(SLACK_CASE) $(WORK_HOME)/reports/$(VARIANT)/6_corner_slack.rpt)
 \t$(if $(ROUTE_CASE),cp $(ROUTE_CASE) $(WORK_HOME)/logs/$(VARIANT)/5_2_route.log)
+\t$(if $(SDC_CASE),cp $(SDC_CASE) $(WORK_HOME)/results/$(VARIANT)/6_1_fill.sdc)
 \t@exit $(or $(EXIT_CODE),0)
 """
 
@@ -31,6 +32,10 @@ def slack(name):
 
 def route(name):
     return run.route_violations((CASES / name).read_text())
+
+
+def derate(name):
+    return run.check_derate((CASES / name).read_text())
 
 
 def fake_flow(tmp_path, **variables):
@@ -90,18 +95,62 @@ def test_route_log_without_count_refused():
         route("flow_route_cut.log")
 
 
+# DERATE
+def test_written_derate_covers_cells_and_nets():
+    factors = run.derate_factors((CASES / "flow_sdc_written.sdc").read_text())
+    assert factors["early", "cell_delay"] == factors["early", "net_delay"] == 0.95
+    assert factors["late", "cell_delay"] == factors["late", "net_delay"] == 1.05
+    derate("flow_sdc_written.sdc")
+
+
+def test_derate_by_kind_accepted():
+    factors = run.derate_factors((CASES / "flow_sdc_typed.sdc").read_text())
+    assert factors["early", "net_delay"] == 0.94
+    assert ("early", "cell_check") not in factors
+    derate("flow_sdc_typed.sdc")
+
+
+@pytest.mark.parametrize("name", [
+    "flow_sdc_missing.sdc", "flow_sdc_weak.sdc", "flow_sdc_swapped.sdc",
+    "flow_sdc_cell_only.sdc", "flow_sdc_garbled.sdc", "flow_sdc_data_only.sdc",
+])
+def test_short_or_unreadable_derate_refused(name):
+    with pytest.raises(run.FlowError):
+        derate(name)
+
+
+def test_later_derate_line_wins_in_either_order():
+    text = (CASES / "flow_sdc_written.sdc").read_text()
+    weak = "set_timing_derate -late 1.0200\n"
+    with pytest.raises(run.FlowError):
+        run.check_derate(text + weak)
+    run.check_derate(weak + text)
+
+
 # WHOLE SCRIPT
 def test_script_prints_figures(tmp_path):
-    done = fake_flow(tmp_path, SLACK_CASE=CASES / "flow_slack_negative.rpt", ROUTE_CASE=CASES / "flow_route_dirty.log")
+    done = fake_flow(tmp_path, SLACK_CASE=CASES / "flow_slack_negative.rpt", ROUTE_CASE=CASES / "flow_route_dirty.log",
+                     SDC_CASE=CASES / "flow_sdc_written.sdc")
     assert done.returncode == 0, done.stderr
     assert done.stdout.splitlines() == ["setup_slack_ns = -0.0874", "hold_slack_ns = 0.0128", "route_violations = 3"]
 
 
+CLEAN = {"SLACK_CASE": CASES / "flow_slack_known.rpt", "ROUTE_CASE": CASES / "flow_route_clean.log",
+         "SDC_CASE": CASES / "flow_sdc_written.sdc"}
+
+
+def test_clean_case_passes(tmp_path):
+    done = fake_flow(tmp_path, **CLEAN)
+    assert done.returncode == 0, done.stderr
+
+
 @pytest.mark.parametrize("variables", [
-    {"EXIT_CODE": 2, "SLACK_CASE": CASES / "flow_slack_known.rpt", "ROUTE_CASE": CASES / "flow_route_clean.log"},
-    {"ROUTE_CASE": CASES / "flow_route_clean.log"},
-    {"SLACK_CASE": CASES / "flow_slack_known.rpt"},
-    {"SLACK_CASE": CASES / "flow_slack_garbled.rpt", "ROUTE_CASE": CASES / "flow_route_clean.log"},
+    dict(CLEAN, EXIT_CODE=2),
+    dict(CLEAN, SLACK_CASE=""),
+    dict(CLEAN, ROUTE_CASE=""),
+    dict(CLEAN, SDC_CASE=""),
+    dict(CLEAN, SLACK_CASE=CASES / "flow_slack_garbled.rpt"),
+    dict(CLEAN, SDC_CASE=CASES / "flow_sdc_weak.sdc"),
 ])
 def test_script_fails_without_figures(tmp_path, variables):
     done = fake_flow(tmp_path, **variables)
