@@ -2,9 +2,11 @@ import math
 import re
 import subprocess
 import sys
+from dataclasses import dataclass
 
 import numpy as np
 
+import behavioural
 import common
 import measure
 from common import ROOT, BenchError, figure, run_ngspice
@@ -14,30 +16,255 @@ N = 16
 F_REF = 250e6
 T_REF = 1 / F_REF
 F_TARGET = N * F_REF
-CYCLES = 40
-WINDOW = 10
-MAX_STEP = 5e-12
-PHASE_ERROR = 30e-12
-DAC_OFFSET = -8
-START_GEAR = 1
-DWELL = 15
-SETTLE_TIME = 20e-9
-INTERFACE_BUFFER = "BUFx2_ASAP7_75t_R"
-RAMP = 1e-9
-FREE_WINDOW = 8e-9
-RELEASE = 12e-9
-RING_STOP = 10e-9
-RING_WINDOW = 4e-9
-REF_EDGE = 40e-12
-# One edge stored in the ring at start, as shares of vring
-RING_IC_NODES = [("p1", 0), ("n1", 1), ("p2", 1), ("n2", 0), ("p3", 0), ("n3", 1)]
-RING_IC_PORTS = [("ckp", 1), ("ckn", 0)]
-VRING_GUESS = 0.8
 
-# Nodes, as the bench deck names them through the hierarchy
-REF_NODE = "xip.xpll.ref"
-DIV_NODE = "xip.xpll.div"
-CK_NODE = "xip.ck"
+# free runs of the PLL with the pump idle
+RELEASE = 0.1e-9
+RING_STEP = 2.5e-12
+CONTROL_EDGE = 20e-12
+FEED_LIMIT = 0.1e-3
+
+CONTROLS = [f"band{bit}" for bit in range(5)] + [f"dac{bit}" for bit in range(11)] + \
+    [f"icp{bit}" for bit in range(5)] + [f"n{bit}" for bit in range(5)]
+
+
+def bits(value, count):
+    return [(value >> bit) & 1 for bit in range(count)]
+
+
+def inner_nodes(netlist, cell):
+    """Nets of a subcircuit that are not its ports, from its device lines."""
+    match = re.search(rf"(?ims)^\.subckt\s+{cell}\s+([^\n]*)\n(.*?)^\.ends", netlist)
+    if not match:
+        raise BenchError(f"the netlist has no subcircuit {cell}")
+    ports = set(match[1].lower().split())
+    nets = set()
+    for line in match[2].splitlines():
+        words = line.split("$")[0].split()
+        if not words:
+            continue
+        kind = words[0][0].lower()
+        if kind == "n":
+            nets.update(words[1:5])
+        elif kind in "rc":
+            nets.update(words[1:3])
+    return sorted(net for net in (net.lower() for net in nets) if net not in ports and net != "0")
+
+
+# FREE RUN OF THE PLL, PUMP IDLE
+
+@dataclass
+class Window:
+    band: int
+    code: int
+    length: float
+    first: bool = False
+
+    @property
+    def skip(self):
+        # the first window holds the ring's start and the buffer's AC coupling settling
+        return 1.0e-9 if self.first else 0.4e-9
+
+
+def pwl(levels, starts, vdd):
+    points = [(0.0, levels[0] * vdd)]
+    for level, start in zip(levels[1:], starts[1:]):
+        if level * vdd != points[-1][1]:
+            points += [(start, points[-1][1]), (start + CONTROL_EDGE, level * vdd)]
+    return "pwl(" + " ".join(f"{t:.7g} {v:.5g}" for t, v in points) + ")"
+
+
+def free_deck(setup, kit, windows, starts, stop, table):
+    levels = {name: [] for name in CONTROLS}
+    for window in windows:
+        values = dict(zip(CONTROLS, bits(window.band, 5) + bits(window.code, 11) + [0] * 5 + bits(N, 5)))
+        for name in CONTROLS:
+            levels[name].append(values[name])
+    sources = "\n".join(f"V{name} {name}_drive 0 {pwl(levels[name], starts, setup.vdd)}\nR{name} {name}_drive {name} 200"
+                        for name in CONTROLS)
+    divider = inner_nodes(setup.netlist.read_text(), "divider")
+    hold = " ".join(f"v(xpll.xdivider.{net})=0" for net in divider)
+    saved = "v(ck) v(xpll.div) v(xpll.vring) v(xpll.vfine) v(xpll.vcm) v(xpll.pbias) v(xpll.xvco.pfeed) v(settle)"
+    return f"""* cavquad PLL free run, pump idle, {setup.corner}
+.include "{setup.header}"
+.include "{setup.netlist}"
+.include "{kit}"
+.include "{ROOT / 'top' / 'pll.sp'}"
+Vdd vdd 0 {{vdd}}
+
+* REFERENCE HELD LOW THROUGH 50 OHM
+Vref ref_src 0 0
+Rref ref_src ref_in 50
+
+* CONTROLS AS FROM KIT BUFFERS
+{sources}
+Vsettle settle_drive 0 pwl(0 {{vdd}} {RELEASE:.4g} {{vdd}} {RELEASE + CONTROL_EDGE:.4g} 0)
+Rsettle settle_drive settle 200
+
+xpll ref_in {' '.join(CONTROLS)} settle ck div_ck ref_ck early vdd 0 pll
+
+* The divider's dynamic nodes have no DC solution while the held ring leaves ck at mid-rail, so the
+* operating point holds them at 0 and the transient releases them.
+.ic {hold}
+.options rshunt=1e10 method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+save {saved}
+tran {RING_STEP / 2:.3g} {stop:.10g} 0 {RING_STEP:.3g}
+wrdata {table} {saved}
+echo {common.DONE}
+.endc
+.end
+"""
+
+
+def free_run(setup, kit, name, windows):
+    starts = RELEASE + np.concatenate(([0.0], np.cumsum([window.length for window in windows])[:-1]))
+    stop = float(starts[-1] + windows[-1].length)
+    table = setup.dir / f"{name}.txt"
+    run_ngspice(free_deck(setup, kit, windows, starts, stop, table.name), setup.dir / f"{name}.sp")
+    data = common.read_run(table, stop)
+    t, half = data["time"], setup.vdd / 2
+
+    # feed filter against its source at release
+    release = np.interp(RELEASE, t, data["v(xpll.xvco.pfeed)"] - data["v(xpll.pbias)"])
+
+    results = []
+    for start, window in zip(starts, windows):
+        begin, end = start + window.skip, start + window.length
+        inside = (t >= begin) & (t <= end)
+        try:
+            frequency = measure.frequency(t[inside], data["v(ck)"][inside], half, begin)
+        except MeasureError as error:
+            raise BenchError(f"{name}: band {window.band} code {window.code}: {error}") from None
+        results.append(dict(band=window.band, code=window.code, f=frequency,
+                            vring=float(np.mean(data["v(xpll.vring)"][inside])),
+                            fine=float(np.mean(data["v(xpll.vfine)"][inside] - data["v(xpll.vcm)"][inside]))))
+    return dict(windows=results, feed_offset=abs(float(release)), data=data, starts=starts)
+
+
+# RING WITH VRING PINNED: ITS LOAD AND FREQUENCY AGAINST VRING
+
+PIN_LEVELS = [(-0.02, 0.0), (-0.01, 0.0), (0.0, 0.0), (0.01, 0.0), (0.02, 0.0), (0.0, -0.04), (0.0, 0.04)]
+PIN_WINDOW = 1.2e-9
+PIN_SKIP = 0.3e-9
+PIN_FIRST = 0.8e-9
+
+
+def pinned_deck(setup, band, vring, starts, stop, table):
+    ring = [vring + step for step, _ in PIN_LEVELS]
+    fine = [offset for _, offset in PIN_LEVELS]
+    levels = "\n".join(f"Vband{bit} band{bit} 0 {{{value}*vdd}}" for bit, value in enumerate(bits(band, 5)))
+    nets = " ".join(f"n{bit}" for bit in range(5))
+    divider = inner_nodes(setup.netlist.read_text(), "divider")
+    hold = " ".join(f"v(xdivider.{net})=0" for net in divider)
+    return f"""* cavquad ring with vring pinned, band {band}, {setup.corner}
+.include "{setup.header}"
+.include "{setup.netlist}"
+Vdd vdd 0 {{vdd}}
+{levels}
+{chr(10).join(f"Vn{bit} n{bit} 0 {{{value}*vdd}}" for bit, value in enumerate(bits(N, 5)))}
+Vsettle settle_drive 0 pwl(0 {{vdd}} {RELEASE:.4g} {{vdd}} {RELEASE + CONTROL_EDGE:.4g} 0)
+Rsettle settle_drive settle 200
+Vpin vring 0 {pwl([level / setup.vdd for level in ring], starts, setup.vdd)}
+Voffset fine_offset 0 {pwl([offset / setup.vdd for offset in fine], starts, setup.vdd)}
+Efine vfine fine_offset vcm 0 1
+
+xbias pbias nbias vcm vdd 0 bias
+xvco band0 band1 band2 band3 band4 vfine pbias settle vring ckp ckn vdd 0 vco
+xoutbuf ckp ckn ck vdd 0 outbuf
+xdivider ck {nets} div div_ck vdd 0 divider
+Cw_ckp ckp 0 {{1f*wire*cscale}}
+Cw_ckn ckn 0 {{1f*wire*cscale}}
+Cw_ck ck 0 {{1f*wire*cscale}}
+Cw_div div 0 {{1f*wire*cscale}}
+Cw_div_ck div_ck 0 {{1f*wire*cscale}}
+
+.ic {hold}
+.options rshunt=1e10 method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+save v(ck) v(vring) v(vfine) v(vcm) i(vpin)
+tran {RING_STEP / 2:.3g} {stop:.10g} 0 {RING_STEP:.3g}
+wrdata {table} v(ck) v(vring) v(vfine) v(vcm) i(vpin)
+echo {common.DONE}
+.endc
+.end
+"""
+
+
+def pinned_run(setup, band, vring):
+    """Mean current drawn from vring and the frequency at each pinned level; the ring's own feed is inside."""
+    lengths = [PIN_WINDOW + (PIN_FIRST if index == 0 else 0.0) for index in range(len(PIN_LEVELS))]
+    starts = RELEASE + np.concatenate(([0.0], np.cumsum(lengths)[:-1]))
+    stop = float(starts[-1] + lengths[-1])
+    table = setup.dir / "pinned.txt"
+    run_ngspice(pinned_deck(setup, band, vring, starts, stop, table.name), setup.dir / "pinned.sp")
+    data = common.read_run(table, stop)
+    t, half = data["time"], setup.vdd / 2
+    points = []
+    for index, (start, length) in enumerate(zip(starts, lengths)):
+        begin = start + PIN_SKIP + (PIN_FIRST if index == 0 else 0.0)
+        inside = (t >= begin) & (t <= start + length)
+        edges = measure.crossings(t[inside], data["v(ck)"][inside], half)
+        if edges.size < 3:
+            raise BenchError(f"pinned ring at level {index}: {edges.size} edges")
+        # whole ring periods only, so the switching current averages out
+        load = measure.average_power(t, data["i(vpin)"], 1.0, edges[0], edges[-1])
+        points.append(dict(vring=float(np.mean(data["v(vring)"][inside])),
+                           fine=float(np.mean(data["v(vfine)"][inside] - data["v(vcm)"][inside])),
+                           vcm=float(np.mean(data["v(vcm)"][inside])),
+                           f=(edges.size - 1) / (edges[-1] - edges[0]), load=load))
+    return points
+
+
+def ring_capacitance(setup, band, vring):
+    """Capacitance on vring of the held ring and its feed, from a small-signal run at 100 MHz."""
+    levels = "\n".join(f"Vband{bit} band{bit} 0 {{{value}*vdd}}" for bit, value in enumerate(bits(band, 5)))
+    deck = f"""* cavquad ring capacitance on vring, {setup.corner}
+.include "{setup.header}"
+.include "{setup.netlist}"
+Vdd vdd 0 {{vdd}}
+{levels}
+Vsettle settle 0 {{vdd}}
+Vpin vring 0 dc {vring:.5g} ac 1
+xbias pbias nbias vcm vdd 0 bias
+xvco band0 band1 band2 band3 band4 vcm pbias settle vring ckp ckn vdd 0 vco
+xoutbuf ckp ckn ck vdd 0 outbuf
+Cw_ck ck 0 {{1f*wire*cscale}}
+.control
+ac lin 1 100meg 100meg
+let farads = -imag(i(vpin))/(2*pi*100e6)
+print farads
+echo {common.DONE}
+.endc
+.end
+"""
+    text = run_ngspice(deck, setup.dir / "ring_cap.sp")
+    found = re.findall(r"(?m)^farads\s*=\s*(\S+)", text)
+    if len(found) != 1:
+        raise BenchError("the ring capacitance run printed no single value")
+    value = float(found[0])
+    if not 1e-15 < value < 1e-10:
+        raise BenchError(f"the ring capacitance on vring reads {value:g} F")
+    return value
+
+
+# SETTLING RUN: TRANSISTOR LOOP AROUND THE FITTED RING AND DIVIDER
+
+INTERFACE_BUFFER = "BUFx2_ASAP7_75t_R"
+REF_EDGE = 40e-12
+RESET_RELEASE = 0.1e-9
+HOLD_DELAY = 40e-12  # reset release to settle falling at the ring: cosim, bridge and kit buffer
+FIRST_EDGE = 0.25  # of a divided period from the ring's release to the first div edge
+SETTLE_STEP = 10e-12
+SETTLE_DWELL = 15
+SETTLE_GEAR = 1
+CYCLES = 44
+WINDOW = 10
+DAC_OFFSET = -8
+PHASE_ERROR = 30e-12
 
 LOGIC_INPUTS = ["clk", "rst_n", "div_ck", "early", "duty_hi", "quad_hi", "we"] + \
     [f"a{bit}" for bit in range(3, -1, -1)] + [f"w{bit}" for bit in range(7, -1, -1)]
@@ -46,221 +273,86 @@ LOOP_OUTPUTS = [f"band{bit}" for bit in range(4, -1, -1)] + [f"dac{bit}" for bit
     ["settle", "lock", "lol", "cal_done", "cal_fail"]
 AUX_OUTPUTS = [f"dcc{bit}" for bit in range(5, -1, -1)] + [f"dly{bit}" for bit in range(5, -1, -1)] + \
     ["pi_i1", "pi_i0", "chop", "cmp_ck"] + [f"r{bit}" for bit in range(7, -1, -1)]
-CONTROLS = [f"band{bit}" for bit in range(5)] + [f"dac{bit}" for bit in range(11)] + \
-    [f"icp{bit}" for bit in range(5)] + [f"n{bit}" for bit in range(5)] + ["settle"] + \
-    [f"dcc{bit}" for bit in range(6)] + [f"dly{bit}" for bit in range(6)] + ["pi_i0", "pi_i1", "chop", "cmp_ck"]
-SAVED = [f"v({node})" for node in (REF_NODE, DIV_NODE, CK_NODE, "ck0", "xip.xpll.pbias", "xip.xpll.vring",
-                                     "xip.xpll.vfine", "xip.xpll.xvco.pfeed")] + ["i(vdd)"] + \
-    [f"v({name})" for name in CONTROLS[:16]]
 FLAGS = ["lock", "lol", "cal_done", "cal_fail"] + [f"r{bit}" for bit in range(8)]
+STATE_ADDRESS = 0xE  # read back {gear, state}
 
 
-def bits(value, count):
-    return [(value >> bit) & 1 for bit in range(count)]
-
-
-def includes(setup, kit):
-    names = [setup.header, setup.netlist, kit, ROOT / "top" / "pll.sp", ROOT / "top" / "qgen.sp",
-             ROOT / "top" / "cavquad.sp", ROOT / "benches" / "serializer.sp"]
-    return "\n".join(f'.include "{name}"' for name in names)
-
-
-# BIAS POINT
-# The ring has several DC solutions, so no run takes an operating point. The oscillator preset starts
-# with uic from the bias cell's own operating point, the feed filter charged and one edge stored in the
-# ring; the whole deck starts from rest, with reset holding the ring until the bias has started.
-
-def bias_point(setup):
-    """Every node of the bias cell at its operating point, by name inside the cell, and its three lines."""
-    deck = f"""* bias operating point
-.include "{setup.header}"
-.include "{setup.netlist}"
-Vdd vdd 0 {{vdd}}
-xbias pbias nbias vcm vdd 0 bias
-.control
-op
-print all
-echo {common.DONE}
-.endc
-.end
-"""
-    text = run_ngspice(deck, setup.dir / "bias.sp")
-    found = {name.lower(): float(value) for name, value in re.findall(r"(?m)^(?:v\()?([\w.#]+)\)? = (\S+)", text)
-             if name.lower() not in ("vdd", "vdd#branch")}
-    lines = {name: found.get(name) for name in ("pbias", "nbias", "vcm")}
-    inner = {name.removeprefix("xbias."): value for name, value in found.items() if name.startswith("xbias.") and "#" not in name}
-    if None in lines.values() or not inner:
-        raise BenchError(f"the bias operating point gave no value for {[name for name, value in lines.items() if value is None] or 'its inner nodes'}")
-    return lines | {"inner": inner}
-
-
-def bias_ic(point, at):
-    """The bias instance that drives the lines under the prefix at, at its operating point."""
-    nodes = [(f"{at}{name}", point[name]) for name in ("pbias", "nbias", "vcm")]
-    nodes += [(f"{at}xbias.{name}", value) for name, value in point["inner"].items()]
-    return ".ic " + " ".join(f"v({node})={volts:.5g}" for node, volts in nodes)
-
-
-def ring_ic(point, at, fine):
-    """The feed filter at its operating point, vfine at vcm, and one edge in the ring under the prefix at."""
-    nodes = [(f"{at}xvco.pfeed", point["pbias"]), (fine, point["vcm"])]
-    nodes += [(f"{at}xvco.{node}", level * point["vring"]) for node, level in RING_IC_NODES]
-    nodes += [(f"{at}{node}", level * point["vring"]) for node, level in RING_IC_PORTS]
-    return ".ic " + " ".join(f"v({node})={volts:.4g}" for node, volts in nodes)
-
-
-# PRESET: BAND AND DAC CODE FOR 4 GHZ
-
-def ring_deck(setup, kit, point, band, dac, stop, table):
-    """The oscillator with its real loads: bias, DAC, buffer, divider and the lane's duty corrector."""
-    levels = {f"band{bit}": value for bit, value in enumerate(bits(band, 5))}
-    levels |= {f"dac{bit}": value for bit, value in enumerate(bits(dac, 11))}
-    levels |= {f"n{bit}": value for bit, value in enumerate(bits(N, 5))}
-    levels |= {f"dcc{bit}": 0 for bit in range(6)} | {"settle": 0}
-    sources = "\n".join(f"V{name} {name} 0 {{{value}*vdd}}" for name, value in levels.items())
-    return f"""* oscillator preset at band {band}, code {dac}
-.include "{setup.header}"
-.include "{setup.netlist}"
-.include "{kit}"
-Vdd vdd 0 {{vdd}}
-{sources}
-xbias pbias nbias vcm vdd 0 bias
-xidac {' '.join(f'dac{bit}' for bit in range(11))} pbias vring vdd 0 idac
-xvco {' '.join(f'band{bit}' for bit in range(5))} vcm pbias settle vring ckp ckn vdd 0 vco
-xoutbuf ckp ckn ck vdd 0 outbuf
-xdivider ck {' '.join(f'n{bit}' for bit in range(5))} div div_ck vdd 0 divider
-xdcc ck {' '.join(f'dcc{bit}' for bit in range(6))} pbias nbias lckp lckn vdd 0 dcc
-Cw_ck ck 0 {{1f*wire*cscale}}
-Cw_lckp lckp 0 {{2f*cscale}}
-Cw_lckn lckn 0 {{2f*cscale}}
-# uic takes every node left out of .ic as 0, the supply too, when it charges the capacitors
-.ic v(vdd)={setup.vdd}
-{bias_ic(point, '')}
-{ring_ic(point, '', 'vcm')}
-.options rshunt=1e10
-.control
-set wr_singlescale
-set wr_vecnames
-save v(ck)
-tran 1p {stop:.10g} 0 2p uic
-wrdata {table} v(ck)
-echo {common.DONE}
-.endc
-.end
-"""
-
-
-def ring_frequency(setup, kit, point, band, dac):
-    name = f"ring_b{band}_d{dac}"
-    table = setup.dir / f"{name}.txt"
-    run_ngspice(ring_deck(setup, kit, point, band, dac, RING_STOP, table.name), setup.dir / f"{name}.sp")
-    data = common.read_run(table, RING_STOP)
-    return measure.frequency(data["time"], data["v(ck)"], setup.vdd / 2, start=RING_STOP - RING_WINDOW)
-
-
-def preset(setup, kit, point):
-    """The band whose mid-code frequency lies nearest 4 GHz, and the DAC code that gives 4 GHz there."""
-    low, high = 0, 31
-    tried = {}
-    while low <= high:
-        band = (low + high) // 2
-        tried[band] = ring_frequency(setup, kit, point, band, 1024)
-        if tried[band] > F_TARGET:
-            low = band + 1
-        else:
-            high = band - 1
-    band = min(tried, key=lambda one: abs(math.log(tried[one] / F_TARGET)))
-    codes = {1024: tried[band]}
-    for code in (768, 1280):
-        codes[code] = ring_frequency(setup, kit, point, band, code)
-    slope = (codes[1280] - codes[768]) / 512
-    if slope <= 0:
-        raise BenchError(f"the DAC does not raise the frequency at band {band}: {codes}")
-    code = int(round(1024 + (F_TARGET - codes[1024]) / slope))
-    if not 0 < code < 2047:
-        raise BenchError(f"band {band} reaches 4 GHz only outside the DAC's range (code {code})")
-    found = ring_frequency(setup, kit, point, band, code)
-    code = int(round(code + (F_TARGET - found) / slope))
-    return band, code, slope
-
-
-# THE WHOLE TRANSISTOR DECK
-
-def loop_deck(setup, kit, first_edge, stop, table, reference):
-    if reference:
-        edge = first_edge - REF_EDGE / 2
-        ref = f"Vref ref_src 0 PULSE(0 {{vdd}} {edge:.6g} {REF_EDGE:.3g} {REF_EDGE:.3g} {T_REF / 2 - REF_EDGE:.6g} {T_REF:.6g})"
-    else:
-        ref = "Vref ref_src 0 0"
-    digital_in = " ".join(f"d_{name}" for name in LOGIC_INPUTS)
-    loop_out = " ".join(f"d_{name}" for name in LOOP_OUTPUTS)
-    aux_out = " ".join(f"d_{name}" for name in AUX_OUTPUTS)
-    serial = " ".join(f"sd{bit}" for bit in range(4))
-    data = "\n".join(f"Vsd{bit} sd{bit} 0 {{{(0b1011 >> bit) & 1}*vdd}}" for bit in range(4))
-    return f"""* cavquad closed loop, {setup.corner}
-{includes(setup, kit)}
-
-* SUPPLIES FROM REST
-Vdd vdd 0 PWL(0 0 {RAMP:.3g} {{vdd}})
-Vdds vdds 0 PWL(0 0 {RAMP:.3g} {{vdd}})
-
-* REFERENCE THROUGH 50 OHM
-{ref}
-Rref ref_src ref_in 50
-
-* LOGIC
-Vrst v_rst_n 0 PWL(0 0 {RELEASE:.4g} 0 {RELEASE + 20e-12:.4g} {{vdd}})
-{chr(10).join(f'V{name} v_{name} 0 0' for name in LOGIC_INPUTS if name not in ('clk', 'rst_n', 'div_ck', 'early', 'duty_hi', 'quad_hi'))}
-Aclk [xip_ref_ck] [d_clk] to_logic
-Adivck [xip_div_ck] [d_div_ck] to_logic
-Aearly [xip_early] [d_early] to_logic
-Aduty [duty_hi] [d_duty_hi] to_logic
-Aquad [quad_hi] [d_quad_hi] to_logic
-Arest [{' '.join(f'v_{name}' for name in LOGIC_INPUTS if name not in ('clk', 'div_ck', 'early', 'duty_hi', 'quad_hi'))}]
-+ [{' '.join(f'd_{name}' for name in LOGIC_INPUTS if name not in ('clk', 'div_ck', 'early', 'duty_hi', 'quad_hi'))}] to_logic
-.model to_logic adc_bridge(in_low={{0.4*vdd}} in_high={{0.6*vdd}} rise_delay=1p fall_delay=1p)
-Alogic [{digital_in}] [{loop_out} {aux_out}] logic
-.model logic d_cosim simulation="ivlng" sim_args=["logic.vvp"] delay=5p
-Aout [{' '.join(f'd_{name}' for name in CONTROLS)}] [{' '.join(CONTROLS)}] to_analog
-Aflags [{' '.join(f'd_{name}' for name in FLAGS)}] [{' '.join(f'f_{name}' for name in FLAGS)}] to_analog
-.model to_analog dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=20p t_fall=20p)
-
-* THE IP
-xip ref_in {' '.join(CONTROLS)} ck0 ck90 ck180 ck270 xip_div_ck xip_ref_ck xip_early duty_hi quad_hi vdd 0 cavquad
-
-* SERIALIZER LOAD ON ITS OWN SUPPLY
-{data}
-xser ck0 ck90 ck180 ck270 {serial} dout vdds 0 serializer
-* the line driver's input; a bare dout stops ngspice without a word
-Cdout dout 0 4f
-
-* The quadrature chain idles at mid-rail while reset holds the ring, and at the default reltol ngspice stops
-* there with a time step too small
-.options reltol=1e-4
-.options rshunt=1e10
-.control
-set wr_singlescale
-set wr_vecnames
-save {' '.join(SAVED)}
-tran 1p {stop:.10g} 0 {MAX_STEP:.3g} uic
-wrdata {table} {' '.join(SAVED)}
-echo {common.DONE}
-.endc
-.end
-"""
-
-
-def compile_logic(setup, band, dac):
+def compile_logic(setup, band, dac, gear, dwell):
     sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
     if not sources:
         raise BenchError("rtl/ holds no SystemVerilog")
     top = "cavquad_cosim"
-    parameters = {"WARM": 1, "BAND0": band, "DAC0": dac, "GEAR0": START_GEAR, "DWELL": DWELL, "N0": N}
+    parameters = {"WARM": 1, "BAND0": band, "DAC0": dac, "GEAR0": gear, "DWELL": dwell, "N0": N}
     command = ["iverilog", "-g2012", "-s", top, "-o", str(setup.dir / "logic.vvp")]
     command += [f"-P{top}.{name}={value}" for name, value in parameters.items()] + sources
     done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode != 0:
         raise BenchError(f"iverilog failed: {done.stderr.strip()[:400]}")
+
+
+def logic_block(outputs_used):
+    """d_cosim instance of the logic with its bridges; static inputs read the state register."""
+    constant = {"we": 0, "duty_hi": 0, "quad_hi": 0} | {f"w{bit}": 0 for bit in range(8)} | \
+        {f"a{bit}": (STATE_ADDRESS >> bit) & 1 for bit in range(4)}
+    static = "\n".join(f"V{name} v_{name} 0 {{{value}*vdd}}" for name, value in constant.items())
+    bridged = ["rst_n"] + list(constant)
+    return f"""{static}
+Aclk [ref_ck] [d_clk] to_logic
+Adivck [div_ck] [d_div_ck] to_logic
+Aearly [early] [d_early] to_logic
+Arest [{' '.join(f'v_{name}' for name in bridged)}] [{' '.join(f'd_{name}' for name in bridged)}] to_logic
+* one threshold, since an unknown level between two would clock the logic on both of its steps
+.model to_logic adc_bridge(in_low={{0.5*vdd}} in_high={{0.5*vdd}} rise_delay=1p fall_delay=1p)
+Alogic [{' '.join(f'd_{name}' for name in LOGIC_INPUTS)}] [{' '.join(f'd_{name}' for name in LOOP_OUTPUTS)} {' '.join(f'd_{name}' for name in AUX_OUTPUTS)}] logic
+.model logic d_cosim simulation="ivlng" sim_args=["logic.vvp"] delay=30p
+Aout [{' '.join(f'd_{name}' for name in outputs_used)}] [{' '.join(outputs_used)}] to_analog
+Aflags [{' '.join(f'd_{name}' for name in FLAGS)}] [{' '.join(f'f_{name}' for name in FLAGS)}] to_analog
+.model to_analog dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=20p t_fall=20p)
+"""
+
+
+def settling_deck(setup, kit, files, first_edge, stop, table):
+    controls = CONTROLS + ["settle"]
+    buffers = "\n".join(f"xb_{name} 0 vdd {name} b_{name} {INTERFACE_BUFFER}\nCw_{name} {name} 0 {{1f*wire*cscale}}"
+                        for name in controls)
+    edge = first_edge - REF_EDGE / 2
+    saved = ["v(b_settle)", "v(ref_in)", "v(xpll.ref)", "v(xpll.div)", "v(xpll.vfine)", "v(xpll.vcm)", "v(xpll.vring)",
+             "v(xpll.xosc.phase)", "i(vdd)"] + [f"v({name})" for name in controls] + \
+        [f"v(f_{name})" for name in FLAGS]
+    return f"""* cavquad settling run, {setup.corner}
+.include "{setup.header}"
+.include "{setup.netlist}"
+.include "{kit}"
+.include "{files['top']}"
+.include "{files['model']}"
+Vdd vdd 0 {{vdd}}
+
+* REFERENCE THROUGH 50 OHM
+Vref ref_src 0 PULSE(0 {{vdd}} {edge:.6g} {REF_EDGE:.3g} {REF_EDGE:.3g} {T_REF / 2 - REF_EDGE:.6g} {T_REF:.6g})
+Rref ref_src ref_in 50
+
+* LOGIC
+Vrst v_rst_n 0 PWL(0 0 {RESET_RELEASE:.4g} 0 {RESET_RELEASE + CONTROL_EDGE:.4g} {{vdd}})
+{logic_block(controls)}
+{buffers}
+
+xpll ref_in {' '.join('b_' + name for name in CONTROLS)} b_settle ck div_ck ref_ck early vdd 0 pll_settling
+
+* divided phase a quarter period before its rising edge, PFD idle
+.ic v(xpll.xosc.phase)=-0.25 v(xpll.xpfd.qnu)={{vdd}} v(xpll.xpfd.qnd)={{vdd}}
+* Gear with tight tolerances: with trap, or with the default charge tolerance, the kit flip-flops of the PFD
+* stop ngspice with a time step too small as they reset.
+.options rshunt=1e10 method=gear reltol=1e-4 chgtol=1e-16
+.control
+set wr_singlescale
+set wr_vecnames
+save {' '.join(saved)}
+tran {SETTLE_STEP / 10:.3g} {stop:.10g} 0 {SETTLE_STEP:.3g}
+wrdata {table} {' '.join(saved)}
+echo {common.DONE}
+.endc
+.end
+"""
 
 
 def reference_delay(setup, kit):
@@ -269,6 +361,7 @@ def reference_delay(setup, kit):
     deck = f"""* reference buffer delay
 .include "{setup.header}"
 .include "{setup.netlist}"
+.include "{kit}"
 Vdd vdd 0 {{vdd}}
 Vref ref_src 0 PULSE(0 {{vdd}} {1e-9 - REF_EDGE / 2:.6g} {REF_EDGE:.3g} {REF_EDGE:.3g} {T_REF / 2 - REF_EDGE:.6g} {T_REF:.6g})
 Rref ref_src ref_in 50
@@ -288,7 +381,6 @@ echo {common.DONE}
 .endc
 .end
 """
-    deck = deck.replace(f'.include "{setup.netlist}"', f'.include "{setup.netlist}"\n.include "{kit}"')
     run_ngspice(deck, setup.dir / "refbuf.sp")
     data = common.read_run(table, 3e-9)
     edges = measure.crossings(data["time"], data["v(ref)"], setup.vdd / 2)
@@ -297,80 +389,218 @@ echo {common.DONE}
     return edges[0] - 1e-9
 
 
-def free_run(setup, kit, band, code, name):
-    """The whole deck with the reference held low and the logic in reset at the given codes."""
-    compile_logic(setup, band, code)
-    table = setup.dir / f"{name}.txt"
-    stop = SETTLE_TIME + T_REF + 1e-9
-    run_ngspice(loop_deck(setup, kit, 0, stop, table.name, False), setup.dir / f"{name}.sp")
-    data = common.read_run(table, stop)
+# PRESET FROM THE PLL ALONE
+
+DIVIDER_START = 3.5e-9  # the counter has left its held start state
+CALIBRATION_CODES = (768, 1024, 1280)
+CALIBRATION_WINDOW = 3.0e-9
+
+
+def pump_vcm_shift(setup):
+    """Change of vcm when the pump is enabled with both switches idle, from operating points.
+
+    An enabled bank steers its current into vcm while idle, and any imbalance between source and
+    sink moves vcm, which the gm cell sees against ground."""
+    sources = "\n".join(f"Vicp{bit} icp{bit} 0 0" for bit in range(5))
+    steps = []
+    for label, code in (("idle", 0), ("pump", N)):
+        steps += [f"alter vicp{bit} dc = {level * setup.vdd:.4g}" for bit, level in enumerate(bits(code, 5))]
+        steps += ["op", "let level = v(vcm)", f"echo vcm {label} $&level"]
+    deck = f"""* cavquad pump idle current into vcm, {setup.corner}
+.include "{setup.header}"
+.include "{setup.netlist}"
+Vdd vdd 0 {{vdd}}
+Vup up 0 0
+Vupb upb 0 {{vdd}}
+Vdn dn 0 0
+Vdnb dnb 0 {{vdd}}
+{sources}
+xbias pbias nbias vcm vdd 0 bias
+xcp up upb dn dnb icp0 icp1 icp2 icp3 icp4 pbias nbias vfine vcm vdd 0 cp
+.control
+{chr(10).join(steps)}
+echo {common.DONE}
+.endc
+.end
+"""
+    text = run_ngspice(deck, setup.dir / "pump_vcm.sp")
+    found = dict(re.findall(r"(?m)^vcm (idle|pump) (\S+)", text))
+    if set(found) != {"idle", "pump"}:
+        raise BenchError("the pump run did not print vcm for both states")
+    return float(found["pump"]) - float(found["idle"])
+
+
+def preset(setup, kit):
+    """Band nearest 4 GHz at the DAC's centre and the code that gives 4 GHz, from free runs with the pump idle."""
+    coarse = free_run(setup, kit, "free_coarse", [Window(8, 1024, 2.0e-9, first=True), Window(16, 1024, 1.5e-9),
+                                                    Window(24, 1024, 1.5e-9)])
+    bands = np.array([one["band"] for one in coarse["windows"]], float)
+    logs = np.log([one["f"] for one in coarse["windows"]])
+    guess = min(max(int(round(np.interp(-math.log(F_TARGET), -logs, bands))), 1), 30)
+    fine = free_run(setup, kit, "free_fine", [Window(guess, 1024, 2.0e-9, first=True), Window(guess - 1, 1024, 1.5e-9),
+                                                Window(guess + 1, 1024, 1.5e-9)])
+    centre = {one["band"]: one["f"] for one in fine["windows"]}
+    band = min(centre, key=lambda one: abs(math.log(centre[one] / F_TARGET)))
+
+    # DAC slope, vring and the divider's waveform at the chosen band
+    codes = CALIBRATION_CODES
+    calibration = free_run(setup, kit, "free_band", [Window(band, code, CALIBRATION_WINDOW, first=index == 0)
+                                                      for index, code in enumerate(codes)])
+    at = {one["code"]: one for one in calibration["windows"]}
+    slope = (at[codes[-1]]["f"] - at[codes[0]]["f"]) / (codes[-1] - codes[0])
+    if slope <= 0:
+        raise BenchError(f"the DAC does not raise the frequency at band {band}")
+    code = codes[1] + (F_TARGET - at[codes[1]]["f"]) / slope
+    if not 16 < code < 2031:
+        raise BenchError(f"band {band} reaches 4 GHz only at DAC code {code:.0f}")
+    runs = (coarse, fine, calibration)
+    return dict(band=band, code=int(round(code)), slope=slope,
+                vring=float(np.interp(code, codes, [at[one]["vring"] for one in codes])),
+                running=[at[one] for one in codes],
+                feed_offset=max(run["feed_offset"] for run in runs),
+                fine_offset=max(abs(one["fine"]) for run in runs for one in run["windows"]),
+                divider=divider_waveform(setup, calibration))
+
+
+def dac_currents(setup, points):
+    """Current that the DAC sinks from vring at each (code, vring), from operating points."""
+    sources = "\n".join(f"Vdac{bit} dac{bit} 0 0" for bit in range(11))
+    steps = []
+    for index, (code, vring) in enumerate(points):
+        steps += [f"alter vdac{bit} dc = {level * setup.vdd:.4g}" for bit, level in enumerate(bits(code, 11))]
+        steps += [f"alter vpin dc = {vring:.6g}", "op", "let current = i(vpin)", f"echo point {index} current $&current"]
+    deck = f"""* cavquad DAC current into vring, {setup.corner}
+.include "{setup.header}"
+.include "{setup.netlist}"
+Vdd vdd 0 {{vdd}}
+Vpin vring 0 0.4
+{sources}
+xbias pbias nbias vcm vdd 0 bias
+xidac {' '.join(f'dac{bit}' for bit in range(11))} pbias vring vdd 0 idac
+.control
+{chr(10).join(steps)}
+echo {common.DONE}
+.endc
+.end
+"""
+    text = run_ngspice(deck, setup.dir / "dac.sp")
+    found = {int(index): float(value) for index, value in re.findall(r"(?m)^point (\d+) current (\S+)", text)}
+    if sorted(found) != list(range(len(points))):
+        raise BenchError(f"the DAC run gave currents for points {sorted(found)} of {len(points)}")
+    # the pin source delivers what the DAC sinks
+    return [-found[index] for index in range(len(points))]
+
+
+def divider_waveform(setup, run):
+    """Duty and 20 to 80% edge times of the transistor divider's output, once the counter has left its start state."""
+    data, start = run["data"], DIVIDER_START
+    t = data["time"]
+    inside = t >= start
+    div = data["v(xpll.div)"][inside]
+    low, high = 0.2 * setup.vdd, 0.8 * setup.vdd
+    return dict(duty=measure.duty(t[inside], div, setup.vdd / 2, start),
+                rise=float(np.mean(measure.transition_times(t[inside], div, low, high, "rise"))),
+                fall=float(np.mean(measure.transition_times(t[inside], div, low, high, "fall"))))
+
+
+def settling_run(setup, kit, start, fit, divider, delay):
+    files = {"top": setup.dir / "pll_settling.sp", "model": setup.dir / "ring_model.sp"}
+    files["top"].write_text(behavioural.settling_top((ROOT / "top" / "pll.sp").read_text()))
+    files["model"].write_text(behavioural.ring_model(fit, divider, setup.vdd))
+    compile_logic(setup, start["band"], start["code"], SETTLE_GEAR, SETTLE_DWELL)
+
+    # first div edge a quarter of a divided period after the ring is released
+    release = RESET_RELEASE + CONTROL_EDGE / 2 + HOLD_DELAY
+    arrival = release + FIRST_EDGE * N / fit["f0"]
+    first_edge = arrival - PHASE_ERROR - delay
+    stop = first_edge + CYCLES * T_REF + 0.5e-9
+    table = setup.dir / "settling.txt"
+    run_ngspice(settling_deck(setup, kit, files, first_edge, stop, table.name), setup.dir / "settling.sp")
+    return common.read_run(table, stop), first_edge
+
+
+def decode(data, names, times, half):
+    """Value of a bus, LSB first in names, just after each time."""
+    index = np.minimum(np.searchsorted(data["time"], times), data["time"].size - 1)
+    return [sum(int(data[f"v({name})"][row] > half) << bit for bit, name in enumerate(names)) for row in index]
+
+
+def trace(data, half):
+    """Per reference cycle of the settling run: reference edge, error at the detector, DAC code, state register and pump code."""
+    t = data["time"]
+    refs = measure.crossings(t, data["v(xpll.ref)"], half)
+    if refs.size < CYCLES:
+        raise BenchError(f"the reference reached the detectors {refs.size} times, not {CYCLES}")
+    refs = refs[:CYCLES]
+    divs = measure.crossings(t, data["v(xpll.div)"], half)
+    later = refs + 0.5 * T_REF
+    return dict(refs=refs, errors=measure.edge_errors(refs, divs),
+                codes=decode(data, [f"dac{bit}" for bit in range(11)], later, half),
+                states=decode(data, [f"f_r{bit}" for bit in range(8)], later, half),
+                pump=decode(data, [f"icp{bit}" for bit in range(5)], later, half))
+
+
+def settling_report(setup, data):
     half = setup.vdd / 2
-    inside = data["time"] >= stop - FREE_WINDOW
-    return {"f": measure.frequency(data["time"][inside], data[f"v({CK_NODE})"][inside], half, stop - FREE_WINDOW),
-            "div": measure.crossings(data["time"], data[f"v({DIV_NODE})"], half)}
+    run = trace(data, half)
+    for cycle, (error, code, state, pump) in enumerate(zip(run["errors"], run["codes"], run["states"], run["pump"])):
+        print(f"settling_c{cycle:02d}: error {error * 1e12:8.3f} ps, dac {code}, gear {state >> 4}, state {state & 15}, icp {pump}")
+    window = run["errors"][CYCLES - WINDOW:]
+    gears = [state >> 4 for state in run["states"][CYCLES - WINDOW:]]
+    if any(gear != 3 for gear in gears):
+        raise BenchError(f"the tracking gear did not act over the last {WINDOW} cycles (gears {gears})")
+    released = measure.crossings(data["time"], data["v(b_settle)"], half, "fall")
+    if released.size != 1:
+        raise BenchError(f"settle fell {released.size} times at the ring, not once")
+    figure("ring_release_ps", (released[0] - RESET_RELEASE) * 1e12)
+    figure("start_error_ps", run["errors"][0] * 1e12)
+    figure("lock_error_ps", abs(measure.worst_error(window)) * 1e12)
+    figure("lock_error_signed_ps", measure.worst_error(window) * 1e12)
+    figure("settled_dac", float(np.mean(run["codes"][CYCLES - WINDOW:])))
+    return run
 
 
 def main():
-    setup = common.Setup("Closed loop on transistors at one corner")
-    # The interface buffers' extracted view stalls ngspice's first time steps under uic; see doc/failures.md
-    kit = setup.kit_cells(ROOT / "top" / "cavquad.sp", ROOT / "benches" / "serializer.sp", plain=[INTERFACE_BUFFER])
-    point = bias_point(setup) | {"vring": VRING_GUESS * setup.vdd}
-    band, settled, slope = preset(setup, kit, point)
-    figure("preset_band", band)
-    figure("preset_dac", settled)
-    figure("dac_step_mhz", slope / 1e6)
+    setup = common.Setup("Closed loop at one corner: preset, settling run")
+    kit = setup.kit_cells(ROOT / "top" / "pll.sp", plain=[INTERFACE_BUFFER])
+    kit_buffers = setup.kit_cells(ROOT / "top" / "pll.sp", ROOT / "top" / "cavquad.sp", plain=[INTERFACE_BUFFER])
+
+    found = preset(setup, kit)
+    figure("feed_offset_mv", found["feed_offset"] * 1e3)
+    if found["feed_offset"] > FEED_LIMIT:
+        raise BenchError(f"the feed filter was {found['feed_offset'] * 1e3:.3f} mV from pbias when the ring was released")
+    figure("free_fine_offset_mv", found["fine_offset"] * 1e3)
+    figure("preset_band", found["band"])
+    figure("preset_dac", found["code"])
+    figure("dac_step_mhz", found["slope"] / 1e6)
+    figure("div_duty_pct", found["divider"]["duty"] * 100)
+    figure("div_rise_ps", found["divider"]["rise"] * 1e12)
+    figure("div_fall_ps", found["divider"]["fall"] * 1e12)
+
+    points = [(one["code"], one["vring"]) for one in found["running"]] + [(found["code"], found["vring"])]
+    *sinks, anchor_sink = dac_currents(setup, points)
+    anchor = dict(vring=found["vring"], f=F_TARGET, load=-anchor_sink)
+    fit = behavioural.fit_ring(anchor, pinned_run(setup, found["band"], found["vring"]), found["running"])
+    fit["cring"] = ring_capacitance(setup, found["band"], fit["v0"])
+    figure("fit_kf_ghz_per_v", behavioural.kf(fit) / 1e9)
+    figure("ring_cap_ff", fit["cring"] * 1e15)
+    figure("fit_f_shift_pct", fit["f_shift"] / fit["f0"] * 100)
+    figure("fit_f_error_pct", fit["f_error"] * 100)
+    figure("fit_load_shift_ua", fit["load_shift"] * 1e6)
 
     delay = reference_delay(setup, kit)
     figure("refbuf_delay_ps", delay * 1e12)
 
-    # The whole deck, running free at the start code, fixes where the first reference edge lands
-    start_code = settled + DAC_OFFSET
-    figure("start_dac", start_code)
-    free = free_run(setup, kit, band, start_code, "free")
-    figure("f_free_start_ghz", free["f"] / 1e9)
-    figure("start_offset_lsb", (free["f"] - F_TARGET) / slope)
-    div_edges = free["div"][free["div"] > SETTLE_TIME]
-    if div_edges.size == 0:
-        raise BenchError("the divider gave no edge before the reference starts")
-    arrival = div_edges[0] - PHASE_ERROR
-    first_edge = arrival - delay
-    figure("first_ref_edge_ns", first_edge * 1e9)
-
-    table = setup.dir / "loop.txt"
-    stop = first_edge + CYCLES * T_REF + 0.5e-9
-    run_ngspice(loop_deck(setup, kit, first_edge, stop, table.name, True), setup.dir / "loop.sp")
-    report(setup, common.read_run(table, stop), first_edge)
+    # the pump's idle current moves vcm, which the gm cell sees, so the settled code moves with it
+    shift = pump_vcm_shift(setup)
+    lsb = (sinks[0] - sinks[-1]) / (CALIBRATION_CODES[-1] - CALIBRATION_CODES[0])
+    settled = int(round(found["code"] - fit["gm"] * shift / lsb))
+    figure("pump_vcm_shift_mv", shift * 1e3)
+    figure("settled_dac_expected", settled)
+    start = dict(band=found["band"], code=settled + DAC_OFFSET)
+    data, first_edge = settling_run(setup, kit_buffers, start, fit, found["divider"], delay)
+    settling_report(setup, data)
     figure("cpu_s", common.cpu_seconds())
-
-
-def report(setup, data, first_edge):
-    t, half = data["time"], setup.vdd / 2
-    refs = measure.crossings(t, data[f"v({REF_NODE})"], half)
-    divs = measure.crossings(t, data[f"v({DIV_NODE})"], half)
-    cks = measure.crossings(t, data[f"v({CK_NODE})"], half)
-    refs = refs[refs > first_edge - 0.5 * T_REF]
-    if refs.size < CYCLES:
-        raise BenchError(f"the reference reached the detectors {refs.size} times, not {CYCLES}")
-    errors = measure.edge_errors(refs[:CYCLES], divs)
-    for cycle, error in enumerate(errors):
-        print(f"error_ps_c{cycle:02d} = {error * 1e12:.4g}")
-    window = errors[CYCLES - WINDOW:CYCLES]
-    start, end = refs[CYCLES - WINDOW], refs[CYCLES - 1]
-    last = divs[(divs > start - T_REF / 2) & (divs < end + T_REF / 2)]
-    counts = measure.counts(last, cks)
-    for cycle, count in enumerate(counts):
-        print(f"count_c{CYCLES - WINDOW + cycle:02d} = {count}")
-    wrong = [count for count in counts if count != N]
-    if len(counts) < WINDOW - 1 or wrong:
-        raise BenchError(f"the ring counted {counts} in the last cycles, not {N} each")
-    figure("lock_error_ps", abs(measure.worst_error(window)) * 1e12)
-    figure("lock_error_signed_ps", measure.worst_error(window) * 1e12)
-    ck0 = measure.crossings(t, data["v(ck0)"], half)
-    ck0 = ck0[(ck0 >= start) & (ck0 < start + WINDOW * T_REF)]
-    figure("spur_dbc", measure.spur_dbc(ck0, F_REF))
-    figure("power_mw", measure.average_power(t, data["i(vdd)"], setup.vdd, start, start + (WINDOW - 1) * T_REF) * 1e3)
-    codes = sum(int(data[f"v(dac{bit})"][-1] > half) << bit for bit in range(11))
-    figure("end_dac", codes)
 
 
 if __name__ == "__main__":

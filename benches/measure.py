@@ -87,6 +87,22 @@ def duty(t, v, level, start=0.0):
     return float(np.mean(highs))
 
 
+def transition_times(t, v, low, high, edge="rise"):
+    """Each edge's time from crossing low to crossing high (rise), or high to low (fall)."""
+    if not low < high:
+        raise MeasureError("the lower level must lie below the upper one")
+    first, second = (low, high) if edge == "rise" else (high, low)
+    starts, ends = crossings(t, v, first, edge), crossings(t, v, second, edge)
+    times = []
+    for start in starts:
+        later = ends[ends > start]
+        if later.size and (later[0] < starts[starts > start][0] if np.any(starts > start) else True):
+            times.append(later[0] - start)
+    if not times:
+        raise MeasureError(f"no whole {edge} edge between {low:g} and {high:g}")
+    return np.array(times)
+
+
 # LOOP
 
 def edge_errors(ref_edges, div_edges):

@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had only the specification and the
 plan. Each finding below gives the case that fails, its severity, the fix taken into the architecture,
-and the test or run that now covers it. A second reading of the plan added the cases R-1 to R-5. A
-finding whose cover is not built yet says so and stands in ``signoff/pending``.
+and the test or run that now covers it. A second reading of the plan added the cases R-1 to R-5, and the
+review of the first loop the cases L-1 to L-16. A finding whose cover is not built yet says so and stands in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -67,7 +68,8 @@ finding whose cover is not built yet says so and stands in ``signoff/pending``.
      - serious
      - Band, DAC code and vfine preset at the corner, 40 reference cycles at 5 ps steps, lock figure at
        the detector's inputs over the last 10 cycles with the count checked, skew of 3 ps or less.
-     - Loop bench ``benches/loop.py``: rows lock_typical and lock. Its CPU time is printed.
+     - Loop bench ``benches/loop.py`` in the two-run form (L-3): its settling run gives rows lock_typical
+       and lock at every corner and prints its CPU time. The transistor run is not built yet.
    * - DR-9
      - The CI budget left out the planted faults, the flow and the logic.
      - serious
@@ -88,7 +90,7 @@ finding whose cover is not built yet says so and stands in ``signoff/pending``.
      - The bias has a zero-current state and a symmetric ring can sit latched.
      - minor
      - Start-up paths in both; benches start from an asymmetric state.
-     - Oscillator bench prints start_ok from rest, and the loop bench starts the whole IP from rest.
+     - Oscillator bench: one start from rest with the supply from 0, printing start_ok.
    * - DR-13
      - A sigma-delta carry at full scale wraps the DAC code to 0.
      - minor
@@ -112,9 +114,9 @@ finding whose cover is not built yet says so and stands in ``signoff/pending``.
      - serious
      - The loop run starts 8 LSB from the settled DAC code in the 1/2 LSB gear, and the tracking gear
        acts in the last 10 cycles, so a dead integral path leaves about 17 ps.
-     - Loop bench ``benches/loop.py``: the logic is built for a warm start 8 codes below the code that
-       the oscillator preset found for 4 GHz, in the 1/2 LSB gear with 15 cycles a gear, so the last 10
-       cycles run in the tracking gear. The bench prints the start offset that the free run measured.
+     - Loop bench ``benches/loop.py``, settling run: the logic is built for a warm start 8 codes below the
+       settled code, in the 1/2 LSB gear with 15 cycles a gear, and the bench fails unless the tracking gear
+       acts over the last 10 cycles. It prints the code that each cycle ends at.
    * - R-3
      - A narrow divider pulse is low again at the reference edge when div leads by more than its
        width, so the detector steers acquisition the wrong way.
@@ -127,14 +129,110 @@ finding whose cover is not built yet says so and stands in ``signoff/pending``.
        temperature and supply.
      - serious
      - DAC span sized for 3.6% plus the measured drift over temperature and supply on each side.
-     - Oscillator bench prints each band's drift over -40 to 125 C and the shift at +-5% supply. The
-       drift reaches 27% at tt and 103% at ss, far beyond the DAC's span, because the bias current is PTAT:
-       still open and listed in ``signoff/pending``.
+     - Row tracking_room on the oscillator bench (L-4, L-13). Measured on a settled feed, bands drift 12
+       to 21% from -40 to 125 C against a DAC span of 13 to 15%, so the row misses (-8.3 to -15.6%): open
+       and listed in ``signoff/pending``.
    * - R-5
      - Transistors run only at N = 16, so a divider that fails at odd N passes.
      - serious
      - Run the transistor divider at all seven N up to the ring's highest frequency at each corner,
        and qgen at N = 13, 16 and 19.
-     - Divider bench ``benches/divider.py`` at every corner: every N from 13 to 19 at 3 GHz and at the
-       ring's highest frequency, with the project row divider_counts (no miscount allowed). qgen at
-       N = 13, 16 and 19: pending, as the qgen bench is not built.
+     - Divider bench ``benches/divider.py`` at every corner, with the project row divider_counts (no
+       miscount allowed): every N from 13 to 19 at 3 GHz, and N = 17 to 19 above the ring's highest
+       frequency, since the band search starts at band 16 and can drive N = 13 to 16 no faster than about
+       5.5 GHz. qgen at N = 13, 16 and 19: pending, as the qgen bench is not built.
+   * - L-1
+     - Benches released ``settle`` at 12 ns while pbias was still moving, so the feed gate sat mV above it
+       and the range, drift and Kf figures came from a drifting ring.
+     - serious
+     - Benches start from an operating point taken with ``settle`` holding the ring. Gate leakage holds the
+       settled pfeed 0.3 to 1.9 mV above pbias, so the oscillator bench presets pfeed at its settled
+       level and checks against that.
+     - Oscillator bench: ``feed_offset_mv`` against the settled level, failing above 0.1 mV, and the
+       leakage drop printed. Loop bench: ``feed_offset_mv`` (pfeed against pbias) at release,
+       failing above 0.1 mV.
+   * - L-2
+     - The free run measured the ring with the pump sinking through Rp, so the preset was off by Kf times
+       Icp times Rp.
+     - serious
+     - Presets with the pump idle (icp = 0), from the PLL's own operating point. The settled code adds the
+       vcm shift that the enabled pump's idle current causes.
+     - Loop bench prints ``free_fine_offset_mv`` (vfine - vcm in the free runs) and ``pump_vcm_shift_mv``.
+   * - L-3
+     - The whole transistor deck is too slow for one settling run.
+     - serious
+     - The specification's two-run form at every corner.
+     - Settling run of ``benches/loop.py``: rows lock_typical and lock. Transistor run (rows lock_count,
+       lock_correction, reference_spur, power, model_agreement): pending.
+   * - L-4
+     - Frozen bands drift beyond the DAC's reach over temperature.
+     - serious
+     - A ring feed whose temperature coefficient cancels the ring's, and the DAC span that the residue
+       needs.
+     - Oscillator bench: range at both temperature ends and row tracking_room. The feed is not redesigned
+       yet: range_low and tracking_room are pending.
+   * - L-5
+     - The DAC is not monotonic at its carries under mismatch.
+     - serious
+     - Segmented DAC in strong inversion, sized for a DNL sigma of 0.25 LSB.
+     - Not built yet: no DNL row or mismatch run of the DAC.
+   * - L-6
+     - The fine path is referenced to the supply, so Kf spreads 3.7:1 and half of it enters as supply
+       pushing.
+     - serious
+     - vcm from the bias, a differential gm cell with a tail from the bias.
+     - Not built yet. The oscillator bench prints Kf (0.65 to 2.85 GHz/V) and pushing (1.5 to 4.0 GHz/V).
+   * - L-7
+     - Decks stop with a time step too small.
+     - serious
+     - Start from the held operating point; find each cause.
+     - Every bench fails on a stop. Causes met and mended are in ``doc/failures.md`` (settling run, divider
+       and oscillator benches).
+   * - L-8
+     - CI does not fit its time.
+     - serious
+     - ``signoff run`` as a whole under 180 CPU-minutes; each bench prints ``cpu_s``.
+     - README records CI's time. The flow takes about 18 CPU-minutes, above its 6-minute share.
+   * - L-9
+     - The DAC's reference takes pbias directly and mirrors about 26 times into vring.
+     - minor
+     - Take the DAC's reference from the filtered gate.
+     - Not built yet.
+   * - L-10
+     - ck carries its 1 fF wire load three times.
+     - minor
+     - One wire load a net between blocks.
+     - Not mended yet.
+   * - L-11
+     - The CPU table could not close with a 45-minute loop line.
+     - serious
+     - Each line costed from measured CPU a nanosecond times its whole length.
+     - Each bench prints ``cpu_s``; README records CI's time and CPU.
+   * - L-12
+     - lock_count and lock_correction could pass a loop out of lock.
+     - serious
+     - Counts with windows half a ring period from the ck edge that clocks div; an error that crosses zero;
+       a 3 ps dead band and three judged decisions of each sign.
+     - Transistor run not built yet: both rows pending.
+   * - L-13
+     - tracking_room sampled one point of the band grid.
+     - serious
+     - Every N from 13 to 19, with the count's error at its worse sign.
+     - Oscillator bench ``track_room_pct`` over all seven N, printed per N.
+   * - L-14
+     - A model calibration that decides on the true duty hides the detectors' offsets.
+     - serious
+     - Trip points of the dcd and qed cells with their StrongARMs feed the model.
+     - Not built yet (model and qgen benches pending).
+   * - L-15
+     - A DAC sized for 0.5 LSB of DNL sigma would fail its 1 LSB row on most seeds.
+     - minor
+     - Size the worst transitions for 0.25 LSB.
+     - Not built yet (see L-5).
+   * - L-16
+     - The ss loop run stopped pumping while 3% off frequency.
+     - serious
+     - A loop 3 to 7% off keeps acquiring until lock or a flagged failure: a frequency step with the pump
+       off before lock, and a watchdog that no longer aliases near fref/2.
+     - Logic bench cases 7% off in both signs, warm and cold. The settling run saves the logic's state
+       register, flags and icp every cycle. The case around the fitted model: pending.

@@ -154,3 +154,19 @@ def test_average_power_window_inside_run():
         measure.average_power(t, -np.ones_like(t), 0.7, 5e-9, 11e-9)
     with pytest.raises(MeasureError):
         measure.average_power(t, -np.ones_like(t), 0.7, 5e-9, 5e-9)
+
+
+def test_transition_times_rise_and_fall():
+    t = np.linspace(0, 1e-9, 100001)
+    # rise from 0.1 to 0.4 ns, fall from 0.6 to 0.8 ns
+    v = np.interp(t, [0, 0.1e-9, 0.4e-9, 0.6e-9, 0.8e-9, 1e-9], [0, 0, 1, 1, 0, 0])
+    assert measure.transition_times(t, v, 0.2, 0.8, "rise")[0] == pytest.approx(0.18e-9, rel=1e-3)
+    assert measure.transition_times(t, v, 0.2, 0.8, "fall")[0] == pytest.approx(0.12e-9, rel=1e-3)
+
+
+def test_transition_times_refuse_bad_levels_and_flat_input():
+    t = np.linspace(0, 1e-9, 101)
+    with pytest.raises(MeasureError):
+        measure.transition_times(t, np.sin(t * 1e10), 0.8, 0.2)
+    with pytest.raises(MeasureError):
+        measure.transition_times(t, np.zeros_like(t), 0.2, 0.8)

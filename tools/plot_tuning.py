@@ -39,7 +39,7 @@ def main():
     axes.axhspan(3.25, 4.75, color="0.9", zorder=0, label="3.25 to 4.75 GHz")
     axes.set_xlabel("band code")
     axes.set_ylabel("frequency (GHz), DAC code 0 to 2047")
-    axes.set_title("Oscillator bands, schematic (signoff sim vco)")
+    axes.set_title("Oscillator bands at each corner's own temperature, schematic (benches/vco.py)", fontsize=9)
     axes.legend(loc="upper right", fontsize=8)
     axes.grid(alpha=0.3)
     figure.tight_layout()

@@ -1,0 +1,150 @@
+import math
+import re
+
+import numpy as np
+
+from measure import MeasureError
+
+STATE_CAP = 1e-12
+HOLD_WIDTH = 0.02  # V, settle's transition in the hold factor
+GAIN_SWITCH = 0.05
+DRIVE = 100.0  # ohm, behind div and div_ck
+FIT_SPAN = 0.025  # V about the fit's centre; straight lines beyond
+
+
+# FITS
+
+def fit_ring(anchor, pinned, running=()):
+    """Frequency and net load current of the ring, with its feed and gm cell, against vring and vfine.
+
+    pinned: points with vring held by a source (vring, fine = vfine - vcm, vcm, f, load), whose curves in
+    vring set the shape and whose vfine steps give the gm cell's share. anchor: the free-running PLL at
+    its preset (vring, f, and load, the DAC's current there), through which both curves pass, since a
+    ring on its own decoupled supply runs a little differently from one on an ideal source. running:
+    further free-running points, against which the fit's frequency error is reported."""
+    for point in [anchor] + list(pinned):
+        if not all(np.isfinite(point[key]) for key in ("vring", "f", "load")):
+            raise MeasureError("a ring point is not finite")
+    for point in running:
+        if not (np.isfinite(point["vring"]) and np.isfinite(point["f"])):
+            raise MeasureError("a running point is not finite")
+    on_axis = [point for point in pinned if abs(point["fine"]) < 1e-3]
+    levels = np.array([point["vring"] for point in on_axis], float)
+    if len(set(np.round(levels, 4))) < 3:
+        raise MeasureError("the pinned points need three vring levels with vfine at vcm")
+    centre = float(anchor["vring"])
+    x = levels - centre
+    frequency = np.polyfit(x, [point["f"] for point in on_axis], 2)
+    current = np.polyfit(x, [point["load"] for point in on_axis], 2)
+
+    groups = {}
+    for point in pinned:
+        groups.setdefault(round(point["vring"], 4), []).append(point)
+    held = max(groups.values(), key=lambda group: np.ptp([point["fine"] for point in group]))
+    fines = np.array([point["fine"] for point in held], float)
+    if np.ptp(fines) < 1e-3:
+        raise MeasureError("the pinned points need two vfine levels at one vring")
+    gm = -float(np.polyfit(fines, [point["load"] for point in held], 1)[0])
+
+    fit = dict(v0=centre, vcm=float(np.mean([point["vcm"] for point in held])),
+               f0=float(anchor["f"]), f1=float(frequency[1]), f2=float(frequency[0]),
+               load0=float(anchor["load"]), load1=float(current[1]), load2=float(current[0]), gm=gm,
+               f_shift=float(anchor["f"] - frequency[2]), load_shift=float(anchor["load"] - current[2]))
+    if fit["f1"] <= 0:
+        raise MeasureError("the pinned ring does not speed up with vring")
+    if fit["load1"] <= 0:
+        raise MeasureError("the pinned ring's load does not rise with vring")
+    if fit["gm"] <= 0:
+        raise MeasureError("raising vfine does not add current into vring")
+    errors = [abs(frequency_at(fit, point["vring"]) / point["f"] - 1) for point in running]
+    fit["f_error"] = max(errors, default=0.0)
+    return fit
+
+
+def frequency_at(fit, vring):
+    step = vring - fit["v0"]
+    return fit["f0"] + fit["f1"] * step + fit["f2"] * step * step
+
+
+def kf(fit):
+    """Hz per volt of vfine through the gm cell, with vring free, at the fit's centre."""
+    return fit["f1"] * fit["gm"] / fit["load1"]
+
+
+def edge_gain(t_edge, frequency, modulus, duty):
+    """tanh gain that gives a 20 to 80% edge of t_edge at the divided phase's rate."""
+    if not (t_edge > 0 and frequency > 0 and modulus > 0 and 0 < duty < 1):
+        raise MeasureError("edge gain needs a positive edge time, frequency and modulus, and a duty inside (0, 1)")
+    rate = 2 * math.pi * frequency / modulus * math.sin(math.pi * duty)
+    return 2 * math.atanh(0.6) / (rate * t_edge)
+
+
+# SUBCIRCUITS
+
+def ring_model(fit, divider, vdd):
+    """Behavioural ring, buffer and divider: vring's load, and the divided phase.
+
+    divider carries duty, rise and fall (20 to 80% times) of the transistor divider's output."""
+    half = vdd / 2
+    duty = divider["duty"]
+    cos_duty, sin_duty = math.cos(math.pi * duty), math.sin(math.pi * duty)
+    rise = edge_gain(divider["rise"], fit["f0"], 16, duty)
+    fall = edge_gain(divider["fall"], fit["f0"], 16, duty)
+    dv = f"(V(vring)-{fit['v0']:.6g})"
+    inside = f"min(max({dv},-{FIT_SPAN}),{FIT_SPAN})"
+    load = f"{fit['load0']:.6g} + {fit['load1']:.6g}*{inside} + {fit['load2']:.6g}*{inside}*{inside} + " \
+           f"({fit['load1']:.6g} + {2 * fit['load2']:.6g}*{inside})*({dv}-{inside})"
+    frequency = f"{fit['f0']:.8g} + {fit['f1']:.6g}*{inside} + {fit['f2']:.6g}*{inside}*{inside} + " \
+                f"({fit['f1']:.6g} + {2 * fit['f2']:.6g}*{inside})*({dv}-{inside})"
+    modulus = " + ".join(f"{1 << bit}*0.5*(1+tanh((V(n{bit})-{half:.4g})/{HOLD_WIDTH}))" for bit in range(5))
+    return f""".subckt ring_model band0 band1 band2 band3 band4 vfine pbias settle vring ckp ckn ck n0 n1 n2 n3 n4 div div_ck vdd vss
+
+* LOAD ON VRING, FEED AND GM CELL INCLUDED
+Bload vring vss I = {load} - {fit['gm']:.6g}*(V(vfine)-{fit['vcm']:.6g})
+Cring vring vss {fit['cring']:.4g}
+
+* FREQUENCY, MODULUS AND HOLD
+Bfreq freq vss V = max({frequency}, 0)
+Bmodulus modulus vss V = max({modulus}, 13)
+* held while settle is high or the modulus pins are outside 13 to 19 (the logic's outputs before reset)
+Brun run vss V = 0.5*(1-tanh((V(settle)-{half:.4g})/{HOLD_WIDTH}))*0.25*(1+tanh(({modulus}-12.5)/0.1))*(1+tanh((19.5-({modulus}))/0.1))
+
+* DIVIDED PHASE IN CYCLES
+* Integrating the phase itself keeps its error independent of the time step, since its rate
+* changes slowly; the div waveform is taken from its sine and cosine.
+Cphase phase vss {STATE_CAP:g}
+Bphase vss phase I = {STATE_CAP:g}*V(freq)/V(modulus)*V(run)
+Bx x vss V = cos(6.283185307*V(phase))
+By y vss V = sin(6.283185307*V(phase))
+
+* DIVIDER OUTPUT, HIGH FOR {duty:.4f} OF A PERIOD
+Bgain gain vss V = {rise:.6g} + ({fall - rise:.6g})*0.5*(1+tanh(((V(y)*({cos_duty:.6f})-V(x)*({sin_duty:.6f})))/{GAIN_SWITCH}))
+Bdiv drive vss V = {vdd:.4g}*0.5*(1+tanh(V(gain)*((V(x)*({cos_duty:.6f})+V(y)*({sin_duty:.6f}))-({cos_duty:.6f}))))
+Rdiv drive div {DRIVE:g}
+Rdiv_ck drive div_ck {DRIVE:g}
+
+* ring phases not modelled
+Rckp ckp vss 1k
+Rckn ckn vss 1k
+Rck ck vss 1k
+.ends ring_model
+"""
+
+
+def settling_top(pll):
+    """The PLL top with its ring, buffer and divider replaced by the behavioural ring_model."""
+    text = re.sub(r"(?m)^\.subckt\s+pll\b", ".subckt pll_settling", pll)
+    text = re.sub(r"(?m)^\.ends\s+pll\b", ".ends pll_settling", text)
+    lines, found = [], set()
+    for line in text.splitlines():
+        name = line.split()[0].lower() if line.split() else ""
+        if name in ("xvco", "xoutbuf", "xdivider"):
+            found.add(name)
+            if name == "xvco":
+                lines.append("xosc band0 band1 band2 band3 band4 vfine pbias settle vring ckp ckn ck n0 n1 n2 n3 n4 "
+                             "div div_ck vdd vss ring_model")
+            continue
+        lines.append(line)
+    if found != {"xvco", "xoutbuf", "xdivider"}:
+        raise MeasureError(f"the PLL top lacks {sorted({'xvco', 'xoutbuf', 'xdivider'} - found)}")
+    return "\n".join(lines) + "\n"

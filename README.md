@@ -25,26 +25,53 @@ first-order sigma-delta drives an 11-bit current DAC beside the ring's feed mirr
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn on this kit) and names the run that made it.
-The rows are those of `signoff/cavquad.limits.toml`; what is not met yet is listed in `signoff/pending`.
+Every figure below comes from the schematic (no analog block is drawn on this kit) and names the run that
+made it. The rows are those of `signoff/cavquad.limits.toml`; what is not met yet stands in `signoff/pending`
+with its figure and cause.
 
-| Row | Limit | Figure | Run |
+| Row | Limit | tt / ss / ff | Run |
 |---|---|---|---|
-| range_low | 3.25 GHz or lower | 2.86 / 2.78 / 2.70 GHz (tt / ss / ff) | `signoff sim signoff/cavquad.toml vco`, schematic |
-| range_high | 4.75 GHz or higher | 6.43 / 5.78 / 6.70 GHz | same run |
-| band_overlap | 20% or more | 79.4 / 82.6 / 73.6% | same run |
-| divider_counts (project row) | 0 | 0 at tt, ss, ff | `benches/divider.py` by hand at each corner, schematic |
+| range_low | 3.25 GHz or lower | 3.265 / 3.022 / 3.389 GHz, not met at tt and ff | `benches/vco.py`, worse of -40 and 125 C (set at 125 C) |
+| range_high | 4.75 GHz or higher | 6.124 / 5.491 / 6.738 GHz | same runs (set at -40 C) |
+| band_overlap | 20% or more | 78.0 / 79.0 / 73.6% | same runs |
+| tracking_room | 1% or more | -12.8 / -8.3 / -15.6%, not met | same runs |
+| divider_counts (project row) | 0 | 0 / 0 / 0 | `benches/divider.py` |
+| lock_typical, lock | 10 ps or less | 0.44 / 7.65 / 2.68 ps | `benches/loop.py`, settling run |
 | logic_bench, logic_reset | 0 | 0 failed checks, 0 unknown outputs | `benches/logic.py`, RTL in Icarus |
-| logic slack and routing | 0 or more, 0 | 0.838 ns setup, 0.026 ns hold, 0 violations | `flow/run.py`, stock OpenROAD flow |
-| lock_typical | 10 ps or less | not met yet: the tt run stopped at 126.8 ns (time step too small), see `signoff/pending` | `benches/loop.py` under `signoff run`, schematic |
+| logic slack and routing | 0 or more, 0 | 0.837 ns setup, 0.037 ns hold, 0 violations | `flow/run.py`, the stock OpenROAD flow's routed logic |
 
-The closed-loop run in `benches/loop.py` simulates the whole IP on transistors: the PLL, one quadrature
-generator lane at its preset codes and a transistor 4:1 serializer on its own supply as the lane's load,
-with the logic running in Icarus through ngspice's d_cosim. It first finds the band and DAC code for 4 GHz on
-the oscillator with its real loads, then starts the deck from rest with the logic built for a warm start 8
-codes below that code, in the 1/2 LSB gear. The first reference edge arrives 30 ps before the divider's edge,
-and the run lasts 40 reference cycles at a 5 ps maximum step. Its lock figure is the largest error at the
-bang-bang detector's inputs over the last 10 cycles, with the ring's count checked in each of them.
+The bench figures were taken by hand with `python3 benches/NAME.py --corner C` on this tree; CI runs the same
+benches under `signoff run`. The oscillator figures are measured at both ends of the temperature range at
+each corner's process and supply. The other oscillator figures at the 4 GHz band are Kf of 1.64 / 0.65 /
+2.85 GHz/V and supply pushing of 1.77 / 4.00 / 1.54 GHz/V (same runs). Bands drift 12 to 21% from -40 to
+125 C against a DAC span of 13 to 15%, which is why range_low and tracking_room miss.
+
+## Closed loop
+
+The loop bench (`benches/loop.py`) takes the specification's two-run form. Its first run is built, and each
+figure that it prints comes from it or from the block runs that feed it.
+
+- **Preset.** The PLL alone runs free with the pump idle (icp = 0), from an operating point taken with
+  `settle` holding the ring and released in the transient, so the feed filter starts at its operating
+  point (`feed_offset_mv` below 0.003 mV at release). Three runs pick the band nearest 4 GHz at the DAC's
+  centre and measure the DAC's slope, vring and the divider's output waveform at that band.
+- **Fit.** The ring's frequency and its net load on vring come from a run with vring pinned by a source,
+  with vfine stepped for the gm cell's share, and pass through the free-running preset point, where the
+  DAC's current is taken from an operating point. The pump's idle current moves vcm by -1.6 / -10.2 /
+  +1.2 mV when the pump is enabled, and the gm cell sees vfine against ground, so the settled code is the
+  preset plus that shift times the gm cell's gain over the DAC's step.
+- **Settling run.** refbuf, PFD, pump, bang-bang detector, DAC and bias on transistors, the logic in Icarus
+  through d_cosim (every output through a kit BUFx2), and a behavioural ring and divider fitted at the
+  corner. It starts 8 codes below the settled code in the 1/2 LSB gear with the product's gear steps and a
+  dwell of 15 cycles a gear, so the tracking gear acts over the last 10 of its 44 cycles. The first
+  reference edge reaches the detectors 22.5 / 34.7 / 15.5 ps ahead of div. The lock figure is the largest
+  error at the bang-bang detector's inputs over the last 10 cycles, and the run settles at DAC codes 895.5 /
+  1133.5 / 839.6 against 895 / 1133 / 840 expected.
+- **Transistor run.** Ten reference cycles of the whole IP and the serializer on transistors, started in
+  lock, for lock_count, lock_correction, the spur, power and the model's agreement: not built yet.
+
+The bench takes about 16 to 18 CPU-minutes a corner (`cpu_s` 1056 / 950 / 1037 s), two thirds of it in the
+settling run. `doc/plots/lock.png` shows the tt settling run.
 
 ## Ports
 
@@ -62,19 +89,18 @@ and holds the ring stopped with one edge stored in it. The register map is in `d
 
 - `doc/design_review.rst`: the findings of the plan's review and what covers each.
 - `doc/failures.md`: each design failure met, with its cause and fix.
-- `doc/plots/`: band tuning ranges (`tools/plot_tuning.py`) and the lock transient (`tools/plot_lock.py`),
-  each made from a signoff run's output.
+- `doc/plots/`: band tuning ranges at each corner's own temperature (`tools/plot_tuning.py`, from the
+  oscillator bench's output) and the lock transient of the tt settling run (`tools/plot_lock.py`, from its
+  `settling.txt`). Both are generated files, made by those scripts from the runs named above.
 
-The first full run of `.ci/run` here took 54 minutes on 8 cores (its closed-loop run at tt stopped at 126.8
-ns after 37 CPU-minutes in its last deck); the oscillator preset taken from the ring alone missed the whole
-deck's frequency by 1% at tt and 7% at ss, because the whole deck starts its bias from rest. Both are open.
+CI_TIME_PENDING
 
 ## Commands
 
 On a fresh machine, from the repository root:
 
 ```
-make loop        # sets up the kit cells and runs the closed loop on transistors at tt
+make loop        # sets up the kit cells and runs the loop bench at tt: preset, fit and settling run
 make test        # the test command: pytest, then signoff run on signoff/cavquad.toml
 ```
 

@@ -5,9 +5,28 @@ open are not fixed and are tracked in `signoff/pending` where they touch a row.
 
 ## Oscillator (vco, idac, outbuf)
 
-- **No operating point with the band capacitors on.** The ring has several DC solutions (a metastable mid-rail
-  point and a latched common-mode pattern), and Newton wandered between them. Fix: no bench takes an operating
-  point of the ring. Benches start from rest with uic, and the codes change inside one transient.
+- **No operating point with the band capacitors on.** The free ring has several DC solutions (a metastable
+  mid-rail point and a latched common-mode pattern), and Newton wandered between them. Fix: the operating
+  point is taken with `settle` high, which holds the ring with one edge stored, so it has one DC state. The
+  oscillator and loop benches start there and release `settle` in the transient.
+- **Ring measured on an unsettled feed.** The first oscillator bench released `settle` at 12 ns from rest, with
+  pfeed 3.9 mV (tt) and 17 mV (ss) above pbias, so its range, drift and Kf came from a ring drifting with the
+  filter's 1.1 us time constant. Fix: every measuring run starts from the held operating point, and the bench
+  fails when pfeed is more than 0.1 mV from its settled level in any measured window.
+- **Feed kicked when the ring starts.** When `settle` falls, vring rises from its held level to its running
+  level, and the feed device's gate-drain capacitance carries about 1.2% of that step to pfeed (0.4 to 1.4 mV).
+  A half-scale DAC step adds about 0.18 mV. Fix: the oscillator bench presets vring at its running level and
+  holds one DAC code a run.
+- **Settled feed above pbias.** Gate leakage of the 510-fin feed device through the 2 M filter holds pfeed
+  0.3 to 1.9 mV above pbias, which slows the ring 0.2 to 1.1%. A check of |pfeed - pbias| at 0.1 mV cannot
+  pass on a settled feed, so the oscillator bench checks pfeed against its settled level and prints the
+  leakage drop (`feed_leak_mv_*`). Open in the design: the band search runs while pfeed is still moving.
+- **Band carries.** A band change that switches many capacitor units (15 to 16) needs 3 to 4 ring periods to
+  settle, so a window that skipped one period read band 16 up to 0.2% fast. Fix: windows skip 1 to 4 periods
+  by the capacitance switched, and a 0.05% check on the last two periods covers this.
+- **Numerical drift of pfeed.** With trap at a 2 ps step, pfeed drifts about -0.7 uV/ns in a running ring. The
+  drift shrinks with the step, so it comes from the simulator, not the circuit. It is harmless over tens of
+  nanoseconds but would move a ring about 0.4% over a microsecond.
 - **Ambiguous start state.** One small kick device on p1 did not fix a unique static state. Fix: two kick
   devices (p1 and n2) under `settle` store exactly one edge in the ring, with matching dummies on n1 and p2.
 - **Timestep too small at ff, -40 C.** ngspice named pbias, but the cause was the outbuf's dummy driver, whose
@@ -19,10 +38,12 @@ open are not fixed and are tracked in `signoff/pending` where they touch a row.
 - **Feed filter too slow at power-up.** The 400k/2p filter needed 58 ns for the bias to pull its gate down.
   Fix: 2M/0.5p (159 kHz at tt), bypassed by `settle` during reset.
 - **Open: drift over temperature.** The bias unit current is PTAT (7.6, 9.8 and 13.6 uA at -40, 25 and 125 C),
-  and the ring follows it, so a band moves by 21 to 103% over the temperature range. The DAC span cannot hold
-  3.6% plus that drift. A temperature-flat feed current is needed.
-- **Open: Kf at ss is 0.84 GHz/V.** vring sits near 0.47 V, which leaves the l=40n feed and the gm mirror close
-  to triode at 125 C and 0.665 V.
+  and the ring follows it. Measured on a settled feed, a band at the DAC's centre moves 12 to 21% from -40 to
+  125 C, against a DAC span of 13 to 15%, so the tracking room is -8.3% (ss) to -15.6% (ff). The same drift
+  puts the slowest band at 3.265 GHz (tt) and 3.389 GHz (ff) at 125 C, above the 3.25 GHz of range_low. A
+  temperature-flat feed current is needed.
+- **Open: Kf at ss is 0.65 GHz/V against a supply pushing of 4.0 GHz/V.** vring sits near 0.47 V, which leaves
+  the l=40n feed and the gm mirror close to triode at 125 C and 0.665 V, and pbias follows the supply.
 
 ## Bias
 
@@ -55,6 +76,12 @@ open are not fixed and are tracked in `signoff/pending` where they touch a row.
   divider.
 - **A 130 mV bump on div at each ck edge** after the retiming stage was widened. Fix: a small output stage and
   an inverter taper.
+- **The divider bench changed N where the counter samples it.** Its windows assumed the counter loads N two
+  counts after div rises, but for N = 13 to 15 div rises one cycle after the load. With N changed on whole
+  cycles, the left-out period cleared the start of counting by about 3 ps at 7 GHz, and a change right after a
+  div edge made N = 14 count 12. Fix: N changes as ck falls, half a cycle from any load.
+- **Divider bench at 50 steps a cycle stops at ff.** At 3 GHz a 6.7 ps step stopped ngspice at 2.63 ns with a
+  time step too small at ck. Fix: the step stays at 4 ps at 3 GHz.
 
 ## Detectors and comparators
 
@@ -96,10 +123,28 @@ open are not fixed and are tracked in `signoff/pending` where they touch a row.
   detector): the 1/2 LSB gear overshoots and 32 cycles at 1/16 leave about 2 LSB. The bench writes a 64-cycle
   dwell, with which it locks without lol. Open for the architecture.
 - **One band re-step takes 4.8 us**, past the 4.5 us time-out (open).
+- **Acquisition stalled 3 to 7% off.** In the logic bench's loop with a three-state PFD at the slow corner's
+  gain (alpha = 0.055), a warm start 7% off geared down into the 1/256 LSB gear within 30 cycles and stayed
+  there: the pump slipped, so the decisions never ran one-sided, and a missed count was flagged only once
+  locked. Nothing was flagged before the 4.5 us time-out. Fix: before lock, a missed count or the armed
+  one-sided rule sets lol and starts a frequency step (state 10), which counts with the pump off and moves the
+  accumulator 128 codes a count of error, then takes the unused band re-step, then flags cal_fail. The pump
+  is off there because inside its hold range the count reads exact, and beyond half a period of static phase
+  error the decisions take the wrong sign.
+- **The reference watchdog fired with the ring near half its target.** A beat that toggled every reference
+  cycle read as a steady level when div_ck ran near fref/2. Fix: the beat toggles every four reference cycles
+  and the watchdog waits 32 div_ck cycles, which holds from fref/4 to over 3 fref.
+- **Open: no lock from 7% off at the slow corner's gain.** The frequency step brings the ring within 0.6% of
+  its target, but the gear-down, sized for alpha = 0.13, does not settle at alpha = 0.055, and the sequence
+  ends flagged.
 - **pi_i defaults ran the wrong way** against the interpolator's table. Fix: 0 for N = 13 and 14, 1 for 15
   and 16, 2 for 17 to 19.
 
 ## Closed-loop deck
+
+The entries below up to the time-step failure at 7.2 ns were met on the first whole-IP deck, which started
+from rest and ran 40 cycles on transistors. Its tt run stopped at 126.8 ns, and the loop bench now takes the
+specification's two-run form.
 
 - **No operating point of the whole IP**, for the ring's reasons above. The deck starts from rest with uic.
 - **Kit buffers crawled while the supply ramped.** With a supply PWL from 0, eight kit BUFx2 cells took over
@@ -120,3 +165,37 @@ open are not fixed and are tracked in `signoff/pending` where they touch a row.
   Fix: reltol of 1e-4 in the loop deck, which ran through the 25 ns start at about twice the default cost.
 - **uic charged capacitors to the supply from 0 V.** A node set by .ic next to a capacitor to vdd jumped by
   vdd at t = 0. Fix: the supply is listed in .ic wherever .ic is used.
+
+## Settling run
+
+- **The logic was clocked twice a reference cycle.** The bridges into the logic had in_low 0.4 vdd and
+  in_high 0.6 vdd, so every edge passed through the unknown level, and a posedge fires on 0 to x and again on
+  x to 1. Each gear lasted 8 reference cycles instead of 15. The first whole-IP deck had the same bridges.
+  Fix: one threshold at vdd/2.
+- **Time step too small at the PFD's reset.** With the behavioural ring, the settling deck stopped with "cause
+  unrecorded" at 1 to 50 ns, always as the kit flip-flops of the PFD were resetting or clocking. Trap at a 5 or
+  10 ps step, a plain view of the flip-flops, KLU and a longer Newton limit all stopped at the same points; gear
+  with reltol 1e-4 ran further. Fix: gear, reltol 1e-4 and chgtol 1e-16 at a 10 ps step, which ran every
+  corner to its end.
+- **d_cosim output delay.** At 5 ps, under a 5 to 10 ps analog step, d_cosim truncates steps to place its
+  outputs. Fix: 30 ps, near the logic's own clock-to-output delay with its buffers.
+- **No operating point with the divider.** With `settle` holding the ring, ck sits at mid-rail and the TSPC
+  nodes have no DC solution. Fix: the free runs hold the divider's inner nodes at 0 through `.ic` during the
+  operating point and release them in the transient.
+- **A ring pinned by a source runs differently from one on its own feed.** The fit from a ring with vring held
+  by an ideal source put the model's code for 4 GHz 0.17% (tt) to 0.27% (ff) off the free-running PLL, because
+  the real vring carries its own ripple. Fix: the model's curves take their shape from the pinned ring and pass
+  through the free-running preset point, where the DAC's current is taken from an operating point at the
+  measured vring.
+- **Quadratic through three running points.** A fit of the load through three running points 4 mV apart gave
+  a curvature ten times the pinned one and a second, false operating point near vring = 0, where the deck
+  started. Fix: shapes from the pinned ring over +-20 mV, straight lines beyond +-25 mV.
+- **The pump's idle current moves vcm.** An enabled bank steers into vcm while idle, and the source and sink
+  imbalance moves vcm by -1.6 mV (tt), -10 mV (ss) and +1.2 mV (ff). The gm cell sees vfine against ground, so
+  the settled code with the pump on lies 9 (tt) to 30 (ss) codes from the preset taken with the pump idle, and
+  the ss run started 30 codes off instead of 8. Fix in the bench: the settled code adds the shift times the gm
+  cell's gain over the DAC's step, from operating points. Open in the design: vcm taken from the bias and a
+  differential gm cell would remove the shift.
+- **Quadrature pair of the divided phase.** Integrating cos and sin of the divided phase made its error depend
+  on the step. Fix: the model integrates the phase in cycles, whose rate changes slowly, and takes the div
+  waveform from its sine and cosine.
