@@ -631,6 +631,19 @@ def main():
         figure(f"f_band{band:02d}_low_ghz", low[band] / 1e9)
         figure(f"f_band{band:02d}_high_ghz", high[band] / 1e9)
 
+    # BAND ORDER
+    # The search, and every figure that follows it, needs bands that slow down with the code. A bank out
+    # of order already shows in the overlap above, and the rest is left unjudged, so its rows get no figure.
+    in_order = all(later < earlier for earlier, later in zip(middle, middle[1:]))
+    figure("band_order_ok", int(in_order))
+    if not in_order:
+        reversal = max((later / earlier - 1) * 100 for earlier, later in zip(middle, middle[1:]))
+        figure("band_reversal_pct", reversal)
+        print("note: the band centres do not fall with the band code, so the search, the range over "
+              "temperature, the tracking room, Kf and drift are not measured")
+        close(bench, begun, reversal)
+        return
+
     # CENTRES AT EVERY TEMPERATURE, FINE GAIN AT THE CORNER
     # The corner's run ends with vfine steps on the band predicted nearest 4 GHz, and meters its supplies.
     predicted, skew, steps_run = {}, 1.0, None
@@ -750,11 +763,19 @@ def main():
     figure("drift_pct_max", max(abs(value) for value in drifts.values()))
 
     # FEED, SETTLING AND CPU
+    for temp in TEMPERATURES:
+        figure(f"feed_leak_mv_{temperature_tag(temp)}", probes[temp]["leak"][DAC_CENTRE] * 1e3)
+    close(bench, begun)
+
+
+def close(bench, begun, reversal=None):
+    """Feed and settling figures of every window so far, the CPU time, and their limits.
+
+    For a bank out of order, whose worst reversal is given in %, a window that moved by less than a tenth
+    of that reversal cannot change the verdict, so it is noted rather than failed."""
     feed, feed_run, feed_window = max(bench.feed_errors)
     change, change_run, change_window = max(bench.settle_errors)
     figure("feed_offset_mv", feed * 1e3)
-    for temp in TEMPERATURES:
-        figure(f"feed_leak_mv_{temperature_tag(temp)}", probes[temp]["leak"][DAC_CENTRE] * 1e3)
     figure("window_change_pct", change)
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -765,7 +786,10 @@ def main():
     if feed > FEED_LIMIT:
         raise BenchError(f"{feed_run}: pfeed sat {feed * 1e3:.3f} mV from its settled level in window {feed_window}, "
                          f"over the {FEED_LIMIT * 1e3:g} mV allowed")
-    if change > SETTLE_LIMIT:
+    if change > SETTLE_LIMIT and reversal is not None and change < 0.1 * reversal:
+        print(f"note: {change_run} moved {change:.3f}% in window {change_window}, over the {SETTLE_LIMIT:g}% "
+              f"allowed but under a tenth of the bands' {reversal:.1f}% reversal")
+    elif change > SETTLE_LIMIT:
         raise BenchError(f"{change_run}: the ring moved {change:.3f}% between the last two periods of window "
                          f"{change_window}, over the {SETTLE_LIMIT:g}% allowed")
 

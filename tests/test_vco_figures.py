@@ -348,3 +348,25 @@ def test_decoded_reads_the_pins():
     assert vco.decoded(table, 0.5e-9, 0.7) == (19, vco.DAC_FULL)
     table["v(dac10)"] = np.zeros(2)
     assert vco.decoded(table, 0.5e-9, 0.7) == (19, None)
+
+
+class _Windows:
+    def __init__(self, change, feed=1e-5):
+        self.feed_errors = [(feed, "run", 0)]
+        self.settle_errors = [(0.01, "run", 1), (change, "run", 2)]
+        self.runs = ["run"]
+
+
+def test_close_fails_an_unsettled_window():
+    with pytest.raises(BenchError):
+        vco.close(_Windows(0.3), 0.0)
+    vco.close(_Windows(0.03), 0.0)
+
+
+def test_close_notes_a_window_far_below_the_reversal_of_a_broken_bank(capsys):
+    vco.close(_Windows(0.3), 0.0, reversal=40.0)
+    assert "under a tenth" in capsys.readouterr().out
+    with pytest.raises(BenchError):
+        vco.close(_Windows(0.3), 0.0, reversal=2.0)
+    with pytest.raises(BenchError):
+        vco.close(_Windows(0.03, feed=0.5e-3), 0.0, reversal=40.0)
