@@ -24,6 +24,11 @@ open are not fixed and are tracked in `signoff/pending` where they touch a row.
 - **Band carries.** A band change that switches many capacitor units (15 to 16) needs 3 to 4 ring periods to
   settle, so a window that skipped one period read band 16 up to 0.2% fast. Fix: windows skip 1 to 4 periods
   by the capacitance switched, and a 0.05% check on the last two periods covers this.
+- **The planted band-weight fault stopped the oscillator bench.** With band1 given band4's fins, the bands fall
+  out of order, and the band search that the later figures need cannot be judged, so the bench exited with an
+  error and signoff took no figure from it (a crash is no catch). Fix: a bank out of order ends the bench after
+  its overlap figure (-122.6% at tt), with its reversal (32.8%) printed. A window that moved more than 0.05% is
+  then noted rather than failed when it moved under a tenth of the reversal (0.054% here).
 - **Numerical drift of pfeed.** With trap at a 2 ps step, pfeed drifts about -0.7 uV/ns in a running ring. The
   drift shrinks with the step, so it comes from the simulator, not the circuit. It is harmless over tens of
   nanoseconds but would move a ring about 0.4% over a microsecond.
