@@ -1,6 +1,7 @@
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 import tempfile
@@ -64,6 +65,8 @@ def main():
             if code != 0:
                 raise LogicError(f"the reset test exited {code}")
             print(f"unknown_outputs = {unknown_outputs(text)}")
+        used = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"cpu_s = {used.ru_utime + used.ru_stime:.1f}")
     except LogicError as error:
         print(f"logic: {error}", file=sys.stderr)
         sys.exit(1)

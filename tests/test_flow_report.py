@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -132,7 +133,9 @@ def test_script_prints_figures(tmp_path):
     done = fake_flow(tmp_path, SLACK_CASE=CASES / "flow_slack_negative.rpt", ROUTE_CASE=CASES / "flow_route_dirty.log",
                      SDC_CASE=CASES / "flow_sdc_written.sdc")
     assert done.returncode == 0, done.stderr
-    assert done.stdout.splitlines() == ["setup_slack_ns = -0.0874", "hold_slack_ns = 0.0128", "route_violations = 3"]
+    lines = done.stdout.splitlines()
+    assert lines[:3] == ["setup_slack_ns = -0.0874", "hold_slack_ns = 0.0128", "route_violations = 3"]
+    assert len(lines) == 4 and re.fullmatch(r"cpu_s = \d+\.\d", lines[3])
 
 
 CLEAN = {"SLACK_CASE": CASES / "flow_slack_known.rpt", "ROUTE_CASE": CASES / "flow_route_clean.log",
