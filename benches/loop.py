@@ -396,38 +396,46 @@ CALIBRATION_CODES = (768, 1024, 1280)
 CALIBRATION_WINDOW = 3.0e-9
 
 
-def pump_vcm_shift(setup):
-    """Change of vcm when the pump is enabled with both switches idle, from operating points.
+def operating_points(setup, name, title, circuit, points):
+    """Values from a series of operating points of one small circuit.
 
-    An enabled bank steers its current into vcm while idle, and any imbalance between source and
-    sink moves vcm, which the gm cell sees against ground."""
-    sources = "\n".join(f"Vicp{bit} icp{bit} 0 0" for bit in range(5))
+    points holds, for each point, the (source, volts) pairs to set and the expression to read. Returns the
+    value of each point, in order, and fails unless every point printed one."""
     steps = []
-    for label, code in (("idle", 0), ("pump", N)):
-        steps += [f"alter vicp{bit} dc = {level * setup.vdd:.4g}" for bit, level in enumerate(bits(code, 5))]
-        steps += ["op", "let level = v(vcm)", f"echo vcm {label} $&level"]
-    deck = f"""* cavquad pump idle current into vcm, {setup.corner}
+    for index, (settings, expression) in enumerate(points):
+        steps += [f"alter {source} dc = {volts:.6g}" for source, volts in settings]
+        steps += ["op", f"let value = {expression}", f"echo point {index} value $&value"]
+    deck = f"""* cavquad {title}, {setup.corner}
 .include "{setup.header}"
 .include "{setup.netlist}"
 Vdd vdd 0 {{vdd}}
-Vup up 0 0
-Vupb upb 0 {{vdd}}
-Vdn dn 0 0
-Vdnb dnb 0 {{vdd}}
-{sources}
-xbias pbias nbias vcm vdd 0 bias
-xcp up upb dn dnb icp0 icp1 icp2 icp3 icp4 pbias nbias vfine vcm vdd 0 cp
+{circuit}
 .control
 {chr(10).join(steps)}
 echo {common.DONE}
 .endc
 .end
 """
-    text = run_ngspice(deck, setup.dir / "pump_vcm.sp")
-    found = dict(re.findall(r"(?m)^vcm (idle|pump) (\S+)", text))
-    if set(found) != {"idle", "pump"}:
-        raise BenchError("the pump run did not print vcm for both states")
-    return float(found["pump"]) - float(found["idle"])
+    text = run_ngspice(deck, setup.dir / f"{name}.sp")
+    found = {int(index): float(value) for index, value in re.findall(r"(?m)^point (\d+) value (\S+)", text)}
+    if sorted(found) != list(range(len(points))):
+        raise BenchError(f"the {title} run printed values for points {sorted(found)} of {len(points)}")
+    return [found[index] for index in range(len(points))]
+
+
+def pump_vcm_shift(setup):
+    """Change of vcm when the pump is enabled with both switches idle, from operating points.
+
+    An enabled bank steers its current into vcm while idle, and any imbalance between source and
+    sink moves vcm, which the gm cell sees against ground."""
+    circuit = "\n".join(["Vup up 0 0", "Vupb upb 0 {vdd}", "Vdn dn 0 0", "Vdnb dnb 0 {vdd}"] +
+                        [f"Vicp{bit} icp{bit} 0 0" for bit in range(5)] +
+                        ["xbias pbias nbias vcm vdd 0 bias",
+                         "xcp up upb dn dnb icp0 icp1 icp2 icp3 icp4 pbias nbias vfine vcm vdd 0 cp"])
+    points = [([(f"vicp{bit}", level * setup.vdd) for bit, level in enumerate(bits(code, 5))], "v(vcm)")
+              for code in (0, N)]
+    idle, pump = operating_points(setup, "pump_vcm", "pump idle current into vcm", circuit, points)
+    return pump - idle
 
 
 def preset(setup, kit):
@@ -464,31 +472,13 @@ def preset(setup, kit):
 
 def dac_currents(setup, points):
     """Current that the DAC sinks from vring at each (code, vring), from operating points."""
-    sources = "\n".join(f"Vdac{bit} dac{bit} 0 0" for bit in range(11))
-    steps = []
-    for index, (code, vring) in enumerate(points):
-        steps += [f"alter vdac{bit} dc = {level * setup.vdd:.4g}" for bit, level in enumerate(bits(code, 11))]
-        steps += [f"alter vpin dc = {vring:.6g}", "op", "let current = i(vpin)", f"echo point {index} current $&current"]
-    deck = f"""* cavquad DAC current into vring, {setup.corner}
-.include "{setup.header}"
-.include "{setup.netlist}"
-Vdd vdd 0 {{vdd}}
-Vpin vring 0 0.4
-{sources}
-xbias pbias nbias vcm vdd 0 bias
-xidac {' '.join(f'dac{bit}' for bit in range(11))} pbias vring vdd 0 idac
-.control
-{chr(10).join(steps)}
-echo {common.DONE}
-.endc
-.end
-"""
-    text = run_ngspice(deck, setup.dir / "dac.sp")
-    found = {int(index): float(value) for index, value in re.findall(r"(?m)^point (\d+) current (\S+)", text)}
-    if sorted(found) != list(range(len(points))):
-        raise BenchError(f"the DAC run gave currents for points {sorted(found)} of {len(points)}")
+    circuit = "\n".join(["Vpin vring 0 0.4"] + [f"Vdac{bit} dac{bit} 0 0" for bit in range(11)] +
+                        ["xbias pbias nbias vcm vdd 0 bias",
+                         f"xidac {' '.join(f'dac{bit}' for bit in range(11))} pbias vring vdd 0 idac"])
+    points = [([(f"vdac{bit}", level * setup.vdd) for bit, level in enumerate(bits(code, 11))] + [("vpin", vring)],
+               "i(vpin)") for code, vring in points]
     # the pin source delivers what the DAC sinks
-    return [-found[index] for index in range(len(points))]
+    return [-current for current in operating_points(setup, "dac", "DAC current into vring", circuit, points)]
 
 
 def divider_waveform(setup, run):
