@@ -192,7 +192,7 @@ review of the first loop the cases L-1 to L-16. A finding whose cover is not bui
      - CI does not fit its time.
      - serious
      - ``signoff run`` as a whole under 180 CPU-minutes; each bench prints ``cpu_s``.
-     - README records CI's time (25.6 minutes, about 130 CPU-minutes). The flow takes about 23
+     - README records CI's time (23.3 minutes, about 119 CPU-minutes). The flow takes about 22
        CPU-minutes, above its 6-minute share.
    * - L-9
      - The DAC's reference takes pbias directly and mirrors about 26 times into vring.

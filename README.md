@@ -93,12 +93,11 @@ and holds the ring stopped with one edge stored in it. The register map is in `d
   oscillator bench's output) and the lock transient of the tt settling run (`tools/plot_lock.py`, from its
   `settling.txt`). Both are generated files, made by those scripts from the runs named above.
 
-The last full run of `.ci/run` here, in a fresh clone with an empty HOME on 8 cores, took 1536 s (25.6
-minutes) of wall time and about 130 CPU-minutes in all, and ended SIGNOFF OPEN: everything that failed is in
-`signoff/pending`, and both planted faults were caught. Its `cpu_s` figures were 5.5 to 6.5 CPU-minutes a
-corner for the oscillator bench, 5 to 5.5 for the divider bench and 20.5 to 22.5 for the loop bench. The flow
-took 15.3 minutes of wall time on two cores there; run again by hand afterwards, when it first printed its own
-`cpu_s`, it took 14.5 minutes and 23 CPU-minutes. Its lock figures were those in the table above.
+The last full run of `.ci/run` here, in a fresh clone with an empty HOME on 8 cores, took 1398 s (23.3
+minutes) of wall time and about 119 CPU-minutes in all, and ended SIGNOFF OPEN: everything that failed is in
+`signoff/pending`, and both planted faults were caught. Its `cpu_s` figures were 20 to 22 CPU-minutes a
+corner for the loop bench, 5 to 6 for the oscillator bench, 4.4 to 5.2 for the divider bench, 22 for the flow
+on two cores and 4 seconds for the logic bench. Its lock figures were those in the table above.
 
 ## Commands
 
