@@ -81,6 +81,13 @@ def edge_gain(t_edge, frequency, modulus, duty):
 
 # SUBCIRCUITS
 
+def clamped_quadratic(level, slope, curvature, dv):
+    """B-source text of a quadratic in dv within FIT_SPAN, continued by its tangent beyond."""
+    inside = f"min(max({dv},-{FIT_SPAN}),{FIT_SPAN})"
+    return f"{level} + {slope:.6g}*{inside} + {curvature:.6g}*{inside}*{inside} + " \
+           f"({slope:.6g} + {2 * curvature:.6g}*{inside})*({dv}-{inside})"
+
+
 def ring_model(fit, divider, vdd):
     """Behavioural ring, buffer and divider: vring's load, and the divided phase.
 
@@ -91,11 +98,8 @@ def ring_model(fit, divider, vdd):
     rise = edge_gain(divider["rise"], fit["f0"], 16, duty)
     fall = edge_gain(divider["fall"], fit["f0"], 16, duty)
     dv = f"(V(vring)-{fit['v0']:.6g})"
-    inside = f"min(max({dv},-{FIT_SPAN}),{FIT_SPAN})"
-    load = f"{fit['load0']:.6g} + {fit['load1']:.6g}*{inside} + {fit['load2']:.6g}*{inside}*{inside} + " \
-           f"({fit['load1']:.6g} + {2 * fit['load2']:.6g}*{inside})*({dv}-{inside})"
-    frequency = f"{fit['f0']:.8g} + {fit['f1']:.6g}*{inside} + {fit['f2']:.6g}*{inside}*{inside} + " \
-                f"({fit['f1']:.6g} + {2 * fit['f2']:.6g}*{inside})*({dv}-{inside})"
+    load = clamped_quadratic(f"{fit['load0']:.6g}", fit["load1"], fit["load2"], dv)
+    frequency = clamped_quadratic(f"{fit['f0']:.8g}", fit["f1"], fit["f2"], dv)
     modulus = " + ".join(f"{1 << bit}*0.5*(1+tanh((V(n{bit})-{half:.4g})/{HOLD_WIDTH}))" for bit in range(5))
     return f""".subckt ring_model band0 band1 band2 band3 band4 vfine pbias settle vring ckp ckn ck n0 n1 n2 n3 n4 div div_ck vdd vss
 

@@ -50,6 +50,15 @@ def inner_nodes(netlist, cell):
     return sorted(net for net in (net.lower() for net in nets) if net not in ports and net != "0")
 
 
+def divider_hold(setup, prefix):
+    """.ic terms that hold the divider's inner nodes at 0 through an operating point."""
+    return " ".join(f"v({prefix}{net})=0" for net in inner_nodes(setup.netlist.read_text(), "divider"))
+
+
+def band_levels(band):
+    return "\n".join(f"Vband{bit} band{bit} 0 {{{value}*vdd}}" for bit, value in enumerate(bits(band, 5)))
+
+
 # FREE RUN OF THE PLL, PUMP IDLE
 
 @dataclass
@@ -81,8 +90,7 @@ def free_deck(setup, kit, windows, starts, stop, table):
             levels[name].append(values[name])
     sources = "\n".join(f"V{name} {name}_drive 0 {pwl(levels[name], starts, setup.vdd)}\nR{name} {name}_drive {name} 200"
                         for name in CONTROLS)
-    divider = inner_nodes(setup.netlist.read_text(), "divider")
-    hold = " ".join(f"v(xpll.xdivider.{net})=0" for net in divider)
+    hold = divider_hold(setup, "xpll.xdivider.")
     saved = "v(ck) v(xpll.div) v(xpll.vring) v(xpll.vfine) v(xpll.vcm) v(xpll.pbias) v(xpll.xvco.pfeed) v(settle)"
     return f"""* cavquad PLL free run, pump idle, {setup.corner}
 .include "{setup.header}"
@@ -140,7 +148,7 @@ def free_run(setup, kit, name, windows):
         results.append(dict(band=window.band, code=window.code, f=frequency,
                             vring=float(np.mean(data["v(xpll.vring)"][inside])),
                             fine=float(np.mean(data["v(xpll.vfine)"][inside] - data["v(xpll.vcm)"][inside]))))
-    return dict(windows=results, feed_offset=abs(float(release)), data=data, starts=starts)
+    return dict(windows=results, feed_offset=abs(float(release)), data=data)
 
 
 # RING WITH VRING PINNED: ITS LOAD AND FREQUENCY AGAINST VRING
@@ -154,10 +162,9 @@ PIN_FIRST = 0.8e-9
 def pinned_deck(setup, band, vring, starts, stop, table):
     ring = [vring + step for step, _ in PIN_LEVELS]
     fine = [offset for _, offset in PIN_LEVELS]
-    levels = "\n".join(f"Vband{bit} band{bit} 0 {{{value}*vdd}}" for bit, value in enumerate(bits(band, 5)))
+    levels = band_levels(band)
     nets = " ".join(f"n{bit}" for bit in range(5))
-    divider = inner_nodes(setup.netlist.read_text(), "divider")
-    hold = " ".join(f"v(xdivider.{net})=0" for net in divider)
+    hold = divider_hold(setup, "xdivider.")
     return f"""* cavquad ring with vring pinned, band {band}, {setup.corner}
 .include "{setup.header}"
 .include "{setup.netlist}"
@@ -221,7 +228,7 @@ def pinned_run(setup, band, vring):
 
 def ring_capacitance(setup, band, vring):
     """Capacitance on vring of the held ring and its feed, from a small-signal run at 100 MHz."""
-    levels = "\n".join(f"Vband{bit} band{bit} 0 {{{value}*vdd}}" for bit, value in enumerate(bits(band, 5)))
+    levels = band_levels(band)
     deck = f"""* cavquad ring capacitance on vring, {setup.corner}
 .include "{setup.header}"
 .include "{setup.netlist}"
@@ -506,7 +513,7 @@ def settling_run(setup, kit, start, fit, divider, delay):
     stop = first_edge + CYCLES * T_REF + 0.5e-9
     table = setup.dir / "settling.txt"
     run_ngspice(settling_deck(setup, kit, files, first_edge, stop, table.name), setup.dir / "settling.sp")
-    return common.read_run(table, stop), first_edge
+    return common.read_run(table, stop)
 
 
 def decode(data, names, times, half):
@@ -588,7 +595,7 @@ def main():
     figure("pump_vcm_shift_mv", shift * 1e3)
     figure("settled_dac_expected", settled)
     start = dict(band=found["band"], code=settled + DAC_OFFSET)
-    data, first_edge = settling_run(setup, kit_buffers, start, fit, found["divider"], delay)
+    data = settling_run(setup, kit_buffers, start, fit, found["divider"], delay)
     settling_report(setup, data)
     figure("cpu_s", common.cpu_seconds())
 
