@@ -22,8 +22,9 @@ def with_mismatch(text, seed, sigma=SIGMA_ONE_FIN):
     """The netlist text with a threshold offset drawn for every transistor, in line order.
 
     Each device gets delvtrand with sigma/sqrt(nfin*m), since its m copies average their offsets.
-    In the kit's BSIM-CMG a positive delvtrand raises the current, so the sign is the opposite of a
-    threshold shift; the draws are symmetric, so only the seed's pattern depends on it."""
+    On the kit's nmos_lvt a positive delvtrand raised the drain current (checked at one bias point),
+    so its sign is not that of a threshold shift; the draws are symmetric, so only the seed's
+    pattern depends on it."""
     rng = np.random.default_rng(seed)
     out, drawn = [], 0
     for line in text.replace("\n+", " ").split("\n"):
