@@ -8,7 +8,7 @@ import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-SOURCES = ["cavquad_logic.sv", "cavquad_integral.sv", "cavquad_count.sv", "cavquad_watchdog.sv",
+SOURCES = ["cavquad_logic.sv", "cavquad_qcal.sv", "cavquad_integral.sv", "cavquad_count.sv", "cavquad_watchdog.sv",
            "cavquad_sync.sv", "cavquad_reset_sync.sv"]
 SUMMARY = re.compile(r"(?m)^(\d+) passed, (\d+) failed\s*$")
 UNKNOWN = re.compile(r"(?m)^unknown_outputs = (\d+)\s*$")

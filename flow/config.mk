@@ -7,7 +7,7 @@ RTL_SOURCES  := $(abspath $(FLOW_SOURCES)/../rtl)
 # SOURCES
 # cavquad_cosim.sv is a simulation wrapper and stays out.
 export VERILOG_FILES = $(addprefix $(RTL_SOURCES)/, \
-  cavquad_logic.sv cavquad_integral.sv cavquad_count.sv \
+  cavquad_logic.sv cavquad_qcal.sv cavquad_integral.sv cavquad_count.sv \
   cavquad_watchdog.sv cavquad_sync.sv cavquad_reset_sync.sv)
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(FLOW_SOURCES)/constraint.sdc

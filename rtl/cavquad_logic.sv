@@ -199,7 +199,7 @@ module cavquad_logic #(
       dwell         <= 8'(DWELL);
       band_write    <= START_BAND;
       dac_write     <= START_CODE;
-      dcc_write     <= 6'd0;
+      dcc_write     <= 6'd32;
       dly_write     <= 6'd32;
     end else if (we) begin
       case (addr)
@@ -239,15 +239,8 @@ module cavquad_logic #(
   logic        seq_request,  seq_request_next;
   logic        seq_wait,     seq_wait_next;
   logic        mon_wait,     mon_wait_next;
-  logic [5:0]  dcc_code,     dcc_code_next;    // offset binary, 32 is no correction
-  logic [5:0]  dly_code,     dly_code_next;
-  logic [5:0]  duty_first,   duty_first_next;
-  logic [1:0]  trim_phase,   trim_phase_next;
-  logic        chop_q,       chop_next;
-  logic        cmp_ck_q,     cmp_ck_next;
   logic        settle_q,     settle_next;
   logic        pump_on,      pump_next;
-  logic        done_flag,    done_next;
   logic        fail_flag,    fail_next;
   logic        lol_flag,     lol_next;
   logic        bad_write,    bad_write_next;
@@ -326,17 +319,43 @@ module cavquad_logic #(
   assign retarget_code = (retarget_sum < 0) ? 11'd0 :
                          (retarget_sum > 18'sd2047) ? 11'h7FF : retarget_sum[10:0];
 
+  // QUADRATURE CALIBRATION
+  // done_flag is the calibration's own done, so it is kept through holdover and cleared
+  // only by a restart.
+  logic cal_start;
+  logic cal_abort;
+  logic cal_delay;
+  logic cal_code_fail;
+  logic done_flag;
+
+  cavquad_qcal u_qcal (
+    .clk          (clk),
+    .rst_n        (rst_clk_n),
+    .start        (cal_start && primed),
+    .abort        (cal_abort && primed),
+    .duty_hi      (duty_hi),
+    .quad_hi      (quad_hi),
+    .override_dcc (override_dcc),
+    .override_dly (override_dly),
+    .dcc_write    (dcc_write),
+    .dly_write    (dly_write),
+    .dcc          (dcc),
+    .dly          (dly),
+    .chop         (chop),
+    .cmp_ck       (cmp_ck),
+    .delay_search (cal_delay),
+    .done         (done_flag),
+    .fail         (cal_code_fail)
+  );
+
   // SEQUENCER AND LOCK MONITOR
   logic [7:0]  distance_first;
   logic [7:0]  distance_second;
-  logic [5:0]  sar_code;
   logic [6:0]  ones_total;
   logic        window_end;
   logic        balanced;
   logic        count_in_range;
   logic        one_sided;
-  logic        trim_decide;
-  logic        trim_high;
   logic        cold_start;
   logic        acquire_failed;
   logic        lol_set;
@@ -349,7 +368,6 @@ module cavquad_logic #(
   assign window_end      = (window == 6'd63);
   assign balanced        = (ones_total >= LOCK_LOW) && (ones_total <= LOCK_HIGH);
   assign one_sided       = track_cycles[6] && (run_length == 5'd31);
-  assign trim_decide     = (trim_phase == 2'd3);
   assign cold_start      = restart || (state == S_HOLD && !ref_lost_sync && !done_flag);
   assign acquire_failed  = (state == S_GEAR || (state == S_LOCK && !lock_q)) &&
                            ((count_valid && mon_wait && !count_in_range) || one_sided);
@@ -369,12 +387,6 @@ module cavquad_logic #(
     seq_request_next  = seq_request && !seq_accept;
     seq_wait_next     = seq_wait;
     mon_wait_next     = mon_wait;
-    dcc_code_next     = dcc_code;
-    dly_code_next     = dly_code;
-    duty_first_next   = duty_first;
-    trim_phase_next   = 2'd0;
-    chop_next         = chop_q;
-    done_next         = done_flag;
     fail_next         = fail_flag;
     lol_next          = lol_flag;
     bad_write_next    = bad_write;
@@ -387,11 +399,11 @@ module cavquad_logic #(
     count_fresh_next  = 1'b0;
     freq_tries_next   = freq_tries;
     recentre          = 1'b0;
+    cal_start         = 1'b0;
+    cal_abort         = 1'b0;
     retarget          = 1'b0;
     lol_set           = 1'b0;
     fail_set          = 1'b0;
-    sar_code          = 6'd0;
-    trim_high         = 1'b0;
 
     // count hand-off, a new start may be accepted in the cycle that returns the last count
     if (count_valid) begin
@@ -525,58 +537,19 @@ module cavquad_logic #(
           if (done_flag) begin
             state_next = S_DONE;
           end else begin
-            state_next     = S_DUTY;
-            bit_index_next = 3'd5;
-            dcc_code_next  = 6'b100000;
-            chop_next      = 1'b0;
+            state_next = S_DUTY;
+            cal_start  = 1'b1;
           end
         end
       end
 
-      // duty search twice, the second with the comparator inputs swapped, keeping the mean
-      S_DUTY: begin
-        trim_phase_next = trim_phase + 2'd1;
-        if (trim_decide) begin
-          trim_high = duty_hi ^ chop_q;
-          sar_code  = dcc_code;
-          if (trim_high) sar_code[bit_index] = 1'b0;
-          if (bit_index != 3'd0) begin
-            sar_code[bit_index - 3'd1] = 1'b1;
-            bit_index_next = bit_index - 3'd1;
-            dcc_code_next  = sar_code;
-          end else if (!chop_q) begin
-            duty_first_next = sar_code;
-            chop_next       = 1'b1;
-            bit_index_next  = 3'd5;
-            dcc_code_next   = 6'b100000;
-          end else begin
-            dcc_code_next   = 6'((7'(duty_first) + 7'(sar_code) + 7'd1) >> 1);
-            chop_next       = 1'b0;
-            state_next      = S_DELAY;
-            trim_phase_next = 2'd0;
-            bit_index_next  = 3'd5;
-            dly_code_next   = 6'b100000;
-          end
-        end
-      end
-
-      S_DELAY: begin
-        trim_phase_next = trim_phase + 2'd1;
-        if (trim_decide) begin
-          sar_code = dly_code;
-          if (quad_hi) sar_code[bit_index] = 1'b0;
-          dly_code_next = sar_code;
-          if (bit_index != 3'd0) begin
-            sar_code[bit_index - 3'd1] = 1'b1;
-            bit_index_next = bit_index - 3'd1;
-            dly_code_next  = sar_code;
-          end else begin
-            state_next      = S_DONE;
-            done_next       = 1'b1;
-            trim_phase_next = 2'd0;
-            if (sar_code == 6'd0 || sar_code == 6'd63 || dcc_code == 6'd0 || dcc_code == 6'd63)
-              fail_set = 1'b1;
-          end
+      // The quadrature calibration runs on its own, and the state follows it a cycle later.
+      S_DUTY, S_DELAY: begin
+        if (done_flag) begin
+          state_next = S_DONE;
+          if (cal_code_fail) fail_set = 1'b1;
+        end else if (cal_delay) begin
+          state_next = S_DELAY;
         end
       end
 
@@ -644,8 +617,7 @@ module cavquad_logic #(
       lock_next        = 1'b0;
       lol_set          = 1'b1;
       seq_request_next = 1'b0;
-      trim_phase_next  = 2'd0;
-      chop_next        = 1'b0;
+      cal_abort        = !done_flag;
     end
 
     // RESTART
@@ -660,9 +632,7 @@ module cavquad_logic #(
       seq_request_next = 1'b0;
       seq_wait_next    = 1'b0;
       mon_wait_next    = 1'b0;
-      trim_phase_next  = 2'd0;
-      chop_next        = 1'b0;
-      done_next        = 1'b0;
+      cal_abort        = 1'b1;
       fail_next        = 1'b0;
       fail_set         = 1'b0;
       lock_next        = 1'b0;
@@ -687,7 +657,6 @@ module cavquad_logic #(
       default:                                  pump_next = 1'b1;
     endcase
     settle_next = (state_next == S_BIAS);
-    cmp_ck_next = (state_next == S_DUTY || state_next == S_DELAY) && trim_phase_next[0];
   end
 
   always_ff @(posedge clk or negedge rst_clk_n) begin
@@ -706,15 +675,8 @@ module cavquad_logic #(
       seq_request  <= 1'b0;
       seq_wait     <= 1'b0;
       mon_wait     <= 1'b0;
-      dcc_code     <= 6'd32;
-      dly_code     <= 6'd32;
-      duty_first   <= 6'd32;
-      trim_phase   <= 2'd0;
-      chop_q       <= 1'b0;
-      cmp_ck_q     <= 1'b0;
       settle_q     <= !WARM;
       pump_on      <= WARM;
-      done_flag    <= 1'b0;
       fail_flag    <= 1'b0;
       lol_flag     <= 1'b0;
       bad_write    <= 1'b0;
@@ -741,15 +703,8 @@ module cavquad_logic #(
       seq_request  <= seq_request_next;
       seq_wait     <= seq_wait_next;
       mon_wait     <= mon_wait_next;
-      dcc_code     <= dcc_code_next;
-      dly_code     <= dly_code_next;
-      duty_first   <= duty_first_next;
-      trim_phase   <= trim_phase_next;
-      chop_q       <= chop_next;
-      cmp_ck_q     <= cmp_ck_next;
       settle_q     <= settle_next;
       pump_on      <= pump_next;
-      done_flag    <= done_next;
       fail_flag    <= fail_next;
       lol_flag     <= lol_next;
       bad_write    <= bad_write_next;
@@ -768,13 +723,9 @@ module cavquad_logic #(
   // ref_lost comes straight from the divided clock domain, so the pump and the flags
   // react while the reference clock is stopped.
   assign band     = override_band ? band_write : band_seq;
-  assign dcc      = override_dcc ? dcc_write : {~dcc_code[5], dcc_code[4:0]};
-  assign dly      = override_dly ? dly_write : dly_code;
   assign icp      = (pump_on && !ref_lost) ? pump_code : 5'd0;
   assign n        = ratio;
   assign pi_i     = pi_code;
-  assign chop     = chop_q;
-  assign cmp_ck   = cmp_ck_q;
   // The bias filter is bypassed while reset is applied, before the clock has released the synchroniser.
   assign settle   = settle_q | !rst_n;
   assign lock     = lock_q && !ref_lost;

@@ -7,6 +7,7 @@ ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
 LOGIC_SOURCES = [
     RTL / "cavquad_logic.sv",
+    RTL / "cavquad_qcal.sv",
     RTL / "cavquad_integral.sv",
     RTL / "cavquad_count.sv",
     RTL / "cavquad_watchdog.sv",

@@ -1,4 +1,4 @@
-LOGIC_RTL := rtl/cavquad_logic.sv rtl/cavquad_integral.sv rtl/cavquad_count.sv \
+LOGIC_RTL := rtl/cavquad_logic.sv rtl/cavquad_qcal.sv rtl/cavquad_integral.sv rtl/cavquad_count.sv \
              rtl/cavquad_watchdog.sv rtl/cavquad_sync.sv rtl/cavquad_reset_sync.sv
 LOGIC_BUILD ?= build/logic
 

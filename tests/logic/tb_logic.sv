@@ -262,7 +262,7 @@ module tb_logic;
   logic duty_decision;
 
   always @(posedge cmp_ck_cold) begin
-    duty_now      = duty_start + 0.0025 * real'($signed(dcc_cold));
+    duty_now      = duty_start + 0.0025 * real'(int'(dcc_cold) - 32);
     theta_now     = theta_start + 0.5 * real'(dly_cold);
     duty_decision = chop_cold ? (0.5 - duty_now + duty_offset > 0.0)
                               : (duty_now - 0.5 + duty_offset > 0.0);
@@ -633,8 +633,7 @@ module tb_logic;
     check("cold: pump off through bias wait and band search", !pump_seen);
     check("cold: lol never rose during start-up", !lol_seen);
     check($sformatf("cold: band %0d, nearest to target is 12", band_cold), band_cold === 5'd12);
-    check($sformatf("cold: dcc %0d, -12 +- 1", $signed(dcc_cold)),
-          $signed(dcc_cold) >= -13 && $signed(dcc_cold) <= -11);
+    check($sformatf("cold: dcc %0d, 20 +- 1", dcc_cold), dcc_cold >= 6'd19 && dcc_cold <= 6'd21);
     check($sformatf("cold: dly %0d, 36", dly_cold), dly_cold === 6'd36);
     check("cold: lock", lock_cold === 1'b1);
     check("cold: chop low and cmp_ck parked", chop_cold === 1'b0 && cmp_ck_cold === 1'b0);

@@ -144,6 +144,12 @@ open are not fixed and are tracked in `signoff/pending` where they touch a row.
   ends flagged.
 - **pi_i defaults ran the wrong way** against the interpolator's table. Fix: 0 for N = 13 and 14, 1 for 15
   and 16, 2 for 17 to 19.
+- **dcc left the logic in two's complement**, while the duty corrector's DAC takes offset binary (32 gives
+  zero current), so reset and every warm loop run drove the corrector to its negative end. Fix: dcc is offset
+  binary from the calibration to the pin and in the register.
+- **A duty or delay search under its override ran to an end** (the comparator saw the written code) and set
+  cal_fail. Fix: a calibration started under an override skips that search. A duty search that ends at 0 or 63
+  in either chop state now sets cal_fail too, where only the mean was judged before.
 
 ## Closed-loop deck
 

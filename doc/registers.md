@@ -16,7 +16,7 @@ The register port is synchronous to the reference clock (ref_ck, on the `clk` pi
 | 0x7 | band | [4:0] | 16 | R/W | Reads the band output. A write takes effect under band override. |
 | 0x8 | dac_lo | [7:0] | 0 | R/W | Reads dac[7:0]. A write takes effect under dac override. |
 | 0x9 | dac_hi | [2:0] | 4 | R/W | Reads dac[10:8]. A write takes effect under dac override. |
-| 0xA | dcc | [5:0] | 0 | R/W | Reads the dcc output (two's complement). A write takes effect under dcc override. |
+| 0xA | dcc | [5:0] | 32 | R/W | Reads the dcc output (offset binary). A write takes effect under dcc override. |
 | 0xB | dly | [5:0] | 32 | R/W | Reads the dly output. A write takes effect under dly override. |
 | 0xC | status | see below | 0 | R, write 1 to clear | Flags |
 | 0xD | count | [7:0] | 0 | R | Last div_ck count over 64 reference cycles |
@@ -30,7 +30,7 @@ Reads of band, dac, dcc and dly return the outputs, so they show the calibrated 
 | 0 | lock | Decisions balanced over a 64-cycle window and the count at 64 ± 1. Read only. |
 | 1 | lol | Sticky. Set by DAC saturation, the armed one-sided rule, a missed count while locked, or a stopped reference. Write 1 to clear. |
 | 2 | cal_done | Calibration finished. Cleared by a restart. |
-| 3 | cal_fail | Sticky. Set by the 4.5 µs time-out, a band search that ends at either end of the bands with the target out of reach, or a duty or delay code at either end of its range. Cleared by writing 1 or by a restart. |
+| 3 | cal_fail | Sticky. Set by the 4.5 µs time-out, a band search that ends at either end of the bands with the target out of reach, or a duty or delay search that ends at either end of its range. Cleared by writing 1 or by a restart. |
 | 4 | bad_write | Sticky. Set when n is written outside 13 to 19. Write 1 to clear. |
 | 5 | holdover | The div_ck watchdog reports a stopped reference. Read only. |
 
@@ -39,7 +39,7 @@ A flag raised in the same cycle as its write-1-to-clear stays set.
 ## Codes
 
 - The integral step of gear g is 2^ki[g] fraction LSBs, and the fraction has 8 bits. The defaults 10, 7, 4 and 0 give 4, 1/2, 1/16 and 1/256 DAC LSB per decision.
-- dcc is two's complement with 0 meaning no correction, and a positive code is taken to raise the duty of ck0. The calibration searches it as an offset-binary code.
+- dcc is offset binary, as the duty corrector's DAC takes it, with 32 meaning no correction. A higher code is taken to raise the duty of ck0.
 - A higher dly code is taken to add delay, so quad_hi = 1 (θ above 90°) clears the trial bit.
 - pi_i follows N as below.
 
@@ -68,7 +68,31 @@ Acquisition runs in gear 0 until the decisions have reversed four times (at most
 
 Lock detection counts early decisions in 64-cycle windows and declares lock when a window holds 24 to 40 of them and the latest count is 64 ± 1. The one-sided rule (32 equal decisions in a row) is armed after 64 cycles in gear 3.
 
-The duty trim runs a 6-bit successive approximation twice, the second time with `chop` high, and keeps the rounded mean of the two codes. The delay trim then runs one search on dly. Each decision takes four cycles, with `cmp_ck` at fref/2 and the comparator output sampled one cycle after its rising edge. The band, dcc and dly codes freeze at done, and the accumulator keeps tracking.
+Lock starts the quadrature calibration (below). The band, dcc and dly codes freeze at done, and the accumulator keeps tracking.
+
+## Quadrature calibration
+
+`cavquad_qcal` holds the duty and delay trims. It runs on the reference clock and can be simulated alone. The duty trim runs a 6-bit successive approximation on dcc twice, the second time with `chop` high, and keeps the rounded mean of the two results, so the duty comparator's offset cancels to first order. The delay trim then runs one search on dly. Each search starts at code 32 and tries one bit a decision from the MSB. Each decision takes four cycles, with `cmp_ck` at fref/2. The comparator output is taken at the end of the cycle that follows the second `cmp_ck` rising edge, three cycles after the code moved, which leaves the detectors' filters (τ about 1 ns) time to settle. A calibration takes 18 decisions, 72 cycles (288 ns).
+
+| Port | Direction | Use |
+|---|---|---|
+| clk | in | Reference clock |
+| rst_n | in | Asynchronous reset, released synchronously to clk |
+| start | in | One cycle high starts a calibration and clears done and fail |
+| abort | in | Stops a search, parks chop and cmp_ck low, and clears done and fail. The codes keep their values. |
+| duty_hi | in | Duty comparator. With chop low, 1 means ck0 is high for more than half the period, and the trial bit of dcc is cleared. With chop high the comparator's inputs are swapped, so 1 means less than half and the trial bit is kept. |
+| quad_hi | in | Quadrature comparator. 1 means θ is above 90°, and the trial bit of dly is cleared. |
+| override_dcc, override_dly | in | Drive dcc or dly from the written value. A calibration started under an override skips that search. |
+| dcc_write, dly_write [5:0] | in | Written codes |
+| dcc [5:0] | out | Duty code, offset binary. A higher code is taken to raise the duty of ck0. |
+| dly [5:0] | out | Delay code. A higher code is taken to add delay, so to raise θ. |
+| chop | out | High during the second duty search |
+| cmp_ck | out | Comparator clock at fref/2 during a search, low otherwise |
+| delay_search | out | High during the delay search |
+| done | out | High from the end of the calibration until the next start or abort. The codes are frozen then. |
+| fail | out | Set with done when a duty search (either chop state) or the delay search ended at 0 or 63 |
+
+In cavquad_logic, lock starts the calibration, and a restart or a reference loss during a search aborts it. done is the cal_done flag, and fail sets cal_fail one cycle after done. The sequencer's 4.5 µs time-out sets cal_fail as well, from outside the calibration.
 
 ## Special cases
 
