@@ -8,8 +8,7 @@ import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-SOURCES = ["cavquad_logic.sv", "cavquad_qcal.sv", "cavquad_integral.sv", "cavquad_count.sv", "cavquad_watchdog.sv",
-           "cavquad_sync.sv", "cavquad_reset_sync.sv"]
+WRAPPER = ROOT / "rtl" / "cavquad_cosim.sv"
 SUMMARY = re.compile(r"(?m)^(\d+) passed, (\d+) failed\s*$")
 UNKNOWN = re.compile(r"(?m)^unknown_outputs = (\d+)\s*$")
 
@@ -18,9 +17,15 @@ class LogicError(Exception):
     pass
 
 
+def logic_sources():
+    return sorted(path for path in (ROOT / "rtl").glob("*.sv") if path != WRAPPER)
+
+
+# Both benches reach the logic through the d_cosim wrapper.
 def simulate(folder, top, bench, logic):
     image = Path(folder) / f"{top}.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(image), str(bench), *map(str, logic)],
+    build = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(image), str(bench), str(WRAPPER),
+                            *map(str, logic)],
                            capture_output=True, text=True)
     if build.returncode != 0:
         raise LogicError(f"iverilog failed on {bench.name}: {build.stderr.strip()[:300]}")
@@ -52,7 +57,7 @@ def main():
     parser.add_argument("--logic", nargs="*", help="logic sources in place of rtl/ (for tests)")
     parser.add_argument("--only", choices=["bench", "reset"])
     args = parser.parse_args()
-    logic = [Path(path) for path in args.logic] if args.logic else [ROOT / "rtl" / name for name in SOURCES]
+    logic = [Path(path) for path in args.logic] if args.logic else logic_sources()
     folder = os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="cavquad_logic_")
     try:
         if args.only != "reset":

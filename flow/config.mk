@@ -6,9 +6,7 @@ RTL_SOURCES  := $(abspath $(FLOW_SOURCES)/../rtl)
 
 # SOURCES
 # cavquad_cosim.sv is a simulation wrapper and stays out.
-export VERILOG_FILES = $(addprefix $(RTL_SOURCES)/, \
-  cavquad_logic.sv cavquad_qcal.sv cavquad_integral.sv cavquad_count.sv \
-  cavquad_watchdog.sv cavquad_sync.sv cavquad_reset_sync.sv)
+export VERILOG_FILES = $(filter-out %/cavquad_cosim.sv, $(wildcard $(RTL_SOURCES)/*.sv))
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(FLOW_SOURCES)/constraint.sdc
 export POST_FINAL_REPORT_TCL = $(FLOW_SOURCES)/corner_slack.tcl

@@ -1,19 +1,15 @@
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-RTL = ROOT / "rtl"
-LOGIC_SOURCES = [
-    RTL / "cavquad_logic.sv",
-    RTL / "cavquad_qcal.sv",
-    RTL / "cavquad_integral.sv",
-    RTL / "cavquad_count.sv",
-    RTL / "cavquad_watchdog.sv",
-    RTL / "cavquad_sync.sv",
-    RTL / "cavquad_reset_sync.sv",
-]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import logic  # noqa: E402
+
+LOGIC_SOURCES = [logic.WRAPPER, *logic.logic_sources()]
 
 
 def tool(name):
@@ -49,4 +45,4 @@ def test_cosim_wrapper_builds(tmp_path):
     # the loop run's parameters must reach the logic through iverilog -P
     options = [f"-Pcavquad_cosim.{name}={value}" for name, value in
                (("WARM", 1), ("GEAR0", 1), ("DWELL", 15), ("BAND0", 12), ("DAC0", 1032))]
-    compile_bench(tmp_path, "cavquad_cosim", [RTL / "cavquad_cosim.sv", *LOGIC_SOURCES], options)
+    compile_bench(tmp_path, "cavquad_cosim", LOGIC_SOURCES, options)

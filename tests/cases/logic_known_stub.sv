@@ -1,7 +1,11 @@
 // Stand-in logic for the reset test's own test: every output is known.
 `timescale 1ps/1ps
 
-module cavquad_logic (
+module cavquad_logic #(
+  parameter bit WARM = 1'b0, parameter logic [4:0] BAND0 = 5'd16, parameter logic [10:0] DAC0 = 11'd1024,
+  parameter int GEAR0 = 0, parameter int DWELL = 32, parameter logic [4:0] N0 = 5'd16,
+  parameter int BIAS_CYCLES = 25, parameter int TIMEOUT_CYCLES = 1125
+) (
   input  logic        clk, rst_n, div_ck, early, duty_hi, quad_hi,
   input  logic [3:0]  addr,
   input  logic [7:0]  wdata,

@@ -30,113 +30,38 @@ module tb_logic;
   assign clk_cold = ref_clk & run_cold;
   assign clk_warm = ref_clk & run_warm;
 
-  // COLD INSTANCE
-  logic        rst_cold_n;
-  logic        div_cold;
-  logic        early_cold = 1'b0;
-  logic        duty_hi_cold = 1'b0;
-  logic        quad_hi_cold = 1'b0;
-  logic [3:0]  addr_cold = 4'd0;
-  logic [7:0]  wdata_cold = 8'd0;
-  logic        we_cold = 1'b0;
-  logic [7:0]  rdata_cold;
-  logic [4:0]  band_cold;
-  logic [10:0] dac_cold;
-  logic [4:0]  icp_cold;
-  logic [4:0]  n_cold;
-  logic [5:0]  dcc_cold;
-  logic [5:0]  dly_cold;
-  logic [1:0]  pi_i_cold;
-  logic        chop_cold;
-  logic        cmp_ck_cold;
-  logic        lock_cold;
-  logic        lol_cold;
-  logic        cal_done_cold;
-  logic        cal_fail_cold;
-  logic        settle_cold;
+  // COLD AND WARM INSTANCES
+  // Both go through the d_cosim wrapper, so its packing is checked here as well.
+  // The warm one takes the parameters of the transistor loop run.
+  logic        rst_cold_n, rst_warm_n;
+  logic        div_cold, div_warm;
+  logic        early_cold = 1'b0, early_warm = 1'b1;
+  logic        duty_hi_cold = 1'b0, quad_hi_cold = 1'b0;
+  logic [3:0]  addr_cold = 4'd0, addr_warm = 4'd0;
+  logic [7:0]  wdata_cold = 8'd0, wdata_warm = 8'd0;
+  logic        we_cold = 1'b0, we_warm = 1'b0;
+  wire  [7:0]  rdata_cold, rdata_warm;
+  wire  [4:0]  band_cold, band_warm, icp_cold, icp_warm, n_cold, n_warm;
+  wire  [10:0] dac_cold, dac_warm;
+  wire  [5:0]  dcc_cold, dcc_warm, dly_cold, dly_warm;
+  wire  [1:0]  pi_i_cold, pi_i_warm;
+  wire         chop_cold, chop_warm, cmp_ck_cold, cmp_ck_warm, settle_cold, settle_warm;
+  wire         lock_cold, lock_warm, lol_cold, lol_warm;
+  wire         cal_done_cold, cal_done_warm, cal_fail_cold, cal_fail_warm;
 
-  cavquad_logic dut_cold (
-    .clk      (clk_cold),
-    .rst_n    (rst_cold_n),
-    .div_ck   (div_cold),
-    .early    (early_cold),
-    .duty_hi  (duty_hi_cold),
-    .quad_hi  (quad_hi_cold),
-    .addr     (addr_cold),
-    .wdata    (wdata_cold),
-    .we       (we_cold),
-    .rdata    (rdata_cold),
-    .band     (band_cold),
-    .dac      (dac_cold),
-    .icp      (icp_cold),
-    .n        (n_cold),
-    .dcc      (dcc_cold),
-    .dly      (dly_cold),
-    .pi_i     (pi_i_cold),
-    .chop     (chop_cold),
-    .cmp_ck   (cmp_ck_cold),
-    .lock     (lock_cold),
-    .lol      (lol_cold),
-    .cal_done (cal_done_cold),
-    .cal_fail (cal_fail_cold),
-    .settle   (settle_cold)
+  cavquad_cosim dut_cold (
+    .in_vec   ({clk_cold, rst_cold_n, div_cold, early_cold, duty_hi_cold, quad_hi_cold, we_cold, addr_cold,
+                wdata_cold}),
+    .loop_vec ({band_cold, dac_cold, icp_cold, n_cold, settle_cold, lock_cold, lol_cold, cal_done_cold,
+                cal_fail_cold}),
+    .aux_vec  ({dcc_cold, dly_cold, pi_i_cold, chop_cold, cmp_ck_cold, rdata_cold})
   );
 
-  // WARM INSTANCE
-  // parameters of the transistor loop run
-  logic        rst_warm_n;
-  logic        div_warm;
-  logic        early_warm = 1'b1;
-  logic [3:0]  addr_warm = 4'd0;
-  logic [7:0]  wdata_warm = 8'd0;
-  logic        we_warm = 1'b0;
-  logic [7:0]  rdata_warm;
-  logic [4:0]  band_warm;
-  logic [10:0] dac_warm;
-  logic [4:0]  icp_warm;
-  logic [4:0]  n_warm;
-  logic [5:0]  dcc_warm;
-  logic [5:0]  dly_warm;
-  logic [1:0]  pi_i_warm;
-  logic        chop_warm;
-  logic        cmp_ck_warm;
-  logic        lock_warm;
-  logic        lol_warm;
-  logic        cal_done_warm;
-  logic        cal_fail_warm;
-  logic        settle_warm;
-
-  cavquad_logic #(
-    .WARM  (1'b1),
-    .GEAR0 (1),
-    .DWELL (15),
-    .BAND0 (5'd12),
-    .DAC0  (11'd1032)
-  ) dut_warm (
-    .clk      (clk_warm),
-    .rst_n    (rst_warm_n),
-    .div_ck   (div_warm),
-    .early    (early_warm),
-    .duty_hi  (1'b0),
-    .quad_hi  (1'b0),
-    .addr     (addr_warm),
-    .wdata    (wdata_warm),
-    .we       (we_warm),
-    .rdata    (rdata_warm),
-    .band     (band_warm),
-    .dac      (dac_warm),
-    .icp      (icp_warm),
-    .n        (n_warm),
-    .dcc      (dcc_warm),
-    .dly      (dly_warm),
-    .pi_i     (pi_i_warm),
-    .chop     (chop_warm),
-    .cmp_ck   (cmp_ck_warm),
-    .lock     (lock_warm),
-    .lol      (lol_warm),
-    .cal_done (cal_done_warm),
-    .cal_fail (cal_fail_warm),
-    .settle   (settle_warm)
+  cavquad_cosim #(.WARM(1'b1), .GEAR0(1), .DWELL(15), .BAND0(5'd12), .DAC0(11'd1032)) dut_warm (
+    .in_vec   ({clk_warm, rst_warm_n, div_warm, early_warm, 2'b00, we_warm, addr_warm, wdata_warm}),
+    .loop_vec ({band_warm, dac_warm, icp_warm, n_warm, settle_warm, lock_warm, lol_warm, cal_done_warm,
+                cal_fail_warm}),
+    .aux_vec  ({dcc_warm, dly_warm, pi_i_warm, chop_warm, cmp_ck_warm, rdata_warm})
   );
 
   // ACQUISITION FROM 7% OFF
@@ -342,9 +267,9 @@ module tb_logic;
       acc_model      = 19'(model_next);
       model_decision = model_fall;
       #1;
-      if (dut_warm.u_integral.acc !== acc_model) begin
+      if (dut_warm.u_logic.u_integral.acc !== acc_model) begin
         if (model_errors == 0)
-          $display("acc %h, model %h at %0t ps", dut_warm.u_integral.acc, acc_model, $time);
+          $display("acc %h, model %h at %0t ps", dut_warm.u_logic.u_integral.acc, acc_model, $time);
         model_errors++;
       end
     end
@@ -354,7 +279,7 @@ module tb_logic;
   bit watch_lost = 1'b0;
   bit lost_seen  = 1'b0;
 
-  always @(posedge div_warm) if (watch_lost && dut_warm.ref_lost) lost_seen = 1'b1;
+  always @(posedge div_warm) if (watch_lost && dut_warm.u_logic.ref_lost) lost_seen = 1'b1;
 
   // early moved at a random point within 100 ps of each rising edge
   bit jitter_on = 1'b0;
@@ -439,7 +364,7 @@ module tb_logic;
           @(posedge clk_cold);
           #1;
           if (settle_cold) settle_cycles++;
-          if (dut_cold.state <= 4'd2 && icp_cold != 5'd0) pump_seen = 1'b1;
+          if (dut_cold.u_logic.state <= 4'd2 && icp_cold != 5'd0) pump_seen = 1'b1;
           if (lol_cold) lol_seen = 1'b1;
         end
         done_time = $time;
@@ -449,7 +374,7 @@ module tb_logic;
         @(negedge ref_clk);
         early_warm = 1'b1;
         rst_warm_n = 1'b1;
-        acc_before = dut_warm.u_integral.acc;
+        acc_before = dut_warm.u_logic.u_integral.acc;
         check("warm: preset accumulator 1032.0", acc_before == 19'(1032 * 256));
         step_count = 0;
         wrong_steps = 0;
@@ -457,7 +382,7 @@ module tb_logic;
         while (step_count < 40) begin
           @(posedge clk_warm);
           #1;
-          acc_now = dut_warm.u_integral.acc;
+          acc_now = dut_warm.u_logic.u_integral.acc;
           if (acc_now == acc_before) begin
             if (step_count == 0) idle_cycles++;
             else wrong_steps++;
@@ -470,22 +395,22 @@ module tb_logic;
         end
         check("warm: steps 1/2, 1/16, 1/256 LSB for 15, 15, then on", wrong_steps == 0);
         check("warm: first step within 4 cycles of reset", idle_cycles <= 4);
-        check("warm: gear 3 after 30 steps", dut_warm.gear == 2'd3);
+        check("warm: gear 3 after 30 steps", dut_warm.u_logic.gear == 2'd3);
         check("warm: accumulator at 1032 - 7.5 - 0.9375 - 10/256",
-              dut_warm.u_integral.acc == 19'(1032 * 256 - 15 * 128 - 15 * 16 - 10));
+              dut_warm.u_logic.u_integral.acc == 19'(1032 * 256 - 15 * 128 - 15 * 16 - 10));
         check("warm: band held", band_warm === 5'd12);
         early_warm = 1'b0;
         cycles(3);
-        acc_before = dut_warm.u_integral.acc;
+        acc_before = dut_warm.u_logic.u_integral.acc;
         cycles(10);
-        check("warm: early = 0 steps up", dut_warm.u_integral.acc == acc_before + 19'd10);
+        check("warm: early = 0 steps up", dut_warm.u_logic.u_integral.acc == acc_before + 19'd10);
 
         // EARLY NEAR THE CLOCK EDGE
         write_warm(4'h5, 8'h64);              // gear 3 at 1/4 LSB
         @(negedge clk_warm);
         model_shift    = 4'd6;
-        acc_model      = dut_warm.u_integral.acc;
-        model_decision = dut_warm.decision;
+        acc_model      = dut_warm.u_logic.u_integral.acc;
+        model_decision = dut_warm.u_logic.decision;
         model_errors   = 0;
         jitter_on      = 1'b1;
         model_on       = 1'b1;
@@ -523,7 +448,7 @@ module tb_logic;
           if (dac_warm < 11'd2046) bad_dac++;
         end
         check("full scale: dac never wraps", bad_dac == 0);
-        check("full scale: accumulator saturated", dut_warm.u_integral.acc == 19'h7FFFF);
+        check("full scale: accumulator saturated", dut_warm.u_logic.u_integral.acc == 19'h7FFFF);
         bad_dac = 0;
         repeat (20) begin
           @(posedge clk_warm);
@@ -546,7 +471,7 @@ module tb_logic;
           dac_last = dac_warm;
         end
         check("zero: dac never wraps upward", bad_dac == 0);
-        check("zero: accumulator saturated", dut_warm.u_integral.acc == 19'd0);
+        check("zero: accumulator saturated", dut_warm.u_logic.u_integral.acc == 19'd0);
         check("zero: dac at 0", dac_warm === 11'd0);
         write_warm(4'h5, 8'h04);              // gear 3 at 1/256 LSB
         early_warm = 1'b0;
@@ -610,7 +535,7 @@ module tb_logic;
         read_warm(4'h2, value);
         check("n = 13 reloads icp", value === 8'd13);
         check("n = 13 reloads pi_i", pi_i_warm === 2'd0);
-        check("n = 13 restarts the sequencer", dut_warm.state == 4'd0 && settle_warm === 1'b1);
+        check("n = 13 restarts the sequencer", dut_warm.u_logic.state == 4'd0 && settle_warm === 1'b1);
         check("restart turns the pump off", icp_warm === 5'd0);
         write_warm(4'h1, 8'd19);
         check("n = 19 accepted, pi_i 2", n_warm === 5'd19 && pi_i_warm === 2'd2);
@@ -659,7 +584,7 @@ module tb_logic;
     @(negedge ref_clk);
     run_cold = 1'b1;
     cycles(8);
-    check("ref back: holdover state", dut_cold.state == 4'd9 || dut_cold.state == 4'd4);
+    check("ref back: holdover state", dut_cold.u_logic.state == 4'd9 || dut_cold.u_logic.state == 4'd4);
     fork
       begin : relock
         wait (lock_cold === 1'b1);
@@ -714,7 +639,7 @@ module tb_logic;
     write_cold(4'h1, 8'd16);
     start_time = $time;
     write_cold(4'hC, 8'h1F);
-    wait (dut_cold.state == 4'd3);
+    wait (dut_cold.u_logic.state == 4'd3);
     @(negedge ref_clk);
     band_done = band_cold;
     drift = -0.065;
@@ -728,7 +653,7 @@ module tb_logic;
     join_any
     disable fork;
     check($sformatf("re-step: band %0d after %0d", band_cold, band_done),
-          band_cold === band_done - 5'd1 && dut_cold.restep_used === 1'b1);
+          band_cold === band_done - 5'd1 && dut_cold.u_logic.u_sequencer.restep_used === 1'b1);
     check($sformatf("re-step: done in %0d ns, lock", ($time - start_time) / 1000),
           cal_done_cold === 1'b1 && lock_cold === 1'b1 && lol_cold === 1'b0);
     check("re-step: cal_fail only from the 4.5 us time-out",
@@ -739,7 +664,7 @@ module tb_logic;
     ring_f0 = 3.0e9;
     write_cold(4'h0, 8'h01);
     write_cold(4'hC, 8'h08);
-    wait (dut_cold.state == 4'd3);
+    wait (dut_cold.u_logic.state == 4'd3);
     @(negedge ref_clk);
     check($sformatf("band out of reach: band %0d, cal_fail", band_cold),
           band_cold === 5'd0 && cal_fail_cold === 1'b1 && cal_done_cold === 1'b0);
@@ -822,55 +747,22 @@ module acquire_loop #(
   logic        rst_n = 1'b1;
   logic        div = 1'b0;
   logic        early = 1'b0;
-  logic [7:0]  rdata;
-  logic [4:0]  band;
-  logic [10:0] dac;
-  logic [4:0]  icp;
-  logic [4:0]  n;
-  logic [5:0]  dcc;
-  logic [5:0]  dly;
-  logic [1:0]  pi_i;
-  logic        chop;
-  logic        cmp_ck;
-  logic        lock;
-  logic        lol;
-  logic        cal_done;
-  logic        cal_fail;
-  logic        settle;
+  wire  [4:0]  band, icp, n;
+  wire  [10:0] dac;
+  wire         settle, lock, lol, cal_done, cal_fail;
 
   assign clk = ref_clk & ref_run;
 
-  cavquad_logic #(
+  cavquad_cosim #(
     .WARM  (WARM),
     .GEAR0 (WARM ? 1 : 0),
     .DWELL (WARM ? 15 : 32),
     .BAND0 (5'd12),
     .DAC0  (11'd1032)
   ) dut (
-    .clk      (clk),
-    .rst_n    (rst_n),
-    .div_ck   (div),
-    .early    (early),
-    .duty_hi  (1'b0),
-    .quad_hi  (1'b0),
-    .addr     (4'd0),
-    .wdata    (8'd0),
-    .we       (1'b0),
-    .rdata    (rdata),
-    .band     (band),
-    .dac      (dac),
-    .icp      (icp),
-    .n        (n),
-    .dcc      (dcc),
-    .dly      (dly),
-    .pi_i     (pi_i),
-    .chop     (chop),
-    .cmp_ck   (cmp_ck),
-    .lock     (lock),
-    .lol      (lol),
-    .cal_done (cal_done),
-    .cal_fail (cal_fail),
-    .settle   (settle)
+    .in_vec   ({clk, rst_n, div, early, 15'd0}),
+    .loop_vec ({band, dac, icp, n, settle, lock, lol, cal_done, cal_fail}),
+    .aux_vec  ()
   );
 
   always #(TREF / 2.0) ref_clk = ~ref_clk;
@@ -964,7 +856,7 @@ module acquire_loop #(
 
   always @(posedge clk) begin
     #1;
-    if (!acquiring && !done && (WARM ? dut.primed : dut.state == 4'd3)) begin
+    if (!acquiring && !done && (WARM ? dut.u_logic.primed : dut.u_logic.state == 4'd3)) begin
       if (!WARM) drift = SHIFT;
       acquiring    = 1'b1;
       start_time   = $realtime;
@@ -982,7 +874,7 @@ module acquire_loop #(
           flag_delay = ($realtime - start_time) / 1000.0;
         end else begin
           if (error_now > worst_error) worst_error = error_now;
-          if (icp !== 5'd16 || !(dut.state == 4'd3 || dut.state == 4'd4 || dut.state == 4'd5)) pump_missing++;
+          if (icp !== 5'd16 || !(dut.u_logic.state == 4'd3 || dut.u_logic.state == 4'd4 || dut.u_logic.state == 4'd5)) pump_missing++;
         end
       end
       if (lock) locked = 1'b1;

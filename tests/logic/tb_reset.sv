@@ -6,24 +6,12 @@ module tb_reset;
   logic        clk = 1'b0;
   logic        div_ck = 1'b0;
   logic        rst_n;
-  logic [7:0]  rdata;
-  logic [4:0]  band;
-  logic [10:0] dac;
-  logic [4:0]  icp;
-  logic [4:0]  n;
-  logic [5:0]  dcc;
-  logic [5:0]  dly;
-  logic [1:0]  pi_i;
-  logic        chop, cmp_ck, lock, lol, cal_done, cal_fail, settle;
+  wire  [30:0] loop_vec;
+  wire  [23:0] aux_vec;
   int          unknown = 0;
   int          samples = 0;
 
-  cavquad_logic dut (
-    .clk(clk), .rst_n(rst_n), .div_ck(div_ck), .early(1'b0), .duty_hi(1'b0), .quad_hi(1'b0),
-    .addr(4'h0), .wdata(8'h00), .we(1'b0), .rdata(rdata), .band(band), .dac(dac), .icp(icp), .n(n),
-    .dcc(dcc), .dly(dly), .pi_i(pi_i), .chop(chop), .cmp_ck(cmp_ck), .lock(lock), .lol(lol),
-    .cal_done(cal_done), .cal_fail(cal_fail), .settle(settle)
-  );
+  cavquad_cosim dut (.in_vec({clk, rst_n, div_ck, 16'd0}), .loop_vec(loop_vec), .aux_vec(aux_vec));
 
   always #2000 clk = ~clk;
   always #125 div_ck = ~div_ck;
@@ -37,8 +25,7 @@ module tb_reset;
   endfunction
 
   task automatic sample;
-    unknown += unknown_bits({rdata, band, dac, icp, n, dcc, dly, pi_i, chop, cmp_ck, lock, lol, cal_done,
-                             cal_fail, settle, 7'b0});
+    unknown += unknown_bits({loop_vec, aux_vec, 25'b0});
     samples++;
   endtask
 

@@ -128,3 +128,19 @@ With GEAR0 = 1 and DWELL = 15 decisions 0 to 14 step 1/2 LSB, 15 to 29 step 1/16
 | aux_vec[23:0] | dcc[5:0], dly[5:0], pi_i[1:0], chop, cmp_ck, rdata[7:0] |
 
 d_cosim delays its outputs by 1 ns unless its `delay` parameter is set, so the deck sets it to 5 ps.
+
+## Modules
+
+cavquad_logic is the top and holds the reset synchronisers, the capture of early and the integral path's glue. Each function below is one module under it.
+
+| Module | Function |
+|---|---|
+| cavquad_sequencer | States, time-out, count requests and the band re-step decision |
+| cavquad_band | Binary band search, the final pick and the re-step itself |
+| cavquad_integral | Saturating accumulator with its sigma-delta |
+| cavquad_lock_monitor | Lock detection, the one-sided rule and the count check |
+| cavquad_qcal | Quadrature calibration |
+| cavquad_registers | Configuration, status flags and read-back |
+| cavquad_count | div_ck count, returned by toggle handshake |
+| cavquad_watchdog | Reference-loss watchdog in the div_ck domain |
+| cavquad_sync, cavquad_reset_sync | Two-flop synchronisers |
