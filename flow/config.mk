@@ -9,7 +9,7 @@ RTL_SOURCES  := $(abspath $(FLOW_SOURCES)/../rtl)
 export VERILOG_FILES = $(filter-out %/cavquad_cosim.sv, $(wildcard $(RTL_SOURCES)/*.sv))
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(FLOW_SOURCES)/constraint.sdc
-export POST_FINAL_REPORT_TCL = $(FLOW_SOURCES)/corner_slack.tcl
+export POST_FINAL_REPORT_TCL = $(FLOW_SOURCES)/final_report.tcl
 
 # CORNERS
 # Synthesis maps at the slow corner, and every later step times slow and fast together.
@@ -34,5 +34,12 @@ export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # REPAIR AND ROUTING
-export HOLD_SLACK_MARGIN = 40   # ps, repaired at both corners
+# Hold is repaired at both corners with 15 ps more margin than the 40 ps that left 37 ps
+# after extraction. An 80 ps margin asked for over 600 hold buffers and stopped clock tree
+# synthesis at the resizer's buffer limit.
+export HOLD_SLACK_MARGIN = 55
+
+# The routed logic used no layer above M5, so routing stops there and the detailed
+# router searches four layers in place of six.
+export MAX_ROUTING_LAYER = M5
 export OR_SEED           = 7

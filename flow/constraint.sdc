@@ -7,9 +7,33 @@ set div_period 1900
 create_clock -name ref_ck -period $ref_period [get_ports clk]
 create_clock -name div_ck -period $div_period [get_ports div_ck]
 
-# The ring and the reference are unrelated clocks. Every crossing passes a toggle
-# handshake or a two-flop synchroniser, so paths between them are not timed.
-set_clock_groups -asynchronous -group [get_clocks ref_ck] -group [get_clocks div_ck]
+# CLOCK DOMAIN CROSSINGS
+# The ring and the reference are unrelated, so no path between them can be timed. Each
+# crossing is cut below by name, with its kind. There is no blanket clock group, so a
+# crossing left out of this list is timed between the two clocks, and the final report
+# lists every register crossing with the exception that covers it.
+
+# Two-flop synchronisers. The first stage may go metastable and has a whole cycle of
+# its own clock to resolve: the count gate and the watchdog beat into div_ck, the count
+# acknowledge and the reference-loss flag into ref_ck.
+set_false_path -from [get_clocks ref_ck] \
+  -to [get_cells {u_count.u_gate_sync.meta* u_watchdog.u_beat_sync.meta*}]
+set_false_path -from [get_clocks div_ck] \
+  -to [get_cells {u_count.u_ack_sync.meta* u_lost_sync.meta*}]
+
+# Handshake. held is written when the gate closes and toggles ack in the same div_ck
+# edge, and ref_ck takes it into count only after ack has passed its synchroniser, two
+# or three ref_ck cycles later. held then stays until the next gate closes.
+set_false_path -from [get_cells u_count.held*] -to [get_cells u_count.count*]
+
+# Holdover levels. The watchdog's ref_lost drives icp, lock and lol without a
+# synchroniser, so the pump and the flags react while the reference is stopped. These
+# outputs are static levels for the analog blocks and the register reader.
+set_false_path -from [get_cells u_watchdog.ref_lost*] -to [get_ports {icp[*] lock lol}]
+
+# Reset. rst_n asserts both reset synchronisers at once, and each releases its own
+# domain on its own clock, so the port's path into the div_ck domain is cut.
+set_false_path -from [get_ports rst_n] -to [get_clocks div_ck]
 
 # DERATES
 set_timing_derate -early 0.95 -cell_delay -net_delay

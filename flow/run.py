@@ -16,6 +16,7 @@ DESIGN = "cavquad_logic"
 CORNERS = ("slow", "fast")
 SLACK_LINE = re.compile(r"^(\w+) (setup|hold) (\S+) ps$")
 VIOLATIONS = re.compile(r"Number of violations = (\d+)")
+CLOCKS = {"ref_ck", "div_ck"}
 NO_PATH_PS = 1e6  # larger slack is the timer's infinity, from a corner with no constrained path
 DERATE = 0.05
 DERATE_SENSES = ("early", "late")
@@ -61,6 +62,24 @@ def worst_slack(text, corners=CORNERS):
             raise FlowError(f"no {check} slack for corner {', '.join(missing)}")
         worst[check] = min(found[corner, check] for corner in corners) / 1000.0
     return worst["setup"], worst["hold"]
+
+
+def crossings(text):
+    count = 0
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 5 or words[0] not in CLOCKS or words[1] not in CLOCKS - {words[0]} or \
+                words[4] not in ("cut", "timed"):
+            raise FlowError(f"unreadable crossing line '{line.strip()}'")
+        if words[4] == "timed":
+            raise FlowError(f"crossing from {words[2]} to {words[3]} has no exception in the SDC")
+        count += 1
+    # the count handshake and the watchdog cross in both directions, so none found means a broken report
+    if count == 0:
+        raise FlowError("the crossing report lists no crossing")
+    return count
 
 
 def route_violations(text):
@@ -134,6 +153,7 @@ def main():
         check_derate(read_report(build / "results" / variant / "6_1_fill.sdc"))
         setup, hold = worst_slack(read_report(build / "reports" / variant / "6_corner_slack.rpt"))
         violations = route_violations(read_report(build / "logs" / variant / "5_2_route.log"))
+        crossing_count = crossings(read_report(build / "reports" / variant / "6_crossings.rpt"))
     except FlowError as error:
         print(f"flow failed: {error}", file=sys.stderr)
         return 1
@@ -141,6 +161,7 @@ def main():
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
     print(f"route_violations = {violations}")
+    print(f"clock_crossings = {crossing_count}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {used.ru_utime + used.ru_stime:.1f}")
     return 0

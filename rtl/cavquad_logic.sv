@@ -135,6 +135,7 @@ module cavquad_logic #(
   logic        fail_flag;
   logic        lock_q;
   logic        done_flag;
+  logic        done_shown;
   logic [1:0]  gear;
   logic [3:0]  state;
 
@@ -171,7 +172,7 @@ module cavquad_logic #(
     .lol_flag      (lol_flag),
     .fail_flag     (fail_flag),
     .lock          (lock_q),
-    .cal_done      (done_flag),
+    .cal_done      (done_shown),
     .holdover      (ref_lost_sync),
     .band          (band),
     .dac           (dac),
@@ -202,6 +203,7 @@ module cavquad_logic #(
   logic        lost;
   logic        cal_start;
   logic        cal_abort;
+  logic        calibrating;
   logic        cal_delay;
   logic        cal_code_fail;
   logic        integrating;
@@ -254,6 +256,7 @@ module cavquad_logic #(
     .cal_code_fail  (cal_code_fail),
     .cal_start      (cal_start),
     .cal_abort      (cal_abort),
+    .calibrating    (calibrating),
     .integrating    (integrating),
     .recentre       (recentre),
     .retarget       (retarget),
@@ -346,7 +349,9 @@ module cavquad_logic #(
 
   // QUADRATURE CALIBRATION
   // done_flag is the calibration's own done, so it is kept through holdover and cleared
-  // only by a restart.
+  // only by a restart. It is shown once the sequencer has left the trim states, in the
+  // same cycle as a cal_fail from a code at the end of its range, so that no status read
+  // sees done without that failure.
   cavquad_qcal u_qcal (
     .clk          (clk),
     .rst_n        (rst_clk_n),
@@ -367,6 +372,8 @@ module cavquad_logic #(
     .fail         (cal_code_fail)
   );
 
+  assign done_shown = done_flag && !calibrating;
+
   // OUTPUTS
   // ref_lost comes straight from the divided clock domain, so the pump and the flags
   // react while the reference clock is stopped.
@@ -378,7 +385,7 @@ module cavquad_logic #(
   assign settle   = settle_q | !rst_n;
   assign lock     = lock_q && !ref_lost;
   assign lol      = lol_flag || ref_lost;
-  assign cal_done = done_flag;
+  assign cal_done = done_shown;
   assign cal_fail = fail_flag;
 
 endmodule

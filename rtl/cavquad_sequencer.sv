@@ -52,6 +52,7 @@ module cavquad_sequencer #(
   input  logic        cal_code_fail,
   output logic        cal_start,
   output logic        cal_abort,
+  output logic        calibrating,
 
   // integral path
   output logic        integrating,
@@ -129,6 +130,7 @@ module cavquad_sequencer #(
   assign checking   = tracking || (state == S_GEAR);
   assign searching  = (state == S_SEARCH);
   assign picking    = (state == S_PICK);
+  assign calibrating = (state == S_DUTY || state == S_DELAY);
   assign state_code = state;
 
   // COUNT REQUESTS

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "flow"))
 import run  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
-FIGURES = ("setup_slack_ns", "hold_slack_ns", "route_violations")
+FIGURES = ("setup_slack_ns", "hold_slack_ns", "route_violations", "clock_crossings")
 
 # Stand-in for the flow's Makefile, which copies typed-in reports where the real one writes its own.
 FAKE_MAKEFILE = """\
@@ -23,6 +23,7 @@ all:
 \t$(if $(SLACK_CASE),cp $(SLACK_CASE) $(WORK_HOME)/reports/$(VARIANT)/6_corner_slack.rpt)
 \t$(if $(ROUTE_CASE),cp $(ROUTE_CASE) $(WORK_HOME)/logs/$(VARIANT)/5_2_route.log)
 \t$(if $(SDC_CASE),cp $(SDC_CASE) $(WORK_HOME)/results/$(VARIANT)/6_1_fill.sdc)
+\t$(if $(CROSS_CASE),cp $(CROSS_CASE) $(WORK_HOME)/reports/$(VARIANT)/6_crossings.rpt)
 \t@exit $(or $(EXIT_CODE),0)
 """
 
@@ -96,6 +97,25 @@ def test_route_log_without_count_refused():
         route("flow_route_cut.log")
 
 
+# CROSSINGS
+def test_crossings_counted():
+    assert run.crossings((CASES / "flow_cross_known.rpt").read_text()) == 4
+
+
+@pytest.mark.parametrize("name", [
+    "flow_cross_timed.rpt", "flow_cross_garbled.rpt", "flow_cross_same_clock.rpt", "flow_cross_empty.rpt",
+])
+def test_timed_or_unreadable_crossings_refused(name):
+    with pytest.raises(run.FlowError):
+        run.crossings((CASES / name).read_text())
+
+
+def test_timed_crossing_refused_in_either_order():
+    text = (CASES / "flow_cross_timed.rpt").read_text()
+    with pytest.raises(run.FlowError):
+        run.crossings("\n".join(reversed(text.splitlines())))
+
+
 # DERATE
 def test_written_derate_covers_cells_and_nets():
     factors = run.derate_factors((CASES / "flow_sdc_written.sdc").read_text())
@@ -131,15 +151,16 @@ def test_later_derate_line_wins_in_either_order():
 # WHOLE SCRIPT
 def test_script_prints_figures(tmp_path):
     done = fake_flow(tmp_path, SLACK_CASE=CASES / "flow_slack_negative.rpt", ROUTE_CASE=CASES / "flow_route_dirty.log",
-                     SDC_CASE=CASES / "flow_sdc_written.sdc")
+                     SDC_CASE=CASES / "flow_sdc_written.sdc", CROSS_CASE=CASES / "flow_cross_known.rpt")
     assert done.returncode == 0, done.stderr
     lines = done.stdout.splitlines()
-    assert lines[:3] == ["setup_slack_ns = -0.0874", "hold_slack_ns = 0.0128", "route_violations = 3"]
-    assert len(lines) == 4 and re.fullmatch(r"cpu_s = \d+\.\d", lines[3])
+    assert lines[:4] == ["setup_slack_ns = -0.0874", "hold_slack_ns = 0.0128", "route_violations = 3",
+                         "clock_crossings = 4"]
+    assert len(lines) == 5 and re.fullmatch(r"cpu_s = \d+\.\d", lines[4])
 
 
 CLEAN = {"SLACK_CASE": CASES / "flow_slack_known.rpt", "ROUTE_CASE": CASES / "flow_route_clean.log",
-         "SDC_CASE": CASES / "flow_sdc_written.sdc"}
+         "SDC_CASE": CASES / "flow_sdc_written.sdc", "CROSS_CASE": CASES / "flow_cross_known.rpt"}
 
 
 def test_clean_case_passes(tmp_path):
@@ -154,6 +175,8 @@ def test_clean_case_passes(tmp_path):
     dict(CLEAN, SDC_CASE=""),
     dict(CLEAN, SLACK_CASE=CASES / "flow_slack_garbled.rpt"),
     dict(CLEAN, SDC_CASE=CASES / "flow_sdc_weak.sdc"),
+    dict(CLEAN, CROSS_CASE=""),
+    dict(CLEAN, CROSS_CASE=CASES / "flow_cross_timed.rpt"),
 ])
 def test_script_fails_without_figures(tmp_path, variables):
     done = fake_flow(tmp_path, **variables)

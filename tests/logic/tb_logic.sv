@@ -35,6 +35,7 @@ module tb_logic;
   // The warm one takes the parameters of the transistor loop run.
   logic        rst_cold_n, rst_warm_n;
   logic        div_cold, div_warm;
+  wire         div_cold_in;
   logic        early_cold = 1'b0, early_warm = 1'b1;
   logic        duty_hi_cold = 1'b0, quad_hi_cold = 1'b0;
   logic [3:0]  addr_cold = 4'd0, addr_warm = 4'd0;
@@ -50,7 +51,7 @@ module tb_logic;
   wire         cal_done_cold, cal_done_warm, cal_fail_cold, cal_fail_warm;
 
   cavquad_cosim dut_cold (
-    .in_vec   ({clk_cold, rst_cold_n, div_cold, early_cold, duty_hi_cold, quad_hi_cold, we_cold, addr_cold,
+    .in_vec   ({clk_cold, rst_cold_n, div_cold_in, early_cold, duty_hi_cold, quad_hi_cold, we_cold, addr_cold,
                 wdata_cold}),
     .loop_vec ({band_cold, dac_cold, icp_cold, n_cold, settle_cold, lock_cold, lol_cold, cal_done_cold,
                 cal_fail_cold}),
@@ -175,6 +176,30 @@ module tb_logic;
         #(45.0) early_cold = early_stuck ? 1'b1 : detector_sample;
       end
     join_none
+  end
+
+  // COUNT OFF BY ONE
+  // In the middle of each band search window one divided pulse is added (count_shift = 1) or
+  // one is masked (count_shift = -1), so every search count reads one off.
+  int   count_shift = 0;
+  logic div_extra   = 1'b0;
+  logic div_drop    = 1'b0;
+
+  assign div_cold_in = (div_cold | div_extra) & ~div_drop;
+
+  always @(posedge dut_cold.u_logic.u_count.gate) begin
+    if (count_shift != 0 && (dut_cold.u_logic.state == 4'd1 || dut_cold.u_logic.state == 4'd2)) begin
+      #(32.0 * TREF);
+      @(negedge div_cold);
+      if (count_shift > 0) begin
+        #(200.0) div_extra = 1'b1;
+        #(100.0) div_extra = 1'b0;
+      end else begin
+        div_drop = 1'b1;
+        @(negedge div_cold);
+        #(1.0) div_drop = 1'b0;
+      end
+    end
   end
 
   // DUTY AND QUADRATURE DETECTOR MODEL
@@ -319,7 +344,39 @@ module tb_logic;
   logic [5:0]  dly_done;
   time         start_time;
   time         done_time;
+  time         taken;
   string       name;
+
+  // Waits for cal_done or cal_fail on the cold instance, at most limit, and lets both flags settle.
+  task automatic wait_calibration(input time limit, output time elapsed);
+    time begun;
+    begun = $time;
+    fork
+      begin : calibration_end
+        wait (cal_done_cold === 1'b1 || cal_fail_cold === 1'b1);
+      end
+      begin
+        #(limit);
+      end
+    join_any
+    disable fork;
+    elapsed = $time - begun;
+    #1;
+  endtask
+
+  task automatic cold_start(input logic [7:0] ratio, input string label, input int band_low, input int band_high);
+    write_cold(4'h1, ratio);
+    wait_calibration(64'd6_000_000, taken);
+    check($sformatf("%s: done in %0d ns, within 4.5 us", label, taken / 1000),
+          cal_done_cold === 1'b1 && taken < 64'd4_500_000);
+    check($sformatf("%s: no cal_fail, locked, no lol", label),
+          cal_fail_cold === 1'b0 && lock_cold === 1'b1 && lol_cold === 1'b0);
+    check($sformatf("%s: band %0d, %0d to %0d", label, band_cold, band_low, band_high),
+          int'(band_cold) >= band_low && int'(band_cold) <= band_high);
+    check($sformatf("%s: icp and pi_i follow N", label),
+          icp_cold === ratio[4:0] && pi_i_cold === (ratio <= 14 ? 2'd0 : ratio <= 16 ? 2'd1 : 2'd2));
+    write_cold(4'hC, 8'h02);
+  endtask
 
   initial begin
     $timeformat(-9, 3, " ns", 12);
@@ -669,6 +726,64 @@ module tb_logic;
     check($sformatf("band out of reach: band %0d, cal_fail", band_cold),
           band_cold === 5'd0 && cal_fail_cold === 1'b1 && cal_done_cold === 1'b0);
     ring_f0 = 6.2e9;
+
+    // COLD STARTS AT BOTH ENDS OF N
+    // Band 18 is 0.5% above 3.25 GHz, and 4.75 GHz lies midway between bands 7 and 8.
+    cold_start(8'd13, "cold start at N = 13", 18, 18);
+    cold_start(8'd19, "cold start at N = 19", 7, 8);
+    cold_start(8'd16, "cold start at N = 16", 12, 12);
+
+    // COUNT OFF BY ONE IN THE BAND SEARCH
+    count_shift = 1;
+    cold_start(8'd16, "search counts one high", 11, 13);
+    count_shift = -1;
+    cold_start(8'd16, "search counts one low", 11, 13);
+    count_shift = 0;
+
+    // DUTY OUT OF RANGE
+    // 62% needs 48 codes of the 32 that the corrector has below its middle.
+    duty_start = 0.62;
+    write_cold(4'h0, 8'h01);
+    wait_calibration(64'd6_000_000, taken);
+    check($sformatf("duty out of range: cal_fail, dcc %0d", dcc_cold), cal_fail_cold === 1'b1 && dcc_cold === 6'd0);
+    check($sformatf("duty out of range: calibration ended in %0d ns, within 4.5 us", taken / 1000),
+          taken < 64'd4_500_000 && cal_done_cold === 1'b1);
+    duty_start = 0.53;
+
+    // DELAY OUT OF RANGE
+    theta_start = 50.0;
+    write_cold(4'h0, 8'h01);
+    wait_calibration(64'd6_000_000, taken);
+    check($sformatf("delay out of range: cal_fail, dly %0d", dly_cold), cal_fail_cold === 1'b1 && dly_cold === 6'd63);
+    check($sformatf("delay out of range: calibration ended in %0d ns, within 4.5 us", taken / 1000),
+          taken < 64'd4_500_000 && cal_done_cold === 1'b1);
+    theta_start = 72.0;
+
+    // RESET DURING CALIBRATION
+    write_cold(4'h0, 8'h01);
+    wait (dut_cold.u_logic.state == 4'd6);
+    cycles(20);
+    @(negedge ref_clk);
+    rst_cold_n = 1'b0;
+    #1;
+    check("reset in duty trim: chop, cmp_ck and flags low",
+          {chop_cold, cmp_ck_cold, cal_done_cold, cal_fail_cold, lock_cold} === 5'b0);
+    check("reset in duty trim: codes back to 32, pump off, settle high",
+          dcc_cold === 6'd32 && dly_cold === 6'd32 && icp_cold === 5'd0 && settle_cold === 1'b1);
+    cycles(4);
+    @(negedge ref_clk);
+    rst_cold_n = 1'b1;
+    fork
+      begin
+        cycles(4);
+        write_cold(4'h6, 8'd64);
+      end
+    join_none
+    wait_calibration(64'd6_000_000, taken);
+    check($sformatf("after reset in trim: done in %0d ns, no cal_fail, locked", taken / 1000),
+          cal_done_cold === 1'b1 && cal_fail_cold === 1'b0 && lock_cold === 1'b1 && taken < 64'd4_500_000);
+    check($sformatf("after reset in trim: dcc %0d, dly %0d, as the first run", dcc_cold, dly_cold),
+          dcc_cold >= 6'd19 && dcc_cold <= 6'd21 && dly_cold === 6'd36);
 
     // ACQUISITION FROM 7% OFF
     // Until lock or a flag the pump stays on and the sequencer acquires. A flag must come well

@@ -92,7 +92,7 @@ Lock starts the quadrature calibration (below). The band, dcc and dly codes free
 | done | out | High from the end of the calibration until the next start or abort. The codes are frozen then. |
 | fail | out | Set with done when a duty search (either chop state) or the delay search ended at 0 or 63 |
 
-In cavquad_logic, lock starts the calibration, and a restart or a reference loss during a search aborts it. done is the cal_done flag, and fail sets cal_fail one cycle after done. The sequencer's 4.5 µs time-out sets cal_fail as well, from outside the calibration.
+In cavquad_logic, lock starts the calibration, and a restart or a reference loss during a search aborts it. The sequencer leaves the trim states one cycle after done, and cal_done and a cal_fail from fail are both raised then, so no status read sees cal_done without its failure. The sequencer's 4.5 µs time-out sets cal_fail as well, from outside the calibration.
 
 ## Special cases
 
