@@ -1,4 +1,4 @@
-// Logic of the cavquad clock IP: sequencer, band search, integral path, lock monitor, calibration and registers.
+// Logic of the cavquad clock IP, with one module a function below it.
 `timescale 1ps/1ps
 
 module cavquad_logic #(
@@ -37,6 +37,7 @@ module cavquad_logic #(
   output logic        settle
 );
 
+  // CONSTANTS
   localparam logic [10:0] CENTRE     = 11'd1024;
   localparam logic [7:0]  TARGET     = 8'd64;
   localparam int          RETARGET   = 7;         // 128 LSB a count, about half of one count's 1.6%

@@ -127,11 +127,11 @@ module cavquad_sequencer #(
     endcase
   end
 
-  assign checking   = tracking || (state == S_GEAR);
-  assign searching  = (state == S_SEARCH);
-  assign picking    = (state == S_PICK);
+  assign checking    = tracking || (state == S_GEAR);
+  assign searching   = (state == S_SEARCH);
+  assign picking     = (state == S_PICK);
   assign calibrating = (state == S_DUTY || state == S_DELAY);
-  assign state_code = state;
+  assign state_code  = state;
 
   // COUNT REQUESTS
   // The frequency check starts with the gear-down, so a fresh count is ready when

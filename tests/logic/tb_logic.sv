@@ -235,6 +235,128 @@ module tb_logic;
     end
   end
 
+  // QUADRATURE CALIBRATION ALONE
+  // The calibration as the quadrature generator's bench drives it, on a lane whose duty is 47%
+  // at code 32 with a comparator offset of 0.4% of duty, and whose theta is 90 degrees at code 20.
+  logic       qcal_rst_n = 1'b0;
+  logic       qcal_start = 1'b0;
+  logic       qcal_abort = 1'b0;
+  logic       qcal_duty_hi = 1'b0;
+  logic       qcal_quad_hi = 1'b0;
+  logic       qcal_override_dcc = 1'b0;
+  logic       qcal_override_dly = 1'b0;
+  wire  [5:0] qcal_dcc, qcal_dly;
+  wire        qcal_chop, qcal_cmp_ck, qcal_delay_search, qcal_done, qcal_fail;
+  int         qcal_strobes = 0;
+  bit         qcal_tests_done = 1'b0;
+
+  cavquad_qcal qcal_alone (
+    .clk          (ref_clk),
+    .rst_n        (qcal_rst_n),
+    .start        (qcal_start),
+    .abort        (qcal_abort),
+    .duty_hi      (qcal_duty_hi),
+    .quad_hi      (qcal_quad_hi),
+    .override_dcc (qcal_override_dcc),
+    .override_dly (qcal_override_dly),
+    .dcc_write    (6'd9),
+    .dly_write    (6'd27),
+    .dcc          (qcal_dcc),
+    .dly          (qcal_dly),
+    .chop         (qcal_chop),
+    .cmp_ck       (qcal_cmp_ck),
+    .delay_search (qcal_delay_search),
+    .done         (qcal_done),
+    .fail         (qcal_fail)
+  );
+
+  real lane_duty;
+
+  always @(posedge qcal_cmp_ck) begin
+    qcal_strobes++;
+    lane_duty = 0.47 + 0.0025 * real'(int'(qcal_dcc) - 32);
+    #(50.0);
+    qcal_duty_hi = qcal_chop ? (0.5 - lane_duty + 0.004 > 0.0) : (lane_duty - 0.5 + 0.004 > 0.0);
+    qcal_quad_hi = (80.0 + 0.5 * real'(qcal_dly) > 90.0);
+  end
+
+  task automatic qcal_run(output int run_cycles);
+    @(negedge ref_clk);
+    qcal_start = 1'b1;
+    @(negedge ref_clk);
+    qcal_start = 1'b0;
+    run_cycles = 0;
+    while (!qcal_done && run_cycles < 200) begin
+      @(negedge ref_clk);
+      run_cycles++;
+    end
+  endtask
+
+  int   qcal_cycles;
+  logic chop_seen;
+
+  initial begin : qcal_tests
+    repeat (3) @(posedge ref_clk);
+    @(negedge ref_clk);
+    qcal_rst_n = 1'b1;
+    check("qcal alone: reset codes 32, chop and cmp_ck low",
+          qcal_dcc === 6'd32 && qcal_dly === 6'd32 && {qcal_chop, qcal_cmp_ck, qcal_done, qcal_fail} === 4'b0);
+
+    // full calibration
+    qcal_strobes = 0;
+    qcal_run(qcal_cycles);
+    check($sformatf("qcal alone: done in %0d cycles, 72 for 18 decisions", qcal_cycles),
+          qcal_done === 1'b1 && qcal_cycles == 72);
+    check($sformatf("qcal alone: %0d comparator clocks, two a decision", qcal_strobes), qcal_strobes == 36);
+    check($sformatf("qcal alone: searches %0d and %0d, mean dcc %0d, 44 +- 1",
+                    qcal_alone.duty_first, 2 * int'(qcal_dcc) - int'(qcal_alone.duty_first), qcal_dcc),
+          qcal_dcc >= 6'd43 && qcal_dcc <= 6'd45 && qcal_alone.duty_first < qcal_dcc);
+    check($sformatf("qcal alone: dly %0d, 20 +- 1", qcal_dly), qcal_dly >= 6'd19 && qcal_dly <= 6'd21);
+    check("qcal alone: no fail, chop and cmp_ck parked", qcal_fail === 1'b0 && {qcal_chop, qcal_cmp_ck} === 2'b0);
+
+    // duty search skipped under its override
+    qcal_override_dcc = 1'b1;
+    chop_seen = 1'b0;
+    fork
+      begin : chop_watch
+        @(posedge qcal_chop) chop_seen = 1'b1;
+      end
+    join_none
+    qcal_run(qcal_cycles);
+    disable chop_watch;
+    check($sformatf("qcal alone, dcc override: delay search only, %0d cycles", qcal_cycles),
+          qcal_done === 1'b1 && qcal_cycles == 24 && !chop_seen && qcal_dcc === 6'd9);
+    check($sformatf("qcal alone, dcc override: dly %0d, no fail", qcal_dly),
+          qcal_fail === 1'b0 && qcal_dly >= 6'd19 && qcal_dly <= 6'd21);
+
+    // both overridden
+    qcal_override_dly = 1'b1;
+    qcal_strobes = 0;
+    qcal_run(qcal_cycles);
+    check("qcal alone, both overrides: done at once, no comparator clock",
+          qcal_done === 1'b1 && qcal_cycles == 0 && qcal_strobes == 0 && qcal_dly === 6'd27);
+    qcal_override_dcc = 1'b0;
+    qcal_override_dly = 1'b0;
+
+    // abort in the second duty search
+    fork
+      qcal_run(qcal_cycles);
+      begin
+        wait (qcal_chop === 1'b1);
+        repeat (5) @(posedge ref_clk);
+        @(negedge ref_clk);
+        qcal_abort = 1'b1;
+        @(negedge ref_clk);
+        qcal_abort = 1'b0;
+      end
+    join_any
+    disable fork;
+    repeat (3) @(negedge ref_clk);
+    check("qcal alone, abort: done, fail, chop and cmp_ck low",
+          {qcal_done, qcal_fail, qcal_chop, qcal_cmp_ck} === 4'b0);
+    qcal_tests_done = 1'b1;
+  end
+
   // REGISTER ACCESS
   task automatic write_cold(input logic [3:0] address, input logic [7:0] value);
     @(negedge ref_clk);
@@ -820,6 +942,7 @@ module tb_logic;
     end
 
     // WHOLE-RUN CHECKS
+    check("quadrature calibration alone ran", qcal_tests_done);
     check("no unknown output on the cold instance", !unknown_cold);
     check("no unknown output on the warm instance", !unknown_warm);
 

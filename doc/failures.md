@@ -150,6 +150,15 @@ open are not fixed and are tracked in `signoff/pending` where they touch a row.
 - **A duty or delay search under its override ran to an end** (the comparator saw the written code) and set
   cal_fail. Fix: a calibration started under an override skips that search. A duty search that ends at 0 or 63
   in either chop state now sets cal_fail too, where only the mean was judged before.
+- **cal_fail from a code at the end of its range rose a cycle after cal_done** once the calibration had its
+  own module, so a status read could see done without its failure. Fix: cal_done is shown once the sequencer
+  has left the trim states, in the same cycle as that cal_fail.
+- **An 80 ps hold margin stopped clock tree synthesis** (RSZ-0060, the resizer's buffer limit) after asking
+  for over 600 hold buffers, where 40 ps took 65. Fix: 55 ps.
+- **Open: the flow takes about 20 CPU-minutes** against the 6 of the CPU table. Detailed routing is 72% of it:
+  ASAP7's router makes two full passes of about 5 to 6 CPU-minutes each over some 3,200 instances. Of these,
+  307 are tie cells, since the kit's only flop with an asynchronous reset (DFFASRHQNx1) also has a set input to
+  tie, and 280 are hold buffers for the 55 ps margin. Stopping routing at M5 cut a full pass by about 10%.
 
 ## Closed-loop deck
 
