@@ -158,7 +158,8 @@ open are not fixed and are tracked in `signoff/pending` where they touch a row.
 - **Open: the flow takes about 20 CPU-minutes** against the 6 of the CPU table. Detailed routing is 72% of it:
   ASAP7's router makes two full passes of about 5 to 6 CPU-minutes each over some 3,200 instances. Of these,
   307 are tie cells, since the kit's only flop with an asynchronous reset (DFFASRHQNx1) also has a set input to
-  tie, and 280 are hold buffers for the 55 ps margin. Stopping routing at M5 cut a full pass by about 10%.
+  tie, and 280 are hold buffers for the 55 ps margin. With routing stopped at M5 and those buffers added,
+  routing took 880 CPU-seconds against 981 before, one run each, so neither effect is known alone.
 
 ## Closed-loop deck
 
