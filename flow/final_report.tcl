@@ -12,8 +12,8 @@ close $report
 
 # CLOCK DOMAIN CROSSINGS
 # Every register data input that a register of the other clock reaches is listed with
-# that register's clock pin. A crossing without an exception in the SDC still has a
-# timed path between the two clocks, and is marked so.
+# that register's clock pin and the constraint that its worst path met: bounded by a
+# max delay of the SDC, timed as an ordinary check between the two clocks, or unbounded.
 proc domain_cells {clock} {
   set names {}
   foreach cell [all_registers -clock $clock -cells] {
@@ -30,9 +30,15 @@ foreach {from to} {ref_ck div_ck div_ck ref_ck} {
       if {[catch {get_full_name [get_cells -of_objects $start]} cell] || [lsearch -exact $launch $cell] < 0} {
         continue
       }
-      set timed [expr {[llength [find_timing_paths -from $start -to $pin -path_delay min_max]] > 0}]
-      puts $report [format "%s %s %s %s %s" $from $to [get_full_name $start] [get_full_name $pin] \
-        [expr {$timed ? "timed" : "cut"}]]
+      set ends [find_timing_paths -from $start -to $pin -path_delay max]
+      if {[llength $ends] == 0} {
+        set kind unbounded
+      } elseif {[[lindex $ends 0] is_path_delay]} {
+        set kind bounded
+      } else {
+        set kind timed
+      }
+      puts $report [format "%s %s %s %s %s" $from $to [get_full_name $start] [get_full_name $pin] $kind]
     }
   }
 }

@@ -71,10 +71,10 @@ def crossings(text):
         if not words:
             continue
         if len(words) != 5 or words[0] not in CLOCKS or words[1] not in CLOCKS - {words[0]} or \
-                words[4] not in ("cut", "timed"):
+                words[4] not in ("bounded", "timed", "unbounded"):
             raise FlowError(f"unreadable crossing line '{line.strip()}'")
-        if words[4] == "timed":
-            raise FlowError(f"crossing from {words[2]} to {words[3]} has no exception in the SDC")
+        if words[4] != "bounded":
+            raise FlowError(f"crossing from {words[2]} to {words[3]} is {words[4]}, not bounded by a max delay of the SDC")
         count += 1
     # the count handshake and the watchdog cross in both directions, so none found means a broken report
     if count == 0:

@@ -103,7 +103,8 @@ def test_crossings_counted():
 
 
 @pytest.mark.parametrize("name", [
-    "flow_cross_timed.rpt", "flow_cross_garbled.rpt", "flow_cross_same_clock.rpt", "flow_cross_empty.rpt",
+    "flow_cross_timed.rpt", "flow_cross_unbounded.rpt", "flow_cross_garbled.rpt", "flow_cross_same_clock.rpt",
+    "flow_cross_old_kind.rpt", "flow_cross_empty.rpt",
 ])
 def test_timed_or_unreadable_crossings_refused(name):
     with pytest.raises(run.FlowError):
