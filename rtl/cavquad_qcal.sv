@@ -48,9 +48,9 @@ module cavquad_qcal (
   endfunction
 
   // DECISION
-  // Four cycles a decision, with cmp_ck at fref/2. The comparator output is taken one cycle
-  // after the second cmp_ck edge, three cycles after the code moved, so the detector's RC
-  // filters have settled.
+  // Four cycles a decision, with cmp_ck at fref/2. The comparators are clocked one and three
+  // cycles after the code moves, and only the second result is used, so the detectors' RC
+  // filters have had three cycles to settle.
   assign decide   = (trim_phase == 2'd3);
   assign sar_last = (bit_index == 3'd0);
 

@@ -72,7 +72,7 @@ Lock starts the quadrature calibration (below). The band, dcc and dly codes free
 
 ## Quadrature calibration
 
-`cavquad_qcal` holds the duty and delay trims. It runs on the reference clock and can be simulated alone. The duty trim runs a 6-bit successive approximation on dcc twice, the second time with `chop` high, and keeps the rounded mean of the two results, so the duty comparator's offset cancels to first order. The delay trim then runs one search on dly. Each search starts at code 32 and tries one bit a decision from the MSB. Each decision takes four cycles, with `cmp_ck` at fref/2. The comparator output is taken at the end of the cycle that follows the second `cmp_ck` rising edge, three cycles after the code moved, which leaves the detectors' filters (τ about 1 ns) time to settle. A calibration takes 18 decisions, 72 cycles (288 ns).
+`cavquad_qcal` holds the duty and delay trims. It runs on the reference clock and can be simulated alone. The duty trim runs a 6-bit successive approximation on dcc twice, the second time with `chop` high, and keeps the rounded mean of the two results, so the duty comparator's offset cancels to first order. The delay trim then runs one search on dly. Each search starts at code 32 and tries one bit a decision from the MSB. Each decision takes four cycles, with `cmp_ck` at fref/2. The comparators are clocked one and three cycles after the code moves, and the decision is taken from the second, one cycle after it, which leaves the detectors' filters (τ about 1 ns) three cycles to settle. A calibration takes 18 decisions, 72 cycles (288 ns).
 
 | Port | Direction | Use |
 |---|---|---|
