@@ -3,7 +3,7 @@ export PYTHONDONTWRITEBYTECODE = 1
 
 CELLS := $(wildcard cells/*.sp)
 
-.PHONY: all build test pytest signoff loop vco wire2 clean
+.PHONY: all build test pytest signoff loop vco model wire2 clean
 
 all: build
 
@@ -29,6 +29,9 @@ loop: build
 
 vco: build
 	$(PYTHON) benches/vco.py --corner $(or $(CORNER),tt)
+
+model: build
+	$(PYTHON) benches/model.py --corner $(or $(CORNER),tt)
 
 wire2: build
 	signoff sim signoff/cavquad.toml loop --at wire=2

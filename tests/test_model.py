@@ -1,0 +1,303 @@
+import math
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import loop  # noqa: E402
+import model  # noqa: E402
+from common import BenchError  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+T = model.T_REF
+
+
+# FITS
+
+def test_bands_recovered_from_bank_capacitances():
+    weights = [2.0e-10, 3.0e-12, 6.0e-12, 12.5e-12, 24.0e-12, 50.0e-12]
+    truth = [1 / (weights[0] + np.dot(weights[1:], loop.bits(band, 5))) for band in range(32)]
+    points = [(band, truth[band]) for band in model.FIT_BANDS + model.CHECK_BANDS]
+    table, error = model.fit_bands(points)
+    assert error < 1e-9
+    assert table[17] == pytest.approx(truth[17], rel=1e-9)
+    assert table[31] == pytest.approx(truth[31], rel=1e-9)
+
+
+def test_bands_that_rise_with_the_code_are_refused():
+    points = [(band, 3e9 * 1.035 ** band) for band in model.FIT_BANDS + model.CHECK_BANDS]
+    with pytest.raises(MeasureError):
+        model.fit_bands(points)
+
+
+def test_bands_need_every_bank():
+    with pytest.raises(MeasureError):
+        model.fit_bands([(band, 4e9) for band in (0, 1, 2, 3, 5, 6)])
+
+
+def test_kf_is_the_slope_over_the_centre():
+    centre = dict(f=4.0e9, fine=0.0)
+    low, high = dict(f=3.98e9, fine=-0.01), dict(f=4.02e9, fine=0.01)
+    assert model.fit_kf(centre, low, high) == pytest.approx(0.5, rel=1e-9)
+    with pytest.raises(MeasureError):
+        model.fit_kf(centre, high, low | dict(fine=0.02))
+
+
+def dac_case(curvature=0.0):
+    codes = model.dac_sweep_codes()
+    currents = {code: 500e-6 * (1 - code / 2047) for code in codes}
+
+    def frequency(sink):
+        change = sink - currents[1024]
+        return 4.0e9 - 1.5e12 * change + curvature * change ** 2
+
+    windows = [dict(code=code, f=frequency(500e-6 * (1 - code / 2047)), vring=0.47) for code in (512, 1024, 1536)]
+    return windows, currents
+
+
+def test_dac_transfer_of_a_linear_dac():
+    windows, currents = dac_case()
+    relative, slope = model.fit_dac(windows, currents)
+    assert slope == pytest.approx(-1.5e12, rel=1e-6)
+    assert relative[1024] == pytest.approx(0.0, abs=1e-12)
+    step = 500e-6 / 2047 * 1.5e12 / 4.0e9
+    assert relative[1025] == pytest.approx(step, rel=1e-3)
+    assert relative[0] == pytest.approx(-1024 * step, rel=1e-3)
+
+
+def test_dac_transfer_needs_its_end_codes():
+    windows, currents = dac_case()
+    del currents[2047]
+    with pytest.raises(MeasureError):
+        model.fit_dac(windows, currents)
+
+
+def test_dac_transfer_that_falls_with_the_code_is_refused():
+    windows, currents = dac_case()
+    windows = [dict(point, f=8e9 - point["f"]) for point in windows]
+    with pytest.raises(MeasureError):
+        model.fit_dac(windows, currents)
+
+
+def test_detector_fit_finds_zero_slope_and_threshold():
+    skews = np.array(model.SKEWS)
+    charges = 160e-6 * (skews - 2e-12)
+    decisions = [1 if skew < -1.5e-12 else 0 for skew in skews]
+    widths = [70e-12] * len(skews)
+    fit = model.detector_fit(skews, charges, decisions, widths)
+    assert fit["zero"] == pytest.approx(2e-12, abs=1e-15)
+    assert fit["slope"] == pytest.approx(160e-6, rel=1e-9)
+    assert fit["threshold"] == pytest.approx(-1.5e-12, abs=1e-15)
+    assert fit["reset"] == pytest.approx(70e-12)
+
+
+def test_detector_fit_refuses_a_swapped_sign():
+    skews = np.array(model.SKEWS)
+    with pytest.raises(MeasureError):
+        model.detector_fit(skews, -160e-6 * skews, [int(skew < 0) for skew in skews], [70e-12] * len(skews))
+    with pytest.raises(MeasureError):
+        model.detector_fit(skews, 160e-6 * skews, [int(skew > 0) for skew in skews], [70e-12] * len(skews))
+
+
+def test_detector_fit_refuses_a_decision_that_chatters():
+    skews = np.array(model.SKEWS)
+    decisions = [1, 1, 0, 1, 0, 0, 0, 0]
+    with pytest.raises(MeasureError):
+        model.detector_fit(skews, 160e-6 * skews, decisions, [70e-12] * len(skews))
+
+
+def test_feed_settling():
+    t = np.linspace(0, 4.2e-6, 4201)
+    release = 0.118e-6
+    current = np.where(t < release, 3.0e-3, 3.0e-3 - 15e-6 * (1 - np.exp(-(t - release) / 1.2e-6)))
+    fit = model.feed_fit(t, current, release, 3.0e-3)
+    assert fit["release"] == pytest.approx(0.0, abs=1e-9)
+    assert fit["final"] == pytest.approx(-15e-6, rel=1e-3)
+    assert fit["tau"] == pytest.approx(1.2e-6, rel=1e-3)
+
+
+def test_feed_run_too_short_fails():
+    t = np.linspace(0, 1e-6, 101)
+    with pytest.raises(MeasureError):
+        model.feed_fit(t, np.full_like(t, 3e-3), 0.118e-6, 3e-3)
+
+
+def test_divider_duty_from_edges():
+    ck = np.arange(0, 200) * 0.25e-9
+    windows, rises, falls = [], [], []
+    for index, modulus in enumerate((13, 16)):
+        base = index * 100
+        for period in range(3):
+            start = ck[base + period * modulus]
+            rises.append(start)
+            falls.append(ck[base + period * modulus + 8])
+        windows.append((modulus, ck[base], ck[base + 3 * modulus - 1] + 1e-12))
+    duties = model.divider_fit(windows, ck, np.array(rises), np.array(falls))
+    assert duties[13] == pytest.approx(8 / 13)
+    assert duties[16] == pytest.approx(8 / 16)
+    with pytest.raises(MeasureError):
+        model.divider_fit([(14, windows[0][1], windows[0][2])], ck, np.array(rises), np.array(falls))
+
+
+# JITTER TRANSFER
+
+def test_transfer_of_a_known_gain_and_delay():
+    start, bin_ = 100, 16
+    k = np.arange(start + model.PM_SKIP + model.PM_LENGTH + 10)
+    grid = k * T + T / 2
+    phase = 1e-12 * np.sin(2 * math.pi * bin_ * (k - start) / model.PM_LENGTH) * (k >= start)
+    refs = grid + phase
+    # div follows at half the amplitude, one cycle late, with a fixed skew
+    delayed = np.concatenate(([0.0], phase[:-1]))
+    divs = grid + 0.5 * delayed + 3e-12
+    h = model.transfer(refs, divs, start, bin_)
+    assert abs(h) == pytest.approx(0.5, rel=1e-3)
+    assert np.angle(h) == pytest.approx(-2 * math.pi * bin_ / model.PM_LENGTH, abs=1e-3)
+
+
+def test_transfer_needs_the_whole_segment():
+    refs = np.arange(100) * T
+    with pytest.raises(MeasureError):
+        model.transfer(refs, refs, 50, 4)
+
+
+def lowpass(frequencies, corner, damping=None):
+    s = 1j * np.asarray(frequencies) / corner
+    h = 1 / (1 + s) if damping is None else (1 + 2 * damping * s) / (1 + 2 * damping * s + s * s)
+    return 20 * np.log10(np.abs(h))
+
+
+def test_bandwidth_of_a_first_order_lowpass():
+    frequencies = np.array(model.PM_BINS) / model.PM_LENGTH * model.F_REF
+    assert model.bandwidth(frequencies, lowpass(frequencies, 5e6)) == pytest.approx(5e6, rel=0.03)
+    assert model.peaking(lowpass(frequencies, 5e6)) == 0.0
+
+
+def test_peaking_of_a_second_order_loop():
+    # zeta 0.5: peak of 3.33 dB, -3 dB at 1.82 of the natural frequency
+    frequencies = np.geomspace(0.2e6, 30e6, 60)
+    gains = lowpass(frequencies, 3e6, damping=0.5)
+    fine = lowpass(np.geomspace(0.2e6, 30e6, 5000), 3e6, damping=0.5)
+    assert model.peaking(gains) == pytest.approx(float(np.max(fine)), abs=0.02)
+    assert model.peaking(gains) == pytest.approx(3.33, abs=0.05)
+    assert model.bandwidth(frequencies, gains) == pytest.approx(1.817 * 3e6, rel=0.02)
+
+
+def test_bandwidth_out_of_the_measured_range_fails():
+    frequencies = np.array([1e6, 2e6, 4e6])
+    with pytest.raises(MeasureError):
+        model.bandwidth(frequencies, [0.0, -0.5, -1.0])
+    with pytest.raises(MeasureError):
+        model.bandwidth(frequencies, [-4.0, -5.0, -6.0])
+    with pytest.raises(MeasureError):
+        model.bandwidth(frequencies, [0.0, float("nan"), -6.0])
+
+
+def test_worst_bandwidth_in_both_orders():
+    assert model.worst_bandwidth([3e6, 11e6]) == 11e6
+    assert model.worst_bandwidth([11e6, 3e6]) == 11e6
+    assert model.worst_bandwidth([2.5e6, 8e6]) == 2.5e6
+    assert model.worst_bandwidth([8e6, 2.5e6]) == 2.5e6
+
+
+# TRACES
+
+def test_trace_is_read():
+    run = model.read_trace(CASES / "model_trace_locked.txt")
+    assert run["refs"].size == 3 and run["divs"].size == 3
+    assert model.lock_time(run["states"], 10e-9) == pytest.approx(3.2e-6 - 10e-9)
+
+
+def test_lock_time_needs_lock_and_done_together():
+    states = [dict(t=2e-6, lock=True, done=False, fail=False), dict(t=2.5e-6, lock=False, done=True, fail=False),
+              dict(t=2.9e-6, lock=True, done=True, fail=False)]
+    assert model.lock_time(states, 0.0) == pytest.approx(2.9e-6)
+    assert model.lock_time(states + [dict(t=3e-6, lock=True, done=True, fail=True)], 0.0) is None
+
+
+def test_trace_without_its_end_fails():
+    with pytest.raises(MeasureError):
+        model.read_trace(CASES / "model_trace_cut.txt")
+
+
+def test_garbled_trace_fails():
+    with pytest.raises(MeasureError):
+        model.read_trace(CASES / "model_trace_garbled.txt")
+
+
+# THE MODEL ITSELF, ON A FIT WITH ROUND NUMBERS
+
+def round_fit(kf_rel=0.5, icp=160e-6, rp=1600.0):
+    return dict(band_hz=[6.2e9 * 0.965 ** band for band in range(32)],
+                dac_rel=[(code - 1024) * 6.84e-5 for code in range(2048)],
+                kf_rel=kf_rel, rp=rp, cp2=0.1e-12,
+                i_up={m: icp * m / 16 for m in model.MODULI}, i_dn={m: icp * m / 16 for m in model.MODULI},
+                vcm_shift={m: 0.0 for m in model.MODULI}, div_duty={m: 0.5 for m in model.MODULI},
+                t_reset=60e-12, pfd_skew=0.0, bb_offset=0.0, bb_dead=0.0,
+                feed_release=0.0, feed_final=0.0, feed_tau=1e-6, **model.LANE_NOMINAL)
+
+
+class Place:
+    def __init__(self, path):
+        self.dir = path
+
+
+needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
+
+
+@needs_icarus
+def test_phase_step_decays_by_alpha_each_cycle(tmp_path):
+    fit = round_fit()
+    model.write_fit(tmp_path / "fit.txt", fit)
+    warm = model.warm_state(fit, 16)
+    state = dict(modulus=16, band=warm["band"], code=warm["code"], fine=0.0, error=20e-12)
+    # a wide detector jitter leaves the integral path nearly idle
+    errors = model.trajectory(Place(tmp_path), tmp_path / "fit.txt", state, 12, sigma=20e-12)
+    alpha = 0.5 * 160e-6 * 1600
+    assert errors[0] == pytest.approx(20e-12, abs=0.5e-12)
+    ratios = errors[4:8] / errors[3:7]
+    # the start's frequency error is a few ppm, so the decay follows 1 - alpha closely
+    assert np.all(np.abs(ratios - (1 - alpha)) < 0.03)
+
+
+@needs_icarus
+def test_proportional_bandwidth_against_alpha(tmp_path):
+    fit = round_fit()
+    model.write_fit(tmp_path / "fit.txt", fit)
+    frequencies, gains, _ = model.response(Place(tmp_path), tmp_path / "fit.txt", fit, 16, 20e-12)
+    alpha = 0.5 * 160e-6 * 1600
+    # a first-order loop that removes alpha of the error each cycle: -3 dB where
+    # cos(w T) = (1 + (1 - alpha)^2 - 2 alpha^2) / (2 (1 - alpha))
+    exact = math.acos((1 + (1 - alpha) ** 2 - 2 * alpha ** 2) / (2 * (1 - alpha))) / (2 * math.pi * T)
+    assert model.bandwidth(frequencies, gains) == pytest.approx(exact, rel=0.08)
+    assert exact == pytest.approx(alpha / (2 * math.pi * T), rel=0.1)
+    assert model.peaking(gains) < 0.3
+
+
+@needs_icarus
+def test_fit_with_an_entry_missing_stops_the_model(tmp_path):
+    fit = round_fit()
+    model.write_fit(tmp_path / "fit.txt", fit)
+    text = (tmp_path / "fit.txt").read_text().replace("kf_rel 0", "kf_rel_typo 0")
+    (tmp_path / "fit.txt").write_text(text)
+    with pytest.raises(BenchError):
+        model.trajectory(Place(tmp_path), tmp_path / "fit.txt", dict(modulus=16, band=12, code=868, fine=0.0,
+                                                                    error=0.0), 4)
+
+
+@needs_icarus
+def test_garbled_fit_stops_the_model(tmp_path):
+    with pytest.raises(BenchError):
+        model.trajectory(Place(tmp_path), CASES / "model_fit_garbled.txt", dict(modulus=16, band=12, code=868,
+                                                                                fine=0.0, error=0.0), 4)
+
+
+def test_fit_with_a_value_not_finite_is_not_written(tmp_path):
+    with pytest.raises(BenchError):
+        model.write_fit(tmp_path / "fit.txt", round_fit(kf_rel=float("nan")))
