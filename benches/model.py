@@ -20,7 +20,7 @@ MODULI = list(range(13, 20))
 CENTRE = 1024
 SIGMA = 0.3e-12  # detector jitter that the rows are judged at
 SIGMAS = (0.3e-12, 0.5e-12, 1.0e-12)
-SEED = 7
+SEED = int(__import__("os").environ.get("MODEL_SEED", "7"))
 
 # RING WINDOWS
 # vring settles with a time constant near 1 ns after a DAC or vfine step, so those windows skip
@@ -56,7 +56,7 @@ FEED_RUN = 4e-6
 
 # DIVIDER
 DIVIDER_FREQUENCY = 4.0e9
-DIVIDER_STEPS = 25  # time points a ck cycle; counts and the high time need no finer
+DIVIDER_STEPS = 20  # time points a ck cycle; counts and the high time need no finer
 
 # LANE, UNTIL ITS CHARACTERISTICS ARE MEASURED ON TRANSISTORS
 LANE_NOMINAL = dict(lane_duty=0.5, lane_dcc_step=0.0025, duty_trip0=0.5, duty_trip1=0.5,
@@ -68,6 +68,7 @@ PM_SETTLE = 400
 PM_SKIP = 128
 PM_LENGTH = 1024
 PM_BINS = (2, 4, 8, 12, 16, 20, 25, 33, 49, 66, 98)  # fm = bin / PM_LENGTH * fref, 0.49 to 24 MHz
+TRACKING = (5, 6, 7, 8)  # lock, duty and delay trim, done
 SIGMA_MODULI = (13,)  # where the other jitter values are run, the highest beta over alpha squared
 PM_AMPLITUDE = 0.5  # of sigma, inside the detector's linear range
 LOGIC_DELAY = 100e-12
@@ -459,6 +460,7 @@ def divider_duties(setup):
     starts, windows, time = [], [], cycle / 4 + divider.START_CYCLES * cycle
     for modulus in MODULI:
         starts.append(time if windows else 0.0)
+        # one period to take the new modulus, then two whole periods
         end = time + (3 * modulus + 2) * cycle
         windows.append((modulus, time + (modulus + 1) * cycle, end))
         time = end
@@ -532,21 +534,24 @@ def fit_corner(setup):
     feed = feed_run(setup)
     duties = divider_duties(setup)
 
+    # The charge slope of the skew run exceeds the pump's DC current (switching charge), so every
+    # N's currents are scaled to it.
+    pump = pumps[DETECTOR_MODULUS]
+    dynamic = detectors["slope"] / (0.5 * (pump["up"] + pump["dn"]))
     # The model's PFD sets up late by this much, so that its zero of net charge falls where the
     # transistor pump's does, reset pulse and current mismatch included.
-    pump = pumps[DETECTOR_MODULUS]
     skew = detectors["zero"] + detectors["reset"] * (pump["up"] - pump["dn"]) / pump["up"]
     lsb = centre["f"] * (relative[CENTRE + 64] - relative[CENTRE - 64]) / 128
     # the feed's current reaches vring like the DAC's, which sinks it, so one slope serves both
     fit = dict(band_hz=table, dac_rel=list(relative), kf_rel=kf_rel, rp=rp, cp2=cp2,
-               i_up={m: pumps[m]["up"] for m in MODULI}, i_dn={m: pumps[m]["dn"] for m in MODULI},
+               i_up={m: pumps[m]["up"] * dynamic for m in MODULI}, i_dn={m: pumps[m]["dn"] * dynamic for m in MODULI},
                vcm_shift={m: pumps[m]["vcm_shift"] for m in MODULI}, div_duty=duties,
                t_reset=detectors["reset"], pfd_skew=skew, bb_offset=detectors["threshold"],
                bb_dead=0.0,
                feed_release=-slope * feed["release"] / centre["f"], feed_final=-slope * feed["final"] / centre["f"],
                feed_tau=feed["tau"], **LANE_NOMINAL)
     report = dict(band_error=band_error, feed_offset=release, lsb_hz=lsb,
-                  detectors=detectors, centre=centre, pumps=pumps, feed=feed)
+                  detectors=detectors, centre=centre, pumps=pumps, feed=feed, dynamic=dynamic)
     return fit, report
 
 
@@ -621,12 +626,24 @@ def lock_time(states, reset):
 
 
 def warm_state(fit, modulus):
-    """Band the search keeps for N and the DAC code that puts the ring on target with the pump on."""
+    """Band the search keeps for N, and the DAC code with fraction that puts the ring on target in lock.
+
+    In lock the detector holds div at its threshold, where the pump still leaves a net charge each
+    cycle; the DAC carries the ring's offset from that charge, from the enabled pump's vcm shift and from
+    the settled feed filter."""
     target = modulus * F_REF
     band = min(range(32), key=lambda one: abs(math.log(fit["band_hz"][one] / target)))
-    offset = fit["kf_rel"] * fit["vcm_shift"][modulus]
-    errors = [abs(fit["band_hz"][band] * (1 + rel + offset) / target - 1) for rel in fit["dac_rel"]]
-    return dict(band=band, code=int(np.argmin(errors)), gear=3)
+    up, dn, reset = fit["i_up"][modulus], fit["i_dn"][modulus], fit["t_reset"]
+    lag = fit["bb_offset"] - fit["pfd_skew"]
+    charge = up * (lag + reset) - dn * reset if lag >= 0 else up * reset - dn * (reset - lag)
+    offset = fit["kf_rel"] * (fit["vcm_shift"][modulus] + charge * fit["rp"] / T_REF) + fit["feed_final"]
+    needed = target / fit["band_hz"][band] - 1 - offset
+    relative = np.asarray(fit["dac_rel"], float)
+    index = int(np.clip(np.searchsorted(relative, needed) - 1, 0, 2046))
+    share = (needed - relative[index]) / (relative[index + 1] - relative[index])
+    if not 0 <= share <= 1:
+        raise MeasureError(f"N = {modulus} needs a DAC code beyond the range at band {band}")
+    return dict(band=band, code=index, fraction=float(share), gear=3)
 
 
 def modulation_plan(sigma):
@@ -654,7 +671,8 @@ def transfer(refs, divs, start, bin_, length=PM_LENGTH, skip=PM_SKIP):
     grid = k * T_REF + T_REF / 2
     reference = refs[k] - grid
     output = reference + measure.edge_errors(refs[k], divs)
-    tone = np.exp(-2j * math.pi * bin_ * (k - start) / length)
+    # a Hann window keeps the slow wander of the bang-bang path out of the bin
+    tone = np.exp(-2j * math.pi * bin_ * (k - start) / length) * np.hanning(length + 1)[:-1]
     projection = []
     for phase in (reference, output):
         phase = phase - np.polyval(np.polyfit(k - first, phase, 1), k - first)
@@ -698,16 +716,24 @@ def response(setup, fit_path, fit, modulus, sigma):
     plan_path = setup.dir / f"pm_n{modulus}.plan"
     plan_path.write_text(plan)
     run = run_model(setup, program, fit_path, f"pm_n{modulus}_{sigma * 1e15:.0f}fs", cycles, sigma,
-                    [f"+pm={plan_path}", "+edges_only", "+reset=0.1e-9"])
+                    [f"+pm={plan_path}", "+reset=0.1e-9", f"+fraction0={warm['fraction']:.6f}", "+feed_settled",
+                     f"+phase0={fit['bb_offset']:.6e}"])
+    # the pump must act and the accumulator track over every measured cycle
+    measured = PM_SETTLE * T_REF
+    left = [state for state in run["states"] if state["t"] > measured and state["state"] not in TRACKING]
+    if left:
+        raise BenchError(f"N = {modulus}, sigma {sigma * 1e12:.2f} ps: the loop left tracking at "
+                         f"{left[0]['t'] * 1e6:.3f} us (state {left[0]['state']}) during the modulated run")
     points = [(bin_ / PM_LENGTH * F_REF, transfer(run["refs"], run["divs"], start, bin_)) for start, bin_ in segments]
     frequencies = [f for f, _ in points]
     gains = [20 * math.log10(abs(h)) for _, h in points]
     return frequencies, gains, run["end"]
 
 
-def cold_start(setup, fit_path, modulus):
+def cold_start(setup, fit_path, modulus, sigma=SIGMA):
     program = compile_model(setup, f"cold_n{modulus}", modulus)
-    return run_model(setup, program, fit_path, f"cold_n{modulus}", LOCK_CYCLES, SIGMA, [f"+reset={RESET_RELEASE:.6e}"])
+    return run_model(setup, program, fit_path, f"cold_n{modulus}_{sigma * 1e15:.0f}fs", LOCK_CYCLES, sigma,
+                     [f"+reset={RESET_RELEASE:.6e}"])
 
 
 def trajectory(setup, fit_path, state, cycles, sigma=0.0):
@@ -752,6 +778,7 @@ def print_fit(fit, report):
         figure(f"fit_div_duty_pct_n{modulus}", fit["div_duty"][modulus] * 100)
         figure(f"fit_alpha_n{modulus}", fit["kf_rel"] * 0.5 * (up + dn) * fit["rp"])
     detectors = report["detectors"]
+    figure("fit_pump_dynamic_ratio", report["dynamic"])
     figure("fit_pfd_zero_ps", detectors["zero"] * 1e12)
     figure("fit_pfd_reset_ps", detectors["reset"] * 1e12)
     figure("fit_bb_threshold_ps", detectors["threshold"] * 1e12)
@@ -794,6 +821,12 @@ def main():
                   f"fail {int(state['fail'])}, band {state['band']}, dac {state['dac']}")
         if locks[modulus] is None:
             failed.append(modulus)
+        for sigma in SIGMAS[1:]:
+            other = cold_start(setup, fit_path, modulus, sigma)
+            time = lock_time(other["states"], RESET_RELEASE)
+            held = not (other["end"]["order"] or other["end"]["frozen"] or other["end"]["lock"])
+            text = "none" if time is None or not held else f"{time * 1e6:.3f} us"
+            print(f"model_n{modulus}_s{sigma * 1e15:.0f}fs: lock {text}")
         for sigma in SIGMAS if modulus in SIGMA_MODULI else SIGMAS[:1]:
             frequencies, gains, end = response(setup, fit_path, fit, modulus, sigma)
             bw, peak = bandwidth(frequencies, gains), peaking(gains)

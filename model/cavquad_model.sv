@@ -46,6 +46,7 @@ module cavquad_model #(
   int  cycles;
   int  seed;
   bit  trace_states;
+  bit  feed_settled;        // the feed filter settled long ago, as in a loop that has run locked
 
   // reference phase modulation, one segment a line: first cycle, frequency, amplitude
   int  pm_count;
@@ -279,7 +280,9 @@ module cavquad_model #(
     real elapsed;
     f_band = band_hz[band];
     feed   = 0.0;
-    if (running) begin
+    if (running && feed_settled) begin
+      feed = feed_final;
+    end else if (running) begin
       elapsed = now - t_settle_fall;
       feed    = feed_release * $exp(-elapsed / feed_tau) + feed_final * (1.0 - $exp(-elapsed / feed_tau));
     end
@@ -421,6 +424,7 @@ module cavquad_model #(
     if (!$value$plusargs("step=%f", step_size)) step_size = 0.0;
     if (!$value$plusargs("step_cycle=%d", step_cycle)) step_cycle = 1 << 30;
     trace_states = !$test$plusargs("edges_only");
+    feed_settled = $test$plusargs("feed_settled");
     ratio = N0;
     if (ratio < 13 || ratio > 19) $fatal(1, "model: N = %0d is outside 13 to 19", ratio);
 

@@ -301,3 +301,22 @@ def test_garbled_fit_stops_the_model(tmp_path):
 def test_fit_with_a_value_not_finite_is_not_written(tmp_path):
     with pytest.raises(BenchError):
         model.write_fit(tmp_path / "fit.txt", round_fit(kf_rel=float("nan")))
+
+
+def test_warm_state_puts_the_ring_on_target():
+    fit = round_fit()
+    warm = model.warm_state(fit, 16)
+    code = warm["code"] + warm["fraction"]
+    assert 6.2e9 * 0.965 ** warm["band"] * (1 + (code - 1024) * 6.84e-5) == pytest.approx(4.0e9, rel=1e-9)
+
+
+def test_warm_state_takes_the_pump_charge_at_the_detector_threshold():
+    # div held 2 ps behind the PFD's zero leaves +Icp 2 ps a cycle, which the DAC must take back
+    lagging = round_fit() | dict(bb_offset=2e-12)
+    leading = round_fit() | dict(bb_offset=-2e-12)
+    centre = model.warm_state(round_fit(), 16)
+    shift = 0.5 * 160e-6 * 2e-12 * 1600 / T / 6.84e-5
+    for fit, sign in ((lagging, -1), (leading, 1)):
+        warm = model.warm_state(fit, 16)
+        moved = warm["code"] + warm["fraction"] - centre["code"] - centre["fraction"]
+        assert moved == pytest.approx(sign * shift, rel=1e-3)
