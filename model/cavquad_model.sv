@@ -14,6 +14,7 @@ module cavquad_model #(
   localparam real NEVER   = 1.0;        // s, beyond any run
   localparam real T_LOGIC = 100.0e-12;  // clk to the logic's outputs at the analog blocks
   localparam real T_LANE  = 200.0e-12;  // cmp_ck to the lane's decisions
+  localparam int  FRACTION_CYCLE = 3;   // reference cycles from a warm reset to the accumulator's release
 
   // FITTED PARAMETERS
   real band_hz [0:31];      // ring at the DAC centre, vfine at vcm, pump idle
@@ -471,12 +472,6 @@ module cavquad_model #(
       if (!rst_done && now >= t_rst) begin
         rst_n = 1'b1;
         rst_done = 1'b1;
-        // The accumulator's fraction has no parameter, so a warm start sets it directly.
-        if (WARM && fraction0 > 0.0) begin
-          force u_logic.u_integral.acc = {DAC0, 8'($rtoi(fraction0 * 256.0))};
-          #0.001;
-          release u_logic.u_integral.acc;
-        end
       end
 
       // divider edges
@@ -517,6 +512,13 @@ module cavquad_model #(
 
       // logic outputs reach the analog blocks, and the detector's decision reaches the logic
       if (now >= t_logic) begin
+        // The accumulator's fraction has no parameter, so a warm start sets it directly, once the
+        // reset synchroniser has let go of the accumulator.
+        if (WARM && fraction0 > 0.0 && k == FRACTION_CYCLE) begin
+          force u_logic.u_integral.acc = {u_logic.u_integral.acc[18:8], 8'($rtoi(fraction0 * 256.0))};
+          #0.001;
+          release u_logic.u_integral.acc;
+        end
         early = detector();
         check_codes();
         if (running && settle) running = 1'b0;
