@@ -67,7 +67,7 @@ LOCK_CYCLES = 2000  # 8 us
 PM_SETTLE = 400
 PM_SKIP = 128
 PM_LENGTH = 1024
-PM_BINS = (2, 4, 8, 12, 16, 20, 25, 33, 49, 66, 98)  # fm = bin / PM_LENGTH * fref, 0.49 to 24 MHz
+PM_BINS = (2, 3, 4, 6, 8, 10, 12, 16, 20, 25, 33, 49, 66, 98)  # fm = bin / PM_LENGTH * fref, 0.49 to 24 MHz
 TRACKING = (5, 6, 7, 8)  # lock, duty and delay trim, done
 SIGMA_MODULI = (13,)  # where the other jitter values are run, the highest beta over alpha squared
 PM_AMPLITUDE = 0.5  # of sigma, inside the detector's linear range
@@ -821,7 +821,7 @@ def main():
                   f"fail {int(state['fail'])}, band {state['band']}, dac {state['dac']}")
         if locks[modulus] is None:
             failed.append(modulus)
-        for sigma in SIGMAS[1:]:
+        for sigma in SIGMAS[1:] if modulus in SIGMA_MODULI else ():
             other = cold_start(setup, fit_path, modulus, sigma)
             time = lock_time(other["states"], RESET_RELEASE)
             held = not (other["end"]["order"] or other["end"]["frozen"] or other["end"]["lock"])
@@ -845,8 +845,10 @@ def main():
     figure("bw_mhz_max", max(bandwidths.values()) / 1e6)
     figure("peaking_db", max(peaks.values()))
     if failed:
-        print(f"model: no held lock with calibration done and no cal_fail within {LOCK_CYCLES * T_REF * 1e6:.0f} us at "
-              f"N = {', '.join(map(str, failed))}; lock_us is given as that run length", file=sys.stderr)
+        text = (f"model: no held lock with calibration done and no cal_fail within {LOCK_CYCLES * T_REF * 1e6:.0f} us at "
+                f"N = {', '.join(map(str, failed))}; lock_us is given as that run length")
+        print(text)
+        print(text, file=sys.stderr)
         figure("lock_us", LOCK_CYCLES * T_REF * 1e6)
     else:
         figure("lock_us", max(locks.values()) * 1e6)

@@ -204,3 +204,30 @@ specification's two-run form.
 - **Quadrature pair of the divided phase.** Integrating cos and sin of the divided phase made its error depend
   on the step. Fix: the model integrates the phase in cycles, whose rate changes slowly, and takes the div
   waveform from its sine and cosine.
+
+## Real-number model
+
+- **Divider edges went missing.** The divided phase could reach an edge's phase at another event of the same
+  instant (a PFD set), and the next edge was then taken one period later. Fix: the model keeps the next
+  edge's phase as a count instead of deriving it from the phase.
+- **Ring windows read before vring settled.** vring settles with a time constant near 1 ns after a DAC or vfine
+  step, so 0.4 ns skips gave a DAC transfer 1.2% off its own fit and Kf of 3.06 GHz/V instead of 1.73 (tt).
+  Fix: 2.5 ns after a vfine step and 3.5 ns after a DAC step; the bands are measured at one code and scaled.
+- **Warm starts left lock.** A warm start took the feed filter as just released, and its settling (-0.42% at
+  tt over 1.2 us) drove the detector one-sided until lol. The accumulator's fraction was also set while the
+  reset synchroniser still held it, which left 2.6 ps of static error at N = 13. Fix: the modulated runs start
+  on the settled feed, and the fraction is set three cycles after reset.
+- **Noisy jitter transfer.** A plain projection over 1024 cycles let the bang-bang path's slow wander into the
+  bin, and the peaking at tt, N = 16 read 0.8 to 1.5 dB over three seeds. Fix: a Hann window (1.0 to 1.25 dB).
+- **Icarus is slow with real arithmetic** (about 45 us an event, 0.45 ms a reference cycle). Fix: the edge
+  is solved only when it falls before the next other event, and the detector's decision is taken at the
+  logic's event; the jitter transfer uses 1024 cycles a frequency.
+- **Open: no held lock from a cold start at tt and ss.** Acquisition ends on four reversals of the decisions,
+  which the proportional path's phase ringing gives while the ring is still about 24 LSB off (tt, N = 16), and
+  32 cycles each of 1/2 and 1/16 LSB leave about 6 LSB, about -16 ps at the detector, for the tracking gear.
+  The one-sided rule then fires near 3.0 us at every N, for 0.3 and 1 ps of detector jitter. The feed
+  filter's settling after release (-0.42% at tt, -0.71% at ss, over 1.2 to 1.6 us) moves the ring about six
+  times faster than the tracking gear can follow and adds to it. Without that settling only N = 19 locks
+  (3.27 us); a dwell of 64 cycles adds N = 16 and 18.
+- **Open: peaking at ss.** Kf at ss is 0.61 GHz/V, so alpha falls to 0.044 at N = 13 against the same integral
+  step, and the model gives 4.4 dB of peaking at 0.3 ps of detector jitter (1.9 dB at 0.5 and 1 ps).

@@ -1,0 +1,50 @@
+# Real-number model
+
+The model in `cavquad_model.sv` closes the PLL and the lane's calibration around the unchanged logic (`cavquad_logic` from `rtl/`). It is event driven: the reference edges, the PFD's and the pump's transitions, the logic's clock edges and the divider's edges are the only instants at which anything is computed, and between them the state is integrated exactly. It runs in Icarus (`iverilog -g2012`), which handles its real variables, plusargs and file reads; the bench `benches/model.py` builds it once for each run, because the logic's start values (`N0`, `WARM`, `BAND0`, `DAC0`, `GEAR0`) are parameters.
+
+## Equations
+
+The ring runs at
+
+    f = f_band(band) (1 + dac_rel(dac) + kf_rel (v + vcm_shift(N) if the pump is on) + feed(t))
+
+where v = vfine - vcm is the state of Rp with Cp2 across it, driven by the pump current i:
+
+    Cp2 dv/dt = i - v / Rp,   i = I_up(N) up - I_dn(N) dn
+
+Between events i is constant, so v and the divided phase theta (in div periods, integer at div's rising edge) are integrated in closed form, and the next div edge is found by Newton's method on theta. div is high for div_duty(N) of a period.
+
+- The PFD sets up at the reference edge plus pfd_skew and dn at div's rising edge, and clears both t_reset after both are set.
+- The bang-bang detector samples div at the reference edge plus bb_offset plus Gaussian jitter of sigma (fixed seed), and reports early when div is high there. A narrow div pulse therefore steers acquisition the wrong way once div leads by more than its high time.
+- feed(t) is the ring's relative frequency error from its feed filter after `settle` falls: feed_release e^(-t/tau) + feed_final (1 - e^(-t/tau)). Warm starts take the settled value.
+- The ring is held, with no div edges, while `settle` is high.
+- The lane's duty at the interpolator is lane_duty + lane_dcc_step dcc, and its delay-line angle is lane_theta0 + lane_theta_step dly. The duty detector trips at duty_trip0 (chop low) and duty_trip1 (chop high, inputs swapped), and the quadrature detector at quad_trip. The four outputs are spaced 180 d + r, 90, 180 (1 - d) - r and 90 degrees, with r = theta_leak (theta - 90).
+
+## Parameters
+
+Every parameter is measured at the bench's corner, except the lane's, which are nominal until the lane's transistor characteristics are available. The fit file holds one `name index value` line for each entry, and the model stops if one is missing or unknown.
+
+| Entry | Source |
+|---|---|
+| band_hz | free run of the ring (vco, idac, outbuf, bias) at six bands that fix each bank's capacitance and four checks, fitted as 1/f linear in the band bits |
+| dac_rel | DAC sink currents from operating points at both sides of every multiple of 32 codes, mapped to frequency by a quadratic through free runs at codes 512, 1024 and 1536 |
+| kf_rel | free runs with vfine at vcm +-10 mV |
+| rp, cp2 | admittance of the pump's output with the pump idle, at 1 MHz and 1 GHz |
+| i_up, i_dn, vcm_shift | operating points of the pump at icp = N, scaled by the charge slope of the skew run |
+| t_reset, pfd_skew, bb_offset | PFD, pump and bang-bang detector on transistors, driven with div at nine skews from the reference |
+| bb_dead | 0: the skew run resolves the detector to its 1 ps step only |
+| div_duty | the transistor divider driven at 4 GHz, one settled period at each N |
+| feed_release, feed_final, feed_tau | bias, ring feed and DAC from power-up with the ring stopped (vring held at 0 V), through the bias wait and 4 us beyond |
+| lane entries | nominal: duty 50%, 0.25% a dcc step, trips at 50%, theta from 75 to 105 degrees, quad trip at 90 degrees, residue over 6 |
+
+## Runs
+
+- Cold start at each N: reset released 10 ns after power-up, 8 us. lock_us is the time from reset release to lock with cal_done, without cal_fail and with lock held to the end.
+- Jitter transfer at each N: a warm start in the tracking gear at the code that puts the ring on target at the detector's threshold, then the reference phase modulated at 14 frequencies from 0.49 to 24 MHz, one after another, with an amplitude of half the detector's sigma. The gain at each frequency is div's phase over the reference's, projected with a Hann window over 1024 cycles. bw_mhz is the first -3 dB crossing, peaking_db the largest gain.
+- The jitter at the detector is an assumption until the noise budget gives it: 0.3 ps rms, the lower bound that the tracking step was sized for, since a smaller sigma raises the bang-bang gain and the peaking. N = 13 is also run at 0.5 and 1.0 ps, for lock and for the jitter transfer.
+
+Assertions count phase-order violations, codes that move after cal_done, and losses of lock once declared. A cold start with any of them counts as not locked.
+
+## Model against a transistor run
+
+`model.trajectory(setup, fit_path, state, cycles, sigma=0.0)` returns the error at the detector (div's rising edge less the reference edge, s) in each reference cycle, for the model started in a given state: `modulus`, `band`, `code`, `fraction` (accumulator fraction, 0 to 1), `fine` (vfine - vcm, V), `error` (the first div edge after the first reference edge, s) and `gear` (3 tracks). The logic is released from reset at 0.1 ns, and the ring starts from the state that the band table was measured in, just released. The fit file comes from `model.fit_corner(setup)` and `model.write_fit(path, fit)`.
