@@ -57,6 +57,7 @@ FEED_RUN = 4e-6
 # DIVIDER
 DIVIDER_FREQUENCY = 4.0e9
 DIVIDER_STEPS = 20  # time points a ck cycle; counts and the high time need no finer
+DIVIDER_METHOD = "gear"  # trap stops with a time step too small on ck at ff
 
 # LANE, UNTIL ITS CHARACTERISTICS ARE MEASURED ON TRANSISTORS
 LANE_NOMINAL = dict(lane_duty=0.5, lane_dcc_step=0.0025, duty_trip0=0.5, duty_trip1=0.5,
@@ -454,7 +455,7 @@ def feed_fit(t, current, release, held):
 
 # DIVIDER HIGH TIME AT EVERY N
 
-def divider_duties(setup):
+def divider_duties(setup, steps=DIVIDER_STEPS, method=DIVIDER_METHOD):
     """div's duty at each N from one settled period each, driven by a clock at the ring's rate."""
     cycle = 1 / DIVIDER_FREQUENCY
     starts, windows, time = [], [], cycle / 4 + divider.START_CYCLES * cycle
@@ -468,8 +469,9 @@ def divider_duties(setup):
     text = divider.deck(setup, "divider", DIVIDER_FREQUENCY, MODULI, stop)
     text = re.sub(r"(?m)^Vn(\d) .*\n^Rn\1 .*$", "", text)
     text = text.replace("* MODULUS", "* MODULUS\n" + "\n".join(divider.controls(setup.vdd, starts, MODULI)))
-    step = cycle / DIVIDER_STEPS
+    step = cycle / steps
     text, replaced = re.subn(r"(?m)^tran \S+ (\S+) 0 \S+$", f"tran {step / 2:.3g} \\1 0 {step:.3g}", text)
+    text = text.replace("method=trap", f"method={method}")
     if replaced != 1 or text.count("Vn0 ") != 1:
         raise BenchError("the divider deck's modulus or transient lines were not found")
     run_ngspice(text, setup.dir / "divider.sp")
