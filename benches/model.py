@@ -471,9 +471,9 @@ def divider_duties(setup, steps=DIVIDER_STEPS, method=DIVIDER_METHOD):
     text = text.replace("* MODULUS", "* MODULUS\n" + "\n".join(divider.controls(setup.vdd, starts, MODULI)))
     step = cycle / steps
     text, replaced = re.subn(r"(?m)^tran \S+ (\S+) 0 \S+$", f"tran {step / 2:.3g} \\1 0 {step:.3g}", text)
+    if replaced != 1 or text.count("Vn0 ") != 1 or "method=trap" not in text:
+        raise BenchError("the divider deck's modulus, transient or options lines were not found")
     text = text.replace("method=trap", f"method={method}")
-    if replaced != 1 or text.count("Vn0 ") != 1:
-        raise BenchError("the divider deck's modulus or transient lines were not found")
     run_ngspice(text, setup.dir / "divider.sp")
     data = common.read_run(setup.dir / "divider.txt", stop)
     t, half = data["time"], setup.vdd / 2
