@@ -648,8 +648,8 @@ def warm_state(fit, modulus):
     return dict(band=band, code=index, fraction=float(share), gear=3)
 
 
-def modulation_plan(sigma):
-    amplitude = PM_AMPLITUDE * sigma
+def modulation_plan(sigma, sign=1):
+    amplitude = sign * PM_AMPLITUDE * sigma
     lines, start = [], PM_SETTLE
     segments = []
     for bin_ in PM_BINS:
@@ -659,21 +659,30 @@ def modulation_plan(sigma):
     return "\n".join(lines) + "\n", segments, start
 
 
-def transfer(refs, divs, start, bin_, length=PM_LENGTH, skip=PM_SKIP):
+def transfer(refs, divs, start, bin_, opposite=None, length=PM_LENGTH, skip=PM_SKIP):
     """Jitter transfer at one modulation bin: div's phase over the reference's, complex.
 
     refs: reference edges with cycle k at index k; the modulation of segment start is
-    sin(2 pi bin (k - start) / length). Both phases are taken against the ideal grid, less a straight
-    line, and projected on the modulation over a whole number of its periods."""
-    refs, divs = np.asarray(refs, float), np.asarray(divs, float)
+    sin(2 pi bin (k - start) / length). opposite: (refs, divs) of a run with the same seed and the
+    modulation's sign reversed, whose phases are subtracted first, so that the loop's own wander, common
+    to both, drops out. The phases are taken against the ideal grid, less a straight line, and projected
+    on the modulation with a Hann window over a whole number of its periods."""
     first = start + skip
-    if refs.size < first + length:
-        raise MeasureError(f"the run holds {refs.size} reference cycles, not the {first + length} needed")
     k = np.arange(first, first + length)
     grid = k * T_REF + T_REF / 2
-    reference = refs[k] - grid
-    output = reference + measure.edge_errors(refs[k], divs)
-    # a Hann window keeps the slow wander of the bang-bang path out of the bin
+
+    def phases(refs, divs):
+        refs, divs = np.asarray(refs, float), np.asarray(divs, float)
+        if refs.size < first + length:
+            raise MeasureError(f"the run holds {refs.size} reference cycles, not the {first + length} needed")
+        reference = refs[k] - grid
+        return reference, reference + measure.edge_errors(refs[k], divs)
+
+    reference, output = phases(refs, divs)
+    if opposite is not None:
+        other = phases(*opposite)
+        reference, output = reference - other[0], output - other[1]
+    # the window keeps the bang-bang path's slow wander out of the bin
     tone = np.exp(-2j * math.pi * bin_ * (k - start) / length) * np.hanning(length + 1)[:-1]
     projection = []
     for phase in (reference, output):
@@ -711,25 +720,32 @@ def peaking(gains_db):
 
 
 def response(setup, fit_path, fit, modulus, sigma):
-    """Jitter transfer of the model started in lock at N, with the reference phase modulated."""
+    """Jitter transfer of the model started in lock at N, from two runs with the reference phase
+    modulated in opposite senses and one seed."""
     warm = warm_state(fit, modulus)
     program = compile_model(setup, f"pm_n{modulus}", modulus, warm)
-    plan, segments, cycles = modulation_plan(sigma)
-    plan_path = setup.dir / f"pm_n{modulus}.plan"
-    plan_path.write_text(plan)
-    run = run_model(setup, program, fit_path, f"pm_n{modulus}_{sigma * 1e15:.0f}fs", cycles, sigma,
-                    [f"+pm={plan_path}", "+reset=0.1e-9", f"+fraction0={warm['fraction']:.6f}", "+feed_settled",
-                     f"+phase0={fit['bb_offset']:.6e}"])
-    # the pump must act and the accumulator track over every measured cycle
-    measured = PM_SETTLE * T_REF
-    left = [state for state in run["states"] if state["t"] > measured and state["state"] not in TRACKING]
-    if left:
-        raise BenchError(f"N = {modulus}, sigma {sigma * 1e12:.2f} ps: the loop left tracking at "
-                         f"{left[0]['t'] * 1e6:.3f} us (state {left[0]['state']}) during the modulated run")
-    points = [(bin_ / PM_LENGTH * F_REF, transfer(run["refs"], run["divs"], start, bin_)) for start, bin_ in segments]
+    runs = []
+    for sign in (1, -1):
+        plan, segments, cycles = modulation_plan(sigma, sign)
+        name = f"pm_n{modulus}_{sigma * 1e15:.0f}fs_{'plus' if sign > 0 else 'minus'}"
+        plan_path = setup.dir / f"{name}.plan"
+        plan_path.write_text(plan)
+        run = run_model(setup, program, fit_path, name, cycles, sigma,
+                        [f"+pm={plan_path}", "+reset=0.1e-9", f"+fraction0={warm['fraction']:.6f}", "+feed_settled",
+                         f"+phase0={fit['bb_offset']:.6e}"])
+        # the pump must act and the accumulator track over every measured cycle
+        left = [state for state in run["states"] if state["t"] > PM_SETTLE * T_REF and state["state"] not in TRACKING]
+        if left:
+            raise BenchError(f"N = {modulus}, sigma {sigma * 1e12:.2f} ps: the loop left tracking at "
+                             f"{left[0]['t'] * 1e6:.3f} us (state {left[0]['state']}) during the modulated run")
+        runs.append(run)
+    points = [(bin_ / PM_LENGTH * F_REF, transfer(runs[0]["refs"], runs[0]["divs"], start, bin_,
+                                                    (runs[1]["refs"], runs[1]["divs"])))
+              for start, bin_ in segments]
     frequencies = [f for f, _ in points]
     gains = [20 * math.log10(abs(h)) for _, h in points]
-    return frequencies, gains, run["end"]
+    end = {key: runs[0]["end"][key] + runs[1]["end"][key] for key in ("order", "frozen", "lock")}
+    return frequencies, gains, end
 
 
 def cold_start(setup, fit_path, modulus, sigma=SIGMA):

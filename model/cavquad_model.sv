@@ -515,7 +515,7 @@ module cavquad_model #(
         // The accumulator's fraction has no parameter, so a warm start sets it directly, once the
         // reset synchroniser has let go of the accumulator.
         if (WARM && fraction0 > 0.0 && k == FRACTION_CYCLE) begin
-          force u_logic.u_integral.acc = {u_logic.u_integral.acc[18:8], 8'($rtoi(fraction0 * 256.0))};
+          force u_logic.u_integral.acc = {DAC0, 8'($rtoi(fraction0 * 256.0))};
           #0.001;
           release u_logic.u_integral.acc;
         end

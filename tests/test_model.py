@@ -320,3 +320,15 @@ def test_warm_state_takes_the_pump_charge_at_the_detector_threshold():
         warm = model.warm_state(fit, 16)
         moved = warm["code"] + warm["fraction"] - centre["code"] - centre["fraction"]
         assert moved == pytest.approx(sign * shift, rel=1e-3)
+
+
+def test_transfer_of_a_pair_drops_what_both_runs_share():
+    start, bin_ = 100, 16
+    k = np.arange(start + model.PM_SKIP + model.PM_LENGTH + 10)
+    grid = k * T + T / 2
+    tone = 1e-12 * np.sin(2 * math.pi * bin_ * (k - start) / model.PM_LENGTH) * (k >= start)
+    wander = 2e-12 * np.cos(2 * math.pi * bin_ * (k - start) / model.PM_LENGTH + 0.3)
+    plus = (grid + tone, grid + 0.5 * tone + wander)
+    minus = (grid - tone, grid - 0.5 * tone + wander)
+    assert abs(model.transfer(*plus, start, bin_, minus)) == pytest.approx(0.5, rel=1e-3)
+    assert abs(model.transfer(*plus, start, bin_)) > 1.5

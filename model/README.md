@@ -40,7 +40,7 @@ Every parameter is measured at the bench's corner, except the lane's, which are 
 ## Runs
 
 - Cold start at each N: reset released 10 ns after power-up, 8 us. lock_us is the time from reset release to lock with cal_done, without cal_fail and with lock held to the end.
-- Jitter transfer at each N: a warm start in the tracking gear at the code that puts the ring on target at the detector's threshold, then the reference phase modulated at 14 frequencies from 0.49 to 24 MHz, one after another, with an amplitude of half the detector's sigma. The gain at each frequency is div's phase over the reference's, projected with a Hann window over 1024 cycles. bw_mhz is the first -3 dB crossing, peaking_db the largest gain.
+- Jitter transfer at each N: a warm start in the tracking gear at the code that puts the ring on target at the detector's threshold, then the reference phase modulated at 14 frequencies from 0.49 to 24 MHz, one after another, with an amplitude of half the detector's sigma. Two runs with one seed and opposite modulation are subtracted, so that the loop's own wander drops out, and the gain at each frequency is div's phase over the reference's, projected with a Hann window over 1024 cycles. bw_mhz is the first -3 dB crossing, peaking_db the largest gain.
 - The jitter at the detector is an assumption until the noise budget gives it: 0.3 ps rms, the lower bound that the tracking step was sized for, since a smaller sigma raises the bang-bang gain and the peaking. N = 13 is also run at 0.5 and 1.0 ps, for lock and for the jitter transfer.
 
 Assertions count phase-order violations, codes that move after cal_done, and losses of lock once declared. A cold start with any of them counts as not locked.
