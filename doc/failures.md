@@ -217,7 +217,7 @@ specification's two-run form.
   tt over 1.2 us) drove the detector one-sided until lol. The accumulator's fraction was also set while the
   reset synchroniser still held it, which left 2.6 ps of static error at N = 13. Fix: the modulated runs start
   on the settled feed, and the fraction is set three cycles after reset.
-- **Noisy jitter transfer.** A plain projection over 1024 cycles let the bang-bang path's slow wander into the
+- **Noisy jitter transfer, first step.** A plain projection over 1024 cycles let the bang-bang path's slow wander into the
   bin, and the peaking at tt, N = 16 read 0.8 to 1.5 dB over three seeds. Fix: a Hann window (1.0 to 1.25 dB).
 - **Icarus is slow with real arithmetic** (about 45 us an event, 0.45 ms a reference cycle). Fix: the edge
   is solved only when it falls before the next other event, and the detector's decision is taken at the
@@ -227,7 +227,11 @@ specification's two-run form.
   32 cycles each of 1/2 and 1/16 LSB leave about 6 LSB, about -16 ps at the detector, for the tracking gear.
   The one-sided rule then fires near 3.0 us at every N, for 0.3 and 1 ps of detector jitter. The feed
   filter's settling after release (-0.42% at tt, -0.71% at ss, over 1.2 to 1.6 us) moves the ring about six
-  times faster than the tracking gear can follow and adds to it. Without that settling only N = 19 locks
-  (3.27 us); a dwell of 64 cycles adds N = 16 and 18.
+  times faster than the tracking gear can follow and adds to it. In diagnostic model runs at tt without that
+  settling only N = 19 locks (3.27 us); a dwell of 64 cycles adds N = 16 and 18.
 - **Open: peaking at ss.** Kf at ss is 0.61 GHz/V, so alpha falls to 0.044 at N = 13 against the same integral
-  step, and the model gives 4.4 dB of peaking at 0.3 ps of detector jitter (1.9 dB at 0.5 and 1 ps).
+  step, and the model gives 5.3 dB of peaking at 0.3 ps of detector jitter (3.0 dB at 0.5 ps, 1.8 dB at 1 ps).
+  At tt the worst is 1.94 dB (N = 13).
+- **Noisy jitter transfer, second step.** Even windowed, one run per frequency moved the peaking by about
+  0.5 dB between seeds. Fix: two runs with one seed and opposite modulation, subtracted, so the loop's own
+  wander drops out.
