@@ -222,7 +222,7 @@ specification's two-run form.
 - **Icarus is slow with real arithmetic** (about 45 us an event, 0.45 ms a reference cycle). Fix: the edge
   is solved only when it falls before the next other event, and the detector's decision is taken at the
   logic's event; the jitter transfer uses 1024 cycles a frequency.
-- **Open: no held lock from a cold start at tt and ss.** Acquisition ends on four reversals of the decisions,
+- **Open: no held lock from a cold start at any corner.** Acquisition ends on four reversals of the decisions,
   which the proportional path's phase ringing gives while the ring is still about 24 LSB off (tt, N = 16), and
   32 cycles each of 1/2 and 1/16 LSB leave about 6 LSB, about -16 ps at the detector, for the tracking gear.
   The one-sided rule then fires near 3.0 us at every N, for 0.3 and 1 ps of detector jitter. The feed

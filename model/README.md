@@ -48,3 +48,15 @@ Assertions count phase-order violations, codes that move after cal_done, and los
 ## Model against a transistor run
 
 `model.trajectory(setup, fit_path, state, cycles, sigma=0.0)` returns the error at the detector (div's rising edge less the reference edge, s) in each reference cycle, for the model started in a given state: `modulus`, `band`, `code`, `fraction` (accumulator fraction, 0 to 1), `fine` (vfine - vcm, V), `error` (the first div edge after the first reference edge, s) and `gear` (3 tracks). The logic is released from reset at 0.1 ns, and the ring starts from the state that the band table was measured in, just released. The fit file comes from `model.fit_corner(setup)` and `model.write_fit(path, fit)`.
+
+## Results
+
+From `python3 benches/model.py --corner tt` and `--corner ss`, and `signoff sim signoff/cavquad.toml model --corner ff`, all on schematics, with the lane not fitted. The worst bandwidth is the one nearest either end of 2 to 12 MHz.
+
+| Corner | Kf (GHz/V) | alpha, N = 13 to 19 | bw_mhz, N = 13 to 19 | peaking_db, worst N | lock_us | cpu_s |
+|---|---|---|---|---|---|---|
+| tt | 1.73 | 0.092 to 0.133 | 4.76 to 6.50 | 1.94 (N = 13) | no lock in 8 us | 406 |
+| ss | 0.61 | 0.044 to 0.063 | 3.66 to 4.11 | 5.27 (N = 13) | no lock in 8 us | 411 |
+| ff | 2.90 | 0.133 to 0.194 | 6.58 to 9.49 | 1.35 (N = 13) | no lock in 8 us | 433 |
+
+At N = 13 with more detector jitter the peaking falls: 1.27 and 0.62 dB at tt, 3.05 and 1.79 dB at ss, 0.65 and 0.39 dB at ff, for 0.5 and 1 ps. No corner locks from a cold start at 0.3 ps: acquisition leaves the ring tens of LSB off, the gear-down cannot remove it within its dwell, and the one-sided rule sets lol near 3 us, which sends the sequencer back to a frequency count until the 4.5 us time-out sets cal_fail. At 1 ps only ff locks, at N = 13 (3.26 us).
