@@ -59,4 +59,4 @@ From `python3 benches/model.py --corner tt` and `--corner ss`, and `signoff sim 
 | ss | 0.61 | 0.044 to 0.063 | 3.66 to 4.11 | 5.27 (N = 13) | no lock in 8 us | 411 |
 | ff | 2.90 | 0.133 to 0.194 | 6.58 to 9.49 | 1.35 (N = 13) | no lock in 8 us | 433 |
 
-At N = 13 with more detector jitter the peaking falls: 1.27 and 0.62 dB at tt, 3.05 and 1.79 dB at ss, 0.65 and 0.39 dB at ff, for 0.5 and 1 ps. No corner locks from a cold start at 0.3 ps: acquisition leaves the ring tens of LSB off, the gear-down cannot remove it within its dwell, and the one-sided rule sets lol near 3 us, which sends the sequencer back to a frequency count until the 4.5 us time-out sets cal_fail. At 1 ps only ff locks, at N = 13 (3.26 us).
+At N = 13 with more detector jitter the peaking falls: 1.27 and 0.62 dB at tt, 3.05 and 1.79 dB at ss, 0.65 and 0.39 dB at ff, for 0.5 and 1 ps. No corner locks from a cold start at 0.3 ps: acquisition leaves the ring tens of LSB off, the gear-down cannot remove it within its dwell, and the one-sided rule sets lol near 3 us, which sends the sequencer back to a frequency count until the 4.5 us time-out sets cal_fail. At 1 ps, tried at N = 13 only, ff locks (3.26 us) and tt and ss do not.
