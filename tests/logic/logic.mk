@@ -4,10 +4,10 @@ LOGIC_BUILD ?= build/logic
 
 .PHONY: logic-sim logic-lint logic-synth logic-cosim
 
-logic-sim: $(LOGIC_RTL) $(LOGIC_WRAPPER) tests/logic/tb_logic.sv
+# the bench takes its warm starts from the model's fit, which benches/logic.py reads
+logic-sim: $(LOGIC_RTL) $(LOGIC_WRAPPER) tests/logic/tb_logic.sv model/cavquad_model.sv tests/cases/model_fit_tt.txt
 	mkdir -p $(LOGIC_BUILD)
-	iverilog -g2012 -s tb_logic -o $(LOGIC_BUILD)/tb_logic.vvp tests/logic/tb_logic.sv $(LOGIC_WRAPPER) $(LOGIC_RTL)
-	vvp -n $(LOGIC_BUILD)/tb_logic.vvp
+	SIGNOFF_DIR=$(LOGIC_BUILD) python3 benches/logic.py --only bench
 
 logic-lint: $(LOGIC_RTL) $(LOGIC_WRAPPER)
 	verilator --lint-only -Wall --top-module cavquad_logic $(LOGIC_RTL)

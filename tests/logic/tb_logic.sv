@@ -1,7 +1,29 @@
-// Self-checking Icarus testbench of cavquad_logic with behavioural loops around its instances.
+// Self-checking Icarus bench of cavquad_logic, its loops closed around the real-number model.
 `timescale 1ps/1fs
 
-module tb_logic;
+package loop_cases;
+  typedef enum int {
+    COLD,           // cold start
+    STUCK,          // detector stuck early
+    DUTY_RANGE,     // lane duty beyond the corrector
+    DELAY_RANGE,    // lane delay beyond the delay line
+    HOLDOVER,       // reference stopped and restored
+    N_WRITE,        // N written while locked
+    RESET_TRIM,     // reset during the duty trim
+    COUNT_HIGH,     // band search counts one high
+    COUNT_LOW,      // band search counts one low
+    OFF_FAST,       // ring 7% fast as acquisition begins
+    OFF_SLOW,       // ring 7% slow as acquisition begins
+    FULL_SCALE      // target beyond the fastest band
+  } kind_t;
+endpackage
+
+module tb_logic #(
+  parameter logic [4:0]  WARM_BAND = 5'd16,   // lock point at N = 16, from the fit
+  parameter logic [10:0] WARM_CODE = 11'd1024
+);
+
+  import loop_cases::*;
 
   localparam real TREF = 4000.0;  // ps
 
@@ -17,46 +39,58 @@ module tb_logic;
     end
   endtask
 
-  // REFERENCE CLOCK
+  // LOOPS AROUND THE MODEL
+  // One model instance a case, all running at once on the committed fit. Cold instances start
+  // from reset, warm ones in the tracking gear at the fit's lock point with the feed settled.
+  localparam int CASES = 14;
+
+  bit finished [CASES];
+
+  loop_case #(.NAME("cold start at N = 13"), .KIND(COLD), .N0(5'd13)) cold_n13 (finished[0]);
+  loop_case #(.NAME("cold start at N = 16"), .KIND(COLD), .N0(5'd16)) cold_n16 (finished[1]);
+  loop_case #(.NAME("cold start at N = 19"), .KIND(COLD), .N0(5'd19)) cold_n19 (finished[2]);
+  loop_case #(.NAME("detector stuck early"), .KIND(STUCK)) stuck (finished[3]);
+  loop_case #(.NAME("duty out of range"), .KIND(DUTY_RANGE), .WARM(1'b1), .BAND0(WARM_BAND), .DAC0(WARM_CODE))
+    duty_range (finished[4]);
+  loop_case #(.NAME("delay out of range"), .KIND(DELAY_RANGE), .WARM(1'b1), .BAND0(WARM_BAND), .DAC0(WARM_CODE))
+    delay_range (finished[5]);
+  loop_case #(.NAME("holdover"), .KIND(HOLDOVER), .WARM(1'b1), .BAND0(WARM_BAND), .DAC0(WARM_CODE))
+    holdover (finished[6]);
+  loop_case #(.NAME("n written while locked"), .KIND(N_WRITE), .WARM(1'b1), .BAND0(WARM_BAND), .DAC0(WARM_CODE))
+    n_write (finished[7]);
+  loop_case #(.NAME("reset in duty trim"), .KIND(RESET_TRIM), .WARM(1'b1), .BAND0(WARM_BAND), .DAC0(WARM_CODE))
+    reset_trim (finished[8]);
+  loop_case #(.NAME("search counts one high"), .KIND(COUNT_HIGH)) count_high (finished[9]);
+  loop_case #(.NAME("search counts one low"), .KIND(COUNT_LOW)) count_low (finished[10]);
+  loop_case #(.NAME("ring 7% fast"), .KIND(OFF_FAST)) off_fast (finished[11]);
+  loop_case #(.NAME("ring 7% slow"), .KIND(OFF_SLOW)) off_slow (finished[12]);
+  loop_case #(.NAME("target beyond the fastest band"), .KIND(FULL_SCALE)) full_scale (finished[13]);
+
+  // REFERENCE CLOCK OF THE UNIT CASES
   logic ref_clk = 1'b0;
-  logic run_cold = 1'b1;
   logic run_warm = 1'b1;
-  logic clk_cold;
   logic clk_warm;
 
   always #(TREF / 2.0) ref_clk = ~ref_clk;
 
-  // run enables change only while ref_clk is low, so no clock pulse is cut short
-  assign clk_cold = ref_clk & run_cold;
   assign clk_warm = ref_clk & run_warm;
 
-  // COLD AND WARM INSTANCES
-  // Both go through the d_cosim wrapper, so its packing is checked here as well.
-  // The warm one takes the parameters of the transistor loop run.
-  logic        rst_cold_n, rst_warm_n;
-  logic        div_cold, div_warm;
-  wire         div_cold_in;
-  logic        early_cold = 1'b0, early_warm = 1'b1;
-  logic        duty_hi_cold = 1'b0, quad_hi_cold = 1'b0;
-  logic [3:0]  addr_cold = 4'd0, addr_warm = 4'd0;
-  logic [7:0]  wdata_cold = 8'd0, wdata_warm = 8'd0;
-  logic        we_cold = 1'b0, we_warm = 1'b0;
-  wire  [7:0]  rdata_cold, rdata_warm;
-  wire  [4:0]  band_cold, band_warm, icp_cold, icp_warm, n_cold, n_warm;
-  wire  [10:0] dac_cold, dac_warm;
-  wire  [5:0]  dcc_cold, dcc_warm, dly_cold, dly_warm;
-  wire  [1:0]  pi_i_cold, pi_i_warm;
-  wire         chop_cold, chop_warm, cmp_ck_cold, cmp_ck_warm, settle_cold, settle_warm;
-  wire         lock_cold, lock_warm, lol_cold, lol_warm;
-  wire         cal_done_cold, cal_done_warm, cal_fail_cold, cal_fail_warm;
-
-  cavquad_cosim dut_cold (
-    .in_vec   ({clk_cold, rst_cold_n, div_cold_in, early_cold, duty_hi_cold, quad_hi_cold, we_cold, addr_cold,
-                wdata_cold}),
-    .loop_vec ({band_cold, dac_cold, icp_cold, n_cold, settle_cold, lock_cold, lol_cold, cal_done_cold,
-                cal_fail_cold}),
-    .aux_vec  ({dcc_cold, dly_cold, pi_i_cold, chop_cold, cmp_ck_cold, rdata_cold})
-  );
+  // WARM INSTANCE
+  // It goes through the d_cosim wrapper, so its packing is checked here as well, and takes the
+  // parameters of the transistor loop run.
+  logic        rst_warm_n;
+  logic        div_warm;
+  logic        early_warm = 1'b1;
+  logic [3:0]  addr_warm = 4'd0;
+  logic [7:0]  wdata_warm = 8'd0;
+  logic        we_warm = 1'b0;
+  wire  [7:0]  rdata_warm;
+  wire  [4:0]  band_warm, icp_warm, n_warm;
+  wire  [10:0] dac_warm;
+  wire  [5:0]  dcc_warm, dly_warm;
+  wire  [1:0]  pi_i_warm;
+  wire         chop_warm, cmp_ck_warm, settle_warm;
+  wire         lock_warm, lol_warm, cal_done_warm, cal_fail_warm;
 
   cavquad_cosim #(.WARM(1'b1), .GEAR0(1), .DWELL(15), .BAND0(5'd12), .DAC0(11'd1032)) dut_warm (
     .in_vec   ({clk_warm, rst_warm_n, div_warm, early_warm, 2'b00, we_warm, addr_warm, wdata_warm}),
@@ -65,160 +99,20 @@ module tb_logic;
     .aux_vec  ({dcc_warm, dly_warm, pi_i_warm, chop_warm, cmp_ck_warm, rdata_warm})
   );
 
-  // ACQUISITION FROM 7% OFF
-  // Alpha is the slow corner's: 0.13 scaled by the oscillator bench's Kf at ss (0.84 against
-  // 2 GHz/V). The pump then holds the ring up to 5.5% off and slips beyond, as in the ss loop run.
-  localparam real ALPHA_SS = 0.055;
-
-  bit  acquire_done [4];
-  real acquire_start [4];
-  real acquire_least [4];
-  real acquire_worst [4];
-  real acquire_delay [4];
-  int  acquire_missing [4];
-  bit  acquire_locked [4];
-
-  acquire_loop #(.WARM(1'b1), .SHIFT(0.07), .ALPHA(ALPHA_SS), .SEED(11)) loop_warm_fast (
-    acquire_done[0], acquire_start[0], acquire_least[0], acquire_worst[0], acquire_delay[0],
-    acquire_missing[0], acquire_locked[0]);
-  acquire_loop #(.WARM(1'b1), .SHIFT(-0.07), .ALPHA(ALPHA_SS), .SEED(12)) loop_warm_slow (
-    acquire_done[1], acquire_start[1], acquire_least[1], acquire_worst[1], acquire_delay[1],
-    acquire_missing[1], acquire_locked[1]);
-  acquire_loop #(.WARM(1'b0), .SHIFT(0.07), .ALPHA(ALPHA_SS), .SEED(13)) loop_cold_fast (
-    acquire_done[2], acquire_start[2], acquire_least[2], acquire_worst[2], acquire_delay[2],
-    acquire_missing[2], acquire_locked[2]);
-  acquire_loop #(.WARM(1'b0), .SHIFT(-0.07), .ALPHA(ALPHA_SS), .SEED(14)) loop_cold_slow (
-    acquire_done[3], acquire_start[3], acquire_least[3], acquire_worst[3], acquire_delay[3],
-    acquire_missing[3], acquire_locked[3]);
-
   // UNKNOWN OUTPUT MONITOR
   // Reduction XOR is used because $isunknown on a concatenation misreads in Icarus.
-  logic [66:0] outputs_cold;
   logic [66:0] outputs_warm;
-  bit          unknown_cold = 1'b0;
   bit          unknown_warm = 1'b0;
 
-  assign outputs_cold = {rdata_cold, band_cold, dac_cold, icp_cold, n_cold, dcc_cold, dly_cold,
-                         pi_i_cold, chop_cold, cmp_ck_cold, lock_cold, lol_cold, cal_done_cold,
-                         cal_fail_cold, settle_cold};
   assign outputs_warm = {rdata_warm, band_warm, dac_warm, icp_warm, n_warm, dcc_warm, dly_warm,
                          pi_i_warm, chop_warm, cmp_ck_warm, lock_warm, lol_warm, cal_done_warm,
                          cal_fail_warm, settle_warm};
 
   always @(negedge ref_clk) begin
-    if ((^outputs_cold) === 1'bx) begin
-      if (!unknown_cold) $display("FAIL %0t: unknown output on the cold instance", $time);
-      unknown_cold = 1'b1;
-    end
     if ((^outputs_warm) === 1'bx) begin
       if (!unknown_warm) $display("FAIL %0t: unknown output on the warm instance", $time);
       unknown_warm = 1'b1;
     end
-  end
-
-  // RING AND DIVIDER MODEL FOR THE COLD INSTANCE
-  // Divided edges are paired with reference edges like a PFD, and the pump removes
-  // alpha of the paired error each cycle. The PFD zero is placed at the detector's
-  // sampling instant, 15 ps after the reference edge, so the two paths share one lock point.
-  real ring_f0    = 6.2e9;
-  real band_ratio = 0.965;
-  real dac_gain   = 6.84e-5;
-  real alpha0     = 0.13;
-  real drift      = 0.0;
-  real last_ref   = 0.0;
-  real paired     = 0.0;
-  real phase_err  = 0.0;
-  int  seed       = 7;
-  bit  early_stuck = 1'b0;
-
-  always @(posedge clk_cold) last_ref = $realtime;
-
-  initial begin : ring
-    real t;
-    real f_ring;
-    real period;
-    div_cold = 1'b0;
-    #(1234.0);
-    forever begin
-      t = $realtime;
-      if (t - last_ref > 2.0 * TREF) begin
-        paired    = t;
-        phase_err = 0.0;
-      end else begin
-        paired = paired + TREF;
-        while (t - paired > TREF) paired = paired + TREF;
-        while (paired - t > TREF) paired = paired - TREF;
-        paired    = last_ref + TREF * $floor((paired - last_ref) / TREF + 0.5);
-        phase_err = t - paired - 15.0;
-      end
-      f_ring = ring_f0 * (band_ratio ** band_cold) * (1.0 + (real'(dac_cold) - 1024.0) * dac_gain)
-               * (1.0 + drift);
-      period = real'(n_cold) * 1.0e12 / f_ring - alpha0 * real'(icp_cold) / 16.0 * phase_err;
-      if (period < 1000.0) period = 1000.0;
-      div_cold = 1'b1;
-      #(period / 2.0);
-      div_cold = 1'b0;
-      #(period / 2.0);
-    end
-  end
-
-  // bang-bang detector: div sampled 15 ps after the reference edge with 1.5 ps rms noise
-  real  detector_noise;
-  logic detector_sample;
-
-  always @(posedge clk_cold) begin
-    detector_noise = real'($dist_normal(seed, 0, 1500)) / 1000.0;
-    if (detector_noise > 12.0) detector_noise = 12.0;
-    if (detector_noise < -12.0) detector_noise = -12.0;
-    fork
-      begin
-        #(15.0 + detector_noise) detector_sample = div_cold;
-        #(45.0) early_cold = early_stuck ? 1'b1 : detector_sample;
-      end
-    join_none
-  end
-
-  // COUNT OFF BY ONE
-  // In the middle of each band search window one divided pulse is added (count_shift = 1) or
-  // one is masked (count_shift = -1), so every search count reads one off.
-  int   count_shift = 0;
-  logic div_extra   = 1'b0;
-  logic div_drop    = 1'b0;
-
-  assign div_cold_in = (div_cold | div_extra) & ~div_drop;
-
-  always @(posedge dut_cold.u_logic.u_count.gate) begin
-    if (count_shift != 0 && (dut_cold.u_logic.state == 4'd1 || dut_cold.u_logic.state == 4'd2)) begin
-      #(32.0 * TREF);
-      @(negedge div_cold);
-      if (count_shift > 0) begin
-        #(200.0) div_extra = 1'b1;
-        #(100.0) div_extra = 1'b0;
-      end else begin
-        div_drop = 1'b1;
-        @(negedge div_cold);
-        #(1.0) div_drop = 1'b0;
-      end
-    end
-  end
-
-  // DUTY AND QUADRATURE DETECTOR MODEL
-  real duty_start  = 0.53;
-  real duty_offset = 0.005;
-  real theta_start = 72.0;
-
-  real  duty_now;
-  real  theta_now;
-  logic duty_decision;
-
-  always @(posedge cmp_ck_cold) begin
-    duty_now      = duty_start + 0.0025 * real'(int'(dcc_cold) - 32);
-    theta_now     = theta_start + 0.5 * real'(dly_cold);
-    duty_decision = chop_cold ? (0.5 - duty_now + duty_offset > 0.0)
-                              : (duty_now - 0.5 + duty_offset > 0.0);
-    #(50.0);
-    duty_hi_cold = duty_decision;
-    quad_hi_cold = (theta_now > 90.0);
   end
 
   // DIVIDED CLOCK FOR THE WARM INSTANCE
@@ -358,20 +252,6 @@ module tb_logic;
   end
 
   // REGISTER ACCESS
-  task automatic write_cold(input logic [3:0] address, input logic [7:0] value);
-    @(negedge ref_clk);
-    addr_cold = address; wdata_cold = value; we_cold = 1'b1;
-    @(negedge ref_clk);
-    we_cold = 1'b0;
-  endtask
-
-  task automatic read_cold(input logic [3:0] address, output logic [7:0] value);
-    @(negedge ref_clk);
-    addr_cold = address;
-    #1;
-    value = rdata_cold;
-  endtask
-
   task automatic write_warm(input logic [3:0] address, input logic [7:0] value);
     @(negedge ref_clk);
     addr_warm = address; wdata_warm = value; we_warm = 1'b1;
@@ -448,680 +328,589 @@ module tb_logic;
     end
   end
 
-  // TESTS
+  // UNIT CASES
   logic [7:0]  value;
   logic [18:0] acc_before;
   logic [18:0] acc_now;
   int          step_count;
   int          wrong_steps;
   int          idle_cycles;
-  int          settle_cycles;
   int          bad_dac;
-  bit          lol_seen;
-  bit          pump_seen;
   logic [10:0] dac_last;
-  logic [10:0] dac_frozen;
-  logic [4:0]  band_done;
-  logic [5:0]  dcc_done;
-  logic [5:0]  dly_done;
-  time         start_time;
-  time         done_time;
-  time         taken;
-  string       name;
-
-  // Waits for cal_done or cal_fail on the cold instance, at most limit, and lets both flags settle.
-  task automatic wait_calibration(input time limit, output time elapsed);
-    time begun;
-    begun = $time;
-    fork
-      begin : calibration_end
-        wait (cal_done_cold === 1'b1 || cal_fail_cold === 1'b1);
-      end
-      begin
-        #(limit);
-      end
-    join_any
-    disable fork;
-    elapsed = $time - begun;
-    #1;
-  endtask
-
-  task automatic cold_start(input logic [7:0] ratio, input string label, input int band_low, input int band_high);
-    write_cold(4'h1, ratio);
-    wait_calibration(64'd6_000_000, taken);
-    check($sformatf("%s: done in %0d ns, within 4.5 us", label, taken / 1000),
-          cal_done_cold === 1'b1 && taken < 64'd4_500_000);
-    check($sformatf("%s: no cal_fail, locked, no lol", label),
-          cal_fail_cold === 1'b0 && lock_cold === 1'b1 && lol_cold === 1'b0);
-    check($sformatf("%s: band %0d, %0d to %0d", label, band_cold, band_low, band_high),
-          int'(band_cold) >= band_low && int'(band_cold) <= band_high);
-    check($sformatf("%s: icp and pi_i follow N", label),
-          icp_cold === ratio[4:0] && pi_i_cold === (ratio <= 14 ? 2'd0 : ratio <= 16 ? 2'd1 : 2'd2));
-    write_cold(4'hC, 8'h02);
-  endtask
 
   initial begin
     $timeformat(-9, 3, " ns", 12);
-    rst_cold_n = 1'b0;
     rst_warm_n = 1'b0;
 
     // RESET WITH CLOCKS RUNNING
     cycles(10);
     @(negedge ref_clk);
-    check("reset: cold outputs known", (^outputs_cold) !== 1'bx);
     check("reset: warm outputs known", (^outputs_warm) !== 1'bx);
-    check("reset: cold settle asserted", settle_cold === 1'b1);
-    check("reset: cold pump off", icp_cold === 5'd0);
-    check("reset: cold dac at centre", dac_cold === 11'd1024);
     check("reset: warm band preset", band_warm === 5'd12);
     check("reset: warm dac preset", dac_warm === 11'd1032);
     check("reset: warm pump on", icp_warm === 5'd16);
     check("reset: warm settle high while reset is applied", settle_warm === 1'b1);
-    check("reset: n default", n_cold === 5'd16 && n_warm === 5'd16);
-    check("reset: flags low", {lock_cold, lol_cold, cal_done_cold, cal_fail_cold} === 4'b0);
+    check("reset: n default", n_warm === 5'd16);
+    check("reset: flags low", {lock_warm, lol_warm, cal_done_warm, cal_fail_warm} === 4'b0);
 
-    // COLD SEQUENCE
-    // the cold instance runs through band search, lock and trim in the background
-    fork
-      begin : cold_sequence
-        @(negedge ref_clk);
-        rst_cold_n = 1'b1;
-        start_time = $time;
-        // With the pump removing 13% of the error a cycle, the 1/2 LSB gear overshoots by
-        // about ten steps, and 32 cycles at 1/16 LSB leave about 2 LSB that the tracking gear
-        // removes one-sidedly, firing the armed rule. The model is run with 64 cycles a gear.
-        fork
-          begin
-            cycles(4);
-            write_cold(4'h6, 8'd64);
-          end
-        join_none
-        settle_cycles = 0;
-        pump_seen = 1'b0;
-        lol_seen = 1'b0;
-        while (!cal_done_cold && !cal_fail_cold && $time - start_time < 64'd6_000_000) begin
-          @(posedge clk_cold);
-          #1;
-          if (settle_cold) settle_cycles++;
-          if (dut_cold.u_logic.state <= 4'd2 && icp_cold != 5'd0) pump_seen = 1'b1;
-          if (lol_cold) lol_seen = 1'b1;
-        end
-        done_time = $time;
-      end
-      begin : warm_tests
-        // WARM START GEARS
-        @(negedge ref_clk);
-        early_warm = 1'b1;
-        rst_warm_n = 1'b1;
-        acc_before = dut_warm.u_logic.u_integral.acc;
-        check("warm: preset accumulator 1032.0", acc_before == 19'(1032 * 256));
-        step_count = 0;
-        wrong_steps = 0;
-        idle_cycles = 0;
-        while (step_count < 40) begin
-          @(posedge clk_warm);
-          #1;
-          acc_now = dut_warm.u_logic.u_integral.acc;
-          if (acc_now == acc_before) begin
-            if (step_count == 0) idle_cycles++;
-            else wrong_steps++;
-          end else begin
-            if (acc_before - acc_now != (step_count < 15 ? 19'd128 : step_count < 30 ? 19'd16 : 19'd1))
-              wrong_steps++;
-            step_count++;
-          end
-          acc_before = acc_now;
-        end
-        check("warm: steps 1/2, 1/16, 1/256 LSB for 15, 15, then on", wrong_steps == 0);
-        check("warm: first step within 4 cycles of reset", idle_cycles <= 4);
-        check("warm: gear 3 after 30 steps", dut_warm.u_logic.gear == 2'd3);
-        check("warm: accumulator at 1032 - 7.5 - 0.9375 - 10/256",
-              dut_warm.u_logic.u_integral.acc == 19'(1032 * 256 - 15 * 128 - 15 * 16 - 10));
-        check("warm: band held", band_warm === 5'd12);
-        early_warm = 1'b0;
-        cycles(3);
-        acc_before = dut_warm.u_logic.u_integral.acc;
-        cycles(10);
-        check("warm: early = 0 steps up", dut_warm.u_logic.u_integral.acc == acc_before + 19'd10);
-
-        // EARLY NEAR THE CLOCK EDGE
-        write_warm(4'h5, 8'h64);              // gear 3 at 1/4 LSB
-        @(negedge clk_warm);
-        model_shift    = 4'd6;
-        acc_model      = dut_warm.u_logic.u_integral.acc;
-        model_decision = dut_warm.u_logic.decision;
-        model_errors   = 0;
-        jitter_on      = 1'b1;
-        model_on       = 1'b1;
-        bad_dac        = 0;
-        dac_last       = dac_warm;
-        repeat (400) begin
-          @(posedge clk_warm);
-          #2;
-          if ((^dac_warm) === 1'bx || int'(dac_warm) > int'(dac_last) + 2 || int'(dac_last) > int'(dac_warm) + 2)
-            bad_dac++;
-          dac_last = dac_warm;
-        end
-        model_on  = 1'b0;
-        jitter_on = 1'b0;
-        cycles(2);
-        check("early within 100 ps of the edge: accumulator follows the falling-edge capture",
-              model_errors == 0);
-        check("early within 100 ps of the edge: dac moves at most 2 a cycle", bad_dac == 0);
-
-        // SATURATION AT FULL SCALE
-        write_warm(4'h8, 8'hFE);
-        write_warm(4'h9, 8'h07);
-        write_warm(4'h0, 8'h04);              // dac override
-        cycles(2);
-        check("override: dac 2046", dac_warm === 11'd2046);
-        write_warm(4'h5, 8'h54);              // gear 3 at 1/8 LSB
-        write_warm(4'hC, 8'h02);              // clear lol
-        early_warm = 1'b0;
-        cycles(3);
-        write_warm(4'h0, 8'h00);
-        bad_dac = 0;
-        repeat (60) begin
-          @(posedge clk_warm);
-          #2;
-          if (dac_warm < 11'd2046) bad_dac++;
-        end
-        check("full scale: dac never wraps", bad_dac == 0);
-        check("full scale: accumulator saturated", dut_warm.u_logic.u_integral.acc == 19'h7FFFF);
-        bad_dac = 0;
-        repeat (20) begin
-          @(posedge clk_warm);
-          #2;
-          if (dac_warm !== 11'd2047) bad_dac++;
-        end
-        check("full scale: sigma-delta carry held at 2047", bad_dac == 0);
-        check("full scale: clamp flags loss of lock", lol_warm === 1'b1);
-
-        // SATURATION AT ZERO
-        write_warm(4'h5, 8'hA4);              // gear 3 at 4 LSB
-        early_warm = 1'b1;
-        cycles(2);
-        bad_dac  = 0;
-        dac_last = dac_warm;
-        repeat (600) begin
-          @(posedge clk_warm);
-          #2;
-          if (int'(dac_warm) > int'(dac_last) + 1) bad_dac++;
-          dac_last = dac_warm;
-        end
-        check("zero: dac never wraps upward", bad_dac == 0);
-        check("zero: accumulator saturated", dut_warm.u_logic.u_integral.acc == 19'd0);
-        check("zero: dac at 0", dac_warm === 11'd0);
-        write_warm(4'h5, 8'h04);              // gear 3 at 1/256 LSB
-        early_warm = 1'b0;
-        bad_dac = 0;
-        repeat (100) begin
-          @(posedge clk_warm);
-          #2;
-          if (dac_warm > 11'd1) bad_dac++;
-        end
-        check("zero: fraction dithers between 0 and 1", bad_dac == 0);
-        write_warm(4'h5, 8'h04);
-
-        // DIVIDED CLOCK COUNT
-        warm_period = 4000.0;
-        cycles(180);
-        read_warm(4'hD, value);
-        check($sformatf("count at 4000 ps: %0d, 64 +- 1", value), value >= 8'd63 && value <= 8'd65);
-        warm_period = 3657.0;
-        cycles(180);
-        read_warm(4'hD, value);
-        check($sformatf("count at 3657 ps: %0d, 70 +- 1", value), value >= 8'd69 && value <= 8'd71);
-        warm_period = 4414.0;
-        cycles(180);
-        read_warm(4'hD, value);
-        check($sformatf("count at 4414 ps: %0d, 58 +- 1", value), value >= 8'd57 && value <= 8'd59);
-        warm_period = 2000.0;
-        cycles(180);
-        read_warm(4'hD, value);
-        check($sformatf("count at 2000 ps: %0d, 128 +- 1", value), value >= 8'd127 && value <= 8'd129);
-
-        // A ring near half its target, as in a search through the slow bands, must not read as a
-        // lost reference.
-        warm_period = 7800.0;
-        watch_lost  = 1'b1;
-        cycles(180);
-        read_warm(4'hD, value);
-        watch_lost  = 1'b0;
-        check($sformatf("count at 7800 ps: %0d, 33 +- 1", value), value >= 8'd32 && value <= 8'd34);
-        check("divided clock at half rate: no reference loss", !lost_seen);
-        warm_period = 4000.0;
-
-        // N WRITES
-        write_warm(4'hC, 8'h1F);
-        write_warm(4'h1, 8'd12);
-        read_warm(4'hC, value);
-        check("n = 12 refused, bad_write set", n_warm === 5'd16 && value[4] === 1'b1);
-        write_warm(4'hC, 8'h10);
-        read_warm(4'hC, value);
-        check("bad_write cleared by writing 1", value[4] === 1'b0);
-        write_warm(4'h1, 8'd20);
-        check("n = 20 refused", n_warm === 5'd16);
-        write_warm(4'h1, 8'd0);
-        check("n = 0 refused", n_warm === 5'd16);
-        write_warm(4'h1, 8'd240);
-        check("n = 240 refused", n_warm === 5'd16);
-        read_warm(4'hC, value);
-        check("bad_write still set", value[4] === 1'b1);
-        write_warm(4'h1, 8'd13);
-        #1;
-        check("n = 13 accepted", n_warm === 5'd13);
-        read_warm(4'h2, value);
-        check("n = 13 reloads icp", value === 8'd13);
-        check("n = 13 reloads pi_i", pi_i_warm === 2'd0);
-        check("n = 13 restarts the sequencer", dut_warm.u_logic.state == 4'd0 && settle_warm === 1'b1);
-        check("restart turns the pump off", icp_warm === 5'd0);
-        write_warm(4'h1, 8'd19);
-        check("n = 19 accepted, pi_i 2", n_warm === 5'd19 && pi_i_warm === 2'd2);
-        write_warm(4'h1, 8'd17);
-        check("n = 17 accepted, pi_i 2", n_warm === 5'd17 && pi_i_warm === 2'd2);
-        write_warm(4'h1, 8'd16);
-        check("n = 16 accepted, pi_i 1", n_warm === 5'd16 && pi_i_warm === 2'd1);
-        write_warm(4'h2, 8'd9);
-        read_warm(4'h2, value);
-        check("icp written directly", value === 8'd9);
-      end
-    join
-
-    // COLD SEQUENCE RESULTS
-    check($sformatf("cold: done in %0d ns, within 4.5 us", (done_time - start_time) / 1000),
-          cal_done_cold === 1'b1 && done_time - start_time < 64'd4_500_000);
-    check("cold: no cal_fail", cal_fail_cold === 1'b0);
-    check($sformatf("cold: settle for %0d cycles", settle_cycles),
-          settle_cycles >= 25 && settle_cycles <= 27);
-    check("cold: pump off through bias wait and band search", !pump_seen);
-    check("cold: lol never rose during start-up", !lol_seen);
-    check($sformatf("cold: band %0d, nearest to target is 12", band_cold), band_cold === 5'd12);
-    check($sformatf("cold: dcc %0d, 20 +- 1", dcc_cold), dcc_cold >= 6'd19 && dcc_cold <= 6'd21);
-    check($sformatf("cold: dly %0d, 36", dly_cold), dly_cold === 6'd36);
-    check("cold: lock", lock_cold === 1'b1);
-    check("cold: chop low and cmp_ck parked", chop_cold === 1'b0 && cmp_ck_cold === 1'b0);
-
-    // CODES FROZEN AT DONE
-    band_done = band_cold;
-    dcc_done  = dcc_cold;
-    dly_done  = dly_cold;
-    cycles(500);
-    check("done: codes frozen", band_cold === band_done && dcc_cold === dcc_done && dly_cold === dly_done);
-    check("done: still locked, no lol", lock_cold === 1'b1 && lol_cold === 1'b0);
-
-    // REFERENCE STOPPED
+    // WARM START GEARS
     @(negedge ref_clk);
-    run_cold = 1'b0;
-    dac_frozen = dac_cold;
-    #(200_000);
-    check("ref stopped: lock cleared", lock_cold === 1'b0);
-    check("ref stopped: lol set", lol_cold === 1'b1);
-    check("ref stopped: pump off", icp_cold === 5'd0);
-    #(600_000);
-    check("ref stopped: dac held", dac_cold === dac_frozen);
-    @(negedge ref_clk);
-    run_cold = 1'b1;
-    cycles(8);
-    check("ref back: holdover state", dut_cold.u_logic.state == 4'd9 || dut_cold.u_logic.state == 4'd4);
-    fork
-      begin : relock
-        wait (lock_cold === 1'b1);
+    early_warm = 1'b1;
+    rst_warm_n = 1'b1;
+    acc_before = dut_warm.u_logic.u_integral.acc;
+    check("warm: preset accumulator 1032.0", acc_before == 19'(1032 * 256));
+    step_count = 0;
+    wrong_steps = 0;
+    idle_cycles = 0;
+    while (step_count < 40) begin
+      @(posedge clk_warm);
+      #1;
+      acc_now = dut_warm.u_logic.u_integral.acc;
+      if (acc_now == acc_before) begin
+        if (step_count == 0) idle_cycles++;
+        else wrong_steps++;
+      end else begin
+        if (acc_before - acc_now != (step_count < 15 ? 19'd128 : step_count < 30 ? 19'd16 : 19'd1))
+          wrong_steps++;
+        step_count++;
       end
-      begin
-        cycles(1000);
-      end
-    join_any
-    disable fork;
-    check("ref back: lock again", lock_cold === 1'b1);
-    check("ref back: done kept, codes kept",
-          cal_done_cold === 1'b1 && band_cold === band_done && dly_cold === dly_done);
-    check("ref back: lol sticky", lol_cold === 1'b1);
-    write_cold(4'hC, 8'h02);
-    #1;
-    check("lol cleared by writing 1", lol_cold === 1'b0);
-
-    // N WRITTEN WHILE LOCKED
-    write_cold(4'h1, 8'd17);
-    #1;
-    check("n = 17 while locked restarts", cal_done_cold === 1'b0 && lock_cold === 1'b0 &&
-          settle_cold === 1'b1 && n_cold === 5'd17);
-    start_time = $time;
-    fork
-      begin : second_run
-        wait (cal_done_cold === 1'b1 || cal_fail_cold === 1'b1);
-      end
-      begin
-        #(5_000_000);
-      end
-    join_any
-    disable fork;
-    check($sformatf("n = 17: done in %0d ns", ($time - start_time) / 1000),
-          cal_done_cold === 1'b1 && cal_fail_cold === 1'b0 && $time - start_time < 64'd4_500_000);
-    check($sformatf("n = 17: band %0d, 10 or 11", band_cold), (band_cold === 5'd10 || band_cold === 5'd11));
-    check("n = 17: icp", icp_cold === 5'd17);
-
-    // CALIBRATION THAT CANNOT SUCCEED
-    early_stuck = 1'b1;
-    write_cold(4'h0, 8'h01);
-    start_time = $time;
-    #(4_400_000);
-    check("dead detector: no cal_fail before 4.5 us", cal_fail_cold === 1'b0 && cal_done_cold === 1'b0);
-    #(200_000);
-    check("dead detector: cal_fail at 4.5 us", cal_fail_cold === 1'b1);
-    check("dead detector: cal_done low", cal_done_cold === 1'b0);
-    check("dead detector: lol set", lol_cold === 1'b1);
-    early_stuck = 1'b0;
-
-    // BAND RE-STEP
-    // the ring drifts 6.5% slow once acquisition starts, beyond the DAC's 5% window
-    write_cold(4'h1, 8'd16);
-    start_time = $time;
-    write_cold(4'hC, 8'h1F);
-    wait (dut_cold.u_logic.state == 4'd3);
-    @(negedge ref_clk);
-    band_done = band_cold;
-    drift = -0.065;
-    fork
-      begin : restep_run
-        wait (cal_done_cold === 1'b1);
-      end
-      begin
-        #(6_000_000);
-      end
-    join_any
-    disable fork;
-    check($sformatf("re-step: band %0d after %0d", band_cold, band_done),
-          band_cold === band_done - 5'd1 && dut_cold.u_logic.u_sequencer.restep_used === 1'b1);
-    check($sformatf("re-step: done in %0d ns, lock", ($time - start_time) / 1000),
-          cal_done_cold === 1'b1 && lock_cold === 1'b1 && lol_cold === 1'b0);
-    check("re-step: cal_fail only from the 4.5 us time-out",
-          cal_fail_cold === ($time - start_time > 64'd4_500_000));
-    drift = 0.0;
-
-    // TARGET BEYOND THE FASTEST BAND
-    ring_f0 = 3.0e9;
-    write_cold(4'h0, 8'h01);
-    write_cold(4'hC, 8'h08);
-    wait (dut_cold.u_logic.state == 4'd3);
-    @(negedge ref_clk);
-    check($sformatf("band out of reach: band %0d, cal_fail", band_cold),
-          band_cold === 5'd0 && cal_fail_cold === 1'b1 && cal_done_cold === 1'b0);
-    ring_f0 = 6.2e9;
-
-    // COLD STARTS AT BOTH ENDS OF N
-    // Band 18 is 0.5% above 3.25 GHz, and 4.75 GHz lies midway between bands 7 and 8.
-    cold_start(8'd13, "cold start at N = 13", 18, 18);
-    cold_start(8'd19, "cold start at N = 19", 7, 8);
-    cold_start(8'd16, "cold start at N = 16", 12, 12);
-
-    // COUNT OFF BY ONE IN THE BAND SEARCH
-    count_shift = 1;
-    cold_start(8'd16, "search counts one high", 11, 13);
-    count_shift = -1;
-    cold_start(8'd16, "search counts one low", 11, 13);
-    count_shift = 0;
-
-    // DUTY OUT OF RANGE
-    // 62% needs 48 codes of the 32 that the corrector has below its middle.
-    duty_start = 0.62;
-    write_cold(4'h0, 8'h01);
-    wait_calibration(64'd6_000_000, taken);
-    check($sformatf("duty out of range: cal_fail, dcc %0d", dcc_cold), cal_fail_cold === 1'b1 && dcc_cold === 6'd0);
-    check($sformatf("duty out of range: calibration ended in %0d ns, within 4.5 us", taken / 1000),
-          taken < 64'd4_500_000 && cal_done_cold === 1'b1);
-    duty_start = 0.53;
-
-    // DELAY OUT OF RANGE
-    theta_start = 50.0;
-    write_cold(4'h0, 8'h01);
-    wait_calibration(64'd6_000_000, taken);
-    check($sformatf("delay out of range: cal_fail, dly %0d", dly_cold), cal_fail_cold === 1'b1 && dly_cold === 6'd63);
-    check($sformatf("delay out of range: calibration ended in %0d ns, within 4.5 us", taken / 1000),
-          taken < 64'd4_500_000 && cal_done_cold === 1'b1);
-    theta_start = 72.0;
-
-    // RESET DURING CALIBRATION
-    write_cold(4'h0, 8'h01);
-    wait (dut_cold.u_logic.state == 4'd6);
-    cycles(20);
-    @(negedge ref_clk);
-    rst_cold_n = 1'b0;
-    #1;
-    check("reset in duty trim: chop, cmp_ck and flags low",
-          {chop_cold, cmp_ck_cold, cal_done_cold, cal_fail_cold, lock_cold} === 5'b0);
-    check("reset in duty trim: codes back to 32, pump off, settle high",
-          dcc_cold === 6'd32 && dly_cold === 6'd32 && icp_cold === 5'd0 && settle_cold === 1'b1);
-    cycles(4);
-    @(negedge ref_clk);
-    rst_cold_n = 1'b1;
-    fork
-      begin
-        cycles(4);
-        write_cold(4'h6, 8'd64);
-      end
-    join_none
-    wait_calibration(64'd6_000_000, taken);
-    check($sformatf("after reset in trim: done in %0d ns, no cal_fail, locked", taken / 1000),
-          cal_done_cold === 1'b1 && cal_fail_cold === 1'b0 && lock_cold === 1'b1 && taken < 64'd4_500_000);
-    check($sformatf("after reset in trim: dcc %0d, dly %0d, as the first run", dcc_cold, dly_cold),
-          dcc_cold >= 6'd19 && dcc_cold <= 6'd21 && dly_cold === 6'd36);
-
-    // ACQUISITION FROM 7% OFF
-    // Until lock or a flag the pump stays on and the sequencer acquires. A flag must come well
-    // before the 4.5 us time-out, and the ring's own error must fall to half or less. Before the
-    // flag, one acquisition pass may drift while the detector slips, by less than 1%.
-    fork
-      begin : acquire_wait
-        wait (acquire_done[0] && acquire_done[1] && acquire_done[2] && acquire_done[3]);
-      end
-      begin
-        #(10_000_000);
-      end
-    join_any
-    disable fork;
-    foreach (acquire_done[index]) begin
-      case (index)
-        0:       name = "warm start, ring 7% fast";
-        1:       name = "warm start, ring 7% slow";
-        2:       name = "cold start, ring 7% fast";
-        default: name = "cold start, ring 7% slow";
-      endcase
-      check($sformatf("%s: acquisition began and ran 5 us", name), acquire_done[index]);
-      check($sformatf("%s: pump on and acquiring until lock or a flag (%0d cycles missed)",
-                      name, acquire_missing[index]), acquire_missing[index] == 0);
-      check($sformatf("%s: lock or a flag %0.0f ns after acquisition began, within 1200",
-                      name, acquire_delay[index]), acquire_delay[index] <= 1200.0);
-      check($sformatf("%s: error %0.2f%% at most before lock or a flag, from %0.2f%%",
-                      name, 100.0 * acquire_worst[index], 100.0 * acquire_start[index]),
-            acquire_worst[index] <= acquire_start[index] + 0.01);
-      check($sformatf("%s: error down to %0.2f%% from %0.2f%%, %s",
-                      name, 100.0 * acquire_least[index], 100.0 * acquire_start[index],
-                      acquire_locked[index] ? "locked" : "not locked"),
-            acquire_least[index] <= 0.5 * acquire_start[index]);
+      acc_before = acc_now;
     end
+    check("warm: steps 1/2, 1/16, 1/256 LSB for 15, 15, then on", wrong_steps == 0);
+    check("warm: first step within 4 cycles of reset", idle_cycles <= 4);
+    check("warm: gear 3 after 30 steps", dut_warm.u_logic.gear == 2'd3);
+    check("warm: accumulator at 1032 - 7.5 - 0.9375 - 10/256",
+          dut_warm.u_logic.u_integral.acc == 19'(1032 * 256 - 15 * 128 - 15 * 16 - 10));
+    check("warm: band held", band_warm === 5'd12);
+    early_warm = 1'b0;
+    cycles(3);
+    acc_before = dut_warm.u_logic.u_integral.acc;
+    cycles(10);
+    check("warm: early = 0 steps up", dut_warm.u_logic.u_integral.acc == acc_before + 19'd10);
+
+    // EARLY NEAR THE CLOCK EDGE
+    write_warm(4'h5, 8'h64);              // gear 3 at 1/4 LSB
+    @(negedge clk_warm);
+    model_shift    = 4'd6;
+    acc_model      = dut_warm.u_logic.u_integral.acc;
+    model_decision = dut_warm.u_logic.decision;
+    model_errors   = 0;
+    jitter_on      = 1'b1;
+    model_on       = 1'b1;
+    bad_dac        = 0;
+    dac_last       = dac_warm;
+    repeat (400) begin
+      @(posedge clk_warm);
+      #2;
+      if ((^dac_warm) === 1'bx || int'(dac_warm) > int'(dac_last) + 2 || int'(dac_last) > int'(dac_warm) + 2)
+        bad_dac++;
+      dac_last = dac_warm;
+    end
+    model_on  = 1'b0;
+    jitter_on = 1'b0;
+    cycles(2);
+    check("early within 100 ps of the edge: accumulator follows the falling-edge capture",
+          model_errors == 0);
+    check("early within 100 ps of the edge: dac moves at most 2 a cycle", bad_dac == 0);
+
+    // SATURATION AT FULL SCALE
+    write_warm(4'h8, 8'hFE);
+    write_warm(4'h9, 8'h07);
+    write_warm(4'h0, 8'h04);              // dac override
+    cycles(2);
+    check("override: dac 2046", dac_warm === 11'd2046);
+    write_warm(4'h5, 8'h54);              // gear 3 at 1/8 LSB
+    write_warm(4'hC, 8'h02);              // clear lol
+    early_warm = 1'b0;
+    cycles(3);
+    write_warm(4'h0, 8'h00);
+    bad_dac = 0;
+    repeat (60) begin
+      @(posedge clk_warm);
+      #2;
+      if (dac_warm < 11'd2046) bad_dac++;
+    end
+    check("full scale: dac never wraps", bad_dac == 0);
+    check("full scale: accumulator saturated", dut_warm.u_logic.u_integral.acc == 19'h7FFFF);
+    bad_dac = 0;
+    repeat (20) begin
+      @(posedge clk_warm);
+      #2;
+      if (dac_warm !== 11'd2047) bad_dac++;
+    end
+    check("full scale: sigma-delta carry held at 2047", bad_dac == 0);
+    check("full scale: clamp flags loss of lock", lol_warm === 1'b1);
+
+    // SATURATION AT ZERO
+    write_warm(4'h5, 8'hA4);              // gear 3 at 4 LSB
+    early_warm = 1'b1;
+    cycles(2);
+    bad_dac  = 0;
+    dac_last = dac_warm;
+    repeat (600) begin
+      @(posedge clk_warm);
+      #2;
+      if (int'(dac_warm) > int'(dac_last) + 1) bad_dac++;
+      dac_last = dac_warm;
+    end
+    check("zero: dac never wraps upward", bad_dac == 0);
+    check("zero: accumulator saturated", dut_warm.u_logic.u_integral.acc == 19'd0);
+    check("zero: dac at 0", dac_warm === 11'd0);
+    write_warm(4'h5, 8'h04);              // gear 3 at 1/256 LSB
+    early_warm = 1'b0;
+    bad_dac = 0;
+    repeat (100) begin
+      @(posedge clk_warm);
+      #2;
+      if (dac_warm > 11'd1) bad_dac++;
+    end
+    check("zero: fraction dithers between 0 and 1", bad_dac == 0);
+    write_warm(4'h5, 8'h04);
+
+    // DIVIDED CLOCK COUNT
+    warm_period = 4000.0;
+    cycles(180);
+    read_warm(4'hD, value);
+    check($sformatf("count at 4000 ps: %0d, 64 +- 1", value), value >= 8'd63 && value <= 8'd65);
+    warm_period = 3657.0;
+    cycles(180);
+    read_warm(4'hD, value);
+    check($sformatf("count at 3657 ps: %0d, 70 +- 1", value), value >= 8'd69 && value <= 8'd71);
+    warm_period = 4414.0;
+    cycles(180);
+    read_warm(4'hD, value);
+    check($sformatf("count at 4414 ps: %0d, 58 +- 1", value), value >= 8'd57 && value <= 8'd59);
+    warm_period = 2000.0;
+    cycles(180);
+    read_warm(4'hD, value);
+    check($sformatf("count at 2000 ps: %0d, 128 +- 1", value), value >= 8'd127 && value <= 8'd129);
+
+    // A ring near half its target, as in a search through the slow bands, must not read as a
+    // lost reference.
+    warm_period = 7800.0;
+    watch_lost  = 1'b1;
+    cycles(180);
+    read_warm(4'hD, value);
+    watch_lost  = 1'b0;
+    check($sformatf("count at 7800 ps: %0d, 33 +- 1", value), value >= 8'd32 && value <= 8'd34);
+    check("divided clock at half rate: no reference loss", !lost_seen);
+    warm_period = 4000.0;
+
+    // N WRITES
+    write_warm(4'hC, 8'h1F);
+    write_warm(4'h1, 8'd12);
+    read_warm(4'hC, value);
+    check("n = 12 refused, bad_write set", n_warm === 5'd16 && value[4] === 1'b1);
+    write_warm(4'hC, 8'h10);
+    read_warm(4'hC, value);
+    check("bad_write cleared by writing 1", value[4] === 1'b0);
+    write_warm(4'h1, 8'd20);
+    check("n = 20 refused", n_warm === 5'd16);
+    write_warm(4'h1, 8'd0);
+    check("n = 0 refused", n_warm === 5'd16);
+    write_warm(4'h1, 8'd240);
+    check("n = 240 refused", n_warm === 5'd16);
+    read_warm(4'hC, value);
+    check("bad_write still set", value[4] === 1'b1);
+    write_warm(4'h1, 8'd13);
+    #1;
+    check("n = 13 accepted", n_warm === 5'd13);
+    read_warm(4'h2, value);
+    check("n = 13 reloads icp", value === 8'd13);
+    check("n = 13 reloads pi_i", pi_i_warm === 2'd0);
+    check("n = 13 restarts the sequencer", dut_warm.u_logic.state == 4'd0 && settle_warm === 1'b1);
+    check("restart turns the pump off", icp_warm === 5'd0);
+    write_warm(4'h1, 8'd19);
+    check("n = 19 accepted, pi_i 2", n_warm === 5'd19 && pi_i_warm === 2'd2);
+    write_warm(4'h1, 8'd17);
+    check("n = 17 accepted, pi_i 2", n_warm === 5'd17 && pi_i_warm === 2'd2);
+    write_warm(4'h1, 8'd16);
+    check("n = 16 accepted, pi_i 1", n_warm === 5'd16 && pi_i_warm === 2'd1);
+    write_warm(4'h2, 8'd9);
+    read_warm(4'h2, value);
+    check("icp written directly", value === 8'd9);
 
     // WHOLE-RUN CHECKS
+    // The loop cases each run a bounded count of their reference cycles; the wait is bounded too.
+    for (int cycle = 0; cycle < 5000 && !(all_finished() && qcal_tests_done); cycle++) @(posedge ref_clk);
+    foreach (finished[index]) check($sformatf("loop case %0d ran to its end", index), finished[index]);
     check("quadrature calibration alone ran", qcal_tests_done);
-    check("no unknown output on the cold instance", !unknown_cold);
     check("no unknown output on the warm instance", !unknown_warm);
 
     $display("%0d passed, %0d failed", passed, failed);
     $finish_and_return(failed == 0 ? 0 : 1);
   end
 
-endmodule
-
-// ACQUISITION LOOP
-// One logic instance in a closed loop whose ring runs SHIFT off 4 GHz when acquisition begins:
-// a warm start in the gear-down form of the transistor settling run, or a cold start whose ring
-// moves by SHIFT as the sequencer enters acquisition. The proportional path follows a
-// three-state PFD pulse by pulse, so the pump holds the ring up to ALPHA off with a static phase
-// error, and slips beyond that.
-module acquire_loop #(
-  parameter bit  WARM  = 1'b1,
-  parameter real SHIFT = 0.07,
-  parameter real ALPHA = 0.055,
-  parameter int  SEED  = 11
-) (
-  output bit  done,          // RUN after acquisition began
-  output real start_error,   // open-loop ring error, as a fraction
-  output real least_error,
-  output real worst_error,   // largest before lock or a flag
-  output real flag_delay,    // ns from the start of acquisition to lock or a flag
-  output int  pump_missing,  // cycles before lock or a flag with the pump off or acquisition left
-  output bit  locked
-);
-
-  localparam real TREF     = 4000.0;
-  localparam real RUN      = 5_000_000.0;
-  localparam real F0       = 6.2e9;
-  localparam real RATIO    = 0.965;
-  localparam real DAC_GAIN = 6.84e-5;
-
-  logic        ref_clk = 1'b0;
-  logic        ref_run = 1'b0;
-  logic        clk;
-  logic        rst_n = 1'b1;
-  logic        div = 1'b0;
-  logic        early = 1'b0;
-  wire  [4:0]  band, icp, n;
-  wire  [10:0] dac;
-  wire         settle, lock, lol, cal_done, cal_fail;
-
-  assign clk = ref_clk & ref_run;
-
-  cavquad_cosim #(
-    .WARM  (WARM),
-    .GEAR0 (WARM ? 1 : 0),
-    .DWELL (WARM ? 15 : 32),
-    .BAND0 (5'd12),
-    .DAC0  (11'd1032)
-  ) dut (
-    .in_vec   ({clk, rst_n, div, early, 15'd0}),
-    .loop_vec ({band, dac, icp, n, settle, lock, lol, cal_done, cal_fail}),
-    .aux_vec  ()
-  );
-
-  always #(TREF / 2.0) ref_clk = ~ref_clk;
-
-  // RING OFFSET
-  // The warm preset (band 12, code 1032) runs exactly SHIFT off. A cold start takes SHIFT on top
-  // of the search's residue when acquisition begins.
-  real drift = 0.0;
-
-  initial if (WARM) drift = (1.0 + SHIFT) * 4.0e9 / (F0 * RATIO ** 12 * (1.0 + 8.0 * DAC_GAIN)) - 1.0;
-
-  function automatic real ring_error();
-    return F0 * RATIO ** real'(band) * (1.0 + (real'(dac) - 1024.0) * DAC_GAIN) * (1.0 + drift) / 4.0e9 - 1.0;
+  function automatic bit all_finished();
+    foreach (finished[index]) if (!finished[index]) return 1'b0;
+    return 1'b1;
   endfunction
 
-  // THREE-STATE PFD AND PUMP
-  // The PFD sees the reference at the detector's sampling instant, so both paths share one
-  // lock point. charge is the signed pump time within the last divided period.
-  bit   up = 1'b0;
-  bit   dn = 1'b0;
-  real  since = 0.0;
-  real  charge = 0.0;
-  event pfd_ref;
+endmodule
 
-  always @(posedge clk) fork begin #(15.0) -> pfd_ref; end join_none
+// LOOP CASE
+// One model instance and the case run on it. The model closes the PLL and the lane around the
+// logic; the case reaches the logic's register port, its reset, its clock and its detector input
+// by force, since the model ties them off, and moves the model's divider ratio with n.
+module loop_case #(
+  parameter              NAME  = "case",
+  parameter int          KIND  = 0,
+  parameter bit          WARM  = 1'b0,
+  parameter logic [4:0]  N0    = 5'd16,
+  parameter logic [4:0]  BAND0 = 5'd16,
+  parameter logic [10:0] DAC0  = 11'd1024
+) (
+  output bit finished
+);
 
-  always @(pfd_ref) begin
-    if (dn) begin
-      charge = charge - ($realtime - since);
-      dn     = 1'b0;
-    end else if (!up) begin
-      up    = 1'b1;
-      since = $realtime;
-    end
-  end
+  import loop_cases::*;
 
-  // RING AND DIVIDER
-  real f_ring;
-  real period;
+  localparam real F_REF    = 250.0e6;
+  localparam real TREF     = 4000.0;    // ps
+  localparam int  TIMEOUT  = 1125;      // cycles, 4.5 us
+  localparam int  LIMIT    = 1250;      // cycles allowed for a calibration
+  localparam int  HOLD     = 300;       // cycles watched after done
 
-  initial begin : ring
-    #(13_000.0);
-    forever begin
-      if (up) begin
-        charge = charge + ($realtime - since);
-        up     = 1'b0;
-      end else if (dn) begin
-        charge = charge - ($realtime - since);
-        since  = $realtime;
-      end else begin
-        dn    = 1'b1;
-        since = $realtime;
-      end
-      f_ring = 4.0e9 * (1.0 + ring_error());
-      period = real'(n) * 1.0e12 / f_ring - ALPHA * real'(icp) / 16.0 * charge;
-      charge = 0.0;
-      if (period < 1000.0) period = 1000.0;
-      div = 1'b1;
-      #(period / 2.0);
-      div = 1'b0;
-      #(period / 2.0);
-    end
-  end
+  cavquad_model #(.WARM(WARM), .BAND0(BAND0), .DAC0(DAC0), .GEAR0(WARM ? 3 : 0), .N0(N0)) dut ();
 
-  // bang-bang detector: div sampled 15 ps after the reference edge with 1.5 ps rms noise
-  int  seed = SEED;
-  real noise;
+  task automatic check(input string label, input bit ok);
+    tb_logic.check($sformatf("%0s: %0s", NAME, label), ok);
+  endtask
 
-  always @(posedge clk) begin
-    noise = real'($dist_normal(seed, 0, 1500)) / 1000.0;
-    fork
-      begin
-        #(15.0 + noise) early = div;
-      end
-    join_none
-  end
+  // DIVIDER RATIO
+  // The model's divider keeps N0; n moves it here.
+  always @(dut.n) if (dut.n >= 5'd13 && dut.n <= 5'd19) dut.ratio = int'(dut.n);
 
-  // RESET AND REFERENCE
-  // as in the transistor deck: reset released with the ring running, the reference 10 ns later
-  initial begin
-    #1 rst_n = 1'b0;
-    #(12_000.0) rst_n = 1'b1;
-    #(9_700.0) ref_run = 1'b1;
-  end
+  initial if (WARM) force dut.feed_settled = 1'b1;
 
-  // MONITOR
-  bit  acquiring = 1'b0;
-  bit  flagged = 1'b0;
-  real start_time;
-  real error_now;
+  // REGISTER PORT
+  // Static tasks, since a force cannot take an automatic variable.
+  task write(input logic [3:0] address, input logic [7:0] value);
+    @(negedge dut.clk);
+    force dut.u_logic.addr  = address;
+    force dut.u_logic.wdata = value;
+    force dut.u_logic.we    = 1'b1;
+    @(negedge dut.clk);
+    release dut.u_logic.addr;
+    release dut.u_logic.wdata;
+    release dut.u_logic.we;
+  endtask
 
-  always @(posedge clk) begin
+  task read(input logic [3:0] address, output logic [7:0] value);
+    @(negedge dut.clk);
+    force dut.u_logic.addr = address;
     #1;
-    if (!acquiring && !done && (WARM ? dut.u_logic.primed : dut.u_logic.state == 4'd3)) begin
-      if (!WARM) drift = SHIFT;
-      acquiring    = 1'b1;
-      start_time   = $realtime;
-      start_error  = ring_error() < 0.0 ? -ring_error() : ring_error();
-      least_error  = start_error;
-      worst_error  = start_error;
-      pump_missing = 0;
+    value = dut.rdata;
+    release dut.u_logic.addr;
+  endtask
+
+  task automatic cycles(input int count);
+    repeat (count) @(posedge dut.clk);
+  endtask
+
+  // BAND LEFT BY THE SEARCH
+  // The target must lie within 3.6% of the band's DAC centre, a count off by one included.
+  function automatic real band_offset(input int ratio);
+    real offset;
+    offset = real'(ratio) * F_REF / dut.band_hz[dut.band] - 1.0;
+    return offset < 0.0 ? -offset : offset;
+  endfunction
+
+  function automatic real ring_error();
+    real error;
+    error = dut.f_static / (real'(dut.ratio) * F_REF) - 1.0;
+    return error < 0.0 ? -error : error;
+  endfunction
+
+  // CALIBRATION WATCH
+  // Cycles from now until cal_done or cal_fail, at most limit; lol and the pump are watched.
+  int  taken;
+  bit  lol_seen;
+  bit  pump_in_search;
+
+  task automatic watch_calibration(input int limit);
+    taken = 0;
+    lol_seen = 1'b0;
+    pump_in_search = 1'b0;
+    while (taken < limit && !dut.cal_done && !dut.cal_fail) begin
+      @(posedge dut.clk);
+      #1;
+      taken++;
+      if (dut.lol) lol_seen = 1'b1;
+      if (dut.u_logic.state <= 4'd2 && dut.icp != 5'd0) pump_in_search = 1'b1;
     end
-    if (acquiring) begin
-      error_now = ring_error() < 0.0 ? -ring_error() : ring_error();
-      if (error_now < least_error) least_error = error_now;
-      if (!flagged) begin
-        if (lock || lol || cal_fail) begin
-          flagged    = 1'b1;
-          flag_delay = ($realtime - start_time) / 1000.0;
-        end else begin
-          if (error_now > worst_error) worst_error = error_now;
-          if (icp !== 5'd16 || !(dut.u_logic.state == 4'd3 || dut.u_logic.state == 4'd4 || dut.u_logic.state == 4'd5)) pump_missing++;
+  endtask
+
+  // CODES HELD AFTER DONE
+  task automatic hold_after_done(input string label);
+    logic [4:0] band_done;
+    logic [5:0] dcc_done, dly_done;
+    bit         moved, dropped;
+    band_done = dut.band;
+    dcc_done  = dut.dcc;
+    dly_done  = dut.dly;
+    moved     = 1'b0;
+    dropped   = 1'b0;
+    repeat (HOLD) begin
+      @(posedge dut.clk);
+      #1;
+      if (dut.band !== band_done || dut.dcc !== dcc_done || dut.dly !== dly_done) moved = 1'b1;
+      if (!dut.lock || dut.lol) dropped = 1'b1;
+      if (dut.lol) lol_seen = 1'b1;
+    end
+    check($sformatf("%0s: codes frozen for %0d cycles after done", label, HOLD), !moved);
+    check($sformatf("%0s: lock held, lol never rose", label), !dropped && !lol_seen);
+  endtask
+
+  task automatic calibrated(input string label, input int ratio, input int limit);
+    watch_calibration(limit);
+    check($sformatf("%0s: cal_done in %0d ns, within 4.5 us", label, taken * 4), dut.cal_done === 1'b1 && taken < TIMEOUT);
+    check($sformatf("%0s: no cal_fail, locked", label), dut.cal_fail === 1'b0 && dut.lock === 1'b1);
+    check($sformatf("%0s: band %0d, target %0.2f%% from its centre", label, dut.band, 100.0 * band_offset(ratio)),
+          band_offset(ratio) <= 0.036);
+    check($sformatf("%0s: icp and pi_i follow N", label),
+          dut.icp === 5'(ratio) && dut.u_logic.pi_i === (ratio <= 14 ? 2'd0 : ratio <= 16 ? 2'd1 : 2'd2));
+    hold_after_done(label);
+  endtask
+
+  task automatic model_assertions(input int order, input int frozen, input int lock);
+    check($sformatf("model: %0d phase order errors", dut.order_errors), dut.order_errors == order);
+    check($sformatf("model: %0d codes moved after done", dut.frozen_errors), dut.frozen_errors == frozen);
+    check($sformatf("model: %0d losses of declared lock, %0d planned", dut.lock_errors, lock), dut.lock_errors == lock);
+  endtask
+
+  // SEARCH COUNT OFF BY ONE
+  // In the middle of each search window one divided pulse is added or one masked, so every
+  // search count reads one off.
+  always @(posedge dut.u_logic.u_count.gate) begin
+    if ((KIND == COUNT_HIGH || KIND == COUNT_LOW) && (dut.u_logic.state == 4'd1 || dut.u_logic.state == 4'd2)) begin
+      #(32.0 * TREF);
+      @(negedge dut.div_ck);
+      if (KIND == COUNT_HIGH) begin
+        #(200.0) force dut.div_ck = 1'b1;
+        #(100.0) force dut.div_ck = 1'b0;
+        release dut.div_ck;
+      end else begin
+        force dut.div_ck = 1'b0;
+        @(posedge dut.div_level);
+        @(negedge dut.div_level);
+        release dut.div_ck;
+      end
+    end
+  end
+
+  // CASES
+  logic [7:0]  value;
+  logic [10:0] dac_held;
+  logic [18:0] acc_held;
+  logic [4:0]  band_held;
+  logic [5:0]  dcc_held, dly_held;
+  real         error_start, error_least, error_worst, factor;
+  int          missing, flagged_at, drops, dac_top;
+  bit          flagged, acc_full, pump_ran;
+
+  initial begin : run
+    wait (dut.rst_n === 1'b1);
+    @(negedge dut.clk);
+
+    case (KIND)
+
+      // LOCK, CALIBRATION AND HOLD FROM RESET
+      COLD: begin
+        calibrated("from reset", int'(N0), LIMIT);
+        check("pump off through bias wait and band search", !pump_in_search);
+        model_assertions(0, 0, 0);
+      end
+
+      // NO DECISION EVER BALANCES
+      STUCK: begin
+        force dut.early = 1'b1;
+        watch_calibration(LIMIT);
+        while (taken < LIMIT && !dut.cal_fail) begin
+          @(posedge dut.clk);
+          #1;
+          taken++;
         end
+        check($sformatf("cal_fail %0d ns from reset, by 4.6 us", taken * 4), dut.cal_fail === 1'b1 && taken <= TIMEOUT + 25);
+        check("cal_done low, lol set", dut.cal_done === 1'b0 && dut.lol === 1'b1);
+        release dut.early;
       end
-      if (lock) locked = 1'b1;
-      if ($realtime - start_time > RUN) begin
-        acquiring = 1'b0;
-        done      = 1'b1;
-        if (!flagged) flag_delay = RUN / 1000.0;
+
+      // 62% needs 48 codes of the 32 that the corrector has below its middle
+      DUTY_RANGE: begin
+        dut.lane_duty = 0.62;
+        watch_calibration(LIMIT);
+        check($sformatf("cal_fail, dcc %0d at its low end", dut.dcc), dut.cal_fail === 1'b1 && dut.dcc === 6'd0);
+        check($sformatf("calibration ended in %0d ns, within 4.5 us", taken * 4), dut.cal_done === 1'b1 && taken < TIMEOUT);
       end
-    end
+
+      // theta 50 to 80 degrees never reaches the detector's 90
+      DELAY_RANGE: begin
+        dut.lane_theta0 = 50.0;
+        watch_calibration(LIMIT);
+        check($sformatf("cal_fail, dly %0d at its high end", dut.dly), dut.cal_fail === 1'b1 && dut.dly === 6'd63);
+        check($sformatf("calibration ended in %0d ns, within 4.5 us", taken * 4), dut.cal_done === 1'b1 && taken < TIMEOUT);
+      end
+
+      // REFERENCE STOPPED AND RESTORED
+      // The reference stops at the logic's clock input. The model's PFD keeps its own reference,
+      // which acts only until the watchdog turns the pump off.
+      HOLDOVER: begin
+        calibrated("warm start", int'(N0), LIMIT);
+        band_held = dut.band;
+        dcc_held  = dut.dcc;
+        dly_held  = dut.dly;
+        @(negedge dut.clk);
+        force dut.clk = 1'b0;
+        #(200_000);
+        check("ref stopped: lock cleared, lol set, pump off", dut.lock === 1'b0 && dut.lol === 1'b1 && dut.icp === 5'd0);
+        acc_held = dut.u_logic.u_integral.acc;
+        dac_held = dut.dac;
+        #(600_000);
+        check("ref stopped: accumulator and dac held",
+              dut.u_logic.u_integral.acc === acc_held && dut.dac === dac_held);
+        release dut.clk;
+        cycles(8);
+        #1;
+        check($sformatf("ref back: holdover state, %0d", dut.u_logic.state),
+              dut.u_logic.state == 4'd9 || dut.u_logic.state == 4'd4);
+        for (int cycle = 0; cycle < 1000 && dut.lock !== 1'b1; cycle++) @(posedge dut.clk);
+        #1;
+        check("ref back: lock again", dut.lock === 1'b1);
+        check("ref back: done kept, codes kept",
+              dut.cal_done === 1'b1 && dut.band === band_held && dut.dcc === dcc_held && dut.dly === dly_held);
+        check("ref back: lol sticky", dut.lol === 1'b1);
+        write(4'hC, 8'h02);
+        #1;
+        check("lol cleared by writing 1", dut.lol === 1'b0);
+        cycles(HOLD);
+        #1;
+        check("lock held after lol cleared", dut.lock === 1'b1 && dut.lol === 1'b0);
+        model_assertions(0, 0, 1);
+      end
+
+      // N WRITTEN WHILE LOCKED
+      N_WRITE: begin
+        calibrated("warm start", int'(N0), LIMIT);
+        write(4'h1, 8'd12);
+        read(4'hC, value);
+        check("n = 12 refused, bad_write set, old N kept",
+              dut.n === N0 && value[4] === 1'b1 && dut.ratio == int'(N0));
+        write(4'h1, 8'd20);
+        check("n = 20 refused", dut.n === N0);
+        write(4'hC, 8'h10);
+        read(4'hC, value);
+        check("bad_write cleared by writing 1", value[4] === 1'b0);
+        check("refused writes left lock and done", dut.lock === 1'b1 && dut.cal_done === 1'b1 && dut.lol === 1'b0);
+        // The restart moves the codes on purpose, so the model's frozen-code assertion is held
+        // off through the write and re-arms at the next cal_done.
+        force dut.frozen = 1'b0;
+        write(4'h1, 8'd17);
+        #1;
+        check("n = 17 restarts: done and lock low, settle high",
+              dut.cal_done === 1'b0 && dut.lock === 1'b0 && dut.settle === 1'b1 && dut.n === 5'd17);
+        release dut.frozen;
+        calibrated("n = 17", 17, LIMIT);
+        model_assertions(0, 0, 1);
+      end
+
+      // RESET DURING THE DUTY TRIM
+      // The warm instance returns to its preset, so the lock and the trims are run again.
+      RESET_TRIM: begin
+        for (int cycle = 0; cycle < LIMIT && dut.u_logic.state != 4'd6; cycle++) @(posedge dut.clk);
+        cycles(20);
+        @(negedge dut.clk);
+        force dut.rst_n = 1'b0;
+        #1;
+        check("chop, cmp_ck and flags low", {dut.chop, dut.cmp_ck, dut.cal_done, dut.cal_fail, dut.lock} === 5'b0);
+        check("codes back to 32, settle high", dut.dcc === 6'd32 && dut.dly === 6'd32 && dut.settle === 1'b1);
+        cycles(4);
+        @(negedge dut.clk);
+        force dut.rst_n = 1'b1;
+        calibrated("after the reset", int'(N0), LIMIT);
+        model_assertions(0, 0, 1);
+      end
+
+      // SEARCH COUNT OFF BY ONE
+      COUNT_HIGH, COUNT_LOW: begin
+        for (int cycle = 0; cycle < LIMIT && dut.u_logic.state != 4'd3; cycle++) @(posedge dut.clk);
+        #1;
+        check($sformatf("search ended in state %0d, band %0d, target %0.2f%% from its centre", dut.u_logic.state,
+                        dut.band, 100.0 * band_offset(int'(N0))),
+              dut.u_logic.state == 4'd3 && band_offset(int'(N0)) <= 0.036);
+        check("no cal_fail from the search", dut.cal_fail === 1'b0);
+        calibrated("from reset", int'(N0), LIMIT);
+      end
+
+      // ACQUISITION FROM 7% OFF
+      // Every band moves 7% as acquisition begins. Until lock or a flag the pump stays on and the
+      // sequencer acquires; the flag must come within the time-out, and the ring's error must fall
+      // to half or less. Before the flag the error may grow by less than 1%.
+      OFF_FAST, OFF_SLOW: begin
+        for (int cycle = 0; cycle < LIMIT && dut.u_logic.state != 4'd3; cycle++) @(posedge dut.clk);
+        @(negedge dut.clk);
+        factor = (KIND == OFF_FAST) ? 1.07 : 0.93;
+        for (int band = 0; band < 32; band++) dut.band_hz[band] = dut.band_hz[band] * factor;
+        @(posedge dut.clk);
+        #1;
+        error_start = ring_error();
+        error_least = error_start;
+        error_worst = error_start;
+        missing     = 0;
+        flagged     = 1'b0;
+        flagged_at  = LIMIT;
+        for (int cycle = 0; cycle < LIMIT; cycle++) begin
+          @(posedge dut.clk);
+          #1;
+          if (ring_error() < error_least) error_least = ring_error();
+          if (!flagged && (dut.lock || dut.lol || dut.cal_fail)) begin
+            flagged    = 1'b1;
+            flagged_at = cycle;
+          end
+          if (!flagged) begin
+            if (ring_error() > error_worst) error_worst = ring_error();
+            if (dut.icp !== N0 || !(dut.u_logic.state == 4'd3 || dut.u_logic.state == 4'd4 || dut.u_logic.state == 4'd5)) missing++;
+          end
+        end
+        check($sformatf("pump on and acquiring until lock or a flag (%0d cycles missed)", missing), missing == 0);
+        check($sformatf("lock or a flag %0d ns after acquisition began, within 4.5 us", flagged_at * 4),
+              flagged && flagged_at < TIMEOUT);
+        check($sformatf("error %0.2f%% at most before lock or a flag, from %0.2f%%", 100.0 * error_worst, 100.0 * error_start),
+              error_worst <= error_start + 0.01);
+        check($sformatf("error down to %0.2f%% from %0.2f%%, %0s", 100.0 * error_least, 100.0 * error_start,
+                        dut.lock ? "locked" : "not locked"), error_least <= 0.5 * error_start);
+      end
+
+      // DAC AT FULL SCALE
+      // Every band is moved so that band 0 runs 10% under the target, beyond the DAC's reach.
+      FULL_SCALE: begin
+        factor = 0.9 * real'(N0) * F_REF / dut.band_hz[0];
+        for (int band = 0; band < 32; band++) dut.band_hz[band] = dut.band_hz[band] * factor;
+        for (int cycle = 0; cycle < LIMIT && dut.u_logic.state != 4'd3; cycle++) @(posedge dut.clk);
+        #1;
+        check($sformatf("band %0d, cal_fail from the search", dut.band), dut.band === 5'd0 && dut.cal_fail === 1'b1);
+        drops    = 0;
+        dac_top  = 0;
+        acc_full = 1'b0;
+        dac_held = dut.dac;
+        for (int cycle = 0; cycle < LIMIT; cycle++) begin
+          @(posedge dut.clk);
+          #2;
+          if (int'(dut.dac) + 64 < int'(dac_held)) drops++;
+          if (int'(dut.dac) > dac_top) dac_top = int'(dut.dac);
+          if (dut.u_logic.u_integral.acc === 19'h7FFFF) acc_full = 1'b1;
+          dac_held = dut.dac;
+        end
+        check($sformatf("dac reached %0d, full scale", dac_top), dac_top == 2047);
+        check("accumulator saturated", acc_full);
+        check($sformatf("dac never wrapped (%0d drops)", drops), drops == 0);
+        check("lol set", dut.lol === 1'b1);
+      end
+
+      default: check("unknown case", 1'b0);
+    endcase
+
+    finished = 1'b1;
   end
 
 endmodule

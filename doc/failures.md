@@ -247,3 +247,21 @@ specification's two-run form.
   (3.27 us); a dwell of 64 cycles adds N = 16 and 18.
 - **Open: peaking at ss.** Kf at ss is 0.61 GHz/V, so alpha falls to 0.044 at N = 13 against the same integral
   step, and the model gives 4.4 dB of peaking at 0.3 ps of detector jitter (1.9 dB at 0.5 and 1 ps).
+
+## Logic bench around the model
+
+The logic bench runs fourteen cases at once on the model with the tt fit, 0.3 ps rms at the detector and seed 7.
+The entries below come from that one run.
+
+- **Open: no lock held from a cold start at tt.** At N = 13, 16 and 19 the sequence runs acquisition,
+  gear-down and lock detection, then the one-sided rule or the count sets lol and the frequency step starts
+  (state 10), and it repeats until cal_fail at 4.5 us. The DAC stays within about 6 codes of the lock point
+  throughout. This is the model bench's open failure of the gear-down. The same repetition follows a reset in
+  the duty trim, the reference's return after holdover, an accepted N write and both counts off by one.
+- **Open, in the model: the duty trim ends at 63 on a nominal lane.** The model takes dcc as two's complement,
+  while the logic and the duty corrector use offset binary (32 is no correction), so every warm start sets
+  cal_fail after its duty trim. The fix is in the model: its duty should follow dcc - 32.
+- **Open: acquisition from 7% off first drives the ring further off.** With every band moved 7% as acquisition
+  begins at N = 16, the pump stays on and the sequencer acquires until lol, but the ring's error grows from
+  7.5% to 12.4% (fast) and from 6.5% to 11.0% (slow) before the flag, since the slipping detector gives
+  decisions of the wrong sign. The frequency step then brings the error below half its start.
