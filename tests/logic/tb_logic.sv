@@ -623,13 +623,14 @@ module loop_case #(
   endfunction
 
   // CALIBRATION WATCH
-  // Cycles from now until cal_done or cal_fail, at most limit; lol and the pump are watched.
+  // Cycles from the start, already gone before the call, until cal_done or cal_fail, at most
+  // limit; lol and the pump are watched.
   int  taken;
   bit  lol_seen;
   bit  pump_in_search;
 
-  task automatic watch_calibration(input int limit);
-    taken = 0;
+  task automatic watch_calibration(input int limit, input int already = 0);
+    taken = already;
     lol_seen = 1'b0;
     pump_in_search = 1'b0;
     while (taken < limit && !dut.cal_done && !dut.cal_fail) begin
@@ -662,8 +663,8 @@ module loop_case #(
     check($sformatf("%0s: lock held, lol never rose", label), !dropped && !lol_seen);
   endtask
 
-  task automatic calibrated(input string label, input int ratio, input int limit);
-    watch_calibration(limit);
+  task automatic calibrated(input string label, input int ratio, input int limit, input int already = 0);
+    watch_calibration(limit, already);
     check($sformatf("%0s: cal_done in %0d ns, within 4.5 us", label, taken * 4), dut.cal_done === 1'b1 && taken < TIMEOUT);
     check($sformatf("%0s: no cal_fail, locked", label), dut.cal_fail === 1'b0 && dut.lock === 1'b1);
     check($sformatf("%0s: band %0d, target %0.2f%% from its centre", label, dut.band, 100.0 * band_offset(ratio)),
@@ -706,7 +707,7 @@ module loop_case #(
   logic [4:0]  band_held;
   logic [5:0]  dcc_held, dly_held;
   real         error_start, error_least, error_worst, factor;
-  int          missing, flagged_at, drops, dac_top;
+  int          missing, flagged_at, drops, dac_top, searched;
   bit          flagged, acc_full, pump_ran;
 
   initial begin : run
@@ -833,13 +834,17 @@ module loop_case #(
 
       // SEARCH COUNT OFF BY ONE
       COUNT_HIGH, COUNT_LOW: begin
-        for (int cycle = 0; cycle < LIMIT && dut.u_logic.state != 4'd3; cycle++) @(posedge dut.clk);
+        searched = 0;
+        while (searched < LIMIT && dut.u_logic.state != 4'd3) begin
+          @(posedge dut.clk);
+          searched++;
+        end
         #1;
         check($sformatf("search ended in state %0d, band %0d, target %0.2f%% from its centre", dut.u_logic.state,
                         dut.band, 100.0 * band_offset(int'(N0))),
               dut.u_logic.state == 4'd3 && band_offset(int'(N0)) <= 0.036);
         check("no cal_fail from the search", dut.cal_fail === 1'b0);
-        calibrated("from reset", int'(N0), LIMIT);
+        calibrated("from reset", int'(N0), LIMIT, searched);
       end
 
       // ACQUISITION FROM 7% OFF

@@ -255,13 +255,15 @@ The entries below come from that one run.
 
 - **Open: no lock held from a cold start at tt.** At N = 13, 16 and 19 the sequence runs acquisition,
   gear-down and lock detection, then the one-sided rule or the count sets lol and the frequency step starts
-  (state 10), and it repeats until cal_fail at 4.5 us. The DAC stays within about 6 codes of the lock point
-  throughout. This is the model bench's open failure of the gear-down. The same repetition follows a reset in
-  the duty trim, the reference's return after holdover, an accepted N write and both counts off by one.
+  (state 10), and it repeats until cal_fail at 4.5 us. At N = 16 each pass leaves the DAC within about a dozen
+  codes of the lock point. This is the model bench's open failure of the gear-down. The same repetition follows
+  a reset in the duty trim, the reference's return after holdover, an accepted N write and both counts off by
+  one.
 - **Open, in the model: the duty trim ends at 63 on a nominal lane.** The model takes dcc as two's complement,
   while the logic and the duty corrector use offset binary (32 is no correction), so every warm start sets
   cal_fail after its duty trim. The fix is in the model: its duty should follow dcc - 32.
 - **Open: acquisition from 7% off first drives the ring further off.** With every band moved 7% as acquisition
   begins at N = 16, the pump stays on and the sequencer acquires until lol, but the ring's error grows from
-  7.5% to 12.4% (fast) and from 6.5% to 11.0% (slow) before the flag, since the slipping detector gives
-  decisions of the wrong sign. The frequency step then brings the error below half its start.
+  7.5% to 12.4% (fast) and from 6.5% to 11.0% (slow) before the flag. In the fast case the DAC climbed from 1024
+  to 1612 in 740 ns, so the slipping detector's decisions took the wrong sign. The frequency step then brings
+  the error below half its start.
