@@ -19,7 +19,7 @@ UNKNOWN = re.compile(r"(?m)^unknown_outputs = (\d+)\s*$")
 
 WARM_MODULUS = 16
 SEED = 7
-CYCLES = 3000     # model's own stop, beyond the longest case
+CYCLES = 6000     # model's own stop, beyond the bench's bounded wait
 RESET = 0.1e-9
 
 TABLES = {"band_hz": range(32), "dac_rel": range(2048)}

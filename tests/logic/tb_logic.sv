@@ -68,12 +68,11 @@ module tb_logic #(
 
   // REFERENCE CLOCK OF THE UNIT CASES
   logic ref_clk = 1'b0;
-  logic run_warm = 1'b1;
   logic clk_warm;
 
   always #(TREF / 2.0) ref_clk = ~ref_clk;
 
-  assign clk_warm = ref_clk & run_warm;
+  assign clk_warm = ref_clk;
 
   // WARM INSTANCE
   // It goes through the d_cosim wrapper, so its packing is checked here as well, and takes the
@@ -531,8 +530,9 @@ module tb_logic #(
     check("icp written directly", value === 8'd9);
 
     // WHOLE-RUN CHECKS
-    // The loop cases each run a bounded count of their reference cycles; the wait is bounded too.
-    for (int cycle = 0; cycle < 5000 && !(all_finished() && qcal_tests_done); cycle++) @(posedge ref_clk);
+    // The loop cases each run a bounded count of their reference cycles. The wait is bounded too,
+    // within the model's own stop, so that a case that hangs is reported.
+    for (int cycle = 0; cycle < 3000 && !(all_finished() && qcal_tests_done); cycle++) @(posedge ref_clk);
     foreach (finished[index]) check($sformatf("loop case %0d ran to its end", index), finished[index]);
     check("quadrature calibration alone ran", qcal_tests_done);
     check("no unknown output on the warm instance", !unknown_warm);
