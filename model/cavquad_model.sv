@@ -232,7 +232,8 @@ module cavquad_model #(
   bit  running;
   bit  up, dn;
   bit  div_level;
-  int  ratio;
+  int  ratio;                // divider, taken from n at div's rising edge
+  int  modulus;              // pump values, taken from n at once
 
 
   // divided phase gained over dt
@@ -279,6 +280,8 @@ module cavquad_model #(
 
   task update_frequency();
     real elapsed;
+    if (n >= 5'd13 && n <= 5'd19) modulus = int'(n);
+    if (!running) ratio = modulus;
     f_band = band_hz[band];
     feed   = 0.0;
     if (running && feed_settled) begin
@@ -287,8 +290,8 @@ module cavquad_model #(
       elapsed = now - t_settle_fall;
       feed    = feed_release * $exp(-elapsed / feed_tau) + feed_final * (1.0 - $exp(-elapsed / feed_tau));
     end
-    f_static = f_band * (1.0 + dac_rel[dac] + feed + ((icp != 5'd0) ? kf_rel * vcm_shift[ratio] : 0.0));
-    pump     = (icp == 5'd0) ? 0.0 : (up ? i_up[ratio] : 0.0) - (dn ? i_dn[ratio] : 0.0);
+    f_static = f_band * (1.0 + dac_rel[dac] + feed + ((icp != 5'd0) ? kf_rel * vcm_shift[modulus] : 0.0));
+    pump     = (icp == 5'd0) ? 0.0 : (up ? i_up[modulus] : 0.0) - (dn ? i_dn[modulus] : 0.0);
   endtask
 
   // LANE
@@ -299,7 +302,7 @@ module cavquad_model #(
 
   task automatic check_phase_order();
     real residue;
-    lane_d     = lane_duty + lane_dcc_step * real'($signed(dcc));
+    lane_d     = lane_duty + lane_dcc_step * real'(int'(dcc) - 32);   // offset binary, 32 trims nothing
     lane_theta = lane_theta0 + lane_theta_step * real'(dly);
     residue    = (lane_theta - 90.0) * theta_leak;
     spacing[0] = 180.0 * lane_d + residue;
@@ -427,6 +430,7 @@ module cavquad_model #(
     trace_states = !$test$plusargs("edges_only");
     feed_settled = $test$plusargs("feed_settled");
     ratio = N0;
+    modulus = N0;
     if (ratio < 13 || ratio > 19) $fatal(1, "model: N = %0d is outside 13 to 19", ratio);
 
     // start
@@ -481,6 +485,7 @@ module cavquad_model #(
         last_rise = now;
         last_edge = now;
         next_rise += 1.0;
+        if (n >= 5'd13 && n <= 5'd19) ratio = int'(n);
         $fdisplay(fd_trace, "d %.15e", now);
         pfd_set(1'b0);
         update_frequency();
@@ -528,7 +533,7 @@ module cavquad_model #(
           if (!settle_seen) $fdisplay(fd_trace, "release %.15e", now);
           settle_seen = 1'b1;
         end
-        if (icp != 5'd0 && icp != 5'(ratio)) $fatal(1, "model: icp = %0d is neither 0 nor N", icp);
+        if (icp != 5'd0 && icp != 5'(modulus)) $fatal(1, "model: icp = %0d is neither 0 nor N", icp);
         update_frequency();
         if (trace_states && ({lock, lol, cal_done, cal_fail, 4'd0} != flags_last || rdata[3:0] != state_last)) begin
           $fdisplay(fd_trace, "s %.15e %b %b %b %b %0d %0d %0d %0d %0d %0d", now, lock, lol, cal_done, cal_fail,

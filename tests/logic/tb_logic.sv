@@ -551,7 +551,7 @@ endmodule
 // LOOP CASE
 // One model instance and the case run on it. The model closes the PLL and the lane around the
 // logic; the case reaches the logic's register port, its reset, its clock and its detector input
-// by force, since the model ties them off, and moves the model's divider ratio with n.
+// by force, since the model ties them off.
 module loop_case #(
   parameter              NAME  = "case",
   parameter int          KIND  = 0,
@@ -579,7 +579,6 @@ module loop_case #(
 
   // DIVIDER RATIO
   // The model's divider keeps N0; n moves it here.
-  always @(dut.n) if (dut.n >= 5'd13 && dut.n <= 5'd19) dut.ratio = int'(dut.n);
 
   initial if (WARM) force dut.feed_settled = 1'b1;
 
