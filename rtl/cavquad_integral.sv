@@ -6,12 +6,14 @@ module cavquad_integral #(
 ) (
   input  logic        clk,
   input  logic        rst_n,
-  input  logic        load,       // preset to load_code, fraction 0
+  input  logic        load,       // preset to load_code and load_fraction
   input  logic [10:0] load_code,
+  input  logic [7:0]  load_fraction,
   input  logic        enable,     // one decision this cycle
   input  logic        down,       // early: ring fast
   input  logic [3:0]  shift,      // step of 2^shift fraction LSBs
   output logic [10:0] code,       // integer part
+  output logic [18:0] level,      // integer and fraction
   output logic [10:0] dac,
   output logic        clamped     // the last step hit an end
 );
@@ -28,7 +30,8 @@ module cavquad_integral #(
   logic [7:0]  residue;
   logic [11:0] code_next;
 
-  assign code = acc[18:8];
+  assign code  = acc[18:8];
+  assign level = acc;
 
   // STEP AND SATURATION
   assign step   = 21'd1 << shift;
@@ -39,7 +42,7 @@ module cavquad_integral #(
     acc_next   = acc;
     clamp_next = 1'b0;
     if (load) begin
-      acc_next = {load_code, 8'h00};
+      acc_next = {load_code, load_fraction};
     end else if (enable && down) begin
       if (wide < step) begin
         acc_next   = '0;

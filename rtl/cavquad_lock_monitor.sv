@@ -7,6 +7,7 @@ module cavquad_lock_monitor (
   input  logic enable,
   input  logic tracking,        // gear 3 after the gear-down
   input  logic checking,        // tracking or gear-down, counts are judged
+  input  logic paced,           // the gear-down followed a cold acquisition
   input  logic decision,
   input  logic decision_last,
   input  logic result,          // a monitor count has returned
@@ -17,13 +18,17 @@ module cavquad_lock_monitor (
   output logic lock,
   output logic locking,         // lock is declared this cycle
   output logic one_sided,
+  output logic assist,          // a run long enough for the larger fine step
+  output logic [2:0] taper,     // binary steps that the assist step has come down
   output logic miss             // a loss-of-lock event
 );
 
   localparam logic [6:0] LOCK_LOW  = 7'd24;   // early decisions in a balanced window
   localparam logic [6:0] LOCK_HIGH = 7'd40;
+  localparam logic [4:0] ASSIST_RUN = 5'd3;   // 4 equal decisions
 
   logic [6:0] track_cycles, track_cycles_next;
+  logic [9:0] settle_cycles, settle_cycles_next;   // tracking cycles of the feed's settling, to 4 us
   logic [4:0] run_length,   run_length_next;
   logic [5:0] window,       window_next;
   logic [6:0] ones,         ones_next;
@@ -40,9 +45,13 @@ module cavquad_lock_monitor (
   assign window_end = (window == 6'd63);
   assign balanced   = (ones_total >= LOCK_LOW) && (ones_total <= LOCK_HIGH);
   assign one_sided  = track_cycles[6] && (run_length == 5'd31);
+  assign taper      = (settle_cycles[9:7] < 3'd4) ? 3'd0 : settle_cycles[9:7] - 3'd3;
+  assign assist     = paced && tracking && (settle_cycles != 10'h3FF) &&
+                      (run_length >= ASSIST_RUN) && (decision == decision_last);
 
   always_comb begin
     track_cycles_next = 7'd0;
+    settle_cycles_next = 10'd0;
     run_length_next   = 5'd0;
     window_next       = 6'd0;
     ones_next         = 7'd0;
@@ -54,6 +63,7 @@ module cavquad_lock_monitor (
     // The rule is armed after 64 tracking cycles.
     if (tracking) begin
       track_cycles_next = track_cycles[6] ? track_cycles : track_cycles + 7'd1;
+      settle_cycles_next = (settle_cycles == 10'h3FF) ? settle_cycles : settle_cycles + 10'd1;
       run_length_next   = (decision != decision_last) ? 5'd0 :
                           (run_length == 5'd31) ? run_length : run_length + 5'd1;
       window_next       = window + 6'd1;
@@ -87,6 +97,7 @@ module cavquad_lock_monitor (
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       track_cycles <= 7'd0;
+      settle_cycles <= 10'd0;
       run_length   <= 5'd0;
       window       <= 6'd0;
       ones         <= 7'd0;
@@ -95,6 +106,7 @@ module cavquad_lock_monitor (
       lock         <= 1'b0;
     end else if (enable) begin
       track_cycles <= track_cycles_next;
+      settle_cycles <= settle_cycles_next;
       run_length   <= run_length_next;
       window       <= window_next;
       ones         <= ones_next;

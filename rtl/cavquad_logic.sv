@@ -211,6 +211,11 @@ module cavquad_logic #(
   logic        recentre;
   logic        retarget;
   logic [10:0] code;
+  logic [18:0] level;
+  logic        centre_load;
+  logic [18:0] middle;
+  logic        assist;
+  logic        paced;
   logic        pump_on;
   logic        settle_q;
 
@@ -229,6 +234,7 @@ module cavquad_logic #(
     .restart        (restart),
     .dwell          (dwell),
     .code           (code),
+    .level          (level),
     .count_busy     (count_busy),
     .count_valid    (count_valid),
     .count          (count),
@@ -261,7 +267,10 @@ module cavquad_logic #(
     .integrating    (integrating),
     .recentre       (recentre),
     .retarget       (retarget),
+    .centre_load    (centre_load),
+    .middle         (middle),
     .gear           (gear),
+    .paced          (paced),
     .cold_start     (cold_start),
     .fail_set       (fail_set),
     .state_code     (state),
@@ -294,6 +303,10 @@ module cavquad_logic #(
   // overshoot for a DAC gain up to nearly twice the nominal one.
   logic               acc_load;
   logic [10:0]        acc_load_code;
+  logic [7:0]         acc_load_fraction;
+  logic [3:0]         assist_shift;
+  logic [4:0]         assist_gear;
+  logic [2:0]         taper;
   logic               acc_enable;
   logic [3:0]         acc_shift;
   logic               acc_clamped;
@@ -306,20 +319,30 @@ module cavquad_logic #(
   assign retarget_code = (retarget_sum < 0) ? 11'd0 :
                          (retarget_sum > 18'sd2047) ? 11'h7FF : retarget_sum[10:0];
 
-  assign acc_load      = override_dac || recentre || retarget;
-  assign acc_load_code = override_dac ? dac_write : recentre ? CENTRE : retarget_code;
-  assign acc_enable    = integrating && primed;
-  assign acc_shift     = ki[{gear, 2'b00} +: 4];
+  assign acc_load          = override_dac || recentre || retarget || centre_load;
+  assign acc_load_code     = override_dac ? dac_write : recentre ? CENTRE : retarget ? retarget_code : middle[18:8];
+  assign acc_load_fraction = (override_dac || recentre || retarget) ? 8'h00 : middle[7:0];
+  assign acc_enable        = integrating && primed;
+
+  // A long run of one decision in the tracking gear means the ring moves faster than that
+  // gear can follow (the feed filter still settling), so the run goes on at the 1/16 LSB
+  // gear's step until it ends. The assist's own overshoot would outlast it, so over the last
+  // of its 4 us the step halves every 0.5 us down to the tracking step.
+  assign assist_gear  = {1'b0, ki[11:8]} - {2'b00, taper};
+  assign assist_shift = (assist_gear[4] || assist_gear[3:0] < ki[15:12]) ? ki[15:12] : assist_gear[3:0];
+  assign acc_shift    = (assist && gear == 2'd3) ? assist_shift : ki[{gear, 2'b00} +: 4];
 
   cavquad_integral #(.RESET_CODE(START_CODE)) u_integral (
     .clk       (clk),
     .rst_n     (rst_clk_n),
     .load      (acc_load),
-    .load_code (acc_load_code),
+    .load_code     (acc_load_code),
+    .load_fraction (acc_load_fraction),
     .enable    (acc_enable),
     .down      (decision),
     .shift     (acc_shift),
     .code      (code),
+    .level     (level),
     .dac       (dac),
     .clamped   (acc_clamped)
   );
@@ -333,6 +356,7 @@ module cavquad_logic #(
     .enable         (primed),
     .tracking       (tracking),
     .checking       (checking),
+    .paced          (paced),
     .decision       (decision),
     .decision_last  (decision_last),
     .result         (monitor_result),
@@ -343,6 +367,8 @@ module cavquad_logic #(
     .lock           (lock_q),
     .locking        (locking),
     .one_sided      (one_sided),
+    .assist         (assist),
+    .taper          (taper),
     .miss           (lock_miss)
   );
 

@@ -16,6 +16,7 @@ module cavquad_sequencer #(
   input  logic        restart,
   input  logic [7:0]  dwell,
   input  logic [10:0] code,
+  input  logic [18:0] level,           // accumulator, integer and fraction
 
   // frequency count
   input  logic        count_busy,
@@ -58,7 +59,10 @@ module cavquad_sequencer #(
   output logic        integrating,
   output logic        recentre,
   output logic        retarget,
+  output logic        centre_load,     // load middle: the centre of the last swing
+  output logic [18:0] middle,
   output logic [1:0]  gear,
+  output logic        paced,           // gear-down ends each gear on its swing
 
   output logic        cold_start,
   output logic        fail_set,
@@ -70,7 +74,6 @@ module cavquad_sequencer #(
   localparam logic [10:0] CENTRE       = 11'd1024;
   localparam logic [10:0] RESTEP_RANGE = 11'd731;   // 5% of fout in DAC LSBs
   localparam logic [7:0]  TARGET       = 8'd64;
-  localparam logic [2:0]  REVERSALS    = 3'd4;      // decision reversals that end acquisition
   localparam logic [7:0]  ACQ_LIMIT    = 8'd255;
   localparam logic [1:0]  FREQ_TRIES   = 2'd3;
   localparam logic [10:0] BIAS_LAST    = 11'(BIAS_CYCLES - 1);
@@ -102,6 +105,8 @@ module cavquad_sequencer #(
   logic [7:0]  dwell_count, dwell_next;
   logic        restep_used, restep_used_next;
   logic [2:0]  reversals,   reversals_next;
+  logic [18:0] turn_level,  turn_level_next;   // accumulator at the last counted reversal
+  logic        paced_next;
   logic [1:0]  freq_tries,  freq_tries_next;
   logic        seq_request, seq_request_next;
   logic        seq_wait,    seq_wait_next;
@@ -114,6 +119,10 @@ module cavquad_sequencer #(
   logic restep_faster;
   logic restep_open;
   logic acquire_failed;
+  logic turned;
+  logic swung;
+  logic [19:0] turn_sum;
+  logic [10:0] judged_code;
 
   // STATE GROUPS
   always_comb begin
@@ -142,11 +151,23 @@ module cavquad_sequencer #(
   assign search_result  = count_valid && seq_wait;
   assign monitor_result = count_valid && mon_wait;
 
+  // SWING CENTRE
+  // A gear's integral step and the loop's delay make the decisions swing the accumulator about
+  // the lock point, and the proportional path's ringing can turn the decisions well off it. A gear
+  // therefore ends only at a reversal after its minimum dwell that follows an earlier one, and the
+  // accumulator is loaded with the mean of the two reversal levels, so the next gear starts near
+  // the swing's centre instead of at one of its ends.
+  assign turned      = (decision != decision_last) && (dwell_count >= {1'b0, dwell[7:1]});
+  assign swung       = turned && reversals != 3'd0 && dwell_count + 8'd1 >= dwell;
+  assign turn_sum    = {1'b0, level} + {1'b0, turn_level};
+  assign middle      = turn_sum[19:1];
+  assign judged_code = swung ? middle[18:8] : code;
+
   // BAND RE-STEP
   // One step a sequence: after acquisition toward the DAC centre, after a frequency step
   // against the count's error.
-  assign restep_faster = (state == S_FREQ) ? (count < TARGET) : (code > CENTRE + RESTEP_RANGE);
-  assign restep_slower = (state == S_FREQ) ? (count > TARGET) : (code < CENTRE - RESTEP_RANGE);
+  assign restep_faster = (state == S_FREQ) ? (count < TARGET) : (judged_code > CENTRE + RESTEP_RANGE);
+  assign restep_slower = (state == S_FREQ) ? (count > TARGET) : (judged_code < CENTRE - RESTEP_RANGE);
   assign restep_open   = !restep_used && !cal_done &&
                          ((restep_faster && band != 5'd0) || (restep_slower && band != 5'd31));
 
@@ -165,6 +186,9 @@ module cavquad_sequencer #(
     dwell_next       = dwell_count;
     restep_used_next = restep_used;
     reversals_next   = reversals;
+    turn_level_next  = turn_level;
+    paced_next       = paced;
+    centre_load      = 1'b0;
     freq_tries_next  = freq_tries;
     seq_request_next = seq_request && !seq_accept;
     seq_wait_next    = seq_wait;
@@ -216,36 +240,49 @@ module cavquad_sequencer #(
         if (band_picked) begin
           state_next     = S_ACQ;
           wait_next      = 11'd0;
+          dwell_next     = 8'd0;
           reversals_next = 3'd0;
         end
       end
 
-      // acquisition in gear 0 until the decisions reverse, then the band re-step if needed
+      // acquisition in gear 0 until one whole swing, then the band re-step if needed
       S_ACQ: begin
-        gear_next = 2'd0;
-        wait_next = wait_count + 11'd1;
-        if (decision != decision_last && reversals != REVERSALS)
-          reversals_next = reversals + 3'd1;
-        if (reversals == REVERSALS || wait_count[7:0] == ACQ_LIMIT) begin
+        gear_next  = 2'd0;
+        wait_next  = wait_count + 11'd1;
+        dwell_next = (dwell_count == 8'hFF) ? dwell_count : dwell_count + 8'd1;
+        if (turned) begin
+          reversals_next  = 3'd1;
+          turn_level_next = level;
+        end
+        if (swung || wait_count[7:0] == ACQ_LIMIT) begin
           wait_next      = 11'd0;
+          dwell_next     = 8'd0;
           reversals_next = 3'd0;
           if (restep_open) begin
             restep           = 1'b1;
             restep_used_next = 1'b1;
             recentre         = 1'b1;
           end else begin
-            state_next = S_GEAR;
-            gear_next  = 2'd1;
-            dwell_next = 8'd0;
+            centre_load = swung;
+            state_next  = S_GEAR;
+            gear_next   = 2'd1;
+            paced_next  = 1'b1;
           end
         end
       end
 
+      // A warm start steps down after a fixed dwell in each gear.
       S_GEAR: begin
-        dwell_next = dwell_count + 8'd1;
-        if (dwell_count + 8'd1 >= dwell) begin
-          dwell_next = 8'd0;
-          gear_next  = gear + 2'd1;
+        dwell_next = (dwell_count == 8'hFF) ? dwell_count : dwell_count + 8'd1;
+        if (paced && turned) begin
+          reversals_next  = 3'd1;
+          turn_level_next = level;
+        end
+        if (paced ? swung : dwell_count + 8'd1 >= dwell) begin
+          centre_load    = paced;
+          dwell_next     = 8'd0;
+          reversals_next = 3'd0;
+          gear_next      = gear + 2'd1;
           if (gear == 2'd2) state_next = S_LOCK;
         end
       end
@@ -278,6 +315,7 @@ module cavquad_sequencer #(
           if (count_in_range) begin
             state_next     = S_ACQ;
             wait_next      = 11'd0;
+            dwell_next     = 8'd0;
             reversals_next = 3'd0;
           end else if (freq_tries != FREQ_TRIES) begin
             retarget         = 1'b1;
@@ -293,6 +331,7 @@ module cavquad_sequencer #(
             fail_set       = 1'b1;
             state_next     = S_ACQ;
             wait_next      = 11'd0;
+            dwell_next     = 8'd0;
             reversals_next = 3'd0;
           end
         end
@@ -301,9 +340,11 @@ module cavquad_sequencer #(
       // holdover: codes and accumulator frozen until the reference returns
       S_HOLD: begin
         if (!ref_lost && cal_done) begin
-          state_next = S_GEAR;
-          gear_next  = 2'd1;
-          dwell_next = 8'd0;
+          state_next     = S_GEAR;
+          gear_next      = 2'd1;
+          dwell_next     = 8'd0;
+          reversals_next = 3'd0;
+          paced_next     = 1'b1;
         end
       end
 
@@ -315,6 +356,8 @@ module cavquad_sequencer #(
       state_next       = S_FREQ;
       gear_next        = 2'd0;
       dwell_next       = 8'd0;
+      reversals_next   = 3'd0;
+      centre_load      = 1'b0;
       freq_tries_next  = 2'd0;
       seq_request_next = 1'b1;
     end
@@ -323,6 +366,7 @@ module cavquad_sequencer #(
     if (ref_lost && state != S_HOLD) begin
       state_next       = S_HOLD;
       lost             = 1'b1;
+      centre_load      = 1'b0;
       seq_request_next = 1'b0;
       cal_abort        = !cal_done;
     end
@@ -335,6 +379,7 @@ module cavquad_sequencer #(
       timer_next       = 11'd0;
       restep_used_next = 1'b0;
       reversals_next   = 3'd0;
+      centre_load      = 1'b0;
       seq_request_next = 1'b0;
       seq_wait_next    = 1'b0;
       mon_wait_next    = 1'b0;
@@ -364,6 +409,8 @@ module cavquad_sequencer #(
       dwell_count <= 8'd0;
       restep_used <= WARM;
       reversals   <= 3'd0;
+      turn_level  <= '0;
+      paced       <= !WARM;
       freq_tries  <= 2'd0;
       seq_request <= 1'b0;
       seq_wait    <= 1'b0;
@@ -378,6 +425,8 @@ module cavquad_sequencer #(
       dwell_count <= dwell_next;
       restep_used <= restep_used_next;
       reversals   <= reversals_next;
+      turn_level  <= turn_level_next;
+      paced       <= paced_next;
       freq_tries  <= freq_tries_next;
       seq_request <= seq_request_next;
       seq_wait    <= seq_wait_next;
