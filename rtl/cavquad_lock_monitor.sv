@@ -44,7 +44,7 @@ module cavquad_lock_monitor (
   assign ones_total = ones + {6'd0, decision};
   assign window_end = (window == 6'd63);
   assign balanced   = (ones_total >= LOCK_LOW) && (ones_total <= LOCK_HIGH);
-  assign one_sided  = track_cycles[6] && (run_length == 5'd31);
+  assign one_sided  = lock && track_cycles[6] && (run_length == 5'd31);
   assign taper      = (settle_cycles[9:7] < 3'd4) ? 3'd0 : settle_cycles[9:7] - 3'd3;
   assign assist     = paced && tracking && (settle_cycles != 10'h3FF) &&
                       (run_length >= ASSIST_RUN) && (decision == decision_last);
@@ -60,7 +60,9 @@ module cavquad_lock_monitor (
     miss              = 1'b0;
 
     // DECISION WINDOW AND ONE-SIDED RULE
-    // The rule is armed after 64 tracking cycles.
+    // The rule is armed once lock is declared, which takes 64 tracking cycles at least. Before
+    // that, the tracking gear may still be removing what the gear-down or a restart left, one-sided
+    // by design, and a count that misses still sends the sequence back to a frequency step.
     if (tracking) begin
       track_cycles_next = track_cycles[6] ? track_cycles : track_cycles + 7'd1;
       settle_cycles_next = (settle_cycles == 10'h3FF) ? settle_cycles : settle_cycles + 10'd1;
