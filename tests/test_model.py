@@ -332,3 +332,14 @@ def test_transfer_of_a_pair_drops_what_both_runs_share():
     minus = (grid - tone, grid - 0.5 * tone + wander)
     assert abs(model.transfer(*plus, start, bin_, minus)) == pytest.approx(0.5, rel=1e-3)
     assert abs(model.transfer(*plus, start, bin_)) > 1.5
+
+
+@needs_icarus
+def test_cold_start_on_the_tt_fit_locks_and_holds(tmp_path):
+    run = model.cold_start(Place(tmp_path), CASES / "model_fit_tt.txt", 13)
+    time = model.lock_time(run["states"], model.RESET_RELEASE)
+    assert time is not None and time < 4.5e-6
+    assert not any(state["lol"] for state in run["states"])
+    assert run["end"] == dict(order=0, frozen=0, lock=0, t=run["end"]["t"])
+    # the duty trim ends near 32 on the nominal lane, which needs no correction
+    assert abs(run["states"][-1]["dcc"] - 32) <= 1

@@ -161,6 +161,38 @@ open are not fixed and are tracked in `signoff/pending` where they touch a row.
   tie, and 280 are hold buffers for the 55 ps margin. With routing stopped at M5 and those buffers added,
   routing took 880 CPU-seconds against 981 before, one run each, so neither effect is known alone.
 
+- **Gear 0 ended on the proportional path's ringing.** Four reversals of the decisions ended acquisition while
+  the 4 LSB gear still swung about 70 to 100 codes each way (tt and ss, N = 16), so the 1/2 and 1/16 LSB gears
+  started tens of codes off and their 32 cycles could not remove it. Fix: after a cold acquisition each of
+  gears 0, 1 and 2 ends only at a decision reversal that follows an earlier one, both counted after half the
+  dwell and the second after the whole dwell, and the accumulator, fraction included, is loaded with the mean
+  of the two reversal levels, the centre of the swing. The dwell register sets that minimum. A warm start
+  (the loop bench's WARM = 1, GEAR0 = 1, DWELL = 15) still steps down after exactly the dwell in gears 1 and 2.
+- **The tracking gear cannot follow the feed filter's settling.** After release the ring slows by 0.42% (tt)
+  to 0.71% (ss) with tau = 1.2 to 1.6 us, still 0.017 LSB a cycle at tt and 0.047 at ss at 3 us, against
+  1/256 LSB a cycle, so the decisions ran one-sided until the rule set lol. Fix: for the first 1024 tracking
+  cycles after a cold gear-down, a run of four or more equal decisions goes on at gear 2's step (1/16 LSB)
+  until it ends. The assist's own overshoot would outlast it, so over its last 512 cycles its step halves
+  every 128 cycles down to the tracking step. Warm starts, including the model's jitter-transfer runs, never
+  use it, so the peaking rows still measure the plain 1/256 LSB gear. The circuit should still remove the
+  settling (the leakage through the 2 Mohm feed resistor), since the assist leaves a swing of about 0.5 LSB
+  while it acts.
+- **The one-sided rule fired before lock after a restart.** A warm restart loses the accumulator's fraction,
+  and the tracking gear needs about 50 one-sided decisions to remove 0.2 LSB, past the rule's 32. Fix: the
+  rule arms once lock is declared, which itself needs 64 tracking cycles. Before lock a missed count still
+  starts a frequency step, and the 4.5 us time-out still flags a loop that never balances.
+- **Open: the slow corner does not hold lock from a cold start.** With alpha = 0.044 to 0.063 the proportional
+  path takes about 20 cycles to answer a frequency step, so the assist's runs reach the rule's 32 decisions,
+  and without the assist the tracking gear cannot follow the feed's 0.047 LSB a cycle at 3 us. With the feed's
+  settling removed from the ss fit and no assist, N = 13, 16 and 19 lock in 4.0 to 4.5 us (diagnostic runs).
+  The circuit must raise Kf at ss (L-6) and remove the feed's settling.
+- **Open: acquisition from 7% off still drives the ring further off.** In one diagnostic logic-bench run,
+  acquisition waited for a count with the pump on and the accumulator held: that count read within 64 +- 1 in
+  both 7% cases, since the proportional path holds the ring while div leads by more than its high time, and
+  the detector's wrong-sign decisions then drove the ring off as before. The wait alone put the case where
+  every search count reads one low at 4.51 us to cal_done, past the time-out, so we did not keep it. A count
+  with the pump off would see the error but costs the same 0.27 us.
+
 ## Closed-loop deck
 
 The entries below up to the time-step failure at 7.2 ns were met on the first whole-IP deck, which started

@@ -12,7 +12,7 @@ The register port is synchronous to the reference clock (ref_ck, on the `clk` pi
 | 0x3 | pi_i | [1:0] | 1 | R/W | Interpolator current. Reloaded from N when n is accepted. |
 | 0x4 | ki01 | [3:0] gear 0, [7:4] gear 1 | 0x7A | R/W | Integral step of gears 0 and 1 |
 | 0x5 | ki23 | [3:0] gear 2, [7:4] gear 3 | 0x04 | R/W | Integral step of gears 2 and 3 |
-| 0x6 | dwell | [7:0] | 32 | R/W | Cycles in each of gears 1 and 2 |
+| 0x6 | dwell | [7:0] | 32 | R/W | Least cycles in each of gears 0, 1 and 2 after a cold acquisition (see Codes) |
 | 0x7 | band | [4:0] | 16 | R/W | Reads the band output. A write takes effect under band override. |
 | 0x8 | dac_lo | [7:0] | 0 | R/W | Reads dac[7:0]. A write takes effect under dac override. |
 | 0x9 | dac_hi | [2:0] | 4 | R/W | Reads dac[10:8]. A write takes effect under dac override. |
@@ -28,7 +28,7 @@ Reads of band, dac, dcc and dly return the outputs, so they show the calibrated 
 | Status bit | Name | Behaviour |
 |---|---|---|
 | 0 | lock | Decisions balanced over a 64-cycle window and the count at 64 ± 1. Read only. |
-| 1 | lol | Sticky. Set by DAC saturation, the armed one-sided rule, a missed count while locked, or a stopped reference. Write 1 to clear. |
+| 1 | lol | Sticky. Set by DAC saturation, the one-sided rule (32 equal decisions, armed once lock is declared), a missed count from the gear-down on, or a stopped reference. Write 1 to clear. |
 | 2 | cal_done | Calibration finished. Cleared by a restart. |
 | 3 | cal_fail | Sticky. Set by the 4.5 µs time-out, a band search that ends at either end of the bands with the target out of reach, or a duty or delay search that ends at either end of its range. Cleared by writing 1 or by a restart. |
 | 4 | bad_write | Sticky. Set when n is written outside 13 to 19. Write 1 to clear. |
@@ -39,6 +39,8 @@ A flag raised in the same cycle as its write-1-to-clear stays set.
 ## Codes
 
 - The integral step of gear g is 2^ki[g] fraction LSBs, and the fraction has 8 bits. The defaults 10, 7, 4 and 0 give 4, 1/2, 1/16 and 1/256 DAC LSB per decision.
+- After a cold acquisition, gears 0, 1 and 2 each end at a reversal of the decisions that follows an earlier one, both taken after half the dwell and the second after the whole dwell, and the accumulator is then loaded with the mean of the two reversal levels. A logic built for a warm start steps down after exactly dwell cycles in gears 1 and 2.
+- For the first 1024 tracking cycles after a cold gear-down, a run of four or more equal decisions in gear 3 steps by gear 2's step until the run ends. From the 512th of those cycles that step halves every 128 cycles, never below gear 3's.
 - dcc is offset binary, as the duty corrector's DAC takes it, with 32 meaning no correction. A higher code is taken to raise the duty of ck0.
 - A higher dly code is taken to add delay, so quad_hi = 1 (θ above 90°) clears the trial bit.
 - pi_i follows N as below.
