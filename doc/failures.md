@@ -270,13 +270,18 @@ specification's two-run form.
 - **Icarus is slow with real arithmetic** (about 45 us an event, 0.45 ms a reference cycle). Fix: the edge
   is solved only when it falls before the next other event, and the detector's decision is taken at the
   logic's event; the jitter transfer uses 1024 cycles a frequency.
-- **Open: no held lock from a cold start at any corner.** Acquisition ends on four reversals of the decisions,
+- **No held lock from a cold start at any corner.** Acquisition ended on four reversals of the decisions,
   which the proportional path's phase ringing gives while the ring is still about 24 LSB off (tt, N = 16), and
-  32 cycles each of 1/2 and 1/16 LSB leave about 6 LSB, about -16 ps at the detector, for the tracking gear.
-  The one-sided rule then fires near 3.0 us at every N, for 0.3 and 1 ps of detector jitter. The feed
-  filter's settling after release (-0.42% at tt, -0.71% at ss, over 1.2 to 1.6 us) moves the ring about six
-  times faster than the tracking gear can follow and adds to it. In diagnostic model runs at tt without that
-  settling only N = 19 locks (3.27 us); a dwell of 64 cycles adds N = 16 and 18.
+  32 cycles each of 1/2 and 1/16 LSB left about 6 LSB, about -16 ps at the detector, for the tracking gear.
+  The one-sided rule then fired near 3.0 us at every N. The feed filter's settling after release (-0.42% at
+  tt, -0.71% at ss, over 1.2 to 1.6 us) moves the ring faster than the tracking gear can follow and added to
+  it. Fix, in the logic (see Logic): swing-centred gear-down, a tracking assist while the feed settles, and the
+  one-sided rule armed at lock. tt and ff now lock at every N within 3.95 us and hold to 8 us, also at 0.5
+  and 1 ps at N = 13 and with seeds 1, 2, 3 and 5 in diagnostic runs. ss is still open (see Logic).
+- **The lane's duty followed dcc as two's complement**, while the logic and the duty corrector use offset
+  binary, so every duty trim on the nominal lane ended at 63 with cal_fail. Fix: the duty follows dcc - 32.
+- **The divider stayed at N0** whatever the logic's n, so the logic bench forced it. Fix: the model takes the
+  ratio from n at div's rising edge (at once while the ring is held) and the pump's values from n.
 - **Open: peaking at ss.** Kf at ss is 0.61 GHz/V, so alpha falls to 0.044 at N = 13 against the same integral
   step, and the model gives 5.3 dB of peaking at 0.3 ps of detector jitter (3.0 dB at 0.5 ps, 1.8 dB at 1 ps).
   At tt the worst is 1.94 dB (N = 13).
@@ -287,19 +292,17 @@ specification's two-run form.
 ## Logic bench around the model
 
 The logic bench runs fourteen cases at once on the model with the tt fit, 0.3 ps rms at the detector and seed 7.
-The entries below come from that one run.
+The figures below come from one run before the changes in Logic and one after.
 
-- **Open: no lock held from a cold start at tt.** At N = 13, 16 and 19 the sequence runs acquisition,
-  gear-down and lock detection, then the one-sided rule or the count sets lol and the frequency step starts
-  (state 10), and it repeats until cal_fail at 4.5 us. At N = 16 each pass leaves the DAC within about a dozen
-  codes of the lock point. This is the model bench's open failure of the gear-down. The same repetition follows
-  a reset in the duty trim, the reference's return after holdover, an accepted N write and both counts off by
-  one.
-- **Open, in the model: the duty trim ends at 63 on a nominal lane.** The model takes dcc as two's complement,
-  while the logic and the duty corrector use offset binary (32 is no correction), so every warm start sets
-  cal_fail after its duty trim. The fix is in the model: its duty should follow dcc - 32.
+- **No lock held from a cold start at tt.** At N = 13, 16 and 19 the sequence ran acquisition, gear-down and
+  lock detection, then the one-sided rule or the count set lol and a frequency step started (state 10),
+  repeating until cal_fail at 4.5 us; the same followed a reset in the duty trim, the reference's return
+  after holdover, an accepted N write and both counts off by one. With the model's dcc read as two's
+  complement every warm start also set cal_fail after its duty trim. Fix: the logic's gear-down and lock
+  monitor and the model's dcc (see Logic and Real-number model). The run now gives 183 passed and 2 failed,
+  against 153 and 32 before, and the dac_wrap fault still fails the full-scale and zero checks.
 - **Open: acquisition from 7% off first drives the ring further off.** With every band moved 7% as acquisition
   begins at N = 16, the pump stays on and the sequencer acquires until lol, but the ring's error grows from
-  7.5% to 12.4% (fast) and from 6.5% to 11.0% (slow) before the flag. In the fast case the DAC climbed from 1024
+  7.5% to 12.4% (fast) and from 6.5% to 11.0% (slow) before the flag (12.4% and 10.6% after the changes). In the fast case the DAC climbed from 1024
   to 1612 in 740 ns, so the slipping detector's decisions took the wrong sign. The frequency step then brings
   the error below half its start.

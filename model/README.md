@@ -18,7 +18,8 @@ Between events i is constant, so v and the divided phase theta (in div periods, 
 - The bang-bang detector samples div at the reference edge plus bb_offset plus Gaussian jitter of sigma (fixed seed), and reports early when div is high there. A narrow div pulse therefore steers acquisition the wrong way once div leads by more than its high time.
 - feed(t) is the ring's relative frequency error from its feed filter after `settle` falls: feed_release e^(-t/tau) + feed_final (1 - e^(-t/tau)). Warm starts take the settled value.
 - The ring is held, with no div edges, while `settle` is high.
-- The lane's duty at the interpolator is lane_duty + lane_dcc_step dcc, and its delay-line angle is lane_theta0 + lane_theta_step dly. The duty detector trips at duty_trip0 (chop low) and duty_trip1 (chop high, inputs swapped), and the quadrature detector at quad_trip. The four outputs are spaced 180 d + r, 90, 180 (1 - d) - r and 90 degrees, with r = theta_leak (theta - 90).
+- The divider's ratio is the logic's n, taken at div's rising edge and at once while the ring is held, and the pump's currents and vcm shift follow n at once. N0 only sets n's reset value.
+- The lane's duty at the interpolator is lane_duty + lane_dcc_step (dcc - 32), since dcc is offset binary, and its delay-line angle is lane_theta0 + lane_theta_step dly. The duty detector trips at duty_trip0 (chop low) and duty_trip1 (chop high, inputs swapped), and the quadrature detector at quad_trip. The four outputs are spaced 180 d + r, 90, 180 (1 - d) - r and 90 degrees, with r = theta_leak (theta - 90).
 
 ## Parameters
 
