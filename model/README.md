@@ -52,12 +52,29 @@ Assertions count phase-order violations, codes that move after cal_done, and los
 
 ## Results
 
-From `python3 benches/model.py --corner tt` and `--corner ss`, and `signoff sim signoff/cavquad.toml model --corner ff`, all on schematics, with the lane not fitted. The worst bandwidth is the one nearest either end of 2 to 12 MHz.
+From `python3 benches/model.py --corner tt`, `--corner ss` and `--corner ff`, one run each on schematics with the logic of this tree, the lane not fitted and seed 7. The worst bandwidth is the one nearest either end of 2 to 12 MHz. The bandwidths and peaking equal those of the runs before the logic changed, since the jitter transfer starts warm, and a warm start uses neither the swing-centred gear-down nor the tracking assist.
 
-| Corner | Kf (GHz/V) | alpha, N = 13 to 19 | bw_mhz, N = 13 to 19 | peaking_db, worst N | lock_us | cpu_s |
+| Corner | Kf (GHz/V) | alpha, N = 13 to 19 | bw_mhz, N = 13 to 19 | peaking_db, worst N | lock_us, worst N | cpu_s |
 |---|---|---|---|---|---|---|
-| tt | 1.73 | 0.092 to 0.133 | 4.76 to 6.50 | 1.94 (N = 13) | no lock in 8 us | 406 |
-| ss | 0.61 | 0.044 to 0.063 | 3.66 to 4.11 | 5.27 (N = 13) | no lock in 8 us | 411 |
-| ff | 2.90 | 0.133 to 0.194 | 6.58 to 9.49 | 1.35 (N = 13) | no lock in 8 us | 433 |
+| tt | 1.73 | 0.092 to 0.133 | 4.76 to 6.50 | 1.94 (N = 13) | 3.94 (N = 15) | 448 |
+| ss | 0.61 | 0.044 to 0.063 | 3.66 to 4.11 | 5.27 (N = 13) | no held lock in 8 us | 404 |
+| ff | 2.90 | 0.133 to 0.194 | 6.58 to 9.49 | 1.35 (N = 13) | 3.59 (N = 16) | 455 |
 
-At N = 13 with more detector jitter the peaking falls: 1.27 and 0.62 dB at tt, 3.05 and 1.79 dB at ss, 0.65 and 0.39 dB at ff, for 0.5 and 1 ps. No corner locks from a cold start at 0.3 ps: acquisition leaves the ring tens of LSB off, the gear-down cannot remove it within its dwell, and the one-sided rule sets lol near 3 us, which sends the sequencer back to a frequency count until the 4.5 us time-out sets cal_fail. At 1 ps, tried at N = 13 only, ff locks (3.26 us) and tt and ss do not.
+Lock with cal_done, from reset, in us:
+
+| N | 13 | 14 | 15 | 16 | 17 | 18 | 19 |
+|---|---|---|---|---|---|---|---|
+| tt | 3.64 | 3.38 | 3.94 | 3.56 | 3.47 | 3.33 | 3.45 |
+| ff | 3.50 | 3.32 | 3.59 | 3.59 | 3.25 | 3.17 | 3.15 |
+
+At N = 13 with 0.5 and 1 ps of detector jitter, tt locks at 3.64 us both times and ff at 3.48 and 3.50 us; ss does not. The peaking falls there to 1.27 and 0.62 dB at tt, 3.05 and 1.79 dB at ss, 0.65 and 0.39 dB at ff.
+
+Against the plan's time table, at tt and ff:
+
+- bias wait 0.12 us, band search and pick to 2.17 us (plan 1.9);
+- acquisition 0.2 to 0.4 us and gear-down 0.3 to 0.7 us, together 0.45 to 1.0 us (plan 0.9);
+- lock detection 0.26 to 0.51 us, one or two 64-cycle windows (plan 0.3);
+- duty and delay trim 0.29 to 0.30 us (plan 0.2);
+- total 3.15 to 3.94 us (plan 3.3), 0.56 us inside the 4.5 us time-out at worst.
+
+At ss every N declares lock between 4.14 and 5.27 us, after a gear-down of 1.0 to 1.5 us, and loses it within 0.1 to 1.4 us: alpha = 0.044 to 0.063 makes the proportional path answer a frequency step in about 20 cycles, so the tracking assist's runs reach the one-sided rule's 32, and without the assist the tracking gear cannot follow the feed's settling (0.047 LSB a cycle at 3 us). N = 13 to 17 also set cal_fail at the time-out. With the feed's settling removed from the ss fit and no assist, N = 13, 16 and 19 lock in 4.0 to 4.5 us in diagnostic runs, so ss needs both the higher Kf of the fine path's redesign and a feed that has settled by the end of the band search.
