@@ -23,17 +23,17 @@ module cavquad_lock_monitor (
   output logic miss             // a loss-of-lock event
 );
 
-  localparam logic [6:0] LOCK_LOW  = 7'd24;   // early decisions in a balanced window
-  localparam logic [6:0] LOCK_HIGH = 7'd40;
-  localparam logic [4:0] ASSIST_RUN = 5'd3;   // 4 equal decisions
+  localparam logic [6:0] LOCK_LOW   = 7'd24;   // early decisions in a balanced window
+  localparam logic [6:0] LOCK_HIGH  = 7'd40;
+  localparam logic [4:0] ASSIST_RUN = 5'd3;    // 4 equal decisions
 
-  logic [6:0] track_cycles, track_cycles_next;
+  logic [6:0] track_cycles,  track_cycles_next;
   logic [9:0] settle_cycles, settle_cycles_next;   // tracking cycles of the feed's settling, to 4 us
-  logic [4:0] run_length,   run_length_next;
-  logic [5:0] window,       window_next;
-  logic [6:0] ones,         ones_next;
-  logic       count_ok,     count_ok_next;
-  logic       count_fresh,  count_fresh_next;
+  logic [4:0] run_length,    run_length_next;
+  logic [5:0] window,        window_next;
+  logic [6:0] ones,          ones_next;
+  logic       count_ok,      count_ok_next;
+  logic       count_fresh,   count_fresh_next;
   logic       lock_next;
   logic       lock_held;
 
@@ -50,11 +50,11 @@ module cavquad_lock_monitor (
                       (run_length >= ASSIST_RUN) && (decision == decision_last);
 
   always_comb begin
-    track_cycles_next = 7'd0;
+    track_cycles_next  = 7'd0;
     settle_cycles_next = 10'd0;
-    run_length_next   = 5'd0;
-    window_next       = 6'd0;
-    ones_next         = 7'd0;
+    run_length_next    = 5'd0;
+    window_next        = 6'd0;
+    ones_next          = 7'd0;
     count_ok_next     = count_ok;
     count_fresh_next  = 1'b0;
     miss              = 1'b0;
@@ -64,12 +64,12 @@ module cavquad_lock_monitor (
     // that, the tracking gear may still be removing what the gear-down or a restart left, one-sided
     // by design, and a count that misses still sends the sequence back to a frequency step.
     if (tracking) begin
-      track_cycles_next = track_cycles[6] ? track_cycles : track_cycles + 7'd1;
+      track_cycles_next  = track_cycles[6] ? track_cycles : track_cycles + 7'd1;
       settle_cycles_next = (settle_cycles == 10'h3FF) ? settle_cycles : settle_cycles + 10'd1;
-      run_length_next   = (decision != decision_last) ? 5'd0 :
-                          (run_length == 5'd31) ? run_length : run_length + 5'd1;
-      window_next       = window + 6'd1;
-      ones_next         = window_end ? 7'd0 : ones_total;
+      run_length_next    = (decision != decision_last) ? 5'd0 :
+                           (run_length == 5'd31) ? run_length : run_length + 5'd1;
+      window_next        = window + 6'd1;
+      ones_next          = window_end ? 7'd0 : ones_total;
       if (one_sided) miss = 1'b1;
     end
 
@@ -98,23 +98,23 @@ module cavquad_lock_monitor (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      track_cycles <= 7'd0;
+      track_cycles  <= 7'd0;
       settle_cycles <= 10'd0;
-      run_length   <= 5'd0;
-      window       <= 6'd0;
-      ones         <= 7'd0;
-      count_ok     <= 1'b0;
-      count_fresh  <= 1'b0;
-      lock         <= 1'b0;
+      run_length    <= 5'd0;
+      window        <= 6'd0;
+      ones          <= 7'd0;
+      count_ok      <= 1'b0;
+      count_fresh   <= 1'b0;
+      lock          <= 1'b0;
     end else if (enable) begin
-      track_cycles <= track_cycles_next;
+      track_cycles  <= track_cycles_next;
       settle_cycles <= settle_cycles_next;
-      run_length   <= run_length_next;
-      window       <= window_next;
-      ones         <= ones_next;
-      count_ok     <= count_ok_next;
-      count_fresh  <= count_fresh_next;
-      lock         <= lock_held;
+      run_length    <= run_length_next;
+      window        <= window_next;
+      ones          <= ones_next;
+      count_ok      <= count_ok_next;
+      count_fresh   <= count_fresh_next;
+      lock          <= lock_held;
     end
   end
 

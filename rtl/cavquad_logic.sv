@@ -324,27 +324,28 @@ module cavquad_logic #(
   assign acc_load_fraction = (override_dac || recentre || retarget) ? 8'h00 : middle[7:0];
   assign acc_enable        = integrating && primed;
 
-  // A long run of one decision in the tracking gear means the ring moves faster than that
-  // gear can follow (the feed filter still settling), so the run goes on at the 1/16 LSB
-  // gear's step until it ends. The assist's own overshoot would outlast it, so over the last
-  // of its 4 us the step halves every 0.5 us down to the tracking step.
+  // TRACKING ASSIST
+  // A run of equal decisions in the tracking gear means the ring moves faster than that gear
+  // can follow (the feed filter still settling after a cold start), so the run goes on at gear
+  // 2's step until it ends. The assist's own overshoot would outlast it, so from its third
+  // microsecond its step halves every 0.5 us down to the tracking step.
   assign assist_gear  = {1'b0, ki[11:8]} - {2'b00, taper};
   assign assist_shift = (assist_gear[4] || assist_gear[3:0] < ki[15:12]) ? ki[15:12] : assist_gear[3:0];
   assign acc_shift    = (assist && gear == 2'd3) ? assist_shift : ki[{gear, 2'b00} +: 4];
 
   cavquad_integral #(.RESET_CODE(START_CODE)) u_integral (
-    .clk       (clk),
-    .rst_n     (rst_clk_n),
-    .load      (acc_load),
+    .clk           (clk),
+    .rst_n         (rst_clk_n),
+    .load          (acc_load),
     .load_code     (acc_load_code),
     .load_fraction (acc_load_fraction),
-    .enable    (acc_enable),
-    .down      (decision),
-    .shift     (acc_shift),
-    .code      (code),
-    .level     (level),
-    .dac       (dac),
-    .clamped   (acc_clamped)
+    .enable        (acc_enable),
+    .down          (decision),
+    .shift         (acc_shift),
+    .code          (code),
+    .level         (level),
+    .dac           (dac),
+    .clamped       (acc_clamped)
   );
 
   // LOCK MONITOR

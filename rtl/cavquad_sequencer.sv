@@ -104,7 +104,7 @@ module cavquad_sequencer #(
   logic [10:0] timer,       timer_next;
   logic [7:0]  dwell_count, dwell_next;
   logic        restep_used, restep_used_next;
-  logic [2:0]  reversals,   reversals_next;
+  logic        turn_seen,   turn_seen_next;    // a reversal counted in this gear
   logic [18:0] turn_level,  turn_level_next;   // accumulator at the last counted reversal
   logic        paced_next;
   logic [1:0]  freq_tries,  freq_tries_next;
@@ -158,7 +158,7 @@ module cavquad_sequencer #(
   // accumulator is loaded with the mean of the two reversal levels, so the next gear starts near
   // the swing's centre instead of at one of its ends.
   assign turned      = (decision != decision_last) && (dwell_count >= {1'b0, dwell[7:1]});
-  assign swung       = turned && reversals != 3'd0 && dwell_count + 8'd1 >= dwell;
+  assign swung       = turned && turn_seen && dwell_count + 8'd1 >= dwell;
   assign turn_sum    = {1'b0, level} + {1'b0, turn_level};
   assign middle      = turn_sum[19:1];
   assign judged_code = swung ? middle[18:8] : code;
@@ -185,7 +185,7 @@ module cavquad_sequencer #(
     timer_next       = timer;
     dwell_next       = dwell_count;
     restep_used_next = restep_used;
-    reversals_next   = reversals;
+    turn_seen_next   = turn_seen;
     turn_level_next  = turn_level;
     paced_next       = paced;
     centre_load      = 1'b0;
@@ -241,7 +241,7 @@ module cavquad_sequencer #(
           state_next     = S_ACQ;
           wait_next      = 11'd0;
           dwell_next     = 8'd0;
-          reversals_next = 3'd0;
+          turn_seen_next = 1'b0;
         end
       end
 
@@ -251,13 +251,13 @@ module cavquad_sequencer #(
         wait_next  = wait_count + 11'd1;
         dwell_next = (dwell_count == 8'hFF) ? dwell_count : dwell_count + 8'd1;
         if (turned) begin
-          reversals_next  = 3'd1;
+          turn_seen_next  = 1'b1;
           turn_level_next = level;
         end
         if (swung || wait_count[7:0] == ACQ_LIMIT) begin
           wait_next      = 11'd0;
           dwell_next     = 8'd0;
-          reversals_next = 3'd0;
+          turn_seen_next = 1'b0;
           if (restep_open) begin
             restep           = 1'b1;
             restep_used_next = 1'b1;
@@ -275,13 +275,13 @@ module cavquad_sequencer #(
       S_GEAR: begin
         dwell_next = (dwell_count == 8'hFF) ? dwell_count : dwell_count + 8'd1;
         if (paced && turned) begin
-          reversals_next  = 3'd1;
+          turn_seen_next  = 1'b1;
           turn_level_next = level;
         end
         if (paced ? swung : dwell_count + 8'd1 >= dwell) begin
           centre_load    = paced;
           dwell_next     = 8'd0;
-          reversals_next = 3'd0;
+          turn_seen_next = 1'b0;
           gear_next      = gear + 2'd1;
           if (gear == 2'd2) state_next = S_LOCK;
         end
@@ -316,7 +316,7 @@ module cavquad_sequencer #(
             state_next     = S_ACQ;
             wait_next      = 11'd0;
             dwell_next     = 8'd0;
-            reversals_next = 3'd0;
+            turn_seen_next = 1'b0;
           end else if (freq_tries != FREQ_TRIES) begin
             retarget         = 1'b1;
             freq_tries_next  = freq_tries + 2'd1;
@@ -332,7 +332,7 @@ module cavquad_sequencer #(
             state_next     = S_ACQ;
             wait_next      = 11'd0;
             dwell_next     = 8'd0;
-            reversals_next = 3'd0;
+            turn_seen_next = 1'b0;
           end
         end
       end
@@ -343,7 +343,7 @@ module cavquad_sequencer #(
           state_next     = S_GEAR;
           gear_next      = 2'd1;
           dwell_next     = 8'd0;
-          reversals_next = 3'd0;
+          turn_seen_next = 1'b0;
           paced_next     = 1'b1;
         end
       end
@@ -356,7 +356,7 @@ module cavquad_sequencer #(
       state_next       = S_FREQ;
       gear_next        = 2'd0;
       dwell_next       = 8'd0;
-      reversals_next   = 3'd0;
+      turn_seen_next   = 1'b0;
       centre_load      = 1'b0;
       freq_tries_next  = 2'd0;
       seq_request_next = 1'b1;
@@ -378,7 +378,7 @@ module cavquad_sequencer #(
       wait_next        = 11'd0;
       timer_next       = 11'd0;
       restep_used_next = 1'b0;
-      reversals_next   = 3'd0;
+      turn_seen_next   = 1'b0;
       centre_load      = 1'b0;
       seq_request_next = 1'b0;
       seq_wait_next    = 1'b0;
@@ -408,7 +408,7 @@ module cavquad_sequencer #(
       timer       <= 11'd0;
       dwell_count <= 8'd0;
       restep_used <= WARM;
-      reversals   <= 3'd0;
+      turn_seen   <= 1'b0;
       turn_level  <= '0;
       paced       <= !WARM;
       freq_tries  <= 2'd0;
@@ -424,7 +424,7 @@ module cavquad_sequencer #(
       timer       <= timer_next;
       dwell_count <= dwell_next;
       restep_used <= restep_used_next;
-      reversals   <= reversals_next;
+      turn_seen   <= turn_seen_next;
       turn_level  <= turn_level_next;
       paced       <= paced_next;
       freq_tries  <= freq_tries_next;
