@@ -191,7 +191,10 @@ open are not fixed and are tracked in `signoff/pending` where they touch a row.
   both 7% cases, since the proportional path holds the ring while div leads by more than its high time, and
   the detector's wrong-sign decisions then drove the ring off as before. The wait alone put the case where
   every search count reads one low at 4.51 us to cal_done, past the time-out, so we did not keep it. A count
-  with the pump off would see the error but costs the same 0.27 us.
+  with the pump off would see the error but costs the same 0.27 us. The static error that holds a ring 7% off
+  is about 0.07 Tref / alpha, 2.2 to 2.7 ns at tt, beyond div's high time when div leads and beyond its low
+  time when it lags, so the detector's level sample takes the wrong sign both ways while the pump still holds
+  the count. A detector whose sign held to half a period would remove the case; that is for the circuit.
 
 ## Closed-loop deck
 
