@@ -386,13 +386,13 @@ class Bench:
                  f"Vdd vdd 0 {supply}",
                  "Vmeter_vco vdd vdd_vco 0", "Vmeter_dac vdd vdd_dac 0", "Vmeter_buf vdd vdd_buf 0",
                  "Vmeter_bias vdd vdd_bias 0",
-                 "Xbias pbias nbias vcm vdd_bias 0 bias",
-                 "Xvco band0 band1 band2 band3 band4 vfine pbias settle vring ckp ckn vdd_vco 0 vco",
-                 "Xdac " + " ".join(f"dac{bit}" for bit in range(11)) + " pbias vring vdd_dac 0 idac",
+                 "Xbias pbias nbias pring vcm vdd_bias 0 bias",
+                 "Xvco band0 band1 band2 band3 band4 vfine vcm pring nbias settle pfeed vring ckp ckn vdd_vco 0 vco",
+                 "Xdac " + " ".join(f"dac{bit}" for bit in range(11)) + " pfeed vring vdd_dac 0 idac",
                  "Xbuf ckp ckn ck vdd_buf 0 outbuf",
                  f"Cload ck 0 {CK_LOAD:g}"]
-        lines += [f"Cw_{net} {net} 0 {{1f*wire*cscale}}" for net in ("pbias", "vring", "ckp", "ckn", "ck", "vfine",
-                                                                      "settle")]
+        lines += [f"Cw_{net} {net} 0 {{1f*wire*cscale}}" for net in ("pring", "nbias", "vcm", "pfeed", "vring",
+                                                                      "ckp", "ckn", "ck", "vfine", "settle")]
         return lines
 
     def simulate(self, name, deck):
@@ -406,7 +406,7 @@ class Bench:
 
     # FEED OPERATING POINT
     # With vring held at its running level and settle low, the filter resistor carries the feed device's
-    # gate leakage, so the settled pfeed sits above pbias. The ring's own state does not matter here.
+    # gate leakage, so the settled pfeed sits above pring. The ring's own state does not matter here.
     # Each point starts with no vectors, so a point that fails cannot print the one before it.
 
     def feed_point(self, name, temp, supply, vrings):
@@ -417,7 +417,7 @@ class Bench:
         deck += [".options klu", ".control"]
         for vring in vrings:
             deck += [f"alter vforce dc = {vring:.6f}", "destroy all", "op",
-                     "let bias_uv = v(pbias) * 1e6", "let leak_uv = (v(xvco.pfeed) - v(pbias)) * 1e6",
+                     "let bias_uv = v(pring) * 1e6", "let leak_uv = (v(pfeed) - v(pring)) * 1e6",
                      "echo feed_point $&bias_uv $&leak_uv"]
         deck += [f"echo {common.DONE}", ".endc", ".end"]
         text = self.simulate(name, deck)
@@ -429,11 +429,11 @@ class Bench:
             leak = [float(value[1]) * 1e-6 for value in values]
         except ValueError:
             raise BenchError(f"{name}: a feed operating point is not a number") from None
-        return dict(pbias=float(np.mean(bias)), leak=leak)
+        return dict(pring=float(np.mean(bias)), leak=leak)
 
     # RELEASED RUNS
     # Every run below starts from an operating point with settle high, so the held ring has one DC state,
-    # and releases the ring at 0. vring, pbias and pfeed are preset there: vring to its running level, so the
+    # and releases the ring at 0. vring, pring and pfeed are preset there: vring to its running level, so the
     # feed device's gate-drain capacitance does not kick pfeed when the ring starts, and pfeed to its settled
     # level less the error that the release itself leaves (the settle edge and the held ring's current).
     # A d_state sequencer clocked by the ring steps the controls, so every window lasts a set number of periods.
@@ -461,11 +461,11 @@ class Bench:
         deck += [f"R{pin} {pin}_drive {pin} {DRIVE}" for pin in pins]
         deck += [f"Bfine vfine 0 v=v(vcm)+{VFINE_STEP / volts:.6g}*(v(fine_up_drive)-v(fine_down_drive))",
                  f"Vsettle settle_drive 0 pwl(0 {volts:.6g} {EDGE:g} 0)", f"Rsettle settle_drive settle {DRIVE}",
-                 f".ic v(vring)={preset['vring']:.6f} v(pbias)={preset['pbias']:.7f} "
-                 f"v(xvco.pfeed)={preset['pfeed']:.7f}",
+                 f".ic v(vring)={preset['vring']:.6f} v(pring)={preset['pring']:.7f} "
+                 f"v(pfeed)={preset['pfeed']:.7f}",
                  f".tran {MAX_STEP:g} {stop:.6g} 0 {MAX_STEP:g}",
                  ".options method=trap klu"]
-        vectors = ["v(ckp)", "v(ckn)", "v(marker)", "v(done)", "v(vring)", "v(pbias)", "v(xvco.pfeed)",
+        vectors = ["v(ckp)", "v(ckn)", "v(marker)", "v(done)", "v(vring)", "v(pring)", "v(pfeed)",
                    "v(vfine)"] + [f"v({pin})" for pin in pins[:5] + ["dac0", "dac10"]]
         if power:
             vectors += [f"i(vmeter_{block})" for block in ("vco", "dac", "buf", "bias")]
@@ -498,7 +498,7 @@ class Bench:
             if (band, code) != (w["band"], w["code"]):
                 raise BenchError(f"{name}: window {index} held band {band}, code {code}, "
                                  f"not band {w['band']}, code {w['code']}")
-            feed = float(np.mean(table["v(xvco.pfeed)"][inside] - table["v(pbias)"][inside]))
+            feed = float(np.mean(table["v(pfeed)"][inside] - table["v(pring)"][inside]))
             result = dict(w, f=frequency, change=change, feed_error=feed - leak,
                           vring=float(np.mean(table["v(vring)"][inside])),
                           vfine=float(np.mean(table["v(vfine)"][inside])))
@@ -520,14 +520,14 @@ class Bench:
         tag = temperature_tag(temp)
         point = self.feed_point(f"feed_{tag}", temp, self.vdd, [guess])
         leak = point["leak"][0]
-        preset = dict(vring=guess, pbias=point["pbias"], pfeed=point["pbias"] + leak)
+        preset = dict(vring=guess, pring=point["pring"], pfeed=point["pring"] + leak)
         plan = [window(PROBE_BAND, 0, FIRST_SETTLE), window(PROBE_BAND, DAC_FULL, 3)]
         results = self.released(f"probe_{tag}", temp, 1.0, plan, preset, leak)
         error, coupling = release_error([r["feed_error"] for r in results], [r["vring"] for r in results], guess)
         vrings = {0: results[0]["vring"], DAC_FULL: results[1]["vring"]}
         vrings[DAC_CENTRE] = 0.5 * (vrings[0] + vrings[DAC_FULL])
         settled = self.feed_point(f"feed_{tag}_codes", temp, self.vdd, list(vrings.values()))
-        return dict(temp=temp, vring=vrings, pbias=settled["pbias"], error=error, coupling=coupling,
+        return dict(temp=temp, vring=vrings, pring=settled["pring"], error=error, coupling=coupling,
                     leak=dict(zip(vrings, settled["leak"])), f={r["code"]: r["f"] for r in results})
 
     def table_run(self, name, temp, probe, plan, supply=1.0, power=False, vring=None):
@@ -536,12 +536,12 @@ class Bench:
         if vring is None:
             vring = probe["vring"][code] + VRING_PER_SUPPLY * (supply - 1) * self.vdd
         if supply == 1.0:
-            pbias, leak = probe["pbias"], probe["leak"][code]
+            pring, leak = probe["pring"], probe["leak"][code]
         else:
             point = self.feed_point(f"feed_{name}", temp, self.vdd * supply, [vring])
-            pbias, leak = point["pbias"], point["leak"][0]
+            pring, leak = point["pring"], point["leak"][0]
         for attempt in range(2):
-            preset = dict(vring=vring, pbias=pbias, pfeed=pbias + leak - probe["error"])
+            preset = dict(vring=vring, pring=pring, pfeed=pring + leak - probe["error"])
             run = name if attempt == 0 else f"{name}_again"
             results = self.released(run, temp, supply, plan, preset, leak, power)
             worst = max(abs(r["feed_error"]) for r in results if r["fine"] == 0)
@@ -549,7 +549,7 @@ class Bench:
                 break
             vring = results[0]["vring"]
             point = self.feed_point(f"feed_{name}_again", temp, self.vdd * supply, [vring])
-            pbias, leak = point["pbias"], point["leak"][0]
+            pring, leak = point["pring"], point["leak"][0]
         for index, result in enumerate(results):
             if result["settle"] > 1:
                 self.settle_errors.append((result["change"], run, index))
@@ -575,12 +575,12 @@ class Bench:
                  f"Rsettle settle_drive settle {DRIVE}",
                  f".tran {START_STEP:g} {stop + 1e-9:.6g} 0 {START_STEP:g} uic", ".options method=trap klu",
                  ".control", "set wr_singlescale", "set wr_vecnames", f"stop when time > {stop:.6g}", "run",
-                 "wrdata start.txt v(ckp) v(ckn) v(ck) v(vring) v(pbias) v(xvco.pfeed)",
+                 "wrdata start.txt v(ckp) v(ckn) v(ck) v(vring) v(pring) v(pfeed)",
                  f"echo {common.DONE}", ".endc", ".end"]
         self.simulate("start", deck)
         table = common.read_run(self.setup.dir / "start.txt", stop)
         t = table["time"]
-        feed = abs(np.interp(RELEASE, t, table["v(xvco.pfeed)"] - table["v(pbias)"]))
+        feed = abs(np.interp(RELEASE, t, table["v(pfeed)"] - table["v(pring)"]))
         late = t >= RELEASE + 1e-9
         edges = ring_edges(t[late], table["v(ckp)"][late] - table["v(ckn)"][late])
         ck_edges = measure.crossings(t[late], table["v(ck)"][late], vdd / 2, "rise")

@@ -1,4 +1,4 @@
-.subckt bias pbias nbias vcm vdd vss
+.subckt bias pbias nbias pring vcm vdd vss
 
 * CORE
 Nmp1 ncore pcore vdd vdd pmos_lvt l=40n nfin=128 $ 2 units at 1/32 density, large for matching
@@ -20,16 +20,32 @@ Nms1 kick nbias vdd vdd pmos_rvt l=100n nfin=1 $ weak pull-up, well under 1 uA w
 Nms2 kick nbias vss vss nmos_lvt l=40n nfin=4 $ overpowers Nms1 once nbias is up
 Nms3 pcore kick ncore vss nmos_lvt l=40n nfin=2 $ kick switch
 
-* MID-SUPPLY REFERENCE
-* Equal capacitors on both sides make the divider compensated, so vcm follows vdd/2 at power-up.
-Rtop vdd vcm {2k*rscale}
-Rbot vcm vss {2k*rscale}
-Ctop vdd vcm {3p*cscale}
-Cbot vcm vss {3p*cscale}
+* RING FEED
+* At a fixed current the ring slows as it warms, but less than the PTAT unit speeds it up, so its feed
+* is a PTAT share from the core plus a share that falls with temperature (the Vgs of Nctvgs across Rct),
+* summed in Nfd. The pump keeps the constant-gm current, since Icp*Rp must follow the resistor.
+Nfd pring pring vdd vdd pmos_lvt l=40n nfin=2 m=8 $ 8 feed units, reference of the ring feed and the DAC
+Nfptat pring nbias vss vss nmos_lvt l=40n nfin=9 $ 4.5 bias units, the PTAT share set on the oscillator bench
+Nctsrc ctd pbias vdd vdd pmos_lvt l=40n nfin=2 $ one bias unit into the Vgs device
+Nctvgs ctd ctg vss vss nmos_slvt l=40n nfin=32 $ weak inversion, slvt for a small Vgs with a steep slope
+Nctfol pring ctd ctg vss nmos_slvt l=40n nfin=96 $ puts the Vgs across Rct, wide for headroom at ctd
+Rct ctg vss {4.6k*rscale}
+
+* COMMON-MODE REFERENCE
+* vcm is the Vsg of a PMOS follower above a PTAT drop on Rvcm, which holds it near mid-supply over
+* temperature, and the follower gives it a low impedance against the pump's idle current.
+Nvcmsrc vcmref pbias vdd vdd pmos_lvt l=40n nfin=2 m=2 $ two bias units
+Rvcm vcmref vss {3k*rscale}
+Nvcmfol vss vcmref vcm vdd pmos_slvt l=40n nfin=96 $ follower, weak inversion
+Nvcmpull vcm pbias vdd vdd pmos_lvt l=40n nfin=2 m=24 $ 24 bias units, well above the pump's idle imbalance
+Cvcm vcm vss {6p*cscale}
 
 * WIRE LOADS
 Cw_pcore pcore vss {0.15f*wire*cscale}
 Cw_ncore ncore vss {0.15f*wire*cscale}
 Cw_src src vss {0.15f*wire*cscale}
 Cw_kick kick vss {0.15f*wire*cscale}
+Cw_ctd ctd vss {0.15f*wire*cscale}
+Cw_ctg ctg vss {0.15f*wire*cscale}
+Cw_vcmref vcmref vss {0.15f*wire*cscale}
 .ends

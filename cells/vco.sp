@@ -1,15 +1,20 @@
-.subckt vco band0 band1 band2 band3 band4 vfine pbias settle vring ckp ckn vdd vss
+.subckt vco band0 band1 band2 band3 band4 vfine vcm pring nbias settle pfeed vring ckp ckn vdd vss
 
 * FEED MIRROR
-Rfilter pbias pfeed {2meg*rscale}
+Rfilter pring pfeed {2meg*rscale}
 Cfilter pfeed vdd {0.5p*cscale}
-Nsettle pbias settle pfeed vss nmos_lvt l=20n nfin=4 $ shorts the filter resistor in reset
-Nfeed vring pfeed vdd vdd pmos_lvt l=40n nfin=2 m=255 $ 255 bias units
+Nsettle pring settle pfeed vss nmos_lvt l=20n nfin=4 $ shorts the filter resistor in reset
+Nfeed vring pfeed vdd vdd pmos_lvt l=40n nfin=2 m=255 $ 255 feed units
 
 * FINE CONTROL
-Ngmin gmd vfine vss vss nmos_slvt l=40n nfin=16 $ slvt for headroom at vcm
-Ngmdiode gmd gmd vdd vdd pmos_lvt l=40n nfin=16 $ mirror input, wide to stay saturated
-Ngmout vring gmd vdd vdd pmos_lvt l=40n nfin=32 $ 2x gain into vring
+* A differential pair compares vfine with vcm, so a move of vcm is common mode. Its tail follows the
+* PTAT bias, which keeps the gm of the weak-inversion pair flat over temperature.
+Ngmtail gmt nbias vss vss nmos_lvt l=40n nfin=2 m=6 $ 6 bias units
+Ngmp gmd vfine gmt vss nmos_slvt l=40n nfin=48 $ weak inversion, slvt for tail headroom at vcm
+Ngmn gmx vcm gmt vss nmos_slvt l=40n nfin=48 $ matches Ngmp
+Ngmdiode gmd gmd vdd vdd pmos_lvt l=40n nfin=12 $ three bias units at balance, low density for headroom at vring
+Ngmdummy gmx gmx vdd vdd pmos_lvt l=40n nfin=12 $ matches Ngmdiode, so both drains sit alike
+Ngmout vring gmd vdd vdd pmos_lvt l=40n nfin=12 m=6 $ 6x, about 7% of the ring current
 
 * RING
 Nmpp1 p1 ckn vring vring pmos_lvt l=40n nfin=192 $ main inverter, 2x Lmin for flicker
@@ -103,15 +108,14 @@ Nfixn3 vdd n3 vdd vdd pmos_lvt l=100n nfin=128 $ holds band 0 near 6 GHz
 Nfixckp vdd ckp vdd vdd pmos_lvt l=100n nfin=128 $ holds band 0 near 6 GHz
 Nfixckn vdd ckn vdd vdd pmos_lvt l=100n nfin=128 $ holds band 0 near 6 GHz
 Ndecap vss vring vss vss nmos_lvt l=40n nfin=2 m=100 $ vring decoupling
-Cw_pfeed pfeed vss {0.15f*wire*cscale}
 Cw_gmd gmd vss {0.15f*wire*cscale}
+Cw_gmx gmx vss {0.15f*wire*cscale}
+Cw_gmt gmt vss {0.15f*wire*cscale}
 Cw_p1 p1 vss {0.15f*wire*cscale}
 Cw_n1 n1 vss {0.15f*wire*cscale}
 Cw_p2 p2 vss {0.15f*wire*cscale}
 Cw_n2 n2 vss {0.15f*wire*cscale}
 Cw_p3 p3 vss {0.15f*wire*cscale}
 Cw_n3 n3 vss {0.15f*wire*cscale}
-Cw_ckp ckp vss {0.15f*wire*cscale}
-Cw_ckn ckn vss {0.15f*wire*cscale}
 .ends
 

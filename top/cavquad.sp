@@ -93,5 +93,4 @@ Cw_pi_i0 pi_i0 vss {1f*wire*cscale}
 Cw_pi_i1 pi_i1 vss {1f*wire*cscale}
 Cw_chop chop vss {1f*wire*cscale}
 Cw_cmp_ck cmp_ck vss {1f*wire*cscale}
-Cw_ck ck vss {1f*wire*cscale}
 .ends cavquad

@@ -9,15 +9,15 @@ xbbpd ref div early vdd vss bbpd
 xcp up upb dn dnb icp0 icp1 icp2 icp3 icp4 pbias nbias vfine vcm vdd vss cp
 
 * INTEGRAL PATH AND OSCILLATOR
-xidac dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9 dac10 pbias vring vdd vss idac
-xvco band0 band1 band2 band3 band4 vfine pbias settle vring ckp ckn vdd vss vco
+xidac dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9 dac10 pfeed vring vdd vss idac
+xvco band0 band1 band2 band3 band4 vfine vcm pring nbias settle pfeed vring ckp ckn vdd vss vco
 xoutbuf ckp ckn ck vdd vss outbuf
 
 * FEEDBACK
 xdivider ck n0 n1 n2 n3 n4 div div_ck vdd vss divider
 
 * BIAS
-xbias pbias nbias vcm vdd vss bias
+xbias pbias nbias pring vcm vdd vss bias
 
 * WIRES BETWEEN BLOCKS
 Cw_ref_in ref_in vss {1f*wire*cscale}
@@ -34,6 +34,8 @@ Cw_vfine vfine vss {1f*wire*cscale}
 Cw_vcm vcm vss {1f*wire*cscale}
 Cw_pbias pbias vss {1f*wire*cscale}
 Cw_nbias nbias vss {1f*wire*cscale}
+Cw_pring pring vss {1f*wire*cscale}
+Cw_pfeed pfeed vss {1f*wire*cscale}
 Cw_vring vring vss {1f*wire*cscale}
 Cw_ckp ckp vss {1f*wire*cscale}
 Cw_ckn ckn vss {1f*wire*cscale}

@@ -29,10 +29,9 @@ xqed ck1p ck2p vqp vqn vdd vss qed
 xquad cmp_ck vqp vqn quad_hi vdd vss strongarm
 
 * LANE BIAS
-xbias pbias nbias vcm vdd vss bias
+xbias pbias nbias pring vcm vdd vss bias
 
 * WIRES BETWEEN BLOCKS
-Cw_ck ck vss {1f*wire*cscale}
 Cw_ckp ckp vss {1f*wire*cscale}
 Cw_ckn ckn vss {1f*wire*cscale}
 Cw_ck1p ck1p vss {1f*wire*cscale}

@@ -7,16 +7,18 @@
 Vdd vdd 0 dc {vdd} ac 1 pwl(0 0 100p {vdd})
 
 * BLOCK
-X1 pbias nbias vcm vdd 0 bias
+X1 pbias nbias pring vcm vdd 0 bias
 
 * LOADS
-* 3 pF of gate load on each bias line, and one unit source and sink read at vds = vdd/2
+* 3 pF of gate load on each bias line, and one unit source, sink and feed unit read at vds = vdd/2
 Cpload pbias vdd {cload}
 Cnload nbias 0 {cload}
 Npunit pout pbias vdd vdd pmos_lvt l=40n nfin=2
 Vpunit pout 0 {vdd/2}
 Nnunit nout nbias 0 0 nmos_lvt l=40n nfin=2
 Vnunit nout 0 {vdd/2}
+Nfunit fout pring vdd vdd pmos_lvt l=40n nfin=2
+Vfunit fout 0 {vdd/2}
 
 * PUMP RETURN
 * One unbalanced pump pulse (31 units for 30 ps) into vfine at 350 ns
@@ -42,8 +44,9 @@ let iu_p = -@n.x1.nmp3[ids]/(@n.x1.nmp3[nfin]/2)
 let iu_n = @n.x1.nmn4[ids]/(@n.x1.nmn4[nfin]/2)
 let iu_pm = i(vpunit)
 let iu_nm = -i(vnunit)
+let iu_feed = i(vfunit)
 * supply current of the cell alone, without the unit source probe
-let idd = -i(vdd) - i(vpunit)
+let idd = -i(vdd) - i(vpunit) - i(vfunit)
 let vp = v(pbias)
 let vn = v(nbias)
 let vc = v(vcm)
@@ -52,15 +55,15 @@ let vncore = v(x1.ncore)
 let vpcore = v(x1.pcore)
 let vsrc = v(x1.src)
 let const.vnom = v(vdd)
-print iu_p iu_n iu_pm iu_nm vp vn vc idd vkick vncore vpcore vsrc
-if vkick < 0.1 and iu_p > 0 and iu_n > 0
+print iu_p iu_n iu_pm iu_nm iu_feed vp vn vc idd vkick vncore vpcore vsrc
+if vkick < 0.1 and iu_p > 0 and iu_n > 0 and iu_feed > 0
   let const.passes = const.passes + 1
 else
   echo "FAIL: bias not running or start-up switch still driven"
 end
 
 * SATURATION MARGINS
-let sats = vector(8)
+let sats = vector(12)
 let sats[0] = v(vdd) - v(x1.ncore) - @n.x1.nmp1[vdssat]
 let sats[1] = v(vdd) - v(x1.pcore) - @n.x1.nmp2[vdssat]
 let sats[2] = v(vdd) - v(pbias) - @n.x1.nmp3[vdssat]
@@ -69,6 +72,10 @@ let sats[4] = v(x1.ncore) - @n.x1.nmn1[vdssat]
 let sats[5] = v(x1.pcore) - v(x1.src) - @n.x1.nmn2[vdssat]
 let sats[6] = v(pbias) - @n.x1.nmn3[vdssat]
 let sats[7] = v(nbias) - @n.x1.nmn4[vdssat]
+let sats[8] = v(vdd) - v(x1.ctd) - @n.x1.nctsrc[vdssat]
+let sats[9] = v(pring) - @n.x1.nfptat[vdssat]
+let sats[10] = v(pring) - v(x1.ctg) - @n.x1.nctfol[vdssat]
+let sats[11] = v(vdd) - v(vcm) - @n.x1.nvcmpull[vdssat]
 let sat_min = vecmin(sats)
 print sats sat_min
 if sat_min > 0

@@ -16,7 +16,7 @@ Vdd vdd 0 pwl(0 0 1n {vdd})
 Vmeter_vco vdd vdd_vco 0
 Vmeter_dac vdd vdd_dac 0
 Vmeter_buf vdd vdd_buf 0
-Xbias pbias nbias vcm vdd 0 bias
+Xbias pbias nbias pring vcm vdd 0 bias
 
 * CONTROLS
 * Levels rise with the supply; settle is held until 12 ns, after the bias has settled, so the ring starts from its reset state.
@@ -53,13 +53,16 @@ Rdac10 dac10 dac_level {1/(floor(code/1024)-2*floor(code/2048)+1e-9)}
 Rdac10l dac10 0 {1/(1-(floor(code/1024)-2*floor(code/2048))+1e-9)}
 
 * BLOCKS
-Xvco band0 band1 band2 band3 band4 vfine pbias settle vring ckp ckn vdd_vco 0 vco
-Xdac dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9 dac10 pbias vring vdd_dac 0 idac
+Xvco band0 band1 band2 band3 band4 vfine vcm pring nbias settle pfeed vring ckp ckn vdd_vco 0 vco
+Xdac dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9 dac10 pfeed vring vdd_dac 0 idac
 Xbuf ckp ckn ck vdd_buf 0 outbuf
 
 * LOADS
 Cload ck 0 4f
-Cw_pbias pbias 0 {1f*wire*cscale}
+Cw_pring pring 0 {1f*wire*cscale}
+Cw_nbias nbias 0 {1f*wire*cscale}
+Cw_vcm vcm 0 {1f*wire*cscale}
+Cw_pfeed pfeed 0 {1f*wire*cscale}
 Cw_vring vring 0 {1f*wire*cscale}
 Cw_ckp ckp 0 {1f*wire*cscale}
 Cw_ckn ckn 0 {1f*wire*cscale}
