@@ -40,6 +40,10 @@ CK_LOAD = 4e-15
 DRIVE = 200  # ohms, as from a kit buffer
 HYSTERESIS = 0.05  # V on ckp - ckn, for the sequencer's clock and for the edges measured here
 SLOWEST = 1.5e9  # lowest ring frequency a run allows for before it gives up
+# Shunts on every node for the feed's operating point, where the free ring can leave Newton without a
+# solution (-40 C at tt, 125 C at ff). At 0.3 V and 1e11 ohm a shunt carries 3 pA at pfeed, under 2% of
+# the gate leakage that the filter carries.
+SHUNTS = (1e12, 1e11)
 
 RAMP = 1e-9
 RELEASE = 12e-9  # start from rest: settle falls after the bias (about 9 ns) has started
@@ -410,11 +414,21 @@ class Bench:
     # Each point starts with no vectors, so a point that fails cannot print the one before it.
 
     def feed_point(self, name, temp, supply, vrings):
+        """pring and the filter's leakage drop at each vring, retried once with a stronger shunt."""
+        for attempt, shunt in enumerate(SHUNTS):
+            run = name if attempt == 0 else f"{name}_shunt{attempt}"
+            try:
+                return self.feed_point_once(run, temp, supply, vrings, shunt)
+            except BenchError as error:
+                failure = error
+        raise failure
+
+    def feed_point_once(self, name, temp, supply, vrings, shunt):
         deck = [f"vco bench {name}"] + self.blocks(temp, supply) + [
             "Vforce vring 0 0.4", "Vsettle settle 0 0", "Vfine vfine vcm 0"]
         deck += [f"Vband{bit} band{bit} 0 0" for bit in range(5)]
         deck += [f"Vdac{bit} dac{bit} 0 {supply if bit == 10 else 0}" for bit in range(11)]
-        deck += [".options klu", ".control"]
+        deck += [f".options klu rshunt={shunt:g}", ".control"]
         for vring in vrings:
             deck += [f"alter vforce dc = {vring:.6f}", "destroy all", "op",
                      "let bias_uv = v(pring) * 1e6", "let leak_uv = (v(pfeed) - v(pring)) * 1e6",

@@ -46,9 +46,11 @@ open are not fixed and are tracked in `signoff/pending` where they touch a row.
   and the ring follows it. Measured on a settled feed, a band at the DAC's centre moves 12 to 21% from -40 to
   125 C, against a DAC span of 13 to 15%, so the tracking room is -8.3% (ss) to -15.6% (ff). The same drift
   puts the slowest band at 3.265 GHz (tt) and 3.389 GHz (ff) at 125 C, above the 3.25 GHz of range_low. A
-  temperature-flat feed current is needed.
+  temperature-flat feed current is needed. The compensated feed and what it leaves are under Ring feed and
+  fine path.
 - **Open: Kf at ss is 0.65 GHz/V against a supply pushing of 4.0 GHz/V.** vring sits near 0.47 V, which leaves
-  the l=40n feed and the gm mirror close to triode at 125 C and 0.665 V, and pbias follows the supply.
+  the l=40n feed and the gm mirror close to triode at 125 C and 0.665 V, and pbias follows the supply. The
+  differential gm cell and the feed's supply pushing are under Ring feed and fine path.
 
 ## Bias
 
@@ -204,3 +206,38 @@ specification's two-run form.
 - **Quadrature pair of the divided phase.** Integrating cos and sin of the divided phase made its error depend
   on the step. Fix: the model integrates the phase in cycles, whose rate changes slowly, and takes the div
   waveform from its sine and cosine.
+
+## Ring feed and fine path
+
+- **Every band drifted with the PTAT unit.** The feed mirrored the constant-gm unit, which rises 75% from
+  -40 to 125 C, while a ring fed by a fixed current slows by only 2 to 12% over that range. Fix: the feed
+  diode sums a PTAT share (4.5 bias units) and a share that falls with temperature (an slvt Vgs across
+  Rct), about 53:47 at 25 C, and the pump keeps the constant-gm current. The ratio was set from short
+  transients of band 16 at the DAC centre and then checked on the oscillator bench.
+- **The drift left depends on the supply.** At a fixed feed current the ring at tt slows by 12% from -40 to
+  125 C at 0.665 V and by 7% at 0.735 V, because the band and fixed MOS capacitors sit near their
+  threshold at the low supply. A feed made of bias currents cannot follow that, so the balanced mix leaves
+  about -5% at ss and +5% at ff, against about +1% at tt. Open: the tracking room at ss and ff needs a
+  wider DAC span (see below).
+- **Fixed load moved to vring, reverted.** Tying Nfix to vring instead of vdd narrowed the corner spread of
+  band 16 from 10% to 7%, but the fast bands then drifted about 5% against the slow ones and the DAC span
+  fell by 15%, so the tracking room at ss fell from -1.1% to -2.8%.
+- **Feed diode held at vring's level, reverted.** A cascode that held the drain of Nfd at vring cut the
+  supply pushing to -1.1 GHz/V (tt) and 2.5 GHz/V (ss), but pring then followed vring through the feed
+  filter, which puts a doublet near 160 kHz into both the DAC and the fine path. A version that took the
+  level from vcm did not track vring over temperature (0.54 to 0.63 V against 0.46 to 0.48 V).
+- **Feed mirror close to triode at ss.** At 0.665 V and 125 C, vdd - vring is 0.19 V against a Vdsat of
+  0.28 V for the feed unit, so the ring still follows the supply at ss (3.4 GHz/V). Halving the unit's
+  current density cut the feed's supply sensitivity at ss, 125 C from 2.6 to 1.8 per volt (operating
+  points), but the DAC's reference device would have to change with it. Open.
+- **vcm pulled by the pump's idle imbalance.** With a 4-unit follower, vcm fell 29 mV at ss when the pump
+  was enabled at N = 16 (operating points with the pump idle). Fix: 24 units of pull-up and a 96-fin
+  follower, which leave -0.6 / -6.4 / +0.7 mV (tt / ss / ff). The differential gm cell sees that shift
+  as common mode and moves the ring current by 0.07% at ss.
+- **Feed operating point without a solution.** With settle low the free ring has several DC states, and
+  Newton failed at tt, -40 C (on the gm cell's mirror node) and at ff, 125 C (on vcm). Fix: the oscillator
+  bench takes that point with a 1e12 ohm shunt on every node and retries once at 1e11 ohm, which carries
+  under 2% of the filter's leakage current.
+- **ck carried its wire load three times.** The PLL, quadrature and cavquad tops each loaded ck with 1 fF.
+  Fix: ck keeps the PLL top's load only, and the oscillator's port nets (ckp, ckn, pfeed) carry no local
+  load of their own.
