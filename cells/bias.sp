@@ -29,16 +29,16 @@ Nfptat pring nbias vss vss nmos_lvt l=40n nfin=9 $ 4.5 bias units, the PTAT shar
 Nctsrc ctd pbias vdd vdd pmos_lvt l=40n nfin=2 $ one bias unit into the Vgs device
 Nctvgs ctd ctg vss vss nmos_slvt l=40n nfin=32 $ weak inversion, slvt for a small Vgs with a steep slope
 Nctfol pring ctd ctg vss nmos_slvt l=40n nfin=96 $ puts the Vgs across Rct, wide for headroom at ctd
-Rct ctg vss {4.6k*rscale}
+Rct ctg vss {4.75k*rscale} $ about 37 uA at 25 C, the falling share
 
 * COMMON-MODE REFERENCE
 * vcm is the Vsg of a PMOS follower above a PTAT drop on Rvcm, which holds it near mid-supply over
 * temperature, and the follower gives it a low impedance against the pump's idle current.
 Nvcmsrc vcmref pbias vdd vdd pmos_lvt l=40n nfin=2 m=2 $ two bias units
-Rvcm vcmref vss {3k*rscale}
+Rvcm vcmref vss {3k*rscale} $ about 60 mV at 25 C, offsets the falling Vsg of the follower
 Nvcmfol vss vcmref vcm vdd pmos_slvt l=40n nfin=96 $ follower, weak inversion
-Nvcmpull vcm pbias vdd vdd pmos_lvt l=40n nfin=2 m=24 $ 24 bias units, well above the pump's idle imbalance
-Cvcm vcm vss {6p*cscale}
+Nvcmpull vcm pbias vdd vdd pmos_lvt l=40n nfin=2 m=24 $ 24 bias units, well above the idle imbalance of the pump
+Cvcm vcm vss {6p*cscale} $ as the old divider with 3p + 3p, holds vcm through pump edges
 
 * WIRE LOADS
 Cw_pcore pcore vss {0.15f*wire*cscale}

@@ -212,13 +212,15 @@ specification's two-run form.
 - **Every band drifted with the PTAT unit.** The feed mirrored the constant-gm unit, which rises 75% from
   -40 to 125 C, while a ring fed by a fixed current slows by only 2 to 12% over that range. Fix: the feed
   diode sums a PTAT share (4.5 bias units) and a share that falls with temperature (an slvt Vgs across
-  Rct), about 53:47 at 25 C, and the pump keeps the constant-gm current. The ratio was set from short
+  Rct), about 54:46 at 25 C, and the pump keeps the constant-gm current. The ratio was set from short
   transients of band 16 at the DAC centre and then checked on the oscillator bench.
 - **The drift left depends on the supply.** At a fixed feed current the ring at tt slows by 12% from -40 to
   125 C at 0.665 V and by 7% at 0.735 V, because the band and fixed MOS capacitors sit near their
   threshold at the low supply. A feed made of bias currents cannot follow that, so the balanced mix leaves
-  about -5% at ss and +5% at ff, against about +1% at tt. Open: the tracking room at ss and ff needs a
-  wider DAC span (see below).
+  about -5% at ss and +5 to 6% at ff, against under 2% at tt. Open: on the oscillator bench the tracking
+  room is 3.65% (tt), -0.93% (ss) and -0.06% (ff) with DAC spans of 15.4%, 12.9% and 16.7% of fout. Room
+  grows by about half of any added span, so a DAC full scale about 1.3 times the present one (about 17% of
+  fout at ss) would reach the specification's 1% at all three corners.
 - **Fixed load moved to vring, reverted.** Tying Nfix to vring instead of vdd narrowed the corner spread of
   band 16 from 10% to 7%, but the fast bands then drifted about 5% against the slow ones and the DAC span
   fell by 15%, so the tracking room at ss fell from -1.1% to -2.8%.
