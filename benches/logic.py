@@ -15,6 +15,8 @@ MODEL = ROOT / "model" / "cavquad_model.sv"
 # made by the model bench at tt; the command is in model_fit_tt.md beside it, since the fit takes no comment line
 FIT = ROOT / "tests" / "cases" / "model_fit_tt.txt"
 SUMMARY = re.compile(r"(?m)^(\d+) passed, (\d+) failed\s*$")
+FAILED = re.compile(r"(?m)^FAIL [^:]*: (.*)$")
+MISSES = ROOT / "tests" / "logic" / "misses.txt"
 UNKNOWN = re.compile(r"(?m)^unknown_outputs = (\d+)\s*$")
 
 WARM_MODULUS = 16
@@ -122,6 +124,30 @@ def failures(text, code):
     return failed
 
 
+def read_misses(path=MISSES):
+    """Listed misses: one failing check name a line, then ' | ' and the reason."""
+    misses = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        name, bar, reason = line.partition(" | ")
+        if not bar or not name.strip() or not reason.strip():
+            raise LogicError(f"{Path(path).name} line {number} is not 'check name | reason'")
+        misses[name.strip()] = reason.strip()
+    return misses
+
+
+def split_failures(text, code, misses):
+    """Failed checks that count, and the listed misses that failed; a listed miss that no longer fails counts."""
+    total = failures(text, code)
+    failed = FAILED.findall(text)
+    if len(failed) != total:
+        raise LogicError(f"the logic bench counted {total} failures but printed {len(failed)} FAIL lines")
+    listed = [name for name in failed if any(name.startswith(miss) for miss in misses)]
+    stale = [miss for miss in misses if not any(name.startswith(miss) for name in failed)]
+    return total - len(listed) + len(stale), listed, stale
+
+
 def unknown_outputs(text):
     found = UNKNOWN.findall(text)
     if len(found) != 1:
@@ -143,7 +169,11 @@ def main():
             for line in text.splitlines():
                 if line.startswith(("FAIL", "assert")):
                     print(f"logic: {line}")
-            print(f"failures = {failures(text, code)}")
+            counted, listed, stale = split_failures(text, code, read_misses())
+            for miss in stale:
+                print(f"logic: listed miss that no longer fails, to be struck from the list: {miss}")
+            print(f"listed_misses = {len(listed)}")
+            print(f"failures = {counted}")
         if args.only != "bench":
             code, text = reset_test(folder, logic)
             Path(folder, "tb_reset.log").write_text(text)

@@ -109,7 +109,7 @@ module tb_logic #(
 
   always @(negedge ref_clk) begin
     if ((^outputs_warm) === 1'bx) begin
-      if (!unknown_warm) $display("FAIL %0t: unknown output on the warm instance", $time);
+      if (!unknown_warm) $display("unknown output on the warm instance at %0t", $time);
       unknown_warm = 1'b1;
     end
   end
