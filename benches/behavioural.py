@@ -135,20 +135,92 @@ Rck ck vss 1k
 """
 
 
-def settling_top(pll):
-    """The PLL top with its ring, buffer and divider replaced by the behavioural ring_model."""
-    text = re.sub(r"(?m)^\.subckt\s+pll\b", ".subckt pll_settling", pll)
-    text = re.sub(r"(?m)^\.ends\s+pll\b", ".ends pll_settling", text)
-    lines, found = [], set()
-    for line in text.splitlines():
-        name = line.split()[0].lower() if line.split() else ""
-        if name in ("xvco", "xoutbuf", "xdivider"):
-            found.add(name)
-            if name == "xvco":
-                lines.append("xosc band0 band1 band2 band3 band4 vfine pbias settle vring ckp ckn ck n0 n1 n2 n3 n4 "
-                             "div div_ck vdd vss ring_model")
+def subckt_ports(netlist, cell):
+    """Port names of a subcircuit, in order."""
+    match = re.search(rf"(?im)^\.subckt\s+{cell}\s+(.*)$", netlist.replace("\n+", " "))
+    if not match:
+        raise MeasureError(f"the netlist has no subcircuit {cell}")
+    return match[1].split("$")[0].lower().split()
+
+
+# cells that the ring model replaces, by instance, and the ports it takes from each
+REPLACED = {"xvco": "vco", "xoutbuf": "outbuf", "xdivider": "divider"}
+MODEL_PORTS = {"vco": [f"band{bit}" for bit in range(5)] + ["vfine", "pbias", "settle", "vring", "ckp", "ckn"],
+               "outbuf": ["ck"], "divider": [f"n{bit}" for bit in range(5)] + ["div", "div_ck", "vdd", "vss"]}
+
+
+def device_nodes(line):
+    """Nodes of a device line: two for R and C, the ports of an instance, none for anything else."""
+    words = line.split("$")[0].lower().split()
+    if not words or words[0][0] not in "rcx":
+        return []
+    if words[0][0] == "x":
+        return words[1:-1]
+    return words[1:3]
+
+
+def passive_network(netlist, cell, port, nets, prefix):
+    """The R and C lines of a cell that hang on one port with every node a port, on the instance's nets;
+    none unless a resistor is among them."""
+    match = re.search(rf"(?ims)^\.subckt\s+{cell}\s+[^\n]*\n(.*?)^\.ends", netlist)
+    ports = subckt_ports(netlist, cell)
+    lines = []
+    for line in (match[1].splitlines() if match else []):
+        words = line.split("$")[0].split()
+        if len(words) < 4 or words[0][0].lower() not in "rc":
             continue
-        lines.append(line)
-    if found != {"xvco", "xoutbuf", "xdivider"}:
-        raise MeasureError(f"the PLL top lacks {sorted({'xvco', 'xoutbuf', 'xdivider'} - found)}")
-    return "\n".join(lines) + "\n"
+        nodes = [word.lower() for word in words[1:3]]
+        if port in nodes and all(node in ports for node in nodes):
+            lines.append(" ".join([f"{words[0]}_{prefix}"] + [nets[node] for node in nodes] + words[3:]))
+    # capacitors alone would leave the net floating
+    return lines if any(line[0].lower() == "r" for line in lines) else []
+
+
+def settling_top(pll, netlist):
+    """The PLL top with its ring, buffer and divider replaced by the behavioural ring_model.
+
+    The instances are found by name and their nets by the cells' port names, so the cells may gain
+    ports. A port of the replaced cells whose net the rest of the PLL still uses keeps the cell's own
+    R and C network on it, as the filtered feed gate does; any other such port stops the bench."""
+    text = re.sub(r"(?m)^\.subckt\s+pll\b", ".subckt pll_settling", pll.replace("\n+", " "))
+    text = re.sub(r"(?m)^\.ends\s+pll\b", ".ends pll_settling", text)
+    kept, found = [], {}
+    for line in text.splitlines():
+        words = line.split("$")[0].split()
+        name = words[0].lower() if words else ""
+        if name not in REPLACED:
+            kept.append(line)
+            continue
+        cell, ports = REPLACED[name], subckt_ports(netlist, REPLACED[name])
+        if words[-1].lower() != cell or len(words) - 2 != len(ports):
+            raise MeasureError(f"{name} is not an instance of the {cell} subcircuit with its {len(ports)} ports")
+        found[name] = dict(zip(ports, (word.lower() for word in words[1:-1])))
+    if set(found) != set(REPLACED):
+        raise MeasureError(f"the PLL top lacks {sorted(set(REPLACED) - set(found))}")
+
+    roles = {}
+    for name, cell in REPLACED.items():
+        for port in MODEL_PORTS[cell]:
+            if port not in found[name]:
+                raise MeasureError(f"the {cell} subcircuit has no port {port}")
+            roles[port] = found[name][port]
+
+    # nets the rest of the PLL still needs, other than wire loads
+    used = set()
+    for line in kept:
+        nodes = device_nodes(line)
+        if not (line.strip()[:1].lower() == "c" and roles["vss"] in nodes):
+            used.update(nodes)
+    extra = []
+    for name, cell in REPLACED.items():
+        for port, net in found[name].items():
+            if net in roles.values() or net not in used:
+                continue
+            lines = passive_network(netlist, cell, port, found[name], name)
+            if not lines:
+                raise MeasureError(f"the {cell} port {port} drives {net} in the PLL, which the ring model cannot stand in for")
+            extra += lines
+
+    model = "xosc " + " ".join(roles[port] for cell in REPLACED.values() for port in MODEL_PORTS[cell]) + " ring_model"
+    ends = next(index for index, line in enumerate(kept) if line.lower().startswith(".ends"))
+    return "\n".join(kept[:ends] + [model] + extra + kept[ends:]) + "\n"

@@ -1,3 +1,4 @@
+import json
 import math
 import re
 import subprocess
@@ -50,9 +51,58 @@ def inner_nodes(netlist, cell):
     return sorted(net for net in (net.lower() for net in nets) if net not in ports and net != "0")
 
 
-def divider_hold(setup, prefix):
-    """.ic terms that hold the divider's inner nodes at 0 through an operating point."""
-    return " ".join(f"v({prefix}{net})=0" for net in inner_nodes(setup.netlist.read_text(), "divider"))
+def static_chain(netlist, cell, outputs):
+    """Inner nets of a subcircuit that drive the given ports through static inverters only.
+
+    Walks back from each port while the node is driven by devices that run from a supply and share
+    one gate, and stops at the first node that a clocked stage drives."""
+    match = re.search(rf"(?ims)^\.subckt\s+{cell}\s+([^\n]*)\n(.*?)^\.ends", netlist)
+    if not match:
+        raise BenchError(f"the netlist has no subcircuit {cell}")
+    devices = [line.split("$")[0].lower().split() for line in match[2].splitlines()]
+    devices = [words[1:4] for words in devices if len(words) > 4 and words[0][0] == "n"]
+    inner = set(inner_nodes(netlist, cell))
+
+    def gate_of(node):
+        channel = [(drain, gate, source) for drain, gate, source in devices if node in (drain, source)]
+        gates = {gate for _, gate, _ in channel}
+        others = {source if drain == node else drain for drain, _, source in channel}
+        return gates.pop() if channel and len(gates) == 1 and others <= {"vdd", "vss"} else None
+
+    chain, todo = set(), [net.lower() for net in outputs]
+    while todo:
+        gate = gate_of(todo.pop())
+        if gate in inner and gate not in chain and gate_of(gate):
+            chain.add(gate)
+            todo.append(gate)
+    return chain
+
+
+def divider_hold(setup, prefix, output=False):
+    """.ic terms that hold the divider's inner nodes at 0 through an operating point.
+
+    With output set, the static buffers between the retiming stage and div are left to the operating
+    point, so that div starts at the level its stage holds and shows no edge as the holds are released."""
+    netlist = setup.netlist.read_text()
+    free = static_chain(netlist, "divider", ["div", "div_ck"]) if output else set()
+    return " ".join(f"v({prefix}{net})=0" for net in inner_nodes(netlist, "divider") if net not in free)
+
+
+def instance(name, cell, netlist, nets=None):
+    """Instance line with each port of the cell on the net of its own name, or on the net given."""
+    nets = {"vss": "0"} | (nets or {})
+    return f"{name} {' '.join(nets.get(port, port) for port in behavioural.subckt_ports(netlist, cell))} {cell}"
+
+
+def feed_node(setup):
+    """The ring's filtered feed gate in a deck with the PLL as xpll: a vco port once it has one."""
+    ports = behavioural.subckt_ports(setup.netlist.read_text(), "vco")
+    if "pfeed" not in ports:
+        return "xpll.xvco.pfeed"
+    line = re.search(r"(?im)^xvco\s.*$", (ROOT / "top" / "pll.sp").read_text().replace("\n+", " "))
+    if not line:
+        raise BenchError("the PLL top has no xvco line")
+    return "xpll." + line[0].split()[1:-1][ports.index("pfeed")].lower()
 
 
 def band_levels(band):
@@ -82,7 +132,8 @@ def pwl(levels, starts, vdd):
     return "pwl(" + " ".join(f"{t:.7g} {v:.5g}" for t, v in points) + ")"
 
 
-def free_deck(setup, kit, windows, starts, stop, table):
+def free_deck(setup, kit, windows, starts, stop, table, start=False):
+    """The PLL alone with the pump idle; with start, released and integrated as the transistor run is."""
     levels = {name: [] for name in CONTROLS}
     for window in windows:
         values = dict(zip(CONTROLS, bits(window.band, 5) + bits(window.code, 11) + [0] * 5 + bits(N, 5)))
@@ -90,8 +141,17 @@ def free_deck(setup, kit, windows, starts, stop, table):
             levels[name].append(values[name])
     sources = "\n".join(f"V{name} {name}_drive 0 {pwl(levels[name], starts, setup.vdd)}\nR{name} {name}_drive {name} 200"
                         for name in CONTROLS)
-    hold = divider_hold(setup, "xpll.xdivider.")
-    saved = "v(ck) v(xpll.div) v(xpll.vring) v(xpll.vfine) v(xpll.vcm) v(xpll.pbias) v(xpll.xvco.pfeed) v(settle)"
+    hold = divider_hold(setup, "xpll.xdivider.", output=start)
+    saved = f"v(ck) v(xpll.div) v(xpll.vring) v(xpll.vfine) v(xpll.vcm) v(xpll.pbias) v({feed_node(setup)}) v(settle)"
+    if start:
+        release = f"""Vsettle settle_drive 0 pwl(0 {{vdd}} {BRIDGE_RELEASE:.4g} {{vdd}} {BRIDGE_RELEASE + BRIDGE_EDGE:.4g} 0)
+Cw_settle_drive settle_drive 0 {{1f*wire*cscale}}
+xb_settle 0 vdd settle_drive settle {INTERFACE_BUFFER}"""
+        options, step = TRANSISTOR_OPTIONS, TRANSISTOR_STEP
+    else:
+        release = f"""Vsettle settle_drive 0 pwl(0 {{vdd}} {RELEASE:.4g} {{vdd}} {RELEASE + CONTROL_EDGE:.4g} 0)
+Rsettle settle_drive settle 200"""
+        options, step = "method=trap", RING_STEP
     return f"""* cavquad PLL free run, pump idle, {setup.corner}
 .include "{setup.header}"
 .include "{setup.netlist}"
@@ -105,20 +165,19 @@ Rref ref_src ref_in 50
 
 * CONTROLS AS FROM KIT BUFFERS
 {sources}
-Vsettle settle_drive 0 pwl(0 {{vdd}} {RELEASE:.4g} {{vdd}} {RELEASE + CONTROL_EDGE:.4g} 0)
-Rsettle settle_drive settle 200
+{release}
 
-xpll ref_in {' '.join(CONTROLS)} settle ck div_ck ref_ck early vdd 0 pll
+{instance("xpll", "pll", (ROOT / "top" / "pll.sp").read_text())}
 
 * The divider's dynamic nodes have no DC solution while the held ring leaves ck at mid-rail, so the
 * operating point holds them at 0 and the transient releases them.
 .ic {hold}
-.options rshunt=1e10 method=trap
+.options rshunt=1e10 {options}
 .control
 set wr_singlescale
 set wr_vecnames
 save {saved}
-tran {RING_STEP / 2:.3g} {stop:.10g} 0 {RING_STEP:.3g}
+tran {step / 2:.3g} {stop:.10g} 0 {step:.3g}
 wrdata {table} {saved}
 echo {common.DONE}
 .endc
@@ -126,16 +185,16 @@ echo {common.DONE}
 """
 
 
-def free_run(setup, kit, name, windows):
+def free_run(setup, kit, name, windows, start=False):
     starts = RELEASE + np.concatenate(([0.0], np.cumsum([window.length for window in windows])[:-1]))
     stop = float(starts[-1] + windows[-1].length)
     table = setup.dir / f"{name}.txt"
-    run_ngspice(free_deck(setup, kit, windows, starts, stop, table.name), setup.dir / f"{name}.sp")
+    run_ngspice(free_deck(setup, kit, windows, starts, stop, table.name, start), setup.dir / f"{name}.sp")
     data = common.read_run(table, stop)
     t, half = data["time"], setup.vdd / 2
 
     # feed filter against its source at release
-    release = np.interp(RELEASE, t, data["v(xpll.xvco.pfeed)"] - data["v(xpll.pbias)"])
+    release = np.interp(BRIDGE_RELEASE if start else RELEASE, t, data[f"v({feed_node(setup)})"] - data["v(xpll.pbias)"])
 
     results = []
     for start, window in zip(starts, windows):
@@ -163,7 +222,7 @@ def pinned_deck(setup, band, vring, starts, stop, table):
     ring = [vring + step for step, _ in PIN_LEVELS]
     fine = [offset for _, offset in PIN_LEVELS]
     levels = band_levels(band)
-    nets = " ".join(f"n{bit}" for bit in range(5))
+    netlist = setup.netlist.read_text()
     hold = divider_hold(setup, "xdivider.")
     return f"""* cavquad ring with vring pinned, band {band}, {setup.corner}
 .include "{setup.header}"
@@ -177,10 +236,10 @@ Vpin vring 0 {pwl([level / setup.vdd for level in ring], starts, setup.vdd)}
 Voffset fine_offset 0 {pwl([offset / setup.vdd for offset in fine], starts, setup.vdd)}
 Efine vfine fine_offset vcm 0 1
 
-xbias pbias nbias vcm vdd 0 bias
-xvco band0 band1 band2 band3 band4 vfine pbias settle vring ckp ckn vdd 0 vco
-xoutbuf ckp ckn ck vdd 0 outbuf
-xdivider ck {nets} div div_ck vdd 0 divider
+{instance("xbias", "bias", netlist)}
+{instance("xvco", "vco", netlist)}
+{instance("xoutbuf", "outbuf", netlist)}
+{instance("xdivider", "divider", netlist)}
 Cw_ckp ckp 0 {{1f*wire*cscale}}
 Cw_ckn ckn 0 {{1f*wire*cscale}}
 Cw_ck ck 0 {{1f*wire*cscale}}
@@ -229,6 +288,7 @@ def pinned_run(setup, band, vring):
 def ring_capacitance(setup, band, vring):
     """Capacitance on vring of the held ring and its feed, from a small-signal run at 100 MHz."""
     levels = band_levels(band)
+    netlist = setup.netlist.read_text()
     deck = f"""* cavquad ring capacitance on vring, {setup.corner}
 .include "{setup.header}"
 .include "{setup.netlist}"
@@ -236,9 +296,9 @@ Vdd vdd 0 {{vdd}}
 {levels}
 Vsettle settle 0 {{vdd}}
 Vpin vring 0 dc {vring:.5g} ac 1
-xbias pbias nbias vcm vdd 0 bias
-xvco band0 band1 band2 band3 band4 vcm pbias settle vring ckp ckn vdd 0 vco
-xoutbuf ckp ckn ck vdd 0 outbuf
+{instance("xbias", "bias", netlist)}
+{instance("xvco", "vco", netlist, {"vfine": "vcm"})}
+{instance("xoutbuf", "outbuf", netlist)}
 Cw_ck ck 0 {{1f*wire*cscale}}
 .control
 ac lin 1 100meg 100meg
@@ -282,39 +342,46 @@ AUX_OUTPUTS = [f"dcc{bit}" for bit in range(5, -1, -1)] + [f"dly{bit}" for bit i
     ["pi_i1", "pi_i0", "chop", "cmp_ck"] + [f"r{bit}" for bit in range(7, -1, -1)]
 FLAGS = ["lock", "lol", "cal_done", "cal_fail"] + [f"r{bit}" for bit in range(8)]
 STATE_ADDRESS = 0xE  # read back {gear, state}
+COSIM_DELAY = 30e-12
+BRIDGE_EDGE = 20e-12
+# settle leaves the logic's bridge as the reset release reaches it through the input bridge and d_cosim
+BRIDGE_RELEASE = RESET_RELEASE + CONTROL_EDGE / 2 + 1e-12 + COSIM_DELAY
 
 
-def compile_logic(setup, band, dac, gear, dwell):
+def compile_logic(setup, band, dac, gear, dwell, name="logic.vvp"):
     sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
     if not sources:
         raise BenchError("rtl/ holds no SystemVerilog")
     top = "cavquad_cosim"
     parameters = {"WARM": 1, "BAND0": band, "DAC0": dac, "GEAR0": gear, "DWELL": dwell, "N0": N}
-    command = ["iverilog", "-g2012", "-s", top, "-o", str(setup.dir / "logic.vvp")]
-    command += [f"-P{top}.{name}={value}" for name, value in parameters.items()] + sources
+    command = ["iverilog", "-g2012", "-s", top, "-o", str(setup.dir / name)]
+    command += [f"-P{top}.{key}={value}" for key, value in parameters.items()] + sources
     done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode != 0:
         raise BenchError(f"iverilog failed: {done.stderr.strip()[:400]}")
 
 
-def logic_block(outputs_used):
-    """d_cosim instance of the logic with its bridges; static inputs read the state register."""
-    constant = {"we": 0, "duty_hi": 0, "quad_hi": 0} | {f"w{bit}": 0 for bit in range(8)} | \
+def logic_block(outputs_used, program="logic.vvp", lane=False):
+    """d_cosim instance of the logic with its bridges; static inputs read the state register.
+
+    With lane, the detectors' outputs duty_hi and quad_hi come from the circuit."""
+    constant = {"we": 0} | ({} if lane else {"duty_hi": 0, "quad_hi": 0}) | {f"w{bit}": 0 for bit in range(8)} | \
         {f"a{bit}": (STATE_ADDRESS >> bit) & 1 for bit in range(4)}
     static = "\n".join(f"V{name} v_{name} 0 {{{value}*vdd}}" for name, value in constant.items())
     bridged = ["rst_n"] + list(constant)
+    detectors = "\nAlane [duty_hi quad_hi] [d_duty_hi d_quad_hi] to_logic" if lane else ""
     return f"""{static}
 Aclk [ref_ck] [d_clk] to_logic
 Adivck [div_ck] [d_div_ck] to_logic
-Aearly [early] [d_early] to_logic
+Aearly [early] [d_early] to_logic{detectors}
 Arest [{' '.join(f'v_{name}' for name in bridged)}] [{' '.join(f'd_{name}' for name in bridged)}] to_logic
 * one threshold, since an unknown level between two would clock the logic on both of its steps
 .model to_logic adc_bridge(in_low={{0.5*vdd}} in_high={{0.5*vdd}} rise_delay=1p fall_delay=1p)
 Alogic [{' '.join(f'd_{name}' for name in LOGIC_INPUTS)}] [{' '.join(f'd_{name}' for name in LOOP_OUTPUTS)} {' '.join(f'd_{name}' for name in AUX_OUTPUTS)}] logic
-.model logic d_cosim simulation="ivlng" sim_args=["logic.vvp"] delay=30p
+.model logic d_cosim simulation="ivlng" sim_args=["{program}"] delay={COSIM_DELAY * 1e12:g}p
 Aout [{' '.join(f'd_{name}' for name in outputs_used)}] [{' '.join(outputs_used)}] to_analog
 Aflags [{' '.join(f'd_{name}' for name in FLAGS)}] [{' '.join(f'f_{name}' for name in FLAGS)}] to_analog
-.model to_analog dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=20p t_fall=20p)
+.model to_analog dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise={BRIDGE_EDGE * 1e12:g}p t_fall={BRIDGE_EDGE * 1e12:g}p)
 """
 
 
@@ -437,8 +504,8 @@ def pump_vcm_shift(setup):
     sink moves vcm, which the gm cell sees against ground."""
     circuit = "\n".join(["Vup up 0 0", "Vupb upb 0 {vdd}", "Vdn dn 0 0", "Vdnb dnb 0 {vdd}"] +
                         [f"Vicp{bit} icp{bit} 0 0" for bit in range(5)] +
-                        ["xbias pbias nbias vcm vdd 0 bias",
-                         "xcp up upb dn dnb icp0 icp1 icp2 icp3 icp4 pbias nbias vfine vcm vdd 0 cp"])
+                        [instance("xbias", "bias", setup.netlist.read_text()),
+                         instance("xcp", "cp", setup.netlist.read_text())])
     points = [([(f"vicp{bit}", level * setup.vdd) for bit, level in enumerate(bits(code, 5))], "v(vcm)")
               for code in (0, N)]
     idle, pump = operating_points(setup, "pump_vcm", "pump idle current into vcm", circuit, points)
@@ -480,8 +547,8 @@ def preset(setup, kit):
 def dac_currents(setup, points):
     """Current that the DAC sinks from vring at each (code, vring), from operating points."""
     circuit = "\n".join(["Vpin vring 0 0.4"] + [f"Vdac{bit} dac{bit} 0 0" for bit in range(11)] +
-                        ["xbias pbias nbias vcm vdd 0 bias",
-                         f"xidac {' '.join(f'dac{bit}' for bit in range(11))} pbias vring vdd 0 idac"])
+                        [instance("xbias", "bias", setup.netlist.read_text()),
+                         instance("xidac", "idac", setup.netlist.read_text())])
     points = [([(f"vdac{bit}", level * setup.vdd) for bit, level in enumerate(bits(code, 11))] + [("vpin", vring)],
                "i(vpin)") for code, vring in points]
     # the pin source delivers what the DAC sinks
@@ -502,7 +569,7 @@ def divider_waveform(setup, run):
 
 def settling_run(setup, kit, start, fit, divider, delay):
     files = {"top": setup.dir / "pll_settling.sp", "model": setup.dir / "ring_model.sp"}
-    files["top"].write_text(behavioural.settling_top((ROOT / "top" / "pll.sp").read_text()))
+    files["top"].write_text(behavioural.settling_top((ROOT / "top" / "pll.sp").read_text(), setup.netlist.read_text()))
     files["model"].write_text(behavioural.ring_model(fit, divider, setup.vdd))
     compile_logic(setup, start["band"], start["code"], SETTLE_GEAR, SETTLE_DWELL)
 
@@ -523,7 +590,8 @@ def decode(data, names, times, half):
 
 
 def trace(data, half):
-    """Per reference cycle of the settling run: reference edge, error at the detector, DAC code, state register and pump code."""
+    """Per reference cycle of the settling run: reference edge, error at the detector, DAC code, state register,
+    pump code and flags."""
     t = data["time"]
     refs = measure.crossings(t, data["v(xpll.ref)"], half)
     if refs.size < CYCLES:
@@ -534,14 +602,25 @@ def trace(data, half):
     return dict(refs=refs, errors=measure.edge_errors(refs, divs),
                 codes=decode(data, [f"dac{bit}" for bit in range(11)], later, half),
                 states=decode(data, [f"f_r{bit}" for bit in range(8)], later, half),
-                pump=decode(data, [f"icp{bit}" for bit in range(5)], later, half))
+                pump=decode(data, [f"icp{bit}" for bit in range(5)], later, half),
+                flags={name: decode(data, [f"f_{name}"], later, half) for name in ("lock", "lol", "cal_done", "cal_fail")})
 
 
-def settling_report(setup, data):
+def settling_report(setup, data, start):
+    """Figures of the settling run; returns its trace."""
     half = setup.vdd / 2
     run = trace(data, half)
+    print("settling run: behavioural ring and divider fitted at this corner, the rest on transistors (schematic), "
+          "logic in Icarus")
+    cycles = []
     for cycle, (error, code, state, pump) in enumerate(zip(run["errors"], run["codes"], run["states"], run["pump"])):
-        print(f"settling_c{cycle:02d}: error {error * 1e12:8.3f} ps, dac {code}, gear {state >> 4}, state {state & 15}, icp {pump}")
+        flags = {name: values[cycle] for name, values in run["flags"].items()}
+        cycles.append(dict(ref_s=float(run["refs"][cycle]), error_s=float(error), dac=code, gear=state >> 4,
+                           state=state & 15, icp=pump) | flags)
+        print(f"settling_c{cycle:02d}: error {error * 1e12:8.3f} ps, dac {code}, gear {state >> 4}, state {state & 15}, "
+              f"icp {pump}, lock {flags['lock']}, lol {flags['lol']}")
+    write_trace(setup.dir / "settling_trace.json", "settling run",
+                dict(band=start["band"], dac=start["code"], phase_error_s=float(run["errors"][0])), cycles)
     window = run["errors"][CYCLES - WINDOW:]
     gears = [state >> 4 for state in run["states"][CYCLES - WINDOW:]]
     if any(gear != 3 for gear in gears):
@@ -557,12 +636,318 @@ def settling_report(setup, data):
     return run
 
 
+# TRANSISTOR RUN: WHOLE IP AND SERIALIZER STARTED IN LOCK
+
+TRANSISTOR_CYCLES = 10
+TRANSISTOR_ERROR = 20e-12
+TRANSISTOR_DAC_OFFSET = 10  # ring fast against a lagging start, so the error crosses zero
+TRANSISTOR_GEAR = 3
+TRANSISTOR_STEP = 5e-12
+# Gear with tight tolerances, as in the settling run: the kit flip-flops of the PFD stop trap.
+TRANSISTOR_OPTIONS = "method=gear reltol=1e-4 chgtol=1e-16"
+TRANSISTOR_TAIL = 0.2e-9
+START_LENGTH = 5.5e-9
+DEAD_BAND = 3e-12
+LEAST_DECISIONS = 3
+UNJUDGED = 1000
+DECISION_READ = 0.45  # of a reference period, ahead of the logic's capture on the falling edge
+SERIALIZER_DATA = (1, 0, 1, 0)
+QUADRATURE = ("ck0", "ck90", "ck180", "ck270")
+# Interpolator outputs held in quadrature through the operating point, which does not converge with the
+# lane's AC-coupled stages all at mid-rail.
+LANE_HOLD = {"s1a": 0, "s1b": 0, "s1c": 1, "s1d": 1, "s2a": 0, "s2b": 0, "s2c": 1, "s2d": 1}
+LANE_CONTROLS = [f"dcc{bit}" for bit in range(6)] + [f"dly{bit}" for bit in range(6)] + \
+    ["pi_i0", "pi_i1", "chop", "cmp_ck"]
+
+
+def start_preset(setup, kit, band, code):
+    """First div edge after the release, from the PLL alone with the pump idle, released and integrated
+    as the transistor run is."""
+    run = free_run(setup, kit, "free_start", [Window(band, code, START_LENGTH, first=True)], start=True)
+    data, half = run["data"], setup.vdd / 2
+    released = measure.crossings(data["time"], data["v(settle)"], half, "fall")
+    if released.size != 1:
+        raise BenchError(f"settle fell {released.size} times in the start run, not once")
+    divs = measure.crossings(data["time"], data["v(xpll.div)"], half)
+    divs = divs[divs > released[0]]
+    if divs.size == 0:
+        raise BenchError("the divider gave no rising edge in the start run")
+    return dict(release=float(released[0]), first_div=float(divs[0]), f=run["windows"][0]["f"],
+                fine=run["windows"][0]["fine"], feed_offset=run["feed_offset"])
+
+
+def transistor_deck(setup, kit, first_edge, stop, table):
+    cavquad = (ROOT / "top" / "cavquad.sp").read_text()
+    serializer = ROOT / "benches" / "serializer.sp"
+    controls = CONTROLS + ["settle"] + LANE_CONTROLS
+    data = "\n".join(f"Vd{index} d{index}_src 0 {{{level}*vdd}}\nRd{index} d{index}_src d{index} 100"
+                     for index, level in enumerate(SERIALIZER_DATA))
+    hold = divider_hold(setup, "xip.xpll.xdivider.", output=True) + " " + \
+        " ".join(f"v(xip.xqgen.{node})={{{level}*vdd}}" for node, level in LANE_HOLD.items())
+    edge = first_edge - REF_EDGE / 2
+    saved = ["v(xip.xpll.ref)", "v(xip.xpll.div)", "v(xip.ck)", "v(xip.xpll.up)", "v(xip.xpll.dn)", "v(early)",
+             "v(xip.xpll.vfine)", "v(xip.xpll.vcm)", "v(xip.b_settle)", "i(vdd)", "i(vdds)"] + \
+        [f"v({name})" for name in QUADRATURE] + [f"v({name})" for name in CONTROLS] + [f"v(f_{name})" for name in FLAGS]
+    return f"""* cavquad transistor run, {setup.corner}
+.include "{setup.header}"
+.include "{setup.netlist}"
+.include "{kit}"
+.include "{ROOT / 'top' / 'pll.sp'}"
+.include "{ROOT / 'top' / 'qgen.sp'}"
+.include "{ROOT / 'top' / 'cavquad.sp'}"
+.include "{serializer}"
+Vdd vdd 0 {{vdd}}
+Vdds vdds 0 {{vdd}}
+
+* REFERENCE THROUGH 50 OHM
+Vref ref_src 0 PULSE(0 {{vdd}} {edge:.6g} {REF_EDGE:.3g} {REF_EDGE:.3g} {T_REF / 2 - REF_EDGE:.6g} {T_REF:.6g})
+Rref ref_src ref_in 50
+
+* LOGIC
+Vrst v_rst_n 0 PWL(0 0 {RESET_RELEASE:.4g} 0 {RESET_RELEASE + CONTROL_EDGE:.4g} {{vdd}})
+{logic_block(controls, "transistor_logic.vvp", lane=True)}
+
+* PLL AND ONE LANE
+{instance("xip", "cavquad", cavquad)}
+
+* SERIALIZER ON ITS OWN SUPPLY
+{data}
+{instance("xser", "serializer", serializer.read_text())}
+Cdout dout 0 {{4f*cscale}}
+
+* divider output at the level its retiming stage holds, interpolators in quadrature, PFD idle
+.ic {hold} v(xip.xpll.xpfd.qnu)={{vdd}} v(xip.xpll.xpfd.qnd)={{vdd}}
+.options rshunt=1e10 {TRANSISTOR_OPTIONS}
+.control
+set wr_singlescale
+set wr_vecnames
+save {' '.join(saved)}
+tran {TRANSISTOR_STEP / 10:.3g} {stop:.10g} 0 {TRANSISTOR_STEP:.3g}
+wrdata {table} {' '.join(saved)}
+echo {common.DONE}
+.endc
+.end
+"""
+
+
+def transistor_run(setup, kit, start, delay):
+    """Ten reference cycles of the whole IP, the first reference edge placed TRANSISTOR_ERROR ahead of the
+    first div edge that the start run gave."""
+    compile_logic(setup, start["band"], start["code"], TRANSISTOR_GEAR, SETTLE_DWELL, "transistor_logic.vvp")
+    first_edge = start["first_div"] - TRANSISTOR_ERROR - delay
+    stop = first_edge + delay + TRANSISTOR_CYCLES * T_REF + TRANSISTOR_TAIL
+    table = setup.dir / "transistor.txt"
+    run_ngspice(transistor_deck(setup, kit, first_edge, stop, table.name), setup.dir / "transistor.sp")
+    return common.read_run(table, stop)
+
+
+def window_counts(refs, divs, cks):
+    """Rising ck edges in each reference period, in windows fixed to the reference.
+
+    The windows are the reference periods moved so that their edges fall half a ring period ahead of
+    the ck edge that clocked the div edge nearest the first reference edge. A ring off frequency slips
+    a count, which a count between div edges cannot show."""
+    refs, divs, cks = (np.asarray(edges, float) for edges in (refs, divs, cks))
+    if refs.size < 2 or divs.size == 0 or cks.size < 3:
+        raise MeasureError("a count needs two reference edges, a div edge and three ck edges")
+    first = divs[np.argmin(np.abs(divs - refs[0]))]
+    before = cks[cks < first]
+    if before.size < 2:
+        raise MeasureError("no ck edge clocks the first div edge")
+    period = float(np.median(np.diff(cks[(cks >= refs[0]) & (cks < refs[1])]))) if \
+        np.count_nonzero((cks >= refs[0]) & (cks < refs[1])) > 1 else before[-1] - before[-2]
+    if not 0 < first - before[-1] < period:
+        raise MeasureError("the div edge lags its ck edge by more than a ring period")
+    shift = before[-1] - period / 2 - refs[0]
+    return [int(np.count_nonzero((cks >= start + shift) & (cks < end + shift))) for start, end in zip(refs[:-1], refs[1:])]
+
+
+def pulse_widths(t, v, level, edges, span):
+    """Width of the pulse of v that rises within span of each edge, 0 where none rises."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    rises, falls = measure.crossings(t, v, level, "rise"), measure.crossings(t, v, level, "fall")
+    widths = []
+    for edge in edges:
+        if edge - span < t[0] or np.interp(edge - span, t, v) >= level:
+            raise MeasureError(f"the pulse line is high or unread {span * 1e12:.0f} ps ahead of the edge at {edge:.4g} s")
+        near = rises[np.abs(rises - edge) <= span]
+        if near.size > 1:
+            raise MeasureError(f"{near.size} pulses rise near the edge at {edge:.4g} s")
+        if near.size == 0:
+            widths.append(0.0)
+            continue
+        ends = falls[falls > near[0]]
+        if ends.size == 0:
+            raise MeasureError(f"the pulse rising at {near[0]:.4g} s does not end")
+        widths.append(float(ends[0] - near[0]))
+    return np.array(widths)
+
+
+def correction(errors, pump, early, dead_band=DEAD_BAND):
+    """Decisions of the pump and the detector against the error's sign, outside the dead band.
+
+    errors: div less reference at the detectors, positive when the ring lags. pump: up less dn pulse
+    width, positive when the pump speeds the ring up. early: the detector's decision, 1 when it finds
+    the ring early. Returns the wrong decisions and the judged cycles of each sign."""
+    errors, pump, early = (np.asarray(values, float) for values in (errors, pump, early))
+    if not errors.size == pump.size == early.size:
+        raise MeasureError("errors, pump and detector decisions differ in length")
+    if not 0 <= dead_band <= 3e-12:
+        raise MeasureError("the dead band must lie between 0 and 3 ps")
+    if not np.all(np.isin(early, (0, 1))):
+        raise MeasureError("a detector decision is neither 0 nor 1")
+    wrong, judged = 0, {1: 0, -1: 0}
+    for error, width, decision in zip(errors, pump, early):
+        if abs(error) <= dead_band:
+            continue
+        sign = 1 if error > 0 else -1
+        judged[sign] += 1
+        wrong += int(np.sign(width) != sign) + int((1 - 2 * decision) != sign)
+    return dict(wrong=wrong, late=judged[1], early=judged[-1])
+
+
+def sign_error_figure(result):
+    """The lock_correction figure, and the reason when too few decisions of a sign were judged."""
+    if min(result["late"], result["early"]) < LEAST_DECISIONS:
+        return UNJUDGED, (f"only {result['late']} cycles with the ring late and {result['early']} with it early lie "
+                          f"outside the dead band, fewer than {LEAST_DECISIONS} of a sign, so the correction is not shown")
+    return result["wrong"], ""
+
+
+def reference_spur(edges, modulus):
+    """Sideband at the reference frequency, in dBc, from the rising edges of a clock at modulus times the reference.
+
+    Each edge's time error is taken against its running mean over one reference period (modulus edges),
+    which follows the loop's settling but holds nothing of the reference's tone, and the remainder is
+    projected on one cycle per modulus edges over whole reference periods. A phase tone of peak beta
+    gives two sidebands of beta/2."""
+    edges = np.asarray(edges, float)
+    if modulus < 2 or edges.size < 3 * modulus:
+        raise MeasureError(f"a reference spur needs three reference periods of edges, not {edges.size}")
+    index = np.arange(edges.size)
+    slope, offset = np.polyfit(index, edges, 1)
+    if slope <= 0:
+        raise MeasureError("the edges do not rise")
+    error = edges - (offset + slope * index)
+    if modulus % 2 == 0:
+        weights = np.ones(modulus + 1)
+        weights[[0, -1]] = 0.5
+    else:
+        weights = np.ones(modulus)
+    mean = np.convolve(error, weights / modulus, mode="valid")
+    middle = (weights.size - 1) // 2
+    residual = error[middle:middle + mean.size] - mean
+    residual = residual[:residual.size // modulus * modulus]
+    tone = 2 * np.mean(residual * np.exp(-2j * math.pi * np.arange(residual.size) / modulus))
+    beta = 2 * math.pi * abs(tone) / slope
+    return 20 * math.log10(max(beta / 2, 1e-10))
+
+
+def worst_spur(spurs):
+    """The output with the highest spur, and its value."""
+    if not spurs:
+        raise MeasureError("no outputs to judge")
+    name = max(spurs, key=lambda key: spurs[key])
+    return name, spurs[name]
+
+
+def transistor_trace(data, half):
+    """Per reference cycle of the transistor run: edges, error, counts, decisions, buses and flags."""
+    needed = ["v(xip.xpll.ref)", "v(xip.xpll.div)", "v(xip.ck)", "v(xip.xpll.up)", "v(xip.xpll.dn)", "v(early)",
+              "v(xip.xpll.vfine)", "v(xip.xpll.vcm)"] + [f"v({name})" for name in CONTROLS] + \
+        [f"v(f_{name})" for name in FLAGS]
+    missing = [name for name in ["time"] + needed if name not in data]
+    if missing:
+        raise MeasureError(f"the transistor run's table lacks {', '.join(missing[:4])}")
+    t = data["time"]
+    refs = measure.crossings(t, data["v(xip.xpll.ref)"], half)
+    if refs.size < TRANSISTOR_CYCLES + 1:
+        raise BenchError(f"the reference reached the detectors {refs.size} times, not {TRANSISTOR_CYCLES + 1}")
+    refs = refs[:TRANSISTOR_CYCLES + 1]
+    divs = measure.crossings(t, data["v(xip.xpll.div)"], half)
+    cycles = refs[:-1]
+    later = cycles + DECISION_READ * T_REF
+    span = T_REF / 4
+    fine = data["v(xip.xpll.vfine)"] - data["v(xip.xpll.vcm)"]
+    return dict(refs=refs, errors=measure.edge_errors(refs, divs),
+                counts=window_counts(refs, divs, measure.crossings(t, data["v(xip.ck)"], half)),
+                pump=pulse_widths(t, data["v(xip.xpll.up)"], half, cycles, span) -
+                pulse_widths(t, data["v(xip.xpll.dn)"], half, cycles, span),
+                early=decode(data, ["early"], later, half),
+                fine=np.interp(refs, t, fine),
+                codes=decode(data, [f"dac{bit}" for bit in range(11)], later, half),
+                bands=decode(data, [f"band{bit}" for bit in range(5)], later, half),
+                states=decode(data, [f"f_r{bit}" for bit in range(8)], later, half),
+                pump_code=decode(data, [f"icp{bit}" for bit in range(5)], later, half),
+                flags={name: decode(data, [f"f_{name}"], later, half) for name in ("lock", "lol", "cal_done", "cal_fail")})
+
+
+def write_trace(path, run, start, cycles):
+    """The per-cycle record of a loop run with its start state, as JSON."""
+    record = dict(run=run, modulus=N, reference_period_s=T_REF, start=start, cycles=cycles)
+    path.write_text(json.dumps(record, indent=1) + "\n")
+
+
+def transistor_report(setup, data, start):
+    half = setup.vdd / 2
+    run = transistor_trace(data, half)
+    print("transistor run: whole IP and serializer on transistors (schematic), logic in Icarus, "
+          f"{TRANSISTOR_CYCLES} reference cycles started in lock")
+    cycles = []
+    for cycle in range(TRANSISTOR_CYCLES):
+        record = dict(ref_s=float(run["refs"][cycle]), error_s=float(run["errors"][cycle]), count=run["counts"][cycle],
+                      pump_s=float(run["pump"][cycle]), early=run["early"][cycle], fine_v=float(run["fine"][cycle]),
+                      dac=run["codes"][cycle], band=run["bands"][cycle], gear=run["states"][cycle] >> 4,
+                      state=run["states"][cycle] & 15, icp=run["pump_code"][cycle]) | \
+            {name: values[cycle] for name, values in run["flags"].items()}
+        cycles.append(record)
+        print(f"transistor_c{cycle:02d}: error {record['error_s'] * 1e12:8.3f} ps, count {record['count']}, "
+              f"up-dn {record['pump_s'] * 1e12:7.2f} ps, early {record['early']}, dac {record['dac']}, "
+              f"gear {record['gear']}, state {record['state']}, icp {record['icp']}, lock {record['lock']}, lol {record['lol']}")
+    state = dict(band=run["bands"][0], dac=run["codes"][0], fine_v=float(run["fine"][0]),
+                 phase_error_s=float(run["errors"][0]), preset_dac=start["code"])
+    write_trace(setup.dir / "transistor_trace.json", "transistor run", state, cycles)
+
+    judged = correction(run["errors"][:-1], run["pump"], run["early"])
+    errors, reason = sign_error_figure(judged)
+    if reason:
+        print(f"sign_errors: {reason}")
+    window = (run["refs"][0], run["refs"][-1])
+    t = data["time"]
+    spurs = {}
+    for name in QUADRATURE:
+        edges = measure.crossings(t, data[f"v({name})"], half)
+        spurs[name] = reference_spur(edges[(edges >= window[0]) & (edges < window[1])], N)
+    worst, spur = worst_spur(spurs)
+    print(f"spur_dbc: time error of each output's rising edges less its running mean over one reference period, "
+          f"projected on the reference frequency over the {TRANSISTOR_CYCLES} cycles; worst at {worst}")
+    released = measure.crossings(t, data["v(xip.b_settle)"], half, "fall")
+    if released.size != 1:
+        raise BenchError(f"settle fell {released.size} times at the ring in the transistor run, not once")
+    # the start run's settle drive stands in for the logic's bridge, so the two releases must agree
+    figure("transistor_release_shift_ps", (released[0] - start["release"]) * 1e12)
+    figure("transistor_start_error_ps", run["errors"][0] * 1e12)
+    figure("transistor_end_error_ps", run["errors"][-1] * 1e12)
+    figure("transistor_start_fine_mv", run["fine"][0] * 1e3)
+    figure("count_errors", sum(count != N for count in run["counts"]))
+    figure("judged_late", judged["late"])
+    figure("judged_early", judged["early"])
+    figure("sign_errors", errors)
+    figure("spur_dbc", spur)
+    figure("power_mw", measure.average_power(t, data["i(vdd)"], setup.vdd, *window) * 1e3)
+    figure("serializer_power_mw", measure.average_power(t, data["i(vdds)"], setup.vdd, *window) * 1e3)
+    print("model_error_pct: not given, the real-number model's repeat of a trajectory is not built yet")
+    return run
+
+
 def main():
-    setup = common.Setup("Closed loop at one corner: preset, settling run")
-    kit = setup.kit_cells(ROOT / "top" / "pll.sp", plain=[INTERFACE_BUFFER])
-    kit_buffers = setup.kit_cells(ROOT / "top" / "pll.sp", ROOT / "top" / "cavquad.sp", plain=[INTERFACE_BUFFER])
+    setup = common.Setup("Closed loop at one corner: preset, settling run, transistor run")
+    kit = setup.kit_cells(ROOT / "top" / "pll.sp", ROOT / "top" / "qgen.sp", ROOT / "top" / "cavquad.sp",
+                          plain=[INTERFACE_BUFFER])
+    mark = common.cpu_seconds()
 
     found = preset(setup, kit)
+    print("preset: PLL alone on transistors (schematic), pump idle")
     figure("feed_offset_mv", found["feed_offset"] * 1e3)
     if found["feed_offset"] > FEED_LIMIT:
         raise BenchError(f"the feed filter was {found['feed_offset'] * 1e3:.3f} mV from pbias when the ring was released")
@@ -573,6 +958,8 @@ def main():
     figure("div_duty_pct", found["divider"]["duty"] * 100)
     figure("div_rise_ps", found["divider"]["rise"] * 1e12)
     figure("div_fall_ps", found["divider"]["fall"] * 1e12)
+    figure("cpu_free_s", common.cpu_seconds() - mark)
+    mark = common.cpu_seconds()
 
     points = [(one["code"], one["vring"]) for one in found["running"]] + [(found["code"], found["vring"])]
     *sinks, anchor_sink = dac_currents(setup, points)
@@ -594,9 +981,29 @@ def main():
     settled = int(round(found["code"] - fit["gm"] * shift / lsb))
     figure("pump_vcm_shift_mv", shift * 1e3)
     figure("settled_dac_expected", settled)
+    figure("cpu_fit_s", common.cpu_seconds() - mark)
+    mark = common.cpu_seconds()
+
     start = dict(band=found["band"], code=settled + DAC_OFFSET)
-    data = settling_run(setup, kit_buffers, start, fit, found["divider"], delay)
-    settling_report(setup, data)
+    data = settling_run(setup, kit, start, fit, found["divider"], delay)
+    run = settling_report(setup, data, start)
+    figure("cpu_settling_s", common.cpu_seconds() - mark)
+    mark = common.cpu_seconds()
+
+    # the pump-idle code of equal frequency drops the vcm shift again
+    code = int(round(np.mean(run["codes"][CYCLES - WINDOW:]))) + TRANSISTOR_DAC_OFFSET
+    preset_start = start_preset(setup, kit, found["band"], code - (settled - found["code"]))
+    print("transistor run preset: PLL alone on transistors (schematic), pump idle, released as in the transistor run")
+    figure("start_feed_offset_mv", preset_start["feed_offset"] * 1e3)
+    if preset_start["feed_offset"] > FEED_LIMIT:
+        raise BenchError(f"the feed filter was {preset_start['feed_offset'] * 1e3:.3f} mV from pbias at the start run's release")
+    figure("start_fine_offset_mv", preset_start["fine"] * 1e3)
+    figure("start_f_offset_pct", (preset_start["f"] / F_TARGET - 1) * 100)
+    figure("transistor_dac", code)
+    start = dict(band=found["band"], code=code) | preset_start
+    data = transistor_run(setup, kit, start, delay)
+    transistor_report(setup, data, start)
+    figure("cpu_transistor_s", common.cpu_seconds() - mark)
     figure("cpu_s", common.cpu_seconds())
 
 

@@ -98,21 +98,68 @@ def test_edge_gain_refuses_bad_input():
 
 # SUBCIRCUITS
 
+CELLS = "".join(path.read_text() for path in sorted((ROOT / "cells").glob("*.sp")))
+PLL = (ROOT / "top" / "pll.sp").read_text()
+
+
+def with_feed_port(cells, pll, order=False):
+    """The vco with its filtered feed gate as a port, and the DAC's reference on that net."""
+    cells = cells.replace(".subckt vco band0 band1 band2 band3 band4 vfine pbias settle vring ckp ckn vdd vss",
+                          ".subckt vco band0 band1 band2 band3 band4 vfine pbias settle vring ckp ckn pfeed vdd vss")
+    line = "xvco band0 band1 band2 band3 band4 vfine pbias settle vring ckp ckn pfeed vdd vss vco"
+    if order:
+        cells = cells.replace("ckp ckn pfeed vdd vss\n", "pfeed ckn ckp vdd vss\n")
+        line = "xvco band0 band1 band2 band3 band4 vfine pbias settle vring pfeed ckn ckp vdd vss vco"
+    pll = pll.replace("xvco band0 band1 band2 band3 band4 vfine pbias settle vring ckp ckn vdd vss vco", line)
+    pll = pll.replace("dac10 pbias vring vdd vss idac", "dac10 pfeed vring vdd vss idac")
+    return cells, pll
+
+
+def model_line(text):
+    return next(line.split() for line in text.splitlines() if line.lower().startswith("xosc"))
+
+
 def test_settling_top_swaps_ring_buffer_and_divider():
-    pll = (ROOT / "top" / "pll.sp").read_text()
-    text = behavioural.settling_top(pll)
+    text = behavioural.settling_top(PLL, CELLS)
     assert ".subckt pll_settling" in text and ".ends pll_settling" in text
     names = [line.split()[0].lower() for line in text.splitlines() if line.strip()]
     assert "xosc" in names
     assert not {"xvco", "xoutbuf", "xdivider"} & set(names)
     assert "xcp" in names and "xidac" in names
+    assert model_line(text)[1:-1] == ("band0 band1 band2 band3 band4 vfine pbias settle vring ckp ckn ck "
+                                      "n0 n1 n2 n3 n4 div div_ck vdd vss").split()
+
+
+def test_settling_top_keeps_the_feed_port():
+    cells, pll = with_feed_port(CELLS, PLL)
+    text = behavioural.settling_top(pll, cells)
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    feed = {words[0].lower(): [word.lower() for word in words[1:3]] for words in lines
+            if words[0].lower().endswith("_xvco")}
+    assert feed == {"rfilter_xvco": ["pbias", "pfeed"], "cfilter_xvco": ["pfeed", "vdd"],
+                    "cw_pfeed_xvco": ["pfeed", "vss"]}
+    assert "pfeed" not in model_line(text)
+
+
+def test_settling_top_follows_port_names_not_order():
+    cells, pll = with_feed_port(CELLS, PLL, order=True)
+    line = model_line(behavioural.settling_top(pll, cells))
+    assert line[10:12] == ["ckp", "ckn"]
+
+
+def test_settling_top_refuses_a_port_it_cannot_model():
+    cells, pll = with_feed_port(CELLS, PLL)
+    cells = cells.replace("Rfilter pbias pfeed", "Rfilter pbias pinner").replace("Cfilter pfeed", "Cfilter pinner")
+    with pytest.raises(MeasureError):
+        behavioural.settling_top(pll, cells)
 
 
 def test_settling_top_needs_the_ring():
-    pll = (ROOT / "top" / "pll.sp").read_text()
-    cut = "\n".join(line for line in pll.splitlines() if not line.lower().startswith("xdivider"))
+    cut = "\n".join(line for line in PLL.splitlines() if not line.lower().startswith("xdivider"))
     with pytest.raises(MeasureError):
-        behavioural.settling_top(cut)
+        behavioural.settling_top(cut, CELLS)
+    with pytest.raises(MeasureError):
+        behavioural.settling_top(PLL.replace("ckp ckn vdd vss vco", "ckp vdd vss vco"), CELLS)
 
 
 def test_ring_model_carries_the_fit():

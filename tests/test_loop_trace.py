@@ -28,6 +28,8 @@ def settling_table(div_delay, code=900, state=0x35, pump=16, cycles=loop.CYCLES 
         data[f"v(f_r{bit})"] = np.full_like(t, VDD * ((state >> bit) & 1))
     for bit in range(5):
         data[f"v(icp{bit})"] = np.full_like(t, VDD * ((pump >> bit) & 1))
+    for name in ("lock", "lol", "cal_done", "cal_fail"):
+        data[f"v(f_{name})"] = np.full_like(t, VDD if name == "lol" else 0.0)
     return data
 
 
@@ -36,6 +38,7 @@ def test_trace_errors_and_buses():
     assert len(run["errors"]) == loop.CYCLES
     assert run["errors"] == pytest.approx([7e-12] * loop.CYCLES, abs=6e-13)
     assert run["codes"][0] == 900 and run["states"][0] == 0x35 and run["pump"][0] == 16
+    assert run["flags"]["lol"][0] == 1 and run["flags"]["lock"][-1] == 0
     early = loop.trace(settling_table(-5e-12, code=1131), VDD / 2)
     assert early["errors"] == pytest.approx([-5e-12] * loop.CYCLES, abs=6e-13)
     assert early["codes"][-1] == 1131

@@ -1,0 +1,254 @@
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import common  # noqa: E402
+import loop  # noqa: E402
+import measure  # noqa: E402
+from common import BenchError  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+VDD = 0.7
+PERIOD = 4000  # ps
+CK_DELAY = 40  # ps from the ck edge to the div edge it clocks
+
+
+# SYNTHETIC EDGE SETS
+
+def edge_set(errors, speed=1.0, first=1000.0):
+    """Reference, div and ck edges in ps: div lags the reference by errors[k], ck runs at speed times N fref.
+
+    div is clocked by every Nth ck edge, so a ring off frequency moves div against the reference."""
+    refs = first + PERIOD * np.arange(len(errors))
+    ring = PERIOD / (loop.N * speed)
+    start = refs[0] + errors[0] - CK_DELAY
+    cks = start + ring * np.arange(-loop.N, loop.N * (len(errors) + 1))
+    if speed == 1.0:
+        # each cycle's ck edges placed so that div lands on its error
+        cks = np.concatenate([refs[k] + errors[k] - CK_DELAY + ring * np.arange(loop.N) for k in range(len(errors))] +
+                             [refs[-1] + errors[-1] - CK_DELAY + ring * np.arange(loop.N, 2 * loop.N)])
+        cks = np.concatenate((refs[0] + errors[0] - CK_DELAY - ring * np.arange(loop.N, 0, -1), cks))
+    divs = cks[np.arange(loop.N, cks.size, loop.N)] + CK_DELAY
+    return refs, divs, cks
+
+
+# COUNTS
+
+def test_counts_in_lock_are_n():
+    refs, divs, cks = edge_set([20, 12, 5, -2, -8, -12, -14, -15, -15, -14, -13])
+    counts = loop.window_counts(refs, divs, cks)
+    assert counts == [loop.N] * 10
+
+
+def test_counts_slip_off_frequency():
+    # a ring 1% fast slips one count within the ten windows, while div still holds N ck edges
+    refs, divs, cks = edge_set([20] * 11, speed=1.01)
+    counts = loop.window_counts(refs, divs, cks)
+    assert measure.counts(divs, cks)[:5] == [loop.N] * 5
+    assert sum(count != loop.N for count in counts) >= 1
+    assert loop.N + 1 in counts
+    slow = loop.window_counts(*edge_set([20] * 11, speed=0.99))
+    assert loop.N - 1 in slow
+
+
+def test_counts_refuse_missing_edges():
+    refs, divs, cks = edge_set([0] * 4)
+    with pytest.raises(MeasureError):
+        loop.window_counts(refs[:1], divs, cks)
+    with pytest.raises(MeasureError):
+        loop.window_counts(refs, [], cks)
+    with pytest.raises(MeasureError):
+        loop.window_counts(refs, divs, cks[cks > refs[1]])
+
+
+# DECISIONS
+
+def test_correction_counts_wrong_signs_in_both_orders():
+    errors = np.array([20, 15, 9, 4, -4, -8, -11, -12]) * 1e-12
+    pump = np.sign(errors) * 5e-12
+    early = (errors < 0).astype(int)
+    right = loop.correction(errors, pump, early)
+    assert right == dict(wrong=0, late=4, early=4)
+    # one pump and one detector decision turned over, first on the late side, then on the early side
+    pump[1], early[6] = -pump[1], 1 - early[6]
+    assert loop.correction(errors, pump, early)["wrong"] == 2
+    assert loop.correction(errors[::-1], pump[::-1], early[::-1])["wrong"] == 2
+    stuck = np.ones(errors.size, int)
+    assert loop.correction(errors, np.sign(errors), stuck)["wrong"] == 4
+
+
+def test_correction_skips_the_dead_band():
+    errors = np.array([20, 10, 2.5, -2.9, -5, -9, -12, 6]) * 1e-12
+    wrong_inside = np.array([1, 1, -1, 1, -1, -1, -1, 1]) * 1e-12
+    early = np.array([0, 0, 1, 0, 1, 1, 1, 0])
+    result = loop.correction(errors, wrong_inside, early)
+    assert result == dict(wrong=0, late=3, early=3)
+    assert loop.correction(errors, wrong_inside, early, dead_band=0.0)["wrong"] == 4
+
+
+def test_too_few_decisions_of_a_sign_fail_the_row():
+    errors = np.array([20, 15, 9, 4, 3.5, -4, -8]) * 1e-12
+    result = loop.correction(errors, np.sign(errors), (errors < 0).astype(int))
+    assert result["wrong"] == 0 and result["early"] == 2
+    value, reason = loop.sign_error_figure(result)
+    assert value == loop.UNJUDGED and value > 0 and "fewer than 3" in reason
+    value, reason = loop.sign_error_figure(dict(wrong=1, late=3, early=3))
+    assert value == 1 and reason == ""
+
+
+def test_correction_refuses_bad_input():
+    with pytest.raises(MeasureError):
+        loop.correction([1e-11, -1e-11], [1.0], [0, 1])
+    with pytest.raises(MeasureError):
+        loop.correction([1e-11], [1.0], [0.5])
+    with pytest.raises(MeasureError):
+        loop.correction([1e-11], [1.0], [0], dead_band=5e-12)
+
+
+def test_pulse_widths_read_each_cycle():
+    t = np.arange(0, 12000) * 1e-12
+    v = np.zeros_like(t)
+    for start, width in ((1000, 50), (5000, 25)):
+        v[start:start + width] = VDD
+    widths = loop.pulse_widths(t, v, VDD / 2, [1000e-12, 5000e-12, 9000e-12], 1000e-12)
+    assert widths == pytest.approx([50e-12, 25e-12, 0.0], abs=1.5e-12)
+    v[8000:] = VDD
+    with pytest.raises(MeasureError):
+        loop.pulse_widths(t, v, VDD / 2, [9000e-12], 500e-12)
+
+
+# SPUR
+
+def tone_edges(beta, cycles=10, drift=25e-12, modulus=16):
+    """Rising edges at modulus times fref with a phase tone of peak beta at fref and the loop's settling on top."""
+    period = loop.T_REF / modulus
+    index = np.arange(cycles * modulus + 1)
+    t = index * period
+    settling = drift * np.exp(-t / (7 * loop.T_REF)) + 3e-12 * (t / loop.T_REF) ** 2 / cycles
+    tone = beta / (2 * math.pi) * period * np.sin(2 * math.pi * index / modulus + 0.4)
+    return 1e-9 + t + settling + tone
+
+
+def test_reference_spur_of_known_tone():
+    assert loop.reference_spur(tone_edges(0.02), 16) == pytest.approx(-40.0, abs=0.3)
+    assert loop.reference_spur(tone_edges(0.04), 16) == pytest.approx(-33.98, abs=0.3)
+    assert loop.reference_spur(tone_edges(0.0), 16) < -70
+    assert loop.reference_spur(tone_edges(0.02, modulus=13), 13) == pytest.approx(-40.0, abs=0.3)
+
+
+def test_reference_spur_ignores_the_settling():
+    quiet = loop.reference_spur(tone_edges(0.0, drift=40e-12), 16)
+    assert quiet < -60
+    # the plain fit of an ideal clock reads the same settling as a spur
+    assert measure.spur_dbc(tone_edges(0.0, drift=40e-12), loop.F_REF) > quiet + 20
+
+
+def test_reference_spur_refuses_short_runs():
+    with pytest.raises(MeasureError):
+        loop.reference_spur(tone_edges(0.02)[:40], 16)
+    with pytest.raises(MeasureError):
+        loop.reference_spur(tone_edges(0.02)[::-1], 16)
+
+
+def test_worst_spur_in_both_orders():
+    assert loop.worst_spur({"ck0": -52.0, "ck90": -47.5}) == ("ck90", -47.5)
+    assert loop.worst_spur({"ck90": -47.5, "ck0": -52.0}) == ("ck90", -47.5)
+    with pytest.raises(MeasureError):
+        loop.worst_spur({})
+
+
+# TRACE OF THE TRANSISTOR RUN
+
+def pulses(ps, rises, widths):
+    v = np.zeros(ps.size)
+    for rise, width in zip(rises, widths):
+        v[int(round(rise)):int(round(rise + width))] = VDD
+    return v
+
+
+def transistor_table(errors, code=905, state=0x35, pump=16):
+    """A transistor run's table with ideal edges on a 1 ps grid."""
+    refs, divs, cks = edge_set(errors, first=2000.0)
+    ps = np.arange(0, int(refs[-1] + 1500))
+    t = ps * 1e-12
+    nearest = divs[np.argmin(np.abs(divs[:, None] - refs[None, :]), axis=0)]
+    later = np.maximum(refs, nearest) + 30
+    data = {"time": t, "v(xip.xpll.ref)": pulses(ps, refs, [PERIOD / 2] * refs.size),
+            "v(xip.xpll.div)": pulses(ps, divs, [PERIOD / 2] * divs.size),
+            "v(xip.ck)": pulses(ps, cks, [PERIOD / loop.N / 2] * cks.size),
+            "v(xip.xpll.up)": pulses(ps, refs, later - refs), "v(xip.xpll.dn)": pulses(ps, nearest, later - nearest),
+            "v(xip.xpll.vfine)": np.full(ps.size, 0.352), "v(xip.xpll.vcm)": np.full(ps.size, 0.35)}
+    # the detector decides at each reference edge and holds its decision
+    decisions = np.zeros(ps.size)
+    for ref, error in zip(refs, errors):
+        decisions[int(ref) + 50:] = VDD if error < 0 else 0.0
+    data["v(early)"] = decisions
+    levels = {"band": (18, 5), "dac": (code, 11), "icp": (pump, 5), "n": (loop.N, 5)}
+    for name, (value, width) in levels.items():
+        for bit in range(width):
+            data[f"v({name}{bit})"] = np.full(ps.size, VDD * ((value >> bit) & 1))
+    for name in loop.FLAGS:
+        data[f"v(f_{name})"] = np.zeros(ps.size)
+    for bit in range(8):
+        data[f"v(f_r{bit})"] = np.full(ps.size, VDD * ((state >> bit) & 1))
+    return data
+
+
+ERRORS = [20, 12, 5, -2, -8, -12, -14, -15, -15, -14, -13]
+
+
+def test_transistor_trace_reads_a_known_run():
+    run = loop.transistor_trace(transistor_table(ERRORS), VDD / 2)
+    assert run["errors"] * 1e12 == pytest.approx(ERRORS, abs=1.0)
+    assert run["counts"] == [loop.N] * 10
+    assert run["pump"] * 1e12 == pytest.approx(ERRORS[:-1], abs=1.5)
+    assert run["early"] == [0, 0, 0, 1, 1, 1, 1, 1, 1, 1]
+    assert run["codes"] == [905] * 10 and run["bands"][0] == 18 and run["pump_code"][0] == 16
+    assert run["fine"][0] == pytest.approx(2e-3)
+    result = loop.correction(run["errors"][:-1], run["pump"], run["early"])
+    assert result == dict(wrong=0, late=3, early=6)
+
+
+def test_transistor_trace_needs_every_column_and_cycle():
+    data = transistor_table(ERRORS)
+    del data["v(early)"]
+    with pytest.raises(MeasureError):
+        loop.transistor_trace(data, VDD / 2)
+    data = transistor_table(ERRORS)
+    cut = data["time"] < 30e-9
+    with pytest.raises(BenchError):
+        loop.transistor_trace({name: values[cut] for name, values in data.items()}, VDD / 2)
+
+
+@pytest.mark.parametrize("name", ["loop_transistor_garbled.txt", "loop_transistor_absent.txt"])
+def test_transistor_table_refuses_garbled_or_missing_files(name):
+    with pytest.raises((MeasureError, BenchError)):
+        common.read_run(CASES / name, 1e-9)
+
+
+def test_trace_file_carries_the_start_state(tmp_path):
+    path = tmp_path / "trace.json"
+    loop.write_trace(path, "transistor run", dict(band=18, dac=905, fine_v=2e-3, phase_error_s=2e-11),
+                     [dict(error_s=2e-11, dac=905, state=5, gear=3, icp=16, lock=0, lol=0)])
+    record = json.loads(path.read_text())
+    assert record["start"]["phase_error_s"] == 2e-11 and record["modulus"] == loop.N
+    assert record["cycles"][0]["icp"] == 16
+
+
+# DECK PREPARATION
+
+def test_divider_hold_frees_only_the_output_buffers():
+    netlist = "".join(path.read_text() for path in sorted((ROOT / "cells").glob("*.sp")))
+    chain = loop.static_chain(netlist, "divider", ["div", "div_ck"])
+    assert chain and "r" not in chain
+    inner = set(loop.inner_nodes(netlist, "divider"))
+    assert chain < inner
+    assert loop.static_chain(netlist, "divider", ["ck"]) == set()

@@ -204,3 +204,16 @@ specification's two-run form.
 - **Quadrature pair of the divided phase.** Integrating cos and sin of the divided phase made its error depend
   on the step. Fix: the model integrates the phase in cycles, whose rate changes slowly, and takes the div
   waveform from its sine and cosine.
+
+## Transistor run
+
+- **div rose once as the divider's holds were released.** The operating point held every inner net of the
+  divider at 0, the static buffers between the retiming stage and div included, so div fell and rose again
+  about 50 ps into the transient. In a deck whose pump is on, that edge sets the PFD's dn until the first
+  reference edge, about 4 ns later. Fix: the buffers after the retiming stage are left to the operating
+  point, found from the netlist as the nets that reach div through static inverters only, and div starts at
+  the level the held stage gives.
+- **No operating point of the whole IP.** With the ring held, ck sits at mid-rail and the lane's
+  AC-coupled stages all sit at their thresholds; gmin and source stepping failed after 3 CPU-minutes. Fix: the
+  interpolator outputs are held in quadrature through the operating point, as the lane's own bench does, and
+  the operating point then converges in about 30 CPU-seconds.
