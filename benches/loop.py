@@ -51,47 +51,70 @@ def inner_nodes(netlist, cell):
     return sorted(net for net in (net.lower() for net in nets) if net not in ports and net != "0")
 
 
-def static_chain(netlist, cell, outputs):
-    """Inner nets of a subcircuit that drive the given ports through static inverters only.
-
-    Walks back from each port while the node is driven by devices that run from a supply and share
-    one gate, and stops at the first node that a clocked stage drives."""
+def channel_devices(netlist, cell):
+    """(drain, gate, source, model) of each transistor of a subcircuit."""
     match = re.search(rf"(?ims)^\.subckt\s+{cell}\s+([^\n]*)\n(.*?)^\.ends", netlist)
     if not match:
         raise BenchError(f"the netlist has no subcircuit {cell}")
     devices = [line.split("$")[0].lower().split() for line in match[2].splitlines()]
-    devices = [words[1:4] for words in devices if len(words) > 4 and words[0][0] == "n"]
+    return [(words[1], words[2], words[3], words[5]) for words in devices if len(words) > 5 and words[0][0] == "n"]
+
+
+def static_chain(netlist, cell, outputs):
+    """Inner nets of a subcircuit that drive the given ports through static inverters only, and the
+    nets that drive the chain.
+
+    Walks back from each port while the node is driven by devices that run from a supply and share
+    one gate, and stops at the first node that a clocked stage drives."""
+    devices = channel_devices(netlist, cell)
     inner = set(inner_nodes(netlist, cell))
 
     def gate_of(node):
-        channel = [(drain, gate, source) for drain, gate, source in devices if node in (drain, source)]
+        channel = [(drain, gate, source) for drain, gate, source, _ in devices if node in (drain, source)]
         gates = {gate for _, gate, _ in channel}
         others = {source if drain == node else drain for drain, _, source in channel}
         return gates.pop() if channel and len(gates) == 1 and others <= {"vdd", "vss"} else None
 
-    chain, todo = set(), [net.lower() for net in outputs]
+    chain, drivers, todo = set(), set(), [net.lower() for net in outputs]
     while todo:
         gate = gate_of(todo.pop())
         if gate in inner and gate not in chain and gate_of(gate):
             chain.add(gate)
             todo.append(gate)
-    return chain
+        elif gate in inner and gate not in chain:
+            drivers.add(gate)
+    return chain, drivers
+
+
+def output_hold(netlist, cell, outputs):
+    """Levels (0 or 1, None for free) that start the outputs high and steady as the operating point's
+    holds are released.
+
+    The static chain is left free, the clocked net that drives it is held low, and the gates of its
+    pull-ups to vdd are held high so that it stays low once released."""
+    chain, drivers = static_chain(netlist, cell, outputs)
+    if len(drivers) != 1 or len(chain) % 2:
+        raise BenchError(f"the {cell} outputs are not driven through an even chain of inverters from one clocked net")
+    driver = drivers.pop()
+    pullups = {gate for drain, gate, source, model in channel_devices(netlist, cell)
+               if "pmos" in model and {drain, source} == {driver, "vdd"}}
+    if not pullups:
+        raise BenchError(f"no pull-up to vdd drives {driver} in the {cell}")
+    return {net: None for net in chain} | {driver: 0} | {gate: 1 for gate in pullups}
 
 
 def divider_hold(setup, prefix, output=False):
     """.ic terms that hold the divider's inner nodes at 0 through an operating point.
 
-    With output set, the static buffers between the retiming stage and div are left to the operating
-    point, so that div starts at the level its stage holds and shows no edge as the holds are released."""
+    With output set, div starts high and shows no edge as the holds are released (output_hold)."""
     netlist = setup.netlist.read_text()
-    free = static_chain(netlist, "divider", ["div", "div_ck"]) if output else set()
-    return " ".join(f"v({prefix}{net})=0" for net in inner_nodes(netlist, "divider") if net not in free)
-
-
-def instance(name, cell, netlist, nets=None):
-    """Instance line with each port of the cell on the net of its own name, or on the net given."""
-    nets = {"vss": "0"} | (nets or {})
-    return f"{name} {' '.join(nets.get(port, port) for port in behavioural.subckt_ports(netlist, cell))} {cell}"
+    levels = output_hold(netlist, "divider", ["div", "div_ck"]) if output else {}
+    terms = []
+    for net in inner_nodes(netlist, "divider"):
+        level = levels.get(net, 0)
+        if level is not None:
+            terms.append(f"v({prefix}{net})={{vdd}}" if level else f"v({prefix}{net})=0")
+    return " ".join(terms)
 
 
 def feed_node(setup):
@@ -328,7 +351,7 @@ FIRST_EDGE = 0.25  # of a divided period from the ring's release to the first di
 SETTLE_STEP = 10e-12
 SETTLE_DWELL = 15
 SETTLE_GEAR = 1
-CYCLES = 44
+CYCLES = 42
 WINDOW = 10
 DAC_OFFSET = -8
 PHASE_ERROR = 30e-12
@@ -346,6 +369,7 @@ COSIM_DELAY = 30e-12
 BRIDGE_EDGE = 20e-12
 # settle leaves the logic's bridge as the reset release reaches it through the input bridge and d_cosim
 BRIDGE_RELEASE = RESET_RELEASE + CONTROL_EDGE / 2 + 1e-12 + COSIM_DELAY
+HANDOVER = (COSIM_DELAY + BRIDGE_EDGE + BRIDGE_RELEASE) / 2  # the bridges hold the reset levels
 
 
 def compile_logic(setup, band, dac, gear, dwell, name="logic.vvp"):
@@ -361,10 +385,13 @@ def compile_logic(setup, band, dac, gear, dwell, name="logic.vvp"):
         raise BenchError(f"iverilog failed: {done.stderr.strip()[:400]}")
 
 
-def logic_block(outputs_used, program="logic.vvp", lane=False):
+def logic_block(outputs_used, program="logic.vvp", lane=False, preset=None):
     """d_cosim instance of the logic with its bridges; static inputs read the state register.
 
-    With lane, the detectors' outputs duty_hi and quad_hi come from the circuit."""
+    With lane, the detectors' outputs duty_hi and quad_hi come from the circuit. preset gives the
+    logic's reset level of outputs (0 or 1), which d_cosim delivers only after its output delay: each
+    such output holds that level from the operating point until HANDOVER and then follows its bridge."""
+    preset = preset or {}
     constant = {"we": 0} | ({} if lane else {"duty_hi": 0, "quad_hi": 0}) | {f"w{bit}": 0 for bit in range(8)} | \
         {f"a{bit}": (STATE_ADDRESS >> bit) & 1 for bit in range(4)}
     static = "\n".join(f"V{name} v_{name} 0 {{{value}*vdd}}" for name, value in constant.items())
@@ -379,7 +406,8 @@ Arest [{' '.join(f'v_{name}' for name in bridged)}] [{' '.join(f'd_{name}' for n
 .model to_logic adc_bridge(in_low={{0.5*vdd}} in_high={{0.5*vdd}} rise_delay=1p fall_delay=1p)
 Alogic [{' '.join(f'd_{name}' for name in LOGIC_INPUTS)}] [{' '.join(f'd_{name}' for name in LOOP_OUTPUTS)} {' '.join(f'd_{name}' for name in AUX_OUTPUTS)}] logic
 .model logic d_cosim simulation="ivlng" sim_args=["{program}"] delay={COSIM_DELAY * 1e12:g}p
-Aout [{' '.join(f'd_{name}' for name in outputs_used)}] [{' '.join(outputs_used)}] to_analog
+Aout [{' '.join(f'd_{name}' for name in outputs_used)}] [{' '.join(name + ('_logic' if name in preset else '') for name in outputs_used)}] to_analog
+{chr(10).join(f"B{name} {name} 0 V = time < {HANDOVER:.4g} ? {level}*{{vdd}} : V({name}_logic)" for name, level in preset.items())}
 Aflags [{' '.join(f'd_{name}' for name in FLAGS)}] [{' '.join(f'f_{name}' for name in FLAGS)}] to_analog
 .model to_analog dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise={BRIDGE_EDGE * 1e12:g}p t_fall={BRIDGE_EDGE * 1e12:g}p)
 """
@@ -676,7 +704,15 @@ def start_preset(setup, kit, band, code):
                 fine=run["windows"][0]["fine"], feed_offset=run["feed_offset"])
 
 
-def transistor_deck(setup, kit, first_edge, stop, table):
+def reset_outputs(band, code):
+    """The warm-started logic's outputs while reset is applied: codes as given, pump and modulus at N,
+    settle high, the lane's codes at their mid values and pi_i at its default for N."""
+    levels = dict(zip(CONTROLS, bits(band, 5) + bits(code, 11) + bits(N, 5) + bits(N, 5)))
+    lane = bits(0, 6) + bits(32, 6) + bits(1, 2) + [0, 0]
+    return levels | {"settle": 1} | dict(zip(LANE_CONTROLS, lane))
+
+
+def transistor_deck(setup, kit, first_edge, stop, table, preset):
     cavquad = (ROOT / "top" / "cavquad.sp").read_text()
     serializer = ROOT / "benches" / "serializer.sp"
     controls = CONTROLS + ["settle"] + LANE_CONTROLS
@@ -687,7 +723,8 @@ def transistor_deck(setup, kit, first_edge, stop, table):
     edge = first_edge - REF_EDGE / 2
     saved = ["v(xip.xpll.ref)", "v(xip.xpll.div)", "v(xip.ck)", "v(xip.xpll.up)", "v(xip.xpll.dn)", "v(early)",
              "v(xip.xpll.vfine)", "v(xip.xpll.vcm)", "v(xip.b_settle)", "i(vdd)", "i(vdds)"] + \
-        [f"v({name})" for name in QUADRATURE] + [f"v({name})" for name in CONTROLS] + [f"v(f_{name})" for name in FLAGS]
+        [f"v({name})" for name in QUADRATURE] + [f"v({name})" for name in CONTROLS] + [f"v(f_{name})" for name in FLAGS] + \
+        [f"v({name}_logic)" for name in preset]
     return f"""* cavquad transistor run, {setup.corner}
 .include "{setup.header}"
 .include "{setup.netlist}"
@@ -705,7 +742,7 @@ Rref ref_src ref_in 50
 
 * LOGIC
 Vrst v_rst_n 0 PWL(0 0 {RESET_RELEASE:.4g} 0 {RESET_RELEASE + CONTROL_EDGE:.4g} {{vdd}})
-{logic_block(controls, "transistor_logic.vvp", lane=True)}
+{logic_block(controls, "transistor_logic.vvp", lane=True, preset=preset)}
 
 * PLL AND ONE LANE
 {instance("xip", "cavquad", cavquad)}
@@ -737,8 +774,14 @@ def transistor_run(setup, kit, start, delay):
     first_edge = start["first_div"] - TRANSISTOR_ERROR - delay
     stop = first_edge + delay + TRANSISTOR_CYCLES * T_REF + TRANSISTOR_TAIL
     table = setup.dir / "transistor.txt"
-    run_ngspice(transistor_deck(setup, kit, first_edge, stop, table.name), setup.dir / "transistor.sp")
-    return common.read_run(table, stop)
+    preset = reset_outputs(start["band"], start["code"])
+    run_ngspice(transistor_deck(setup, kit, first_edge, stop, table.name, preset), setup.dir / "transistor.sp")
+    data = common.read_run(table, stop)
+    held = [name for name, level in preset.items()
+            if (np.interp(HANDOVER, data["time"], data[f"v({name}_logic)"]) > setup.vdd / 2) != bool(level)]
+    if held:
+        raise BenchError(f"at the hand-over the logic's {', '.join(held[:4])} differ from the reset levels held before it")
+    return data, first_edge + delay
 
 
 def window_counts(refs, divs, cks):
@@ -851,8 +894,9 @@ def worst_spur(spurs):
     return name, spurs[name]
 
 
-def transistor_trace(data, half):
-    """Per reference cycle of the transistor run: edges, error, counts, decisions, buses and flags."""
+def transistor_trace(data, half, first=0.0):
+    """Per reference cycle of the transistor run from the reference edge nearest first: edges, error,
+    counts, decisions, buses and flags."""
     needed = ["v(xip.xpll.ref)", "v(xip.xpll.div)", "v(xip.ck)", "v(xip.xpll.up)", "v(xip.xpll.dn)", "v(early)",
               "v(xip.xpll.vfine)", "v(xip.xpll.vcm)"] + [f"v({name})" for name in CONTROLS] + \
         [f"v(f_{name})" for name in FLAGS]
@@ -861,6 +905,7 @@ def transistor_trace(data, half):
         raise MeasureError(f"the transistor run's table lacks {', '.join(missing[:4])}")
     t = data["time"]
     refs = measure.crossings(t, data["v(xip.xpll.ref)"], half)
+    refs = refs[refs > first - T_REF / 2]
     if refs.size < TRANSISTOR_CYCLES + 1:
         raise BenchError(f"the reference reached the detectors {refs.size} times, not {TRANSISTOR_CYCLES + 1}")
     refs = refs[:TRANSISTOR_CYCLES + 1]
@@ -888,9 +933,9 @@ def write_trace(path, run, start, cycles):
     path.write_text(json.dumps(record, indent=1) + "\n")
 
 
-def transistor_report(setup, data, start):
+def transistor_report(setup, data, first, start):
     half = setup.vdd / 2
-    run = transistor_trace(data, half)
+    run = transistor_trace(data, half, first)
     print("transistor run: whole IP and serializer on transistors (schematic), logic in Icarus, "
           f"{TRANSISTOR_CYCLES} reference cycles started in lock")
     cycles = []
@@ -1001,8 +1046,8 @@ def main():
     figure("start_f_offset_pct", (preset_start["f"] / F_TARGET - 1) * 100)
     figure("transistor_dac", code)
     start = dict(band=found["band"], code=code) | preset_start
-    data = transistor_run(setup, kit, start, delay)
-    transistor_report(setup, data, start)
+    data, first = transistor_run(setup, kit, start, delay)
+    transistor_report(setup, data, first, start)
     figure("cpu_transistor_s", common.cpu_seconds() - mark)
     figure("cpu_s", common.cpu_seconds())
 

@@ -245,10 +245,38 @@ def test_trace_file_carries_the_start_state(tmp_path):
 
 # DECK PREPARATION
 
-def test_divider_hold_frees_only_the_output_buffers():
+def test_divider_hold_starts_div_high_and_steady():
     netlist = "".join(path.read_text() for path in sorted((ROOT / "cells").glob("*.sp")))
-    chain = loop.static_chain(netlist, "divider", ["div", "div_ck"])
-    assert chain and "r" not in chain
+    chain, drivers = loop.static_chain(netlist, "divider", ["div", "div_ck"])
     inner = set(loop.inner_nodes(netlist, "divider"))
-    assert chain < inner
-    assert loop.static_chain(netlist, "divider", ["ck"]) == set()
+    assert chain and chain < inner and len(drivers) == 1 and not drivers & chain
+    levels = loop.output_hold(netlist, "divider", ["div", "div_ck"])
+    driver = drivers.pop()
+    assert levels[driver] == 0 and all(levels[net] is None for net in chain)
+    assert [net for net, level in levels.items() if level == 1]
+    assert loop.static_chain(netlist, "divider", ["ck"]) == (set(), set())
+
+
+def test_output_hold_refuses_an_odd_chain():
+    netlist = """.subckt twin ck q vdd vss
+Np1 a ck vdd vdd pmos_lvt l=20n nfin=1
+Nn1 a ck m vss nmos_lvt l=20n nfin=1
+Nn2 m ck vss vss nmos_lvt l=20n nfin=1
+Np2 q a vdd vdd pmos_lvt l=20n nfin=1
+Nn3 q a vss vss nmos_lvt l=20n nfin=1
+.ends
+"""
+    assert loop.output_hold(netlist, "twin", ["q"])["a"] == 0
+    # one more inverter, and a low driver would start q low
+    netlist = netlist.replace("Np2 q a", "Np3 b a vdd vdd pmos_lvt l=20n nfin=1\nNn4 b a vss vss nmos_lvt l=20n nfin=1\nNp2 q b")
+    netlist = netlist.replace("Nn3 q a", "Nn3 q b")
+    with pytest.raises(BenchError):
+        loop.output_hold(netlist, "twin", ["q"])
+
+
+def test_reset_outputs_cover_every_control():
+    levels = loop.reset_outputs(18, 905)
+    assert set(levels) == set(loop.CONTROLS + ["settle"] + loop.LANE_CONTROLS)
+    assert sum(levels[f"dac{bit}"] << bit for bit in range(11)) == 905
+    assert sum(levels[f"icp{bit}"] << bit for bit in range(5)) == loop.N
+    assert sum(levels[f"dly{bit}"] << bit for bit in range(6)) == 32 and levels["settle"] == 1
