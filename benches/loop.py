@@ -117,6 +117,12 @@ def divider_hold(setup, prefix, output=False):
     return " ".join(terms)
 
 
+def instance(name, cell, netlist, nets=None):
+    """Instance line with each port of the cell on the net of its own name, or on the net given."""
+    nets = {"vss": "0"} | (nets or {})
+    return f"{name} {' '.join(nets.get(port, port) for port in behavioural.subckt_ports(netlist, cell))} {cell}"
+
+
 def feed_node(setup):
     """The ring's filtered feed gate in a deck with the PLL as xpll: a vco port once it has one."""
     ports = behavioural.subckt_ports(setup.netlist.read_text(), "vco")

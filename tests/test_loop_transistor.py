@@ -280,3 +280,29 @@ def test_reset_outputs_cover_every_control():
     assert sum(levels[f"dac{bit}"] << bit for bit in range(11)) == 905
     assert sum(levels[f"icp{bit}"] << bit for bit in range(5)) == loop.N
     assert sum(levels[f"dly{bit}"] << bit for bit in range(6)) == 32 and levels["settle"] == 1
+
+
+class DeckSetup:
+    """The parts of common.Setup that the deck writers read."""
+
+    def __init__(self, folder):
+        self.corner, self.vdd, self.dir = "tt", VDD, folder
+        self.header = folder / "header.spice"
+        self.netlist = folder / "cells.spice"
+        self.netlist.write_text("".join(path.read_text() for path in sorted((ROOT / "cells").glob("*.sp"))))
+
+
+def test_start_and_transistor_decks_are_written(tmp_path):
+    setup = DeckSetup(tmp_path)
+    start = loop.free_deck(setup, tmp_path / "kit.spice", [loop.Window(18, 896, loop.START_LENGTH, first=True)],
+                           [loop.RELEASE], loop.RELEASE + loop.START_LENGTH, "start.txt", start=True)
+    assert "xb_settle 0 vdd settle_drive settle" in start and loop.TRANSISTOR_OPTIONS in start
+    assert "v(xpll.xdivider.yr)={vdd}" in start and "v(xpll.xdivider.rd)" not in start
+    preset = loop.reset_outputs(18, 905)
+    deck = loop.transistor_deck(setup, tmp_path / "kit.spice", 4e-9, 44.3e-9, "transistor.txt", preset)
+    lines = deck.splitlines()
+    assert any(line.startswith("xip ") and line.endswith(" cavquad") for line in lines)
+    assert any(line.startswith("xser ") and " vdds 0 serializer" in line for line in lines)
+    assert "v(xip.xqgen.s1a)" in deck and "v(xip.xpll.xdivider.yr)={vdd}" in deck
+    assert sum(line.startswith("B") and "time <" in line for line in lines) == len(preset)
+    assert "Alane [duty_hi quad_hi]" in deck
