@@ -654,7 +654,8 @@ def settling_report(setup, data, start):
         print(f"settling_c{cycle:02d}: error {error * 1e12:8.3f} ps, dac {code}, gear {state >> 4}, state {state & 15}, "
               f"icp {pump}, lock {flags['lock']}, lol {flags['lol']}")
     write_trace(setup.dir / "settling_trace.json", "settling run",
-                dict(band=start["band"], dac=start["code"], phase_error_s=float(run["errors"][0])), cycles)
+                dict(modulus=N, band=start["band"], code=start["code"], fraction=0.0, error=float(run["errors"][0]),
+                     gear=SETTLE_GEAR), cycles)
     window = run["errors"][CYCLES - WINDOW:]
     gears = [state >> 4 for state in run["states"][CYCLES - WINDOW:]]
     if any(gear != 3 for gear in gears):
@@ -716,6 +717,20 @@ def reset_outputs(band, code):
     levels = dict(zip(CONTROLS, bits(band, 5) + bits(code, 11) + bits(N, 5) + bits(N, 5)))
     lane = bits(0, 6) + bits(32, 6) + bits(1, 2) + [0, 0]
     return levels | {"settle": 1} | dict(zip(LANE_CONTROLS, lane))
+
+
+def reanchor(preset, slope):
+    """Codes to add so that the ring runs TRANSISTOR_DAC_OFFSET codes above 4 GHz under the transistor run's
+    own integration, and the start with its first div edge moved to that frequency.
+
+    The start run integrates as the transistor run does, which moves the ring by a few tenths of a percent
+    from the free runs behind the settled code."""
+    if slope <= 0 or preset["f"] <= 0:
+        raise BenchError("the start run needs a rising DAC slope and a frequency")
+    shift = int(round((F_TARGET + TRANSISTOR_DAC_OFFSET * slope - preset["f"]) / slope))
+    f = preset["f"] + shift * slope
+    first = preset["release"] + (preset["first_div"] - preset["release"]) * preset["f"] / f
+    return shift, preset | dict(f=f, first_div=first)
 
 
 def transistor_deck(setup, kit, first_edge, stop, table, preset):
@@ -955,8 +970,9 @@ def transistor_report(setup, data, first, start):
         print(f"transistor_c{cycle:02d}: error {record['error_s'] * 1e12:8.3f} ps, count {record['count']}, "
               f"up-dn {record['pump_s'] * 1e12:7.2f} ps, early {record['early']}, dac {record['dac']}, "
               f"gear {record['gear']}, state {record['state']}, icp {record['icp']}, lock {record['lock']}, lol {record['lol']}")
-    state = dict(band=run["bands"][0], dac=run["codes"][0], fine_v=float(run["fine"][0]),
-                 phase_error_s=float(run["errors"][0]), preset_dac=start["code"])
+    # the accumulator's fraction starts at 0 in a warm start
+    state = dict(modulus=N, band=start["band"], code=start["code"], fraction=0.0, fine=float(run["fine"][0]),
+                 error=float(run["errors"][0]), gear=TRANSISTOR_GEAR)
     write_trace(setup.dir / "transistor_trace.json", "transistor run", state, cycles)
 
     judged = correction(run["errors"][:-1], run["pump"], run["early"])
@@ -1044,12 +1060,16 @@ def main():
     # the pump-idle code of equal frequency drops the vcm shift again
     code = int(round(np.mean(run["codes"][CYCLES - WINDOW:]))) + TRANSISTOR_DAC_OFFSET
     preset_start = start_preset(setup, kit, found["band"], code - (settled - found["code"]))
-    print("transistor run preset: PLL alone on transistors (schematic), pump idle, released as in the transistor run")
+    print("transistor run preset: PLL alone on transistors (schematic), pump idle, released and integrated as in "
+          "the transistor run")
     figure("start_feed_offset_mv", preset_start["feed_offset"] * 1e3)
     if preset_start["feed_offset"] > FEED_LIMIT:
         raise BenchError(f"the feed filter was {preset_start['feed_offset'] * 1e3:.3f} mV from pbias at the start run's release")
     figure("start_fine_offset_mv", preset_start["fine"] * 1e3)
     figure("start_f_offset_pct", (preset_start["f"] / F_TARGET - 1) * 100)
+    shift, preset_start = reanchor(preset_start, found["slope"])
+    figure("transistor_code_shift", shift)
+    code += shift
     figure("transistor_dac", code)
     start = dict(band=found["band"], code=code) | preset_start
     data, first = transistor_run(setup, kit, start, delay)

@@ -236,10 +236,11 @@ def test_transistor_table_refuses_garbled_or_missing_files(name):
 
 def test_trace_file_carries_the_start_state(tmp_path):
     path = tmp_path / "trace.json"
-    loop.write_trace(path, "transistor run", dict(band=18, dac=905, fine_v=2e-3, phase_error_s=2e-11),
+    loop.write_trace(path, "transistor run", dict(modulus=16, band=18, code=905, fraction=0.0, fine=2e-3, error=2e-11,
+                                                  gear=3),
                      [dict(error_s=2e-11, dac=905, state=5, gear=3, icp=16, lock=0, lol=0)])
     record = json.loads(path.read_text())
-    assert record["start"]["phase_error_s"] == 2e-11 and record["modulus"] == loop.N
+    assert record["start"]["error"] == 2e-11 and record["modulus"] == loop.N
     assert record["cycles"][0]["icp"] == 16
 
 
@@ -306,3 +307,29 @@ def test_start_and_transistor_decks_are_written(tmp_path):
     assert "v(xip.xqgen.s1a)" in deck and "v(xip.xpll.xdivider.yr)={vdd}" in deck
     assert sum(line.startswith("B") and "time <" in line for line in lines) == len(preset)
     assert "Alane [duty_hi quad_hi]" in deck
+
+
+def test_preset_and_settling_decks_are_written(tmp_path):
+    setup = DeckSetup(tmp_path)
+    free = loop.free_deck(setup, tmp_path / "kit.spice", [loop.Window(18, 1024, 2e-9, first=True)], [loop.RELEASE],
+                          loop.RELEASE + 2e-9, "free.txt")
+    assert "method=trap" in free and "Rsettle settle_drive settle 200" in free
+    pinned = loop.pinned_deck(setup, 18, 0.45, [loop.RELEASE], 2e-9, "pinned.txt")
+    assert any(line.startswith("xvco ") and line.endswith(" vco") for line in pinned.splitlines())
+    files = {"top": tmp_path / "top.sp", "model": tmp_path / "model.sp"}
+    deck = loop.settling_deck(setup, tmp_path / "kit.spice", files, 1e-9, 170e-9, "settling.txt")
+    assert "pll_settling" in deck and "Alane" not in deck
+
+
+def test_reanchor_sets_the_offset_on_the_start_run():
+    slope = 0.3e6
+    start = dict(release=0.2e-9, first_div=4.1e-9, f=3.993e9)
+    shift, moved = loop.reanchor(start, slope)
+    assert shift == round((loop.F_TARGET + loop.TRANSISTOR_DAC_OFFSET * slope - 3.993e9) / slope) == 33
+    assert moved["f"] == pytest.approx(3.993e9 + 33 * slope)
+    assert moved["first_div"] < start["first_div"]
+    assert (moved["first_div"] - 0.2e-9) * moved["f"] == pytest.approx(3.9e-9 * 3.993e9)
+    fast, _ = loop.reanchor(dict(start, f=4.006e9), slope)
+    assert fast == -10
+    with pytest.raises(BenchError):
+        loop.reanchor(start, -slope)
