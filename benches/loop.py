@@ -678,13 +678,15 @@ TRANSISTOR_ERROR = 20e-12
 TRANSISTOR_DAC_OFFSET = 10  # ring fast against a lagging start, so the error crosses zero
 TRANSISTOR_GEAR = 3
 TRANSISTOR_STEP = 5e-12
-# Gear with tight tolerances, as in the settling run: the kit flip-flops of the PFD stop trap.
-TRANSISTOR_OPTIONS = "method=gear reltol=1e-4 chgtol=1e-16"
+# Trap with reltol 1e-4: at the default tolerance the kit buffers stop the run with a time step too small,
+# gear at the default tolerance slows the ring by 0.6%, and gear with the settling run's tolerances costs
+# more than trap.
+TRANSISTOR_OPTIONS = "method=trap reltol=1e-4"
 TRANSISTOR_TAIL = 0.2e-9
 START_LENGTH = 5.5e-9
 DEAD_BAND = 3e-12
 LEAST_DECISIONS = 3
-UNJUDGED = 1000
+UNJUDGED = 1000  # sign_errors when too few decisions of a sign lie outside the dead band
 DECISION_READ = 0.45  # of a reference period, ahead of the logic's capture on the falling edge
 SERIALIZER_DATA = (1, 0, 1, 0)
 QUADRATURE = ("ck0", "ck90", "ck180", "ck270")
@@ -717,20 +719,6 @@ def reset_outputs(band, code):
     levels = dict(zip(CONTROLS, bits(band, 5) + bits(code, 11) + bits(N, 5) + bits(N, 5)))
     lane = bits(0, 6) + bits(32, 6) + bits(1, 2) + [0, 0]
     return levels | {"settle": 1} | dict(zip(LANE_CONTROLS, lane))
-
-
-def reanchor(preset, slope):
-    """Codes to add so that the ring runs TRANSISTOR_DAC_OFFSET codes above 4 GHz under the transistor run's
-    own integration, and the start with its first div edge moved to that frequency.
-
-    The start run integrates as the transistor run does, which moves the ring by a few tenths of a percent
-    from the free runs behind the settled code."""
-    if slope <= 0 or preset["f"] <= 0:
-        raise BenchError("the start run needs a rising DAC slope and a frequency")
-    shift = int(round((F_TARGET + TRANSISTOR_DAC_OFFSET * slope - preset["f"]) / slope))
-    f = preset["f"] + shift * slope
-    first = preset["release"] + (preset["first_div"] - preset["release"]) * preset["f"] / f
-    return shift, preset | dict(f=f, first_div=first)
 
 
 def transistor_deck(setup, kit, first_edge, stop, table, preset):
@@ -1067,9 +1055,6 @@ def main():
         raise BenchError(f"the feed filter was {preset_start['feed_offset'] * 1e3:.3f} mV from pbias at the start run's release")
     figure("start_fine_offset_mv", preset_start["fine"] * 1e3)
     figure("start_f_offset_pct", (preset_start["f"] / F_TARGET - 1) * 100)
-    shift, preset_start = reanchor(preset_start, found["slope"])
-    figure("transistor_code_shift", shift)
-    code += shift
     figure("transistor_dac", code)
     start = dict(band=found["band"], code=code) | preset_start
     data, first = transistor_run(setup, kit, start, delay)

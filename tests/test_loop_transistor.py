@@ -319,17 +319,3 @@ def test_preset_and_settling_decks_are_written(tmp_path):
     files = {"top": tmp_path / "top.sp", "model": tmp_path / "model.sp"}
     deck = loop.settling_deck(setup, tmp_path / "kit.spice", files, 1e-9, 170e-9, "settling.txt")
     assert "pll_settling" in deck and "Alane" not in deck
-
-
-def test_reanchor_sets_the_offset_on_the_start_run():
-    slope = 0.3e6
-    start = dict(release=0.2e-9, first_div=4.1e-9, f=3.993e9)
-    shift, moved = loop.reanchor(start, slope)
-    assert shift == round((loop.F_TARGET + loop.TRANSISTOR_DAC_OFFSET * slope - 3.993e9) / slope) == 33
-    assert moved["f"] == pytest.approx(3.993e9 + 33 * slope)
-    assert moved["first_div"] < start["first_div"]
-    assert (moved["first_div"] - 0.2e-9) * moved["f"] == pytest.approx(3.9e-9 * 3.993e9)
-    fast, _ = loop.reanchor(dict(start, f=4.006e9), slope)
-    assert fast == -10
-    with pytest.raises(BenchError):
-        loop.reanchor(start, -slope)

@@ -217,3 +217,18 @@ specification's two-run form.
   AC-coupled stages all sit at their thresholds; gmin and source stepping failed after 3 CPU-minutes. Fix: the
   interpolator outputs are held in quadrature through the operating point, as the lane's own bench does, and
   the operating point then converges in about 30 CPU-seconds.
+- **The logic's outputs were 0 through the operating point.** d_cosim delivers the logic's first outputs only
+  after its 30 ps output delay, so the operating point saw every code, icp, n and settle at 0: the ring was
+  not held, and at 30 to 50 ps every control switched at once, which stopped gear at the default tolerance
+  with a time step too small. Fix: each logic output holds its reset level from the operating point to
+  95 ps, when its bridge already gives that level, and the bench fails if the two differ there. The
+  settling run keeps the old start, which its 42 cycles outlast.
+- **The start run cannot set the code.** The ring speeds up for about 4 ns after its release (3.975 GHz in
+  its first 2 ns, 4.015 GHz from 4.5 ns at tt), so a code set from the start run's 5 ns came out 0.23% fast,
+  and the error fell through zero to -74 ps within the ten cycles with only two late cycles outside the
+  dead band. Fix: the code is the settling run's settled code plus 10, and the start run gives only the
+  first div edge, which the code barely moves in its first 4 ns (41 codes moved it by 1 ps).
+- **Gear at the default tolerance slowed the ring** by 0.6% on the PLL alone and moved the divider's first
+  edge. The transistor run and its start run integrate with trap at a 5 ps step and reltol 1e-4.
+- **Trap at the default tolerance** stopped with a time step too small at a kit buffer's inner node 0.5 ns
+  into the transistor run. Fix: reltol 1e-4, as on the first whole-IP deck.
