@@ -161,8 +161,8 @@ def pwl(levels, starts, vdd):
     return "pwl(" + " ".join(f"{t:.7g} {v:.5g}" for t, v in points) + ")"
 
 
-def free_deck(setup, kit, windows, starts, stop, table, start=False):
-    """The PLL alone with the pump idle; with start, released and integrated as the transistor run is."""
+def free_deck(setup, kit, windows, starts, stop, table, as_transistor=False):
+    """The PLL alone with the pump idle; with as_transistor, released and integrated as the transistor run is."""
     levels = {name: [] for name in CONTROLS}
     for window in windows:
         values = dict(zip(CONTROLS, bits(window.band, 5) + bits(window.code, 11) + [0] * 5 + bits(N, 5)))
@@ -170,9 +170,9 @@ def free_deck(setup, kit, windows, starts, stop, table, start=False):
             levels[name].append(values[name])
     sources = "\n".join(f"V{name} {name}_drive 0 {pwl(levels[name], starts, setup.vdd)}\nR{name} {name}_drive {name} 200"
                         for name in CONTROLS)
-    hold = divider_hold(setup, "xpll.xdivider.", output=start)
+    hold = divider_hold(setup, "xpll.xdivider.", output=as_transistor)
     saved = f"v(ck) v(xpll.div) v(xpll.vring) v(xpll.vfine) v(xpll.vcm) v(xpll.pbias) v({feed_node(setup)}) v(settle)"
-    if start:
+    if as_transistor:
         release = f"""Vsettle settle_drive 0 pwl(0 {{vdd}} {BRIDGE_RELEASE:.4g} {{vdd}} {BRIDGE_RELEASE + BRIDGE_EDGE:.4g} 0)
 Cw_settle_drive settle_drive 0 {{1f*wire*cscale}}
 xb_settle 0 vdd settle_drive settle {INTERFACE_BUFFER}"""
@@ -214,16 +214,16 @@ echo {common.DONE}
 """
 
 
-def free_run(setup, kit, name, windows, start=False):
+def free_run(setup, kit, name, windows, as_transistor=False):
     starts = RELEASE + np.concatenate(([0.0], np.cumsum([window.length for window in windows])[:-1]))
     stop = float(starts[-1] + windows[-1].length)
     table = setup.dir / f"{name}.txt"
-    run_ngspice(free_deck(setup, kit, windows, starts, stop, table.name, start), setup.dir / f"{name}.sp")
+    run_ngspice(free_deck(setup, kit, windows, starts, stop, table.name, as_transistor), setup.dir / f"{name}.sp")
     data = common.read_run(table, stop)
     t, half = data["time"], setup.vdd / 2
 
     # feed filter against its source at release
-    release = np.interp(BRIDGE_RELEASE if start else RELEASE, t, data[f"v({feed_node(setup)})"] - data["v(xpll.pbias)"])
+    release = np.interp(BRIDGE_RELEASE if as_transistor else RELEASE, t, data[f"v({feed_node(setup)})"] - data["v(xpll.pbias)"])
 
     results = []
     for start, window in zip(starts, windows):
@@ -700,7 +700,7 @@ LANE_CONTROLS = [f"dcc{bit}" for bit in range(6)] + [f"dly{bit}" for bit in rang
 def start_preset(setup, kit, band, code):
     """First div edge after the release, from the PLL alone with the pump idle, released and integrated
     as the transistor run is."""
-    run = free_run(setup, kit, "free_start", [Window(band, code, START_LENGTH, first=True)], start=True)
+    run = free_run(setup, kit, "free_start", [Window(band, code, START_LENGTH, first=True)], as_transistor=True)
     data, half = run["data"], setup.vdd / 2
     released = measure.crossings(data["time"], data["v(settle)"], half, "fall")
     if released.size != 1:

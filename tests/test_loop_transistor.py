@@ -296,7 +296,7 @@ class DeckSetup:
 def test_start_and_transistor_decks_are_written(tmp_path):
     setup = DeckSetup(tmp_path)
     start = loop.free_deck(setup, tmp_path / "kit.spice", [loop.Window(18, 896, loop.START_LENGTH, first=True)],
-                           [loop.RELEASE], loop.RELEASE + loop.START_LENGTH, "start.txt", start=True)
+                           [loop.RELEASE], loop.RELEASE + loop.START_LENGTH, "start.txt", as_transistor=True)
     assert "xb_settle 0 vdd settle_drive settle" in start and loop.TRANSISTOR_OPTIONS in start
     assert "v(xpll.xdivider.yr)={vdd}" in start and "v(xpll.xdivider.rd)" not in start
     preset = loop.reset_outputs(18, 905)
