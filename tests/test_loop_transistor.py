@@ -319,3 +319,14 @@ def test_preset_and_settling_decks_are_written(tmp_path):
     files = {"top": tmp_path / "top.sp", "model": tmp_path / "model.sp"}
     deck = loop.settling_deck(setup, tmp_path / "kit.spice", files, 1e-9, 170e-9, "settling.txt")
     assert "pll_settling" in deck and "Alane" not in deck
+
+
+def test_start_code_sets_the_drift():
+    slope = 0.3e6
+    target = loop.F_TARGET * (1 + loop.TRANSISTOR_DRIFT / loop.T_REF)
+    assert loop.start_code(dict(f=target), slope, 905) == 905
+    slow = loop.start_code(dict(f=target - 30 * slope), slope, 905)
+    fast = loop.start_code(dict(f=target + 12 * slope), slope, 905)
+    assert (slow, fast) == (935, 893)
+    with pytest.raises(BenchError):
+        loop.start_code(dict(f=target), -slope, 905)
