@@ -101,7 +101,7 @@ def ring_model(fit, divider, vdd):
     load = clamped_quadratic(f"{fit['load0']:.6g}", fit["load1"], fit["load2"], dv)
     frequency = clamped_quadratic(f"{fit['f0']:.8g}", fit["f1"], fit["f2"], dv)
     modulus = " + ".join(f"{1 << bit}*0.5*(1+tanh((V(n{bit})-{half:.4g})/{HOLD_WIDTH}))" for bit in range(5))
-    return f""".subckt ring_model band0 band1 band2 band3 band4 vfine pbias settle vring ckp ckn ck n0 n1 n2 n3 n4 div div_ck vdd vss
+    return f""".subckt ring_model band0 band1 band2 band3 band4 vfine settle vring ckp ckn ck n0 n1 n2 n3 n4 div div_ck vdd vss
 
 * LOAD ON VRING, FEED AND GM CELL INCLUDED
 Bload vring vss I = {load} - {fit['gm']:.6g}*(V(vfine)-{fit['vcm']:.6g})
@@ -145,7 +145,7 @@ def subckt_ports(netlist, cell):
 
 # cells that the ring model replaces, by instance, and the ports it takes from each
 REPLACED = {"xvco": "vco", "xoutbuf": "outbuf", "xdivider": "divider"}
-MODEL_PORTS = {"vco": [f"band{bit}" for bit in range(5)] + ["vfine", "pbias", "settle", "vring", "ckp", "ckn"],
+MODEL_PORTS = {"vco": [f"band{bit}" for bit in range(5)] + ["vfine", "settle", "vring", "ckp", "ckn"],
                "outbuf": ["ck"], "divider": [f"n{bit}" for bit in range(5)] + ["div", "div_ck", "vdd", "vss"]}
 
 
@@ -181,7 +181,8 @@ def settling_top(pll, netlist):
 
     The instances are found by name and their nets by the cells' port names, so the cells may gain
     ports. A port of the replaced cells whose net the rest of the PLL still uses keeps the cell's own
-    R and C network on it, as the filtered feed gate does; any other such port stops the bench."""
+    R and C network on it, as the filtered feed gate does; without one, another instance on the net must
+    drive it (a bias line that the ring only reads), or the bench stops."""
     text = re.sub(r"(?m)^\.subckt\s+pll\b", ".subckt pll_settling", pll.replace("\n+", " "))
     text = re.sub(r"(?m)^\.ends\s+pll\b", ".ends pll_settling", text)
     kept, found = [], {}
@@ -206,9 +207,11 @@ def settling_top(pll, netlist):
             roles[port] = found[name][port]
 
     # nets the rest of the PLL still needs, other than wire loads
-    used = set()
+    used, instances = set(), set()
     for line in kept:
         nodes = device_nodes(line)
+        if line.strip()[:1].lower() == "x":
+            instances.update(nodes)
         if not (line.strip()[:1].lower() == "c" and roles["vss"] in nodes):
             used.update(nodes)
     extra = []
@@ -217,9 +220,9 @@ def settling_top(pll, netlist):
             if net in roles.values() or net not in used:
                 continue
             lines = passive_network(netlist, cell, port, found[name], name)
-            if not lines:
+            if not lines and net not in instances:
                 raise MeasureError(f"the {cell} port {port} drives {net} in the PLL, which the ring model cannot stand in for")
-            extra += lines
+            extra += [line for line in lines if line not in extra]
 
     model = "xosc " + " ".join(roles[port] for cell in REPLACED.values() for port in MODEL_PORTS[cell]) + " ring_model"
     ends = next(index for index, line in enumerate(kept) if line.lower().startswith(".ends"))

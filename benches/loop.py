@@ -123,15 +123,20 @@ def instance(name, cell, netlist, nets=None):
     return f"{name} {' '.join(nets.get(port, port) for port in behavioural.subckt_ports(netlist, cell))} {cell}"
 
 
-def feed_node(setup):
-    """The ring's filtered feed gate in a deck with the PLL as xpll: a vco port once it has one."""
-    ports = behavioural.subckt_ports(setup.netlist.read_text(), "vco")
-    if "pfeed" not in ports:
-        return "xpll.xvco.pfeed"
+def feed_nodes(setup):
+    """The ring's filtered feed gate and the line its filter resistor hangs from, in a deck with the PLL
+    as xpll; either is a vco port or a node inside the vco."""
+    netlist = setup.netlist.read_text()
+    ports = behavioural.subckt_ports(netlist, "vco")
+    body = re.search(r"(?ims)^\.subckt\s+vco\s[^\n]*\n(.*?)^\.ends", netlist)
+    resistor = re.search(r"(?im)^r\S*\s+(\S+)\s+pfeed\s", body[1]) if body else None
+    if not resistor:
+        raise BenchError("the vco has no filter resistor into pfeed")
     line = re.search(r"(?im)^xvco\s.*$", (ROOT / "top" / "pll.sp").read_text().replace("\n+", " "))
     if not line:
         raise BenchError("the PLL top has no xvco line")
-    return "xpll." + line[0].split()[1:-1][ports.index("pfeed")].lower()
+    nets = dict(zip(ports, line[0].lower().split()[1:-1]))
+    return tuple(f"xpll.{nets[node]}" if node in nets else f"xpll.xvco.{node}" for node in ("pfeed", resistor[1].lower()))
 
 
 def band_levels(band):
@@ -171,7 +176,8 @@ def free_deck(setup, kit, windows, starts, stop, table, as_transistor=False):
     sources = "\n".join(f"V{name} {name}_drive 0 {pwl(levels[name], starts, setup.vdd)}\nR{name} {name}_drive {name} 200"
                         for name in CONTROLS)
     hold = divider_hold(setup, "xpll.xdivider.", output=as_transistor)
-    saved = f"v(ck) v(xpll.div) v(xpll.vring) v(xpll.vfine) v(xpll.vcm) v(xpll.pbias) v({feed_node(setup)}) v(settle)"
+    feed, source = feed_nodes(setup)
+    saved = f"v(ck) v(xpll.div) v(xpll.vring) v(xpll.vfine) v(xpll.vcm) v({source}) v({feed}) v(settle)"
     if as_transistor:
         release = f"""Vsettle settle_drive 0 pwl(0 {{vdd}} {BRIDGE_RELEASE:.4g} {{vdd}} {BRIDGE_RELEASE + BRIDGE_EDGE:.4g} 0)
 Cw_settle_drive settle_drive 0 {{1f*wire*cscale}}
@@ -223,7 +229,8 @@ def free_run(setup, kit, name, windows, as_transistor=False):
     t, half = data["time"], setup.vdd / 2
 
     # feed filter against its source at release
-    release = np.interp(BRIDGE_RELEASE if as_transistor else RELEASE, t, data[f"v({feed_node(setup)})"] - data["v(xpll.pbias)"])
+    feed, source = feed_nodes(setup)
+    release = np.interp(BRIDGE_RELEASE if as_transistor else RELEASE, t, data[f"v({feed})"] - data[f"v({source})"])
 
     results = []
     for start, window in zip(starts, windows):

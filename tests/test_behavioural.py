@@ -126,7 +126,7 @@ def test_settling_top_swaps_ring_buffer_and_divider():
     assert "xosc" in names
     assert not {"xvco", "xoutbuf", "xdivider"} & set(names)
     assert "xcp" in names and "xidac" in names
-    assert model_line(text)[1:-1] == ("band0 band1 band2 band3 band4 vfine pbias settle vring ckp ckn ck "
+    assert model_line(text)[1:-1] == ("band0 band1 band2 band3 band4 vfine settle vring ckp ckn ck "
                                       "n0 n1 n2 n3 n4 div div_ck vdd vss").split()
 
 
@@ -144,14 +144,29 @@ def test_settling_top_keeps_the_feed_port():
 def test_settling_top_follows_port_names_not_order():
     cells, pll = with_feed_port(CELLS, PLL, order=True)
     line = model_line(behavioural.settling_top(pll, cells))
-    assert line[10:12] == ["ckp", "ckn"]
+    assert line[9:11] == ["ckp", "ckn"]
 
 
 def test_settling_top_refuses_a_port_it_cannot_model():
     cells, pll = with_feed_port(CELLS, PLL)
     cells = cells.replace("Rfilter pbias pfeed", "Rfilter pbias pinner").replace("Cfilter pfeed", "Cfilter pinner")
+    # the feed gate now reaches the DAC only through a wire, with no other instance to drive it
+    pll = pll.replace("dac10 pfeed vring vdd vss idac", "dac10 pdac vring vdd vss idac") + "Rwire pfeed pdac 1\n"
     with pytest.raises(MeasureError):
         behavioural.settling_top(pll, cells)
+
+
+def test_settling_top_leaves_lines_the_ring_only_reads():
+    # a vco that reads vcm, as a differential fine input does, and a feed gate filtered from its own bias line
+    cells = CELLS.replace(".subckt vco band0 band1 band2 band3 band4 vfine pbias settle vring ckp ckn vdd vss",
+                          ".subckt vco band0 band1 band2 band3 band4 vfine vcm pring settle pfeed vring ckp ckn vdd vss")
+    cells = cells.replace("Rfilter pbias pfeed", "Rfilter pring pfeed")
+    pll = PLL.replace("xvco band0 band1 band2 band3 band4 vfine pbias settle vring ckp ckn vdd vss vco",
+                      "xvco band0 band1 band2 band3 band4 vfine vcm pbias settle pfeed vring ckp ckn vdd vss vco")
+    pll = pll.replace("dac10 pbias vring vdd vss idac", "dac10 pfeed vring vdd vss idac")
+    text = behavioural.settling_top(pll, cells)
+    assert text.count("Rfilter_xvco pbias pfeed") == 1
+    assert "vcm" not in model_line(text)
 
 
 def test_settling_top_needs_the_ring():

@@ -330,3 +330,11 @@ def test_start_code_sets_the_drift():
     assert (slow, fast) == (935, 893)
     with pytest.raises(BenchError):
         loop.start_code(dict(f=target), -slope, 905)
+
+
+def test_feed_nodes_follow_the_vco(tmp_path):
+    setup = DeckSetup(tmp_path)
+    assert loop.feed_nodes(setup) == ("xpll.xvco.pfeed", "xpll.pbias")
+    setup.netlist.write_text(setup.netlist.read_text().replace("Rfilter pbias pfeed", "Rfilter pbias pmissing"))
+    with pytest.raises(BenchError):
+        loop.feed_nodes(setup)
