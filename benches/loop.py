@@ -682,9 +682,8 @@ def settling_report(setup, data, start):
 
 TRANSISTOR_CYCLES = 10
 TRANSISTOR_ERROR = 20e-12
-TRANSISTOR_DAC_OFFSET = 10  # first guess, for the start run
-# The ring runs this much fast a reference cycle against the lagging start, which puts the zero crossing near
-# the fourth cycle for a proportional gain from 0.03 to 0.12.
+# The DAC code runs the ring this much fast a reference cycle against the lagging start, which puts the zero
+# crossing near the fourth cycle for a proportional gain from 0.03 to 0.12 (13 codes at tt, 15 at ss).
 TRANSISTOR_DRIFT = 4e-12
 TRANSISTOR_GEAR = 3
 TRANSISTOR_STEP = 5e-12
@@ -693,8 +692,7 @@ TRANSISTOR_STEP = 5e-12
 # more than trap.
 TRANSISTOR_OPTIONS = "method=trap reltol=1e-4"
 TRANSISTOR_TAIL = 0.2e-9
-START_LENGTH = 10e-9
-START_SETTLED = 5e-9  # after the release, once the ring has left its start
+START_LENGTH = 5.5e-9
 DEAD_BAND = 3e-12
 LEAST_DECISIONS = 3
 UNJUDGED = 1000  # sign_errors when too few decisions of a sign lie outside the dead band
@@ -720,20 +718,15 @@ def start_preset(setup, kit, band, code):
     divs = divs[divs > released[0]]
     if divs.size == 0:
         raise BenchError("the divider gave no rising edge in the start run")
-    cks = measure.crossings(data["time"], data["v(ck)"], half)
-    cks = cks[cks > released[0] + START_SETTLED]
-    if cks.size < 3:
-        raise BenchError("the ring gave under three edges in the settled part of the start run")
-    return dict(release=float(released[0]), first_div=float(divs[0]), f=(cks.size - 1) / (cks[-1] - cks[0]),
+    return dict(release=float(released[0]), first_div=float(divs[0]), f=run["windows"][0]["f"],
                 fine=run["windows"][0]["fine"], feed_offset=run["feed_offset"])
 
 
-def start_code(preset, slope, code):
-    """The code that runs the ring TRANSISTOR_DRIFT a reference cycle fast, from the start run's settled
-    frequency at code."""
-    if not (slope > 0 and preset["f"] > 0):
-        raise BenchError("the start code needs a rising DAC slope and a frequency")
-    return code + int(round((F_TARGET * (1 + TRANSISTOR_DRIFT / T_REF) - preset["f"]) / slope))
+def drift_codes(slope):
+    """DAC codes above the settled code that run the ring TRANSISTOR_DRIFT a reference cycle fast."""
+    if not slope > 0:
+        raise BenchError("the drift needs a rising DAC slope")
+    return int(round(F_TARGET * TRANSISTOR_DRIFT / T_REF / slope))
 
 
 def reset_outputs(band, code):
@@ -1068,10 +1061,11 @@ def main():
     figure("cpu_settling_s", common.cpu_seconds() - mark)
     mark = common.cpu_seconds()
 
-    # the pump-idle code of equal frequency drops the vcm shift again
+    # The settled code carries over to the whole IP within a few codes, while the start run's ring is still
+    # speeding up over its 5 ns and gives only the first div edge; its pump-idle code drops the vcm shift.
     settled_run = int(round(np.mean(run["codes"][CYCLES - WINDOW:])))
-    idle = settled_run + TRANSISTOR_DAC_OFFSET - (settled - found["code"])
-    preset_start = start_preset(setup, kit, found["band"], idle)
+    code = settled_run + drift_codes(found["slope"])
+    preset_start = start_preset(setup, kit, found["band"], code - (settled - found["code"]))
     print("transistor run preset: PLL alone on transistors (schematic), pump idle, released and integrated as in "
           "the transistor run")
     figure("start_feed_offset_mv", preset_start["feed_offset"] * 1e3)
@@ -1079,10 +1073,6 @@ def main():
         raise BenchError(f"the feed filter was {preset_start['feed_offset'] * 1e3:.3f} mV from pbias at the start run's release")
     figure("start_fine_offset_mv", preset_start["fine"] * 1e3)
     figure("start_f_offset_pct", (preset_start["f"] / F_TARGET - 1) * 100)
-
-    # The code is set on the start run's ring, which carries the transistor run's integration and none of
-    # the fit's error; the first div edge moves by about 1 ps for 40 codes, so it is kept.
-    code = start_code(preset_start, found["slope"], idle) + (settled - found["code"])
     figure("transistor_dac", code)
     figure("transistor_dac_offset", code - settled_run)
     start = dict(band=found["band"], code=code) | preset_start

@@ -321,15 +321,12 @@ def test_preset_and_settling_decks_are_written(tmp_path):
     assert "pll_settling" in deck and "Alane" not in deck
 
 
-def test_start_code_sets_the_drift():
-    slope = 0.3e6
-    target = loop.F_TARGET * (1 + loop.TRANSISTOR_DRIFT / loop.T_REF)
-    assert loop.start_code(dict(f=target), slope, 905) == 905
-    slow = loop.start_code(dict(f=target - 30 * slope), slope, 905)
-    fast = loop.start_code(dict(f=target + 12 * slope), slope, 905)
-    assert (slow, fast) == (935, 893)
+def test_drift_codes_run_the_ring_fast_by_the_drift():
+    assert loop.drift_codes(0.314e6) == 13
+    assert loop.drift_codes(0.2707e6) == 15
+    assert loop.drift_codes(0.628e6) == 6
     with pytest.raises(BenchError):
-        loop.start_code(dict(f=target), -slope, 905)
+        loop.drift_codes(-0.3e6)
 
 
 def test_feed_nodes_follow_the_vco(tmp_path):
