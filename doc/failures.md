@@ -223,15 +223,15 @@ specification's two-run form.
   with a time step too small. Fix: each logic output holds its reset level from the operating point to
   95 ps, when its bridge already gives that level, and the bench fails if the two differ there. The
   settling run keeps the old start, which its 42 cycles outlast.
-- **The ring's first nanoseconds set the code wrongly.** The ring speeds up for about 4 ns after its release
-  (3.975 GHz in its first 2 ns, 4.015 GHz from 4.5 ns at tt), so a code set from a 5 ns start run came out
-  0.23% fast, and the error fell through zero to -74 ps within the ten cycles with only two late cycles
-  outside the dead band. A code of the settled code plus 10 would not serve either: the fit's 0.1% error is
-  worth 14 codes, and at ss, with a proportional gain near 0.03, the error would cross zero only at the
-  seventh cycle. Fix: the start run lasts 10 ns, and the code is set from the ring's frequency after 5 ns
-  so that the ring runs 4 ps a reference cycle (0.1%) fast, which puts the crossing near the fourth cycle
-  for gains from 0.03 to 0.12. The first div edge is taken from the same start run, since the code moves
-  it by about 1 ps for 40 codes in its first 4 ns.
+- **The start run cannot set the code.** The ring speeds up for about 4 ns after its release (3.975 GHz in
+  its first 2 ns, 4.015 GHz from 4.5 ns at tt), so a code set from a 5 ns start run came out 0.23% fast,
+  and the error fell through zero to -74 ps within the ten cycles with only two late cycles outside the
+  dead band. A 10 ns start run read 0.13% below the same ring in the whole IP. The settling run's settled
+  code, in contrast, predicted the whole IP within a few codes: the run at 41 codes above it drifted
+  12.5 ps a cycle, against 12.9 ps from the DAC step. Fix: the code is the settled code plus the codes
+  that make the ring drift 4 ps a reference cycle (13 at tt, 15 at ss), which puts the zero crossing
+  near the fourth cycle for proportional gains from 0.03 to 0.12; the start run gives only the first div
+  edge, which the code moves by about 1 ps for 40 codes in its first 4 ns.
 - **Gear at the default tolerance slowed the ring** by 0.6% on the PLL alone and moved the divider's first
   edge. The transistor run and its start run integrate with trap at a 5 ps step and reltol 1e-4.
 - **Trap at the default tolerance** stopped with a time step too small at a kit buffer's inner node 0.5 ns
