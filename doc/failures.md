@@ -222,7 +222,7 @@ specification's two-run form.
   not held, and at 30 to 50 ps every control switched at once, which stopped gear at the default tolerance
   with a time step too small. Fix: each logic output holds its reset level from the operating point to
   95 ps, when its bridge already gives that level, and the bench fails if the two differ there. The
-  settling run keeps the old start, which its 42 cycles outlast.
+  settling run keeps the old start, which its 44 cycles outlast.
 - **The start run cannot set the code.** The ring speeds up for about 4 ns after its release (3.975 GHz in
   its first 2 ns, 4.015 GHz from 4.5 ns at tt), so a code set from a 5 ns start run came out 0.23% fast,
   and the error fell through zero to -74 ps within the ten cycles with only two late cycles outside the
