@@ -236,3 +236,7 @@ specification's two-run form.
   edge. The transistor run and its start run integrate with trap at a 5 ps step and reltol 1e-4.
 - **Trap at the default tolerance** stopped with a time step too small at a kit buffer's inner node 0.5 ns
   into the transistor run. Fix: reltol 1e-4, as on the first whole-IP deck.
+- **Open: the whole IP's operating point is fragile.** With the interpolator outputs held, the operating
+  point converged by gmin stepping at DAC code 937 at tt, but failed at code 909 (gmin and source stepping,
+  singular ring and delay-line nodes), and 800 Newton iterations a step did not help within 7 CPU-minutes.
+  The tt transistor run at the final code has therefore not run to its end.
