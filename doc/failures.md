@@ -348,3 +348,39 @@ The figures below come from one run before the changes in Logic and one after.
 - **ck carried its wire load three times.** The PLL, quadrature and cavquad tops each loaded ck with 1 fF.
   Fix: ck keeps the PLL top's load only, and the oscillator's port nets (ckp, ckn, pfeed) carry no local
   load of their own.
+
+## Transistor run
+
+- **div rose once as the divider's holds were released.** The operating point held every inner net of the
+  divider at 0, the static buffers between the retiming stage and div included, so div fell and rose again
+  about 50 ps into the transient. In a deck whose pump is on, that edge sets the PFD's dn until the first
+  reference edge, about 4 ns later. Fix: the buffers after the retiming stage are left to the operating
+  point, found from the netlist as the nets that reach div through static inverters only, and div starts at
+  the level the held stage gives.
+- **No operating point of the whole IP.** With the ring held, ck sits at mid-rail and the lane's
+  AC-coupled stages all sit at their thresholds; gmin and source stepping failed after 3 CPU-minutes. Fix: the
+  interpolator outputs are held in quadrature through the operating point, as the lane's own bench does, and
+  the operating point then converges in about 30 CPU-seconds.
+- **The logic's outputs were 0 through the operating point.** d_cosim delivers the logic's first outputs only
+  after its 30 ps output delay, so the operating point saw every code, icp, n and settle at 0: the ring was
+  not held, and at 30 to 50 ps every control switched at once, which stopped gear at the default tolerance
+  with a time step too small. Fix: each logic output holds its reset level from the operating point to
+  95 ps, when its bridge already gives that level, and the bench fails if the two differ there. The
+  settling run keeps the old start, which its 44 cycles outlast.
+- **The start run cannot set the code.** The ring speeds up for about 4 ns after its release (3.975 GHz in
+  its first 2 ns, 4.015 GHz from 4.5 ns at tt), so a code set from a 5 ns start run came out 0.23% fast,
+  and the error fell through zero to -74 ps within the ten cycles with only two late cycles outside the
+  dead band. A 10 ns start run read 0.13% below the same ring in the whole IP. The settling run's settled
+  code, in contrast, predicted the whole IP within a few codes: the run at 41 codes above it drifted
+  12.5 ps a cycle, against 12.9 ps from the DAC step. Fix: the code is the settled code plus the codes
+  that make the ring drift 4 ps a reference cycle (13 at tt, 15 at ss), which puts the zero crossing
+  near the fourth cycle for proportional gains from 0.03 to 0.12; the start run gives only the first div
+  edge, which the code moves by about 1 ps for 40 codes in its first 4 ns.
+- **Gear at the default tolerance slowed the ring** by 0.6% on the PLL alone and moved the divider's first
+  edge. The transistor run and its start run integrate with trap at a 5 ps step and reltol 1e-4.
+- **Trap at the default tolerance** stopped with a time step too small at a kit buffer's inner node 0.5 ns
+  into the transistor run. Fix: reltol 1e-4, as on the first whole-IP deck.
+- **Open: the whole IP's operating point is fragile.** With the interpolator outputs held, the operating
+  point converged by gmin stepping at DAC code 937 at tt, but failed at code 909 (gmin and source stepping,
+  singular ring and delay-line nodes), and 800 Newton iterations a step did not help within 7 CPU-minutes.
+  The tt transistor run at the final code has therefore not run to its end.
