@@ -98,8 +98,10 @@ def test_edge_gain_refuses_bad_input():
 
 # SUBCIRCUITS
 
-CELLS = "".join(path.read_text() for path in sorted((ROOT / "cells").glob("*.sp")))
-PLL = (ROOT / "top" / "pll.sp").read_text()
+CELLS = (ROOT / "tests" / "cases" / "loop_cells_pbias.sp").read_text()
+PLL = (ROOT / "tests" / "cases" / "loop_pll_pbias.sp").read_text()
+DESIGN_CELLS = "".join(path.read_text() for path in sorted((ROOT / "cells").glob("*.sp")))
+DESIGN_PLL = (ROOT / "top" / "pll.sp").read_text()
 
 
 def with_feed_port(cells, pll, order=False):
@@ -167,6 +169,12 @@ def test_settling_top_leaves_lines_the_ring_only_reads():
     text = behavioural.settling_top(pll, cells)
     assert text.count("Rfilter_xvco pbias pfeed") == 1
     assert "vcm" not in model_line(text)
+
+
+def test_settling_top_of_the_design_keeps_its_feed_filter():
+    text = behavioural.settling_top(DESIGN_PLL, DESIGN_CELLS)
+    assert text.count("Rfilter_xvco pring pfeed") == 1
+    assert "pfeed" not in model_line(text)
 
 
 def test_settling_top_needs_the_ring():

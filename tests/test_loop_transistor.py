@@ -331,7 +331,7 @@ def test_drift_codes_run_the_ring_fast_by_the_drift():
 
 def test_feed_nodes_follow_the_vco(tmp_path):
     setup = DeckSetup(tmp_path)
-    assert loop.feed_nodes(setup) == ("xpll.xvco.pfeed", "xpll.pbias")
-    setup.netlist.write_text(setup.netlist.read_text().replace("Rfilter pbias pfeed", "Rfilter pbias pmissing"))
+    assert loop.feed_nodes(setup) == ("xpll.pfeed", "xpll.pring")
+    setup.netlist.write_text(setup.netlist.read_text().replace("Rfilter pring pfeed", "Rfilter pring pmissing"))
     with pytest.raises(BenchError):
         loop.feed_nodes(setup)
