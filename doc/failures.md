@@ -204,3 +204,22 @@ specification's two-run form.
 - **Quadrature pair of the divided phase.** Integrating cos and sin of the divided phase made its error depend
   on the step. Fix: the model integrates the phase in cycles, whose rate changes slowly, and takes the div
   waveform from its sine and cosine.
+
+## Integral-path DAC (idac)
+
+- **Not monotonic at its carries.** The binary DAC of one-fin weak-inversion sinks (gm/Id 24 to 42 /V) stepped
+  0.5 LSB at tt across midscale, and with 15 mV over the root of the fin count its DNL sigma there was about
+  20 LSB. Fix: six unary bits over five binary ones, with every sink a stack of 24 gates of 120 nm and one fin
+  per LSB in moderate inversion. The carries into a unary element now show a DNL sigma of 0.21 LSB over the
+  eight fixed seeds at tt.
+- **A long single gate was no answer.** Mismatch is drawn per device from its fin count alone, so one long
+  gate gets no credit for its length. Reaching 0.25 LSB that way took 10 to 20 fins per LSB at lengths of tens
+  of micrometres and over 100 pF of gate on the reference line. Fix: series stacks, each gate drawing its own
+  offset, with about 5 pF on the reference line.
+- **Operating points of the whole cell need gmin stepping.** Direct Newton never converged on the 2,085
+  transistors, even between adjacent codes of a DC sweep, so a point costs about 540 iterations (8 to 11 s at
+  tt) and a 2048-code sweep was out of reach. Fix: the bench reads each element's switch current at code 0 and
+  composes the transfer from them. Whole-cell points at full scale and on both sides of the main carry check
+  the composition (0.11 LSB at tt) and every element's state against the decoder's table.
+- **ngspice notes inside printed values.** Notes on stderr landed in the middle of printed lines. Fix: the
+  bench prints its values into files.
