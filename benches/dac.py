@@ -184,9 +184,12 @@ def run_points(setup, name, netlist, points, bias, capacitance=()):
             raise BenchError(f"{name}: operating point {index} holds a value that is not finite")
         element = lambda group: np.array([sum(sign * values[f"@n.xdac.{n}[ids]"] for n, sign in group[key])
                                           for key in sorted(group)])
-        results.append(dict(drawn=-values["i(vring)"], unit=values["i(vunit)"], pbias=values["v(pbias)"],
+        results.append(dict(unit=values["i(vunit)"], pbias=values["v(pbias)"],
                             nref=values["v(xdac.nref)"], unary=element(setup.unary), binary=element(setup.binary),
                             nodes={node: values[f"v({node})"] for node in NODES.split()}))
+        # Drawn current as the switches' sum: i(vring) carries Newton's current tolerance, a thousandth of
+        # the 0.46 mA at vring, which is about 0.8 LSB.
+        results[-1]["drawn"] = results[-1]["unary"].sum() + results[-1]["binary"].sum()
     for code in capacitance:
         values = read_values(setup.dir / f"{name}_cap{code}.txt") if (setup.dir / f"{name}_cap{code}.txt").is_file() else {}
         if "imag(i(vring))" not in values:

@@ -9,7 +9,7 @@ SEGMENTS = 24  # series gates of every sink stack
 SEGMENT_LENGTH = "120n"
 DIODE_FINS = 41  # full scale is 2047/DIODE_FINS feed units (49.9)
 
-SINK = "nmos_slvt"
+SINK = "nmos_lvt"  # puts nref within 20 mV of vring, so the reference unit runs at the feed's drain voltage
 LOGIC_N = "nmos_lvt l=20n nfin=2"
 LOGIC_P = "pmos_lvt l=20n nfin=2"
 
@@ -107,6 +107,8 @@ def unary_element(netlist, row, column):
     column_line = f"c{column}" if column < COLUMNS - 1 else None  # C[7] is always low
     pmos = "pmos_slvt l=20n nfin=4"
     nmos = "nmos_slvt l=20n nfin=2"
+    series = "nmos_slvt l=20n nfin=4"
+    why_series = "$ in series, wider to hold the dump's level"
     why_p = "$ 8 uA at about 20 mV, slvt for gate drive at vring"
     why_n = "$ dump holds the sink within 70 mV of its level on vring"
 
@@ -130,16 +132,16 @@ def unary_element(netlist, row, column):
     if column_line is None:
         add(f"Nd{element}r vdd {own} {sink} vss {nmos} {why_n}")
     elif own is None:
-        add(f"Nd{element}a vdd {above} {dump} vss {nmos} {why_n}")
-        add(f"Nd{element}c {dump} {column_line} {sink} vss {nmos} {why_n}")
+        add(f"Nd{element}a vdd {above} {dump} vss {series} {why_series}")
+        add(f"Nd{element}c {dump} {column_line} {sink} vss {series} {why_series}")
         netlist.wire(dump)
     elif above is None:
         add(f"Nd{element}r vdd {own} {sink} vss {nmos} {why_n}")
         add(f"Nd{element}c vdd {column_line} {sink} vss {nmos} {why_n}")
     else:
         add(f"Nd{element}r vdd {own} {sink} vss {nmos} {why_n}")
-        add(f"Nd{element}a vdd {above} {dump} vss {nmos} {why_n}")
-        add(f"Nd{element}c {dump} {column_line} {sink} vss {nmos} {why_n}")
+        add(f"Nd{element}a vdd {above} {dump} vss {series} {why_series}")
+        add(f"Nd{element}c {dump} {column_line} {sink} vss {series} {why_series}")
         netlist.wire(dump)
     netlist.wire(sink)
 
@@ -153,7 +155,8 @@ def build():
     add("")
     add("* REFERENCE")
     add("* The full scale is the sink fins over the diode's, 2047/41 = 49.9 feed units. A new span changes")
-    add("* only the diode's fin count (DIODE_FINS in the generator).")
+    add("* only the diode's fin count (DIODE_FINS in the generator). The stacks are lvt, which puts nref within")
+    add("* about 20 mV of vring, so the reference unit runs at the feed's drain voltage and tracks it.")
     add("Nref nref pref vdd vdd pmos_lvt l=40n nfin=2 $ one feed unit, so the DAC follows the ring's feed")
     netlist.stack("diode", "nref", "nref", DIODE_FINS, "one unit over 41 fins sets the LSB per fin")
     netlist.wire("nref")
