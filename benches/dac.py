@@ -211,6 +211,8 @@ def read_values(path):
             values[match[1].lower()] = float(match[2])
         except ValueError:
             raise BenchError(f"{path.name}: {match[1]} is not a number") from None
+        if not np.isfinite(values[match[1].lower()]):
+            raise BenchError(f"{path.name}: {match[1]} is not finite")
     return values
 
 

@@ -126,3 +126,20 @@ def test_a_cell_with_missing_elements_fails():
 def test_a_netlist_without_the_cell_fails():
     with pytest.raises(BenchError):
         dac.idac_block((CASES / "logic_known_stub.sv").read_text())
+
+
+# PRINTED VALUES
+
+def test_printed_values_are_read_by_name():
+    values = dac.read_values(CASES / "dac_print_known.txt")
+    assert values == {"i(vring)": pytest.approx(-4.787793694e-4), "i(vunit)": pytest.approx(9.098679421e-6)}
+
+
+def test_a_note_inside_a_printed_line_fails():
+    with pytest.raises(BenchError, match="unread line"):
+        dac.read_values(CASES / "dac_print_garbled.txt")
+
+
+def test_a_value_that_is_not_finite_fails():
+    with pytest.raises(BenchError, match="not finite"):
+        dac.read_values(CASES / "dac_print_nan.txt")

@@ -217,9 +217,17 @@ specification's two-run form.
   of micrometres and over 100 pF of gate on the reference line. Fix: series stacks, each gate drawing its own
   offset, with about 5 pF on the reference line.
 - **Operating points of the whole cell need gmin stepping.** Direct Newton never converged on the 2,085
-  transistors, even between adjacent codes of a DC sweep, so a point costs about 540 iterations (8 to 11 s at
-  tt) and a 2048-code sweep was out of reach. Fix: the bench reads each element's switch current at code 0 and
+  transistors, even between adjacent codes of a DC sweep, so a point costs 500 to 650 iterations (10 to 20 s)
+  and a 2048-code sweep was out of reach. Fix: the bench reads each element's switch current at code 0 and
   composes the transfer from them. Whole-cell points at full scale and on both sides of the main carry check
-  the composition (0.11 LSB at tt) and every element's state against the decoder's table.
+  the composition and every element's state against the decoder's table. Setting the seeds' offsets with
+  alter in one session instead of one run a seed took longer (319 against 263 CPU-seconds at tt).
+- **vring's current misread the transfer by 0.7 LSB.** The first check compared i(vring) between points and
+  read a composition error of 0.73 LSB at code 1023, while the switches' sum agreed within 0.1 LSB. i(vring)
+  holds Newton's current tolerance, a thousandth of the 0.46 mA, and a tolerance of 1e-5 did not finish a
+  point in 10 minutes. Fix: the check compares the switches' sums.
+- **Reference unit away from the feed's drain voltage.** With slvt stacks nref sat 70 mV below vring at tt,
+  and the span read 52.6 feed units at tt and 57.7 at ss against the 49.9 of the fin ratio. Fix: lvt stacks,
+  which put nref within about 10 mV of vring.
 - **ngspice notes inside printed values.** Notes on stderr landed in the middle of printed lines. Fix: the
   bench prints its values into files.
