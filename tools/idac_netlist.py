@@ -7,9 +7,10 @@ BINARY_BITS = 5  # dac[4:0] weighted, dac[10:5] thermometer
 ROWS = COLUMNS = 8  # 63 unary elements of 32 LSB in an 8 x 8 array less one
 SEGMENTS = 24  # series gates of every sink stack
 SEGMENT_LENGTH = "120n"
-DIODE_FINS = 41  # full scale is 2047/DIODE_FINS feed units (49.9)
+FINS_PER_LSB = 1
+DIODE_LSB = 41  # full scale is 2047/DIODE_LSB feed units (49.9)
 
-SINK = "nmos_lvt"  # puts nref within 20 mV of vring, so the reference unit runs at the feed's drain voltage
+SINK = "nmos_lvt"
 LOGIC_N = "nmos_lvt l=20n nfin=2"
 LOGIC_P = "pmos_lvt l=20n nfin=2"
 
@@ -100,7 +101,7 @@ def unary_element(netlist, row, column):
     element = ROWS * row + column
     sink, middle, dump = f"s{element}", f"m{element}", f"n{element}"
     add = netlist.add
-    netlist.stack(f"u{element}", sink, "nref", 32, "32 LSB, one of 24 gates that set its matching")
+    netlist.stack(f"u{element}", sink, "nref", 32 * FINS_PER_LSB, f"32 LSB, one of {SEGMENTS} gates that set its matching")
 
     own = f"r{row}" if row < ROWS - 1 else None  # R[7] is always low
     above = f"r{row - 1}" if row > 0 else None  # R[-1] is always high
@@ -154,11 +155,11 @@ def build():
     add(f".subckt idac {ports} pref vring vdd vss")
     add("")
     add("* REFERENCE")
-    add("* The full scale is the sink fins over the diode's, 2047/41 = 49.9 feed units. A new span changes")
-    add("* only the diode's fin count (DIODE_FINS in the generator). The stacks are lvt, which puts nref within")
-    add("* about 20 mV of vring, so the reference unit runs at the feed's drain voltage and tracks it.")
+    add(f"* The full scale is the sink fins over the diode's, 2047/{DIODE_LSB} = {2047 / DIODE_LSB:.1f} feed units.")
+    add("* A new span changes only the diode's fin count (DIODE_LSB in the generator). The stacks are lvt, which")
+    add("* puts nref within about 10 mV of vring, so the reference unit runs at the feed's drain voltage.")
     add("Nref nref pref vdd vdd pmos_lvt l=40n nfin=2 $ one feed unit, so the DAC follows the ring's feed")
-    netlist.stack("diode", "nref", "nref", DIODE_FINS, "one unit over 41 fins sets the LSB per fin")
+    netlist.stack("diode", "nref", "nref", DIODE_LSB * FINS_PER_LSB, f"one unit over {DIODE_LSB} LSB of fins sets the LSB")
     netlist.wire("nref")
     add("")
     add("* ROW AND COLUMN THERMOMETERS")
@@ -170,17 +171,19 @@ def build():
     add("* A cleared bit steers its sink into vring, so the current left in vring rises with the code.")
     for bit in range(BINARY_BITS):
         weight = 1 << bit
-        netlist.stack(f"b{bit}", f"sb{bit}", "nref", weight, f"{weight} LSB, one of 24 gates that set its matching")
+        netlist.stack(f"b{bit}", f"sb{bit}", "nref", weight * FINS_PER_LSB, f"{weight} LSB, one of {SEGMENTS} gates that set its matching")
         add(f"Npb{bit} sb{bit} dac{bit} vring vdd pmos_slvt l=20n nfin=1 $ on while dac{bit} is low, at most 4 uA")
         add(f"Ndb{bit} vdd dac{bit} sb{bit} vss nmos_slvt l=20n nfin=1 $ dump while dac{bit} is high, keeps the sink on")
         netlist.wire(f"sb{bit}")
     add("")
     add("* UNARY SINKS")
-    add("* Every sink is a stack of 24 gates of 120 nm with one fin per LSB, in moderate inversion (gm/Id about")
-    add("* 8.5/V at tt). Each gate draws its own offset, 15 mV over the root of its fins, so one LSB varies by")
-    add("* about 2.6 %. The worst transitions are the carries from the binary part into a unary element, which")
-    add("* exchange 31 LSB of binary sinks for a 32-LSB element (sigma 0.21 LSB). Six binary bits would give 0.29,")
-    add("* and a longer single gate gets no credit for its length, so matching comes from the count of gates.")
+    add(f"* Every sink is a stack of {SEGMENTS} gates of {SEGMENT_LENGTH[:-1]} nm with one fin per LSB, in moderate inversion")
+    add("* (gm/Id about 8.5/V at tt). Each gate draws its own offset, 15 mV over the root of its fins, so one")
+    add("* LSB varies by about 2.6 %. The worst transitions are the carries from the binary part into a unary")
+    add("* element, which exchange 31 LSB of binary sinks for a 32-LSB element (sigma 0.21 LSB). Six binary bits")
+    add("* would give 0.29. A longer single gate gets no credit for its length, so matching comes from the count")
+    add("* of gates. Stacks of 12 gates of 480 nm with two fins per LSB read 0.26 LSB over the same seeds, with")
+    add("* four times the gate capacitance on nref (about 5 pF here).")
     for row in range(ROWS):
         for column in range(COLUMNS):
             if ROWS * row + column < ROWS * COLUMNS - 1:
