@@ -16,7 +16,6 @@ def devices(text, length=None):
     return found
 
 
-DEVICES = devices(CELL)
 GATES = [device for device in devices(CELL, "20n") if not device[0].startswith(("Np", "Nd"))]
 SWITCHES = [device for device in devices(CELL, "20n") if device[0].startswith(("Np", "Nd"))]
 
@@ -35,6 +34,7 @@ def logic_levels(code, gates=GATES):
             if levels.get(gate) is not None and on(kind, levels[gate]):
                 links.setdefault(drain, set()).add(source)
                 links.setdefault(source, set()).add(drain)
+        reached = {}
         for start in ("vdd", "vss"):
             seen, todo = {start}, [start]
             while todo:
@@ -42,8 +42,10 @@ def logic_levels(code, gates=GATES):
                     if node not in seen:
                         seen.add(node)
                         todo.append(node)
-            for node in seen - {"vdd", "vss"}:
+            reached[start] = seen - {"vdd", "vss"}
+            for node in reached[start]:
                 levels[node] = levels[start]
+        assert not reached["vdd"] & reached["vss"], f"a gate shorts the rails at code {code}"
         if levels == before:
             break
     return levels
