@@ -54,6 +54,13 @@ def linearity(levels):
                 worst_inl=float(inl[np.argmax(np.abs(inl))]), monotonic=bool(np.all(dnl > -1)))
 
 
+def worst_seed(results):
+    """The seed whose worst DNL is the largest in size, from linearity results by seed."""
+    if not results:
+        raise MeasureError("no seed was run")
+    return max(results, key=lambda seed: abs(results[seed]["worst_dnl"]))
+
+
 def compose(unary, binary):
     """The current left in vring at every code, from the elements' currents, relative to code 0.
 
@@ -293,10 +300,10 @@ def main():
     figure("span_change_pct_per_100mv", (spans[VRING_ENDS[1]] - spans[VRING_ENDS[0]]) / span * 100
            / ((VRING_ENDS[1] - VRING_ENDS[0]) / 0.1))
     if seeds:
-        worst_seed = max(seeds, key=lambda seed: abs(seeds[seed]["worst_dnl"]))
-        figure("dnl_lsb", abs(seeds[worst_seed]["worst_dnl"]))
-        figure("dnl_seed", worst_seed)
-        figure("dnl_code", seeds[worst_seed]["worst"] + 1)
+        worst = worst_seed(seeds)
+        figure("dnl_lsb", abs(seeds[worst]["worst_dnl"]))
+        figure("dnl_seed", worst)
+        figure("dnl_code", seeds[worst]["worst"] + 1)
         figure("inl_lsb", max(abs(one["worst_inl"]) for one in seeds.values()))
         figure("monotonic_seeds", sum(one["monotonic"] for one in seeds.values()))
         for seed, one in seeds.items():

@@ -57,6 +57,20 @@ def test_a_short_garbled_or_falling_transfer_fails(levels):
         dac.linearity(levels)
 
 
+@pytest.mark.parametrize("order", [(1, 2), (2, 1)])
+def test_the_worst_seed_is_the_largest_dnl_in_size_in_either_order(order):
+    rising = dac.linearity([0, 1, 2, 3.6, 4.6, 5.6, 6.6, 7.6, 8.6])
+    falling = dac.linearity([0, 1, 2, 2.3, 3.3, 4.3, 5.3, 6.3, 7.3])
+    assert abs(falling["worst_dnl"]) > abs(rising["worst_dnl"])
+    results = dict(zip(order, (rising, falling)))
+    assert dac.worst_seed(results) == order[1]
+
+
+def test_no_seed_fails():
+    with pytest.raises(MeasureError):
+        dac.worst_seed({})
+
+
 # COMPOSITION
 
 def test_ideal_elements_compose_a_straight_ramp():
