@@ -11,8 +11,8 @@ from common import BenchError, figure, run_ngspice
 from measure import MeasureError
 
 FULL = 2047
-BINARY_BITS = 5
-UNARY = 63
+BINARY_BITS = 6
+UNARY = FULL >> BINARY_BITS
 SEEDS = range(1, 9)
 
 # vring of the ring at band 16 on 1.8 to 2.6 mA of feed, middle of each corner's spread over temperature
@@ -22,7 +22,7 @@ VRING_ENDS = (0.35, 0.55)
 # Codes run whole to check the composed transfer and the decoder: full scale and both ends of the main carry
 CHECK_CODES = (FULL, 1023, 1024)
 
-NODES = "xdac.s0 xdac.s62 xdac.sb4"  # sink tops of a unary corner element and the binary MSB
+NODES = f"xdac.s0 xdac.s{UNARY - 1} xdac.sb{BINARY_BITS - 1}"  # sink tops of a unary corner element and the binary MSB
 
 CAP_FREQUENCY = 100e6
 
@@ -61,6 +61,21 @@ def worst_seed(results):
     return max(results, key=lambda seed: abs(results[seed]["worst_dnl"]))
 
 
+def carry_sigma(results):
+    """RMS DNL over every carry into a unary element and every seed, from linearity results by seed.
+
+    The carries exchange the most current between elements, so they set the DNL's spread."""
+    if not results:
+        raise MeasureError("no seed was run")
+    carries = np.arange(1 << BINARY_BITS, FULL + 1, 1 << BINARY_BITS) - 1
+    values = []
+    for one in results.values():
+        if np.shape(one["dnl"]) != (FULL,):
+            raise MeasureError(f"a seed's DNL has {np.size(one['dnl'])} transitions, not {FULL}")
+        values.append(np.asarray(one["dnl"])[carries])
+    return float(np.sqrt(np.mean(np.square(values))))
+
+
 def compose(unary, binary):
     """The current left in vring at every code, from the elements' currents, relative to code 0.
 
@@ -92,23 +107,75 @@ def idac_block(text):
     return match
 
 
-def vring_switches(block):
-    """Per element, the switches with a terminal on vring and the sign that turns ids into the current drawn."""
-    unary, binary = {}, {}
+def devices(block):
+    """(name, drain, gate, source) of every transistor of a cell, names and nets in lower case."""
+    found = []
     for line in block.split("\n"):
-        fields = line.split("$")[0].split()
-        if len(fields) < 5 or not fields[0].lower().startswith("n") or "vring" not in (fields[1].lower(), fields[3].lower()):
-            continue
-        name = fields[0].lower()
-        sign = 1 if fields[1].lower() == "vring" else -1
-        if match := re.fullmatch(r"np(\d+)[a-z]", name):
-            unary.setdefault(int(match[1]), []).append((name, sign))
-        elif match := re.fullmatch(r"npb(\d+)", name):
-            binary.setdefault(int(match[1]), []).append((name, sign))
+        fields = line.split("$")[0].lower().split()
+        if len(fields) >= 5 and fields[0].startswith("n"):
+            found.append(tuple(fields[:4]))
+    return found
+
+
+def steering(block):
+    """Each element's sink device and the steering switches that carry its current to vring or the dump.
+
+    Unary sinks are nu<element>_0 and binary ones nb<bit>_0, each the top of its stack. Steering switches
+    are named ns..., and a sink reaches vring or vdd through one of them, or through one into a row bus and
+    one out of it."""
+    found = devices(block)
+    switches = [device for device in found if device[0].startswith("ns")]
+    rails = ("vring", "vdd")
+
+    def exits(node):
+        return [(name, drain if source == node else source) for name, drain, _, source in switches
+                if node in (drain, source) and (drain if source == node else source) in rails]
+
+    def hops(node):
+        return [(name, drain if source == node else source) for name, drain, _, source in switches
+                if node in (drain, source) and (drain if source == node else source) not in rails]
+
+    elements = {}
+    for kind, pattern in (("unary", r"nu(\d+)_0"), ("binary", r"nb(\d+)_0")):
+        elements[kind] = {}
+        for name, drain, _, _ in found:
+            if match := re.fullmatch(pattern, name):
+                paths = [(None, name_, rail) for name_, rail in exits(drain)]
+                # A sink wired onto a bus sees the other sinks' switches there, which are no paths of its own.
+                for hop, bus in [] if paths else hops(drain):
+                    if not exits(bus):
+                        raise BenchError(f"bus {bus} of {name} reaches neither vring nor the dump")
+                    paths += [(hop, name_, rail) for name_, rail in exits(bus)]
+                if not paths:
+                    raise BenchError(f"sink {name} has no steering switch")
+                elements[kind][int(match[1])] = dict(sink=name, paths=paths)
+    unary, binary = elements["unary"], elements["binary"]
     if sorted(unary) != list(range(UNARY)) or sorted(binary) != list(range(BINARY_BITS)):
-        raise BenchError(f"the idac cell shows {len(unary)} unary and {len(binary)} binary switches on vring, "
+        raise BenchError(f"the idac cell shows {len(unary)} unary and {len(binary)} binary sinks, "
                          f"not {UNARY} and {BINARY_BITS}")
-    return unary, binary
+    onto_vring = [(name, 1 if drain == "vring" else -1) for name, drain, _, source in switches if "vring" in (drain, source)]
+    return unary, binary, onto_vring
+
+
+def vring_share(element, current):
+    """The share of an element's sink current that its switches carry to vring, from switch currents by name."""
+    def share(names, rail_of):
+        total = sum(abs(current[name]) for name in names)
+        return sum(abs(current[name]) for name in names if rail_of[name] == "vring") / total if total > 0 else 0.0
+
+    direct = [(name, rail) for hop, name, rail in element["paths"] if hop is None]
+    by_hop = {}
+    for hop, name, rail in element["paths"]:
+        if hop is not None:
+            by_hop.setdefault(hop, []).append((name, rail))
+    first = [name for name, _ in direct] + list(by_hop)
+    total = sum(abs(current[name]) for name in first)
+    if total <= 0:
+        return 0.0
+    value = sum(abs(current[name]) for name, rail in direct if rail == "vring")
+    for hop, onward in by_hop.items():
+        value += abs(current[hop]) * share([name for name, _ in onward], dict(onward))
+    return value / total
 
 
 # DECK
@@ -138,7 +205,7 @@ def deck(setup, name, netlist, points, bias, capacitance=()):
               # stepping, and rshunt ties the switch networks' inner nodes while both sides are off.
               ".options klu rshunt=1e10 noopiter",
               ".control"]
-    probes = " ".join(f"@n.xdac.{switch}[ids]" for switch in setup.switch_names)
+    probes = " ".join(f"@n.xdac.{device}[ids]" for device in setup.probed)
     nodes = " ".join(f"v({node})" for node in NODES.split())
     for index, (code, vring) in enumerate(points):
         lines += [f"alter vdac{bit} = {setup.vdd * ((code >> bit) & 1):.4f}" for bit in range(11)]
@@ -183,20 +250,21 @@ def run_points(setup, name, netlist, points, bias, capacitance=()):
                 raise BenchError(f"{name}: operating point {index} printed no {kind} file")
             values.update(read_values(path))
         wanted = ["i(vring)", "i(vunit)", "v(pbias)", "v(xdac.nref)"] + [f"v({node})" for node in NODES.split()] + \
-            [f"@n.xdac.{n}[ids]" for n in setup.switch_names]
+            [f"@n.xdac.{n}[ids]" for n in setup.probed]
         missing = [key for key in wanted if key not in values]
         if missing:
             raise BenchError(f"{name}: operating point {index} lacks {missing[0]}")
         if not all(np.isfinite(values[key]) for key in wanted):
             raise BenchError(f"{name}: operating point {index} holds a value that is not finite")
-        element = lambda group: np.array([sum(sign * values[f"@n.xdac.{n}[ids]"] for n, sign in group[key])
+        current = {name: values[f"@n.xdac.{name}[ids]"] for name in setup.probed}
+        element = lambda group: np.array([current[group[key]["sink"]] * vring_share(group[key], current)
                                           for key in sorted(group)])
         results.append(dict(unit=values["i(vunit)"], pbias=values["v(pbias)"],
                             nref=values["v(xdac.nref)"], unary=element(setup.unary), binary=element(setup.binary),
                             nodes={node: values[f"v({node})"] for node in NODES.split()}))
         # Drawn current as the switches' sum: i(vring) carries Newton's current tolerance, a thousandth of
         # the 0.46 mA at vring, which is about 0.8 LSB.
-        results[-1]["drawn"] = results[-1]["unary"].sum() + results[-1]["binary"].sum()
+        results[-1]["drawn"] = sum(sign * current[name] for name, sign in setup.onto_vring)
     for code in capacitance:
         values = read_values(setup.dir / f"{name}_cap{code}.txt") if (setup.dir / f"{name}_cap{code}.txt").is_file() else {}
         if "imag(i(vring))" not in values:
@@ -242,9 +310,9 @@ def main():
     held = HELD_VRING[setup.corner]
     text = setup.netlist.read_text()
     block = idac_block(text)
-    setup.unary, setup.binary = vring_switches(block[0])
-    setup.switch_names = [name for group in (setup.unary, setup.binary) for key in sorted(group)
-                          for name, _ in group[key]]
+    setup.unary, setup.binary, setup.onto_vring = steering(block[0])
+    setup.probed = sorted({name for group in (setup.unary, setup.binary) for element in group.values()
+                           for name in [element["sink"]] + [switch for path in element["paths"] for switch in path[:2] if switch]})
     bias = bias_point(setup)
 
     # NOMINAL
@@ -304,6 +372,7 @@ def main():
         figure("dnl_lsb", abs(seeds[worst]["worst_dnl"]))
         figure("dnl_seed", worst)
         figure("dnl_code", seeds[worst]["worst"] + 1)
+        figure("dnl_sigma_carry_lsb", carry_sigma(seeds))
         figure("inl_lsb", max(abs(one["worst_inl"]) for one in seeds.values()))
         figure("monotonic_seeds", sum(one["monotonic"] for one in seeds.values()))
         for seed, one in seeds.items():

@@ -12,8 +12,8 @@ from common import BenchError  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
-IDEAL_UNARY = np.full(dac.UNARY, 32.0)
-IDEAL_BINARY = np.array([1.0, 2, 4, 8, 16])
+IDEAL_UNARY = np.full(dac.UNARY, 64.0)
+IDEAL_BINARY = np.array([1.0, 2, 4, 8, 16, 32])
 
 
 # LINEARITY
@@ -71,6 +71,21 @@ def test_no_seed_fails():
         dac.worst_seed({})
 
 
+def test_the_carry_sigma_reads_only_the_carries():
+    dnl = np.zeros(2047)
+    dnl[63], dnl[127], dnl[100] = 0.3, -0.4, 5.0
+    other = np.zeros(2047)
+    other[2047 - 64] = 0.5
+    sigma = dac.carry_sigma({1: dict(dnl=dnl), 2: dict(dnl=other)})
+    assert sigma == pytest.approx(np.sqrt((0.09 + 0.16 + 0.25) / 62))
+
+
+@pytest.mark.parametrize("results", [{}, {1: dict(dnl=np.zeros(2046))}])
+def test_no_seed_or_a_short_dnl_has_no_carry_sigma(results):
+    with pytest.raises(MeasureError):
+        dac.carry_sigma(results)
+
+
 # COMPOSITION
 
 def test_ideal_elements_compose_a_straight_ramp():
@@ -81,21 +96,21 @@ def test_ideal_elements_compose_a_straight_ramp():
 
 def test_a_heavy_first_unary_element_shows_at_the_first_carry():
     unary = IDEAL_UNARY.copy()
-    unary[0] = 33
+    unary[0] = 65
     result = dac.linearity(dac.compose(unary, IDEAL_BINARY))
-    assert result["worst"] == 31
+    assert result["worst"] == 63
     assert result["worst_dnl"] == pytest.approx(2 / (2048 / 2047) - 1)
 
 
 def test_a_light_binary_msb_shows_at_every_carry_into_it():
     binary = IDEAL_BINARY.copy()
-    binary[4] = 15
+    binary[5] = 31
     levels = dac.compose(IDEAL_UNARY, binary)
-    assert levels[16] - levels[15] == pytest.approx(0)
-    assert levels[32] - levels[31] == pytest.approx(2)
+    assert levels[32] - levels[31] == pytest.approx(0)
+    assert levels[64] - levels[63] == pytest.approx(2)
 
 
-@pytest.mark.parametrize("unary, binary", [(np.ones(62), IDEAL_BINARY), (IDEAL_UNARY, np.ones(4)),
+@pytest.mark.parametrize("unary, binary", [(np.ones(30), IDEAL_BINARY), (IDEAL_UNARY, np.ones(5)),
                                            (np.append(IDEAL_UNARY[:-1], np.inf), IDEAL_BINARY)])
 def test_a_wrong_element_list_fails(unary, binary):
     with pytest.raises(MeasureError):
@@ -104,37 +119,56 @@ def test_a_wrong_element_list_fails(unary, binary):
 
 def test_the_decoder_table_at_the_main_carry():
     unary, binary = dac.expected_connected(1024)
-    assert not unary[:32].any() and unary[32:].all()
+    assert not unary[:16].any() and unary[16:].all()
     assert binary.all()
     unary, binary = dac.expected_connected(1023)
-    assert not unary[:31].any() and unary[31:].all()
+    assert not unary[:15].any() and unary[15:].all()
     assert not binary.any()
 
 
 def test_an_element_left_on_against_the_table_fails():
-    reference = dict(unary=np.full(63, 8e-6), binary=np.array([1.0, 2, 4, 8, 16]) * 0.25e-6)
+    reference = dict(unary=np.full(31, 16e-6), binary=np.array([1.0, 2, 4, 8, 16, 32]) * 0.25e-6)
     unary, binary = dac.expected_connected(1024)
     point = dict(unary=reference["unary"] * unary, binary=reference["binary"] * binary)
     dac.check_decoder(point, reference, 1024)
-    point["unary"][5] = 8e-6
+    point["unary"][5] = 16e-6
     with pytest.raises(BenchError, match="unary element 5"):
         dac.check_decoder(point, reference, 1024)
 
 
 # NETLIST
 
-def test_the_cell_shows_every_switch_on_vring():
+def test_the_cell_shows_every_sink_and_its_paths():
     block = dac.idac_block((ROOT / "cells" / "idac.sp").read_text())[0]
-    unary, binary = dac.vring_switches(block)
-    assert len(unary) == 63 and len(binary) == 5
-    assert unary[0] == [("np0r", -1)]
-    assert sorted(name for name, _ in unary[60]) == ["np60a", "np60c"]
+    unary, binary, onto_vring = dac.steering(block)
+    assert len(unary) == 31 and len(binary) == 6
+    assert unary[9]["sink"] == "nu9_0"
+    assert sorted(unary[9]["paths"]) == [("nse9n", "nsy1d", "vdd"), ("nse9n", "nsy1v", "vring"),
+                                         ("nse9p", "nsx1d", "vdd"), ("nse9p", "nsx1v", "vring")]
+    assert sorted(unary[7]["paths"]) == [(None, "nsy0d", "vdd"), (None, "nsy0v", "vring")]
+    assert ("nsb5v", -1) in onto_vring and ("nsy3v", -1) in onto_vring
+
+
+ELEMENT = dict(sink="nu9_0", paths=[("nse9n", "nsy1d", "vdd"), ("nse9n", "nsy1v", "vring"),
+                                    ("nse9p", "nsx1d", "vdd"), ("nse9p", "nsx1v", "vring")])
+
+
+@pytest.mark.parametrize("first, second", [("x", "y"), ("y", "x")])
+def test_the_vring_share_follows_the_element_through_its_bus(first, second):
+    current = {f"nse9{'p' if first == 'x' else 'n'}": -15e-6, f"nse9{'p' if second == 'x' else 'n'}": 1e-6,
+               f"ns{first}1v": -100e-6, f"ns{first}1d": 0.0, f"ns{second}1v": 0.0, f"ns{second}1d": 40e-6}
+    assert dac.vring_share(ELEMENT, current) == pytest.approx(15 / 16)
+
+
+def test_an_element_whose_switches_carry_nothing_has_no_share():
+    current = dict.fromkeys(["nse9n", "nse9p", "nsy1d", "nsy1v", "nsx1d", "nsx1v"], 0.0)
+    assert dac.vring_share(ELEMENT, current) == 0
 
 
 def test_a_cell_with_missing_elements_fails():
     block = dac.idac_block((CASES / "dac_cell_short.sp").read_text())[0]
     with pytest.raises(BenchError, match="1 unary and 1 binary"):
-        dac.vring_switches(block)
+        dac.steering(block)
 
 
 def test_a_netlist_without_the_cell_fails():

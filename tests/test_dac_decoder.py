@@ -16,8 +16,8 @@ def devices(text, length=None):
     return found
 
 
-GATES = [device for device in devices(CELL, "20n") if not device[0].startswith(("Np", "Nd"))]
-SWITCHES = [device for device in devices(CELL, "20n") if device[0].startswith(("Np", "Nd"))]
+GATES = [device for device in devices(CELL, "20n") if not device[0].startswith("Ns")]
+SWITCHES = [device for device in devices(CELL, "20n") if device[0].startswith("Ns")]
 
 
 def on(kind, level):
@@ -52,7 +52,9 @@ def logic_levels(code, gates=GATES):
 
 
 def terminals(levels, start, switches=SWITCHES):
-    """The rails (vring, vdd) that conducting switches join to a sink's top, without passing through a rail."""
+    """The rails (vring, vdd) that conducting switches join to a sink's top, without passing through a rail.
+
+    A sink's top is its switch node, or its row bus where it has no switch."""
     links = {}
     for name, drain, gate, source, kind in switches:
         if levels.get(gate) is not None and on(kind, levels[gate]):
@@ -70,33 +72,34 @@ def terminals(levels, start, switches=SWITCHES):
     return seen & {"vring", "vdd"}
 
 
-@pytest.mark.parametrize("upper", range(64))
+@pytest.mark.parametrize("upper", range(32))
 def test_the_decoder_steers_exactly_the_elements_below_the_upper_code(upper):
-    levels = logic_levels(upper << 5)
-    for element in range(63):
+    levels = logic_levels(upper << 6)
+    for element in range(31):
         expected = {"vdd"} if upper > element else {"vring"}
-        assert terminals(levels, f"s{element}") == expected, f"element {element} at upper code {upper}"
+        top = f"y{element // 8}" if element % 8 == 7 else f"s{element}"
+        assert terminals(levels, top) == expected, f"element {element} at upper code {upper}"
 
 
-@pytest.mark.parametrize("bit", range(5))
+@pytest.mark.parametrize("bit", range(6))
 def test_a_binary_bit_steers_its_own_sink(bit):
     levels = logic_levels(1 << bit)
-    for other in range(5):
+    for other in range(6):
         assert terminals(levels, f"sb{other}") == ({"vdd"} if other == bit else {"vring"})
 
 
 def test_a_column_gate_fed_the_wrong_bit_is_caught():
-    wrong = CELL.replace("Nc3g_p c3b dac7 vdd vdd", "Nc3g_p c3b dac6 vdd vdd").replace(
-        "Nc3g_n c3b dac7 vss vss", "Nc3g_n c3b dac6 vss vss")
+    wrong = CELL.replace("Nc5g_p1 c5b dac7 vdd vdd", "Nc5g_p1 c5b dac6 vdd vdd").replace(
+        "Nc5g_n1 c5g_s0 dac7 vss vss", "Nc5g_n1 c5g_s0 dac6 vss vss")
     assert wrong != CELL
-    assert logic_levels(4 << 5)["c3"] == 1
-    assert logic_levels(4 << 5, devices(wrong, "20n"))["c3"] == 0
+    assert logic_levels(6 << 6)["c5b"] == 0
+    assert logic_levels(6 << 6, [device for device in devices(wrong, "20n") if not device[0].startswith("Ns")])["c5b"] == 1
 
 
-def test_a_switch_on_the_wrong_row_line_is_caught():
-    wrong = CELL.replace("Np9a s9 r0 m9", "Np9a s9 r1 m9")
+def test_a_bus_switch_on_the_wrong_row_line_is_caught():
+    wrong = CELL.replace("Nsx2v x2 dac10 vring", "Nsx2v x2 r0 vring")
     assert wrong != CELL
-    switches = [device for device in devices(wrong, "20n") if device[0].startswith(("Np", "Nd"))]
-    levels = logic_levels(10 << 5)
-    assert terminals(levels, "s9") == {"vdd"}
-    assert terminals(levels, "s9", switches) == {"vring", "vdd"}
+    switches = [device for device in devices(wrong, "20n") if device[0].startswith("Ns")]
+    levels = logic_levels(10 << 6)
+    assert terminals(levels, "s16") == {"vring"}
+    assert terminals(levels, "s16", switches) == set()

@@ -3,14 +3,16 @@
 
 import sys
 
-BINARY_BITS = 5  # dac[4:0] weighted, dac[10:5] thermometer
-ROWS = COLUMNS = 8  # 63 unary elements of 32 LSB in an 8 x 8 array less one
-SEGMENTS = 24  # series gates of every sink stack
-SEGMENT_LENGTH = "120n"
-FINS_PER_LSB = 1
-DIODE_LSB = 41  # full scale is 2047/DIODE_LSB feed units (49.9)
+BINARY_BITS = 6  # dac[5:0] weighted, dac[10:6] thermometer
+ROWS, COLUMNS = 4, 8  # 31 unary elements of 64 LSB in a 4 x 8 array less one
+UNARY_LSB = 1 << BINARY_BITS
+SEGMENTS = 4  # series gates of every sink stack
+SEGMENT_LENGTH = "13.3u"
+FINS_PER_LSB = 16  # in each gate
+DIODE_LSB = 31  # fins of the diode per gate over FINS_PER_LSB, trimmed to the span at tt
 
 SINK = "nmos_lvt"
+STACK_REASON = "{} LSB, fins per LSB set the matching and the length the inversion"
 LOGIC_N = "nmos_lvt l=20n nfin=2"
 LOGIC_P = "pmos_lvt l=20n nfin=2"
 
@@ -19,6 +21,7 @@ class Netlist:
     def __init__(self):
         self.lines = []
         self.wires = []
+        self.lines_of = {}
 
     def add(self, text):
         self.lines.append(text)
@@ -26,11 +29,13 @@ class Netlist:
     def wire(self, *nets):
         self.wires += [net for net in nets if net not in self.wires]
 
-    def stack(self, name, drain, gate, fins, reason):
+    def stack(self, name, drain, gate, weight, reason):
         node = drain
         for segment in range(SEGMENTS):
             source = "vss" if segment == SEGMENTS - 1 else f"{name}_{segment + 1}"
-            self.add(f"N{name}_{segment} {node} {gate} {source} vss {SINK} l={SEGMENT_LENGTH} nfin={fins} $ {reason}")
+            # The weight goes in nfin, since m= on these long gates stopped the operating point at full scale.
+            self.add(f"N{name}_{segment} {node} {gate} {source} vss {SINK} l={SEGMENT_LENGTH} "
+                     f"nfin={FINS_PER_LSB * weight} $ {reason}")
             node = source
 
     # STATIC CMOS GATES
@@ -75,76 +80,68 @@ class Netlist:
         self.add(f"N{name}_nb {name}_t {second} vss vss {LOGIC_N} $ parallel pair of the pull-down")
         self.add(f"N{name}_nc {out} {third} {name}_t vss {LOGIC_N} $ series with the pair")
 
-    def thermometer(self, prefix, bits):
-        """Lines prefix0..prefix6, line j high while the 3-bit value on bits exceeds j."""
-        low, middle, high = bits
-        inverted = {
-            0: lambda out: self.nor(f"{prefix}0g", [high, middle, low], out),
-            1: lambda out: self.nor(f"{prefix}1g", [high, middle], out),
-            2: lambda out: self.aoi21(f"{prefix}2g", middle, low, high, out),
-            3: lambda out: self.inverter(f"{prefix}3g", high, out, fins=1),
-            4: lambda out: self.oai21(f"{prefix}4g", middle, low, high, out),
-            5: lambda out: self.nand(f"{prefix}5g", [high, middle], out),
-            6: lambda out: self.nand(f"{prefix}6g", [high, middle, low], out),
-        }
-        for line in range(7):
-            inverted[line](f"{prefix}{line}b")
-            self.inverter(f"{prefix}{line}d", f"{prefix}{line}b", f"{prefix}{line}")
-            self.wire(f"{prefix}{line}b", f"{prefix}{line}")
+    def thermometer(self, prefix, bits, buffered):
+        """Lines prefix0.., line j high while the value on bits (least significant first) exceeds j.
+
+        Unbuffered lines are the gates' inverted outputs. The middle line is the top bit itself in either case."""
+        if len(bits) == 2:
+            low, high = bits
+            inverted = {
+                0: lambda out: self.nor(f"{prefix}0g", [high, low], out),
+                2: lambda out: self.nand(f"{prefix}2g", [high, low], out),
+            }
+        else:
+            low, middle, high = bits
+            inverted = {
+                0: lambda out: self.nor(f"{prefix}0g", [high, middle, low], out),
+                1: lambda out: self.nor(f"{prefix}1g", [high, middle], out),
+                2: lambda out: self.aoi21(f"{prefix}2g", middle, low, high, out),
+                4: lambda out: self.oai21(f"{prefix}4g", middle, low, high, out),
+                5: lambda out: self.nand(f"{prefix}5g", [high, middle], out),
+                6: lambda out: self.nand(f"{prefix}6g", [high, middle, low], out),
+            }
+        count = (1 << len(bits)) - 1
+        if buffered:
+            self.lines_of[prefix] = [high if line == count // 2 else f"{prefix}{line}" for line in range(count)]
+        else:
+            self.lines_of[prefix] = [high if line == count // 2 else f"{prefix}{line}b" for line in range(count)]
+        for line, gate in inverted.items():
+            gate(f"{prefix}{line}b")
+            self.wire(f"{prefix}{line}b")
+            if buffered:
+                self.inverter(f"{prefix}{line}d", f"{prefix}{line}b", f"{prefix}{line}")
+                self.wire(f"{prefix}{line}")
 
 
 def unary_element(netlist, row, column):
-    """One 32-LSB sink steered to vring or to the dump by t = R[row] + R[row-1] * C[column].
-
-    The PMOS path to vring conducts exactly when t is low and the NMOS path to vdd when t is high, so the
-    switches form the element's decoding gate and no inverter sits in the array."""
-    element = ROWS * row + column
-    sink, middle, dump = f"s{element}", f"m{element}", f"n{element}"
+    """One 64-LSB sink, steered onto its row's bus x while C[column] is high and onto bus y otherwise."""
+    element = COLUMNS * row + column
     add = netlist.add
-    netlist.stack(f"u{element}", sink, "nref", 32 * FINS_PER_LSB, f"32 LSB, one of {SEGMENTS} gates that set its matching")
-
-    own = f"r{row}" if row < ROWS - 1 else None  # R[7] is always low
-    above = f"r{row - 1}" if row > 0 else None  # R[-1] is always high
-    column_line = f"c{column}" if column < COLUMNS - 1 else None  # C[7] is always low
-    pmos = "pmos_slvt l=20n nfin=4"
-    nmos = "nmos_slvt l=20n nfin=2"
-    series = "nmos_slvt l=20n nfin=4"
-    why_series = "$ in series, wider to hold the dump's level"
-    why_p = "$ 8 uA at about 20 mV, slvt for gate drive at vring"
-    why_n = "$ dump holds the sink within 70 mV of its level on vring"
-
-    # PATH TO VRING
-    if column_line is None:
-        add(f"Np{element}r {sink} {own} vring vdd {pmos} {why_p}")
-    elif own is None:
-        add(f"Np{element}a {sink} {above} vring vdd {pmos} {why_p}")
-        add(f"Np{element}c {sink} {column_line} vring vdd {pmos} {why_p}")
-    elif above is None:
-        add(f"Np{element}r {middle} {own} vring vdd {pmos} {why_p}")
-        add(f"Np{element}c {sink} {column_line} {middle} vdd {pmos} {why_p}")
-        netlist.wire(middle)
-    else:
-        add(f"Np{element}r {middle} {own} vring vdd {pmos} {why_p}")
-        add(f"Np{element}a {sink} {above} {middle} vdd {pmos} {why_p}")
-        add(f"Np{element}c {sink} {column_line} {middle} vdd {pmos} {why_p}")
-        netlist.wire(middle)
-
-    # DUMP TO VDD
-    if column_line is None:
-        add(f"Nd{element}r vdd {own} {sink} vss {nmos} {why_n}")
-    elif own is None:
-        add(f"Nd{element}a vdd {above} {dump} vss {series} {why_series}")
-        add(f"Nd{element}c {dump} {column_line} {sink} vss {series} {why_series}")
-        netlist.wire(dump)
-    elif above is None:
-        add(f"Nd{element}r vdd {own} {sink} vss {nmos} {why_n}")
-        add(f"Nd{element}c vdd {column_line} {sink} vss {nmos} {why_n}")
-    else:
-        add(f"Nd{element}r vdd {own} {sink} vss {nmos} {why_n}")
-        add(f"Nd{element}a vdd {above} {dump} vss {series} {why_series}")
-        add(f"Nd{element}c {dump} {column_line} {sink} vss {series} {why_series}")
-        netlist.wire(dump)
+    if column == COLUMNS - 1:
+        # C[7] is always low, so the sink sits on bus y without a switch.
+        netlist.stack(f"u{element}", f"y{row}", "nref", UNARY_LSB, STACK_REASON.format(UNARY_LSB))
+        return
+    sink = f"s{element}"
+    netlist.stack(f"u{element}", sink, "nref", UNARY_LSB, STACK_REASON.format(UNARY_LSB))
+    line = netlist.lines_of["c"][column]
+    high_bus, low_bus = (f"x{row}", f"y{row}") if line.startswith("dac") else (f"y{row}", f"x{row}")
+    add(f"Nse{element}n {high_bus} {line} {sink} vss nmos_slvt l=20n nfin=8 $ 16 uA, keeps the sink above 0.3 V "
+        "with vring at 0.55 V")
+    add(f"Nse{element}p {sink} {line} {low_bus} vdd pmos_slvt l=20n nfin=8 $ 16 uA at about 20 mV")
     netlist.wire(sink)
+
+
+def row_buses(netlist, row):
+    """Bus x goes to the dump while R[row-1] is high, bus y while R[row] is high, and each to vring otherwise."""
+    add = netlist.add
+    rows = netlist.lines_of["r"]
+    for bus, line in ((f"x{row}", rows[row - 1] if row > 0 else "vdd"), (f"y{row}", rows[row] if row < ROWS - 1 else "vss")):
+        # Tied gates keep the same drop on the buses that never change.
+        if line != "vss":
+            add(f"Ns{bus}d vdd {line} {bus} vss nmos_slvt l=20n nfin=32 $ dump, holds up to 8 sinks near their level on vring")
+        if line != "vdd":
+            add(f"Ns{bus}v {bus} {line} vring vdd pmos_slvt l=20n nfin=64 $ 128 uA at about 20 mV, slvt for gate drive at vring")
+        netlist.wire(bus)
 
 
 def build():
@@ -155,38 +152,44 @@ def build():
     add(f".subckt idac {ports} pref vring vdd vss")
     add("")
     add("* REFERENCE")
-    add(f"* The full scale is the sink fins over the diode's, 2047/{DIODE_LSB} = {2047 / DIODE_LSB:.1f} feed units.")
-    add("* A new span changes only the diode's fin count (DIODE_LSB in the generator). The stacks are lvt, which")
-    add("* puts nref within about 10 mV of vring, so the reference unit runs at the feed's drain voltage.")
+    add(f"* The LSB is the diode's current over {DIODE_LSB} LSB of fins. Gate leakage of the long sinks takes about")
+    add("* a quarter of the feed unit from nref before the diode sees it, so DIODE_LSB is trimmed to the span that")
+    add("* the DAC bench reads at tt rather than set by the fin ratio.")
     add("Nref nref pref vdd vdd pmos_lvt l=40n nfin=2 $ one feed unit, so the DAC follows the ring's feed")
-    netlist.stack("diode", "nref", "nref", DIODE_LSB * FINS_PER_LSB, f"one unit over {DIODE_LSB} LSB of fins sets the LSB")
+    netlist.stack("diode", "nref", "nref", DIODE_LSB, f"one unit over {DIODE_LSB} LSB of fins sets the LSB, sized as the sinks")
     netlist.wire("nref")
     add("")
     add("* ROW AND COLUMN THERMOMETERS")
-    add("* Rows r0..r6 decode dac[10:8] and columns c0..c6 decode dac[7:5]. Line j is high while its bits exceed j.")
-    netlist.thermometer("r", ("dac8", "dac9", "dac10"))
-    netlist.thermometer("c", ("dac5", "dac6", "dac7"))
+    add("* Rows r0..r2 decode dac[10:9] and columns c0..c6 decode dac[8:6]. Line j is high while its bits exceed j.")
+    netlist.thermometer("r", ("dac9", "dac10"), buffered=True)
+    netlist.thermometer("c", ("dac6", "dac7", "dac8"), buffered=False)
     add("")
     add("* BINARY SINKS")
     add("* A cleared bit steers its sink into vring, so the current left in vring rises with the code.")
     for bit in range(BINARY_BITS):
         weight = 1 << bit
-        netlist.stack(f"b{bit}", f"sb{bit}", "nref", weight * FINS_PER_LSB, f"{weight} LSB, one of {SEGMENTS} gates that set its matching")
-        add(f"Npb{bit} sb{bit} dac{bit} vring vdd pmos_slvt l=20n nfin=1 $ on while dac{bit} is low, at most 4 uA")
-        add(f"Ndb{bit} vdd dac{bit} sb{bit} vss nmos_slvt l=20n nfin=1 $ dump while dac{bit} is high, keeps the sink on")
+        netlist.stack(f"b{bit}", f"sb{bit}", "nref", weight, STACK_REASON.format(weight))
+        add(f"Nsb{bit}v sb{bit} dac{bit} vring vdd pmos_slvt l=20n nfin={max(1, weight // 8)} "
+            f"$ on while dac{bit} is low, {weight / 4:g} uA at most 20 mV")
+        add(f"Nsb{bit}d vdd dac{bit} sb{bit} vss nmos_slvt l=20n nfin={max(1, weight // 16)} "
+            f"$ dump while dac{bit} is high, keeps the sink on")
         netlist.wire(f"sb{bit}")
     add("")
-    add("* UNARY SINKS")
-    add(f"* Every sink is a stack of {SEGMENTS} gates of {SEGMENT_LENGTH[:-1]} nm with one fin per LSB, in moderate inversion")
-    add("* (gm/Id about 8.5/V at tt). Each gate draws its own offset, 15 mV over the root of its fins, so one")
-    add("* LSB varies by about 2.6 %. The worst transitions are the carries from the binary part into a unary")
-    add("* element, which exchange 31 LSB of binary sinks for a 32-LSB element (sigma 0.21 LSB). Six binary bits")
-    add("* would give 0.29. A longer single gate gets no credit for its length, so matching comes from the count")
-    add("* of gates. Stacks of 12 gates of 480 nm with two fins per LSB read 0.26 LSB over the same seeds, with")
-    add("* four times the gate capacitance on nref (about 5 pF here).")
+    add("* UNARY SINKS AND ROW BUSES")
+    add("* A sink steers onto its row's bus x while its column line is high and onto bus y otherwise, and the row")
+    add("* lines send each bus to vring or to the dump. An element costs two switches and the column lines need")
+    add("* no buffers, which keeps the cell at 279 transistors for the PLL decks.")
+    add("*")
+    add("* Matching follows a stack's total fins, since every gate draws its own offset, while the inversion")
+    add(f"* level follows the current per fin times the stack's length. {SEGMENTS} gates of {SEGMENT_LENGTH[:-1]} um with "
+        f"{FINS_PER_LSB} fins per LSB")
+    add("* match 64 one-fin gates per LSB at about the inversion of a 24-gate stack of 120 nm. The worst transitions")
+    add("* are the carries, which exchange 63 LSB of binary sinks for a 64-LSB element. Fewer gates would cut")
+    add("* the transistor count again at the square of the fins per gate in gate area and leakage.")
     for row in range(ROWS):
+        row_buses(netlist, row)
         for column in range(COLUMNS):
-            if ROWS * row + column < ROWS * COLUMNS - 1:
+            if COLUMNS * row + column < ROWS * COLUMNS - 1:
                 unary_element(netlist, row, column)
     add("")
     add("* WIRE LOADS")
