@@ -121,8 +121,8 @@ def steering(block):
     """Each element's sink device and the steering switches that carry its current to vring or the dump.
 
     Unary sinks are nu<element>_0 and binary ones nb<bit>_0, each the top of its stack. Steering switches
-    are named ns..., and a sink reaches vring or vdd through one of them, or through one into a row bus and
-    one out of it."""
+    are named ns..., and a sink reaches vring or vdd through one of them, or through one into an inner node
+    of its network and one out of it."""
     found = devices(block)
     switches = [device for device in found if device[0].startswith("ns")]
     rails = ("vring", "vdd")
@@ -141,10 +141,9 @@ def steering(block):
         for name, drain, _, _ in found:
             if match := re.fullmatch(pattern, name):
                 paths = [(None, name_, rail) for name_, rail in exits(drain)]
-                # A sink wired onto a bus sees the other sinks' switches there, which are no paths of its own.
-                for hop, bus in [] if paths else hops(drain):
+                for hop, bus in hops(drain):
                     if not exits(bus):
-                        raise BenchError(f"bus {bus} of {name} reaches neither vring nor the dump")
+                        raise BenchError(f"node {bus} of {name} reaches neither vring nor the dump")
                     paths += [(hop, name_, rail) for name_, rail in exits(bus)]
                 if not paths:
                     raise BenchError(f"sink {name} has no steering switch")

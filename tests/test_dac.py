@@ -143,25 +143,25 @@ def test_the_cell_shows_every_sink_and_its_paths():
     unary, binary, onto_vring = dac.steering(block)
     assert len(unary) == 31 and len(binary) == 6
     assert unary[9]["sink"] == "nu9_0"
-    assert sorted(unary[9]["paths"]) == [("nse9n", "nsy1d", "vdd"), ("nse9n", "nsy1v", "vring"),
-                                         ("nse9p", "nsx1d", "vdd"), ("nse9p", "nsx1v", "vring")]
-    assert sorted(unary[7]["paths"]) == [(None, "nsy0d", "vdd"), (None, "nsy0v", "vring")]
-    assert ("nsb5v", -1) in onto_vring and ("nsy3v", -1) in onto_vring
+    assert set(unary[9]["paths"]) == {(None, "nsd9r", "vdd"), ("nsd9c", "nsd9a", "vdd"),
+                                      ("nsp9a", "nsp9r", "vring"), ("nsp9c", "nsp9r", "vring")}
+    assert set(unary[7]["paths"]) == {(None, "nsd7r", "vdd"), (None, "nsp7r", "vring")}
+    assert ("nsb5v", -1) in onto_vring and ("nsp30a", -1) in onto_vring
 
 
-ELEMENT = dict(sink="nu9_0", paths=[("nse9n", "nsy1d", "vdd"), ("nse9n", "nsy1v", "vring"),
-                                    ("nse9p", "nsx1d", "vdd"), ("nse9p", "nsx1v", "vring")])
+ELEMENT = dict(sink="nu9_0", paths=[(None, "nsd9r", "vdd"), ("nsd9c", "nsd9a", "vdd"),
+                                    ("nsp9a", "nsp9r", "vring"), ("nsp9c", "nsp9r", "vring")])
 
 
-@pytest.mark.parametrize("first, second", [("x", "y"), ("y", "x")])
-def test_the_vring_share_follows_the_element_through_its_bus(first, second):
-    current = {f"nse9{'p' if first == 'x' else 'n'}": -15e-6, f"nse9{'p' if second == 'x' else 'n'}": 1e-6,
-               f"ns{first}1v": -100e-6, f"ns{first}1d": 0.0, f"ns{second}1v": 0.0, f"ns{second}1d": 40e-6}
-    assert dac.vring_share(ELEMENT, current) == pytest.approx(15 / 16)
+@pytest.mark.parametrize("order", [0, 1])
+def test_the_vring_share_follows_the_element_through_its_network(order):
+    first, second = ("nsp9a", "nsp9c")[order], ("nsp9a", "nsp9c")[1 - order]
+    current = {first: -12e-6, second: -2e-6, "nsp9r": -14e-6, "nsd9r": 1.5e-6, "nsd9c": 0.5e-6, "nsd9a": 0.5e-6}
+    assert dac.vring_share(ELEMENT, current) == pytest.approx(14 / 16)
 
 
 def test_an_element_whose_switches_carry_nothing_has_no_share():
-    current = dict.fromkeys(["nse9n", "nse9p", "nsy1d", "nsy1v", "nsx1d", "nsx1v"], 0.0)
+    current = dict.fromkeys(["nsp9a", "nsp9c", "nsp9r", "nsd9r", "nsd9c", "nsd9a"], 0.0)
     assert dac.vring_share(ELEMENT, current) == 0
 
 

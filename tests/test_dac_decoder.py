@@ -52,9 +52,7 @@ def logic_levels(code, gates=GATES):
 
 
 def terminals(levels, start, switches=SWITCHES):
-    """The rails (vring, vdd) that conducting switches join to a sink's top, without passing through a rail.
-
-    A sink's top is its switch node, or its row bus where it has no switch."""
+    """The rails (vring, vdd) that conducting switches join to a sink's top, without passing through a rail."""
     links = {}
     for name, drain, gate, source, kind in switches:
         if levels.get(gate) is not None and on(kind, levels[gate]):
@@ -77,8 +75,7 @@ def test_the_decoder_steers_exactly_the_elements_below_the_upper_code(upper):
     levels = logic_levels(upper << 6)
     for element in range(31):
         expected = {"vdd"} if upper > element else {"vring"}
-        top = f"y{element // 8}" if element % 8 == 7 else f"s{element}"
-        assert terminals(levels, top) == expected, f"element {element} at upper code {upper}"
+        assert terminals(levels, f"s{element}") == expected, f"element {element} at upper code {upper}"
 
 
 @pytest.mark.parametrize("bit", range(6))
@@ -96,10 +93,10 @@ def test_a_column_gate_fed_the_wrong_bit_is_caught():
     assert logic_levels(6 << 6, [device for device in devices(wrong, "20n") if not device[0].startswith("Ns")])["c5b"] == 1
 
 
-def test_a_bus_switch_on_the_wrong_row_line_is_caught():
-    wrong = CELL.replace("Nsx2v x2 dac10 vring", "Nsx2v x2 r0 vring")
+def test_a_switch_on_the_wrong_row_line_is_caught():
+    wrong = CELL.replace("Nsp9a s9 r0 m9", "Nsp9a s9 dac10 m9")
     assert wrong != CELL
     switches = [device for device in devices(wrong, "20n") if device[0].startswith("Ns")]
     levels = logic_levels(10 << 6)
-    assert terminals(levels, "s16") == {"vring"}
-    assert terminals(levels, "s16", switches) == set()
+    assert terminals(levels, "s9") == {"vdd"}
+    assert terminals(levels, "s9", switches) == {"vring", "vdd"}

@@ -9,7 +9,7 @@ UNARY_LSB = 1 << BINARY_BITS
 SEGMENTS = 4  # series gates of every sink stack
 SEGMENT_LENGTH = "13.3u"
 FINS_PER_LSB = 16  # in each gate
-DIODE_LSB = 31  # fins of the diode per gate over FINS_PER_LSB, trimmed to the span at tt
+DIODE_LSB = 27  # fins of the diode per gate over FINS_PER_LSB, trimmed to the span at tt
 
 SINK = "nmos_lvt"
 STACK_REASON = "{} LSB, fins per LSB set the matching and the length the inversion"
@@ -80,10 +80,10 @@ class Netlist:
         self.add(f"N{name}_nb {name}_t {second} vss vss {LOGIC_N} $ parallel pair of the pull-down")
         self.add(f"N{name}_nc {out} {third} {name}_t vss {LOGIC_N} $ series with the pair")
 
-    def thermometer(self, prefix, bits, buffered):
+    def thermometer(self, prefix, bits):
         """Lines prefix0.., line j high while the value on bits (least significant first) exceeds j.
 
-        Unbuffered lines are the gates' inverted outputs. The middle line is the top bit itself in either case."""
+        The middle line is the top bit itself, so it has no gate."""
         if len(bits) == 2:
             low, high = bits
             inverted = {
@@ -101,47 +101,66 @@ class Netlist:
                 6: lambda out: self.nand(f"{prefix}6g", [high, middle, low], out),
             }
         count = (1 << len(bits)) - 1
-        if buffered:
-            self.lines_of[prefix] = [high if line == count // 2 else f"{prefix}{line}" for line in range(count)]
-        else:
-            self.lines_of[prefix] = [high if line == count // 2 else f"{prefix}{line}b" for line in range(count)]
+        self.lines_of[prefix] = [high if line == count // 2 else f"{prefix}{line}" for line in range(count)]
         for line, gate in inverted.items():
             gate(f"{prefix}{line}b")
-            self.wire(f"{prefix}{line}b")
-            if buffered:
-                self.inverter(f"{prefix}{line}d", f"{prefix}{line}b", f"{prefix}{line}")
-                self.wire(f"{prefix}{line}")
+            self.inverter(f"{prefix}{line}d", f"{prefix}{line}b", f"{prefix}{line}")
+            self.wire(f"{prefix}{line}b", f"{prefix}{line}")
 
 
 def unary_element(netlist, row, column):
-    """One 64-LSB sink, steered onto its row's bus x while C[column] is high and onto bus y otherwise."""
+    """One 64-LSB sink steered to vring or to the dump by t = R[row] + R[row-1] * C[column].
+
+    The PMOS path to vring conducts exactly when t is low and the NMOS path to vdd when t is high, so the
+    switches form the element's decoding gate and no inverter sits in the array."""
     element = COLUMNS * row + column
+    sink, middle, dump = f"s{element}", f"m{element}", f"n{element}"
     add = netlist.add
-    if column == COLUMNS - 1:
-        # C[7] is always low, so the sink sits on bus y without a switch.
-        netlist.stack(f"u{element}", f"y{row}", "nref", UNARY_LSB, STACK_REASON.format(UNARY_LSB))
-        return
-    sink = f"s{element}"
     netlist.stack(f"u{element}", sink, "nref", UNARY_LSB, STACK_REASON.format(UNARY_LSB))
-    line = netlist.lines_of["c"][column]
-    high_bus, low_bus = (f"x{row}", f"y{row}") if line.startswith("dac") else (f"y{row}", f"x{row}")
-    add(f"Nse{element}n {high_bus} {line} {sink} vss nmos_slvt l=20n nfin=8 $ 16 uA, keeps the sink above 0.3 V "
-        "with vring at 0.55 V")
-    add(f"Nse{element}p {sink} {line} {low_bus} vdd pmos_slvt l=20n nfin=8 $ 16 uA at about 20 mV")
+
+    rows, columns = netlist.lines_of["r"], netlist.lines_of["c"]
+    own = rows[row] if row < ROWS - 1 else None  # R[3] is always low
+    above = rows[row - 1] if row > 0 else None  # R[-1] is always high
+    column_line = columns[column] if column < COLUMNS - 1 else None  # C[7] is always low
+    pmos = "pmos_slvt l=20n nfin=8"
+    nmos = "nmos_slvt l=20n nfin=4"
+    series = "nmos_slvt l=20n nfin=8"
+    why_series = "$ in series, wider to hold the dump's level"
+    why_p = "$ 14 uA at about 20 mV, slvt for gate drive at vring"
+    why_n = "$ dump holds the sink near its level on vring"
+
+    # PATH TO VRING
+    if column_line is None:
+        add(f"Nsp{element}r {sink} {own} vring vdd {pmos} {why_p}")
+    elif own is None:
+        add(f"Nsp{element}a {sink} {above} vring vdd {pmos} {why_p}")
+        add(f"Nsp{element}c {sink} {column_line} vring vdd {pmos} {why_p}")
+    elif above is None:
+        add(f"Nsp{element}r {middle} {own} vring vdd {pmos} {why_p}")
+        add(f"Nsp{element}c {sink} {column_line} {middle} vdd {pmos} {why_p}")
+        netlist.wire(middle)
+    else:
+        add(f"Nsp{element}r {middle} {own} vring vdd {pmos} {why_p}")
+        add(f"Nsp{element}a {sink} {above} {middle} vdd {pmos} {why_p}")
+        add(f"Nsp{element}c {sink} {column_line} {middle} vdd {pmos} {why_p}")
+        netlist.wire(middle)
+
+    # DUMP TO VDD
+    if column_line is None:
+        add(f"Nsd{element}r vdd {own} {sink} vss {nmos} {why_n}")
+    elif own is None:
+        add(f"Nsd{element}a vdd {above} {dump} vss {series} {why_series}")
+        add(f"Nsd{element}c {dump} {column_line} {sink} vss {series} {why_series}")
+        netlist.wire(dump)
+    elif above is None:
+        add(f"Nsd{element}r vdd {own} {sink} vss {nmos} {why_n}")
+        add(f"Nsd{element}c vdd {column_line} {sink} vss {nmos} {why_n}")
+    else:
+        add(f"Nsd{element}r vdd {own} {sink} vss {nmos} {why_n}")
+        add(f"Nsd{element}a vdd {above} {dump} vss {series} {why_series}")
+        add(f"Nsd{element}c {dump} {column_line} {sink} vss {series} {why_series}")
+        netlist.wire(dump)
     netlist.wire(sink)
-
-
-def row_buses(netlist, row):
-    """Bus x goes to the dump while R[row-1] is high, bus y while R[row] is high, and each to vring otherwise."""
-    add = netlist.add
-    rows = netlist.lines_of["r"]
-    for bus, line in ((f"x{row}", rows[row - 1] if row > 0 else "vdd"), (f"y{row}", rows[row] if row < ROWS - 1 else "vss")):
-        # Tied gates keep the same drop on the buses that never change.
-        if line != "vss":
-            add(f"Ns{bus}d vdd {line} {bus} vss nmos_slvt l=20n nfin=32 $ dump, holds up to 8 sinks near their level on vring")
-        if line != "vdd":
-            add(f"Ns{bus}v {bus} {line} vring vdd pmos_slvt l=20n nfin=64 $ 128 uA at about 20 mV, slvt for gate drive at vring")
-        netlist.wire(bus)
 
 
 def build():
@@ -153,7 +172,7 @@ def build():
     add("")
     add("* REFERENCE")
     add(f"* The LSB is the diode's current over {DIODE_LSB} LSB of fins. Gate leakage of the long sinks takes about")
-    add("* a quarter of the feed unit from nref before the diode sees it, so DIODE_LSB is trimmed to the span that")
+    add("* a third of the feed unit from nref before the diode sees it, so DIODE_LSB is trimmed to the span that")
     add("* the DAC bench reads at tt rather than set by the fin ratio.")
     add("Nref nref pref vdd vdd pmos_lvt l=40n nfin=2 $ one feed unit, so the DAC follows the ring's feed")
     netlist.stack("diode", "nref", "nref", DIODE_LSB, f"one unit over {DIODE_LSB} LSB of fins sets the LSB, sized as the sinks")
@@ -161,8 +180,8 @@ def build():
     add("")
     add("* ROW AND COLUMN THERMOMETERS")
     add("* Rows r0..r2 decode dac[10:9] and columns c0..c6 decode dac[8:6]. Line j is high while its bits exceed j.")
-    netlist.thermometer("r", ("dac9", "dac10"), buffered=True)
-    netlist.thermometer("c", ("dac6", "dac7", "dac8"), buffered=False)
+    netlist.thermometer("r", ("dac9", "dac10"))
+    netlist.thermometer("c", ("dac6", "dac7", "dac8"))
     add("")
     add("* BINARY SINKS")
     add("* A cleared bit steers its sink into vring, so the current left in vring rises with the code.")
@@ -175,11 +194,7 @@ def build():
             f"$ dump while dac{bit} is high, keeps the sink on")
         netlist.wire(f"sb{bit}")
     add("")
-    add("* UNARY SINKS AND ROW BUSES")
-    add("* A sink steers onto its row's bus x while its column line is high and onto bus y otherwise, and the row")
-    add("* lines send each bus to vring or to the dump. An element costs two switches and the column lines need")
-    add("* no buffers, which keeps the cell at 279 transistors for the PLL decks.")
-    add("*")
+    add("* UNARY SINKS")
     add("* Matching follows a stack's total fins, since every gate draws its own offset, while the inversion")
     add(f"* level follows the current per fin times the stack's length. {SEGMENTS} gates of {SEGMENT_LENGTH[:-1]} um with "
         f"{FINS_PER_LSB} fins per LSB")
@@ -187,7 +202,6 @@ def build():
     add("* are the carries, which exchange 63 LSB of binary sinks for a 64-LSB element. Fewer gates would cut")
     add("* the transistor count again at the square of the fins per gate in gate area and leakage.")
     for row in range(ROWS):
-        row_buses(netlist, row)
         for column in range(COLUMNS):
             if COLUMNS * row + column < ROWS * COLUMNS - 1:
                 unary_element(netlist, row, column)

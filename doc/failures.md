@@ -209,25 +209,42 @@ specification's two-run form.
 
 - **Not monotonic at its carries.** The binary DAC of one-fin weak-inversion sinks (gm/Id 24 to 42 /V) stepped
   0.5 LSB at tt across midscale, and with 15 mV over the root of the fin count its DNL sigma there was about
-  20 LSB. Fix: six unary bits over five binary ones, with every sink a stack of 24 gates of 120 nm and one fin
-  per LSB in moderate inversion. The carries into a unary element now show a DNL sigma of 0.21 LSB over the
-  eight fixed seeds at tt.
-- **A long single gate was no answer.** Mismatch is drawn per device from its fin count alone, so one long
-  gate gets no credit for its length. Reaching 0.25 LSB that way took 10 to 20 fins per LSB at lengths of tens
-  of micrometres and over 100 pF of gate on the reference line. Fix: series stacks, each gate drawing its own
-  offset, with about 5 pF on the reference line.
-- **Operating points of the whole cell need gmin stepping.** Direct Newton never converged on the 2,085
-  transistors, even between adjacent codes of a DC sweep, so a point costs 500 to 650 iterations (10 to 20 s)
-  and a 2048-code sweep was out of reach. Fix: the bench reads each element's switch current at code 0 and
-  composes the transfer from them. Whole-cell points at full scale and on both sides of the main carry check
-  the composition and every element's state against the decoder's table. Setting the seeds' offsets with
-  alter in one session instead of one run a seed took longer (319 against 263 CPU-seconds at tt).
+  20 LSB. Fix: unary upper bits over binary lower ones, with every sink a stack in moderate inversion.
+- **The 24-gate stacks made every PLL deck 7.4 times slower.** The first segmented DAC (63 unary elements of
+  32 LSB, every sink 24 gates of 120 nm with one fin per LSB) had 2,085 transistors, and the free run of the
+  PLL took 658 CPU-seconds against 88.8 with the former 35-transistor DAC. Fix: 31 unary elements of 64 LSB
+  over six binary bits, with sinks of four lvt gates of 13.3 um and 16 fins per LSB, 367 transistors. Run
+  side by side, the free run took 79.0 CPU-seconds against 57.6 with the former DAC (1.37 times). The
+  CPU time of one deck moved by up to 30% between sessions on a loaded machine, so only runs made together
+  are compared.
+- **Row buses leaked at ss.** A variant of 279 transistors steered each sink onto one of two buses of its
+  row, which the row lines sent to vring or the dump. A dumped bus with no sink on it floated toward vdd,
+  and the off PMOS switches between it and the sinks leaked into every sink of the row at ss (75 nA with
+  slvt, 38 nA with lvt). Without mismatch that read a DNL of 0.60 and 0.33 LSB at the first carry and a
+  composition error of 3.8 and 2.1 LSB. Fix: every element keeps its own steering network, whose dump
+  holds its sink.
+- **m= on the long gates stopped the operating point.** With the weight as m= on 10 um gates, the operating
+  point at full scale failed gmin and source stepping, and the PLL free run stopped at its first time step.
+  The same weight in nfin converged. Fix: the weight is in nfin.
+- **DNL sigma of 0.26 LSB at the carries.** Four gates of 10 um with 12 fins per LSB read an RMS DNL of
+  0.26 LSB over the carries and eight seeds at tt, and 20 fins at 10 um read 0.25, since the weaker
+  inversion took back what the fins gave. Fix: 16 fins at 13.3 um, which keeps the current per fin times the
+  stack's length (0.21 LSB).
+- **Gate leakage of the long sinks.** The sinks hold about 0.05 mm2 of gate. At tt the diode carries about
+  6.0 uA of the 9.1 uA feed unit, and the rest leaks through the gates on nref, growing steeply with nref. Gates of 20 um with 12 fins per LSB read a
+  span of only 27.6 feed units for 41 LSB of diode fins. Fix: the diode's fins are trimmed to the span at tt
+  (27 LSB for 49.9 units). Open: the span follows the leakage over corners and temperature, and the settling
+  of nref's gate load at power-up has not been simulated.
+- **Operating points of the whole cell need gmin stepping.** Direct Newton does not converge on the cell,
+  so a 2048-code sweep is out of reach. Fix: the bench reads each element's current at the top gate of its
+  stack at code 0, with the share that its switches carry to vring, and composes the transfer from them.
+  Whole-cell points at full scale and on both sides of the main carry check the composition and every
+  element's state against the decoder's table.
 - **vring's current misread the transfer by 0.7 LSB.** The first check compared i(vring) between points and
   read a composition error of 0.73 LSB at code 1023, while the switches' sum agreed within 0.1 LSB. i(vring)
   holds Newton's current tolerance, a thousandth of the 0.46 mA, and a tolerance of 1e-5 did not finish a
-  point in 10 minutes. Fix: the check compares the switches' sums.
+  point in 10 minutes. Fix: the check compares the sums of the switches on vring.
 - **Reference unit away from the feed's drain voltage.** With slvt stacks nref sat 70 mV below vring at tt,
-  and the span read 52.6 feed units at tt and 57.7 at ss against the 49.9 of the fin ratio. Fix: lvt stacks,
-  which put nref within about 10 mV of vring.
+  and the span read 52.6 feed units at tt and 57.7 at ss against the 49.9 of the fin ratio. Fix: lvt stacks.
 - **ngspice notes inside printed values.** Notes on stderr landed in the middle of printed lines. Fix: the
   bench prints its values into files.
