@@ -198,9 +198,11 @@ def build():
     add("* Matching follows a stack's total fins, since every gate draws its own offset, while the inversion")
     add(f"* level follows the current per fin times the stack's length. {SEGMENTS} gates of {SEGMENT_LENGTH[:-1]} um with "
         f"{FINS_PER_LSB} fins per LSB")
-    add("* match 64 one-fin gates per LSB at about the inversion of a 24-gate stack of 120 nm. The worst transitions")
-    add("* are the carries, which exchange 63 LSB of binary sinks for a 64-LSB element. Fewer gates would cut")
-    add("* the transistor count again at the square of the fins per gate in gate area and leakage.")
+    add(f"* match {SEGMENTS * FINS_PER_LSB} one-fin gates per LSB at about the inversion of a 24-gate stack of 120 nm. "
+        "The worst")
+    add("* transitions are the carries, which exchange 63 LSB of binary sinks for a 64-LSB element. Fewer gates")
+    add("* would cut the transistor count again, but the gate area and its leakage on nref grow as the square of")
+    add("* the fins per gate. More gates leak less, but six gates of 6.67 um took the PLL free run to twice the CPU.")
     for row in range(ROWS):
         for column in range(COLUMNS):
             if COLUMNS * row + column < ROWS * COLUMNS - 1:

@@ -233,8 +233,15 @@ specification's two-run form.
 - **Gate leakage of the long sinks.** The sinks hold about 0.05 mm2 of gate. At tt the diode carries about
   6.0 uA of the 9.1 uA feed unit, and the rest leaks through the gates on nref, growing steeply with nref. Gates of 20 um with 12 fins per LSB read a
   span of only 27.6 feed units for 41 LSB of diode fins. Fix: the diode's fins are trimmed to the span at tt
-  (27 LSB for 49.9 units). Open: the span follows the leakage over corners and temperature, and the settling
-  of nref's gate load at power-up has not been simulated.
+  (27 LSB for 49.9 units). Open: the span follows the leakage, and reads 34.9 feed units at ss (125 C) and
+  62.7 at ff (-40 C). The settling of nref's gate load at power-up has not been simulated.
+- **Six-gate sinks slowed the operating point.** Six gates of 6.67 um with 12 fins per LSB (443 transistors)
+  leaked less, with spans of 41.5 and 59.6 feed units at ss and ff for 31 LSB of diode fins, and read a carry
+  DNL sigma of 0.17 LSB. But the PLL free run's operating point took 3,000 more iterations, and the run took
+  178 CPU-seconds against 59.4 with the former DAC. We kept four gates.
+- **Open: off switches leak at ss.** At ss (125 C) the drawn current at full scale and at the main carry
+  differs from the composed transfer by up to 1.1 LSB, which we take to be leakage of the off slvt switches
+  into the dumped sinks. It is smooth in the code and reads no DNL (0.03 LSB without mismatch).
 - **Operating points of the whole cell need gmin stepping.** Direct Newton does not converge on the cell,
   so a 2048-code sweep is out of reach. Fix: the bench reads each element's current at the top gate of its
   stack at code 0, with the share that its switches carry to vring, and composes the transfer from them.
