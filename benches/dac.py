@@ -200,7 +200,7 @@ def deck(setup, name, netlist, points, bias, capacitance=()):
     lines += [f"Vdac{bit} dac{bit} 0 0" for bit in range(11)]
     lines += ["Xdac " + " ".join(f"dac{bit}" for bit in range(11)) + " pbias vring vdd 0 idac",
               f".nodeset {bias}",
-              # Direct Newton does not converge on the 24-gate stacks, so each point starts with gmin
+              # Direct Newton does not converge on the sink stacks, so each point starts with gmin
               # stepping, and rshunt ties the switch networks' inner nodes while both sides are off.
               ".options klu rshunt=1e10 noopiter",
               ".control"]
