@@ -1,0 +1,462 @@
+import math
+import re
+
+import numpy as np
+
+import common
+import measure
+from common import ROOT, BenchError, run_ngspice
+from measure import MeasureError
+
+F_REF = 250e6
+PI_CURRENT = {13: 0, 14: 0, 15: 1, 16: 1, 17: 2, 18: 2, 19: 2}
+MID_DCC = 32  # offset binary, no correction
+MID_DLY = 32
+
+CLOCK_EDGE = 20e-12
+SOURCE_OHMS = 1000
+CODE_OHMS = 300
+CODE_RISE = (50e-12, 100e-12)
+STEP = 2e-12
+PHASES = ["ck0", "ck90", "ck180", "ck270"]
+
+
+def bits(value, count):
+    return [(value >> bit) & 1 for bit in range(count)]
+
+
+def clock_source(name, node, period, duty, start, vdd_text="{vdd}"):
+    """A clock of the given duty with real edges through a source resistance, duty taken at mid-swing."""
+    high = duty * period - CLOCK_EDGE
+    if high <= 0 or high >= period - 2 * CLOCK_EDGE:
+        raise BenchError(f"duty {duty} does not fit a period of {period:g} s with {CLOCK_EDGE:g} s edges")
+    return (f"V{name} {node}_src 0 PULSE(0 {vdd_text} {start:.6g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} {high:.6g} {period:.6g})\n"
+            f"R{name} {node}_src {node} {SOURCE_OHMS}")
+
+
+def code_sources(prefix, codes, count, vdd):
+    """Code bits through a source resistance, as a list of (start, code) segments.
+
+    The lane's operating point converged only with every code low (the delay banks are MOS gates whose drain
+    and source share a node), so the bits start low and the first code rises over CODE_RISE."""
+    lines = []
+    for bit in range(count):
+        points = [(0.0, 0.0)]
+        for index, (start, code) in enumerate(codes):
+            level = bits(code, count)[bit] * vdd
+            begin = CODE_RISE[0] if index == 0 else start
+            if level != points[-1][1]:
+                points += [(begin, points[-1][1]), (begin + CODE_RISE[1] - CODE_RISE[0], level)]
+        if len(points) == 1:
+            points.append((CODE_RISE[1], 0.0))
+        text = " ".join(f"{t:.7g} {v:.4g}" for t, v in points)
+        lines.append(f"V{prefix}{bit} {prefix}{bit}_drive 0 pwl({text})\nR{prefix}{bit} {prefix}{bit}_drive {prefix}{bit} {CODE_OHMS}")
+    return "\n".join(lines)
+
+
+# EDGE MEASUREMENTS
+
+def _rising_edges(edges, name):
+    edges = np.asarray(edges, float)
+    if edges.ndim != 1 or edges.size < 2:
+        raise MeasureError(f"{name} has fewer than two edges")
+    if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasureError(f"the {name} edges do not rise in time")
+    return edges
+
+
+def mean_phase(edges, reference, period):
+    """Mean delay of edges after the reference edges, as a fraction of the period in [0, 1)."""
+    edges = _rising_edges(edges, "the measured clock")
+    reference = _rising_edges(reference, "the reference clock")
+    if period <= 0:
+        raise MeasureError("the period must be positive")
+    fractions = []
+    for start in reference:
+        later = edges[edges >= start]
+        if later.size == 0:
+            break
+        fractions.append((later[0] - start) / period)
+    if len(fractions) < 2:
+        raise MeasureError("fewer than two edges follow the reference edges")
+    fractions = np.asarray(fractions) % 1.0
+    # average on the circle, so that edges close to the reference edge do not split across 0 and 1
+    angle = np.angle(np.mean(np.exp(2j * math.pi * fractions)))
+    return float((angle / (2 * math.pi)) % 1.0)
+
+
+def spacing_errors(edges, period):
+    """Spacings of the four phases in order (0 to 90, 90 to 180, 180 to 270, 270 to 0) less 90 degrees."""
+    if len(edges) != 4:
+        raise MeasureError(f"four phases are needed, not {len(edges)}")
+    phases = [0.0] + [mean_phase(edges[index], edges[0], period) for index in (1, 2, 3)]
+    spacings = [(phases[(index + 1) % 4] - phases[index]) % 1.0 * 360 for index in range(4)]
+    if abs(sum(spacings) - 360) > 1e-6:
+        raise MeasureError("the phases are out of order: their spacings do not add up to one period")
+    return [spacing - 90 for spacing in spacings]
+
+
+def worst(values):
+    """The value of largest size, with its sign."""
+    values = np.asarray(values, float)
+    if values.size == 0:
+        raise MeasureError("nothing to judge")
+    return float(values[np.argmax(np.abs(values))])
+
+
+def duty_farthest(duties):
+    """The duty farthest from one half."""
+    duties = np.asarray(duties, float)
+    if duties.size == 0:
+        raise MeasureError("no duty to judge")
+    return float(duties[np.argmax(np.abs(duties - 0.5))])
+
+
+# CHARACTERISTICS
+
+def interpolate(codes, values, code):
+    """Piecewise-linear value at code from values measured at a few codes, never extrapolated."""
+    codes, values = np.asarray(codes, float), np.asarray(values, float)
+    if codes.size < 2 or codes.shape != values.shape:
+        raise MeasureError("a characteristic needs two or more codes with one value each")
+    if np.any(np.diff(codes) <= 0):
+        raise MeasureError("the codes of a characteristic must rise")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("a characteristic holds a value that is not finite")
+    if not codes[0] <= code <= codes[-1]:
+        raise MeasureError(f"code {code} lies outside the measured codes {codes[0]:g} to {codes[-1]:g}")
+    return float(np.interp(code, codes, values))
+
+
+# LANE ON TRANSISTORS
+
+HELD = " ".join(f"v(xqgen.{node})={level}" for node, level in
+                (("s1a", 0), ("s1b", 0), ("s1c", "{vdd}"), ("s1d", "{vdd}"), ("s2a", 0), ("s2b", 0), ("s2c", "{vdd}"), ("s2d", "{vdd}")))
+SAVED_LANE = PHASES + ["ck", "xqgen.ck1p", "xqgen.ck1n", "xqgen.ck2p", "xqgen.ck2n", "xqgen.xpi1a.x", "xqgen.xpi2a.x"]
+
+
+def lane_deck(setup, name, duty_in, segments, modulus, stop, extra=""):
+    """The lane and its serializer, fed ck of the given duty through a source resistance.
+
+    segments lists (start, dcc, dly) in time order; the first starts at 0."""
+    period = 1 / (modulus * F_REF)
+    pi_i = PI_CURRENT[modulus]
+    saved = " ".join(f"v({node})" for node in SAVED_LANE)
+    return f"""* cavquad lane, {name}, {setup.corner}
+.include "{setup.header}"
+.include "{setup.netlist}"
+.include "{ROOT / 'top' / 'qgen.sp'}"
+.include "{ROOT / 'benches' / 'serializer.sp'}"
+{extra}
+Vdd vdd 0 {{vdd}}
+Vdds vdds 0 {{vdd}}
+
+* INPUT CLOCK
+{clock_source("ck", "ck", period, duty_in, period / 4)}
+
+* STATIC CODES AND DETECTOR CONTROLS
+{code_sources("dcc", [(start, dcc) for start, dcc, _ in segments], 6, setup.vdd)}
+{code_sources("dly", [(start, dly) for start, _, dly in segments], 6, setup.vdd)}
+{code_sources("pi_i", [(0.0, pi_i)], 2, setup.vdd)}
+Vchop chop 0 0
+Vcmp_ck cmp_ck 0 0
+
+xqgen ck {' '.join(f'dcc{bit}' for bit in range(6))} {' '.join(f'dly{bit}' for bit in range(6))} pi_i0 pi_i1 chop cmp_ck ck0 ck90 ck180 ck270 duty_hi quad_hi vdd 0 qgen
+
+* SERIALIZER LOAD, STATIC DATA
+Vdata1 data1 0 {{vdd}}
+Rd0 data1 d0 1k
+Rd1 0 d1 1k
+Rd2 data1 d2 1k
+Rd3 0 d3 1k
+xser ck0 ck90 ck180 ck270 d0 d1 d2 d3 dout vdds 0 serializer
+Cw_dout dout 0 {{1f*wire*cscale}}
+Cdout dout 0 {{4f*cscale}} $ line driver input
+
+* The self-biased interpolator outputs and the phase buffers sit at mid-rail with high gain at DC, and the
+* operating point of the whole lane does not converge from there, so it is taken with them held at logic levels.
+.ic {HELD}
+.options rshunt=1e10 method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+save {saved} i(vdd)
+tran {STEP / 2:.3g} {stop:.6g} 0 {STEP:.3g}
+wrdata {name}.txt {saved} i(vdd)
+echo {common.DONE}
+.endc
+.end
+"""
+
+
+# DETECTOR TRIP POINTS
+
+TRIP_STEPS = 7
+TRIP_STEP = 5e-12  # the filters are slow, and a 5 ps step gave the same decisions as 2 ps at half the cost
+DUTY_SPAN = (0.44, 0.56)
+THETA_SPAN = (75.0, 105.0)
+DECISION_AT = 6e-9  # first cmp_ck edge, after six filter time constants from a preset start
+DECISION_READ = 1.5e-9
+
+
+def detector_deck(setup, name, netlist, modulus, duty_chop0, duty_chop1, theta, cells=("dcd", "strongarm", "qed", "strongarm")):
+    """Duty detector in both chop states and the quadrature detector, each on its own comparator, fed clocks
+    with real edges through a source resistance and clocked once, as the logic clocks them."""
+    period = 1 / (modulus * F_REF)
+    dcd, duty_cmp, qed, quad_cmp = cells
+    vdd = setup.vdd
+    start = period / 4
+    lines = [f"* cavquad detector trip points, {name}, {setup.corner}",
+             f'.include "{setup.header}"', f'.include "{netlist}"', "Vdd vdd 0 {vdd}", "", "* CLOCKS"]
+    presets = []
+    for label, duty, chop in (("c0", duty_chop0, 0), ("c1", duty_chop1, 1)):
+        lines += [clock_source(f"{label}p", f"{label}_ck0", period, duty, start),
+                  clock_source(f"{label}n", f"{label}_ck180", period, 1 - duty, start + duty * period),
+                  f"V{label}chop {label}_chop 0 {chop * vdd:.4g}",
+                  f"x{label}dcd {label}_ck0 {label}_ck180 {label}_chop {label}_vdp {label}_vdn vdd 0 {dcd}",
+                  f"x{label}cmp cmp_ck {label}_vdp {label}_vdn {label}_out vdd 0 {duty_cmp}"]
+        lines += [f"Cw_{label}_{node} {label}_{node} 0 {{1f*wire*cscale}}" for node in ("ck0", "ck180", "vdp", "vdn", "out")]
+        high, low = (duty, 1 - duty) if chop == 0 else (1 - duty, duty)
+        presets += [f"v(x{label}dcd.a0)={duty * vdd:.5g}", f"v(x{label}dcd.f0)={duty * vdd:.5g}",
+                    f"v(x{label}dcd.a180)={(1 - duty) * vdd:.5g}", f"v(x{label}dcd.f180)={(1 - duty) * vdd:.5g}",
+                    f"v({label}_vdp)={high * vdd:.5g}", f"v({label}_vdn)={low * vdd:.5g}"]
+    lines += [clock_source("q1", "q_ck1p", period, 0.5, start),
+              clock_source("q2", "q_ck2p", period, 0.5, start + theta / 360 * period),
+              f"xqed q_ck1p q_ck2p q_vqp q_vqn vdd 0 {qed}",
+              f"xqcmp cmp_ck q_vqp q_vqn q_out vdd 0 {quad_cmp}"]
+    lines += [f"Cw_q_{node} q_{node} 0 {{1f*wire*cscale}}" for node in ("ck1p", "ck2p", "vqp", "vqn", "out")]
+    xor = theta / 180
+    presets += [f"v(xqed.ax)={xor * vdd:.5g}", f"v(q_vqp)={xor * vdd:.5g}",
+                f"v(xqed.ay)={(1 - xor) * vdd:.5g}", f"v(q_vqn)={(1 - xor) * vdd:.5g}"]
+    stop = DECISION_AT + DECISION_READ
+    lines += ["", "* COMPARATOR CLOCK, ONE DECISION",
+              f"Vcmp cmp_src 0 PULSE(0 {{vdd}} {DECISION_AT:.4g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} 1n 8n)",
+              f"Rcmp cmp_src cmp_ck {SOURCE_OHMS}",
+              "Cw_cmp_ck cmp_ck 0 {1f*wire*cscale}",
+              "",
+              "* The filters start at the mean of their inputs, so that one decision after six time constants reads",
+              "* the settled value.",
+              ".ic " + " ".join(presets),
+              ".options rshunt=1e10 method=trap",
+              ".control",
+              f"tran {TRIP_STEP / 2:.3g} {stop:.6g} 0 {TRIP_STEP:.3g}",
+              "let missing = 0"]
+    for label in ("c0", "c1", "q"):
+        lines += [f"let {label}_level = -1",
+                  f"meas tran {label}_level find v({label}_out) at={stop * 0.999:.6g}",
+                  f"if {label}_level < 0", "  let missing = missing + 1", "end",
+                  f"echo decision {label} $&{label}_level"]
+    lines += ["if missing > 0", "  echo ERROR: a decision was not measured", "end", f"echo {common.DONE}", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def decisions(text, vdd):
+    """The three comparator outputs of a detector run, as 1 or 0, refused when one sits near mid-rail."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == "decision":
+            try:
+                found[words[1]] = float(words[2])
+            except ValueError:
+                raise MeasureError(f"a decision that is not a number: {line.strip()}") from None
+    if set(found) != {"c0", "c1", "q"}:
+        raise MeasureError(f"the detector run printed decisions for {sorted(found)}, not c0, c1 and q")
+    out = {}
+    for label, level in found.items():
+        if 0.25 * vdd < level < 0.75 * vdd:
+            raise MeasureError(f"comparator {label} is undecided at {level:.3g} V")
+        out[label] = int(level > vdd / 2)
+    return out
+
+
+def bisect(spans, steps, evaluate):
+    """Trip points of several comparators, found together by bisection.
+
+    spans maps each comparator to its (low, high) input span, and evaluate(values) gives each one's decision
+    at the input values asked. Returns, for each, the trip point and the decision above it. Fails when a
+    decision does not change across its span."""
+    lows, highs = evaluate({label: span[0] for label, span in spans.items()}), evaluate({label: span[1] for label, span in spans.items()})
+    for label in spans:
+        if lows[label] == highs[label]:
+            raise MeasureError(f"comparator {label} decides {lows[label]} at both ends of {spans[label]}, "
+                               "so its trip point lies outside the span")
+    bounds = {label: list(span) for label, span in spans.items()}
+    for _ in range(steps):
+        middles = {label: sum(bound) / 2 for label, bound in bounds.items()}
+        found = evaluate(middles)
+        for label, middle in middles.items():
+            bounds[label][found[label] == highs[label]] = middle
+    return {label: (sum(bound) / 2, highs[label]) for label, bound in bounds.items()}
+
+
+# ONE SUBCIRCUIT A LANE INSTANCE
+
+def subcircuits(text):
+    """Each .subckt block of a netlist by its lower-case name."""
+    return {match[1].lower(): match[0] for match in
+            re.finditer(r"(?ims)^\.subckt\s+(\S+).*?^\.ends\b[^\n]*\n?", text)}
+
+
+def instance_copies(cells, top, name="qgen"):
+    """The top's subcircuit and the cells it uses, with every instance given its own copy of its cell.
+
+    A threshold offset written into a subcircuit is shared by all its instances, so a mismatch draw needs one
+    copy an instance. Returns the netlist text of the copies and the top, and the map of instance to copy."""
+    blocks = subcircuits(cells)
+    tops = subcircuits(top)
+    if name not in tops:
+        raise BenchError(f"the top holds no subcircuit {name}")
+    copies, lines, names = [], [], {}
+    for line in tops[name].splitlines():
+        words = line.split()
+        if words and words[0][0].lower() == "x":
+            cell = words[-1].lower()
+            if cell not in blocks:
+                raise BenchError(f"{words[0]} uses {cell}, which the cells do not define")
+            copy = f"{cell}_{words[0][1:].lower()}"
+            names[words[0].lower()] = copy
+            copies.append(re.sub(rf"(?im)^(\.subckt\s+){cell}\b", rf"\g<1>{copy}", blocks[cell], count=1))
+            line = " ".join(words[:-1] + [copy])
+        lines.append(line)
+    return "".join(copies) + "\n".join(lines) + "\n", names
+
+
+# DUTY CORRECTOR AND DELAY LINE AT A FEW CODES
+
+CHARACTER_CODES = [(0, 0), (32, 32), (63, 63)]  # (dcc, dly), one copy each
+PI_INPUT_LOAD = {"ck1p": 5e-15, "ck2p": 5e-15, "ck1n": 4e-15, "ck2n": 4e-15}  # two pi inputs, and the xor on ck1p and ck2p
+CHARACTER_STOP = 9e-9
+CHARACTER_WINDOW = 2e-9
+
+
+def character_deck(setup, name, netlist, duty_in, modulus, codes=CHARACTER_CODES, cells=("dcc", "dcdl", "bias")):
+    """One duty corrector and delay line for each (dcc, dly) pair, all fed one ck, their outputs loaded
+    as the interpolators' inputs load them."""
+    period = 1 / (modulus * F_REF)
+    dcc_cell, dcdl_cell, bias_cell = cells
+    saved = ["v(ck)"]
+    lines = [f"* cavquad duty corrector and delay line, {name}, {setup.corner}",
+             f'.include "{setup.header}"', f'.include "{netlist}"', "Vdd vdd 0 {vdd}", "",
+             "* INPUT CLOCK", clock_source("ck", "ck", period, duty_in, period / 4), "Cw_ck ck 0 {1f*wire*cscale}",
+             f"xbias pbias nbias vcm vdd 0 {bias_cell}"]
+    for index, (dcc, dly) in enumerate(codes):
+        tag = f"k{index}"
+        lines += ["", f"* COPY {index}: DCC {dcc}, DLY {dly}",
+                  code_sources(f"{tag}dcc", [(0.0, dcc)], 6, setup.vdd),
+                  code_sources(f"{tag}dly", [(0.0, dly)], 6, setup.vdd),
+                  f"x{tag}dcc ck {' '.join(f'{tag}dcc{bit}' for bit in range(6))} pbias nbias {tag}ckp {tag}ckn vdd 0 {dcc_cell}",
+                  f"x{tag}dcdl {tag}ckp {tag}ckn {' '.join(f'{tag}dly{bit}' for bit in range(6))} "
+                  f"{tag}ck1p {tag}ck1n {tag}ck2p {tag}ck2n vdd 0 {dcdl_cell}"]
+        lines += [f"Cw_{tag}{node} {tag}{node} 0 {{1f*wire*cscale}}" for node in ("ckp", "ckn")]
+        lines += [f"Cl_{tag}{node} {tag}{node} 0 {{{load:g}*cscale+1f*wire*cscale}}" for node, load in PI_INPUT_LOAD.items()]
+        saved += [f"v({tag}ck1p)", f"v({tag}ck2p)"]
+    lines += ["", ".options rshunt=1e10 method=trap", ".control", "set wr_singlescale", "set wr_vecnames",
+              f"save {' '.join(saved)}",
+              f"tran {STEP / 2:.3g} {CHARACTER_STOP:.6g} 0 {STEP:.3g}",
+              f"wrdata {name}.txt {' '.join(saved)}", f"echo {common.DONE}", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def character_points(table, vdd, period, count):
+    """Duty of ck1p and theta (ck1p to ck2p, degrees) of each copy over the last CHARACTER_WINDOW."""
+    t = table["time"]
+    inside = t >= t[-1] - CHARACTER_WINDOW
+    points = []
+    for index in range(count):
+        first, second = table[f"v(k{index}ck1p)"][inside], table[f"v(k{index}ck2p)"][inside]
+        duty = measure.duty(t[inside], first, vdd / 2)
+        theta = 360 * mean_phase(measure.crossings(t[inside], second, vdd / 2), measure.crossings(t[inside], first, vdd / 2), period)
+        points.append((duty, theta))
+    return points
+
+
+# LANE FIGURES
+
+def lane_figures(table, vdd, period, start, stop):
+    """Spacing errors (rising and falling edges), phase duties, the duty that the detector sees, the duty
+    and theta at the interpolator input and the first stage's swing, between start and stop."""
+    t = table["time"]
+    if t[0] > start or t[-1] < stop * (1 - 1e-9):
+        raise MeasureError(f"the run does not cover {start:.4g} s to {stop:.4g} s")
+    inside = (t >= start) & (t <= stop)
+    level = vdd / 2
+    wave = {node: table[f"v({node})"][inside] for node in SAVED_LANE}
+    t = t[inside]
+    rises = [measure.crossings(t, wave[phase], level, "rise") for phase in PHASES]
+    falls = [measure.crossings(t, wave[phase], level, "fall") for phase in PHASES]
+    duties = [measure.duty(t, wave[phase], level) for phase in PHASES]
+    first = measure.crossings(t, wave["xqgen.ck1p"], level, "rise")
+    second = measure.crossings(t, wave["xqgen.ck2p"], level, "rise")
+    swing = wave["xqgen.xpi1a.x"] / vdd, wave["xqgen.xpi2a.x"] / vdd
+    return dict(
+        rise_errors=spacing_errors(rises, period),
+        fall_errors=spacing_errors(falls, period),
+        duties=duties,
+        detector_duty=(duties[0] - duties[2] + 1) / 2,
+        duty_ck=measure.duty(t, wave["ck"], level),
+        duty_pi_in=measure.duty(t, wave["xqgen.ck1p"], level),
+        theta=360 * mean_phase(second, first, period),
+        swing=(float(min(swing[0].min(), swing[1].min())), float(max(swing[0].max(), swing[1].max()))))
+
+
+# CHARACTERISTIC OF ONE LANE
+
+LANE_STOP = 12e-9
+LANE_WINDOW = 2e-9  # eight periods at 4 GHz after the interpolators' self-bias has settled
+
+
+class Lane:
+    """The lane's netlist at a corner, with one mismatch draw on every instance when a seed is given."""
+
+    def __init__(self, setup, seed=None):
+        import mismatch
+        self.setup = setup
+        self.seed = seed
+        cells = setup.netlist.read_text()
+        tag = "" if seed is None else f"_seed{seed}"
+        copies, self.names = instance_copies(cells, (ROOT / "top" / "qgen.sp").read_text())
+        if seed is not None:
+            copies = mismatch.with_mismatch(copies, seed)
+        self.netlist = setup.dir / f"lane{tag}.spice"
+        self.netlist.write_text(cells + "\n" + copies)
+        self.tag = tag
+
+    def cell(self, instance):
+        return self.names[instance]
+
+    def run_lane(self, name, duty_in, dcc, dly, modulus):
+        """Figures of the whole lane at fixed codes over the last LANE_WINDOW of the run."""
+        period = 1 / (modulus * F_REF)
+        deck = lane_deck(self.setup, name + self.tag, duty_in, [(0.0, dcc, dly)], modulus, LANE_STOP)
+        deck = deck.replace(f'.include "{ROOT / "top" / "qgen.sp"}"\n', "").replace(f'.include "{self.setup.netlist}"',
+                                                                                  f'.include "{self.netlist}"')
+        run_ngspice(deck, self.setup.dir / f"{name}{self.tag}.sp")
+        table = common.read_run(self.setup.dir / f"{name}{self.tag}.txt", LANE_STOP)
+        return lane_figures(table, self.setup.vdd, period, LANE_STOP - LANE_WINDOW, LANE_STOP)
+
+    def trip_points(self, modulus):
+        """Trip points of the lane's own detectors: duty of ck0 (ck180 its complement) in both chop states,
+        and theta between ck1p and ck2p, with the decision above each."""
+        cells = (self.cell("xdcd"), self.cell("xduty"), self.cell("xqed"), self.cell("xquad"))
+        count = [0]
+
+        def evaluate(values):
+            count[0] += 1
+            name = f"trip{count[0]}{self.tag}"
+            deck = detector_deck(self.setup, name, self.netlist, modulus, values["chop0"], values["chop1"],
+                                 values["quad"], cells)
+            text = run_ngspice(deck, self.setup.dir / f"{name}.sp")
+            found = decisions(text, self.setup.vdd)
+            return {"chop0": found["c0"], "chop1": found["c1"], "quad": found["q"]}
+
+        return bisect({"chop0": DUTY_SPAN, "chop1": DUTY_SPAN, "quad": THETA_SPAN}, TRIP_STEPS, evaluate)
+
+    def character(self, duty_in, modulus):
+        """Duty at the interpolator input and theta at each of CHARACTER_CODES, from copies of the lane's
+        own duty corrector and delay line."""
+        name = f"character{self.tag}"
+        cells = (self.cell("xdcc"), self.cell("xdcdl"), self.cell("xbias"))
+        run_ngspice(character_deck(self.setup, name, self.netlist, duty_in, modulus, cells=cells), self.setup.dir / f"{name}.sp")
+        table = common.read_run(self.setup.dir / f"{name}.txt", CHARACTER_STOP)
+        return character_points(table, self.setup.vdd, 1 / (modulus * F_REF), len(CHARACTER_CODES))

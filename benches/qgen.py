@@ -1,0 +1,228 @@
+#!/usr/bin/env python3
+
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+import common
+import lane
+from common import ROOT, BenchError, figure
+from measure import MeasureError
+
+MODULUS = 16
+CAL_LIMIT_NS = 2000  # a calibration takes 72 reference cycles (288 ns)
+
+HARNESS = """`timescale 1ps/1ps
+module qgen_cal;
+  localparam real TREF = 4000.0;
+
+  logic clk = 1'b0, rst_n = 1'b0, start = 1'b0;
+  logic duty_hi = 1'b0, quad_hi = 1'b0;
+  logic [5:0] dcc, dly;
+  logic chop, cmp_ck, delay_search, done, fail;
+
+  real duty_table [0:63];
+  real theta_table [0:63];
+  real trip_chop0, trip_chop1, trip_quad;
+  integer above_chop0, above_chop1, above_quad;
+  integer decisions = 0;
+
+  cavquad_qcal u_qcal (
+    .clk(clk), .rst_n(rst_n), .start(start), .abort(1'b0), .duty_hi(duty_hi), .quad_hi(quad_hi),
+    .override_dcc(1'b0), .override_dly(1'b0), .dcc_write(6'd0), .dly_write(6'd0),
+    .dcc(dcc), .dly(dly), .chop(chop), .cmp_ck(cmp_ck), .delay_search(delay_search), .done(done), .fail(fail));
+
+  always #(TREF / 2) clk = ~clk;
+
+  // DETECTORS FROM THE LANE'S CHARACTERISTIC
+  // The comparators resolve 100 ps after cmp_ck rises and hold their decision until the next rise.
+  always @(posedge cmp_ck) begin
+    decisions = decisions + 1;
+    #100;
+    duty_hi = chop ? ((duty_table[dcc] > trip_chop1) ? above_chop1 : !above_chop1)
+                   : ((duty_table[dcc] > trip_chop0) ? above_chop0 : !above_chop0);
+    quad_hi = (theta_table[dly] > trip_quad) ? above_quad : !above_quad;
+  end
+
+  integer file, code, got;
+  initial begin
+    file = $fopen("__TABLE__", "r");
+    if (file == 0) begin
+      $display("ERROR: cannot open the characteristic");
+      $finish;
+    end
+    for (code = 0; code < 64; code = code + 1) begin
+      got = $fscanf(file, "%f %f\\n", duty_table[code], theta_table[code]);
+      if (got != 2) begin
+        $display("ERROR: characteristic line %0d unread", code);
+        $finish;
+      end
+    end
+    got = $fscanf(file, "%f %d %f %d %f %d\\n", trip_chop0, above_chop0, trip_chop1, above_chop1, trip_quad, above_quad);
+    if (got != 6) begin
+      $display("ERROR: trip points unread");
+      $finish;
+    end
+    $fclose(file);
+    #(2.25 * TREF) rst_n = 1'b1;
+    @(negedge clk) start = 1'b1;
+    @(negedge clk) start = 1'b0;
+    fork
+      wait (done === 1'b1);
+      #(__LIMIT__ * 1000.0);
+    join_any
+    #(2 * TREF);
+    $display("cal dcc %0d dly %0d done %0d fail %0d decisions %0d time_ns %0d", dcc, dly, done, fail, decisions, $time / 1000);
+    $finish;
+  end
+endmodule
+"""
+
+
+def table_text(duties, thetas, trips):
+    """The characteristic as the harness reads it: duty and theta for each port code, then the trip points."""
+    if len(duties) != 64 or len(thetas) != 64:
+        raise BenchError("the characteristic needs 64 duty and 64 theta values")
+    lines = [f"{duty:.6f} {theta:.4f}" for duty, theta in zip(duties, thetas)]
+    order = ("chop0", "chop1", "quad")
+    lines.append(" ".join(f"{trips[name][0]:.6f} {trips[name][1]}" for name in order))
+    return "\n".join(lines) + "\n"
+
+
+def calibrate(folder, duties, thetas, trips):
+    """Codes chosen by the logic's quadrature calibration, run in Icarus on the lane's characteristic."""
+    table = folder / "characteristic.txt"
+    table.write_text(table_text(duties, thetas, trips))
+    bench = folder / "qgen_cal.sv"
+    bench.write_text(HARNESS.replace("__TABLE__", str(table)).replace("__LIMIT__", str(CAL_LIMIT_NS)))
+    source = ROOT / "rtl" / "cavquad_qcal.sv"
+    if not source.is_file():
+        raise BenchError(f"{source} is missing")
+    image = folder / "qgen_cal.vvp"
+    built = subprocess.run(["iverilog", "-g2012", "-s", "qgen_cal", "-o", str(image), str(bench), str(source)],
+                           capture_output=True, text=True)
+    if built.returncode != 0:
+        raise BenchError(f"iverilog failed: {built.stderr.strip()[:400]}")
+    ran = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=folder)
+    (folder / "qgen_cal.log").write_text(ran.stdout + ran.stderr)
+    return parse_calibration(ran.stdout)
+
+
+def parse_calibration(text):
+    """dcc, dly, done, fail and the decision count from the harness's closing line."""
+    if "ERROR" in text:
+        raise BenchError("the calibration harness failed: " + next(line for line in text.splitlines() if "ERROR" in line))
+    found = re.findall(r"^cal dcc (\d+) dly (\d+) done ([01]) fail ([01]) decisions (\d+) time_ns (\d+)$", text, re.M)
+    if len(found) != 1:
+        raise BenchError("the calibration harness printed no single result line")
+    dcc, dly, done, fail, decisions, _ = map(int, found[0])
+    if not 0 <= dcc <= 63 or not 0 <= dly <= 63:
+        raise BenchError(f"the calibration gave codes outside six bits: dcc {dcc}, dly {dly}")
+    return dict(dcc=dcc, dly=dly, done=done, fail=fail, decisions=decisions)
+
+
+# MODEL OF THE LANE FOR THE CALIBRATION
+
+def model_tables(points, untrimmed, codes=lane.CHARACTER_CODES):
+    """Duty seen by the duty detector and theta for every port code.
+
+    The duty detector's input follows the interpolator's input duty one for one, as linear interpolation gives,
+    from the lane's own value at the mid codes; theta follows the delay line copies' curve, moved to the lane's
+    own value at the mid codes. Both are piecewise linear between the measured codes."""
+    dccs = [dcc for dcc, _ in codes]
+    dlys = [dly for _, dly in codes]
+    duties = [duty for duty, _ in points]
+    thetas = [theta for _, theta in points]
+    duty_mid = lane.interpolate(dccs, duties, lane.MID_DCC)
+    theta_mid = lane.interpolate(dlys, thetas, lane.MID_DLY)
+    duty_table = [untrimmed["detector_duty"] + lane.interpolate(dccs, duties, code) - duty_mid for code in range(64)]
+    theta_table = [untrimmed["theta"] + lane.interpolate(dlys, thetas, code) - theta_mid for code in range(64)]
+    return duty_table, theta_table
+
+
+def quadrature_error(figures):
+    """Worst spacing error over rising and falling edges, in degrees."""
+    return abs(lane.worst(list(figures["rise_errors"]) + list(figures["fall_errors"])))
+
+
+def run_point(the_lane, duty_in, modulus=MODULUS, label=""):
+    """Trip points, characteristic, calibration and the transistor runs of one lane at one input duty."""
+    trips = the_lane.trip_points(modulus)
+    points = the_lane.character(duty_in, modulus)
+    untrimmed = the_lane.run_lane(f"untrimmed{label}", duty_in, lane.MID_DCC, lane.MID_DLY, modulus)
+    duty_table, theta_table = model_tables(points, untrimmed)
+    codes = calibrate(the_lane.setup.dir, duty_table, theta_table, trips)
+    dcc = codes["dcc"]
+    trimmed = the_lane.run_lane(f"trimmed{label}", duty_in, dcc, codes["dly"], modulus)
+    return dict(trips=trips, points=points, untrimmed=untrimmed, trimmed=trimmed, codes=codes, dcc=dcc,
+                predicted_duty=duty_table[codes["dcc"]], predicted_theta=theta_table[codes["dly"]])
+
+
+def report(result, prefix=""):
+    trimmed, untrimmed, trips = result["trimmed"], result["untrimmed"], result["trips"]
+    figure(f"{prefix}qerr_deg", quadrature_error(trimmed))
+    figure(f"{prefix}qerr_rise_deg", abs(lane.worst(trimmed["rise_errors"])))
+    figure(f"{prefix}duty_pct", 100 * lane.duty_farthest(trimmed["duties"]))
+    figure(f"{prefix}qerr_untrimmed_deg", quadrature_error(untrimmed))
+    figure(f"{prefix}duty_untrimmed_pct", 100 * lane.duty_farthest(untrimmed["duties"]))
+    figure(f"{prefix}dcc", result["dcc"])
+    figure(f"{prefix}dly", result["codes"]["dly"])
+    figure(f"{prefix}cal_done", result["codes"]["done"])
+    figure(f"{prefix}cal_fail", result["codes"]["fail"])
+    figure(f"{prefix}trip_duty_chop0_pct", 100 * trips["chop0"][0])
+    figure(f"{prefix}trip_duty_chop1_pct", 100 * trips["chop1"][0])
+    figure(f"{prefix}trip_quad_deg", trips["quad"][0])
+    figure(f"{prefix}duty_ck_pct", 100 * trimmed["duty_ck"])
+    figure(f"{prefix}duty_pi_in_pct", 100 * trimmed["duty_pi_in"])
+    figure(f"{prefix}theta_deg", trimmed["theta"])
+    figure(f"{prefix}model_duty_error_pct", 100 * (trimmed["detector_duty"] - result["predicted_duty"]))
+    figure(f"{prefix}model_theta_error_deg", trimmed["theta"] - result["predicted_theta"])
+    figure(f"{prefix}pi_swing_low", trimmed["swing"][0])
+    figure(f"{prefix}pi_swing_high", trimmed["swing"][1])
+    for index, phase in enumerate(lane.PHASES):
+        figure(f"{prefix}duty_{phase}_pct", 100 * trimmed["duties"][index])
+    for index in range(4):
+        figure(f"{prefix}rise_error_{index}_deg", trimmed["rise_errors"][index])
+        figure(f"{prefix}fall_error_{index}_deg", trimmed["fall_errors"][index])
+    for (dcc, dly), (duty, theta) in zip(lane.CHARACTER_CODES, result["points"]):
+        print(f"note: characteristic copy dcc {dcc} dly {dly}: duty at the interpolator input {100 * duty:.3f} %, theta {theta:.3f} deg")
+
+
+def duty_in_percent():
+    """The input duty in percent: --duty by hand, else the row's duty_in."""
+    if "--duty" in sys.argv:
+        index = sys.argv.index("--duty")
+        value = sys.argv[index + 1] if index + 1 < len(sys.argv) else ""
+        del sys.argv[index:index + 2]
+    else:
+        value = os.environ.get("SIGNOFF_DUTY_IN", "")
+    try:
+        duty = float(value)
+    except ValueError:
+        raise BenchError(f"no input duty: give --duty PERCENT or the row's duty_in (got {value!r})") from None
+    if not 40 <= duty <= 60:
+        raise BenchError(f"input duty {duty} % lies outside 40 to 60 %")
+    return duty
+
+
+def main():
+    duty = duty_in_percent()
+    setup = common.Setup("quadrature generator: calibration on the lane's characteristic, then the lane at its codes")
+    the_lane = lane.Lane(setup)
+    result = run_point(the_lane, duty / 100)
+    print("note: codes from the logic's quadrature calibration (cavquad_qcal in Icarus) acting on the lane's "
+          "transistor-measured characteristic; figures from the lane on transistors (schematic) at those codes")
+    report(result)
+    figure("duty_in_pct", duty)
+    figure("cpu_s", common.cpu_seconds())
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, MeasureError) as error:
+        print(f"qgen bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,38 @@
+#!/usr/bin/env python3
+
+import sys
+
+import common
+import lane
+import qgen
+from common import BenchError, figure
+from measure import MeasureError
+
+SEEDS = [1, 2, 3, 4, 5, 6, 7, 8]
+DUTY_IN = 0.5
+
+
+def main():
+    setup = common.Setup("quadrature generator over fixed mismatch seeds: calibration, then the lane at its codes")
+    if setup.corner != "tt":
+        raise BenchError(f"the mismatch run is made at tt, not {setup.corner}")
+    errors = {}
+    for seed in SEEDS:
+        result = qgen.run_point(lane.Lane(setup, seed), DUTY_IN)
+        qgen.report(result, prefix=f"seed{seed}_")
+        errors[seed] = qgen.quadrature_error(result["trimmed"])
+    worst = max(errors, key=errors.get)
+    print("note: delvtrand of 15 mV over the root of the fin count on every transistor of the lane and its "
+          "detectors, one draw an instance; codes from the logic's quadrature calibration (cavquad_qcal in Icarus) "
+          "acting on each seed's transistor-measured characteristic; figures from the lane on transistors (schematic)")
+    figure("qerr_deg", errors[worst])
+    figure("worst_seed", worst)
+    figure("cpu_s", common.cpu_seconds())
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, MeasureError) as error:
+        print(f"qgen_mismatch bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

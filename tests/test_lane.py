@@ -1,0 +1,204 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import lane  # noqa: E402
+from common import BenchError  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+PERIOD = 250e-12
+VDD = 0.7
+
+
+def edges(delay, count=8, period=PERIOD):
+    return delay + period * np.arange(count)
+
+
+def trapezoid(t, delay, duty, edge=10e-12, period=PERIOD, vdd=VDD):
+    """A clock with linear edges, its mid-swing crossings at delay and delay + duty * period."""
+    phase = ((t - delay) % period) / period * period
+    high = duty * period
+    rise = np.clip((phase + edge / 2) / edge, 0, 1)
+    fall = np.clip((high + edge / 2 - phase) / edge, 0, 1)
+    wrapped = np.clip((phase - period + edge / 2) / edge, 0, 1)
+    return vdd * np.maximum(np.minimum(rise, fall), wrapped)
+
+
+def lane_table(delays, duties, pi_in=(0.5, 0.5), theta=90.0, stop=3e-9, step=0.5e-12):
+    t = np.arange(0.0, stop, step)
+    table = {"time": t, "v(ck)": trapezoid(t, 0.0, 0.5),
+             "v(xqgen.ck1p)": trapezoid(t, 0.0, pi_in[0]), "v(xqgen.ck1n)": trapezoid(t, pi_in[0] * PERIOD, 1 - pi_in[0]),
+             "v(xqgen.ck2p)": trapezoid(t, theta / 360 * PERIOD, pi_in[1]),
+             "v(xqgen.ck2n)": trapezoid(t, (theta / 360 + pi_in[1]) * PERIOD, 1 - pi_in[1]),
+             "v(xqgen.xpi1a.x)": 0.35 + 0.1 * np.sin(2 * np.pi * t / PERIOD),
+             "v(xqgen.xpi2a.x)": 0.35 + 0.2 * np.sin(2 * np.pi * t / PERIOD)}
+    for phase, delay, duty in zip(lane.PHASES, delays, duties):
+        table[f"v({phase})"] = trapezoid(t, delay, duty)
+    return table
+
+
+# PHASES AND SPACINGS
+
+def test_mean_phase_known_delay():
+    assert lane.mean_phase(edges(30e-12), edges(0.0), PERIOD) == pytest.approx(0.12)
+
+
+def test_mean_phase_near_the_reference_edge_does_not_split():
+    # edges 1 ps before and after the reference average to 0, not to one half
+    jittered = np.sort(np.concatenate([edges(-1e-12, 4, 2 * PERIOD) + PERIOD, edges(1e-12, 4, 2 * PERIOD)]))
+    value = lane.mean_phase(jittered, edges(0.0), PERIOD)
+    assert min(value, 1 - value) < 0.01
+
+
+def test_spacing_errors_known_pattern():
+    delays = [0.0, 65e-12, 125e-12, 185e-12]  # 93.6, 86.4, 86.4, 93.6 degrees
+    errors = lane.spacing_errors([edges(delay) for delay in delays], PERIOD)
+    assert errors == pytest.approx([3.6, -3.6, -3.6, 3.6], abs=1e-6)
+
+
+def test_spacing_errors_see_a_late_ck90_with_its_sign():
+    early = lane.spacing_errors([edges(d) for d in (0.0, 60e-12, 125e-12, 187.5e-12)], PERIOD)
+    late = lane.spacing_errors([edges(d) for d in (0.0, 65e-12, 125e-12, 187.5e-12)], PERIOD)
+    assert early[0] == pytest.approx(-3.6) and late[0] == pytest.approx(3.6)
+
+
+def test_spacing_errors_refuse_swapped_phases():
+    with pytest.raises(MeasureError):
+        lane.spacing_errors([edges(d) for d in (0.0, 125e-12, 62.5e-12, 187.5e-12)], PERIOD)
+
+
+def test_spacing_errors_refuse_three_phases_and_garbled_edges():
+    with pytest.raises(MeasureError):
+        lane.spacing_errors([edges(0.0)] * 3, PERIOD)
+    with pytest.raises(MeasureError):
+        lane.spacing_errors([edges(0.0), edges(62.5e-12)[::-1], edges(125e-12), edges(187.5e-12)], PERIOD)
+    with pytest.raises(MeasureError):
+        lane.spacing_errors([edges(0.0), np.array([1e-12]), edges(125e-12), edges(187.5e-12)], PERIOD)
+
+
+def test_worst_keeps_sign_in_both_orders():
+    assert lane.worst([1.0, -2.5, 2.0]) == -2.5
+    assert lane.worst([2.0, -2.5, 1.0]) == -2.5
+    assert lane.worst([2.5, -1.0]) == 2.5
+    with pytest.raises(MeasureError):
+        lane.worst([])
+
+
+def test_duty_farthest_in_both_orders():
+    assert lane.duty_farthest([0.49, 0.525, 0.51]) == 0.525
+    assert lane.duty_farthest([0.51, 0.525, 0.49]) == 0.525
+    assert lane.duty_farthest([0.52, 0.47]) == 0.47
+    with pytest.raises(MeasureError):
+        lane.duty_farthest([])
+
+
+# LANE FIGURES
+
+def test_lane_figures_known_waveforms():
+    delays = [0.0, 65e-12, 125e-12, 185e-12]
+    duties = [0.48, 0.5, 0.53, 0.5]
+    figures = lane.lane_figures(lane_table(delays, duties, pi_in=(0.46, 0.44), theta=80.0), VDD, PERIOD, 0.5e-9, 2.9e-9)
+    assert figures["rise_errors"] == pytest.approx([3.6, -3.6, -3.6, 3.6], abs=0.05)
+    assert figures["duties"] == pytest.approx(duties, abs=1e-3)
+    assert figures["detector_duty"] == pytest.approx((0.48 - 0.53 + 1) / 2, abs=1e-3)
+    assert figures["duty_pi_in"] == pytest.approx(0.46, abs=1e-3)
+    assert figures["theta"] == pytest.approx(80.0, abs=0.1)
+    assert figures["swing"] == pytest.approx((0.15 / VDD, 0.55 / VDD), abs=1e-3)
+    # falling edges: each phase falls duty * period after it rises
+    falls = [delay + duty * PERIOD for delay, duty in zip(delays, duties)]
+    expected = [((falls[(k + 1) % 4] - falls[k]) % PERIOD) / PERIOD * 360 - 90 for k in range(4)]
+    assert figures["fall_errors"] == pytest.approx(expected, abs=0.05)
+
+
+def test_lane_figures_refuse_a_window_outside_the_run():
+    table = lane_table([0.0, 62.5e-12, 125e-12, 187.5e-12], [0.5] * 4)
+    with pytest.raises(MeasureError):
+        lane.lane_figures(table, VDD, PERIOD, 0.5e-9, 4e-9)
+
+
+def test_lane_figures_refuse_a_missing_node():
+    table = lane_table([0.0, 62.5e-12, 125e-12, 187.5e-12], [0.5] * 4)
+    del table["v(ck90)"]
+    with pytest.raises(KeyError):
+        lane.lane_figures(table, VDD, PERIOD, 0.5e-9, 2.9e-9)
+
+
+# CHARACTERISTIC
+
+def test_interpolate_between_codes():
+    assert lane.interpolate([0, 32, 63], [0.44, 0.50, 0.56], 16) == pytest.approx(0.47)
+    assert lane.interpolate([0, 32, 63], [80.0, 90.0, 110.0], 63) == pytest.approx(110.0)
+
+
+def test_interpolate_never_extrapolates():
+    with pytest.raises(MeasureError):
+        lane.interpolate([8, 32, 56], [0.44, 0.50, 0.56], 60)
+
+
+def test_interpolate_refuses_garbled_points():
+    with pytest.raises(MeasureError):
+        lane.interpolate([32, 0, 63], [0.5, 0.44, 0.56], 10)
+    with pytest.raises(MeasureError):
+        lane.interpolate([0, 32], [0.5, 0.44, 0.56], 10)
+    with pytest.raises(MeasureError):
+        lane.interpolate([0, 32, 63], [0.5, float("nan"), 0.56], 10)
+
+
+# DETECTOR TRIP POINTS
+
+def test_bisect_finds_trip_points_of_either_sense():
+    trips = lane.bisect({"rising": (0.44, 0.56), "falling": (75.0, 105.0)}, 12,
+                        lambda values: {"rising": int(values["rising"] > 0.5031), "falling": int(values["falling"] < 88.2)})
+    assert trips["rising"][0] == pytest.approx(0.5031, abs=1e-4) and trips["rising"][1] == 1
+    assert trips["falling"][0] == pytest.approx(88.2, abs=0.02) and trips["falling"][1] == 0
+
+
+def test_bisect_refuses_a_trip_point_outside_the_span():
+    with pytest.raises(MeasureError):
+        lane.bisect({"stuck": (0.44, 0.56)}, 4, lambda values: {"stuck": 1})
+
+
+def test_decisions_read_from_a_run_log():
+    text = (CASES / "qgen_detector_run.log").read_text()
+    assert lane.decisions(text, VDD) == {"c0": 1, "c1": 0, "q": 1}
+
+
+def test_decisions_refuse_undecided_missing_and_garbled():
+    for name in ("qgen_detector_undecided.log", "qgen_detector_missing.log", "qgen_detector_garbled.log"):
+        with pytest.raises(MeasureError):
+            lane.decisions((CASES / name).read_text(), VDD)
+
+
+# DECKS
+
+def test_clock_source_refuses_a_duty_that_does_not_fit():
+    with pytest.raises(BenchError):
+        lane.clock_source("ck", "ck", PERIOD, 0.05, 0.0)
+
+
+def test_code_sources_hold_bits_low_until_after_the_operating_point():
+    text = lane.code_sources("dly", [(0.0, 5), (10e-9, 2)], 3, VDD)
+    lines = dict(line.split(" ", 1) for line in text.splitlines() if line.startswith("V"))
+    assert lines["Vdly0"].startswith("dly0_drive 0 pwl(0 0 5e-11 0 1e-10 0.7 1e-08 0.7 1.005e-08 0)")
+    assert lines["Vdly1"].startswith("dly1_drive 0 pwl(0 0 1e-08 0 1.005e-08 0.7)")
+    assert lines["Vdly2"].startswith("dly2_drive 0 pwl(0 0 5e-11 0 1e-10 0.7 1e-08 0.7 1.005e-08 0)")
+
+
+def test_instance_copies_give_each_instance_its_own_cell():
+    cells = ".subckt inv a y vdd vss\nNp y a vdd vdd pmos_lvt l=20n nfin=2\n.ends\n"
+    top = ".subckt qgen a b vdd vss\nx1 a m vdd vss inv\nx2 m b vdd vss inv\n.ends qgen\n"
+    text, names = lane.instance_copies(cells, top)
+    assert names == {"x1": "inv_1", "x2": "inv_2"}
+    assert ".subckt inv_1 a y vdd vss" in text and ".subckt inv_2 a y vdd vss" in text
+    assert "x2 m b vdd vss inv_2" in text
+
+
+def test_instance_copies_refuse_an_unknown_cell():
+    with pytest.raises(BenchError):
+        lane.instance_copies(".subckt inv a y\n.ends\n", ".subckt qgen a b\nx1 a b nand\n.ends\n")

@@ -1,0 +1,111 @@
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import qgen  # noqa: E402
+from common import BenchError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+TRIPS = {"chop0": (0.501, 1), "chop1": (0.499, 0), "quad": (90.0, 1)}
+needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
+
+
+def linear_lane(slope=0.002, centre=0.5):
+    return [centre + slope * (code - 32) for code in range(64)], [75.0 + 0.5 * code for code in range(64)]
+
+
+# CALIBRATION RESULT
+
+def test_parse_calibration_reads_codes_and_flags():
+    assert qgen.parse_calibration((CASES / "qgen_cal_done.log").read_text()) == \
+        dict(dcc=29, dly=35, done=1, fail=0, decisions=36)
+
+
+@pytest.mark.parametrize("name", ["qgen_cal_error.log", "qgen_cal_garbled.log", "qgen_cal_range.log"])
+def test_parse_calibration_refuses_bad_logs(name):
+    with pytest.raises(BenchError):
+        qgen.parse_calibration((CASES / name).read_text())
+
+
+def test_parse_calibration_refuses_an_empty_log():
+    with pytest.raises(BenchError):
+        qgen.parse_calibration("")
+
+
+def test_table_text_refuses_a_short_characteristic():
+    duties, thetas = linear_lane()
+    with pytest.raises(BenchError):
+        qgen.table_text(duties[:63], thetas, TRIPS)
+
+
+# CALIBRATION IN ICARUS
+
+@needs_icarus
+def test_calibration_centres_both_codes(tmp_path):
+    duties, thetas = linear_lane()
+    codes = qgen.calibrate(tmp_path, duties, thetas, TRIPS)
+    assert (codes["dcc"], codes["dly"], codes["done"], codes["fail"]) == (32, 30, 1, 0)
+
+
+@needs_icarus
+def test_chop_cancels_a_comparator_offset(tmp_path):
+    # an offset of +1.2% in both chop states moves each search by six codes in opposite directions
+    duties, thetas = linear_lane()
+    trips = {"chop0": (0.512, 1), "chop1": (0.488, 0), "quad": (90.0, 1)}
+    assert qgen.calibrate(tmp_path, duties, thetas, trips)["dcc"] == 32
+
+
+@needs_icarus
+def test_duty_trim_follows_the_lane_in_either_direction(tmp_path):
+    low, thetas = linear_lane(centre=0.49)
+    high, _ = linear_lane(centre=0.51)
+    assert qgen.calibrate(tmp_path, low, thetas, TRIPS)["dcc"] == 37
+    assert qgen.calibrate(tmp_path, high, thetas, TRIPS)["dcc"] == 27
+
+
+@needs_icarus
+def test_code_at_the_end_sets_cal_fail(tmp_path):
+    duties, thetas = linear_lane(centre=0.60)
+    codes = qgen.calibrate(tmp_path, duties, thetas, TRIPS)
+    assert codes["dcc"] == 0 and codes["fail"] == 1
+
+
+# MODEL TABLES AND FIGURES
+
+def test_model_tables_follow_the_copies_from_the_lane_values():
+    points = [(0.44, 80.0), (0.50, 88.0), (0.56, 100.0)]
+    duty_table, theta_table = qgen.model_tables(points, {"detector_duty": 0.503, "theta": 91.0})
+    assert duty_table[32] == pytest.approx(0.503)
+    assert duty_table[16] == pytest.approx(0.473)
+    assert theta_table[32] == pytest.approx(91.0)
+    assert theta_table[0] == pytest.approx(83.0)
+    assert theta_table[63] == pytest.approx(103.0)
+
+
+def test_quadrature_error_takes_the_worst_edge_of_either_kind():
+    figures = {"rise_errors": [0.5, -1.0, 0.2, 0.3], "fall_errors": [-0.1, 2.1, -1.9, 0.0]}
+    assert qgen.quadrature_error(figures) == pytest.approx(2.1)
+    figures = {"rise_errors": [0.5, -2.4, 0.2, 0.3], "fall_errors": [-0.1, 2.1, -1.9, 0.0]}
+    assert qgen.quadrature_error(figures) == pytest.approx(2.4)
+
+
+def test_duty_in_percent_from_the_row_and_by_hand(monkeypatch):
+    monkeypatch.setattr(sys, "argv", ["qgen.py", "--corner", "tt"])
+    monkeypatch.setenv("SIGNOFF_DUTY_IN", "45")
+    assert qgen.duty_in_percent() == 45.0
+    monkeypatch.setattr(sys, "argv", ["qgen.py", "--duty", "55", "--corner", "tt"])
+    assert qgen.duty_in_percent() == 55.0
+    assert sys.argv == ["qgen.py", "--corner", "tt"]
+
+
+@pytest.mark.parametrize("value", ["", "half", "70"])
+def test_duty_in_percent_refuses_missing_garbled_and_far(monkeypatch, value):
+    monkeypatch.setattr(sys, "argv", ["qgen.py"])
+    monkeypatch.setenv("SIGNOFF_DUTY_IN", value)
+    with pytest.raises(BenchError):
+        qgen.duty_in_percent()
