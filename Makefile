@@ -3,7 +3,7 @@ export PYTHONDONTWRITEBYTECODE = 1
 
 CELLS := $(wildcard cells/*.sp)
 
-.PHONY: all build test pytest signoff loop vco wire2 clean
+.PHONY: all build test pytest signoff loop vco wire2 qgen qgen-range clean
 
 all: build
 
@@ -29,6 +29,18 @@ loop: build
 
 vco: build
 	$(PYTHON) benches/vco.py --corner $(or $(CORNER),tt)
+
+qgen: build
+	$(PYTHON) benches/qgen.py --corner $(or $(CORNER),tt) --duty $(or $(DUTY),50)
+
+# QUADRATURE GENERATOR AT N = 13 AND 19
+# Every corner and both ends of N, at 50% input duty. A point that fails is logged and the sweep goes on.
+qgen-range: build
+	@mkdir -p build/qgen_range
+	@for corner in tt ss ff; do for ratio in 13 19; do \
+	  $(PYTHON) benches/qgen.py --corner $$corner --duty 50 --modulus $$ratio \
+	    --dir $(CURDIR)/build/qgen_range/n$${ratio}_$$corner > build/qgen_range/n$${ratio}_$$corner.out 2>&1; \
+	  echo "N = $$ratio, $$corner: exit $$?"; done; done
 
 wire2: build
 	signoff sim signoff/cavquad.toml loop --at wire=2

@@ -192,7 +192,7 @@ echo {common.DONE}
 # DETECTOR TRIP POINTS
 
 TRIP_STEPS = 7
-TRIP_STEP = 5e-12  # the filters are slow, and a 5 ps step gave the same decisions as 2 ps at half the cost
+TRIP_STEP = 5e-12  # the filters are slow; in the one deck compared, 5 ps decided as 2 ps at half the cost
 DUTY_SPAN = (0.44, 0.56)
 THETA_SPAN = (75.0, 105.0)
 DECISION_AT = 6e-9  # first cmp_ck edge, after six filter time constants from a preset start
@@ -411,6 +411,8 @@ class Lane:
 
     def __init__(self, setup, seed=None):
         import mismatch
+        # ngspice runs in the deck's folder, so every path that a deck includes is made absolute
+        setup.dir, setup.header, setup.netlist = setup.dir.resolve(), setup.header.resolve(), setup.netlist.resolve()
         self.setup = setup
         self.seed = seed
         cells = setup.netlist.read_text()

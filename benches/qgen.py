@@ -191,13 +191,30 @@ def report(result, prefix=""):
         print(f"note: characteristic copy dcc {dcc} dly {dly}: duty at the interpolator input {100 * duty:.3f} %, theta {theta:.3f} deg")
 
 
+def option(name):
+    """The value of a by-hand option, taken out of the arguments, or None."""
+    if name not in sys.argv:
+        return None
+    index = sys.argv.index(name)
+    value = sys.argv[index + 1] if index + 1 < len(sys.argv) else ""
+    del sys.argv[index:index + 2]
+    return value
+
+
+def modulus():
+    """N from --modulus by hand, else 16."""
+    value = option("--modulus")
+    if value is None:
+        return MODULUS
+    if value not in [str(n) for n in lane.PI_CURRENT]:
+        raise BenchError(f"--modulus takes 13 to 19, not {value!r}")
+    return int(value)
+
+
 def duty_in_percent():
     """The input duty in percent: --duty by hand, else the row's duty_in."""
-    if "--duty" in sys.argv:
-        index = sys.argv.index("--duty")
-        value = sys.argv[index + 1] if index + 1 < len(sys.argv) else ""
-        del sys.argv[index:index + 2]
-    else:
+    value = option("--duty")
+    if value is None:
         value = os.environ.get("SIGNOFF_DUTY_IN", "")
     try:
         duty = float(value)
@@ -210,13 +227,16 @@ def duty_in_percent():
 
 def main():
     duty = duty_in_percent()
+    ratio = modulus()
     setup = common.Setup("quadrature generator: calibration on the lane's characteristic, then the lane at its codes")
     the_lane = lane.Lane(setup)
-    result = run_point(the_lane, duty / 100)
+    result = run_point(the_lane, duty / 100, ratio)
     print("note: codes from the logic's quadrature calibration (cavquad_qcal in Icarus) acting on the lane's "
           "transistor-measured characteristic; figures from the lane on transistors (schematic) at those codes")
     report(result)
     figure("duty_in_pct", duty)
+    figure("modulus", ratio)
+    figure("pi_i", lane.PI_CURRENT[ratio])
     figure("cpu_s", common.cpu_seconds())
 
 

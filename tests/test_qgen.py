@@ -109,3 +109,17 @@ def test_duty_in_percent_refuses_missing_garbled_and_far(monkeypatch, value):
     monkeypatch.setenv("SIGNOFF_DUTY_IN", value)
     with pytest.raises(BenchError):
         qgen.duty_in_percent()
+
+
+def test_modulus_by_hand_and_its_default(monkeypatch):
+    monkeypatch.setattr(sys, "argv", ["qgen.py", "--modulus", "19", "--corner", "ss"])
+    assert qgen.modulus() == 19
+    assert sys.argv == ["qgen.py", "--corner", "ss"]
+    assert qgen.modulus() == 16
+
+
+@pytest.mark.parametrize("value", ["12", "20", "sixteen", ""])
+def test_modulus_refuses_values_outside_13_to_19(monkeypatch, value):
+    monkeypatch.setattr(sys, "argv", ["qgen.py", "--modulus", value])
+    with pytest.raises(BenchError):
+        qgen.modulus()

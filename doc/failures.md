@@ -210,3 +210,26 @@ specification's two-run form.
 - **Quadrature pair of the divided phase.** Integrating cos and sin of the divided phase made its error depend
   on the step. Fix: the model integrates the phase in cycles, whose rate changes slowly, and takes the div
   waveform from its sine and cosine.
+
+## Quadrature generator lane
+
+- **The lane's operating point did not converge.** The self-biased interpolator outputs and the phase buffers
+  sit at mid-rail with high gain at DC, and the MOS-gate delay banks (drain and source on one node) left
+  singular internal nodes when switched on. Fix (bench): the operating point is taken with every code low and
+  the interpolator outputs held by `.ic`, and the codes step in at 50 to 100 ps.
+- **Time step too small on the code and clock nodes** with a 4 or 5 ps step limit (trap and gear alike), at
+  dcc0 and at ck behind 100 ohm. Fix: a 2 ps limit on the lane and a 1 kohm clock source. The detector decks
+  run with 5 ps, which gave the same decisions as 2 ps in the one deck compared.
+- **The interpolators restore the duty, so the duty trim cannot move what its detector sees.** Each pi's
+  AC-coupled self-biased inverter centres its output at about 50%. In tt probe runs at 50% input duty the
+  interpolator input moved +0.19% per dcc LSB while the duty that the detector compares (ck0 against ck180)
+  moved -0.012% per LSB, with the opposite sign. The qgen bench shows it as model_duty_error_pct. A
+  calibration on transistors would drive dcc to an end. Open in the architecture.
+- **The quadrature error comes from the diametric spacings, which no detector sees.** At tt the 180 to 270
+  spacing error was 1.3, 2.3 and 3.3 degrees at dcc 16, 32 and 48, and the diametric pairs balance near
+  dcc 16, where ck1p is at 46% and ck2p at 44%. The delayed chain still loses 2 to 3% of duty against the
+  reference chain, which the stage-1 interpolators turn into this error. Open.
+- **The interpolator chain rings for about 8 ns** after a start or a code step, so each lane run lasts 12 ns
+  and a qgen point costs about 6.5 CPU-minutes at tt against the 3 planned. Open.
+- **A mismatch draw written into a subcircuit is shared by all its instances** (eight pi, two comparators).
+  Fix (bench): one copy of its cell for every instance of the lane before the draw.
