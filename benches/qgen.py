@@ -143,9 +143,9 @@ def model_tables(points, untrimmed, codes=lane.CHARACTER_CODES):
     return duty_table, theta_table
 
 
-def quadrature_error(figures):
-    """Worst spacing error over rising and falling edges, in degrees."""
-    return abs(lane.worst(list(figures["rise_errors"]) + list(figures["fall_errors"])))
+def quadrature_error(figures, edges="rise_errors"):
+    """Worst phase spacing error in degrees, from the rising edges unless told otherwise."""
+    return abs(lane.worst(figures[edges]))
 
 
 def run_point(the_lane, duty_in, modulus=MODULUS, label=""):
@@ -164,9 +164,10 @@ def run_point(the_lane, duty_in, modulus=MODULUS, label=""):
 def report(result, prefix=""):
     trimmed, untrimmed, trips = result["trimmed"], result["untrimmed"], result["trips"]
     figure(f"{prefix}qerr_deg", quadrature_error(trimmed))
-    figure(f"{prefix}qerr_rise_deg", abs(lane.worst(trimmed["rise_errors"])))
+    figure(f"{prefix}qerr_fall_deg", quadrature_error(trimmed, "fall_errors"))
     figure(f"{prefix}duty_pct", 100 * lane.duty_farthest(trimmed["duties"]))
     figure(f"{prefix}qerr_untrimmed_deg", quadrature_error(untrimmed))
+    figure(f"{prefix}qerr_fall_untrimmed_deg", quadrature_error(untrimmed, "fall_errors"))
     figure(f"{prefix}duty_untrimmed_pct", 100 * lane.duty_farthest(untrimmed["duties"]))
     figure(f"{prefix}dcc", result["dcc"])
     figure(f"{prefix}dly", result["codes"]["dly"])

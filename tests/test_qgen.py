@@ -9,6 +9,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import qgen  # noqa: E402
 from common import BenchError  # noqa: E402
+from measure import MeasureError  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 TRIPS = {"chop0": (0.501, 1), "chop1": (0.499, 0), "quad": (90.0, 1)}
@@ -87,11 +88,17 @@ def test_model_tables_follow_the_copies_from_the_lane_values():
     assert theta_table[63] == pytest.approx(103.0)
 
 
-def test_quadrature_error_takes_the_worst_edge_of_either_kind():
-    figures = {"rise_errors": [0.5, -1.0, 0.2, 0.3], "fall_errors": [-0.1, 2.1, -1.9, 0.0]}
-    assert qgen.quadrature_error(figures) == pytest.approx(2.1)
-    figures = {"rise_errors": [0.5, -2.4, 0.2, 0.3], "fall_errors": [-0.1, 2.1, -1.9, 0.0]}
-    assert qgen.quadrature_error(figures) == pytest.approx(2.4)
+def test_quadrature_error_takes_the_worst_rising_spacing_in_both_orders():
+    figures = {"rise_errors": [0.5, -1.0, 0.2, 1.3], "fall_errors": [-0.1, 2.1, -1.9, 0.0]}
+    assert qgen.quadrature_error(figures) == pytest.approx(1.3)
+    figures = {"rise_errors": [1.3, 0.2, -1.0, 0.5], "fall_errors": [0.0, -1.9, 2.1, -0.1]}
+    assert qgen.quadrature_error(figures) == pytest.approx(1.3)
+    assert qgen.quadrature_error(figures, "fall_errors") == pytest.approx(2.1)
+
+
+def test_quadrature_error_refuses_missing_spacings():
+    with pytest.raises(MeasureError):
+        qgen.quadrature_error({"rise_errors": [], "fall_errors": [1.0]})
 
 
 def test_duty_in_percent_from_the_row_and_by_hand(monkeypatch):
