@@ -25,12 +25,12 @@ def bits(value, count):
     return [(value >> bit) & 1 for bit in range(count)]
 
 
-def clock_source(name, node, period, duty, start, vdd_text="{vdd}"):
+def clock_source(name, node, period, duty, start):
     """A clock of the given duty with real edges through a source resistance, duty taken at mid-swing."""
     high = duty * period - CLOCK_EDGE
     if high <= 0 or high >= period - 2 * CLOCK_EDGE:
         raise BenchError(f"duty {duty} does not fit a period of {period:g} s with {CLOCK_EDGE:g} s edges")
-    return (f"V{name} {node}_src 0 PULSE(0 {vdd_text} {start:.6g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} {high:.6g} {period:.6g})\n"
+    return (f"V{name} {node}_src 0 PULSE(0 {{vdd}} {start:.6g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} {high:.6g} {period:.6g})\n"
             f"R{name} {node}_src {node} {SOURCE_OHMS}")
 
 
@@ -56,7 +56,7 @@ def code_sources(prefix, codes, count, vdd):
 
 # EDGE MEASUREMENTS
 
-def _rising_edges(edges, name):
+def _ordered_edges(edges, name):
     edges = np.asarray(edges, float)
     if edges.ndim != 1 or edges.size < 2:
         raise MeasureError(f"{name} has fewer than two edges")
@@ -67,8 +67,8 @@ def _rising_edges(edges, name):
 
 def mean_phase(edges, reference, period):
     """Mean delay of edges after the reference edges, as a fraction of the period in [0, 1)."""
-    edges = _rising_edges(edges, "the measured clock")
-    reference = _rising_edges(reference, "the reference clock")
+    edges = _ordered_edges(edges, "the measured clock")
+    reference = _ordered_edges(reference, "the reference clock")
     if period <= 0:
         raise MeasureError("the period must be positive")
     fractions = []
