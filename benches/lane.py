@@ -351,7 +351,11 @@ def character_deck(setup, name, netlist, duty_in, modulus, codes=CHARACTER_CODES
         lines += [f"Cw_{tag}{node} {tag}{node} 0 {{1f*wire*cscale}}" for node in ("ckp", "ckn")]
         lines += [f"Cl_{tag}{node} {tag}{node} 0 {{{load:g}*cscale+1f*wire*cscale}}" for node, load in PI_INPUT_LOAD.items()]
         saved += [f"v({tag}ck1p)", f"v({tag}ck2p)"]
-    lines += ["", ".options rshunt=1e10 method=trap", ".control", "set wr_singlescale", "set wr_vecnames",
+    held = " ".join(f"v(k{index}ckp)=0 v(k{index}ckn)={{vdd}}" for index in range(len(codes)))
+    lines += ["", "* The duty correctors' outputs sit at mid-rail with high gain at DC, and with mismatch the operating",
+              "* point did not converge from there, so it is taken with them held at logic levels.",
+              f".ic {held}",
+              ".options rshunt=1e10 method=trap", ".control", "set wr_singlescale", "set wr_vecnames",
               f"save {' '.join(saved)}",
               f"tran {STEP / 2:.3g} {CHARACTER_STOP:.6g} 0 {STEP:.3g}",
               f"wrdata {name}.txt {' '.join(saved)}", f"echo {common.DONE}", ".endc", ".end", ""]

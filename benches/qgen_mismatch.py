@@ -12,12 +12,25 @@ SEEDS = [1, 2, 3, 4, 5, 6, 7, 8]
 DUTY_IN = 0.5
 
 
+def seeds():
+    """The fixed seeds, or by hand a comma-separated subset of them after --seeds."""
+    if "--seeds" not in sys.argv:
+        return SEEDS
+    index = sys.argv.index("--seeds")
+    words = sys.argv[index + 1].split(",") if index + 1 < len(sys.argv) else []
+    del sys.argv[index:index + 2]
+    chosen = [int(word) for word in words if word.isdigit()]
+    if not chosen or len(chosen) != len(words) or not set(chosen) <= set(SEEDS):
+        raise BenchError(f"--seeds takes a list from {SEEDS}")
+    return chosen
+
+
 def main():
     setup = common.Setup("quadrature generator over fixed mismatch seeds: calibration, then the lane at its codes")
     if setup.corner != "tt":
         raise BenchError(f"the mismatch run is made at tt, not {setup.corner}")
     errors = {}
-    for seed in SEEDS:
+    for seed in seeds():
         result = qgen.run_point(lane.Lane(setup, seed), DUTY_IN)
         qgen.report(result, prefix=f"seed{seed}_")
         errors[seed] = qgen.quadrature_error(result["trimmed"])
