@@ -131,7 +131,8 @@ def interpolate(codes, values, code):
 # LANE ON TRANSISTORS
 
 HELD = " ".join(f"v(xqgen.{node})={level}" for node, level in
-                (("s1a", 0), ("s1b", 0), ("s1c", "{vdd}"), ("s1d", "{vdd}"), ("s2a", 0), ("s2b", 0), ("s2c", "{vdd}"), ("s2d", "{vdd}")))
+                (("ckp", 0), ("ckn", "{vdd}"), ("s1a", 0), ("s1b", 0), ("s1c", "{vdd}"), ("s1d", "{vdd}"),
+                 ("s2a", 0), ("s2b", 0), ("s2c", "{vdd}"), ("s2d", "{vdd}")))
 SAVED_LANE = PHASES + ["ck", "xqgen.ck1p", "xqgen.ck1n", "xqgen.ck2p", "xqgen.ck2n", "xqgen.xpi1a.x", "xqgen.xpi2a.x"]
 
 
@@ -173,7 +174,7 @@ xser ck0 ck90 ck180 ck270 d0 d1 d2 d3 dout vdds 0 serializer
 Cw_dout dout 0 {{1f*wire*cscale}}
 Cdout dout 0 {{4f*cscale}} $ line driver input
 
-* The self-biased interpolator outputs and the phase buffers sit at mid-rail with high gain at DC, and the
+* The duty corrector's and the interpolators' self-biased outputs sit at mid-rail with high gain at DC, and the
 * operating point of the whole lane does not converge from there, so it is taken with them held at logic levels.
 .ic {HELD}
 .options rshunt=1e10 method=trap

@@ -29,11 +29,19 @@ def main():
     setup = common.Setup("quadrature generator over fixed mismatch seeds: calibration, then the lane at its codes")
     if setup.corner != "tt":
         raise BenchError(f"the mismatch run is made at tt, not {setup.corner}")
-    errors = {}
+    errors, failed = {}, []
     for seed in seeds():
-        result = qgen.run_point(lane.Lane(setup, seed), DUTY_IN)
+        # a seed that cannot run fails the bench, after the other seeds have printed their figures
+        try:
+            result = qgen.run_point(lane.Lane(setup, seed), DUTY_IN)
+        except (BenchError, MeasureError) as error:
+            print(f"seed {seed} failed: {error}", file=sys.stderr)
+            failed.append(seed)
+            continue
         qgen.report(result, prefix=f"seed{seed}_")
         errors[seed] = qgen.quadrature_error(result["trimmed"])
+    if failed:
+        raise BenchError(f"seeds {failed} did not run to their figures")
     worst = max(errors, key=errors.get)
     print("note: delvtrand of 15 mV over the root of the fin count on every transistor of the lane and its "
           "detectors, one draw an instance; codes from the logic's quadrature calibration (cavquad_qcal in Icarus) "
