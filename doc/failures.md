@@ -216,7 +216,8 @@ specification's two-run form.
 - **The lane's operating point did not converge.** The self-biased interpolator outputs and the phase buffers
   sit at mid-rail with high gain at DC, and the MOS-gate delay banks (drain and source on one node) left
   singular internal nodes when switched on. Fix (bench): the operating point is taken with every code low and
-  the interpolator outputs held by `.ic`, and the codes step in at 50 to 100 ps.
+  the interpolator outputs held by `.ic`, and the codes step in at 50 to 100 ps. With mismatch (seed 2) the
+  duty corrector copies failed the same way, so the duty corrector's outputs are held as well.
 - **Time step too small on the code and clock nodes** with a 4 or 5 ps step limit (trap and gear alike), at
   dcc0 and at ck behind 100 ohm. Fix: a 2 ps limit on the lane and a 1 kohm clock source. The detector decks
   run with 5 ps, which gave the same decisions as 2 ps in the one deck compared.
