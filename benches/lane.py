@@ -193,7 +193,7 @@ echo {common.DONE}
 # DETECTOR TRIP POINTS
 
 TRIP_STEPS = 7
-TRIP_STEP = 5e-12  # the filters are slow; in the one deck compared, 5 ps decided as 2 ps at half the cost
+TRIP_STEP = 2e-12  # 5 ps stopped with a time step too small on a clock node at ff
 DUTY_SPAN = (0.44, 0.56)
 THETA_SPAN = (75.0, 105.0)
 DECISION_AT = 6e-9  # first cmp_ck edge, after six filter time constants from a preset start

@@ -26,11 +26,12 @@ def seeds():
 
 
 def main():
+    chosen = seeds()
     setup = common.Setup("quadrature generator over fixed mismatch seeds: calibration, then the lane at its codes")
     if setup.corner != "tt":
         raise BenchError(f"the mismatch run is made at tt, not {setup.corner}")
     errors, failed = {}, []
-    for seed in seeds():
+    for seed in chosen:
         # a seed that cannot run fails the bench, after the other seeds have printed their figures
         try:
             result = qgen.run_point(lane.Lane(setup, seed), DUTY_IN)
