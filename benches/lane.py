@@ -1,5 +1,6 @@
 import math
 import re
+from pathlib import Path
 
 import numpy as np
 
@@ -407,6 +408,20 @@ def lane_figures(table, vdd, period, start, stop):
 
 # CHARACTERISTIC OF ONE LANE
 
+def run_deck(deck, path, fallbacks):
+    """Run a deck with trap integration, or once more with gear when trap stops with a time step too small.
+
+    At ff the 1 kohm clock nodes stopped trap within 50 ps of the start. Each deck that needed gear is added
+    to fallbacks, which the benches print."""
+    try:
+        return run_ngspice(deck, path)
+    except BenchError as error:
+        if "timestep too small" not in str(error).lower() or "method=trap" not in deck:
+            raise
+    fallbacks.append(Path(path).stem)
+    return run_ngspice(deck.replace("method=trap", "method=gear"), path)
+
+
 LANE_STOP = 12e-9
 LANE_WINDOW = 2e-9  # eight periods at 4 GHz after the interpolators' self-bias has settled
 
@@ -428,6 +443,7 @@ class Lane:
         self.netlist = setup.dir / f"lane{tag}.spice"
         self.netlist.write_text(cells + "\n" + copies)
         self.tag = tag
+        self.fallbacks = []
 
     def cell(self, instance):
         return self.names[instance]
@@ -438,7 +454,7 @@ class Lane:
         deck = lane_deck(self.setup, name + self.tag, duty_in, [(0.0, dcc, dly)], modulus, LANE_STOP)
         deck = deck.replace(f'.include "{ROOT / "top" / "qgen.sp"}"\n', "").replace(f'.include "{self.setup.netlist}"',
                                                                                   f'.include "{self.netlist}"')
-        run_ngspice(deck, self.setup.dir / f"{name}{self.tag}.sp")
+        run_deck(deck, self.setup.dir / f"{name}{self.tag}.sp", self.fallbacks)
         table = common.read_run(self.setup.dir / f"{name}{self.tag}.txt", LANE_STOP)
         return lane_figures(table, self.setup.vdd, period, LANE_STOP - LANE_WINDOW, LANE_STOP)
 
@@ -453,7 +469,7 @@ class Lane:
             name = f"trip{count[0]}{self.tag}"
             deck = detector_deck(self.setup, name, self.netlist, modulus, values["chop0"], values["chop1"],
                                  values["quad"], cells)
-            text = run_ngspice(deck, self.setup.dir / f"{name}.sp")
+            text = run_deck(deck, self.setup.dir / f"{name}.sp", self.fallbacks)
             found = decisions(text, self.setup.vdd)
             return {"chop0": found["c0"], "chop1": found["c1"], "quad": found["q"]}
 
@@ -464,6 +480,7 @@ class Lane:
         own duty corrector and delay line."""
         name = f"character{self.tag}"
         cells = (self.cell("xdcc"), self.cell("xdcdl"), self.cell("xbias"))
-        run_ngspice(character_deck(self.setup, name, self.netlist, duty_in, modulus, cells=cells), self.setup.dir / f"{name}.sp")
+        run_deck(character_deck(self.setup, name, self.netlist, duty_in, modulus, cells=cells), self.setup.dir / f"{name}.sp",
+                 self.fallbacks)
         table = common.read_run(self.setup.dir / f"{name}.txt", CHARACTER_STOP)
         return character_points(table, self.setup.vdd, 1 / (modulus * F_REF), len(CHARACTER_CODES))

@@ -157,7 +157,7 @@ def run_point(the_lane, duty_in, modulus=MODULUS, label=""):
     codes = calibrate(the_lane.setup.dir, duty_table, theta_table, trips)
     dcc = codes["dcc"]
     trimmed = the_lane.run_lane(f"trimmed{label}", duty_in, dcc, codes["dly"], modulus)
-    return dict(trips=trips, points=points, untrimmed=untrimmed, trimmed=trimmed, codes=codes, dcc=dcc,
+    return dict(trips=trips, points=points, untrimmed=untrimmed, trimmed=trimmed, codes=codes, dcc=dcc, fallbacks=the_lane.fallbacks,
                 predicted_duty=duty_table[codes["dcc"]], predicted_theta=theta_table[codes["dly"]])
 
 
@@ -188,6 +188,8 @@ def report(result, prefix=""):
     for index in range(4):
         figure(f"{prefix}rise_error_{index}_deg", trimmed["rise_errors"][index])
         figure(f"{prefix}fall_error_{index}_deg", trimmed["fall_errors"][index])
+    if result["fallbacks"]:
+        print(f"note: run with gear integration after trap stopped: {', '.join(result['fallbacks'])}")
     for (dcc, dly), (duty, theta) in zip(lane.CHARACTER_CODES, result["points"]):
         print(f"note: characteristic copy dcc {dcc} dly {dly}: duty at the interpolator input {100 * duty:.3f} %, theta {theta:.3f} deg")
 

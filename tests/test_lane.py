@@ -202,3 +202,29 @@ def test_instance_copies_give_each_instance_its_own_cell():
 def test_instance_copies_refuse_an_unknown_cell():
     with pytest.raises(BenchError):
         lane.instance_copies(".subckt inv a y\n.ends\n", ".subckt qgen a b\nx1 a b nand\n.ends\n")
+
+
+def test_run_deck_falls_back_to_gear_only_on_a_time_step_too_small(monkeypatch):
+    calls = []
+
+    def fake(deck, path):
+        calls.append(deck)
+        if "method=trap" in deck:
+            raise BenchError("ngspice failed on a.sp: doAnalyses: TRAN:  Timestep too small; time = 4e-11")
+        return "done"
+
+    monkeypatch.setattr(lane, "run_ngspice", fake)
+    fallbacks = []
+    assert lane.run_deck(".options method=trap\n", Path("/tmp/a.sp"), fallbacks) == "done"
+    assert calls == [".options method=trap\n", ".options method=gear\n"] and fallbacks == ["a"]
+
+
+def test_run_deck_passes_other_failures_on(monkeypatch):
+    def fake(deck, path):
+        raise BenchError("ngspice failed on a.sp: Error: unknown subckt")
+
+    monkeypatch.setattr(lane, "run_ngspice", fake)
+    fallbacks = []
+    with pytest.raises(BenchError):
+        lane.run_deck(".options method=trap\n", Path("/tmp/a.sp"), fallbacks)
+    assert fallbacks == []
