@@ -1,0 +1,79 @@
+# Quadrature generator
+
+Each lane takes the PLL's clock ck and makes ck0, ck90, ck180 and ck270 for its 4:1 serializer. The duty
+corrector (dcc) sets the duty of ckp and ckn with a 6-bit offset-binary current DAC at its feedback node (32 is
+no correction). The delay line (dcdl) makes 0°, θ, 180° and θ + 180° from two inverter chains, the second with
+MOS-gate banks set by dly. Two stages of integrating interpolators (pi) and the phase buffers (phbuf) follow.
+The duty detector (dcd) compares RC-filtered ck0 and ck180 on a StrongARM with its inputs swapped by chop, and
+the quadrature detector (qed) compares the filtered XOR and XNOR of ck1p and ck2p. The logic's cavquad_qcal
+searches dcc twice (chop low, then high), keeps the mean, and then searches dly.
+
+## Benches
+
+The qgen bench runs at one corner and one input duty (the rows' duty_in of 45, 50 and 55%), at N = 16 with
+pi_i = 1. ck comes from a pulse with 20 ps edges through 1 kΩ, and the serializer loads the four phases on its
+own supply with static data. A run has four steps:
+
+1. The trip points of the lane's own detectors, by bisection over seven steps after the two span ends: the duty
+   of ck0 (ck180 its complement) at which duty_hi changes, in both chop states, and the θ between ck1p and ck2p
+   at which quad_hi changes. Each deck holds the three detectors on their comparators, fed clocks through 1 kΩ,
+   with the filters preset to the mean of their inputs and one cmp_ck edge at 6 ns.
+2. Copies of the lane's dcc and dcdl at the code pairs (0, 0), (32, 32) and (63, 63), fed the same ck, with
+   capacitors for the interpolator inputs. They give the duty at the interpolator input (ck1p) and θ.
+3. The whole lane at the mid codes (32, 32) for 12 ns, measured over the last 2 ns. This gives the untrimmed
+   figures and the lane's own detector duty and θ at the mid codes.
+4. cavquad_qcal in Icarus, acting on a model of the lane, chooses the codes, and the whole lane runs again at
+   those codes.
+
+The model is coarse, and the bench says so in its output. The duty that the duty detector sees is the lane's
+own value at code 32 plus the copies' change of the interpolator input duty, one for one, as linear
+interpolation would give. θ is the copies' curve moved to the lane's own θ at code 32. Both are piecewise
+linear between the three measured codes, which is a fair fit for the DAC but not for θ, whose curve bends (and
+folds back at ss). The bench prints model_duty_error_pct and model_theta_error_deg, the measured detector duty
+and θ at the chosen codes less the model's.
+
+qgen_mismatch runs the same at tt and 50% for seeds 1 to 8. Every instance of the lane gets its own copy of
+its cell before the draw, since a draw written into a subcircuit would be shared by its instances, and the
+detector and copy decks use those same copies.
+
+| Figure | Meaning |
+|---|---|
+| qerr_deg | Worst deviation from 90° of the four phase spacings, rising edges, after trim |
+| qerr_fall_deg | The same for the falling edges |
+| qerr_untrimmed_deg | qerr_deg at codes (32, 32) |
+| duty_pct | The phase duty farthest from 50%, after trim |
+| dcc, dly, cal_done, cal_fail | The calibration's result |
+| trip_duty_chop0_pct, trip_duty_chop1_pct, trip_quad_deg | The detectors' trip points |
+| model_duty_error_pct, model_theta_error_deg | Measured less modelled at the chosen codes |
+| pi_swing_low, pi_swing_high | Range of the integrating node of pi 1a and 2a, as a share of vdd |
+
+## Results
+
+RESULTS_TABLE
+
+## Findings
+
+- The interpolators restore the duty. Each pi's AC-coupled self-biased inverter centres its output at about
+  50%, so the duty that the duty detector compares hardly follows dcc (model_duty_error_pct of +0.5% at tt and
+  +1.2% at ss, where the model expected the detector duty to move one for one with the interpolator input).
+  A calibration on transistors would therefore run dcc to an end. The model calibration does not, because it
+  decides on the one-for-one model, and so it hides this.
+- The quadrature error is set by the diametric spacings (ck0 to ck180 against ck90 to ck270), which neither
+  detector sees. At tt, 50% input duty, the 180 to 270 spacing error was 1.3, 2.3 and 3.3° at dcc 16, 32 and 48
+  in probe runs, and the two diametric pairs balance near dcc 16, where ck1p is at 46%. The delayed chain
+  loses 2 to 3% of duty against the reference chain, which the first interpolator stage turns into this error.
+  Mismatch in the interpolators and phase buffers adds to it, and no code can remove it.
+- Falling-edge spacings are worse than the rising ones (up to 6° at ss), because the four phase duties differ
+  by up to 1.5%. The duty row bounds each phase duty, not their differences.
+- Both duty trip points sit at 49.77% at every corner without mismatch. The filters' 4 GHz ripple at the
+  sampling instant looks like duty to the comparator and is the same in both chop states, so chop cannot cancel
+  it. The bench takes one cmp_ck phase (6 ns after the start), and in the product the phase follows the PLL's
+  and the lane's delays.
+- θ is not linear in dly (about 2° a code below 32 and 0.7° above at tt), and at ss it folds back above code 32
+  (107° at 32, 105° at 63). The three-code model then misplaces θ by up to about 1°
+  (model_theta_error_deg), which the interpolators reduce.
+
+## What was not run
+
+- One full calibration on transistors at tt, with cavquad_qcal through d_cosim. It was not run: at about
+  12 CPU-seconds a nanosecond the 288 ns of decisions and the settling before them would take about an hour.
