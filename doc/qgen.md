@@ -49,7 +49,41 @@ detector and copy decks use those same copies.
 
 ## Results
 
-RESULTS_TABLE
+Made by `python3 benches/qgen.py --corner CORNER --duty DUTY` for each corner and input duty, N = 16,
+codes from cavquad_qcal on the model, figures from the schematic lane on transistors at those codes.
+qerr is the rising-edge figure of the rows; the swing is that of the integrating nodes of pi 1a and 2a.
+
+| Corner | Duty in (%) | qerr (°) | Falling edges (°) | duty_pct (%) | Untrimmed qerr (°) | dcc | dly | cal_fail | Duty trips, chop low / high (%) | θ trip (°) | Model duty error (%) | θ (°) | Swing (of vdd) | cpu_s |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 45 | 1.71 | 2.32 | 48.73 | 1.95 | 30 | 30 | 0 | 49.77 / 49.77 | 90.1 | +0.48 | 89.6 | 0.42 to 0.74 | 424 |
+| tt | 50 | 1.70 | 2.40 | 48.71 | 1.93 | 30 | 30 | 0 | 49.77 / 49.77 | 90.1 | +0.48 | 89.5 | 0.42 to 0.74 | 392 |
+| tt | 55 | 1.65 | 2.48 | 48.68 | 1.85 | 30 | 30 | 0 | 49.77 / 49.77 | 90.1 | +0.49 | 89.5 | 0.42 to 0.74 | 483 |
+| ss | 45 | 2.31 | 5.98 | 49.03 | 2.19 | 29 | 23 | 0 | 49.77 / 49.77 | 90.1 | +1.19 | 90.0 | 0.38 to 0.76 | 538 |
+| ss | 50 | 2.31 | 5.86 | 49.08 | 2.14 | 29 | 23 | 0 | 49.77 / 49.77 | 90.1 | +1.22 | 90.0 | 0.38 to 0.77 | 538 |
+| ss | 55 | 2.35 | 5.37 | 49.22 | 3.49 | 30 | 23 | 0 | 49.77 / 49.77 | 90.1 | +1.10 | 90.0 | 0.38 to 0.77 | 559 |
+| ff | 45 | 2.42 | 1.14 | 48.35 | 2.40 | 30 | 35 | 0 | 49.77 / 49.77 | 89.9 | +0.31 | 91.4 | 0.44 to 0.81 | 547 |
+| ff | 50 | 2.74 | 1.41 | 48.35 | 2.79 | 31 | 35 | 0 | 49.77 / 49.77 | 89.9 | +0.19 | 91.4 | 0.41 to 0.81 | 540 |
+| ff | 55 | 2.83 | 1.78 | 48.35 | 2.64 | 31 | 36 | 0 | 49.77 / 49.77 | 89.9 | +0.18 | 93.1 | 0.40 to 0.81 | 577 |
+
+### Mismatch
+
+Made by `python3 benches/qgen_mismatch.py --corner tt` (seed 1, then seeds 2 to 8 in a second run with
+`--seeds`), 50% input duty.
+
+| Seed | qerr (°) | Falling edges (°) | duty_pct (%) | dcc | dly | cal_fail | Duty trips, chop low / high (%) | θ trip (°) | Model duty error (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | 4.74 | 3.65 | 48.58 | 32 | 31 | 0 | 50.23 / 49.39 | 90.4 | -0.01 |
+| 2 | 5.87 | 6.66 | 48.62 | 29 | 29 | 0 | 49.67 / 49.95 | 90.1 | +0.69 |
+| 3 | 3.43 | 3.15 | 48.21 | 29 | 30 | 0 | 50.05 / 49.39 | 90.1 | +0.84 |
+| 4 | 5.95 | 5.10 | 48.40 | 35 | 30 | 0 | 49.77 / 49.77 | 90.4 | -0.57 |
+| 5 | 6.31 | 3.95 | 48.76 | 34 | 29 | 0 | 49.95 / 49.77 | 89.6 | -0.35 |
+| 6 | 2.61 | 8.63 | 47.87 | 24 | 31 | 0 | 49.39 / 50.23 | 89.6 | +1.70 |
+| 7 | 7.42 | 7.63 | 47.66 | 29 | 28 | 0 | 49.77 / 49.86 | 89.4 | +0.82 |
+
+The tt 50% point comes from the first run of the bench, and the untrimmed rising-edge figure of it and of ss
+45% and 55% was taken afterwards from the runs' saved waveforms with the same measurement, since those runs
+printed both edges together. The ff points ran the lane with gear integration (trap stopped on ck).
+The detector decks of the ss points, tt 45% and the mismatch run used a 5 ps step, the others 2 ps.
 
 ## Findings
 
@@ -72,6 +106,24 @@ RESULTS_TABLE
 - θ is not linear in dly (about 2° a code below 32 and 0.7° above at tt), and at ss it folds back above code 32
   (107° at 32, 105° at 63). The three-code model then misplaces θ by up to about 1°
   (model_theta_error_deg), which the interpolators reduce.
+
+## Rows
+
+| Row | Limit | Worst figure | Where | Met |
+|---|---|---|---|---|
+| quadrature_error | 2.5° | 2.83° | ff, 55% input duty (2.74° at 50%, 2.42° at 45%) | no |
+| quadrature_error_mismatch | 2.5° | ROW_MISMATCH | ROW_MISMATCH_AT | no |
+| duty_cycle | 48 to 52% | 48.35% | ff, ck90 and ck270 | yes |
+| interpolator swing (0.2 to 0.8 of vdd) | | 0.81 | ff, every duty | no |
+| delay line reach (75 to 105°) | | 22 to 119° at tt and ff, 41 to 107° at ss | three codes only | reach yes, steps not measured |
+
+The rows that miss do so for the causes under Findings. At ff the integrating node of the first stage reaches
+0.81 of vdd with pi_i = 1. The delay line's steps were not measured, since the bench takes θ at three codes
+only, and at ss θ at code 63 lies below θ at code 32.
+
+## N = 13 and 19 (make qgen-range)
+
+RANGE_TABLE
 
 ## What was not run
 
