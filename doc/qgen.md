@@ -99,13 +99,13 @@ The detector decks of the ss points, tt 45% and the mismatch run used a 5 ps ste
   Mismatch in the interpolators and phase buffers adds to it, and no code can remove it.
 - Falling-edge spacings are worse than the rising ones (up to 6° at ss), because the four phase duties differ
   by up to 1.5%. The duty row bounds each phase duty, not their differences.
-- Both duty trip points sit at 49.77% at every corner without mismatch. The filters' 4 GHz ripple at the
-  sampling instant looks like duty to the comparator and is the same in both chop states, so chop cannot cancel
-  it. The bench takes one cmp_ck phase (6 ns after the start), and in the product the phase follows the PLL's
-  and the lane's delays.
+- Both duty trip points sit at 49.77% at every corner without mismatch, so the offset is the same in both chop
+  states and chop cannot cancel it. We take it to be the filters' 4 GHz ripple at the sampling instant, which
+  the comparator cannot tell from duty. It was not checked at other cmp_ck phases: the bench takes one (6 ns
+  after the start), and in the product the phase follows the PLL's and the lane's delays.
 - θ is not linear in dly (about 2° a code below 32 and 0.7° above at tt), and at ss it folds back above code 32
-  (107° at 32, 105° at 63). The three-code model then misplaces θ by up to about 1°
-  (model_theta_error_deg), which the interpolators reduce.
+  (107° at 32, 105° at 63). The three-code model then misplaces θ by up to 3.4° at ff and 1° at ss
+  (model_theta_error_deg), which the interpolators reduce but do not remove.
 
 ## Rows
 
