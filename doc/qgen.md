@@ -65,6 +65,11 @@ qerr is the rising-edge figure of the rows; the swing is that of the integrating
 | ff | 50 | 2.74 | 1.41 | 48.35 | 2.79 | 31 | 35 | 0 | 49.77 / 49.77 | 89.9 | +0.19 | 91.4 | 0.41 to 0.81 | 540 |
 | ff | 55 | 2.83 | 1.78 | 48.35 | 2.64 | 31 | 36 | 0 | 49.77 / 49.77 | 89.9 | +0.18 | 93.1 | 0.40 to 0.81 | 577 |
 
+The tt 50% point comes from the first run of the bench, and the untrimmed rising-edge figure of it and of ss
+45% and 55% was taken afterwards from the runs' saved waveforms with the same measurement, since those runs
+printed both edges together. The ff points ran the lane with gear integration (trap stopped on ck).
+The detector decks of the ss points, tt 45% and the mismatch run used a 5 ps step, the others 2 ps.
+
 ### Mismatch
 
 Made by `python3 benches/qgen_mismatch.py --corner tt` (seed 1, then seeds 2 to 8 in a second run with
@@ -79,11 +84,11 @@ Made by `python3 benches/qgen_mismatch.py --corner tt` (seed 1, then seeds 2 to 
 | 5 | 6.31 | 3.95 | 48.76 | 34 | 29 | 0 | 49.95 / 49.77 | 89.6 | -0.35 |
 | 6 | 2.61 | 8.63 | 47.87 | 24 | 31 | 0 | 49.39 / 50.23 | 89.6 | +1.70 |
 | 7 | 7.42 | 7.63 | 47.66 | 29 | 28 | 0 | 49.77 / 49.86 | 89.4 | +0.82 |
+| 8 | 3.25 | 4.82 | 49.07 | 31 | 29 | 0 | 49.95 / 49.86 | 90.1 | +0.23 |
 
-The tt 50% point comes from the first run of the bench, and the untrimmed rising-edge figure of it and of ss
-45% and 55% was taken afterwards from the runs' saved waveforms with the same measurement, since those runs
-printed both edges together. The ff points ran the lane with gear integration (trap stopped on ck).
-The detector decks of the ss points, tt 45% and the mismatch run used a 5 ps step, the others 2 ps.
+The first run stopped at seed 2, whose duty corrector copies found no operating point. Seeds 2 to 8 ran
+after the fix, in 3162 CPU-seconds (about 450 a seed). The worst seed, 7, gives qgen_mismatch.qerr_deg =
+7.42°, and seeds 6 and 7 also leave a phase below 48% duty (47.87 and 47.66%).
 
 ## Findings
 
@@ -112,7 +117,7 @@ The detector decks of the ss points, tt 45% and the mismatch run used a 5 ps ste
 | Row | Limit | Worst figure | Where | Met |
 |---|---|---|---|---|
 | quadrature_error | 2.5° | 2.83° | ff, 55% input duty (2.74° at 50%, 2.42° at 45%) | no |
-| quadrature_error_mismatch | 2.5° | ROW_MISMATCH | ROW_MISMATCH_AT | no |
+| quadrature_error_mismatch | 2.5° | 7.42° | seed 7 (2.61 to 7.42° over the eight seeds) | no |
 | duty_cycle | 48 to 52% | 48.35% | ff, ck90 and ck270 | yes |
 | interpolator swing (0.2 to 0.8 of vdd) | | 0.81 | ff, every duty | no |
 | delay line reach (75 to 105°) | | 22 to 119° at tt and ff, 41 to 107° at ss | three codes only | reach yes, steps not measured |
@@ -128,4 +133,4 @@ RANGE_TABLE
 ## What was not run
 
 - One full calibration on transistors at tt, with cavquad_qcal through d_cosim. It was not run: at about
-  12 CPU-seconds a nanosecond the 288 ns of decisions and the settling before them would take about an hour.
+  11 CPU-seconds a nanosecond the 288 ns of decisions and the settling before them would take about an hour.
