@@ -234,3 +234,6 @@ specification's two-run form.
   and a qgen point costs about 6.5 CPU-minutes at tt against the 3 planned. Open.
 - **A mismatch draw written into a subcircuit is shared by all its instances** (eight pi, two comparators).
   Fix (bench): one copy of its cell for every instance of the lane before the draw.
+- **The delay line stops at dly 63 at ss and 4.75 GHz** (N = 19): the delayed chain with every bank on no
+  longer toggles, and ck2p stays near vdd, so the qgen bench has no θ at code 63 and fails there. It extends
+  the fold-back listed under the duty corrector and delay line. Open.
