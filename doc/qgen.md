@@ -119,7 +119,7 @@ after the fix, in 3162 CPU-seconds (about 450 a seed). The worst seed, 7, gives 
 | quadrature_error | 2.5° | 2.83° | ff, 55% input duty (2.74° at 50%, 2.42° at 45%) | no |
 | quadrature_error_mismatch | 2.5° | 7.42° | seed 7 (2.61 to 7.42° over the eight seeds) | no |
 | duty_cycle | 48 to 52% | 48.35% | ff, ck90 and ck270 | yes |
-| interpolator swing (0.2 to 0.8 of vdd) | | 0.81 | ff, every duty | no |
+| interpolator swing (0.2 to 0.8 of vdd) | | 0.81 (0.82 at N = 13) | ff, every duty | no |
 | delay line reach (75 to 105°) | | 22 to 119° at tt and ff, 41 to 107° at ss | three codes only | reach yes, steps not measured |
 
 The rows that miss do so for the causes under Findings. At ff the integrating node of the first stage reaches
@@ -128,7 +128,20 @@ only, and at ss θ at code 63 lies below θ at code 32.
 
 ## N = 13 and 19 (make qgen-range)
 
-RANGE_TABLE
+Made by the points of `make qgen-range` (`python3 benches/qgen.py --corner CORNER --duty 50 --modulus N`), run one at a time.
+
+| N | Corner | pi_i | qerr (°) | Falling edges (°) | duty_pct (%) | Untrimmed qerr (°) | dcc | dly | cal_fail | θ (°) | Swing (of vdd) | cpu_s |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 13 | tt | 0 | 1.86 | 1.37 | 48.86 | 1.71 | 31 | 43 | 0 | 93.5 | 0.40 to 0.75 | 452 |
+| 13 | ss | 0 | 6.14 | 2.85 | 48.24 | 5.83 | 35 | 33 | 0 | 90.5 | 0.36 to 0.74 | 451 |
+| 13 | ff | 0 | 2.74 | 1.43 | 48.28 | 1.87 | 34 | 47 | 0 | 92.6 | 0.37 to 0.82 | 451 |
+| 19 | tt | 2 | 2.24 | 2.83 | 48.75 | 2.51 | 31 | 23 | 0 | 89.9 | 0.43 to 0.72 | 465 |
+| 19 | ss | | failed: the delay line copy at dly 63 stopped toggling | | | | | | | | | |
+| 19 | ff | 2 | 2.87 | 1.78 | 48.43 | 2.96 | 33 | 27 | 0 | 89.3 | 0.40 to 0.80 | 500 |
+
+Every point ran. At N = 13 the swing reaches 0.82 of vdd at ff and the quadrature error 6.14° at ss, and at
+ff the trim made it worse than the mid codes (2.74° against 1.87°), since the three-code model misplaced θ.
+At N = 19 and ss the bench stops, because at dly 63 the delayed chain no longer toggles at 4.75 GHz.
 
 ## What was not run
 
