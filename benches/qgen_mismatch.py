@@ -1,0 +1,60 @@
+#!/usr/bin/env python3
+
+import sys
+
+import common
+import lane
+import qgen
+from common import BenchError, figure
+from measure import MeasureError
+
+SEEDS = [1, 2, 3, 4, 5, 6, 7, 8]
+DUTY_IN = 0.5
+
+
+def seeds():
+    """The fixed seeds, or by hand a comma-separated subset of them after --seeds."""
+    if "--seeds" not in sys.argv:
+        return SEEDS
+    index = sys.argv.index("--seeds")
+    words = sys.argv[index + 1].split(",") if index + 1 < len(sys.argv) else []
+    del sys.argv[index:index + 2]
+    chosen = [int(word) for word in words if word.isdigit()]
+    if not chosen or len(chosen) != len(words) or not set(chosen) <= set(SEEDS):
+        raise BenchError(f"--seeds takes a list from {SEEDS}")
+    return chosen
+
+
+def main():
+    chosen = seeds()
+    setup = common.Setup("quadrature generator over fixed mismatch seeds: calibration, then the lane at its codes")
+    if setup.corner != "tt":
+        raise BenchError(f"the mismatch run is made at tt, not {setup.corner}")
+    errors, failed = {}, []
+    for seed in chosen:
+        # a seed that cannot run fails the bench, after the other seeds have printed their figures
+        try:
+            result = qgen.run_point(lane.Lane(setup, seed), DUTY_IN)
+        except (BenchError, MeasureError) as error:
+            print(f"seed {seed} failed: {error}", file=sys.stderr)
+            failed.append(seed)
+            continue
+        qgen.report(result, prefix=f"seed{seed}_")
+        errors[seed] = qgen.quadrature_error(result["trimmed"])
+    if failed:
+        raise BenchError(f"seeds {failed} did not run to their figures")
+    worst = max(errors, key=errors.get)
+    print("note: delvtrand of 15 mV over the root of the fin count on every transistor of the lane and its "
+          "detectors, one draw an instance; codes from the logic's quadrature calibration (cavquad_qcal in Icarus) "
+          "acting on each seed's transistor-measured characteristic; figures from the lane on transistors (schematic)")
+    figure("qerr_deg", errors[worst])
+    figure("worst_seed", worst)
+    figure("cpu_s", common.cpu_seconds())
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, MeasureError) as error:
+        print(f"qgen_mismatch bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
