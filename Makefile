@@ -3,7 +3,7 @@ export PYTHONDONTWRITEBYTECODE = 1
 
 CELLS := $(wildcard cells/*.sp)
 
-.PHONY: all build test pytest signoff loop vco model wire2 qgen qgen-range clean
+.PHONY: all build test pytest signoff loop loop-transistor vco model wire2 qgen qgen-mismatch qgen-range clean
 
 all: build
 
@@ -27,6 +27,10 @@ signoff: build
 loop: build
 	$(PYTHON) benches/loop.py --corner $(or $(CORNER),tt)
 
+# CLOSED LOOP WITH THE TRANSISTOR RUN OF THE WHOLE IP
+loop-transistor: build
+	CAVQUAD_TRANSISTOR_RUN=1 $(PYTHON) benches/loop.py --corner $(or $(CORNER),tt) --dir $(CURDIR)/build/loop_transistor/$(or $(CORNER),tt)
+
 vco: build
 	$(PYTHON) benches/vco.py --corner $(or $(CORNER),tt)
 
@@ -35,6 +39,9 @@ model: build
 
 qgen: build
 	$(PYTHON) benches/qgen.py --corner $(or $(CORNER),tt) --duty $(or $(DUTY),50)
+
+qgen-mismatch: build
+	$(PYTHON) benches/qgen_mismatch.py --corner tt
 
 # QUADRATURE GENERATOR AT N = 13 AND 19
 # Every corner and both ends of N, at 50% input duty. A point that fails is logged and the sweep goes on.

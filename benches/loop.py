@@ -1,5 +1,6 @@
 import json
 import math
+import os
 import re
 import subprocess
 import sys
@@ -1060,6 +1061,12 @@ def main():
     run = settling_report(setup, data, start)
     figure("cpu_settling_s", common.cpu_seconds() - mark)
     mark = common.cpu_seconds()
+
+    if os.environ.get("CAVQUAD_TRANSISTOR_RUN") != "1":
+        print("transistor run: not run here; it runs by `make loop-transistor` (about 25 CPU-minutes a corner), "
+              "so count_errors, sign_errors, spur_dbc, power_mw and model_error_pct are not given")
+        figure("cpu_s", common.cpu_seconds())
+        return
 
     # The settled code carries over to the whole IP within a few codes, while the start run's ring is still
     # speeding up over its 5 ns and gives only the first div edge; its pump-idle code drops the vcm shift.
