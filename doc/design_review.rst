@@ -22,34 +22,38 @@ review of the first loop the cases L-1 to L-16. A finding whose cover is not bui
      - serious
      - Pump off during counts, band steps of 4% at most, a final count of the two nearest bands, DAC
        span of 14% or more, one band re-step.
-     - Logic bench cases (band re-step, target beyond the fastest band) in ``tests/logic``. Oscillator
-       bench prints each band's step. Model lock at every N and corner: pending (no model yet).
+     - Logic bench cases (band re-step, counts off by one) around the real-number model in
+       ``tests/logic``. Oscillator bench prints each band's step. Model bench cold start at every N and
+       corner (row lock_time): locks at tt and ff, not at ss (pending).
    * - DR-2
      - The StrongARM resolves late near lock, inside the logic's clock skew, and div_ck cannot be
        counted at fref.
      - serious
      - early captured on clk's falling edge, then the rising edge; div_ck counted in its own domain
        with a handshake.
-     - Logic bench case with early moving within 100 ps of the edge. Flow with the crossings
-       constrained: pending.
+     - Logic bench case with early moving within 100 ps of the edge. The flow's SDC bounds each of the
+       12 crossings by name with its reason, and its report fails on a crossing that is not bounded.
    * - DR-3
      - The 32-cycle one-sided rule fires at nearly every gear change and sets the sticky lol.
      - serious
      - Gears 4, 1/2, 1/16, 1/256 LSB with 32 cycles in each intermediate gear; the rule is armed after
        64 tracking cycles.
-     - Logic bench start-up around a behavioural loop. It showed that 32 cycles a gear still raise lol
-       with 1.5 ps rms at the detector, and locks with 64 (see ``doc/failures.md``). Model start-up at
-       every N: pending.
+     - Model bench cold start at every N and corner, and the logic bench around the model: lol never
+       rises at tt and ff. The gear-down now ends on a whole swing of the decisions and the one-sided rule
+       arms at lock (``doc/failures.md``, Logic). At ss no N holds lock (pending).
    * - DR-4
      - Peaking reaches 2.35 to 2.7 dB at N = 13 for a 4 kHz tracking step.
      - serious
      - Tracking step 1/256 LSB, and the model injects each corner's budgeted jitter at the detector.
-     - Rows loop_bandwidth and peaking: pending (no model yet).
+     - Rows loop_bandwidth and peaking on the model bench at every N and corner, with 0.3 ps assumed at
+       the detector until the noise bench gives it. Peaking misses at ss (pending).
    * - DR-5
      - A 5-bit delay line sized at ss reaches only 69 to 80 degrees at ff for N = 13 to 15.
      - serious
      - 6 bits reaching 75 to 105 degrees at every corner, N and cscale, steps of 3 degrees or less.
-     - Delay-line block bench ``benches/blocks/dcc_dcdl_tb.sp``. Model calibration: pending.
+     - Delay-line block bench ``benches/blocks/dcc_dcdl_tb.sp``; the quadrature bench ``benches/qgen.py``
+       prints the line's reach at each corner (22 to 119 degrees at tt and ff, 41 to 107 at ss). The step
+       size is not measured, and at ss and 4.75 GHz the line stops at its top code (``doc/qgen.md``).
    * - DR-6
      - With the reference gone, lock stays 1 while the ring runs 13% slow.
      - serious
@@ -61,15 +65,18 @@ review of the first loop the cases L-1 to L-16. A finding whose cover is not bui
      - serious
      - The duty search runs twice with the comparator's inputs swapped and keeps the mean code;
        symmetric output buffers.
-     - Duty trim with chop in the logic bench. Rows quadrature_error_mismatch and duty_cycle: pending
-       (no qgen bench yet).
+     - Duty trim with chop in the logic bench and in ``cavquad_qcal`` alone. Quadrature bench and its
+       mismatch run (``make qgen``, ``make qgen-mismatch``), outside ``signoff run`` for CPU: the
+       detectors' trip points are equal in both chop states, so chop cannot cancel them, and the worst seed
+       leaves 7.4 degrees (pending).
    * - DR-8
      - The transistor loop run neither fits in 30 minutes nor settles from a DAC preset 2 LSB off.
      - serious
      - Band, DAC code and vfine preset at the corner, 40 reference cycles at 5 ps steps, lock figure at
        the detector's inputs over the last 10 cycles with the count checked, skew of 3 ps or less.
      - Loop bench ``benches/loop.py`` in the two-run form (L-3): its settling run gives rows lock_typical
-       and lock at every corner and prints its CPU time. The transistor run is not built yet.
+       and lock at every corner and prints its CPU time. The transistor run is built (``make
+       loop-transistor``) but has not passed, and runs outside ``signoff run`` for CPU.
    * - DR-9
      - The CI budget left out the planted faults, the flow and the logic.
      - serious
@@ -80,7 +87,8 @@ review of the first loop the cases L-1 to L-16. A finding whose cover is not bui
      - serious
      - The feed mirror's gate is RC-filtered below 200 kHz, and the estimate includes the bias and
        DAC currents.
-     - Filter in ``cells/vco.sp``. Noise bench: pending.
+     - Filter in ``cells/vco.sp``, now fed from the temperature-flat line pring, and the DAC's reference
+       takes the filtered gate (L-9). Noise bench: pending.
    * - DR-11
      - A write to n while locked moves the target beyond the frozen band.
      - minor
@@ -107,7 +115,8 @@ review of the first loop the cases L-1 to L-16. A finding whose cover is not bui
      - serious
      - A transistor driven by ``settle`` shorts the filter resistor during the bias wait.
      - Switch in ``cells/vco.sp``, driven by the logic's ``settle`` output, which is high during reset and
-       the bias wait. Cold start on the model: pending.
+       the bias wait. The model bench measures the bias and feed from power-up and its cold starts carry
+       the feed's settling after release.
    * - R-2
      - The 40-cycle loop run passes with the integral path dead or inverted, because the proportional
        path alone removes the 30 ps error.
@@ -123,7 +132,7 @@ review of the first loop the cases L-1 to L-16. A finding whose cover is not bui
      - serious
      - div is high for 40 to 60% of its period at every N.
      - Divider bench ``benches/divider.py`` prints div's duty at every N and corner (42 to 58%).
-       Model detector sampling the waveform: pending.
+       The model's detector samples the divider's measured waveform (``model/README.md``).
    * - R-4
      - With frozen bands only 3.4% of tracking range is left, and no row limits drift over
        temperature and supply.
@@ -140,7 +149,8 @@ review of the first loop the cases L-1 to L-16. A finding whose cover is not bui
      - Divider bench ``benches/divider.py`` at every corner, with the project row divider_counts (no
        miscount allowed): every N from 13 to 19 at 3 GHz, and N = 17 to 19 above the ring's highest
        frequency, since the band search starts at band 16 and can drive N = 13 to 16 no faster than about
-       5.5 GHz. qgen at N = 13, 16 and 19: pending, as the qgen bench is not built.
+       5.5 GHz. The quadrature bench at N = 13 and 19 is the make target ``qgen-range`` with its results
+       in ``doc/qgen.md``; at ss and N = 19 the delay line stops toggling at its top code (pending).
    * - L-1
      - Benches released ``settle`` at 12 ns while pbias was still moving, so the feed gate sat mV above it
        and the range, drift and Kf figures came from a drifting ring.
@@ -163,25 +173,30 @@ review of the first loop the cases L-1 to L-16. A finding whose cover is not bui
      - serious
      - The specification's two-run form at every corner.
      - Settling run of ``benches/loop.py``: rows lock_typical and lock. Transistor run (rows lock_count,
-       lock_correction, reference_spur, power, model_agreement): pending.
+       lock_correction, reference_spur, power): built as ``make loop-transistor``, not yet passing at any
+       corner; model_agreement: pending.
    * - L-4
      - Frozen bands drift beyond the DAC's reach over temperature.
      - serious
      - A ring feed whose temperature coefficient cancels the ring's, and the DAC span that the residue
        needs.
-     - Oscillator bench: range at both temperature ends and row tracking_room. The feed is not redesigned
-       yet: range_low and tracking_room are pending.
+     - Oscillator bench: range at both temperature ends and row tracking_room. The feed is now the sum of
+       a PTAT part and a Vgs/R part. The range rows hold at both ends of every corner, and tracking_room
+       holds at tt but not at ss and ff, where the ring's own supply dependence leaves 5 to 7% of drift.
    * - L-5
      - The DAC is not monotonic at its carries under mismatch.
      - serious
      - Segmented DAC in strong inversion, sized for a DNL sigma of 0.25 LSB.
-     - Not built yet: no DNL row or mismatch run of the DAC.
+     - DAC bench ``benches/dac.py`` with project rows dac_dnl, dac_dnl_sigma and dac_dnl_nominal: 31 unary
+       elements and 6 binary bits of four-gate stacks, DNL from every transition over eight seeds at tt.
    * - L-6
      - The fine path is referenced to the supply, so Kf spreads 3.7:1 and half of it enters as supply
        pushing.
      - serious
      - vcm from the bias, a differential gm cell with a tail from the bias.
-     - Not built yet. The oscillator bench prints Kf (0.65 to 2.85 GHz/V) and pushing (1.5 to 4.0 GHz/V).
+     - vcm from a biased follower and a differential gm cell with a tail from the bias. The oscillator
+       bench prints Kf (1.34 to 2.49 GHz/V, 1.9:1) and pushing (-1.1 to 3.4 GHz/V; the feed mirror sits near
+       triode at ss).
    * - L-7
      - Decks stop with a time step too small.
      - serious
@@ -198,12 +213,12 @@ review of the first loop the cases L-1 to L-16. A finding whose cover is not bui
      - The DAC's reference takes pbias directly and mirrors about 26 times into vring.
      - minor
      - Take the DAC's reference from the filtered gate.
-     - Not built yet.
+     - ``top/pll.sp``: the DAC's reference port takes pfeed.
    * - L-10
      - ck carries its 1 fF wire load three times.
      - minor
      - One wire load a net between blocks.
-     - Not mended yet.
+     - ck carries its load in ``top/pll.sp`` only; no net of the flattened whole IP carries two.
    * - L-11
      - The CPU table could not close with a 45-minute loop line.
      - serious
@@ -214,7 +229,9 @@ review of the first loop the cases L-1 to L-16. A finding whose cover is not bui
      - serious
      - Counts with windows half a ring period from the ck edge that clocks div; an error that crosses zero;
        a 3 ps dead band and three judged decisions of each sign.
-     - Transistor run not built yet: both rows pending.
+     - Transistor run ``make loop-transistor``: window counts, a 3 ps dead band and at least three judged
+       decisions of each sign. It has not yet passed (at ss too few early decisions fell outside the dead
+       band): both rows pending.
    * - L-13
      - tracking_room sampled one point of the band grid.
      - serious
@@ -224,16 +241,19 @@ review of the first loop the cases L-1 to L-16. A finding whose cover is not bui
      - A model calibration that decides on the true duty hides the detectors' offsets.
      - serious
      - Trip points of the dcd and qed cells with their StrongARMs feed the model.
-     - Not built yet (model and qgen benches pending).
+     - The quadrature bench measures the dcd and qed trip points with their StrongARMs at each corner and
+       seed, and the calibration in ``cavquad_qcal`` decides on them. The model bench's lane is still
+       nominal (pending).
    * - L-15
      - A DAC sized for 0.5 LSB of DNL sigma would fail its 1 LSB row on most seeds.
      - minor
      - Size the worst transitions for 0.25 LSB.
-     - Not built yet (see L-5).
+     - Row dac_dnl_sigma (0.25 LSB) beside dac_dnl.
    * - L-16
      - The ss loop run stopped pumping while 3% off frequency.
      - serious
      - A loop 3 to 7% off keeps acquiring until lock or a flagged failure: a frequency step with the pump
        off before lock, and a watchdog that no longer aliases near fref/2.
-     - Logic bench cases 7% off in both signs, warm and cold. The settling run saves the logic's state
-       register, flags and icp every cycle. The case around the fitted model: pending.
+     - The settling run saves the logic's state register, flags and icp every cycle. The logic bench
+       around the model holds a start 7% off in both signs: the flag comes within the time-out, but the
+       error first grows, so both cases stand as listed misses (``tests/logic/misses.txt``).

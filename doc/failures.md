@@ -462,3 +462,18 @@ The figures below come from one run before the changes in Logic and one after.
 - **The delay line stops at dly 63 at ss and 4.75 GHz** (N = 19): the delayed chain with every bank on no
   longer toggles, and ck2p stays near vdd, so the qgen bench has no θ at code 63 and fails there. It extends
   the fold-back listed under the duty corrector and delay line. Open.
+
+## Integration of the revised blocks
+
+- **A segmented DAC of 24-gate stacks made every PLL deck 7.4 times slower.** Its 2,085 transistors sit in the
+  oscillator, model and loop decks; a free run of the PLL took 658 CPU-s against 88.8 with the old DAC. Fix:
+  four-gate stacks of 13.3 um with 16 fins a LSB, 367 transistors, 1.37 times the old DAC's CPU on the same deck.
+- **The settling run's ring model sees vfine against a fixed vcm.** The gm cell is now differential against
+  vcm, while the behavioural ring's load still takes vfine less the vcm that its fit found, and the bench still
+  moves the settled code by the pump's vcm shift. The lock figure is unaffected because the integral path absorbs
+  the static offset, but the expected settled code carries it. Open: give the ring model a vcm port.
+- **The quadrature benches and the transistor run would not fit CI's CPU.** The quadrature bench takes about 75
+  CPU-minutes for its nine points, its mismatch run about 60 and the transistor run 22 to 30 a corner, against a
+  whole `signoff run` of 180. Fix for now: they run by `make qgen`, `make qgen-mismatch` and `make
+  loop-transistor`, with their results in `doc/qgen.md` and `signoff/pending`, until they pass and their costs
+  come down.
