@@ -50,7 +50,8 @@ def test_kf_is_the_slope_over_the_centre():
 
 
 def dac_case(curvature=0.0):
-    codes = model.dac_sweep_codes()
+    codes = range(0, 2048, 7)
+    codes = sorted(set(codes) | {1024, 2047})
     currents = {code: 500e-6 * (1 - code / 2047) for code in codes}
 
     def frequency(sink):
