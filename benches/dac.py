@@ -302,20 +302,6 @@ def check_decoder(point, reference, code):
                                  f"but the decoder should have it {'connected' if on else 'dumped'}")
 
 
-def prepare(setup):
-    """The DAC's elements and the switch devices to probe, from the netlist, kept on setup."""
-    setup.unary, setup.binary, setup.onto_vring = steering(idac_block(setup.netlist.read_text())[0])
-    setup.probed = sorted({name for group in (setup.unary, setup.binary) for element in group.values()
-                           for name in [element["sink"]] + [switch for path in element["paths"] for switch in path[:2] if switch]})
-
-
-def sink_transfer(setup, vring):
-    """Current that the DAC sinks from vring at every code, composed from one operating point at code 0."""
-    prepare(setup)
-    base = run_points(setup, "transfer", setup.netlist, [(0, vring)], bias_point(setup))[0]
-    return base["drawn"] - compose(base["unary"], base["binary"])
-
-
 def main():
     setup = common.Setup("DAC bench: transfer, DNL and INL with and without mismatch")
     if setup.corner not in HELD_VRING:
@@ -323,7 +309,9 @@ def main():
     held = HELD_VRING[setup.corner]
     text = setup.netlist.read_text()
     block = idac_block(text)
-    prepare(setup)
+    setup.unary, setup.binary, setup.onto_vring = steering(block[0])
+    setup.probed = sorted({name for group in (setup.unary, setup.binary) for element in group.values()
+                           for name in [element["sink"]] + [switch for path in element["paths"] for switch in path[:2] if switch]})
     bias = bias_point(setup)
 
     # NOMINAL

@@ -8,7 +8,6 @@ import numpy as np
 
 import common
 import divider
-import dac
 import loop
 import measure
 import vco
@@ -41,6 +40,7 @@ DAC_SKIP = 3.5e-9
 BAND_SKIP = 0.4e-9
 
 # DAC CURRENTS
+CARRY_SPACING = 32  # codes each side of every multiple of 32 are measured; the rest interpolated
 
 # DETECTORS
 SKEWS = (-20e-12, -3e-12, -2e-12, -1e-12, 0.0, 1e-12, 2e-12, 20e-12)  # div after ref at the inputs
@@ -184,6 +184,13 @@ def fit_kf(centre, low, high):
     return slope / centre["f"]
 
 
+def dac_sweep_codes():
+    codes = set()
+    for carry in range(0, 2049, CARRY_SPACING):
+        codes.update(code for code in (carry - 1, carry) if 0 <= code <= 2047)
+    return sorted(codes)
+
+
 def fit_dac(windows, currents):
     """Relative frequency of every DAC code against the centre, and df/d(sink current) there.
 
@@ -207,10 +214,10 @@ def fit_dac(windows, currents):
 
 
 def dac_currents(setup, windows):
-    """Sink current at every code, composed from the elements' currents at the windows' mean vring, since the
-    transfer moves by under 0.6% of its span per 100 mV of vring."""
-    sinks = dac.sink_transfer(setup, float(np.mean([point["vring"] for point in windows])))
-    return dict(enumerate(float(value) for value in sinks))
+    codes = dac_sweep_codes()
+    order = sorted(windows, key=lambda point: point["code"])
+    vrings = [float(np.interp(code, [p["code"] for p in order], [p["vring"] for p in order])) for code in codes]
+    return dict(zip(codes, loop.dac_currents(setup, list(zip(codes, vrings)))))
 
 
 # PROPORTIONAL PATH

@@ -191,16 +191,3 @@ def test_a_note_inside_a_printed_line_fails():
 def test_a_value_that_is_not_finite_fails():
     with pytest.raises(BenchError, match="not finite"):
         dac.read_values(CASES / "dac_print_nan.txt")
-
-
-def test_sink_transfer_falls_from_the_code_zero_draw_by_the_composed_levels(monkeypatch):
-    unary = np.full(dac.UNARY, 64.0)
-    binary = np.array([2.0 ** bit for bit in range(dac.BINARY_BITS)])
-    drawn = float(unary.sum() + binary.sum())
-    monkeypatch.setattr(dac, "prepare", lambda setup: None)
-    monkeypatch.setattr(dac, "bias_point", lambda setup: "")
-    monkeypatch.setattr(dac, "run_points", lambda *args: [dict(drawn=drawn, unary=unary, binary=binary)])
-    sinks = dac.sink_transfer(type("Setup", (), {"netlist": None})(), 0.47)
-    assert sinks[0] == drawn
-    assert sinks[dac.FULL] == pytest.approx(0.0)
-    assert sinks[1] == drawn - 1.0 and sinks[64] == drawn - 64.0

@@ -50,8 +50,7 @@ def test_kf_is_the_slope_over_the_centre():
 
 
 def dac_case(curvature=0.0):
-    codes = range(0, 2048, 7)
-    codes = sorted(set(codes) | {1024, 2047})
+    codes = model.dac_sweep_codes()
     currents = {code: 500e-6 * (1 - code / 2047) for code in codes}
 
     def frequency(sink):
