@@ -208,7 +208,7 @@ Rref ref_src ref_in 50
 * The divider's dynamic nodes have no DC solution while the held ring leaves ck at mid-rail, so the
 * operating point holds them at 0 and the transient releases them.
 .ic {hold}
-.options rshunt=1e10 noopiter {options}
+.options rshunt=1e10 {options}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -284,7 +284,7 @@ Cw_div div 0 {{1f*wire*cscale}}
 Cw_div_ck div_ck 0 {{1f*wire*cscale}}
 
 .ic {hold}
-.options rshunt=1e10 noopiter method=trap
+.options rshunt=1e10 method=trap
 .control
 set wr_singlescale
 set wr_vecnames
@@ -458,7 +458,7 @@ xpll ref_in {' '.join('b_' + name for name in CONTROLS)} b_settle ck div_ck ref_
 .ic v(xpll.xosc.phase)=-0.25 v(xpll.xpfd.qnu)={{vdd}} v(xpll.xpfd.qnd)={{vdd}}
 * Gear with tight tolerances: with trap, or with the default charge tolerance, the kit flip-flops of the PFD
 * stop ngspice with a time step too small as they reset.
-.options rshunt=1e10 noopiter method=gear reltol=1e-4 chgtol=1e-16
+.options rshunt=1e10 method=gear reltol=1e-4 chgtol=1e-16
 .control
 set wr_singlescale
 set wr_vecnames
@@ -526,8 +526,6 @@ def operating_points(setup, name, title, circuit, points):
 .include "{setup.netlist}"
 Vdd vdd 0 {{vdd}}
 {circuit}
-* the DAC's stacks leave inner nodes with no DC path while their switches are off
-.options rshunt=1e10 noopiter
 .control
 {chr(10).join(steps)}
 echo {common.DONE}
@@ -782,7 +780,7 @@ Cdout dout 0 {{4f*cscale}}
 
 * divider output at the level its retiming stage holds, interpolators in quadrature, PFD idle
 .ic {hold} v(xip.xpll.xpfd.qnu)={{vdd}} v(xip.xpll.xpfd.qnd)={{vdd}}
-.options rshunt=1e10 noopiter {TRANSISTOR_OPTIONS}
+.options rshunt=1e10 {TRANSISTOR_OPTIONS}
 .control
 set wr_singlescale
 set wr_vecnames

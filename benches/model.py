@@ -118,7 +118,7 @@ Cw_vring vring 0 {{1f*wire*cscale}}
 Cw_pring pring 0 {{1f*wire*cscale}}
 Cw_pfeed pfeed 0 {{1f*wire*cscale}}
 
-.options method=trap rshunt=1e10 noopiter
+.options method=trap
 .control
 set wr_singlescale
 set wr_vecnames
@@ -327,7 +327,7 @@ Cw_dnb dnb 0 {{1f*wire*cscale}}
 Cw_early early 0 {{1f*wire*cscale}}
 Cpin_early early 0 0.5f
 .ic v(xpfd.qnu)={{vdd}} v(xpfd.qnd)={{vdd}}
-.options rshunt=1e10 noopiter method=gear reltol=1e-4 chgtol=1e-16
+.options rshunt=1e10 method=gear reltol=1e-4 chgtol=1e-16
 .control
 set wr_singlescale
 set wr_vecnames
@@ -403,7 +403,7 @@ Vpin vring 0 0
 xbias pbias nbias pring vcm vdd 0 bias
 xidac {' '.join(f'dac{bit}' for bit in range(11))} pfeed vring vdd 0 idac
 xvco band0 band1 band2 band3 band4 vcm vcm pring nbias settle pfeed vring ckp ckn vdd 0 vco
-.options rshunt=1e10 noopiter
+.options rshunt=1e10
 .control
 op
 let held = i(vpin)

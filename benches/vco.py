@@ -478,7 +478,7 @@ class Bench:
                  f".ic v(vring)={preset['vring']:.6f} v(pring)={preset['pring']:.7f} "
                  f"v(pfeed)={preset['pfeed']:.7f}",
                  f".tran {MAX_STEP:g} {stop:.6g} 0 {MAX_STEP:g}",
-                 ".options method=trap klu rshunt=1e10 noopiter"]
+                 ".options method=trap klu"]
         vectors = ["v(ckp)", "v(ckn)", "v(marker)", "v(done)", "v(vring)", "v(pring)", "v(pfeed)",
                    "v(vfine)"] + [f"v({pin})" for pin in pins[:5] + ["dac0", "dac10"]]
         if power:
