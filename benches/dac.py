@@ -258,7 +258,7 @@ def run_points(setup, name, netlist, points, bias, capacitance=()):
         current = {name: values[f"@n.xdac.{name}[ids]"] for name in setup.probed}
         element = lambda group: np.array([current[group[key]["sink"]] * vring_share(group[key], current)
                                           for key in sorted(group)])
-        results.append(dict(unit=values["i(vunit)"], reference=values["v(pring)"],
+        results.append(dict(unit=values["i(vunit)"], pbias=values["v(pring)"],
                             nref=values["v(xdac.nref)"], unary=element(setup.unary), binary=element(setup.binary),
                             nodes={node: values[f"v({node})"] for node in NODES.split()}))
         # Drawn current as the switches' sum: i(vring) carries Newton's current tolerance, a thousandth of
