@@ -465,9 +465,12 @@ The figures below come from one run before the changes in Logic and one after.
 
 ## Integration of the revised blocks
 
-- **A segmented DAC of 24-gate stacks made every PLL deck 7.4 times slower.** Its 2,085 transistors sit in the
-  oscillator, model and loop decks; a free run of the PLL took 658 CPU-s against 88.8 with the old DAC. Fix:
-  four-gate stacks of 13.3 um with 16 fins a LSB, 367 transistors, 1.37 times the old DAC's CPU on the same deck.
+- **The segmented DAC did not converge in the PLL decks.** The segmented DAC of four-gate stacks (367
+  transistors, worst |DNL| 0.53 LSB over eight seeds at tt in its own bench) left the operating points of the
+  oscillator bench's probes, the model bench's DAC points and the settling run at ff without a solution (singular
+  matrix at the stacks' and the decoder's inner nodes; gmin and source stepping failed). With the binary DAC the
+  same settling deck converged at once. Its span also followed the sinks' gate leakage, 34.9 to 62.7 feed units
+  from ss to ff. The binary DAC therefore stays in the PLL, and the segmented design is not landed.
 - **The settling run's ring model sees vfine against a fixed vcm.** The gm cell is now differential against
   vcm, while the behavioural ring's load still takes vfine less the vcm that its fit found, and the bench still
   moves the settled code by the pump's vcm shift. The lock figure is unaffected because the integral path absorbs
