@@ -187,8 +187,9 @@ review of the first loop the cases L-1 to L-16. A finding whose cover is not bui
      - The DAC is not monotonic at its carries under mismatch.
      - serious
      - Segmented DAC in strong inversion, sized for a DNL sigma of 0.25 LSB.
-     - DAC bench ``benches/dac.py`` with project rows dac_dnl, dac_dnl_sigma and dac_dnl_nominal: 31 unary
-       elements and 6 binary bits of four-gate stacks, DNL from every transition over eight seeds at tt.
+     - Not landed. A segmented DAC of four-gate stacks met 0.53 LSB over eight seeds in its own bench, but
+       the PLL decks holding it found no operating point (``doc/failures.md``), so the binary DAC stays and
+       the DNL row is pending.
    * - L-6
      - The fine path is referenced to the supply, so Kf spreads 3.7:1 and half of it enters as supply
        pushing.
@@ -248,7 +249,7 @@ review of the first loop the cases L-1 to L-16. A finding whose cover is not bui
      - A DAC sized for 0.5 LSB of DNL sigma would fail its 1 LSB row on most seeds.
      - minor
      - Size the worst transitions for 0.25 LSB.
-     - Row dac_dnl_sigma (0.25 LSB) beside dac_dnl.
+     - Not landed (see L-5).
    * - L-16
      - The ss loop run stopped pumping while 3% off frequency.
      - serious
