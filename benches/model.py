@@ -95,7 +95,7 @@ def ring_deck(setup, windows, starts, stop, table):
     sources = "\n".join(f"V{name} {name}_drive 0 {loop.pwl(levels[name], starts, setup.vdd)}\n"
                         f"R{name} {name}_drive {name} 200" for name in controls)
     fine = loop.pwl([offset / setup.vdd for _, _, offset, _ in windows], starts, setup.vdd)
-    saved = "v(ck) v(vring) v(vfine) v(vcm) v(pbias) v(xvco.pfeed)"
+    saved = "v(ck) v(vring) v(vfine) v(vcm) v(pring) v(pfeed)"
     return f"""* cavquad ring free run for the model, {setup.corner}
 .include "{setup.header}"
 .include "{setup.netlist}"
@@ -106,15 +106,17 @@ Rsettle settle_drive settle 200
 Voffset fine_offset 0 {fine}
 Efine vfine fine_offset vcm 0 1
 
-xbias pbias nbias vcm vdd 0 bias
-xidac {' '.join(f'dac{bit}' for bit in range(11))} pbias vring vdd 0 idac
-xvco band0 band1 band2 band3 band4 vfine pbias settle vring ckp ckn vdd 0 vco
+xbias pbias nbias pring vcm vdd 0 bias
+xidac {' '.join(f'dac{bit}' for bit in range(11))} pfeed vring vdd 0 idac
+xvco band0 band1 band2 band3 band4 vfine vcm pring nbias settle pfeed vring ckp ckn vdd 0 vco
 xoutbuf ckp ckn ck vdd 0 outbuf
 Cload ck 0 {vco.CK_LOAD:g}
 Cw_ckp ckp 0 {{1f*wire*cscale}}
 Cw_ckn ckn 0 {{1f*wire*cscale}}
 Cw_ck ck 0 {{1f*wire*cscale}}
 Cw_vring vring 0 {{1f*wire*cscale}}
+Cw_pring pring 0 {{1f*wire*cscale}}
+Cw_pfeed pfeed 0 {{1f*wire*cscale}}
 
 .options method=trap
 .control
@@ -149,7 +151,7 @@ def ring_run(setup):
         results.append(dict(band=band, code=code, offset=offset, f=frequency,
                             vring=float(np.mean(data["v(vring)"][inside])),
                             fine=float(np.mean(data["v(vfine)"][inside] - data["v(vcm)"][inside]))))
-    release = abs(float(np.interp(loop.RELEASE, t, data["v(xvco.pfeed)"] - data["v(pbias)"])))
+    release = abs(float(np.interp(loop.RELEASE, t, data["v(pfeed)"] - data["v(pring)"])))
     return results, release
 
 
@@ -224,7 +226,7 @@ def pump_points(setup):
     """Pump currents at icp = N into vfine held at vcm, and vcm with the pump enabled and idle."""
     circuit = "\n".join(["Vup up 0 0", "Vupb upb 0 {vdd}", "Vdn dn 0 0", "Vdnb dnb 0 {vdd}", "Vpin vfine vcm 0"] +
                         [f"Vicp{bit} icp{bit} 0 0" for bit in range(5)] +
-                        ["xbias pbias nbias vcm vdd 0 bias",
+                        ["xbias pbias nbias pring vcm vdd 0 bias",
                          "xcp up upb dn dnb icp0 icp1 icp2 icp3 icp4 pbias nbias vfine vcm vdd 0 cp"])
     high, low = setup.vdd, 0.0
     idle = [("vup", low), ("vupb", high), ("vdn", low), ("vdnb", high)]
@@ -257,7 +259,7 @@ Vdn dn 0 0
 Vdnb dnb 0 {{vdd}}
 {chr(10).join(f"Vicp{bit} icp{bit} 0 {level * setup.vdd:.4g}" for bit, level in enumerate(loop.bits(DETECTOR_MODULUS, 5)))}
 Vpin vfine vcm dc 0 ac 1
-xbias pbias nbias vcm vdd 0 bias
+xbias pbias nbias pring vcm vdd 0 bias
 xcp up upb dn dnb icp0 icp1 icp2 icp3 icp4 pbias nbias vfine vcm vdd 0 cp
 .control
 ac lin 1 1meg 1meg
@@ -312,7 +314,7 @@ Vdiv div_src 0 {pulses(divs)}
 Rdiv div_src div 200
 {code}
 Vpin vfine vcm 0
-xbias pbias nbias vcm vdd 0 bias
+xbias pbias nbias pring vcm vdd 0 bias
 xpfd ref div up upb dn dnb vdd 0 pfd
 xbbpd ref div early vdd 0 bbpd
 xcp up upb dn dnb icp0 icp1 icp2 icp3 icp4 pbias nbias vfine vcm vdd 0 cp
@@ -389,7 +391,7 @@ def detector_fit(skews, charges, decisions, widths):
 
 def feed_deck(setup, table):
     release = RESET_RELEASE + BIAS_WAIT
-    saved = "v(pbias) v(xvco.pfeed) i(vpin)"
+    saved = "v(pring) v(pfeed) i(vpin)"
     return f"""* cavquad bias and ring feed from power-up, ring stopped, {setup.corner}
 .include "{setup.header}"
 .include "{setup.netlist}"
@@ -398,9 +400,9 @@ Vsettle settle 0 dc {{vdd}} pwl(0 0 {POWER_RAMP:.4g} {{vdd}} {release:.6g} {{vdd
 Vpin vring 0 0
 {chr(10).join(f"Vdac{bit} dac{bit} 0 {level * setup.vdd:.4g}" for bit, level in enumerate(loop.bits(CENTRE, 11)))}
 {chr(10).join(f"Vband{bit} band{bit} 0 {level * setup.vdd:.4g}" for bit, level in enumerate(loop.bits(DAC_BAND, 5)))}
-xbias pbias nbias vcm vdd 0 bias
-xidac {' '.join(f'dac{bit}' for bit in range(11))} pbias vring vdd 0 idac
-xvco band0 band1 band2 band3 band4 vcm pbias settle vring ckp ckn vdd 0 vco
+xbias pbias nbias pring vcm vdd 0 bias
+xidac {' '.join(f'dac{bit}' for bit in range(11))} pfeed vring vdd 0 idac
+xvco band0 band1 band2 band3 band4 vcm vcm pring nbias settle pfeed vring ckp ckn vdd 0 vco
 .options rshunt=1e10
 .control
 op
@@ -813,7 +815,7 @@ def main():
     fit, report = fit_corner(setup)
     print_fit(fit, report)
     if report["feed_offset"] > loop.FEED_LIMIT:
-        raise BenchError(f"the feed filter was {report['feed_offset'] * 1e3:.3f} mV from pbias when the ring was released")
+        raise BenchError(f"the feed filter was {report['feed_offset'] * 1e3:.3f} mV from pring when the ring was released")
     fit_path = setup.dir / "model_fit.txt"
     write_fit(fit_path, fit)
     print("model: the lane's duty, delay and detector characteristics are nominal, not fitted; "
