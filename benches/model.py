@@ -403,7 +403,8 @@ Vpin vring 0 0
 xbias pbias nbias pring vcm vdd 0 bias
 xidac {' '.join(f'dac{bit}' for bit in range(11))} pfeed vring vdd 0 idac
 xvco band0 band1 band2 band3 band4 vcm vcm pring nbias settle pfeed vring ckp ckn vdd 0 vco
-.options rshunt=1e10
+* trap stopped in the bias start-up during the supply ramp at tt
+.options rshunt=1e10 method=gear
 .control
 op
 let held = i(vpin)
