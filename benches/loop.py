@@ -588,9 +588,12 @@ def preset(setup, kit):
 
 def dac_currents(setup, points):
     """Current that the DAC sinks from vring at each (code, vring), from operating points."""
+    netlist = setup.netlist.read_text()
+    ports = behavioural.subckt_ports(netlist, "idac")
+    # the DAC's reference port, just before vring, takes the ring's filtered feed gate, which sits at pring at DC
+    reference = ports[ports.index("vring") - 1]
     circuit = "\n".join(["Vpin vring 0 0.4"] + [f"Vdac{bit} dac{bit} 0 0" for bit in range(11)] +
-                        [instance("xbias", "bias", setup.netlist.read_text()),
-                         instance("xidac", "idac", setup.netlist.read_text())])
+                        [instance("xbias", "bias", netlist), instance("xidac", "idac", netlist, {reference: "pring"})])
     points = [([(f"vdac{bit}", level * setup.vdd) for bit, level in enumerate(bits(code, 11))] + [("vpin", vring)],
                "i(vpin)") for code, vring in points]
     # the pin source delivers what the DAC sinks

@@ -335,3 +335,18 @@ def test_feed_nodes_follow_the_vco(tmp_path):
     setup.netlist.write_text(setup.netlist.read_text().replace("Rfilter pring pfeed", "Rfilter pring pmissing"))
     with pytest.raises(BenchError):
         loop.feed_nodes(setup)
+
+
+def test_dac_currents_reference_the_feed_line(tmp_path, monkeypatch):
+    setup = DeckSetup(tmp_path)
+    seen = {}
+
+    def points(setup, name, title, circuit, points):
+        seen["circuit"] = circuit
+        return [-1e-6] * len(points)
+
+    monkeypatch.setattr(loop, "operating_points", points)
+    assert loop.dac_currents(setup, [(1024, 0.45)]) == [1e-6]
+    line = next(line.split() for line in seen["circuit"].splitlines() if line.startswith("xidac"))
+    assert line[-5:] == ["pring", "vring", "vdd", "0", "idac"]
+    assert "pbias" not in line
