@@ -15,63 +15,76 @@ synthesisable SystemVerilog in `rtl/`, and the benches are plain ngspice decks a
                                                                       +--> qgen of each lane
  qgen: ck -[dcc]-[dcdl]- 0, theta, 180, theta+180 -[pi]-[pi]-[phbuf]- ck0 ck90 ck180 ck270 -> serializer
        detectors: [dcd]+[strongarm] -> duty_hi, [qed]+[strongarm] -> quad_hi
- [bias]: resistor-referenced constant-gm mirror with start-up -> every mirror, vcm
+ [bias]: resistor-referenced constant-gm mirror with start-up -> pump, lane; PTAT + Vgs/R line pring
+        -> ring feed and DAC through one RC filter (pfeed); vcm from a biased follower
 ```
 
 The proportional path is analog: the PFD and a binary-weighted pump (N units of 10 uA) drive Rp and Cp2 on the
-fine-control node, and a gm cell adds that to the ring's supply current. The integral path is digital: a
+fine-control node, and a differential gm cell (vfine against vcm, with a tail from the bias) adds that to the
+ring's supply current. The integral path is digital: a
 StrongARM samples the divided clock at the reference edge, and the logic's saturating 11.8 accumulator with a
-first-order sigma-delta drives an 11-bit current DAC beside the ring's feed mirror.
+first-order sigma-delta drives an 11-bit current DAC beside the ring's feed mirror, mirrored from the same filtered feed gate.
 
 ## Results
 
 Every figure below comes from the schematic (no analog block is drawn on this kit) and names the run that
-made it. The rows are those of `signoff/cavquad.limits.toml`; what is not met yet stands in `signoff/pending`
-with its figure and cause.
+made it. The rows are those of `signoff/cavquad.limits.toml` and the project's own rows in
+`signoff/cavquad.toml`; what is not met yet stands in `signoff/pending` with its figure and cause. The
+figures of the bench rows are from the CI run recorded at the end of this file.
 
 | Row | Limit | tt / ss / ff | Run |
 |---|---|---|---|
-| range_low | 3.25 GHz or lower | 3.265 / 3.022 / 3.389 GHz, not met at tt and ff | `benches/vco.py`, worse of -40 and 125 C (set at 125 C) |
-| range_high | 4.75 GHz or higher | 6.124 / 5.491 / 6.738 GHz | same runs (set at -40 C) |
-| band_overlap | 20% or more | 78.0 / 79.0 / 73.6% | same runs |
-| tracking_room | 1% or more | -12.8 / -8.3 / -15.6%, not met | same runs |
+| range_low | 3.25 GHz or lower | 2.989 / 2.914 / 3.035 GHz | `benches/vco.py`, worse of -40 and 125 C |
+| range_high | 4.75 GHz or higher | 6.442 / 5.755 / 6.995 GHz | same runs |
+| band_overlap | 20% or more | 78.5 / 78.8 / 75.8% | same runs |
+| tracking_room | 1% or more | 3.65 / -0.93 / -0.06%, not met at ss and ff | same runs |
 | divider_counts (project row) | 0 | 0 / 0 / 0 | `benches/divider.py` |
-| lock_typical, lock | 10 ps or less | 0.44 / 7.65 / 2.68 ps | `benches/loop.py`, settling run |
-| logic_bench, logic_reset | 0 | 0 failed checks, 0 unknown outputs | `benches/logic.py`, RTL in Icarus |
-| logic slack and routing | 0 or more, 0 | 0.837 ns setup, 0.037 ns hold, 0 violations | `flow/run.py`, the stock OpenROAD flow's routed logic |
+| loop_bandwidth | 2 to 12 MHz | MODEL_BW | `benches/model.py`, the real-number model, every N |
+| peaking | 2 dB or less | MODEL_PK | same runs, 0.3 ps assumed at the detector |
+| lock_time | 5 us or less | MODEL_LOCK | same runs, cold start at every N |
+| lock_typical, lock | 10 ps or less | LOOP_LOCK | `benches/loop.py`, settling run |
+| logic_bench, logic_reset | 0 | 0 counted failures (2 listed misses), 0 unknown outputs | `benches/logic.py`, the logic around the model in Icarus |
+| logic slack and routing | 0 or more, 0 | 0.614 ns setup, 0.051 ns hold, 0 violations | `flow/run.py`, the stock OpenROAD flow's routed logic |
 
-The bench figures were taken by hand with `python3 benches/NAME.py --corner C` on this tree; CI runs the same
-benches under `signoff run`. The oscillator figures are measured at both ends of the temperature range at
-each corner's process and supply. The other oscillator figures at the 4 GHz band are Kf of 1.64 / 0.65 /
-2.85 GHz/V and supply pushing of 1.77 / 4.00 / 1.54 GHz/V (same runs). Bands drift 12 to 21% from -40 to
-125 C against a DAC span of 13 to 15%, which is why range_low and tracking_room miss.
+The oscillator figures are measured at both ends of the temperature range at each corner's process and
+supply. The ring's feed is now the sum of a PTAT and a Vgs/R current, so bands drift 2.0 / 4.8 / 6.6% from -40
+to 125 C (12 to 21% with the former PTAT feed). At the 4 GHz band the oscillator bench gives Kf of 2.13 / 1.34 /
+2.49 GHz/V and supply pushing of 0.37 / 3.37 / -1.11 GHz/V.
+
+Some rows are measured only by make targets, outside `signoff run`, because their runs do not yet fit CI's
+CPU budget. Their latest figures, all from the schematic, are listed in `signoff/pending`:
+
+- Quadrature generator (`make qgen`, every corner at 45, 50 and 55% input duty, results in `doc/qgen.md`):
+  1.71 / 2.35 / 2.83 degrees worst after trim (not met at ff) and 48.35 to 49.22% duty on every phase. The
+  mismatch run (`make qgen-mismatch`) leaves 7.42 degrees on its worst of eight seeds.
+- Transistor run of the loop (`make loop-transistor`), on the earlier feed: no count error at tt and ss, a
+  spur of -44.2 / -39.6 dBc (tt / ss) and 2.96 mW at tt, and too few decisions outside the 3 ps dead band to
+  judge the correction's sign.
 
 ## Closed loop
 
-The loop bench (`benches/loop.py`) takes the specification's two-run form. Its first run is built, and each
-figure that it prints comes from it or from the block runs that feed it.
+The loop bench (`benches/loop.py`) takes the specification's two-run form, and each figure that it prints
+names its run.
 
 - **Preset.** The PLL alone runs free with the pump idle (icp = 0), from an operating point taken with
   `settle` holding the ring and released in the transient, so the feed filter starts at its operating
-  point (`feed_offset_mv` below 0.003 mV at release). Three runs pick the band nearest 4 GHz at the DAC's
-  centre and measure the DAC's slope, vring and the divider's output waveform at that band.
+  point. Three runs pick the band nearest 4 GHz at the DAC's centre and measure the DAC's slope, vring and
+  the divider's output waveform at that band.
 - **Fit.** The ring's frequency and its net load on vring come from a run with vring pinned by a source,
   with vfine stepped for the gm cell's share, and pass through the free-running preset point, where the
-  DAC's current is taken from an operating point. The pump's idle current moves vcm by -1.6 / -10.2 /
-  +1.2 mV when the pump is enabled, and the gm cell sees vfine against ground, so the settled code is the
-  preset plus that shift times the gm cell's gain over the DAC's step.
+  DAC's current is taken from an operating point with its reference on the feed line.
 - **Settling run.** refbuf, PFD, pump, bang-bang detector, DAC and bias on transistors, the logic in Icarus
   through d_cosim (every output through a kit BUFx2), and a behavioural ring and divider fitted at the
-  corner. It starts 8 codes below the settled code in the 1/2 LSB gear with the product's gear steps and a
-  dwell of 15 cycles a gear, so the tracking gear acts over the last 10 of its 44 cycles. The first
-  reference edge reaches the detectors 22.5 / 34.7 / 15.5 ps ahead of div. The lock figure is the largest
-  error at the bang-bang detector's inputs over the last 10 cycles, and the run settles at DAC codes 895.5 /
-  1133.5 / 839.6 against 895 / 1133 / 840 expected.
+  corner. It starts 8 codes below the settled code in the 1/2 LSB gear with a dwell of 15 cycles a gear, so
+  the tracking gear acts over the last 10 of its 44 cycles. The lock figure is the largest error at the
+  bang-bang detector's inputs over those cycles.
 - **Transistor run.** Ten reference cycles of the whole IP and the serializer on transistors, started in
-  lock, for lock_count, lock_correction, the spur, power and the model's agreement: not built yet.
+  lock with +20 ps and the DAC about 10 codes off the other way. It is built, runs by `make
+  loop-transistor`, and has not yet passed.
 
-The bench takes about 16 to 18 CPU-minutes a corner (`cpu_s` 1056 / 950 / 1037 s), two thirds of it in the
-settling run. `doc/plots/lock.png` shows the tt settling run.
+`doc/plots/lock.png` shows a tt settling run made with the earlier feed. The real-number model
+(`model/cavquad_model.sv`, with its equations in `model/README.md`) wraps the logic unchanged and is fitted
+by `benches/model.py` at each corner from block runs that it makes itself.
 
 ## Ports
 
@@ -89,23 +102,28 @@ and holds the ring stopped with one edge stored in it. The register map is in `d
 
 - `doc/design_review.rst`: the findings of the plan's review and what covers each.
 - `doc/failures.md`: each design failure met, with its cause and fix.
+- `doc/registers.md`: the register map and the quadrature calibration's ports.
+- `doc/qgen.md`: the quadrature generator's make-target runs, failures included.
+- `model/README.md`: the real-number model's equations, parameters and runs.
 - `doc/plots/`: band tuning ranges at each corner's own temperature (`tools/plot_tuning.py`, from the
   oscillator bench's output) and the lock transient of the tt settling run (`tools/plot_lock.py`, from its
-  `settling.txt`). Both are generated files, made by those scripts from the runs named above.
+  `settling.txt`). Both are generated files, made by those scripts from runs of the earlier, PTAT ring feed;
+  they are not yet regenerated for the present feed.
 
-The last full run of `.ci/run` here, in a fresh clone with an empty HOME on 8 cores, took 1398 s (23.3
-minutes) of wall time and about 119 CPU-minutes in all, and ended SIGNOFF OPEN: everything that failed is in
-`signoff/pending`, and both planted faults were caught. Its `cpu_s` figures were 20 to 22 CPU-minutes a
-corner for the loop bench, 5 to 6 for the oscillator bench, 4.4 to 5.2 for the divider bench, 22 for the flow
-on two cores and 4 seconds for the logic bench. Its lock figures were those in the table above.
+CI_RECORD
 
 ## Commands
 
 On a fresh machine, from the repository root:
 
 ```
-make loop        # sets up the kit cells and runs the loop bench at tt: preset, fit and settling run
-make test        # the test command: pytest, then signoff run on signoff/cavquad.toml
+make test             # the test command: pytest, then signoff run on signoff/cavquad.toml
+make loop             # the loop bench at CORNER (tt by default): preset, fit and settling run
+make model            # the model bench at CORNER: block fits, then the model at every N
+make loop-transistor  # the loop bench with its transistor run of the whole IP (about 25 CPU-minutes more)
+make qgen             # the quadrature bench at CORNER and DUTY
+make qgen-mismatch    # the quadrature bench over eight mismatch seeds at tt
+make qgen-range       # the quadrature bench at N = 13 and 19 at every corner
 ```
 
 `make test` is what `.ci/run` calls after installing what it needs. The project needs the `signoff` command,
