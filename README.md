@@ -39,10 +39,10 @@ figures of the bench rows are from the CI run recorded at the end of this file.
 | band_overlap | 20% or more | 78.5 / 78.8 / 75.8% | same runs |
 | tracking_room | 1% or more | 3.65 / -0.93 / -0.06%, not met at ss and ff | same runs |
 | divider_counts (project row) | 0 | 0 / 0 / 0 | `benches/divider.py` |
-| loop_bandwidth | 2 to 12 MHz | MODEL_BW | `benches/model.py`, the real-number model, every N |
-| peaking | 2 dB or less | MODEL_PK | same runs, 0.3 ps assumed at the detector |
-| lock_time | 5 us or less | MODEL_LOCK | same runs, cold start at every N |
-| lock_typical, lock | 10 ps or less | LOOP_LOCK | `benches/loop.py`, settling run |
+| loop_bandwidth | 2 to 12 MHz | 6.14 to 8.80 / 4.97 to 6.64 / 6.43 to 9.97 MHz over N | `benches/model.py`, the real-number model, every N |
+| peaking | 2 dB or less | 1.43 / 1.61 / 1.32 dB | same runs, 0.3 ps assumed at the detector |
+| lock_time | 5 us or less | not met at tt (N = 18 meets the 4.5 us time-out) and ss (no N holds lock); 3.47 us at ff | same runs, cold start at every N |
+| lock_typical, lock | 10 ps or less | 1.90 / 8.38 / 3.17 ps | `benches/loop.py`, settling run |
 | logic_bench, logic_reset | 0 | 0 counted failures (2 listed misses), 0 unknown outputs | `benches/logic.py`, the logic around the model in Icarus |
 | logic slack and routing | 0 or more, 0 | 0.614 ns setup, 0.051 ns hold, 0 violations | `flow/run.py`, the stock OpenROAD flow's routed logic |
 
@@ -110,7 +110,12 @@ and holds the ring stopped with one edge stored in it. The register map is in `d
   `settling.txt`). Both are generated files, made by those scripts from runs of the earlier, PTAT ring feed;
   they are not yet regenerated for the present feed.
 
-CI_RECORD
+The last full run of `.ci/run` here, in a fresh clone with an empty HOME on 8 cores, took 1837 s (30.6
+minutes) of wall time and about 148 CPU-minutes in all (pytest and the planted faults included), and ended
+SIGNOFF OPEN: everything that failed is in `signoff/pending`, and both planted faults were caught. Its `cpu_s`
+figures were 19 to 21 CPU-minutes a corner for the loop bench, about 7 for the model bench, 6 to 6.5 for the
+oscillator bench, about 5 for the divider bench, 25 for the flow on two cores and 19 seconds for the logic
+bench. The table's figures are from that run.
 
 ## Commands
 
