@@ -480,3 +480,10 @@ The figures below come from one run before the changes in Logic and one after.
   whole `signoff run` of 180. Fix for now: they run by `make qgen`, `make qgen-mismatch` and `make
   loop-transistor`, with their results in `doc/qgen.md` and `signoff/pending`, until they pass and their costs
   come down.
+- **The fit took the DAC's current with its reference on pbias.** Once the DAC mirrored the filtered feed gate,
+  the loop bench's operating points for the DAC still tied its reference to the constant-gm line, 46 uA off at
+  ss (125 C) and 54 uA the other way at ff (-40 C). The settling run's ring then ran about 1% fast at ss and held
+  a static error of 423 ps. Fix: the fit's DAC points take the reference on pring, which the filtered gate equals
+  at DC; the ss settling run then locked at 8.4 ps.
+- **The model bench's power-up run stopped under trap** in the new bias start-up during the supply ramp at tt.
+  Fix: gear for that run.
