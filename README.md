@@ -82,7 +82,7 @@ names its run.
   lock with +20 ps and the DAC about 10 codes off the other way. It is built, runs by `make
   loop-transistor`, and has not yet passed.
 
-`doc/plots/lock.png` shows a tt settling run made with the earlier feed. The real-number model
+`doc/plots/lock.png` shows the tt settling run of the CI run recorded below. The real-number model
 (`model/cavquad_model.sv`, with its equations in `model/README.md`) wraps the logic unchanged and is fitted
 by `benches/model.py` at each corner from block runs that it makes itself.
 
@@ -107,8 +107,8 @@ and holds the ring stopped with one edge stored in it. The register map is in `d
 - `model/README.md`: the real-number model's equations, parameters and runs.
 - `doc/plots/`: band tuning ranges at each corner's own temperature (`tools/plot_tuning.py`, from the
   oscillator bench's output) and the lock transient of the tt settling run (`tools/plot_lock.py`, from its
-  `settling.txt`). Both are generated files, made by those scripts from runs of the earlier, PTAT ring feed;
-  they are not yet regenerated for the present feed.
+  `settling.txt`). Both are generated files, made by those scripts from the oscillator and loop benches of the
+  CI run recorded below.
 
 The last full run of `.ci/run` here, in a fresh clone with an empty HOME on 8 cores, took 1837 s (30.6
 minutes) of wall time and about 148 CPU-minutes in all (pytest and the planted faults included), and ended
