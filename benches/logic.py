@@ -4,7 +4,6 @@ import re
 import resource
 import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
 import model
@@ -161,7 +160,8 @@ def main():
     parser.add_argument("--only", choices=["bench", "reset"])
     args = parser.parse_args()
     logic = [Path(path) for path in args.logic] if args.logic else logic_sources()
-    folder = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="cavquad_logic_")).resolve()
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "runs" / "logic").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
     try:
         if args.only != "reset":
             code, text = logic_bench(folder, logic)

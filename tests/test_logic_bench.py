@@ -1,3 +1,4 @@
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -12,20 +13,20 @@ import logic  # noqa: E402
 CASES = ROOT / "tests" / "cases"
 
 
-def reset_test(stub):
+def reset_test(stub, folder):
     return subprocess.run([sys.executable, str(ROOT / "benches" / "logic.py"), "--only", "reset", "--logic", str(CASES / stub)],
-                          capture_output=True, text=True)
+                          capture_output=True, text=True, env=os.environ | {"SIGNOFF_DIR": str(folder)})
 
 
-def test_reset_test_counts_unknown_bits():
-    run = reset_test("logic_unknown_stub.sv")
+def test_reset_test_counts_unknown_bits(tmp_path):
+    run = reset_test("logic_unknown_stub.sv", tmp_path)
     assert run.returncode == 0, run.stderr
     # two unknown bits in each of the nine samples
     assert "unknown_outputs = 18" in run.stdout
 
 
-def test_reset_test_passes_known_outputs():
-    run = reset_test("logic_known_stub.sv")
+def test_reset_test_passes_known_outputs(tmp_path):
+    run = reset_test("logic_known_stub.sv", tmp_path)
     assert run.returncode == 0, run.stderr
     assert "unknown_outputs = 0" in run.stdout
 
