@@ -737,7 +737,7 @@ def reset_outputs(band, code):
     """The warm-started logic's outputs while reset is applied: codes as given, pump and modulus at N,
     settle high, the lane's codes at their mid values and pi_i at its default for N."""
     levels = dict(zip(CONTROLS, bits(band, 5) + bits(code, 11) + bits(N, 5) + bits(N, 5)))
-    lane = bits(0, 6) + bits(32, 6) + bits(1, 2) + [0, 0]
+    lane = bits(32, 6) + bits(32, 6) + bits(1, 2) + [0, 0]
     return levels | {"settle": 1} | dict(zip(LANE_CONTROLS, lane))
 
 

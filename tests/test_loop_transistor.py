@@ -281,6 +281,8 @@ def test_reset_outputs_cover_every_control():
     assert sum(levels[f"dac{bit}"] << bit for bit in range(11)) == 905
     assert sum(levels[f"icp{bit}"] << bit for bit in range(5)) == loop.N
     assert sum(levels[f"dly{bit}"] << bit for bit in range(6)) == 32 and levels["settle"] == 1
+    # dcc is offset binary at the logic's pins, so its mid code is 32 as dly's is
+    assert sum(levels[f"dcc{bit}"] << bit for bit in range(6)) == 32
 
 
 class DeckSetup:
