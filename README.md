@@ -30,14 +30,16 @@ first-order sigma-delta drives an 11-bit current DAC beside the ring's feed mirr
 Every figure below comes from the schematic (no analog block is drawn on this kit) and names the run that
 made it. The rows are those of `signoff/cavquad.limits.toml` and the project's own rows in
 `signoff/cavquad.toml`; what is not met yet stands in `signoff/pending` with its figure and cause. The
-figures of the bench rows are from the CI run recorded at the end of this file.
+figures of the bench rows are from the CI run recorded at the end of this file, except the oscillator's
+(range, overlap and tracking room), which come from one hand run of `benches/vco.py` a corner after the
+DAC span was widened.
 
 | Row | Limit | tt / ss / ff | Run |
 |---|---|---|---|
-| range_low | 3.25 GHz or lower | 2.989 / 2.914 / 3.035 GHz | `benches/vco.py`, worse of -40 and 125 C |
-| range_high | 4.75 GHz or higher | 6.442 / 5.755 / 6.995 GHz | same runs |
-| band_overlap | 20% or more | 78.5 / 78.8 / 75.8% | same runs |
-| tracking_room | 1% or more | 3.65 / -0.93 / -0.06%, not met at ss and ff | same runs |
+| range_low | 3.25 GHz or lower | 2.794 / 2.674 / 2.834 GHz | `benches/vco.py` run by hand at each corner with the widened DAC, worse of -40 and 125 C |
+| range_high | 4.75 GHz or higher | 6.442 / 5.755 / 6.994 GHz | same runs |
+| band_overlap | 20% or more | 85.1 / 85.4 / 83.2% | same runs |
+| tracking_room | 1% or more | 6.71 / 2.41 / 2.24% | same runs |
 | divider_counts (project row) | 0 | 0 / 0 / 0 | `benches/divider.py` |
 | loop_bandwidth | 2 to 12 MHz | 6.14 to 8.80 / 4.97 to 6.64 / 6.43 to 9.97 MHz over N | `benches/model.py`, the real-number model, every N |
 | peaking | 2 dB or less | 1.43 / 1.61 / 1.32 dB | same runs, 0.3 ps assumed at the detector |
@@ -47,9 +49,11 @@ figures of the bench rows are from the CI run recorded at the end of this file.
 | logic slack and routing | 0 or more, 0 | 0.614 ns setup, 0.051 ns hold, 0 violations | `flow/run.py`, the stock OpenROAD flow's routed logic |
 
 The oscillator figures are measured at both ends of the temperature range at each corner's process and
-supply. The ring's feed is now the sum of a PTAT and a Vgs/R current, so bands drift 2.0 / 4.8 / 6.6% from -40
-to 125 C (12 to 21% with the former PTAT feed). At the 4 GHz band the oscillator bench gives Kf of 2.13 / 1.34 /
-2.49 GHz/V and supply pushing of 0.37 / 3.37 / -1.11 GHz/V.
+supply. The ring's feed is now the sum of a PTAT and a Vgs/R current, so bands drift 2.7 / 4.1 / 7.1% from -40
+to 125 C (12 to 21% with the former PTAT feed). At the 4 GHz band the oscillator bench gives Kf of 2.24 / 1.41 /
+2.57 GHz/V and supply pushing of 0.54 / 3.39 / -0.94 GHz/V. The DAC spans 22.7 / 19.1 / 24.7% of fout there, so
+its LSB is 0.0111 / 0.0093 / 0.0121% of fout (0.028 / 0.023 / 0.030 ps of the 250 ps period). All of these come from
+the same hand runs.
 
 Some rows are measured only by make targets, outside `signoff run`, because their runs do not yet fit CI's
 CPU budget. Their latest figures, all from the schematic, are listed in `signoff/pending`:

@@ -322,10 +322,11 @@ The figures below come from one run before the changes in Logic and one after.
 - **The drift left depends on the supply.** At a fixed feed current the ring at tt slows by 12% from -40 to
   125 C at 0.665 V and by 7% at 0.735 V, because the band and fixed MOS capacitors sit near their
   threshold at the low supply. A feed made of bias currents cannot follow that, so the balanced mix leaves
-  about -5% at ss and +5 to 6% at ff, against under 2% at tt. Open: on the oscillator bench the tracking
-  room is 3.65% (tt), -0.93% (ss) and -0.06% (ff) with DAC spans of 15.4%, 12.9% and 16.7% of fout. Room
-  grows by about half of any added span, so a DAC full scale about 1.3 times the present one (about 17% of
-  fout at ss) would reach the specification's 1% at all three corners.
+  about -5% at ss and +5 to 6% at ff, against under 2% at tt. On the oscillator bench the tracking room was
+  then 3.65% (tt), -0.93% (ss) and -0.06% (ff) with DAC spans of 15.4%, 12.9% and 16.7% of fout. Fix: the
+  DAC's diode has 29 fins instead of 41 and its switches twice their fins, so the span is 1.48 times wider
+  (22.7%, 19.1% and 24.7% of fout) and the tracking room 6.71%, 2.41% and 2.24% (one oscillator bench run a
+  corner, schematic). The LSB grows with it, to 0.0111%, 0.0093% and 0.0121% of fout.
 - **Fixed load moved to vring, reverted.** Tying Nfix to vring instead of vdd narrowed the corner spread of
   band 16 from 10% to 7%, but the fast bands then drifted about 5% against the slow ones and the DAC span
   fell by 15%, so the tracking room at ss fell from -1.1% to -2.8%.
@@ -387,6 +388,10 @@ The figures below come from one run before the changes in Logic and one after.
 
 ## Integral-path DAC (idac)
 
+- **Low bits heavy at the main carry with the wider span.** With the diode at 29 fins and the former
+  switches (32 LSB a fin from bit 5 up, fewer below), the low bits drop less across their switches and read
+  1.29 LSB heavy against the MSB from 1023 to 1024, against 0.66 LSB at 41 fins (operating points at tt,
+  25 C, vring at 0.43 V). Fix: every switch has twice its fins, which leaves 0.39 LSB.
 - **Not monotonic at its carries.** The binary DAC of one-fin weak-inversion sinks (gm/Id 24 to 42 /V) stepped
   0.5 LSB at tt across midscale, and with 15 mV over the root of the fin count its DNL sigma there was about
   20 LSB. Fix: unary upper bits over binary lower ones, with every sink a stack in moderate inversion.
