@@ -3,7 +3,7 @@ export PYTHONDONTWRITEBYTECODE = 1
 
 CELLS := $(wildcard cells/*.sp)
 
-.PHONY: all build test pytest signoff loop loop-transistor vco model wire2 qgen qgen-mismatch qgen-range clean
+.PHONY: all build test pytest signoff loop loop-transistor vco model noise wire2 qgen qgen-mismatch qgen-range clean
 
 all: build
 
@@ -36,6 +36,9 @@ vco: build
 
 model: build
 	$(PYTHON) benches/model.py --corner $(or $(CORNER),tt)
+
+noise: build
+	$(PYTHON) benches/noise.py --corner $(or $(CORNER),ss)
 
 qgen: build
 	$(PYTHON) benches/qgen.py --corner $(or $(CORNER),tt) --duty $(or $(DUTY),50)
