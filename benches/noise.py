@@ -16,11 +16,10 @@ F_REF = 250e6
 T_REF = 1 / F_REF
 MODULI = (13, 16, 19)
 PLOT_MODULUS = 16
-BAND = 16  # nearest 4 GHz at the DAC centre at every corner
+BAND = 16  # near 4 GHz at the DAC centre
 CODE = 1024
 RING_NODES = ("p1", "n1", "p2", "n2", "p3", "n3", "ckp", "ckn")
 BAND_LOW, BAND_HIGH = 10e3, 125e6  # integration band of the random jitter row
-K_BOLTZMANN = 1.380649e-23
 
 # KICK RUN
 RELEASE = 0.1e-9
@@ -354,11 +353,13 @@ def isf_from_samples(samples):
     """The fitted ISF (rad/C) from the small kicks, its fit residual, and the large kicks' gain against it."""
     small = [s for s in samples if s["charge"] == KICK_CHARGE]
     large = [s for s in samples if s["charge"] != KICK_CHARGE]
+    if not large:
+        raise MeasureError("no large kicks to check linearity against")
     coefficients, residual = isf_fit([s["phase"] for s in small], [s["sensitivity"] for s in small])
     predicted = isf_value(coefficients, [s["phase"] for s in large])
     measured = np.array([s["sensitivity"] for s in large])
-    if not large or not np.any(predicted):
-        raise MeasureError("no large kicks to check linearity against")
+    if not np.any(predicted):
+        raise MeasureError("the fitted ISF is zero at every large kick")
     ratio = float(np.dot(measured, predicted) / np.dot(predicted, predicted))
     return coefficients, residual, ratio
 
@@ -370,8 +371,7 @@ def isf_from_samples(samples):
 # analysis leaves its density plot just before its integrated one, hence setplot previous.
 
 def noise_sweep(output, source, detail=False, stop=NOISE_STOP):
-    points = round(NOISE_POINTS * math.log10(stop / NOISE_START))
-    return f"noise v({output}) {source} dec {NOISE_POINTS} {NOISE_START:g} {stop:g}" + (" 1" if detail else ""), points
+    return f"noise v({output}) {source} dec {NOISE_POINTS} {NOISE_START:g} {stop:g}" + (" 1" if detail else "")
 
 
 def icp_sources(vdd, modulus):
@@ -405,12 +405,12 @@ def ring_noise_deck(setup, points, vring):
     control, files = [], []
     for index, point in enumerate(points):
         control += [f"alter vforce_{node} dc = {point['volts'][node]:.6f}" for node in RING_NODES]
-        sweep, _ = noise_sweep("out_ring", "vfinetest", detail=True)
+        sweep = noise_sweep("out_ring", "vfinetest", detail=True)
         name = f"ring_b{index:02d}.txt"
         control += [sweep, "setplot previous", f"wrdata {name} all"]
         files.append((index, name))
     control += [f"alter vforce_{node} dc = {first[node]:.6f}" for node in RING_NODES]
-    sweep, _ = noise_sweep("out_vring", "vfinetest", detail=True)
+    sweep = noise_sweep("out_vring", "vfinetest", detail=True)
     control += [sweep, "setplot previous", "wrdata vring_noise.txt all",
                 "ac lin 1 1e6 1e6", "let gm = real(v(out_vring))", "echo value gm $&gm",
                 "op", "let full = v(out_vring)", "echo value code_centre $&full"]
@@ -439,7 +439,7 @@ def pump_noise_deck(setup):
             control += [f"alter {name} dc = {value:.4g}" for name, value in pump_state(vdd, up, dn).items()]
             control += ["op", "let current = i(vpin)", f"echo value {state}_{modulus} $&current"]
         control += [f"alter {name} dc = {value:.4g}" for name, value in pump_state(vdd, 1, 1).items()]
-        sweep, _ = noise_sweep("out", "vpin", detail=True)
+        sweep = noise_sweep("out", "vpin", detail=True)
         control += [sweep, "setplot previous", f"wrdata pump_n{modulus}.txt all"]
     return deck_text(lines, control)
 
@@ -457,15 +457,15 @@ def buffer_noise_deck(setup):
     lines += held("xpi.x", vdd / 2, "x", ac=True)
     control = [f"dc vref 0 {vdd:.4g} 0.001", f"meas dc ref_trip when v(ref)={vdd / 2:.4g}",
                "alter vref dc = $&ref_trip", "echo value ref_trip $&ref_trip"]
-    sweep, _ = noise_sweep("ref", "vref", stop=1e12)
+    sweep = noise_sweep("ref", "vref", stop=1e12)
     control += [sweep, "setplot previous", "wrdata refbuf_noise.txt onoise_spectrum inoise_spectrum"]
     control += [f"dc vph 0 {vdd:.4g} 0.001", f"meas dc ph_trip when v(ph_out)={vdd / 2:.4g}",
                 "alter vph dc = $&ph_trip", "echo value ph_trip $&ph_trip"]
-    sweep, _ = noise_sweep("ph_out", "vph", stop=1e12)
+    sweep = noise_sweep("ph_out", "vph", stop=1e12)
     control += [sweep, "setplot previous", "wrdata phbuf_noise.txt onoise_spectrum inoise_spectrum"]
-    sweep, _ = noise_sweep("out_x", "vph")
+    sweep = noise_sweep("out_x", "vph")
     control += [sweep, "setplot previous", "wrdata pi_x_noise.txt onoise_spectrum"]
-    sweep, _ = noise_sweep("xpi.y", "vforce_x", stop=1e12)
+    sweep = noise_sweep("xpi.y", "vforce_x", stop=1e12)
     control += [sweep, "setplot previous", "wrdata pi_y_noise.txt onoise_spectrum inoise_spectrum",
                 "op", "let charge = v(out_x)", "echo value pi_current $&charge"]
     return deck_text(lines, control)
@@ -587,7 +587,9 @@ def closed_loop(sources, f, alpha, step_hz, f_out, sigma_start=SIGMA_START):
     beta = bang_bang_beta(sigma, step_hz, f_out)
     gains = transfers(f, alpha, beta)
     output = {name: density * (1.0 if kind == "additive" else gains[kind]) for name, (kind, density) in sources.items()}
-    return dict(sigma=sigma, beta=beta, output=output, steps=len(history))
+    error = sum(density * gains["pump" if kind == "pump" else "oscillator"]
+                for kind, density in sources.values() if kind != "additive")
+    return dict(sigma=sigma, beta=beta, output=output, steps=len(history), error=error)
 
 
 # SOURCES
@@ -829,6 +831,8 @@ def main():
         figure(f"fbw_mhz_{tag}", alpha / (2 * math.pi * T_REF) / 1e6)
         figure(f"rj_ps_{tag}", result["rj"] * 1e12)
         figure(f"sigma_detector_ps_{tag}", result["sigma"] * 1e12)
+        fbw = alpha / (2 * math.pi * T_REF)
+        figure(f"sigma_detector_fast_ps_{tag}", math.sqrt(integrate(f, result["error"], fbw, f[-1])) * 1e12)
         figure(f"sigma_steps_{tag}", result["steps"])
 
     worst = worst_modulus(results)
