@@ -247,3 +247,39 @@ def test_kick_without_edges_on_both_sides_fails():
 def test_isf_fit_needs_enough_kicks():
     with pytest.raises(MeasureError):
         noise.isf_fit(np.linspace(0, 6, 10), np.ones(10))
+
+
+def test_kick_plan_stratifies_phases_and_keeps_kicks_apart():
+    offsets = {node: 0.0 for node in noise.RING_NODES}
+    plan = noise.kick_plan(0.0, 250e-12, offsets)
+    assert len(plan) == noise.KICKS + noise.CHECK_KICKS
+    small = [time for time, _, charge in plan if charge == noise.KICK_CHARGE]
+    fractions = sorted((time / 250e-12) % 1.0 for time in small)
+    assert fractions == pytest.approx([(k + 0.5) / noise.KICKS for k in range(noise.KICKS)], abs=1e-9)
+    times = [time for time, _, _ in plan]
+    assert min(np.diff(times)) > (noise.KICK_SPACING - 1) * 250e-12
+    assert {node for _, node, _ in plan} == set(noise.RING_NODES)
+
+
+def isf_samples(large_gain):
+    coefficients = [1e13, 3e13, -1e13, 0.5e13, 0.2e13, 0, 0, 0, 0]
+    samples = []
+    for index in range(noise.KICKS + noise.CHECK_KICKS):
+        large = index >= noise.KICKS
+        phase = 2 * math.pi * ((index + 0.3) / noise.KICKS if not large else (index - noise.KICKS + 0.7) / noise.CHECK_KICKS)
+        value = noise.isf_value(coefficients, [phase])[0] * (large_gain if large else 1.0)
+        samples.append(dict(phase=phase, sensitivity=value, charge=noise.KICK_CHARGE * (2 if large else 1)))
+    return samples
+
+
+def test_linearity_ratio_of_the_large_kicks():
+    _, residual, ratio = noise.isf_from_samples(isf_samples(1.0))
+    assert ratio == pytest.approx(1.0, abs=1e-6)
+    assert residual < 1e6
+    _, _, compressed = noise.isf_from_samples(isf_samples(0.5))
+    assert compressed == pytest.approx(0.5, abs=1e-6)
+
+
+def test_no_large_kicks_fails():
+    with pytest.raises(MeasureError):
+        noise.isf_from_samples([s for s in isf_samples(1.0) if s["charge"] == noise.KICK_CHARGE])

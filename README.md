@@ -42,6 +42,7 @@ figures of the bench rows are from the CI run recorded at the end of this file.
 | loop_bandwidth | 2 to 12 MHz | 6.14 to 8.80 / 4.97 to 6.64 / 6.43 to 9.97 MHz over N | `benches/model.py`, the real-number model, every N |
 | peaking | 2 dB or less | 1.43 / 1.61 / 1.32 dB | same runs, 0.3 ps assumed at the detector |
 | lock_time | 5 us or less | not met at tt (N = 18 meets the 4.5 us time-out) and ss (no N holds lock); 3.47 us at ff | same runs, cold start at every N |
+| random_jitter | 4 ps rms or less at ss | 8.94 ps at ss (worst of N = 13, 16, 19), not met; an estimate | `benches/noise.py` by `signoff sim` at ss, outside the recorded CI run: the ring's ISF from charge kicks and `.noise` of the sources, through the loop |
 | lock_typical, lock | 10 ps or less | 1.90 / 8.38 / 3.17 ps | `benches/loop.py`, settling run |
 | logic_bench, logic_reset | 0 | 0 counted failures (2 listed misses), 0 unknown outputs | `benches/logic.py`, the logic around the model in Icarus |
 | logic slack and routing | 0 or more, 0 | 0.614 ns setup, 0.051 ns hold, 0 violations | `flow/run.py`, the stock OpenROAD flow's routed logic |
@@ -104,11 +105,13 @@ and holds the ring stopped with one edge stored in it. The register map is in `d
 - `doc/failures.md`: each design failure met, with its cause and fix.
 - `doc/registers.md`: the register map and the quadrature calibration's ports.
 - `doc/qgen.md`: the quadrature generator's make-target runs, failures included.
+- `doc/noise.md`: the noise budget, its method, its result at ss and what dominates it.
 - `model/README.md`: the real-number model's equations, parameters and runs.
 - `doc/plots/`: band tuning ranges at each corner's own temperature (`tools/plot_tuning.py`, from the
   oscillator bench's output) and the lock transient of the tt settling run (`tools/plot_lock.py`, from its
   `settling.txt`). Both are generated files, made by those scripts from the oscillator and loop benches of the
-  CI run recorded below.
+  CI run recorded below. The phase noise by source at ss and N = 16 (`tools/plot_noise.py`, from the noise
+  bench's `phase_noise.txt`) comes from the noise bench's run named in `doc/noise.md`.
 
 The last full run of `.ci/run` here, in a fresh clone with an empty HOME on 8 cores, took 1837 s (30.6
 minutes) of wall time and about 148 CPU-minutes in all (pytest and the planted faults included), and ended
@@ -125,6 +128,7 @@ On a fresh machine, from the repository root:
 make test             # the test command: pytest, then signoff run on signoff/cavquad.toml
 make loop             # the loop bench at CORNER (tt by default): preset, fit and settling run
 make model            # the model bench at CORNER: block fits, then the model at every N
+make noise            # the noise budget at CORNER (ss by default): ISF from kicks, .noise, the loop
 make loop-transistor  # the loop bench with its transistor run of the whole IP (about 25 CPU-minutes more)
 make qgen             # the quadrature bench at CORNER and DUTY
 make qgen-mismatch    # the quadrature bench over eight mismatch seeds at tt
