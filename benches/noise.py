@@ -500,19 +500,41 @@ def periodic_curve(phases, values, grid):
     return np.interp(grid, phases[order], values[order], period=2 * math.pi)
 
 
-def ring_coefficients(coefficients, samples, nodes=len(RING_NODES), grid_points=720):
+def ring_coefficients(coefficients, samples, gains=None, grid_points=720):
     """(white, flicker) of the ring's phase noise, S_phi = (white + flicker / f) / (2 pi f)^2.
 
-    samples: (phase, W, K) of a node's current noise at its own phase, pooled over the ring's nodes, which
-    are alike by symmetry and each take the same ISF at their own phase."""
-    if len(samples) < 4:
-        raise NoiseError("the ring's noise needs four or more bias points")
+    samples: (node, phase, W, K) of each node's current noise at its own phase. Every node takes the fitted
+    ISF at its own phase, times its gain in gains (1 where none is given), and the nodes' noise is
+    independent."""
     grid = np.linspace(0, 2 * math.pi, grid_points, endpoint=False)
-    phases = [sample[0] for sample in samples]
-    white = periodic_curve(phases, [sample[1] for sample in samples], grid)
-    flicker = periodic_curve(phases, [math.sqrt(sample[2]) for sample in samples], grid)
     isf = isf_value(coefficients, grid)
-    return nodes * float(np.mean(isf ** 2 * white)), nodes * float(np.mean(isf * flicker)) ** 2
+    white_sum, flicker_sum = 0.0, 0.0
+    for node in sorted({sample[0] for sample in samples}):
+        own = [sample for sample in samples if sample[0] == node]
+        if len(own) < 4:
+            raise NoiseError(f"node {node} needs four or more bias points")
+        gain = 1.0 if gains is None else gains[node]
+        phases = [sample[1] for sample in own]
+        white = periodic_curve(phases, [sample[2] for sample in own], grid)
+        flicker = periodic_curve(phases, [math.sqrt(sample[3]) for sample in own], grid)
+        white_sum += gain ** 2 * float(np.mean(isf ** 2 * white))
+        flicker_sum += gain ** 2 * float(np.mean(isf * flicker)) ** 2
+    return white_sum, flicker_sum
+
+
+def node_gains(coefficients, samples):
+    """Each node's kicks against the fitted ISF, by least squares: the node's own ISF over the fitted one."""
+    gains = {}
+    for node in RING_NODES:
+        own = [s for s in samples if s["node"] == node]
+        if not own:
+            raise NoiseError(f"node {node} has no kick")
+        predicted = isf_value(coefficients, [s["phase"] for s in own])
+        measured = np.array([s["sensitivity"] for s in own])
+        if not np.dot(predicted, predicted) > 0:
+            raise NoiseError(f"the fitted ISF is zero at every kick on node {node}")
+        gains[node] = float(np.dot(measured, predicted) / np.dot(predicted, predicted))
+    return gains
 
 
 def white_isf_phase_noise(isf_rms, white, f):
@@ -674,7 +696,7 @@ def ring_part(setup, points, vring):
         unassigned.append(float(np.max(rest / np.maximum(sum(per_node.values()), 1e-300))))
         for node, spectrum in per_node.items():
             white, flicker = white_flicker(frequency, spectrum)
-            samples.append((points[index]["phases"][node], white, flicker))
+            samples.append((node, points[index]["phases"][node], white, flicker))
     frequency, densities = read_noise(setup.dir / "vring_noise.txt")
     # a DAC bit sinks while low, so code 0 sinks the most
     lsb = (values["code_centre"] - values["code_zero"]) / CODE
@@ -785,7 +807,10 @@ def main():
     ring = ring_part(setup, kicks["points"], kicks["vring"])
     pump = pump_part(setup)
     buffers = buffer_part(setup, cscale)
-    ring_white, ring_flicker = ring_coefficients(coefficients, ring["samples"])
+    gains = node_gains(coefficients, kicks["samples"])
+    for node, gain in gains.items():
+        figure(f"isf_gain_{node}", gain)
+    ring_white, ring_flicker = ring_coefficients(coefficients, ring["samples"], gains)
     kf_rel = ring["gm"] * kicks["hz_per_amp"] / f0
     figure("kf_ghz_per_v", kf_rel * f0 / 1e9)
     figure("dac_lsb_ua", ring["lsb"] * 1e6)

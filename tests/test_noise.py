@@ -25,19 +25,37 @@ def test_white_source_matches_hajimiri_closed_form():
 
 def test_ring_coefficients_take_the_isf_rms_and_dc():
     coefficients = [2e13, 6e13, 0.0]  # s = 2e13 + 6e13 cos(phase)
-    samples = [(phase, 1e-22, 1e-16) for phase in np.linspace(0, 2 * math.pi, 16, endpoint=False)]
-    white, flicker = noise.ring_coefficients(coefficients, samples, nodes=1)
+    phases = np.linspace(0, 2 * math.pi, 16, endpoint=False)
+    samples = [("p1", phase, 1e-22, 1e-16) for phase in phases]
+    white, flicker = noise.ring_coefficients(coefficients, samples)
     assert white == pytest.approx((2e13 ** 2 + 6e13 ** 2 / 2) * 1e-22, rel=1e-3)
     assert flicker == pytest.approx(2e13 ** 2 * 1e-16, rel=1e-3)
-    eight, _ = noise.ring_coefficients(coefficients, samples)
+    every = [(node, phase, 1e-22, 1e-16) for node in noise.RING_NODES for phase in phases]
+    eight, _ = noise.ring_coefficients(coefficients, every)
     assert eight == pytest.approx(8 * white, rel=1e-9)
+    gains = {node: 2.0 if node == "ckp" else 1.0 for node in noise.RING_NODES}
+    weighted, weighted_flicker = noise.ring_coefficients(coefficients, every, gains)
+    assert weighted == pytest.approx(11 * white, rel=1e-9)
+    assert weighted_flicker == pytest.approx(11 * flicker, rel=1e-9)
+
+
+def test_node_gains_against_the_fitted_isf():
+    coefficients = [1e13, 3e13, 0.0]
+    samples = [dict(node=node, phase=phase, sensitivity=noise.isf_value(coefficients, [phase])[0]
+                    * (0.8 if node in ("ckp", "ckn") else 1.0))
+               for node in noise.RING_NODES for phase in (0.3, 1.9, 4.0)]
+    gains = noise.node_gains(coefficients, samples)
+    assert gains["p1"] == pytest.approx(1.0)
+    assert gains["ckn"] == pytest.approx(0.8)
+    with pytest.raises(MeasureError):
+        noise.node_gains(coefficients, [s for s in samples if s["node"] != "n2"])
 
 
 def test_noise_that_flows_only_where_the_isf_is_zero_adds_nothing():
     coefficients = [0.0, 1e14, 0.0]  # s = 1e14 cos(phase), zero at pi/2 and 3 pi/2
-    samples = [(phase, 1e-22 * max(0.0, math.cos(4 * phase)) * (abs(math.cos(phase)) < 0.2), 0.0)
+    samples = [("p1", phase, 1e-22 * (abs(math.cos(phase)) < 0.2), 0.0)
                for phase in np.linspace(0, 2 * math.pi, 64, endpoint=False)]
-    white, _ = noise.ring_coefficients(coefficients, samples, nodes=1)
+    white, _ = noise.ring_coefficients(coefficients, samples)
     assert white < 0.01 * 1e14 ** 2 * 1e-22 / 2
 
 
