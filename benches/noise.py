@@ -500,12 +500,11 @@ def periodic_curve(phases, values, grid):
     return np.interp(grid, phases[order], values[order], period=2 * math.pi)
 
 
-def ring_coefficients(coefficients, samples, gains=None, grid_points=720):
+def ring_coefficients(coefficients, samples, grid_points=720):
     """(white, flicker) of the ring's phase noise, S_phi = (white + flicker / f) / (2 pi f)^2.
 
     samples: (node, phase, W, K) of each node's current noise at its own phase. Every node takes the fitted
-    ISF at its own phase, times its gain in gains (1 where none is given), and the nodes' noise is
-    independent."""
+    ISF at its own phase, and the nodes' noise is independent."""
     grid = np.linspace(0, 2 * math.pi, grid_points, endpoint=False)
     isf = isf_value(coefficients, grid)
     white_sum, flicker_sum = 0.0, 0.0
@@ -513,28 +512,28 @@ def ring_coefficients(coefficients, samples, gains=None, grid_points=720):
         own = [sample for sample in samples if sample[0] == node]
         if len(own) < 4:
             raise NoiseError(f"node {node} needs four or more bias points")
-        gain = 1.0 if gains is None else gains[node]
         phases = [sample[1] for sample in own]
         white = periodic_curve(phases, [sample[2] for sample in own], grid)
         flicker = periodic_curve(phases, [math.sqrt(sample[3]) for sample in own], grid)
-        white_sum += gain ** 2 * float(np.mean(isf ** 2 * white))
-        flicker_sum += gain ** 2 * float(np.mean(isf * flicker)) ** 2
+        white_sum += float(np.mean(isf ** 2 * white))
+        flicker_sum += float(np.mean(isf * flicker)) ** 2
     return white_sum, flicker_sum
 
 
-def node_gains(coefficients, samples):
-    """Each node's kicks against the fitted ISF, by least squares: the node's own ISF over the fitted one."""
-    gains = {}
+def node_residuals(coefficients, samples):
+    """Rms of each node's kicks about the fitted ISF, as a share of the ISF's rms.
+
+    Three or four kicks a node cannot fix a curve of their own, so this only shows how far the nodes
+    depart from the symmetry that the single fitted curve assumes."""
+    _, rms = isf_stats(coefficients)
+    residuals = {}
     for node in RING_NODES:
         own = [s for s in samples if s["node"] == node]
         if not own:
             raise NoiseError(f"node {node} has no kick")
-        predicted = isf_value(coefficients, [s["phase"] for s in own])
-        measured = np.array([s["sensitivity"] for s in own])
-        if not np.dot(predicted, predicted) > 0:
-            raise NoiseError(f"the fitted ISF is zero at every kick on node {node}")
-        gains[node] = float(np.dot(measured, predicted) / np.dot(predicted, predicted))
-    return gains
+        error = np.array([s["sensitivity"] for s in own]) - isf_value(coefficients, [s["phase"] for s in own])
+        residuals[node] = float(np.sqrt(np.mean(error ** 2)) / rms)
+    return residuals
 
 
 def white_isf_phase_noise(isf_rms, white, f):
@@ -807,10 +806,9 @@ def main():
     ring = ring_part(setup, kicks["points"], kicks["vring"])
     pump = pump_part(setup)
     buffers = buffer_part(setup, cscale)
-    gains = node_gains(coefficients, kicks["samples"])
-    for node, gain in gains.items():
-        figure(f"isf_gain_{node}", gain)
-    ring_white, ring_flicker = ring_coefficients(coefficients, ring["samples"], gains)
+    for node, residual in node_residuals(coefficients, kicks["samples"]).items():
+        figure(f"isf_residual_pct_{node}", residual * 100)
+    ring_white, ring_flicker = ring_coefficients(coefficients, ring["samples"])
     kf_rel = ring["gm"] * kicks["hz_per_amp"] / f0
     figure("kf_ghz_per_v", kf_rel * f0 / 1e9)
     figure("dac_lsb_ua", ring["lsb"] * 1e6)

@@ -33,22 +33,18 @@ def test_ring_coefficients_take_the_isf_rms_and_dc():
     every = [(node, phase, 1e-22, 1e-16) for node in noise.RING_NODES for phase in phases]
     eight, _ = noise.ring_coefficients(coefficients, every)
     assert eight == pytest.approx(8 * white, rel=1e-9)
-    gains = {node: 2.0 if node == "ckp" else 1.0 for node in noise.RING_NODES}
-    weighted, weighted_flicker = noise.ring_coefficients(coefficients, every, gains)
-    assert weighted == pytest.approx(11 * white, rel=1e-9)
-    assert weighted_flicker == pytest.approx(11 * flicker, rel=1e-9)
 
 
-def test_node_gains_against_the_fitted_isf():
-    coefficients = [1e13, 3e13, 0.0]
+def test_node_residuals_about_the_fitted_isf():
+    coefficients = [1e13, 3e13, 0.0]  # rms sqrt(1e26 + 4.5e26)
     samples = [dict(node=node, phase=phase, sensitivity=noise.isf_value(coefficients, [phase])[0]
-                    * (0.8 if node in ("ckp", "ckn") else 1.0))
+                    + (1e12 if node == "ckn" else 0.0))
                for node in noise.RING_NODES for phase in (0.3, 1.9, 4.0)]
-    gains = noise.node_gains(coefficients, samples)
-    assert gains["p1"] == pytest.approx(1.0)
-    assert gains["ckn"] == pytest.approx(0.8)
+    residuals = noise.node_residuals(coefficients, samples)
+    assert residuals["p1"] == pytest.approx(0.0, abs=1e-12)
+    assert residuals["ckn"] == pytest.approx(1e12 / math.sqrt(5.5e26), rel=1e-9)
     with pytest.raises(MeasureError):
-        noise.node_gains(coefficients, [s for s in samples if s["node"] != "n2"])
+        noise.node_residuals(coefficients, [s for s in samples if s["node"] != "n2"])
 
 
 def test_noise_that_flows_only_where_the_isf_is_zero_adds_nothing():
