@@ -495,8 +495,8 @@ The figures below come from one run before the changes in Logic and one after.
   ss) reaching vring through the feed mirror, 2.3 nA/sqrt(Hz) below the filter's pole near 100 kHz. The loop
   removes little of it there, because only the proportional path acts and the bang-bang gain falls as sigma
   grows. In the same budget, with the noise decks rerun on a copy of the ring cell, a 2 pF Cfilter gives
-  3.26 ps and 5 pF gives 2.37 ps. A quarter of Rfilter with four times Cfilter gives 4.63 ps, and a 1/64 LSB
-  tracking step 6.24 ps. The settling of a larger filter after `settle` falls has not been checked.
+  3.26 ps and 5 pF gives 2.37 ps. A quarter of Rfilter with four times Cfilter gives 4.64 ps, and a 1/64 LSB
+  tracking step 6.25 ps. The settling of a larger filter after `settle` falls has not been checked.
 - **Kick phases bunched.** The first kick run placed its kicks from a guessed 250 ps period, and with the ring at
   257 ps at ss the phases left a 0.6 rad gap just before the nodes' rising edges, where the ISF peaks. The fit
   residual was 9% and the 2 fC kicks read 0.93 of the fit. Fix: a 3 ns run first finds the period and every

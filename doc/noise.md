@@ -14,7 +14,8 @@ nodes in turn, at phases stratified over the period, seven periods apart, and 6 
 check linearity. Each kick's phase shift is the step in a fit through four output edges before it and four
 after it (the first two after it are left out while the amplitude recovers), with a slow drift term. The ISF
 in rad/C is fitted as a Fourier series of order 4 to the small kicks, with the phase taken from each node's own
-rising edge, so one curve serves all eight nodes by symmetry. The same run ends with a 20 uA step into vring,
+rising edge, so one curve serves all eight nodes by symmetry. Three or four kicks a node cannot fix a curve
+of their own, so each node's rms departure from the common curve is printed as a check (`isf_residual_pct_*`). The same run ends with a 20 uA step into vring,
 which gives the ring's frequency per unit of current into vring.
 
 **Sources.** `.noise` runs on the sparse solver (KLU breaks it). A node under study is held by a noiseless source
@@ -49,13 +50,13 @@ Not included: the PFD, divider and StrongARM noise, and the outbuf's own additiv
 
 ## Result at ss
 
-Run: `signoff sim signoff/cavquad.toml noise --corner ss` (ss, 0.665 V, 125 C), schematic, cpu_s 233.
+Run: `signoff sim signoff/cavquad.toml noise --corner ss` (ss, 0.665 V, 125 C), schematic, cpu_s 175.
 
 | Figure | N = 13 | N = 16 | N = 19 |
 |---|---|---|---|
 | rj_ps (specification 4.0) | 8.94 | 7.41 | 6.35 |
 | sigma at the detector (ps) | 8.94 | 7.40 | 6.34 |
-| sigma above the loop bandwidth (ps) | 1.63 | 1.45 | 1.33 |
+| sigma above the loop bandwidth (ps) | 1.63 | 1.46 | 1.33 |
 | alpha | 0.094 | 0.115 | 0.136 |
 | beta at the fixed point | 8.7e-5 | 1.05e-4 | 1.22e-4 |
 
@@ -65,6 +66,7 @@ Run: `signoff sim signoff/cavquad.toml noise --corner ss` (ss, 0.665 V, 125 C), 
 | ISF dc, rms | 3.41e12, 6.55e12 rad/C |
 | fit residual, between nodes | 8.4% of the rms |
 | 2 fC kicks against twice the 1 fC fit | 1.04 |
+| each node's kicks about the common ISF | 5.4 to 13.6% of its rms (p3 and ckp highest) |
 | current into vring | 1.006 MHz/uA |
 | Kf, DAC LSB | 1.41 GHz/V, 0.241 uA (242 kHz) |
 
@@ -84,6 +86,20 @@ N, 6.34 ps at ss) where one value serves every N, since a smaller sigma gives th
 of that sigma is slow wander below the loop bandwidth, so a model that draws sigma afresh every cycle should
 be read with that in mind.
 
+## Other corners
+
+The bench runs at every corner under `signoff run`, and the random jitter row is judged at ss only. By hand
+(`python3 benches/noise.py --corner tt` and `--corner ff`), schematic, worst N = 13:
+
+| Corner | ring (GHz) | rj_ps | sigma, least over N (ps) | feed share | cpu_s |
+|---|---|---|---|---|---|
+| tt | 4.132 | 14.41 | 10.04 | 96% | 173 |
+| ff | 4.104 | 21.52 | 14.94 | 98% | 486 |
+
+The feed's filter resistor dominates at every corner. At tt and ff the filter's R and C carry a smaller spread
+than at ss (1.0 and 0.8 against 1.2), so its pole sits higher and more of its noise falls where the loop
+cannot follow it.
+
 ## What would bring it under 4 ps
 
 The same ISF and kick run, with the noise decks rerun on a copy of the ring cell (analysis only, nothing
@@ -92,9 +108,9 @@ changed in `cells/`), gives at ss, worst N:
 | Change | rj_ps | sigma, least over N (ps) | feed share |
 |---|---|---|---|
 | none | 8.94 | 6.34 | 92% |
-| tracking step 1/64 LSB instead of 1/256 | 6.24 | 4.51 | 87% |
-| Rfilter 0.5 M, Cfilter 2 pF (same time constant) | 4.63 | 3.40 | 73% |
-| Cfilter 2 pF | 3.26 | 2.52 | 56% |
+| tracking step 1/64 LSB instead of 1/256 | 6.25 | 4.51 | 87% |
+| Rfilter 0.5 M, Cfilter 2 pF (same time constant) | 4.64 | 3.41 | 73% |
+| Cfilter 2 pF | 3.26 | 2.53 | 56% |
 | Cfilter 5 pF | 2.37 | 1.93 | 19% |
 
 Lowering the filter's pole is what helps, since the loop cannot follow the noise between 10 kHz and the pole.
