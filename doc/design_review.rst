@@ -187,8 +187,10 @@ review of the first loop the cases L-1 to L-16. A finding whose cover is not bui
      - serious
      - Segmented DAC in strong inversion, sized for a DNL sigma of 0.25 LSB.
      - Not landed. A segmented DAC of four-gate stacks met 0.53 LSB over eight seeds in its own bench, but
-       the PLL decks holding it found no operating point (``doc/failures.md``), so the binary DAC stays and
-       the DNL row is pending.
+       the PLL decks holding it found no operating point. A second one of two-gate stacks, with a decoding
+       gate and keepers per element, met 0.63 LSB and found the oscillator bench's operating points at tt,
+       but failed that bench's settling check and cut its tracking room from 6.71 to 3.00%
+       (``doc/failures.md``), so the binary DAC stays and the DNL row is pending.
    * - L-6
      - The fine path is referenced to the supply, so Kf spreads 3.7:1 and half of it enters as supply
        pushing.

@@ -440,6 +440,37 @@ The figures below come from one run before the changes in Logic and one after.
   and the span read 52.6 feed units at tt and 57.7 at ss against the 49.9 of the fin ratio. Fix: lvt stacks.
 - **ngspice notes inside printed values.** Notes on stderr landed in the middle of printed lines. Fix: the
   bench prints its values into files.
+- **Second segmented DAC, not landed.** We tried again with the same 31 unary elements of 64 LSB over six
+  binary bits, with sinks of two slvt gates of 30 um and 20 fins per LSB, a reference of 16 feed units into a
+  diode of 425 LSB of fins, one decoding gate per element on the inverted row and column lines, one switch to
+  vring and one to the dump per sink, and a keeper on every series inner node of the logic (393 transistors).
+  A DAC bench of operating points (schematic, tt, the eight seeds of benches/mismatch.py) read a span of 77.06
+  feed units (the fin ratio), a worst |DNL| of 0.63 LSB, a carry DNL sigma of 0.205 LSB, 0.005 LSB without
+  mismatch and every seed monotonic (36 CPU-seconds), and spans of 78.96 and 76.79 units at ss (125 C, vring
+  at 0.50 V) and ff (-40 C, 0.43 V). With keepers of 4 um, the oscillator bench at tt (schematic) found every
+  operating point and ran to its end, but failed: a band step at -40 C moved the ring by 0.068% between its
+  last two periods, over the 0.05% allowed. Its tracking room fell to 3.00% against 6.71% with the binary DAC,
+  and the run took 1539 CPU-seconds against 482. The span is flat over temperature, while the binary DAC's
+  grows from 80 to 93 feed units between ff (-40 C) and ss (125 C) and offsets part of the ring's drift (4.07%
+  against 2.72% at tt). The sink array also adds 2.2 pF to vring at code 0 (2.9 fF at full scale, small-signal
+  runs at 100 MHz), which slows vring's settling after a band step. The model bench's runs are in the notes
+  below. The binary DAC therefore stays. A third attempt needs a span that rises with temperature as the
+  binary one does, less capacitance on vring, and fewer devices for the decks' CPU.
+- **Series steering switches left nodes without a DC path.** With the first attempt's networks of series
+  switches, the inner nodes between two off switches stopped the oscillator bench's probe at tt (gmin and
+  source stepping failed). With those nodes shunted by 1 Gohm in a test deck the operating point converged.
+  Fix: one gate per element decodes its line, so the sink's top is the element's only switched node.
+- **Series inner nodes of the logic.** The feed operating point of the oscillator bench (free ring, -40 C, tt)
+  still failed with the decoding gates, and converged with the gates replaced by sources or with 1 Gohm on the
+  gates' series inner nodes. Fix: an always-on keeper on every such node, to the rail of its pair. Keepers of
+  4 um stopped the model bench's power-up run 0.4 ns into the supply ramp (time step too small at the bias
+  core), and keepers of 1 um passed it. At ff a 1 um keeper carries up to about 4 uA.
+- **A strong reference stopped the model bench's power-up run.** With 16 feed units into the diode, the
+  power-up run stopped at 222 ns (time step too small at the bias core). A copy of it cut at 300 ns passed
+  with 8 units, but the sinks' gate leakage then took 11% of the span at ss (74.8, 68.3 and 77.5 feed units at
+  tt, ss and ff, against 83.3, 93.0 and 80.0 for the binary DAC, operating points at vring = 0.47 V). With 8
+  units the model bench at tt then stopped on its DAC points, where an ngspice note from gmin stepping landed
+  inside a printed value (point 110 of 128), as in the first attempt's DAC bench.
 
 ## Quadrature generator lane
 
