@@ -2,7 +2,7 @@
 
 * SINK BIAS
 Nref nref pbias vdd vdd pmos_lvt l=40n nfin=2 $ one bias unit, 10 uA
-Ndiode nref nref vss vss nmos_lvt l=40n nfin=29 $ one fin of sink carries Iu/29, the LSB, about 79 feed units of span at tt
+Ndiode nref nref vss vss nmos_lvt l=40n nfin=29 $ one fin of sink carries Iu/29, the LSB, 80 to 83 feed units of span at tt
 
 * BINARY SINKS
 * A cleared bit connects its sink to vring, so the current left in vring rises with the code.
