@@ -46,7 +46,7 @@ SLOWEST = 1.5e9  # lowest ring frequency a run allows for before it gives up
 SHUNTS = (1e12, 1e11)
 
 RAMP = 1e-9
-RELEASE = 12e-9  # start from rest: settle falls after the bias (about 9 ns) has started
+RELEASE = 118e-9  # start from rest: settle falls where the logic releases it, after its bias wait
 START_RUN = 2.5e-9
 
 
