@@ -53,6 +53,7 @@ RESET_RELEASE = 10e-9
 BIAS_WAIT = 27 * T_REF  # reset synchroniser, 25 bias cycles and the state change
 POWER_RAMP = 1e-9
 FEED_RUN = 4e-6
+FEED_STEP = 1e-9  # the filter settles in tens of ns during the bias wait, and sub-mV offsets matter
 
 # DIVIDER
 DIVIDER_FREQUENCY = 4.0e9
@@ -412,7 +413,7 @@ print held
 set wr_singlescale
 set wr_vecnames
 save {saved}
-tran 0.1n {release + FEED_RUN:.6g} 0 20n uic
+tran 0.1n {release + FEED_RUN:.6g} 0 {FEED_STEP:.3g} uic
 wrdata {table} {saved}
 echo {common.DONE}
 .endc

@@ -128,6 +128,16 @@ def test_feed_run_too_short_fails():
         model.feed_fit(t, np.full_like(t, 3e-3), 0.118e-6, 3e-3)
 
 
+def test_feed_run_steps_finely_through_the_bias_wait(tmp_path):
+    # the filter's fast settle in reset takes tens of ns, so a coarse step misreads it by tenths of a mV
+    setup = Place(tmp_path)
+    setup.corner, setup.header, setup.netlist, setup.vdd = "tt", tmp_path / "header.spice", tmp_path / "cells.spice", 0.7
+    line = next(line for line in model.feed_deck(setup, "feed.txt").splitlines() if line.startswith("tran "))
+    words = line.split()
+    assert float(words[2]) == pytest.approx(model.RESET_RELEASE + model.BIAS_WAIT + model.FEED_RUN, rel=1e-5)
+    assert words[5] == "uic" and float(words[4]) <= model.BIAS_WAIT / 100
+
+
 def test_divider_duty_from_edges():
     ck = np.arange(0, 200) * 0.25e-9
     windows, rises, falls = [], [], []
