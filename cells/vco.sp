@@ -1,9 +1,9 @@
 .subckt vco band0 band1 band2 band3 band4 vfine vcm pring nbias settle pfeed vring ckp ckn vdd vss
 
 * FEED MIRROR
-Rfilter pring pfeed {2meg*rscale}
-Cfilter pfeed vdd {0.5p*cscale}
-Nsettle pring settle pfeed vss nmos_lvt l=20n nfin=4 $ shorts the filter resistor in reset
+Rfilter pring pfeed {400k*rscale} $ low, so the gate leakage on pfeed leaves little offset across it
+Cfilter pfeed vdd {3.2p*cscale} $ 124 kHz with Rfilter (86 at ss, 194 at ff); larger does not settle in the bias wait at ss
+Nsettle pring settle pfeed vss nmos_lvt l=20n nfin=10 $ shorts the filter resistor in reset, sized for Cfilter
 Nfeed vring pfeed vdd vdd pmos_lvt l=40n nfin=2 m=255 $ 255 feed units
 
 * FINE CONTROL

@@ -20,7 +20,8 @@ open are not fixed and are tracked in `signoff/pending` where they touch a row.
 - **Settled feed above pbias.** Gate leakage of the 510-fin feed device through the 2 M filter holds pfeed
   0.3 to 1.9 mV above pbias, which slows the ring 0.2 to 1.1%. A check of |pfeed - pbias| at 0.1 mV cannot
   pass on a settled feed, so the oscillator bench checks pfeed against its settled level and prints the
-  leakage drop (`feed_leak_mv_*`). Open in the design: the band search runs while pfeed is still moving.
+  leakage drop (`feed_leak_mv_*`). The offset's settling after release held back lock (see Ring feed and
+  fine path), and the filter is now 400k/3.2p, which leaves about a fifth of it.
 - **Band carries.** A band change that switches many capacitor units (15 to 16) needs 3 to 4 ring periods to
   settle, so a window that skipped one period read band 16 up to 0.2% fast. Fix: windows skip 1 to 4 periods
   by the capacitance switched, and a 0.05% check on the last two periods covers this.
@@ -41,7 +42,8 @@ open are not fixed and are tracked in `signoff/pending` where they touch a row.
 - **Band step of 3.94% at ff.** band1 had 31 fins against two times 15 for band0. Fix: weights of 14, 28, 57,
   114 and 228 fins (largest step 3.61% at ff).
 - **Feed filter too slow at power-up.** The 400k/2p filter needed 58 ns for the bias to pull its gate down.
-  Fix: 2M/0.5p (159 kHz at tt), bypassed by `settle` during reset.
+  Fix: 2M/0.5p (159 kHz at tt), bypassed by `settle` during reset. The filter is now 400k/3.2p, which the
+  bias settles through the bypass within the 100 ns bias wait at every corner.
 - **Open: drift over temperature.** The bias unit current is PTAT (7.6, 9.8 and 13.6 uA at -40, 25 and 125 C),
   and the ring follows it. Measured on a settled feed, a band at the DAC's centre moves 12 to 21% from -40 to
   125 C, against a DAC span of 13 to 15%, so the tracking room is -8.3% (ss) to -15.6% (ff). The same drift
@@ -183,11 +185,19 @@ open are not fixed and are tracked in `signoff/pending` where they touch a row.
   and the tracking gear needs about 50 one-sided decisions to remove 0.2 LSB, past the rule's 32. Fix: the
   rule arms once lock is declared, which itself needs 64 tracking cycles. Before lock a missed count still
   starts a frequency step, and the 4.5 us time-out still flags a loop that never balances.
-- **Open: the slow corner does not hold lock from a cold start.** With alpha = 0.044 to 0.063 the proportional
+- **The slow corner did not hold lock from a cold start.** With alpha = 0.044 to 0.063 the proportional
   path takes about 20 cycles to answer a frequency step, so the assist's runs reach the rule's 32 decisions,
   and without the assist the tracking gear cannot follow the feed's 0.047 LSB a cycle at 3 us. With the feed's
   settling removed from the ss fit and no assist, N = 13, 16 and 19 lock in 4.0 to 4.5 us (diagnostic runs).
-  The circuit must raise Kf at ss (L-6) and remove the feed's settling.
+  Fix: the fine path's redesign raised alpha at ss to about 0.12, and the feed filter now leaves about a
+  fifth of the settling (see Ring feed and fine path), with the assist below.
+- **The assist ended while the feed still moved.** On the 400k/3.2p filter the ring still slows by 0.15% at
+  ss (24 LSB) with tau = 2.2 us. With the assist's 1024 cycles, N = 17 at ss locked at 3.25 us and lost lock
+  at 7.33 us, when the one-sided rule fired on a drift of about 0.4 LSB/us, 0.4 of the tracking gear's slew
+  (model on the fit of the ss model bench run, diagnostic). Fix: the assist lasts 2048 cycles (8 us), so it
+  ends about five time constants after release at ss, and its step tapers over its last 512 cycles as
+  before. Every N then held lock to 14 us at every corner, and at tt and ss also with seeds 1, 2, 3 and 5
+  (diagnostic runs of 12 us, lock in 3.23 to 3.77 us).
 - **Open: acquisition from 7% off still drives the ring further off.** In one diagnostic logic-bench run,
   acquisition waited for a count with the pump on and the accumulator held: that count read within 64 +- 1 in
   both 7% cases, since the proportional path holds the ring while div leads by more than its high time, and
@@ -290,6 +300,9 @@ specification's two-run form.
 - **Open: peaking at ss.** Kf at ss is 0.61 GHz/V, so alpha falls to 0.044 at N = 13 against the same integral
   step, and the model gives 5.3 dB of peaking at 0.3 ps of detector jitter (3.0 dB at 0.5 ps, 1.8 dB at 1 ps).
   At tt the worst is 1.94 dB (N = 13).
+- **The feed run misread the filter's fast settle.** With a 20 ns step limit, gear put pfeed 0.3 mV below
+  pring at release on a 2.5 pF filter at ss, where a run at a 1 ns limit showed it settled within 0.01 mV.
+  Fix: the feed run steps at 1 ns at most (about 13 CPU-seconds).
 - **Noisy jitter transfer, second step.** Even windowed, one run per frequency moved the peaking by about
   0.5 dB between seeds. Fix: two runs with one seed and opposite modulation, subtracted, so the loop's own
   wander drops out.
@@ -311,6 +324,17 @@ The figures below come from one run before the changes in Logic and one after.
   7.5% to 12.4% (fast) and from 6.5% to 11.0% (slow) before the flag (12.4% and 10.6% after the changes). In the fast case the DAC climbed from 1024
   to 1612 in 740 ns, so the slipping detector's decisions took the wrong sign. The frequency step then brings
   the error below half its start.
+- **The fit behind the 7% cases predated the fine path's redesign.** The committed tt fit gave alpha = 0.11 at
+  N = 16. Remade on the present circuit (with the 400k/3.2p feed filter) it gives 0.159, and the fast case,
+  which now starts 6.25% off, acquires with the right sign and passes. The slow case starts 7.65% off and
+  still fails, growing to 14.33% before the flag. The static error that holds a ring x off is about
+  x / alpha of a period, so the detector keeps its sign up to about alpha times div's high time when fast and
+  alpha times its low time when slow: 8.0% and 7.9% at N = 16, 5.9 to 10.8% over N and sign at tt, and
+  4.6 to 8.3% at ss (fits of the model bench runs). The logic cannot see the wrong sign within the case's 1% while the pump is
+  on. The count reads 64 as long as the proportional path holds the ring, and normal cold acquisitions show
+  one-sided runs of up to 54 decisions (about 1.6% at tt) after their first reversal (diagnostic runs at
+  every corner), so a run limit would flag good starts. Open for the circuit: a higher alpha or a detector
+  whose sign holds to half a period.
 
 ## Ring feed and fine path
 
@@ -348,6 +372,21 @@ The figures below come from one run before the changes in Logic and one after.
 - **ck carried its wire load three times.** The PLL, quadrature and cavquad tops each loaded ck with 1 fF.
   Fix: ck keeps the PLL top's load only, and the oscillator's port nets (ckp, ckn, pfeed) carry no local
   load of their own.
+- **The feed filter's leakage offset settled through lock detection.** Gate leakage on pfeed (the 255-unit
+  feed device and the DAC's reference) through the 2 M filter resistor moved pfeed from pring at release to
+  0.5 mV (tt) and 1.4 mV (ss) above it with tau = 1.2 to 1.6 us, so the ring slowed by 0.43% (tt) and 0.74%
+  (ss, 117 LSB) while the band search, the gear-down and lock detection ran. In the model on the CI run's fits,
+  that settling scaled by 0.25, 0.125, 0.1 or 0 let every N lock at every corner in 3.2 to 4.1 us, where the
+  full settling left N = 18 at tt on the time-out and no N at ss holding lock. Fix: 400k and 3.2 pF (124 kHz at
+  tt, 86 kHz at ss and 194 kHz at ff), with the settle switch widened to 10 fins for the larger capacitor.
+  The model bench's feed runs now give -0.090% (tt), -0.154% (ss) and -0.038% (ff) with tau = 1.5 to
+  2.2 us. Attempts on the way, from feed runs and the model on them:
+  - 250k and 5 pF: the bias does not settle the capacitor in the bias wait at ss, so pfeed sat 0.7 mV
+    above pring once the switch opened, a -0.5% step of feed current at release, worse than the leakage.
+  - 500k and 2.5 pF: -0.26% of feed current at ss; in the model on the CI run's ss fit with that settling,
+    N = 14 and 17 lost lock after it was declared.
+  - 400k and 3.2 pF with the former assist: every N locked at tt and ff, and at ss N = 17 lost lock at
+    7.33 us (see the assist under Logic).
 
 ## Transistor run
 

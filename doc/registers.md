@@ -40,7 +40,7 @@ A flag raised in the same cycle as its write-1-to-clear stays set.
 
 - The integral step of gear g is 2^ki[g] fraction LSBs, and the fraction has 8 bits. The defaults 10, 7, 4 and 0 give 4, 1/2, 1/16 and 1/256 DAC LSB per decision.
 - After a cold acquisition, gears 0, 1 and 2 each end at a reversal of the decisions that follows an earlier one, both taken after half the dwell and the second after the whole dwell, and the accumulator is then loaded with the mean of the two reversal levels. A logic built for a warm start steps down after exactly dwell cycles in gears 1 and 2.
-- For the first 1024 tracking cycles after a cold gear-down, a run of four or more equal decisions in gear 3 steps by gear 2's step until the run ends. From the 512th of those cycles that step halves every 128 cycles, never below gear 3's.
+- For the first 2048 tracking cycles after a cold gear-down, a run of four or more equal decisions in gear 3 steps by gear 2's step until the run ends. From the 1536th of those cycles that step halves every 128 cycles, never below gear 3's.
 - dcc is offset binary, as the duty corrector's DAC takes it, with 32 meaning no correction. A higher code is taken to raise the duty of ck0.
 - A higher dly code is taken to add delay, so quad_hi = 1 (θ above 90°) clears the trial bit.
 - pi_i follows N as below.

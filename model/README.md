@@ -52,29 +52,30 @@ Assertions count phase-order violations, codes that move after cal_done, and los
 
 ## Results
 
-From `python3 benches/model.py --corner tt`, `--corner ss` and `--corner ff`, one run each on schematics with the logic of this tree, the lane not fitted and seed 7. The worst bandwidth is the one nearest either end of 2 to 12 MHz. The bandwidths and peaking equal those of the runs before the logic changed, since the jitter transfer starts warm, and a warm start uses neither the swing-centred gear-down nor the tracking assist.
+From `python3 benches/model.py --corner tt`, `--corner ss` and `--corner ff`, one run each by hand on schematics with the logic of this tree and the 400k/3.2p feed filter, the lane not fitted and seed 7. The worst bandwidth is the one nearest either end of 2 to 12 MHz.
 
-| Corner | Kf (GHz/V) | alpha, N = 13 to 19 | bw_mhz, N = 13 to 19 | peaking_db, worst N | lock_us, worst N | cpu_s |
-|---|---|---|---|---|---|---|
-| tt | 1.73 | 0.092 to 0.133 | 4.76 to 6.50 | 1.94 (N = 13) | 3.94 (N = 15) | 448 |
-| ss | 0.61 | 0.044 to 0.063 | 3.66 to 4.11 | 5.27 (N = 13) | no held lock in 8 us | 404 |
-| ff | 2.90 | 0.133 to 0.194 | 6.58 to 9.49 | 1.35 (N = 13) | 3.59 (N = 16) | 455 |
+| Corner | Kf (GHz/V) | alpha, N = 13 to 19 | feed settling, tau | bw_mhz, N = 13 to 19 | peaking_db, worst N | lock_us, worst N | cpu_s |
+|---|---|---|---|---|---|---|---|
+| tt | 2.40 | 0.129 to 0.188 | -0.090%, 1.69 us | 6.38 to 8.48 | 1.25 (N = 13) | 3.60 (N = 19) | 482 |
+| ss | 1.33 | 0.101 to 0.145 | -0.154%, 2.21 us | 5.01 to 6.61 | 1.65 (N = 13) | 3.63 (N = 16, 18) | 466 |
+| ff | 3.01 | 0.133 to 0.193 | -0.038%, 1.50 us | 6.22 to 8.98 | 1.21 (N = 13) | 3.47 (N = 16) | 435 |
 
-Lock with cal_done, from reset, in us:
+Lock with cal_done, from reset, in us, held to the end of the 8 us run at every N:
 
 | N | 13 | 14 | 15 | 16 | 17 | 18 | 19 |
 |---|---|---|---|---|---|---|---|
-| tt | 3.64 | 3.38 | 3.94 | 3.56 | 3.47 | 3.33 | 3.45 |
-| ff | 3.50 | 3.32 | 3.59 | 3.59 | 3.25 | 3.17 | 3.15 |
+| tt | 3.52 | 3.24 | 3.30 | 3.24 | 3.28 | 3.24 | 3.60 |
+| ss | 3.27 | 3.44 | 3.33 | 3.63 | 3.24 | 3.63 | 3.24 |
+| ff | 3.29 | 3.37 | 3.24 | 3.47 | 3.28 | 3.22 | 3.28 |
 
-At N = 13 with 0.5 and 1 ps of detector jitter, tt locks at 3.64 us both times and ff at 3.48 and 3.50 us; ss does not. The peaking falls there to 1.27 and 0.62 dB at tt, 3.05 and 1.79 dB at ss, 0.65 and 0.39 dB at ff.
+At N = 13 with 0.5 and 1 ps of detector jitter, the cold start locks at 3.27 us (tt), 3.26 us (ss) and 3.28 us (ff) both times. The peaking falls there to 0.62 and 0.45 dB at tt, 1.08 and 0.61 dB at ss, 0.76 and 0.49 dB at ff.
 
-Against the plan's time table, at tt and ff:
+Against the plan's time table, at every corner:
 
 - bias wait 0.12 us, band search and pick to 2.17 us (plan 1.9);
-- acquisition 0.2 to 0.4 us and gear-down 0.3 to 0.7 us, together 0.45 to 1.0 us (plan 0.9);
+- acquisition 0.17 to 0.36 us and gear-down 0.28 to 0.68 us, together 0.52 to 0.93 us (plan 0.9);
 - lock detection 0.26 to 0.51 us, one or two 64-cycle windows (plan 0.3);
-- duty and delay trim 0.29 to 0.30 us (plan 0.2);
-- total 3.15 to 3.94 us (plan 3.3), 0.56 us inside the 4.5 us time-out at worst.
+- duty and delay trim 0.29 us (plan 0.2);
+- total 3.22 to 3.63 us (plan 3.3), 0.87 us inside the 4.5 us time-out at worst.
 
-At ss every N declares lock between 4.14 and 5.27 us, after a gear-down of 1.0 to 1.5 us, and loses it within 0.1 to 1.4 us: alpha = 0.044 to 0.063 makes the proportional path answer a frequency step in about 20 cycles, so the tracking assist's runs reach the one-sided rule's 32, and without the assist the tracking gear cannot follow the feed's settling (0.047 LSB a cycle at 3 us). N = 13 to 17 also set cal_fail at the time-out. With the feed's settling removed from the ss fit and no assist, N = 13, 16 and 19 lock in 4.0 to 4.5 us in diagnostic runs, so ss needs both the higher Kf of the fine path's redesign and a feed that has settled by the end of the band search.
+The feed filter's settling after release is what held lock back before. With the former 2M/0.5p filter the ring slowed by 0.43% (tt) and 0.74% (ss) over 1.2 to 1.6 us, N = 18 at tt met the time-out and no N at ss held lock. The tracking assist now lasts 2048 cycles, so that it covers about five of the filter's time constants at ss. Diagnostic runs of the same fits to 14 us, and at tt and ss with seeds 1, 2, 3 and 5 to 12 us, held lock at every N after the assist had ended.
