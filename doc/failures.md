@@ -380,13 +380,25 @@ The figures below come from one run before the changes in Logic and one after.
   full settling left N = 18 at tt on the time-out and no N at ss holding lock. Fix: 400k and 3.2 pF (124 kHz at
   tt, 86 kHz at ss and 194 kHz at ff), with the settle switch widened to 10 fins for the larger capacitor.
   The model bench's feed runs now give -0.090% (tt), -0.154% (ss) and -0.038% (ff) with tau = 1.5 to
-  2.2 us. Attempts on the way, from feed runs and the model on them:
+  2.2 us. The leakage offset grew when hot and so offset part of the ring's drift: on the oscillator bench
+  at tt (one diagnostic run with its start released at 118 ns, see below) feed_leak_mv fell from 0.38 /
+  0.75 / 1.59 mV to 0.08 / 0.15 / 0.32 mV at -40 / 25 / 125 C, the drift grew from 1.95% to 2.10% and the
+  tracking room fell from 3.65% to 3.27%, while Kf (2.14 GHz/V), pushing (0.36 GHz/V) and the range (3.00
+  to 6.46 GHz) barely moved. ss and ff were not run. Attempts on the way, from feed runs and the model on
+  them:
   - 250k and 5 pF: the bias does not settle the capacitor in the bias wait at ss, so pfeed sat 0.7 mV
     above pring once the switch opened, a -0.5% step of feed current at release, worse than the leakage.
   - 500k and 2.5 pF: -0.26% of feed current at ss; in the model on the CI run's ss fit with that settling,
     N = 14 and 17 lost lock after it was declared.
   - 400k and 3.2 pF with the former assist: every N locked at tt and ff, and at ss N = 17 lost lock at
     7.33 us (see the assist under Logic).
+- **Open: the oscillator bench's start from rest releases settle before the filter has settled.** It
+  ramps the supply in 1 ns and releases `settle` at 12 ns, while the logic releases it after the bias wait,
+  about 118 ns from reset. The bias pulls the 3.2 pF filter down through the bypass within the bias wait
+  but not within 12 ns: pfeed still sat 167 mV above pring at tt, and the ring did not start in the run's
+  2.5 ns (a 1 pF filter sat 139 mV off at ss, the former 0.5 pF 27 mV). Released at 118 ns, the ring
+  starts at every corner (3.80, 3.61 and 3.76 GHz at tt, ss and ff, pfeed within 0.03 mV of pring;
+  diagnostic runs, 72 to 91 CPU-seconds each). The bench's start run must release where the logic does.
 
 ## Transistor run
 
