@@ -28,7 +28,7 @@ module cavquad_lock_monitor (
   localparam logic [4:0] ASSIST_RUN = 5'd3;    // 4 equal decisions
 
   logic [6:0] track_cycles,  track_cycles_next;
-  logic [10:0] settle_cycles, settle_cycles_next;  // tracking cycles of the feed's settling, to 8 us
+  logic [9:0] settle_cycles, settle_cycles_next;   // tracking cycles of the feed's settling, to 4 us
   logic [4:0] run_length,    run_length_next;
   logic [5:0] window,        window_next;
   logic [6:0] ones,          ones_next;
@@ -45,13 +45,13 @@ module cavquad_lock_monitor (
   assign window_end = (window == 6'd63);
   assign balanced   = (ones_total >= LOCK_LOW) && (ones_total <= LOCK_HIGH);
   assign one_sided  = lock && track_cycles[6] && (run_length == 5'd31);
-  assign taper      = (settle_cycles[10:9] != 2'b11) ? 3'd0 : settle_cycles[9:7] - 3'd3;
-  assign assist     = paced && tracking && (settle_cycles != 11'h7FF) &&
+  assign taper      = (settle_cycles[9:7] < 3'd4) ? 3'd0 : settle_cycles[9:7] - 3'd3;
+  assign assist     = paced && tracking && (settle_cycles != 10'h3FF) &&
                       (run_length >= ASSIST_RUN) && (decision == decision_last);
 
   always_comb begin
     track_cycles_next  = 7'd0;
-    settle_cycles_next = 11'd0;
+    settle_cycles_next = 10'd0;
     run_length_next    = 5'd0;
     window_next        = 6'd0;
     ones_next          = 7'd0;
@@ -65,7 +65,7 @@ module cavquad_lock_monitor (
     // by design, and a count that misses still sends the sequence back to a frequency step.
     if (tracking) begin
       track_cycles_next  = track_cycles[6] ? track_cycles : track_cycles + 7'd1;
-      settle_cycles_next = (settle_cycles == 11'h7FF) ? settle_cycles : settle_cycles + 11'd1;
+      settle_cycles_next = (settle_cycles == 10'h3FF) ? settle_cycles : settle_cycles + 10'd1;
       run_length_next    = (decision != decision_last) ? 5'd0 :
                            (run_length == 5'd31) ? run_length : run_length + 5'd1;
       window_next        = window + 6'd1;
@@ -99,7 +99,7 @@ module cavquad_lock_monitor (
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       track_cycles  <= 7'd0;
-      settle_cycles <= 11'd0;
+      settle_cycles <= 10'd0;
       run_length    <= 5'd0;
       window        <= 6'd0;
       ones          <= 7'd0;

@@ -40,7 +40,7 @@ module cavquad_logic #(
   // CONSTANTS
   localparam logic [10:0] CENTRE     = 11'd1024;
   localparam logic [7:0]  TARGET     = 8'd64;
-  localparam int          RETARGET   = 7;         // 128 LSB a count, about half of one count's 1.6%
+  localparam int          RETARGET   = 6;         // 64 LSB a count, about 0.45 of one count's 1.6%
   localparam logic [4:0]  START_BAND = WARM ? BAND0 : 5'b10000;
   localparam logic [10:0] START_CODE = WARM ? DAC0 : CENTRE;
 
@@ -327,9 +327,8 @@ module cavquad_logic #(
   // TRACKING ASSIST
   // A run of equal decisions in the tracking gear means the ring moves faster than that gear
   // can follow (the feed filter still settling after a cold start), so the run goes on at gear
-  // 2's step until it ends. It lasts 2048 cycles (8 us), so it ends about five of the filter's
-  // time constants after release at ss. The assist's own overshoot would outlast it, so over
-  // its last 2 us its step halves every 0.5 us down to the tracking step.
+  // 2's step until it ends. The assist's own overshoot would outlast it, so from its third
+  // microsecond its step halves every 0.5 us down to the tracking step.
   assign assist_gear  = {1'b0, ki[11:8]} - {2'b00, taper};
   assign assist_shift = (assist_gear[4] || assist_gear[3:0] < ki[15:12]) ? ki[15:12] : assist_gear[3:0];
   assign acc_shift    = (assist && gear == 2'd3) ? assist_shift : ki[{gear, 2'b00} +: 4];

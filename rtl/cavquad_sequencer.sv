@@ -72,7 +72,7 @@ module cavquad_sequencer #(
 );
 
   localparam logic [10:0] CENTRE       = 11'd1024;
-  localparam logic [10:0] RESTEP_RANGE = 11'd731;   // 5% of fout in DAC LSBs
+  localparam logic [10:0] RESTEP_RANGE = 11'd494;   // 5% of fout in DAC LSBs at a span of 20.7%
   localparam logic [7:0]  TARGET       = 8'd64;
   localparam logic [7:0]  ACQ_LIMIT    = 8'd255;
   localparam logic [1:0]  FREQ_TRIES   = 2'd3;

@@ -886,9 +886,10 @@ module loop_case #(
       end
 
       // DAC AT FULL SCALE
-      // Every band is moved so that band 0 runs 10% under the target, beyond the DAC's reach.
+      // Every band is moved so that band 0 runs 2.8% under the target with the DAC at full scale,
+      // beyond the DAC's reach whatever its span.
       FULL_SCALE: begin
-        factor = 0.9 * real'(N0) * F_REF / dut.band_hz[0];
+        factor = 0.972 * real'(N0) * F_REF / (dut.band_hz[0] * (1.0 + dut.dac_rel[2047]));
         for (int band = 0; band < 32; band++) dut.band_hz[band] = dut.band_hz[band] * factor;
         for (int cycle = 0; cycle < LIMIT && dut.u_logic.state != 4'd3; cycle++) @(posedge dut.clk);
         #1;

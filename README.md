@@ -41,11 +41,11 @@ DAC span was widened.
 | band_overlap | 20% or more | 85.1 / 85.4 / 83.2% | same runs |
 | tracking_room | 1% or more | 6.71 / 2.41 / 2.24% | same runs |
 | divider_counts (project row) | 0 | 0 / 0 / 0 | `benches/divider.py` |
-| loop_bandwidth | 2 to 12 MHz | 6.14 to 8.80 / 4.97 to 6.64 / 6.43 to 9.97 MHz over N | `benches/model.py`, the real-number model, every N |
-| peaking | 2 dB or less | 1.43 / 1.61 / 1.32 dB | same runs, 0.3 ps assumed at the detector |
-| lock_time | 5 us or less | 3.60 / 3.63 / 3.47 us, worst N | `benches/model.py` by hand at each corner on the 400k/3.2p feed filter, cold start at every N |
+| loop_bandwidth | 2 to 12 MHz | 6.87 to 9.37 / 5.53 to 7.63 / 6.82 to 9.46 MHz over N | `benches/model.py` by hand at each corner, the real-number model, every N |
+| peaking | 2 dB or less | 1.57 / 2.24 / 1.70 dB, not met at ss | same runs, 0.3 ps assumed at the detector |
+| lock_time | 5 us or less | 3.50 / 3.52 / 3.36 us, worst N | same runs, cold start at every N |
 | lock_typical, lock | 10 ps or less | 1.90 / 8.38 / 3.17 ps | `benches/loop.py`, settling run |
-| logic_bench, logic_reset | 0 | 0 counted failures (1 listed miss), 0 unknown outputs | `benches/logic.py` by hand, the logic around the model in Icarus on the remade tt fit |
+| logic_bench, logic_reset | 0 | 0 failures, no listed miss, 0 unknown outputs | `benches/logic.py` by hand, the logic around the model in Icarus on the remade tt fit |
 | logic slack and routing | 0 or more, 0 | 0.614 ns setup, 0.051 ns hold, 0 violations | `flow/run.py`, the stock OpenROAD flow's routed logic |
 
 The oscillator figures are measured at both ends of the temperature range at each corner's process and

@@ -189,15 +189,19 @@ open are not fixed and are tracked in `signoff/pending` where they touch a row.
   path takes about 20 cycles to answer a frequency step, so the assist's runs reach the rule's 32 decisions,
   and without the assist the tracking gear cannot follow the feed's 0.047 LSB a cycle at 3 us. With the feed's
   settling removed from the ss fit and no assist, N = 13, 16 and 19 lock in 4.0 to 4.5 us (diagnostic runs).
-  Fix: the fine path's redesign raised alpha at ss to about 0.12, and the feed filter now leaves about a
-  fifth of the settling (see Ring feed and fine path), with the assist below.
-- **The assist ended while the feed still moved.** On the 400k/3.2p filter the ring still slows by 0.15% at
-  ss (24 LSB) with tau = 2.2 us. With the assist's 1024 cycles, N = 17 at ss locked at 3.25 us and lost lock
-  at 7.33 us, when the one-sided rule fired on a drift of about 0.4 LSB/us, 0.4 of the tracking gear's slew
-  (model on the fit of the ss model bench run, diagnostic). Fix: the assist lasts 2048 cycles (8 us), so it
-  ends about five time constants after release at ss, and its step tapers over its last 512 cycles as
-  before. Every N then held lock to 14 us at every corner, and at tt and ss also with seeds 1, 2, 3 and 5
-  (diagnostic runs of 12 us, lock in 3.23 to 3.77 us).
+  Fix: the fine path's redesign raised alpha at ss to about 0.12, the feed filter now leaves about a fifth
+  of the settling (see Ring feed and fine path), and the DAC's wider span makes that 17 LSB at ss (see the
+  assist below).
+- **The assist ended while the feed still moved, then outlasted its use.** On the 400k/3.2p filter and the
+  former DAC the ring still slowed by 0.15% at ss (24 LSB) with tau = 2.2 us. With the assist's 1024 cycles,
+  N = 17 at ss locked at 3.25 us and lost lock at 7.33 us, when the one-sided rule fired on a drift of about
+  0.4 LSB/us, 0.4 of the tracking gear's slew (model on the fit of the ss model bench run, diagnostic). An
+  assist of 2048 cycles held every N to 14 us at every corner. With the DAC's 1.48 times wider span the same
+  settling is 17 LSB at ss and the tracking gear slews 1.48 times faster, while the assist's steps grow as
+  much: the 2048-cycle assist then kept N = 13 at ss in a limit cycle of about 2.5 ps and lost lock at
+  9.17 us, where the 1024-cycle one held lock at every N and corner to 14 us with seeds 1, 2, 3, 5 and 7
+  (diagnostic runs of the model bench's fits, 105 runs, lock times unchanged). The assist stays at 1024
+  cycles.
 - **Open: acquisition from 7% off still drives the ring further off.** In one diagnostic logic-bench run,
   acquisition waited for a count with the pump on and the accumulator held: that count read within 64 +- 1 in
   both 7% cases, since the proportional path holds the ring while div leads by more than its high time, and
@@ -207,6 +211,9 @@ open are not fixed and are tracked in `signoff/pending` where they touch a row.
   is about 0.07 Tref / alpha, 2.2 to 2.7 ns at tt, beyond div's high time when div leads and beyond its low
   time when it lags, so the detector's level sample takes the wrong sign both ways while the pump still holds
   the count. A detector whose sign held to half a period would remove the case; that is for the circuit.
+- **Constants in DAC LSBs after the span grew 1.48 times.** The band re-step's 5% of fout was 731 codes of the
+  former 14% span, and the frequency step's 128 codes a count were about half of a count's 1.6%. Fix: 494
+  codes (5% at a span of 20.7%) and 64 codes a count (about 0.45 of a count).
 
 ## Closed-loop deck
 
@@ -300,6 +307,9 @@ specification's two-run form.
 - **Open: peaking at ss.** Kf at ss is 0.61 GHz/V, so alpha falls to 0.044 at N = 13 against the same integral
   step, and the model gives 5.3 dB of peaking at 0.3 ps of detector jitter (3.0 dB at 0.5 ps, 1.8 dB at 1 ps).
   At tt the worst is 1.94 dB (N = 13).
+- **Open: peaking at ss after the DAC's span grew.** The tracking gear's 1/256 LSB step grew 1.48 times in
+  frequency with the DAC, and the ss peaking at 0.3 ps rose from 1.65 dB to 2.24 dB (N = 13) and 2.05 dB
+  (N = 14). The fraction's 8 bits allow no finer step, so the fix is a wider fraction.
 - **The feed run misread the filter's fast settle.** With a 20 ns step limit, gear put pfeed 0.3 mV below
   pring at release on a 2.5 pF filter at ss, where a run at a 1 ns limit showed it settled within 0.01 mV.
   Fix: the feed run steps at 1 ns at most (about 13 CPU-seconds).
@@ -325,16 +335,22 @@ The figures below come from one run before the changes in Logic and one after.
   to 1612 in 740 ns, so the slipping detector's decisions took the wrong sign. The frequency step then brings
   the error below half its start.
 - **The fit behind the 7% cases predated the fine path's redesign.** The committed tt fit gave alpha = 0.11 at
-  N = 16. Remade on the present circuit (with the 400k/3.2p feed filter) it gives 0.159, and the fast case,
-  which now starts 6.25% off, acquires with the right sign and passes. The slow case starts 7.65% off and
-  still fails, growing to 14.33% before the flag. The static error that holds a ring x off is about
+  N = 16. Remade on the present circuit with the 400k/3.2p feed filter it gave 0.159, and the fast case,
+  which then started 6.25% off, acquired with the right sign and passed, while the slow case started 7.65%
+  off and grew to 14.33% before the flag. On the fit with the 1.48 times wider DAC (alpha 0.135 to 0.196)
+  both pass: the slow case starts 6.96% off and its error never grows, the fast one goes from 7.05% to 7.24%
+  before lock. On the ss fit (diagnostic) the slow case still grows from 7.27% to 11.59%. The static error that holds a ring x off is about
   x / alpha of a period, so the detector keeps its sign up to about alpha times div's high time when fast and
   alpha times its low time when slow: 8.0% and 7.9% at N = 16, 5.9 to 10.8% over N and sign at tt, and
   4.6 to 8.3% at ss (fits of the model bench runs). The logic cannot see the wrong sign within the case's 1% while the pump is
   on. The count reads 64 as long as the proportional path holds the ring, and normal cold acquisitions show
   one-sided runs of up to 54 decisions (about 1.6% at tt) after their first reversal (diagnostic runs at
-  every corner), so a run limit would flag good starts. Open for the circuit: a higher alpha or a detector
-  whose sign holds to half a period.
+  every corner), so a run limit would flag good starts. Open for the circuit at ss: a higher alpha or a
+  detector whose sign holds to half a period.
+- **The full-scale case assumed the former DAC span.** It moved every band so that band 0 ran 10% under
+  the target, 2.8% beyond the DAC's reach at its former span; with the span 1.48 times wider the DAC reached
+  the target at code 2034. Fix: the bands move so that band 0 with the DAC at full scale runs 2.8% under the
+  target, taken from the fit's transfer.
 
 ## Ring feed and fine path
 
@@ -380,8 +396,8 @@ The figures below come from one run before the changes in Logic and one after.
   that settling scaled by 0.25, 0.125, 0.1 or 0 let every N lock at every corner in 3.2 to 4.1 us, where the
   full settling left N = 18 at tt on the time-out and no N at ss holding lock. Fix: 400k and 3.2 pF (124 kHz at
   tt, 86 kHz at ss and 194 kHz at ff), with the settle switch widened to 10 fins for the larger capacitor.
-  The model bench's feed runs now give -0.090% (tt), -0.154% (ss) and -0.038% (ff) with tau = 1.5 to
-  2.2 us. The leakage offset grew when hot and so offset part of the ring's drift: on the oscillator bench
+  The model bench's feed runs then gave -0.090% (tt), -0.154% (ss) and -0.038% (ff) with tau = 1.5 to
+  2.2 us, and -0.095%, -0.162% and -0.040% with the DAC's wider span. The leakage offset grew when hot and so offset part of the ring's drift: on the oscillator bench
   at tt (one diagnostic run with its start released at 118 ns, see below) feed_leak_mv fell from 0.38 /
   0.75 / 1.59 mV to 0.08 / 0.15 / 0.32 mV at -40 / 25 / 125 C, the drift grew from 1.95% to 2.10% and the
   tracking room fell from 3.65% to 3.27%, while Kf (2.14 GHz/V), pushing (0.36 GHz/V) and the range (3.00
@@ -391,8 +407,12 @@ The figures below come from one run before the changes in Logic and one after.
     above pring once the switch opened, a -0.5% step of feed current at release, worse than the leakage.
   - 500k and 2.5 pF: -0.26% of feed current at ss; in the model on the CI run's ss fit with that settling,
     N = 14 and 17 lost lock after it was declared.
-  - 400k and 3.2 pF with the former assist: every N locked at tt and ff, and at ss N = 17 lost lock at
-    7.33 us (see the assist under Logic).
+  - 400k and 3.2 pF with the former DAC: every N locked at tt and ff, and at ss N = 17 lost lock at
+    7.33 us unless the assist lasted 2048 cycles (see the assist under Logic); with that assist, 3.60 /
+    3.63 / 3.47 us at worst (tt / ss / ff).
+  - 400k and 3.2 pF with the DAC's 1.48 times wider span and the 1024-cycle assist: 3.50 / 3.52 / 3.36 us
+    at worst, lock held at every N (model bench by hand with the 2048-cycle assist, and diagnostic runs of
+    its fits with 1024 cycles, which gave the same lock times).
 - **Open: the oscillator bench's start from rest releases settle before the filter has settled.** It
   ramps the supply in 1 ns and releases `settle` at 12 ns, while the logic releases it after the bias wait,
   about 118 ns from reset. The bias pulls the 3.2 pF filter down through the bypass within the bias wait

@@ -40,7 +40,7 @@ A flag raised in the same cycle as its write-1-to-clear stays set.
 
 - The integral step of gear g is 2^ki[g] fraction LSBs, and the fraction has 8 bits. The defaults 10, 7, 4 and 0 give 4, 1/2, 1/16 and 1/256 DAC LSB per decision.
 - After a cold acquisition, gears 0, 1 and 2 each end at a reversal of the decisions that follows an earlier one, both taken after half the dwell and the second after the whole dwell, and the accumulator is then loaded with the mean of the two reversal levels. A logic built for a warm start steps down after exactly dwell cycles in gears 1 and 2.
-- For the first 2048 tracking cycles after a cold gear-down, a run of four or more equal decisions in gear 3 steps by gear 2's step until the run ends. From the 1536th of those cycles that step halves every 128 cycles, never below gear 3's.
+- For the first 1024 tracking cycles after a cold gear-down, a run of four or more equal decisions in gear 3 steps by gear 2's step until the run ends. From the 512th of those cycles that step halves every 128 cycles, never below gear 3's.
 - dcc is offset binary, as the duty corrector's DAC takes it, with 32 meaning no correction. A higher code is taken to raise the duty of ck0.
 - A higher dly code is taken to add delay, so quad_hi = 1 (θ above 90°) clears the trial bit.
 - pi_i follows N as below.
@@ -66,7 +66,7 @@ A flag raised in the same cycle as its write-1-to-clear stays set.
 
 After reset the sequencer holds `settle` high for 25 cycles (100 ns) with the pump off (icp output 0) and the accumulator at 1024.0. The band search then counts div_ck over 64 reference cycles for each band bit from the MSB, keeping a bit while the count is at least 64, and finally counts the band found and the next slower one and keeps the nearer. The pump stays off for all seven counts.
 
-Acquisition runs in gear 0 until the decisions have reversed four times (at most 255 cycles). If the DAC then lies more than 731 codes (5% of fout) from 1024, the band steps once towards the DAC centre, the accumulator returns to 1024.0 and acquisition repeats. Gears 1 and 2 then last `dwell` cycles each, and gear 3 tracks from then on.
+Acquisition runs in gear 0 until the decisions have reversed four times (at most 255 cycles). If the DAC then lies more than 494 codes (5% of fout at a span of 20.7%) from 1024, the band steps once towards the DAC centre, the accumulator returns to 1024.0 and acquisition repeats. Gears 1 and 2 then last `dwell` cycles each, and gear 3 tracks from then on.
 
 Lock detection counts early decisions in 64-cycle windows and declares lock when a window holds 24 to 40 of them and the latest count is 64 ± 1. The one-sided rule (32 equal decisions in a row) is armed after 64 cycles in gear 3.
 

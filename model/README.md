@@ -52,30 +52,32 @@ Assertions count phase-order violations, codes that move after cal_done, and los
 
 ## Results
 
-From `python3 benches/model.py --corner tt`, `--corner ss` and `--corner ff`, one run each by hand on schematics with the logic of this tree and the 400k/3.2p feed filter, the lane not fitted and seed 7. The worst bandwidth is the one nearest either end of 2 to 12 MHz.
+From `python3 benches/model.py --corner tt`, `--corner ss` and `--corner ff`, one run each by hand on schematics with the 400k/3.2p feed filter and the DAC of 1.48 times the former span, the lane not fitted and seed 7. The runs had a tracking assist of 2048 cycles; with the 1024 cycles of this tree the cold starts were rerun to 14 us in diagnostic runs, with the same lock times and lock held at every N. The worst bandwidth is the one nearest either end of 2 to 12 MHz.
 
 | Corner | Kf (GHz/V) | alpha, N = 13 to 19 | feed settling, tau | bw_mhz, N = 13 to 19 | peaking_db, worst N | lock_us, worst N | cpu_s |
 |---|---|---|---|---|---|---|---|
-| tt | 2.40 | 0.129 to 0.188 | -0.090%, 1.69 us | 6.38 to 8.48 | 1.25 (N = 13) | 3.60 (N = 19) | 482 |
-| ss | 1.33 | 0.101 to 0.145 | -0.154%, 2.21 us | 5.01 to 6.61 | 1.65 (N = 13) | 3.63 (N = 16, 18) | 466 |
-| ff | 3.01 | 0.133 to 0.193 | -0.038%, 1.50 us | 6.22 to 8.98 | 1.21 (N = 13) | 3.47 (N = 16) | 435 |
+| tt | 2.43 | 0.135 to 0.196 | -0.095%, 1.69 us | 6.87 to 9.37 | 1.57 (N = 14) | 3.50 (N = 13) | 357 |
+| ss | 1.37 | 0.107 to 0.153 | -0.162%, 2.21 us | 5.53 to 7.63 | 2.24 (N = 13) | 3.52 (N = 15) | 358 |
+| ff | 3.05 | 0.139 to 0.203 | -0.040%, 1.50 us | 6.82 to 9.46 | 1.70 (N = 17) | 3.36 (N = 17) | 388 |
 
 Lock with cal_done, from reset, in us, held to the end of the 8 us run at every N:
 
 | N | 13 | 14 | 15 | 16 | 17 | 18 | 19 |
 |---|---|---|---|---|---|---|---|
-| tt | 3.52 | 3.24 | 3.30 | 3.24 | 3.28 | 3.24 | 3.60 |
-| ss | 3.27 | 3.44 | 3.33 | 3.63 | 3.24 | 3.63 | 3.24 |
-| ff | 3.29 | 3.37 | 3.24 | 3.47 | 3.28 | 3.22 | 3.28 |
+| tt | 3.50 | 3.34 | 3.28 | 3.22 | 3.31 | 3.17 | 3.48 |
+| ss | 3.42 | 3.45 | 3.52 | 3.20 | 3.28 | 3.52 | 3.33 |
+| ff | 3.24 | 3.30 | 3.24 | 3.20 | 3.36 | 3.20 | 3.24 |
 
-At N = 13 with 0.5 and 1 ps of detector jitter, the cold start locks at 3.27 us (tt), 3.26 us (ss) and 3.28 us (ff) both times. The peaking falls there to 0.62 and 0.45 dB at tt, 1.08 and 0.61 dB at ss, 0.76 and 0.49 dB at ff.
+At N = 13 with 0.5 and 1 ps of detector jitter, the cold start locks at 3.24 and 3.78 us (tt), 3.38 and 3.59 us (ss), 3.24 and 3.29 us (ff). The peaking falls there to 1.27 and 0.55 dB at tt, 1.51 and 0.86 dB at ss, 1.07 and 0.50 dB at ff.
 
 Against the plan's time table, at every corner:
 
 - bias wait 0.12 us, band search and pick to 2.17 us (plan 1.9);
-- acquisition 0.17 to 0.36 us and gear-down 0.28 to 0.68 us, together 0.52 to 0.93 us (plan 0.9);
+- acquisition 0.15 to 0.34 us and gear-down 0.28 to 0.50 us, together 0.47 to 0.75 us (plan 0.9);
 - lock detection 0.26 to 0.51 us, one or two 64-cycle windows (plan 0.3);
 - duty and delay trim 0.29 us (plan 0.2);
-- total 3.22 to 3.63 us (plan 3.3), 0.87 us inside the 4.5 us time-out at worst.
+- total 3.17 to 3.53 us (plan 3.3), 0.97 us inside the 4.5 us time-out at worst.
 
-The feed filter's settling after release is what held lock back before. With the former 2M/0.5p filter the ring slowed by 0.43% (tt) and 0.74% (ss) over 1.2 to 1.6 us, N = 18 at tt met the time-out and no N at ss held lock. The tracking assist now lasts 2048 cycles, so that it covers about five of the filter's time constants at ss. Diagnostic runs of the same fits to 14 us, and at tt and ss with seeds 1, 2, 3 and 5 to 12 us, held lock at every N after the assist had ended.
+The feed filter's settling after release is what held lock back before. With the former 2M/0.5p filter the ring slowed by 0.43% (tt) and 0.74% (ss) over 1.2 to 1.6 us, N = 18 at tt met the time-out and no N at ss held lock.
+
+The wider DAC makes the tracking gear's 1/256 LSB step 1.48 times larger in frequency, and at ss the peaking at 0.3 ps rises to 2.24 dB (N = 13) and 2.05 dB (N = 14), against 1.65 dB in a run at ss on the same filter before the DAC's change. A finer tracking step needs a wider accumulator fraction.
