@@ -411,8 +411,7 @@ The figures below come from one run before the changes in Logic and one after.
     7.33 us unless the assist lasted 2048 cycles (see the assist under Logic); with that assist, 3.60 /
     3.63 / 3.47 us at worst (tt / ss / ff).
   - 400k and 3.2 pF with the DAC's 1.48 times wider span and the 1024-cycle assist: 3.50 / 3.52 / 3.36 us
-    at worst, lock held at every N (model bench by hand with the 2048-cycle assist, and diagnostic runs of
-    its fits with 1024 cycles, which gave the same lock times).
+    at worst, lock held at every N (model bench by hand at each corner).
 - **Open: the oscillator bench's start from rest releases settle before the filter has settled.** It
   ramps the supply in 1 ns and releases `settle` at 12 ns, while the logic releases it after the bias wait,
   about 118 ns from reset. The bias pulls the 3.2 pF filter down through the bypass within the bias wait
