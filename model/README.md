@@ -58,7 +58,7 @@ From `python3 benches/model.py --corner tt`, `--corner ss` and `--corner ff`, on
 |---|---|---|---|---|---|---|---|
 | tt | 2.43 | 0.135 to 0.196 | -0.095%, 1.69 us | 6.87 to 9.37 | 1.57 (N = 14) | 3.50 (N = 13) | 470 |
 | ss | 1.37 | 0.107 to 0.153 | -0.162%, 2.21 us | 5.53 to 7.63 | 2.24 (N = 13) | 3.52 (N = 15) | 443 |
-| ff | 3.05 | 0.139 to 0.203 | -0.040%, 1.50 us | 6.82 to 9.46 | 1.70 (N = 17) | 3.36 (N = 17) | 388 |
+| ff | 3.05 | 0.139 to 0.203 | -0.040%, 1.50 us | 6.82 to 9.46 | 1.70 (N = 17) | 3.36 (N = 17) | 480 |
 
 Lock with cal_done, from reset, in us, held to the end of the 8 us run at every N:
 
