@@ -40,7 +40,7 @@ module cavquad_logic #(
   // CONSTANTS
   localparam logic [10:0] CENTRE     = 11'd1024;
   localparam logic [7:0]  TARGET     = 8'd64;
-  localparam int          RETARGET   = 7;         // 128 LSB a count, about half of one count's 1.6%
+  localparam int          RETARGET   = 6;         // 64 LSB a count, about 0.45 of one count's 1.6%
   localparam logic [4:0]  START_BAND = WARM ? BAND0 : 5'b10000;
   localparam logic [10:0] START_CODE = WARM ? DAC0 : CENTRE;
 
