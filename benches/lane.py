@@ -35,6 +35,20 @@ def clock_source(name, node, period, duty, start):
             f"R{name} {node}_src {node} {SOURCE_OHMS}")
 
 
+def steady_clock(name, node, period, duty, rise):
+    """clock_source for a clock whose mid-swing rise falls at rise modulo the period, already at its steady state
+    from time 0: a clock that is high at 0 starts high and first falls."""
+    rise = rise % period
+    fall = (rise + duty * period) % period
+    if fall > rise:
+        return clock_source(name, node, period, duty, rise)
+    high = (1 - duty) * period - CLOCK_EDGE
+    if high <= 0 or high >= period - 2 * CLOCK_EDGE:
+        raise BenchError(f"duty {duty} does not fit a period of {period:g} s with {CLOCK_EDGE:g} s edges")
+    return (f"V{name} {node}_src 0 PULSE({{vdd}} 0 {fall:.6g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} {high:.6g} {period:.6g})\n"
+            f"R{name} {node}_src {node} {SOURCE_OHMS}")
+
+
 def code_sources(prefix, codes, count, vdd):
     """Code bits through a source resistance, as a list of (start, code) segments.
 
@@ -195,15 +209,23 @@ echo {common.DONE}
 
 TRIP_STEPS = 7
 TRIP_STEP = 2e-12  # 5 ps stopped with a time step too small on a clock node at ff
-DUTY_SPAN = (0.44, 0.56)
+SKEW_SPAN = (-12.0, 12.0)
 THETA_SPAN = (75.0, 105.0)
-DECISION_AT = 6e-9  # first cmp_ck edge, after six filter time constants from a preset start
+# The filters' slowest pole is 3.7 ns, so a clock that started late read as skew (0.9 degree at 6 ns and 0.5 at
+# 9 ns, the same in both chop states). Every clock now starts at its steady state.
+DECISION_AT = 9e-9
 DECISION_READ = 1.5e-9
 
 
-def detector_deck(setup, name, netlist, modulus, duty_chop0, duty_chop1, theta, cells=("dcd", "strongarm", "qed", "strongarm")):
+def skew_edges(skew):
+    """Rising edges of ck0, ck90, ck180 and ck270 in degrees: ck90 later and ck270 earlier by half of skew, so
+    that the ck0 to ck90 spacing less the ck180 to ck270 spacing equals skew."""
+    return [0.0, 90.0 + skew / 2, 180.0, 270.0 - skew / 2]
+
+
+def detector_deck(setup, name, netlist, modulus, skew_chop0, skew_chop1, theta, cells=("dcd", "strongarm", "qed", "strongarm")):
     """Duty detector in both chop states and the quadrature detector, each on its own comparator, fed clocks
-    with real edges through a source resistance and clocked once, as the logic clocks them."""
+    with real edges and 50% duty through a source resistance and clocked once, as the logic clocks them."""
     period = 1 / (modulus * F_REF)
     dcd, duty_cmp, qed, quad_cmp = cells
     vdd = setup.vdd
@@ -211,19 +233,22 @@ def detector_deck(setup, name, netlist, modulus, duty_chop0, duty_chop1, theta, 
     lines = [f"* cavquad detector trip points, {name}, {setup.corner}",
              f'.include "{setup.header}"', f'.include "{netlist}"', "Vdd vdd 0 {vdd}", "", "* CLOCKS"]
     presets = []
-    for label, duty, chop in (("c0", duty_chop0, 0), ("c1", duty_chop1, 1)):
-        lines += [clock_source(f"{label}p", f"{label}_ck0", period, duty, start),
-                  clock_source(f"{label}n", f"{label}_ck180", period, 1 - duty, start + duty * period),
-                  f"V{label}chop {label}_chop 0 {chop * vdd:.4g}",
-                  f"x{label}dcd {label}_ck0 {label}_ck180 {label}_chop {label}_vdp {label}_vdn vdd 0 {dcd}",
+    for label, skew, chop in (("c0", skew_chop0, 0), ("c1", skew_chop1, 1)):
+        edges = skew_edges(skew)
+        for phase, edge in zip(PHASES, edges):
+            lines.append(steady_clock(f"{label}{phase}", f"{label}_{phase}", period, 0.5, start + edge / 360 * period))
+        lines += [f"V{label}chop {label}_chop 0 {chop * vdd:.4g}",
+                  f"x{label}dcd {' '.join(f'{label}_{phase}' for phase in PHASES)} {label}_chop {label}_vdp {label}_vdn vdd 0 {dcd}",
                   f"x{label}cmp cmp_ck {label}_vdp {label}_vdn {label}_out vdd 0 {duty_cmp}"]
-        lines += [f"Cw_{label}_{node} {label}_{node} 0 {{1f*wire*cscale}}" for node in ("ck0", "ck180", "vdp", "vdn", "out")]
-        high, low = (duty, 1 - duty) if chop == 0 else (1 - duty, duty)
-        presets += [f"v(x{label}dcd.a0)={duty * vdd:.5g}", f"v(x{label}dcd.f0)={duty * vdd:.5g}",
-                    f"v(x{label}dcd.a180)={(1 - duty) * vdd:.5g}", f"v(x{label}dcd.f180)={(1 - duty) * vdd:.5g}",
-                    f"v({label}_vdp)={high * vdd:.5g}", f"v({label}_vdn)={low * vdd:.5g}"]
-    lines += [clock_source("q1", "q_ck1p", period, 0.5, start),
-              clock_source("q2", "q_ck2p", period, 0.5, start + theta / 360 * period),
+        lines += [f"Cw_{label}_{node} {label}_{node} 0 {{1f*wire*cscale}}" for node in PHASES + ["vdp", "vdn", "out"]]
+        first, second = (edges[1] - edges[0]) / 360, (edges[3] - edges[2]) / 360
+        if chop:
+            first, second = second, first
+        presets += [f"v(x{label}dcd.{node}p)={(1 - first) * vdd:.5g}" for node in ("a", "b")]
+        presets += [f"v(x{label}dcd.{node}n)={(1 - second) * vdd:.5g}" for node in ("a", "b")]
+        presets += [f"v({label}_vdp)={(1 - first) * vdd:.5g}", f"v({label}_vdn)={(1 - second) * vdd:.5g}"]
+    lines += [steady_clock("q1", "q_ck1p", period, 0.5, start),
+              steady_clock("q2", "q_ck2p", period, 0.5, start + theta / 360 * period),
               f"xqed q_ck1p q_ck2p q_vqp q_vqn vdd 0 {qed}",
               f"xqcmp cmp_ck q_vqp q_vqn q_out vdd 0 {quad_cmp}"]
     lines += [f"Cw_q_{node} q_{node} 0 {{1f*wire*cscale}}" for node in ("ck1p", "ck2p", "vqp", "vqn", "out")]
@@ -326,7 +351,9 @@ def instance_copies(cells, top, name="qgen"):
 
 # DUTY CORRECTOR AND DELAY LINE AT A FEW CODES
 
-CHARACTER_CODES = [(0, 0), (32, 32), (63, 63)]  # (dcc, dly), one copy each
+# The delay line alone, with dcc at its middle. With dcc and dly both at 63 the delayed chain stopped at ss and
+# N = 19, a pair that the calibration never sets, since dcc is settled first and dly then moves from 32.
+CHARACTER_CODES = [(32, 0), (32, 32), (32, 63)]  # (dcc, dly), one copy each
 PI_INPUT_LOAD = {"ck1p": 5e-15, "ck2p": 5e-15, "ck1n": 4e-15, "ck2n": 4e-15}  # two pi inputs, and the xor on ck1p and ck2p
 CHARACTER_STOP = 9e-9
 CHARACTER_WINDOW = 2e-9
@@ -380,8 +407,9 @@ def character_points(table, vdd, period, count):
 # LANE FIGURES
 
 def lane_figures(table, vdd, period, start, stop):
-    """Spacing errors (rising and falling edges), phase duties, the duty that the detector sees, the duty
-    and theta at the interpolator input and the first stage's swing, between start and stop."""
+    """Spacing errors (rising and falling edges), phase duties, the skew that the duty detector sees (ck0 to
+    ck90 less ck180 to ck270 spacing, degrees), the duty and theta at the interpolator input and the first
+    stage's swing, between start and stop."""
     t = table["time"]
     if t[0] > start or t[-1] < stop * (1 - 1e-9):
         raise MeasureError(f"the run does not cover {start:.4g} s to {stop:.4g} s")
@@ -395,11 +423,12 @@ def lane_figures(table, vdd, period, start, stop):
     first = measure.crossings(t, wave["xqgen.ck1p"], level, "rise")
     second = measure.crossings(t, wave["xqgen.ck2p"], level, "rise")
     swing = wave["xqgen.xpi1a.x"] / vdd, wave["xqgen.xpi2a.x"] / vdd
+    rise_errors = spacing_errors(rises, period)
     return dict(
-        rise_errors=spacing_errors(rises, period),
+        rise_errors=rise_errors,
         fall_errors=spacing_errors(falls, period),
         duties=duties,
-        detector_duty=(duties[0] - duties[2] + 1) / 2,
+        skew=rise_errors[0] - rise_errors[2],
         duty_ck=measure.duty(t, wave["ck"], level),
         duty_pi_in=measure.duty(t, wave["xqgen.ck1p"], level),
         theta=360 * mean_phase(second, first, period),
@@ -459,8 +488,8 @@ class Lane:
         return lane_figures(table, self.setup.vdd, period, LANE_STOP - LANE_WINDOW, LANE_STOP)
 
     def trip_points(self, modulus):
-        """Trip points of the lane's own detectors: duty of ck0 (ck180 its complement) in both chop states,
-        and theta between ck1p and ck2p, with the decision above each."""
+        """Trip points of the lane's own detectors: the skew (ck0 to ck90 less ck180 to ck270 spacing, degrees)
+        in both chop states, and theta between ck1p and ck2p, with the decision above each."""
         cells = (self.cell("xdcd"), self.cell("xduty"), self.cell("xqed"), self.cell("xquad"))
         count = [0]
 
@@ -473,7 +502,7 @@ class Lane:
             found = decisions(text, self.setup.vdd)
             return {"chop0": found["c0"], "chop1": found["c1"], "quad": found["q"]}
 
-        return bisect({"chop0": DUTY_SPAN, "chop1": DUTY_SPAN, "quad": THETA_SPAN}, TRIP_STEPS, evaluate)
+        return bisect({"chop0": SKEW_SPAN, "chop1": SKEW_SPAN, "quad": THETA_SPAN}, TRIP_STEPS, evaluate)
 
     def character(self, duty_in, modulus):
         """Duty at the interpolator input and theta at each of CHARACTER_CODES, from copies of the lane's

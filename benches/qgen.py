@@ -24,7 +24,7 @@ module qgen_cal;
   logic [5:0] dcc, dly;
   logic chop, cmp_ck, delay_search, done, fail;
 
-  real duty_table [0:63];
+  real skew_table [0:63];
   real theta_table [0:63];
   real trip_chop0, trip_chop1, trip_quad;
   integer above_chop0, above_chop1, above_quad;
@@ -42,8 +42,8 @@ module qgen_cal;
   always @(posedge cmp_ck) begin
     decisions = decisions + 1;
     #100;
-    duty_hi = chop ? ((duty_table[dcc] > trip_chop1) ? above_chop1 : !above_chop1)
-                   : ((duty_table[dcc] > trip_chop0) ? above_chop0 : !above_chop0);
+    duty_hi = chop ? ((skew_table[dcc] > trip_chop1) ? above_chop1 : !above_chop1)
+                   : ((skew_table[dcc] > trip_chop0) ? above_chop0 : !above_chop0);
     quad_hi = (theta_table[dly] > trip_quad) ? above_quad : !above_quad;
   end
 
@@ -55,7 +55,7 @@ module qgen_cal;
       $finish;
     end
     for (code = 0; code < 64; code = code + 1) begin
-      got = $fscanf(file, "%f %f\\n", duty_table[code], theta_table[code]);
+      got = $fscanf(file, "%f %f\\n", skew_table[code], theta_table[code]);
       if (got != 2) begin
         $display("ERROR: characteristic line %0d unread", code);
         $finish;
@@ -82,20 +82,20 @@ endmodule
 """
 
 
-def table_text(duties, thetas, trips):
-    """The characteristic as the harness reads it: duty and theta for each port code, then the trip points."""
-    if len(duties) != 64 or len(thetas) != 64:
-        raise BenchError("the characteristic needs 64 duty and 64 theta values")
-    lines = [f"{duty:.6f} {theta:.4f}" for duty, theta in zip(duties, thetas)]
+def table_text(skews, thetas, trips):
+    """The characteristic as the harness reads it: skew and theta for each port code, then the trip points."""
+    if len(skews) != 64 or len(thetas) != 64:
+        raise BenchError("the characteristic needs 64 skew and 64 theta values")
+    lines = [f"{skew:.6f} {theta:.4f}" for skew, theta in zip(skews, thetas)]
     order = ("chop0", "chop1", "quad")
     lines.append(" ".join(f"{trips[name][0]:.6f} {trips[name][1]}" for name in order))
     return "\n".join(lines) + "\n"
 
 
-def calibrate(folder, duties, thetas, trips):
+def calibrate(folder, skews, thetas, trips):
     """Codes chosen by the logic's quadrature calibration, run in Icarus on the lane's characteristic."""
     table = folder / "characteristic.txt"
-    table.write_text(table_text(duties, thetas, trips))
+    table.write_text(table_text(skews, thetas, trips))
     bench = folder / "qgen_cal.sv"
     bench.write_text(HARNESS.replace("__TABLE__", str(table)).replace("__LIMIT__", str(CAL_LIMIT_NS)))
     source = ROOT / "rtl" / "cavquad_qcal.sv"
@@ -126,21 +126,21 @@ def parse_calibration(text):
 
 # MODEL OF THE LANE FOR THE CALIBRATION
 
-def model_tables(points, untrimmed, codes=lane.CHARACTER_CODES):
-    """Duty seen by the duty detector and theta for every port code.
+SWEEP_DCC = [0, 63]  # whole-lane runs beside the one at the mid codes
 
-    The duty detector's input follows the interpolator's input duty one for one, as linear interpolation gives,
-    from the lane's own value at the mid codes; theta follows the delay line copies' curve, moved to the lane's
-    own value at the mid codes. Both are piecewise linear between the measured codes."""
-    dccs = [dcc for dcc, _ in codes]
+
+def model_tables(skews, points, untrimmed, sweep=(0, lane.MID_DCC, 63), codes=lane.CHARACTER_CODES):
+    """Skew seen by the duty detector and theta for every port code.
+
+    The skew (ck0 to ck90 less ck180 to ck270 spacing, degrees) is that of whole-lane runs at the sweep's dcc
+    codes with dly at its middle; theta follows the delay line copies' curve, moved to the lane's own value at
+    the mid codes. Both are piecewise linear between the measured codes."""
     dlys = [dly for _, dly in codes]
-    duties = [duty for duty, _ in points]
     thetas = [theta for _, theta in points]
-    duty_mid = lane.interpolate(dccs, duties, lane.MID_DCC)
     theta_mid = lane.interpolate(dlys, thetas, lane.MID_DLY)
-    duty_table = [untrimmed["detector_duty"] + lane.interpolate(dccs, duties, code) - duty_mid for code in range(64)]
+    skew_table = [lane.interpolate(sweep, skews, code) for code in range(64)]
     theta_table = [untrimmed["theta"] + lane.interpolate(dlys, thetas, code) - theta_mid for code in range(64)]
-    return duty_table, theta_table
+    return skew_table, theta_table
 
 
 def quadrature_error(figures, edges="rise_errors"):
@@ -153,12 +153,14 @@ def run_point(the_lane, duty_in, modulus=MODULUS, label=""):
     trips = the_lane.trip_points(modulus)
     points = the_lane.character(duty_in, modulus)
     untrimmed = the_lane.run_lane(f"untrimmed{label}", duty_in, lane.MID_DCC, lane.MID_DLY, modulus)
-    duty_table, theta_table = model_tables(points, untrimmed)
-    codes = calibrate(the_lane.setup.dir, duty_table, theta_table, trips)
+    ends = {code: the_lane.run_lane(f"sweep{code}{label}", duty_in, code, lane.MID_DLY, modulus)["skew"] for code in SWEEP_DCC}
+    skews = [ends[0], untrimmed["skew"], ends[63]]
+    skew_table, theta_table = model_tables(skews, points, untrimmed)
+    codes = calibrate(the_lane.setup.dir, skew_table, theta_table, trips)
     dcc = codes["dcc"]
     trimmed = the_lane.run_lane(f"trimmed{label}", duty_in, dcc, codes["dly"], modulus)
     return dict(trips=trips, points=points, untrimmed=untrimmed, trimmed=trimmed, codes=codes, dcc=dcc, fallbacks=the_lane.fallbacks,
-                predicted_duty=duty_table[codes["dcc"]], predicted_theta=theta_table[codes["dly"]])
+                skews=skews, predicted_skew=skew_table[codes["dcc"]], predicted_theta=theta_table[codes["dly"]])
 
 
 def report(result, prefix=""):
@@ -173,13 +175,15 @@ def report(result, prefix=""):
     figure(f"{prefix}dly", result["codes"]["dly"])
     figure(f"{prefix}cal_done", result["codes"]["done"])
     figure(f"{prefix}cal_fail", result["codes"]["fail"])
-    figure(f"{prefix}trip_duty_chop0_pct", 100 * trips["chop0"][0])
-    figure(f"{prefix}trip_duty_chop1_pct", 100 * trips["chop1"][0])
+    figure(f"{prefix}trip_skew_chop0_deg", trips["chop0"][0])
+    figure(f"{prefix}trip_skew_chop1_deg", trips["chop1"][0])
     figure(f"{prefix}trip_quad_deg", trips["quad"][0])
     figure(f"{prefix}duty_ck_pct", 100 * trimmed["duty_ck"])
     figure(f"{prefix}duty_pi_in_pct", 100 * trimmed["duty_pi_in"])
     figure(f"{prefix}theta_deg", trimmed["theta"])
-    figure(f"{prefix}model_duty_error_pct", 100 * (trimmed["detector_duty"] - result["predicted_duty"]))
+    figure(f"{prefix}skew_deg", trimmed["skew"])
+    figure(f"{prefix}skew_untrimmed_deg", untrimmed["skew"])
+    figure(f"{prefix}model_skew_error_deg", trimmed["skew"] - result["predicted_skew"])
     figure(f"{prefix}model_theta_error_deg", trimmed["theta"] - result["predicted_theta"])
     figure(f"{prefix}pi_swing_low", trimmed["swing"][0])
     figure(f"{prefix}pi_swing_high", trimmed["swing"][1])
@@ -190,6 +194,8 @@ def report(result, prefix=""):
         figure(f"{prefix}fall_error_{index}_deg", trimmed["fall_errors"][index])
     if result["fallbacks"]:
         print(f"note: run with gear integration after trap stopped: {', '.join(result['fallbacks'])}")
+    for code, skew in zip((0, lane.MID_DCC, 63), result["skews"]):
+        print(f"note: whole lane at dcc {code}, dly {lane.MID_DLY}: skew {skew:.3f} deg")
     for (dcc, dly), (duty, theta) in zip(lane.CHARACTER_CODES, result["points"]):
         print(f"note: characteristic copy dcc {dcc} dly {dly}: duty at the interpolator input {100 * duty:.3f} %, theta {theta:.3f} deg")
 

@@ -74,7 +74,7 @@ module cavquad_qcal (
     fail_next       = fail_q;
 
     case (stage)
-      // duty search twice, the second with the comparator inputs swapped, keeping the mean
+      // duty search twice, the second with the detector's two paths swapped, keeping the mean
       DUTY: begin
         trim_phase_next = trim_phase + 2'd1;
         if (decide) begin

@@ -106,7 +106,7 @@ def test_lane_figures_known_waveforms():
     figures = lane.lane_figures(lane_table(delays, duties, pi_in=(0.46, 0.44), theta=80.0), VDD, PERIOD, 0.5e-9, 2.9e-9)
     assert figures["rise_errors"] == pytest.approx([3.6, -3.6, -3.6, 3.6], abs=0.05)
     assert figures["duties"] == pytest.approx(duties, abs=1e-3)
-    assert figures["detector_duty"] == pytest.approx((0.48 - 0.53 + 1) / 2, abs=1e-3)
+    assert figures["skew"] == pytest.approx(7.2, abs=0.05)
     assert figures["duty_pi_in"] == pytest.approx(0.46, abs=1e-3)
     assert figures["theta"] == pytest.approx(80.0, abs=0.1)
     assert figures["swing"] == pytest.approx((0.15 / VDD, 0.55 / VDD), abs=1e-3)
@@ -228,3 +228,11 @@ def test_run_deck_passes_other_failures_on(monkeypatch):
     with pytest.raises(BenchError):
         lane.run_deck(".options method=trap\n", Path("/tmp/a.sp"), fallbacks)
     assert fallbacks == []
+
+
+def test_steady_clock_starts_high_when_its_high_time_spans_zero():
+    low = lane.steady_clock("a", "a", PERIOD, 0.5, 0.25 * PERIOD)
+    high = lane.steady_clock("b", "b", PERIOD, 0.5, 1.0 * PERIOD - 1e-12)
+    assert "PULSE(0 {vdd} 6.25e-11 " in low
+    # rises 1 ps before the period ends, so it is high at 0 and first falls half a period later
+    assert "PULSE({vdd} 0 1.24e-10 " in high and " 1.05e-10 2.5e-10)" in high

@@ -12,11 +12,12 @@ from common import BenchError  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
-TRIPS = {"chop0": (0.501, 1), "chop1": (0.499, 0), "quad": (90.0, 1)}
+TRIPS = {"chop0": (0.15, 0), "chop1": (-0.15, 1), "quad": (90.0, 1)}
 needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
 
 
-def linear_lane(slope=0.002, centre=0.5):
+def linear_lane(slope=-0.1, centre=0.0):
+    """Skew falling 0.1 degree a dcc code through centre at code 32, theta rising 0.5 degree a dly code."""
     return [centre + slope * (code - 32) for code in range(64)], [75.0 + 0.5 * code for code in range(64)]
 
 
@@ -39,50 +40,62 @@ def test_parse_calibration_refuses_an_empty_log():
 
 
 def test_table_text_refuses_a_short_characteristic():
-    duties, thetas = linear_lane()
+    skews, thetas = linear_lane()
     with pytest.raises(BenchError):
-        qgen.table_text(duties[:63], thetas, TRIPS)
+        qgen.table_text(skews[:63], thetas, TRIPS)
 
 
 # CALIBRATION IN ICARUS
 
 @needs_icarus
 def test_calibration_centres_both_codes(tmp_path):
-    duties, thetas = linear_lane()
-    codes = qgen.calibrate(tmp_path, duties, thetas, TRIPS)
+    skews, thetas = linear_lane()
+    codes = qgen.calibrate(tmp_path, skews, thetas, TRIPS)
     assert (codes["dcc"], codes["dly"], codes["done"], codes["fail"]) == (32, 30, 1, 0)
 
 
 @needs_icarus
 def test_chop_cancels_a_comparator_offset(tmp_path):
-    # an offset of +1.2% in both chop states moves each search by six codes in opposite directions
-    duties, thetas = linear_lane()
-    trips = {"chop0": (0.512, 1), "chop1": (0.488, 0), "quad": (90.0, 1)}
-    assert qgen.calibrate(tmp_path, duties, thetas, trips)["dcc"] == 32
+    # an offset of 0.65 degree of skew, with its sign swapped by the chop, moves each search by six codes
+    # in opposite directions
+    skews, thetas = linear_lane()
+    trips = {"chop0": (0.65, 0), "chop1": (-0.65, 1), "quad": (90.0, 1)}
+    assert qgen.calibrate(tmp_path, skews, thetas, trips)["dcc"] == 32
+    trips = {"chop0": (-0.65, 0), "chop1": (0.65, 1), "quad": (90.0, 1)}
+    assert qgen.calibrate(tmp_path, skews, thetas, trips)["dcc"] == 32
+
+
+@needs_icarus
+def test_an_offset_that_follows_the_chop_is_not_cancelled(tmp_path):
+    skews, thetas = linear_lane()
+    trips = {"chop0": (-0.65, 0), "chop1": (-0.65, 1), "quad": (90.0, 1)}
+    assert qgen.calibrate(tmp_path, skews, thetas, trips)["dcc"] == 38
 
 
 @needs_icarus
 def test_duty_trim_follows_the_lane_in_either_direction(tmp_path):
-    low, thetas = linear_lane(centre=0.49)
-    high, _ = linear_lane(centre=0.51)
-    assert qgen.calibrate(tmp_path, low, thetas, TRIPS)["dcc"] == 37
-    assert qgen.calibrate(tmp_path, high, thetas, TRIPS)["dcc"] == 27
+    low, thetas = linear_lane(centre=-0.5)
+    high, _ = linear_lane(centre=0.5)
+    assert qgen.calibrate(tmp_path, low, thetas, TRIPS)["dcc"] == 27
+    assert qgen.calibrate(tmp_path, high, thetas, TRIPS)["dcc"] == 37
 
 
 @needs_icarus
 def test_code_at_the_end_sets_cal_fail(tmp_path):
-    duties, thetas = linear_lane(centre=0.60)
-    codes = qgen.calibrate(tmp_path, duties, thetas, TRIPS)
-    assert codes["dcc"] == 0 and codes["fail"] == 1
+    skews, thetas = linear_lane(centre=5.0)
+    codes = qgen.calibrate(tmp_path, skews, thetas, TRIPS)
+    assert codes["dcc"] == 63 and codes["fail"] == 1
 
 
 # MODEL TABLES AND FIGURES
 
-def test_model_tables_follow_the_copies_from_the_lane_values():
+def test_model_tables_follow_the_lane_runs_and_the_copies():
     points = [(0.44, 80.0), (0.50, 88.0), (0.56, 100.0)]
-    duty_table, theta_table = qgen.model_tables(points, {"detector_duty": 0.503, "theta": 91.0})
-    assert duty_table[32] == pytest.approx(0.503)
-    assert duty_table[16] == pytest.approx(0.473)
+    skew_table, theta_table = qgen.model_tables([2.0, -0.4, -3.5], points, {"skew": -0.4, "theta": 91.0})
+    assert skew_table[0] == pytest.approx(2.0)
+    assert skew_table[16] == pytest.approx(0.8)
+    assert skew_table[32] == pytest.approx(-0.4)
+    assert skew_table[63] == pytest.approx(-3.5)
     assert theta_table[32] == pytest.approx(91.0)
     assert theta_table[0] == pytest.approx(83.0)
     assert theta_table[63] == pytest.approx(103.0)

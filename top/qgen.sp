@@ -23,7 +23,7 @@ xbuf180 s2c ck180 vdd vss phbuf
 xbuf270 s2d ck270 vdd vss phbuf
 
 * DETECTORS
-xdcd ck0 ck180 chop vdp vdn vdd vss dcd
+xdcd ck0 ck90 ck180 ck270 chop vdp vdn vdd vss dcd
 xduty cmp_ck vdp vdn duty_hi vdd vss strongarm
 xqed ck1p ck2p vqp vqn vdd vss qed
 xquad cmp_ck vqp vqn quad_hi vdd vss strongarm
