@@ -98,7 +98,8 @@ open are not fixed and are tracked in `signoff/pending` where they touch a row.
   the inverted div through an inverter chain that tracks the sampling aperture.
 - **Quadrature filters did not settle.** One-fin XOR gates had an on-resistance close to the 8k filter
   resistor. Fix: three-fin gates and a 16k/62.5 fF first stage.
-- **Open: duty detector ripple** is 1.2 mV at tt and 4.6 mV at ff, 3.25 GHz, with two poles of about 1 ns.
+- **Duty detector ripple** was 1.2 mV at tt and 4.6 mV at ff, 3.25 GHz, with two poles of about 1 ns. Fix: a
+  third pole (under the quadrature generator lane).
 - **Open: the bang-bang flip point moves 0.6 ps** with how long div was low, likely from an unprecharged tail.
 
 ## Duty corrector and delay line
@@ -449,8 +450,8 @@ The figures below come from one run before the changes in Logic and one after.
 - **The interpolators restore the duty, so the duty trim cannot move what its detector sees.** Each pi's
   AC-coupled self-biased inverter centres its output at about 50%. In tt probe runs at 50% input duty the
   interpolator input moved +0.19% per dcc LSB while the duty that the detector compares (ck0 against ck180)
-  moved -0.012% per LSB, with the opposite sign. The qgen bench shows it as model_duty_error_pct. A
-  calibration on transistors would drive dcc to an end. Open in the architecture.
+  moved -0.012% per LSB, with the opposite sign. The qgen bench showed it as model_duty_error_pct. A
+  calibration on transistors would drive dcc to an end. Fixed by moving the detector (below).
 - **The quadrature error comes from the diametric spacings, which no detector sees.** At tt the 180 to 270
   spacing error was 1.3, 2.3 and 3.3 degrees at dcc 16, 32 and 48, and the diametric pairs balance near
   dcc 16, where ck1p is at 46% and ck2p at 44%. The delayed chain still loses 2 to 3% of duty against the
@@ -461,7 +462,43 @@ The figures below come from one run before the changes in Logic and one after.
   Fix (bench): one copy of its cell for every instance of the lane before the draw.
 - **The delay line stops at dly 63 at ss and 4.75 GHz** (N = 19): the delayed chain with every bank on no
   longer toggles, and ck2p stays near vdd, so the qgen bench has no θ at code 63 and fails there. It extends
-  the fold-back listed under the duty corrector and delay line. Open.
+  the fold-back listed under the duty corrector and delay line. Found to need dcc at 63 as well (below).
+
+- **The duty trim could not move what its detector saw (first design).** The detector compared the filtered
+  duties of ck0 and ck180, which the interpolators hold near 50%. Fix: the detector moved to the rising-edge
+  spacings that dcc does move. It compares ck0 to ck90 with ck180 to ck270 (the skew), through a NAND that is
+  low from one rise to the next, so the phases' own duty drops out. In tt probe runs of the lane at 50% input
+  duty, dcc 8 and 56 gave spacing errors of +1.40, -0.89, +0.89, -1.41° and -0.53, -0.83, +2.99, -1.63°, so
+  dcc moves the first and third spacings against each other and hardly the others.
+- **The chop swapped only the comparator's inputs, behind the filters.** Fix: the chop swaps the phase pairs at
+  the detector's input, so the gates, the filter and the comparator input of each path change sides together.
+  The input switches stay outside the chopped path.
+- **Trip points equal in both chop states came from the bench.** The detector deck started its clocks one
+  after another, and the path fed first had one more pulse through the filters. With the new detector this
+  read as -0.84 and -1.03° of skew at tt (chop low and high) with the decision at 6 ns, the same at 6.06 and
+  6.13 ns, so it was no ripple, and -0.47° at 9 ns. Fix: every clock of the deck starts at its steady state,
+  and the decision is taken at 9 ns. The trips then read -0.09° in both states at tt and ff. The former
+  deck's 49.77% duty trips at every corner were most likely the same start-up transient.
+- **Duty detector ripple** (1.2 mV at tt and 4.6 mV at ff with two poles, listed above). Fix: a third pole of
+  50k/20 fF. The estimate at the fundamental is below 0.05° of skew, against about 0.5° with two poles. The
+  slowest pole is now 3.7 ns at tt and 5.3 ns at ss, which leaves 4% and 10% of a code step at the decision,
+  three reference cycles after the step.
+- **The delay line's stop at ss and N = 19 was a pair of codes the calibration never sets.** With dcc at 32
+  the copies gave θ = 48.9, 123.1, 137.9, 137.5 and 133.2° at dly 0, 32, 48, 56 and 63 (every code toggled),
+  so 75 to 105° lies between codes 0 and 32. The stop was the copy with dcc and dly both at 63. Fix (bench): the
+  copies hold dcc at 32, and the dcc characteristic comes from whole-lane runs at dly 32. The fold-back above
+  dly 48 remains, but at ss every code above 32 lies beyond 105°, so the search never goes there.
+
+- **At ss the duty search cannot find its trip, because it runs at dly 32 (θ = 108°).** In the ss, 50% run
+  the skew at dly 32 was -2.71, -1.48 and -4.45° at dcc 0, 32 and 63, never above the trip (-0.28°), so both
+  searches ran dcc to 0 and cal_fail was set. At the delay search's result (dly 23, θ = 90.5°) the same dcc 0
+  gave a skew of +0.89°, 3.6° away from the dly 32 value, with rising spacings within 1.46° and falling ones
+  out to 9.19° (ck1p at 36% duty). The duty trim and the delay trim interact at ss, and the order that the
+  architecture gives (duty, then delay) leaves the duty search at the wrong θ. Open. A delay search ahead of
+  the duty search, or a delay line whose middle code sits nearer 90° at ss, would take it out.
+- **The trim's centre is not where the outputs need it.** At tt the skew crosses the trip near dcc 4 to 8 (45
+  and 50% input duty, ck1p at about 44%), and at ff near dcc 13, so the codes use the lower quarter of the
+  range. Open: a fixed offset in the DAC (its code-32 sink) would centre it once the ss interaction is settled.
 
 ## Integration of the revised blocks
 

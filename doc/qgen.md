@@ -4,37 +4,64 @@ Each lane takes the PLL's clock ck and makes ck0, ck90, ck180 and ck270 for its 
 corrector (dcc) sets the duty of ckp and ckn with a 6-bit offset-binary current DAC at its feedback node (32 is
 no correction). The delay line (dcdl) makes 0°, θ, 180° and θ + 180° from two inverter chains, the second with
 MOS-gate banks set by dly. Two stages of integrating interpolators (pi) and the phase buffers (phbuf) follow.
-The duty detector (dcd) compares RC-filtered ck0 and ck180 on a StrongARM with its inputs swapped by chop, and
-the quadrature detector (qed) compares the filtered XOR and XNOR of ck1p and ck2p. The logic's cavquad_qcal
-searches dcc twice (chop low, then high), keeps the mean, and then searches dly.
+The logic's cavquad_qcal searches dcc twice (chop low, then high), keeps the mean, and then searches dly.
+
+## Detectors
+
+The duty detector (dcd) sits on the four output phases. It compares the rising-edge spacing from ck0 to ck90
+with the one from ck180 to ck270. We call their difference the skew. Each of its two paths has a NAND whose
+output is low from the rise of its first phase to the rise of its second (the second through an inverter),
+so the mean of that output falls with the spacing whatever the phases' duty. Three RC poles (16k/62.5 fF,
+50k/20 fF, 50k/20 fF) feed the StrongARM. duty_hi is high when the ck0 to ck90 spacing is the shorter, and the
+trial bit of dcc is then cleared, since a higher dcc code lowers the skew.
+
+The chop swaps the phase pairs at the detector's input through transmission gates. With chop high the path
+that carried ck0 and ck90 carries ck180 and ck270, so the offset of the gates, the filter and the comparator
+input changes sign against the signal, and the mean of the two searches cancels it to first order. The input
+switches themselves are not inside the chopped path, and their mismatch is not cancelled. Each phase drives
+one switch into a NAND input and one into an inverter input, so the four phases carry equal loads.
+
+The quadrature detector (qed) compares the filtered XOR and XNOR of ck1p and ck2p and sets θ to 90° at the
+interpolator input.
+
+The duty detector was moved because the interpolators restore duty. Each pi's AC-coupled self-biased
+inverter slices its integrating node at its mean, so the duty at the outputs hardly follows dcc, and the
+former detector, which compared the duties of ck0 and ck180, could not see the trim. The rising-edge spacings
+do follow it. At tt, 50% input duty, dcc 0, 32 and 63 give a skew of +0.16, -0.82 and -3.54° (whole lane,
+schematic, run `build/qgen_runs/tt_50`), while the other two spacings move by less than 0.6°.
+
+The filters' slowest pole is 3.7 ns at tt (5.3 ns at ss). The logic clocks the comparator three reference
+cycles after a code moves, which leaves 4% of a step at tt and 10% at ss. From the filters' response at 4 GHz
+we estimate the ripple at the comparator below 0.05° of skew at any sampling phase, against about 0.5° with
+two poles. It was not simulated at other phases.
 
 ## Benches
 
 The qgen bench runs at one corner and one input duty (the rows' duty_in of 45, 50 and 55%), at N = 16 with
-pi_i = 1. ck comes from a pulse with 20 ps edges through 1 kΩ, and the serializer loads the four phases on its
-own supply with static data. A run has four steps:
+pi_i = 1 unless `--modulus` is given. ck comes from a pulse with 20 ps edges through 1 kΩ, and the serializer
+loads the four phases on its own supply with static data. A run has five steps:
 
-1. The trip points of the lane's own detectors, by bisection over seven steps after the two span ends: the duty
-   of ck0 (ck180 its complement) at which duty_hi changes, in both chop states, and the θ between ck1p and ck2p
-   at which quad_hi changes. Each deck holds the three detectors on their comparators, fed clocks through 1 kΩ,
-   with the filters preset to the mean of their inputs and one cmp_ck edge at 6 ns.
-2. Copies of the lane's dcc and dcdl at the code pairs (0, 0), (32, 32) and (63, 63), fed the same ck, with
-   capacitors for the interpolator inputs. They give the duty at the interpolator input (ck1p) and θ.
-3. The whole lane at the mid codes (32, 32) for 12 ns, measured over the last 2 ns. This gives the untrimmed
-   figures and the lane's own detector duty and θ at the mid codes.
-4. cavquad_qcal in Icarus, acting on a model of the lane, chooses the codes, and the whole lane runs again at
-   those codes.
+1. The trip points of the lane's own detectors, by bisection over seven steps after the two span ends: the skew
+   at which duty_hi changes, in both chop states, and the θ between ck1p and ck2p at which quad_hi changes.
+   Each deck holds the three detectors on their comparators, fed 50% clocks through 1 kΩ, with the filters
+   preset to the mean of their inputs and one cmp_ck edge at 9 ns. Every clock starts at its steady state
+   (a clock that is high at time 0 starts high), because a clock that started late read as skew through the
+   filters' slow pole.
+2. Copies of the lane's dcc and dcdl at dcc 32 and dly 0, 32 and 63, fed the same ck, with capacitors for the
+   interpolator inputs. They give θ and the duty at the interpolator input (ck1p).
+3. The whole lane at the mid codes (32, 32) and at dcc 0 and 63 (dly 32), each for 12 ns and measured over the
+   last 2 ns. The first gives the untrimmed figures, and the three give the skew against dcc.
+4. cavquad_qcal in Icarus chooses the codes on a model of the lane: the skew is piecewise linear between the
+   three whole-lane runs, and θ is the copies' curve moved to the lane's own θ at the mid codes. The detectors
+   decide on those values against their measured trip points.
+5. The whole lane runs again at the chosen codes.
 
-The model is coarse, and the bench says so in its output. The duty that the duty detector sees is the lane's
-own value at code 32 plus the copies' change of the interpolator input duty, one for one, as linear
-interpolation would give. θ is the copies' curve moved to the lane's own θ at code 32. Both are piecewise
-linear between the three measured codes, which is a fair fit for the DAC but not for θ, whose curve bends (and
-folds back at ss). The bench prints model_duty_error_pct and model_theta_error_deg, the measured detector duty
-and θ at the chosen codes less the model's.
+The bench prints model_skew_error_deg and model_theta_error_deg, the measured skew and θ at the chosen codes
+less the model's. A point costs about 17 CPU-minutes at tt.
 
-qgen_mismatch runs the same at tt and 50% for seeds 1 to 8. Every instance of the lane gets its own copy of
-its cell before the draw, since a draw written into a subcircuit would be shared by its instances, and the
-detector and copy decks use those same copies.
+qgen_mismatch runs the same at tt and 50% for the given seeds (1 to 8 unless `--seeds` is given). Every
+instance of the lane gets its own copy of its cell before the draw, since a draw written into a subcircuit
+would be shared by its instances, and the detector and copy decks use those same copies.
 
 | Figure | Meaning |
 |---|---|
@@ -43,107 +70,129 @@ detector and copy decks use those same copies.
 | qerr_untrimmed_deg | qerr_deg at codes (32, 32) |
 | duty_pct | The phase duty farthest from 50%, after trim |
 | dcc, dly, cal_done, cal_fail | The calibration's result |
-| trip_duty_chop0_pct, trip_duty_chop1_pct, trip_quad_deg | The detectors' trip points |
-| model_duty_error_pct, model_theta_error_deg | Measured less modelled at the chosen codes |
+| trip_skew_chop0_deg, trip_skew_chop1_deg, trip_quad_deg | The detectors' trip points |
+| skew_deg, skew_untrimmed_deg | The lane's skew at the chosen and at the mid codes |
+| model_skew_error_deg, model_theta_error_deg | Measured less modelled at the chosen codes |
 | pi_swing_low, pi_swing_high | Range of the integrating node of pi 1a and 2a, as a share of vdd |
 
 ## Results
 
-Made by `python3 benches/qgen.py --corner CORNER --duty DUTY` for each corner and input duty, N = 16,
-codes from cavquad_qcal on the model, figures from the schematic lane on transistors at those codes.
-qerr is the rising-edge figure of the rows; the swing is that of the integrating nodes of pi 1a and 2a.
+Made by `python3 benches/qgen.py --corner CORNER --duty DUTY --dir build/qgen_runs/CORNER_DUTY` for each
+point, N = 16, codes from cavquad_qcal on the model, figures from the schematic lane on transistors at those
+codes. qerr is the rising-edge figure of the rows. The swing is that of the integrating nodes of pi 1a and 2a.
 
-| Corner | Duty in (%) | qerr (°) | Falling edges (°) | duty_pct (%) | Untrimmed qerr (°) | dcc | dly | cal_fail | Duty trips, chop low / high (%) | θ trip (°) | Model duty error (%) | θ (°) | Swing (of vdd) | cpu_s |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 45 | 1.71 | 2.32 | 48.73 | 1.95 | 30 | 30 | 0 | 49.77 / 49.77 | 90.1 | +0.48 | 89.6 | 0.42 to 0.74 | 424 |
-| tt | 50 | 1.70 | 2.40 | 48.71 | 1.93 | 30 | 30 | 0 | 49.77 / 49.77 | 90.1 | +0.48 | 89.5 | 0.42 to 0.74 | 392 |
-| tt | 55 | 1.65 | 2.48 | 48.68 | 1.85 | 30 | 30 | 0 | 49.77 / 49.77 | 90.1 | +0.49 | 89.5 | 0.42 to 0.74 | 483 |
-| ss | 45 | 2.31 | 5.98 | 49.03 | 2.19 | 29 | 23 | 0 | 49.77 / 49.77 | 90.1 | +1.19 | 90.0 | 0.38 to 0.76 | 538 |
-| ss | 50 | 2.31 | 5.86 | 49.08 | 2.14 | 29 | 23 | 0 | 49.77 / 49.77 | 90.1 | +1.22 | 90.0 | 0.38 to 0.77 | 538 |
-| ss | 55 | 2.35 | 5.37 | 49.22 | 3.49 | 30 | 23 | 0 | 49.77 / 49.77 | 90.1 | +1.10 | 90.0 | 0.38 to 0.77 | 559 |
-| ff | 45 | 2.42 | 1.14 | 48.35 | 2.40 | 30 | 35 | 0 | 49.77 / 49.77 | 89.9 | +0.31 | 91.4 | 0.44 to 0.81 | 547 |
-| ff | 50 | 2.74 | 1.41 | 48.35 | 2.79 | 31 | 35 | 0 | 49.77 / 49.77 | 89.9 | +0.19 | 91.4 | 0.41 to 0.81 | 540 |
-| ff | 55 | 2.83 | 1.78 | 48.35 | 2.64 | 31 | 36 | 0 | 49.77 / 49.77 | 89.9 | +0.18 | 93.1 | 0.40 to 0.81 | 577 |
+| Corner | Duty in (%) | qerr (°) | Falling edges (°) | duty_pct (%) | Untrimmed qerr (°) | dcc | dly | cal_fail | Skew trips, chop low / high (°) | θ trip (°) | Skew after trim (°) | Model skew error (°) | θ (°) | Swing (of vdd) | cpu_s |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 45 | 0.58 | 2.85 | 48.69 | 1.25 | 4 | 30 | 0 | -0.09 / -0.09 | 89.9 | +0.11 | +0.18 | 90.1 | 0.40 to 0.89 | 1034 |
+| tt | 50 | 0.66 | 2.59 | 48.68 | 1.18 | 8 | 30 | 0 | -0.09 / -0.09 | 89.9 | +0.36 | +0.45 | 90.0 | 0.40 to 0.87 | 981 |
+| tt | 55 | 0.73 | 2.50 | 48.66 | 1.13 | 10 | 30 | 0 | -0.09 / -0.09 | 89.9 | +0.44 | +0.52 | 89.9 | 0.40 to 0.87 | 936 |
+| ss | 50 | 1.46 | 9.19 | 48.19 | 1.26 | 0 | 23 | 1 | -0.28 / -0.28 | 89.9 | +0.89 | +3.60 | 90.5 | 0.34 to 0.91 | 1140 |
+| ff | 45 | 0.90 | 0.59 | 48.41 | 1.96 | 16 | 34 | 0 | -0.09 / -0.09 | 89.9 | +0.41 | +0.36 | 90.0 | 0.44 to 0.88 | 826 |
+| ff | 50 | 0.93 | 0.51 | 48.41 | 2.11 | 14 | 34 | 0 | -0.09 / -0.09 | 89.9 | +0.41 | +0.34 | 90.0 | 0.44 to 0.88 | 954 |
+| ff | 55 | 0.82 | 0.54 | 48.43 | 2.28 | 13 | 34 | 0 | -0.09 / -0.09 | 89.9 | +0.23 | +0.32 | 90.1 | 0.44 to 0.87 | 1052 |
+SS_ROWS
 
-The tt 50% point comes from the first run of the bench, and the untrimmed rising-edge figure of it and of ss
-45% and 55% was taken afterwards from the runs' saved waveforms with the same measurement, since those runs
-printed both edges together. The ff points ran the lane with gear integration (trap stopped on ck).
-The detector decks of the ss points, tt 45% and the mismatch run used a 5 ps step, the others 2 ps.
+The skew of the whole lane against dcc (dly 32) was:
+
+| Corner, duty in | dcc 0 | dcc 32 | dcc 63 |
+|---|---|---|---|
+| tt, 45% | +0.07 | -1.01 | -3.73 |
+| tt, 50% | +0.16 | -0.82 | -3.54 |
+| tt, 55% | +0.22 | -0.72 | -3.56 |
+| ss, 50% | -2.71 | -1.48 | -4.46 |
+| ff, 45% | +2.75 | -2.64 | -6.28 |
+| ff, 50% | +2.45 | -2.99 | -6.47 |
+| ff, 55% | +2.16 | -3.37 | -6.62 |
+
+At tt and ff the trim now brings the worst rising spacing to 0.58 to 0.93°, from 1.13 to 2.28° at the mid
+codes, and the chosen codes lie between 4 and 16. At ss the duty search runs at dly 32, where θ is 108°, and
+there the skew stays below its trip at every dcc, so both searches end at 0 and cal_fail is set. The delay
+search then moves θ to 90.5°, where dcc 0 gives a skew of +0.89° instead of the -2.71° that the search saw.
+The rising spacings then lie within 1.46°, but ck1p is at 36% duty and the falling spacings reach 9.19°.
 
 ### Mismatch
 
-Made by `python3 benches/qgen_mismatch.py --corner tt` (seed 1, then seeds 2 to 8 in a second run with
-`--seeds`), 50% input duty.
+Made by `python3 benches/qgen_mismatch.py --corner tt --seeds SEED --dir build/qgen_runs/mm_SEED`, 50% input
+duty, for seeds 7 and 1 only (seed 7 was the worst of the eight with the former detector). The other six
+seeds were not run on this design.
 
-| Seed | qerr (°) | Falling edges (°) | duty_pct (%) | dcc | dly | cal_fail | Duty trips, chop low / high (%) | θ trip (°) | Model duty error (%) |
-|---|---|---|---|---|---|---|---|---|---|
-| 1 | 4.74 | 3.65 | 48.58 | 32 | 31 | 0 | 50.23 / 49.39 | 90.4 | -0.01 |
-| 2 | 5.87 | 6.66 | 48.62 | 29 | 29 | 0 | 49.67 / 49.95 | 90.1 | +0.69 |
-| 3 | 3.43 | 3.15 | 48.21 | 29 | 30 | 0 | 50.05 / 49.39 | 90.1 | +0.84 |
-| 4 | 5.95 | 5.10 | 48.40 | 35 | 30 | 0 | 49.77 / 49.77 | 90.4 | -0.57 |
-| 5 | 6.31 | 3.95 | 48.76 | 34 | 29 | 0 | 49.95 / 49.77 | 89.6 | -0.35 |
-| 6 | 2.61 | 8.63 | 47.87 | 24 | 31 | 0 | 49.39 / 50.23 | 89.6 | +1.70 |
-| 7 | 7.42 | 7.63 | 47.66 | 29 | 28 | 0 | 49.77 / 49.86 | 89.4 | +0.82 |
-| 8 | 3.25 | 4.82 | 49.07 | 31 | 29 | 0 | 49.95 / 49.86 | 90.1 | +0.23 |
+| Seed | qerr (°) | Falling edges (°) | duty_pct (%) | Untrimmed qerr (°) | dcc | dly | cal_fail | Skew trips, chop low / high (°) | θ trip (°) | Skew at dcc 0 / 32 / 63 (°) | cpu_s |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 7 | 9.35 | 8.70 | 47.49 | 7.86 | 0 | 28 | 1 | +3.09 / -3.47 | 89.6 | -7.87 / -6.71 / -5.85 | 818 |
+| 1 | 5.50 | 4.54 | 48.67 | 5.41 | 32 | 31 | 1 | -4.22 / +3.47 | 91.1 | -1.57 / +1.36 / +2.75 | 1021 |
 
-The first run stopped at seed 2, whose duty corrector copies found no operating point. Seeds 2 to 8 ran
-after the fix, in 3162 CPU-seconds (about 450 a seed). The worst seed, 7, gives qgen_mismatch.qerr_deg =
-7.42°, and seeds 6 and 7 also leave a phase below 48% duty (47.87 and 47.66%).
+The chop now does its work. Seed 7's detector reads +3.09° of skew with chop low and -3.47° with chop high,
+so its offset of about 3.3° changes sign with the chop and the mean of the two trips is -0.19° (seed 1: -4.22
+and +3.47°, mean -0.38°). The calibration
+still fails, for two reasons that lie outside the detector:
+
+- The lane's own skew under mismatch (-6.7° at the mid codes for seed 7) is far beyond what dcc can move. The
+  trim reaches only 3.7° of skew at tt without mismatch, because the interpolators attenuate a change of duty
+  at their input about eight times on the way to the rising-edge spacings. For seed 7 the skew even rises with
+  dcc (-7.87, -6.71 and -5.85° at dcc 0, 32 and 63), against its fall without mismatch.
+- The detector's offset (3.3° for seed 7, 3.8° for seed 1) is as large as the trim's reach, so each of the
+  two chopped searches can end at a code end before the mean is taken, which sets cal_fail.
+- For both seeds the skew rises with dcc, against its fall without mismatch, so the search moves away from
+  its trip. We have not found which devices set the sign of the trim's effect.
 
 ## Findings
 
-- The interpolators restore the duty. Each pi's AC-coupled self-biased inverter centres its output at about
-  50%, so the duty that the duty detector compares hardly follows dcc (model_duty_error_pct of +0.5% at tt and
-  +1.2% at ss, where the model expected the detector duty to move one for one with the interpolator input).
-  A calibration on transistors would therefore run dcc to an end. The model calibration does not, because it
-  decides on the one-for-one model, and so it hides this.
-- The quadrature error is set by the diametric spacings (ck0 to ck180 against ck90 to ck270), which neither
-  detector sees. At tt, 50% input duty, the 180 to 270 spacing error was 1.3, 2.3 and 3.3° at dcc 16, 32 and 48
-  in probe runs, and the two diametric pairs balance near dcc 16, where ck1p is at 46%. The delayed chain
-  loses 2 to 3% of duty against the reference chain, which the first interpolator stage turns into this error.
-  Mismatch in the interpolators and phase buffers adds to it, and no code can remove it.
-- Falling-edge spacings are worse than the rising ones (up to 6° at ss), because the four phase duties differ
-  by up to 1.5%. The duty row bounds each phase duty, not their differences.
-- Both duty trip points sit at 49.77% at every corner without mismatch, so the offset is the same in both chop
-  states and chop cannot cancel it. We take it to be the filters' 4 GHz ripple at the sampling instant, which
-  the comparator cannot tell from duty. It was not checked at other cmp_ck phases: the bench takes one (6 ns
-  after the start), and in the product the phase follows the PLL's and the lane's delays.
-- θ is not linear in dly (about 2° a code below 32 and 0.7° above at tt), and at ss it folds back above code 32
-  (107° at 32, 105° at 63). The three-code model then misplaces θ by up to 3.4° at ff and 1° at ss
-  (model_theta_error_deg), which the interpolators reduce but do not remove.
+- The rising-edge spacings follow dcc, and the skew detector on the outputs sees the trim. The model's skew
+  error at the chosen codes (0.18 to 0.52° at tt and ff) comes from the piecewise-linear skew between three
+  codes, since the skew bends below code 32.
+- The spacings that dcc hardly moves (ck90 to ck180 and ck270 to ck0) stay within 0.93° at tt and ff after
+  trim, and the ck270 to ck0 spacing sets the figure there. With the new detector's loads (one gate on every
+  phase, where the former detector loaded ck0 and ck180 only) the untrimmed figure at tt, 50% fell from 1.93°
+  to 1.18°.
+- The trim's centre is off. The skew crosses its trip near dcc 4 to 16 at tt and ff, with ck1p at about 44%
+  duty at tt, so the codes use the lower quarter of the range.
+- At ss the duty trim and the delay trim interact. The duty search runs at dly 32 (θ = 108°), where the skew
+  never reaches the trip, and the skew at the final θ differs by 3.6°.
+- The integrating nodes now reach 0.87 to 0.91 of vdd after trim, since ck1p sits near 44% duty (0.74 to 0.81
+  with the former trim). The architecture asks for 0.2 to 0.8.
+- The falling-edge spacings, which no row bounds, reach 2.5 to 2.9° at tt after trim (1.8 to 1.9° at the mid
+  codes).
+- Under mismatch the lane's own skew, mostly from the interpolators and phase buffers, exceeds the trim's reach
+  by a wide margin, as listed above.
 
 ## Rows
 
 | Row | Limit | Worst figure | Where | Met |
 |---|---|---|---|---|
-| quadrature_error | 2.5° | 2.83° | ff, 55% input duty (2.74° at 50%, 2.42° at 45%) | no |
-| quadrature_error_mismatch | 2.5° | 7.42° | seed 7 (2.61 to 7.42° over the eight seeds) | no |
-| duty_cycle | 48 to 52% | 48.35% | ff, ck90 and ck270 | yes |
-| interpolator swing (0.2 to 0.8 of vdd) | | 0.81 (0.82 at N = 13) | ff, every duty | no |
-| delay line reach (75 to 105°) | | 22 to 119° at tt and ff, 41 to 107° at ss | three codes only | reach yes, steps not measured |
+| quadrature_error | 2.5° | 1.46° with cal_fail set | ss, 50% input duty (0.93° at tt and ff); ss at 45 and 55% SS_NOTE | no |
+| quadrature_error_mismatch | 2.5° | 9.35° | seed 7, with cal_fail set (seeds 7 and 1 run) | no |
+| duty_cycle | 48 to 52% | 48.19% | ss, 50% input duty, ck180 | yes at the points run |
+| interpolator swing (0.2 to 0.8 of vdd) | | 0.91 | ss, 50% input duty | no |
 
-The rows that miss do so for the causes under Findings. At ff the integrating node of the first stage reaches
-0.81 of vdd with pi_i = 1. The delay line's steps were not measured, since the bench takes θ at three codes
-only, and at ss θ at code 63 lies below θ at code 32.
+The quadrature row is not met because the ss calibration flags cal_fail, even though its rising-edge figure is
+within the limit.
 
 ## N = 13 and 19 (make qgen-range)
 
-Made by the points of `make qgen-range` (`python3 benches/qgen.py --corner CORNER --duty 50 --modulus N`), run one at a time.
+Of the six points of `make qgen-range`, only ss at N = 19 was run on this design (`python3 benches/qgen.py
+--corner ss --duty 50 --modulus 19 --dir build/qgen_runs/n19_ss`, pi_i = 2, 1029 CPU-seconds). It now runs to
+its end: the delay line copies at dcc 32 gave θ = 48.9, 122.5 and 126.8° at dly 0, 32 and 63, and every
+code toggled. The figures miss:
 
-| N | Corner | pi_i | qerr (°) | Falling edges (°) | duty_pct (%) | Untrimmed qerr (°) | dcc | dly | cal_fail | θ (°) | Swing (of vdd) | cpu_s |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 13 | tt | 0 | 1.86 | 1.37 | 48.86 | 1.71 | 31 | 43 | 0 | 93.5 | 0.40 to 0.75 | 452 |
-| 13 | ss | 0 | 6.14 | 2.85 | 48.24 | 5.83 | 35 | 33 | 0 | 90.5 | 0.36 to 0.74 | 451 |
-| 13 | ff | 0 | 2.74 | 1.43 | 48.28 | 1.87 | 34 | 47 | 0 | 92.6 | 0.37 to 0.82 | 451 |
-| 19 | tt | 2 | 2.24 | 2.83 | 48.75 | 2.51 | 31 | 23 | 0 | 89.9 | 0.43 to 0.72 | 465 |
-| 19 | ss | | failed: the delay line copy at dly 63 stopped toggling | | | | | | | | | |
-| 19 | ff | 2 | 2.87 | 1.78 | 48.43 | 2.96 | 33 | 27 | 0 | 89.3 | 0.40 to 0.80 | 500 |
+| N | Corner | qerr (°) | Falling edges (°) | duty_pct (%) | Untrimmed qerr (°) | dcc | dly | cal_fail | Skew at dcc 0 / 32 / 63 (°) | θ (°) | Swing (of vdd) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 19 | ss | 4.46 | 7.20 | 48.17 | 7.70 | 63 | 17 | 1 | -15.31 / +13.42 / +11.30 | 90.7 | 0.33 to 0.70 |
 
-Every point ran. At N = 13 the swing reaches 0.82 of vdd at ff and the quadrature error 6.14° at ss, and at
-ff the trim made it worse than the mid codes (2.74° against 1.87°), since the three-code model misplaced θ.
-At N = 19 and ss the bench stops, because at dly 63 the delayed chain no longer toggles at 4.75 GHz.
+The duty search runs at θ = 122°, where the skew is far from its trip and not monotonic in dcc, so dcc ends at
+63. This is the interaction found at ss and N = 16, made larger by the shorter period. The other five points
+(N = 13 at every corner, N = 19 at tt and ff) were not rerun after the detector moved. With the former detector
+they gave 1.86, 6.14 and 2.74° (N = 13 at tt, ss and ff) and 2.24 and 2.87° (N = 19 at tt and ff).
 
 ## What was not run
 
-- One full calibration on transistors at tt, with cavquad_qcal through d_cosim. It was not run: at about
-  11 CPU-seconds a nanosecond the 288 ns of decisions and the settling before them would take about an hour.
+- One full calibration on transistors at tt, with cavquad_qcal through d_cosim. At about 11 CPU-seconds a
+  nanosecond the 288 ns of decisions and the settling before them would take about an hour.
+- Mismatch seeds 2 to 6 and 8 on this design, and N = 13 at every corner and N = 19 at tt and ff.
+
+## Cost
+
+A point costs 14 to 19 CPU-minutes (the trip points about 5, the delay line copies about 1.5, and four
+whole-lane runs of about 2.3 each), so the nine points of `make qgen` take about 2.5 CPU-hours and eight
+mismatch seeds about 2. A reduced form for CI could take the three corners at 50% input duty only, since the
+codes and figures moved little with the input duty, for about 50 CPU-minutes, more than a quarter of CI's
+180. Neither form is wired into `signoff run`.

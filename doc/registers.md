@@ -82,7 +82,7 @@ Lock starts the quadrature calibration (below). The band, dcc and dly codes free
 | rst_n | in | Asynchronous reset, released synchronously to clk |
 | start | in | One cycle high starts a calibration and clears done and fail |
 | abort | in | Stops a search, parks chop and cmp_ck low, and clears done and fail. The codes keep their values. |
-| duty_hi | in | Duty comparator. With chop low, 1 means ck0 is high for more than half the period, and the trial bit of dcc is cleared. With chop high the comparator's inputs are swapped, so 1 means less than half and the trial bit is kept. |
+| duty_hi | in | Duty comparator. With chop low, 1 means the rising-edge spacing from ck0 to ck90 is shorter than the one from ck180 to ck270, and the trial bit of dcc is cleared. With chop high the detector's phase pairs are swapped, so 1 means longer and the trial bit is kept. |
 | quad_hi | in | Quadrature comparator. 1 means θ is above 90°, and the trial bit of dly is cleared. |
 | override_dcc, override_dly | in | Drive dcc or dly from the written value. A calibration started under an override skips that search. |
 | dcc_write, dly_write [5:0] | in | Written codes |
