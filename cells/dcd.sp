@@ -44,7 +44,7 @@ Ngmb gns nbb vss vss nmos_lvt l=20n nfin=2 $ same as path p
 
 * FILTERS
 * The two paths' pulses are half a period apart, so their ripple adds in the difference and follows the
-* signal through the chop. A third pole keeps it below 0.05 degrees at any sampling phase.
+* signal through the chop. A third pole keeps it below about 0.05 degrees at any sampling phase.
 R1p gp ap {16k*rscale}
 C1p ap vss {62.5f*cscale}
 R2p ap bp {50k*rscale}

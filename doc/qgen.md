@@ -123,13 +123,12 @@ seeds were not run on this design.
 
 The chop now does its work. Seed 7's detector reads +3.09° of skew with chop low and -3.47° with chop high,
 so its offset of about 3.3° changes sign with the chop and the mean of the two trips is -0.19° (seed 1: -4.22
-and +3.47°, mean -0.38°). The calibration
-still fails, for two reasons that lie outside the detector:
+and +3.47°, mean -0.38°). The calibration still fails, for reasons that lie outside the detector:
 
 - The lane's own skew under mismatch (-6.7° at the mid codes for seed 7) is far beyond what dcc can move. The
-  trim reaches only 3.7° of skew at tt without mismatch, because the interpolators attenuate a change of duty
-  at their input about eight times on the way to the rising-edge spacings. For seed 7 the skew even rises with
-  dcc (-7.87, -6.71 and -5.85° at dcc 0, 32 and 63), against its fall without mismatch.
+  trim reaches only 3.7° of skew at tt without mismatch. Linear interpolation would move the skew 3.6° for
+  each percent of duty at the interpolator input, while the lane moves it 0.14 to 0.5° a percent, and with
+  the opposite sign.
 - The detector's offset (3.3° for seed 7, 3.8° for seed 1) is as large as the trim's reach, so each of the
   two chopped searches can end at a code end before the mean is taken, which sets cal_fail.
 - For both seeds the skew rises with dcc, against its fall without mismatch, so the search moves away from
@@ -139,7 +138,7 @@ still fails, for two reasons that lie outside the detector:
 
 - The rising-edge spacings follow dcc, and the skew detector on the outputs sees the trim. The model's skew
   error at the chosen codes (0.18 to 0.52° at tt and ff) comes from the piecewise-linear skew between three
-  codes, since the skew bends below code 32.
+  codes, since the skew is not linear in dcc.
 - The spacings that dcc hardly moves (ck90 to ck180 and ck270 to ck0) stay within 0.93° at tt and ff after
   trim, and the ck270 to ck0 spacing sets the figure there. With the new detector's loads (one gate on every
   phase, where the former detector loaded ck0 and ck180 only) the untrimmed figure at tt, 50% fell from 1.93°
@@ -152,8 +151,8 @@ still fails, for two reasons that lie outside the detector:
   with the former trim). The architecture asks for 0.2 to 0.8.
 - The falling-edge spacings, which no row bounds, reach 2.5 to 2.9° at tt after trim (1.8 to 1.9° at the mid
   codes).
-- Under mismatch the lane's own skew, mostly from the interpolators and phase buffers, exceeds the trim's reach
-  by a wide margin, as listed above.
+- Under mismatch the lane's own skew exceeds the trim's reach by a wide margin, and the trim's effect on the
+  skew can change sign, as listed above.
 
 ## Rows
 
