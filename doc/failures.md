@@ -488,18 +488,16 @@ The figures below come from one run before the changes in Logic and one after.
   so 75 to 105° lies between codes 0 and 32. The stop was the copy with dcc and dly both at 63. Fix (bench): the
   copies hold dcc at 32, and the dcc characteristic comes from whole-lane runs at dly 32. The fold-back above
   dly 48 remains, but at ss every code above 32 lies beyond 105°, so the search never goes there.
-
 - **At ss the duty search cannot find its trip, because it runs at dly 32 (θ = 108°).** In the ss, 50% run
-  the skew at dly 32 was -2.71, -1.48 and -4.45° at dcc 0, 32 and 63, never above the trip (-0.28°), so both
+  the skew at dly 32 was -2.71, -1.48 and -4.46° at dcc 0, 32 and 63, never above the trip (-0.28°), so both
   searches ran dcc to 0 and cal_fail was set. At the delay search's result (dly 23, θ = 90.5°) the same dcc 0
   gave a skew of +0.89°, 3.6° away from the dly 32 value, with rising spacings within 1.46° and falling ones
   out to 9.19° (ck1p at 36% duty). The duty trim and the delay trim interact at ss, and the order that the
   architecture gives (duty, then delay) leaves the duty search at the wrong θ. Open. A delay search ahead of
   the duty search, or a delay line whose middle code sits nearer 90° at ss, would take it out.
 - **The trim's centre is not where the outputs need it.** At tt the skew crosses the trip near dcc 4 to 8 (45
-  and 50% input duty, ck1p at about 44%), and at ff near dcc 13, so the codes use the lower quarter of the
+  and 50% input duty, ck1p at about 44%), and at ff near dcc 13 to 16, so the codes use the lower quarter of the
   range. Open: a fixed offset in the DAC (its code-32 sink) would centre it once the ss interaction is settled.
-
 - **Under mismatch the trim cannot reach the lane's own skew, though the chop now cancels the detector's
   offset.** Seed 7 read +3.09 and -3.47° of skew in the two chop states (seed 1: -4.22 and +3.47°), so the
   offset changes sign as intended. But the lane's skew at the mid codes was -6.7° (seed 7), the trim reaches
