@@ -1,4 +1,4 @@
-Duty and quadrature detector testbench: dcd and qed filters into two StrongARM comparators at 4 GHz
+Duty and quadrature detector testbench: dcd skew gates and qed filters into two StrongARM comparators at 4 GHz
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .include ../../cells/dcd.sp
 .include ../../cells/qed.sp
@@ -6,7 +6,7 @@ Duty and quadrature detector testbench: dcd and qed filters into two StrongARM c
 
 .temp 25
 .param vdd=0.7 rscale=1 cscale=1 wire=1
-.param fck=4g duty=0.51 phase=95 chopv=0
+.param fck=4g skew=2 phase=95 chopv=0
 
 * SUPPLY
 Vdd vdd 0 {vdd}
@@ -20,28 +20,34 @@ Nn2 out mid vss vss nmos_lvt l=20n nfin=6
 .ends
 
 * CLOCKS
-* ck180 is the complement of ck0, so vdp - vdn moves by twice the single-ended 7 mV per % of duty.
-V0 s0 0 pulse(0 {vdd} 0.1n 15p 15p {duty/fck-15p} {1/fck})
-V180 s180 0 pulse(0 {vdd} {0.1n+duty/fck} 15p 15p {(1-duty)/fck-15p} {1/fck})
+* ck90 is late and ck270 early by half of skew (degrees), so vdp - vdn moves by vdd/360 a degree.
+V0 s0 0 pulse(0 {vdd} 0.1n 15p 15p {0.5/fck-15p} {1/fck})
+V90 s90 0 pulse(0 {vdd} {0.1n+(90+skew/2)/360/fck} 15p 15p {0.5/fck-15p} {1/fck})
+V180 s180 0 pulse(0 {vdd} {0.1n+0.5/fck} 15p 15p {0.5/fck-15p} {1/fck})
+V270 s270 0 pulse(0 {vdd} {0.1n+(270-skew/2)/360/fck} 15p 15p {0.5/fck-15p} {1/fck})
 V1 s1 0 pulse(0 {vdd} 0.1n 15p 15p {0.5/fck-15p} {1/fck})
 V2 s2 0 pulse(0 {vdd} {0.1n+phase/360/fck} 15p 15p {0.5/fck-15p} {1/fck})
 Vck sck 0 pulse(0 {vdd} 20n 20p 20p 3.98n 8n)
 Vc chop 0 {chopv*vdd}
 X0 s0 ck0 vdd 0 drv
+X90 s90 ck90 vdd 0 drv
 X180 s180 ck180 vdd 0 drv
+X270 s270 ck270 vdd 0 drv
 X1 s1 ck1p vdd 0 drv
 X2 s2 ck2p vdd 0 drv
 Xck sck cmp_ck vdd 0 drv
 
 * DETECTORS
-Xdcd ck0 ck180 chop vdp vdn vdd 0 dcd
+Xdcd ck0 ck90 ck180 ck270 chop vdp vdn vdd 0 dcd
 Xqed ck1p ck2p vqp vqn vdd 0 qed
 Xsd cmp_ck vdp vdn duty_hi vdd 0 strongarm
 Xsq cmp_ck vqp vqn quad_hi vdd 0 strongarm
 
 * WIRE LOADS
 Cw_ck0 ck0 0 {1f*wire*cscale}
+Cw_ck90 ck90 0 {1f*wire*cscale}
 Cw_ck180 ck180 0 {1f*wire*cscale}
+Cw_ck270 ck270 0 {1f*wire*cscale}
 Cw_ck1p ck1p 0 {1f*wire*cscale}
 Cw_ck2p ck2p 0 {1f*wire*cscale}
 Cw_cmp_ck cmp_ck 0 {1f*wire*cscale}
