@@ -86,11 +86,12 @@ codes. qerr is the rising-edge figure of the rows. The swing is that of the inte
 | tt | 45 | 0.58 | 2.85 | 48.69 | 1.25 | 4 | 30 | 0 | -0.09 / -0.09 | 89.9 | +0.11 | +0.18 | 90.1 | 0.40 to 0.89 | 1034 |
 | tt | 50 | 0.66 | 2.59 | 48.68 | 1.18 | 8 | 30 | 0 | -0.09 / -0.09 | 89.9 | +0.36 | +0.45 | 90.0 | 0.40 to 0.87 | 981 |
 | tt | 55 | 0.73 | 2.50 | 48.66 | 1.13 | 10 | 30 | 0 | -0.09 / -0.09 | 89.9 | +0.44 | +0.52 | 89.9 | 0.40 to 0.87 | 936 |
+| ss | 45 | 1.32 | 9.28 | 48.14 | 1.09 | 0 | 23 | 1 | -0.28 / -0.28 | 89.9 | +1.30 | +3.49 | 90.4 | 0.34 to 0.91 | 945 |
 | ss | 50 | 1.46 | 9.19 | 48.19 | 1.26 | 0 | 23 | 1 | -0.28 / -0.28 | 89.9 | +0.89 | +3.60 | 90.5 | 0.34 to 0.91 | 1140 |
+| ss | 55 | 1.43 | 9.99 | 47.92 | 2.72 | 0 | 23 | 1 | -0.28 / -0.28 | 89.9 | +2.20 | +4.21 | 90.5 | 0.34 to 0.91 | 954 |
 | ff | 45 | 0.90 | 0.59 | 48.41 | 1.96 | 16 | 34 | 0 | -0.09 / -0.09 | 89.9 | +0.41 | +0.36 | 90.0 | 0.44 to 0.88 | 826 |
 | ff | 50 | 0.93 | 0.51 | 48.41 | 2.11 | 14 | 34 | 0 | -0.09 / -0.09 | 89.9 | +0.41 | +0.34 | 90.0 | 0.44 to 0.88 | 954 |
 | ff | 55 | 0.82 | 0.54 | 48.43 | 2.28 | 13 | 34 | 0 | -0.09 / -0.09 | 89.9 | +0.23 | +0.32 | 90.1 | 0.44 to 0.87 | 1052 |
-SS_ROWS
 
 The skew of the whole lane against dcc (dly 32) was:
 
@@ -99,16 +100,19 @@ The skew of the whole lane against dcc (dly 32) was:
 | tt, 45% | +0.07 | -1.01 | -3.73 |
 | tt, 50% | +0.16 | -0.82 | -3.54 |
 | tt, 55% | +0.22 | -0.72 | -3.56 |
+| ss, 45% | -2.19 | -0.74 | -2.21 |
 | ss, 50% | -2.71 | -1.48 | -4.46 |
+| ss, 55% | -2.01 | -4.70 | -7.66 |
 | ff, 45% | +2.75 | -2.64 | -6.28 |
 | ff, 50% | +2.45 | -2.99 | -6.47 |
 | ff, 55% | +2.16 | -3.37 | -6.62 |
 
 At tt and ff the trim now brings the worst rising spacing to 0.58 to 0.93°, from 1.13 to 2.28° at the mid
 codes, and the chosen codes lie between 4 and 16. At ss the duty search runs at dly 32, where θ is 108°, and
-there the skew stays below its trip at every dcc, so both searches end at 0 and cal_fail is set. The delay
-search then moves θ to 90.5°, where dcc 0 gives a skew of +0.89° instead of the -2.71° that the search saw.
-The rising spacings then lie within 1.46°, but ck1p is at 36% duty and the falling spacings reach 9.19°.
+there the skew stays below its trip at every dcc and every input duty, so both searches end at 0 and cal_fail
+is set. The delay search then moves θ to 90.5°, where at 50% input dcc 0 gives a skew of +0.89° instead of the
+-2.71° that the search saw. The rising spacings then lie within 1.46°, but ck1p is at 36% duty, the falling
+spacings reach 9.19 to 9.99°, and at 55% input ck180 is high for 47.92% of the period.
 
 ### Mismatch
 
@@ -158,13 +162,13 @@ and +3.47°, mean -0.38°). The calibration still fails, for reasons that lie ou
 
 | Row | Limit | Worst figure | Where | Met |
 |---|---|---|---|---|
-| quadrature_error | 2.5° | 1.46° with cal_fail set | ss, 50% input duty (0.93° at tt and ff); ss at 45 and 55% SS_NOTE | no |
+| quadrature_error | 2.5° | 1.46° with cal_fail set | ss, 50% input duty (1.32 and 1.43° at 45 and 55%, every ss point with cal_fail); 0.93° at tt and ff | no |
 | quadrature_error_mismatch | 2.5° | 9.35° | seed 7, with cal_fail set (seeds 7 and 1 run) | no |
-| duty_cycle | 48 to 52% | 48.19% | ss, 50% input duty, ck180 | yes at the points run |
+| duty_cycle | 48 to 52% | 47.92% | ss, 55% input duty, ck180 (48.14% at 45%, 48.41% worst at ff) | no |
 | interpolator swing (0.2 to 0.8 of vdd) | | 0.91 | ss, 50% input duty | no |
 
-The quadrature row is not met because the ss calibration flags cal_fail, even though its rising-edge figure is
-within the limit.
+The quadrature row is not met because the ss calibration flags cal_fail at every input duty, even though its
+rising-edge figures are within the limit. The duty row misses at ss, 55% for the same cause, with dcc left at 0.
 
 ## N = 13 and 19 (make qgen-range)
 
