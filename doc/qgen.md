@@ -12,8 +12,8 @@ The duty detector (dcd) sits on the four output phases. It compares the rising-e
 with the one from ck180 to ck270. We call their difference the skew. Each of its two paths has a NAND whose
 output is low from the rise of its first phase to the rise of its second (the second through an inverter),
 so the mean of that output falls with the spacing whatever the phases' duty. Three RC poles (16k/62.5 fF,
-50k/20 fF, 50k/20 fF) feed the StrongARM. duty_hi is high when the ck0 to ck90 spacing is the shorter, and the
-trial bit of dcc is then cleared, since a higher dcc code lowers the skew.
+50k/20 fF, 50k/20 fF) feed the StrongARM. With chop low, duty_hi is high when the ck0 to ck90 spacing is the
+shorter, and the trial bit of dcc is then cleared, since without mismatch a higher dcc code lowers the skew.
 
 The chop swaps the phase pairs at the detector's input through transmission gates. With chop high the path
 that carried ck0 and ck90 carries ck180 and ck270, so the offset of the gates, the filter and the comparator
@@ -28,7 +28,7 @@ The duty detector was moved because the interpolators restore duty. Each pi's AC
 inverter slices its integrating node at its mean, so the duty at the outputs hardly follows dcc, and the
 former detector, which compared the duties of ck0 and ck180, could not see the trim. The rising-edge spacings
 do follow it. At tt, 50% input duty, dcc 0, 32 and 63 give a skew of +0.16, -0.82 and -3.54° (whole lane,
-schematic, run `build/qgen_runs/tt_50`), while the other two spacings move by less than 0.6°.
+schematic, run `build/qgen_runs/tt_50`), while the other two spacings move by 0.6° or less.
 
 The filters' slowest pole is 3.7 ns at tt (5.3 ns at ss). The logic clocks the comparator three reference
 cycles after a code moves, which leaves 4% of a step at tt and 10% at ss. From the filters' response at 4 GHz
