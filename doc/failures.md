@@ -501,8 +501,8 @@ The figures below come from one run before the changes in Logic and one after.
 - **Under mismatch the trim cannot reach the lane's own skew, though the chop now cancels the detector's
   offset.** Seed 7 read +3.09 and -3.47° of skew in the two chop states (seed 1: -4.22 and +3.47°), so the
   offset changes sign as intended. But the lane's skew at the mid codes was -6.7° (seed 7), the trim reaches
-  about 3.7° at tt, and for both seeds the skew rose with dcc where it falls without mismatch. Both
-  calibrations set cal_fail, with 9.35 and 5.50° after trim. Open: the trim needs far more reach on the
+  about 3.7° at tt, and for seeds 7 and 1 the skew rose with dcc where it falls without mismatch. Seeds 7, 1
+  and 2 set cal_fail, with 9.35, 5.50 and 6.15° after trim. Seed 4 (trips -1.78 and +1.03°) met 1.19°. Open: the trim needs far more reach on the
   rising-edge spacings (the interpolators turn a percent of input duty into 0.14 to 0.5° of skew, against
   3.6° for linear interpolation), or the lane less mismatch.
 - **At ss and N = 19 the duty search runs at θ = 122°** and ends at dcc 63 with cal_fail (4.46° after trim).

@@ -117,17 +117,20 @@ spacings reach 9.19 to 9.99°, and at 55% input ck180 is high for 47.92% of the 
 ### Mismatch
 
 Made by `python3 benches/qgen_mismatch.py --corner tt --seeds SEED --dir build/qgen_runs/mm_SEED`, 50% input
-duty, for seeds 7 and 1 only (seed 7 was the worst of the eight with the former detector). The other six
-seeds were not run on this design.
+duty, for seeds 7, 1, 2 and 4 only (seed 7 was the worst of the eight with the former detector). The other
+four seeds were not run on this design.
 
 | Seed | qerr (°) | Falling edges (°) | duty_pct (%) | Untrimmed qerr (°) | dcc | dly | cal_fail | Skew trips, chop low / high (°) | θ trip (°) | Skew at dcc 0 / 32 / 63 (°) | cpu_s |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | 7 | 9.35 | 8.70 | 47.49 | 7.86 | 0 | 28 | 1 | +3.09 / -3.47 | 89.6 | -7.87 / -6.71 / -5.85 | 818 |
 | 1 | 5.50 | 4.54 | 48.67 | 5.41 | 32 | 31 | 1 | -4.22 / +3.47 | 91.1 | -1.57 / +1.36 / +2.75 | 1021 |
+| 2 | 6.15 | 5.66 | 48.24 | 5.13 | 4 | 29 | 1 | +0.09 / -0.47 | 90.1 | -0.02 / -1.76 / -6.02 | 1008 |
+| 4 | 1.19 | 2.65 | 48.30 | 2.10 | 13 | 29 | 0 | -1.78 / +1.03 | 89.9 | +1.85 / -3.56 / -8.89 | 1002 |
 
 The chop now does its work. Seed 7's detector reads +3.09° of skew with chop low and -3.47° with chop high,
 so its offset of about 3.3° changes sign with the chop and the mean of the two trips is -0.19° (seed 1: -4.22
-and +3.47°, mean -0.38°). The calibration still fails, for reasons that lie outside the detector:
+and +3.47°, mean -0.38°, seed 4: -1.78 and +1.03°). Seed 4 then calibrates to 1.19°. The other three seeds
+still fail, for reasons that lie outside the detector:
 
 - The lane's own skew under mismatch (-6.7° at the mid codes for seed 7) is far beyond what dcc can move. The
   trim reaches only 3.7° of skew at tt without mismatch. Linear interpolation would move the skew 3.6° for
@@ -135,8 +138,8 @@ and +3.47°, mean -0.38°). The calibration still fails, for reasons that lie ou
   the opposite sign.
 - The detector's offset (3.3° for seed 7, 3.8° for seed 1) is as large as the trim's reach, so each of the
   two chopped searches can end at a code end before the mean is taken, which sets cal_fail.
-- For both seeds the skew rises with dcc, against its fall without mismatch, so the search moves away from
-  its trip. We have not found which devices set the sign of the trim's effect.
+- For seeds 7 and 1 the skew rises with dcc, against its fall without mismatch, so the search moves away
+  from its trip. We have not found which devices set the sign of the trim's effect.
 
 ## Findings
 
@@ -163,7 +166,7 @@ and +3.47°, mean -0.38°). The calibration still fails, for reasons that lie ou
 | Row | Limit | Worst figure | Where | Met |
 |---|---|---|---|---|
 | quadrature_error | 2.5° | 1.46° with cal_fail set | ss, 50% input duty (1.32 and 1.43° at 45 and 55%, every ss point with cal_fail); 0.93° at tt and ff | no |
-| quadrature_error_mismatch | 2.5° | 9.35° | seed 7, with cal_fail set (seeds 7 and 1 run) | no |
+| quadrature_error_mismatch | 2.5° | 9.35° | seed 7, with cal_fail set (seeds 7, 1, 2 and 4 run: 9.35, 5.50, 6.15 and 1.19°) | no |
 | duty_cycle | 48 to 52% | 47.92% | ss, 55% input duty, ck180 (48.14% at 45%, 48.41% worst at ff) | no |
 | interpolator swing (0.2 to 0.8 of vdd) | | 0.91 | ss, 50% input duty | no |
 
@@ -190,7 +193,7 @@ they gave 1.86, 6.14 and 2.74° (N = 13 at tt, ss and ff) and 2.24 and 2.87° (N
 
 - One full calibration on transistors at tt, with cavquad_qcal through d_cosim. At about 11 CPU-seconds a
   nanosecond the 288 ns of decisions and the settling before them would take about an hour.
-- Mismatch seeds 2 to 6 and 8 on this design, and N = 13 at every corner and N = 19 at tt and ff.
+- Mismatch seeds 3, 5, 6 and 8 on this design, and N = 13 at every corner and N = 19 at tt and ff.
 
 ## Cost
 
