@@ -1,3 +1,4 @@
+import copy
 import json
 import math
 import os
@@ -5,6 +6,7 @@ import re
 import subprocess
 import sys
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -225,7 +227,10 @@ def free_run(setup, kit, name, windows, as_transistor=False):
     starts = RELEASE + np.concatenate(([0.0], np.cumsum([window.length for window in windows])[:-1]))
     stop = float(starts[-1] + windows[-1].length)
     table = setup.dir / f"{name}.txt"
-    run_ngspice(free_deck(setup, kit, windows, starts, stop, table.name, as_transistor), setup.dir / f"{name}.sp")
+    deck = free_deck(setup, kit, windows, starts, stop, table.name, as_transistor)
+    if as_transistor:
+        deck = with_nodeset(deck, setup.dir / f"{name}.sp")
+    run_ngspice(deck, setup.dir / f"{name}.sp")
     data = common.read_run(table, stop)
     t, half = data["time"], setup.vdd / 2
 
@@ -686,15 +691,19 @@ def settling_report(setup, data, start):
 
 TRANSISTOR_CYCLES = 10
 TRANSISTOR_ERROR = 20e-12
-# The DAC code runs the ring this much fast a reference cycle against the lagging start, which puts the zero
-# crossing near the fourth cycle for a proportional gain from 0.03 to 0.12 (13 codes at tt, 15 at ss).
-TRANSISTOR_DRIFT = 4e-12
+# The DAC code runs the ring this much fast a reference cycle against the lagging start (10 codes at tt,
+# 11 at ss). With the proportional path taking 0.12 to 0.17 of the error a cycle, as in the settling runs,
+# the error crosses zero near the fourth cycle and leaves at least three cycles of each sign outside the
+# dead band.
+TRANSISTOR_DRIFT = 3e-12
 TRANSISTOR_GEAR = 3
 TRANSISTOR_STEP = 5e-12
 # Trap with reltol 1e-4: at the default tolerance the kit buffers stop the run with a time step too small,
 # gear at the default tolerance slows the ring by 0.6%, and gear with the settling run's tolerances costs
 # more than trap.
 TRANSISTOR_OPTIONS = "method=trap reltol=1e-4"
+GUESS_OPTIONS = "method=trap"
+GUESS_TERMS = 40  # nodes a .nodeset line
 TRANSISTOR_TAIL = 0.2e-9
 START_LENGTH = 5.5e-9
 DEAD_BAND = 3e-12
@@ -708,6 +717,67 @@ QUADRATURE = ("ck0", "ck90", "ck180", "ck270")
 LANE_HOLD = {"s1a": 0, "s1b": 0, "s1c": 1, "s1d": 1, "s2a": 0, "s2b": 0, "s2c": 1, "s2d": 1}
 LANE_CONTROLS = [f"dcc{bit}" for bit in range(6)] + [f"dly{bit}" for bit in range(6)] + \
     ["pi_i0", "pi_i1", "chop", "cmp_ck"]
+
+
+def read_first_point(path):
+    """Node voltages at the first point of an ASCII raw file, without the simulator's inner device nodes."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error}") from None
+    head, found, values = text.partition("Values:\n")
+    names = re.findall(r"(?m)^\t(\d+)\t(\S+)\t(\S+)$", head)
+    count = re.search(r"(?m)^No\. Variables: (\d+)$", head)
+    if not found or not count or len(names) != int(count[1]) or not names or names[0][1] != "time":
+        raise BenchError(f"{path} is not an ASCII raw file with time first")
+    words = values.split()
+    try:
+        first = [float(word) for word in words[1:1 + len(names)]]
+    except ValueError:
+        raise BenchError(f"{path}: unreadable value in its first point") from None
+    if len(first) != len(names) or words[0] != "0":
+        raise BenchError(f"{path} holds no whole first point")
+    voltages = {}
+    for (_, name, kind), value in zip(names, first):
+        node = re.fullmatch(r"v\(([^)#]+)\)", name)
+        if kind == "voltage" and node and node[1] != "0":
+            voltages[node[1]] = value
+    return voltages
+
+
+def with_nodeset(deck, path):
+    """The deck with a .nodeset of its operating point as found at the default tolerance.
+
+    At reltol 1e-4 the operating point of a deck whose ring is held can fail through gmin and source
+    stepping (the PLL alone at tt, DAC code 1125), while the same point found at the default tolerance
+    converges; given as a nodeset it lets the tight point converge in a few iterations. Nodes that .ic
+    holds are left to it."""
+    guess = Path(path).with_name(Path(path).stem + "_guess")
+    lines = []
+    for line in deck.splitlines():
+        if line.startswith(".options "):
+            line = line.replace(TRANSISTOR_OPTIONS, GUESS_OPTIONS)
+        elif line.startswith("tran "):
+            line = f"tran 1p 1p 0 1p\nset filetype=ascii\nwrite {guess.name}.raw all"
+        elif line.startswith(("save ", "wrdata ")):
+            continue
+        lines.append(line)
+    text = "\n".join(lines) + "\n"
+    if TRANSISTOR_OPTIONS not in deck or text.count(GUESS_OPTIONS) != 1 or "write " not in text:
+        raise BenchError(f"the deck for {Path(path).name} has no transient at the transistor run's options")
+    run_ngspice(text, guess.with_suffix(".sp"))
+    voltages = read_first_point(guess.with_suffix(".raw"))
+    held = {match.lower() for line in deck.splitlines() if line.startswith(".ic ")
+            for match in re.findall(r"v\(([^)]+)\)", line)}
+    terms = [f"v({node})={value:.9g}" for node, value in voltages.items() if node.lower() not in held]
+    if not terms:
+        raise BenchError(f"the guess run for {Path(path).name} gave no node voltages")
+    nodeset = "\n".join(".nodeset " + " ".join(terms[index:index + GUESS_TERMS])
+                         for index in range(0, len(terms), GUESS_TERMS))
+    marker = "\n.options rshunt=1e10 "
+    if deck.count(marker) != 1:
+        raise BenchError("the deck has no single .options line")
+    return deck.replace(marker, f"\n{nodeset}{marker}")
 
 
 def start_preset(setup, kit, band, code):
@@ -782,7 +852,9 @@ Vrst v_rst_n 0 PWL(0 0 {RESET_RELEASE:.4g} 0 {RESET_RELEASE + CONTROL_EDGE:.4g} 
 Cdout dout 0 {{4f*cscale}}
 
 * divider output at the level its retiming stage holds, interpolators in quadrature, PFD idle
-.ic {hold} v(xip.xpll.xpfd.qnu)={{vdd}} v(xip.xpll.xpfd.qnd)={{vdd}}
+* The PFD's reset is held through the operating point as well, since with its outputs alone held a flip-flop
+* could keep the other state inside and set up at release (4 ns of up at ss).
+.ic {hold} v(xip.xpll.xpfd.qnu)={{vdd}} v(xip.xpll.xpfd.qnd)={{vdd}} v(xip.xpll.xpfd.rstn)=0
 .options rshunt=1e10 {TRANSISTOR_OPTIONS}
 .control
 set wr_singlescale
@@ -804,7 +876,8 @@ def transistor_run(setup, kit, start, delay):
     stop = first_edge + delay + TRANSISTOR_CYCLES * T_REF + TRANSISTOR_TAIL
     table = setup.dir / "transistor.txt"
     preset = reset_outputs(start["band"], start["code"])
-    run_ngspice(transistor_deck(setup, kit, first_edge, stop, table.name, preset), setup.dir / "transistor.sp")
+    deck = transistor_deck(setup, kit, first_edge, stop, table.name, preset)
+    run_ngspice(with_nodeset(deck, setup.dir / "transistor.sp"), setup.dir / "transistor.sp")
     data = common.read_run(table, stop)
     held = [name for name, level in preset.items()
             if (np.interp(HANDOVER, data["time"], data[f"v({name}_logic)"]) > setup.vdd / 2) != bool(level)]
@@ -923,6 +996,23 @@ def worst_spur(spurs):
     return name, spurs[name]
 
 
+def model_error(transistor, model):
+    """Largest difference between the model's and the transistor run's error over the same reference cycles,
+    in percent of the transistor run's largest error.
+
+    Both are errors at the detectors in seconds, one a reference cycle from the same start state, and the
+    transistor run's largest error is the size of its phase-step response."""
+    transistor, model = np.asarray(transistor, float), np.asarray(model, float)
+    if transistor.size < 2 or transistor.size != model.size:
+        raise MeasureError(f"the trajectories hold {transistor.size} and {model.size} cycles, not the same two or more")
+    if not (np.all(np.isfinite(transistor)) and np.all(np.isfinite(model))):
+        raise MeasureError("a trajectory holds a value that is not finite")
+    scale = float(np.max(np.abs(transistor)))
+    if scale <= 0:
+        raise MeasureError("the transistor run's error is zero throughout")
+    return float(np.max(np.abs(model - transistor))) / scale * 100
+
+
 def transistor_trace(data, half, first=0.0):
     """Per reference cycle of the transistor run from the reference edge nearest first: edges, error,
     counts, decisions, buses and flags."""
@@ -960,6 +1050,29 @@ def write_trace(path, run, start, cycles):
     """The per-cycle record of a loop run with its start state, as JSON."""
     record = dict(run=run, modulus=N, reference_period_s=T_REF, start=start, cycles=cycles)
     path.write_text(json.dumps(record, indent=1) + "\n")
+
+
+def model_repeat(setup, run, start, offset):
+    """Errors of the model started from the transistor run's state, its fit made at this corner.
+
+    The model's ring runs from its own fit, so its DAC is set as many codes from its own lock code as the
+    transistor run's code lies from its settled code; a run at the transistor run's own band and code is
+    given too. Returns both trajectories and the model's lock state."""
+    import model  # the model bench imports this one
+
+    folder = copy.copy(setup)
+    folder.dir = setup.dir / "model"
+    folder.dir.mkdir(exist_ok=True)
+    fit, _ = model.fit_corner(folder)
+    fit_path = folder.dir / "model_fit.txt"
+    model.write_fit(fit_path, fit)
+    lock = model.warm_state(fit, N)
+    cycles = len(run["errors"])
+    state = dict(modulus=N, fraction=lock["fraction"], fine=float(run["fine"][0]), error=float(run["errors"][0]),
+                 gear=TRANSISTOR_GEAR)
+    from_lock = model.trajectory(folder, fit_path, state | dict(band=lock["band"], code=lock["code"] + offset), cycles)
+    same = model.trajectory(folder, fit_path, state | dict(band=start["band"], code=start["code"], fraction=0.0), cycles)
+    return from_lock[:cycles], same[:cycles], lock
 
 
 def transistor_report(setup, data, first, start):
@@ -1011,8 +1124,21 @@ def transistor_report(setup, data, first, start):
     figure("spur_dbc", spur)
     figure("power_mw", measure.average_power(t, data["i(vdd)"], setup.vdd, *window) * 1e3)
     figure("serializer_power_mw", measure.average_power(t, data["i(vdds)"], setup.vdd, *window) * 1e3)
-    print("model_error_pct: not given, the real-number model's repeat of a trajectory is not built yet")
     return run
+
+
+def model_report(setup, run, start, offset):
+    errors = np.asarray(run["errors"], float)
+    from_lock, same, lock = model_repeat(setup, run, start, offset)
+    print(f"model repeat: real-number model fitted at this corner, band {lock['band']}, lock at DAC code {lock['code']} "
+          f"and fraction {lock['fraction']:.3f}, started {offset:+d} codes from it with the transistor run's error "
+          "and vfine")
+    for cycle, (transistor, model_error_s, same_s) in enumerate(zip(errors, from_lock, same)):
+        print(f"model_c{cycle:02d}: transistor {transistor * 1e12:8.3f} ps, model {model_error_s * 1e12:8.3f} ps, "
+              f"model at the transistor run's code {same_s * 1e12:8.3f} ps")
+    figure("model_lock_dac", lock["code"])
+    figure("model_error_same_code_pct", model_error(errors, same))
+    figure("model_error_pct", model_error(errors, from_lock))
 
 
 def main():
@@ -1087,8 +1213,12 @@ def main():
     figure("transistor_dac_offset", code - settled_run)
     start = dict(band=found["band"], code=code) | preset_start
     data, first = transistor_run(setup, kit, start, delay)
-    transistor_report(setup, data, first, start)
+    run = transistor_report(setup, data, first, start)
     figure("cpu_transistor_s", common.cpu_seconds() - mark)
+    mark = common.cpu_seconds()
+
+    model_report(setup, run, start, code - settled_run)
+    figure("cpu_model_s", common.cpu_seconds() - mark)
     figure("cpu_s", common.cpu_seconds())
 
 

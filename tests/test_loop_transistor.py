@@ -307,6 +307,7 @@ def test_start_and_transistor_decks_are_written(tmp_path):
     assert any(line.startswith("xip ") and line.endswith(" cavquad") for line in lines)
     assert any(line.startswith("xser ") and " vdds 0 serializer" in line for line in lines)
     assert "v(xip.xqgen.s1a)" in deck and "v(xip.xpll.xdivider.yr)={vdd}" in deck
+    assert "v(xip.xpll.xpfd.rstn)=0" in deck
     assert sum(line.startswith("B") and "time <" in line for line in lines) == len(preset)
     assert "Alane [duty_hi quad_hi]" in deck
 
@@ -324,9 +325,10 @@ def test_preset_and_settling_decks_are_written(tmp_path):
 
 
 def test_drift_codes_run_the_ring_fast_by_the_drift():
-    assert loop.drift_codes(0.314e6) == 13
-    assert loop.drift_codes(0.2707e6) == 15
-    assert loop.drift_codes(0.628e6) == 6
+    # 3 ps a cycle at 4 GHz is 750 ppm, or 3 MHz
+    assert loop.drift_codes(0.319e6) == 9
+    assert loop.drift_codes(0.2707e6) == 11
+    assert loop.drift_codes(0.628e6) == 5
     with pytest.raises(BenchError):
         loop.drift_codes(-0.3e6)
 
@@ -352,3 +354,104 @@ def test_dac_currents_reference_the_feed_line(tmp_path, monkeypatch):
     line = next(line.split() for line in seen["circuit"].splitlines() if line.startswith("xidac"))
     assert line[-5:] == ["pring", "vring", "vdd", "0", "idac"]
     assert "pbias" not in line
+
+
+# MODEL AGAINST THE TRANSISTOR RUN
+
+def test_model_error_of_a_known_difference():
+    transistor = np.array([20, 12, 5, -2, -8, -12]) * 1e-12
+    model = transistor + np.array([0, 1, -3, 2, 0, 1]) * 1e-12
+    assert loop.model_error(transistor, model) == pytest.approx(15.0)
+    # a model with twice the response, or the opposite sign, is far off
+    assert loop.model_error(transistor, 2 * transistor) == pytest.approx(100.0)
+    assert loop.model_error(transistor, -transistor) == pytest.approx(200.0)
+
+
+def test_model_error_scales_by_the_transistor_run():
+    small = np.array([10, 5, 0, -5]) * 1e-12
+    large = np.array([20, 10, 0, -10]) * 1e-12
+    assert loop.model_error(small, large) == pytest.approx(100.0)
+    assert loop.model_error(large, small) == pytest.approx(50.0)
+
+
+def test_model_error_refuses_bad_trajectories():
+    good = np.array([20, 10, 0]) * 1e-12
+    with pytest.raises(MeasureError):
+        loop.model_error(good, good[:2])
+    with pytest.raises(MeasureError):
+        loop.model_error(good[:1], good[:1])
+    with pytest.raises(MeasureError):
+        loop.model_error(good, np.array([20e-12, float("nan"), 0.0]))
+    with pytest.raises(MeasureError):
+        loop.model_error(np.zeros(3), good)
+
+
+def test_model_starts_from_the_transistor_run_state(tmp_path, monkeypatch):
+    import model
+
+    fit = dict(band_hz=[6.2e9 * 0.965 ** band for band in range(32)],
+               dac_rel=[(code - 1024) * 6.84e-5 for code in range(2048)], kf_rel=0.5, rp=1600.0, cp2=0.1e-12,
+               i_up={m: 160e-6 for m in model.MODULI}, i_dn={m: 160e-6 for m in model.MODULI},
+               vcm_shift={m: 0.0 for m in model.MODULI}, div_duty={m: 0.5 for m in model.MODULI},
+               t_reset=60e-12, pfd_skew=0.0, bb_offset=0.0, bb_dead=0.0,
+               feed_release=0.0, feed_final=0.0, feed_tau=1e-6, **model.LANE_NOMINAL)
+    seen = []
+    monkeypatch.setattr(model, "fit_corner", lambda setup: (fit, {}))
+    monkeypatch.setattr(model, "trajectory", lambda setup, path, state, cycles: seen.append((state, cycles)) or
+                        np.arange(cycles + 1) * 1e-12)
+    setup = DeckSetup(tmp_path)
+    run = dict(errors=np.array(ERRORS) * 1e-12, fine=np.full(11, 2e-3))
+    from_lock, same, lock = loop.model_repeat(setup, run, dict(band=18, code=905), 13)
+    assert lock == model.warm_state(fit, loop.N)
+    (moved, cycles), (fixed, _) = seen
+    assert cycles == 11 and from_lock.size == same.size == 11
+    assert moved["code"] == lock["code"] + 13 and moved["band"] == lock["band"]
+    assert moved["fraction"] == lock["fraction"] and fixed["fraction"] == 0.0
+    assert (fixed["band"], fixed["code"]) == (18, 905)
+    assert moved["error"] == pytest.approx(20e-12) and moved["fine"] == pytest.approx(2e-3) and moved["gear"] == 3
+    assert (tmp_path / "model" / "model_fit.txt").is_file()
+
+
+# OPERATING POINT FROM A GUESS AT THE DEFAULT TOLERANCE
+
+def test_first_point_keeps_circuit_voltages_only():
+    assert loop.read_first_point(CASES / "loop_guess_known.raw") == {"mid": pytest.approx(0.35)}
+
+
+@pytest.mark.parametrize("name", ["loop_guess_cut.raw", "loop_transistor_garbled.txt", "loop_guess_absent.raw"])
+def test_first_point_refuses_garbled_or_missing_files(name):
+    with pytest.raises(BenchError):
+        loop.read_first_point(CASES / name)
+
+
+needs_ngspice = pytest.mark.skipif(__import__("shutil").which("ngspice") is None, reason="ngspice is not installed")
+
+
+@needs_ngspice
+def test_nodeset_carries_the_guess_but_not_the_held_nodes(tmp_path):
+    deck = f"""* divider
+Vdd vdd 0 1
+R1 vdd top 1k
+R2 top mid 1k
+R3 mid 0 2k
+C1 top 0 1p
+.ic v(top)=0.9
+.options rshunt=1e10 {loop.TRANSISTOR_OPTIONS}
+.control
+save v(mid)
+tran 1p 10p 0 1p
+wrdata out.txt v(mid)
+echo {common.DONE}
+.endc
+.end
+"""
+    out = loop.with_nodeset(deck, tmp_path / "divider.sp")
+    nodeset = [line for line in out.splitlines() if line.startswith(".nodeset ")]
+    terms = dict(term.split("=") for line in nodeset for term in line.split()[1:])
+    # .ic holds top at 0.9 V through the operating point, which leaves mid at 0.6 V
+    assert float(terms["v(mid)"]) == pytest.approx(0.6, abs=1e-6)
+    assert float(terms["v(vdd)"]) == pytest.approx(1.0) and "v(top)" not in terms
+    assert out.index(".nodeset") < out.index(".options") and "tran 1p 10p" in out
+    assert loop.GUESS_OPTIONS in (tmp_path / "divider_guess.sp").read_text()
+    with pytest.raises(BenchError):
+        loop.with_nodeset(deck.replace(loop.TRANSISTOR_OPTIONS, "method=gear"), tmp_path / "other.sp")

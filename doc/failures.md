@@ -380,10 +380,22 @@ The figures below come from one run before the changes in Logic and one after.
   edge. The transistor run and its start run integrate with trap at a 5 ps step and reltol 1e-4.
 - **Trap at the default tolerance** stopped with a time step too small at a kit buffer's inner node 0.5 ns
   into the transistor run. Fix: reltol 1e-4, as on the first whole-IP deck.
-- **Open: the whole IP's operating point is fragile.** With the interpolator outputs held, the operating
-  point converged by gmin stepping at DAC code 937 at tt, but failed at code 909 (gmin and source stepping,
-  singular ring and delay-line nodes), and 800 Newton iterations a step did not help within 7 CPU-minutes.
-  The tt transistor run at the final code has therefore not run to its end.
+- **No operating point at reltol 1e-4.** On the temperature-flat feed and the differential fine path, the
+  start run (the PLL alone with `settle` holding the ring) found no operating point at tt, DAC code 1125:
+  gmin stepping, source stepping and the transient operating point all failed in about 5 CPU-minutes, with
+  singular-matrix warnings at the band switches' inner nodes. Operating points of the same deck showed the
+  cause. The kit buffer on `settle` and the divider's output hold were not it, and the free runs' deck
+  converged at that code. Only the tolerance was: at the default reltol the deck converged in 45 CPU-seconds
+  (source stepping), and the earlier failure of the whole IP at code 909 fits the same cause. Fix: each deck
+  of the transistor run and its start run is first run to 1 ps at the default tolerance, and its node
+  voltages there are given as a `.nodeset` to the deck at reltol 1e-4, whose operating point then converges
+  in about a second (tt, PLL alone, same vring and ck to 1e-8 V). Nodes held by `.ic` are left to it.
+- **The pump's up rose at release and stayed on for 4 ns at ss.** The operating point held the PFD's
+  outputs (qnu, qnd) at the idle level, but one kit flip-flop kept the set state inside, so up rose 60 ps
+  into the run and stayed on until the first div edge. The ring came out fast and the first error was
+  -75 ps instead of +20 ps, falling to -200 ps (ss, DAC 959, schematic). Fix: the PFD's reset line rstn is
+  held low by `.ic` through the operating point as well, which leaves both flip-flops reset. A 0.4 ns run
+  of the same ss deck then kept up and dn at 0.
 
 ## Integral-path DAC (idac)
 
