@@ -169,7 +169,7 @@ def pwl(levels, starts, vdd):
     return "pwl(" + " ".join(f"{t:.7g} {v:.5g}" for t, v in points) + ")"
 
 
-def free_deck(setup, kit, windows, starts, stop, table, as_transistor=False):
+def free_deck(setup, kit, windows, starts, stop, table, as_transistor=False, transistor_step=None):
     """The PLL alone with the pump idle; with as_transistor, released and integrated as the transistor run is."""
     levels = {name: [] for name in CONTROLS}
     for window in windows:
@@ -185,7 +185,7 @@ def free_deck(setup, kit, windows, starts, stop, table, as_transistor=False):
         release = f"""Vsettle settle_drive 0 pwl(0 {{vdd}} {BRIDGE_RELEASE:.4g} {{vdd}} {BRIDGE_RELEASE + BRIDGE_EDGE:.4g} 0)
 Cw_settle_drive settle_drive 0 {{1f*wire*cscale}}
 xb_settle 0 vdd settle_drive settle {INTERFACE_BUFFER}"""
-        options, step = TRANSISTOR_OPTIONS, TRANSISTOR_STEP
+        options, step = TRANSISTOR_OPTIONS, transistor_step or TRANSISTOR_STEPS[0]
     else:
         release = f"""Vsettle settle_drive 0 pwl(0 {{vdd}} {RELEASE:.4g} {{vdd}} {RELEASE + CONTROL_EDGE:.4g} 0)
 Rsettle settle_drive settle 200"""
@@ -227,10 +227,12 @@ def free_run(setup, kit, name, windows, as_transistor=False):
     starts = RELEASE + np.concatenate(([0.0], np.cumsum([window.length for window in windows])[:-1]))
     stop = float(starts[-1] + windows[-1].length)
     table = setup.dir / f"{name}.txt"
-    deck = free_deck(setup, kit, windows, starts, stop, table.name, as_transistor)
+    step = None
     if as_transistor:
-        deck = with_nodeset(deck, setup.dir / f"{name}.sp")
-    run_ngspice(deck, setup.dir / f"{name}.sp")
+        step = run_tight(lambda step: free_deck(setup, kit, windows, starts, stop, table.name, True, step),
+                         setup.dir / f"{name}.sp", TRANSISTOR_STEPS)
+    else:
+        run_ngspice(free_deck(setup, kit, windows, starts, stop, table.name), setup.dir / f"{name}.sp")
     data = common.read_run(table, stop)
     t, half = data["time"], setup.vdd / 2
 
@@ -249,7 +251,7 @@ def free_run(setup, kit, name, windows, as_transistor=False):
         results.append(dict(band=window.band, code=window.code, f=frequency,
                             vring=float(np.mean(data["v(xpll.vring)"][inside])),
                             fine=float(np.mean(data["v(xpll.vfine)"][inside] - data["v(xpll.vcm)"][inside]))))
-    return dict(windows=results, feed_offset=abs(float(release)), data=data)
+    return dict(windows=results, feed_offset=abs(float(release)), data=data, step=step)
 
 
 # RING WITH VRING PINNED: ITS LOAD AND FREQUENCY AGAINST VRING
@@ -697,7 +699,9 @@ TRANSISTOR_ERROR = 20e-12
 # dead band.
 TRANSISTOR_DRIFT = 3e-12
 TRANSISTOR_GEAR = 3
-TRANSISTOR_STEP = 5e-12
+# Maximum steps, each tried when the one before stops with a time step too small; the transistor run starts
+# from the step its start run needed, so that both integrate alike.
+TRANSISTOR_STEPS = (5e-12, 4e-12, 3e-12)
 # Trap with reltol 1e-4: at the default tolerance the kit buffers stop the run with a time step too small,
 # gear at the default tolerance slows the ring by 0.6%, and gear with the settling run's tolerances costs
 # more than trap.
@@ -780,6 +784,20 @@ def with_nodeset(deck, path):
     return deck.replace(marker, f"\n{nodeset}{marker}")
 
 
+def run_tight(deck, path, steps):
+    """Runs the deck that deck(step) writes, with its nodeset, at the first of steps that reaches the end;
+    returns that step. Any other failure, or the last step's, stops the bench."""
+    for step in steps:
+        try:
+            run_ngspice(with_nodeset(deck(step), path), path)
+            return step
+        except BenchError as error:
+            if "Timestep too small" not in str(error) or step == steps[-1]:
+                raise
+            print(f"{path.name}: time step too small at a {step * 1e12:g} ps maximum step; run again at the next")
+    raise BenchError(f"no maximum step given for {path.name}")
+
+
 def start_preset(setup, kit, band, code):
     """First div edge after the release, from the PLL alone with the pump idle, released and integrated
     as the transistor run is."""
@@ -792,7 +810,7 @@ def start_preset(setup, kit, band, code):
     divs = divs[divs > released[0]]
     if divs.size == 0:
         raise BenchError("the divider gave no rising edge in the start run")
-    return dict(release=float(released[0]), first_div=float(divs[0]), f=run["windows"][0]["f"],
+    return dict(release=float(released[0]), first_div=float(divs[0]), f=run["windows"][0]["f"], step=run["step"],
                 fine=run["windows"][0]["fine"], feed_offset=run["feed_offset"])
 
 
@@ -811,7 +829,7 @@ def reset_outputs(band, code):
     return levels | {"settle": 1} | dict(zip(LANE_CONTROLS, lane))
 
 
-def transistor_deck(setup, kit, first_edge, stop, table, preset):
+def transistor_deck(setup, kit, first_edge, stop, table, preset, step=TRANSISTOR_STEPS[0]):
     cavquad = (ROOT / "top" / "cavquad.sp").read_text()
     serializer = ROOT / "benches" / "serializer.sp"
     controls = CONTROLS + ["settle"] + LANE_CONTROLS
@@ -860,7 +878,7 @@ Cdout dout 0 {{4f*cscale}}
 set wr_singlescale
 set wr_vecnames
 save {' '.join(saved)}
-tran {TRANSISTOR_STEP / 10:.3g} {stop:.10g} 0 {TRANSISTOR_STEP:.3g}
+tran {step / 10:.3g} {stop:.10g} 0 {step:.3g}
 wrdata {table} {' '.join(saved)}
 echo {common.DONE}
 .endc
@@ -876,8 +894,10 @@ def transistor_run(setup, kit, start, delay):
     stop = first_edge + delay + TRANSISTOR_CYCLES * T_REF + TRANSISTOR_TAIL
     table = setup.dir / "transistor.txt"
     preset = reset_outputs(start["band"], start["code"])
-    deck = transistor_deck(setup, kit, first_edge, stop, table.name, preset)
-    run_ngspice(with_nodeset(deck, setup.dir / "transistor.sp"), setup.dir / "transistor.sp")
+    steps = TRANSISTOR_STEPS[TRANSISTOR_STEPS.index(start["step"]):]
+    step = run_tight(lambda step: transistor_deck(setup, kit, first_edge, stop, table.name, preset, step),
+                     setup.dir / "transistor.sp", steps)
+    figure("transistor_step_ps", step * 1e12)
     data = common.read_run(table, stop)
     held = [name for name, level in preset.items()
             if (np.interp(HANDOVER, data["time"], data[f"v({name}_logic)"]) > setup.vdd / 2) != bool(level)]
@@ -1209,6 +1229,7 @@ def main():
         raise BenchError(f"the feed filter was {preset_start['feed_offset'] * 1e3:.3f} mV from pbias at the start run's release")
     figure("start_fine_offset_mv", preset_start["fine"] * 1e3)
     figure("start_f_offset_pct", (preset_start["f"] / F_TARGET - 1) * 100)
+    figure("start_step_ps", preset_start["step"] * 1e12)
     figure("transistor_dac", code)
     figure("transistor_dac_offset", code - settled_run)
     start = dict(band=found["band"], code=code) | preset_start

@@ -455,3 +455,31 @@ echo {common.DONE}
     assert loop.GUESS_OPTIONS in (tmp_path / "divider_guess.sp").read_text()
     with pytest.raises(BenchError):
         loop.with_nodeset(deck.replace(loop.TRANSISTOR_OPTIONS, "method=gear"), tmp_path / "other.sp")
+
+
+def test_run_tight_steps_down_only_on_a_time_step_too_small(tmp_path, monkeypatch):
+    tried = []
+
+    def run(deck, path):
+        tried.append(deck)
+        if deck != "deck 3":
+            raise BenchError("ngspice failed on x.sp: doAnalyses: TRAN:  Timestep too small; time = 2.1e-09")
+        return ""
+
+    monkeypatch.setattr(loop, "with_nodeset", lambda deck, path: deck)
+    monkeypatch.setattr(loop, "run_ngspice", run)
+    steps = (5e-12, 4e-12, 3e-12)
+    assert loop.run_tight(lambda step: f"deck {step * 1e12:.0f}", tmp_path / "x.sp", steps) == 3e-12
+    assert tried == ["deck 5", "deck 4", "deck 3"]
+    with pytest.raises(BenchError):
+        loop.run_tight(lambda step: f"deck {step * 1e12:.0f}", tmp_path / "x.sp", steps[:2])
+
+    def other(deck, path):
+        tried.append(deck)
+        raise BenchError("ngspice failed on x.sp: exit code 1")
+
+    tried.clear()
+    monkeypatch.setattr(loop, "run_ngspice", other)
+    with pytest.raises(BenchError):
+        loop.run_tight(lambda step: f"deck {step * 1e12:.0f}", tmp_path / "x.sp", steps)
+    assert tried == ["deck 5"]
