@@ -1217,11 +1217,14 @@ def main():
         figure("cpu_s", common.cpu_seconds())
         return
 
-    # The settled code carries over to the whole IP within a few codes, while the start run's ring is still
-    # speeding up over its 5 ns and gives only the first div edge; its pump-idle code drops the vcm shift.
+    # The settling run's ring model takes vfine against a fixed vcm, so its settled code carries the pump's
+    # vcm shift times the gm cell's gain, which the whole IP's differential gm cell does not see (35 codes,
+    # 0.24% fast, at ss). The lock code drops that shift again. The start run's ring is still speeding up
+    # over its 5 ns, so it gives only the first div edge.
     settled_run = int(round(np.mean(run["codes"][CYCLES - WINDOW:])))
-    code = settled_run + drift_codes(found["slope"])
-    preset_start = start_preset(setup, kit, found["band"], code - (settled - found["code"]))
+    lock_code = settled_run - (settled - found["code"])
+    code = lock_code + drift_codes(found["slope"])
+    preset_start = start_preset(setup, kit, found["band"], code)
     print("transistor run preset: PLL alone on transistors (schematic), pump idle, released and integrated as in "
           "the transistor run")
     figure("start_feed_offset_mv", preset_start["feed_offset"] * 1e3)
@@ -1231,14 +1234,15 @@ def main():
     figure("start_f_offset_pct", (preset_start["f"] / F_TARGET - 1) * 100)
     figure("start_step_ps", preset_start["step"] * 1e12)
     figure("transistor_dac", code)
-    figure("transistor_dac_offset", code - settled_run)
+    figure("transistor_lock_dac", lock_code)
+    figure("transistor_dac_offset", code - lock_code)
     start = dict(band=found["band"], code=code) | preset_start
     data, first = transistor_run(setup, kit, start, delay)
     run = transistor_report(setup, data, first, start)
     figure("cpu_transistor_s", common.cpu_seconds() - mark)
     mark = common.cpu_seconds()
 
-    model_report(setup, run, start, code - settled_run)
+    model_report(setup, run, start, code - lock_code)
     figure("cpu_model_s", common.cpu_seconds() - mark)
     figure("cpu_s", common.cpu_seconds())
 
