@@ -1075,9 +1075,10 @@ def write_trace(path, run, start, cycles):
 def model_repeat(setup, run, start, offset):
     """Errors of the model started from the transistor run's state, its fit made at this corner.
 
-    The model's ring runs from its own fit, so its DAC is set as many codes from its own lock code as the
-    transistor run's code lies from its settled code; a run at the transistor run's own band and code is
-    given too. Returns both trajectories and the model's lock state."""
+    The same state is the transistor run's band, DAC code, accumulator fraction (0), first error and vfine.
+    A second run sets the DAC as many codes from the model's own lock code as the transistor run's code lies
+    from its lock code, which leaves out the model's error in the ring's frequency at a code. Returns both
+    trajectories, the same state's first, and the model's lock state."""
     import model  # the model bench imports this one
 
     folder = copy.copy(setup)
@@ -1092,7 +1093,7 @@ def model_repeat(setup, run, start, offset):
                  gear=TRANSISTOR_GEAR)
     from_lock = model.trajectory(folder, fit_path, state | dict(band=lock["band"], code=lock["code"] + offset), cycles)
     same = model.trajectory(folder, fit_path, state | dict(band=start["band"], code=start["code"], fraction=0.0), cycles)
-    return from_lock[:cycles], same[:cycles], lock
+    return same[:cycles], from_lock[:cycles], lock
 
 
 def transistor_report(setup, data, first, start):
@@ -1149,16 +1150,16 @@ def transistor_report(setup, data, first, start):
 
 def model_report(setup, run, start, offset):
     errors = np.asarray(run["errors"], float)
-    from_lock, same, lock = model_repeat(setup, run, start, offset)
-    print(f"model repeat: real-number model fitted at this corner, band {lock['band']}, lock at DAC code {lock['code']} "
-          f"and fraction {lock['fraction']:.3f}, started {offset:+d} codes from it with the transistor run's error "
-          "and vfine")
-    for cycle, (transistor, model_error_s, same_s) in enumerate(zip(errors, from_lock, same)):
-        print(f"model_c{cycle:02d}: transistor {transistor * 1e12:8.3f} ps, model {model_error_s * 1e12:8.3f} ps, "
-              f"model at the transistor run's code {same_s * 1e12:8.3f} ps")
+    same, from_lock, lock = model_repeat(setup, run, start, offset)
+    print(f"model repeat: real-number model fitted at this corner, started at the transistor run's band {start['band']}, "
+          f"code {start['code']}, error and vfine; a second run {offset:+d} codes from the model's own lock at band "
+          f"{lock['band']}, code {lock['code']} and fraction {lock['fraction']:.3f}")
+    for cycle, (transistor, same_s, moved_s) in enumerate(zip(errors, same, from_lock)):
+        print(f"model_c{cycle:02d}: transistor {transistor * 1e12:8.3f} ps, model {same_s * 1e12:8.3f} ps, "
+              f"model from its own lock {moved_s * 1e12:8.3f} ps")
     figure("model_lock_dac", lock["code"])
-    figure("model_error_same_code_pct", model_error(errors, same))
-    figure("model_error_pct", model_error(errors, from_lock))
+    figure("model_error_from_lock_pct", model_error(errors, from_lock))
+    figure("model_error_pct", model_error(errors, same))
 
 
 def main():

@@ -401,7 +401,7 @@ def test_model_starts_from_the_transistor_run_state(tmp_path, monkeypatch):
                         np.arange(cycles + 1) * 1e-12)
     setup = DeckSetup(tmp_path)
     run = dict(errors=np.array(ERRORS) * 1e-12, fine=np.full(11, 2e-3))
-    from_lock, same, lock = loop.model_repeat(setup, run, dict(band=18, code=905), 13)
+    same, from_lock, lock = loop.model_repeat(setup, run, dict(band=18, code=905), 13)
     assert lock == model.warm_state(fit, loop.N)
     (moved, cycles), (fixed, _) = seen
     assert cycles == 11 and from_lock.size == same.size == 11
