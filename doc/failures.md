@@ -375,7 +375,9 @@ The figures below come from one run before the changes in Logic and one after.
   12.5 ps a cycle, against 12.9 ps from the DAC step. Fix: the code is the settled code plus the codes
   that make the ring drift 4 ps a reference cycle (13 at tt, 15 at ss), which puts the zero crossing
   near the fourth cycle for proportional gains from 0.03 to 0.12; the start run gives only the first div
-  edge, which the code moves by about 1 ps for 40 codes in its first 4 ns.
+  edge, which the code moves by about 1 ps for 40 codes in its first 4 ns. On the differential fine path the
+  settling runs take 0.12 (ss) to 0.17 (tt) of the error a cycle, so the drift is now 3 ps a cycle (9 codes
+  at tt, 11 at ss), which keeps about four cycles of each sign outside the dead band at those gains.
 - **Gear at the default tolerance slowed the ring** by 0.6% on the PLL alone and moved the divider's first
   edge. The transistor run and its start run integrate with trap at a 5 ps step and reltol 1e-4.
 - **Trap at the default tolerance** stopped with a time step too small at a kit buffer's inner node 0.5 ns
@@ -390,6 +392,18 @@ The figures below come from one run before the changes in Logic and one after.
   of the transistor run and its start run is first run to 1 ps at the default tolerance, and its node
   voltages there are given as a `.nodeset` to the deck at reltol 1e-4, whose operating point then converges
   in about a second (tt, PLL alone, same vring and ck to 1e-8 V). Nodes held by `.ic` are left to it.
+- **Trap at reltol 1e-4 stopped the start run at 2.1 ns** (tt, DAC 1121, time step too small) once its
+  operating point converged. A 4 ps maximum step ran the same deck to its end in 46 CPU-seconds. Fix: the
+  start run and the transistor run step down from 5 ps to 4 and then 3 ps only when a run stops with a time
+  step too small, and the transistor run starts at the step its start run needed, so that the first div
+  edge is predicted under the same integration. Each prints the step it used.
+- **The settled code put the whole IP's ring 0.24% fast at ss.** The settling run's ring model takes vfine
+  against a fixed vcm, so its settled code carries the pump's vcm shift times the gm cell's gain (35 codes
+  at ss, 4 at tt), which the differential gm cell of the whole IP does not see. At 11 codes above the
+  settled code (ss, DAC 955, schematic) the first error was 10.8 ps instead of 20 ps and the error fell
+  about 9.4 ps a cycle to -52.5 ps, so only one cycle lay late outside the dead band (1 late, 8 early, every
+  judged decision of the right sign). Fix: the transistor run's lock code is the settled code less that
+  shift, and its start run runs at the transistor run's own code.
 - **The pump's up rose at release and stayed on for 4 ns at ss.** The operating point held the PFD's
   outputs (qnu, qnd) at the idle level, but one kit flip-flop kept the set state inside, so up rose 60 ps
   into the run and stayed on until the first div edge. The ring came out fast and the first error was
