@@ -173,8 +173,8 @@ review of the first loop the cases L-1 to L-16. A finding whose cover is not bui
      - serious
      - The specification's two-run form at every corner.
      - Settling run of ``benches/loop.py``: rows lock_typical and lock. Transistor run (rows lock_count,
-       lock_correction, reference_spur, power): built as ``make loop-transistor``, not yet passing at any
-       corner; model_agreement: pending.
+       lock_correction, reference_spur, power, model_agreement): ``make loop-transistor``, runs to its end at
+       tt and ss, not yet passing at any corner.
    * - L-4
      - Frozen bands drift beyond the DAC's reach over temperature.
      - serious

@@ -57,9 +57,11 @@ CPU budget. Their latest figures, all from the schematic, are listed in `signoff
 - Quadrature generator (`make qgen`, every corner at 45, 50 and 55% input duty, results in `doc/qgen.md`):
   1.71 / 2.35 / 2.83 degrees worst after trim (not met at ff) and 48.35 to 49.22% duty on every phase. The
   mismatch run (`make qgen-mismatch`) leaves 7.42 degrees on its worst of eight seeds.
-- Transistor run of the loop (`make loop-transistor`), on the earlier feed: no count error at tt and ss, a
-  spur of -44.2 / -39.6 dBc (tt / ss) and 2.96 mW at tt, and too few decisions outside the 3 ps dead band to
-  judge the correction's sign.
+- Transistor run of the loop (`make loop-transistor`, about 50 CPU-minutes a corner), on the revised feed and
+  fine path at tt and ss: no count error, a spur of -45.8 / -42.7 dBc (tt / ss) and 3.33 / 2.96 mW. Too few
+  decisions fell outside the 3 ps dead band on one side to judge the correction's sign (6 late and 2 early
+  at tt, 1 late and 8 early at ss), and the model's repeat of the error trajectory is 204 / 108% off. ff has
+  not been run.
 
 ## Closed loop
 
@@ -79,8 +81,12 @@ names its run.
   the tracking gear acts over the last 10 of its 44 cycles. The lock figure is the largest error at the
   bang-bang detector's inputs over those cycles.
 - **Transistor run.** Ten reference cycles of the whole IP and the serializer on transistors, started in
-  lock with +20 ps and the DAC about 10 codes off the other way. It is built, runs by `make
-  loop-transistor`, and has not yet passed.
+  lock with +20 ps and the DAC about 10 codes off the other way (3 ps of drift a cycle). The lock code is the
+  settled code less the pump's vcm shift, and a start run of the PLL alone at that code gives the first div
+  edge. Each deck's operating point at reltol 1e-4 starts from a nodeset found at the default tolerance.
+  The real-number model, fitted at the same corner, is then started from the run's band, code, first error
+  and vfine, and `model_error_pct` is its largest difference from the transistors' error over the cycles,
+  in percent of the transistors' largest error. It runs by `make loop-transistor` and has not yet passed.
 
 `doc/plots/lock.png` shows the tt settling run of the CI run recorded below. The real-number model
 (`model/cavquad_model.sv`, with its equations in `model/README.md`) wraps the logic unchanged and is fitted
@@ -125,7 +131,7 @@ On a fresh machine, from the repository root:
 make test             # the test command: pytest, then signoff run on signoff/cavquad.toml
 make loop             # the loop bench at CORNER (tt by default): preset, fit and settling run
 make model            # the model bench at CORNER: block fits, then the model at every N
-make loop-transistor  # the loop bench with its transistor run of the whole IP (about 25 CPU-minutes more)
+make loop-transistor  # the loop bench with its transistor run of the whole IP (about 30 CPU-minutes more)
 make qgen             # the quadrature bench at CORNER and DUTY
 make qgen-mismatch    # the quadrature bench over eight mismatch seeds at tt
 make qgen-range       # the quadrature bench at N = 13 and 19 at every corner
