@@ -404,6 +404,17 @@ The figures below come from one run before the changes in Logic and one after.
   about 9.4 ps a cycle to -52.5 ps, so only one cycle lay late outside the dead band (1 late, 8 early, every
   judged decision of the right sign). Fix: the transistor run's lock code is the settled code less that
   shift, and its start run runs at the transistor run's own code.
+- **Open: the start error is not +20 ps.** The start run predicts the first div edge, but the whole IP's
+  came 7.6 ps later at tt (start error +27.6 ps, start run at code 1121 and the transistor run at 1125, both
+  at a 4 ps step) and 9.2 ps earlier at ss (+10.8 ps, from the settled code's vcm shift above). With the
+  proportional path taking about 0.16 of the error a cycle and 2.6 ps of drift, the tt run kept 6 cycles
+  late and 2 early outside the dead band (schematic, DAC 1125).
+- **Open: the model's repeat parts from the transistors.** Started from the tt run's band, code, error and
+  vfine, the model's error grew from +27.6 to +48.7 ps over the ten cycles while the transistors' fell to
+  -7.5 ps (model_error_pct 204%, 108% at ss). The model's lock code for 4 GHz lies 91 codes above the
+  whole IP's at tt (1208 against about 1117 from the run's drift) and about 150 above at ss, and its
+  warm start takes the pump's vcm shift as a frequency shift, which the differential gm cell no longer
+  gives. Started 9 codes from its own lock code instead, it fell through zero within two cycles (329%).
 - **The pump's up rose at release and stayed on for 4 ns at ss.** The operating point held the PFD's
   outputs (qnu, qnd) at the idle level, but one kit flip-flop kept the set state inside, so up rose 60 ps
   into the run and stayed on until the first div edge. The ring came out fast and the first error was
