@@ -60,8 +60,8 @@ CPU budget. Their latest figures, all from the schematic, are listed in `signoff
 - Transistor run of the loop (`make loop-transistor`, about 50 CPU-minutes a corner), on the revised feed and
   fine path at tt and ss: no count error, a spur of -45.8 / -42.7 dBc (tt / ss) and 3.33 / 2.96 mW. Too few
   decisions fell outside the 3 ps dead band on one side to judge the correction's sign (6 late and 2 early
-  at tt, 1 late and 8 early at ss), and the model's repeat of the error trajectory is 204 / 108% off. ff has
-  not been run.
+  at tt, 1 late and 8 early at ss), and the model's repeat of the error trajectory is 204 / 108% off. At ff the
+  whole IP's operating point is not found, so that run stops before its transient.
 
 ## Closed loop
 

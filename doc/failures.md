@@ -404,6 +404,10 @@ The figures below come from one run before the changes in Logic and one after.
   about 9.4 ps a cycle to -52.5 ps, so only one cycle lay late outside the dead band (1 late, 8 early, every
   judged decision of the right sign). Fix: the transistor run's lock code is the settled code less that
   shift, and its start run runs at the transistor run's own code.
+- **Open: no operating point of the whole IP at ff.** At ff (DAC 1003) the start run needed the 3 ps step,
+  and the transistor deck's guess at the default tolerance found no operating point (gmin stepping,
+  source stepping and the transient operating point failed, with singular-matrix warnings in the ring's
+  band switches and the delay line), so the ff transistor run has not reached its end.
 - **Open: the start error is not +20 ps.** The start run predicts the first div edge, but the whole IP's
   came 7.6 ps later at tt (start error +27.6 ps, start run at code 1121 and the transistor run at 1125, both
   at a 4 ps step) and 9.2 ps earlier at ss (+10.8 ps, from the settled code's vcm shift above). With the
