@@ -1,3 +1,4 @@
+import copy
 import json
 import math
 import os
@@ -5,6 +6,7 @@ import re
 import subprocess
 import sys
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -167,7 +169,7 @@ def pwl(levels, starts, vdd):
     return "pwl(" + " ".join(f"{t:.7g} {v:.5g}" for t, v in points) + ")"
 
 
-def free_deck(setup, kit, windows, starts, stop, table, as_transistor=False):
+def free_deck(setup, kit, windows, starts, stop, table, as_transistor=False, transistor_step=None):
     """The PLL alone with the pump idle; with as_transistor, released and integrated as the transistor run is."""
     levels = {name: [] for name in CONTROLS}
     for window in windows:
@@ -183,7 +185,7 @@ def free_deck(setup, kit, windows, starts, stop, table, as_transistor=False):
         release = f"""Vsettle settle_drive 0 pwl(0 {{vdd}} {BRIDGE_RELEASE:.4g} {{vdd}} {BRIDGE_RELEASE + BRIDGE_EDGE:.4g} 0)
 Cw_settle_drive settle_drive 0 {{1f*wire*cscale}}
 xb_settle 0 vdd settle_drive settle {INTERFACE_BUFFER}"""
-        options, step = TRANSISTOR_OPTIONS, TRANSISTOR_STEP
+        options, step = TRANSISTOR_OPTIONS, transistor_step or TRANSISTOR_STEPS[0]
     else:
         release = f"""Vsettle settle_drive 0 pwl(0 {{vdd}} {RELEASE:.4g} {{vdd}} {RELEASE + CONTROL_EDGE:.4g} 0)
 Rsettle settle_drive settle 200"""
@@ -225,7 +227,12 @@ def free_run(setup, kit, name, windows, as_transistor=False):
     starts = RELEASE + np.concatenate(([0.0], np.cumsum([window.length for window in windows])[:-1]))
     stop = float(starts[-1] + windows[-1].length)
     table = setup.dir / f"{name}.txt"
-    run_ngspice(free_deck(setup, kit, windows, starts, stop, table.name, as_transistor), setup.dir / f"{name}.sp")
+    step = None
+    if as_transistor:
+        step = run_tight(lambda step: free_deck(setup, kit, windows, starts, stop, table.name, True, step),
+                         setup.dir / f"{name}.sp", TRANSISTOR_STEPS)
+    else:
+        run_ngspice(free_deck(setup, kit, windows, starts, stop, table.name), setup.dir / f"{name}.sp")
     data = common.read_run(table, stop)
     t, half = data["time"], setup.vdd / 2
 
@@ -244,7 +251,7 @@ def free_run(setup, kit, name, windows, as_transistor=False):
         results.append(dict(band=window.band, code=window.code, f=frequency,
                             vring=float(np.mean(data["v(xpll.vring)"][inside])),
                             fine=float(np.mean(data["v(xpll.vfine)"][inside] - data["v(xpll.vcm)"][inside]))))
-    return dict(windows=results, feed_offset=abs(float(release)), data=data)
+    return dict(windows=results, feed_offset=abs(float(release)), data=data, step=step)
 
 
 # RING WITH VRING PINNED: ITS LOAD AND FREQUENCY AGAINST VRING
@@ -686,15 +693,21 @@ def settling_report(setup, data, start):
 
 TRANSISTOR_CYCLES = 10
 TRANSISTOR_ERROR = 20e-12
-# The DAC code runs the ring this much fast a reference cycle against the lagging start, which puts the zero
-# crossing near the fourth cycle for a proportional gain from 0.03 to 0.12 (13 codes at tt, 15 at ss).
-TRANSISTOR_DRIFT = 4e-12
+# The DAC code runs the ring this much fast a reference cycle against the lagging start (10 codes at tt,
+# 11 at ss). With the proportional path taking 0.12 to 0.17 of the error a cycle, as in the settling runs,
+# the error crosses zero near the fourth cycle and leaves at least three cycles of each sign outside the
+# dead band.
+TRANSISTOR_DRIFT = 3e-12
 TRANSISTOR_GEAR = 3
-TRANSISTOR_STEP = 5e-12
+# Maximum steps, each tried when the one before stops with a time step too small; the transistor run starts
+# from the step its start run needed, so that both integrate alike.
+TRANSISTOR_STEPS = (5e-12, 4e-12, 3e-12)
 # Trap with reltol 1e-4: at the default tolerance the kit buffers stop the run with a time step too small,
 # gear at the default tolerance slows the ring by 0.6%, and gear with the settling run's tolerances costs
 # more than trap.
 TRANSISTOR_OPTIONS = "method=trap reltol=1e-4"
+GUESS_OPTIONS = "method=trap"
+GUESS_TERMS = 40  # nodes a .nodeset line
 TRANSISTOR_TAIL = 0.2e-9
 START_LENGTH = 5.5e-9
 DEAD_BAND = 3e-12
@@ -710,6 +723,81 @@ LANE_CONTROLS = [f"dcc{bit}" for bit in range(6)] + [f"dly{bit}" for bit in rang
     ["pi_i0", "pi_i1", "chop", "cmp_ck"]
 
 
+def read_first_point(path):
+    """Node voltages at the first point of an ASCII raw file, without the simulator's inner device nodes."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error}") from None
+    head, found, values = text.partition("Values:\n")
+    names = re.findall(r"(?m)^\t(\d+)\t(\S+)\t(\S+)$", head)
+    count = re.search(r"(?m)^No\. Variables: (\d+)$", head)
+    if not found or not count or len(names) != int(count[1]) or not names or names[0][1] != "time":
+        raise BenchError(f"{path} is not an ASCII raw file with time first")
+    words = values.split()
+    try:
+        first = [float(word) for word in words[1:1 + len(names)]]
+    except ValueError:
+        raise BenchError(f"{path}: unreadable value in its first point") from None
+    if len(first) != len(names) or words[0] != "0":
+        raise BenchError(f"{path} holds no whole first point")
+    voltages = {}
+    for (_, name, kind), value in zip(names, first):
+        node = re.fullmatch(r"v\(([^)#]+)\)", name)
+        if kind == "voltage" and node and node[1] != "0":
+            voltages[node[1]] = value
+    return voltages
+
+
+def with_nodeset(deck, path):
+    """The deck with a .nodeset of its operating point as found at the default tolerance.
+
+    At reltol 1e-4 the operating point of a deck whose ring is held can fail through gmin and source
+    stepping (the PLL alone at tt, DAC code 1125), while the same point found at the default tolerance
+    converges; given as a nodeset it lets the tight point converge in a few iterations. Nodes that .ic
+    holds are left to it."""
+    guess = Path(path).with_name(Path(path).stem + "_guess")
+    lines = []
+    for line in deck.splitlines():
+        if line.startswith(".options "):
+            line = line.replace(TRANSISTOR_OPTIONS, GUESS_OPTIONS)
+        elif line.startswith("tran "):
+            line = f"tran 1p 1p 0 1p\nset filetype=ascii\nwrite {guess.name}.raw all"
+        elif line.startswith(("save ", "wrdata ")):
+            continue
+        lines.append(line)
+    text = "\n".join(lines) + "\n"
+    if TRANSISTOR_OPTIONS not in deck or text.count(GUESS_OPTIONS) != 1 or "write " not in text:
+        raise BenchError(f"the deck for {Path(path).name} has no transient at the transistor run's options")
+    run_ngspice(text, guess.with_suffix(".sp"))
+    voltages = read_first_point(guess.with_suffix(".raw"))
+    held = {match.lower() for line in deck.splitlines() if line.startswith(".ic ")
+            for match in re.findall(r"v\(([^)]+)\)", line)}
+    terms = [f"v({node})={value:.9g}" for node, value in voltages.items() if node.lower() not in held]
+    if not terms:
+        raise BenchError(f"the guess run for {Path(path).name} gave no node voltages")
+    nodeset = "\n".join(".nodeset " + " ".join(terms[index:index + GUESS_TERMS])
+                         for index in range(0, len(terms), GUESS_TERMS))
+    marker = "\n.options rshunt=1e10 "
+    if deck.count(marker) != 1:
+        raise BenchError("the deck has no single .options line")
+    return deck.replace(marker, f"\n{nodeset}{marker}")
+
+
+def run_tight(deck, path, steps):
+    """Runs the deck that deck(step) writes, with its nodeset, at the first of steps that reaches the end;
+    returns that step. Any other failure, or the last step's, stops the bench."""
+    for step in steps:
+        try:
+            run_ngspice(with_nodeset(deck(step), path), path)
+            return step
+        except BenchError as error:
+            if "Timestep too small" not in str(error) or step == steps[-1]:
+                raise
+            print(f"{path.name}: time step too small at a {step * 1e12:g} ps maximum step; run again at the next")
+    raise BenchError(f"no maximum step given for {path.name}")
+
+
 def start_preset(setup, kit, band, code):
     """First div edge after the release, from the PLL alone with the pump idle, released and integrated
     as the transistor run is."""
@@ -722,7 +810,7 @@ def start_preset(setup, kit, band, code):
     divs = divs[divs > released[0]]
     if divs.size == 0:
         raise BenchError("the divider gave no rising edge in the start run")
-    return dict(release=float(released[0]), first_div=float(divs[0]), f=run["windows"][0]["f"],
+    return dict(release=float(released[0]), first_div=float(divs[0]), f=run["windows"][0]["f"], step=run["step"],
                 fine=run["windows"][0]["fine"], feed_offset=run["feed_offset"])
 
 
@@ -741,7 +829,7 @@ def reset_outputs(band, code):
     return levels | {"settle": 1} | dict(zip(LANE_CONTROLS, lane))
 
 
-def transistor_deck(setup, kit, first_edge, stop, table, preset):
+def transistor_deck(setup, kit, first_edge, stop, table, preset, step=TRANSISTOR_STEPS[0]):
     cavquad = (ROOT / "top" / "cavquad.sp").read_text()
     serializer = ROOT / "benches" / "serializer.sp"
     controls = CONTROLS + ["settle"] + LANE_CONTROLS
@@ -782,13 +870,15 @@ Vrst v_rst_n 0 PWL(0 0 {RESET_RELEASE:.4g} 0 {RESET_RELEASE + CONTROL_EDGE:.4g} 
 Cdout dout 0 {{4f*cscale}}
 
 * divider output at the level its retiming stage holds, interpolators in quadrature, PFD idle
-.ic {hold} v(xip.xpll.xpfd.qnu)={{vdd}} v(xip.xpll.xpfd.qnd)={{vdd}}
+* The PFD's reset is held through the operating point as well, since with its outputs alone held a flip-flop
+* could keep the other state inside and set up at release (4 ns of up at ss).
+.ic {hold} v(xip.xpll.xpfd.qnu)={{vdd}} v(xip.xpll.xpfd.qnd)={{vdd}} v(xip.xpll.xpfd.rstn)=0
 .options rshunt=1e10 {TRANSISTOR_OPTIONS}
 .control
 set wr_singlescale
 set wr_vecnames
 save {' '.join(saved)}
-tran {TRANSISTOR_STEP / 10:.3g} {stop:.10g} 0 {TRANSISTOR_STEP:.3g}
+tran {step / 10:.3g} {stop:.10g} 0 {step:.3g}
 wrdata {table} {' '.join(saved)}
 echo {common.DONE}
 .endc
@@ -804,7 +894,10 @@ def transistor_run(setup, kit, start, delay):
     stop = first_edge + delay + TRANSISTOR_CYCLES * T_REF + TRANSISTOR_TAIL
     table = setup.dir / "transistor.txt"
     preset = reset_outputs(start["band"], start["code"])
-    run_ngspice(transistor_deck(setup, kit, first_edge, stop, table.name, preset), setup.dir / "transistor.sp")
+    steps = TRANSISTOR_STEPS[TRANSISTOR_STEPS.index(start["step"]):]
+    step = run_tight(lambda step: transistor_deck(setup, kit, first_edge, stop, table.name, preset, step),
+                     setup.dir / "transistor.sp", steps)
+    figure("transistor_step_ps", step * 1e12)
     data = common.read_run(table, stop)
     held = [name for name, level in preset.items()
             if (np.interp(HANDOVER, data["time"], data[f"v({name}_logic)"]) > setup.vdd / 2) != bool(level)]
@@ -923,6 +1016,23 @@ def worst_spur(spurs):
     return name, spurs[name]
 
 
+def model_error(transistor, model):
+    """Largest difference between the model's and the transistor run's error over the same reference cycles,
+    in percent of the transistor run's largest error.
+
+    Both are errors at the detectors in seconds, one a reference cycle from the same start state, and the
+    transistor run's largest error is the size of its phase-step response."""
+    transistor, model = np.asarray(transistor, float), np.asarray(model, float)
+    if transistor.size < 2 or transistor.size != model.size:
+        raise MeasureError(f"the trajectories hold {transistor.size} and {model.size} cycles, not the same two or more")
+    if not (np.all(np.isfinite(transistor)) and np.all(np.isfinite(model))):
+        raise MeasureError("a trajectory holds a value that is not finite")
+    scale = float(np.max(np.abs(transistor)))
+    if scale <= 0:
+        raise MeasureError("the transistor run's error is zero throughout")
+    return float(np.max(np.abs(model - transistor))) / scale * 100
+
+
 def transistor_trace(data, half, first=0.0):
     """Per reference cycle of the transistor run from the reference edge nearest first: edges, error,
     counts, decisions, buses and flags."""
@@ -960,6 +1070,30 @@ def write_trace(path, run, start, cycles):
     """The per-cycle record of a loop run with its start state, as JSON."""
     record = dict(run=run, modulus=N, reference_period_s=T_REF, start=start, cycles=cycles)
     path.write_text(json.dumps(record, indent=1) + "\n")
+
+
+def model_repeat(setup, run, start, offset):
+    """Errors of the model started from the transistor run's state, its fit made at this corner.
+
+    The same state is the transistor run's band, DAC code, accumulator fraction (0), first error and vfine.
+    A second run sets the DAC as many codes from the model's own lock code as the transistor run's code lies
+    from its lock code, which leaves out the model's error in the ring's frequency at a code. Returns both
+    trajectories, the same state's first, and the model's lock state."""
+    import model  # the model bench imports this one
+
+    folder = copy.copy(setup)
+    folder.dir = setup.dir / "model"
+    folder.dir.mkdir(exist_ok=True)
+    fit, _ = model.fit_corner(folder)
+    fit_path = folder.dir / "model_fit.txt"
+    model.write_fit(fit_path, fit)
+    lock = model.warm_state(fit, N)
+    cycles = len(run["errors"])
+    state = dict(modulus=N, fraction=lock["fraction"], fine=float(run["fine"][0]), error=float(run["errors"][0]),
+                 gear=TRANSISTOR_GEAR)
+    from_lock = model.trajectory(folder, fit_path, state | dict(band=lock["band"], code=lock["code"] + offset), cycles)
+    same = model.trajectory(folder, fit_path, state | dict(band=start["band"], code=start["code"], fraction=0.0), cycles)
+    return same[:cycles], from_lock[:cycles], lock
 
 
 def transistor_report(setup, data, first, start):
@@ -1011,8 +1145,21 @@ def transistor_report(setup, data, first, start):
     figure("spur_dbc", spur)
     figure("power_mw", measure.average_power(t, data["i(vdd)"], setup.vdd, *window) * 1e3)
     figure("serializer_power_mw", measure.average_power(t, data["i(vdds)"], setup.vdd, *window) * 1e3)
-    print("model_error_pct: not given, the real-number model's repeat of a trajectory is not built yet")
     return run
+
+
+def model_report(setup, run, start, offset):
+    errors = np.asarray(run["errors"], float)
+    same, from_lock, lock = model_repeat(setup, run, start, offset)
+    print(f"model repeat: real-number model fitted at this corner, started at the transistor run's band {start['band']}, "
+          f"code {start['code']}, error and vfine; a second run {offset:+d} codes from the model's own lock at band "
+          f"{lock['band']}, code {lock['code']} and fraction {lock['fraction']:.3f}")
+    for cycle, (transistor, same_s, moved_s) in enumerate(zip(errors, same, from_lock)):
+        print(f"model_c{cycle:02d}: transistor {transistor * 1e12:8.3f} ps, model {same_s * 1e12:8.3f} ps, "
+              f"model from its own lock {moved_s * 1e12:8.3f} ps")
+    figure("model_lock_dac", lock["code"])
+    figure("model_error_from_lock_pct", model_error(errors, from_lock))
+    figure("model_error_pct", model_error(errors, same))
 
 
 def main():
@@ -1071,11 +1218,14 @@ def main():
         figure("cpu_s", common.cpu_seconds())
         return
 
-    # The settled code carries over to the whole IP within a few codes, while the start run's ring is still
-    # speeding up over its 5 ns and gives only the first div edge; its pump-idle code drops the vcm shift.
+    # The settling run's ring model takes vfine against a fixed vcm, so its settled code carries the pump's
+    # vcm shift times the gm cell's gain, which the whole IP's differential gm cell does not see (35 codes,
+    # 0.24% fast, at ss). The lock code drops that shift again. The start run's ring is still speeding up
+    # over its 5 ns, so it gives only the first div edge.
     settled_run = int(round(np.mean(run["codes"][CYCLES - WINDOW:])))
-    code = settled_run + drift_codes(found["slope"])
-    preset_start = start_preset(setup, kit, found["band"], code - (settled - found["code"]))
+    lock_code = settled_run - (settled - found["code"])
+    code = lock_code + drift_codes(found["slope"])
+    preset_start = start_preset(setup, kit, found["band"], code)
     print("transistor run preset: PLL alone on transistors (schematic), pump idle, released and integrated as in "
           "the transistor run")
     figure("start_feed_offset_mv", preset_start["feed_offset"] * 1e3)
@@ -1083,12 +1233,18 @@ def main():
         raise BenchError(f"the feed filter was {preset_start['feed_offset'] * 1e3:.3f} mV from pbias at the start run's release")
     figure("start_fine_offset_mv", preset_start["fine"] * 1e3)
     figure("start_f_offset_pct", (preset_start["f"] / F_TARGET - 1) * 100)
+    figure("start_step_ps", preset_start["step"] * 1e12)
     figure("transistor_dac", code)
-    figure("transistor_dac_offset", code - settled_run)
+    figure("transistor_lock_dac", lock_code)
+    figure("transistor_dac_offset", code - lock_code)
     start = dict(band=found["band"], code=code) | preset_start
     data, first = transistor_run(setup, kit, start, delay)
-    transistor_report(setup, data, first, start)
+    run = transistor_report(setup, data, first, start)
     figure("cpu_transistor_s", common.cpu_seconds() - mark)
+    mark = common.cpu_seconds()
+
+    model_report(setup, run, start, code - lock_code)
+    figure("cpu_model_s", common.cpu_seconds() - mark)
     figure("cpu_s", common.cpu_seconds())
 
 

@@ -447,15 +447,56 @@ The figures below come from one run before the changes in Logic and one after.
   12.5 ps a cycle, against 12.9 ps from the DAC step. Fix: the code is the settled code plus the codes
   that make the ring drift 4 ps a reference cycle (13 at tt, 15 at ss), which puts the zero crossing
   near the fourth cycle for proportional gains from 0.03 to 0.12; the start run gives only the first div
-  edge, which the code moves by about 1 ps for 40 codes in its first 4 ns.
+  edge, which the code moves by about 1 ps for 40 codes in its first 4 ns. On the differential fine path the
+  settling runs take 0.12 (ss) to 0.17 (tt) of the error a cycle, so the drift is now 3 ps a cycle (9 codes
+  at tt, 11 at ss), which keeps about four cycles of each sign outside the dead band at those gains.
 - **Gear at the default tolerance slowed the ring** by 0.6% on the PLL alone and moved the divider's first
   edge. The transistor run and its start run integrate with trap at a 5 ps step and reltol 1e-4.
 - **Trap at the default tolerance** stopped with a time step too small at a kit buffer's inner node 0.5 ns
   into the transistor run. Fix: reltol 1e-4, as on the first whole-IP deck.
-- **Open: the whole IP's operating point is fragile.** With the interpolator outputs held, the operating
-  point converged by gmin stepping at DAC code 937 at tt, but failed at code 909 (gmin and source stepping,
-  singular ring and delay-line nodes), and 800 Newton iterations a step did not help within 7 CPU-minutes.
-  The tt transistor run at the final code has therefore not run to its end.
+- **No operating point at reltol 1e-4.** On the temperature-flat feed and the differential fine path, the
+  start run (the PLL alone with `settle` holding the ring) found no operating point at tt, DAC code 1125:
+  gmin stepping, source stepping and the transient operating point all failed in about 5 CPU-minutes, with
+  singular-matrix warnings at the band switches' inner nodes. Operating points of the same deck showed the
+  cause. The kit buffer on `settle` and the divider's output hold were not it, and the free runs' deck
+  converged at that code. Only the tolerance was: at the default reltol the deck converged in 45 CPU-seconds
+  (source stepping), and the earlier failure of the whole IP at code 909 fits the same cause. Fix: each deck
+  of the transistor run and its start run is first run to 1 ps at the default tolerance, and its node
+  voltages there are given as a `.nodeset` to the deck at reltol 1e-4, whose operating point then converges
+  in about a second (tt, PLL alone, same vring and ck to 1e-8 V). Nodes held by `.ic` are left to it.
+- **Trap at reltol 1e-4 stopped the start run at 2.1 ns** (tt, DAC 1121, time step too small) once its
+  operating point converged. A 4 ps maximum step ran the same deck to its end in 46 CPU-seconds. Fix: the
+  start run and the transistor run step down from 5 ps to 4 and then 3 ps only when a run stops with a time
+  step too small, and the transistor run starts at the step its start run needed, so that the first div
+  edge is predicted under the same integration. Each prints the step it used.
+- **The settled code put the whole IP's ring 0.24% fast at ss.** The settling run's ring model takes vfine
+  against a fixed vcm, so its settled code carries the pump's vcm shift times the gm cell's gain (35 codes
+  at ss, 4 at tt), which the differential gm cell of the whole IP does not see. At 11 codes above the
+  settled code (ss, DAC 955, schematic) the first error was 10.8 ps instead of 20 ps and the error fell
+  about 9.4 ps a cycle to -52.5 ps, so only one cycle lay late outside the dead band (1 late, 8 early, every
+  judged decision of the right sign). Fix: the transistor run's lock code is the settled code less that
+  shift, and its start run runs at the transistor run's own code.
+- **Open: no operating point of the whole IP at ff.** At ff (DAC 1003) the start run needed the 3 ps step,
+  and the transistor deck's guess at the default tolerance found no operating point (gmin stepping,
+  source stepping and the transient operating point failed, with singular-matrix warnings in the ring's
+  band switches and the delay line), so the ff transistor run has not reached its end.
+- **Open: the start error is not +20 ps.** The start run predicts the first div edge, but the whole IP's
+  came 7.6 ps later at tt (start error +27.6 ps, start run at code 1121 and the transistor run at 1125, both
+  at a 4 ps step) and 9.2 ps earlier at ss (+10.8 ps, from the settled code's vcm shift above). With the
+  proportional path taking about 0.16 of the error a cycle and 2.6 ps of drift, the tt run kept 6 cycles
+  late and 2 early outside the dead band (schematic, DAC 1125).
+- **Open: the model's repeat parts from the transistors.** Started from the tt run's band, code, error and
+  vfine, the model's error grew from +27.6 to +48.7 ps over the ten cycles while the transistors' fell to
+  -7.5 ps (model_error_pct 204%, 108% at ss). The model's lock code for 4 GHz lies 91 codes above the
+  whole IP's at tt (1208 against about 1117 from the run's drift) and about 150 above at ss, and its
+  warm start takes the pump's vcm shift as a frequency shift, which the differential gm cell no longer
+  gives. Started 9 codes from its own lock code instead, it fell through zero within two cycles (329%).
+- **The pump's up rose at release and stayed on for 4 ns at ss.** The operating point held the PFD's
+  outputs (qnu, qnd) at the idle level, but one kit flip-flop kept the set state inside, so up rose 60 ps
+  into the run and stayed on until the first div edge. The ring came out fast and the first error was
+  -75 ps instead of +20 ps, falling to -200 ps (ss, DAC 959, schematic). Fix: the PFD's reset line rstn is
+  held low by `.ic` through the operating point as well, which leaves both flip-flops reset. A 0.4 ns run
+  of the same ss deck then kept up and dn at 0.
 
 ## Integral-path DAC (idac)
 
