@@ -3,7 +3,7 @@ export PYTHONDONTWRITEBYTECODE = 1
 
 CELLS := $(wildcard cells/*.sp)
 
-.PHONY: all build test pytest signoff loop loop-transistor vco model noise wire2 qgen qgen-mismatch qgen-range clean
+.PHONY: all build test pytest signoff loop loop-transistor vco model noise detector-jitter wire2 qgen qgen-mismatch qgen-range clean
 
 all: build
 
@@ -39,6 +39,14 @@ model: build
 
 noise: build
 	$(PYTHON) benches/noise.py --corner $(or $(CORNER),ss)
+
+# DETECTOR JITTER FOR THE MODEL
+# The noise bench at every corner, then the table that the model bench reads.
+detector-jitter: build
+	@mkdir -p build/runs/noise
+	@for corner in tt ss ff; do \
+	  $(PYTHON) benches/noise.py --corner $$corner --dir $(CURDIR)/build/runs/noise/$$corner > build/runs/noise/$$corner.log || exit 1; done
+	$(PYTHON) tools/detector_jitter.py "make detector-jitter" tt=build/runs/noise/tt.log ss=build/runs/noise/ss.log ff=build/runs/noise/ff.log
 
 qgen: build
 	$(PYTHON) benches/qgen.py --corner $(or $(CORNER),tt) --duty $(or $(DUTY),50)

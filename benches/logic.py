@@ -20,6 +20,7 @@ UNKNOWN = re.compile(r"(?m)^unknown_outputs = (\d+)\s*$")
 
 WARM_MODULUS = 16
 SEED = 7
+SIGMA = 0.3e-12   # detector jitter of every case, as the committed tt fit was checked at
 CYCLES = 6000     # model's own stop, beyond the bench's bounded wait
 RESET = 0.1e-9
 
@@ -101,7 +102,7 @@ def logic_bench(folder, logic, fit_path=FIT):
     bench = ROOT / "tests" / "logic" / "tb_logic.sv"
     image = build(folder, "tb_logic", [bench, WRAPPER, MODEL, *logic],
                   [("WARM_BAND", warm["band"]), ("WARM_CODE", warm["code"])])
-    plusargs = [f"+fit={fit_path}", "+trace=/dev/null", f"+cycles={CYCLES}", f"+sigma={model.SIGMA:.6e}", f"+seed={SEED}",
+    plusargs = [f"+fit={fit_path}", "+trace=/dev/null", f"+cycles={CYCLES}", f"+sigma={SIGMA:.6e}", f"+seed={SEED}",
                 f"+reset={RESET:.6e}", f"+fraction0={warm['fraction']:.6f}", f"+phase0={fit['bb_offset']:.6e}"]
     return run(folder, image, plusargs)
 

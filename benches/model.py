@@ -18,8 +18,8 @@ F_REF = 250e6
 T_REF = 1 / F_REF
 MODULI = list(range(13, 20))
 CENTRE = 1024
-SIGMA = 0.3e-12  # detector jitter that the rows are judged at
-SIGMAS = (0.3e-12, 0.5e-12, 1.0e-12)
+DETECTOR_JITTER = ROOT / "model" / "detector_jitter.txt"
+OTHER_SIGMAS = (0.3e-12, 1.0e-12)  # diagnostic jitter values, run at SIGMA_MODULI only
 SEED = int(__import__("os").environ.get("MODEL_SEED", "7"))
 
 # RING WINDOWS
@@ -578,6 +578,25 @@ def compile_model(setup, name, modulus, warm=None):
     return program
 
 
+def detector_jitter(path, corner):
+    """The noise budget's jitter at the detector for a corner, in seconds, from its generated table."""
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = line.split()
+        try:
+            value = float(fields[1])
+        except (IndexError, ValueError):
+            raise BenchError(f"{path}: unreadable line {line!r}") from None
+        if len(fields) != 2 or not 0 < value < 100:
+            raise BenchError(f"{path}: unreadable line {line!r}")
+        values[fields[0]] = value * 1e-12
+    if corner not in values:
+        raise BenchError(f"{path} gives no detector jitter at {corner}")
+    return values[corner]
+
+
 def run_model(setup, program, fit_path, name, cycles, sigma, extra=()):
     trace = setup.dir / f"{name}.trace"
     command = ["vvp", "-n", str(program), f"+fit={fit_path}", f"+trace={trace}", f"+cycles={cycles}",
@@ -752,7 +771,7 @@ def response(setup, fit_path, fit, modulus, sigma):
     return frequencies, gains, end
 
 
-def cold_start(setup, fit_path, modulus, sigma=SIGMA):
+def cold_start(setup, fit_path, modulus, sigma):
     program = compile_model(setup, f"cold_n{modulus}", modulus)
     return run_model(setup, program, fit_path, f"cold_n{modulus}_{sigma * 1e15:.0f}fs", LOCK_CYCLES, sigma,
                      [f"+reset={RESET_RELEASE:.6e}"])
@@ -822,12 +841,15 @@ def main():
     write_fit(fit_path, fit)
     print("model: the lane's duty, delay and detector characteristics are nominal, not fitted; "
           "lock_us covers the PLL and the calibration sequence on them")
-    print(f"model: detector jitter assumed {SIGMA * 1e12:.2f} ps rms for every row; "
-          f"the jitter transfer is also run at {', '.join(f'{s * 1e12:.1f}' for s in SIGMAS[1:])} ps")
+    sigma_judged = detector_jitter(DETECTOR_JITTER, setup.corner)
+    sigmas = (sigma_judged,) + OTHER_SIGMAS
+    print(f"model: detector jitter {sigma_judged * 1e12:.2f} ps rms for every row, the noise budget's figure at the "
+          f"detector at {setup.corner} ({DETECTOR_JITTER.relative_to(ROOT)}); the jitter transfer is also run at "
+          f"{', '.join(f'{s * 1e12:.1f}' for s in OTHER_SIGMAS)} ps at N = {', '.join(map(str, SIGMA_MODULI))}")
 
     locks, bandwidths, peaks, failed = {}, {}, {}, []
     for modulus in MODULI:
-        run = cold_start(setup, fit_path, modulus)
+        run = cold_start(setup, fit_path, modulus, sigma_judged)
         end = run["end"]
         locks[modulus] = lock_time(run["states"], RESET_RELEASE)
         if end["order"] or end["frozen"] or end["lock"]:
@@ -843,13 +865,13 @@ def main():
                   f"fail {int(state['fail'])}, band {state['band']}, dac {state['dac']}")
         if locks[modulus] is None:
             failed.append(modulus)
-        for sigma in SIGMAS[1:] if modulus in SIGMA_MODULI else ():
+        for sigma in OTHER_SIGMAS if modulus in SIGMA_MODULI else ():
             other = cold_start(setup, fit_path, modulus, sigma)
             time = lock_time(other["states"], RESET_RELEASE)
             held = not (other["end"]["order"] or other["end"]["frozen"] or other["end"]["lock"])
             text = "none" if time is None or not held else f"{time * 1e6:.3f} us"
             print(f"model_n{modulus}_s{sigma * 1e15:.0f}fs: lock {text}")
-        for sigma in SIGMAS if modulus in SIGMA_MODULI else SIGMAS[:1]:
+        for sigma in sigmas if modulus in SIGMA_MODULI else sigmas[:1]:
             frequencies, gains, end = response(setup, fit_path, fit, modulus, sigma)
             bw, peak = bandwidth(frequencies, gains), peaking(gains)
             tag = f"n{modulus}_s{sigma * 1e15:.0f}fs"
@@ -858,10 +880,10 @@ def main():
             print(f"model_transfer_{tag}: " + ", ".join(f"{f / 1e6:.2f} MHz {g:+.2f} dB" for f, g in zip(frequencies, gains)))
             print(f"model_transfer_{tag}: assertions {end['order']} phase order, {end['frozen']} frozen code, "
                   f"{end['lock']} lock losses")
-            if sigma == SIGMA:
+            if sigma == sigma_judged:
                 bandwidths[modulus], peaks[modulus] = bw, peak
 
-    figure("sigma_ps", SIGMA * 1e12)
+    figure("sigma_ps", sigma_judged * 1e12)
     figure("bw_mhz", worst_bandwidth(bandwidths.values()) / 1e6)
     figure("bw_mhz_min", min(bandwidths.values()) / 1e6)
     figure("bw_mhz_max", max(bandwidths.values()) / 1e6)

@@ -346,10 +346,50 @@ def test_transfer_of_a_pair_drops_what_both_runs_share():
 
 @needs_icarus
 def test_cold_start_on_the_tt_fit_locks_and_holds(tmp_path):
-    run = model.cold_start(Place(tmp_path), CASES / "model_fit_tt.txt", 13)
+    run = model.cold_start(Place(tmp_path), CASES / "model_fit_tt.txt", 13, model.detector_jitter(model.DETECTOR_JITTER, "tt"))
     time = model.lock_time(run["states"], model.RESET_RELEASE)
     assert time is not None and time < 4.5e-6
     assert not any(state["lol"] for state in run["states"])
     assert run["end"] == dict(order=0, frozen=0, lock=0, t=run["end"]["t"])
     # the duty trim ends near 32 on the nominal lane, which needs no correction
     assert abs(run["states"][-1]["dcc"] - 32) <= 1
+
+
+# DETECTOR JITTER TABLE
+
+def test_detector_jitter_reads_the_corner(tmp_path):
+    table = tmp_path / "jitter.txt"
+    table.write_text("# generated\n# corner, ps\ntt 3.9632\nss 2.8365\nff 5.8350\n")
+    assert model.detector_jitter(table, "ss") == pytest.approx(2.8365e-12)
+    assert model.detector_jitter(table, "ff") == pytest.approx(5.835e-12)
+
+
+def test_detector_jitter_fails_on_a_missing_corner(tmp_path):
+    table = tmp_path / "jitter.txt"
+    table.write_text("tt 3.9632\nff 5.8350\n")
+    with pytest.raises(model.BenchError):
+        model.detector_jitter(table, "ss")
+
+
+def test_detector_jitter_fails_on_a_garbled_line(tmp_path):
+    table = tmp_path / "jitter.txt"
+    table.write_text("tt 3.96 ps\nss\n")
+    with pytest.raises(model.BenchError):
+        model.detector_jitter(table, "tt")
+
+
+def test_detector_jitter_table_in_the_tree_has_every_corner():
+    for corner in ("tt", "ss", "ff"):
+        assert 0.1e-12 < model.detector_jitter(model.DETECTOR_JITTER, corner) < 20e-12
+
+
+def test_detector_jitter_generator_takes_the_one_figure():
+    import detector_jitter
+    log = "rj_ps_n13 = 3.6\nsigma_detector_ps_n13 = 3.61\nsigma_detector_ps = 2.8365\nrj_ps = 3.64\n"
+    assert detector_jitter.sigma_from_log(log) == pytest.approx(2.8365)
+    with pytest.raises(ValueError):
+        detector_jitter.sigma_from_log("rj_ps = 3.64\nsigma_detector_ps_n13 = 3.61\n")
+    with pytest.raises(ValueError):
+        detector_jitter.sigma_from_log("sigma_detector_ps = nan\n")
+    with pytest.raises(ValueError):
+        detector_jitter.sigma_from_log("sigma_detector_ps = 2.8\nsigma_detector_ps = 3.1\n")

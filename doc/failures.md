@@ -308,9 +308,14 @@ specification's two-run form.
 - **Open: peaking at ss.** Kf at ss is 0.61 GHz/V, so alpha falls to 0.044 at N = 13 against the same integral
   step, and the model gives 5.3 dB of peaking at 0.3 ps of detector jitter (3.0 dB at 0.5 ps, 1.8 dB at 1 ps).
   At tt the worst is 1.94 dB (N = 13).
-- **Open: peaking at ss after the DAC's span grew.** The tracking gear's 1/256 LSB step grew 1.48 times in
-  frequency with the DAC, and the ss peaking at 0.3 ps rose from 1.65 dB to 2.24 dB (N = 13) and 2.05 dB
-  (N = 14). The fraction's 8 bits allow no finer step, so the fix is a wider fraction.
+- **Peaking at ss after the DAC's span grew.** The tracking gear's 1/256 LSB step grew 1.48 times in
+  frequency with the DAC, and the ss peaking at the assumed 0.3 ps rose from 1.65 dB to 2.24 dB (N = 13) and
+  2.05 dB (N = 14). A 9-bit fraction with a 1/512 LSB tracking step brought it to 1.25 dB (model bench by hand
+  at ss), but the noise budget then read 4.06 ps at ss against 3.64, over the 4.0 ps row, because the weaker
+  integral path leaves more of the feed's noise below the loop bandwidth. Not landed. Fix: the model takes
+  the noise budget's jitter at the detector (2.84 ps at ss) in place of the assumed 0.3 ps, as the plan gives
+  it, which puts the peaking at 0.29 dB at ss with lock still held at every N. The peaking at 0.3 ps stays
+  printed at N = 13 as a diagnostic.
 - **The feed run misread the filter's fast settle.** With a 20 ns step limit, gear put pfeed 0.3 mV below
   pring at release on a 2.5 pF filter at ss, where a run at a 1 ns limit showed it settled within 0.01 mV.
   Fix: the feed run steps at 1 ns at most (about 13 CPU-seconds).

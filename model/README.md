@@ -42,7 +42,7 @@ Every parameter is measured at the bench's corner, except the lane's, which are 
 
 - Cold start at each N: reset released 10 ns after power-up, 8 us. lock_us is the time from reset release to lock with cal_done, without cal_fail and with lock held to the end.
 - Jitter transfer at each N: a warm start in the tracking gear at the code that puts the ring on target at the detector's threshold, then the reference phase modulated at 14 frequencies from 0.49 to 24 MHz, one after another, with an amplitude of half the detector's sigma. Two runs with one seed and opposite modulation are subtracted, so that the loop's own wander drops out, and the gain at each frequency is div's phase over the reference's, projected with a Hann window over 1024 cycles. bw_mhz is the first -3 dB crossing, peaking_db the largest gain.
-- The jitter at the detector is an assumption until the noise budget gives it: 0.3 ps rms, the lower bound that the tracking step was sized for, since a smaller sigma raises the bang-bang gain and the peaking. N = 13 is also run at 0.5 and 1.0 ps, for lock and for the jitter transfer.
+- The jitter at the detector is the noise budget's figure at the corner (`benches/noise.py`, sigma_detector_ps, the least over N = 13, 16 and 19, which gives the highest bang-bang gain). It is read from `model/detector_jitter.txt`, which `tools/detector_jitter.py` writes from the noise bench's printout at the three corners (`make detector-jitter`), and printed as sigma_ps. The table must be remade when a block that the budget reads changes. N = 13 is also run at 0.3 and 1.0 ps, for lock and for the jitter transfer, as diagnostics.
 
 Assertions count phase-order violations, codes that move after cal_done, and losses of lock once declared. A cold start with any of them counts as not locked.
 
@@ -81,3 +81,5 @@ Against the plan's time table, at every corner:
 The feed filter's settling after release is what held lock back before. With the former 2M/0.5p filter the ring slowed by 0.43% (tt) and 0.74% (ss) over 1.2 to 1.6 us, N = 18 at tt met the time-out and no N at ss held lock.
 
 The wider DAC makes the tracking gear's 1/256 LSB step 1.48 times larger in frequency, and at ss the peaking at 0.3 ps rises to 2.24 dB (N = 13) and 2.05 dB (N = 14), against 1.65 dB in a run at ss on the same filter before the DAC's change. A finer tracking step needs a wider accumulator fraction.
+
+With the noise budget's jitter at the detector (3.96 / 2.84 / 5.84 ps at tt / ss / ff from the CI run of commit 810877a) the model bench by hand gives peaking of 0.11 / 0.29 / 0.09 dB, bandwidth 5.96 to 8.91 / 4.57 to 6.70 / 6.07 to 9.10 MHz and lock in 3.80 / 4.00 / 3.51 us at worst N, every N held to 8 us. The bang-bang gain falls with the jitter, so the integral path's share of the loop is small at the budget's figure, and the 0.3 ps diagnostic at N = 13 still reads the former peaking.
