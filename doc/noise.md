@@ -50,69 +50,65 @@ Not included: the PFD, divider and StrongARM noise, and the outbuf's own additiv
 
 ## Result at ss
 
-Run: `signoff sim signoff/cavquad.toml noise --corner ss` (ss, 0.665 V, 125 C), schematic, cpu_s 175.
+Run: the CI run of commit 810877a (`signoff run`, ss, 0.665 V, 125 C), schematic, cpu_s 238. The ring feed's
+filter is 400 kOhm with 3.2 pF.
 
 | Figure | N = 13 | N = 16 | N = 19 |
 |---|---|---|---|
-| rj_ps (specification 4.0) | 8.94 | 7.41 | 6.35 |
-| sigma at the detector (ps) | 8.94 | 7.40 | 6.34 |
-| sigma above the loop bandwidth (ps) | 1.63 | 1.46 | 1.33 |
-| alpha | 0.094 | 0.115 | 0.136 |
-| beta at the fixed point | 8.7e-5 | 1.05e-4 | 1.22e-4 |
+| rj_ps (specification 4.0) | 3.64 | 3.20 | 2.88 |
+| sigma at the detector (ps) | 3.61 | 3.16 | 2.84 |
+| sigma above the loop bandwidth (ps) | 1.81 | 1.65 | 1.53 |
+| alpha | 0.101 | 0.124 | 0.145 |
+| beta at the fixed point | 3.2e-4 | 3.7e-4 | 4.1e-4 |
 
 | Kick run | ss |
 |---|---|
-| ring at band 16, code 1024 | 3.885 GHz |
-| ISF dc, rms | 3.41e12, 6.55e12 rad/C |
-| fit residual, between nodes | 8.4% of the rms |
-| 2 fC kicks against twice the 1 fC fit | 1.04 |
-| each node's kicks about the common ISF | 5.4 to 13.6% of its rms (p3 and ckp highest) |
-| current into vring | 1.006 MHz/uA |
-| Kf, DAC LSB | 1.41 GHz/V, 0.241 uA (242 kHz) |
+| ring at band 16, code 1024 | 3.786 GHz |
+| ISF dc, rms | 3.48e12, 6.65e12 rad/C |
+| fit residual | 8.1% of the rms |
+| 2 fC kicks against twice the 1 fC fit | 1.05 |
+| each node's kicks about the common ISF | 5.6 to 14.7% of its rms (p3 and ckp highest) |
+| current into vring | 1.035 MHz/uA |
+| Kf, DAC LSB | 1.48 GHz/V, 0.343 uA (355 kHz) |
 
-Shares of the variance at N = 13: feed and its filter 92.3%, bias 2.9%, DAC 2.4%, ring 1.6%, lane 0.4%, gm
-cell 0.3%, pump 0.1%, reference under 0.01%. The phase noise by source at N = 16 is in
+Shares of the variance at N = 13: feed and its filter 45.6%, DAC 29.5%, bias 10.3%, ring 9.4%, lane 2.7%,
+gm cell 1.6%, pump 0.9%, reference under 0.1%. The phase noise by source at N = 16 is in
 `doc/plots/phase_noise_ss.png` (`tools/plot_noise.py`, from that run's `phase_noise.txt`).
 
-The estimate misses the specification's 4.0 ps. The feed filter's resistor dominates: its thermal noise
-(2 M at ss, 2.3 nA/sqrt(Hz) into vring below the filter's pole near 100 kHz) reaches the ring through the feed
-mirror's gm, and the loop removes little of it near 50 kHz, where the proportional path alone acts and the
-bang-bang path's gain is low because sigma is large. The free-running ring is 30 dB below that feed noise at
-100 kHz. The DAC's LSB here (242 kHz at band 16) is about six times the 40.7 kHz that the model bench's fit
-printed at ss in the last CI run.
+The estimate meets the specification's 4.0 ps with 0.36 ps to spare, and misses the 3.5 ps stretch row. The
+feed's filter still leads. Its resistor's thermal noise reaches the ring through the feed mirror's gm below
+the filter's pole (86 kHz at ss), where only the proportional path acts and the bang-bang path's gain is low.
 
-The model's detector jitter should take `sigma_detector_ps_nN` at each N, or `sigma_detector_ps` (the least over
-N, 6.34 ps at ss) where one value serves every N, since a smaller sigma gives the higher bang-bang gain. Most
-of that sigma is slow wander below the loop bandwidth, so a model that draws sigma afresh every cycle should
-be read with that in mind.
+The model takes `sigma_detector_ps` (the least over N, 2.84 ps at ss) as its detector jitter, through
+`model/detector_jitter.txt`, since a smaller sigma gives the higher bang-bang gain. Most of that sigma is slow
+wander below the loop bandwidth, while the model draws its jitter afresh every cycle.
 
 ## Other corners
 
-The bench runs at every corner under `signoff run`, and the random jitter row is judged at ss only. By hand
-(`python3 benches/noise.py --corner tt` and `--corner ff`), schematic, worst N = 13:
+The bench runs at every corner under `signoff run` for the stretch row, and the random jitter row is judged at
+ss only. From the same CI run, schematic, worst N = 13:
 
 | Corner | ring (GHz) | rj_ps | sigma, least over N (ps) | feed share | cpu_s |
 |---|---|---|---|---|---|
-| tt | 4.132 | 14.41 | 10.04 | 96% | 173 |
-| ff | 4.104 | 21.52 | 14.94 | 98% | 486 |
+| tt | 4.013 | 5.42 | 3.96 | 72% | 236 |
+| ff | 3.980 | 8.25 | 5.83 | 86% | 188 |
 
-The feed's filter resistor dominates at every corner. At tt and ff the filter's R and C carry a smaller spread
-than at ss (1.0 and 0.8 against 1.2), so its pole sits higher and more of its noise falls where the loop
-cannot follow it.
+At tt and ff the filter's R and C carry a smaller spread than at ss (1.0 and 0.8 against 1.2), so its pole
+sits higher and more of its noise falls where the loop cannot follow it.
 
-## What would bring it under 4 ps
+## Filter choices
 
-The same ISF and kick run, with the noise decks rerun on a copy of the ring cell (analysis only, nothing
-changed in `cells/`), gives at ss, worst N:
+The first budget ran on a 2 MOhm, 0.5 pF filter and gave 8.94 ps at ss, 92% of it from the filter's resistor.
+The same ISF and kick run, with the noise decks rerun on copies of the ring cell, gave at ss, worst N:
 
-| Change | rj_ps | sigma, least over N (ps) | feed share |
+| Filter or step | rj_ps | sigma, least over N (ps) | feed share |
 |---|---|---|---|
-| none | 8.94 | 6.34 | 92% |
-| tracking step 1/64 LSB instead of 1/256 | 6.25 | 4.51 | 87% |
-| Rfilter 0.5 M, Cfilter 2 pF (same time constant) | 4.64 | 3.41 | 73% |
-| Cfilter 2 pF | 3.26 | 2.53 | 56% |
-| Cfilter 5 pF | 2.37 | 1.93 | 19% |
+| 2 MOhm, 0.5 pF | 8.94 | 6.34 | 92% |
+| same, tracking step 1/64 LSB instead of 1/256 | 6.25 | 4.51 | 87% |
+| 0.5 MOhm, 2 pF | 4.64 | 3.41 | 73% |
+| 2 MOhm, 2 pF | 3.26 | 2.53 | 56% |
+| 2 MOhm, 5 pF | 2.37 | 1.93 | 19% |
 
-Lowering the filter's pole is what helps, since the loop cannot follow the noise between 10 kHz and the pole.
-A larger Cfilter also lengthens the feed's settling after `settle` falls, which the bias wait and the band
-search must then allow for.
+The filter in the cell, 400 kOhm with 3.2 pF, was chosen for the gate leakage's offset and the feed's settling
+after `settle` falls (see `doc/failures.md`, Ring feed and fine path). A 1/512 LSB tracking step raised the
+estimate to 4.06 ps at ss, as the weaker integral path follows less of the feed's noise.
