@@ -3,7 +3,7 @@ export PYTHONDONTWRITEBYTECODE = 1
 
 CELLS := $(wildcard cells/*.sp)
 
-.PHONY: all build test pytest signoff loop loop-transistor vco model noise detector-jitter wire2 qgen qgen-mismatch qgen-range clean
+.PHONY: all build test pytest signoff loop loop-transistor vco model noise detector-jitter wire2 crossings qgen qgen-mismatch qgen-range clean
 
 all: build
 
@@ -63,8 +63,30 @@ qgen-range: build
 	    --dir $(CURDIR)/build/qgen_range/n$${ratio}_$$corner > build/qgen_range/n$${ratio}_$$corner.out 2>&1; \
 	  echo "N = $$ratio, $$corner: exit $$?"; done; done
 
+# DOUBLED WIRE LOADS
+# The oscillator, model and loop benches at every corner with every wire load doubled, then the
+# margin table against a whole signoff run at wire = 1 (WIRE1, its values.csv). The quadrature benches
+# are make targets of their own and are not part of this sweep.
+WIRE1 ?= build/signoff/cavquad/spec/values.csv
 wire2: build
-	signoff sim signoff/cavquad.toml loop --at wire=2
+	signoff sim signoff/cavquad.toml vco model loop --at wire=2 -j $(or $(JOBS),8) --out build/wire2
+	$(PYTHON) tools/wire_loads.py "signoff run, $(WIRE1)" $(WIRE1) "make wire2" build/wire2/spec/values.csv
+
+# CROSSINGS OF THE SPECIFICATION'S RANGES
+# The shortest bench of each analog block that has one in signoff run, once at each crossing, the four
+# cases side by side. A case whose runs fail is logged and the table is still written from the others.
+CROSSING_BENCHES = vco divider model
+crossings: build
+	@mkdir -p build/crossings
+	@signoff sim signoff/cavquad.toml $(CROSSING_BENCHES) --corner ss --at temp=-40 --at vdd=0.665 -j 2 --out build/crossings/ss_cold > build/crossings/ss_cold.log 2>&1 & \
+	signoff sim signoff/cavquad.toml $(CROSSING_BENCHES) --corner ff --at temp=125 --at vdd=0.665 -j 2 --out build/crossings/ff_hot > build/crossings/ff_hot.log 2>&1 & \
+	signoff sim signoff/cavquad.toml $(CROSSING_BENCHES) --corner ff --at rscale=1.2 --at cscale=1.2 -j 2 --out build/crossings/ff_rc_high > build/crossings/ff_rc_high.log 2>&1 & \
+	signoff sim signoff/cavquad.toml $(CROSSING_BENCHES) --corner ss --at rscale=0.8 --at cscale=0.8 -j 2 --out build/crossings/ss_rc_low > build/crossings/ss_rc_low.log 2>&1 & \
+	wait
+	$(PYTHON) tools/crossings.py "ss devices, -40 C, 0.665 V" build/crossings/ss_cold/spec/values.csv \
+	  "ff devices, 125 C, 0.665 V" build/crossings/ff_hot/spec/values.csv \
+	  "ff devices, rscale and cscale 1.2" build/crossings/ff_rc_high/spec/values.csv \
+	  "ss devices, rscale and cscale 0.8" build/crossings/ss_rc_low/spec/values.csv
 
 clean:
 	rm -rf build

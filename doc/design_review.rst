@@ -40,13 +40,15 @@ review of the first loop the cases L-1 to L-16. A finding whose cover is not bui
        64 tracking cycles.
      - Model bench cold start at every N and corner, and the logic bench around the model: lol never
        rises at tt and ff. The gear-down now ends on a whole swing of the decisions and the one-sided rule
-       arms at lock (``doc/failures.md``, Logic). At ss no N holds lock (pending).
+       arms at lock (``doc/failures.md``, Logic). Every N holds lock at every corner on the 400k/3.2p
+       feed filter with a 1024-cycle tracking assist.
    * - DR-4
      - Peaking reaches 2.35 to 2.7 dB at N = 13 for a 4 kHz tracking step.
      - serious
      - Tracking step 1/256 LSB, and the model injects each corner's budgeted jitter at the detector.
-     - Rows loop_bandwidth and peaking on the model bench at every N and corner, with 0.3 ps assumed at
-       the detector until the noise bench gives it. Peaking misses at ss (pending).
+     - Rows loop_bandwidth and peaking on the model bench at every N and corner, at the noise budget's
+       jitter at the detector for that corner (``model/detector_jitter.txt``); N = 13 is also run at 0.3
+       and 1.0 ps as diagnostics.
    * - DR-5
      - A 5-bit delay line sized at ss reaches only 69 to 80 degrees at ff for N = 13 to 15.
      - serious
@@ -88,7 +90,8 @@ review of the first loop the cases L-1 to L-16. A finding whose cover is not bui
      - The feed mirror's gate is RC-filtered below 200 kHz, and the estimate includes the bias and
        DAC currents.
      - Filter in ``cells/vco.sp``, now fed from the temperature-flat line pring, and the DAC's reference
-       takes the filtered gate (L-9). Noise bench: pending.
+       takes the filtered gate (L-9). The filter is 400k with 3.2 pF. Noise bench ``benches/noise.py``
+       with row random_jitter at ss (``doc/noise.md``).
    * - DR-11
      - A write to n while locked moves the target beyond the frozen band.
      - minor
@@ -216,7 +219,8 @@ review of the first loop the cases L-1 to L-16. A finding whose cover is not bui
      - The DAC's reference takes pbias directly and mirrors about 26 times into vring.
      - minor
      - Take the DAC's reference from the filtered gate.
-     - ``top/pll.sp``: the DAC's reference port takes pfeed.
+     - ``top/pll.sp``: the DAC's reference port takes pfeed. The noise bench lists the DAC's current into
+       vring as a source (29.5% of the variance at ss, N = 13, in the CI run of commit 810877a).
    * - L-10
      - ck carries its 1 fF wire load three times.
      - minor
