@@ -30,43 +30,46 @@ first-order sigma-delta drives an 11-bit current DAC beside the ring's feed mirr
 Every figure below comes from the schematic (no analog block is drawn on this kit) and names the run that
 made it. The rows are those of `signoff/cavquad.limits.toml` and the project's own rows in
 `signoff/cavquad.toml`; what is not met yet stands in `signoff/pending` with its figure and cause. The
-figures of the bench rows are from the CI run recorded at the end of this file, except the oscillator's
-(range, overlap and tracking room), which come from one hand run of `benches/vco.py` a corner after the
-DAC span was widened.
+figures of the bench rows are from the CI run of commit 8757ab5 recorded at the end of this file.
 
 | Row | Limit | tt / ss / ff | Run |
 |---|---|---|---|
-| range_low | 3.25 GHz or lower | 2.794 / 2.674 / 2.834 GHz | `benches/vco.py` run by hand at each corner with the widened DAC, worse of -40 and 125 C |
-| range_high | 4.75 GHz or higher | 6.442 / 5.755 / 6.994 GHz | same runs |
-| band_overlap | 20% or more | 85.1 / 85.4 / 83.2% | same runs |
-| tracking_room | 1% or more | 6.71 / 2.41 / 2.24% | same runs |
+| range_low | 3.25 GHz or lower | 2.805 / 2.682 / 2.844 GHz | `benches/vco.py`, worse of -40 and 125 C |
+| range_high | 4.75 GHz or higher | 6.464 / 5.775 / 7.006 GHz | same runs |
+| band_overlap | 20% or more | 85.2 / 85.5 / 83.2% | same runs |
+| tracking_room | 1% or more | 6.35 / 2.81 / 2.46% | same runs |
 | divider_counts (project row) | 0 | 0 / 0 / 0 | `benches/divider.py` |
-| loop_bandwidth | 2 to 12 MHz | 6.87 to 9.37 / 5.53 to 7.63 / 6.82 to 9.46 MHz over N | `benches/model.py` by hand at each corner, the real-number model, every N |
-| peaking | 2 dB or less | 1.57 / 2.24 / 1.70 dB, not met at ss | same runs, 0.3 ps assumed at the detector |
-| lock_time | 5 us or less | 3.50 / 3.52 / 3.36 us, worst N | same runs, cold start at every N |
-| random_jitter | 4 ps rms or less at ss | 8.94 ps at ss (worst of N = 13, 16, 19), not met; an estimate | `benches/noise.py` by `signoff sim` at ss, outside the recorded CI run: the ring's ISF from charge kicks and `.noise` of the sources, through the loop |
-| lock_typical, lock | 10 ps or less | 1.90 / 8.38 / 3.17 ps | `benches/loop.py`, settling run |
-| logic_bench, logic_reset | 0 | 0 failures, no listed miss, 0 unknown outputs | `benches/logic.py` by hand, the logic around the model in Icarus on the remade tt fit |
-| logic slack and routing | 0 or more, 0 | 0.614 ns setup, 0.051 ns hold, 0 violations | `flow/run.py`, the stock OpenROAD flow's routed logic |
+| loop_bandwidth | 2 to 12 MHz | 5.96 to 8.91 / 4.57 to 6.70 / 6.07 to 9.10 MHz over N | `benches/model.py`, the real-number model, every N |
+| peaking | 2 dB or less | 0.11 / 0.29 / 0.09 dB | same runs, at the noise budget's jitter at the detector (3.96 / 2.84 / 5.84 ps) |
+| lock_time | 5 us or less | 3.80 / 4.00 / 3.51 us, worst N | same runs, cold start at every N |
+| random_jitter | 4 ps rms or less at ss | 3.64 ps at ss (worst of N = 13, 16, 19); 5.42 and 8.25 ps at tt and ff against the 3.5 ps stretch row; an estimate | `benches/noise.py`: the ring's ISF from charge kicks and `.noise` of the sources, through the loop |
+| lock_typical, lock | 10 ps or less | 3.25 / 7.64 / 3.82 ps | `benches/loop.py`, settling run |
+| logic_bench, logic_reset | 0 | 0 failures, no listed miss, 0 unknown outputs | `benches/logic.py`, the logic around the model in Icarus on the committed tt fit |
+| logic slack and routing | 0 or more, 0 | 0.619 ns setup, 0.051 ns hold, 0 violations | `flow/run.py`, the stock OpenROAD flow's routed logic |
 
 The oscillator figures are measured at both ends of the temperature range at each corner's process and
-supply. The ring's feed is now the sum of a PTAT and a Vgs/R current, so bands drift 2.7 / 4.1 / 7.1% from -40
-to 125 C (12 to 21% with the former PTAT feed). At the 4 GHz band the oscillator bench gives Kf of 2.24 / 1.41 /
-2.57 GHz/V and supply pushing of 0.54 / 3.39 / -0.94 GHz/V. The DAC spans 22.7 / 19.1 / 24.7% of fout there, so
-its LSB is 0.0111 / 0.0093 / 0.0121% of fout (0.028 / 0.023 / 0.030 ps of the 250 ps period). All of these come from
-the same hand runs.
+supply. The ring's feed is the sum of a PTAT and a Vgs/R current, so bands drift 2.9 / 4.0 / 7.3% from -40 to
+125 C. At the 4 GHz band the oscillator bench gives Kf of 2.26 / 1.41 / 2.61 GHz/V and supply pushing of
+0.53 / 3.42 / -0.98 GHz/V. The DAC spans 22.7 / 19.1 / 24.7% of fout there, so its LSB is 0.0111 / 0.0093 /
+0.0121% of fout (0.028 / 0.023 / 0.030 ps of the 250 ps period).
+
+The model takes its detector jitter from the noise budget (`model/detector_jitter.txt`, written by
+`tools/detector_jitter.py` from the noise bench of the CI run of commit 810877a). At the 0.3 ps that the
+model assumed before, the peaking at ss reads 2.24 dB, and the bench still prints that case at N = 13.
 
 Some rows are measured only by make targets, outside `signoff run`, because their runs do not yet fit CI's
 CPU budget. Their latest figures, all from the schematic, are listed in `signoff/pending`:
 
 - Quadrature generator (`make qgen`, every corner at 45, 50 and 55% input duty, results in `doc/qgen.md`):
-  1.71 / 2.35 / 2.83 degrees worst after trim (not met at ff) and 48.35 to 49.22% duty on every phase. The
-  mismatch run (`make qgen-mismatch`) leaves 7.42 degrees on its worst of eight seeds.
-- Transistor run of the loop (`make loop-transistor`, about 50 CPU-minutes a corner), on the revised feed and
-  fine path at tt and ss: no count error, a spur of -45.8 / -42.7 dBc (tt / ss) and 3.33 / 2.96 mW. Too few
-  decisions fell outside the 3 ps dead band on one side to judge the correction's sign (6 late and 2 early
-  at tt, 1 late and 8 early at ss), and the model's repeat of the error trajectory is 204 / 108% off. At ff the
-  whole IP's operating point is not found, so that run stops before its transient.
+  0.58 to 0.73 degrees after trim at tt and 0.82 to 0.93 at ff. At ss the calibration ends with cal_fail
+  at every input duty (1.32 to 1.46 degrees on rising edges), because the duty search runs at the delay
+  line's middle code, where the detector's trip is out of the trim's reach, and the duty falls to 47.92% at
+  55% input. The mismatch run leaves 9.35 degrees on the worst of the four seeds run (7, 1, 2 and 4).
+- Transistor run of the loop (`make loop-transistor`, about 50 CPU-minutes a corner), at tt and ss: no
+  count error, a spur of -45.8 / -42.7 dBc (tt / ss) and 3.33 / 2.96 mW. Too few decisions fell outside the
+  3 ps dead band on one side to judge the correction's sign (6 late and 2 early at tt, 1 late and 8 early
+  at ss), and the model's repeat of the error trajectory is 204 / 108% off. At ff the whole IP's operating
+  point is not found, so that run stops before its transient.
 
 ## Closed loop
 
@@ -119,16 +122,17 @@ and holds the ring stopped with one edge stored in it. The register map is in `d
 - `model/README.md`: the real-number model's equations, parameters and runs.
 - `doc/plots/`: band tuning ranges at each corner's own temperature (`tools/plot_tuning.py`, from the
   oscillator bench's output) and the lock transient of the tt settling run (`tools/plot_lock.py`, from its
-  `settling.txt`). Both are generated files, made by those scripts from the oscillator and loop benches of the
-  CI run recorded below. The phase noise by source at ss and N = 16 (`tools/plot_noise.py`, from the noise
-  bench's `phase_noise.txt`) comes from the noise bench's run named in `doc/noise.md`.
+  `settling.txt`), and the phase noise by source at ss and N = 16 (`tools/plot_noise.py`, from the noise
+  bench's `phase_noise.txt`). All three are generated files, made by those scripts from the CI run recorded
+  below.
 
-The last full run of `.ci/run` here, in a fresh clone with an empty HOME on 8 cores, took 1837 s (30.6
-minutes) of wall time and about 148 CPU-minutes in all (pytest and the planted faults included), and ended
-SIGNOFF OPEN: everything that failed is in `signoff/pending`, and both planted faults were caught. Its `cpu_s`
-figures were 19 to 21 CPU-minutes a corner for the loop bench, about 7 for the model bench, 6 to 6.5 for the
-oscillator bench, about 5 for the divider bench, 25 for the flow on two cores and 19 seconds for the logic
-bench. The table's figures are from that run.
+The last full run of `.ci/run` here, on commit 8757ab5 in a fresh clone with an empty HOME on 8 cores, took
+1695 s (28.3 minutes) of wall time and about 144 CPU-minutes in all (user 142.5, sys 2.0; pytest and the
+planted faults included), and ended SIGNOFF OPEN: 16 of 24 rows passed, everything that failed is in
+`signoff/pending`, and both planted faults were caught. Its `cpu_s` figures a corner were 16 to 18
+CPU-minutes for the loop bench, about 5 for the model, oscillator and divider benches, about 3 for the noise
+bench, 27 for the flow on two threads and 18 seconds for the logic bench. The table's figures are from that
+run, and the plots are made from it.
 
 ## Commands
 
@@ -143,6 +147,9 @@ make loop-transistor  # the loop bench with its transistor run of the whole IP (
 make qgen             # the quadrature bench at CORNER and DUTY
 make qgen-mismatch    # the quadrature bench over eight mismatch seeds at tt
 make qgen-range       # the quadrature bench at N = 13 and 19 at every corner
+make detector-jitter  # the noise bench at every corner, then the model's table of detector jitter
+make wire2            # oscillator, model and loop benches with wire loads doubled, then doc/wire_loads.md
+make crossings        # oscillator, divider and model benches at the range crossings, then doc/crossings.md
 ```
 
 `make test` is what `.ci/run` calls after installing what it needs. The project needs the `signoff` command,
