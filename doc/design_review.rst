@@ -212,9 +212,10 @@ review of the first loop the cases L-1 to L-16. A finding whose cover is not bui
      - CI does not fit its time.
      - serious
      - ``signoff run`` as a whole under 180 CPU-minutes; each bench prints ``cpu_s``.
-     - README records CI's time (30.6 minutes on 8 cores, about 148 CPU-minutes). The quadrature benches
-       and the transistor run are make targets outside ``signoff run`` until their costs fit, and the flow
-       takes about 25 CPU-minutes, above its 6-minute share (both in ``signoff/pending``).
+     - README records CI's time (28.3 minutes on 8 cores, about 144 CPU-minutes, with the noise bench).
+       The quadrature benches and the transistor run are make targets outside ``signoff run`` until their
+       costs fit, and the flow takes about 27 CPU-minutes, above its 6-minute share (both in
+       ``signoff/pending``).
    * - L-9
      - The DAC's reference takes pbias directly and mirrors about 26 times into vring.
      - minor
