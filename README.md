@@ -71,6 +71,18 @@ CPU budget. Their latest figures, all from the schematic, are listed in `signoff
   at ss), and the model's repeat of the error trajectory is 204 / 108% off. At ff the whole IP's operating
   point is not found, so that run stops before its transient.
 
+### Rows not met
+
+Each attempt below is recorded in `doc/failures.md` under the section named.
+
+| Row | Best figure | Attempts recorded | Next step |
+|---|---|---|---|
+| quadrature_error, duty_cycle | 0.58 to 0.93 degrees at tt and ff; cal_fail at ss | three on the output-phase detector (Quadrature generator lane) after the first detector's | search the delay line before the duty, or centre the line nearer 90 degrees at ss |
+| quadrature_error_mismatch | 1.19 to 9.35 degrees over four seeds | two (chop on the phase pairs, steady-state detector clocks) | more trim reach than the lane's own skew under mismatch |
+| lock_correction | right sign on every judged decision, too few on one side | three (drift of 4 and 3 ps a cycle, lock code less the vcm shift; Transistor run) | take the drift from the run's own lock code |
+| model_agreement | 204 / 108% (tt / ss) | one (Transistor run) | fit the model's ring to the whole IP at a code, and make vcm common mode in it |
+| reference_spur, power, lock_count | met at tt and ss | the ff operating point, two (nodeset at the default tolerance, smaller steps) | find the ff operating point of the whole IP |
+
 ## Closed loop
 
 The loop bench (`benches/loop.py`) takes the specification's two-run form, and each figure that it prints
