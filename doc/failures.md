@@ -418,13 +418,15 @@ The figures below come from one run before the changes in Logic and one after.
     3.63 / 3.47 us at worst (tt / ss / ff).
   - 400k and 3.2 pF with the DAC's 1.48 times wider span and the 1024-cycle assist: 3.50 / 3.52 / 3.36 us
     at worst, lock held at every N (model bench by hand at each corner).
-- **Open: the oscillator bench's start from rest releases settle before the filter has settled.** It
+- **The oscillator bench's start from rest released settle before the filter had settled.** It
   ramps the supply in 1 ns and releases `settle` at 12 ns, while the logic releases it after the bias wait,
   about 118 ns from reset. The bias pulls the 3.2 pF filter down through the bypass within the bias wait
   but not within 12 ns: pfeed still sat 167 mV above pring at tt, and the ring did not start in the run's
   2.5 ns (a 1 pF filter sat 139 mV off at ss, the former 0.5 pF 27 mV). Released at 118 ns, the ring
   starts at every corner (3.80, 3.61 and 3.76 GHz at tt, ss and ff, pfeed within 0.03 mV of pring;
-  diagnostic runs, 72 to 91 CPU-seconds each). The bench's start run must release where the logic does.
+  diagnostic runs, 72 to 91 CPU-seconds each). Fix: the start run releases `settle` at 118 ns, where the
+  logic does. In the CI run of commit 8757ab5 the ring started at 3.53 / 3.38 / 3.47 GHz (tt / ss / ff) with
+  pfeed within 0.03 mV of pring at release.
 
 ## Transistor run
 
