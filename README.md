@@ -14,7 +14,8 @@ synthesisable SystemVerilog in `rtl/`, and the benches are plain ngspice decks a
                             +- div <-[divider: TSPC 2/3 + counter]<- ck <-[outbuf]<--------+
                                                                       +--> qgen of each lane
  qgen: ck -[dcc]-[dcdl]- 0, theta, 180, theta+180 -[pi]-[pi]-[phbuf]- ck0 ck90 ck180 ck270 -> serializer
-       detectors: [dcd]+[strongarm] -> duty_hi, [qed]+[strongarm] -> quad_hi
+       detectors: [dcd] on ck0..ck270 (rising-edge skew, chop swaps the phase pairs) + [strongarm] -> duty_hi,
+                  [qed]+[strongarm] -> quad_hi
  [bias]: resistor-referenced constant-gm mirror with start-up -> pump, lane; PTAT + Vgs/R line pring
         -> ring feed and DAC through one RC filter (pfeed); vcm from a biased follower
 ```
