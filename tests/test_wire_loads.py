@@ -59,3 +59,12 @@ def test_crossings_table_marks_a_miss():
     text = crossings.table(specs, cases)
     assert "| ss at -40 C (ss) | range_high | >= 4.75 GHz | 4.5 | -0.25 (-5.3%) | missed |" in text
     assert "| ss at -40 C (ss) | range_low | <= 3.25 GHz | 3 | +0.25 (+7.7%) | met |" in text
+
+
+def test_crossings_lists_rows_not_measured():
+    import crossings
+    log = ("row range_low, met on the schematic: 2.28 GHz (at most 3.25) at ff\n"
+           "row lock_time, not measured: 1 of 1 runs gave no value: at ff, the command of bench model exited with 1\n")
+    assert crossings.unmeasured("ff hot", log) == [
+        "| ff hot | lock_time | 1 of 1 runs gave no value: at ff, the command of bench model exited with 1 |"]
+    assert crossings.unmeasured("ff hot", "row range_low, met\n") == []

@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 """Write doc/crossings.md from signoff's values.csv of one run at each crossing of the specification's ranges.
 
-usage: tools/crossings.py "CASE" values.csv ["CASE" values.csv ...]
+usage: tools/crossings.py "CASE" values.csv sim.log ["CASE" values.csv sim.log ...]
+
+sim.log is signoff sim's printout for the case, whose rows that were not measured are listed with its reason.
 """
 import sys
 import tomllib
@@ -28,12 +30,28 @@ def table(specs, cases):
     return "\n".join(lines)
 
 
+def unmeasured(case, log_text):
+    """Rows that a case's run gave no value for, with signoff's reason, one table line each."""
+    lines = []
+    for line in log_text.splitlines():
+        line = line.strip()
+        if line.startswith("row ") and ", not measured:" in line:
+            name, reason = line[4:].split(", not measured:", 1)
+            reason = reason.strip().replace("|", "/")
+            lines.append(f"| {case} | {name} | {reason[:220]} |")
+    return lines
+
+
 def main(argv):
-    pairs = argv[1:]
-    if not pairs or len(pairs) % 2:
+    triples = argv[1:]
+    if not triples or len(triples) % 3:
         sys.exit(__doc__)
     specs = tomllib.loads(LIMITS.read_text())["spec"]
-    cases = [(pairs[index], read_values([pairs[index + 1]])) for index in range(0, len(pairs), 2)]
+    cases, stopped = [], []
+    for index in range(0, len(triples), 3):
+        case, values, log = triples[index:index + 3]
+        cases.append((case, read_values([values]) if Path(values).exists() else {}))
+        stopped += unmeasured(case, Path(log).read_text())
     text = [
         "# Crossings of the specification's ranges",
         "",
@@ -42,6 +60,14 @@ def main(argv):
         "when the row is met, in the row's unit and in % of that bound.",
         "",
         table(specs, cases),
+        "",
+        "## Rows not measured",
+        "",
+        "A bench that stops gives none of its rows at that case; signoff's reason is quoted, cut at 220 characters.",
+        "",
+        "| Case | Row | Reason |",
+        "|---|---|---|",
+        *(stopped or ["| none | | |"]),
         "",
     ]
     TARGET.write_text("\n".join(text))
