@@ -92,8 +92,8 @@ at 125 C and 0.665 V meet every row. ss devices with rscale and cscale at 0.8 mi
 tracking_room (-6.85%) and lock, ff devices with both at 1.2 miss tracking_room (-4.91%), and at ss and -40 C
 the oscillator and model benches stop. These stand in `signoff/pending` under crossing_*. `make wire2` repeats
 the oscillator, model and loop benches with every wire load doubled. Its finished runs moved the rows little
-(tracking room 6.30 / 2.40 / 2.30% against 6.35 / 2.81 / 2.46%), but the sweep had not ended when this was
-written, so `doc/wire_loads.md` (from `tools/wire_loads.py`) is not there yet.
+(tracking room 6.30 / 2.40 / 2.30% against 6.35 / 2.81 / 2.46%), but the sweep was stopped by hand before its
+loop runs ended, so `doc/wire_loads.md` (from `tools/wire_loads.py`) is not there yet.
 
 ## Closed loop
 
