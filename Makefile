@@ -66,10 +66,11 @@ qgen-range: build
 # DOUBLED WIRE LOADS
 # The oscillator, model and loop benches at every corner with every wire load doubled, then the
 # margin table against a whole signoff run at wire = 1 (WIRE1, its values.csv). The quadrature benches
-# are make targets of their own and are not part of this sweep.
+# are make targets of their own and are not part of this sweep. A row that misses at wire = 2 must still
+# reach the table, so the sweep's exit status is not taken; a sweep with no values.csv fails the table.
 WIRE1 ?= build/signoff/cavquad/spec/values.csv
 wire2: build
-	signoff sim signoff/cavquad.toml vco model loop --at wire=2 -j $(or $(JOBS),8) --out build/wire2
+	-signoff sim signoff/cavquad.toml vco model loop --at wire=2 -j $(or $(JOBS),8) --out build/wire2
 	$(PYTHON) tools/wire_loads.py "signoff run, $(WIRE1)" $(WIRE1) "make wire2" build/wire2/spec/values.csv
 
 # CROSSINGS OF THE SPECIFICATION'S RANGES
