@@ -24,12 +24,14 @@ Nms3 pcore kick ncore vss nmos_lvt l=40n nfin=2 $ kick switch
 * At a fixed current the ring slows as it warms, but less than the PTAT unit speeds it up, so its feed
 * is a PTAT share from the core plus a share that falls with temperature (the Vgs of Nctvgs across Rct),
 * summed in Nfd. The pump keeps the constant-gm current, since Icp*Rp must follow the resistor.
-Nfd pring pring vdd vdd pmos_lvt l=40n nfin=2 m=8 $ 8 feed units, reference of the ring feed and the DAC
-Nfptat pring nbias vss vss nmos_lvt l=40n nfin=9 $ 4.5 bias units, the PTAT share set on the oscillator bench
+* The leg carries four times the current a reference would need, which brings pring down to 0.2 to
+* 0.4 kOhm, so that it charges the ring's 28 pF feed filter within the bias wait.
+Nfd pring pring vdd vdd pmos_lvt l=40n nfin=2 m=32 $ 32 feed units, reference of the ring feed and the DAC
+Nfptat pring nbias vss vss nmos_lvt l=40n nfin=36 $ 18 bias units, the PTAT share set on the oscillator bench
 Nctsrc ctd pbias vdd vdd pmos_lvt l=40n nfin=2 $ one bias unit into the Vgs device
 Nctvgs ctd ctg vss vss nmos_slvt l=40n nfin=32 $ weak inversion, slvt for a small Vgs with a steep slope
-Nctfol pring ctd ctg vss nmos_slvt l=40n nfin=96 $ puts the Vgs across Rct, wide for headroom at ctd
-Rct ctg vss {4.75k*rscale} $ about 37 uA at 25 C, the falling share
+Nctfol pring ctd ctg vss nmos_slvt l=40n nfin=384 $ puts the Vgs across Rct, wide for headroom at ctd
+Rct ctg vss {1.1875k*rscale} $ about 150 uA at 25 C, the falling share
 
 * COMMON-MODE REFERENCE
 * vcm is the Vsg of a PMOS follower above a PTAT drop on Rvcm, which holds it near mid-supply over

@@ -1,10 +1,19 @@
 .subckt vco band0 band1 band2 band3 band4 vfine vcm pring nbias settle pfeed vring ckp ckn vdd vss
 
 * FEED MIRROR
-Rfilter pring pfeed {400k*rscale} $ low, so the gate leakage on pfeed leaves little offset across it
-Cfilter pfeed vdd {3.2p*cscale} $ 124 kHz with Rfilter (86 at ss, 194 at ff); larger does not settle in the bias wait at ss
-Nsettle pring settle pfeed vss nmos_lvt l=20n nfin=10 $ shorts the filter resistor in reset, sized for Cfilter
+* The filter's resistor carries the gate leakage of Nfeed, which settles across it with the filter's time
+* constant after release, so R is halved and C doubled from the pole's 400k and 14p to halve that drift.
+Rfilter pring pfeed {200k*rscale} $ leakage drop 0.02 to 0.18 mV
+Cfilter pfeed vdd {28p*cscale} $ 28 kHz with Rfilter (20 at ss, 44 at ff), where its kT/C no longer sets the jitter
+Nsettle pring settle pfeed vss nmos_slvt l=20n nfin=96 $ shorts Rfilter in reset, 0.1 kOhm against the 0.2 to 0.4 kOhm of pring
 Nfeed vring pfeed vdd vdd pmos_lvt l=40n nfin=2 m=255 $ 255 feed units
+
+* SETTLE CHARGE CANCELLATION
+* Nsettle leaves about half its channel charge on pfeed as it opens, which the filter keeps for
+* microseconds. A half-size dummy that turns on as settle falls takes the same charge back.
+Nsettlep released settle vdd vdd pmos_lvt l=20n nfin=2 $ inverter for the dummy's gate
+Nsettlen released settle vss vss nmos_lvt l=20n nfin=2 $ inverter for the dummy's gate
+Nsettledummy pfeed released pfeed vss nmos_slvt l=20n nfin=48 $ half of Nsettle, source and drain on pfeed
 
 * FINE CONTROL
 * A differential pair compares vfine with vcm, so a move of vcm is common mode. Its tail follows the
@@ -108,6 +117,7 @@ Nfixn3 vdd n3 vdd vdd pmos_lvt l=100n nfin=128 $ holds band 0 near 6 GHz
 Nfixckp vdd ckp vdd vdd pmos_lvt l=100n nfin=128 $ holds band 0 near 6 GHz
 Nfixckn vdd ckn vdd vdd pmos_lvt l=100n nfin=128 $ holds band 0 near 6 GHz
 Ndecap vss vring vss vss nmos_lvt l=40n nfin=2 m=100 $ vring decoupling
+Cw_released released vss {0.15f*wire*cscale}
 Cw_gmd gmd vss {0.15f*wire*cscale}
 Cw_gmx gmx vss {0.15f*wire*cscale}
 Cw_gmt gmt vss {0.15f*wire*cscale}
