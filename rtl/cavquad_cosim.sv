@@ -17,7 +17,7 @@ module cavquad_cosim #(
   parameter int          GEAR0          = 0,
   parameter int          DWELL          = 32,
   parameter logic [4:0]  N0             = 5'd16,
-  parameter int          BIAS_CYCLES    = 25,
+  parameter int          BIAS_CYCLES    = 48,
   parameter int          TIMEOUT_CYCLES = 1125
 ) (
   input  logic [18:0] in_vec,    // clk rst_n div_ck early duty_hi quad_hi we addr[3:0] wdata[7:0]

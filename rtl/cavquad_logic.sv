@@ -8,7 +8,7 @@ module cavquad_logic #(
   parameter int          GEAR0          = 0,
   parameter int          DWELL          = 32,
   parameter logic [4:0]  N0             = 5'd16,
-  parameter int          BIAS_CYCLES    = 25,     // 100 ns
+  parameter int          BIAS_CYCLES    = 48,     // 192 ns
   parameter int          TIMEOUT_CYCLES = 1125    // 4.5 us
 ) (
   input  logic        clk,

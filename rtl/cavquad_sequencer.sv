@@ -4,7 +4,7 @@
 module cavquad_sequencer #(
   parameter bit WARM           = 1'b0,
   parameter int GEAR0          = 0,
-  parameter int BIAS_CYCLES    = 25,     // 100 ns
+  parameter int BIAS_CYCLES    = 48,     // 192 ns, the ring feed filter settles in it
   parameter int TIMEOUT_CYCLES = 1125    // 4.5 us
 ) (
   input  logic        clk,

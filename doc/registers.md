@@ -114,7 +114,7 @@ The module parameters below set the state left by reset. With WARM = 1 the seque
 | GEAR0 | 0 | 1 |
 | DWELL | 32 | 15 |
 | N0 | 16 | 16 |
-| BIAS_CYCLES | 25 | 25 |
+| BIAS_CYCLES | 48 | 48 |
 | TIMEOUT_CYCLES | 1125 | 1125 |
 
 With GEAR0 = 1 and DWELL = 15 decisions 0 to 14 step 1/2 LSB, 15 to 29 step 1/16 LSB and the rest 1/256 LSB.
