@@ -46,7 +46,7 @@ SLOWEST = 1.5e9  # lowest ring frequency a run allows for before it gives up
 SHUNTS = (1e12, 1e11)
 
 RAMP = 1e-9
-RELEASE = 118e-9  # start from rest: settle falls where the logic releases it, after its bias wait
+RELEASE = 210e-9  # start from rest: settle falls where the logic releases it, after its bias wait
 START_RUN = 2.5e-9
 
 
@@ -334,6 +334,19 @@ def zone(predicted, targets=TARGETS, margin=ZONE_MARGIN):
     return sorted(chosen)
 
 
+def start_offset(t, pfeed, release, settled):
+    """How far pfeed was from its settled source (pring with settle low, from an operating point) when settle
+    fell, in V. pring itself is compared settled, since at release it still carries the filter's pull."""
+    t, pfeed = np.asarray(t, float), np.asarray(pfeed, float)
+    if t.shape != pfeed.shape or t.size < 2 or not np.all(np.isfinite(pfeed)):
+        raise MeasureError("the start run's pfeed is missing or not finite")
+    if not np.isfinite(settled):
+        raise MeasureError("the settled pring is not a number")
+    if not t[0] <= release <= t[-1]:
+        raise MeasureError(f"the release at {release * 1e9:g} ns lies outside the start run")
+    return abs(float(np.interp(release, t, pfeed)) - settled)
+
+
 def release_error(offsets, vrings, preset):
     """The feed error that the release itself leaves, and the share of vring's moves that pfeed follows.
 
@@ -594,7 +607,6 @@ class Bench:
         self.simulate("start", deck)
         table = common.read_run(self.setup.dir / "start.txt", stop)
         t = table["time"]
-        feed = abs(np.interp(RELEASE, t, table["v(pfeed)"] - table["v(pring)"]))
         late = t >= RELEASE + 1e-9
         edges = ring_edges(t[late], table["v(ckp)"][late] - table["v(ckn)"][late])
         ck_edges = measure.crossings(t[late], table["v(ck)"][late], vdd / 2, "rise")
@@ -602,6 +614,8 @@ class Bench:
         frequency = (edges.size - 1) / (edges[-1] - edges[0]) if edges.size >= 3 else 0.0
         swing = float(np.ptp(table["v(ckp)"][late]))
         ok = edges.size >= 3 and ck_edges.size >= 3 and 1e9 < frequency < 12e9 and swing > 0.6 * vring
+        settled = self.feed_point("start_feed", self.temp, vdd, [vring])["pring"]
+        feed = start_offset(t, table["v(pfeed)"], RELEASE, settled)
         return dict(ok=int(ok), f=frequency, vring=vring, feed=feed)
 
 
@@ -622,6 +636,9 @@ def main():
     figure("start_feed_offset_mv", start["feed"] * 1e3)
     if not start["ok"]:
         raise BenchError("the ring did not start from rest")
+    if start["feed"] > FEED_LIMIT:
+        raise BenchError(f"the start run released settle with pfeed {start['feed'] * 1e3:.3f} mV from its settled "
+                         f"source, over the {FEED_LIMIT * 1e3:g} mV allowed")
 
     # PROBES
     probes = {corner_temp: bench.probe(corner_temp, start["vring"])}

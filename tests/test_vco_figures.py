@@ -227,6 +227,30 @@ def test_drift_known_answer():
     assert vco.drift_pct(5.0, 4.0) == pytest.approx(-1.0 / 4.5 * 100)
 
 
+def test_start_offset_known_answer_and_sign():
+    t = np.linspace(0, 130e-9, 1301)
+    settled = 0.2495
+    above = settled + 2e-4 * np.exp(-t / 50e-9)
+    # 0.2 mV decays by exp(-2.36) in 118 ns
+    assert vco.start_offset(t, above, 118e-9, settled) == pytest.approx(1.888e-5, rel=1e-3)
+    assert vco.start_offset(t, 2 * settled - above, 118e-9, settled) == pytest.approx(1.888e-5, rel=1e-3)
+    assert vco.start_offset(t, above, 59e-9, settled) == pytest.approx(2e-4 * math.exp(-59 / 50), rel=1e-3)
+
+
+def test_start_offset_refuses_a_release_outside_the_run_or_a_bad_input():
+    t = np.linspace(0, 100e-9, 101)
+    pfeed = np.full_like(t, 0.25)
+    with pytest.raises(MeasureError):
+        vco.start_offset(t, pfeed, 118e-9, 0.25)
+    with pytest.raises(MeasureError):
+        vco.start_offset(t, pfeed[:-1], 50e-9, 0.25)
+    with pytest.raises(MeasureError):
+        vco.start_offset(t, pfeed, 50e-9, float("nan"))
+    pfeed[10] = np.nan
+    with pytest.raises(MeasureError):
+        vco.start_offset(t, pfeed, 50e-9, 0.25)
+
+
 def test_release_error_removes_the_preset_error():
     # pfeed follows 1.2% of vring's moves; the release leaves -0.08 mV, the preset was 5 mV low
     coupling, error, preset = 0.012, -0.08e-3, 0.455
