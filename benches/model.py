@@ -50,10 +50,13 @@ DETECTOR_MODULUS = 16
 
 # COLD START
 RESET_RELEASE = 10e-9
-BIAS_WAIT = 27 * T_REF  # reset synchroniser, 25 bias cycles and the state change
+BIAS_WAIT = 50 * T_REF  # reset synchroniser, 48 bias cycles and the state change
 POWER_RAMP = 1e-9
 FEED_RUN = 4e-6
 FEED_STEP = 1e-9  # the filter settles in tens of ns during the bias wait, and sub-mV offsets matter
+FEED_SKIP = 5e-9  # after release: settle's edge steps pfeed by tens of uV, and pring recovers from it
+FEED_TAUS = np.geomspace(0.1e-6, 100e-6, 301)  # time constants tried by the feed fit, then refined
+FEED_POINTS = 400  # of the feed current after release, for its fit
 
 # DIVIDER
 DIVIDER_FREQUENCY = 4.0e9
@@ -410,6 +413,13 @@ xvco band0 band1 band2 band3 band4 vcm vcm pring nbias settle pfeed vring ckp ck
 op
 let held = i(vpin)
 print held
+let settled = v(pfeed)
+print settled
+alter vsettle dc = 0
+op
+let free = i(vpin)
+print free
+alter vsettle dc = {setup.vdd:.4g}
 set wr_singlescale
 set wr_vecnames
 save {saved}
@@ -426,34 +436,53 @@ def feed_run(setup):
     release = RESET_RELEASE + BIAS_WAIT
     table = setup.dir / "feed.txt"
     text = run_ngspice(feed_deck(setup, table.name), setup.dir / "feed.sp")
-    found = re.findall(r"(?m)^held\s*=\s*(\S+)", text)
-    if len(found) != 1:
-        raise BenchError("the feed run printed no held current")
+    found = {name: re.findall(rf"(?m)^{name}\s*=\s*(\S+)", text) for name in ("held", "settled", "free")}
+    if any(len(values) != 1 for values in found.values()):
+        raise BenchError("the feed run did not print its held current, settled pfeed and free current once each")
+    held, settled, free = (float(found[name][0]) for name in ("held", "settled", "free"))
     data = common.read_run(table, release + FEED_RUN)
-    return feed_fit(data["time"], data["i(vpin)"], release, float(found[0]))
+    result = feed_fit(data["time"], data["i(vpin)"], release, held, free)
+    result["start_offset"] = vco.start_offset(data["time"], data["v(pfeed)"], release, settled)
+    return result
 
 
-def feed_fit(t, current, release, held):
-    """Feed current's change from its held value at release and when settled, in A, and its time constant.
+def feed_fit(t, current, release, held, free):
+    """Feed current's change from its held value just after release and when settled, in A, and its time
+    constant.
 
-    The settled value and the time constant come from three equally spaced points after release, which
-    fix a single exponential exactly."""
+    The settled change is the operating point with settle low (free) less the held one. The time constant
+    and the change just after release come from a least-squares fit of one exponential towards free, from
+    FEED_SKIP after release, where the step of the settle edge is behind it. The leakage drop across the
+    filter settles over several microseconds, longer than the run, so the run alone would fix its end
+    poorly."""
     t, current = np.asarray(t, float), np.asarray(current, float)
-    if not held > 0:
-        raise MeasureError("the held feed current is not positive")
+    if not held > 0 or not free > 0:
+        raise MeasureError("the held or free feed current is not positive")
+    if t.shape != current.shape or not np.all(np.isfinite(current)):
+        raise MeasureError("the feed current is missing or not finite")
     if t[-1] < release + 3e-6:
         raise MeasureError("the feed run ends before the filter settles")
-    spacing = (t[-1] - release) / 2
-    first, middle, last = (float(np.interp(release + index * spacing, t, current)) for index in range(3))
-    result = dict(held=held, release=first - held, final=last - held, tau=1e-6)
-    if abs(first - middle) < 1e-5 * held:
+    start = release + FEED_SKIP
+    x = np.linspace(0, t[-1] - start, FEED_POINTS)
+    y = np.interp(x + start, t, current) - free
+    result = dict(held=held, release=float(y[0]) + free - held, final=free - held, tau=1e-6)
+    if np.max(np.abs(y)) < 1e-5 * held:
         # nothing to settle: the time constant cannot be seen and does not matter
         return result
-    ratio = (middle - last) / (first - middle)
-    if not 0 < ratio < 0.9:
-        raise MeasureError(f"the feed current does not settle like one time constant (ratio {ratio:.3f})")
-    result["tau"] = spacing / -math.log(ratio)
-    result["final"] = first - (first - middle) / (1 - ratio) - held
+
+    def best(taus):
+        shapes = np.exp(-x[None, :] / taus[:, None])
+        amplitudes = shapes @ y / np.sum(shapes ** 2, axis=1)
+        residuals = np.sqrt(np.mean((y[None, :] - amplitudes[:, None] * shapes) ** 2, axis=1))
+        index = int(np.argmin(residuals))
+        return index, float(taus[index]), float(amplitudes[index]), float(residuals[index])
+
+    index, tau, amplitude, residual = best(FEED_TAUS)
+    if index in (0, FEED_TAUS.size - 1) or residual > 0.1 * abs(amplitude):
+        raise MeasureError(f"the feed current does not settle like one time constant towards its free value "
+                           f"(best {tau * 1e6:.3g} us, residual {residual / max(abs(amplitude), 1e-30):.2f} of the step)")
+    _, tau, amplitude, residual = best(np.geomspace(FEED_TAUS[index - 1], FEED_TAUS[index + 1], 41))
+    result.update(release=amplitude + free - held, tau=tau)
     return result
 
 
@@ -828,6 +857,7 @@ def print_fit(fit, report):
     figure("fit_feed_release_pct", fit["feed_release"] * 100)
     figure("fit_feed_final_pct", fit["feed_final"] * 100)
     figure("fit_feed_tau_us", fit["feed_tau"] * 1e6)
+    figure("feed_start_offset_mv", report["feed"]["start_offset"] * 1e3)
     figure("lane_fitted", 0)
 
 
@@ -837,6 +867,9 @@ def main():
     print_fit(fit, report)
     if report["feed_offset"] > loop.FEED_LIMIT:
         raise BenchError(f"the feed filter was {report['feed_offset'] * 1e3:.3f} mV from pring when the ring was released")
+    if report["feed"]["start_offset"] > loop.FEED_LIMIT:
+        raise BenchError(f"from power-up the feed filter was {report['feed']['start_offset'] * 1e3:.3f} mV from its "
+                         "settled level when settle fell")
     fit_path = setup.dir / "model_fit.txt"
     write_fit(fit_path, fit)
     print("model: the lane's duty, delay and detector characteristics are nominal, not fitted; "

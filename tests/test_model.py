@@ -116,16 +116,62 @@ def test_feed_settling():
     t = np.linspace(0, 4.2e-6, 4201)
     release = 0.118e-6
     current = np.where(t < release, 3.0e-3, 3.0e-3 - 15e-6 * (1 - np.exp(-(t - release) / 1.2e-6)))
-    fit = model.feed_fit(t, current, release, 3.0e-3)
-    assert fit["release"] == pytest.approx(0.0, abs=1e-9)
-    assert fit["final"] == pytest.approx(-15e-6, rel=1e-3)
-    assert fit["tau"] == pytest.approx(1.2e-6, rel=1e-3)
+    fit = model.feed_fit(t, current, release, 3.0e-3, 3.0e-3 - 15e-6)
+    assert fit["release"] == pytest.approx(-15e-6 * (1 - math.exp(-model.FEED_SKIP / 1.2e-6)), abs=5e-9)
+    assert fit["final"] == pytest.approx(-15e-6, rel=1e-9)
+    assert fit["tau"] == pytest.approx(1.2e-6, rel=2e-3)
+
+
+def feed_after_step(step, final, tau, release=0.118e-6, held=3.0e-3, bump=0.0):
+    """Held current, a step as settle falls (over 1 ns), then one exponential to final, with a bump that
+    rises and falls within a microsecond."""
+    t = np.linspace(0, release + 4e-6, 41181)
+    after = np.maximum(t - release - 1e-9, 0)
+    settling = held + step * np.exp(-after / tau) + final * (1 - np.exp(-after / tau))
+    settling += bump * (np.exp(-after / 0.3e-6) - np.exp(-after / 0.05e-6))
+    edge = held + step * np.clip((t - release) / 1e-9, 0, 1)
+    return t, np.where(t - release - 1e-9 >= 0, settling, edge)
+
+
+@pytest.mark.parametrize("step, final, tau", [(5e-6, -2e-6, 4e-6), (-5e-6, 2e-6, 4e-6), (0.5e-6, -8e-6, 17e-6)])
+def test_feed_fit_starts_past_the_settle_edge(step, final, tau):
+    # a step against the later drift broke a fit whose first point fell on the edge
+    t, current = feed_after_step(step, final, tau)
+    fit = model.feed_fit(t, current, 0.118e-6, 3.0e-3, 3.0e-3 + final)
+    assert fit["tau"] == pytest.approx(tau, rel=2e-3)
+    assert fit["final"] == pytest.approx(final, rel=1e-9)
+    assert fit["release"] == pytest.approx(step + (final - step) * (1 - math.exp(-4e-9 / tau)), abs=0.002 * abs(step))
+
+
+def test_feed_fit_takes_its_end_from_the_free_point():
+    # a time constant four times the run: the fit of the run alone would miss its end by tens of percent
+    t, current = feed_after_step(0.0, -8e-6, 17e-6, bump=0.1e-6)
+    fit = model.feed_fit(t, current, 0.118e-6, 3.0e-3, 3.0e-3 - 8e-6)
+    assert fit["final"] == pytest.approx(-8e-6, rel=1e-9)
+    assert fit["tau"] == pytest.approx(17e-6, rel=0.1)
+
+
+def test_feed_fit_refuses_a_current_that_moves_away_from_its_free_value():
+    t = np.linspace(0, 4.2e-6, 4201)
+    current = 3.0e-3 + 1e-6 * np.maximum(t - 0.118e-6, 0) / 1e-6
+    with pytest.raises(MeasureError):
+        model.feed_fit(t, current, 0.118e-6, 3.0e-3, 3.0e-3 - 5e-6)
 
 
 def test_feed_run_too_short_fails():
     t = np.linspace(0, 1e-6, 101)
     with pytest.raises(MeasureError):
-        model.feed_fit(t, np.full_like(t, 3e-3), 0.118e-6, 3e-3)
+        model.feed_fit(t, np.full_like(t, 3e-3), 0.118e-6, 3e-3, 3e-3)
+
+
+def test_feed_fit_refuses_a_garbled_current():
+    t = np.linspace(0, 4.2e-6, 4201)
+    current = np.full_like(t, 3e-3)
+    current[100] = np.nan
+    with pytest.raises(MeasureError):
+        model.feed_fit(t, current, 0.118e-6, 3e-3, 3e-3)
+    with pytest.raises(MeasureError):
+        model.feed_fit(t, np.full_like(t, 3e-3), 0.118e-6, 3e-3, -1.0)
 
 
 def test_feed_run_steps_finely_through_the_bias_wait(tmp_path):
