@@ -1,9 +1,9 @@
 .subckt vco band0 band1 band2 band3 band4 vfine vcm pring nbias settle pfeed vring ckp ckn vdd vss
 
 * FEED MIRROR
-* The filter's resistor carries the gate leakage of Nfeed, which settles across it with the filter's time
-* constant after release, so R is halved and C doubled from the pole's 400k and 14p to halve that drift.
-Rfilter pring pfeed {200k*rscale} $ leakage drop 0.02 to 0.18 mV
+* The gate leakage of Nfeed builds up across Rfilter with the filter's time constant after release, and the
+* ring drifts with it. The pole is therefore made of 200k and 28p rather than 400k and 14p, which halves it.
+Rfilter pring pfeed {200k*rscale} $ leakage drop 0.02 to 0.19 mV
 Cfilter pfeed vdd {28p*cscale} $ 28 kHz with Rfilter (20 at ss, 44 at ff), where its kT/C no longer sets the jitter
 Nsettle pring settle pfeed vss nmos_slvt l=20n nfin=96 $ shorts Rfilter in reset, 0.1 kOhm against the 0.2 to 0.4 kOhm of pring
 Nfeed vring pfeed vdd vdd pmos_lvt l=40n nfin=2 m=255 $ 255 feed units

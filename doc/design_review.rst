@@ -90,8 +90,9 @@ review of the first loop the cases L-1 to L-16. A finding whose cover is not bui
      - The feed mirror's gate is RC-filtered below 200 kHz, and the estimate includes the bias and
        DAC currents.
      - Filter in ``cells/vco.sp``, now fed from the temperature-flat line pring, and the DAC's reference
-       takes the filtered gate (L-9). The filter is 400k with 3.2 pF. Noise bench ``benches/noise.py``
-       with row random_jitter at ss (``doc/noise.md``).
+       takes the filtered gate (L-9). The filter is 200k with 28 pF (T-6), settled in a 192 ns bias wait.
+       Noise bench ``benches/noise.py`` with rows random_jitter at ss and random_jitter_corners at every
+       corner (``doc/noise.md``): 2.80 / 2.67 / 2.99 ps at tt / ss / ff.
    * - DR-11
      - A write to n while locked moves the target beyond the frozen band.
      - minor
@@ -162,7 +163,10 @@ review of the first loop the cases L-1 to L-16. A finding whose cover is not bui
        level and checks against that.
      - Oscillator bench: ``feed_offset_mv`` against the settled level, failing above 0.1 mV, and the
        leakage drop printed. Loop bench: ``feed_offset_mv`` (pfeed against pbias) at release,
-       failing above 0.1 mV.
+       failing above 0.1 mV. Start from rest released after the logic's bias wait (210 ns from
+       power-up) in the oscillator bench's start run and the model bench's feed run, each failing when
+       pfeed is more than 0.1 mV from its settled source (``start_feed_offset_mv``,
+       ``feed_start_offset_mv``).
    * - L-2
      - The free run measured the ring with the pump sinking through Rp, so the preset was off by Kf times
        Icp times Rp.

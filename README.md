@@ -31,19 +31,22 @@ first-order sigma-delta drives an 11-bit current DAC beside the ring's feed mirr
 Every figure below comes from the schematic (no analog block is drawn on this kit) and names the run that
 made it. The rows are those of `signoff/cavquad.limits.toml` and the project's own rows in
 `signoff/cavquad.toml`; what is not met yet stands in `signoff/pending` with its figure and cause. The
-figures of the bench rows are from the CI run of commit 8757ab5 recorded at the end of this file.
+oscillator, model and noise rows are from `signoff sim` runs by hand, one bench at one corner each, on the
+200k/28p feed filter (commit 07d9ba1, and 31f7787 for the noise bench, whose circuit is the same). The other
+rows are from the CI run of commit 8757ab5 recorded at the end of this file, on the former 400k/3.2p filter.
 
 | Row | Limit | tt / ss / ff | Run |
 |---|---|---|---|
-| range_low | 3.25 GHz or lower | 2.805 / 2.682 / 2.844 GHz | `benches/vco.py`, worse of -40 and 125 C |
-| range_high | 4.75 GHz or higher | 6.464 / 5.775 / 7.006 GHz | same runs |
+| range_low | 3.25 GHz or lower | 2.806 / 2.683 / 2.845 GHz | `benches/vco.py`, worse of -40 and 125 C |
+| range_high | 4.75 GHz or higher | 6.467 / 5.778 / 7.007 GHz | same runs |
 | band_overlap | 20% or more | 85.2 / 85.5 / 83.2% | same runs |
-| tracking_room | 1% or more | 6.35 / 2.81 / 2.46% | same runs |
+| tracking_room | 1% or more | 6.30 / 2.86 / 2.48% | same runs |
 | divider_counts (project row) | 0 | 0 / 0 / 0 | `benches/divider.py` |
-| loop_bandwidth | 2 to 12 MHz | 5.96 to 8.91 / 4.57 to 6.70 / 6.07 to 9.10 MHz over N | `benches/model.py`, the real-number model, every N |
-| peaking | 2 dB or less | 0.11 / 0.29 / 0.09 dB | same runs, at the noise budget's jitter at the detector (3.96 / 2.84 / 5.84 ps) |
-| lock_time | 5 us or less | 3.80 / 4.00 / 3.51 us, worst N | same runs, cold start at every N |
-| random_jitter | 4 ps rms or less at ss | 3.64 ps at ss (worst of N = 13, 16, 19); 5.42 and 8.25 ps at tt and ff against the 3.5 ps stretch row; an estimate | `benches/noise.py`: the ring's ISF from charge kicks and `.noise` of the sources, through the loop |
+| loop_bandwidth | 2 to 12 MHz | 5.97 to 8.94 / 4.63 to 6.68 / 6.10 to 9.13 MHz over N | `benches/model.py`, the real-number model, every N |
+| peaking | 2 dB or less | 0.27 / 0.41 / 0.26 dB, all at N = 13 | same runs, at the noise budget's jitter at the detector (2.28 / 2.20 / 2.42 ps) |
+| lock_time | 5 us or less | 3.64 / 3.86 / 3.82 us, worst N | same runs, cold start at every N |
+| random_jitter | 4 ps rms or less at ss | 2.67 ps at ss (worst of N = 13, 16, 19); an estimate | `benches/noise.py`: the ring's ISF from charge kicks and `.noise` of the sources, through the loop |
+| random_jitter_corners | 4 ps rms or less at every corner | 2.80 / 2.67 / 2.99 ps, all at N = 13, also under the 3.5 ps stretch row; an estimate | same runs |
 | lock_typical, lock | 10 ps or less | 3.25 / 7.64 / 3.82 ps | `benches/loop.py`, settling run |
 | logic_bench, logic_reset | 0 | 0 failures, no listed miss, 0 unknown outputs | `benches/logic.py`, the logic around the model in Icarus on the committed tt fit |
 | logic slack and routing | 0 or more, 0 | 0.619 ns setup, 0.051 ns hold, 0 violations | `flow/run.py`, the stock OpenROAD flow's routed logic |
@@ -51,12 +54,14 @@ figures of the bench rows are from the CI run of commit 8757ab5 recorded at the 
 The oscillator figures are measured at both ends of the temperature range at each corner's process and
 supply. The ring's feed is the sum of a PTAT and a Vgs/R current, so bands drift 2.9 / 4.0 / 7.3% from -40 to
 125 C. At the 4 GHz band the oscillator bench gives Kf of 2.26 / 1.41 / 2.61 GHz/V and supply pushing of
-0.53 / 3.42 / -0.98 GHz/V. The DAC spans 22.7 / 19.1 / 24.7% of fout there, so its LSB is 0.0111 / 0.0093 /
-0.0121% of fout (0.028 / 0.023 / 0.030 ps of the 250 ps period).
+0.52 / 3.43 / -0.99 GHz/V. The DAC spans 22.7 / 19.1 / 24.7% of fout there, so its LSB is 0.0111 / 0.0093 /
+0.0121% of fout (0.028 / 0.023 / 0.030 ps of the 250 ps period). The start from rest, released after the
+logic's 192 ns bias wait (210 ns from power-up), finds pfeed within 0.00004 / 0.012 / 0.0003 mV of its
+settled source. These figures barely moved from the 400k/3.2p filter of the CI run of commit 8757ab5.
 
 The model takes its detector jitter from the noise budget (`model/detector_jitter.txt`, written by
-`tools/detector_jitter.py` from the noise bench of the CI run of commit 810877a). At the 0.3 ps that the
-model assumed before, the peaking at ss reads 2.24 dB, and the bench still prints that case at N = 13.
+`tools/detector_jitter.py` from the noise bench runs above). At the 0.3 ps that the model assumed before,
+the peaking at ss reads 2.24 dB, and the bench still prints that case at N = 13.
 
 Some rows are measured only by make targets, outside `signoff run`, because their runs do not yet fit CI's
 CPU budget. Their latest figures, all from the schematic, are listed in `signoff/pending`:
@@ -142,22 +147,26 @@ and holds the ring stopped with one edge stored in it. The register map is in `d
 - `doc/failures.md`: each design failure met, with its cause and fix.
 - `doc/registers.md`: the register map and the quadrature calibration's ports.
 - `doc/qgen.md`: the quadrature generator's make-target runs, failures included.
-- `doc/noise.md`: the noise budget, its method, its result at ss and what dominates it.
+- `doc/noise.md`: the noise budget, its method, its result at every corner and what dominates it.
 - `doc/crossings.md`: the rows at the crossings of the specification's ranges (generated).
 - `model/README.md`: the real-number model's equations, parameters and runs.
 - `doc/plots/`: band tuning ranges at each corner's own temperature (`tools/plot_tuning.py`, from the
   oscillator bench's output) and the lock transient of the tt settling run (`tools/plot_lock.py`, from its
   `settling.txt`), and the phase noise by source at ss and N = 16 (`tools/plot_noise.py`, from the noise
-  bench's `phase_noise.txt`). All three are generated files, made by those scripts from the CI run recorded
-  below.
+  bench's `phase_noise.txt`). All three are generated files, made by those scripts: the tuning ranges and
+  the phase noise from the `signoff sim` runs of the results table, the lock transient from the CI run
+  recorded below.
 
 The last full run of `.ci/run` here, on commit 8757ab5 in a fresh clone with an empty HOME on 8 cores, took
 1695 s (28.3 minutes) of wall time and about 144 CPU-minutes in all (user 142.5, sys 2.0; pytest and the
 planted faults included), and ended SIGNOFF OPEN: 16 of 24 rows passed, everything that failed is in
 `signoff/pending`, and both planted faults were caught. Its `cpu_s` figures a corner were 16 to 18
 CPU-minutes for the loop bench, about 5 for the model, oscillator and divider benches, about 3 for the noise
-bench, 27 for the flow on two threads and 18 seconds for the logic bench. The table's figures are from that
-run, and the plots are made from it.
+bench, 27 for the flow on two threads and 18 seconds for the logic bench. The table's figures other than
+the oscillator, model and noise rows are from that run, as is the lock plot. On the 200k/28p filter the
+`signoff sim` runs took 10.1 / 10.7 / 9.8 CPU-minutes for the oscillator bench (its start run is now about
+3 CPU-minutes, since it holds the ring through the longer bias wait at a 4 ps step), 7.2 / 6.9 / 7.6 for the
+model bench and 4.3 / 4.5 / 4.6 for the noise bench (tt / ss / ff).
 
 ## Commands
 

@@ -21,7 +21,7 @@ open are not fixed and are tracked in `signoff/pending` where they touch a row.
   0.3 to 1.9 mV above pbias, which slows the ring 0.2 to 1.1%. A check of |pfeed - pbias| at 0.1 mV cannot
   pass on a settled feed, so the oscillator bench checks pfeed against its settled level and prints the
   leakage drop (`feed_leak_mv_*`). The offset's settling after release held back lock (see Ring feed and
-  fine path), and the filter is now 400k/3.2p, which leaves about a fifth of it.
+  fine path), and the filter is now 200k/28p, which leaves a tenth of it (0.02 to 0.18 mV).
 - **Band carries.** A band change that switches many capacitor units (15 to 16) needs 3 to 4 ring periods to
   settle, so a window that skipped one period read band 16 up to 0.2% fast. Fix: windows skip 1 to 4 periods
   by the capacitance switched, and a 0.05% check on the last two periods covers this.
@@ -42,8 +42,8 @@ open are not fixed and are tracked in `signoff/pending` where they touch a row.
 - **Band step of 3.94% at ff.** band1 had 31 fins against two times 15 for band0. Fix: weights of 14, 28, 57,
   114 and 228 fins (largest step 3.61% at ff).
 - **Feed filter too slow at power-up.** The 400k/2p filter needed 58 ns for the bias to pull its gate down.
-  Fix: 2M/0.5p (159 kHz at tt), bypassed by `settle` during reset. The filter is now 400k/3.2p, which the
-  bias settles through the bypass within the 100 ns bias wait at every corner.
+  Fix: 2M/0.5p (159 kHz at tt), bypassed by `settle` during reset. The filter is now 200k/28p, which the
+  bias settles through the bypass within the 192 ns bias wait at every corner (see Ring feed and fine path).
 - **Open: drift over temperature.** The bias unit current is PTAT (7.6, 9.8 and 13.6 uA at -40, 25 and 125 C),
   and the ring follows it. Measured on a settled feed, a band at the DAC's centre moves 12 to 21% from -40 to
   125 C, against a DAC span of 13 to 15%, so the tracking room is -8.3% (ss) to -15.6% (ff). The same drift
@@ -426,7 +426,50 @@ The figures below come from one run before the changes in Logic and one after.
   starts at every corner (3.80, 3.61 and 3.76 GHz at tt, ss and ff, pfeed within 0.03 mV of pring;
   diagnostic runs, 72 to 91 CPU-seconds each). Fix: the start run releases `settle` at 118 ns, where the
   logic does. In the CI run of commit 8757ab5 the ring started at 3.53 / 3.38 / 3.47 GHz (tt / ss / ff) with
-  pfeed within 0.03 mV of pring at release.
+  pfeed within 0.03 mV of pring at release. The start run now releases at 210 ns, after the 48-cycle bias
+  wait, and compares pfeed with pring's settled level (an operating point with settle low), since at
+  release pring itself still carries the filter's pull (at ss, 125 C with 400k and 14 pF, pfeed sat
+  0.016 mV from pring but 0.041 mV from its settled level). The bench fails over 0.1 mV.
+- **A 14 pF filter did not settle in the bias wait.** With 14 pF on the 400k filter (T-6), the 10-fin lvt
+  settle switch (0.9 to 1.2 kOhm at its 0.4 V of gate drive) and the 8-unit feed diode (pring at 1.1 to
+  1.7 kOhm), pfeed was still 24 mV (tt) and 73 to 96 mV (ss) from its level at the 118 ns release (model
+  bench's feed run by hand). Both parts of the settling were too slow: the pull of pfeed down from vdd by the
+  feed leg's 40 to 80 uA of sinks, and the tail, C times 2 to 3 kOhm. Fix: the bias's feed leg at four times
+  its current (32 feed units, 18 bias units and a quarter of Rct, at the same densities, so that pring and
+  the ring current stay where they were: 2.911 mA at tt, 2.749 mA at ss, operating points with vring at
+  0 V), which brings pring to 0.2 to 0.4 kOhm, a 96-fin slvt settle switch (0.1 kOhm), and a bias wait of
+  48 cycles (192 ns, 210 ns from power-up in the benches). With 28 pF (see below) pfeed comes within
+  0.1 mV of its level 61 to 171 ns after power-up (ff at -40 C to ss at 125 C), and at the 210 ns release
+  it is within 0.012 mV of it at every corner and both temperature ends (feed runs and oscillator start runs
+  by hand). The bias draws 0.17 mW more at tt (0.15 at ss, 0.21 at ff, operating points of the bias
+  alone), in every copy of it, the lanes' included.
+- **A settle-time sink on pring, dropped.** A 16-fin sink on pring, gated by `settle`, that pulled pring
+  down while a sense device on pfeed carried less than one PTAT unit, sped the first pull from vdd by about
+  20 ns but let go 70 to 100 mV above the settled level, because the feed unit's current is 0.8 to 1.3
+  times the PTAT unit over temperature, so the tail still set the time (0.6 against 2.0 mV at 118 ns at ss,
+  125 C, on 28 pF). Its feed runs also stopped with a time step too small during the supply ramp (in the bias
+  core or on `settle`) at six of the nine corner and temperature points in one version, and at tt or ff in
+  the others. A sink that copied the whole feed leg during `settle` would have to match it to about 1e-4 to
+  leave no offset at release. The stronger feed leg does the work without a sink.
+- **The settle switch left charge on pfeed.** As it opens, the 48-fin switch left 0.05 mV (tt) to 0.07 mV
+  (ff) on a 14 pF filter, which the filter keeps for microseconds. Fix: a half-size dummy on pfeed, turned on
+  by an inverter as `settle` falls, which takes the charge back: 0.011 to 0.016 mV. With 96 fins on 28 pF,
+  0.011 to 0.025 mV remain.
+- **The leakage drop held back lock at ss with 400k and 14 pF.** The gate leakage of Nfeed (0.18 nA at -40 C
+  to 0.78 nA at 125 C) settles across Rfilter after release with the filter's time constant, which grew to
+  8 to 11 us at ss, so at ss and 125 C the ring still slowed by about 1 LSB/us (-0.18% in all) when the
+  tracking assist ended near 7 us, against the tracking gear's 0.98 LSB/us. In the model bench by hand on
+  that circuit every N at ss lost lock at 7.97 us to the one-sided rule, while tt and ff locked in 3.73 and
+  3.45 us at worst. With that settling scaled by 0.5 (seeds 1, 2, 3 and 7) or 0.7 (seeds 1 and 7), every N
+  at ss held lock to 14 us (diagnostic model runs on the ss fit). The drift's rate is the leakage over C,
+  so R is halved and C doubled: 200k with 28 pF keeps the 28 kHz pole with half the drop (0.18 mV at ss,
+  125 C), and the model bench's feed fit reads -0.073% of ring frequency at ss with tau = 8.05 us.
+- **The feed fit read the settle edge as the release.** On a filter that had settled at release, the step
+  of the feed current at the settle edge (the switch's charge) and a bump of about 60 nA over 0.3 us are as
+  large as the settling left, and the fit through three points from release failed or read 17 us and
+  -0.17% where the filter's time constant is 8 us and the drop 0.096% of current. A 4 us run also fixes the
+  end of an 8 us settling poorly. Fix: the settled change is an operating point with `settle` low less the
+  held one, and one exponential towards it is fitted by least squares from 5 ns after release.
 
 ## Transistor run
 
@@ -689,13 +732,21 @@ The figures below come from one run before the changes in Logic and one after.
 
 ## Noise budget
 
-- **The ring feed filter's resistor sets the random jitter.** Open. The noise bench estimates 8.94 ps at ss
+- **The ring feed filter's resistor sets the random jitter.** The noise bench estimated 8.94 ps at ss
   (N = 13) against the specification's 4.0 ps, and 92% of the variance is the thermal noise of Rfilter (2 M at
   ss) reaching vring through the feed mirror, 2.3 nA/sqrt(Hz) below the filter's pole near 100 kHz. The loop
   removes little of it there, because only the proportional path acts and the bang-bang gain falls as sigma
   grows. In the same budget, with the noise decks rerun on a copy of the ring cell, a 2 pF Cfilter gives
   3.26 ps and 5 pF gives 2.37 ps. A quarter of Rfilter with four times Cfilter gives 4.64 ps, and a 1/64 LSB
-  tracking step 6.25 ps. The settling of a larger filter after `settle` falls has not been checked.
+  tracking step 6.25 ps. Fix: 400k with 3.2 pF, which met ss only (next entry).
+- **The feed filter's kT/C set the jitter at tt and ff.** With 400k and 3.2 pF the estimate read 5.42 ps at
+  tt and 8.25 ps at ff (feed 72 and 86% of the variance, CI run of commit 8757ab5) against 3.64 ps at ss,
+  since ss meets only through its R and C spread of 1.2, which lowers the pole to 86 kHz, while at ff the
+  spread of 0.8 raises it to 194 kHz, where the loop removes little. Fix: the pole at 28 kHz (20 at ss, 44 at
+  ff), first as 400k with 14 pF (2.92 ps at tt and 3.38 ps at ff, noise bench by hand on the former settle
+  switch), then as 200k with 28 pF for the leakage drop's sake (see Ring feed and fine path): 2.80 / 2.67 /
+  2.99 ps at tt / ss / ff, feed 11 / 6 / 25% of the variance (`signoff sim` of the noise bench at each
+  corner on commit 31f7787). The DAC's own devices now lead at every corner (42 to 54%).
 - **Kick phases bunched.** The first kick run placed its kicks from a guessed 250 ps period, and with the ring at
   257 ps at ss the phases left a 0.6 rad gap just before the nodes' rising edges, where the ISF peaks. The fit
   residual was 9% and the 2 fC kicks read 0.93 of the fit. Fix: a 3 ns run first finds the period and every

@@ -48,58 +48,61 @@ taken for every N. The random jitter is the output's timing density plus the lan
 
 Not included: the PFD, divider and StrongARM noise, and the outbuf's own additive jitter.
 
-## Result at ss
+## Result
 
-Run: the CI run of commit 810877a (`signoff run`, ss, 0.665 V, 125 C), schematic, cpu_s 238. The ring feed's
-filter is 400 kOhm with 3.2 pF.
+Runs: `signoff sim signoff/cavquad.toml noise --corner tt`, `ss` and `ff` on commit 31f7787, one a corner,
+schematic. The ring feed's filter is 200 kOhm with 28 pF (28 kHz at tt, 20 kHz at ss, 44 kHz at ff), and
+the bias's feed leg runs at four times its former current.
 
-| Figure | N = 13 | N = 16 | N = 19 |
+| Figure | tt | ss | ff |
 |---|---|---|---|
-| rj_ps (specification 4.0) | 3.64 | 3.20 | 2.88 |
-| sigma at the detector (ps) | 3.61 | 3.16 | 2.84 |
-| sigma above the loop bandwidth (ps) | 1.81 | 1.65 | 1.53 |
-| alpha | 0.101 | 0.124 | 0.145 |
-| beta at the fixed point | 3.2e-4 | 3.7e-4 | 4.1e-4 |
+| rj_ps, worst N = 13 (specification 4.0) | 2.80 | 2.67 | 2.99 |
+| rj_ps at N = 16 and 19 | 2.57, 2.38 | 2.44, 2.26 | 2.72, 2.50 |
+| sigma at the detector, N = 13 (ps) | 2.72 | 2.62 | 2.92 |
+| sigma, least over N (ps) | 2.28 | 2.20 | 2.42 |
+| sigma above the loop bandwidth, N = 13 (ps) | 1.81 | 1.80 | 1.78 |
+| alpha, N = 13 | 0.128 | 0.101 | 0.130 |
+| beta at the fixed point, N = 13 | 5.1e-4 | 4.5e-4 | 5.1e-4 |
+| cpu_s | 260 | 271 | 275 |
 
-| Kick run | ss |
-|---|---|
-| ring at band 16, code 1024 | 3.786 GHz |
-| ISF dc, rms | 3.48e12, 6.65e12 rad/C |
-| fit residual | 8.1% of the rms |
-| 2 fC kicks against twice the 1 fC fit | 1.05 |
-| each node's kicks about the common ISF | 5.6 to 14.7% of its rms (p3 and ckp highest) |
-| current into vring | 1.035 MHz/uA |
-| Kf, DAC LSB | 1.48 GHz/V, 0.343 uA (355 kHz) |
+| Kick run | tt | ss | ff |
+|---|---|---|---|
+| ring at band 16, code 1024 (GHz) | 4.014 | 3.788 | 3.982 |
+| ISF dc, rms (1e12 rad/C) | 3.94, 6.39 | 3.47, 6.65 | 3.60, 5.52 |
+| fit residual, % of the rms | 10.4 | 8.1 | 11.9 |
+| 2 fC kicks against twice the 1 fC fit | 1.00 | 1.05 | 0.97 |
+| each node's kicks about the common ISF, % of its rms | 4.6 to 17.5 (p3) | 5.6 to 14.5 (ckp) | 4.7 to 21.3 (p3) |
+| current into vring (MHz/uA) | 1.204 | 1.036 | 1.109 |
+| Kf (GHz/V), DAC LSB | 2.54, 0.369 uA (444 kHz) | 1.48, 0.343 uA (356 kHz) | 3.13, 0.433 uA (480 kHz) |
 
-Shares of the variance at N = 13: feed and its filter 45.6%, DAC 29.5%, bias 10.3%, ring 9.4%, lane 2.7%,
-gm cell 1.6%, pump 0.9%, reference under 0.1%. The phase noise by source at N = 16 is in
-`doc/plots/phase_noise_ss.png` (`tools/plot_noise.py`, from that run's `phase_noise.txt`).
+Shares of the variance at N = 13, in %:
 
-The estimate meets the specification's 4.0 ps with 0.36 ps to spare, and misses the 3.5 ps stretch row. The
-feed's filter still leads. Its resistor's thermal noise reaches the ring through the feed mirror's gm below
-the filter's pole (86 kHz at ss), where only the proportional path acts and the bang-bang path's gain is low.
+| Source | tt | ss | ff |
+|---|---|---|---|
+| DAC | 49.2 | 54.4 | 41.7 |
+| feed and its filter | 11.3 | 6.1 | 25.4 |
+| bias | 15.0 | 12.3 | 13.5 |
+| ring | 11.8 | 17.5 | 9.0 |
+| lane | 7.2 | 5.0 | 5.6 |
+| gm cell | 3.0 | 2.9 | 2.5 |
+| pump | 2.3 | 1.7 | 2.3 |
+| reference | 0.09 | 0.08 | 0.08 |
 
-The model takes `sigma_detector_ps` (the least over N, 2.84 ps at ss) as its detector jitter, through
+The estimate meets the specification's 4.0 ps at every corner, and the 3.5 ps stretch row too. The DAC's
+own devices now lead. The filter's share is largest at ff, whose R and C spread of 0.8 puts the pole
+highest. The phase noise by source at ss and N = 16 is in `doc/plots/phase_noise_ss.png`
+(`tools/plot_noise.py`, from the ss run's `phase_noise.txt`).
+
+The model takes `sigma_detector_ps` (the least over N) as its detector jitter through
 `model/detector_jitter.txt`, since a smaller sigma gives the higher bang-bang gain. Most of that sigma is slow
 wander below the loop bandwidth, while the model draws its jitter afresh every cycle.
-
-## Other corners
-
-The bench runs at every corner under `signoff run` for the stretch row, and the random jitter row is judged at
-ss only. From the same CI run, schematic, worst N = 13:
-
-| Corner | ring (GHz) | rj_ps | sigma, least over N (ps) | feed share | cpu_s |
-|---|---|---|---|---|---|
-| tt | 4.013 | 5.42 | 3.96 | 72% | 236 |
-| ff | 3.980 | 8.25 | 5.83 | 86% | 188 |
-
-At tt and ff the filter's R and C carry a smaller spread than at ss (1.0 and 0.8 against 1.2), so its pole
-sits higher and more of its noise falls where the loop cannot follow it.
 
 ## Filter choices
 
 The first budget ran on a 2 MOhm, 0.5 pF filter and gave 8.94 ps at ss, 92% of it from the filter's resistor.
-The same ISF and kick run, with the noise decks rerun on copies of the ring cell, gave at ss, worst N:
+Below the filter's pole the resistor's noise reaches the ring through the feed mirror's gm, and only the
+proportional path acts there. The same ISF and kick run, with the noise decks rerun on copies of the ring
+cell, gave at ss, worst N:
 
 | Filter or step | rj_ps | sigma, least over N (ps) | feed share |
 |---|---|---|---|
@@ -109,6 +112,17 @@ The same ISF and kick run, with the noise decks rerun on copies of the ring cell
 | 2 MOhm, 2 pF | 3.26 | 2.53 | 56% |
 | 2 MOhm, 5 pF | 2.37 | 1.93 | 19% |
 
-The filter in the cell, 400 kOhm with 3.2 pF, was chosen for the gate leakage's offset and the feed's settling
-after `settle` falls (see `doc/failures.md`, Ring feed and fine path). A 1/512 LSB tracking step raised the
-estimate to 4.06 ps at ss, as the weaker integral path follows less of the feed's noise.
+A 1/512 LSB tracking step raised the estimate to 4.06 ps at ss, as the weaker integral path follows less of
+the feed's noise. The later filters, each from the noise bench at a corner, schematic:
+
+| Filter | tt | ss | ff | Run |
+|---|---|---|---|---|
+| 400 kOhm, 3.2 pF | 5.42 ps, feed 72% | 3.64 ps, feed 46% | 8.25 ps, feed 86% | CI run of commit 8757ab5 |
+| 400 kOhm, 14 pF | 2.92 ps, feed 18% | not run | 3.38 ps, feed 41% | by hand, 10-fin settle switch and the former feed leg |
+| 200 kOhm, 28 pF | 2.80 ps, feed 11% | 2.67 ps, feed 6% | 2.99 ps, feed 25% | `signoff sim`, commit 31f7787 |
+
+The 400k/3.2p filter met ss only through its spread. 14 pF at 400k met every corner in the estimate, but
+the gate leakage of the feed device settles across the resistor with the filter's time constant after
+release, and at 8 us that drift kept the model from holding lock at ss. Halving R and doubling C keeps the
+pole and halves the drift, and its lower resistance also lowers the noise. The filter's settling in the
+bias wait is described in `doc/failures.md` (Ring feed and fine path).

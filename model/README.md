@@ -35,7 +35,7 @@ Every parameter is measured at the bench's corner, except the lane's, which are 
 | t_reset, pfd_skew, bb_offset | PFD, pump and bang-bang detector on transistors, driven with div at nine skews from the reference |
 | bb_dead | 0: the skew run resolves the detector to its 1 ps step only |
 | div_duty | the transistor divider driven at 4 GHz, one settled period at each N |
-| feed_release, feed_final, feed_tau | bias, ring feed and DAC from power-up with the ring stopped (vring held at 0 V), through the bias wait and 4 us beyond |
+| feed_release, feed_final, feed_tau | bias, ring feed and DAC from power-up with the ring stopped (vring held at 0 V), through the bias wait and 4 us beyond; the settled value from an operating point with `settle` low, and one exponential towards it fitted from 5 ns after release |
 | lane entries | nominal: duty 50%, 0.25% a dcc step, trips at 50%, theta from 75 to 105 degrees, quad trip at 90 degrees, residue over 6 |
 
 ## Runs
@@ -52,34 +52,41 @@ Assertions count phase-order violations, codes that move after cal_done, and los
 
 ## Results
 
-From `python3 benches/model.py --corner tt`, `--corner ss` and `--corner ff`, one run each by hand on schematics with the 400k/3.2p feed filter and the DAC of 1.48 times the former span, the lane not fitted and seed 7. Diagnostic runs of the same fits to 14 us with seeds 1, 2, 3, 5 and 7 held lock at every N and corner. The worst bandwidth is the one nearest either end of 2 to 12 MHz.
+From `signoff sim signoff/cavquad.toml model --corner tt`, `ss` and `ff`, one run each on commit 07d9ba1
+(schematic, 200k/28p feed filter, bias wait of 48 cycles), the lane not fitted, seed 7, with the detector
+jitter of the noise budget on the same circuit (2.28 / 2.20 / 2.42 ps at tt / ss / ff). The worst bandwidth
+is the one nearest either end of 2 to 12 MHz.
 
 | Corner | Kf (GHz/V) | alpha, N = 13 to 19 | feed settling, tau | bw_mhz, N = 13 to 19 | peaking_db, worst N | lock_us, worst N | cpu_s |
 |---|---|---|---|---|---|---|---|
-| tt | 2.43 | 0.135 to 0.196 | -0.095%, 1.69 us | 6.87 to 9.37 | 1.57 (N = 14) | 3.50 (N = 13) | 470 |
-| ss | 1.37 | 0.107 to 0.153 | -0.162%, 2.21 us | 5.53 to 7.63 | 2.24 (N = 13) | 3.52 (N = 15) | 443 |
-| ff | 3.05 | 0.139 to 0.203 | -0.040%, 1.50 us | 6.82 to 9.46 | 1.70 (N = 17) | 3.36 (N = 17) | 480 |
+| tt | 2.43 | 0.135 to 0.196 | -0.035%, 5.60 us | 5.97 to 8.94 | 0.27 (N = 13) | 3.64 (N = 17) | 432 |
+| ss | 1.37 | 0.107 to 0.154 | -0.073%, 8.05 us | 4.63 to 6.68 | 0.41 (N = 13) | 3.86 (N = 15) | 411 |
+| ff | 3.05 | 0.140 to 0.203 | -0.003%, 3.51 us | 6.10 to 9.13 | 0.26 (N = 13) | 3.82 (N = 18) | 456 |
 
 Lock with cal_done, from reset, in us, held to the end of the 8 us run at every N:
 
 | N | 13 | 14 | 15 | 16 | 17 | 18 | 19 |
 |---|---|---|---|---|---|---|---|
-| tt | 3.50 | 3.34 | 3.28 | 3.22 | 3.31 | 3.17 | 3.48 |
-| ss | 3.42 | 3.45 | 3.52 | 3.20 | 3.28 | 3.52 | 3.33 |
-| ff | 3.24 | 3.30 | 3.24 | 3.20 | 3.36 | 3.20 | 3.24 |
+| tt | 3.35 | 3.56 | 3.56 | 3.37 | 3.64 | 3.26 | 3.47 |
+| ss | 3.65 | 3.61 | 3.86 | 3.40 | 3.24 | 3.69 | 3.80 |
+| ff | 3.29 | 3.35 | 3.37 | 3.53 | 3.31 | 3.82 | 3.54 |
 
-At N = 13 with 0.5 and 1 ps of detector jitter, the cold start locks at 3.24 and 3.78 us (tt), 3.38 and 3.59 us (ss), 3.24 and 3.29 us (ff). The peaking falls there to 1.27 and 0.55 dB at tt, 1.51 and 0.86 dB at ss, 1.07 and 0.50 dB at ff.
+At N = 13 with 0.3 and 1 ps of detector jitter, the cold start locks at 3.36 and 3.35 us (tt), 3.34 and
+3.33 us (ss), 3.33 and 3.28 us (ff), and the peaking is 1.79 and 0.60 dB (tt), 2.24 and 0.62 dB (ss), 1.47
+and 0.55 dB (ff). The detector jitter of the budget, lower than before (3.96 / 2.84 / 5.84 ps), raises the
+bang-bang gain, and the peaking at N = 13 rose from 0.11 / 0.29 / 0.09 dB to 0.27 / 0.41 / 0.26 dB.
 
-Against the plan's time table, at every corner:
+Against the plan's time table, at every corner and N:
 
-- bias wait 0.12 us, band search and pick to 2.17 us (plan 1.9);
-- acquisition 0.15 to 0.34 us and gear-down 0.28 to 0.50 us, together 0.47 to 0.75 us (plan 0.9);
-- lock detection 0.26 to 0.51 us, one or two 64-cycle windows (plan 0.3);
+- bias wait 0.21 us from power-up, band search and pick to 2.25 us (plan 1.9);
+- acquisition 0.14 to 0.28 us and gear-down 0.26 to 0.58 us (plan 0.9 together);
+- lock detection 0.26 to 0.77 us, one to three 64-cycle windows (plan 0.3);
 - duty and delay trim 0.29 us (plan 0.2);
-- total 3.17 to 3.53 us (plan 3.3), 0.97 us inside the 4.5 us time-out at worst.
+- done at 3.25 to 3.87 us (plan 3.3), 0.64 us inside the 4.5 us time-out at worst.
 
-The feed filter's settling after release is what held lock back before. With the former 2M/0.5p filter the ring slowed by 0.43% (tt) and 0.74% (ss) over 1.2 to 1.6 us, N = 18 at tt met the time-out and no N at ss held lock.
-
-The wider DAC makes the tracking gear's 1/256 LSB step 1.48 times larger in frequency, and at ss the peaking at 0.3 ps rises to 2.24 dB (N = 13) and 2.05 dB (N = 14), against 1.65 dB in a run at ss on the same filter before the DAC's change. A finer tracking step needs a wider accumulator fraction.
-
-With the noise budget's jitter at the detector (3.96 / 2.84 / 5.84 ps at tt / ss / ff from the CI run of commit 810877a) the model bench by hand gives peaking of 0.11 / 0.29 / 0.09 dB, bandwidth 5.96 to 8.91 / 4.57 to 6.70 / 6.07 to 9.10 MHz and lock in 3.80 / 4.00 / 3.51 us at worst N, every N held to 8 us. The bang-bang gain falls with the jitter, so the integral path's share of the loop is small at the budget's figure, and the 0.3 ps diagnostic at N = 13 still reads the former peaking.
+The feed filter's settling after release is what held lock back before. With the 2M/0.5p filter the ring
+slowed by 0.43% (tt) and 0.74% (ss) over 1.2 to 1.6 us, N = 18 at tt met the time-out and no N at ss held
+lock. On 400k/3.2p (-0.095% / -0.162% / -0.040% with tau of 1.5 to 2.2 us) the model bench gave lock in
+3.80 / 4.00 / 3.51 us and peaking of 0.11 / 0.29 / 0.09 dB with the budget's jitter (by hand). On 400k/14p
+the drift of -0.18% at ss with a time constant near 8 us outlasted the tracking assist, and every N at ss
+lost lock at 7.97 us (by hand, on that circuit); see `doc/failures.md`, Ring feed and fine path.
