@@ -90,7 +90,7 @@ review of the first loop the cases L-1 to L-16. A finding whose cover is not bui
      - The feed mirror's gate is RC-filtered below 200 kHz, and the estimate includes the bias and
        DAC currents.
      - Filter in ``cells/vco.sp``, now fed from the temperature-flat line pring, and the DAC's reference
-       takes the filtered gate (L-9). The filter is 200k with 28 pF (T-6), settled in a 192 ns bias wait.
+       takes the filtered gate (L-9). The filter is 200k with 28 pF, settled in a 192 ns bias wait.
        Noise bench ``benches/noise.py`` with rows random_jitter at ss and random_jitter_corners at every
        corner (``doc/noise.md``): 2.80 / 2.67 / 2.99 ps at tt / ss / ff.
    * - DR-11

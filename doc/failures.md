@@ -21,7 +21,7 @@ open are not fixed and are tracked in `signoff/pending` where they touch a row.
   0.3 to 1.9 mV above pbias, which slows the ring 0.2 to 1.1%. A check of |pfeed - pbias| at 0.1 mV cannot
   pass on a settled feed, so the oscillator bench checks pfeed against its settled level and prints the
   leakage drop (`feed_leak_mv_*`). The offset's settling after release held back lock (see Ring feed and
-  fine path), and the filter is now 200k/28p, which leaves a tenth of it (0.02 to 0.18 mV).
+  fine path), and the filter is now 200k/28p, which leaves a tenth of it (0.02 to 0.19 mV).
 - **Band carries.** A band change that switches many capacitor units (15 to 16) needs 3 to 4 ring periods to
   settle, so a window that skipped one period read band 16 up to 0.2% fast. Fix: windows skip 1 to 4 periods
   by the capacitance switched, and a 0.05% check on the last two periods covers this.
@@ -430,11 +430,11 @@ The figures below come from one run before the changes in Logic and one after.
   wait, and compares pfeed with pring's settled level (an operating point with settle low), since at
   release pring itself still carries the filter's pull (at ss, 125 C with 400k and 14 pF, pfeed sat
   0.016 mV from pring but 0.041 mV from its settled level). The bench fails over 0.1 mV.
-- **A 14 pF filter did not settle in the bias wait.** With 14 pF on the 400k filter (T-6), the 10-fin lvt
-  settle switch (0.9 to 1.2 kOhm at its 0.4 V of gate drive) and the 8-unit feed diode (pring at 1.1 to
-  1.7 kOhm), pfeed was still 24 mV (tt) and 73 to 96 mV (ss) from its level at the 118 ns release (model
-  bench's feed run by hand). Both parts of the settling were too slow: the pull of pfeed down from vdd by the
-  feed leg's 40 to 80 uA of sinks, and the tail, C times 2 to 3 kOhm. Fix: the bias's feed leg at four times
+- **A 14 pF filter did not settle in the bias wait.** With 14 pF on the 400k filter, the 10-fin lvt settle
+  switch (0.7 to 1.2 kOhm at its 0.4 V of gate drive) and the 8-unit feed diode (pring at 0.8 to 1.7 kOhm),
+  pfeed was still 24 mV (tt) and 73 to 96 mV (ss) above pring at the 118 ns release (model bench's feed run
+  by hand). Both parts of the settling were too slow: the pull of pfeed down from vdd by the feed leg's
+  sinks (about 40 uA at ss), and the tail, C times 1.5 to 3 kOhm. Fix: the bias's feed leg at four times
   its current (32 feed units, 18 bias units and a quarter of Rct, at the same densities, so that pring and
   the ring current stay where they were: 2.911 mA at tt, 2.749 mA at ss, operating points with vring at
   0 V), which brings pring to 0.2 to 0.4 kOhm, a 96-fin slvt settle switch (0.1 kOhm), and a bias wait of
@@ -453,14 +453,14 @@ The figures below come from one run before the changes in Logic and one after.
   leave no offset at release. The stronger feed leg does the work without a sink.
 - **The settle switch left charge on pfeed.** As it opens, the 48-fin switch left 0.05 mV (tt) to 0.07 mV
   (ff) on a 14 pF filter, which the filter keeps for microseconds. Fix: a half-size dummy on pfeed, turned on
-  by an inverter as `settle` falls, which takes the charge back: 0.011 to 0.016 mV. With 96 fins on 28 pF,
+  by an inverter as `settle` falls, which takes the charge back: 0.009 to 0.016 mV. With 96 fins on 28 pF,
   0.011 to 0.025 mV remain.
 - **The leakage drop held back lock at ss with 400k and 14 pF.** The gate leakage of Nfeed (0.18 nA at -40 C
   to 0.78 nA at 125 C) settles across Rfilter after release with the filter's time constant, which grew to
   8 to 11 us at ss, so at ss and 125 C the ring still slowed by about 1 LSB/us (-0.18% in all) when the
   tracking assist ended near 7 us, against the tracking gear's 0.98 LSB/us. In the model bench by hand on
-  that circuit every N at ss lost lock at 7.97 us to the one-sided rule, while tt and ff locked in 3.73 and
-  3.45 us at worst. With that settling scaled by 0.5 (seeds 1, 2, 3 and 7) or 0.7 (seeds 1 and 7), every N
+  that circuit every N at ss lost lock at 7.97 us, the error at the detector held about 1.8 ps to one side
+  since the assist ended, while tt and ff locked in 3.73 and 3.45 us at worst. With that settling scaled by 0.5 (seeds 1, 2, 3 and 7) or 0.7 (seeds 1 and 7), every N
   at ss held lock to 14 us (diagnostic model runs on the ss fit). The drift's rate is the leakage over C,
   so R is halved and C doubled: 200k with 28 pF keeps the 28 kHz pole with half the drop (0.18 mV at ss,
   125 C), and the model bench's feed fit reads -0.073% of ring frequency at ss with tau = 8.05 us.
