@@ -450,11 +450,9 @@ def feed_fit(t, current, release, held, free):
     """Feed current's change from its held value just after release and when settled, in A, and its time
     constant.
 
-    The settled change is the operating point with settle low (free) less the held one. The time constant
-    and the change just after release come from a least-squares fit of one exponential towards free, from
-    FEED_SKIP after release, where the step of the settle edge is behind it. The leakage drop across the
-    filter settles over several microseconds, longer than the run, so the run alone would fix its end
-    poorly."""
+    The settled change is the operating point with settle low (free) less the held one, since the leakage
+    drop settles over more than the run. One exponential towards free, fitted from FEED_SKIP after release,
+    gives the time constant and the change just after release."""
     t, current = np.asarray(t, float), np.asarray(current, float)
     if not held > 0 or not free > 0:
         raise MeasureError("the held or free feed current is not positive")
