@@ -31,9 +31,10 @@ first-order sigma-delta drives an 11-bit current DAC beside the ring's feed mirr
 Every figure below comes from the schematic (no analog block is drawn on this kit) and names the run that
 made it. The rows are those of `signoff/cavquad.limits.toml` and the project's own rows in
 `signoff/cavquad.toml`; what is not met yet stands in `signoff/pending` with its figure and cause. The
-oscillator, model and noise rows are from `signoff sim` runs by hand, one bench at one corner each, on the
-200k/28p feed filter (commit 07d9ba1, and 31f7787 for the noise bench, whose circuit is the same). The other
-rows are from the CI run of commit 8757ab5 recorded at the end of this file, on the former 400k/3.2p filter.
+oscillator, model, noise and loop-settling rows are from `signoff sim` runs by hand, one bench at one corner
+each, on the 200k/28p feed filter (commit 07d9ba1, and 31f7787 for the noise bench, whose circuit is the
+same). The other rows are from the CI run of commit 8757ab5 recorded at the end of this file, on the former
+400k/3.2p filter.
 
 | Row | Limit | tt / ss / ff | Run |
 |---|---|---|---|
@@ -47,7 +48,7 @@ rows are from the CI run of commit 8757ab5 recorded at the end of this file, on 
 | lock_time | 5 us or less | 3.64 / 3.86 / 3.82 us, worst N | same runs, cold start at every N |
 | random_jitter | 4 ps rms or less at ss | 2.67 ps at ss (worst of N = 13, 16, 19); an estimate | `benches/noise.py`: the ring's ISF from charge kicks and `.noise` of the sources, through the loop |
 | random_jitter_corners | 4 ps rms or less at every corner | 2.80 / 2.67 / 2.99 ps, all at N = 13, also under the 3.5 ps stretch row; an estimate | same runs |
-| lock_typical, lock | 10 ps or less | 3.25 / 7.64 / 3.82 ps | `benches/loop.py`, settling run |
+| lock_typical, lock | 10 ps or less | 2.49 / 7.94 / 3.75 ps | `benches/loop.py`, settling run |
 | logic_bench, logic_reset | 0 | 0 failures, no listed miss, 0 unknown outputs | `benches/logic.py`, the logic around the model in Icarus on the committed tt fit |
 | logic slack and routing | 0 or more, 0 | 0.619 ns setup, 0.051 ns hold, 0 violations | `flow/run.py`, the stock OpenROAD flow's routed logic |
 
@@ -125,7 +126,7 @@ names its run.
   and vfine, and `model_error_pct` is its largest difference from the transistors' error over the cycles,
   in percent of the transistors' largest error. It runs by `make loop-transistor` and has not yet passed.
 
-`doc/plots/lock.png` shows the tt settling run of the CI run recorded below. The real-number model
+`doc/plots/lock.png` shows the tt settling run of the results table. The real-number model
 (`model/cavquad_model.sv`, with its equations in `model/README.md`) wraps the logic unchanged and is fitted
 by `benches/model.py` at each corner from block runs that it makes itself.
 
@@ -153,9 +154,8 @@ and holds the ring stopped with one edge stored in it. The register map is in `d
 - `doc/plots/`: band tuning ranges at each corner's own temperature (`tools/plot_tuning.py`, from the
   oscillator bench's output) and the lock transient of the tt settling run (`tools/plot_lock.py`, from its
   `settling.txt`), and the phase noise by source at ss and N = 16 (`tools/plot_noise.py`, from the noise
-  bench's `phase_noise.txt`). All three are generated files, made by those scripts: the tuning ranges and
-  the phase noise from the `signoff sim` runs of the results table, the lock transient from the CI run
-  recorded below.
+  bench's `phase_noise.txt`). All three are generated files, made by those scripts from the `signoff sim`
+  runs of the results table.
 
 The last full run of `.ci/run` here, on commit 8757ab5 in a fresh clone with an empty HOME on 8 cores, took
 1695 s (28.3 minutes) of wall time and about 144 CPU-minutes in all (user 142.5, sys 2.0; pytest and the
@@ -163,10 +163,11 @@ planted faults included), and ended SIGNOFF OPEN: 16 of 24 rows passed, everythi
 `signoff/pending`, and both planted faults were caught. Its `cpu_s` figures a corner were 16 to 18
 CPU-minutes for the loop bench, about 5 for the model, oscillator and divider benches, about 3 for the noise
 bench, 27 for the flow on two threads and 18 seconds for the logic bench. The table's figures other than
-the oscillator, model and noise rows are from that run, as is the lock plot. On the 200k/28p filter the
+the oscillator, model, noise and loop-settling rows are from that run. On the 200k/28p filter the
 `signoff sim` runs took 10.1 / 10.7 / 9.8 CPU-minutes for the oscillator bench (its start run is now about
 3 CPU-minutes, since it holds the ring through the longer bias wait at a 4 ps step), 7.2 / 6.9 / 7.6 for the
-model bench and 4.3 / 4.5 / 4.6 for the noise bench (tt / ss / ff).
+model bench, 4.3 / 4.5 / 4.6 for the noise bench and 18.2 / 18.7 / 20.3 for the loop bench (tt / ss / ff).
+The logic bench passed with the 48-cycle bias wait (0 failures, 0 unknown outputs); the flow was not rerun.
 
 ## Commands
 
