@@ -590,6 +590,32 @@ The figures below come from one run before the changes in Logic and one after.
   tt, ss and ff, against 83.3, 93.0 and 80.0 for the binary DAC, operating points at vring = 0.47 V). With 8
   units the model bench at tt then stopped on its DAC points, where an ngspice note from gmin stepping landed
   inside a printed value (point 110 of 128), as in the first attempt's DAC bench.
+- **Why the second segmented DAC failed.** Read against the figures above, each of its failures has one
+  cause.
+  - Tracking room (3.00% against 6.71% at tt) came from the span over temperature. Its span was flat
+    (76.79 to 78.96 feed units from ff at -40 C to ss at 125 C), while the binary DAC's grows from 80 to 93.
+    The ring feed's temperature balance (Rct) was set with the binary DAC beside it, sinking half its span at
+    the centre code, so a flat span left the band at the centre drifting 4.07% instead of 2.72% at tt, and
+    that drift came out of the room. Neither the capacitance nor the device count moves this figure.
+  - The settling check (0.068% at -40 C against 0.05%) was put down to vring's load: the sink array held
+    2.2 pF on vring at code 0, against 2.9 fF at full scale, and vring settles more slowly after a band step
+    at the code-0 end of the band sweep. That record does not show it was the only cause. For scale, the
+    binary DAC itself reads 1.93 pF at code 0 and 0.50 pF at code 1024 (tt, 100 MHz, vring at 0.45 V,
+    small-signal runs made for this note), most of it the sinks' gate-drain capacitance acting through
+    their shared, undecoupled gate nref, and its bench read 0.032% there.
+  - The operating points that failed or needed keepers came from the decoder's series inner nodes. Without
+    keepers the oscillator bench's feed point at -40 C did not converge. Keepers of 4 um then stopped the
+    model bench's power-up run 0.4 ns into the ramp, and the gmin stepping that the cell needed put ngspice
+    notes inside the model bench's printed DAC points.
+  - The CPU (1539 against 482 CPU-seconds for the oscillator bench) came from the device count, 393
+    transistors against 24, about 2.9 CPU-seconds of that bench for each added transistor. The decoder and
+    keepers were most of them.
+  - The reference's strength, not the sinks, set the power-up stop at 222 ns (16 feed units), and the
+    sinks' gate leakage set the 11% loss of span at ss with 8 units.
+
+  A third design therefore needs a span that rises with temperature as the binary one does, a decoupled
+  gate so that vring sees little of the sinks, no decoder or other series switch inside the cell, and few
+  transistors.
 
 ## Quadrature generator lane
 
