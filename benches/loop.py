@@ -12,6 +12,7 @@ import numpy as np
 
 import behavioural
 import common
+import dac_lines
 import measure
 from common import ROOT, BenchError, figure, run_ngspice
 from measure import MeasureError
@@ -27,7 +28,7 @@ RING_STEP = 2.5e-12
 CONTROL_EDGE = 20e-12
 FEED_LIMIT = 0.1e-3
 
-CONTROLS = [f"band{bit}" for bit in range(5)] + [f"dac{bit}" for bit in range(11)] + \
+CONTROLS = [f"band{bit}" for bit in range(5)] + dac_lines.NAMES + \
     [f"icp{bit}" for bit in range(5)] + [f"n{bit}" for bit in range(5)]
 
 
@@ -173,7 +174,7 @@ def free_deck(setup, kit, windows, starts, stop, table, as_transistor=False, tra
     """The PLL alone with the pump idle; with as_transistor, released and integrated as the transistor run is."""
     levels = {name: [] for name in CONTROLS}
     for window in windows:
-        values = dict(zip(CONTROLS, bits(window.band, 5) + bits(window.code, 11) + [0] * 5 + bits(N, 5)))
+        values = dict(zip(CONTROLS, bits(window.band, 5) + dac_lines.levels(window.code) + [0] * 5 + bits(N, 5)))
         for name in CONTROLS:
             levels[name].append(values[name])
     sources = "\n".join(f"V{name} {name}_drive 0 {pwl(levels[name], starts, setup.vdd)}\nR{name} {name}_drive {name} 200"
@@ -425,7 +426,7 @@ Aearly [early] [d_early] to_logic{detectors}
 Arest [{' '.join(f'v_{name}' for name in bridged)}] [{' '.join(f'd_{name}' for name in bridged)}] to_logic
 * one threshold, since an unknown level between two would clock the logic on both of its steps
 .model to_logic adc_bridge(in_low={{0.5*vdd}} in_high={{0.5*vdd}} rise_delay=1p fall_delay=1p)
-Alogic [{' '.join(f'd_{name}' for name in LOGIC_INPUTS)}] [{' '.join(f'd_{name}' for name in LOOP_OUTPUTS)} {' '.join(f'd_{name}' for name in AUX_OUTPUTS)}] logic
+Alogic [{' '.join(f'd_{name}' for name in LOGIC_INPUTS)}] [{' '.join(f'd_{name}' for name in LOOP_OUTPUTS)} {' '.join(f'd_{name}' for name in AUX_OUTPUTS)} {' '.join(f'd_{name}' for name in dac_lines.COSIM_UNARY)}] logic
 .model logic d_cosim simulation="ivlng" sim_args=["{program}"] delay={COSIM_DELAY * 1e12:g}p
 Aout [{' '.join(f'd_{name}' for name in outputs_used)}] [{' '.join(name + ('_logic' if name in preset else '') for name in outputs_used)}] to_analog
 {chr(10).join(f"B{name} {name} 0 V = time < {HANDOVER:.4g} ? {level}*{{vdd}} : V({name}_logic)" for name, level in preset.items())}
@@ -599,9 +600,9 @@ def dac_currents(setup, points):
     ports = behavioural.subckt_ports(netlist, "idac")
     # the DAC's reference port, just before vring, takes the ring's filtered feed gate, which sits at pring at DC
     reference = ports[ports.index("vring") - 1]
-    circuit = "\n".join(["Vpin vring 0 0.4"] + [f"Vdac{bit} dac{bit} 0 0" for bit in range(11)] +
+    circuit = "\n".join(["Vpin vring 0 0.4", dac_lines.sources(0, 0)] +
                         [instance("xbias", "bias", netlist), instance("xidac", "idac", netlist, {reference: "pring"})])
-    points = [([(f"vdac{bit}", level * setup.vdd) for bit, level in enumerate(bits(code, 11))] + [("vpin", vring)],
+    points = [(dac_lines.settings(code, setup.vdd) + [("vpin", vring)],
                "i(vpin)") for code, vring in points]
     # the pin source delivers what the DAC sinks
     return [-current for current in operating_points(setup, "dac", "DAC current into vring", circuit, points)]
@@ -652,7 +653,7 @@ def trace(data, half):
     divs = measure.crossings(t, data["v(xpll.div)"], half)
     later = refs + 0.5 * T_REF
     return dict(refs=refs, errors=measure.edge_errors(refs, divs),
-                codes=decode(data, [f"dac{bit}" for bit in range(11)], later, half),
+                codes=dac_lines.codes(data, later, half),
                 states=decode(data, [f"f_r{bit}" for bit in range(8)], later, half),
                 pump=decode(data, [f"icp{bit}" for bit in range(5)], later, half),
                 flags={name: decode(data, [f"f_{name}"], later, half) for name in ("lock", "lol", "cal_done", "cal_fail")})
@@ -824,7 +825,7 @@ def drift_codes(slope):
 def reset_outputs(band, code):
     """The warm-started logic's outputs while reset is applied: codes as given, pump and modulus at N,
     settle high, the lane's codes at their mid values and pi_i at its default for N."""
-    levels = dict(zip(CONTROLS, bits(band, 5) + bits(code, 11) + bits(N, 5) + bits(N, 5)))
+    levels = dict(zip(CONTROLS, bits(band, 5) + dac_lines.levels(code) + bits(N, 5) + bits(N, 5)))
     lane = bits(32, 6) + bits(32, 6) + bits(1, 2) + [0, 0]
     return levels | {"settle": 1} | dict(zip(LANE_CONTROLS, lane))
 
@@ -1059,7 +1060,7 @@ def transistor_trace(data, half, first=0.0):
                 pulse_widths(t, data["v(xip.xpll.dn)"], half, cycles, span),
                 early=decode(data, ["early"], later, half),
                 fine=np.interp(refs, t, fine),
-                codes=decode(data, [f"dac{bit}" for bit in range(11)], later, half),
+                codes=dac_lines.codes(data, later, half),
                 bands=decode(data, [f"band{bit}" for bit in range(5)], later, half),
                 states=decode(data, [f"f_r{bit}" for bit in range(8)], later, half),
                 pump_code=decode(data, [f"icp{bit}" for bit in range(5)], later, half),

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 import common
+import dac_lines
 import divider
 import loop
 import measure
@@ -88,10 +89,10 @@ def ring_windows():
 
 
 def ring_deck(setup, windows, starts, stop, table):
-    controls = [f"band{bit}" for bit in range(5)] + [f"dac{bit}" for bit in range(11)]
+    controls = [f"band{bit}" for bit in range(5)] + dac_lines.NAMES
     levels = {name: [] for name in controls}
     for band, code, _, _ in windows:
-        for name, value in zip(controls, loop.bits(band, 5) + loop.bits(code, 11)):
+        for name, value in zip(controls, loop.bits(band, 5) + dac_lines.levels(code)):
             levels[name].append(value)
     sources = "\n".join(f"V{name} {name}_drive 0 {loop.pwl(levels[name], starts, setup.vdd)}\n"
                         f"R{name} {name}_drive {name} 200" for name in controls)
@@ -108,7 +109,7 @@ Voffset fine_offset 0 {fine}
 Efine vfine fine_offset vcm 0 1
 
 xbias pbias nbias pring vcm vdd 0 bias
-xidac {' '.join(f'dac{bit}' for bit in range(11))} pfeed vring vdd 0 idac
+xidac {' '.join(dac_lines.NAMES)} pfeed vring vdd 0 idac
 xvco band0 band1 band2 band3 band4 vfine vcm pring nbias settle pfeed vring ckp ckn vdd 0 vco
 xoutbuf ckp ckn ck vdd 0 outbuf
 Cload ck 0 {vco.CK_LOAD:g}
@@ -399,10 +400,10 @@ def feed_deck(setup, table):
 Vdd vdd 0 dc {{vdd}} pwl(0 0 {POWER_RAMP:.4g} {{vdd}})
 Vsettle settle 0 dc {{vdd}} pwl(0 0 {POWER_RAMP:.4g} {{vdd}} {release:.6g} {{vdd}} {release + loop.CONTROL_EDGE:.6g} 0)
 Vpin vring 0 0
-{chr(10).join(f"Vdac{bit} dac{bit} 0 {level * setup.vdd:.4g}" for bit, level in enumerate(loop.bits(CENTRE, 11)))}
+{dac_lines.sources(CENTRE, setup.vdd)}
 {chr(10).join(f"Vband{bit} band{bit} 0 {level * setup.vdd:.4g}" for bit, level in enumerate(loop.bits(DAC_BAND, 5)))}
 xbias pbias nbias pring vcm vdd 0 bias
-xidac {' '.join(f'dac{bit}' for bit in range(11))} pfeed vring vdd 0 idac
+xidac {' '.join(dac_lines.NAMES)} pfeed vring vdd 0 idac
 xvco band0 band1 band2 band3 band4 vcm vcm pring nbias settle pfeed vring ckp ckn vdd 0 vco
 * trap stopped in the bias start-up during the supply ramp at tt
 .options rshunt=1e10 method=gear

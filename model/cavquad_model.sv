@@ -97,6 +97,7 @@ module cavquad_model #(
     .rdata    (rdata),
     .band     (band),
     .dac      (dac),
+    .dac_unary(),
     .icp      (icp),
     .n        (n),
     .dcc      (dcc),

@@ -5,7 +5,7 @@
 `ifndef SYNTHESIS
 
 // The Icarus shim of d_cosim moves at most 32 bits a port, so the outputs are split
-// in two vectors. The first node of a vector in the d_cosim instance is its MSB.
+// in three vectors. The first node of a vector in the d_cosim instance is its MSB.
 // Build, with the top named so that vvp holds a single root:
 //   iverilog -g2012 -s cavquad_cosim -o logic_cosim.vvp \
 //     -Pcavquad_cosim.WARM=1 -Pcavquad_cosim.GEAR0=1 -Pcavquad_cosim.DWELL=15 \
@@ -22,11 +22,13 @@ module cavquad_cosim #(
 ) (
   input  logic [18:0] in_vec,    // clk rst_n div_ck early duty_hi quad_hi we addr[3:0] wdata[7:0]
   output logic [30:0] loop_vec,  // band[4:0] dac[10:0] icp[4:0] n[4:0] settle lock lol cal_done cal_fail
-  output logic [23:0] aux_vec    // dcc[5:0] dly[5:0] pi_i[1:0] chop cmp_ck rdata[7:0]
+  output logic [23:0] aux_vec,   // dcc[5:0] dly[5:0] pi_i[1:0] chop cmp_ck rdata[7:0]
+  output logic [6:0]  unary_vec   // dac_unary[6:0]
 );
 
   logic [4:0]  band;
   logic [10:0] dac;
+  logic [6:0]  dac_unary;
   logic [4:0]  icp;
   logic [4:0]  n;
   logic [5:0]  dcc;
@@ -63,6 +65,7 @@ module cavquad_cosim #(
     .rdata    (rdata),
     .band     (band),
     .dac      (dac),
+    .dac_unary(dac_unary),
     .icp      (icp),
     .n        (n),
     .dcc      (dcc),
@@ -79,6 +82,7 @@ module cavquad_cosim #(
 
   assign loop_vec = {band, dac, icp, n, settle, lock, lol, cal_done, cal_fail};
   assign aux_vec  = {dcc, dly, pi_i, chop, cmp_ck, rdata};
+  assign unary_vec = dac_unary;
 
 endmodule
 

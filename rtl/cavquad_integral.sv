@@ -15,6 +15,7 @@ module cavquad_integral #(
   output logic [10:0] code,       // integer part
   output logic [18:0] level,      // integer and fraction
   output logic [10:0] dac,
+  output logic [6:0]  dac_unary,  // thermometer of dac[10:8] for the DAC's unary elements
   output logic        clamped     // the last step hit an end
 );
 
@@ -29,6 +30,7 @@ module cavquad_integral #(
   logic [8:0]  sigma;
   logic [7:0]  residue;
   logic [11:0] code_next;
+  logic [10:0] dac_next;
 
   assign code  = acc[18:8];
   assign level = acc;
@@ -65,17 +67,28 @@ module cavquad_integral #(
   assign sigma     = {1'b0, acc_next[7:0]} + {1'b0, residue};
   assign code_next = {1'b0, acc_next[18:8]} + {11'd0, sigma[8] & ~load};
 
+  assign dac_next  = code_next[11] ? 11'h7FF : code_next[10:0];
+
+  // DAC LINES
+  // Line k is set while the upper code exceeds k. The lines are registered with dac, so the
+  // unary elements and the binary bits switch on the same edge without decoding glitches.
+  function automatic logic [6:0] unary_lines(input logic [2:0] upper);
+    for (int index = 0; index < 7; index++) unary_lines[index] = upper > index;
+  endfunction
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      acc     <= {RESET_CODE, 8'h00};
-      residue <= 8'h00;
-      dac     <= RESET_CODE;
-      clamped <= 1'b0;
+      acc       <= {RESET_CODE, 8'h00};
+      residue   <= 8'h00;
+      dac       <= RESET_CODE;
+      dac_unary <= unary_lines(RESET_CODE[10:8]);
+      clamped   <= 1'b0;
     end else begin
-      acc     <= acc_next;
-      residue <= load ? 8'h00 : sigma[7:0];
-      dac     <= code_next[11] ? 11'h7FF : code_next[10:0];
-      clamped <= clamp_next;
+      acc       <= acc_next;
+      residue   <= load ? 8'h00 : sigma[7:0];
+      dac       <= dac_next;
+      dac_unary <= unary_lines(dac_next[10:8]);
+      clamped   <= clamp_next;
     end
   end
 

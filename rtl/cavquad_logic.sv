@@ -23,6 +23,7 @@ module cavquad_logic #(
   output logic [7:0]  rdata,
   output logic [4:0]  band,
   output logic [10:0] dac,
+  output logic [6:0]  dac_unary,
   output logic [4:0]  icp,
   output logic [4:0]  n,
   output logic [5:0]  dcc,
@@ -345,6 +346,7 @@ module cavquad_logic #(
     .code          (code),
     .level         (level),
     .dac           (dac),
+    .dac_unary     (dac_unary),
     .clamped       (acc_clamped)
   );
 

@@ -7,6 +7,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
+import dac_lines  # noqa: E402
 import loop  # noqa: E402
 from common import BenchError  # noqa: E402
 
@@ -22,8 +23,8 @@ def settling_table(div_delay, code=900, state=0x35, pump=16, cycles=loop.CYCLES 
     div = np.where((ps >= 1000 + shift) & ((ps - 1000 - shift) % period < period // 2), VDD, 0.0)
     t = ps * 1e-12
     data = {"time": t, "v(xpll.ref)": ref, "v(xpll.div)": div}
-    for bit in range(11):
-        data[f"v(dac{bit})"] = np.full_like(t, VDD * ((code >> bit) & 1))
+    for name, level in zip(dac_lines.NAMES, dac_lines.levels(code)):
+        data[f"v({name})"] = np.full_like(t, VDD * level)
     for bit in range(8):
         data[f"v(f_r{bit})"] = np.full_like(t, VDD * ((state >> bit) & 1))
     for bit in range(5):
@@ -50,8 +51,8 @@ def test_trace_needs_every_cycle():
 
 
 def test_decode_reads_the_bit_order():
-    data = settling_table(0.0, code=0b10000000001)
-    assert loop.decode(data, [f"dac{bit}" for bit in range(11)], [2e-9], VDD / 2) == [1025]
-    assert loop.decode(data, [f"dac{bit}" for bit in reversed(range(11))], [2e-9], VDD / 2) == [1025]
-    data = settling_table(0.0, code=0b00000000011)
-    assert loop.decode(data, [f"dac{bit}" for bit in reversed(range(11))], [2e-9], VDD / 2) == [1536]
+    data = settling_table(0.0, state=0b10000001)
+    assert loop.decode(data, [f"f_r{bit}" for bit in range(8)], [2e-9], VDD / 2) == [129]
+    assert loop.decode(data, [f"f_r{bit}" for bit in reversed(range(8))], [2e-9], VDD / 2) == [129]
+    data = settling_table(0.0, state=0b00000011)
+    assert loop.decode(data, [f"f_r{bit}" for bit in reversed(range(8))], [2e-9], VDD / 2) == [192]

@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import common  # noqa: E402
+import dac_lines  # noqa: E402
 import loop  # noqa: E402
 import measure  # noqa: E402
 from common import BenchError  # noqa: E402
@@ -191,10 +192,12 @@ def transistor_table(errors, code=905, state=0x35, pump=16):
     for ref, error in zip(refs, errors):
         decisions[int(ref) + 50:] = VDD if error < 0 else 0.0
     data["v(early)"] = decisions
-    levels = {"band": (18, 5), "dac": (code, 11), "icp": (pump, 5), "n": (loop.N, 5)}
+    levels = {"band": (18, 5), "icp": (pump, 5), "n": (loop.N, 5)}
     for name, (value, width) in levels.items():
         for bit in range(width):
             data[f"v({name}{bit})"] = np.full(ps.size, VDD * ((value >> bit) & 1))
+    for name, level in zip(dac_lines.NAMES, dac_lines.levels(code)):
+        data[f"v({name})"] = np.full(ps.size, VDD * level)
     for name in loop.FLAGS:
         data[f"v(f_{name})"] = np.zeros(ps.size)
     for bit in range(8):
@@ -278,7 +281,7 @@ Nn3 q a vss vss nmos_lvt l=20n nfin=1
 def test_reset_outputs_cover_every_control():
     levels = loop.reset_outputs(18, 905)
     assert set(levels) == set(loop.CONTROLS + ["settle"] + loop.LANE_CONTROLS)
-    assert sum(levels[f"dac{bit}"] << bit for bit in range(11)) == 905
+    assert dac_lines.code_of({name: levels[name] for name in dac_lines.NAMES}) == 905
     assert sum(levels[f"icp{bit}"] << bit for bit in range(5)) == loop.N
     assert sum(levels[f"dly{bit}"] << bit for bit in range(6)) == 32 and levels["settle"] == 1
     # dcc is offset binary at the logic's pins, so its mid code is 32 as dly's is

@@ -13,12 +13,13 @@ module cavquad_logic #(
   output logic [7:0]  rdata,
   output logic [4:0]  band,
   output logic [10:0] dac,
+  output logic [6:0]  dac_unary,
   output logic [4:0]  icp, n,
   output logic [5:0]  dcc, dly,
   output logic [1:0]  pi_i,
   output logic        chop, cmp_ck, lock, lol, cal_done, cal_fail, settle
 );
-  assign {rdata, band, icp, n, dcc, dly, pi_i, chop, cmp_ck, lock, lol, cal_done, cal_fail} = '0;
+  assign {rdata, band, dac_unary, icp, n, dcc, dly, pi_i, chop, cmp_ck, lock, lol, cal_done, cal_fail} = '0;
   assign dac = {7'd0, 1'bz, 3'd0};
   assign settle = 1'bx;
 endmodule

@@ -8,10 +8,12 @@ module tb_reset;
   logic        rst_n;
   wire  [30:0] loop_vec;
   wire  [23:0] aux_vec;
+  wire  [6:0]  unary_vec;
   int          unknown = 0;
   int          samples = 0;
 
-  cavquad_cosim dut (.in_vec({clk, rst_n, div_ck, 16'd0}), .loop_vec(loop_vec), .aux_vec(aux_vec));
+  cavquad_cosim dut (.in_vec({clk, rst_n, div_ck, 16'd0}), .loop_vec(loop_vec), .aux_vec(aux_vec),
+                     .unary_vec(unary_vec));
 
   always #2000 clk = ~clk;
   always #125 div_ck = ~div_ck;
@@ -25,7 +27,7 @@ module tb_reset;
   endfunction
 
   task automatic sample;
-    unknown += unknown_bits({loop_vec, aux_vec, 25'b0});
+    unknown += unknown_bits({loop_vec, aux_vec, unary_vec, 18'b0});
     samples++;
   endtask
 
