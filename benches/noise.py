@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 import common
+import dac_lines
 import measure
 from common import BenchError, figure, run_ngspice
 from measure import MeasureError
@@ -241,16 +242,16 @@ def ring_blocks(setup):
     return [f'.include "{setup.header}"', f'.include "{setup.netlist}"', "Vdd vdd 0 {vdd}",
             "Xbias pbias nbias pring vcm vdd 0 bias",
             "Xvco band0 band1 band2 band3 band4 vfine vcm pring nbias settle pfeed vring ckp ckn vdd 0 vco",
-            "Xdac " + " ".join(f"dac{bit}" for bit in range(11)) + " pfeed vring vdd 0 idac",
+            "Xdac " + " ".join(dac_lines.NAMES) + " pfeed vring vdd 0 idac",
             "Xbuf ckp ckn ck vdd 0 outbuf",
             "Cload ck 0 4f"] + [f"Cw_{net} {net} 0 {{1f*wire*cscale}}" for net in
                                 ("pring", "nbias", "vcm", "pfeed", "vring", "ckp", "ckn", "ck", "vfine", "settle")]
 
 
 def code_sources(vdd, band=BAND, code=CODE):
-    bits = [(band >> bit) & 1 for bit in range(5)], [(code >> bit) & 1 for bit in range(11)]
-    return ([f"Vband{bit} band{bit} 0 {level * vdd:.4g}" for bit, level in enumerate(bits[0])]
-            + [f"Vdac{bit} dac{bit} 0 {level * vdd:.4g}" for bit, level in enumerate(bits[1])])
+    bits = [(band >> bit) & 1 for bit in range(5)]
+    return [f"Vband{bit} band{bit} 0 {level * vdd:.4g}" for bit, level in enumerate(bits)] + \
+        dac_lines.sources(code, vdd).splitlines()
 
 
 def kick_deck(setup, plan, step_at, stop, table):
@@ -414,7 +415,7 @@ def ring_noise_deck(setup, points, vring):
     control += [sweep, "setplot previous", "wrdata vring_noise.txt all",
                 "ac lin 1 1e6 1e6", "let gm = real(v(out_vring))", "echo value gm $&gm",
                 "op", "let full = v(out_vring)", "echo value code_centre $&full"]
-    control += [f"alter vdac{bit} dc = 0" for bit in range(11)]
+    control += [f"alter {source} dc = {volts:g}" for source, volts in dac_lines.settings(0, 0.0)]
     control += ["op", "let empty = v(out_vring)", "echo value code_zero $&empty"]
     return deck_text(lines, control), files
 

@@ -7,14 +7,16 @@ import sys
 import numpy as np
 
 import common
+import dac_lines
 import header as corner_header
 import measure
 from common import BenchError, figure, run_ngspice
 from measure import MeasureError
 
 BANDS = 32
-DAC_FULL = 2047
+DAC_FULL = dac_lines.FULL
 DAC_CENTRE = 1024
+CENTRE_LINE = dac_lines.UNARY_NAMES[(DAC_CENTRE >> dac_lines.BINARY_BITS) - 1]  # the top line set at the centre
 F_REF = 250e6
 MODULI = range(13, 20)
 TARGETS = {modulus: modulus * F_REF for modulus in MODULI}
@@ -79,7 +81,7 @@ def bits(value, count):
 def state_table(plan):
     """d_state lines: each window for settle + 1 ring periods, then a final state that raises done."""
     def outputs(w, index, done):
-        values = bits(w["band"], 5) + bits(w["code"], 11) + [int(w["fine"] > 0), int(w["fine"] < 0), index % 2, done]
+        values = bits(w["band"], 5) + dac_lines.levels(w["code"]) + [int(w["fine"] > 0), int(w["fine"] < 0), index % 2, done]
         return " ".join(f"{value}s" for value in values)
 
     lines, state = [], 0
@@ -151,9 +153,9 @@ def period_figures(span):
 def decoded(table, at, vdd):
     """Band and code class (0, centre or full) that the control pins hold at time at."""
     level = {name: np.interp(at, table["time"], table[f"v({name})"]) > vdd / 2
-             for name in [f"band{bit}" for bit in range(5)] + ["dac0", "dac10"]}
+             for name in [f"band{bit}" for bit in range(5)] + ["dac0", CENTRE_LINE]}
     band = sum(1 << bit for bit in range(5) if level[f"band{bit}"])
-    code = {(False, False): 0, (False, True): DAC_CENTRE, (True, True): DAC_FULL}.get((level["dac0"], level["dac10"]))
+    code = {(False, False): 0, (False, True): DAC_CENTRE, (True, True): DAC_FULL}.get((level["dac0"], level[CENTRE_LINE]))
     return band, code
 
 
@@ -392,7 +394,7 @@ class Bench:
                  "Vmeter_bias vdd vdd_bias 0",
                  "Xbias pbias nbias pring vcm vdd_bias 0 bias",
                  "Xvco band0 band1 band2 band3 band4 vfine vcm pring nbias settle pfeed vring ckp ckn vdd_vco 0 vco",
-                 "Xdac " + " ".join(f"dac{bit}" for bit in range(11)) + " pfeed vring vdd_dac 0 idac",
+                 "Xdac " + " ".join(dac_lines.NAMES) + " pfeed vring vdd_dac 0 idac",
                  "Xbuf ckp ckn ck vdd_buf 0 outbuf",
                  f"Cload ck 0 {CK_LOAD:g}"]
         lines += [f"Cw_{net} {net} 0 {{1f*wire*cscale}}" for net in ("pring", "nbias", "vcm", "pfeed", "vring",
@@ -427,7 +429,7 @@ class Bench:
         deck = [f"vco bench {name}"] + self.blocks(temp, supply) + [
             "Vforce vring 0 0.4", "Vsettle settle 0 0", "Vfine vfine vcm 0"]
         deck += [f"Vband{bit} band{bit} 0 0" for bit in range(5)]
-        deck += [f"Vdac{bit} dac{bit} 0 {supply if bit == 10 else 0}" for bit in range(11)]
+        deck += [dac_lines.sources(DAC_CENTRE, supply)]
         deck += [f".options klu rshunt={shunt:g}", ".control"]
         for vring in vrings:
             deck += [f"alter vforce dc = {vring:.6f}", "destroy all", "op",
@@ -457,7 +459,7 @@ class Bench:
         total = sum(w["settle"] + 1 for w in plan)
         stop = total / SLOWEST + 2e-9
         (self.setup.dir / f"{name}.states").write_text(state_table(plan))
-        pins = [f"band{bit}" for bit in range(5)] + [f"dac{bit}" for bit in range(11)]
+        pins = [f"band{bit}" for bit in range(5)] + dac_lines.NAMES
         outputs = pins + ["fine_up", "fine_down"]
         deck = [f"vco bench {name}"] + self.blocks(temp, volts)
         deck += [
@@ -480,7 +482,7 @@ class Bench:
                  f".tran {MAX_STEP:g} {stop:.6g} 0 {MAX_STEP:g}",
                  ".options method=trap klu"]
         vectors = ["v(ckp)", "v(ckn)", "v(marker)", "v(done)", "v(vring)", "v(pring)", "v(pfeed)",
-                   "v(vfine)"] + [f"v({pin})" for pin in pins[:5] + ["dac0", "dac10"]]
+                   "v(vfine)"] + [f"v({pin})" for pin in pins[:5] + ["dac0", CENTRE_LINE]]
         if power:
             vectors += [f"i(vmeter_{block})" for block in ("vco", "dac", "buf", "bias")]
         deck += [".control", "set wr_singlescale", "set wr_vecnames", f"stop when v(done) > {volts / 2:.4g}", "run",
@@ -581,9 +583,8 @@ class Bench:
         deck = ["vco bench start"] + self.blocks(self.temp, ramp)
         deck += [f"Vband{bit} band{bit}_drive 0 {ramp if level else 0}"
                  for bit, level in enumerate(bits(PROBE_BAND, 5))]
-        deck += [f"Vdac{bit} dac{bit}_drive 0 0" for bit in range(11)]
-        deck += [f"R{pin}{bit} {pin}{bit}_drive {pin}{bit} {DRIVE}" for pin, count in (("band", 5), ("dac", 11))
-                 for bit in range(count)]
+        deck += [f"V{name} {name}_drive 0 0" for name in dac_lines.NAMES]
+        deck += [f"R{pin} {pin}_drive {pin} {DRIVE}" for pin in [f"band{bit}" for bit in range(5)] + dac_lines.NAMES]
         deck += ["Vfine vfine vcm 0",
                  f"Vsettle settle_drive 0 pwl(0 0 {RAMP:g} {vdd} {RELEASE:g} {vdd} {RELEASE + EDGE:g} 0)",
                  f"Rsettle settle_drive settle {DRIVE}",

@@ -267,8 +267,9 @@ def test_state_table_holds_each_window_for_its_periods_then_done():
     assert len(lines) == 2 * (3 + 2 + 1)
     first, last = lines[0].split(), lines[-1].split()
     assert first[1:6] == ["1s", "0s", "1s", "0s", "0s"] and first[-5] == "0s"
-    assert last[1:6] == ["0s", "1s", "1s", "0s", "0s"] and last[6:17] == ["1s"] * 11
-    assert last[17:21] == ["0s", "1s", "1s", "1s"] and last[-1] == "5"
+    lines_end = 6 + len(vco.dac_lines.NAMES)
+    assert last[1:6] == ["0s", "1s", "1s", "0s", "0s"] and last[6:lines_end] == ["1s"] * len(vco.dac_lines.NAMES)
+    assert last[lines_end:lines_end + 4] == ["0s", "1s", "1s", "1s"] and last[-1] == "5"
     assert all(line.split()[-4] == "0s" for line in lines[:-2])
 
 
@@ -342,11 +343,11 @@ def test_decoded_reads_the_pins():
     table = {"time": t}
     for bit in range(5):
         table[f"v(band{bit})"] = np.full(2, 0.7 * ((19 >> bit) & 1))
-    table["v(dac0)"], table["v(dac10)"] = np.zeros(2), np.full(2, 0.7)
+    table["v(dac0)"], table[f"v({vco.CENTRE_LINE})"] = np.zeros(2), np.full(2, 0.7)
     assert vco.decoded(table, 0.5e-9, 0.7) == (19, vco.DAC_CENTRE)
     table["v(dac0)"] = np.full(2, 0.7)
     assert vco.decoded(table, 0.5e-9, 0.7) == (19, vco.DAC_FULL)
-    table["v(dac10)"] = np.zeros(2)
+    table[f"v({vco.CENTRE_LINE})"] = np.zeros(2)
     assert vco.decoded(table, 0.5e-9, 0.7) == (19, None)
 
 

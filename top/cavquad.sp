@@ -1,4 +1,4 @@
-.subckt cavquad ref_in band0 band1 band2 band3 band4 dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9 dac10 icp0 icp1 icp2 icp3 icp4 n0 n1 n2 n3 n4 settle dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dly0 dly1 dly2 dly3 dly4 dly5 pi_i0 pi_i1 chop cmp_ck ck0 ck90 ck180 ck270 div_ck ref_ck early duty_hi quad_hi vdd vss
+.subckt cavquad ref_in band0 band1 band2 band3 band4 dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac_unary0 dac_unary1 dac_unary2 dac_unary3 dac_unary4 dac_unary5 dac_unary6 icp0 icp1 icp2 icp3 icp4 n0 n1 n2 n3 n4 settle dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dly0 dly1 dly2 dly3 dly4 dly5 pi_i0 pi_i1 chop cmp_ck ck0 ck90 ck180 ck270 div_ck ref_ck early duty_hi quad_hi vdd vss
 
 * LOGIC OUTPUTS INTO THE TRANSISTORS
 xb_band0 vss vdd band0 b_band0 BUFx2_ASAP7_75t_R
@@ -14,9 +14,13 @@ xb_dac4 vss vdd dac4 b_dac4 BUFx2_ASAP7_75t_R
 xb_dac5 vss vdd dac5 b_dac5 BUFx2_ASAP7_75t_R
 xb_dac6 vss vdd dac6 b_dac6 BUFx2_ASAP7_75t_R
 xb_dac7 vss vdd dac7 b_dac7 BUFx2_ASAP7_75t_R
-xb_dac8 vss vdd dac8 b_dac8 BUFx2_ASAP7_75t_R
-xb_dac9 vss vdd dac9 b_dac9 BUFx2_ASAP7_75t_R
-xb_dac10 vss vdd dac10 b_dac10 BUFx2_ASAP7_75t_R
+xb_dac_unary0 vss vdd dac_unary0 b_dac_unary0 BUFx2_ASAP7_75t_R
+xb_dac_unary1 vss vdd dac_unary1 b_dac_unary1 BUFx2_ASAP7_75t_R
+xb_dac_unary2 vss vdd dac_unary2 b_dac_unary2 BUFx2_ASAP7_75t_R
+xb_dac_unary3 vss vdd dac_unary3 b_dac_unary3 BUFx2_ASAP7_75t_R
+xb_dac_unary4 vss vdd dac_unary4 b_dac_unary4 BUFx2_ASAP7_75t_R
+xb_dac_unary5 vss vdd dac_unary5 b_dac_unary5 BUFx2_ASAP7_75t_R
+xb_dac_unary6 vss vdd dac_unary6 b_dac_unary6 BUFx2_ASAP7_75t_R
 xb_icp0 vss vdd icp0 b_icp0 BUFx2_ASAP7_75t_R
 xb_icp1 vss vdd icp1 b_icp1 BUFx2_ASAP7_75t_R
 xb_icp2 vss vdd icp2 b_icp2 BUFx2_ASAP7_75t_R
@@ -46,7 +50,7 @@ xb_chop vss vdd chop b_chop BUFx2_ASAP7_75t_R
 xb_cmp_ck vss vdd cmp_ck b_cmp_ck BUFx2_ASAP7_75t_R
 
 * PLL AND ONE LANE
-xpll ref_in b_band0 b_band1 b_band2 b_band3 b_band4 b_dac0 b_dac1 b_dac2 b_dac3 b_dac4 b_dac5 b_dac6 b_dac7 b_dac8 b_dac9 b_dac10 b_icp0 b_icp1 b_icp2 b_icp3 b_icp4 b_n0 b_n1 b_n2 b_n3 b_n4 b_settle ck div_ck ref_ck early vdd vss pll
+xpll ref_in b_band0 b_band1 b_band2 b_band3 b_band4 b_dac0 b_dac1 b_dac2 b_dac3 b_dac4 b_dac5 b_dac6 b_dac7 b_dac_unary0 b_dac_unary1 b_dac_unary2 b_dac_unary3 b_dac_unary4 b_dac_unary5 b_dac_unary6 b_icp0 b_icp1 b_icp2 b_icp3 b_icp4 b_n0 b_n1 b_n2 b_n3 b_n4 b_settle ck div_ck ref_ck early vdd vss pll
 xqgen ck b_dcc0 b_dcc1 b_dcc2 b_dcc3 b_dcc4 b_dcc5 b_dly0 b_dly1 b_dly2 b_dly3 b_dly4 b_dly5 b_pi_i0 b_pi_i1 b_chop b_cmp_ck ck0 ck90 ck180 ck270 duty_hi quad_hi vdd vss qgen
 
 * WIRES BETWEEN BLOCKS
@@ -63,9 +67,13 @@ Cw_dac4 dac4 vss {1f*wire*cscale}
 Cw_dac5 dac5 vss {1f*wire*cscale}
 Cw_dac6 dac6 vss {1f*wire*cscale}
 Cw_dac7 dac7 vss {1f*wire*cscale}
-Cw_dac8 dac8 vss {1f*wire*cscale}
-Cw_dac9 dac9 vss {1f*wire*cscale}
-Cw_dac10 dac10 vss {1f*wire*cscale}
+Cw_dac_unary0 dac_unary0 vss {1f*wire*cscale}
+Cw_dac_unary1 dac_unary1 vss {1f*wire*cscale}
+Cw_dac_unary2 dac_unary2 vss {1f*wire*cscale}
+Cw_dac_unary3 dac_unary3 vss {1f*wire*cscale}
+Cw_dac_unary4 dac_unary4 vss {1f*wire*cscale}
+Cw_dac_unary5 dac_unary5 vss {1f*wire*cscale}
+Cw_dac_unary6 dac_unary6 vss {1f*wire*cscale}
 Cw_icp0 icp0 vss {1f*wire*cscale}
 Cw_icp1 icp1 vss {1f*wire*cscale}
 Cw_icp2 icp2 vss {1f*wire*cscale}

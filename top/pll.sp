@@ -1,4 +1,4 @@
-.subckt pll ref_in band0 band1 band2 band3 band4 dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9 dac10 icp0 icp1 icp2 icp3 icp4 n0 n1 n2 n3 n4 settle ck div_ck ref_ck early vdd vss
+.subckt pll ref_in band0 band1 band2 band3 band4 dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac_unary0 dac_unary1 dac_unary2 dac_unary3 dac_unary4 dac_unary5 dac_unary6 icp0 icp1 icp2 icp3 icp4 n0 n1 n2 n3 n4 settle ck div_ck ref_ck early vdd vss
 
 * REFERENCE AND DETECTORS
 xrefbuf ref_in ref ref_ck vdd vss refbuf
@@ -9,7 +9,7 @@ xbbpd ref div early vdd vss bbpd
 xcp up upb dn dnb icp0 icp1 icp2 icp3 icp4 pbias nbias vfine vcm vdd vss cp
 
 * INTEGRAL PATH AND OSCILLATOR
-xidac dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9 dac10 pfeed vring vdd vss idac
+xidac dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac_unary0 dac_unary1 dac_unary2 dac_unary3 dac_unary4 dac_unary5 dac_unary6 pfeed vring vdd vss idac
 xvco band0 band1 band2 band3 band4 vfine vcm pring nbias settle pfeed vring ckp ckn vdd vss vco
 xoutbuf ckp ckn ck vdd vss outbuf
 
@@ -54,9 +54,13 @@ Cw_dac4 dac4 vss {1f*wire*cscale}
 Cw_dac5 dac5 vss {1f*wire*cscale}
 Cw_dac6 dac6 vss {1f*wire*cscale}
 Cw_dac7 dac7 vss {1f*wire*cscale}
-Cw_dac8 dac8 vss {1f*wire*cscale}
-Cw_dac9 dac9 vss {1f*wire*cscale}
-Cw_dac10 dac10 vss {1f*wire*cscale}
+Cw_dac_unary0 dac_unary0 vss {1f*wire*cscale}
+Cw_dac_unary1 dac_unary1 vss {1f*wire*cscale}
+Cw_dac_unary2 dac_unary2 vss {1f*wire*cscale}
+Cw_dac_unary3 dac_unary3 vss {1f*wire*cscale}
+Cw_dac_unary4 dac_unary4 vss {1f*wire*cscale}
+Cw_dac_unary5 dac_unary5 vss {1f*wire*cscale}
+Cw_dac_unary6 dac_unary6 vss {1f*wire*cscale}
 Cw_icp0 icp0 vss {1f*wire*cscale}
 Cw_icp1 icp1 vss {1f*wire*cscale}
 Cw_icp2 icp2 vss {1f*wire*cscale}

@@ -10,6 +10,7 @@ Ring oscillator testbench: start from rest, one band and DAC code, ck frequency 
 .param band=16 code=1100 dvfine=0
 .param b0={band-2*floor(band/2)} b1={floor(band/2)-2*floor(band/4)} b2={floor(band/4)-2*floor(band/8)}
 .param b3={floor(band/8)-2*floor(band/16)} b4={floor(band/16)-2*floor(band/32)}
+.param upper={floor(code/256)}
 
 * SUPPLY AND BIAS
 Vdd vdd 0 pwl(0 0 1n {vdd})
@@ -45,16 +46,25 @@ Rdac6 dac6 dac_level {1/(floor(code/64)-2*floor(code/128)+1e-9)}
 Rdac6l dac6 0 {1/(1-(floor(code/64)-2*floor(code/128))+1e-9)}
 Rdac7 dac7 dac_level {1/(floor(code/128)-2*floor(code/256)+1e-9)}
 Rdac7l dac7 0 {1/(1-(floor(code/128)-2*floor(code/256))+1e-9)}
-Rdac8 dac8 dac_level {1/(floor(code/256)-2*floor(code/512)+1e-9)}
-Rdac8l dac8 0 {1/(1-(floor(code/256)-2*floor(code/512))+1e-9)}
-Rdac9 dac9 dac_level {1/(floor(code/512)-2*floor(code/1024)+1e-9)}
-Rdac9l dac9 0 {1/(1-(floor(code/512)-2*floor(code/1024))+1e-9)}
-Rdac10 dac10 dac_level {1/(floor(code/1024)-2*floor(code/2048)+1e-9)}
-Rdac10l dac10 0 {1/(1-(floor(code/1024)-2*floor(code/2048))+1e-9)}
+* unary line k is set while the code's upper bits exceed k
+Rdac_unary0 dac_unary0 dac_level {1/(min(1,max(0,upper-0))+1e-9)}
+Rdac_unary0l dac_unary0 0 {1/(1-min(1,max(0,upper-0))+1e-9)}
+Rdac_unary1 dac_unary1 dac_level {1/(min(1,max(0,upper-1))+1e-9)}
+Rdac_unary1l dac_unary1 0 {1/(1-min(1,max(0,upper-1))+1e-9)}
+Rdac_unary2 dac_unary2 dac_level {1/(min(1,max(0,upper-2))+1e-9)}
+Rdac_unary2l dac_unary2 0 {1/(1-min(1,max(0,upper-2))+1e-9)}
+Rdac_unary3 dac_unary3 dac_level {1/(min(1,max(0,upper-3))+1e-9)}
+Rdac_unary3l dac_unary3 0 {1/(1-min(1,max(0,upper-3))+1e-9)}
+Rdac_unary4 dac_unary4 dac_level {1/(min(1,max(0,upper-4))+1e-9)}
+Rdac_unary4l dac_unary4 0 {1/(1-min(1,max(0,upper-4))+1e-9)}
+Rdac_unary5 dac_unary5 dac_level {1/(min(1,max(0,upper-5))+1e-9)}
+Rdac_unary5l dac_unary5 0 {1/(1-min(1,max(0,upper-5))+1e-9)}
+Rdac_unary6 dac_unary6 dac_level {1/(min(1,max(0,upper-6))+1e-9)}
+Rdac_unary6l dac_unary6 0 {1/(1-min(1,max(0,upper-6))+1e-9)}
 
 * BLOCKS
 Xvco band0 band1 band2 band3 band4 vfine vcm pring nbias settle pfeed vring ckp ckn vdd_vco 0 vco
-Xdac dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9 dac10 pfeed vring vdd_dac 0 idac
+Xdac dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac_unary0 dac_unary1 dac_unary2 dac_unary3 dac_unary4 dac_unary5 dac_unary6 pfeed vring vdd_dac 0 idac
 Xbuf ckp ckn ck vdd_buf 0 outbuf
 
 * LOADS
