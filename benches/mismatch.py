@@ -4,6 +4,7 @@ import re
 import numpy as np
 
 SIGMA_ONE_FIN = 0.015  # V, threshold offset of a one-fin device
+SEEDS = [1, 2, 3, 4, 5, 6, 7, 8]  # the fixed seeds of every mismatch run
 
 _DEVICE = re.compile(r"(?i)^(N\S*)\s(.*)$")
 _NUMBER = r"([0-9.]+(?:[eE][-+]?\d+)?)"

@@ -4,11 +4,12 @@ import sys
 
 import common
 import lane
+import mismatch
 import qgen
 from common import BenchError, figure
 from measure import MeasureError
 
-SEEDS = [1, 2, 3, 4, 5, 6, 7, 8]
+SEEDS = mismatch.SEEDS
 DUTY_IN = 0.5
 
 
