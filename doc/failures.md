@@ -590,19 +590,21 @@ The figures below come from one run before the changes in Logic and one after.
   tt, ss and ff, against 83.3, 93.0 and 80.0 for the binary DAC, operating points at vring = 0.47 V). With 8
   units the model bench at tt then stopped on its DAC points, where an ngspice note from gmin stepping landed
   inside a printed value (point 110 of 128), as in the first attempt's DAC bench.
-- **Why the second segmented DAC failed.** Read against the figures above, each of its failures has one
-  cause.
+- **Why the second segmented DAC failed.** Read against the figures above, its failures fall to these
+  causes.
   - Tracking room (3.00% against 6.71% at tt) came from the span over temperature. Its span was flat
     (76.79 to 78.96 feed units from ff at -40 C to ss at 125 C), while the binary DAC's grows from 80 to 93.
     The ring feed's temperature balance (Rct) was set with the binary DAC beside it, sinking half its span at
     the centre code, so a flat span left the band at the centre drifting 4.07% instead of 2.72% at tt, and
-    that drift came out of the room. Neither the capacitance nor the device count moves this figure.
+    that drift came out of the room. The third design below, whose span rises as the binary one's, reads
+    the binary DAC's room again.
   - The settling check (0.068% at -40 C against 0.05%) was put down to vring's load: the sink array held
     2.2 pF on vring at code 0, against 2.9 fF at full scale, and vring settles more slowly after a band step
     at the code-0 end of the band sweep. That record does not show it was the only cause. For scale, the
     binary DAC itself reads 1.93 pF at code 0 and 0.50 pF at code 1024 (tt, 100 MHz, vring at 0.45 V,
     small-signal runs made for this note), most of it the sinks' gate-drain capacitance acting through
-    their shared, undecoupled gate nref, and its bench read 0.032% there.
+    their shared, undecoupled gate nref, and the oscillator bench with it read 0.032% at tt in a run made
+    beside the third design's.
   - The operating points that failed or needed keepers came from the decoder's series inner nodes. Without
     keepers the oscillator bench's feed point at -40 C did not converge. Keepers of 4 um then stopped the
     model bench's power-up run 0.4 ns into the ramp, and the gmin stepping that the cell needed put ngspice
@@ -616,6 +618,65 @@ The figures below come from one run before the changes in Logic and one after.
   A third design therefore needs a span that rises with temperature as the binary one does, a decoupled
   gate so that vring sees little of the sinks, no decoder or other series switch inside the cell, and few
   transistors.
+- **Third segmented DAC, landed.** Seven unary elements of 256 LSB over eight binary bits. The logic decodes
+  dac[10:8] and registers the thermometer lines dac_unary[6:0] with the code, so the cell holds no decoder
+  (47 transistors). Each sink is an lvt device of 48 fins an LSB over an ideal source resistor (0.24 V at tt),
+  so a threshold offset moves its current by about 1/0.28 V. The reference is 8 feed units from pfeed into a
+  diode of 3072 fins over 2.7k, at three times the sinks' fin density, whose Vgs difference gives the span
+  the binary DAC's rise with temperature, and nref carries 2 pF. A set line steers its sink into a follower
+  dump from vdd. The figures below are from the schematic, and each binary figure beside them is from a run
+  of the former tree made at the same time.
+  - DAC bench (tt, eight seeds): worst |DNL| 0.467 LSB (seed 8, 1279 to 1280), RMS DNL over the carries
+    0.158 LSB, 0.012 LSB without mismatch, the composed transfer within 0.014 LSB of every whole-cell
+    point, span 756 uA (82.4 feed units at vring 0.46 V), 21 CPU-seconds.
+  - Oscillator bench at tt / ss / ff: tracking room 6.57 / 2.81 / 2.45% (binary 6.35 / 2.81 / 2.46%),
+    range_low 2.797 / 2.690 / 2.840 GHz, range_high 6.464 / 5.775 / 7.006 GHz, overlap 85.2 / 85.7 / 83.0%,
+    settling check 0.029 / 0.022 / 0.033% (binary 0.032 / 0.037 / 0.039%), span 22.8 / 19.4 / 24.4% of
+    fout, 555 / 646 / 568 CPU-seconds (binary 464 / 530 / 545).
+  - Model bench at tt / ss: bandwidth 5.57 to 8.34 / 4.23 to 6.12 MHz (binary 5.96 to 8.91 / 4.57 to
+    6.70), peaking 0.16 / 0.36 dB (0.11 / 0.29), lock time 3.78 / 3.82 us (3.80 / 4.00), 490 / 517
+    CPU-seconds (456 / 491).
+  - Loop bench at ff, settling run: locked, 4.63 ps over the last ten cycles (binary 3.82 ps), settled code
+    1085.8 against 1086 expected, 1146 CPU-seconds for the settling run and 1449 in all (978 and 1311).
+  - Noise bench at ss: 3.12 ps at N = 13 (binary 3.64 ps), the DAC's share of the variance 1.5% (29.5%),
+    260 CPU-seconds (224).
+  - The dumps draw the steered current from vdd: 0.32 mW for the DAC at tt and the centre code, against
+    0.007 mW for the binary DAC, whose sinks drew only from vring.
+- **The first cut had fifteen unary elements and too many lines.** A cell of 15 elements of 128 LSB over
+  seven binary bits, at 16 fins an LSB, read an RMS carry DNL of 0.197 LSB over the eight seeds. It needed 22
+  lines, and in the settling run's deck every line carries a kit buffer of six transistors with its
+  parasitics, so with its cell it would have added about 30% to that deck. Fix: three unary bits at 48 fins an LSB,
+  15 lines.
+- **Switched-off sinks drew charge from vring at every carry.** A degenerated sink that is switched off
+  loses its resistor drop and its drain, and both are recharged from vring when it comes back. Toggling 1023
+  and 1024 in the 15-element cell drew 25 fC a toggle (DAC alone at tt, vring held), against 3.0 and 1.3 fC
+  for the binary DAC, about 17 LSB over one reference period, so a sigma-delta dithering across a carry
+  would see a step of that size. Fix: each sink is steered into a follower dump that holds its drain near
+  vring; the landed cell draws 2.9 and 3.2 fC a toggle there.
+- **The dumped drains kick nref.** The dump's level differs from the on-state drain by -30 to +90 mV over
+  the corners and temperatures, and a step of half the span moved nref by up to 9 mV, which recovers with
+  nref's time constant of about 10 ns (2.5% of the step 1 ns later at ff, DAC alone, vring held). Fix: dumps
+  of half the switch's fins, which leave 1.4% at worst 1 ns after such a step. The same coupling, through the on sinks' Cgd,
+  moves nref by 10.5 mV when vring rises at the ring's release (model bench's ring deck at tt, rerun with
+  nref saved); nref then drifts down by about 0.7 mV a ns through the Kf windows. Open: it reads Kf 6% low
+  at tt (2.27 against 2.43 GHz/V) and 8% low at ss in the model's fit, and gives the ff settling run a
+  start error of 51.6 ps (6.9 ps with the binary DAC). 10 pF on nref cuts that drift sevenfold, but in a
+  power-up run of the bias and the DAC alone (code 1024, vring held) it leaves the DAC 75 LSB off at the end
+  of the 100 ns bias wait at tt, where 2 pF settles to 0.1 LSB (0.4 LSB at ss). A lower-impedance reference
+  would take both out.
+- **A capacitor on nref stopped the ff settling run in the first cut.** With the 15-element cell, without
+  dumps and with 2 pF on nref, the ff settling run stopped at 7.06 ns with a time step too small; the same
+  deck without the capacitor ran past it. The landed cell, with dumps and 2 pF, ran the same run to its end.
+  The cause was not found.
+- **A DC sweep of the codes left a point at 1e18 V.** The DAC bench's first form swept an index through the
+  codes in one DC analysis. On seed 5 at tt the point at code 1500 came out with node voltages near 1e18 V,
+  which ngspice took as converged, and every later point stayed there, since a sweep starts each point from
+  the one before. Fix: one operating point a code, each solved from scratch, with the reference gate checked
+  between the rails at every point and the composition checked against the whole cell.
+- **Every operating point of the cell needs gmin stepping**, as the binary DAC's does (about 90 ms a point
+  at tt), so 2048 codes for the nominal cell and eight seeds would take about half an hour. Fix: the bench
+  solves 28 codes a variant (code 0, each element switched off in turn, the codes below the carries and four
+  mixed codes) and composes the rest.
 
 ## Quadrature generator lane
 
