@@ -3,7 +3,7 @@ export PYTHONDONTWRITEBYTECODE = 1
 
 CELLS := $(wildcard cells/*.sp)
 
-.PHONY: all build test pytest signoff loop loop-transistor vco model noise detector-jitter wire2 crossings qgen qgen-mismatch qgen-range clean
+.PHONY: all build test pytest signoff loop loop-transistor vco model noise dac detector-jitter wire2 crossings qgen qgen-mismatch qgen-range clean
 
 all: build
 
@@ -39,6 +39,9 @@ model: build
 
 noise: build
 	$(PYTHON) benches/noise.py --corner $(or $(CORNER),ss)
+
+dac: build
+	$(PYTHON) benches/dac.py --corner $(or $(CORNER),tt)
 
 # DETECTOR JITTER FOR THE MODEL
 # The noise bench at every corner, then the table that the model bench reads.

@@ -188,12 +188,12 @@ review of the first loop the cases L-1 to L-16. A finding whose cover is not bui
    * - L-5
      - The DAC is not monotonic at its carries under mismatch.
      - serious
-     - Segmented DAC in strong inversion, sized for a DNL sigma of 0.25 LSB.
-     - Not landed. A segmented DAC of four-gate stacks met 0.53 LSB over eight seeds in its own bench, but
-       the PLL decks holding it found no operating point. A second one of two-gate stacks, with a decoding
-       gate and keepers per element, met 0.63 LSB and found the oscillator bench's operating points at tt,
-       but failed that bench's settling check and cut its tracking room from 6.71 to 3.00%
-       (``doc/failures.md``), so the binary DAC stays and the DNL row is pending.
+     - Segmented DAC whose sinks hold their current against the threshold spread, sized for a DNL sigma of
+       0.25 LSB.
+     - Seven unary elements over eight binary bits, each sink held by a source resistor, the thermometer
+       lines decoded in the logic (third attempt; the first two are in ``doc/failures.md``). Project row
+       dac_dnl (``benches/dac.py``, eight seeds at tt): 0.47 LSB, RMS DNL over the carries 0.16 LSB. The
+       oscillator, model, loop (ff) and noise (ss) benches ran with it to their ends.
    * - L-6
      - The fine path is referenced to the supply, so Kf spreads 3.7:1 and half of it enters as supply
        pushing.
@@ -256,7 +256,7 @@ review of the first loop the cases L-1 to L-16. A finding whose cover is not bui
      - A DAC sized for 0.5 LSB of DNL sigma would fail its 1 LSB row on most seeds.
      - minor
      - Size the worst transitions for 0.25 LSB.
-     - Not landed (see L-5).
+     - Row dac_dnl; the carries read an RMS DNL of 0.16 LSB over the eight seeds (see L-5).
    * - L-16
      - The ss loop run stopped pumping while 3% off frequency.
      - serious

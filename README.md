@@ -25,6 +25,10 @@ fine-control node, and a differential gm cell (vfine against vcm, with a tail fr
 ring's supply current. The integral path is digital: a
 StrongARM samples the divided clock at the reference edge, and the logic's saturating 11.8 accumulator with a
 first-order sigma-delta drives an 11-bit current DAC beside the ring's feed mirror, mirrored from the same filtered feed gate.
+The DAC is segmented: seven unary elements of 256 LSB, whose thermometer lines the logic decodes and registers with
+the code, over eight binary bits. Each sink is held by an ideal source resistor, so a threshold offset moves its
+current about eight times less than in a bare weak-inversion sink, and a line that is set steers its sink into a
+dump that keeps the sink running.
 
 ## Results
 
@@ -40,6 +44,7 @@ figures of the bench rows are from the CI run of commit 8757ab5 recorded at the 
 | band_overlap | 20% or more | 85.2 / 85.5 / 83.2% | same runs |
 | tracking_room | 1% or more | 6.35 / 2.81 / 2.46% | same runs |
 | divider_counts (project row) | 0 | 0 / 0 / 0 | `benches/divider.py` |
+| dac_dnl (project row) | 1 LSB or less at tt | 0.47 LSB at tt, run by hand on this tree | `benches/dac.py`, operating points, worst of eight mismatch seeds |
 | loop_bandwidth | 2 to 12 MHz | 5.96 to 8.91 / 4.57 to 6.70 / 6.07 to 9.10 MHz over N | `benches/model.py`, the real-number model, every N |
 | peaking | 2 dB or less | 0.11 / 0.29 / 0.09 dB | same runs, at the noise budget's jitter at the detector (3.96 / 2.84 / 5.84 ps) |
 | lock_time | 5 us or less | 3.80 / 4.00 / 3.51 us, worst N | same runs, cold start at every N |
@@ -51,8 +56,26 @@ figures of the bench rows are from the CI run of commit 8757ab5 recorded at the 
 The oscillator figures are measured at both ends of the temperature range at each corner's process and
 supply. The ring's feed is the sum of a PTAT and a Vgs/R current, so bands drift 2.9 / 4.0 / 7.3% from -40 to
 125 C. At the 4 GHz band the oscillator bench gives Kf of 2.26 / 1.41 / 2.61 GHz/V and supply pushing of
-0.53 / 3.42 / -0.98 GHz/V. The DAC spans 22.7 / 19.1 / 24.7% of fout there, so its LSB is 0.0111 / 0.0093 /
-0.0121% of fout (0.028 / 0.023 / 0.030 ps of the 250 ps period).
+0.53 / 3.42 / -0.98 GHz/V. The binary DAC of that run spanned 22.7 / 19.1 / 24.7% of fout there.
+
+The table predates the segmented DAC. With it, the oscillator bench at every corner, the model bench at tt
+and ss, the loop bench's settling run at ff and the noise bench at ss were run by hand on this tree
+(schematic), and `doc/failures.md` gives each figure beside the binary DAC's from a run made at the same
+time:
+
+| Row | tt / ss / ff, segmented DAC |
+|---|---|
+| range_low, range_high | 2.797 / 2.690 / 2.840 GHz, 6.464 / 5.775 / 7.006 GHz |
+| band_overlap | 85.2 / 85.7 / 83.0% |
+| tracking_room | 6.57 / 2.81 / 2.45% |
+| loop_bandwidth, peaking, lock_time | 5.57 to 8.34 MHz, 0.16 dB, 3.78 us at tt; 4.23 to 6.12 MHz, 0.36 dB, 3.82 us at ss |
+| lock (settling run) | 4.63 ps at ff |
+| random_jitter | 3.12 ps at ss |
+
+The DAC spans 22.8 / 19.4 / 24.4% of fout at the 4 GHz band, so its LSB is 0.0111 / 0.0095 / 0.0119% of fout
+(0.028 / 0.024 / 0.030 ps of the 250 ps period). Its worst |DNL| over the eight mismatch seeds is 0.47 LSB at
+tt (`benches/dac.py`, schematic), and it takes 1.5% of the random jitter's variance at ss, against 29% for
+the binary DAC.
 
 The model takes its detector jitter from the noise budget (`model/detector_jitter.txt`, written by
 `tools/detector_jitter.py` from the noise bench of the CI run of commit 810877a). At the 0.3 ps that the
@@ -128,10 +151,14 @@ by `benches/model.py` at each corner from block runs that it makes itself.
 
 | Block | Ports |
 |---|---|
-| pll (`top/pll.sp`) | ref_in, band[4:0], dac[10:0], icp[4:0], n[4:0], settle, ck, div_ck, ref_ck, early, vdd, vss |
+| pll (`top/pll.sp`) | ref_in, band[4:0], dac[7:0], dac_unary[6:0], icp[4:0], n[4:0], settle, ck, div_ck, ref_ck, early, vdd, vss |
 | qgen (`top/qgen.sp`) | ck, dcc[5:0], dly[5:0], pi_i[1:0], chop, cmp_ck, ck0, ck90, ck180, ck270, duty_hi, quad_hi, vdd, vss |
 | cavquad (`top/cavquad.sp`) | the two above, with a kit BUFx2 on every logic output |
-| logic (`rtl/cavquad_logic.sv`) | clk, rst_n, div_ck, early, duty_hi, quad_hi, addr[3:0], wdata[7:0], we, rdata[7:0], band, dac, icp, n, dcc, dly, pi_i, chop, cmp_ck, lock, lol, cal_done, cal_fail, settle |
+| logic (`rtl/cavquad_logic.sv`) | clk, rst_n, div_ck, early, duty_hi, quad_hi, addr[3:0], wdata[7:0], we, rdata[7:0], band, dac, dac_unary, icp, n, dcc, dly, pi_i, chop, cmp_ck, lock, lol, cal_done, cal_fail, settle |
+
+The DAC's lines are the binary bits dac[7:0] and the thermometer lines dac_unary[6:0]: line k is set while
+dac[10:8] exceeds k, and a set line turns its element's current away from vring, so the ring's current rises
+with the code. `benches/dac_lines.py` turns a code into these levels for every bench.
 
 `settle` is high while reset is applied and during the bias wait. It shorts the ring's bias filter resistor
 and holds the ring stopped with one edge stored in it. The register map is in `doc/registers.md`.
@@ -168,6 +195,7 @@ make test             # the test command: pytest, then signoff run on signoff/ca
 make loop             # the loop bench at CORNER (tt by default): preset, fit and settling run
 make model            # the model bench at CORNER: block fits, then the model at every N
 make noise            # the noise budget at CORNER (ss by default): ISF from kicks, .noise, the loop
+make dac              # the DAC's transfer and worst DNL over eight mismatch seeds at CORNER (tt by default)
 make loop-transistor  # the loop bench with its transistor run of the whole IP (about 30 CPU-minutes more)
 make qgen             # the quadrature bench at CORNER and DUTY
 make qgen-mismatch    # the quadrature bench over eight mismatch seeds at tt
