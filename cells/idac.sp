@@ -4,14 +4,14 @@
 * The sinks run at a third of the diode's fin density, so their Vgs sits about 40 mV below the diode's. That
 * PTAT share of the sinks' resistor drop widens the span with temperature as the former weak-inversion DAC's
 * did, which the ring feed's temperature balance was set against.
-Nref nref pfeed vdd vdd pmos_lvt l=40n nfin=16 $ 8 feed units, drain near vring as the feed's own
+Nref nref pfeed vdd vdd pmos_lvt l=40n nfin=16 $ 8 feed units, so the span is 10 times the reference
 Ndiode nref nref sref vss nmos_lvt l=20n nfin=3072 $ 3x the sinks' fin density
 Rdiode sref vss {2.7k*rscale} $ 0.21 V at tt, sets the span against the sinks' 660k an LSB
 Cref nref vss {2p*cscale} $ holds nref against the sinks' Cgd, so vring sees 1 pF at code 0 and 100 MHz
 
 * ELEMENTS
 * Each sink is held by its source resistor (0.24 V at tt), so a threshold offset moves its current by
-* about 1/0.28 V, and 48 fins an LSB keep the DNL sigma near 0.2 LSB where a unary element takes over
+* about 1/0.28 V, and 48 fins an LSB keep the DNL sigma under 0.25 LSB where a unary element takes over
 * from the binary bits. A set line turns the switch to vring off and the dump on, so the current left in
 * vring rises with the code. The dump is a follower that holds an off sink's drain near vring, so the sink
 * never stops and its source and drain hardly move. Sinks switched off instead drew about 25 fC from vring
