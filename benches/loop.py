@@ -13,7 +13,9 @@ import numpy as np
 import behavioural
 import common
 import measure
+import model
 from common import ROOT, BenchError, figure, run_ngspice
+from decks import CONTROL_EDGE, FEED_LIMIT, RELEASE, bits, dac_currents, instance, operating_points, pwl
 from measure import MeasureError
 
 N = 16
@@ -21,18 +23,10 @@ F_REF = 250e6
 T_REF = 1 / F_REF
 F_TARGET = N * F_REF
 
-# free runs of the PLL with the pump idle
-RELEASE = 0.1e-9
-RING_STEP = 2.5e-12
-CONTROL_EDGE = 20e-12
-FEED_LIMIT = 0.1e-3
+RING_STEP = 2.5e-12  # free runs of the PLL with the pump idle
 
 CONTROLS = [f"band{bit}" for bit in range(5)] + [f"dac{bit}" for bit in range(11)] + \
     [f"icp{bit}" for bit in range(5)] + [f"n{bit}" for bit in range(5)]
-
-
-def bits(value, count):
-    return [(value >> bit) & 1 for bit in range(count)]
 
 
 def inner_nodes(netlist, cell):
@@ -120,12 +114,6 @@ def divider_hold(setup, prefix, output=False):
     return " ".join(terms)
 
 
-def instance(name, cell, netlist, nets=None):
-    """Instance line with each port of the cell on the net of its own name, or on the net given."""
-    nets = {"vss": "0"} | (nets or {})
-    return f"{name} {' '.join(nets.get(port, port) for port in behavioural.subckt_ports(netlist, cell))} {cell}"
-
-
 def feed_nodes(setup):
     """The ring's filtered feed gate and the line its filter resistor hangs from, in a deck with the PLL
     as xpll; either is a vco port or a node inside the vco."""
@@ -159,14 +147,6 @@ class Window:
     def skip(self):
         # the first window holds the ring's start and the buffer's AC coupling settling
         return 1.0e-9 if self.first else 0.4e-9
-
-
-def pwl(levels, starts, vdd):
-    points = [(0.0, levels[0] * vdd)]
-    for level, start in zip(levels[1:], starts[1:]):
-        if level * vdd != points[-1][1]:
-            points += [(start, points[-1][1]), (start + CONTROL_EDGE, level * vdd)]
-    return "pwl(" + " ".join(f"{t:.7g} {v:.5g}" for t, v in points) + ")"
 
 
 def free_deck(setup, kit, windows, starts, stop, table, as_transistor=False, transistor_step=None):
@@ -519,33 +499,6 @@ CALIBRATION_CODES = (768, 1024, 1280)
 CALIBRATION_WINDOW = 3.0e-9
 
 
-def operating_points(setup, name, title, circuit, points):
-    """Values from a series of operating points of one small circuit.
-
-    points holds, for each point, the (source, volts) pairs to set and the expression to read. Returns the
-    value of each point, in order, and fails unless every point printed one."""
-    steps = []
-    for index, (settings, expression) in enumerate(points):
-        steps += [f"alter {source} dc = {volts:.6g}" for source, volts in settings]
-        steps += ["op", f"let value = {expression}", f"echo point {index} value $&value"]
-    deck = f"""* cavquad {title}, {setup.corner}
-.include "{setup.header}"
-.include "{setup.netlist}"
-Vdd vdd 0 {{vdd}}
-{circuit}
-.control
-{chr(10).join(steps)}
-echo {common.DONE}
-.endc
-.end
-"""
-    text = run_ngspice(deck, setup.dir / f"{name}.sp")
-    found = {int(index): float(value) for index, value in re.findall(r"(?m)^point (\d+) value (\S+)", text)}
-    if sorted(found) != list(range(len(points))):
-        raise BenchError(f"the {title} run printed values for points {sorted(found)} of {len(points)}")
-    return [found[index] for index in range(len(points))]
-
-
 def pump_vcm_shift(setup):
     """Change of vcm when the pump is enabled with both switches idle, from operating points.
 
@@ -591,20 +544,6 @@ def preset(setup, kit):
                 feed_offset=max(run["feed_offset"] for run in runs),
                 fine_offset=max(abs(one["fine"]) for run in runs for one in run["windows"]),
                 divider=divider_waveform(setup, calibration))
-
-
-def dac_currents(setup, points):
-    """Current that the DAC sinks from vring at each (code, vring), from operating points."""
-    netlist = setup.netlist.read_text()
-    ports = behavioural.subckt_ports(netlist, "idac")
-    # the DAC's reference port, just before vring, takes the ring's filtered feed gate, which sits at pring at DC
-    reference = ports[ports.index("vring") - 1]
-    circuit = "\n".join(["Vpin vring 0 0.4"] + [f"Vdac{bit} dac{bit} 0 0" for bit in range(11)] +
-                        [instance("xbias", "bias", netlist), instance("xidac", "idac", netlist, {reference: "pring"})])
-    points = [([(f"vdac{bit}", level * setup.vdd) for bit, level in enumerate(bits(code, 11))] + [("vpin", vring)],
-               "i(vpin)") for code, vring in points]
-    # the pin source delivers what the DAC sinks
-    return [-current for current in operating_points(setup, "dac", "DAC current into vring", circuit, points)]
 
 
 def divider_waveform(setup, run):
@@ -1079,8 +1018,6 @@ def model_repeat(setup, run, start, offset):
     A second run sets the DAC as many codes from the model's own lock code as the transistor run's code lies
     from its lock code, which leaves out the model's error in the ring's frequency at a code. Returns both
     trajectories, the same state's first, and the model's lock state."""
-    import model  # the model bench imports this one
-
     folder = copy.copy(setup)
     folder.dir = setup.dir / "model"
     folder.dir.mkdir(exist_ok=True)

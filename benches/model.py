@@ -7,8 +7,8 @@ from pathlib import Path
 import numpy as np
 
 import common
+import decks
 import divider
-import loop
 import measure
 import vco
 from common import ROOT, BenchError, figure, run_ngspice
@@ -91,18 +91,18 @@ def ring_deck(setup, windows, starts, stop, table):
     controls = [f"band{bit}" for bit in range(5)] + [f"dac{bit}" for bit in range(11)]
     levels = {name: [] for name in controls}
     for band, code, _, _ in windows:
-        for name, value in zip(controls, loop.bits(band, 5) + loop.bits(code, 11)):
+        for name, value in zip(controls, decks.bits(band, 5) + decks.bits(code, 11)):
             levels[name].append(value)
-    sources = "\n".join(f"V{name} {name}_drive 0 {loop.pwl(levels[name], starts, setup.vdd)}\n"
+    sources = "\n".join(f"V{name} {name}_drive 0 {decks.pwl(levels[name], starts, setup.vdd)}\n"
                         f"R{name} {name}_drive {name} 200" for name in controls)
-    fine = loop.pwl([offset / setup.vdd for _, _, offset, _ in windows], starts, setup.vdd)
+    fine = decks.pwl([offset / setup.vdd for _, _, offset, _ in windows], starts, setup.vdd)
     saved = "v(ck) v(vring) v(vfine) v(vcm) v(pring) v(pfeed)"
     return f"""* cavquad ring free run for the model, {setup.corner}
 .include "{setup.header}"
 .include "{setup.netlist}"
 Vdd vdd 0 {{vdd}}
 {sources}
-Vsettle settle_drive 0 pwl(0 {{vdd}} {loop.RELEASE:.4g} {{vdd}} {loop.RELEASE + loop.CONTROL_EDGE:.4g} 0)
+Vsettle settle_drive 0 pwl(0 {{vdd}} {decks.RELEASE:.4g} {{vdd}} {decks.RELEASE + decks.CONTROL_EDGE:.4g} 0)
 Rsettle settle_drive settle 200
 Voffset fine_offset 0 {fine}
 Efine vfine fine_offset vcm 0 1
@@ -135,7 +135,7 @@ echo {common.DONE}
 def ring_run(setup):
     windows = ring_windows()
     lengths = [skip + MEASURE for *_, skip in windows]
-    starts = loop.RELEASE + np.concatenate(([0.0], np.cumsum(lengths)[:-1]))
+    starts = decks.RELEASE + np.concatenate(([0.0], np.cumsum(lengths)[:-1]))
     stop = float(starts[-1] + lengths[-1])
     table = setup.dir / "ring.txt"
     run_ngspice(ring_deck(setup, windows, starts, stop, table.name), setup.dir / "ring.sp")
@@ -152,7 +152,7 @@ def ring_run(setup):
         results.append(dict(band=band, code=code, offset=offset, f=frequency,
                             vring=float(np.mean(data["v(vring)"][inside])),
                             fine=float(np.mean(data["v(vfine)"][inside] - data["v(vcm)"][inside]))))
-    release = abs(float(np.interp(loop.RELEASE, t, data["v(pfeed)"] - data["v(pring)"])))
+    release = abs(float(np.interp(decks.RELEASE, t, data["v(pfeed)"] - data["v(pring)"])))
     return results, release
 
 
@@ -163,14 +163,14 @@ def fit_bands(points):
     points = list(points)
     if len(points) < 6:
         raise MeasureError("a band fit needs six or more bands")
-    rows = np.array([[1.0] + loop.bits(band, 5) for band, _ in points], float)
+    rows = np.array([[1.0] + decks.bits(band, 5) for band, _ in points], float)
     if np.linalg.matrix_rank(rows) < 6:
         raise MeasureError("the bands measured do not fix every bank")
     inverse = np.array([1 / f for _, f in points], float)
     if not np.all(np.isfinite(inverse)) or np.any(inverse <= 0):
         raise MeasureError("a band frequency is not positive")
     weights, *_ = np.linalg.lstsq(rows, inverse, rcond=None)
-    table = [1 / float(np.dot([1.0] + loop.bits(band, 5), weights)) for band in range(32)]
+    table = [1 / float(np.dot([1.0] + decks.bits(band, 5), weights)) for band in range(32)]
     error = max(abs(table[band] / f - 1) for band, f in points)
     if any(not b > a for a, b in zip(table[1:], table[:-1])):
         raise MeasureError("the fitted bands do not fall in frequency with the band code")
@@ -218,7 +218,7 @@ def dac_currents(setup, windows):
     codes = dac_sweep_codes()
     order = sorted(windows, key=lambda point: point["code"])
     vrings = [float(np.interp(code, [p["code"] for p in order], [p["vring"] for p in order])) for code in codes]
-    return dict(zip(codes, loop.dac_currents(setup, list(zip(codes, vrings)))))
+    return dict(zip(codes, decks.dac_currents(setup, list(zip(codes, vrings)))))
 
 
 # PROPORTIONAL PATH
@@ -235,9 +235,9 @@ def pump_points(setup):
     sink = [("vup", low), ("vupb", high), ("vdn", high), ("vdnb", low)]
     points = [([(f"vicp{bit}", 0.0) for bit in range(5)] + idle, "v(vcm)")]
     for modulus in MODULI:
-        code = [(f"vicp{bit}", level * setup.vdd) for bit, level in enumerate(loop.bits(modulus, 5))]
+        code = [(f"vicp{bit}", level * setup.vdd) for bit, level in enumerate(decks.bits(modulus, 5))]
         points += [(code + idle, "v(vcm)"), (code + source, "i(vpin)"), (code + sink, "-i(vpin)")]
-    values = loop.operating_points(setup, "pump", "pump currents", circuit, points)
+    values = decks.operating_points(setup, "pump", "pump currents", circuit, points)
     rest, values = values[0], values[1:]
     result = {}
     for index, modulus in enumerate(MODULI):
@@ -258,7 +258,7 @@ Vup up 0 0
 Vupb upb 0 {{vdd}}
 Vdn dn 0 0
 Vdnb dnb 0 {{vdd}}
-{chr(10).join(f"Vicp{bit} icp{bit} 0 {level * setup.vdd:.4g}" for bit, level in enumerate(loop.bits(DETECTOR_MODULUS, 5)))}
+{chr(10).join(f"Vicp{bit} icp{bit} 0 {level * setup.vdd:.4g}" for bit, level in enumerate(decks.bits(DETECTOR_MODULUS, 5)))}
 Vpin vfine vcm dc 0 ac 1
 xbias pbias nbias pring vcm vdd 0 bias
 xcp up upb dn dnb icp0 icp1 icp2 icp3 icp4 pbias nbias vfine vcm vdd 0 cp
@@ -302,7 +302,7 @@ def detector_deck(setup, kit, stop, table):
         return "pwl(" + " ".join(f"{t:.9g} {v:.4g}" for t, v in points) + ")"
 
     code = "\n".join(f"Vicp{bit} icp{bit} 0 {level * setup.vdd:.4g}"
-                     for bit, level in enumerate(loop.bits(DETECTOR_MODULUS, 5)))
+                     for bit, level in enumerate(decks.bits(DETECTOR_MODULUS, 5)))
     saved = "v(ref) v(div) v(up) v(dn) v(early) i(vpin)"
     return f"""* cavquad detectors against skew, {setup.corner}
 .include "{setup.header}"
@@ -397,10 +397,10 @@ def feed_deck(setup, table):
 .include "{setup.header}"
 .include "{setup.netlist}"
 Vdd vdd 0 dc {{vdd}} pwl(0 0 {POWER_RAMP:.4g} {{vdd}})
-Vsettle settle 0 dc {{vdd}} pwl(0 0 {POWER_RAMP:.4g} {{vdd}} {release:.6g} {{vdd}} {release + loop.CONTROL_EDGE:.6g} 0)
+Vsettle settle 0 dc {{vdd}} pwl(0 0 {POWER_RAMP:.4g} {{vdd}} {release:.6g} {{vdd}} {release + decks.CONTROL_EDGE:.6g} 0)
 Vpin vring 0 0
-{chr(10).join(f"Vdac{bit} dac{bit} 0 {level * setup.vdd:.4g}" for bit, level in enumerate(loop.bits(CENTRE, 11)))}
-{chr(10).join(f"Vband{bit} band{bit} 0 {level * setup.vdd:.4g}" for bit, level in enumerate(loop.bits(DAC_BAND, 5)))}
+{chr(10).join(f"Vdac{bit} dac{bit} 0 {level * setup.vdd:.4g}" for bit, level in enumerate(decks.bits(CENTRE, 11)))}
+{chr(10).join(f"Vband{bit} band{bit} 0 {level * setup.vdd:.4g}" for bit, level in enumerate(decks.bits(DAC_BAND, 5)))}
 xbias pbias nbias pring vcm vdd 0 bias
 xidac {' '.join(f'dac{bit}' for bit in range(11))} pfeed vring vdd 0 idac
 xvco band0 band1 band2 band3 band4 vcm vcm pring nbias settle pfeed vring ckp ckn vdd 0 vco
@@ -835,7 +835,7 @@ def main():
     setup = common.Setup("Real-number model: block fits at one corner, lock and jitter transfer at every N")
     fit, report = fit_corner(setup)
     print_fit(fit, report)
-    if report["feed_offset"] > loop.FEED_LIMIT:
+    if report["feed_offset"] > decks.FEED_LIMIT:
         raise BenchError(f"the feed filter was {report['feed_offset'] * 1e3:.3f} mV from pring when the ring was released")
     fit_path = setup.dir / "model_fit.txt"
     write_fit(fit_path, fit)

@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import common  # noqa: E402
+import decks  # noqa: E402
 import loop  # noqa: E402
 import measure  # noqa: E402
 from common import BenchError  # noqa: E402
@@ -349,8 +350,8 @@ def test_dac_currents_reference_the_feed_line(tmp_path, monkeypatch):
         seen["circuit"] = circuit
         return [-1e-6] * len(points)
 
-    monkeypatch.setattr(loop, "operating_points", points)
-    assert loop.dac_currents(setup, [(1024, 0.45)]) == [1e-6]
+    monkeypatch.setattr(decks, "operating_points", points)
+    assert decks.dac_currents(setup, [(1024, 0.45)]) == [1e-6]
     line = next(line.split() for line in seen["circuit"].splitlines() if line.startswith("xidac"))
     assert line[-5:] == ["pring", "vring", "vdd", "0", "idac"]
     assert "pbias" not in line
