@@ -34,7 +34,7 @@ BAND_CODE = 512
 FINE_STEP = 0.01  # V of vfine against vcm for Kf
 RING_STEP = 2.5e-12
 MEASURE = 1.0e-9
-START_SKIP = 2.0e-9
+START_SKIP = 8.0e-9  # the output buffer's couplings settle with tau near 3 ns after release
 FINE_SKIP = 2.5e-9
 DAC_SKIP = 3.5e-9
 BAND_SKIP = 0.4e-9
@@ -246,6 +246,32 @@ def pump_points(setup):
             raise BenchError(f"the pump at icp = {modulus} sources {up:g} A and sinks {dn:g} A")
         result[modulus] = dict(up=up, dn=dn, vcm_shift=shift - rest)
     return result
+
+
+def fine_shifts(setup, vring):
+    """The enabled idle pump's shift of the fine path at each N, referred to vfine, from operating points of
+    the gm cell with the ring held, its phases and vring pinned.
+
+    The gm cell compares vfine with vcm, so most of the pump's shift of vcm is common mode to it; the model
+    takes only what reaches the ring current."""
+    netlist = setup.netlist.read_text()
+    # the ring's phases are pinned as it holds them, so its operating point has one solution
+    circuit = "\n".join([".options rshunt=1e10", "Vup up 0 0", "Vupb upb 0 {vdd}", "Vdn dn 0 0", "Vdnb dnb 0 {vdd}",
+                         "Vsettle settle 0 {vdd}", f"Vpin vring 0 {vring:.5g}", f"Vckp ckp 0 {vring:.5g}", "Vckn ckn 0 0",
+                         "Vstep pump_out vfine 0"] +
+                        [f"Vicp{bit} icp{bit} 0 0" for bit in range(5)] + [f"Vband{bit} band{bit} 0 0" for bit in range(5)] +
+                        ["xbias pbias nbias pring vcm vdd 0 bias",
+                         "xcp up upb dn dnb icp0 icp1 icp2 icp3 icp4 pbias nbias pump_out vcm vdd 0 cp",
+                         decks.instance("xvco", "vco", netlist)])
+    idle = [(f"vicp{bit}", 0.0) for bit in range(5)]
+    points = [(idle + [("vstep", 0.0)], "i(vpin)"), (idle + [("vstep", -FINE_STEP)], "i(vpin)")]
+    for modulus in MODULI:
+        points.append(([(f"vicp{bit}", level * setup.vdd) for bit, level in enumerate(decks.bits(modulus, 5))] +
+                       [("vstep", 0.0)], "i(vpin)"))
+    rest, raised, *enabled = decks.operating_points(setup, "fine_shift", "fine path against the idle pump", circuit, points)
+    if not abs(raised - rest) > 0:
+        raise BenchError("a step of vfine does not move the gm cell's current")
+    return {modulus: (current - rest) / (raised - rest) * FINE_STEP for modulus, current in zip(MODULI, enabled)}
 
 
 def filter_values(setup):
@@ -535,6 +561,7 @@ def fit_corner(setup):
     relative, slope = fit_dac(dac_windows, currents)
 
     pumps = pump_points(setup)
+    shifts = fine_shifts(setup, centre["vring"])
     rp, cp2 = filter_values(setup)
     detectors = detector_run(setup, kit)
     feed = feed_run(setup)
@@ -551,7 +578,7 @@ def fit_corner(setup):
     # the feed's current reaches vring like the DAC's, which sinks it, so one slope serves both
     fit = dict(band_hz=table, dac_rel=list(relative), kf_rel=kf_rel, rp=rp, cp2=cp2,
                i_up={m: pumps[m]["up"] * dynamic for m in MODULI}, i_dn={m: pumps[m]["dn"] * dynamic for m in MODULI},
-               vcm_shift={m: pumps[m]["vcm_shift"] for m in MODULI}, div_duty=duties,
+               vcm_shift=shifts, div_duty=duties,
                t_reset=detectors["reset"], pfd_skew=skew, bb_offset=detectors["threshold"],
                bb_dead=0.0,
                feed_release=-slope * feed["release"] / centre["f"], feed_final=-slope * feed["final"] / centre["f"],

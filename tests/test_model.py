@@ -138,6 +138,28 @@ def test_feed_run_steps_finely_through_the_bias_wait(tmp_path):
     assert words[5] == "uic" and float(words[4]) <= model.BIAS_WAIT / 100
 
 
+def test_fine_shift_is_referred_to_vfine(tmp_path, monkeypatch):
+    # a 10 mV step of vfine moves the gm cell's current by 12 uA; the enabled pump moves it by 1.2 uA at N = 13
+    # and by 0.12 uA more for each N above
+    setup = Place(tmp_path)
+    setup.corner, setup.vdd, setup.netlist = "tt", 0.7, tmp_path / "cells.spice"
+    setup.netlist.write_text("".join(path.read_text() for path in sorted((ROOT / "cells").glob("*.sp"))))
+    seen = {}
+
+    def points(setup, name, title, circuit, points):
+        seen["circuit"], seen["points"] = circuit, points
+        return [-1.0e-3, -1.012e-3] + [-1.0e-3 - 1.2e-6 - 0.12e-6 * index for index in range(len(model.MODULI))]
+
+    monkeypatch.setattr(model.decks, "operating_points", points)
+    shifts = model.fine_shifts(setup, 0.466)
+    assert shifts[13] == pytest.approx(1.0e-3) and shifts[19] == pytest.approx(1.6e-3)
+    assert "Vpin vring 0 0.466" in seen["circuit"] and any(line.startswith("xvco ") for line in seen["circuit"].splitlines())
+    assert seen["points"][1][0][-1] == ("vstep", -model.FINE_STEP)
+    monkeypatch.setattr(model.decks, "operating_points", lambda *args: [-1.0e-3] * (2 + len(model.MODULI)))
+    with pytest.raises(BenchError):
+        model.fine_shifts(setup, 0.466)
+
+
 def test_divider_duty_from_edges():
     ck = np.arange(0, 200) * 0.25e-9
     windows, rises, falls = [], [], []

@@ -14,6 +14,7 @@ where v = vfine - vcm is the state of Rp with Cp2 across it, driven by the pump 
 
 Between events i is constant, so v and the divided phase theta (in div periods, integer at div's rising edge) are integrated in closed form, and the next div edge is found by Newton's method on theta. div is high for div_duty(N) of a period.
 
+- vcm_shift(N) is the pump's idle shift of the fine path referred to vfine, which the differential gm cell sees, not the shift of vcm itself.
 - The PFD sets up at the reference edge plus pfd_skew and dn at div's rising edge, and clears both t_reset after both are set.
 - The bang-bang detector samples div at the reference edge plus bb_offset plus Gaussian jitter of sigma (fixed seed), and reports early when div is high there. A narrow div pulse therefore steers acquisition the wrong way once div leads by more than its high time.
 - feed(t) is the ring's relative frequency error from its feed filter after `settle` falls: feed_release e^(-t/tau) + feed_final (1 - e^(-t/tau)). Warm starts take the settled value.
@@ -27,11 +28,12 @@ Every parameter is measured at the bench's corner, except the lane's, which are 
 
 | Entry | Source |
 |---|---|
-| band_hz | free run of the ring (vco, idac, outbuf, bias) at six bands that fix each bank's capacitance and four checks, fitted as 1/f linear in the band bits |
+| band_hz | free run of the ring (vco, idac, outbuf, bias) at six bands that fix each bank's capacitance and four checks, fitted as 1/f linear in the band bits; its first window is read 8 ns after release, once the output buffer's input couplings have settled |
 | dac_rel | DAC sink currents from operating points at both sides of every multiple of 32 codes, mapped to frequency by a quadratic through free runs at codes 512, 1024 and 1536 |
 | kf_rel | free runs with vfine at vcm +-10 mV |
 | rp, cp2 | admittance of the pump's output with the pump idle, at 1 MHz and 1 GHz |
-| i_up, i_dn, vcm_shift | operating points of the pump at icp = N, scaled by the charge slope of the skew run |
+| i_up, i_dn | operating points of the pump at icp = N, scaled by the charge slope of the skew run |
+| vcm_shift | the enabled idle pump's shift of the gm cell's output at icp = N, referred to vfine by a 10 mV step (operating points of bias, pump and the held ring with vring pinned); the gm cell is differential, so this is a small part of vcm's own shift |
 | t_reset, pfd_skew, bb_offset | PFD, pump and bang-bang detector on transistors, driven with div at nine skews from the reference |
 | bb_dead | 0: the skew run resolves the detector to its 1 ps step only |
 | div_duty | the transistor divider driven at 4 GHz, one settled period at each N |
