@@ -3,7 +3,7 @@ export PYTHONDONTWRITEBYTECODE = 1
 
 CELLS := $(wildcard cells/*.sp)
 
-.PHONY: all build test pytest signoff loop loop-transistor vco model noise detector-jitter wire2 crossings qgen qgen-mismatch qgen-range clean
+.PHONY: all build test pytest signoff loop vco model noise detector-jitter wire2 crossings qgen qgen-mismatch qgen-range clean
 
 all: build
 
@@ -26,10 +26,6 @@ signoff: build
 # BENCHES BY HAND
 loop: build
 	$(PYTHON) benches/loop.py --corner $(or $(CORNER),tt)
-
-# CLOSED LOOP WITH THE TRANSISTOR RUN OF THE WHOLE IP
-loop-transistor: build
-	CAVQUAD_TRANSISTOR_RUN=1 $(PYTHON) benches/loop.py --corner $(or $(CORNER),tt) --dir $(CURDIR)/build/loop_transistor/$(or $(CORNER),tt)
 
 vco: build
 	$(PYTHON) benches/vco.py --corner $(or $(CORNER),tt)

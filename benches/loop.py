@@ -1,7 +1,6 @@
 import copy
 import json
 import math
-import os
 import re
 import subprocess
 import sys
@@ -134,6 +133,44 @@ def band_levels(band):
     return "\n".join(f"Vband{bit} band{bit} 0 {{{value}*vdd}}" for bit, value in enumerate(bits(band, 5)))
 
 
+def coupling_nodes(netlist):
+    """The output buffer's input couplings, as {ring port: the inner node it is coupled to}."""
+    body = re.search(r"(?ims)^\.subckt\s+outbuf\s[^\n]*\n(.*?)^\.ends", netlist)
+    pairs = {}
+    for line in (body[1].splitlines() if body else []):
+        words = line.split("$")[0].lower().split()
+        if len(words) > 3 and words[0][0] == "c" and words[1] in ("ckp", "ckn") and words[2] not in ("vss", "0"):
+            pairs[words[1]] = words[2]
+    if sorted(pairs) != ["ckn", "ckp"]:
+        raise BenchError("the output buffer has no coupling capacitor from each of ckp and ckn")
+    return pairs
+
+
+def coupling_state(data, netlist, prefix, begin, end):
+    """The ring phases' held levels at the first point and each coupling capacitor's mean voltage from begin
+    to end, in a run that saved them (prefix names the PLL's instance path)."""
+    t = data["time"]
+    inside = (t >= begin) & (t <= end)
+    if np.count_nonzero(inside) < 10:
+        raise BenchError("the run holds too few points to read the output buffer's couplings")
+    state = {}
+    for port, node in coupling_nodes(netlist).items():
+        ring, inner = f"v({prefix}{port})", f"v({prefix}xoutbuf.{node})"
+        if ring not in data or inner not in data:
+            raise BenchError(f"the run did not save {ring} and {inner}")
+        state[port] = dict(node=node, held=float(data[ring][0]),
+                           charge=float(np.mean(data[ring][inside] - data[inner][inside])))
+    return state
+
+
+def coupling_hold(state, prefix):
+    """.ic terms that start each coupling capacitor at its running voltage while the ring is held.
+
+    Released from rest, the capacitors take several nanoseconds to move from their held charge to the
+    running one, and ck's edges drift by about 12 ps meanwhile (0.5% slow in the first nanosecond at tt)."""
+    return " ".join(f"v({prefix}xoutbuf.{one['node']})={one['held'] - one['charge']:.6f}" for one in state.values())
+
+
 # FREE RUN OF THE PLL, PUMP IDLE
 
 @dataclass
@@ -142,15 +179,18 @@ class Window:
     code: int
     length: float
     first: bool = False
+    settle: float = 0.0
 
     @property
     def skip(self):
         # the first window holds the ring's start and the buffer's AC coupling settling
-        return 1.0e-9 if self.first else 0.4e-9
+        return self.settle or (1.0e-9 if self.first else 0.4e-9)
 
 
-def free_deck(setup, kit, windows, starts, stop, table, as_transistor=False, transistor_step=None):
-    """The PLL alone with the pump idle; with as_transistor, released and integrated as the transistor run is."""
+def free_deck(setup, kit, windows, starts, stop, table, as_transistor=False, transistor_step=None, coupling=""):
+    """The PLL alone with the pump idle; with as_transistor, released and integrated as the transistor run is.
+
+    coupling holds .ic terms for the output buffer's couplings (coupling_hold)."""
     levels = {name: [] for name in CONTROLS}
     for window in windows:
         values = dict(zip(CONTROLS, bits(window.band, 5) + bits(window.code, 11) + [0] * 5 + bits(N, 5)))
@@ -160,7 +200,9 @@ def free_deck(setup, kit, windows, starts, stop, table, as_transistor=False, tra
                         for name in CONTROLS)
     hold = divider_hold(setup, "xpll.xdivider.", output=as_transistor)
     feed, source = feed_nodes(setup)
-    saved = f"v(ck) v(xpll.div) v(xpll.vring) v(xpll.vfine) v(xpll.vcm) v({source}) v({feed}) v(settle)"
+    couplings = coupling_nodes(setup.netlist.read_text())
+    saved = f"v(ck) v(xpll.div) v(xpll.vring) v(xpll.vfine) v(xpll.vcm) v({source}) v({feed}) v(settle) " + \
+        " ".join(f"v(xpll.{port}) v(xpll.xoutbuf.{node})" for port, node in couplings.items())
     if as_transistor:
         release = f"""Vsettle settle_drive 0 pwl(0 {{vdd}} {BRIDGE_RELEASE:.4g} {{vdd}} {BRIDGE_RELEASE + BRIDGE_EDGE:.4g} 0)
 Cw_settle_drive settle_drive 0 {{1f*wire*cscale}}
@@ -189,7 +231,7 @@ Rref ref_src ref_in 50
 
 * The divider's dynamic nodes have no DC solution while the held ring leaves ck at mid-rail, so the
 * operating point holds them at 0 and the transient releases them.
-.ic {hold}
+.ic {hold}{" " + coupling if coupling else ""}
 .options rshunt=1e10 {options}
 .control
 set wr_singlescale
@@ -203,16 +245,16 @@ echo {common.DONE}
 """
 
 
-def free_run(setup, kit, name, windows, as_transistor=False):
+def free_run(setup, kit, name, windows, as_transistor=False, coupling=""):
     starts = RELEASE + np.concatenate(([0.0], np.cumsum([window.length for window in windows])[:-1]))
     stop = float(starts[-1] + windows[-1].length)
     table = setup.dir / f"{name}.txt"
     step = None
     if as_transistor:
-        step = run_tight(lambda step: free_deck(setup, kit, windows, starts, stop, table.name, True, step),
+        step = run_tight(lambda step: free_deck(setup, kit, windows, starts, stop, table.name, True, step, coupling),
                          setup.dir / f"{name}.sp", TRANSISTOR_STEPS)
     else:
-        run_ngspice(free_deck(setup, kit, windows, starts, stop, table.name), setup.dir / f"{name}.sp")
+        run_ngspice(free_deck(setup, kit, windows, starts, stop, table.name, coupling=coupling), setup.dir / f"{name}.sp")
     data = common.read_run(table, stop)
     t, half = data["time"], setup.vdd / 2
 
@@ -231,7 +273,9 @@ def free_run(setup, kit, name, windows, as_transistor=False):
         results.append(dict(band=window.band, code=window.code, f=frequency,
                             vring=float(np.mean(data["v(xpll.vring)"][inside])),
                             fine=float(np.mean(data["v(xpll.vfine)"][inside] - data["v(xpll.vcm)"][inside]))))
-    return dict(windows=results, feed_offset=abs(float(release)), data=data, step=step)
+    # couplings over the measured part of the first window
+    coupled = coupling_state(data, setup.netlist.read_text(), "xpll.", starts[0] + windows[0].skip, starts[0] + windows[0].length)
+    return dict(windows=results, feed_offset=abs(float(release)), data=data, step=step, coupling=coupled)
 
 
 # RING WITH VRING PINNED: ITS LOAD AND FREQUENCY AGAINST VRING
@@ -497,6 +541,8 @@ echo {common.DONE}
 DIVIDER_START = 3.5e-9  # the counter has left its held start state
 CALIBRATION_CODES = (768, 1024, 1280)
 CALIBRATION_WINDOW = 3.0e-9
+CALIBRATION_FIRST = 9.0e-9
+CALIBRATION_SETTLE = 7.0e-9  # the output buffer's couplings settle with tau near 3 ns
 
 
 def pump_vcm_shift(setup):
@@ -514,22 +560,16 @@ def pump_vcm_shift(setup):
     return pump - idle
 
 
-def preset(setup, kit):
-    """Band nearest 4 GHz at the DAC's centre and the code that gives 4 GHz, from free runs with the pump idle."""
-    coarse = free_run(setup, kit, "free_coarse", [Window(8, 1024, 2.0e-9, first=True), Window(16, 1024, 1.5e-9),
-                                                    Window(24, 1024, 1.5e-9)])
-    bands = np.array([one["band"] for one in coarse["windows"]], float)
-    logs = np.log([one["f"] for one in coarse["windows"]])
-    guess = min(max(int(round(np.interp(-math.log(F_TARGET), -logs, bands))), 1), 30)
-    fine = free_run(setup, kit, "free_fine", [Window(guess, 1024, 2.0e-9, first=True), Window(guess - 1, 1024, 1.5e-9),
-                                                Window(guess + 1, 1024, 1.5e-9)])
-    centre = {one["band"]: one["f"] for one in fine["windows"]}
-    band = min(centre, key=lambda one: abs(math.log(centre[one] / F_TARGET)))
+def preset(setup, kit, band):
+    """The code that gives 4 GHz at the band that the model's fit picks, from one free run with the pump idle.
 
-    # DAC slope, vring and the divider's waveform at the chosen band
+    The centre code runs first and long enough for the output buffer's couplings to settle, so that every
+    window reads the ring itself; the run also gives the couplings' running charge."""
     codes = CALIBRATION_CODES
-    calibration = free_run(setup, kit, "free_band", [Window(band, code, CALIBRATION_WINDOW, first=index == 0)
-                                                      for index, code in enumerate(codes)])
+    order = [codes[1], codes[0], codes[2]]
+    windows = [Window(band, order[0], CALIBRATION_FIRST, first=True, settle=CALIBRATION_SETTLE)]
+    windows += [Window(band, code, CALIBRATION_WINDOW) for code in order[1:]]
+    calibration = free_run(setup, kit, "free_band", windows)
     at = {one["code"]: one for one in calibration["windows"]}
     slope = (at[codes[-1]]["f"] - at[codes[0]]["f"]) / (codes[-1] - codes[0])
     if slope <= 0:
@@ -537,13 +577,12 @@ def preset(setup, kit):
     code = codes[1] + (F_TARGET - at[codes[1]]["f"]) / slope
     if not 16 < code < 2031:
         raise BenchError(f"band {band} reaches 4 GHz only at DAC code {code:.0f}")
-    runs = (coarse, fine, calibration)
-    return dict(band=band, code=int(round(code)), slope=slope,
+    return dict(band=band, code=int(round(code)), exact=float(code), slope=slope,
                 vring=float(np.interp(code, codes, [at[one]["vring"] for one in codes])),
                 running=[at[one] for one in codes],
-                feed_offset=max(run["feed_offset"] for run in runs),
-                fine_offset=max(abs(one["fine"]) for run in runs for one in run["windows"]),
-                divider=divider_waveform(setup, calibration))
+                feed_offset=calibration["feed_offset"],
+                fine_offset=max(abs(one["fine"]) for one in calibration["windows"]),
+                divider=divider_waveform(setup, calibration), coupling=calibration["coupling"])
 
 
 def divider_waveform(setup, run):
@@ -631,12 +670,6 @@ def settling_report(setup, data, start):
 # TRANSISTOR RUN: WHOLE IP AND SERIALIZER STARTED IN LOCK
 
 TRANSISTOR_CYCLES = 10
-TRANSISTOR_ERROR = 20e-12
-# The DAC code runs the ring this much fast a reference cycle against the lagging start (10 codes at tt,
-# 11 at ss). With the proportional path taking 0.12 to 0.17 of the error a cycle, as in the settling runs,
-# the error crosses zero near the fourth cycle and leaves at least three cycles of each sign outside the
-# dead band.
-TRANSISTOR_DRIFT = 3e-12
 TRANSISTOR_GEAR = 3
 # Maximum steps, each tried when the one before stops with a time step too small; the transistor run starts
 # from the step its start run needed, so that both integrate alike.
@@ -655,9 +688,10 @@ UNJUDGED = 1000  # sign_errors when too few decisions of a sign lie outside the 
 DECISION_READ = 0.45  # of a reference period, ahead of the logic's capture on the falling edge
 SERIALIZER_DATA = (1, 0, 1, 0)
 QUADRATURE = ("ck0", "ck90", "ck180", "ck270")
-# Interpolator outputs held in quadrature through the operating point, which does not converge with the
-# lane's AC-coupled stages all at mid-rail.
-LANE_HOLD = {"s1a": 0, "s1b": 0, "s1c": 1, "s1d": 1, "s2a": 0, "s2b": 0, "s2c": 1, "s2d": 1}
+# Duty corrector and interpolator outputs held at logic levels through the operating point, which does not
+# converge with the lane's AC-coupled stages all at mid-rail: without the duty corrector's outputs held it
+# failed at ff, where ck, the corrector and the delay line's first stages all sit near their trip points.
+LANE_HOLD = {"ckp": 0, "ckn": 1, "s1a": 0, "s1b": 0, "s1c": 1, "s1d": 1, "s2a": 0, "s2b": 0, "s2c": 1, "s2d": 1}
 LANE_CONTROLS = [f"dcc{bit}" for bit in range(6)] + [f"dly{bit}" for bit in range(6)] + \
     ["pi_i0", "pi_i1", "chop", "cmp_ck"]
 
@@ -737,10 +771,11 @@ def run_tight(deck, path, steps):
     raise BenchError(f"no maximum step given for {path.name}")
 
 
-def start_preset(setup, kit, band, code):
+def start_preset(setup, kit, band, code, coupling):
     """First div edge after the release, from the PLL alone with the pump idle, released and integrated
-    as the transistor run is."""
-    run = free_run(setup, kit, "free_start", [Window(band, code, START_LENGTH, first=True)], as_transistor=True)
+    as the transistor run is, its output buffer's couplings started as coupling gives."""
+    run = free_run(setup, kit, "free_start", [Window(band, code, START_LENGTH, first=True)], as_transistor=True,
+                   coupling=coupling_hold(coupling, "xpll."))
     data, half = run["data"], setup.vdd / 2
     released = measure.crossings(data["time"], data["v(settle)"], half, "fall")
     if released.size != 1:
@@ -750,14 +785,7 @@ def start_preset(setup, kit, band, code):
     if divs.size == 0:
         raise BenchError("the divider gave no rising edge in the start run")
     return dict(release=float(released[0]), first_div=float(divs[0]), f=run["windows"][0]["f"], step=run["step"],
-                fine=run["windows"][0]["fine"], feed_offset=run["feed_offset"])
-
-
-def drift_codes(slope):
-    """DAC codes above the settled code that run the ring TRANSISTOR_DRIFT a reference cycle fast."""
-    if not slope > 0:
-        raise BenchError("the drift needs a rising DAC slope")
-    return int(round(F_TARGET * TRANSISTOR_DRIFT / T_REF / slope))
+                fine=run["windows"][0]["fine"], feed_offset=run["feed_offset"], coupling=run["coupling"])
 
 
 def reset_outputs(band, code):
@@ -768,7 +796,7 @@ def reset_outputs(band, code):
     return levels | {"settle": 1} | dict(zip(LANE_CONTROLS, lane))
 
 
-def transistor_deck(setup, kit, first_edge, stop, table, preset, step=TRANSISTOR_STEPS[0]):
+def transistor_deck(setup, kit, first_edge, stop, table, preset, step=TRANSISTOR_STEPS[0], coupling=""):
     cavquad = (ROOT / "top" / "cavquad.sp").read_text()
     serializer = ROOT / "benches" / "serializer.sp"
     controls = CONTROLS + ["settle"] + LANE_CONTROLS
@@ -780,7 +808,8 @@ def transistor_deck(setup, kit, first_edge, stop, table, preset, step=TRANSISTOR
     saved = ["v(xip.xpll.ref)", "v(xip.xpll.div)", "v(xip.ck)", "v(xip.xpll.up)", "v(xip.xpll.dn)", "v(early)",
              "v(xip.xpll.vfine)", "v(xip.xpll.vcm)", "v(xip.b_settle)", "i(vdd)", "i(vdds)"] + \
         [f"v({name})" for name in QUADRATURE] + [f"v({name})" for name in CONTROLS] + [f"v(f_{name})" for name in FLAGS] + \
-        [f"v({name}_logic)" for name in preset]
+        [f"v({name}_logic)" for name in preset] + \
+        [f"v(xip.xpll.{port}) v(xip.xpll.xoutbuf.{node})" for port, node in coupling_nodes(setup.netlist.read_text()).items()]
     return f"""* cavquad transistor run, {setup.corner}
 .include "{setup.header}"
 .include "{setup.netlist}"
@@ -808,10 +837,10 @@ Vrst v_rst_n 0 PWL(0 0 {RESET_RELEASE:.4g} 0 {RESET_RELEASE + CONTROL_EDGE:.4g} 
 {instance("xser", "serializer", serializer.read_text())}
 Cdout dout 0 {{4f*cscale}}
 
-* divider output at the level its retiming stage holds, interpolators in quadrature, PFD idle
+* divider output at the level its retiming stage holds, lane held, PFD idle, couplings at their running charge
 * The PFD's reset is held through the operating point as well, since with its outputs alone held a flip-flop
 * could keep the other state inside and set up at release (4 ns of up at ss).
-.ic {hold} v(xip.xpll.xpfd.qnu)={{vdd}} v(xip.xpll.xpfd.qnd)={{vdd}} v(xip.xpll.xpfd.rstn)=0
+.ic {hold} v(xip.xpll.xpfd.qnu)={{vdd}} v(xip.xpll.xpfd.qnd)={{vdd}} v(xip.xpll.xpfd.rstn)=0{" " + coupling if coupling else ""}
 .options rshunt=1e10 {TRANSISTOR_OPTIONS}
 .control
 set wr_singlescale
@@ -826,15 +855,16 @@ echo {common.DONE}
 
 
 def transistor_run(setup, kit, start, delay):
-    """Ten reference cycles of the whole IP, the first reference edge placed TRANSISTOR_ERROR ahead of the
+    """Ten reference cycles of the whole IP, the first reference edge placed start["error"] ahead of the
     first div edge that the start run gave."""
     compile_logic(setup, start["band"], start["code"], TRANSISTOR_GEAR, SETTLE_DWELL, "transistor_logic.vvp")
-    first_edge = start["first_div"] - TRANSISTOR_ERROR - delay
+    first_edge = start["first_div"] - start["error"] - delay
     stop = first_edge + delay + TRANSISTOR_CYCLES * T_REF + TRANSISTOR_TAIL
     table = setup.dir / "transistor.txt"
     preset = reset_outputs(start["band"], start["code"])
     steps = TRANSISTOR_STEPS[TRANSISTOR_STEPS.index(start["step"]):]
-    step = run_tight(lambda step: transistor_deck(setup, kit, first_edge, stop, table.name, preset, step),
+    coupling = coupling_hold(start["coupling"], "xip.xpll.")
+    step = run_tight(lambda step: transistor_deck(setup, kit, first_edge, stop, table.name, preset, step, coupling),
                      setup.dir / "transistor.sp", steps)
     figure("transistor_step_ps", step * 1e12)
     data = common.read_run(table, stop)
@@ -1011,26 +1041,98 @@ def write_trace(path, run, start, cycles):
     path.write_text(json.dumps(record, indent=1) + "\n")
 
 
-def model_repeat(setup, run, start, offset):
-    """Errors of the model started from the transistor run's state, its fit made at this corner.
+# START CHOSEN FROM THE MODEL
 
-    The same state is the transistor run's band, DAC code, accumulator fraction (0), first error and vfine.
-    A second run sets the DAC as many codes from the model's own lock code as the transistor run's code lies
-    from its lock code, which leaves out the model's error in the ring's frequency at a code. Returns both
-    trajectories, the same state's first, and the model's lock state."""
-    folder = copy.copy(setup)
-    folder.dir = setup.dir / "model"
-    folder.dir.mkdir(exist_ok=True)
-    fit, _ = model.fit_corner(folder)
-    fit_path = folder.dir / "model_fit.txt"
-    model.write_fit(fit_path, fit)
-    lock = model.warm_state(fit, N)
-    cycles = len(run["errors"])
-    state = dict(modulus=N, fraction=lock["fraction"], fine=float(run["fine"][0]), error=float(run["errors"][0]),
+START_ERRORS = (20e-12, 25e-12, 30e-12, 35e-12, 40e-12)
+START_OFFSETS = tuple(range(0, 33, 2))  # DAC codes above the lock code, ring fast against the lagging start
+DECISION_MARGIN = 2e-12
+WANTED_DECISIONS = 4
+
+
+def decision_counts(errors, dead_band=DEAD_BAND, margin=0.0):
+    """Cycles whose error lies beyond the dead band by more than margin: late (div after the reference) and early."""
+    errors = np.asarray(errors, float)
+    if errors.size == 0 or not np.all(np.isfinite(errors)):
+        raise MeasureError("decision counts need a finite error trajectory")
+    if not (0 <= dead_band <= 3e-12 and margin >= 0):
+        raise MeasureError("the dead band must lie between 0 and 3 ps and the margin must not be negative")
+    limit = dead_band + margin
+    return dict(late=int(np.count_nonzero(errors > limit)), early=int(np.count_nonzero(errors < -limit)))
+
+
+def decision_margin(errors, wanted=WANTED_DECISIONS, dead_band=DEAD_BAND):
+    """How far the wanted-th largest error of each sign lies beyond the dead band, the smaller of the two;
+    negative when fewer than wanted errors of a sign lie beyond it."""
+    errors = np.asarray(errors, float)
+    decision_counts(errors, dead_band)
+    if errors.size < wanted:
+        raise MeasureError(f"a trajectory of {errors.size} cycles cannot hold {wanted} decisions of a sign")
+    late = np.sort(errors)[::-1][wanted - 1]
+    early = np.sort(errors)[wanted - 1]
+    return float(min(late, -early) - dead_band)
+
+
+def choose_start(predictions):
+    """The start whose predicted errors put the wanted number of decisions of each sign farthest beyond the
+    dead band, and among equals the one with the smallest largest error.
+
+    predictions: {(start error, DAC offset): errors over the judged cycles}. Returns the key, the counts
+    beyond the dead band and that margin."""
+    if not predictions:
+        raise MeasureError("no predicted starts to choose from")
+    scored = [((-round(decision_margin(errors), 13), float(np.max(np.abs(errors))), key[1], key[0]), key)
+              for key, errors in predictions.items()]
+    key = min(scored)[1]
+    return key, decision_counts(predictions[key]), decision_margin(predictions[key])
+
+
+def predicted_starts(folder, fit_path, lock, cycles):
+    """The model's errors over the judged cycles for every start of START_ERRORS and START_OFFSETS, from its
+    own lock state with vfine at vcm."""
+    predictions = {}
+    for offset in START_OFFSETS:
+        for error in START_ERRORS:
+            state = dict(modulus=N, band=lock["band"], code=lock["code"] + offset, fraction=lock["fraction"], fine=0.0,
+                         error=error, gear=TRANSISTOR_GEAR)
+            predictions[(error, offset)] = model.trajectory(folder, fit_path, state, cycles + 1)[:cycles]
+    return predictions
+
+
+# LOCK CODE FROM A RUN'S OWN ERRORS
+
+def lock_code(errors, code, drift_per_code, threshold):
+    """The DAC code, with fraction, at which a run would hold its error at the detector's threshold.
+
+    The change of the error from each reference cycle to the next is fitted as a straight line in the
+    error, so the proportional path sets the slope and the ring's offset from the target the intercept.
+    drift_per_code: change of that intercept for one DAC code higher (negative, the ring runs faster)."""
+    errors = np.asarray(errors, float)
+    if errors.size < 4 or not np.all(np.isfinite(errors)):
+        raise MeasureError("a lock code needs four or more finite errors")
+    if not drift_per_code < 0:
+        raise MeasureError("a higher DAC code must make the error fall")
+    if np.ptp(errors[:-1]) < 2e-12:
+        raise MeasureError("the errors span too little to fit the proportional path")
+    slope, intercept = np.polyfit(errors[:-1], np.diff(errors), 1)
+    if not -1 < slope < 0:
+        raise MeasureError(f"the error's change against the error has slope {slope:.3f}, not a settling loop")
+    return code - (slope * threshold + intercept) / drift_per_code
+
+
+def comparison_fit(fit):
+    """The model's fit for a deck that starts from an operating point: the feed filter starts where the
+    band table was measured and does not move over ten reference cycles."""
+    return fit | dict(feed_release=0.0, feed_final=0.0)
+
+
+def model_step(folder, fit_path, lock, offset, error, fine, cycles):
+    """The model's errors from its own lock state, with its DAC offset codes from its lock code and the
+    reference's first edge error ahead of the first div edge."""
+    code = lock["code"] + lock["fraction"] + offset
+    whole = int(math.floor(code))
+    state = dict(modulus=N, band=lock["band"], code=whole, fraction=code - whole, fine=fine, error=error,
                  gear=TRANSISTOR_GEAR)
-    from_lock = model.trajectory(folder, fit_path, state | dict(band=lock["band"], code=lock["code"] + offset), cycles)
-    same = model.trajectory(folder, fit_path, state | dict(band=start["band"], code=start["code"], fraction=0.0), cycles)
-    return same[:cycles], from_lock[:cycles], lock
+    return model.trajectory(folder, fit_path, state, cycles)[:cycles]
 
 
 def transistor_report(setup, data, first, start):
@@ -1085,28 +1187,45 @@ def transistor_report(setup, data, first, start):
     return run
 
 
-def model_report(setup, run, start, offset):
+def model_report(folder, fit_path, lock, run, offset):
     errors = np.asarray(run["errors"], float)
-    same, from_lock, lock = model_repeat(setup, run, start, offset)
-    print(f"model repeat: real-number model fitted at this corner, started at the transistor run's band {start['band']}, "
-          f"code {start['code']}, error and vfine; a second run {offset:+d} codes from the model's own lock at band "
-          f"{lock['band']}, code {lock['code']} and fraction {lock['fraction']:.3f}")
-    for cycle, (transistor, same_s, moved_s) in enumerate(zip(errors, same, from_lock)):
-        print(f"model_c{cycle:02d}: transistor {transistor * 1e12:8.3f} ps, model {same_s * 1e12:8.3f} ps, "
-              f"model from its own lock {moved_s * 1e12:8.3f} ps")
-    figure("model_lock_dac", lock["code"])
-    figure("model_error_from_lock_pct", model_error(errors, from_lock))
-    figure("model_error_pct", model_error(errors, same))
+    steps = model_step(folder, fit_path, lock, offset, float(errors[0]), float(run["fine"][0]), errors.size)
+    print(f"model_agreement: real-number model fitted at this corner, started at its own lock state (band "
+          f"{lock['band']}, code {lock['code'] + lock['fraction']:.2f}) with the transistor run's offset of "
+          f"{offset:+.2f} codes from its own lock code, its first error and its vfine")
+    for cycle, (transistor, stepped) in enumerate(zip(errors, steps)):
+        print(f"model_c{cycle:02d}: transistor {transistor * 1e12:8.3f} ps, model {stepped * 1e12:8.3f} ps")
+    figure("model_error_pct", model_error(errors, steps))
 
 
 def main():
-    setup = common.Setup("Closed loop at one corner: preset, settling run, transistor run")
+    setup = common.Setup("Closed loop at one corner: model fit, preset, settling run, transistor run, model comparison")
     kit = setup.kit_cells(ROOT / "top" / "pll.sp", ROOT / "top" / "qgen.sp", ROOT / "top" / "cavquad.sp",
                           plain=[INTERFACE_BUFFER])
     mark = common.cpu_seconds()
 
-    found = preset(setup, kit)
-    print("preset: PLL alone on transistors (schematic), pump idle")
+    # MODEL FIT
+    folder = copy.copy(setup)
+    folder.dir = setup.dir / "model"
+    folder.dir.mkdir(exist_ok=True)
+    fitted, report = model.fit_corner(folder)
+    model.write_fit(folder.dir / "model_fit.txt", fitted)
+    fit_path = folder.dir / "model_fit_run.txt"
+    model.write_fit(fit_path, comparison_fit(fitted))
+    lock = model.warm_state(comparison_fit(fitted), N)
+    print("model fit: the model bench's block runs at this corner (schematic); for the transistor run's "
+          "comparison the feed filter is held where the band table was measured")
+    figure("model_fit_band_error_pct", report["band_error"] * 100)
+    figure("model_kf_ghz_per_v", fitted["kf_rel"] * report["centre"]["f"] / 1e9)
+    figure("model_alpha", fitted["kf_rel"] * 0.5 * (fitted["i_up"][N] + fitted["i_dn"][N]) * fitted["rp"])
+    figure("model_lock_band", lock["band"])
+    figure("model_lock_dac", lock["code"] + lock["fraction"])
+    figure("cpu_model_fit_s", common.cpu_seconds() - mark)
+    mark = common.cpu_seconds()
+
+    # PRESET
+    found = preset(setup, kit, lock["band"])
+    print("preset: PLL alone on transistors (schematic), pump idle, at the model's band")
     figure("feed_offset_mv", found["feed_offset"] * 1e3)
     if found["feed_offset"] > FEED_LIMIT:
         raise BenchError(f"the feed filter was {found['feed_offset'] * 1e3:.3f} mV from pbias when the ring was released")
@@ -1120,6 +1239,7 @@ def main():
     figure("cpu_free_s", common.cpu_seconds() - mark)
     mark = common.cpu_seconds()
 
+    # BEHAVIOURAL RING AND DIVIDER
     points = [(one["code"], one["vring"]) for one in found["running"]] + [(found["code"], found["vring"])]
     *sinks, anchor_sink = dac_currents(setup, points)
     anchor = dict(vring=found["vring"], f=F_TARGET, load=-anchor_sink)
@@ -1143,44 +1263,74 @@ def main():
     figure("cpu_fit_s", common.cpu_seconds() - mark)
     mark = common.cpu_seconds()
 
+    # SETTLING RUN
     start = dict(band=found["band"], code=settled + DAC_OFFSET)
     data = settling_run(setup, kit, start, fit, found["divider"], delay)
     run = settling_report(setup, data, start)
     figure("cpu_settling_s", common.cpu_seconds() - mark)
     mark = common.cpu_seconds()
 
-    if os.environ.get("CAVQUAD_TRANSISTOR_RUN") != "1":
-        print("transistor run: not run here; it runs by `make loop-transistor` (about 25 CPU-minutes a corner), "
-              "so count_errors, sign_errors, spur_dbc, power_mw and model_error_pct are not given")
-        figure("cpu_s", common.cpu_seconds())
-        return
-
+    # START OF THE TRANSISTOR RUN
     # The settling run's ring model takes vfine against a fixed vcm, so its settled code carries the pump's
-    # vcm shift times the gm cell's gain, which the whole IP's differential gm cell does not see (35 codes,
-    # 0.24% fast, at ss). The lock code drops that shift again. The start run's ring is still speeding up
-    # over its 5 ns, so it gives only the first div edge.
-    settled_run = int(round(np.mean(run["codes"][CYCLES - WINDOW:])))
-    lock_code = settled_run - (settled - found["code"])
-    code = lock_code + drift_codes(found["slope"])
-    preset_start = start_preset(setup, kit, found["band"], code)
+    # vcm shift times the gm cell's gain, of which the whole IP's differential gm cell sees only the part
+    # that the model's fit refers to vfine (35 codes against 5 at ss). The expected lock code drops the rest.
+    expected = float(np.mean(run["codes"][CYCLES - WINDOW:])) + fit["gm"] * (shift - fitted["vcm_shift"][N]) / lsb
+    predictions = predicted_starts(folder, fit_path, lock, TRANSISTOR_CYCLES)
+    (error, offset), counts, margin = choose_start(predictions)
+    code = int(round(expected + offset))
+    print(f"transistor run start: chosen from the model's errors over {len(predictions)} starts, "
+          f"{error * 1e12:.0f} ps and {offset:+d} codes from the lock code, which puts {WANTED_DECISIONS} decisions "
+          f"of each sign farthest beyond the dead band")
+    print("predicted: " + " ".join(f"{value * 1e12:.2f}" for value in predictions[(error, offset)]) + " ps")
+    figure("start_error_chosen_ps", error * 1e12)
+    figure("start_offset_chosen", offset)
+    figure("predicted_late", counts["late"])
+    figure("predicted_early", counts["early"])
+    figure("predicted_margin_ps", margin * 1e12)
+    if margin < DECISION_MARGIN:
+        print(f"transistor run start: no start puts {WANTED_DECISIONS} decisions of each sign "
+              f"{DECISION_MARGIN * 1e12:.0f} ps beyond the dead band in the model")
+    figure("cpu_start_choice_s", common.cpu_seconds() - mark)
+    mark = common.cpu_seconds()
+
+    preset_start = start_preset(setup, kit, found["band"], code, found["coupling"])
     print("transistor run preset: PLL alone on transistors (schematic), pump idle, released and integrated as in "
-          "the transistor run")
+          "the transistor run, the output buffer's couplings started at their running charge")
     figure("start_feed_offset_mv", preset_start["feed_offset"] * 1e3)
     if preset_start["feed_offset"] > FEED_LIMIT:
         raise BenchError(f"the feed filter was {preset_start['feed_offset'] * 1e3:.3f} mV from pbias at the start run's release")
+    figure("start_coupling_shift_mv", max(abs(preset_start["coupling"][port]["charge"] - found["coupling"][port]["charge"])
+                                          for port in found["coupling"]) * 1e3)
     figure("start_fine_offset_mv", preset_start["fine"] * 1e3)
     figure("start_f_offset_pct", (preset_start["f"] / F_TARGET - 1) * 100)
     figure("start_step_ps", preset_start["step"] * 1e12)
+    # Trap at the transistor run's 4 to 5 ps step runs the ring about 0.1 to 0.2% slower than the preset's 2.5 ps,
+    # so the start run's frequency, integrated as the transistor run is, moves the expected lock code there.
+    idle = code - (preset_start["f"] - F_TARGET) / found["slope"]
+    expected += idle - found["exact"]
+    code = int(round(expected + offset))
+    figure("start_idle_dac", idle)
+    figure("transistor_lock_dac_expected", expected)
     figure("transistor_dac", code)
-    figure("transistor_lock_dac", lock_code)
-    figure("transistor_dac_offset", code - lock_code)
-    start = dict(band=found["band"], code=code) | preset_start
+    figure("cpu_start_s", common.cpu_seconds() - mark)
+    mark = common.cpu_seconds()
+
+    # TRANSISTOR RUN
+    start = dict(band=found["band"], code=code, error=error) | preset_start
     data, first = transistor_run(setup, kit, start, delay)
     run = transistor_report(setup, data, first, start)
     figure("cpu_transistor_s", common.cpu_seconds() - mark)
     mark = common.cpu_seconds()
 
-    model_report(setup, run, start, code - lock_code)
+    # LOCK CODES AND MODEL COMPARISON
+    drift = -T_REF * found["slope"] / F_TARGET
+    measured = lock_code(run["errors"], code, drift, fitted["bb_offset"])
+    print("transistor_lock_dac: the code at which the transistor run's own errors, fitted cycle to cycle, would hold "
+          "at the detector's threshold, with the DAC slope of the preset run")
+    figure("transistor_lock_dac", measured)
+    figure("transistor_dac_offset", code - measured)
+    figure("model_lock_offset", lock["code"] + lock["fraction"] - measured)
+    model_report(folder, fit_path, lock, run, code - measured)
     figure("cpu_model_s", common.cpu_seconds() - mark)
     figure("cpu_s", common.cpu_seconds())
 

@@ -302,8 +302,16 @@ def test_start_and_transistor_decks_are_written(tmp_path):
                            [loop.RELEASE], loop.RELEASE + loop.START_LENGTH, "start.txt", as_transistor=True)
     assert "xb_settle 0 vdd settle_drive settle" in start and loop.TRANSISTOR_OPTIONS in start
     assert "v(xpll.xdivider.yr)={vdd}" in start and "v(xpll.xdivider.rd)" not in start
+    assert "v(xpll.xoutbuf.inp)" in start and "v(xpll.xoutbuf.inp)=" not in start
+    held = loop.free_deck(setup, tmp_path / "kit.spice", [loop.Window(18, 896, loop.START_LENGTH, first=True)],
+                          [loop.RELEASE], loop.RELEASE + loop.START_LENGTH, "start.txt", as_transistor=True,
+                          coupling="v(xpll.xoutbuf.inp)=0.52")
+    assert any(line.startswith(".ic ") and line.endswith(" v(xpll.xoutbuf.inp)=0.52") for line in held.splitlines())
     preset = loop.reset_outputs(18, 905)
-    deck = loop.transistor_deck(setup, tmp_path / "kit.spice", 4e-9, 44.3e-9, "transistor.txt", preset)
+    deck = loop.transistor_deck(setup, tmp_path / "kit.spice", 4e-9, 44.3e-9, "transistor.txt", preset,
+                                coupling="v(xip.xpll.xoutbuf.inp)=0.52 v(xip.xpll.xoutbuf.inn)=0.1")
+    assert "v(xip.xqgen.ckp)={0*vdd}" in deck and "v(xip.xqgen.ckn)={1*vdd}" in deck
+    assert "v(xip.xpll.xoutbuf.inn)=0.1" in deck and "v(xip.xpll.xoutbuf.inn)" in deck.split("save ")[1]
     lines = deck.splitlines()
     assert any(line.startswith("xip ") and line.endswith(" cavquad") for line in lines)
     assert any(line.startswith("xser ") and " vdds 0 serializer" in line for line in lines)
@@ -323,15 +331,6 @@ def test_preset_and_settling_decks_are_written(tmp_path):
     files = {"top": tmp_path / "top.sp", "model": tmp_path / "model.sp"}
     deck = loop.settling_deck(setup, tmp_path / "kit.spice", files, 1e-9, 170e-9, "settling.txt")
     assert "pll_settling" in deck and "Alane" not in deck
-
-
-def test_drift_codes_run_the_ring_fast_by_the_drift():
-    # 3 ps a cycle at 4 GHz is 750 ppm, or 3 MHz
-    assert loop.drift_codes(0.319e6) == 9
-    assert loop.drift_codes(0.2707e6) == 11
-    assert loop.drift_codes(0.628e6) == 5
-    with pytest.raises(BenchError):
-        loop.drift_codes(-0.3e6)
 
 
 def test_feed_nodes_follow_the_vco(tmp_path):
@@ -387,30 +386,160 @@ def test_model_error_refuses_bad_trajectories():
         loop.model_error(np.zeros(3), good)
 
 
-def test_model_starts_from_the_transistor_run_state(tmp_path, monkeypatch):
-    import model
-
-    fit = dict(band_hz=[6.2e9 * 0.965 ** band for band in range(32)],
-               dac_rel=[(code - 1024) * 6.84e-5 for code in range(2048)], kf_rel=0.5, rp=1600.0, cp2=0.1e-12,
-               i_up={m: 160e-6 for m in model.MODULI}, i_dn={m: 160e-6 for m in model.MODULI},
-               vcm_shift={m: 0.0 for m in model.MODULI}, div_duty={m: 0.5 for m in model.MODULI},
-               t_reset=60e-12, pfd_skew=0.0, bb_offset=0.0, bb_dead=0.0,
-               feed_release=0.0, feed_final=0.0, feed_tau=1e-6, **model.LANE_NOMINAL)
+def test_model_steps_from_its_own_lock_with_the_same_offset(tmp_path, monkeypatch):
     seen = []
-    monkeypatch.setattr(model, "fit_corner", lambda setup: (fit, {}))
-    monkeypatch.setattr(model, "trajectory", lambda setup, path, state, cycles: seen.append((state, cycles)) or
+    monkeypatch.setattr(loop.model, "trajectory", lambda setup, path, state, cycles: seen.append((state, cycles)) or
                         np.arange(cycles + 1) * 1e-12)
-    setup = DeckSetup(tmp_path)
-    run = dict(errors=np.array(ERRORS) * 1e-12, fine=np.full(11, 2e-3))
-    same, from_lock, lock = loop.model_repeat(setup, run, dict(band=18, code=905), 13)
-    assert lock == model.warm_state(fit, loop.N)
-    (moved, cycles), (fixed, _) = seen
-    assert cycles == 11 and from_lock.size == same.size == 11
-    assert moved["code"] == lock["code"] + 13 and moved["band"] == lock["band"]
-    assert moved["fraction"] == lock["fraction"] and fixed["fraction"] == 0.0
-    assert (fixed["band"], fixed["code"]) == (18, 905)
-    assert moved["error"] == pytest.approx(20e-12) and moved["fine"] == pytest.approx(2e-3) and moved["gear"] == 3
-    assert (tmp_path / "model" / "model_fit.txt").is_file()
+    lock = dict(band=16, code=1003, fraction=0.75, gear=3)
+    errors = loop.model_step(DeckSetup(tmp_path), tmp_path / "fit.txt", lock, 9.5, 31e-12, 2e-3, 11)
+    (state, cycles), = seen
+    assert cycles == 11 and errors.size == 11
+    # 1003.75 + 9.5 codes
+    assert (state["band"], state["code"]) == (16, 1013) and state["fraction"] == pytest.approx(0.25)
+    assert state["error"] == pytest.approx(31e-12) and state["fine"] == pytest.approx(2e-3) and state["gear"] == 3
+    seen.clear()
+    loop.model_step(DeckSetup(tmp_path), tmp_path / "fit.txt", lock, -1.0, 31e-12, 0.0, 11)
+    assert (seen[0][0]["code"], seen[0][0]["fraction"]) == (1002, pytest.approx(0.75))
+
+
+def test_comparison_fit_holds_the_feed_where_the_bands_were_measured():
+    fit = dict(kf_rel=0.6, feed_release=2e-5, feed_final=-9e-4, feed_tau=1.7e-6)
+    held = loop.comparison_fit(fit)
+    assert held["feed_release"] == 0.0 and held["feed_final"] == 0.0 and held["kf_rel"] == 0.6
+    assert fit["feed_final"] == -9e-4
+
+
+# DECISIONS PREDICTED BY THE MODEL AND THE START CHOSEN FROM THEM
+
+PREDICTED = np.array([34.9, 25.2, 16.2, 8.6, 2.3, -2.9, -7.2, -10.7, -13.7, -16.0]) * 1e-12
+
+
+def test_decision_counts_of_a_known_trajectory():
+    assert loop.decision_counts(PREDICTED) == dict(late=4, early=4)
+    assert loop.decision_counts(PREDICTED, margin=4.5e-12) == dict(late=4, early=3)
+    # the same errors with the sign swapped swap the counts
+    assert loop.decision_counts(-PREDICTED[:7]) == dict(late=1, early=4)
+    assert loop.decision_margin(PREDICTED) == pytest.approx(4.2e-12)
+    assert loop.decision_margin(-PREDICTED) == pytest.approx(4.2e-12)
+    assert loop.decision_margin(PREDICTED[:6]) < 0
+
+
+def test_decision_counts_refuse_bad_input():
+    with pytest.raises(MeasureError):
+        loop.decision_counts([])
+    with pytest.raises(MeasureError):
+        loop.decision_counts([1e-11, float("nan")])
+    with pytest.raises(MeasureError):
+        loop.decision_counts(PREDICTED, dead_band=4e-12)
+    with pytest.raises(MeasureError):
+        loop.decision_margin(PREDICTED[:3])
+
+
+def test_start_chosen_for_the_widest_margin_in_either_order():
+    one_sided = np.array([20, 17, 14, 11, 9, 7, 6, 5, 4, 3]) * 1e-12
+    narrow = np.array([25, 18, 11, 5, 0, -4, -7, -9, -11, -13]) * 1e-12
+    predictions = {(20e-12, 0): one_sided, (25e-12, 8): narrow, (35e-12, 10): PREDICTED}
+    for order in (list(predictions.items()), list(predictions.items())[::-1]):
+        key, counts, margin = loop.choose_start(dict(order))
+        assert key == (35e-12, 10) and counts == dict(late=4, early=4) and margin == pytest.approx(4.2e-12)
+    # equal margins go to the smaller largest error
+    key, _, _ = loop.choose_start({(40e-12, 10): PREDICTED * 1.2, (35e-12, 12): PREDICTED * 1.2 - 0.0,
+                                   (30e-12, 8): np.concatenate((PREDICTED[:1] * 0.9, PREDICTED[1:] * 1.2))})
+    assert key == (30e-12, 8)
+    with pytest.raises(MeasureError):
+        loop.choose_start({})
+
+
+def linear_model(alpha, drift_per_code):
+    """A model whose error loses alpha of itself each cycle and drifts drift_per_code for each code above 1000."""
+    def trajectory(setup, path, state, cycles):
+        error, drift = state["error"], drift_per_code * (state["code"] + state["fraction"] - 1000)
+        errors = []
+        for _ in range(cycles):
+            errors.append(error)
+            error = error * (1 - alpha) + drift
+        return np.array(errors)
+    return trajectory
+
+
+def test_start_chosen_from_a_known_model(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop.model, "trajectory", linear_model(0.2, -0.9e-12))
+    lock = dict(band=16, code=1000, fraction=0.0, gear=3)
+    predictions = loop.predicted_starts(DeckSetup(tmp_path), tmp_path / "fit.txt", lock, 10)
+    assert len(predictions) == len(loop.START_ERRORS) * len(loop.START_OFFSETS)
+    assert all(errors.size == 10 for errors in predictions.values())
+    (error, offset), counts, margin = loop.choose_start(predictions)
+    assert min(counts.values()) >= 4 and margin > 2e-12
+    # the chosen start read back through the same model: its fourth decision of each sign clears the band
+    errors = linear_model(0.2, -0.9e-12)(None, None, dict(error=error, code=1000 + offset, fraction=0.0), 10)
+    assert loop.decision_margin(errors) == pytest.approx(margin)
+    assert errors[0] > 0 and errors[-1] < 0
+
+
+# LOCK CODE FROM A RUN'S OWN ERRORS
+
+def settling(start, alpha, drift, cycles=11, threshold=0.0):
+    errors = [start]
+    for _ in range(cycles - 1):
+        errors.append(errors[-1] - alpha * (errors[-1] - threshold) + drift)
+    return np.array(errors)
+
+
+def test_lock_code_of_a_known_run():
+    # 0.44 ps a cycle for each code; the run at 1010 drifts -4.4 ps a cycle, so it is ten codes fast
+    per_code = -0.44e-12
+    errors = settling(35e-12, 0.16, 10 * per_code)
+    assert loop.lock_code(errors, 1010, per_code, 0.0) == pytest.approx(1000.0, abs=1e-6)
+    assert loop.lock_code(errors, 1010, 2 * per_code, 0.0) == pytest.approx(1005.0, abs=1e-6)
+    # a detector threshold of -1.5 ps: at the lock code the error holds there
+    shifted = settling(35e-12, 0.16, 10 * per_code, threshold=-1.5e-12)
+    assert loop.lock_code(shifted, 1010, per_code, -1.5e-12) == pytest.approx(1000.0, abs=1e-6)
+    slow = settling(-20e-12, 0.16, -6 * per_code)
+    assert loop.lock_code(slow, 994, per_code, 0.0) == pytest.approx(1000.0, abs=1e-6)
+
+
+def test_lock_code_refuses_bad_runs():
+    errors = settling(35e-12, 0.16, -4.4e-12)
+    with pytest.raises(MeasureError):
+        loop.lock_code(errors[:3], 1010, -0.44e-12, 0.0)
+    with pytest.raises(MeasureError):
+        loop.lock_code(errors, 1010, 0.44e-12, 0.0)
+    with pytest.raises(MeasureError):
+        loop.lock_code(np.where(np.arange(11) == 4, np.nan, errors), 1010, -0.44e-12, 0.0)
+    with pytest.raises(MeasureError):
+        loop.lock_code(np.full(11, 5e-12), 1010, -0.44e-12, 0.0)
+    # an error that grows is no settling loop
+    with pytest.raises(MeasureError):
+        loop.lock_code(settling(5e-12, -0.1, 1e-12), 1010, -0.44e-12, 0.0)
+
+
+# OUTPUT BUFFER COUPLINGS
+
+def test_coupling_nodes_of_the_output_buffer():
+    netlist = "".join(path.read_text() for path in sorted((ROOT / "cells").glob("*.sp")))
+    assert loop.coupling_nodes(netlist) == {"ckp": "inp", "ckn": "inn"}
+    with pytest.raises(BenchError):
+        loop.coupling_nodes(netlist.replace("Ccouplen ckn inn", "Ccouplen ckx inn"))
+    with pytest.raises(BenchError):
+        loop.coupling_nodes("")
+
+
+def test_coupling_state_and_hold():
+    netlist = "".join(path.read_text() for path in sorted((ROOT / "cells").glob("*.sp")))
+    t = np.arange(0, 4001) * 1e-12
+    ring = 0.45 * (np.sin(2 * math.pi * 4e9 * t) > 0)
+    data = {"time": t, "v(xpll.ckp)": np.where(t < 1e-9, 0.40, ring), "v(xpll.ckn)": np.where(t < 1e-9, 0.0, 0.45 - ring),
+            "v(xpll.xoutbuf.inp)": np.where(t < 1e-9, 0.34, ring + 0.12), "v(xpll.xoutbuf.inn)": 0.45 - ring + 0.10}
+    state = loop.coupling_state(data, netlist, "xpll.", 2e-9, 4e-9)
+    assert state["ckp"]["held"] == pytest.approx(0.40) and state["ckn"]["held"] == pytest.approx(0.0)
+    assert state["ckp"]["charge"] == pytest.approx(-0.12) and state["ckn"]["charge"] == pytest.approx(-0.10)
+    terms = loop.coupling_hold(state, "xip.xpll.").split()
+    assert terms == ["v(xip.xpll.xoutbuf.inp)=0.520000", "v(xip.xpll.xoutbuf.inn)=0.100000"]
+    del data["v(xpll.xoutbuf.inn)"]
+    with pytest.raises(BenchError):
+        loop.coupling_state(data, netlist, "xpll.", 2e-9, 4e-9)
+    with pytest.raises(BenchError):
+        loop.coupling_state(data, netlist, "xpll.", 5e-9, 6e-9)
 
 
 # OPERATING POINT FROM A GUESS AT THE DEFAULT TOLERANCE
