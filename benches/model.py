@@ -223,7 +223,7 @@ def dac_currents(setup, windows):
 
 # PROPORTIONAL PATH
 
-def pump_points(setup):
+def pump_points(setup, moduli=MODULI):
     """Pump currents at icp = N into vfine held at vcm, and vcm with the pump enabled and idle."""
     circuit = "\n".join(["Vup up 0 0", "Vupb upb 0 {vdd}", "Vdn dn 0 0", "Vdnb dnb 0 {vdd}", "Vpin vfine vcm 0"] +
                         [f"Vicp{bit} icp{bit} 0 0" for bit in range(5)] +
@@ -234,13 +234,13 @@ def pump_points(setup):
     source = [("vup", high), ("vupb", low), ("vdn", low), ("vdnb", high)]
     sink = [("vup", low), ("vupb", high), ("vdn", high), ("vdnb", low)]
     points = [([(f"vicp{bit}", 0.0) for bit in range(5)] + idle, "v(vcm)")]
-    for modulus in MODULI:
+    for modulus in moduli:
         code = [(f"vicp{bit}", level * setup.vdd) for bit, level in enumerate(decks.bits(modulus, 5))]
         points += [(code + idle, "v(vcm)"), (code + source, "i(vpin)"), (code + sink, "-i(vpin)")]
     values = decks.operating_points(setup, "pump", "pump currents", circuit, points)
     rest, values = values[0], values[1:]
     result = {}
-    for index, modulus in enumerate(MODULI):
+    for index, modulus in enumerate(moduli):
         shift, up, dn = values[3 * index: 3 * index + 3]
         if not (up > 0 and dn > 0):
             raise BenchError(f"the pump at icp = {modulus} sources {up:g} A and sinks {dn:g} A")
@@ -248,7 +248,7 @@ def pump_points(setup):
     return result
 
 
-def fine_shifts(setup, vring):
+def fine_shifts(setup, vring, moduli=MODULI):
     """The enabled idle pump's shift of the fine path at each N, referred to vfine, from operating points of
     the gm cell with the ring held, its phases and vring pinned.
 
@@ -265,13 +265,13 @@ def fine_shifts(setup, vring):
                          decks.instance("xvco", "vco", netlist)])
     idle = [(f"vicp{bit}", 0.0) for bit in range(5)]
     points = [(idle + [("vstep", 0.0)], "i(vpin)"), (idle + [("vstep", -FINE_STEP)], "i(vpin)")]
-    for modulus in MODULI:
+    for modulus in moduli:
         points.append(([(f"vicp{bit}", level * setup.vdd) for bit, level in enumerate(decks.bits(modulus, 5))] +
                        [("vstep", 0.0)], "i(vpin)"))
     rest, raised, *enabled = decks.operating_points(setup, "fine_shift", "fine path against the idle pump", circuit, points)
     if not abs(raised - rest) > 0:
         raise BenchError("a step of vfine does not move the gm cell's current")
-    return {modulus: (current - rest) / (raised - rest) * FINE_STEP for modulus, current in zip(MODULI, enabled)}
+    return {modulus: (current - rest) / (raised - rest) * FINE_STEP for modulus, current in zip(moduli, enabled)}
 
 
 def filter_values(setup):
@@ -485,20 +485,20 @@ def feed_fit(t, current, release, held):
 
 # DIVIDER HIGH TIME AT EVERY N
 
-def divider_duties(setup, steps=DIVIDER_STEPS, method=DIVIDER_METHOD):
+def divider_duties(setup, steps=DIVIDER_STEPS, method=DIVIDER_METHOD, moduli=MODULI):
     """div's duty at each N from one settled period each, driven by a clock at the ring's rate."""
     cycle = 1 / DIVIDER_FREQUENCY
     starts, windows, time = [], [], cycle / 4 + divider.START_CYCLES * cycle
-    for modulus in MODULI:
+    for modulus in moduli:
         starts.append(time if windows else 0.0)
         # one period to take the new modulus, then two whole periods
         end = time + (3 * modulus + 2) * cycle
         windows.append((modulus, time + (modulus + 1) * cycle, end))
         time = end
     stop = time
-    text = divider.deck(setup, "divider", DIVIDER_FREQUENCY, MODULI, stop)
+    text = divider.deck(setup, "divider", DIVIDER_FREQUENCY, moduli, stop)
     text = re.sub(r"(?m)^Vn(\d) .*\n^Rn\1 .*$", "", text)
-    text = text.replace("* MODULUS", "* MODULUS\n" + "\n".join(divider.controls(setup.vdd, starts, MODULI)))
+    text = text.replace("* MODULUS", "* MODULUS\n" + "\n".join(divider.controls(setup.vdd, starts, moduli)))
     step = cycle / steps
     text, replaced = re.subn(r"(?m)^tran \S+ (\S+) 0 \S+$", f"tran {step / 2:.3g} \\1 0 {step:.3g}", text)
     if replaced != 1 or text.count("Vn0 ") != 1 or "method=trap" not in text:
@@ -537,7 +537,7 @@ def write_fit(path, fit):
     lines = [f"band_hz {band} {value:.12e}" for band, value in enumerate(fit["band_hz"])]
     lines += [f"dac_rel {code} {value:.12e}" for code, value in enumerate(fit["dac_rel"])]
     for name in ("i_up", "i_dn", "vcm_shift", "div_duty"):
-        lines += [f"{name} {modulus} {fit[name][modulus]:.12e}" for modulus in MODULI]
+        lines += [f"{name} {modulus} {fit[name][modulus]:.12e}" for modulus in sorted(fit[name])]
     for name in ("kf_rel", "rp", "cp2", "t_reset", "pfd_skew", "bb_offset", "bb_dead",
                  "feed_release", "feed_final", "feed_tau") + tuple(LANE_NOMINAL):
         value = fit[name]
@@ -547,8 +547,8 @@ def write_fit(path, fit):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def fit_corner(setup):
-    """Every block measurement the model needs at this corner, and the fitted parameters."""
+def fit_corner(setup, moduli=MODULI):
+    """Every block measurement the model needs at this corner, and the fitted parameters, at each of moduli."""
     kit = setup.kit_cells(ROOT / "cells" / "pfd.sp")
     windows, release = ring_run(setup)
     at = {(one["band"], one["code"], one["offset"]): one for one in windows}
@@ -560,12 +560,12 @@ def fit_corner(setup):
     currents = dac_currents(setup, dac_windows)
     relative, slope = fit_dac(dac_windows, currents)
 
-    pumps = pump_points(setup)
-    shifts = fine_shifts(setup, centre["vring"])
+    pumps = pump_points(setup, moduli)
+    shifts = fine_shifts(setup, centre["vring"], moduli)
     rp, cp2 = filter_values(setup)
     detectors = detector_run(setup, kit)
     feed = feed_run(setup)
-    duties = divider_duties(setup)
+    duties = divider_duties(setup, moduli=moduli)
 
     # The charge slope of the skew run exceeds the pump's DC current (switching charge), so every
     # N's currents are scaled to it.
@@ -577,7 +577,7 @@ def fit_corner(setup):
     lsb = centre["f"] * (relative[CENTRE + 64] - relative[CENTRE - 64]) / 128
     # the feed's current reaches vring like the DAC's, which sinks it, so one slope serves both
     fit = dict(band_hz=table, dac_rel=list(relative), kf_rel=kf_rel, rp=rp, cp2=cp2,
-               i_up={m: pumps[m]["up"] * dynamic for m in MODULI}, i_dn={m: pumps[m]["dn"] * dynamic for m in MODULI},
+               i_up={m: pumps[m]["up"] * dynamic for m in moduli}, i_dn={m: pumps[m]["dn"] * dynamic for m in moduli},
                vcm_shift=shifts, div_duty=duties,
                t_reset=detectors["reset"], pfd_skew=skew, bb_offset=detectors["threshold"],
                bb_dead=0.0,

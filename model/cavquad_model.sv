@@ -128,11 +128,15 @@ module cavquad_model #(
     lane_theta0 = UNSET; lane_theta_step = UNSET; quad_trip = UNSET; theta_leak = UNSET;
   endtask
 
+  // a fit may cover some N only; a run that reaches another stops
+  function automatic bit modulus_fitted(input int m);
+    return i_up[m] != UNSET && i_dn[m] != UNSET && vcm_shift[m] != UNSET && div_duty[m] != UNSET;
+  endfunction
+
   function automatic bit complete();
     foreach (band_hz[i]) if (band_hz[i] == UNSET) return 1'b0;
     foreach (dac_rel[i]) if (dac_rel[i] == UNSET) return 1'b0;
-    for (int i = 13; i <= 19; i++)
-      if (i_up[i] == UNSET || i_dn[i] == UNSET || vcm_shift[i] == UNSET || div_duty[i] == UNSET) return 1'b0;
+    if (!modulus_fitted(N0)) return 1'b0;
     return kf_rel != UNSET && rp != UNSET && cp2 != UNSET && t_reset != UNSET && pfd_skew != UNSET &&
            bb_offset != UNSET && bb_dead != UNSET &&
            feed_release != UNSET && feed_final != UNSET && feed_tau != UNSET &&
@@ -281,6 +285,7 @@ module cavquad_model #(
   task update_frequency();
     real elapsed;
     if (n >= 5'd13 && n <= 5'd19) modulus = int'(n);
+    if (!modulus_fitted(modulus)) $fatal(1, "model: the fit has no entries for N = %0d", modulus);
     if (!running) ratio = modulus;
     f_band = band_hz[band];
     feed   = 0.0;

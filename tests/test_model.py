@@ -324,6 +324,19 @@ def test_fit_with_an_entry_missing_stops_the_model(tmp_path):
 
 
 @needs_icarus
+def test_fit_of_one_modulus_runs_at_that_modulus_only(tmp_path):
+    fit = round_fit()
+    for name in ("i_up", "i_dn", "vcm_shift", "div_duty"):
+        fit[name] = {16: fit[name][16]}
+    model.write_fit(tmp_path / "fit.txt", fit)
+    assert "i_up 13 " not in (tmp_path / "fit.txt").read_text()
+    state = dict(modulus=16, band=12, code=868, fine=0.0, error=10e-12)
+    assert model.trajectory(Place(tmp_path), tmp_path / "fit.txt", state, 4).size >= 4
+    with pytest.raises(BenchError):
+        model.trajectory(Place(tmp_path), tmp_path / "fit.txt", state | dict(modulus=17), 4)
+
+
+@needs_icarus
 def test_garbled_fit_stops_the_model(tmp_path):
     with pytest.raises(BenchError):
         model.trajectory(Place(tmp_path), CASES / "model_fit_garbled.txt", dict(modulus=16, band=12, code=868,
