@@ -540,9 +540,9 @@ echo {common.DONE}
 
 DIVIDER_START = 3.5e-9  # the counter has left its held start state
 CALIBRATION_CODES = (768, 1024, 1280)
-CALIBRATION_WINDOW = 3.0e-9
-CALIBRATION_FIRST = 9.0e-9
-CALIBRATION_SETTLE = 7.0e-9  # the output buffer's couplings settle with tau near 3 ns
+CALIBRATION_WINDOW = 2.5e-9
+CALIBRATION_FIRST = 7.0e-9
+CALIBRATION_SETTLE = 5.0e-9  # the output buffer's couplings settle with tau near 2.5 ns
 
 
 def pump_vcm_shift(setup):
@@ -676,8 +676,9 @@ TRANSISTOR_GEAR = 3
 TRANSISTOR_STEPS = (5e-12, 4e-12, 3e-12)
 # Trap with reltol 1e-4: at the default tolerance the kit buffers stop the run with a time step too small,
 # gear at the default tolerance slows the ring by 0.6%, and gear with the settling run's tolerances costs
-# more than trap.
-TRANSISTOR_OPTIONS = "method=trap reltol=1e-4"
+# more than trap. xmu 0.45 damps trap's ringing on the stiffest nodes (ref_in behind its 50 ohm source), which
+# stopped the tt start run at 5 ps and the tt transistor run at 4 ps with a time step too small.
+TRANSISTOR_OPTIONS = "method=trap reltol=1e-4 xmu=0.45"
 GUESS_OPTIONS = "method=trap"
 GUESS_TERMS = 40  # nodes a .nodeset line
 TRANSISTOR_TAIL = 0.2e-9
@@ -688,10 +689,14 @@ UNJUDGED = 1000  # sign_errors when too few decisions of a sign lie outside the 
 DECISION_READ = 0.45  # of a reference period, ahead of the logic's capture on the falling edge
 SERIALIZER_DATA = (1, 0, 1, 0)
 QUADRATURE = ("ck0", "ck90", "ck180", "ck270")
-# Duty corrector and interpolator outputs held at logic levels through the operating point, which does not
-# converge with the lane's AC-coupled stages all at mid-rail: without the duty corrector's outputs held it
-# failed at ff, where ck, the corrector and the delay line's first stages all sit near their trip points.
-LANE_HOLD = {"ckp": 0, "ckn": 1, "s1a": 0, "s1b": 0, "s1c": 1, "s1d": 1, "s2a": 0, "s2b": 0, "s2c": 1, "s2d": 1}
+# The lane settles from its held operating point through the first reference cycle (ck0 read -28.3 dBc over
+# all ten cycles at ss and -53.4 dBc without the first), and a spur is a steady tone.
+SPUR_SKIP = 1
+# Lane outputs held through the operating point, which does not converge with the lane's AC-coupled stages
+# all at mid-rail: the interpolators' in quadrature, and the duty corrector's where the tt operating point
+# puts them. With the corrector's outputs free the point failed at ff; held at logic levels instead, their
+# release stopped the tt run 71 ps in with a time step too small.
+LANE_HOLD = {"ckp": 0.38, "ckn": 0.52, "s1a": 0, "s1b": 0, "s1c": 1, "s1d": 1, "s2a": 0, "s2b": 0, "s2c": 1, "s2d": 1}
 LANE_CONTROLS = [f"dcc{bit}" for bit in range(6)] + [f"dly{bit}" for bit in range(6)] + \
     ["pi_i0", "pi_i1", "chop", "cmp_ck"]
 
@@ -1165,10 +1170,10 @@ def transistor_report(setup, data, first, start):
     spurs = {}
     for name in QUADRATURE:
         edges = measure.crossings(t, data[f"v({name})"], half)
-        spurs[name] = reference_spur(edges[(edges >= window[0]) & (edges < window[1])], N)
+        spurs[name] = reference_spur(edges[(edges >= run["refs"][SPUR_SKIP]) & (edges < window[1])], N)
     worst, spur = worst_spur(spurs)
     print(f"spur_dbc: time error of each output's rising edges less its running mean over one reference period, "
-          f"projected on the reference frequency over the {TRANSISTOR_CYCLES} cycles; worst at {worst}")
+          f"projected on the reference frequency over the last {TRANSISTOR_CYCLES - SPUR_SKIP} cycles; worst at {worst}")
     released = measure.crossings(t, data["v(xip.b_settle)"], half, "fall")
     if released.size != 1:
         raise BenchError(f"settle fell {released.size} times at the ring in the transistor run, not once")
@@ -1208,7 +1213,8 @@ def main():
     folder = copy.copy(setup)
     folder.dir = setup.dir / "model"
     folder.dir.mkdir(exist_ok=True)
-    fitted, report = model.fit_corner(folder)
+    # this bench runs the model at N = 16 only, so the fit's per-N runs are made there alone
+    fitted, report = model.fit_corner(folder, moduli=(N,))
     model.write_fit(folder.dir / "model_fit.txt", fitted)
     fit_path = folder.dir / "model_fit_run.txt"
     model.write_fit(fit_path, comparison_fit(fitted))
