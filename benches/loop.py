@@ -99,12 +99,37 @@ def output_hold(netlist, cell, outputs):
     return {net: None for net in chain} | {driver: 0} | {gate: 1 for gate in pullups}
 
 
-def divider_hold(setup, prefix, output=False):
+def count_hold(netlist, cell, count):
+    """Levels of the counter's state nets (q0, q1, ...) and of the dynamic nets that drive them, which start
+    the counter at count as the holds are released.
+
+    Each state net is driven up from vdd by a device gated by its flip-flop's inner net, which is held at
+    the opposite level, so the state net keeps its level until the counter's first clock."""
+    devices = channel_devices(netlist, cell)
+    inner = set(inner_nodes(netlist, cell))
+    states = sorted((net for net in inner if re.fullmatch(r"q\d+", net)), key=lambda net: int(net[1:]))
+    if not states or count >> len(states):
+        raise BenchError(f"the {cell} has no counter state that holds {count}")
+    levels = {}
+    for bit, net in enumerate(states):
+        gates = {gate for drain, gate, source, model in devices
+                 if "pmos" in model and {drain, source} == {net, "vdd"} and gate in inner}
+        if len(gates) != 1:
+            raise BenchError(f"the {cell}'s state net {net} has no single pull-up from an inner net")
+        level = (count >> bit) & 1
+        levels |= {net: level, gates.pop(): 1 - level}
+    return levels
+
+
+def divider_hold(setup, prefix, output=False, count=None):
     """.ic terms that hold the divider's inner nodes at 0 through an operating point.
 
-    With output set, div starts high and shows no edge as the holds are released (output_hold)."""
+    With output set, div starts high and shows no edge as the holds are released (output_hold); with count,
+    the counter starts there (count_hold)."""
     netlist = setup.netlist.read_text()
     levels = output_hold(netlist, "divider", ["div", "div_ck"]) if output else {}
+    if count is not None:
+        levels |= count_hold(netlist, "divider", count)
     terms = []
     for net in inner_nodes(netlist, "divider"):
         level = levels.get(net, 0)
@@ -198,7 +223,7 @@ def free_deck(setup, kit, windows, starts, stop, table, as_transistor=False, tra
             levels[name].append(values[name])
     sources = "\n".join(f"V{name} {name}_drive 0 {pwl(levels[name], starts, setup.vdd)}\nR{name} {name}_drive {name} 200"
                         for name in CONTROLS)
-    hold = divider_hold(setup, "xpll.xdivider.", output=as_transistor)
+    hold = divider_hold(setup, "xpll.xdivider.", output=as_transistor, count=START_COUNT if as_transistor else None)
     feed, source = feed_nodes(setup)
     couplings = coupling_nodes(setup.netlist.read_text())
     saved = f"v(ck) v(xpll.div) v(xpll.vring) v(xpll.vfine) v(xpll.vcm) v({source}) v({feed}) v(settle) " + \
@@ -670,15 +695,19 @@ def settling_report(setup, data, start):
 # TRANSISTOR RUN: WHOLE IP AND SERIALIZER STARTED IN LOCK
 
 TRANSISTOR_CYCLES = 10
+# The counter starts one clock before its state bit q2 rises at N = 16 (8 to 7), so div's first rising edge
+# comes about a nanosecond after the ring's release; from the held all-zero state it came after 16 ck cycles.
+START_COUNT = 8
 TRANSISTOR_GEAR = 3
 # Maximum steps, each tried when the one before stops with a time step too small; the transistor run starts
 # from the step its start run needed, so that both integrate alike.
 TRANSISTOR_STEPS = (5e-12, 4e-12, 3e-12)
 # Trap with reltol 1e-4: at the default tolerance the kit buffers stop the run with a time step too small,
 # gear at the default tolerance slows the ring by 0.6%, and gear with the settling run's tolerances costs
-# more than trap. xmu 0.45 damps trap's ringing on the stiffest nodes (ref_in behind its 50 ohm source), which
-# stopped the tt start run at 5 ps and the tt transistor run at 4 ps with a time step too small.
-TRANSISTOR_OPTIONS = "method=trap reltol=1e-4 xmu=0.45"
+# more than trap. xmu 0.45 damps trap; without it the tt start run stopped at 5 ps (at ref_in) and the tt
+# transistor run at 4 ps with a time step too small. KLU took 11% less CPU than the default solver on the whole
+# IP and half as much on the PLL alone.
+TRANSISTOR_OPTIONS = "method=trap reltol=1e-4 xmu=0.45 klu"
 GUESS_OPTIONS = "method=trap"
 GUESS_TERMS = 40  # nodes a .nodeset line
 TRANSISTOR_TAIL = 0.2e-9
@@ -689,9 +718,9 @@ UNJUDGED = 1000  # sign_errors when too few decisions of a sign lie outside the 
 DECISION_READ = 0.45  # of a reference period, ahead of the logic's capture on the falling edge
 SERIALIZER_DATA = (1, 0, 1, 0)
 QUADRATURE = ("ck0", "ck90", "ck180", "ck270")
-# The lane settles from its held operating point through the first reference cycle (ck0 read -28.3 dBc over
-# all ten cycles at ss and -53.4 dBc without the first), and a spur is a steady tone.
-SPUR_SKIP = 1
+# The lane rings for about 8 ns after it leaves its held operating point (ck0 read -28.3 dBc over all ten
+# cycles at ss and -53.4 dBc without the first), and a spur is a steady tone.
+SPUR_SKIP = 2
 # Lane outputs held through the operating point, which does not converge with the lane's AC-coupled stages
 # all at mid-rail: the interpolators' in quadrature, and the duty corrector's where the tt operating point
 # puts them. With the corrector's outputs free the point failed at ff; held at logic levels instead, their
@@ -807,7 +836,7 @@ def transistor_deck(setup, kit, first_edge, stop, table, preset, step=TRANSISTOR
     controls = CONTROLS + ["settle"] + LANE_CONTROLS
     data = "\n".join(f"Vd{index} d{index}_src 0 {{{level}*vdd}}\nRd{index} d{index}_src d{index} 100"
                      for index, level in enumerate(SERIALIZER_DATA))
-    hold = divider_hold(setup, "xip.xpll.xdivider.", output=True) + " " + \
+    hold = divider_hold(setup, "xip.xpll.xdivider.", output=True, count=START_COUNT) + " " + \
         " ".join(f"v(xip.xqgen.{node})={{{level}*vdd}}" for node, level in LANE_HOLD.items())
     edge = first_edge - REF_EDGE / 2
     saved = ["v(xip.xpll.ref)", "v(xip.xpll.div)", "v(xip.ck)", "v(xip.xpll.up)", "v(xip.xpll.dn)", "v(early)",
@@ -1310,12 +1339,9 @@ def main():
     figure("start_fine_offset_mv", preset_start["fine"] * 1e3)
     figure("start_f_offset_pct", (preset_start["f"] / F_TARGET - 1) * 100)
     figure("start_step_ps", preset_start["step"] * 1e12)
-    # Trap at the transistor run's 4 to 5 ps step runs the ring about 0.1 to 0.2% slower than the preset's 2.5 ps,
-    # so the start run's frequency, integrated as the transistor run is, moves the expected lock code there.
-    idle = code - (preset_start["f"] - F_TARGET) / found["slope"]
-    expected += idle - found["exact"]
-    code = int(round(expected + offset))
-    figure("start_idle_dac", idle)
+    # The PLL alone at the start run's 5 ps step runs 0.1 to 0.2% slower than at the preset's 2.5 ps, but the
+    # whole IP's lane keeps its steps near 3 ps, so its code is set from the settling run and this is shown only.
+    figure("start_idle_dac", code - (preset_start["f"] - F_TARGET) / found["slope"])
     figure("transistor_lock_dac_expected", expected)
     figure("transistor_dac", code)
     figure("cpu_start_s", common.cpu_seconds() - mark)
