@@ -708,7 +708,7 @@ TRANSISTOR_STEPS = (5e-12, 4e-12, 3e-12)
 # transistor run at 4 ps with a time step too small. KLU took 11% less CPU than the default solver on the whole
 # IP and half as much on the PLL alone.
 TRANSISTOR_OPTIONS = "method=trap reltol=1e-4 xmu=0.45 klu"
-GUESS_OPTIONS = "method=trap"
+GUESS_OPTIONS = "method=trap klu"  # the whole IP's guess took 15 CPU-seconds with KLU against 171 without
 GUESS_TERMS = 40  # nodes a .nodeset line
 TRANSISTOR_TAIL = 0.2e-9
 START_LENGTH = 5.5e-9
