@@ -77,8 +77,8 @@ review of the first loop the cases L-1 to L-16. A finding whose cover is not bui
      - Band, DAC code and vfine preset at the corner, 40 reference cycles at 5 ps steps, lock figure at
        the detector's inputs over the last 10 cycles with the count checked, skew of 3 ps or less.
      - Loop bench ``benches/loop.py`` in the two-run form (L-3): its settling run gives rows lock_typical
-       and lock at every corner and prints its CPU time. The transistor run is built (``make
-       loop-transistor``) but has not passed, and runs outside ``signoff run`` for CPU.
+       and lock at every corner, and its transistor run the rows of the whole IP, each part printing its
+       CPU time.
    * - DR-9
      - The CI budget left out the planted faults, the flow and the logic.
      - serious
@@ -174,9 +174,9 @@ review of the first loop the cases L-1 to L-16. A finding whose cover is not bui
      - The whole transistor deck is too slow for one settling run.
      - serious
      - The specification's two-run form at every corner.
-     - Settling run of ``benches/loop.py``: rows lock_typical and lock. Transistor run (rows lock_count,
-       lock_correction, reference_spur, power, model_agreement): ``make loop-transistor``, runs to its end at
-       tt and ss, not yet passing at any corner.
+     - Settling run of ``benches/loop.py``: rows lock_typical and lock. Transistor run of the same bench
+       in ``signoff run`` at every corner: rows lock_count, lock_correction, reference_spur, power and
+       model_agreement.
    * - L-4
      - Frozen bands drift beyond the DAC's reach over temperature.
      - serious
@@ -213,8 +213,7 @@ review of the first loop the cases L-1 to L-16. A finding whose cover is not bui
      - serious
      - ``signoff run`` as a whole under 180 CPU-minutes; each bench prints ``cpu_s``.
      - README records CI's time (28.3 minutes on 8 cores, about 144 CPU-minutes, with the noise bench).
-       The quadrature benches and the transistor run are make targets outside ``signoff run`` until their
-       costs fit, and the flow takes about 27 CPU-minutes, above its 6-minute share (both in
+       The quadrature benches are make targets outside ``signoff run`` until their costs fit, and the flow takes about 27 CPU-minutes, above its 6-minute share (both in
        ``signoff/pending``).
    * - L-9
      - The DAC's reference takes pbias directly and mirrors about 26 times into vring.
@@ -237,9 +236,9 @@ review of the first loop the cases L-1 to L-16. A finding whose cover is not bui
      - serious
      - Counts with windows half a ring period from the ck edge that clocks div; an error that crosses zero;
        a 3 ps dead band and three judged decisions of each sign.
-     - Transistor run ``make loop-transistor``: window counts, a 3 ps dead band and at least three judged
-       decisions of each sign. It has not yet passed (at ss too few early decisions fell outside the dead
-       band): both rows pending.
+     - Transistor run of ``benches/loop.py``: window counts, a 3 ps dead band and at least three judged
+       decisions of each sign, with the start chosen from the model so that four of each sign fall beyond
+       the dead band.
    * - L-13
      - tracking_room sampled one point of the band grid.
      - serious

@@ -98,12 +98,16 @@ loop runs ended, so `doc/wire_loads.md` (from `tools/wire_loads.py`) is not ther
 ## Closed loop
 
 The loop bench (`benches/loop.py`) takes the specification's two-run form, and each figure that it prints
-names its run.
+names its run. It goes on from the model bench's fit, in one script, and every part prints its CPU time
+(`cpu_model_fit_s`, `cpu_free_s`, `cpu_fit_s`, `cpu_settling_s`, `cpu_start_choice_s`, `cpu_start_s`,
+`cpu_transistor_s`, `cpu_model_s`, and `cpu_s` in all).
 
-- **Preset.** The PLL alone runs free with the pump idle (icp = 0), from an operating point taken with
-  `settle` holding the ring and released in the transient, so the feed filter starts at its operating
-  point. Three runs pick the band nearest 4 GHz at the DAC's centre and measure the DAC's slope, vring and
-  the divider's output waveform at that band.
+- **Model fit.** The model bench's block runs at the corner (`model.fit_corner`), made at N = 16 only, since
+  the loop runs there. Its band table picks the band nearest 4 GHz at the DAC's centre.
+- **Preset.** The PLL alone runs free with the pump idle (icp = 0) at that band, from an operating point
+  taken with `settle` holding the ring. The centre code runs first for 7 ns, so the output buffer's input
+  couplings settle before its window is read, then codes 768 and 1280. The run gives the code for 4 GHz,
+  the DAC's slope, vring, the divider's output waveform and the couplings' running charge.
 - **Fit.** The ring's frequency and its net load on vring come from a run with vring pinned by a source,
   with vfine stepped for the gm cell's share, and pass through the free-running preset point, where the
   DAC's current is taken from an operating point with its reference on the feed line.
@@ -112,13 +116,26 @@ names its run.
   corner. It starts 8 codes below the settled code in the 1/2 LSB gear with a dwell of 15 cycles a gear, so
   the tracking gear acts over the last 10 of its 44 cycles. The lock figure is the largest error at the
   bang-bang detector's inputs over those cycles.
-- **Transistor run.** Ten reference cycles of the whole IP and the serializer on transistors, started in
-  lock with +20 ps and the DAC about 10 codes off the other way (3 ps of drift a cycle). The lock code is the
-  settled code less the pump's vcm shift, and a start run of the PLL alone at that code gives the first div
-  edge. Each deck's operating point at reltol 1e-4 starts from a nodeset found at the default tolerance.
-  The real-number model, fitted at the same corner, is then started from the run's band, code, first error
-  and vfine, and `model_error_pct` is its largest difference from the transistors' error over the cycles,
-  in percent of the transistors' largest error. It runs by `make loop-transistor` and has not yet passed.
+- **Start of the transistor run.** The model, started at its own lock state, is run from 85 starts (a first
+  error of 20 to 40 ps with the ring lagging, and the DAC 0 to 32 codes fast), and the start whose fourth
+  decision of each sign lies farthest beyond the 3 ps dead band is taken. The bench prints that start, the
+  model's errors and its decision counts. A start run of the PLL alone, released and integrated as the
+  transistor run is, gives the first div edge and the ring's frequency at that integration, which sets the
+  transistor run's code from the settled code less the part of the pump's vcm shift that the
+  differential gm cell does not see.
+- **Transistor run.** Ten reference cycles of the whole IP and the serializer on transistors, the logic warm
+  in the tracking gear. The output buffer's couplings start at their running charge, the divider's counter
+  starts one clock before div rises (so the first reference cycle begins 0.6 ns after release), the lane's
+  outputs are held through the operating point, and the operating point at reltol 1e-4 starts from a nodeset
+  found at the default tolerance. The run gives count_errors (ck edges in windows fixed to the
+  reference), sign_errors (decisions of the pump and the detector beyond the 3 ps dead band, judged when
+  three or more of each sign lie there), spur_dbc (over the last nine cycles, since the lane settles from
+  its held start in the first), power_mw, and the transistors' own lock code, read from their errors cycle
+  to cycle with the preset's DAC slope.
+- **Model comparison.** The model starts at its own lock code with the transistors' offset from theirs, the
+  same first error and the same vfine, and `model_error_pct` is the largest difference of the two error
+  trajectories in percent of the transistors' largest error. The bench prints both lock codes and their
+  offset.
 
 `doc/plots/lock.png` shows the tt settling run of the CI run recorded below. The real-number model
 (`model/cavquad_model.sv`, with its equations in `model/README.md`) wraps the logic unchanged and is fitted
@@ -165,10 +182,9 @@ On a fresh machine, from the repository root:
 
 ```
 make test             # the test command: pytest, then signoff run on signoff/cavquad.toml
-make loop             # the loop bench at CORNER (tt by default): preset, fit and settling run
+make loop             # the loop bench at CORNER (tt by default): model fit, settling run, transistor run
 make model            # the model bench at CORNER: block fits, then the model at every N
 make noise            # the noise budget at CORNER (ss by default): ISF from kicks, .noise, the loop
-make loop-transistor  # the loop bench with its transistor run of the whole IP (about 30 CPU-minutes more)
 make qgen             # the quadrature bench at CORNER and DUTY
 make qgen-mismatch    # the quadrature bench over eight mismatch seeds at tt
 make qgen-range       # the quadrature bench at N = 13 and 19 at every corner

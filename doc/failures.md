@@ -483,21 +483,88 @@ The figures below come from one run before the changes in Logic and one after.
   about 9.4 ps a cycle to -52.5 ps, so only one cycle lay late outside the dead band (1 late, 8 early, every
   judged decision of the right sign). Fix: the transistor run's lock code is the settled code less that
   shift, and its start run runs at the transistor run's own code.
-- **Open: no operating point of the whole IP at ff.** At ff (DAC 1003) the start run needed the 3 ps step,
-  and the transistor deck's guess at the default tolerance found no operating point (gmin stepping,
-  source stepping and the transient operating point failed, with singular-matrix warnings in the ring's
-  band switches and the delay line), so the ff transistor run has not reached its end.
-- **Open: the start error is not +20 ps.** The start run predicts the first div edge, but the whole IP's
-  came 7.6 ps later at tt (start error +27.6 ps, start run at code 1121 and the transistor run at 1125, both
-  at a 4 ps step) and 9.2 ps earlier at ss (+10.8 ps, from the settled code's vcm shift above). With the
-  proportional path taking about 0.16 of the error a cycle and 2.6 ps of drift, the tt run kept 6 cycles
-  late and 2 early outside the dead band (schematic, DAC 1125).
-- **Open: the model's repeat parts from the transistors.** Started from the tt run's band, code, error and
-  vfine, the model's error grew from +27.6 to +48.7 ps over the ten cycles while the transistors' fell to
-  -7.5 ps (model_error_pct 204%, 108% at ss). The model's lock code for 4 GHz lies 91 codes above the
-  whole IP's at tt (1208 against about 1117 from the run's drift) and about 150 above at ss, and its
-  warm start takes the pump's vcm shift as a frequency shift, which the differential gm cell no longer
-  gives. Started 9 codes from its own lock code instead, it fell through zero within two cycles (329%).
+- **No operating point of the whole IP at ff.** With the ring held, the output buffer's AC-coupled first
+  stage sits at its own trip point, so ck rests at mid-rail (0.34 V at tt), and the lane's duty corrector
+  behind it, self-biased and AC-coupled as well, rests at its trip point too (x, y, z, a and b within 4 mV
+  of 0.337 V at tt, ckp and ckn at 0.27 and 0.36 V), with the delay line's first inverters partly
+  resolved. Gmin stepping found that chain's solution at tt, but at ff (fast devices at -40 C, the highest
+  gain in the chain) gmin stepping, source stepping and the transient operating point all failed on the
+  guess deck (DAC 1071, default tolerance). The cause is in the bench's start, not in a cell: the lane's own
+  bench holds the duty corrector's outputs for the same reason. Held at logic levels (ckp low, ckn high),
+  the same ff guess deck converged by dynamic gmin stepping in 52 CPU-seconds, but their release 60 to 70 ps
+  into the tt run flipped the lane's outputs as the logic's bridges switched, and the run stopped at 71 ps
+  with a time step too small at 4 and at 3 ps. Fix: the transistor run holds the duty corrector's outputs
+  through the operating point at 0.38 and 0.52 of vdd, where the tt operating point puts them, with the
+  interpolators' outputs as before. The ff guess deck then converged by dynamic gmin stepping, and the tt
+  deck ran through its first 0.4 ns at a 3 ps step.
+- **The output buffer's couplings settle for about 10 ns after the ring's release.** The buffer's inputs
+  are AC coupled (40 fF into 100 kohm), and with the ring held the capacitors carry the held levels (ckp at
+  0.405 V and ckn at 0 V against the self-biased 0.337 V at tt), about 0.2 V from their running charge
+  (-0.125 V on both sides). While they settle, ck's edges move against the ring's own: a PLL free run at tt
+  (band 16, DAC 1024) read 3.988 GHz in the first nanosecond, 4.0045 GHz at 2.5 ns and 4.0105 GHz after
+  10 ns, about 12 ps of edge drift in all, with vring flat to 0.02 mV. The transistor run's first cycles and
+  its start run carried it (the old start run read 0.28% slow, and the tt run's first cycle moved 2 ps less
+  than the next), and so did the preset's and the model's first windows. Fix: the preset run holds its
+  centre code for 9 ns and reads the couplings' running charge over its last 2 ns; the start run and the
+  transistor run start each coupling at that charge by `.ic` on the buffer's input node, which at tt put ck
+  within 0.01% of its settled frequency from 2 ns on. The model's ring run reads its first window 8 ns
+  after release.
+- **The transistor run's time step slows the PLL alone, but not the whole IP.** Trap at the start run's
+  5 ps step runs the PLL alone 0.1 to 0.2% slower than at the preset's 2.5 ps (its idle code for 4 GHz read
+  1019.8 against 1005 at tt and 1035.5 against 1022 at ss). Set from that, the transistor runs' codes came
+  out 17 (tt) and 13 (ss) codes faster than meant, by their own errors, and each kept only three late
+  decisions beyond the dead band. The whole IP's lane holds its steps near 3 ps (2.9 ps on average at ss),
+  so the ring there does not slow as the PLL alone does, and the settling run's code, less the vcm part,
+  came within 2.6 (tt) and 0.6 (ss) codes of the runs' own lock codes. Fix: the run's code is set from the
+  settling run, and the start run's idle code is printed beside it.
+- **Open: the start run stops at 5 and 4 ps at ff.** At ff the start run (the PLL alone at the transistor
+  run's options) stops with a time step too small at 5 ps and at 4 ps, each time naming ref_in, which sits at
+  about 0.1 nV behind its 50 ohm source, and runs at 3 ps, so the ff transistor run runs at 3 ps as well.
+  A 50 fF pad capacitance on ref_in, a 1 mV low level of the source, KLU, xmu from 0.3 to 0.45 and vntol of
+  10 uV each left a stop in the first 2 ns (the last naming band0), so the cause is not found.
+- **The transistor run's CPU.** The whole IP costs about 35 CPU-seconds a nanosecond at ss and 41 at tt (5 ps
+  step, reltol 1e-4), about 100 ms a time point at an average step of 2.9 ps, so the device evaluations rather
+  than the step limit set it: a 6 ns tt run took 232 CPU-seconds with trtol 20 against 246 at the default,
+  and reltol 3e-4 and the default tolerance stopped with a time step too small at 2.8 ns and 68 ps. With the
+  transistor run inside `signoff run` the loop bench took 46.1 (ss) and 57.6 (tt) CPU-minutes a corner, over
+  its 50. Fixes: KLU (11% less on the whole IP, half on the PLL alone, and 15 CPU-seconds against 171 for the
+  operating-point guess of the whole IP); the model's fit at N = 16 only (its divider run at one ratio
+  instead of seven, 192 CPU-seconds for the fit against 353); a 12 ns preset run instead of three; and the
+  divider's counter started one clock before div rises (next entry).
+- **div's first rising edge came 4 ns after the ring's release.** The divider's inner nets were held at 0
+  through the operating point, and the counter's flip-flops then read all ones as the holds let go, so div
+  first rose after the count from 15 down to 7, 16 ck cycles, and the run spent 4 ns before its first
+  reference cycle. Fix: the counter's state nets and the flip-flops' inner nets that drive them start the
+  count at 8, one clock before its bit q2 (div) rises at N = 16; div then falls once on the first ck edges
+  and first rises 0.6 ns into the run (tt, PLL alone and whole IP).
+- **The lane's start spoils the spur's first cycle.** With the duty corrector's outputs held, the lane
+  settles from its held start through the first reference cycle, and at ss ck0 read -28.3 dBc over all ten
+  cycles but -53.4 dBc over the last nine (ck at the PLL -81 dBc). Fix: the spur is taken over the last
+  eight cycles, since with div's first edge 0.6 ns after release the lane's ringing (about 8 ns) spans two.
+- **lock_correction was judged on too few decisions of one sign.** With a start of +20 ps and 3 ps of drift
+  a cycle, the runs kept 6 late and 2 early decisions beyond the dead band at tt and 1 and 8 at ss. Fix: the
+  start (first error from 20 to 40 ps, DAC offset from 0 to 32 codes above the lock code) is chosen from the
+  model's errors at that corner, for the largest margin by which the fourth decision of each sign clears the
+  dead band, and the bench prints the model's counts beside the transistors'.
+- **The model's lock code lay far from the whole IP's.** The record of the first transistor runs gave 1208
+  against about 1117 at tt. On the present circuit the model's lock code at tt was 1026 against 999 for the
+  whole IP (read from the tt run's own errors, 4 ps step). The causes, each measured at tt: the model's
+  first ring window was read while the output buffer's couplings settled (0.15% slow, 14 codes); its warm
+  start took the feed filter as settled (-0.095%, 9 codes), while the transistor run starts from an
+  operating point and lasts 40 ns; and it took the pump's shift of vcm (-0.55 mV) as a shift of vfine,
+  while the differential gm cell sees -0.05 mV of it (3 codes at tt, 20 at ss, where vcm moves 6.4 mV and
+  the gm cell sees 0.95 mV). Fix: the first window is read 8 ns after release, vcm_shift is the gm cell's
+  shift referred to vfine (operating points), and the comparison starts the model with its feed filter
+  where the band table was measured. The model's lock code at tt is now 1000.5.
+- **model_agreement compared absolute frequency.** The model was started at the transistor run's code, where
+  its own ring ran about 1% away (204% at tt, 108% at ss). Fix: the transistors' lock code is read from
+  their own errors (the change of the error from cycle to cycle fitted as a line in the error, so the
+  proportional path gives the slope and the ring's offset the intercept, with the preset's DAC slope), and
+  the model starts at its own lock code with the same offset, the same first error and the same vfine.
+- **The gm cell's operating points with the ring held free failed at ff.** The first form of the fit's
+  fine-path shift held the ring by `settle` alone, and one of its nine operating points at ff stopped with
+  a time step too small in the transient operating point. Fix: the ring's phases are pinned as the ring
+  holds them.
 - **The pump's up rose at release and stayed on for 4 ns at ss.** The operating point held the PFD's
   outputs (qnu, qnd) at the idle level, but one kit flip-flop kept the set state inside, so up rose 60 ps
   into the run and stayed on until the first div edge. The ring came out fast and the first error was
@@ -673,12 +740,15 @@ The figures below come from one run before the changes in Logic and one after.
 - **The settling run's ring model sees vfine against a fixed vcm.** The gm cell is now differential against
   vcm, while the behavioural ring's load still takes vfine less the vcm that its fit found, and the bench still
   moves the settled code by the pump's vcm shift. The lock figure is unaffected because the integral path absorbs
-  the static offset, but the expected settled code carries it. Open: give the ring model a vcm port.
+  the static offset, but the expected settled code carries it. The transistor run's expected lock code now
+  drops only the part of the shift that the gm cell does not see (the model fit's shift referred to vfine),
+  which put it within 2.6 codes of the whole IP's own at tt and 0.6 at ss. Open: give the ring model a vcm port.
 - **The quadrature benches and the transistor run would not fit CI's CPU.** The quadrature bench takes about 75
   CPU-minutes for its nine points, its mismatch run about 60 and the transistor run 22 to 30 a corner, against a
-  whole `signoff run` of 180. Fix for now: they run by `make qgen`, `make qgen-mismatch` and `make
-  loop-transistor`, with their results in `doc/qgen.md` and `signoff/pending`, until they pass and their costs
-  come down.
+  whole `signoff run` of 180. Fix for now: the quadrature benches run by `make qgen` and `make qgen-mismatch`,
+  with their results in `doc/qgen.md` and `signoff/pending`, until they pass and their costs come down. The
+  transistor run is part of the loop bench in `signoff run` since the budget grew to 420 CPU-minutes (see
+  Transistor run for its cost).
 - **The fit took the DAC's current with its reference on pbias.** Once the DAC mirrored the filtered feed gate,
   the loop bench's operating points for the DAC still tied its reference to the constant-gm line, 46 uA off at
   ss (125 C) and 54 uA the other way at ff (-40 C). The settling run's ring then ran about 1% fast at ss and held

@@ -50,7 +50,7 @@ Assertions count phase-order violations, codes that move after cal_done, and los
 
 ## Model against a transistor run
 
-`model.trajectory(setup, fit_path, state, cycles, sigma=0.0)` returns the error at the detector (div's rising edge less the reference edge, s) in each reference cycle, for the model started in a given state: `modulus`, `band`, `code`, `fraction` (accumulator fraction, 0 to 1), `fine` (vfine - vcm, V), `error` (the first div edge after the first reference edge, s) and `gear` (3 tracks). The logic is released from reset at 0.1 ns, and the ring starts from the state that the band table was measured in, just released. The fit file comes from `model.fit_corner(setup)` and `model.write_fit(path, fit)`.
+`model.trajectory(setup, fit_path, state, cycles, sigma=0.0)` returns the error at the detector (div's rising edge less the reference edge, s) in each reference cycle, for the model started in a given state: `modulus`, `band`, `code`, `fraction` (accumulator fraction, 0 to 1), `fine` (vfine - vcm, V), `error` (the first div edge after the first reference edge, s) and `gear` (3 tracks). The logic is released from reset at 0.1 ns, and the ring starts from the state that the band table was measured in, just released. The fit file comes from `model.fit_corner(setup)` and `model.write_fit(path, fit)`; `fit_corner(setup, moduli=(16,))` fits the per-N entries at N = 16 alone, as the loop bench does, and a run whose N leaves the fitted ones stops.
 
 ## Results
 
