@@ -936,8 +936,9 @@ def pulse_widths(t, v, level, edges, span):
     rises, falls = measure.crossings(t, v, level, "rise"), measure.crossings(t, v, level, "fall")
     widths = []
     for edge in edges:
-        if edge - span < t[0] or np.interp(edge - span, t, v) >= level:
-            raise MeasureError(f"the pulse line is high or unread {span * 1e12:.0f} ps ahead of the edge at {edge:.4g} s")
+        # the first reference edge can come within span of the run's start, where the line is held idle
+        if edge <= t[0] or np.interp(max(edge - span, t[0]), t, v) >= level:
+            raise MeasureError(f"the pulse line is high or unread ahead of the edge at {edge:.4g} s")
         near = rises[np.abs(rises - edge) <= span]
         if near.size > 1:
             raise MeasureError(f"{near.size} pulses rise near the edge at {edge:.4g} s")

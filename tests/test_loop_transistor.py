@@ -121,9 +121,15 @@ def test_pulse_widths_read_each_cycle():
         v[start:start + width] = VDD
     widths = loop.pulse_widths(t, v, VDD / 2, [1000e-12, 5000e-12, 9000e-12], 1000e-12)
     assert widths == pytest.approx([50e-12, 25e-12, 0.0], abs=1.5e-12)
+    # an edge closer to the run's start than span is read from the start
+    early = np.zeros_like(t)
+    early[300:320] = VDD
+    assert loop.pulse_widths(t, early, VDD / 2, [280e-12], 1000e-12) == pytest.approx([20e-12], abs=1.5e-12)
     v[8000:] = VDD
     with pytest.raises(MeasureError):
         loop.pulse_widths(t, v, VDD / 2, [9000e-12], 500e-12)
+    with pytest.raises(MeasureError):
+        loop.pulse_widths(t, v, VDD / 2, [0.0], 500e-12)
 
 
 # SPUR
