@@ -99,37 +99,12 @@ def output_hold(netlist, cell, outputs):
     return {net: None for net in chain} | {driver: 0} | {gate: 1 for gate in pullups}
 
 
-def count_hold(netlist, cell, count):
-    """Levels of the counter's state nets (q0, q1, ...) and of the dynamic nets that drive them, which start
-    the counter at count as the holds are released.
-
-    Each state net is driven up from vdd by a device gated by its flip-flop's inner net, which is held at
-    the opposite level, so the state net keeps its level until the counter's first clock."""
-    devices = channel_devices(netlist, cell)
-    inner = set(inner_nodes(netlist, cell))
-    states = sorted((net for net in inner if re.fullmatch(r"q\d+", net)), key=lambda net: int(net[1:]))
-    if not states or count >> len(states):
-        raise BenchError(f"the {cell} has no counter state that holds {count}")
-    levels = {}
-    for bit, net in enumerate(states):
-        gates = {gate for drain, gate, source, model in devices
-                 if "pmos" in model and {drain, source} == {net, "vdd"} and gate in inner}
-        if len(gates) != 1:
-            raise BenchError(f"the {cell}'s state net {net} has no single pull-up from an inner net")
-        level = (count >> bit) & 1
-        levels |= {net: level, gates.pop(): 1 - level}
-    return levels
-
-
-def divider_hold(setup, prefix, output=False, count=None):
+def divider_hold(setup, prefix, output=False):
     """.ic terms that hold the divider's inner nodes at 0 through an operating point.
 
-    With output set, div starts high and shows no edge as the holds are released (output_hold); with count,
-    the counter starts there (count_hold)."""
+    With output set, div starts high and shows no edge as the holds are released (output_hold)."""
     netlist = setup.netlist.read_text()
     levels = output_hold(netlist, "divider", ["div", "div_ck"]) if output else {}
-    if count is not None:
-        levels |= count_hold(netlist, "divider", count)
     terms = []
     for net in inner_nodes(netlist, "divider"):
         level = levels.get(net, 0)
@@ -223,7 +198,7 @@ def free_deck(setup, kit, windows, starts, stop, table, as_transistor=False, tra
             levels[name].append(values[name])
     sources = "\n".join(f"V{name} {name}_drive 0 {pwl(levels[name], starts, setup.vdd)}\nR{name} {name}_drive {name} 200"
                         for name in CONTROLS)
-    hold = divider_hold(setup, "xpll.xdivider.", output=as_transistor, count=START_COUNT if as_transistor else None)
+    hold = divider_hold(setup, "xpll.xdivider.", output=as_transistor)
     feed, source = feed_nodes(setup)
     couplings = coupling_nodes(setup.netlist.read_text())
     saved = f"v(ck) v(xpll.div) v(xpll.vring) v(xpll.vfine) v(xpll.vcm) v({source}) v({feed}) v(settle) " + \
@@ -695,9 +670,6 @@ def settling_report(setup, data, start):
 # TRANSISTOR RUN: WHOLE IP AND SERIALIZER STARTED IN LOCK
 
 TRANSISTOR_CYCLES = 10
-# The counter starts one clock before its state bit q2 rises at N = 16 (8 to 7), so div's first rising edge
-# comes about a nanosecond after the ring's release; from the held all-zero state it came after 16 ck cycles.
-START_COUNT = 8
 TRANSISTOR_GEAR = 3
 # Maximum steps, each tried when the one before stops with a time step too small; the transistor run starts
 # from the step its start run needed, so that both integrate alike.
@@ -720,7 +692,7 @@ SERIALIZER_DATA = (1, 0, 1, 0)
 QUADRATURE = ("ck0", "ck90", "ck180", "ck270")
 # The lane rings for about 8 ns after it leaves its held operating point (ck0 read -28.3 dBc over all ten
 # cycles at ss and -53.4 dBc without the first), and a spur is a steady tone.
-SPUR_SKIP = 2
+SPUR_SKIP = 1
 # Lane outputs held through the operating point, which does not converge with the lane's AC-coupled stages
 # all at mid-rail: the interpolators' in quadrature, and the duty corrector's where the tt operating point
 # puts them. With the corrector's outputs free the point failed at ff; held at logic levels instead, their
@@ -836,7 +808,7 @@ def transistor_deck(setup, kit, first_edge, stop, table, preset, step=TRANSISTOR
     controls = CONTROLS + ["settle"] + LANE_CONTROLS
     data = "\n".join(f"Vd{index} d{index}_src 0 {{{level}*vdd}}\nRd{index} d{index}_src d{index} 100"
                      for index, level in enumerate(SERIALIZER_DATA))
-    hold = divider_hold(setup, "xip.xpll.xdivider.", output=True, count=START_COUNT) + " " + \
+    hold = divider_hold(setup, "xip.xpll.xdivider.", output=True) + " " + \
         " ".join(f"v(xip.xqgen.{node})={{{level}*vdd}}" for node, level in LANE_HOLD.items())
     edge = first_edge - REF_EDGE / 2
     saved = ["v(xip.xpll.ref)", "v(xip.xpll.div)", "v(xip.ck)", "v(xip.xpll.up)", "v(xip.xpll.dn)", "v(early)",

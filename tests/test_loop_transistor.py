@@ -265,22 +265,6 @@ def test_divider_hold_starts_div_high_and_steady():
     assert loop.static_chain(netlist, "divider", ["ck"]) == (set(), set())
 
 
-def test_count_hold_starts_the_counter_at_its_count():
-    netlist = "".join(path.read_text() for path in sorted((ROOT / "cells").glob("*.sp")))
-    levels = loop.count_hold(netlist, "divider", 8)
-    assert [levels[f"q{bit}"] for bit in range(4)] == [0, 0, 0, 1]
-    assert [levels[f"y{bit}"] for bit in range(4)] == [1, 1, 1, 0]
-    assert [loop.count_hold(netlist, "divider", 5)[f"q{bit}"] for bit in range(4)] == [1, 0, 1, 0]
-    with pytest.raises(BenchError):
-        loop.count_hold(netlist, "divider", 16)
-    with pytest.raises(BenchError):
-        loop.count_hold(netlist.replace("Nmp04 q0 y0 vdd", "Nmp04 q0 y0 vss"), "divider", 8)
-    setup = type("Setup", (), {})()
-    setup.netlist = ROOT / "cells" / "divider.sp"
-    held = loop.divider_hold(setup, "x.", output=True, count=8)
-    assert "v(x.q3)={vdd}" in held and "v(x.y3)=0" in held and "v(x.y0)={vdd}" in held and "v(x.q0)=0" in held
-
-
 def test_output_hold_refuses_an_odd_chain():
     netlist = """.subckt twin ck q vdd vss
 Np1 a ck vdd vdd pmos_lvt l=20n nfin=1

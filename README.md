@@ -124,10 +124,9 @@ names its run. It goes on from the model bench's fit, in one script, and every p
   transistor run's code from the settled code less the part of the pump's vcm shift that the
   differential gm cell does not see.
 - **Transistor run.** Ten reference cycles of the whole IP and the serializer on transistors, the logic warm
-  in the tracking gear. The output buffer's couplings start at their running charge, the divider's counter
-  starts one clock before div rises (so the first reference cycle begins 0.6 ns after release), the lane's
-  outputs are held through the operating point, and the operating point at reltol 1e-4 starts from a nodeset
-  found at the default tolerance. The run gives count_errors (ck edges in windows fixed to the
+  in the tracking gear. The output buffer's couplings start at their running charge, the divider's and the
+  lane's outputs are held through the operating point, and the operating point at reltol 1e-4 starts from a
+  nodeset found at the default tolerance. The run gives count_errors (ck edges in windows fixed to the
   reference), sign_errors (decisions of the pump and the detector beyond the 3 ps dead band, judged when
   three or more of each sign lie there), spur_dbc (over the last nine cycles, since the lane settles from
   its held start in the first), power_mw, and the transistors' own lock code, read from their errors cycle

@@ -522,25 +522,27 @@ The figures below come from one run before the changes in Logic and one after.
   about 0.1 nV behind its 50 ohm source, and runs at 3 ps, so the ff transistor run runs at 3 ps as well.
   A 50 fF pad capacitance on ref_in, a 1 mV low level of the source, KLU, xmu from 0.3 to 0.45 and vntol of
   10 uV each left a stop in the first 2 ns (the last naming band0), so the cause is not found.
-- **The transistor run's CPU.** The whole IP costs about 35 CPU-seconds a nanosecond at ss and 41 at tt (5 ps
-  step, reltol 1e-4), about 100 ms a time point at an average step of 2.9 ps, so the device evaluations rather
-  than the step limit set it: a 6 ns tt run took 232 CPU-seconds with trtol 20 against 246 at the default,
-  and reltol 3e-4 and the default tolerance stopped with a time step too small at 2.8 ns and 68 ps. With the
-  transistor run inside `signoff run` the loop bench took 46.1 (ss) and 57.6 (tt) CPU-minutes a corner, over
-  its 50. Fixes: KLU (11% less on the whole IP, half on the PLL alone, and 15 CPU-seconds against 171 for the
-  operating-point guess of the whole IP); the model's fit at N = 16 only (its divider run at one ratio
-  instead of seven, 192 CPU-seconds for the fit against 353); a 12 ns preset run instead of three; and the
-  divider's counter started one clock before div rises (next entry).
-- **div's first rising edge came 4 ns after the ring's release.** The divider's inner nets were held at 0
-  through the operating point, and the counter's flip-flops then read all ones as the holds let go, so div
-  first rose after the count from 15 down to 7, 16 ck cycles, and the run spent 4 ns before its first
-  reference cycle. Fix: the counter's state nets and the flip-flops' inner nets that drive them start the
-  count at 8, one clock before its bit q2 (div) rises at N = 16; div then falls once on the first ck edges
-  and first rises 0.6 ns into the run (tt, PLL alone and whole IP).
+- **Open: the loop bench exceeds its 50 CPU-minutes at tt.** The whole IP costs about 35 CPU-seconds a
+  nanosecond at ss and 41 at tt (5 ps step, reltol 1e-4), about 100 ms a time point at an average step of
+  2.9 ps, so the device evaluations rather than the step limit set it: a 6 ns tt run took 232 CPU-seconds with
+  trtol 20 against 246 at the default, and reltol 3e-4 and the default tolerance stopped with a time step too
+  small at 2.8 ns and 68 ps. With the transistor run inside `signoff run` the loop bench took 46.1 (ss) and
+  57.6 (tt) CPU-minutes a corner, 34 of them in the tt transistor run. Cut since: KLU (11% less on the whole
+  IP, half on the PLL alone, and 15 CPU-seconds against 171 for the whole IP's operating-point guess); the
+  model's fit at N = 16 only (192 to 222 CPU-seconds against 353); one 12 ns preset run instead of three.
+  The settling run alone took 873 to 986 CPU-seconds in these runs. No run of the whole bench with all of
+  these cuts has been made, so the cost a corner is not measured.
+- **Tried: div's first rising edge 0.6 ns after release, reverted.** The divider's inner nets are held at 0
+  through the operating point, and its counter then reads all ones as the holds let go, so div first rises
+  after 16 ck cycles and the transistor run spends 4 ns before its first reference cycle. Starting the
+  counter at 8, one clock before div rises, put that edge 0.6 ns after release, but the ff transistor run
+  then stopped 42.5 ps in with a time step too small (at 3 ps, with either solver; it ran without the preset),
+  and at tt the first cycle's error moved 0.2 ps while the model's moved 13.5 ps, since the ring was still
+  starting, which took model_error_pct to 29.1% (tt, schematic). The run keeps its 4 ns lead-in.
 - **The lane's start spoils the spur's first cycle.** With the duty corrector's outputs held, the lane
   settles from its held start through the first reference cycle, and at ss ck0 read -28.3 dBc over all ten
   cycles but -53.4 dBc over the last nine (ck at the PLL -81 dBc). Fix: the spur is taken over the last
-  eight cycles, since with div's first edge 0.6 ns after release the lane's ringing (about 8 ns) spans two.
+  nine cycles.
 - **lock_correction was judged on too few decisions of one sign.** With a start of +20 ps and 3 ps of drift
   a cycle, the runs kept 6 late and 2 early decisions beyond the dead band at tt and 1 and 8 at ss. Fix: the
   start (first error from 20 to 40 ps, DAC offset from 0 to 32 codes above the lock code) is chosen from the
