@@ -66,11 +66,12 @@ CPU budget. Their latest figures, all from the schematic, are listed in `signoff
   at every input duty (1.32 to 1.46 degrees on rising edges), because the duty search runs at the delay
   line's middle code, where the detector's trip is out of the trim's reach, and the duty falls to 47.92% at
   55% input. The mismatch run leaves 9.35 degrees on the worst of the four seeds run (7, 1, 2 and 4).
-- Transistor run of the loop (`make loop-transistor`, about 50 CPU-minutes a corner), at tt and ss: no
-  count error, a spur of -45.8 / -42.7 dBc (tt / ss) and 3.33 / 2.96 mW. Too few decisions fell outside the
-  3 ps dead band on one side to judge the correction's sign (6 late and 2 early at tt, 1 late and 8 early
-  at ss), and the model's repeat of the error trajectory is 204 / 108% off. At ff the whole IP's operating
-  point is not found, so that run stops before its transient.
+
+The transistor run of the loop is now part of the loop bench in `signoff run` (see Closed loop), but no run
+of the present bench has reached its end at all three corners. By hand at commit 738817f (schematic), tt and
+ss gave no count error, no decision against the error's sign (3 late and 7 early at each), a spur of -42.6 /
+-42.7 dBc, 3.35 / 2.98 mW and model_error_pct of 12.2 / 14.8%, at 57.6 / 46.1 CPU-minutes; the figures of
+later runs and the ff case are in `signoff/pending`.
 
 ### Rows not met
 
@@ -80,9 +81,8 @@ Each attempt below is recorded in `doc/failures.md` under the section named.
 |---|---|---|---|
 | quadrature_error, duty_cycle | 0.58 to 0.93 degrees at tt and ff; cal_fail at ss | three on the output-phase detector (Quadrature generator lane) after the first detector's | search the delay line before the duty, or centre the line nearer 90 degrees at ss |
 | quadrature_error_mismatch | 1.19 to 9.35 degrees over four seeds | two (chop on the phase pairs, steady-state detector clocks) | more trim reach than the lane's own skew under mismatch |
-| lock_correction | right sign on every judged decision, too few on one side | three (drift of 4 and 3 ps a cycle, lock code less the vcm shift; Transistor run) | take the drift from the run's own lock code |
-| model_agreement | 204 / 108% (tt / ss) | one (Transistor run) | fit the model's ring to the whole IP at a code, and make vcm common mode in it |
-| reference_spur, power, lock_count | met at tt and ss | the ff operating point, two (nodeset at the default tolerance, smaller steps) | find the ff operating point of the whole IP |
+| lock_correction, lock_count, reference_spur, power | met at tt and ss by hand (3 and 7 judged decisions) | start chosen from the model; ff operating point found (Transistor run) | a run of the present bench at all three corners, within 50 CPU-minutes |
+| model_agreement | 12.2 / 14.8% (tt / ss) by hand; 29.1% at tt with the first cycle 0.6 ns after release | two (model from its own lock state; fit mended; Transistor run) | the same run at ff |
 
 ### Margins
 

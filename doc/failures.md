@@ -557,12 +557,16 @@ The figures below come from one run before the changes in Logic and one after.
   while the differential gm cell sees -0.05 mV of it (3 codes at tt, 20 at ss, where vcm moves 6.4 mV and
   the gm cell sees 0.95 mV). Fix: the first window is read 8 ns after release, vcm_shift is the gm cell's
   shift referred to vfine (operating points), and the comparison starts the model with its feed filter
-  where the band table was measured. The model's lock code at tt is now 1000.5.
+  where the band table was measured. The model's lock code at tt is now 1000.5 against 1002.8 for the whole
+  IP (its own errors, loop bench by hand at commits 738817f and edb7b7a). Open at ss: 1012.2 against 1025.2
+  to 1026.7, 13 to 14.5 codes; band 13, which ss uses, is not among the bands that the model's ring run
+  measures, and the cause has not been looked for further.
 - **model_agreement compared absolute frequency.** The model was started at the transistor run's code, where
   its own ring ran about 1% away (204% at tt, 108% at ss). Fix: the transistors' lock code is read from
   their own errors (the change of the error from cycle to cycle fitted as a line in the error, so the
   proportional path gives the slope and the ring's offset the intercept, with the preset's DAC slope), and
   the model starts at its own lock code with the same offset, the same first error and the same vfine.
+  By hand at commit 738817f this read 12.2% at tt and 14.8% at ss (schematic).
 - **The gm cell's operating points with the ring held free failed at ff.** The first form of the fit's
   fine-path shift held the ring by `settle` alone, and one of its nine operating points at ff stopped with
   a time step too small in the transient operating point. Fix: the ring's phases are pinned as the ring
