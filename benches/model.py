@@ -8,8 +8,8 @@ import numpy as np
 
 import common
 import dac_lines
+import decks
 import divider
-import loop
 import measure
 import vco
 from common import ROOT, BenchError, figure, run_ngspice
@@ -35,7 +35,7 @@ BAND_CODE = 512
 FINE_STEP = 0.01  # V of vfine against vcm for Kf
 RING_STEP = 2.5e-12
 MEASURE = 1.0e-9
-START_SKIP = 2.0e-9
+START_SKIP = 8.0e-9  # the output buffer's couplings settle with tau near 3 ns after release
 FINE_SKIP = 2.5e-9
 DAC_SKIP = 3.5e-9
 BAND_SKIP = 0.4e-9
@@ -95,18 +95,18 @@ def ring_deck(setup, windows, starts, stop, table):
     controls = [f"band{bit}" for bit in range(5)] + dac_lines.NAMES
     levels = {name: [] for name in controls}
     for band, code, _, _ in windows:
-        for name, value in zip(controls, loop.bits(band, 5) + dac_lines.levels(code)):
+        for name, value in zip(controls, decks.bits(band, 5) + dac_lines.levels(code)):
             levels[name].append(value)
-    sources = "\n".join(f"V{name} {name}_drive 0 {loop.pwl(levels[name], starts, setup.vdd)}\n"
+    sources = "\n".join(f"V{name} {name}_drive 0 {decks.pwl(levels[name], starts, setup.vdd)}\n"
                         f"R{name} {name}_drive {name} 200" for name in controls)
-    fine = loop.pwl([offset / setup.vdd for _, _, offset, _ in windows], starts, setup.vdd)
+    fine = decks.pwl([offset / setup.vdd for _, _, offset, _ in windows], starts, setup.vdd)
     saved = "v(ck) v(vring) v(vfine) v(vcm) v(pring) v(pfeed)"
     return f"""* cavquad ring free run for the model, {setup.corner}
 .include "{setup.header}"
 .include "{setup.netlist}"
 Vdd vdd 0 {{vdd}}
 {sources}
-Vsettle settle_drive 0 pwl(0 {{vdd}} {loop.RELEASE:.4g} {{vdd}} {loop.RELEASE + loop.CONTROL_EDGE:.4g} 0)
+Vsettle settle_drive 0 pwl(0 {{vdd}} {decks.RELEASE:.4g} {{vdd}} {decks.RELEASE + decks.CONTROL_EDGE:.4g} 0)
 Rsettle settle_drive settle 200
 Voffset fine_offset 0 {fine}
 Efine vfine fine_offset vcm 0 1
@@ -139,7 +139,7 @@ echo {common.DONE}
 def ring_run(setup):
     windows = ring_windows()
     lengths = [skip + MEASURE for *_, skip in windows]
-    starts = loop.RELEASE + np.concatenate(([0.0], np.cumsum(lengths)[:-1]))
+    starts = decks.RELEASE + np.concatenate(([0.0], np.cumsum(lengths)[:-1]))
     stop = float(starts[-1] + lengths[-1])
     table = setup.dir / "ring.txt"
     run_ngspice(ring_deck(setup, windows, starts, stop, table.name), setup.dir / "ring.sp")
@@ -156,7 +156,7 @@ def ring_run(setup):
         results.append(dict(band=band, code=code, offset=offset, f=frequency,
                             vring=float(np.mean(data["v(vring)"][inside])),
                             fine=float(np.mean(data["v(vfine)"][inside] - data["v(vcm)"][inside]))))
-    release = abs(float(np.interp(loop.RELEASE, t, data["v(pfeed)"] - data["v(pring)"])))
+    release = abs(float(np.interp(decks.RELEASE, t, data["v(pfeed)"] - data["v(pring)"])))
     return results, release
 
 
@@ -167,14 +167,14 @@ def fit_bands(points):
     points = list(points)
     if len(points) < 6:
         raise MeasureError("a band fit needs six or more bands")
-    rows = np.array([[1.0] + loop.bits(band, 5) for band, _ in points], float)
+    rows = np.array([[1.0] + decks.bits(band, 5) for band, _ in points], float)
     if np.linalg.matrix_rank(rows) < 6:
         raise MeasureError("the bands measured do not fix every bank")
     inverse = np.array([1 / f for _, f in points], float)
     if not np.all(np.isfinite(inverse)) or np.any(inverse <= 0):
         raise MeasureError("a band frequency is not positive")
     weights, *_ = np.linalg.lstsq(rows, inverse, rcond=None)
-    table = [1 / float(np.dot([1.0] + loop.bits(band, 5), weights)) for band in range(32)]
+    table = [1 / float(np.dot([1.0] + decks.bits(band, 5), weights)) for band in range(32)]
     error = max(abs(table[band] / f - 1) for band, f in points)
     if any(not b > a for a, b in zip(table[1:], table[:-1])):
         raise MeasureError("the fitted bands do not fall in frequency with the band code")
@@ -222,12 +222,12 @@ def dac_currents(setup, windows):
     codes = dac_sweep_codes()
     order = sorted(windows, key=lambda point: point["code"])
     vrings = [float(np.interp(code, [p["code"] for p in order], [p["vring"] for p in order])) for code in codes]
-    return dict(zip(codes, loop.dac_currents(setup, list(zip(codes, vrings)))))
+    return dict(zip(codes, decks.dac_currents(setup, list(zip(codes, vrings)))))
 
 
 # PROPORTIONAL PATH
 
-def pump_points(setup):
+def pump_points(setup, moduli=MODULI):
     """Pump currents at icp = N into vfine held at vcm, and vcm with the pump enabled and idle."""
     circuit = "\n".join(["Vup up 0 0", "Vupb upb 0 {vdd}", "Vdn dn 0 0", "Vdnb dnb 0 {vdd}", "Vpin vfine vcm 0"] +
                         [f"Vicp{bit} icp{bit} 0 0" for bit in range(5)] +
@@ -238,18 +238,44 @@ def pump_points(setup):
     source = [("vup", high), ("vupb", low), ("vdn", low), ("vdnb", high)]
     sink = [("vup", low), ("vupb", high), ("vdn", high), ("vdnb", low)]
     points = [([(f"vicp{bit}", 0.0) for bit in range(5)] + idle, "v(vcm)")]
-    for modulus in MODULI:
-        code = [(f"vicp{bit}", level * setup.vdd) for bit, level in enumerate(loop.bits(modulus, 5))]
+    for modulus in moduli:
+        code = [(f"vicp{bit}", level * setup.vdd) for bit, level in enumerate(decks.bits(modulus, 5))]
         points += [(code + idle, "v(vcm)"), (code + source, "i(vpin)"), (code + sink, "-i(vpin)")]
-    values = loop.operating_points(setup, "pump", "pump currents", circuit, points)
+    values = decks.operating_points(setup, "pump", "pump currents", circuit, points)
     rest, values = values[0], values[1:]
     result = {}
-    for index, modulus in enumerate(MODULI):
+    for index, modulus in enumerate(moduli):
         shift, up, dn = values[3 * index: 3 * index + 3]
         if not (up > 0 and dn > 0):
             raise BenchError(f"the pump at icp = {modulus} sources {up:g} A and sinks {dn:g} A")
         result[modulus] = dict(up=up, dn=dn, vcm_shift=shift - rest)
     return result
+
+
+def fine_shifts(setup, vring, moduli=MODULI):
+    """The enabled idle pump's shift of the fine path at each N, referred to vfine, from operating points of
+    the gm cell with the ring held, its phases and vring pinned.
+
+    The gm cell compares vfine with vcm, so most of the pump's shift of vcm is common mode to it; the model
+    takes only what reaches the ring current."""
+    netlist = setup.netlist.read_text()
+    # the ring's phases are pinned as it holds them, so its operating point has one solution
+    circuit = "\n".join([".options rshunt=1e10", "Vup up 0 0", "Vupb upb 0 {vdd}", "Vdn dn 0 0", "Vdnb dnb 0 {vdd}",
+                         "Vsettle settle 0 {vdd}", f"Vpin vring 0 {vring:.5g}", f"Vckp ckp 0 {vring:.5g}", "Vckn ckn 0 0",
+                         "Vstep pump_out vfine 0"] +
+                        [f"Vicp{bit} icp{bit} 0 0" for bit in range(5)] + [f"Vband{bit} band{bit} 0 0" for bit in range(5)] +
+                        ["xbias pbias nbias pring vcm vdd 0 bias",
+                         "xcp up upb dn dnb icp0 icp1 icp2 icp3 icp4 pbias nbias pump_out vcm vdd 0 cp",
+                         decks.instance("xvco", "vco", netlist)])
+    idle = [(f"vicp{bit}", 0.0) for bit in range(5)]
+    points = [(idle + [("vstep", 0.0)], "i(vpin)"), (idle + [("vstep", -FINE_STEP)], "i(vpin)")]
+    for modulus in moduli:
+        points.append(([(f"vicp{bit}", level * setup.vdd) for bit, level in enumerate(decks.bits(modulus, 5))] +
+                       [("vstep", 0.0)], "i(vpin)"))
+    rest, raised, *enabled = decks.operating_points(setup, "fine_shift", "fine path against the idle pump", circuit, points)
+    if not abs(raised - rest) > 0:
+        raise BenchError("a step of vfine does not move the gm cell's current")
+    return {modulus: (current - rest) / (raised - rest) * FINE_STEP for modulus, current in zip(moduli, enabled)}
 
 
 def filter_values(setup):
@@ -262,7 +288,7 @@ Vup up 0 0
 Vupb upb 0 {{vdd}}
 Vdn dn 0 0
 Vdnb dnb 0 {{vdd}}
-{chr(10).join(f"Vicp{bit} icp{bit} 0 {level * setup.vdd:.4g}" for bit, level in enumerate(loop.bits(DETECTOR_MODULUS, 5)))}
+{chr(10).join(f"Vicp{bit} icp{bit} 0 {level * setup.vdd:.4g}" for bit, level in enumerate(decks.bits(DETECTOR_MODULUS, 5)))}
 Vpin vfine vcm dc 0 ac 1
 xbias pbias nbias pring vcm vdd 0 bias
 xcp up upb dn dnb icp0 icp1 icp2 icp3 icp4 pbias nbias vfine vcm vdd 0 cp
@@ -306,7 +332,7 @@ def detector_deck(setup, kit, stop, table):
         return "pwl(" + " ".join(f"{t:.9g} {v:.4g}" for t, v in points) + ")"
 
     code = "\n".join(f"Vicp{bit} icp{bit} 0 {level * setup.vdd:.4g}"
-                     for bit, level in enumerate(loop.bits(DETECTOR_MODULUS, 5)))
+                     for bit, level in enumerate(decks.bits(DETECTOR_MODULUS, 5)))
     saved = "v(ref) v(div) v(up) v(dn) v(early) i(vpin)"
     return f"""* cavquad detectors against skew, {setup.corner}
 .include "{setup.header}"
@@ -401,10 +427,10 @@ def feed_deck(setup, table):
 .include "{setup.header}"
 .include "{setup.netlist}"
 Vdd vdd 0 dc {{vdd}} pwl(0 0 {POWER_RAMP:.4g} {{vdd}})
-Vsettle settle 0 dc {{vdd}} pwl(0 0 {POWER_RAMP:.4g} {{vdd}} {release:.6g} {{vdd}} {release + loop.CONTROL_EDGE:.6g} 0)
+Vsettle settle 0 dc {{vdd}} pwl(0 0 {POWER_RAMP:.4g} {{vdd}} {release:.6g} {{vdd}} {release + decks.CONTROL_EDGE:.6g} 0)
 Vpin vring 0 0
 {dac_lines.sources(CENTRE, setup.vdd)}
-{chr(10).join(f"Vband{bit} band{bit} 0 {level * setup.vdd:.4g}" for bit, level in enumerate(loop.bits(DAC_BAND, 5)))}
+{chr(10).join(f"Vband{bit} band{bit} 0 {level * setup.vdd:.4g}" for bit, level in enumerate(decks.bits(DAC_BAND, 5)))}
 xbias pbias nbias pring vcm vdd 0 bias
 xidac {' '.join(dac_lines.NAMES)} pfeed vring vdd 0 idac
 xvco band0 band1 band2 band3 band4 vcm vcm pring nbias settle pfeed vring ckp ckn vdd 0 vco
@@ -487,20 +513,20 @@ def feed_fit(t, current, release, held, free):
 
 # DIVIDER HIGH TIME AT EVERY N
 
-def divider_duties(setup, steps=DIVIDER_STEPS, method=DIVIDER_METHOD):
+def divider_duties(setup, steps=DIVIDER_STEPS, method=DIVIDER_METHOD, moduli=MODULI):
     """div's duty at each N from one settled period each, driven by a clock at the ring's rate."""
     cycle = 1 / DIVIDER_FREQUENCY
     starts, windows, time = [], [], cycle / 4 + divider.START_CYCLES * cycle
-    for modulus in MODULI:
+    for modulus in moduli:
         starts.append(time if windows else 0.0)
         # one period to take the new modulus, then two whole periods
         end = time + (3 * modulus + 2) * cycle
         windows.append((modulus, time + (modulus + 1) * cycle, end))
         time = end
     stop = time
-    text = divider.deck(setup, "divider", DIVIDER_FREQUENCY, MODULI, stop)
+    text = divider.deck(setup, "divider", DIVIDER_FREQUENCY, moduli, stop)
     text = re.sub(r"(?m)^Vn(\d) .*\n^Rn\1 .*$", "", text)
-    text = text.replace("* MODULUS", "* MODULUS\n" + "\n".join(divider.controls(setup.vdd, starts, MODULI)))
+    text = text.replace("* MODULUS", "* MODULUS\n" + "\n".join(divider.controls(setup.vdd, starts, moduli)))
     step = cycle / steps
     text, replaced = re.subn(r"(?m)^tran \S+ (\S+) 0 \S+$", f"tran {step / 2:.3g} \\1 0 {step:.3g}", text)
     if replaced != 1 or text.count("Vn0 ") != 1 or "method=trap" not in text:
@@ -539,7 +565,7 @@ def write_fit(path, fit):
     lines = [f"band_hz {band} {value:.12e}" for band, value in enumerate(fit["band_hz"])]
     lines += [f"dac_rel {code} {value:.12e}" for code, value in enumerate(fit["dac_rel"])]
     for name in ("i_up", "i_dn", "vcm_shift", "div_duty"):
-        lines += [f"{name} {modulus} {fit[name][modulus]:.12e}" for modulus in MODULI]
+        lines += [f"{name} {modulus} {fit[name][modulus]:.12e}" for modulus in sorted(fit[name])]
     for name in ("kf_rel", "rp", "cp2", "t_reset", "pfd_skew", "bb_offset", "bb_dead",
                  "feed_release", "feed_final", "feed_tau") + tuple(LANE_NOMINAL):
         value = fit[name]
@@ -549,8 +575,8 @@ def write_fit(path, fit):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def fit_corner(setup):
-    """Every block measurement the model needs at this corner, and the fitted parameters."""
+def fit_corner(setup, moduli=MODULI):
+    """Every block measurement the model needs at this corner, and the fitted parameters, at each of moduli."""
     kit = setup.kit_cells(ROOT / "cells" / "pfd.sp")
     windows, release = ring_run(setup)
     at = {(one["band"], one["code"], one["offset"]): one for one in windows}
@@ -562,11 +588,12 @@ def fit_corner(setup):
     currents = dac_currents(setup, dac_windows)
     relative, slope = fit_dac(dac_windows, currents)
 
-    pumps = pump_points(setup)
+    pumps = pump_points(setup, moduli)
+    shifts = fine_shifts(setup, centre["vring"], moduli)
     rp, cp2 = filter_values(setup)
     detectors = detector_run(setup, kit)
     feed = feed_run(setup)
-    duties = divider_duties(setup)
+    duties = divider_duties(setup, moduli=moduli)
 
     # The charge slope of the skew run exceeds the pump's DC current (switching charge), so every
     # N's currents are scaled to it.
@@ -578,8 +605,8 @@ def fit_corner(setup):
     lsb = centre["f"] * (relative[CENTRE + 64] - relative[CENTRE - 64]) / 128
     # the feed's current reaches vring like the DAC's, which sinks it, so one slope serves both
     fit = dict(band_hz=table, dac_rel=list(relative), kf_rel=kf_rel, rp=rp, cp2=cp2,
-               i_up={m: pumps[m]["up"] * dynamic for m in MODULI}, i_dn={m: pumps[m]["dn"] * dynamic for m in MODULI},
-               vcm_shift={m: pumps[m]["vcm_shift"] for m in MODULI}, div_duty=duties,
+               i_up={m: pumps[m]["up"] * dynamic for m in moduli}, i_dn={m: pumps[m]["dn"] * dynamic for m in moduli},
+               vcm_shift=shifts, div_duty=duties,
                t_reset=detectors["reset"], pfd_skew=skew, bb_offset=detectors["threshold"],
                bb_dead=0.0,
                feed_release=-slope * feed["release"] / centre["f"], feed_final=-slope * feed["final"] / centre["f"],
@@ -864,9 +891,9 @@ def main():
     setup = common.Setup("Real-number model: block fits at one corner, lock and jitter transfer at every N")
     fit, report = fit_corner(setup)
     print_fit(fit, report)
-    if report["feed_offset"] > loop.FEED_LIMIT:
+    if report["feed_offset"] > decks.FEED_LIMIT:
         raise BenchError(f"the feed filter was {report['feed_offset'] * 1e3:.3f} mV from pring when the ring was released")
-    if report["feed"]["start_offset"] > loop.FEED_LIMIT:
+    if report["feed"]["start_offset"] > decks.FEED_LIMIT:
         raise BenchError(f"from power-up the feed filter was {report['feed']['start_offset'] * 1e3:.3f} mV from its "
                          "settled level when settle fell")
     fit_path = setup.dir / "model_fit.txt"

@@ -81,11 +81,12 @@ CPU budget. Their latest figures, all from the schematic, are listed in `signoff
   at every input duty (1.32 to 1.46 degrees on rising edges), because the duty search runs at the delay
   line's middle code, where the detector's trip is out of the trim's reach, and the duty falls to 47.92% at
   55% input. The mismatch run leaves 9.35 degrees on the worst of the four seeds run (7, 1, 2 and 4).
-- Transistor run of the loop (`make loop-transistor`, about 50 CPU-minutes a corner), at tt and ss: no
-  count error, a spur of -45.8 / -42.7 dBc (tt / ss) and 3.33 / 2.96 mW. Too few decisions fell outside the
-  3 ps dead band on one side to judge the correction's sign (6 late and 2 early at tt, 1 late and 8 early
-  at ss), and the model's repeat of the error trajectory is 204 / 108% off. At ff the whole IP's operating
-  point is not found, so that run stops before its transient.
+
+The transistor run of the loop is now part of the loop bench in `signoff run` (see Closed loop), but no run
+of the present bench has reached its end at all three corners. By hand at commit 738817f (schematic), tt and
+ss gave no count error, no decision against the error's sign (3 late and 7 early at each), a spur of -42.6 /
+-42.7 dBc, 3.35 / 2.98 mW and model_error_pct of 12.2 / 14.8%, at 57.6 / 46.1 CPU-minutes; the figures of
+later runs and the ff case are in `signoff/pending`.
 
 ### Rows not met
 
@@ -95,9 +96,8 @@ Each attempt below is recorded in `doc/failures.md` under the section named.
 |---|---|---|---|
 | quadrature_error, duty_cycle | 0.58 to 0.93 degrees at tt and ff; cal_fail at ss | three on the output-phase detector (Quadrature generator lane) after the first detector's | search the delay line before the duty, or centre the line nearer 90 degrees at ss |
 | quadrature_error_mismatch | 1.19 to 9.35 degrees over four seeds | two (chop on the phase pairs, steady-state detector clocks) | more trim reach than the lane's own skew under mismatch |
-| lock_correction | right sign on every judged decision, too few on one side | three (drift of 4 and 3 ps a cycle, lock code less the vcm shift; Transistor run) | take the drift from the run's own lock code |
-| model_agreement | 204 / 108% (tt / ss) | one (Transistor run) | fit the model's ring to the whole IP at a code, and make vcm common mode in it |
-| reference_spur, power, lock_count | met at tt and ss | the ff operating point, two (nodeset at the default tolerance, smaller steps) | find the ff operating point of the whole IP |
+| lock_correction, lock_count, reference_spur, power | met at tt and ss by hand (3 and 7 judged decisions) | start chosen from the model; ff operating point found (Transistor run) | a run of the present bench at all three corners, within 50 CPU-minutes |
+| model_agreement | 12.2 / 14.8% (tt / ss) by hand; 29.1% at tt with the first cycle 0.6 ns after release | two (model from its own lock state; fit mended; Transistor run) | the same run at ff |
 
 ### Margins
 
@@ -113,12 +113,16 @@ loop runs ended, so `doc/wire_loads.md` (from `tools/wire_loads.py`) is not ther
 ## Closed loop
 
 The loop bench (`benches/loop.py`) takes the specification's two-run form, and each figure that it prints
-names its run.
+names its run. It goes on from the model bench's fit, in one script, and every part prints its CPU time
+(`cpu_model_fit_s`, `cpu_free_s`, `cpu_fit_s`, `cpu_settling_s`, `cpu_start_choice_s`, `cpu_start_s`,
+`cpu_transistor_s`, `cpu_model_s`, and `cpu_s` in all).
 
-- **Preset.** The PLL alone runs free with the pump idle (icp = 0), from an operating point taken with
-  `settle` holding the ring and released in the transient, so the feed filter starts at its operating
-  point. Three runs pick the band nearest 4 GHz at the DAC's centre and measure the DAC's slope, vring and
-  the divider's output waveform at that band.
+- **Model fit.** The model bench's block runs at the corner (`model.fit_corner`), made at N = 16 only, since
+  the loop runs there. Its band table picks the band nearest 4 GHz at the DAC's centre.
+- **Preset.** The PLL alone runs free with the pump idle (icp = 0) at that band, from an operating point
+  taken with `settle` holding the ring. The centre code runs first for 7 ns, so the output buffer's input
+  couplings settle before its window is read, then codes 768 and 1280. The run gives the code for 4 GHz,
+  the DAC's slope, vring, the divider's output waveform and the couplings' running charge.
 - **Fit.** The ring's frequency and its net load on vring come from a run with vring pinned by a source,
   with vfine stepped for the gm cell's share, and pass through the free-running preset point, where the
   DAC's current is taken from an operating point with its reference on the feed line.
@@ -127,13 +131,25 @@ names its run.
   corner. It starts 8 codes below the settled code in the 1/2 LSB gear with a dwell of 15 cycles a gear, so
   the tracking gear acts over the last 10 of its 44 cycles. The lock figure is the largest error at the
   bang-bang detector's inputs over those cycles.
-- **Transistor run.** Ten reference cycles of the whole IP and the serializer on transistors, started in
-  lock with +20 ps and the DAC about 10 codes off the other way (3 ps of drift a cycle). The lock code is the
-  settled code less the pump's vcm shift, and a start run of the PLL alone at that code gives the first div
-  edge. Each deck's operating point at reltol 1e-4 starts from a nodeset found at the default tolerance.
-  The real-number model, fitted at the same corner, is then started from the run's band, code, first error
-  and vfine, and `model_error_pct` is its largest difference from the transistors' error over the cycles,
-  in percent of the transistors' largest error. It runs by `make loop-transistor` and has not yet passed.
+- **Start of the transistor run.** The model, started at its own lock state, is run from 85 starts (a first
+  error of 20 to 40 ps with the ring lagging, and the DAC 0 to 32 codes fast), and the start whose fourth
+  decision of each sign lies farthest beyond the 3 ps dead band is taken. The bench prints that start, the
+  model's errors and its decision counts. A start run of the PLL alone, released and integrated as the
+  transistor run is, gives the first div edge and the ring's frequency at that integration, which sets the
+  transistor run's code from the settled code less the part of the pump's vcm shift that the
+  differential gm cell does not see.
+- **Transistor run.** Ten reference cycles of the whole IP and the serializer on transistors, the logic warm
+  in the tracking gear. The output buffer's couplings start at their running charge, the divider's and the
+  lane's outputs are held through the operating point, and the operating point at reltol 1e-4 starts from a
+  nodeset found at the default tolerance. The run gives count_errors (ck edges in windows fixed to the
+  reference), sign_errors (decisions of the pump and the detector beyond the 3 ps dead band, judged when
+  three or more of each sign lie there), spur_dbc (over the last nine cycles, since the lane settles from
+  its held start in the first), power_mw, and the transistors' own lock code, read from their errors cycle
+  to cycle with the preset's DAC slope.
+- **Model comparison.** The model starts at its own lock code with the transistors' offset from theirs, the
+  same first error and the same vfine, and `model_error_pct` is the largest difference of the two error
+  trajectories in percent of the transistors' largest error. The bench prints both lock codes and their
+  offset.
 
 `doc/plots/lock.png` shows the tt settling run of the results table. The real-number model
 (`model/cavquad_model.sv`, with its equations in `model/README.md`) wraps the logic unchanged and is fitted
@@ -188,11 +204,10 @@ On a fresh machine, from the repository root:
 
 ```
 make test             # the test command: pytest, then signoff run on signoff/cavquad.toml
-make loop             # the loop bench at CORNER (tt by default): preset, fit and settling run
+make loop             # the loop bench at CORNER (tt by default): model fit, settling run, transistor run
 make model            # the model bench at CORNER: block fits, then the model at every N
 make noise            # the noise budget at CORNER (ss by default): ISF from kicks, .noise, the loop
 make dac              # the DAC's transfer and worst DNL over eight mismatch seeds at CORNER (tt by default)
-make loop-transistor  # the loop bench with its transistor run of the whole IP (about 30 CPU-minutes more)
 make qgen             # the quadrature bench at CORNER and DUTY
 make qgen-mismatch    # the quadrature bench over eight mismatch seeds at tt
 make qgen-range       # the quadrature bench at N = 13 and 19 at every corner
