@@ -489,8 +489,9 @@ xpll ref_in {' '.join('b_' + name for name in CONTROLS)} b_settle ck div_ck ref_
 * divided phase a quarter period before its rising edge, PFD idle
 .ic v(xpll.xosc.phase)=-0.25 v(xpll.xpfd.qnu)={{vdd}} v(xpll.xpfd.qnd)={{vdd}}
 * Gear with tight tolerances: with trap, or with the default charge tolerance, the kit flip-flops of the PFD
-* stop ngspice with a time step too small as they reset.
-.options rshunt=1e10 method=gear reltol=1e-4 chgtol=1e-16
+* stop ngspice with a time step too small as they reset. KLU: a 40 ns cut of this deck took 222 CPU-seconds
+* with it against 261 without.
+.options rshunt=1e10 method=gear reltol=1e-4 chgtol=1e-16 klu
 .control
 set wr_singlescale
 set wr_vecnames

@@ -353,6 +353,15 @@ The figures below come from one run before the changes in Logic and one after.
   one-sided runs of up to 54 decisions (about 1.6% at tt) after their first reversal (diagnostic runs at
   every corner), so a run limit would flag good starts. Open for the circuit at ss: a higher alpha or a
   detector whose sign holds to half a period.
+- **Open: the 7% slow case fails again on the remade tt fit.** The committed tt fit was remade once the
+  segmented DAC, the 200k/28p feed filter and the loop bench's fit corrections had landed (alpha 0.167 at
+  N = 16). On it the slow case starts 6.93% off and grows to 15.52% before the flag: acquisition drives the
+  DAC from 1012 to 172 at band 16, the re-step then takes band 17 (slower) from the DAC's side, and only the
+  frequency step after the gear-down's count turns it round, with cal_fail, to lock at band 17. A count taken
+  in acquisition with the pump on reads 63 to 64 all the way to 15% off, so it cannot flag the case. On that
+  fit the case passes with either the former fit's band table or its feed settling, so it sits on the edge of
+  the detector's sign range described above. The check stays in the bench as a listed miss
+  (`tests/logic/misses.txt`), and the fast case passes. Open for the circuit, as above.
 - **The full-scale case assumed the former DAC span.** It moved every band so that band 0 ran 10% under
   the target, 2.8% beyond the DAC's reach at its former span; with the span 1.48 times wider the DAC reached
   the target at code 2034. Fix: the bands move so that band 0 with the DAC at full scale runs 2.8% under the
