@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work by reviewers who had only the specification and the
 plan. Each finding below gives the case that fails, its severity, the fix taken into the architecture,
 and the test or run that now covers it. A second reading of the plan added the cases R-1 to R-5, and the
-review of the first loop the cases L-1 to L-16. A finding whose cover is not built yet says so and stands in
+review of the first loop the cases L-1 to L-16, and the third review (the lane, the transistor run and the
+jitter) the cases T-1 to T-11. A finding whose cover is not built yet says so and stands in
 ``signoff/pending``.
 
 .. list-table::
@@ -266,5 +267,93 @@ review of the first loop the cases L-1 to L-16. A finding whose cover is not bui
      - A loop 3 to 7% off keeps acquiring until lock or a flagged failure: a frequency step with the pump
        off before lock, and a watchdog that no longer aliases near fref/2.
      - The settling run saves the logic's state register, flags and icp every cycle. The logic bench
-       around the model holds a start 7% off in both signs, and both pass on the present tt fit. On
-       the ss fit the slow case's error still grows first (diagnostic run, not in the bench).
+       around the model holds a start 7% off in both signs. On the tt fit remade for the segmented DAC
+       and the 200k / 28 pF feed filter the fast case passes and the slow one is a listed miss (its error
+       grows from 6.93 to 15.52% before the flag; pending ``logic_case_ring_slow``).
+   * - T-1
+     - Eight binding rows (quadrature_error, duty_cycle, quadrature_error_mismatch, reference_spur, power,
+       lock_count, lock_correction, model_agreement) came only from make targets, so ``signoff run``
+       printed no value for them.
+     - serious
+     - A CPU budget of about 420 CPU-minutes for ``signoff run``; the loop bench goes on from its settling
+       run to the transistor run of the whole IP at every corner, within 50 CPU-minutes a corner.
+     - The loop bench's transistor run inside ``signoff run`` at tt, ss and ff: rows reference_spur,
+       power, lock_count, lock_correction and model_agreement (figures in the README's results table).
+       The three quadrature rows still come from ``make qgen`` and ``make qgen-mismatch`` only: pending
+       (``quadrature_benches_in_ci``).
+   * - T-2
+     - The interpolator's integrating node has no DC level, so the interpolators clip and the duty trim
+       is weak and not monotonic at ss.
+     - serious
+     - Hold each integrating node at a common-mode level (complementary pairs sliced differentially,
+       their mean servoed to vdd/2).
+     - Not built yet: pending with the quadrature rows (``quadrature_error``, ``duty_cycle``).
+   * - T-3
+     - The output duty sits at 48.2 to 48.7% whatever the input, and the serializer turns it into
+       bit-window error.
+     - serious
+     - Outputs at 50% by construction (a differential slicer, or each phase buffer set and reset by
+       edges 180 degrees apart).
+     - Not built yet: pending (``duty_cycle``); the qgen bench does not print the serializer's window
+       error yet.
+   * - T-4
+     - Under mismatch two of the three spacing errors are neither detected nor trimmed (6.15 degrees on
+       seed 2 after the chopped searches).
+     - serious
+     - Larger slicer devices and output-referred trims for the other spacings, searched after the delay
+       line.
+     - Not built yet: pending (``quadrature_error_mismatch``).
+   * - T-5
+     - The quadrature detector's decisions are modelled on the rising-edge spacing, while the XOR's mean
+       follows the mean of the rising and falling spacings; the delay line's XOR loads are unbalanced.
+     - serious
+     - Trip points measured with the lane's own clocks, balanced loads, and one calibration on
+       transistors that agrees with the bench's codes within one code.
+     - Not built yet: pending with the quadrature rows.
+   * - T-6
+     - The random jitter exceeded 4 ps at tt and ff (5.42 and 8.25 ps), set by the kT/C of the ring
+       feed's filter.
+     - serious
+     - The filter's capacitor enlarged: 200k with 28 pF (the computed 400k with 14 pF drifted with the
+       gate leakage of the larger capacitor and missed lock_time at ss, ``doc/failures.md``), settled in
+       a 192 ns bias wait by a 96-fin settle switch, the feed leg fed four times as strongly.
+     - Row random_jitter_corners on the noise bench at every corner (``doc/noise.md``); row lock_time on
+       the model bench at every corner.
+   * - T-7
+     - lock_correction was judged on too few decisions of one sign, and model_agreement compared absolute
+       frequency, since the model started at the transistors' code, about 1% off its own lock.
+     - serious
+     - The transistor run's start (phase error and code offset) is chosen from the fitted model so that
+       four decisions of each sign fall beyond the 3 ps dead band; model and transistors each start at
+       their own lock state with the same phase step, and the model's lock-code offset is printed.
+     - Loop bench at every corner: rows lock_correction and model_agreement, with ``judged_late``,
+       ``judged_early``, ``predicted_late``, ``predicted_early`` and ``model_lock_offset`` printed. The
+       model's lock code still lies several codes from the whole IP's own at ss (pending
+       ``model_settling_vcm``).
+   * - T-8
+     - The whole IP found no operating point at ff.
+     - serious
+     - Cause: with the ring held, the output buffer's AC-coupled first stage rests at its trip point, so
+       ck sits at mid-rail, and the lane's self-biased duty corrector behind it rests at its own trip point,
+       with the highest gain at ff. The cause is in the bench's start: the transistor run holds the duty
+       corrector's outputs through the operating point at 0.38 and 0.52 of vdd, where the tt operating
+       point puts them (``doc/failures.md``).
+     - The transistor run at ff inside ``signoff run``.
+   * - T-9
+     - The DAC was still binary, and the DNL row was not built.
+     - serious
+     - A segmented DAC: 7 unary elements of 256 LSB over 8 binary bits, source-degenerated, longer devices,
+       the thermometer lines decoded and registered in the logic.
+     - Project row dac_dnl on ``benches/dac.py`` at tt over eight fixed mismatch seeds (0.467 LSB worst
+       in a run by hand on the segmented DAC). The DAC bench's tests in ``tests/``.
+   * - T-10
+     - Each lane carries a copy of the PLL's whole bias, whose PTAT current does not follow the lane's C
+       times f, and whose ring-feed and vcm legs burn power in every lane.
+     - minor
+     - A lane bias cell of its own.
+     - Not built yet: pending with the lane (``crossing_lane``) and the power row.
+   * - T-11
+     - The ss settling run was judged while its error still fell along a slow tail in the tracking gear.
+     - minor
+     - Nothing to change in the row; the datasheet says so.
+     - The datasheet (pending, ``datasheet``).

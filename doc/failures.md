@@ -899,6 +899,10 @@ The figures below come from one run before the changes in Logic and one after.
   ss (125 C) and 54 uA the other way at ff (-40 C). The settling run's ring then ran about 1% fast at ss and held
   a static error of 423 ps. Fix: the fit's DAC points take the reference on pring, which the filtered gate equals
   at DC; the ss settling run then locked at 8.4 ps.
+- **The planted DAC-wrap fault no longer applied.** Its patch removed the overflow check from the line that
+  registered dac, which the thermometer decode moved into `dac_next`, so `signoff run`'s faults check stopped
+  with the patch's hunk rejected (CI run of the commit that merged the segmented DAC). Fix: the patch takes the
+  check out of `dac_next`, which now feeds both dac and its unary lines.
 - **The model bench's power-up run stopped under trap** in the new bias start-up during the supply ramp at tt.
   Fix: gear for that run.
 
