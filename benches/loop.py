@@ -208,7 +208,8 @@ def free_deck(setup, kit, windows, starts, stop, table, as_transistor=False, tra
         release = f"""Vsettle settle_drive 0 pwl(0 {{vdd}} {BRIDGE_RELEASE:.4g} {{vdd}} {BRIDGE_RELEASE + BRIDGE_EDGE:.4g} 0)
 Cw_settle_drive settle_drive 0 {{1f*wire*cscale}}
 xb_settle 0 vdd settle_drive settle {INTERFACE_BUFFER}"""
-        options, step = TRANSISTOR_OPTIONS, transistor_step or TRANSISTOR_STEPS[0]
+        step = transistor_step or TRANSISTOR_STEPS[0]
+        options = transistor_options(step)
     else:
         release = f"""Vsettle settle_drive 0 pwl(0 {{vdd}} {RELEASE:.4g} {{vdd}} {RELEASE + CONTROL_EDGE:.4g} 0)
 Rsettle settle_drive settle 200"""
@@ -489,9 +490,10 @@ xpll ref_in {' '.join('b_' + name for name in CONTROLS)} b_settle ck div_ck ref_
 * divided phase a quarter period before its rising edge, PFD idle
 .ic v(xpll.xosc.phase)=-0.25 v(xpll.xpfd.qnu)={{vdd}} v(xpll.xpfd.qnd)={{vdd}}
 * Gear with tight tolerances: with trap, or with the default charge tolerance, the kit flip-flops of the PFD
-* stop ngspice with a time step too small as they reset. KLU: a 40 ns cut of this deck took 222 CPU-seconds
-* with it against 261 without.
-.options rshunt=1e10 method=gear reltol=1e-4 chgtol=1e-16 klu
+* stop ngspice with a time step too small as they reset. Reltol at its default and KLU: a 40 ns cut of this
+* deck at ss took 125 CPU-seconds against 261 at reltol 1e-4 without KLU, and its ref and div edges moved by
+* 0.09 ps at most over its ten cycles.
+.options rshunt=1e10 method=gear chgtol=1e-16 klu
 .control
 set wr_singlescale
 set wr_vecnames
@@ -682,6 +684,22 @@ TRANSISTOR_STEPS = (5e-12, 4e-12, 3e-12)
 # transistor run at 4 ps with a time step too small. KLU took 11% less CPU than the default solver on the whole
 # IP and half as much on the PLL alone.
 TRANSISTOR_OPTIONS = "method=trap reltol=1e-4 xmu=0.45 klu"
+# At the last step, gear in place of trap. In the ff start run at 3 ps the step stayed at its maximum through
+# ck's edges (ck rose from 10 to 90% within one or two steps): at the default charge tolerance (1e-14 C) the
+# truncation-error control does not bind on these nodes' femtocoulomb charges, so a fast edge is crossed in one
+# step. At ff the transistor run under trap at 3 ps stopped with a time step too small 24.06 ns in, at a
+# reference edge (at the same time with trtol 5, at 36.06 ns without KLU, at 42 ps with xmu 0.4), and the start
+# run at 5 and 4 ps. chgtol 1e-16 lets the control bind, but took 2.4 times the CPU in the start run. Gear at
+# 3 ps ran the ff transistor run to its end in 2549 CPU-seconds, its errors within 1.0 ps of trap's over the
+# five cycles that trap ran, and the start run in 50 CPU-seconds against trap's 59.
+LAST_STEP_OPTIONS = "method=gear reltol=1e-4 klu"
+
+
+def transistor_options(step):
+    """The transistor run's options at a maximum step of TRANSISTOR_STEPS."""
+    return LAST_STEP_OPTIONS if step == TRANSISTOR_STEPS[-1] else TRANSISTOR_OPTIONS
+
+
 GUESS_OPTIONS = "method=trap klu"  # the whole IP's guess took 15 CPU-seconds with KLU against 171 without
 GUESS_TERMS = 40  # nodes a .nodeset line
 TRANSISTOR_TAIL = 0.2e-9
@@ -741,14 +759,16 @@ def with_nodeset(deck, path):
     lines = []
     for line in deck.splitlines():
         if line.startswith(".options "):
-            line = line.replace(TRANSISTOR_OPTIONS, GUESS_OPTIONS)
+            for options in (TRANSISTOR_OPTIONS, LAST_STEP_OPTIONS):
+                line = line.replace(options, GUESS_OPTIONS)
         elif line.startswith("tran "):
             line = f"tran 1p 1p 0 1p\nset filetype=ascii\nwrite {guess.name}.raw all"
         elif line.startswith(("save ", "wrdata ")):
             continue
         lines.append(line)
     text = "\n".join(lines) + "\n"
-    if TRANSISTOR_OPTIONS not in deck or text.count(GUESS_OPTIONS) != 1 or "write " not in text:
+    ran = any(f".options rshunt=1e10 {options}\n" in deck for options in (TRANSISTOR_OPTIONS, LAST_STEP_OPTIONS))
+    if not ran or text.count(GUESS_OPTIONS) != 1 or "write " not in text:
         raise BenchError(f"the deck for {Path(path).name} has no transient at the transistor run's options")
     run_ngspice(text, guess.with_suffix(".sp"))
     voltages = read_first_point(guess.with_suffix(".raw"))
@@ -849,7 +869,7 @@ Cdout dout 0 {{4f*cscale}}
 * The PFD's reset is held through the operating point as well, since with its outputs alone held a flip-flop
 * could keep the other state inside and set up at release (4 ns of up at ss).
 .ic {hold} v(xip.xpll.xpfd.qnu)={{vdd}} v(xip.xpll.xpfd.qnd)={{vdd}} v(xip.xpll.xpfd.rstn)=0{" " + coupling if coupling else ""}
-.options rshunt=1e10 {TRANSISTOR_OPTIONS}
+.options rshunt=1e10 {transistor_options(step)}
 .control
 set wr_singlescale
 set wr_vecnames

@@ -622,3 +622,38 @@ def test_run_tight_steps_down_only_on_a_time_step_too_small(tmp_path, monkeypatc
     with pytest.raises(BenchError):
         loop.run_tight(lambda step: f"deck {step * 1e12:.0f}", tmp_path / "x.sp", steps)
     assert tried == ["deck 5"]
+
+
+def test_only_the_last_step_integrates_by_gear(tmp_path):
+    first, last = loop.TRANSISTOR_STEPS[0], loop.TRANSISTOR_STEPS[-1]
+    assert loop.transistor_options(first) == loop.TRANSISTOR_OPTIONS and "method=trap" in loop.TRANSISTOR_OPTIONS
+    assert loop.transistor_options(last) == loop.LAST_STEP_OPTIONS and "method=gear" in loop.LAST_STEP_OPTIONS
+    setup = DeckSetup(tmp_path)
+    windows = [loop.Window(18, 896, loop.START_LENGTH, first=True)]
+    decks = {step: loop.free_deck(setup, tmp_path / "kit.spice", windows, [loop.RELEASE],
+                                  loop.RELEASE + loop.START_LENGTH, "start.txt", as_transistor=True, transistor_step=step)
+             for step in (first, last)}
+    assert "method=gear" not in decks[first] and loop.LAST_STEP_OPTIONS in decks[last]
+    assert f"0 {last:.3g}\n" in decks[last]
+
+
+def test_nodeset_guess_takes_the_guess_options_at_the_last_step(tmp_path):
+    deck = f"""* divider
+Vdd vdd 0 1
+R1 vdd mid 1k
+R2 mid 0 1k
+.options rshunt=1e10 {loop.LAST_STEP_OPTIONS}
+.control
+save v(mid)
+tran 1p 10p 0 1p
+wrdata out.txt v(mid)
+echo {common.DONE}
+.endc
+.end
+"""
+    out = loop.with_nodeset(deck, tmp_path / "gear.sp")
+    guess = (tmp_path / "gear_guess.sp").read_text()
+    assert loop.GUESS_OPTIONS in guess and "method=gear" not in guess
+    terms = dict(term.split("=") for line in out.splitlines() if line.startswith(".nodeset ") for term in line.split()[1:])
+    assert float(terms["v(mid)"]) == pytest.approx(0.5, abs=1e-6)
+    assert loop.LAST_STEP_OPTIONS in out

@@ -629,6 +629,28 @@ The figures below come from one run before the changes in Logic and one after.
   -75 ps instead of +20 ps, falling to -200 ps (ss, DAC 959, schematic). Fix: the PFD's reset line rstn is
   held low by `.ic` through the operating point as well, which leaves both flip-flops reset. A 0.4 ns run
   of the same ss deck then kept up and dn at 0.
+- **The loop bench took 50.1 CPU-minutes at tt.** A run of the whole bench at tt after the segmented DAC and
+  the new feed filter took 3006 CPU-seconds (settling run 846 with KLU, transistor run 1659), and 2741 at ss
+  (settling 920 before KLU, transistor 1359), against 50 minutes a corner. Nearly all of the settling run's
+  time points lie at the reference and div edges, where the transistor parts switch (bins of a twentieth of a
+  period hold 7,500 to 8,900 points against 880 in the quiet ones at ss), so a longer maximum step would save
+  little. Fix: the settling run at ngspice's default reltol, with KLU: a 40 ns cut at ss took 125
+  CPU-seconds against 261, and its ref and div edges moved by 0.09 ps at most over its ten cycles. The
+  transistor run cannot follow: at the default reltol the whole IP stopped with a time step too small 0.60 ns
+  into the tt run (5 ps step) and 1.65 ns into the ff run (3 ps step), copies of the runs' own decks.
+- **The ff transistor run stopped 24.06 ns in.** Under trap at the 3 ps step that its start run needed, the
+  whole IP stopped with a time step too small at a reference edge, with ngspice's singular-matrix warnings on
+  an inner drain node of the delay line's load devices; the start run of the PLL alone had stopped at 5 and
+  4 ps as well (at ck's first edge, 0.33 ns in). In the ff start run at 3 ps the step stayed at its maximum
+  through ck's edges, which rose from 10 to 90% within one or two steps: at the default charge tolerance the
+  truncation-error control does not bind on these nodes' femtocoulomb charges, so a fast edge is crossed in
+  one step. Copies of the run's own deck: trtol 5 stopped at the same time, xmu 0.4 at 42 ps, the sparse
+  solver in place of KLU at 36.06 ns, the default reltol at 1.65 ns; chgtol 1e-16 lets the control bind and
+  ran the start run at any step, but at 2.4 times its CPU. Fix: the last step of the ladder (3 ps) runs gear
+  at reltol 1e-4, for the start run and the transistor run alike. It ran the ff transistor run to its end in
+  2549 CPU-seconds, with errors within 1.0 ps of trap's over the five cycles that trap ran; the ring of the PLL
+  alone ran 0.11% slower under it than under trap at 3 ps (3.9969 against 4.0014 GHz) and 0.11% faster with
+  chgtol 1e-16 (4.0059 GHz). Open: the loop bench at ff takes about 60 CPU-minutes, over its 50.
 
 ## Integral-path DAC (idac)
 
