@@ -396,6 +396,12 @@ RESET_RELEASE = 0.1e-9
 HOLD_DELAY = 40e-12  # reset release to settle falling at the ring: cosim, bridge and kit buffer
 FIRST_EDGE = 0.25  # of a divided period from the ring's release to the first div edge
 SETTLE_STEP = 10e-12
+# Gear with tight tolerances: with trap, or with the default charge tolerance, the kit flip-flops of the PFD
+# stop ngspice with a time step too small as they reset. Reltol at its default first, then 1e-4, each tried
+# when the one before stops with a time step too small: a 40 ns cut of the deck at ss took 125 CPU-seconds at
+# the default against 261 at 1e-4 without KLU, its ref and div edges 0.09 ps apart at most over its ten
+# cycles, but at the default the ff run stopped 7.19 ns in.
+SETTLE_OPTIONS = ("method=gear chgtol=1e-16 klu", "method=gear reltol=1e-4 chgtol=1e-16 klu")
 SETTLE_DWELL = 15
 SETTLE_GEAR = 1
 CYCLES = 44
@@ -460,7 +466,7 @@ Aflags [{' '.join(f'd_{name}' for name in FLAGS)}] [{' '.join(f'f_{name}' for na
 """
 
 
-def settling_deck(setup, kit, files, first_edge, stop, table):
+def settling_deck(setup, kit, files, first_edge, stop, table, options=SETTLE_OPTIONS[0]):
     controls = CONTROLS + ["settle"]
     buffers = "\n".join(f"xb_{name} 0 vdd {name} b_{name} {INTERFACE_BUFFER}\nCw_{name} {name} 0 {{1f*wire*cscale}}"
                         for name in controls)
@@ -489,11 +495,8 @@ xpll ref_in {' '.join('b_' + name for name in CONTROLS)} b_settle ck div_ck ref_
 
 * divided phase a quarter period before its rising edge, PFD idle
 .ic v(xpll.xosc.phase)=-0.25 v(xpll.xpfd.qnu)={{vdd}} v(xpll.xpfd.qnd)={{vdd}}
-* Gear with tight tolerances: with trap, or with the default charge tolerance, the kit flip-flops of the PFD
-* stop ngspice with a time step too small as they reset. Reltol at its default and KLU: a 40 ns cut of this
-* deck at ss took 125 CPU-seconds against 261 at reltol 1e-4 without KLU, and its ref and div edges moved by
-* 0.09 ps at most over its ten cycles.
-.options rshunt=1e10 method=gear chgtol=1e-16 klu
+* gear with tight tolerances, for the PFD's kit flip-flops as they reset (SETTLE_OPTIONS)
+.options rshunt=1e10 {options}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -613,7 +616,9 @@ def settling_run(setup, kit, start, fit, divider, delay):
     first_edge = arrival - PHASE_ERROR - delay
     stop = first_edge + CYCLES * T_REF + 0.5e-9
     table = setup.dir / "settling.txt"
-    run_ngspice(settling_deck(setup, kit, files, first_edge, stop, table.name), setup.dir / "settling.sp")
+    path = setup.dir / "settling.sp"
+    first_to_end(lambda options: run_ngspice(settling_deck(setup, kit, files, first_edge, stop, table.name, options), path),
+                 SETTLE_OPTIONS, path.name, lambda options: f"with options {options}")
     return common.read_run(table, stop)
 
 
@@ -785,18 +790,25 @@ def with_nodeset(deck, path):
     return deck.replace(marker, f"\n{nodeset}{marker}")
 
 
+def first_to_end(run, rungs, name, describe):
+    """Calls run(rung) for each of rungs in turn until one reaches its end; returns that rung. A time step too
+    small moves on to the next rung; any other failure, or the last rung's, stops the bench."""
+    for rung in rungs:
+        try:
+            run(rung)
+            return rung
+        except BenchError as error:
+            if "Timestep too small" not in str(error) or rung == rungs[-1]:
+                raise
+            print(f"{name}: time step too small {describe(rung)}; run again at the next")
+    raise BenchError(f"no run given for {name}")
+
+
 def run_tight(deck, path, steps):
     """Runs the deck that deck(step) writes, with its nodeset, at the first of steps that reaches the end;
     returns that step. Any other failure, or the last step's, stops the bench."""
-    for step in steps:
-        try:
-            run_ngspice(with_nodeset(deck(step), path), path)
-            return step
-        except BenchError as error:
-            if "Timestep too small" not in str(error) or step == steps[-1]:
-                raise
-            print(f"{path.name}: time step too small at a {step * 1e12:g} ps maximum step; run again at the next")
-    raise BenchError(f"no maximum step given for {path.name}")
+    return first_to_end(lambda step: run_ngspice(with_nodeset(deck(step), path), path), steps, path.name,
+                        lambda step: f"at a {step * 1e12:g} ps maximum step")
 
 
 def start_preset(setup, kit, band, code, coupling):

@@ -338,7 +338,9 @@ jitter) the cases T-1 to T-11. A finding whose cover is not built yet says so an
        with the highest gain at ff. The cause is in the bench's start: the transistor run holds the duty
        corrector's outputs through the operating point at 0.38 and 0.52 of vdd, where the tt operating
        point puts them (``doc/failures.md``).
-     - The transistor run at ff inside ``signoff run``.
+     - The transistor run at ff inside ``signoff run``. Its transient then stopped 24 ns in under trap at a
+       3 ps step; the ladder's last step (3 ps) now runs gear, which ff uses (``doc/failures.md``, Transistor
+       run). The loop bench at ff takes about 60 CPU-minutes, over its 50 (pending ``loop_cpu_ff``).
    * - T-9
      - The DAC was still binary, and the DNL row was not built.
      - serious

@@ -657,3 +657,28 @@ echo {common.DONE}
     terms = dict(term.split("=") for line in out.splitlines() if line.startswith(".nodeset ") for term in line.split()[1:])
     assert float(terms["v(mid)"]) == pytest.approx(0.5, abs=1e-6)
     assert loop.LAST_STEP_OPTIONS in out
+
+
+def test_settling_deck_takes_its_options_and_the_ladder_tightens_reltol(tmp_path):
+    setup = DeckSetup(tmp_path)
+    files = {"top": tmp_path / "pll_settling.sp", "model": tmp_path / "ring_model.sp"}
+    decks = [loop.settling_deck(setup, tmp_path / "kit.spice", files, 1e-9, 170e-9, "settling.txt", options)
+             for options in loop.SETTLE_OPTIONS]
+    assert f".options rshunt=1e10 {loop.SETTLE_OPTIONS[0]}\n" in decks[0] and "reltol" not in loop.SETTLE_OPTIONS[0]
+    assert f".options rshunt=1e10 {loop.SETTLE_OPTIONS[1]}\n" in decks[1] and "reltol=1e-4" in loop.SETTLE_OPTIONS[1]
+    assert all("chgtol=1e-16" in options and "method=gear" in options for options in loop.SETTLE_OPTIONS)
+
+
+def test_first_to_end_moves_on_only_at_a_time_step_too_small():
+    tried = []
+
+    def run(rung):
+        tried.append(rung)
+        if rung == "a":
+            raise BenchError("ngspice failed on s.sp: doAnalyses: TRAN:  Timestep too small; time = 7.2e-09")
+
+    assert loop.first_to_end(run, ("a", "b"), "s.sp", str) == "b" and tried == ["a", "b"]
+    tried.clear()
+    with pytest.raises(BenchError):
+        loop.first_to_end(run, ("a",), "s.sp", str)
+    assert tried == ["a"]

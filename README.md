@@ -130,7 +130,9 @@ names its run. It goes on from the model bench's fit, in one script, and every p
   through d_cosim (every output through a kit BUFx2), and a behavioural ring and divider fitted at the
   corner. It starts 8 codes below the settled code in the 1/2 LSB gear with a dwell of 15 cycles a gear, so
   the tracking gear acts over the last 10 of its 44 cycles. The lock figure is the largest error at the
-  bang-bang detector's inputs over those cycles.
+  bang-bang detector's inputs over those cycles. It runs gear with a tight charge tolerance (the PFD's kit
+  flip-flops need it as they reset) at ngspice's default reltol, which halved its CPU against reltol 1e-4 and
+  moved its edges by 0.09 ps at most in a 40 ns cut at ss.
 - **Start of the transistor run.** The model, started at its own lock state, is run from 85 starts (a first
   error of 20 to 40 ps with the ring lagging, and the DAC 0 to 32 codes fast), and the start whose fourth
   decision of each sign lies farthest beyond the 3 ps dead band is taken. The bench prints that start, the
@@ -141,7 +143,9 @@ names its run. It goes on from the model bench's fit, in one script, and every p
 - **Transistor run.** Ten reference cycles of the whole IP and the serializer on transistors, the logic warm
   in the tracking gear. The output buffer's couplings start at their running charge, the divider's and the
   lane's outputs are held through the operating point, and the operating point at reltol 1e-4 starts from a
-  nodeset found at the default tolerance. The run gives count_errors (ck edges in windows fixed to the
+  nodeset found at the default tolerance. The start run and the transistor run share a ladder of maximum
+  steps, trap at 5 and 4 ps and gear at 3 ps, each tried when the one before stops with a time step too
+  small: tt and ss run at 5 ps, and ff needs the last (trap stopped its transistor run 24 ns in). The run gives count_errors (ck edges in windows fixed to the
   reference), sign_errors (decisions of the pump and the detector beyond the 3 ps dead band, judged when
   three or more of each sign lie there), spur_dbc (over the last nine cycles, since the lane settles from
   its held start in the first), power_mw, and the transistors' own lock code, read from their errors cycle

@@ -637,7 +637,11 @@ The figures below come from one run before the changes in Logic and one after.
   little. Fix: the settling run at ngspice's default reltol, with KLU: a 40 ns cut at ss took 125
   CPU-seconds against 261, and its ref and div edges moved by 0.09 ps at most over its ten cycles. The
   transistor run cannot follow: at the default reltol the whole IP stopped with a time step too small 0.60 ns
-  into the tt run (5 ps step) and 1.65 ns into the ff run (3 ps step), copies of the runs' own decks.
+  into the tt run (5 ps step) and 1.65 ns into the ff run (3 ps step), copies of the runs' own decks. In the
+  CI run of the commit that made the change, the tt settling run took 399 CPU-seconds, but the ff one stopped
+  7.19 ns in with a time step too small, which failed the whole bench at ff. Fix: the default reltol first,
+  then 1e-4 (which ran the ff settling run to its end in 945 CPU-seconds before), each tried when the one
+  before stops with a time step too small.
 - **The ff transistor run stopped 24.06 ns in.** Under trap at the 3 ps step that its start run needed, the
   whole IP stopped with a time step too small at a reference edge, with ngspice's singular-matrix warnings on
   an inner drain node of the delay line's load devices; the start run of the PLL alone had stopped at 5 and
