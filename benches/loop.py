@@ -208,8 +208,10 @@ def free_deck(setup, kit, windows, starts, stop, table, as_transistor=False, tra
         release = f"""Vsettle settle_drive 0 pwl(0 {{vdd}} {BRIDGE_RELEASE:.4g} {{vdd}} {BRIDGE_RELEASE + BRIDGE_EDGE:.4g} 0)
 Cw_settle_drive settle_drive 0 {{1f*wire*cscale}}
 xb_settle 0 vdd settle_drive settle {INTERFACE_BUFFER}"""
-        step = transistor_step or TRANSISTOR_STEPS[0]
-        options = transistor_options(step)
+        # trap at every step: under gear at 3 ps the ff start run's divider left its held state four ck cycles
+        # early (div rose 3.1 ns after release against 4.1 under trap), while the whole IP's under gear did not,
+        # so the transistor run started 1018 ps off its chosen error
+        options, step = TRANSISTOR_OPTIONS, transistor_step or TRANSISTOR_STEPS[0]
     else:
         release = f"""Vsettle settle_drive 0 pwl(0 {{vdd}} {RELEASE:.4g} {{vdd}} {RELEASE + CONTROL_EDGE:.4g} 0)
 Rsettle settle_drive settle 200"""
@@ -689,19 +691,20 @@ TRANSISTOR_STEPS = (5e-12, 4e-12, 3e-12)
 # transistor run at 4 ps with a time step too small. KLU took 11% less CPU than the default solver on the whole
 # IP and half as much on the PLL alone.
 TRANSISTOR_OPTIONS = "method=trap reltol=1e-4 xmu=0.45 klu"
-# At the last step, gear in place of trap. In the ff start run at 3 ps the step stayed at its maximum through
-# ck's edges (ck rose from 10 to 90% within one or two steps): at the default charge tolerance (1e-14 C) the
-# truncation-error control does not bind on these nodes' femtocoulomb charges, so a fast edge is crossed in one
-# step. At ff the transistor run under trap at 3 ps stopped with a time step too small 24.06 ns in, at a
-# reference edge (at the same time with trtol 5, at 36.06 ns without KLU, at 42 ps with xmu 0.4), and the start
-# run at 5 and 4 ps. chgtol 1e-16 lets the control bind, but took 2.4 times the CPU in the start run. Gear at
-# 3 ps ran the ff transistor run to its end in 2549 CPU-seconds, its errors within 1.0 ps of trap's over the
-# five cycles that trap ran, and the start run in 50 CPU-seconds against trap's 59.
+# The transistor run's last step, 3 ps, runs gear in place of trap. In the ff start run at 3 ps the step
+# stayed at its maximum through ck's edges (ck rose from 10 to 90% within one or two steps): at the default
+# charge tolerance (1e-14 C) the truncation-error control does not bind on these nodes' femtocoulomb charges,
+# so a fast edge is crossed in one step. At ff the transistor run under trap at 3 ps stopped with a time step
+# too small 24.06 ns in, at a reference edge (at the same time with trtol 5, at 36.06 ns without KLU, at 42 ps
+# with xmu 0.4). chgtol 1e-16 lets the control bind, but took 2.4 times the CPU in the start run. Gear at 3 ps
+# ran the ff transistor run to its end in 2549 CPU-seconds, its errors within 1.0 ps of trap's over the five
+# cycles that trap ran. The start run stays under trap (free_deck): the ring of the PLL alone ran 0.11% slower
+# under gear than under trap at 3 ps.
 LAST_STEP_OPTIONS = "method=gear reltol=1e-4 klu"
 
 
 def transistor_options(step):
-    """The transistor run's options at a maximum step of TRANSISTOR_STEPS."""
+    """The transistor run's options at a maximum step of TRANSISTOR_STEPS (its start run's are trap at all)."""
     return LAST_STEP_OPTIONS if step == TRANSISTOR_STEPS[-1] else TRANSISTOR_OPTIONS
 
 

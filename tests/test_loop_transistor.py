@@ -328,6 +328,10 @@ def test_start_and_transistor_decks_are_written(tmp_path):
     assert "v(xip.xpll.xpfd.rstn)=0" in deck
     assert sum(line.startswith("B") and "time <" in line for line in lines) == len(preset)
     assert "Alane [duty_hi quad_hi]" in deck
+    assert f".options rshunt=1e10 {loop.TRANSISTOR_OPTIONS}\n" in deck
+    last = loop.transistor_deck(setup, tmp_path / "kit.spice", 4e-9, 44.3e-9, "transistor.txt", preset,
+                                step=loop.TRANSISTOR_STEPS[-1])
+    assert f".options rshunt=1e10 {loop.LAST_STEP_OPTIONS}\n" in last and "method=trap" not in last
 
 
 def test_preset_and_settling_decks_are_written(tmp_path):
@@ -633,7 +637,8 @@ def test_only_the_last_step_integrates_by_gear(tmp_path):
     decks = {step: loop.free_deck(setup, tmp_path / "kit.spice", windows, [loop.RELEASE],
                                   loop.RELEASE + loop.START_LENGTH, "start.txt", as_transistor=True, transistor_step=step)
              for step in (first, last)}
-    assert "method=gear" not in decks[first] and loop.LAST_STEP_OPTIONS in decks[last]
+    # the start run stays under trap at every step; only the transistor run turns to gear at the last
+    assert all("method=gear" not in deck and loop.TRANSISTOR_OPTIONS in deck for deck in decks.values())
     assert f"0 {last:.3g}\n" in decks[last]
 
 
