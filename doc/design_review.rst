@@ -25,7 +25,7 @@ jitter) the cases T-1 to T-11. A finding whose cover is not built yet says so an
        span of 14% or more, one band re-step.
      - Logic bench cases (band re-step, counts off by one) around the real-number model in
        ``tests/logic``. Oscillator bench prints each band's step. Model bench cold start at every N and
-       corner (row lock_time): locks at every N and corner in 3.52 us at worst.
+       corner (row lock_time): locks at every N and corner in 3.70 us at worst (CI run of commit f0cd9c1).
    * - DR-2
      - The StrongARM resolves late near lock, inside the logic's clock skew, and div_ck cannot be
        counted at fref.
@@ -93,7 +93,7 @@ jitter) the cases T-1 to T-11. A finding whose cover is not built yet says so an
      - Filter in ``cells/vco.sp``, now fed from the temperature-flat line pring, and the DAC's reference
        takes the filtered gate (L-9). The filter is 200k with 28 pF, settled in a 192 ns bias wait.
        Noise bench ``benches/noise.py`` with rows random_jitter at ss and random_jitter_corners at every
-       corner (``doc/noise.md``): 2.80 / 2.67 / 2.99 ps at tt / ss / ff.
+       corner (``doc/noise.md``): 2.01 / 1.84 / 2.25 ps at tt / ss / ff in the CI run of commit f0cd9c1.
    * - DR-11
      - A write to n while locked moves the target beyond the frozen band.
      - minor
@@ -317,8 +317,9 @@ jitter) the cases T-1 to T-11. A finding whose cover is not built yet says so an
      - The filter's capacitor enlarged: 200k with 28 pF (the computed 400k with 14 pF drifted with the
        gate leakage of the larger capacitor and missed lock_time at ss, ``doc/failures.md``), settled in
        a 192 ns bias wait by a 96-fin settle switch, the feed leg fed four times as strongly.
-     - Row random_jitter_corners on the noise bench at every corner (``doc/noise.md``); row lock_time on
-       the model bench at every corner.
+     - Row random_jitter_corners on the noise bench at every corner (``doc/noise.md``): 2.01 / 1.84 /
+       2.25 ps at tt / ss / ff, an estimate; row lock_time on the model bench at every corner (3.70 us at
+       worst), both in the CI run of commit f0cd9c1.
    * - T-7
      - lock_correction was judged on too few decisions of one sign, and model_agreement compared absolute
        frequency, since the model started at the transistors' code, about 1% off its own lock.
@@ -347,7 +348,8 @@ jitter) the cases T-1 to T-11. A finding whose cover is not built yet says so an
      - A segmented DAC: 7 unary elements of 256 LSB over 8 binary bits, source-degenerated, longer devices,
        the thermometer lines decoded and registered in the logic.
      - Project row dac_dnl on ``benches/dac.py`` at tt over eight fixed mismatch seeds (0.467 LSB worst
-       in a run by hand on the segmented DAC). The DAC bench's tests in ``tests/``.
+       in a run by hand on the segmented DAC, 0.459 LSB in the CI run of commit f0cd9c1). The DAC bench's
+       tests in ``tests/``.
    * - T-10
      - Each lane carries a copy of the PLL's whole bias, whose PTAT current does not follow the lane's C
        times f, and whose ring-feed and vcm legs burn power in every lane.

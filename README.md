@@ -32,61 +32,53 @@ dump that keeps the sink running.
 
 ## Results
 
-Every figure below comes from the schematic (no analog block is drawn on this kit) and names the run that
-made it. The rows are those of `signoff/cavquad.limits.toml` and the project's own rows in
-`signoff/cavquad.toml`; what is not met yet stands in `signoff/pending` with its figure and cause. The
-oscillator, model, noise and loop-settling rows are from `signoff sim` runs by hand, one bench at one corner
-each, on the 200k/28p feed filter (commit 07d9ba1, and 31f7787 for the noise bench, whose circuit is the
-same). The other rows are from the CI run of commit 8757ab5 recorded at the end of this file, on the former
-400k/3.2p filter.
+Every figure below comes from the schematic (no analog block is drawn on this kit) and, unless it says
+otherwise, from the CI run of commit f0cd9c1 recorded at the end of this file, where `signoff run` measured
+every row at its corners. The rows are those of `signoff/cavquad.limits.toml` and the project's own rows in
+`signoff/cavquad.toml`; what is not met yet stands in `signoff/pending` with its figure and cause.
 
 | Row | Limit | tt / ss / ff | Run |
 |---|---|---|---|
-| range_low | 3.25 GHz or lower | 2.806 / 2.683 / 2.845 GHz | `benches/vco.py`, worse of -40 and 125 C |
+| range_low | 3.25 GHz or lower | 2.799 / 2.692 / 2.841 GHz | `benches/vco.py`, worse of -40 and 125 C |
 | range_high | 4.75 GHz or higher | 6.467 / 5.778 / 7.007 GHz | same runs |
-| band_overlap | 20% or more | 85.2 / 85.5 / 83.2% | same runs |
-| tracking_room | 1% or more | 6.30 / 2.86 / 2.48% | same runs |
+| band_overlap | 20% or more | 85.2 / 85.7 / 83.0% | same runs |
+| tracking_room | 1% or more | 6.52 / 2.86 / 2.48% | same runs |
 | divider_counts (project row) | 0 | 0 / 0 / 0 | `benches/divider.py` |
-| dac_dnl (project row) | 1 LSB or less at tt | 0.47 LSB at tt, run by hand on this tree | `benches/dac.py`, operating points, worst of eight mismatch seeds |
-| loop_bandwidth | 2 to 12 MHz | 5.97 to 8.94 / 4.63 to 6.68 / 6.10 to 9.13 MHz over N | `benches/model.py`, the real-number model, every N |
-| peaking | 2 dB or less | 0.27 / 0.41 / 0.26 dB, all at N = 13 | same runs, at the noise budget's jitter at the detector (2.28 / 2.20 / 2.42 ps) |
-| lock_time | 5 us or less | 3.64 / 3.86 / 3.82 us, worst N | same runs, cold start at every N |
-| random_jitter | 4 ps rms or less at ss | 2.67 ps at ss (worst of N = 13, 16, 19); an estimate | `benches/noise.py`: the ring's ISF from charge kicks and `.noise` of the sources, through the loop |
-| random_jitter_corners | 4 ps rms or less at every corner | 2.80 / 2.67 / 2.99 ps, all at N = 13, also under the 3.5 ps stretch row; an estimate | same runs |
-| lock_typical, lock | 10 ps or less | 2.49 / 7.94 / 3.75 ps | `benches/loop.py`, settling run |
-| logic_bench, logic_reset | 0 | 0 failures, no listed miss, 0 unknown outputs | `benches/logic.py`, the logic around the model in Icarus on the committed tt fit |
-| logic slack and routing | 0 or more, 0 | 0.619 ns setup, 0.051 ns hold, 0 violations | `flow/run.py`, the stock OpenROAD flow's routed logic |
+| dac_dnl (project row) | 1 LSB or less at tt | 0.459 LSB at tt | `benches/dac.py`, operating points, worst of eight mismatch seeds |
+| loop_bandwidth | 2 to 12 MHz | 6.17 to 9.01 / 4.67 to 6.63 / 6.15 to 9.05 MHz over N | `benches/model.py`, the real-number model, every N |
+| peaking | 2 dB or less | 0.44 / 0.75 / 0.41 dB (N = 13 / 13 / 14) | same runs, at the noise budget's jitter at the detector (1.62 / 1.51 / 1.80 ps) |
+| lock_time | 5 us or less | 3.55 / 3.70 / 3.56 us, worst N | same runs, cold start at every N |
+| random_jitter | 4 ps rms or less at ss | 1.84 ps at ss (worst of N = 13, 16, 19); an estimate | `benches/noise.py`: the ring's ISF from charge kicks and `.noise` of the sources, through the loop |
+| random_jitter_corners | 4 ps rms or less at every corner | 2.01 / 1.84 / 2.25 ps, all at N = 13, also under the 3.5 ps stretch row; an estimate | same runs |
+| lock_typical, lock | 10 ps or less | 2.78 / 6.77 / 4.71 ps | `benches/loop.py`, settling run |
+| lock_count | 0 | 0 / 0 / 0 (ff by hand, see below) | `benches/loop.py`, transistor run of the whole IP and the serializer |
+| lock_correction | 0, with three or more judged decisions of each sign | 0 / 0 / 0 (3 and 6, 4 and 6, 3 and 6 judged late and early) | same runs |
+| reference_spur | -35 dBc or less | -43.7 / -44.9 / -41.9 dBc | same runs, over the last nine cycles at the quadrature outputs |
+| power | 24 mW or less at tt | 4.01 mW at tt (3.57 / 4.83 at ss / ff) | same runs, PLL and one lane with its serializer |
+| model_agreement | 20% or less | 20.2 / 15.3% (ff not run on the present bench), not met at tt | same runs against the model stepped from its own lock state |
+| logic_bench, logic_reset | 0 | 0 failures, one listed miss (ring 7% slow), 0 unknown outputs | `benches/logic.py`, the logic around the model in Icarus on the committed tt fit |
+| logic slack and routing | 0 or more, 0 | 0.618 ns setup, 0.053 ns hold, 0 violations | `flow/run.py`, the stock OpenROAD flow's routed logic |
 
 The oscillator figures are measured at both ends of the temperature range at each corner's process and
-supply. The ring's feed is the sum of a PTAT and a Vgs/R current, so bands drift 2.9 / 4.0 / 7.3% from -40 to
-125 C. At the 4 GHz band the oscillator bench gives Kf of 2.26 / 1.41 / 2.61 GHz/V and supply pushing of
-0.52 / 3.43 / -0.99 GHz/V. The start from rest, released after the
-logic's 192 ns bias wait (210 ns from power-up), finds pfeed within 0.00004 / 0.012 / 0.0003 mV of its
-settled source. These figures barely moved from the 400k/3.2p filter of the CI run of commit 8757ab5.
-
-The DAC spans 22.8 / 19.4 / 24.4% of fout at the 4 GHz band, so its LSB is 0.0111 / 0.0095 / 0.0119% of fout
-(0.028 / 0.024 / 0.030 ps of the 250 ps period). Its worst |DNL| over the eight mismatch seeds is 0.47 LSB at
-tt (`benches/dac.py`, schematic), and it takes 1.5% of the random jitter's variance at ss, against 29% for
-the binary DAC.
+supply. At the 4 GHz band the oscillator bench gives Kf of 2.24 / 1.41 / 2.59 GHz/V and supply pushing of
+0.57 / 3.49 / -0.94 GHz/V, and the start from rest, released after the logic's 192 ns bias wait (210 ns from
+power-up), finds pfeed within 0.00003 / 0.012 / 0.0003 mV of its settled source. The DAC spans 22.8 / 19.4 /
+24.4% of fout at the 4 GHz band; its LSB is 0.369 / 0.348 / 0.427 uA, 443 / 360 / 470 kHz (noise bench), and
+it takes 3 to 4% of the random jitter's variance, against about half for the former binary DAC.
 
 The model takes its detector jitter from the noise budget (`model/detector_jitter.txt`, written by
-`tools/detector_jitter.py` from the noise bench runs above). At the 0.3 ps that the model assumed before,
-the peaking at ss reads 2.24 dB, and the bench still prints that case at N = 13.
+`tools/detector_jitter.py` from noise bench runs by hand at commit 01ccba6, which the CI run repeats to the
+fourth digit). The model bench still prints the N = 13 case at 0.3 ps, where the peaking reads 1.24 dB at tt.
 
-Some rows are measured only by make targets, outside `signoff run`, because their runs do not yet fit CI's
-CPU budget. Their latest figures, all from the schematic, are listed in `signoff/pending`:
+The quadrature generator's rows are measured only by make targets, outside `signoff run`, because their
+runs do not fit CI's CPU budget yet. Their latest figures, all from the schematic, are listed in
+`signoff/pending`:
 
 - Quadrature generator (`make qgen`, every corner at 45, 50 and 55% input duty, results in `doc/qgen.md`):
   0.58 to 0.73 degrees after trim at tt and 0.82 to 0.93 at ff. At ss the calibration ends with cal_fail
   at every input duty (1.32 to 1.46 degrees on rising edges), because the duty search runs at the delay
   line's middle code, where the detector's trip is out of the trim's reach, and the duty falls to 47.92% at
   55% input. The mismatch run leaves 9.35 degrees on the worst of the four seeds run (7, 1, 2 and 4).
-
-The transistor run of the loop is now part of the loop bench in `signoff run` (see Closed loop), but no run
-of the present bench has reached its end at all three corners. By hand at commit 738817f (schematic), tt and
-ss gave no count error, no decision against the error's sign (3 late and 7 early at each), a spur of -42.6 /
--42.7 dBc, 3.35 / 2.98 mW and model_error_pct of 12.2 / 14.8%, at 57.6 / 46.1 CPU-minutes; the figures of
-later runs and the ff case are in `signoff/pending`.
 
 ### Rows not met
 
@@ -96,8 +88,16 @@ Each attempt below is recorded in `doc/failures.md` under the section named.
 |---|---|---|---|
 | quadrature_error, duty_cycle | 0.58 to 0.93 degrees at tt and ff; cal_fail at ss | three on the output-phase detector (Quadrature generator lane) after the first detector's | search the delay line before the duty, or centre the line nearer 90 degrees at ss |
 | quadrature_error_mismatch | 1.19 to 9.35 degrees over four seeds | two (chop on the phase pairs, steady-state detector clocks) | more trim reach than the lane's own skew under mismatch |
-| lock_correction, lock_count, reference_spur, power | met at tt and ss by hand (3 and 7 judged decisions) | start chosen from the model; ff operating point found (Transistor run) | a run of the present bench at all three corners, within 50 CPU-minutes |
-| model_agreement | 12.2 / 14.8% (tt / ss) by hand; 29.1% at tt with the first cycle 0.6 ns after release | two (model from its own lock state; fit mended; Transistor run) | the same run at ff |
+| model_agreement | 15.3% at ss, 20.2% at tt against 20 | three (the model at the transistors' code; from its own lock state, 12.2 / 14.8% on the binary DAC; the fit mended at N = 16: Transistor run) | a lower-impedance reference for the DAC's nref, whose drift after the ring's release the model does not carry, and the transistor run's code nearer its chosen offset |
+
+In that CI run the ff transistor run started 1018 ps off its chosen error, since under gear the start run's
+divider left its held state four ck cycles early, and it read four count errors, no early decision, a spur of
+-19.7 dBc and 20.7% against the model; that run failed CI. The present bench keeps the start run under trap
+and turns only the transistor run to gear at 3 ps. The ff figures of the lock_count, lock_correction,
+reference_spur and power rows above are from that configuration's ff transistor run by hand (a copy of the
+CI's own ff deck under gear, whose start matches the present bench's), read by the bench's own report code;
+the model comparison was not made for it. The loop bench at ff took 72.1 CPU-minutes in the CI run, over its
+50 a corner, since both its runs need the tighter integration that the ladders give (pending `loop_cpu_ff`).
 
 ### Margins
 
@@ -131,8 +131,9 @@ names its run. It goes on from the model bench's fit, in one script, and every p
   corner. It starts 8 codes below the settled code in the 1/2 LSB gear with a dwell of 15 cycles a gear, so
   the tracking gear acts over the last 10 of its 44 cycles. The lock figure is the largest error at the
   bang-bang detector's inputs over those cycles. It runs gear with a tight charge tolerance (the PFD's kit
-  flip-flops need it as they reset) at ngspice's default reltol, which halved its CPU against reltol 1e-4 and
-  moved its edges by 0.09 ps at most in a 40 ns cut at ss.
+  flip-flops need it as they reset), first at ngspice's default reltol, which halved its CPU against reltol
+  1e-4 and moved its edges by 0.09 ps at most in a 40 ns cut at ss, and at 1e-4 when that stops with a time
+  step too small, as it does at ff.
 - **Start of the transistor run.** The model, started at its own lock state, is run from 85 starts (a first
   error of 20 to 40 ps with the ring lagging, and the DAC 0 to 32 codes fast), and the start whose fourth
   decision of each sign lies farthest beyond the 3 ps dead band is taken. The bench prints that start, the
@@ -144,8 +145,9 @@ names its run. It goes on from the model bench's fit, in one script, and every p
   in the tracking gear. The output buffer's couplings start at their running charge, the divider's and the
   lane's outputs are held through the operating point, and the operating point at reltol 1e-4 starts from a
   nodeset found at the default tolerance. The start run and the transistor run share a ladder of maximum
-  steps, trap at 5 and 4 ps and gear at 3 ps, each tried when the one before stops with a time step too
-  small: tt and ss run at 5 ps, and ff needs the last (trap stopped its transistor run 24 ns in). The run gives count_errors (ck edges in windows fixed to the
+  steps, 5, 4 and 3 ps, each tried when the one before stops with a time step too small: tt and ss run at
+  5 ps, and ff needs 3 ps, where the transistor run turns to gear (trap stopped it 24 ns in) while the start
+  run stays under trap (under gear its divider left the held state early). The run gives count_errors (ck edges in windows fixed to the
   reference), sign_errors (decisions of the pump and the detector beyond the 3 ps dead band, judged when
   three or more of each sign lie there), spur_dbc (over the last nine cycles, since the lane settles from
   its held start in the first), power_mw, and the transistors' own lock code, read from their errors cycle
@@ -187,20 +189,18 @@ and holds the ring stopped with one edge stored in it. The register map is in `d
 - `doc/plots/`: band tuning ranges at each corner's own temperature (`tools/plot_tuning.py`, from the
   oscillator bench's output) and the lock transient of the tt settling run (`tools/plot_lock.py`, from its
   `settling.txt`), and the phase noise by source at ss and N = 16 (`tools/plot_noise.py`, from the noise
-  bench's `phase_noise.txt`). All three are generated files, made by those scripts from the `signoff sim`
-  runs of the results table.
+  bench's `phase_noise.txt`). All three are generated files, made by those scripts from the CI run of
+  commit f0cd9c1 (schematic).
 
-The last full run of `.ci/run` here, on commit 8757ab5 in a fresh clone with an empty HOME on 8 cores, took
-1695 s (28.3 minutes) of wall time and about 144 CPU-minutes in all (user 142.5, sys 2.0; pytest and the
-planted faults included), and ended SIGNOFF OPEN: 16 of 24 rows passed, everything that failed is in
-`signoff/pending`, and both planted faults were caught. Its `cpu_s` figures a corner were 16 to 18
-CPU-minutes for the loop bench, about 5 for the model, oscillator and divider benches, about 3 for the noise
-bench, 27 for the flow on two threads and 18 seconds for the logic bench. The table's figures other than
-the oscillator, model, noise and loop-settling rows are from that run. On the 200k/28p filter the
-`signoff sim` runs took 10.1 / 10.7 / 9.8 CPU-minutes for the oscillator bench (its start run is now about
-3 CPU-minutes, since it holds the ring through the longer bias wait at a 4 ps step), 7.2 / 6.9 / 7.6 for the
-model bench, 4.3 / 4.5 / 4.6 for the noise bench and 18.2 / 18.7 / 20.3 for the loop bench (tt / ss / ff).
-The logic bench passed with the 48-cycle bias wait (0 failures, 0 unknown outputs); the flow was not rerun.
+The last full run of `.ci/run` here, on commit f0cd9c1 in a fresh clone with an empty HOME on 8 cores, took
+5032 s (83.9 minutes) of wall time and about 250 CPU-minutes in all (user 248.0, sys 2.1; pytest and the
+planted faults included), and ended SIGNOFF FAIL: 19 of 26 rows passed, the quadrature rows and
+model_agreement failed under their pending rows, both planted faults were caught (246 s), and reference_spur,
+lock_count and lock_correction failed at ff, from the start described under Results, which the next commit
+mends without a CI run of its own. Its `cpu_s` figures were 40.6 / 33.3 / 72.1 CPU-minutes for the loop
+bench (tt / ss / ff), 8.2 / 8.6 / 8.3 for the oscillator bench, 6.7 / 6.6 / 6.7 for the model bench, 3.5 /
+3.7 / 3.5 for the noise bench, 4.4 a corner for the divider bench, 17 s for the DAC bench, 17 s for the logic
+bench and 20.9 CPU-minutes for the flow on two threads. The loop bench at ff sets the wall time.
 
 ## Commands
 

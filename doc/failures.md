@@ -651,10 +651,20 @@ The figures below come from one run before the changes in Logic and one after.
   one step. Copies of the run's own deck: trtol 5 stopped at the same time, xmu 0.4 at 42 ps, the sparse
   solver in place of KLU at 36.06 ns, the default reltol at 1.65 ns; chgtol 1e-16 lets the control bind and
   ran the start run at any step, but at 2.4 times its CPU. Fix: the last step of the ladder (3 ps) runs gear
-  at reltol 1e-4, for the start run and the transistor run alike. It ran the ff transistor run to its end in
-  2549 CPU-seconds, with errors within 1.0 ps of trap's over the five cycles that trap ran; the ring of the PLL
-  alone ran 0.11% slower under it than under trap at 3 ps (3.9969 against 4.0014 GHz) and 0.11% faster with
-  chgtol 1e-16 (4.0059 GHz). Open: the loop bench at ff takes about 60 CPU-minutes, over its 50.
+  at reltol 1e-4. It ran the ff transistor run to its end in 2549 CPU-seconds, with errors within 1.0 ps of
+  trap's over the five cycles that trap ran; the ring of the PLL alone ran 0.11% slower under it than under
+  trap at 3 ps (3.9969 against 4.0014 GHz) and 0.11% faster with chgtol 1e-16 (4.0059 GHz). Open: the loop
+  bench at ff takes over an hour of CPU, over its 50 minutes.
+- **Under gear the ff start run's divider left its held state early.** With gear at the last step for the
+  start run too, the CI run of commit f0cd9c1 found div falling 1.11 ns and rising 3.11 ns after the start
+  run's release, against 2.11 and 4.10 ns under trap: the divider released from its held state four ck cycles
+  further on. The whole IP under gear counted as under trap, so the transistor run's first reference edge,
+  placed from the start run's first div edge, came 1018 ps off its chosen 40 ps, and the ff run read four
+  count errors, ten late decisions and none early (unjudged), a spur of -19.7 dBc and 20.7% against the model.
+  Fix: the start run stays under trap at every step, and only the transistor run turns to gear at 3 ps. The
+  ff transistor run under gear from the trap start run (the run named in the fix above) then read no count
+  error, 3 late and 6 early decisions with none against the error's sign, a spur of -41.9 dBc and 4.83 mW,
+  by the bench's own report code on that run's table.
 
 ## Integral-path DAC (idac)
 

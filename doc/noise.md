@@ -50,47 +50,50 @@ Not included: the PFD, divider and StrongARM noise, and the outbuf's own additiv
 
 ## Result
 
-Runs: `signoff sim signoff/cavquad.toml noise --corner tt`, `ss` and `ff` on commit 31f7787, one a corner,
-schematic. The ring feed's filter is 200 kOhm with 28 pF (28 kHz at tt, 20 kHz at ss, 44 kHz at ff), and
-the bias's feed leg runs at four times its former current.
+Runs: the noise bench inside `signoff run` in the CI run of commit f0cd9c1, one a corner, schematic. The ring
+feed's filter is 200 kOhm with 28 pF (28 kHz at tt, 20 kHz at ss, 44 kHz at ff), the bias's feed leg runs at
+four times its former current, and the DAC is the segmented one (7 unary elements over 8 binary bits,
+source-degenerated).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| rj_ps, worst N = 13 (specification 4.0) | 2.80 | 2.67 | 2.99 |
-| rj_ps at N = 16 and 19 | 2.57, 2.38 | 2.44, 2.26 | 2.72, 2.50 |
-| sigma at the detector, N = 13 (ps) | 2.72 | 2.62 | 2.92 |
-| sigma, least over N (ps) | 2.28 | 2.20 | 2.42 |
-| sigma above the loop bandwidth, N = 13 (ps) | 1.81 | 1.80 | 1.78 |
-| alpha, N = 13 | 0.128 | 0.101 | 0.130 |
-| beta at the fixed point, N = 13 | 5.1e-4 | 4.5e-4 | 5.1e-4 |
-| cpu_s | 260 | 271 | 275 |
+| rj_ps, worst N = 13 (specification 4.0) | 2.01 | 1.84 | 2.25 |
+| rj_ps at N = 16 and 19 | 1.88, 1.75 | 1.71, 1.59 | 2.07, 1.90 |
+| sigma at the detector, N = 13 (ps) | 1.89 | 1.77 | 2.16 |
+| sigma, least over N (ps) | 1.62 | 1.51 | 1.80 |
+| sigma above the loop bandwidth, N = 13 (ps) | 1.24 | 1.23 | 1.21 |
+| alpha, N = 13 | 0.128 | 0.102 | 0.130 |
+| beta at the fixed point, N = 13 | 7.3e-4 | 6.7e-4 | 6.8e-4 |
+| cpu_s | 210 | 225 | 209 |
 
 | Kick run | tt | ss | ff |
 |---|---|---|---|
-| ring at band 16, code 1024 (GHz) | 4.014 | 3.788 | 3.982 |
-| ISF dc, rms (1e12 rad/C) | 3.94, 6.39 | 3.47, 6.65 | 3.60, 5.52 |
-| fit residual, % of the rms | 10.4 | 8.1 | 11.9 |
-| 2 fC kicks against twice the 1 fC fit | 1.00 | 1.05 | 0.97 |
-| each node's kicks about the common ISF, % of its rms | 4.6 to 17.5 (p3) | 5.6 to 14.5 (ckp) | 4.7 to 21.3 (p3) |
-| current into vring (MHz/uA) | 1.204 | 1.036 | 1.109 |
-| Kf (GHz/V), DAC LSB | 2.54, 0.369 uA (444 kHz) | 1.48, 0.343 uA (356 kHz) | 3.13, 0.433 uA (480 kHz) |
+| ring at band 16, code 1024 (GHz) | 4.003 | 3.774 | 3.979 |
+| ISF dc, rms (1e12 rad/C) | 4.09, 6.55 | 3.64, 6.77 | 3.78, 5.67 |
+| fit residual, % of the rms | 9.9 | 6.5 | 8.5 |
+| 2 fC kicks against twice the 1 fC fit | 0.92 | 1.02 | 1.06 |
+| each node's kicks about the common ISF, % of its rms | 3.8 to 14.4 (p2) | 2.2 to 13.0 (p3) | 3.9 to 11.4 (ckp) |
+| current into vring (MHz/uA) | 1.199 | 1.035 | 1.102 |
+| Kf (GHz/V), DAC LSB | 2.53, 0.369 uA (443 kHz) | 1.48, 0.348 uA (360 kHz) | 3.11, 0.427 uA (470 kHz) |
 
 Shares of the variance at N = 13, in %:
 
 | Source | tt | ss | ff |
 |---|---|---|---|
-| DAC | 49.2 | 54.4 | 41.7 |
-| feed and its filter | 11.3 | 6.1 | 25.4 |
-| bias | 15.0 | 12.3 | 13.5 |
-| ring | 11.8 | 17.5 | 9.0 |
-| lane | 7.2 | 5.0 | 5.6 |
-| gm cell | 3.0 | 2.9 | 2.5 |
-| pump | 2.3 | 1.7 | 2.3 |
-| reference | 0.09 | 0.08 | 0.08 |
+| bias | 28.9 | 25.8 | 23.2 |
+| ring | 24.1 | 38.2 | 16.7 |
+| feed and its filter | 18.7 | 11.6 | 38.8 |
+| lane | 14.1 | 10.5 | 9.9 |
+| gm cell | 5.8 | 6.1 | 4.3 |
+| pump | 4.5 | 3.5 | 4.0 |
+| DAC | 3.6 | 4.0 | 2.9 |
+| reference | 0.18 | 0.17 | 0.14 |
 
-The estimate meets the specification's 4.0 ps at every corner, and the 3.5 ps stretch row too. The DAC's
-own devices now lead. The filter's share is largest at ff, whose R and C spread of 0.8 puts the pole
-highest. The phase noise by source at ss and N = 16 is in `doc/plots/phase_noise_ss.png`
+The estimate meets the specification's 4.0 ps at every corner, and the 3.5 ps stretch row too. With the
+segmented DAC, whose sinks are source-degenerated, the DAC's share fell from about half of the variance (41.7
+to 54.4% on the binary DAC, `signoff sim` runs at commit 31f7787: 2.80 / 2.67 / 2.99 ps) to 3 to 4%, and the
+bias, the ring and the feed now lead. The filter's share is largest at ff, whose R and C spread of 0.8 puts
+the pole highest. The phase noise by source at ss and N = 16 is in `doc/plots/phase_noise_ss.png`
 (`tools/plot_noise.py`, from the ss run's `phase_noise.txt`).
 
 The model takes `sigma_detector_ps` (the least over N) as its detector jitter through
@@ -119,7 +122,8 @@ the feed's noise. The later filters, each from the noise bench at a corner, sche
 |---|---|---|---|---|
 | 400 kOhm, 3.2 pF | 5.42 ps, feed 72% | 3.64 ps, feed 46% | 8.25 ps, feed 86% | CI run of commit 8757ab5 |
 | 400 kOhm, 14 pF | 2.92 ps, feed 18% | not run | 3.38 ps, feed 41% | by hand, 10-fin settle switch and the former feed leg |
-| 200 kOhm, 28 pF | 2.80 ps, feed 11% | 2.67 ps, feed 6% | 2.99 ps, feed 25% | `signoff sim`, commit 31f7787 |
+| 200 kOhm, 28 pF | 2.80 ps, feed 11% | 2.67 ps, feed 6% | 2.99 ps, feed 25% | `signoff sim`, commit 31f7787, binary DAC |
+| 200 kOhm, 28 pF | 2.01 ps, feed 19% | 1.84 ps, feed 12% | 2.25 ps, feed 39% | CI run of commit f0cd9c1, segmented DAC |
 
 The 400k/3.2p filter met ss only through its spread. 14 pF at 400k met every corner in the estimate, but
 the gate leakage of the feed device settles across the resistor with the filter's time constant after
