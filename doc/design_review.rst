@@ -340,8 +340,9 @@ jitter) the cases T-1 to T-11. A finding whose cover is not built yet says so an
        corrector's outputs through the operating point at 0.38 and 0.52 of vdd, where the tt operating
        point puts them (``doc/failures.md``).
      - The transistor run at ff inside ``signoff run``. Its transient then stopped 24 ns in under trap at a
-       3 ps step; the ladder's last step (3 ps) now runs gear, which ff uses (``doc/failures.md``, Transistor
-       run). The loop bench at ff takes about 60 CPU-minutes, over its 50 (pending ``loop_cpu_ff``).
+       3 ps step; at the ladder's last step (3 ps) the transistor run now runs gear, while its start run
+       stays under trap (``doc/failures.md``, Transistor run). The loop bench at ff took 72.1 CPU-minutes in
+       the CI run of commit f0cd9c1, over its 50 (pending ``loop_cpu_ff``).
    * - T-9
      - The DAC was still binary, and the DNL row was not built.
      - serious
