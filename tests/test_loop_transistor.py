@@ -571,7 +571,8 @@ needs_ngspice = pytest.mark.skipif(__import__("shutil").which("ngspice") is None
 
 
 @needs_ngspice
-def test_nodeset_carries_the_guess_but_not_the_held_nodes(tmp_path):
+@pytest.mark.parametrize("options", [loop.TRANSISTOR_OPTIONS, loop.LAST_STEP_OPTIONS])
+def test_nodeset_carries_the_guess_but_not_the_held_nodes(tmp_path, options):
     deck = f"""* divider
 Vdd vdd 0 1
 R1 vdd top 1k
@@ -579,7 +580,7 @@ R2 top mid 1k
 R3 mid 0 2k
 C1 top 0 1p
 .ic v(top)=0.9
-.options rshunt=1e10 {loop.TRANSISTOR_OPTIONS}
+.options rshunt=1e10 {options}
 .control
 save v(mid)
 tran 1p 10p 0 1p
@@ -595,9 +596,10 @@ echo {common.DONE}
     assert float(terms["v(mid)"]) == pytest.approx(0.6, abs=1e-6)
     assert float(terms["v(vdd)"]) == pytest.approx(1.0) and "v(top)" not in terms
     assert out.index(".nodeset") < out.index(".options") and "tran 1p 10p" in out
-    assert loop.GUESS_OPTIONS in (tmp_path / "divider_guess.sp").read_text()
+    guess = (tmp_path / "divider_guess.sp").read_text()
+    assert loop.GUESS_OPTIONS in guess and options not in guess and options in out
     with pytest.raises(BenchError):
-        loop.with_nodeset(deck.replace(loop.TRANSISTOR_OPTIONS, "method=gear"), tmp_path / "other.sp")
+        loop.with_nodeset(deck.replace(options, "method=gear"), tmp_path / "other.sp")
 
 
 def test_run_tight_steps_down_only_on_a_time_step_too_small(tmp_path, monkeypatch):
@@ -640,28 +642,6 @@ def test_only_the_last_step_integrates_by_gear(tmp_path):
     # the start run stays under trap at every step; only the transistor run turns to gear at the last
     assert all("method=gear" not in deck and loop.TRANSISTOR_OPTIONS in deck for deck in decks.values())
     assert f"0 {last:.3g}\n" in decks[last]
-
-
-def test_nodeset_guess_takes_the_guess_options_at_the_last_step(tmp_path):
-    deck = f"""* divider
-Vdd vdd 0 1
-R1 vdd mid 1k
-R2 mid 0 1k
-.options rshunt=1e10 {loop.LAST_STEP_OPTIONS}
-.control
-save v(mid)
-tran 1p 10p 0 1p
-wrdata out.txt v(mid)
-echo {common.DONE}
-.endc
-.end
-"""
-    out = loop.with_nodeset(deck, tmp_path / "gear.sp")
-    guess = (tmp_path / "gear_guess.sp").read_text()
-    assert loop.GUESS_OPTIONS in guess and "method=gear" not in guess
-    terms = dict(term.split("=") for line in out.splitlines() if line.startswith(".nodeset ") for term in line.split()[1:])
-    assert float(terms["v(mid)"]) == pytest.approx(0.5, abs=1e-6)
-    assert loop.LAST_STEP_OPTIONS in out
 
 
 def test_settling_deck_takes_its_options_and_the_ladder_tightens_reltol(tmp_path):
