@@ -94,9 +94,10 @@ In that CI run the ff transistor run started 1018 ps off its chosen error, since
 divider left its held state four ck cycles early, and it read four count errors, no early decision, a spur of
 -19.7 dBc and 20.7% against the model; that run failed CI. The present bench keeps the start run under trap
 and turns only the transistor run to gear at 3 ps. The ff figures of the lock_count, lock_correction,
-reference_spur and power rows above are from that configuration's ff transistor run by hand (a copy of the
-CI's own ff deck under gear, whose start matches the present bench's), read by the bench's own report code;
-the model comparison was not made for it. The loop bench at ff took 72.1 CPU-minutes in the CI run, over its
+reference_spur and power rows above are from an ff transistor run by hand under gear, whose deck is the one
+that the present bench writes at ff (compared line by line, apart from include paths, with the deck of a
+`signoff sim` run of commit e2a8afd), read by the bench's own report code; the model comparison was not made
+for it. The loop bench at ff took 72.1 CPU-minutes in the CI run, over its
 50 a corner, since both its runs need the tighter integration that the ladders give (pending `loop_cpu_ff`).
 
 ### Margins
