@@ -278,7 +278,8 @@ jitter) the cases T-1 to T-11. A finding whose cover is not built yet says so an
      - A CPU budget of about 420 CPU-minutes for ``signoff run``; the loop bench goes on from its settling
        run to the transistor run of the whole IP at every corner, within 50 CPU-minutes a corner.
      - The loop bench's transistor run inside ``signoff run`` at tt, ss and ff: rows reference_spur,
-       power, lock_count, lock_correction and model_agreement (figures in the README's results table).
+       power, lock_count, lock_correction and model_agreement (figures in the README's results table, from
+       the CI run of commit 87e3d3b; model_agreement misses at tt with 20.16%, pending).
        The three quadrature rows still come from ``make qgen`` and ``make qgen-mismatch`` only: pending
        (``quadrature_benches_in_ci``).
    * - T-2
@@ -329,7 +330,7 @@ jitter) the cases T-1 to T-11. A finding whose cover is not built yet says so an
        their own lock state with the same phase step, and the model's lock-code offset is printed.
      - Loop bench at every corner: rows lock_correction and model_agreement, with ``judged_late``,
        ``judged_early``, ``predicted_late``, ``predicted_early`` and ``model_lock_offset`` printed. The
-       model's lock code still lies several codes from the whole IP's own at ss (pending
+       transistor run's expected lock code still lies 13 to 18 codes from the whole IP's own (pending
        ``model_settling_vcm``).
    * - T-8
      - The whole IP found no operating point at ff.
@@ -341,8 +342,10 @@ jitter) the cases T-1 to T-11. A finding whose cover is not built yet says so an
        point puts them (``doc/failures.md``).
      - The transistor run at ff inside ``signoff run``. Its transient then stopped 24 ns in under trap at a
        3 ps step; at the ladder's last step (3 ps) the transistor run now runs gear, while its start run
-       stays under trap (``doc/failures.md``, Transistor run). The loop bench at ff took 72.1 CPU-minutes in
-       the CI run of commit f0cd9c1, over its 50 (pending ``loop_cpu_ff``).
+       stays under trap (``doc/failures.md``, Transistor run). In the CI run of commit 87e3d3b the ff
+       transistor run gave 0 count errors, 3 late and 6 early decisions judged with 0 against the sign,
+       -41.9 dBc and 16.0% against the model; the loop bench at ff took 74.9 CPU-minutes there, over its
+       50 (pending ``loop_cpu_ff``).
    * - T-9
      - The DAC was still binary, and the DNL row was not built.
      - serious

@@ -33,7 +33,7 @@ dump that keeps the sink running.
 ## Results
 
 Every figure below comes from the schematic (no analog block is drawn on this kit) and, unless it says
-otherwise, from the CI run of commit f0cd9c1 recorded at the end of this file, where `signoff run` measured
+otherwise, from the CI run of commit 87e3d3b recorded at the end of this file, where `signoff run` measured
 every row at its corners. The rows are those of `signoff/cavquad.limits.toml` and the project's own rows in
 `signoff/cavquad.toml`; what is not met yet stands in `signoff/pending` with its figure and cause.
 
@@ -51,11 +51,11 @@ every row at its corners. The rows are those of `signoff/cavquad.limits.toml` an
 | random_jitter | 4 ps rms or less at ss | 1.84 ps at ss (worst of N = 13, 16, 19); an estimate | `benches/noise.py`: the ring's ISF from charge kicks and `.noise` of the sources, through the loop |
 | random_jitter_corners | 4 ps rms or less at every corner | 2.01 / 1.84 / 2.25 ps, all at N = 13, also under the 3.5 ps stretch row; an estimate | same runs |
 | lock_typical, lock | 10 ps or less | 2.78 / 6.77 / 4.71 ps | `benches/loop.py`, settling run |
-| lock_count | 0 | 0 / 0 / 0 (ff by hand, see below) | `benches/loop.py`, transistor run of the whole IP and the serializer |
+| lock_count | 0 | 0 / 0 / 0 | `benches/loop.py`, transistor run of the whole IP and the serializer |
 | lock_correction | 0, with three or more judged decisions of each sign | 0 / 0 / 0 (3 and 6, 4 and 6, 3 and 6 judged late and early) | same runs |
 | reference_spur | -35 dBc or less | -43.7 / -44.9 / -41.9 dBc | same runs, over the last nine cycles at the quadrature outputs |
 | power | 24 mW or less at tt | 4.01 mW at tt (3.57 / 4.83 at ss / ff) | same runs, PLL and one lane with its serializer |
-| model_agreement | 20% or less | 20.2 / 15.3% (ff not run on the present bench), not met at tt | same runs against the model stepped from its own lock state |
+| model_agreement | 20% or less | 20.2 / 15.3 / 16.0%, not met at tt | same runs against the model stepped from its own lock state |
 | logic_bench, logic_reset | 0 | 0 failures, one listed miss (ring 7% slow), 0 unknown outputs | `benches/logic.py`, the logic around the model in Icarus on the committed tt fit |
 | logic slack and routing | 0 or more, 0 | 0.618 ns setup, 0.053 ns hold, 0 violations | `flow/run.py`, the stock OpenROAD flow's routed logic |
 
@@ -88,17 +88,13 @@ Each attempt below is recorded in `doc/failures.md` under the section named.
 |---|---|---|---|
 | quadrature_error, duty_cycle | 0.58 to 0.93 degrees at tt and ff; cal_fail at ss | three on the output-phase detector (Quadrature generator lane) after the first detector's | search the delay line before the duty, or centre the line nearer 90 degrees at ss |
 | quadrature_error_mismatch | 1.19 to 9.35 degrees over four seeds | two (chop on the phase pairs, steady-state detector clocks) | more trim reach than the lane's own skew under mismatch |
-| model_agreement | 15.3% at ss, 20.2% at tt against 20 | three (the model at the transistors' code; from its own lock state, 12.2 / 14.8% on the binary DAC; the fit mended at N = 16: Transistor run) | a lower-impedance reference for the DAC's nref, whose drift after the ring's release the model does not carry, and the transistor run's code nearer its chosen offset |
+| model_agreement | 15.3% at ss, 16.0% at ff, 20.2% at tt against 20 | three (the model at the transistors' code; from its own lock state, 12.2 / 14.8% on the binary DAC; the fit mended at N = 16: Transistor run) | a lower-impedance reference for the DAC's nref, whose drift after the ring's release the model does not carry, and the transistor run's code nearer its chosen offset |
 
-In that CI run the ff transistor run started 1018 ps off its chosen error, since under gear the start run's
-divider left its held state four ck cycles early, and it read four count errors, no early decision, a spur of
--19.7 dBc and 20.7% against the model; that run failed CI. The present bench keeps the start run under trap
-and turns only the transistor run to gear at 3 ps. The ff figures of the lock_count, lock_correction,
-reference_spur and power rows above are from an ff transistor run by hand under gear, whose deck is the one
-that the present bench writes at ff (compared line by line, apart from include paths, with the deck of a
-`signoff sim` run of commit e2a8afd), read by the bench's own report code; the model comparison was not made
-for it. The loop bench at ff took 72.1 CPU-minutes in the CI run, over its
-50 a corner, since both its runs need the tighter integration that the ladders give (pending `loop_cpu_ff`).
+The ff transistor run needs a 3 ps step and gear, and the ff settling run reltol 1e-4, so the loop bench took
+74.9 CPU-minutes at ff in that run, over its 50 a corner (pending `loop_cpu_ff`). An earlier CI run, of commit
+f0cd9c1, ran the ff start run under gear as well; its divider left the held state four ck cycles early, the
+transistor run started 1018 ps off its chosen error and failed at ff (doc/failures.md, Transistor run). The
+present bench keeps the start run under trap.
 
 ### Margins
 
@@ -193,15 +189,15 @@ and holds the ring stopped with one edge stored in it. The register map is in `d
   bench's `phase_noise.txt`). All three are generated files, made by those scripts from the CI run of
   commit f0cd9c1 (schematic).
 
-The last full run of `.ci/run` here, on commit f0cd9c1 in a fresh clone with an empty HOME on 8 cores, took
-5032 s (83.9 minutes) of wall time and about 250 CPU-minutes in all (user 248.0, sys 2.1; pytest and the
-planted faults included), and ended SIGNOFF FAIL: 19 of 26 rows passed, the quadrature rows and
-model_agreement failed under their pending rows, both planted faults were caught (246 s), and reference_spur,
-lock_count and lock_correction failed at ff, from the start described under Results, which the next commit
-mends without a CI run of its own. Its `cpu_s` figures were 40.6 / 33.3 / 72.1 CPU-minutes for the loop
-bench (tt / ss / ff), 8.2 / 8.6 / 8.3 for the oscillator bench, 6.7 / 6.6 / 6.7 for the model bench, 3.5 /
-3.7 / 3.5 for the noise bench, 4.4 a corner for the divider bench, 17 s for the DAC bench, 17 s for the logic
-bench and 20.9 CPU-minutes for the flow on two threads. The loop bench at ff sets the wall time.
+The last full run of `.ci/run` here, on commit 87e3d3b in a fresh clone with an empty HOME on 8 cores, took
+5466 s (91.1 minutes) of wall time and about 270 CPU-minutes in all (user 267.4, sys 2.2; pytest and the
+planted faults included), and ended SIGNOFF OPEN: 22 of 26 rows passed, the quadrature rows and
+model_agreement (20.16% at tt) failed under their pending rows, and both planted faults were caught (398 s).
+Its `cpu_s` figures were 39.1 / 32.2 / 74.9 CPU-minutes for the loop bench (tt / ss / ff), 9.7 / 10.4 / 9.9
+for the oscillator bench, 8.0 / 7.7 / 8.1 for the model bench, 3.9 / 4.0 / 4.6 for the noise bench, 4.7 /
+4.7 / 4.8 for the divider bench, 16 s for the DAC bench, 21 s for the logic bench and 21.6 CPU-minutes for
+the flow on two threads. The loop bench at ff sets the wall time. Every figure that the run of commit f0cd9c1
+also made came out the same in this one, apart from the ff transistor run's and the CPU times.
 
 ## Commands
 

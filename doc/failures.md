@@ -664,7 +664,8 @@ The figures below come from one run before the changes in Logic and one after.
   Fix: the start run stays under trap at every step, and only the transistor run turns to gear at 3 ps. The
   ff transistor run under gear from the trap start run (the run named in the fix above) then read no count
   error, 3 late and 6 early decisions with none against the error's sign, a spur of -41.9 dBc and 4.83 mW,
-  by the bench's own report code on that run's table.
+  by the bench's own report code on that run's table. The CI run of commit 87e3d3b, on this fix, gave the
+  same figures at ff inside `signoff run`, and 16.0% against the model.
 
 ## Integral-path DAC (idac)
 
