@@ -666,6 +666,15 @@ The figures below come from one run before the changes in Logic and one after.
   error, 3 late and 6 early decisions with none against the error's sign, a spur of -41.9 dBc and 4.83 mW,
   by the bench's own report code on that run's table. The CI run of commit 87e3d3b, on this fix, gave the
   same figures at ff inside `signoff run`, and 16.0% against the model.
+- **The ff loop bench takes 74.9 CPU-minutes, over its 50.** In the CI run of commit 87e3d3b its transistor
+  run took 3220 of the bench's 4492 CPU-seconds. Attempt: copies of that run's ff transistor deck, five at a
+  time on the 8 cores, each with one option changed. Under gear, ngspice's default reltol (1e-3) stopped with
+  a time step too small 41 ps in at a 3 ps maximum step and 245 ps in at 5 ps, and reltol 3e-4 stopped 16.06
+  ns in at 3 ps and 1.95 ns in at 5 ps. At reltol 1e-4 a maximum step of 4 or 5 ps took 3145 and 3180
+  CPU-seconds, against 3177 for the deck as it is, run beside them. So gear's own error control sets the
+  step, and the maximum step does not. Their figures agreed with the deck as it is: no count error, 3 late and
+  6 early decisions, -41.9 and -42.1 dBc, 4.83 mW. Nothing changed in the bench. Open: the CPU needs a faster
+  deck (fewer devices on the transistor run's path) or a start that trap can integrate.
 
 ## Integral-path DAC (idac)
 
