@@ -145,10 +145,37 @@ def interpolate(codes, values, code):
 
 # LANE ON TRANSISTORS
 
-HELD = " ".join(f"v(xqgen.{node})={level}" for node, level in
-                (("ckp", 0), ("ckn", "{vdd}"), ("s1a", 0), ("s1b", 0), ("s1c", "{vdd}"), ("s1d", "{vdd}"),
-                 ("s2a", 0), ("s2b", 0), ("s2c", "{vdd}"), ("s2d", "{vdd}")))
-SAVED_LANE = PHASES + ["ck", "xqgen.ck1p", "xqgen.ck1n", "xqgen.ck2p", "xqgen.ck2n", "xqgen.xpi1a.x", "xqgen.xpi2a.x"]
+# The integrating nodes of the interpolators: each pi's two loads.
+LOADS = ["l1a", "l1b", "l1c", "l1d", "l2a", "l2b", "l2c", "l2d"]
+PHASE_BUFFERS = ["xbuf1a", "xbuf1b", "xbuf2a", "xbuf2b"]  # the two pibuf between the stages, the two output phbuf
+TAIL_SHARE = {0: 0.30, 1: 0.375, 2: 0.45}  # RL / Rt of the pi tails at each pi_i code (1.5k against 5k, 4k, 3.33k)
+SWITCHED_VGS = 0.28  # volts, about the Vgs of a switched pi pair at its tail current
+
+
+def lane_preset(vdd, pi_i, prefix="xqgen.", corrector=(0.0, 1.0)):
+    """Node levels in volts that hold the lane at an operating point near its running state.
+
+    The phase buffers' inputs are AC-coupled and self-biased at mid-rail with high gain at DC, and the operating
+    point of the whole lane does not converge from there, so their slicers are held at logic levels and their
+    coupled nodes at mid-rail. Each interpolator's loads start at their running mean, vdd less RL times one tail's
+    current, so that the coupling capacitors start charged as they run and the lane needs no settling time for
+    them. The duty corrector's outputs are held at logic levels (corrector, as shares of vdd): held at mid-rail, where
+    the tt operating point puts them, the point did not converge under mismatch (seed 4), as every inverter of the
+    delay line then sat at its trip."""
+    middle = vdd - TAIL_SHARE[pi_i] * (vdd - SWITCHED_VGS)
+    levels = {"ckp": corrector[0] * vdd, "ckn": corrector[1] * vdd}
+    levels.update({node: middle for node in LOADS})
+    for buffer in PHASE_BUFFERS:
+        levels.update({f"{buffer}.xp": vdd / 2, f"{buffer}.xn": vdd / 2, f"{buffer}.yp": 0.0, f"{buffer}.yn": vdd})
+    levels.update({"s1a": vdd, "s1b": vdd, "s1c": 0.0, "s1d": 0.0})
+    return {prefix + node: level for node, level in levels.items()}
+
+
+def preset_text(levels):
+    return " ".join(f"v({node})={level:.5g}" for node, level in levels.items())
+
+
+SAVED_LANE = PHASES + ["ck", "xqgen.ck1p", "xqgen.ck1n", "xqgen.ck2p", "xqgen.ck2n"] + [f"xqgen.{node}" for node in LOADS]
 
 
 def lane_deck(setup, name, duty_in, segments, modulus, stop, extra=""):
@@ -189,9 +216,8 @@ xser ck0 ck90 ck180 ck270 d0 d1 d2 d3 dout vdds 0 serializer
 Cw_dout dout 0 {{1f*wire*cscale}}
 Cdout dout 0 {{4f*cscale}} $ line driver input
 
-* The duty corrector's and the interpolators' self-biased outputs sit at mid-rail with high gain at DC, and the
-* operating point of the whole lane does not converge from there, so it is taken with them held at logic levels.
-.ic {HELD}
+* The operating point is taken from the lane's preset (lane_preset).
+.ic {preset_text(lane_preset(setup.vdd, pi_i))}
 .options rshunt=1e10 method=trap
 .control
 set wr_singlescale
@@ -248,10 +274,12 @@ def detector_deck(setup, name, netlist, modulus, skew_chop0, skew_chop1, theta, 
         presets += [f"v(x{label}dcd.{node}n)={(1 - second) * vdd:.5g}" for node in ("a", "b")]
         presets += [f"v({label}_vdp)={(1 - first) * vdd:.5g}", f"v({label}_vdn)={(1 - second) * vdd:.5g}"]
     lines += [steady_clock("q1", "q_ck1p", period, 0.5, start),
+              steady_clock("q1n", "q_ck1n", period, 0.5, start + period / 2),
               steady_clock("q2", "q_ck2p", period, 0.5, start + theta / 360 * period),
-              f"xqed q_ck1p q_ck2p q_vqp q_vqn vdd 0 {qed}",
+              steady_clock("q2n", "q_ck2n", period, 0.5, start + theta / 360 * period + period / 2),
+              f"xqed q_ck1p q_ck1n q_ck2p q_ck2n q_vqp q_vqn vdd 0 {qed}",
               f"xqcmp cmp_ck q_vqp q_vqn q_out vdd 0 {quad_cmp}"]
-    lines += [f"Cw_q_{node} q_{node} 0 {{1f*wire*cscale}}" for node in ("ck1p", "ck2p", "vqp", "vqn", "out")]
+    lines += [f"Cw_q_{node} q_{node} 0 {{1f*wire*cscale}}" for node in ("ck1p", "ck1n", "ck2p", "ck2n", "vqp", "vqn", "out")]
     xor = theta / 180
     presets += [f"v(xqed.ax)={xor * vdd:.5g}", f"v(q_vqp)={xor * vdd:.5g}",
                 f"v(xqed.ay)={(1 - xor) * vdd:.5g}", f"v(q_vqn)={(1 - xor) * vdd:.5g}"]
@@ -354,35 +382,43 @@ def instance_copies(cells, top, name="qgen"):
 # The delay line alone, with dcc at its middle. With dcc and dly both at 63 the delayed chain stopped at ss and
 # N = 19, a pair that the calibration never sets, since dcc is settled first and dly then moves from 32.
 CHARACTER_CODES = [(32, 0), (32, 32), (32, 63)]  # (dcc, dly), one copy each
-PI_INPUT_LOAD = {"ck1p": 5e-15, "ck2p": 5e-15, "ck1n": 4e-15, "ck2n": 4e-15}  # two pi inputs, and the xor on ck1p and ck2p
 CHARACTER_STOP = 9e-9
 CHARACTER_WINDOW = 2e-9
 
 
-def character_deck(setup, name, netlist, duty_in, modulus, codes=CHARACTER_CODES, cells=("dcc", "dcdl", "bias")):
-    """One duty corrector and delay line for each (dcc, dly) pair, all fed one ck, their outputs loaded
-    as the interpolators' inputs load them."""
+def character_deck(setup, name, netlist, duty_in, modulus, codes=CHARACTER_CODES, cells=("dcc", "dcdl", "pi", "qed")):
+    """One duty corrector and delay line for each (dcc, dly) pair, all fed one ck, their outputs loaded by the
+    first interpolator stage and the quadrature detector. The dcc code acts at the output phase buffers, not on
+    these copies, so only dly differs between them."""
     period = 1 / (modulus * F_REF)
-    dcc_cell, dcdl_cell, bias_cell = cells
+    dcc_cell, dcdl_cell, pi_cell, qed_cell = cells
     saved = ["v(ck)"]
     lines = [f"* cavquad duty corrector and delay line, {name}, {setup.corner}",
              f'.include "{setup.header}"', f'.include "{netlist}"', "Vdd vdd 0 {vdd}", "",
              "* INPUT CLOCK", clock_source("ck", "ck", period, duty_in, period / 4), "Cw_ck ck 0 {1f*wire*cscale}",
-             f"xbias pbias nbias pring vcm vdd 0 {bias_cell}"]
+             code_sources("pi_i", [(0.0, PI_CURRENT[modulus])], 2, setup.vdd)]
     for index, (dcc, dly) in enumerate(codes):
         tag = f"k{index}"
         lines += ["", f"* COPY {index}: DCC {dcc}, DLY {dly}",
-                  code_sources(f"{tag}dcc", [(0.0, dcc)], 6, setup.vdd),
                   code_sources(f"{tag}dly", [(0.0, dly)], 6, setup.vdd),
-                  f"x{tag}dcc ck {' '.join(f'{tag}dcc{bit}' for bit in range(6))} pbias nbias {tag}ckp {tag}ckn vdd 0 {dcc_cell}",
+                  f"x{tag}dcc ck {tag}ckp {tag}ckn vdd 0 {dcc_cell}",
                   f"x{tag}dcdl {tag}ckp {tag}ckn {' '.join(f'{tag}dly{bit}' for bit in range(6))} "
                   f"{tag}ck1p {tag}ck1n {tag}ck2p {tag}ck2n vdd 0 {dcdl_cell}"]
         lines += [f"Cw_{tag}{node} {tag}{node} 0 {{1f*wire*cscale}}" for node in ("ckp", "ckn")]
-        lines += [f"Cl_{tag}{node} {tag}{node} 0 {{{load:g}*cscale+1f*wire*cscale}}" for node, load in PI_INPUT_LOAD.items()]
+        # the delay line's real loads: the first interpolator stage and the quadrature detector
+        lines += [f"Cw_{tag}{node} {tag}{node} 0 {{1f*wire*cscale}}" for node in ("ck1p", "ck1n", "ck2p", "ck2n")]
+        lines += [f"x{tag}pia {tag}ck1p {tag}ck1n {tag}ck2p {tag}ck2n pi_i0 pi_i1 {tag}l1a {tag}l1c vdd 0 {pi_cell}",
+                  f"x{tag}pib {tag}ck2p {tag}ck2n {tag}ck1n {tag}ck1p pi_i0 pi_i1 {tag}l1b {tag}l1d vdd 0 {pi_cell}",
+                  f"x{tag}qed {tag}ck1p {tag}ck1n {tag}ck2p {tag}ck2n {tag}vqp {tag}vqn vdd 0 {qed_cell}"]
+        lines += [f"Cl_{tag}{node} {tag}{node} 0 {{10f*cscale}}" for node in ("l1a", "l1b", "l1c", "l1d")]
         saved += [f"v({tag}ck1p)", f"v({tag}ck2p)"]
-    held = " ".join(f"v(k{index}ckp)=0 v(k{index}ckn)={{vdd}}" for index in range(len(codes)))
+    middle = lane_preset(setup.vdd, PI_CURRENT[modulus], prefix="")["l1a"]
+    held = " ".join(f"v(k{index}ckp)=0 v(k{index}ckn)={{vdd}} v(k{index}ck1p)=0 v(k{index}ck2p)=0 v(k{index}ck1n)={{vdd}} "
+                    f"v(k{index}ck2n)={{vdd}} " + " ".join(f"v(k{index}{node})={middle:.5g}" for node in ("l1a", "l1b", "l1c", "l1d"))
+                    for index in range(len(codes)))
     lines += ["", "* The duty correctors' outputs sit at mid-rail with high gain at DC, and with mismatch the operating",
-              "* point did not converge from there, so it is taken with them held at logic levels.",
+              "* point did not converge from there, so it is taken with them and the delay lines held at logic levels,",
+              "* and the interpolators' loads at their running mean.",
               f".ic {held}",
               ".options rshunt=1e10 method=trap", ".control", "set wr_singlescale", "set wr_vecnames",
               f"save {' '.join(saved)}",
@@ -391,16 +427,25 @@ def character_deck(setup, name, netlist, duty_in, modulus, codes=CHARACTER_CODES
     return "\n".join(lines)
 
 
+def xor_theta(t, first, second, vdd, period):
+    """theta as the quadrature detector sees it, degrees: the XOR's mean follows the mean of the rising-edge and
+    the falling-edge delays from first to second, (theta_rise + theta_fall) / 2."""
+    level = vdd / 2
+    rise = mean_phase(measure.crossings(t, second, level, "rise"), measure.crossings(t, first, level, "rise"), period)
+    fall = mean_phase(measure.crossings(t, second, level, "fall"), measure.crossings(t, first, level, "fall"), period)
+    # the mean on the circle, so that delays either side of a period's end do not split
+    return float(360 * (np.angle(np.exp(2j * math.pi * rise) + np.exp(2j * math.pi * fall)) / (2 * math.pi) % 1.0))
+
+
 def character_points(table, vdd, period, count):
-    """Duty of ck1p and theta (ck1p to ck2p, degrees) of each copy over the last CHARACTER_WINDOW."""
+    """Duty of ck1p and theta (ck1p to ck2p, degrees, the XOR's mean) of each copy over the last CHARACTER_WINDOW."""
     t = table["time"]
     inside = t >= t[-1] - CHARACTER_WINDOW
     points = []
     for index in range(count):
         first, second = table[f"v(k{index}ck1p)"][inside], table[f"v(k{index}ck2p)"][inside]
         duty = measure.duty(t[inside], first, vdd / 2)
-        theta = 360 * mean_phase(measure.crossings(t[inside], second, vdd / 2), measure.crossings(t[inside], first, vdd / 2), period)
-        points.append((duty, theta))
+        points.append((duty, xor_theta(t[inside], first, second, vdd, period)))
     return points
 
 
@@ -420,9 +465,7 @@ def lane_figures(table, vdd, period, start, stop):
     rises = [measure.crossings(t, wave[phase], level, "rise") for phase in PHASES]
     falls = [measure.crossings(t, wave[phase], level, "fall") for phase in PHASES]
     duties = [measure.duty(t, wave[phase], level) for phase in PHASES]
-    first = measure.crossings(t, wave["xqgen.ck1p"], level, "rise")
-    second = measure.crossings(t, wave["xqgen.ck2p"], level, "rise")
-    swing = wave["xqgen.xpi1a.x"] / vdd, wave["xqgen.xpi2a.x"] / vdd
+    swings = {node: (float(wave[f"xqgen.{node}"].min() / vdd), float(wave[f"xqgen.{node}"].max() / vdd)) for node in LOADS}
     rise_errors = spacing_errors(rises, period)
     return dict(
         rise_errors=rise_errors,
@@ -431,8 +474,9 @@ def lane_figures(table, vdd, period, start, stop):
         skew=rise_errors[0] - rise_errors[2],
         duty_ck=measure.duty(t, wave["ck"], level),
         duty_pi_in=measure.duty(t, wave["xqgen.ck1p"], level),
-        theta=360 * mean_phase(second, first, period),
-        swing=(float(min(swing[0].min(), swing[1].min())), float(max(swing[0].max(), swing[1].max()))))
+        theta=xor_theta(t, wave["xqgen.ck1p"], wave["xqgen.ck2p"], vdd, period),
+        swings=swings,
+        swing=(min(low for low, _ in swings.values()), max(high for _, high in swings.values())))
 
 
 # CHARACTERISTIC OF ONE LANE
@@ -508,7 +552,7 @@ class Lane:
         """Duty at the interpolator input and theta at each of CHARACTER_CODES, from copies of the lane's
         own duty corrector and delay line."""
         name = f"character{self.tag}"
-        cells = (self.cell("xdcc"), self.cell("xdcdl"), self.cell("xbias"))
+        cells = (self.cell("xdcc"), self.cell("xdcdl"), self.cell("xpi1a"), self.cell("xqed"))
         run_deck(character_deck(self.setup, name, self.netlist, duty_in, modulus, cells=cells), self.setup.dir / f"{name}.sp",
                  self.fallbacks)
         table = common.read_run(self.setup.dir / f"{name}.txt", CHARACTER_STOP)

@@ -12,6 +12,7 @@ import numpy as np
 import behavioural
 import common
 import dac_lines
+import lane
 import measure
 import model
 from common import ROOT, BenchError, figure, run_ngspice
@@ -721,11 +722,11 @@ QUADRATURE = ("ck0", "ck90", "ck180", "ck270")
 # The lane rings for about 8 ns after it leaves its held operating point (ck0 read -28.3 dBc over all ten
 # cycles at ss and -53.4 dBc without the first), and a spur is a steady tone.
 SPUR_SKIP = 1
-# Lane outputs held through the operating point, which does not converge with the lane's AC-coupled stages
-# all at mid-rail: the interpolators' in quadrature, and the duty corrector's where the tt operating point
-# puts them. With the corrector's outputs free the point failed at ff; held at logic levels instead, their
-# release stopped the tt run 71 ps in with a time step too small.
-LANE_HOLD = {"ckp": 0.38, "ckn": 0.52, "s1a": 0, "s1b": 0, "s1c": 1, "s1d": 1, "s2a": 0, "s2b": 0, "s2c": 1, "s2d": 1}
+# The lane starts from its preset (lane.lane_preset): the phase buffers' slicers held at logic levels, since the
+# operating point does not converge with the lane's AC-coupled stages all at mid-rail, and the interpolators'
+# loads at their running mean; the duty corrector's outputs are held where the tt operating point puts them (with
+# them free the point failed at ff; held at logic levels instead, their release stopped the tt run 71 ps in with a
+# time step too small). pi_i is at its default for N.
 LANE_CONTROLS = [f"dcc{bit}" for bit in range(6)] + [f"dly{bit}" for bit in range(6)] + \
     ["pi_i0", "pi_i1", "chop", "cmp_ck"]
 
@@ -846,7 +847,7 @@ def transistor_deck(setup, kit, first_edge, stop, table, preset, step=TRANSISTOR
     data = "\n".join(f"Vd{index} d{index}_src 0 {{{level}*vdd}}\nRd{index} d{index}_src d{index} 100"
                      for index, level in enumerate(SERIALIZER_DATA))
     hold = divider_hold(setup, "xip.xpll.xdivider.", output=True) + " " + \
-        " ".join(f"v(xip.xqgen.{node})={{{level}*vdd}}" for node, level in LANE_HOLD.items())
+        lane.preset_text(lane.lane_preset(setup.vdd, lane.PI_CURRENT[N], prefix="xip.xqgen.", corrector=(0.38, 0.52)))
     edge = first_edge - REF_EDGE / 2
     saved = ["v(xip.xpll.ref)", "v(xip.xpll.div)", "v(xip.ck)", "v(xip.xpll.up)", "v(xip.xpll.dn)", "v(early)",
              "v(xip.xpll.vfine)", "v(xip.xpll.vcm)", "v(xip.b_settle)", "i(vdd)", "i(vdds)"] + \

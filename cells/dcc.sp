@@ -1,4 +1,7 @@
-.subckt dcc ck dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 pbias nbias ckp ckn vdd vss
+.subckt dcc ck ckp ckn vdd vss
+* The input duty corrector: its loop holds ckp and ckn near 50% whatever the input duty. It takes no
+* code: the lane's duty trim acts at the output phase buffers (phbuf), where the lane's residual
+* duty error arises.
 * INPUT COUPLING
 * The series resistor slows the edges at x so the feedback can pull the crossing, which gives the
 * loop enough gain to hold the output duty against the input duty.
@@ -40,25 +43,6 @@ Nn6 f b vss vss nmos_lvt l=20n nfin=4 $ replica of Nn5
 Np7 vdd a vdd vdd pmos_lvt l=20n nfin=4 $ dummy load matching Np6
 Nn7 vss a vss vss nmos_lvt l=20n nfin=4 $ dummy load matching Nn6
 
-* DUTY DAC
-* Offset binary, code 32 gives zero current. The switched unit sinks sum into a 32-unit diode whose
-* single-unit copy feeds d, so one LSB is Iu/32 against a fixed one-unit sink.
-Npg g g vdd vdd pmos_lvt l=40n nfin=2 m=32 $ 32 units, divides the sum by 32
-Npo d g vdd vdd pmos_lvt l=40n nfin=2 $ one unit copy of the sum
-Nno d nbias vss vss nmos_lvt l=40n nfin=2 $ one unit, cancels code 32
-Nsw0 g dcc0 s0 vss nmos_lvt l=20n nfin=2 $ switch sized with its sink
-Nsw1 g dcc1 s1 vss nmos_lvt l=20n nfin=2 m=2 $ switch sized with its sink
-Nsw2 g dcc2 s2 vss nmos_lvt l=20n nfin=2 m=4 $ switch sized with its sink
-Nsw3 g dcc3 s3 vss nmos_lvt l=20n nfin=2 m=8 $ switch sized with its sink
-Nsw4 g dcc4 s4 vss nmos_lvt l=20n nfin=2 m=16 $ switch sized with its sink
-Nsw5 g dcc5 s5 vss nmos_lvt l=20n nfin=2 m=32 $ switch sized with its sink
-Nd0 s0 nbias vss vss nmos_lvt l=40n nfin=2 $ 1 unit
-Nd1 s1 nbias vss vss nmos_lvt l=40n nfin=2 m=2 $ 2 units
-Nd2 s2 nbias vss vss nmos_lvt l=40n nfin=2 m=4 $ 4 units
-Nd3 s3 nbias vss vss nmos_lvt l=40n nfin=2 m=8 $ 8 units
-Nd4 s4 nbias vss vss nmos_lvt l=40n nfin=2 m=16 $ 16 units
-Nd5 s5 nbias vss vss nmos_lvt l=40n nfin=2 m=32 $ 32 units
-
 * WIRE LOADS
 Cw_ck1 ck1 vss {0.15f*wire*cscale}
 Cw_x x vss {0.15f*wire*cscale}
@@ -69,11 +53,4 @@ Cw_y y vss {0.15f*wire*cscale}
 Cw_z z vss {0.15f*wire*cscale}
 Cw_a a vss {0.15f*wire*cscale}
 Cw_b b vss {0.15f*wire*cscale}
-Cw_g g vss {0.15f*wire*cscale}
-Cw_s0 s0 vss {0.15f*wire*cscale}
-Cw_s1 s1 vss {0.15f*wire*cscale}
-Cw_s2 s2 vss {0.15f*wire*cscale}
-Cw_s3 s3 vss {0.15f*wire*cscale}
-Cw_s4 s4 vss {0.15f*wire*cscale}
-Cw_s5 s5 vss {0.15f*wire*cscale}
 .ends

@@ -6,8 +6,8 @@ Npr2p rp2 rp1 vdd vdd pmos_lvt l=20n nfin=2 $ same as delayed chain
 Nnr2p rp2 rp1 vss vss nmos_lvt l=20n nfin=2 $ same as delayed chain
 Npr3p rp3 rp2 vdd vdd pmos_lvt l=20n nfin=2 $ same as delayed chain
 Nnr3p rp3 rp2 vss vss nmos_lvt l=20n nfin=2 $ same as delayed chain
-Npr4p ck1p rp3 vdd vdd pmos_lvt l=20n nfin=4 $ output, same as delayed chain
-Nnr4p ck1p rp3 vss vss nmos_lvt l=20n nfin=4 $ output, same as delayed chain
+Npr4p ck1p rp3 vdd vdd pmos_lvt l=20n nfin=8 $ output, drives two interpolator pairs and the detector
+Nnr4p ck1p rp3 vss vss nmos_lvt l=20n nfin=8 $ output, drives two interpolator pairs and the detector
 
 * DELAYED CHAIN, TRUE
 Npd1p dp1 ckp vdd vdd pmos_lvt l=20n nfin=2 $ weak, so the bank delay is large
@@ -16,8 +16,8 @@ Npd2p dp2 dp1 vdd vdd pmos_lvt l=20n nfin=2 $ weak, so the bank delay is large
 Nnd2p dp2 dp1 vss vss nmos_lvt l=20n nfin=2 $ weak, so the bank delay is large
 Npd3p dp3 dp2 vdd vdd pmos_lvt l=20n nfin=2 $ restores bank-slowed edges
 Nnd3p dp3 dp2 vss vss nmos_lvt l=20n nfin=2 $ restores bank-slowed edges
-Npd4p ck2p dp3 vdd vdd pmos_lvt l=20n nfin=4 $ output, drives interpolators and xor
-Nnd4p ck2p dp3 vss vss nmos_lvt l=20n nfin=4 $ output, drives interpolators and xor
+Npd4p ck2p dp3 vdd vdd pmos_lvt l=20n nfin=8 $ output, drives two interpolator pairs and the detector
+Nnd4p ck2p dp3 vss vss nmos_lvt l=20n nfin=8 $ output, drives two interpolator pairs and the detector
 
 * DELAY BANKS, TRUE
 * The bit drives the gate and the channel sits on the stage node, so a high bit adds the channel
@@ -43,8 +43,8 @@ Npr2n rn2 rn1 vdd vdd pmos_lvt l=20n nfin=2 $ same as delayed chain
 Nnr2n rn2 rn1 vss vss nmos_lvt l=20n nfin=2 $ same as delayed chain
 Npr3n rn3 rn2 vdd vdd pmos_lvt l=20n nfin=2 $ same as delayed chain
 Nnr3n rn3 rn2 vss vss nmos_lvt l=20n nfin=2 $ same as delayed chain
-Npr4n ck1n rn3 vdd vdd pmos_lvt l=20n nfin=4 $ output, same as delayed chain
-Nnr4n ck1n rn3 vss vss nmos_lvt l=20n nfin=4 $ output, same as delayed chain
+Npr4n ck1n rn3 vdd vdd pmos_lvt l=20n nfin=8 $ output, drives two interpolator pairs and the detector
+Nnr4n ck1n rn3 vss vss nmos_lvt l=20n nfin=8 $ output, drives two interpolator pairs and the detector
 
 * DELAYED CHAIN, COMPLEMENT
 Npd1n dn1 ckn vdd vdd pmos_lvt l=20n nfin=2 $ weak, so the bank delay is large
@@ -53,8 +53,8 @@ Npd2n dn2 dn1 vdd vdd pmos_lvt l=20n nfin=2 $ weak, so the bank delay is large
 Nnd2n dn2 dn1 vss vss nmos_lvt l=20n nfin=2 $ weak, so the bank delay is large
 Npd3n dn3 dn2 vdd vdd pmos_lvt l=20n nfin=2 $ restores bank-slowed edges
 Nnd3n dn3 dn2 vss vss nmos_lvt l=20n nfin=2 $ restores bank-slowed edges
-Npd4n ck2n dn3 vdd vdd pmos_lvt l=20n nfin=4 $ output, drives interpolators and xor
-Nnd4n ck2n dn3 vss vss nmos_lvt l=20n nfin=4 $ output, drives interpolators and xor
+Npd4n ck2n dn3 vdd vdd pmos_lvt l=20n nfin=8 $ output, drives two interpolator pairs and the detector
+Nnd4n ck2n dn3 vss vss nmos_lvt l=20n nfin=8 $ output, drives two interpolator pairs and the detector
 
 * DELAY BANKS, COMPLEMENT
 Nb0dn1 dn1 dly0 dn1 vss nmos_lvt l=80n nfin=1 $ 1 unit, long gate for on/off ratio
@@ -69,12 +69,6 @@ Nb2dn2 dn2 dly2 dn2 vss nmos_lvt l=80n nfin=1 m=4 $ 4 units, long gate for on/of
 Nb3dn2 dn2 dly3 dn2 vss nmos_lvt l=80n nfin=1 m=8 $ 8 units, long gate for on/off ratio
 Nb4dn2 dn2 dly4 dn2 vss nmos_lvt l=80n nfin=1 m=16 $ 16 units, long gate for on/off ratio
 Nb5dn2 dn2 dly5 dn2 vss nmos_lvt l=80n nfin=1 m=32 $ 32 units, long gate for on/off ratio
-
-* XOR LOAD BALANCE
-Nxp1 vdd ck1n vdd vdd pmos_lvt l=20n nfin=2 $ matches xor gate load on ck1p
-Nxn1 vss ck1n vss vss nmos_lvt l=20n nfin=2 $ matches xor gate load on ck1p
-Nxp2 vdd ck2n vdd vdd pmos_lvt l=20n nfin=2 $ matches xor gate load on ck2p
-Nxn2 vss ck2n vss vss nmos_lvt l=20n nfin=2 $ matches xor gate load on ck2p
 
 * WIRE LOADS
 Cw_rp1 rp1 vss {0.15f*wire*cscale}

@@ -1,77 +1,47 @@
-.subckt pi a b pi_i0 pi_i1 pbias nbias out vdd vss
+.subckt pi ap an bp bn pi_i0 pi_i1 outp outn vdd vss
 
-* BIAS FILTER
-* Each pi filters its own mirror gates so that the switching kicks of one interpolator do not
-* reach the others through the shared bias lines.
-Rpg pbias pg {50k*rscale}
-Cpg pg vdd {20f*cscale}
-Rng nbias ng {50k*rscale}
-Cng ng vss {20f*cscale}
+* A current-mode interpolator. Its inputs are rail-to-rail complementary pairs; each pair steers a
+* resistor tail into one of two resistor loads, and the two pairs' currents add there. The loads'
+* RC makes the sum ramp between the two inputs' crossings, so the outputs cross midway between them,
+* and they hold a DC level Iu*RL below vdd whatever the input duty: nothing integrates, so nothing
+* drifts to a rail. outp follows a and b; outn is its complement.
 
-* CODE INVERTERS
-Nmpc0 pi_i0b pi_i0 vdd vdd pmos_lvt l=20n nfin=1 $ static control, minimum
-Nmnc0 pi_i0b pi_i0 vss vss nmos_lvt l=20n nfin=1 $ static control, minimum
-Nmpc1 pi_i1b pi_i1 vdd vdd pmos_lvt l=20n nfin=1 $ static control, minimum
-Nmnc1 pi_i1b pi_i1 vss vss nmos_lvt l=20n nfin=1 $ static control, minimum
+* CURRENT-STEERING PAIRS
+Nap outn ap sa vss nmos_slvt l=20n nfin=24 $ wide, so its threshold spread moves the switching instant little
+Nan outp an sa vss nmos_slvt l=20n nfin=24 $ matched to Nap
+Nbp outn bp sb vss nmos_slvt l=20n nfin=24 $ same as pair a, so the weights are equal
+Nbn outp bn sb vss nmos_slvt l=20n nfin=24 $ same as pair a, so the weights are equal
 
-* CHARGING SOURCES
-* The switches see only about 0.45 V of gate drive, because their sources sit near mid-rail.
-* The p switch is made 8/3 of the n switch so that x settles near vdd/2 at every corner.
-Nmpsa pa pg vdd vdd pmos_lvt l=40n nfin=6 $ 3 units, base current of a
-Nmpsb pb pg vdd vdd pmos_lvt l=40n nfin=6 $ 3 units, base current of b
-Nmpe0 pe0 pi_i0b vdd vdd pmos_lvt l=20n nfin=2 $ enable, shared by a and b
-Nmpe1 pe1 pi_i1b vdd vdd pmos_lvt l=20n nfin=2 $ enable, shared by a and b
-Nmpa0 pa pg pe0 vdd pmos_lvt l=40n nfin=1 $ half unit, code bit 0
-Nmpb0 pb pg pe0 vdd pmos_lvt l=40n nfin=1 $ half unit, code bit 0
-Nmpa1 pa pg pe1 vdd pmos_lvt l=40n nfin=2 $ one unit, code bit 1
-Nmpb1 pb pg pe1 vdd pmos_lvt l=40n nfin=2 $ one unit, code bit 1
-Nmpwa x a pa vdd pmos_slvt l=20n nfin=8 $ switch, sized against the n switch to centre x
-Nmpwb x b pb vdd pmos_slvt l=20n nfin=8 $ switch, sized against the n switch to centre x
+* TAILS
+* A switched pair's source sits a Vgs below the high input, so each tail carries (vdd - Vgs)/Rt. A
+* resistor has no threshold spread, so the two pairs' weights match far better than mirrored tails
+* would (about 7% sigma for 16 fins in moderate inversion), and the swing (vdd - Vgs)*RL/Rt holds
+* against rscale. pi_i adds tail current as N rises, holding the swing as the loads' pole cuts the
+* fundamental at the higher frequencies.
+Rta sa vss {5k*rscale} $ about 80 uA at tt
+Rtb sb vss {5k*rscale} $ same as Rta
+Rta0 sa ta0 {20k*rscale} $ 20 uA more, code bit 0
+Rtb0 sb tb0 {20k*rscale} $ 20 uA more, code bit 0
+Nsa0 ta0 pi_i0 vss vss nmos_lvt l=20n nfin=8 $ switch, wide so it drops little against 20k
+Nsb0 tb0 pi_i0 vss vss nmos_lvt l=20n nfin=8 $ switch, wide so it drops little against 20k
+Rta1 sa ta1 {10k*rscale} $ 40 uA more, code bit 1
+Rtb1 sb tb1 {10k*rscale} $ 40 uA more, code bit 1
+Nsa1 ta1 pi_i1 vss vss nmos_lvt l=20n nfin=8 $ switch, wide so it drops little against 10k
+Nsb1 tb1 pi_i1 vss vss nmos_lvt l=20n nfin=8 $ switch, wide so it drops little against 10k
 
-* DISCHARGING SINKS
-Nmnsa na ng vss vss nmos_lvt l=40n nfin=6 $ 3 units, base current of a
-Nmnsb nb ng vss vss nmos_lvt l=40n nfin=6 $ 3 units, base current of b
-Nmne0 ne0 pi_i0 vss vss nmos_lvt l=20n nfin=2 $ enable, shared by a and b
-Nmne1 ne1 pi_i1 vss vss nmos_lvt l=20n nfin=2 $ enable, shared by a and b
-Nmna0 na ng ne0 vss nmos_lvt l=40n nfin=1 $ half unit, code bit 0
-Nmnb0 nb ng ne0 vss nmos_lvt l=40n nfin=1 $ half unit, code bit 0
-Nmna1 na ng ne1 vss nmos_lvt l=40n nfin=2 $ one unit, code bit 1
-Nmnb1 nb ng ne1 vss nmos_lvt l=40n nfin=2 $ one unit, code bit 1
-Nmnwa x a na vss nmos_slvt l=20n nfin=3 $ switch, slvt for headroom
-Nmnwb x b nb vss nmos_slvt l=20n nfin=3 $ switch, slvt for headroom
-
-* INTEGRATING NODE
-Cx x vss {20f*cscale}
-
-* SELF-BIASED INVERTER
-* Rf*Cc is kept near 1 ns so that the chain settles within two reference cycles after a trim step.
-* A longer constant lowers the plateau droop, and with it the residue, but delays the trim decisions.
-Cc x xi {4f*cscale}
-Rf y xi {250k*rscale}
-Nmpi y xi vdd vdd pmos_lvt l=20n nfin=2 $ gain stage, crowbar kept low
-Nmni y xi vss vss nmos_lvt l=20n nfin=2 $ gain stage, crowbar kept low
-
-* OUTPUT BUFFER
-Nmpo1 z y vdd vdd pmos_lvt l=20n nfin=2 $ sharpens the slow edge
-Nmno1 z y vss vss nmos_lvt l=20n nfin=2 $ sharpens the slow edge
-Nmpo2 out z vdd vdd pmos_lvt l=20n nfin=4 $ drives two pi inputs and wire
-Nmno2 out z vss vss nmos_lvt l=20n nfin=4 $ drives two pi inputs and wire
+* LOADS
+* RL*CL, with the drains and the phase buffer's coupling, is about 40 ps at tt: the loads ramp across
+* the 62 ps between the two inputs' crossings instead of resting between them.
+RLp vdd outp {1.5k*rscale} $ swing about 0.12 V a side at tt
+RLn vdd outn {1.5k*rscale} $ same as RLp
+CLp outp vss {20f*cscale}
+CLn outn vss {20f*cscale}
 
 * WIRE LOADS
-Cw_pg pg vss {0.15f*wire*cscale}
-Cw_ng ng vss {0.15f*wire*cscale}
-Cw_pi_i0b pi_i0b vss {0.15f*wire*cscale}
-Cw_pi_i1b pi_i1b vss {0.15f*wire*cscale}
-Cw_pa pa vss {0.15f*wire*cscale}
-Cw_pb pb vss {0.15f*wire*cscale}
-Cw_pe0 pe0 vss {0.15f*wire*cscale}
-Cw_pe1 pe1 vss {0.15f*wire*cscale}
-Cw_na na vss {0.15f*wire*cscale}
-Cw_nb nb vss {0.15f*wire*cscale}
-Cw_ne0 ne0 vss {0.15f*wire*cscale}
-Cw_ne1 ne1 vss {0.15f*wire*cscale}
-Cw_x x vss {0.15f*wire*cscale}
-Cw_xi xi vss {0.15f*wire*cscale}
-Cw_y y vss {0.15f*wire*cscale}
-Cw_z z vss {0.15f*wire*cscale}
+Cw_sa sa vss {0.15f*wire*cscale}
+Cw_sb sb vss {0.15f*wire*cscale}
+Cw_ta0 ta0 vss {0.15f*wire*cscale}
+Cw_tb0 tb0 vss {0.15f*wire*cscale}
+Cw_ta1 ta1 vss {0.15f*wire*cscale}
+Cw_tb1 tb1 vss {0.15f*wire*cscale}
 .ends

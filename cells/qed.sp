@@ -1,10 +1,7 @@
-.subckt qed ck1p ck2p vqp vqn vdd vss
+.subckt qed ck1p ck1n ck2p ck2n vqp vqn vdd vss
 
-* COMPLEMENTS
-Nap ck1n ck1p vdd vdd pmos_lvt l=20n nfin=2 $ same on both inputs, drives four gates
-Nan ck1n ck1p vss vss nmos_lvt l=20n nfin=2 $ same on both inputs, drives four gates
-Nbp ck2n ck2p vdd vdd pmos_lvt l=20n nfin=2 $ same on both inputs, drives four gates
-Nbn ck2n ck2p vss vss nmos_lvt l=20n nfin=2 $ same on both inputs, drives four gates
+* The gates take the delay line's own complements, so each of its four outputs carries 12 fins of
+* detector gates and the line's loads stay balanced.
 
 * XOR
 * Three fins keep the on-resistance well below the 16k filter resistor, which sets the pole.
@@ -38,8 +35,6 @@ R2y ay vqn {50k*rscale}
 C2y vqn vss {20f*cscale}
 
 * WIRE LOADS
-Cw_ck1n ck1n vss {0.15f*wire*cscale}
-Cw_ck2n ck2n vss {0.15f*wire*cscale}
 Cw_xm xm vss {0.15f*wire*cscale}
 Cw_xo xo vss {0.15f*wire*cscale}
 Cw_xs1 xs1 vss {0.15f*wire*cscale}

@@ -1,35 +1,31 @@
 .subckt qgen ck dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dly0 dly1 dly2 dly3 dly4 dly5 pi_i0 pi_i1 chop cmp_ck ck0 ck90 ck180 ck270 duty_hi quad_hi vdd vss
 
-* DUTY CORRECTION AND DELAY LINE
-xdcc ck dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 pbias nbias ckp ckn vdd vss dcc
+* INPUT DUTY CORRECTION AND DELAY LINE
+xdcc ck ckp ckn vdd vss dcc
 xdcdl ckp ckn dly0 dly1 dly2 dly3 dly4 dly5 ck1p ck1n ck2p ck2n vdd vss dcdl
 
-* INTERPOLATOR STAGE 1
-xpi1a ck1p ck2p pi_i0 pi_i1 pbias nbias s1a vdd vss pi
-xpi1b ck2p ck1n pi_i0 pi_i1 pbias nbias s1b vdd vss pi
-xpi1c ck1n ck2n pi_i0 pi_i1 pbias nbias s1c vdd vss pi
-xpi1d ck2n ck1p pi_i0 pi_i1 pbias nbias s1d vdd vss pi
+* INTERPOLATOR STAGE 1: 0 and theta give theta/2, theta and 180 give 90 + theta/2
+xpi1a ck1p ck1n ck2p ck2n pi_i0 pi_i1 l1a l1c vdd vss pi
+xpi1b ck2p ck2n ck1n ck1p pi_i0 pi_i1 l1b l1d vdd vss pi
+xbuf1a l1a l1c s1a s1c vdd vss pibuf
+xbuf1b l1b l1d s1b s1d vdd vss pibuf
 
-* INTERPOLATOR STAGE 2
-xpi2a s1a s1b pi_i0 pi_i1 pbias nbias s2a vdd vss pi
-xpi2b s1b s1c pi_i0 pi_i1 pbias nbias s2b vdd vss pi
-xpi2c s1c s1d pi_i0 pi_i1 pbias nbias s2c vdd vss pi
-xpi2d s1d s1a pi_i0 pi_i1 pbias nbias s2d vdd vss pi
+* INTERPOLATOR STAGE 2: each output midway between two adjacent stage-1 phases
+xpi2a s1a s1c s1b s1d pi_i0 pi_i1 l2a l2c vdd vss pi
+xpi2b s1b s1d s1c s1a pi_i0 pi_i1 l2b l2d vdd vss pi
 
-* OUTPUT BUFFERS
-xbuf0 s2a ck0 vdd vss phbuf
-xbuf90 s2b ck90 vdd vss phbuf
-xbuf180 s2c ck180 vdd vss phbuf
-xbuf270 s2d ck270 vdd vss phbuf
+* OUTPUT PHASE BUFFERS AND THE DUTY TRIM
+* A higher dcc code widens ck180 and ck90 and narrows ck0 and ck270, which lowers the skew that the duty
+* detector compares (ck0 to ck90 against ck180 to ck270). The 0/180 buffer takes its inputs the other way
+* round for that sign.
+xbuf2a l2c l2a dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 ck180 ck0 vdd vss phbuf
+xbuf2b l2b l2d dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 ck90 ck270 vdd vss phbuf
 
 * DETECTORS
 xdcd ck0 ck90 ck180 ck270 chop vdp vdn vdd vss dcd
 xduty cmp_ck vdp vdn duty_hi vdd vss strongarm
-xqed ck1p ck2p vqp vqn vdd vss qed
+xqed ck1p ck1n ck2p ck2n vqp vqn vdd vss qed
 xquad cmp_ck vqp vqn quad_hi vdd vss strongarm
-
-* LANE BIAS
-xbias pbias nbias pring vcm vdd vss bias
 
 * WIRES BETWEEN BLOCKS
 Cw_ckp ckp vss {1f*wire*cscale}
@@ -38,14 +34,18 @@ Cw_ck1p ck1p vss {1f*wire*cscale}
 Cw_ck1n ck1n vss {1f*wire*cscale}
 Cw_ck2p ck2p vss {1f*wire*cscale}
 Cw_ck2n ck2n vss {1f*wire*cscale}
+Cw_l1a l1a vss {1f*wire*cscale}
+Cw_l1b l1b vss {1f*wire*cscale}
+Cw_l1c l1c vss {1f*wire*cscale}
+Cw_l1d l1d vss {1f*wire*cscale}
 Cw_s1a s1a vss {1f*wire*cscale}
 Cw_s1b s1b vss {1f*wire*cscale}
 Cw_s1c s1c vss {1f*wire*cscale}
 Cw_s1d s1d vss {1f*wire*cscale}
-Cw_s2a s2a vss {1f*wire*cscale}
-Cw_s2b s2b vss {1f*wire*cscale}
-Cw_s2c s2c vss {1f*wire*cscale}
-Cw_s2d s2d vss {1f*wire*cscale}
+Cw_l2a l2a vss {1f*wire*cscale}
+Cw_l2b l2b vss {1f*wire*cscale}
+Cw_l2c l2c vss {1f*wire*cscale}
+Cw_l2d l2d vss {1f*wire*cscale}
 Cw_ck0 ck0 vss {1f*wire*cscale}
 Cw_ck90 ck90 vss {1f*wire*cscale}
 Cw_ck180 ck180 vss {1f*wire*cscale}
@@ -58,9 +58,6 @@ Cw_duty_hi duty_hi vss {1f*wire*cscale}
 Cw_quad_hi quad_hi vss {1f*wire*cscale}
 Cw_chop chop vss {1f*wire*cscale}
 Cw_cmp_ck cmp_ck vss {1f*wire*cscale}
-Cw_pbias pbias vss {1f*wire*cscale}
-Cw_nbias nbias vss {1f*wire*cscale}
-Cw_vcm vcm vss {1f*wire*cscale}
 Cw_dcc0 dcc0 vss {1f*wire*cscale}
 Cw_dcc1 dcc1 vss {1f*wire*cscale}
 Cw_dcc2 dcc2 vss {1f*wire*cscale}
