@@ -69,6 +69,72 @@ def code_sources(prefix, codes, count, vdd):
     return "\n".join(lines)
 
 
+# SERIALIZER DATA AND ITS BIT WINDOWS
+
+DATA_EDGE = 20e-12
+# From this seed state every window holds a single 1 within the last 5 ns of an 11 ns run at every N.
+PRBS_STATE = 1
+
+
+def prbs7(count, state=0x7F):
+    """count bits of the PRBS7 sequence x^7 + x^6 + 1 from a non-zero seed state."""
+    if not 0 < state < 128:
+        raise BenchError("a PRBS7 seed state is a non-zero 7-bit value")
+    bits_out = []
+    for _ in range(count):
+        new = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | new) & 0x7F
+        bits_out.append(new)
+    return bits_out
+
+
+def serializer_data(period, stop, vdd, ck0_rise):
+    """PRBS7 data on d0 to d3, bit 4c + k on dk in ck0's cycle c, ck0 rising at ck0_rise modulo the period. Window k
+    is open from 90(k+1) to 90(k+2) degrees after ck0 rises, so dk changes 180 degrees from its window's middle,
+    where a lane delay off by up to a third of a period still leaves it settled when it is selected."""
+    count = int(stop / period) + 3
+    sequence = prbs7(4 * count, state=PRBS_STATE)
+    first = ck0_rise % period
+    lines = []
+    for slot in range(4):
+        offset = ((slot + 1.5) * 90 + 180) / 360 * period
+        level = sequence[4 + slot] * vdd
+        points = [(0.0, level)]
+        for cycle in range(count - 1):
+            at = first + (cycle - 1) * period + offset
+            new = sequence[4 * (cycle + 1) + slot] * vdd
+            if 0 < at - DATA_EDGE and at < stop and new != level:
+                points += [(at - DATA_EDGE / 2, level), (at + DATA_EDGE / 2, new)]
+                level = new
+        text = " ".join(f"{t:.7g} {v:.4g}" for t, v in points)
+        lines.append(f"Vd{slot} d{slot}_drive 0 pwl({text})\nRd{slot} d{slot}_drive d{slot} 1k")
+    return "\n".join(lines)
+
+
+def window_widths(t, dout, reference, period, level):
+    """Mean length in degrees of each of the serializer's four bit windows, from dout's single-1 pulses.
+
+    reference holds ck0's rising edges: window k opens about 90(k+1) degrees after one. A high pulse shorter than
+    one and a half windows is a single 1 and is credited to the window in which it begins. Its length includes
+    the difference of the serializer's own rise and fall delays."""
+    reference = _ordered_edges(reference, "ck0")
+    rises, falls = measure.crossings(t, dout, level, "rise"), measure.crossings(t, dout, level, "fall")
+    widths = {slot: [] for slot in range(4)}
+    for start in rises:
+        earlier, later = reference[reference <= start], falls[falls > start]
+        if earlier.size == 0 or later.size == 0:
+            continue
+        length = (later[0] - start) / period * 360
+        if length >= 135:
+            continue
+        phase = (start - earlier[-1]) / period * 360
+        widths[int(round(phase / 90 - 1)) % 4].append(length)
+    for slot, found in widths.items():
+        if not found:
+            raise MeasureError(f"no single 1 in window {slot}")
+    return [float(np.mean(widths[slot])) for slot in range(4)]
+
+
 # EDGE MEASUREMENTS
 
 def _ordered_edges(edges, name):
@@ -150,6 +216,9 @@ LOADS = ["l1a", "l1b", "l1c", "l1d", "l2a", "l2b", "l2c", "l2d"]
 PHASE_BUFFERS = ["xbuf1a", "xbuf1b", "xbuf2a", "xbuf2b"]  # the two pibuf between the stages, the two output phbuf
 TAIL_SHARE = {0: 0.30, 1: 0.375, 2: 0.45}  # RL / Rt of the pi tails at each pi_i code (1.5k against 5k, 4k, 3.33k)
 SWITCHED_VGS = 0.28  # volts, about the Vgs of a switched pi pair at its tail current
+# The duty corrector's feedback settles with about 6 ns at tt and 9 ns at ss; it ends at 0.484 to 0.496 of vdd at
+# every corner (the corrector alone, 40 ns), so it starts there.
+CORRECTOR_LEVEL = 0.49
 
 
 def lane_preset(vdd, pi_i, prefix="xqgen.", corrector=(0.0, 1.0)):
@@ -159,11 +228,12 @@ def lane_preset(vdd, pi_i, prefix="xqgen.", corrector=(0.0, 1.0)):
     point of the whole lane does not converge from there, so their slicers are held at logic levels and their
     coupled nodes at mid-rail. Each interpolator's loads start at their running mean, vdd less RL times one tail's
     current, so that the coupling capacitors start charged as they run and the lane needs no settling time for
-    them. The duty corrector's outputs are held at logic levels (corrector, as shares of vdd): held at mid-rail, where
+    them. The duty corrector's feedback nodes start at their running level, and its outputs are held at logic levels
+    (corrector, as shares of vdd): held at mid-rail, where
     the tt operating point puts them, the point did not converge under mismatch (seed 4), as every inverter of the
     delay line then sat at its trip."""
     middle = vdd - TAIL_SHARE[pi_i] * (vdd - SWITCHED_VGS)
-    levels = {"ckp": corrector[0] * vdd, "ckn": corrector[1] * vdd}
+    levels = {"ckp": corrector[0] * vdd, "ckn": corrector[1] * vdd, "xdcc.fb": CORRECTOR_LEVEL * vdd, "xdcc.d": CORRECTOR_LEVEL * vdd}
     levels.update({node: middle for node in LOADS})
     for buffer in PHASE_BUFFERS:
         levels.update({f"{buffer}.xp": vdd / 2, f"{buffer}.xn": vdd / 2, f"{buffer}.yp": 0.0, f"{buffer}.yn": vdd})
@@ -175,13 +245,14 @@ def preset_text(levels):
     return " ".join(f"v({node})={level:.5g}" for node, level in levels.items())
 
 
-SAVED_LANE = PHASES + ["ck", "xqgen.ck1p", "xqgen.ck1n", "xqgen.ck2p", "xqgen.ck2n"] + [f"xqgen.{node}" for node in LOADS]
+SAVED_LANE = PHASES + ["dout", "ck", "xqgen.ck1p", "xqgen.ck1n", "xqgen.ck2p", "xqgen.ck2n"] + [f"xqgen.{node}" for node in LOADS]
 
 
-def lane_deck(setup, name, duty_in, segments, modulus, stop, extra=""):
+def lane_deck(setup, name, duty_in, segments, modulus, stop, extra="", delay=None):
     """The lane and its serializer, fed ck of the given duty through a source resistance.
 
-    segments lists (start, dcc, dly) in time order; the first starts at 0."""
+    segments lists (start, dcc, dly) in time order; the first starts at 0. delay is the lane's delay from ck to ck0,
+    which times the serializer's data, or None for a first guess of half a period."""
     period = 1 / (modulus * F_REF)
     pi_i = PI_CURRENT[modulus]
     saved = " ".join(f"v({node})" for node in SAVED_LANE)
@@ -206,12 +277,8 @@ Vcmp_ck cmp_ck 0 0
 
 xqgen ck {' '.join(f'dcc{bit}' for bit in range(6))} {' '.join(f'dly{bit}' for bit in range(6))} pi_i0 pi_i1 chop cmp_ck ck0 ck90 ck180 ck270 duty_hi quad_hi vdd 0 qgen
 
-* SERIALIZER LOAD, STATIC DATA
-Vdata1 data1 0 {{vdd}}
-Rd0 data1 d0 1k
-Rd1 0 d1 1k
-Rd2 data1 d2 1k
-Rd3 0 d3 1k
+* SERIALIZER WITH PRBS7 DATA
+{serializer_data(period, stop, setup.vdd, period / 4 + (period / 2 if delay is None else delay))}
 xser ck0 ck90 ck180 ck270 d0 d1 d2 d3 dout vdds 0 serializer
 Cw_dout dout 0 {{1f*wire*cscale}}
 Cdout dout 0 {{4f*cscale}} $ line driver input
@@ -233,13 +300,14 @@ echo {common.DONE}
 
 # DETECTOR TRIP POINTS
 
-TRIP_STEPS = 7
+TRIP_STEPS = 6
 TRIP_STEP = 2e-12  # 5 ps stopped with a time step too small on a clock node at ff
-SKEW_SPAN = (-12.0, 12.0)
+SKEW_SPAN = (-10.0, 10.0)
 THETA_SPAN = (75.0, 105.0)
 # The filters' slowest pole is 3.7 ns, so a clock that started late read as skew (0.9 degree at 6 ns and 0.5 at
-# 9 ns, the same in both chop states). Every clock now starts at its steady state.
-DECISION_AT = 9e-9
+# 9 ns, the same in both chop states). Every clock now starts at its steady state and every filter node at its
+# mean, and the filters' difference then moves by under 0.2 mV (0.1 degree) between 2 and 9 ns at tt.
+DECISION_AT = 3.5e-9
 DECISION_READ = 1.5e-9
 
 
@@ -451,10 +519,11 @@ def character_points(table, vdd, period, count):
 
 # LANE FIGURES
 
-def lane_figures(table, vdd, period, start, stop):
+def lane_figures(table, vdd, period, start, stop, windows_from=None):
     """Spacing errors (rising and falling edges), phase duties, the skew that the duty detector sees (ck0 to
     ck90 less ck180 to ck270 spacing, degrees), the duty and theta at the interpolator input and the first
-    stage's swing, between start and stop."""
+    stage's swing, between start and stop. The serializer's windows are taken from windows_from on, when given, and
+    the lane's delay from ck to ck0 is returned with them."""
     t = table["time"]
     if t[0] > start or t[-1] < stop * (1 - 1e-9):
         raise MeasureError(f"the run does not cover {start:.4g} s to {stop:.4g} s")
@@ -465,12 +534,21 @@ def lane_figures(table, vdd, period, start, stop):
     rises = [measure.crossings(t, wave[phase], level, "rise") for phase in PHASES]
     falls = [measure.crossings(t, wave[phase], level, "fall") for phase in PHASES]
     duties = [measure.duty(t, wave[phase], level) for phase in PHASES]
+    if windows_from is None:
+        windows = None
+    else:
+        later = table["time"] >= windows_from
+        windows = window_widths(table["time"][later], table["v(dout)"][later],
+                                measure.crossings(table["time"][later], table["v(ck0)"][later], level, "rise"), period, level)
+    delay = period * mean_phase(rises[0], measure.crossings(t, wave["ck"], level, "rise"), period)
     swings = {node: (float(wave[f"xqgen.{node}"].min() / vdd), float(wave[f"xqgen.{node}"].max() / vdd)) for node in LOADS}
     rise_errors = spacing_errors(rises, period)
     return dict(
         rise_errors=rise_errors,
         fall_errors=spacing_errors(falls, period),
         duties=duties,
+        windows=windows,
+        delay=delay,
         skew=rise_errors[0] - rise_errors[2],
         duty_ck=measure.duty(t, wave["ck"], level),
         duty_pi_in=measure.duty(t, wave["xqgen.ck1p"], level),
@@ -479,24 +557,104 @@ def lane_figures(table, vdd, period, start, stop):
         swing=(min(low for low, _ in swings.values()), max(high for _, high in swings.values())))
 
 
+# THE DUTY TRIM ON REPLAYED INTERPOLATOR OUTPUTS
+
+TRIM_CODES = (0, 32, 63)
+REPLAY_STOP = 8e-9  # the phase buffers' self-bias settles with about 1.6 ns at ss
+REPLAY_WINDOW = 1.5e-9
+OUTPUT_BUFFERS = (("xbuf2a", ("l2c", "l2a"), ("ck180", "ck0")), ("xbuf2b", ("l2b", "l2d"), ("ck90", "ck270")))
+
+
+def replay_source(name, node, t, v, period, stop):
+    """A PWL source repeating one period of a recorded waveform until stop."""
+    t = np.asarray(t, float) - t[0]
+    points = []
+    for repeat in range(int(stop / period) + 1):
+        points += [(repeat * period + time, value) for time, value in zip(t, v) if time < period]
+    text = " ".join(f"{time:.7g} {value:.5g}" for time, value in points if time <= stop)
+    return f"V{name} {node} 0 pwl({text})"
+
+
+def replay_deck(setup, name, netlist, table, period, cells, codes=TRIM_CODES):
+    """The two output phase buffers at each trim code, their inputs replaying the interpolators' outputs of the
+    last period of a lane run, loaded as the lane loads them."""
+    t = table["time"]
+    last = t >= t[-1] - period
+    lines = [f"* cavquad duty trim on replayed interpolator outputs, {name}, {setup.corner}",
+             f'.include "{setup.header}"', f'.include "{netlist}"', "Vdd vdd 0 {vdd}", ""]
+    for node in ("l2a", "l2b", "l2c", "l2d"):
+        lines.append(replay_source(node, node, t[last], table[f"v(xqgen.{node})"][last], period, REPLAY_STOP))
+    saved, held = [], []
+    for index, code in enumerate(codes):
+        tag = f"c{index}"
+        lines += ["", f"* CODE {code}", code_sources(f"{tag}b", [(0.0, code)], 6, setup.vdd)]
+        for (instance, (inp, inn), (outp, outn)), cell in zip(OUTPUT_BUFFERS, cells):
+            lines.append(f"x{tag}{instance} {inp} {inn} {' '.join(f'{tag}b{bit}' for bit in range(6))} "
+                         f"{tag}{outp} {tag}{outn} vdd 0 {cell}")
+            held += [f"v(x{tag}{instance}.xp)={{vdd/2}}", f"v(x{tag}{instance}.xn)={{vdd/2}}",
+                     f"v(x{tag}{instance}.yp)=0", f"v(x{tag}{instance}.yn)={{vdd}}"]
+        for phase in PHASES:
+            lines += [f"Cw_{tag}{phase} {tag}{phase} 0 {{1f*wire*cscale}}", f"Cl_{tag}{phase} {tag}{phase} 0 {{8f*cscale}}"]
+            saved.append(f"v({tag}{phase})")
+    lines += ["", "* the serializer's and the duty detector's gates on each phase, about 8 fF",
+              f".ic {' '.join(held)}", ".options rshunt=1e10 method=trap", ".control", "set wr_singlescale",
+              "set wr_vecnames", f"save {' '.join(saved)}", f"tran {STEP / 2:.3g} {REPLAY_STOP:.6g} 0 {STEP:.3g}",
+              f"wrdata {name}.txt {' '.join(saved)}", f"echo {common.DONE}", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def replay_skews(table, vdd, period, count=len(TRIM_CODES)):
+    """The skew (ck0 to ck90 less ck180 to ck270 spacing, degrees) of each code's copies over the replay's end."""
+    t = table["time"]
+    inside = t >= t[-1] - REPLAY_WINDOW
+    skews = []
+    for index in range(count):
+        rises = [measure.crossings(t[inside], table[f"v(c{index}{phase})"][inside], vdd / 2, "rise") for phase in PHASES]
+        errors = spacing_errors(rises, period)
+        skews.append(errors[0] - errors[2])
+    return skews
+
+
 # CHARACTERISTIC OF ONE LANE
+
+OP_FAILED = ("transient op failed", "initial timepoint")
+
+
+def fewer_holds(deck):
+    """The deck's operating-point holds cut to the duty correctors' outputs, or None when nothing is left to cut."""
+    found = re.search(r"(?m)^\.ic (.*)$", deck)
+    if not found:
+        return None
+    kept = [item for item in found[1].split() if re.match(r"v\((\w+\.)?(k\d+)?ck[pn]\)=", item)]
+    if len(kept) == len(found[1].split()) or not kept:
+        return None
+    return deck[:found.start()] + ".ic " + " ".join(kept) + deck[found.end():]
+
 
 def run_deck(deck, path, fallbacks):
     """Run a deck with trap integration, or once more with gear when trap stops with a time step too small.
 
-    At ff the 1 kohm clock nodes stopped trap within 50 ps of the start. Each deck that needed gear is added
-    to fallbacks, which the benches print."""
+    At ff the 1 kohm clock nodes stopped trap within 50 ps of the start. Under mismatch the operating point
+    failed on some seeds with one set of holds and converged with another (seed 3 with the delay lines and the
+    interpolators' loads held, seeds 2, 5 and 6 with only the duty correctors' outputs held), so a failed point is
+    tried again with the holds cut to the duty correctors' outputs. Each deck that needed either is added to
+    fallbacks, which the benches print."""
     try:
         return run_ngspice(deck, path)
     except BenchError as error:
-        if "timestep too small" not in str(error).lower() or "method=trap" not in deck:
+        text = str(error).lower()
+        if any(words in text for words in OP_FAILED) and fewer_holds(deck):
+            fallbacks.append(Path(path).stem + " (fewer holds)")
+            return run_deck(fewer_holds(deck), path, fallbacks)
+        if "timestep too small" not in text or "method=trap" not in deck:
             raise
-    fallbacks.append(Path(path).stem)
+    fallbacks.append(Path(path).stem + " (gear)")
     return run_ngspice(deck.replace("method=trap", "method=gear"), path)
 
 
-LANE_STOP = 12e-9
-LANE_WINDOW = 2e-9  # eight periods at 4 GHz after the interpolators' self-bias has settled
+LANE_STOP = 11e-9
+LANE_WINDOW = 2e-9  # eight periods at 4 GHz after the phase buffers' self-bias has settled
+WINDOWS_SPAN = 5e-9  # every window holds a single 1 of the PRBS at every N
 
 
 class Lane:
@@ -521,15 +679,26 @@ class Lane:
     def cell(self, instance):
         return self.names[instance]
 
-    def run_lane(self, name, duty_in, dcc, dly, modulus):
-        """Figures of the whole lane at fixed codes over the last LANE_WINDOW of the run."""
+    def run_lane(self, name, duty_in, dcc, dly, modulus, delay=None):
+        """Figures of the whole lane at fixed codes over the last LANE_WINDOW of the run, and the serializer's windows
+        over the last WINDOWS_SPAN when the lane's delay is given."""
         period = 1 / (modulus * F_REF)
-        deck = lane_deck(self.setup, name + self.tag, duty_in, [(0.0, dcc, dly)], modulus, LANE_STOP)
+        deck = lane_deck(self.setup, name + self.tag, duty_in, [(0.0, dcc, dly)], modulus, LANE_STOP, delay=delay)
         deck = deck.replace(f'.include "{ROOT / "top" / "qgen.sp"}"\n', "").replace(f'.include "{self.setup.netlist}"',
                                                                                   f'.include "{self.netlist}"')
         run_deck(deck, self.setup.dir / f"{name}{self.tag}.sp", self.fallbacks)
         table = common.read_run(self.setup.dir / f"{name}{self.tag}.txt", LANE_STOP)
-        return lane_figures(table, self.setup.vdd, period, LANE_STOP - LANE_WINDOW, LANE_STOP)
+        self.last_table = table
+        return lane_figures(table, self.setup.vdd, period, LANE_STOP - LANE_WINDOW, LANE_STOP,
+                            None if delay is None else LANE_STOP - WINDOWS_SPAN)
+
+    def trim_skews(self, table, modulus):
+        """The skew at each of TRIM_CODES, from the output phase buffers on the interpolators' outputs of a lane run."""
+        name = f"replay{self.tag}"
+        period = 1 / (modulus * F_REF)
+        cells = (self.cell("xbuf2a"), self.cell("xbuf2b"))
+        run_deck(replay_deck(self.setup, name, self.netlist, table, period, cells), self.setup.dir / f"{name}.sp", self.fallbacks)
+        return replay_skews(common.read_run(self.setup.dir / f"{name}.txt", REPLAY_STOP), self.setup.vdd, period)
 
     def trip_points(self, modulus):
         """Trip points of the lane's own detectors: the skew (ck0 to ck90 less ck180 to ck270 spacing, degrees)

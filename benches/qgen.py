@@ -126,19 +126,18 @@ def parse_calibration(text):
 
 # MODEL OF THE LANE FOR THE CALIBRATION
 
-SWEEP_DCC = [0, 63]  # whole-lane runs beside the one at the mid codes
-
-
-def model_tables(skews, points, untrimmed, sweep=(0, lane.MID_DCC, 63), codes=lane.CHARACTER_CODES):
+def model_tables(skews, points, untrimmed, sweep=lane.TRIM_CODES, codes=lane.CHARACTER_CODES):
     """Skew seen by the duty detector and theta for every port code.
 
-    The skew (ck0 to ck90 less ck180 to ck270 spacing, degrees) is that of whole-lane runs at the sweep's dcc
-    codes with dly at its middle; theta follows the delay line copies' curve, moved to the lane's own value at
-    the mid codes. Both are piecewise linear between the measured codes."""
+    The skew (ck0 to ck90 less ck180 to ck270 spacing, degrees) is the whole lane's at the mid codes, moved by the
+    output phase buffers' change with dcc on the replayed interpolator outputs; theta (the XOR's mean) follows the
+    delay line copies' curve, moved to the lane's own value at the mid codes. Both are piecewise linear between
+    the measured codes."""
     dlys = [dly for _, dly in codes]
     thetas = [theta for _, theta in points]
     theta_mid = lane.interpolate(dlys, thetas, lane.MID_DLY)
-    skew_table = [lane.interpolate(sweep, skews, code) for code in range(64)]
+    skew_mid = lane.interpolate(sweep, skews, lane.MID_DCC)
+    skew_table = [untrimmed["skew"] + lane.interpolate(sweep, skews, code) - skew_mid for code in range(64)]
     theta_table = [untrimmed["theta"] + lane.interpolate(dlys, thetas, code) - theta_mid for code in range(64)]
     return skew_table, theta_table
 
@@ -149,18 +148,30 @@ def quadrature_error(figures, edges="rise_errors"):
 
 
 def run_point(the_lane, duty_in, modulus=MODULUS, label=""):
-    """Trip points, characteristic, calibration and the transistor runs of one lane at one input duty."""
+    """Trip points, characteristic, calibration and the transistor runs of one lane at one input duty.
+
+    The calibration searches dly first and then dcc, whose effect follows theta, so the duty trim's characteristic
+    is taken from a lane run at the dly that the delay search chooses: the calibration is run once on the lane at
+    the mid codes to find dly, and again with the skew measured there."""
     trips = the_lane.trip_points(modulus)
     points = the_lane.character(duty_in, modulus)
     untrimmed = the_lane.run_lane(f"untrimmed{label}", duty_in, lane.MID_DCC, lane.MID_DLY, modulus)
-    ends = {code: the_lane.run_lane(f"sweep{code}{label}", duty_in, code, lane.MID_DLY, modulus)["skew"] for code in SWEEP_DCC}
-    skews = [ends[0], untrimmed["skew"], ends[63]]
+    skews = the_lane.trim_skews(the_lane.last_table, modulus)
     skew_table, theta_table = model_tables(skews, points, untrimmed)
+    first = calibrate(the_lane.setup.dir, skew_table, theta_table, trips)
+    delayed = untrimmed
+    if first["dly"] != lane.MID_DLY:
+        delayed = the_lane.run_lane(f"delayed{label}", duty_in, lane.MID_DCC, first["dly"], modulus)
+        skews = the_lane.trim_skews(the_lane.last_table, modulus)
+    skew_table, _ = model_tables(skews, points, delayed)
     codes = calibrate(the_lane.setup.dir, skew_table, theta_table, trips)
+    if codes["dly"] != first["dly"]:
+        raise BenchError(f"the delay search chose dly {codes['dly']} on its second run against {first['dly']} on its first")
     dcc = codes["dcc"]
-    trimmed = the_lane.run_lane(f"trimmed{label}", duty_in, dcc, codes["dly"], modulus)
-    return dict(trips=trips, points=points, untrimmed=untrimmed, trimmed=trimmed, codes=codes, dcc=dcc, fallbacks=the_lane.fallbacks,
-                skews=skews, predicted_skew=skew_table[codes["dcc"]], predicted_theta=theta_table[codes["dly"]])
+    trimmed = the_lane.run_lane(f"trimmed{label}", duty_in, dcc, codes["dly"], modulus, delay=untrimmed["delay"])
+    return dict(trips=trips, points=points, untrimmed=untrimmed, delayed=delayed, trimmed=trimmed, codes=codes, dcc=dcc,
+                fallbacks=the_lane.fallbacks, skews=skews, predicted_skew=skew_table[codes["dcc"]],
+                predicted_theta=theta_table[codes["dly"]])
 
 
 def report(result, prefix=""):
@@ -185,17 +196,24 @@ def report(result, prefix=""):
     figure(f"{prefix}skew_untrimmed_deg", untrimmed["skew"])
     figure(f"{prefix}model_skew_error_deg", trimmed["skew"] - result["predicted_skew"])
     figure(f"{prefix}model_theta_error_deg", trimmed["theta"] - result["predicted_theta"])
-    figure(f"{prefix}pi_swing_low", trimmed["swing"][0])
-    figure(f"{prefix}pi_swing_high", trimmed["swing"][1])
+    figure(f"{prefix}pi_swing_low", min(result["untrimmed"]["swing"][0], trimmed["swing"][0]))
+    figure(f"{prefix}pi_swing_high", max(result["untrimmed"]["swing"][1], trimmed["swing"][1]))
+    for node, (low, high) in trimmed["swings"].items():
+        figure(f"{prefix}swing_{node}_low", low)
+        figure(f"{prefix}swing_{node}_high", high)
+    figure(f"{prefix}window_error_deg", abs(lane.worst([width - 90 for width in trimmed["windows"]])))
+    for index, width in enumerate(trimmed["windows"]):
+        figure(f"{prefix}window_{index}_deg", width)
+    figure(f"{prefix}lane_delay_ps", trimmed["delay"] * 1e12)
     for index, phase in enumerate(lane.PHASES):
         figure(f"{prefix}duty_{phase}_pct", 100 * trimmed["duties"][index])
     for index in range(4):
         figure(f"{prefix}rise_error_{index}_deg", trimmed["rise_errors"][index])
         figure(f"{prefix}fall_error_{index}_deg", trimmed["fall_errors"][index])
     if result["fallbacks"]:
-        print(f"note: run with gear integration after trap stopped: {', '.join(result['fallbacks'])}")
-    for code, skew in zip((0, lane.MID_DCC, 63), result["skews"]):
-        print(f"note: whole lane at dcc {code}, dly {lane.MID_DLY}: skew {skew:.3f} deg")
+        print(f"note: runs that needed a fallback (fewer operating-point holds, or gear after trap stopped): {', '.join(result['fallbacks'])}")
+    for code, skew in zip(lane.TRIM_CODES, result["skews"]):
+        print(f"note: output phase buffers at dcc {code} on the replayed interpolator outputs: skew {skew:.3f} deg")
     for (dcc, dly), (duty, theta) in zip(lane.CHARACTER_CODES, result["points"]):
         print(f"note: characteristic copy dcc {dcc} dly {dly}: duty at the interpolator input {100 * duty:.3f} %, theta {theta:.3f} deg")
 

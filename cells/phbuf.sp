@@ -30,7 +30,8 @@ Nxn2 yn yp vss vss nmos_lvt l=40n nfin=1 $ weak, so it aligns the sides without 
 
 * BALANCE DAC
 * Binary-weighted resistors from the code bits into xp, and from their complements into xn, shift the
-* two self-biased levels apart by about 8 mV at full scale (0.023 of the code's swing against Rf).
+* two self-biased levels apart by about 16 mV at full scale (0.045 of the code's swing against Rf),
+* a reach of about 9 degrees of skew at tt, beyond the duty detector's offset under mismatch.
 Nbp0 b0n b0 vdd vdd pmos_lvt l=20n nfin=1 $ static complement, minimum
 Nbn0 b0n b0 vss vss nmos_lvt l=20n nfin=1 $ static complement, minimum
 Nbp1 b1n b1 vdd vdd pmos_lvt l=20n nfin=1 $ static complement, minimum
@@ -43,18 +44,18 @@ Nbp4 b4n b4 vdd vdd pmos_lvt l=20n nfin=1 $ static complement, minimum
 Nbn4 b4n b4 vss vss nmos_lvt l=20n nfin=1 $ static complement, minimum
 Nbp5 b5n b5 vdd vdd pmos_lvt l=20n nfin=1 $ static complement, minimum
 Nbn5 b5n b5 vss vss nmos_lvt l=20n nfin=1 $ static complement, minimum
-Rp0 b0 xp {278.4meg*rscale} $ 1 unit
-Rp1 b1 xp {139.2meg*rscale} $ 2 units
-Rp2 b2 xp {69.6meg*rscale} $ 4 units
-Rp3 b3 xp {34.8meg*rscale} $ 8 units
-Rp4 b4 xp {17.4meg*rscale} $ 16 units
-Rp5 b5 xp {8.7meg*rscale} $ 32 units
-Rn0 b0n xn {278.4meg*rscale} $ 1 unit
-Rn1 b1n xn {139.2meg*rscale} $ 2 units
-Rn2 b2n xn {69.6meg*rscale} $ 4 units
-Rn3 b3n xn {34.8meg*rscale} $ 8 units
-Rn4 b4n xn {17.4meg*rscale} $ 16 units
-Rn5 b5n xn {8.7meg*rscale} $ 32 units
+Rp0 b0 xp {139.2meg*rscale} $ 1 unit
+Rp1 b1 xp {69.6meg*rscale} $ 2 units
+Rp2 b2 xp {34.8meg*rscale} $ 4 units
+Rp3 b3 xp {17.4meg*rscale} $ 8 units
+Rp4 b4 xp {8.7meg*rscale} $ 16 units
+Rp5 b5 xp {4.35meg*rscale} $ 32 units
+Rn0 b0n xn {139.2meg*rscale} $ 1 unit
+Rn1 b1n xn {69.6meg*rscale} $ 2 units
+Rn2 b2n xn {34.8meg*rscale} $ 4 units
+Rn3 b3n xn {17.4meg*rscale} $ 8 units
+Rn4 b4n xn {8.7meg*rscale} $ 16 units
+Rn5 b5n xn {4.35meg*rscale} $ 32 units
 
 * OUTPUT DRIVERS
 Nmp2p zp yp vdd vdd pmos_lvt l=20n nfin=4 $ restores the edges

@@ -1,9 +1,9 @@
 .subckt strongarm clk inp inn out vdd vss
 
 * SAMPLER
-Ntail tail clk vss vss nmos_lvt l=20n nfin=6 $ fast decision at ss
-Ninp xp inp tail vss nmos_lvt l=20n nfin=8 $ wide pair for low mismatch
-Ninn xn inn tail vss nmos_lvt l=20n nfin=8 $ matches Ninp
+Ntail tail clk vss vss nmos_lvt l=20n nfin=12 $ fast decision at ss with the wide pair
+Ninp xp inp tail vss nmos_lvt l=20n nfin=32 $ 3.8 mV offset sigma, 2 degrees of skew at the duty detector
+Ninn xn inn tail vss nmos_lvt l=20n nfin=32 $ matches Ninp
 Nlnp sp sn xp vss nmos_lvt l=20n nfin=4 $ regeneration gain
 Nlnn sn sp xn vss nmos_lvt l=20n nfin=4 $ matches Nlnp
 Nlpp sp sn vdd vdd pmos_lvt l=20n nfin=4 $ regeneration gain

@@ -1,4 +1,4 @@
-// Quadrature calibration: chopped duty search, then the delay line search.
+// Quadrature calibration: the delay line search, then the chopped duty search.
 `timescale 1ps/1ps
 
 module cavquad_qcal (
@@ -92,13 +92,8 @@ module cavquad_qcal (
             trim_phase_next = 2'd0;
             bit_index_next  = 3'd5;
             if (at_end(duty_first) || at_end(sar_code)) fail_next = 1'b1;
-            if (override_dly) begin
-              stage_next = IDLE;
-              done_next  = 1'b1;
-            end else begin
-              stage_next    = DELAY;
-              dly_code_next = MIDDLE;
-            end
+            stage_next = IDLE;
+            done_next  = 1'b1;
           end
         end
       end
@@ -110,10 +105,17 @@ module cavquad_qcal (
           if (!sar_last) begin
             bit_index_next = bit_index - 3'd1;
           end else begin
-            stage_next      = IDLE;
-            done_next       = 1'b1;
             trim_phase_next = 2'd0;
+            bit_index_next  = 3'd5;
             if (at_end(sar_code)) fail_next = 1'b1;
+            if (override_dcc) begin
+              stage_next = IDLE;
+              done_next  = 1'b1;
+            end else begin
+              stage_next    = DUTY;
+              chop_next     = 1'b0;
+              dcc_code_next = MIDDLE;
+            end
           end
         end
       end
@@ -122,17 +124,18 @@ module cavquad_qcal (
     endcase
 
     // A search is skipped under its override, since the comparator then sees the written
-    // code and the search would run to an end.
+    // code and the search would run to an end. The duty trim acts at the output phase buffers, whose error follows theta, so it is
+    // searched after the delay line.
     if (start) begin
-      if (!override_dcc)     stage_next = DUTY;
-      else if (!override_dly) stage_next = DELAY;
+      if (!override_dly)      stage_next = DELAY;
+      else if (!override_dcc) stage_next = DUTY;
       else                    stage_next = IDLE;
       bit_index_next = 3'd5;
       chop_next      = 1'b0;
       done_next      = override_dcc && override_dly;
       fail_next      = 1'b0;
+      if (!override_dly) dly_code_next = MIDDLE;
       if (!override_dcc) dcc_code_next = MIDDLE;
-      if (override_dcc && !override_dly) dly_code_next = MIDDLE;
     end
 
     if (abort) begin

@@ -36,11 +36,26 @@ def lane_table(delays, duties, pi_in=(0.5, 0.5), theta=90.0, stop=3e-9, step=0.5
              "v(xqgen.ck1p)": trapezoid(t, 0.0, pi_in[0]), "v(xqgen.ck1n)": trapezoid(t, pi_in[0] * PERIOD, 1 - pi_in[0]),
              "v(xqgen.ck2p)": trapezoid(t, theta / 360 * PERIOD, pi_in[1]),
              "v(xqgen.ck2n)": trapezoid(t, (theta / 360 + pi_in[1]) * PERIOD, 1 - pi_in[1]),
-             "v(xqgen.xpi1a.x)": 0.35 + 0.1 * np.sin(2 * np.pi * t / PERIOD),
-             "v(xqgen.xpi2a.x)": 0.35 + 0.2 * np.sin(2 * np.pi * t / PERIOD)}
+             "v(xqgen.l1a)": 0.35 + 0.1 * np.sin(2 * np.pi * t / PERIOD),
+             "v(xqgen.l2a)": 0.35 + 0.2 * np.sin(2 * np.pi * t / PERIOD)}
+    for node in ("l1b", "l1c", "l1d", "l2b", "l2c", "l2d"):
+        table[f"v(xqgen.{node})"] = 0.40 + 0.05 * np.sin(2 * np.pi * t / PERIOD)
     for phase, delay, duty in zip(lane.PHASES, delays, duties):
         table[f"v({phase})"] = trapezoid(t, delay, duty)
+    table["v(dout)"] = serializer_output(t, delays, table)
     return table
+
+
+def serializer_output(t, delays, table, period=PERIOD):
+    """dout of an ideal serializer on the given phases: bit k of each cycle while ck(k) and ck(k+90) are high."""
+    sequence = lane.prbs7(4 * int(t[-1] / period) + 8, state=1)
+    high = [table[f"v({phase})"] > VDD / 2 for phase in lane.PHASES]
+    out = np.zeros_like(t, dtype=bool)
+    for slot in range(4):
+        cycle = np.floor((t - delays[slot]) / period).astype(int) + 1
+        selected = np.array(sequence)[4 * cycle + slot] == 1
+        out |= selected & high[slot] & high[(slot + 1) % 4]
+    return VDD * out
 
 
 # PHASES AND SPACINGS
@@ -103,13 +118,18 @@ def test_duty_farthest_in_both_orders():
 def test_lane_figures_known_waveforms():
     delays = [0.0, 65e-12, 125e-12, 185e-12]
     duties = [0.48, 0.5, 0.53, 0.5]
-    figures = lane.lane_figures(lane_table(delays, duties, pi_in=(0.46, 0.44), theta=80.0), VDD, PERIOD, 0.5e-9, 2.9e-9)
+    figures = lane.lane_figures(lane_table(delays, duties, pi_in=(0.46, 0.44), theta=80.0, stop=6e-9), VDD, PERIOD, 0.5e-9, 5.9e-9,
+                                windows_from=0.5e-9)
     assert figures["rise_errors"] == pytest.approx([3.6, -3.6, -3.6, 3.6], abs=0.05)
     assert figures["duties"] == pytest.approx(duties, abs=1e-3)
     assert figures["skew"] == pytest.approx(7.2, abs=0.05)
     assert figures["duty_pi_in"] == pytest.approx(0.46, abs=1e-3)
-    assert figures["theta"] == pytest.approx(80.0, abs=0.1)
+    # the XOR's mean: 80 degrees between the rising edges and 72.8 between the falling ones
+    assert figures["theta"] == pytest.approx(76.4, abs=0.1)
     assert figures["swing"] == pytest.approx((0.15 / VDD, 0.55 / VDD), abs=1e-3)
+    assert figures["swings"]["l1b"] == pytest.approx((0.35 / VDD, 0.45 / VDD), abs=1e-3)
+    windows = [(delays[k] + duties[k] * PERIOD - delays[(k + 1) % 4]) % PERIOD / PERIOD * 360 for k in range(4)]
+    assert figures["windows"] == pytest.approx(windows, abs=0.3)
     # falling edges: each phase falls duty * period after it rises
     falls = [delay + duty * PERIOD for delay, duty in zip(delays, duties)]
     expected = [((falls[(k + 1) % 4] - falls[k]) % PERIOD) / PERIOD * 360 - 90 for k in range(4)]
@@ -216,7 +236,33 @@ def test_run_deck_falls_back_to_gear_only_on_a_time_step_too_small(monkeypatch):
     monkeypatch.setattr(lane, "run_ngspice", fake)
     fallbacks = []
     assert lane.run_deck(".options method=trap\n", Path("/tmp/a.sp"), fallbacks) == "done"
-    assert calls == [".options method=trap\n", ".options method=gear\n"] and fallbacks == ["a"]
+    assert calls == [".options method=trap\n", ".options method=gear\n"] and fallbacks == ["a (gear)"]
+
+
+def test_run_deck_cuts_the_holds_when_the_operating_point_fails(monkeypatch):
+    calls = []
+
+    def fake(deck, path):
+        calls.append(deck)
+        if "v(xqgen.l1a)" in deck:
+            raise BenchError("ngspice failed on a.sp: Error: Transient op failed, timestep too small")
+        return "done"
+
+    monkeypatch.setattr(lane, "run_ngspice", fake)
+    fallbacks = []
+    deck = ".ic v(xqgen.ckp)=0 v(xqgen.ckn)=0.7 v(xqgen.l1a)=0.5\n.options method=trap\n"
+    assert lane.run_deck(deck, Path("/tmp/a.sp"), fallbacks) == "done"
+    assert calls[1] == ".ic v(xqgen.ckp)=0 v(xqgen.ckn)=0.7\n.options method=trap\n"
+    assert fallbacks == ["a (fewer holds)"]
+
+
+def test_run_deck_gives_up_when_no_hold_is_left_to_cut(monkeypatch):
+    def fake(deck, path):
+        raise BenchError("ngspice failed on a.sp: Error: Transient op failed, timestep too small")
+
+    monkeypatch.setattr(lane, "run_ngspice", fake)
+    with pytest.raises(BenchError):
+        lane.run_deck(".ic v(xqgen.ckp)=0\n.options method=trap\n", Path("/tmp/a.sp"), [])
 
 
 def test_run_deck_passes_other_failures_on(monkeypatch):
@@ -236,3 +282,68 @@ def test_steady_clock_starts_high_when_its_high_time_spans_zero():
     assert "PULSE(0 {vdd} 6.25e-11 " in low
     # rises 1 ps before the period ends, so it is high at 0 and first falls half a period later
     assert "PULSE({vdd} 0 1.24e-10 " in high and " 1.05e-10 2.5e-10)" in high
+
+
+# SERIALIZER WINDOWS
+
+def test_prbs7_has_its_period_and_balance():
+    sequence = lane.prbs7(254)
+    assert sequence[:127] == sequence[127:]
+    assert sum(sequence[:127]) == 64
+    assert sequence[:7] != [1] * 7
+
+
+def test_prbs7_refuses_a_zero_seed():
+    with pytest.raises(BenchError):
+        lane.prbs7(10, state=0)
+
+
+def serial_output(t, windows, sequence, start=0.1e-9, period=PERIOD, edge=4e-12):
+    """dout high while a 1 is selected: window k opens 90(k+1) degrees after ck0 rises and lasts windows[k]."""
+    out = np.zeros_like(t)
+    for index, bit in enumerate(sequence):
+        cycle, slot = divmod(index, 4)
+        opens = start + cycle * period + (slot + 1) * period / 4
+        closes = opens + windows[slot] / 360 * period
+        if bit:
+            out = np.maximum(out, np.clip((t - opens) / edge + 0.5, 0, 1) * np.clip((closes - t) / edge + 0.5, 0, 1))
+    return VDD * out
+
+
+def test_window_widths_known_windows():
+    t = np.arange(0.0, 4e-9, 0.25e-12)
+    windows = [95.0, 88.0, 90.0, 86.0]
+    dout = serial_output(t, windows, lane.prbs7(60))
+    reference = edges(0.1e-9, count=16)
+    found = lane.window_widths(t, dout, reference, PERIOD, VDD / 2)
+    assert found == pytest.approx(windows, abs=0.2)
+
+
+def test_window_widths_follow_the_slot_not_the_order():
+    t = np.arange(0.0, 4e-9, 0.25e-12)
+    windows = [86.0, 90.0, 88.0, 95.0]
+    dout = serial_output(t, windows, lane.prbs7(60))
+    found = lane.window_widths(t, dout, edges(0.1e-9, count=16), PERIOD, VDD / 2)
+    assert found == pytest.approx(windows, abs=0.2)
+
+
+def test_window_widths_refuse_a_slot_without_a_single_one():
+    t = np.arange(0.0, 4e-9, 0.25e-12)
+    sequence = [1, 0, 0, 0] * 15
+    dout = serial_output(t, [90.0] * 4, sequence)
+    with pytest.raises(MeasureError):
+        lane.window_widths(t, dout, edges(0.1e-9, count=16), PERIOD, VDD / 2)
+
+
+@pytest.mark.parametrize("ck0_rise", [30e-12, 170e-12])
+def test_serializer_data_changes_away_from_each_window(ck0_rise):
+    text = lane.serializer_data(PERIOD, 3e-9, VDD, ck0_rise)
+    assert text.count("pwl(") == 4
+    for slot in range(4):
+        points = text.split(f"Vd{slot} ")[1].split("pwl(")[1].split(")")[0].split()
+        times = [float(value) for value in points[0::2]][1:]
+        assert len(times) > 4
+        for time in times:
+            phase = ((time - ck0_rise) / PERIOD * 360) % 360
+            middle = (slot + 1.5) * 90 % 360
+            assert 160 < (phase - middle) % 360 < 200
