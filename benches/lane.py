@@ -307,7 +307,7 @@ THETA_SPAN = (75.0, 105.0)
 # The filters' slowest pole is 3.7 ns, so a clock that started late read as skew (0.9 degree at 6 ns and 0.5 at
 # 9 ns, the same in both chop states). Every clock now starts at its steady state and every filter node at its
 # mean, and the filters' difference then moves by under 0.2 mV (0.1 degree) between 2 and 9 ns at tt.
-DECISION_AT = 3.5e-9
+DECISION_AT = 3.0e-9
 DECISION_READ = 1.5e-9
 
 
@@ -397,19 +397,23 @@ def bisect(spans, steps, evaluate):
     """Trip points of several comparators, found together by bisection.
 
     spans maps each comparator to its (low, high) input span, and evaluate(values) gives each one's decision
-    at the input values asked. Returns, for each, the trip point and the decision above it. Fails when a
-    decision does not change across its span."""
-    lows, highs = evaluate({label: span[0] for label, span in spans.items()}), evaluate({label: span[1] for label, span in spans.items()})
-    for label in spans:
-        if lows[label] == highs[label]:
-            raise MeasureError(f"comparator {label} decides {lows[label]} at both ends of {spans[label]}, "
-                               "so its trip point lies outside the span")
+    at the input values asked. The decision at the span's top gives the sense, and the bisection starts there.
+    Returns, for each, the trip point and the decision above it. Fails when a comparator never decided the
+    other way, so that its trip point may lie below its span."""
+    highs = evaluate({label: span[1] for label, span in spans.items()})
     bounds = {label: list(span) for label, span in spans.items()}
+    crossed = {label: False for label in spans}
     for _ in range(steps):
         middles = {label: sum(bound) / 2 for label, bound in bounds.items()}
         found = evaluate(middles)
         for label, middle in middles.items():
-            bounds[label][found[label] == highs[label]] = middle
+            above = found[label] == highs[label]
+            bounds[label][above] = middle
+            crossed[label] |= not above
+    for label in spans:
+        if not crossed[label]:
+            raise MeasureError(f"comparator {label} decided {highs[label]} everywhere in {spans[label]}, "
+                               "so its trip point lies outside the span")
     return {label: (sum(bound) / 2, highs[label]) for label, bound in bounds.items()}
 
 
@@ -450,7 +454,7 @@ def instance_copies(cells, top, name="qgen"):
 # The delay line alone, with dcc at its middle. With dcc and dly both at 63 the delayed chain stopped at ss and
 # N = 19, a pair that the calibration never sets, since dcc is settled first and dly then moves from 32.
 CHARACTER_CODES = [(32, 0), (32, 32), (32, 63)]  # (dcc, dly), one copy each
-CHARACTER_STOP = 9e-9
+CHARACTER_STOP = 6e-9
 CHARACTER_WINDOW = 2e-9
 
 
@@ -481,7 +485,9 @@ def character_deck(setup, name, netlist, duty_in, modulus, codes=CHARACTER_CODES
         lines += [f"Cl_{tag}{node} {tag}{node} 0 {{10f*cscale}}" for node in ("l1a", "l1b", "l1c", "l1d")]
         saved += [f"v({tag}ck1p)", f"v({tag}ck2p)"]
     middle = lane_preset(setup.vdd, PI_CURRENT[modulus], prefix="")["l1a"]
+    corrector = CORRECTOR_LEVEL * setup.vdd
     held = " ".join(f"v(k{index}ckp)=0 v(k{index}ckn)={{vdd}} v(k{index}ck1p)=0 v(k{index}ck2p)=0 v(k{index}ck1n)={{vdd}} "
+                    f"v(xk{index}dcc.fb)={corrector:.5g} v(xk{index}dcc.d)={corrector:.5g} "
                     f"v(k{index}ck2n)={{vdd}} " + " ".join(f"v(k{index}{node})={middle:.5g}" for node in ("l1a", "l1b", "l1c", "l1d"))
                     for index in range(len(codes)))
     lines += ["", "* The duty correctors' outputs sit at mid-rail with high gain at DC, and with mismatch the operating",
@@ -560,7 +566,10 @@ def lane_figures(table, vdd, period, start, stop, windows_from=None):
 # THE DUTY TRIM ON REPLAYED INTERPOLATOR OUTPUTS
 
 TRIM_CODES = (0, 32, 63)
-REPLAY_STOP = 8e-9  # the phase buffers' self-bias settles with about 1.6 ns at ss
+REPLAY_STOP = 5e-9
+# The balance DAC's conductance against the self-bias resistor in cells/phbuf.sp (4.35 Mohm for the top bit
+# against 100 kohm). Each side starts at its running level, since the self-bias settles with 1.6 ns at ss.
+TRIM_SHARE = 100e3 / 4.35e6 * 63 / 32
 REPLAY_WINDOW = 1.5e-9
 OUTPUT_BUFFERS = (("xbuf2a", ("l2c", "l2a"), ("ck180", "ck0")), ("xbuf2b", ("l2b", "l2d"), ("ck90", "ck270")))
 
@@ -591,7 +600,8 @@ def replay_deck(setup, name, netlist, table, period, cells, codes=TRIM_CODES):
         for (instance, (inp, inn), (outp, outn)), cell in zip(OUTPUT_BUFFERS, cells):
             lines.append(f"x{tag}{instance} {inp} {inn} {' '.join(f'{tag}b{bit}' for bit in range(6))} "
                          f"{tag}{outp} {tag}{outn} vdd 0 {cell}")
-            held += [f"v(x{tag}{instance}.xp)={{vdd/2}}", f"v(x{tag}{instance}.xn)={{vdd/2}}",
+            level = [(setup.vdd / 2 + TRIM_SHARE * setup.vdd * share) / (1 + TRIM_SHARE) for share in (code / 63, 1 - code / 63)]
+            held += [f"v(x{tag}{instance}.xp)={level[0]:.5g}", f"v(x{tag}{instance}.xn)={level[1]:.5g}",
                      f"v(x{tag}{instance}.yp)=0", f"v(x{tag}{instance}.yn)={{vdd}}"]
         for phase in PHASES:
             lines += [f"Cw_{tag}{phase} {tag}{phase} 0 {{1f*wire*cscale}}", f"Cl_{tag}{phase} {tag}{phase} 0 {{8f*cscale}}"]
@@ -652,9 +662,10 @@ def run_deck(deck, path, fallbacks):
     return run_ngspice(deck.replace("method=trap", "method=gear"), path)
 
 
-LANE_STOP = 11e-9
+LANE_STOP = 9e-9
+WINDOWS_STOP = 11e-9  # every window holds a single 1 of the PRBS in the last 5 ns at every N
 LANE_WINDOW = 2e-9  # eight periods at 4 GHz after the phase buffers' self-bias has settled
-WINDOWS_SPAN = 5e-9  # every window holds a single 1 of the PRBS at every N
+WINDOWS_SPAN = 5e-9
 
 
 class Lane:
@@ -683,14 +694,14 @@ class Lane:
         """Figures of the whole lane at fixed codes over the last LANE_WINDOW of the run, and the serializer's windows
         over the last WINDOWS_SPAN when the lane's delay is given."""
         period = 1 / (modulus * F_REF)
-        deck = lane_deck(self.setup, name + self.tag, duty_in, [(0.0, dcc, dly)], modulus, LANE_STOP, delay=delay)
+        stop = LANE_STOP if delay is None else WINDOWS_STOP
+        deck = lane_deck(self.setup, name + self.tag, duty_in, [(0.0, dcc, dly)], modulus, stop, delay=delay)
         deck = deck.replace(f'.include "{ROOT / "top" / "qgen.sp"}"\n', "").replace(f'.include "{self.setup.netlist}"',
                                                                                   f'.include "{self.netlist}"')
         run_deck(deck, self.setup.dir / f"{name}{self.tag}.sp", self.fallbacks)
-        table = common.read_run(self.setup.dir / f"{name}{self.tag}.txt", LANE_STOP)
+        table = common.read_run(self.setup.dir / f"{name}{self.tag}.txt", stop)
         self.last_table = table
-        return lane_figures(table, self.setup.vdd, period, LANE_STOP - LANE_WINDOW, LANE_STOP,
-                            None if delay is None else LANE_STOP - WINDOWS_SPAN)
+        return lane_figures(table, self.setup.vdd, period, stop - LANE_WINDOW, stop, None if delay is None else stop - WINDOWS_SPAN)
 
     def trim_skews(self, table, modulus):
         """The skew at each of TRIM_CODES, from the output phase buffers on the interpolators' outputs of a lane run."""

@@ -184,6 +184,23 @@ def test_bisect_refuses_a_trip_point_outside_the_span():
         lane.bisect({"stuck": (0.44, 0.56)}, 4, lambda values: {"stuck": 1})
 
 
+@pytest.mark.parametrize("trip", [0.40, 0.60])
+def test_bisect_refuses_a_trip_point_below_or_above_the_span(trip):
+    with pytest.raises(MeasureError):
+        lane.bisect({"one": (0.44, 0.56)}, 6, lambda values: {"one": int(values["one"] > trip)})
+
+
+def test_bisect_takes_one_run_for_the_sense_and_one_a_step():
+    runs = []
+
+    def evaluate(values):
+        runs.append(values)
+        return {"one": int(values["one"] > 0.5)}
+
+    lane.bisect({"one": (0.44, 0.56)}, 6, evaluate)
+    assert len(runs) == 7 and runs[0] == {"one": 0.56}
+
+
 def test_decisions_read_from_a_run_log():
     text = (CASES / "qgen_detector_run.log").read_text()
     assert lane.decisions(text, VDD) == {"c0": 1, "c1": 0, "q": 1}
