@@ -216,7 +216,7 @@ LOADS = ["l1a", "l1b", "l1c", "l1d", "l2a", "l2b", "l2c", "l2d"]
 PHASE_BUFFERS = ["xbuf1a", "xbuf1b", "xbuf2a", "xbuf2b"]  # the two pibuf between the stages, the two output phbuf
 TAIL_SHARE = {0: 0.30, 1: 0.375, 2: 0.45}  # RL / Rt of the pi tails at each pi_i code (1.5k against 5k, 4k, 3.33k)
 SWITCHED_VGS = 0.28  # volts, about the Vgs of a switched pi pair at its tail current
-# The duty corrector's feedback settles with about 6 ns at tt and 9 ns at ss; it ends at 0.484 to 0.496 of vdd at
+# The duty corrector's feedback settles within about 5 ns at ss; it ends at 0.484 to 0.496 of vdd at
 # every corner (the corrector alone, 40 ns), so it starts there.
 CORRECTOR_LEVEL = 0.49
 
@@ -225,8 +225,8 @@ def lane_preset(vdd, pi_i, prefix="xqgen.", corrector=(0.0, 1.0)):
     """Node levels in volts that hold the lane at an operating point near its running state.
 
     The phase buffers' inputs are AC-coupled and self-biased at mid-rail with high gain at DC, and the operating
-    point of the whole lane does not converge from there, so their slicers are held at logic levels and their
-    coupled nodes at mid-rail. Each interpolator's loads start at their running mean, vdd less RL times one tail's
+    point of the whole lane does not converge from there, so their slicers and drivers are held at logic levels
+    (at ff the point failed with the slicers alone held) and their coupled nodes at mid-rail. Each interpolator's loads start at their running mean, vdd less RL times one tail's
     current, so that the coupling capacitors start charged as they run and the lane needs no settling time for
     them. The duty corrector's feedback nodes start at their running level, and its outputs are held at logic levels
     (corrector, as shares of vdd): held at mid-rail, where
@@ -236,7 +236,8 @@ def lane_preset(vdd, pi_i, prefix="xqgen.", corrector=(0.0, 1.0)):
     levels = {"ckp": corrector[0] * vdd, "ckn": corrector[1] * vdd, "xdcc.fb": CORRECTOR_LEVEL * vdd, "xdcc.d": CORRECTOR_LEVEL * vdd}
     levels.update({node: middle for node in LOADS})
     for buffer in PHASE_BUFFERS:
-        levels.update({f"{buffer}.xp": vdd / 2, f"{buffer}.xn": vdd / 2, f"{buffer}.yp": 0.0, f"{buffer}.yn": vdd})
+        levels.update({f"{buffer}.xp": vdd / 2, f"{buffer}.xn": vdd / 2, f"{buffer}.yp": 0.0, f"{buffer}.yn": vdd,
+                       f"{buffer}.zp": vdd, f"{buffer}.zn": 0.0})
     levels.update({"s1a": vdd, "s1b": vdd, "s1c": 0.0, "s1d": 0.0})
     return {prefix + node: level for node, level in levels.items()}
 
@@ -631,11 +632,12 @@ OP_FAILED = ("transient op failed", "initial timepoint")
 
 
 def fewer_holds(deck):
-    """The deck's operating-point holds cut to the duty correctors' outputs, or None when nothing is left to cut."""
+    """The deck's operating-point holds cut to those at logic levels (the duty correctors' outputs and the phase
+    buffers' slicers and drivers), or None when nothing is left to cut."""
     found = re.search(r"(?m)^\.ic (.*)$", deck)
     if not found:
         return None
-    kept = [item for item in found[1].split() if re.match(r"v\((\w+\.)?(k\d+)?ck[pn]\)=", item)]
+    kept = [item for item in found[1].split() if re.match(r"v\((\w+\.)?(k\d+)?ck[pn]\)=|v\(\S+\.[yz][pn]\)=", item)]
     if len(kept) == len(found[1].split()) or not kept:
         return None
     return deck[:found.start()] + ".ic " + " ".join(kept) + deck[found.end():]
@@ -647,7 +649,7 @@ def run_deck(deck, path, fallbacks):
     At ff the 1 kohm clock nodes stopped trap within 50 ps of the start. Under mismatch the operating point
     failed on some seeds with one set of holds and converged with another (seed 3 with the delay lines and the
     interpolators' loads held, seeds 2, 5 and 6 with only the duty correctors' outputs held), so a failed point is
-    tried again with the holds cut to the duty correctors' outputs. Each deck that needed either is added to
+    tried again with the holds cut to those at logic levels. Each deck that needed either is added to
     fallbacks, which the benches print."""
     try:
         return run_ngspice(deck, path)

@@ -11,7 +11,7 @@ Cx x vss {10f*cscale}
 
 * FEEDBACK FROM REPLICA OUTPUT
 R1 x fb {100k*rscale}
-Cf fb vss {60f*cscale}
+Cf fb vss {30f*cscale} $ the loop settles within about 5 ns at ss
 R3 fb d {12k*rscale}
 R2 d f {5.5k*rscale}
 

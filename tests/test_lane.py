@@ -267,9 +267,9 @@ def test_run_deck_cuts_the_holds_when_the_operating_point_fails(monkeypatch):
 
     monkeypatch.setattr(lane, "run_ngspice", fake)
     fallbacks = []
-    deck = ".ic v(xqgen.ckp)=0 v(xqgen.ckn)=0.7 v(xqgen.l1a)=0.5\n.options method=trap\n"
+    deck = ".ic v(xqgen.ckp)=0 v(xqgen.ckn)=0.7 v(xqgen.l1a)=0.5 v(xqgen.xbuf1a.xp)=0.35 v(xqgen.xbuf1a.yp)=0\n.options method=trap\n"
     assert lane.run_deck(deck, Path("/tmp/a.sp"), fallbacks) == "done"
-    assert calls[1] == ".ic v(xqgen.ckp)=0 v(xqgen.ckn)=0.7\n.options method=trap\n"
+    assert calls[1] == ".ic v(xqgen.ckp)=0 v(xqgen.ckn)=0.7 v(xqgen.xbuf1a.yp)=0\n.options method=trap\n"
     assert fallbacks == ["a (fewer holds)"]
 
 
