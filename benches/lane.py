@@ -575,13 +575,18 @@ REPLAY_WINDOW = 1.5e-9
 OUTPUT_BUFFERS = (("xbuf2a", ("l2c", "l2a"), ("ck180", "ck0")), ("xbuf2b", ("l2b", "l2d"), ("ck90", "ck270")))
 
 
+REPLAY_POINTS = 64  # a period's samples; the four sources share them, so their breakpoints coincide
+
+
 def replay_source(name, node, t, v, period, stop):
-    """A PWL source repeating one period of a recorded waveform until stop."""
+    """A PWL source repeating one period of a recorded waveform until stop, resampled at REPLAY_POINTS a period."""
     t = np.asarray(t, float) - t[0]
-    points = []
-    for repeat in range(int(stop / period) + 1):
-        points += [(repeat * period + time, value) for time, value in zip(t, v) if time < period]
-    text = " ".join(f"{time:.7g} {value:.5g}" for time, value in points if time <= stop)
+    if t[-1] < period * (1 - 1e-6):
+        raise MeasureError(f"the recording of {node} is shorter than a period")
+    grid = np.arange(REPLAY_POINTS) * period / REPLAY_POINTS
+    samples = np.interp(grid, t, np.asarray(v, float))
+    points = [(repeat * period + time, value) for repeat in range(int(stop / period) + 2) for time, value in zip(grid, samples)]
+    text = " ".join(f"{time:.7g} {value:.5g}" for time, value in points if time <= stop + period)
     return f"V{name} {node} 0 pwl({text})"
 
 
@@ -589,7 +594,7 @@ def replay_deck(setup, name, netlist, table, period, cells, codes=TRIM_CODES):
     """The two output phase buffers at each trim code, their inputs replaying the interpolators' outputs of the
     last period of a lane run, loaded as the lane loads them."""
     t = table["time"]
-    last = t >= t[-1] - period
+    last = t >= t[-1] - period * (1 + 1e-6)
     lines = [f"* cavquad duty trim on replayed interpolator outputs, {name}, {setup.corner}",
              f'.include "{setup.header}"', f'.include "{netlist}"', "Vdd vdd 0 {vdd}", ""]
     for node in ("l2a", "l2b", "l2c", "l2d"):

@@ -364,3 +364,33 @@ def test_serializer_data_changes_away_from_each_window(ck0_rise):
             phase = ((time - ck0_rise) / PERIOD * 360) % 360
             middle = (slot + 1.5) * 90 % 360
             assert 160 < (phase - middle) % 360 < 200
+
+
+# REPLAY
+
+def test_replay_source_repeats_one_period():
+    t = np.linspace(0.0, PERIOD, 200)
+    text = lane.replay_source("x", "x", t, 0.5 + 0.1 * np.sin(2 * np.pi * t / PERIOD), PERIOD, 3 * PERIOD)
+    values = [float(value) for value in text.split("pwl(")[1].rstrip(")").split()]
+    times, levels = values[0::2], values[1::2]
+    assert np.all(np.diff(times) > 0)
+    quarter = lane.REPLAY_POINTS // 4
+    assert levels[quarter] == pytest.approx(0.6, abs=1e-3)
+    assert levels[lane.REPLAY_POINTS + quarter] == pytest.approx(0.6, abs=1e-3)
+    assert times[lane.REPLAY_POINTS] == pytest.approx(PERIOD)
+
+
+def test_replay_source_refuses_less_than_a_period():
+    t = np.linspace(0.0, PERIOD / 2, 50)
+    with pytest.raises(MeasureError):
+        lane.replay_source("x", "x", t, np.ones_like(t), PERIOD, 3 * PERIOD)
+
+
+def test_replay_skews_read_each_code():
+    t = np.arange(0.0, 2e-9, 0.25e-12)
+    table = {"time": t}
+    for index, skew in enumerate((4.0, 0.0, -4.0)):
+        delays = [0.0, (90 + skew / 2) / 360 * PERIOD, 0.5 * PERIOD, (270 - skew / 2) / 360 * PERIOD]
+        for phase, delay in zip(lane.PHASES, delays):
+            table[f"v(c{index}{phase})"] = trapezoid(t, delay, 0.5)
+    assert lane.replay_skews(table, VDD, PERIOD) == pytest.approx([4.0, 0.0, -4.0], abs=0.05)

@@ -1,0 +1,199 @@
+#!/usr/bin/env python3
+"""Write doc/qgen.md from the qgen and qgen_mismatch runs of one signoff run.
+
+usage: tools/qgen_doc.py SIGNOFF_FOLDER RUN
+
+SIGNOFF_FOLDER is signoff's output folder (build/signoff/cavquad), whose spec/qgen/CORNER_duty_in_D/command.log
+and spec/qgen_mismatch/tt/command.log hold the benches' printout. RUN names the run in the document.
+"""
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+TARGET = ROOT / "doc" / "qgen.md"
+CORNERS = ("tt", "ss", "ff")
+DUTIES = (45, 50, 55)
+SEEDS = range(1, 9)
+POINT_FIGURES = ("qerr_deg", "qerr_fall_deg", "duty_pct", "qerr_untrimmed_deg", "dcc", "dly", "cal_fail",
+                 "trip_skew_chop0_deg", "trip_skew_chop1_deg", "trip_quad_deg", "skew_deg", "model_skew_error_deg",
+                 "model_theta_error_deg", "theta_deg", "window_error_deg", "pi_swing_low", "pi_swing_high", "cpu_s")
+
+
+class DocError(Exception):
+    pass
+
+
+def figures(text, prefix=""):
+    """The 'name = number' lines of a printout whose names start with prefix, prefix removed."""
+    found = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"\s*(\w+) = (\S+)\s*", line)
+        if not match or not match[1].startswith(prefix):
+            continue
+        name = match[1][len(prefix):]
+        try:
+            value = float(match[2])
+        except ValueError:
+            raise DocError(f"{match[1]} is not a number: {match[2]!r}") from None
+        if name in found:
+            raise DocError(f"{match[1]} is printed twice")
+        found[name] = value
+    return found
+
+
+def point(text, prefix=""):
+    values = figures(text, prefix)
+    missing = [name for name in POINT_FIGURES if name not in values]
+    if missing:
+        raise DocError(f"the printout lacks {', '.join(missing)}")
+    return values
+
+
+def read(path):
+    if not path.is_file():
+        raise DocError(f"{path} is missing")
+    return path.read_text(errors="replace")
+
+
+def number(value, digits=2):
+    return f"{value:.{digits}f}"
+
+
+def point_row(label, values):
+    return (f"| {label} | {number(values['qerr_deg'])} | {number(values['qerr_fall_deg'])} | {number(values['duty_pct'])} | "
+            f"{number(values['qerr_untrimmed_deg'])} | {values['dcc']:.0f} | {values['dly']:.0f} | {values['cal_fail']:.0f} | "
+            f"{values['trip_skew_chop0_deg']:+.2f} / {values['trip_skew_chop1_deg']:+.2f} | {number(values['trip_quad_deg'], 1)} | "
+            f"{values['skew_deg']:+.2f} | {values['model_skew_error_deg']:+.2f} | {number(values['theta_deg'], 1)} | "
+            f"{number(values['window_error_deg'])} | {number(values['pi_swing_low'])} to {number(values['pi_swing_high'])} | "
+            f"{values['cpu_s']:.0f} |")
+
+
+HEADER = ("| {what} | qerr (°) | Falling edges (°) | duty_pct (%) | Untrimmed qerr (°) | dcc | dly | cal_fail | "
+          "Skew trips, chop low / high (°) | θ trip (°) | Skew after trim (°) | Model skew error (°) | θ (°) | "
+          "Window error (°) | Load swing (of vdd) | cpu_s |\n|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|")
+
+DESIGN = """# Quadrature generator
+
+Each lane takes the PLL's clock ck and makes ck0, ck90, ck180 and ck270 for its 4:1 serializer. The input duty
+corrector (dcc) holds ckp and ckn near 50% with its own loop. The delay line (dcdl) makes 0°, θ, 180° and
+θ + 180° from two inverter chains, the second with MOS-gate banks set by dly. Two stages of current-mode
+interpolators (pi) follow, with a phase buffer after each (pibuf between the stages, phbuf at the outputs).
+
+Each pi has two NMOS pairs whose rail-to-rail complementary inputs steer resistor tails into two resistor
+loads. The loads' RC (about 40 ps at tt) makes the summed current ramp between the two inputs' crossings, so the
+loads cross midway between them and hold a DC level set by their resistors, whatever the input duty. Nothing
+integrates, so nothing drifts to a rail. The first stage takes 0° with θ and θ with 180°, whose midpoints lie
+90° apart for any θ. Its buffers restore rail-to-rail edges, and the second stage interpolates adjacent
+first-stage phases.
+
+Each buffer AC-couples the two loads into self-biased inverters with a weak cross pair between the two sides.
+A slicer's threshold then moves the two edges of its pulse by equal times in opposite directions, and the
+pulse's centre stays in place. The second stage works on the centres of the first stage's pulses, so the
+first buffers need no trim. The output buffers' widths set the rising edges, and their balance is the lane's
+duty trim: the 6-bit dcc code (offset binary, 32 balanced) moves the two sides' self-bias levels apart through
+binary-weighted resistors, and a higher code widens ck180 and ck90 and narrows ck0 and ck270.
+
+The loads sit high in the supply, because the pairs' sources follow their rail-to-rail gates a Vgs down. Their
+swing is printed for every load node, against the 0.2 to 0.8 of vdd that the plan asks of an integrating node.
+
+## Detectors and calibration
+
+The duty detector (dcd) compares the rising-edge spacing from ck0 to ck90 with the one from ck180 to ck270
+(the skew) through two NAND paths and three RC poles into a StrongARM. The chop swaps the phase pairs at its
+input. The quadrature detector (qed) compares the filtered XOR and XNOR of the delay line's outputs, taken
+with their own complements so that each of the four outputs carries the same gates. Its decision follows the
+XOR's mean, (θ_rise + θ_fall)/2, and the bench models it so.
+
+cavquad_qcal searches dly first and then dcc twice (chop low, then high), keeping the mean. The duty trim acts
+at the output buffers, whose error follows θ, so it is searched after the delay line.
+
+## Benches
+
+The qgen bench runs at one corner and one input duty (the rows' duty_in of 45, 50 and 55%), at N = 16 with
+pi_i = 1. ck comes from a pulse with 20 ps edges through 1 kΩ, and the serializer loads the four phases on its
+own supply with PRBS7 data. A point has these steps:
+
+1. The trip points of the lane's own detectors, by bisection over six steps after one run at the span's top,
+   each deck holding the three detectors on their comparators with the filters preset to their inputs' mean.
+2. Copies of the lane's dcc and dcdl at dly 0, 32 and 63, loaded by copies of the first interpolator stage and
+   the quadrature detector. They give θ (the XOR's mean) and the duty at the interpolator input.
+3. The whole lane at the mid codes (32, 32), 9 ns from a preset operating point, figures over its last 2 ns.
+4. The output buffers at dcc 0, 32 and 63, their inputs replaying one period of the lane's interpolator
+   outputs. They give the skew's change with dcc.
+5. cavquad_qcal in Icarus on that characteristic: the delay search sets dly, the lane runs again at that dly,
+   the replay is repeated on its outputs, and the calibration runs again for dcc.
+6. The whole lane at the chosen codes for 11 ns. Its quadrature figures come from the last 2 ns and the
+   serializer's windows (dout's single-1 pulses, window k between the rise of ck(k+90) and the fall of ck(k))
+   from the last 5 ns.
+
+qgen_mismatch runs the same at tt and 50% for seeds 1 to 8, with delvtrand of 15 mV/√nfin on every transistor
+of a copy of each cell instance.
+
+| Figure | Meaning |
+|---|---|
+| qerr_deg | Worst deviation from 90° of the four rising-edge spacings, after trim |
+| qerr_fall_deg | The same for the falling edges |
+| qerr_untrimmed_deg | qerr_deg at the mid codes (32, 32) |
+| duty_pct | The phase duty farthest from 50%, after trim |
+| window_error_deg | Worst departure of the serializer's four bit windows from 90° |
+| dcc, dly, cal_done, cal_fail | The calibration's result |
+| trip_skew_chop0_deg, trip_skew_chop1_deg, trip_quad_deg | The detectors' trip points |
+| skew_deg, model_skew_error_deg, model_theta_error_deg | The skew at the chosen codes, and measured less modelled |
+| swing_NODE_low, swing_NODE_high, pi_swing_low, pi_swing_high | Range of each interpolator load, as a share of vdd |
+"""
+
+
+def document(folder, run):
+    points = {}
+    for corner in CORNERS:
+        for duty in DUTIES:
+            points[corner, duty] = point(read(folder / "spec" / "qgen" / f"{corner}_duty_in_{duty:.1f}" / "command.log"))
+    mismatch_text = read(folder / "spec" / "qgen_mismatch" / "tt" / "command.log")
+    seeds = {seed: point(mismatch_text, f"seed{seed}_") for seed in SEEDS if f"seed{seed}_qerr_deg" in mismatch_text}
+    total = figures(mismatch_text)
+    if "qerr_deg" not in total or "cpu_s" not in total:
+        raise DocError("the mismatch printout lacks its worst qerr_deg or cpu_s")
+
+    lines = [DESIGN, "## Results", "",
+             f"Generated by `tools/qgen_doc.py` from the qgen and qgen_mismatch runs of {run}; do not edit by hand. Every",
+             "figure is from the schematic lane on transistors at the codes that cavquad_qcal chose in Icarus on that lane's",
+             "characteristic.", "", HEADER.format(what="Corner, duty in")]
+    lines += [point_row(f"{corner}, {duty}%", points[corner, duty]) for corner in CORNERS for duty in DUTIES]
+    lines += ["", "### Mismatch (tt, 50% input duty)", "", HEADER.format(what="Seed")]
+    lines += [point_row(str(seed), values) for seed, values in seeds.items()]
+    missing = [str(seed) for seed in SEEDS if seed not in seeds]
+    if missing:
+        lines += ["", f"Seeds {', '.join(missing)} gave no figures in this run."]
+    lines += ["", f"The bench took {total['cpu_s']:.0f} CPU-seconds for the seeds run.", ""]
+
+    worst_point = max(points, key=lambda key: points[key]["qerr_deg"])
+    worst_duty = max(points, key=lambda key: abs(points[key]["duty_pct"] - 50))
+    worst_seed = max(seeds, key=lambda seed: seeds[seed]["qerr_deg"]) if seeds else None
+    lines += ["### Rows", "", "| Row | Limit | Worst figure | Where | Met |", "|---|---|---|---|---|",
+              f"| quadrature_error | 2.5° | {number(points[worst_point]['qerr_deg'])}° | {worst_point[0]}, {worst_point[1]}% | "
+              f"{'yes' if points[worst_point]['qerr_deg'] <= 2.5 else 'no'} |",
+              f"| duty_cycle | 48 to 52% | {number(points[worst_duty]['duty_pct'])}% | {worst_duty[0]}, {worst_duty[1]}% | "
+              f"{'yes' if 48 <= points[worst_duty]['duty_pct'] <= 52 else 'no'} |"]
+    if worst_seed is not None:
+        met = seeds[worst_seed]["qerr_deg"] <= 2.5 and not missing
+        lines.append(f"| quadrature_error_mismatch | 2.5° | {number(seeds[worst_seed]['qerr_deg'])}° | seed {worst_seed} | "
+                     f"{'yes' if met else 'no'} |")
+    failing = [f"seed {seed}" for seed, values in seeds.items() if values["qerr_deg"] > 2.5]
+    if failing:
+        lines += ["", f"Listed misses of the mismatch row: {', '.join(failing)}."]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv):
+    if len(argv) != 3:
+        sys.exit(__doc__)
+    try:
+        text = document(Path(argv[1]), argv[2])
+    except DocError as error:
+        sys.exit(f"qgen_doc: {error}")
+    TARGET.write_text(text)
+
+
+if __name__ == "__main__":
+    main(sys.argv)
