@@ -9,6 +9,7 @@ import numpy as np
 
 import common
 import dac_lines
+import lane
 import measure
 from common import BenchError, figure, run_ngspice
 from measure import MeasureError
@@ -47,11 +48,22 @@ NOISE_START, NOISE_STOP, NOISE_POINTS = 1e3, 1e9, 3  # per decade
 REFERENCE_FLOOR_DBC = -150.0  # stated floor of the 250 MHz reference, dBc/Hz
 REF_EDGE = 40e-12  # reference source edge, as the loop benches drive it
 PUMP_ON = 92e-12  # both pump halves on for the PFD's reset pulse (model bench's detector run at ss)
-LANE_EDGE = 20e-12  # input edge assumed at each lane buffer
 SIGMA_START = 0.3e-12
 SIGMA_TOLERANCE = 1e-3
 SIGMA_ITERATIONS = 50
 DAC_STEP_FRACTION = 1 / 256  # integral step per decision in the tracking gear, in DAC LSBs
+
+# LANE
+LANE_EDGE = 12e-12  # 0 to 100%, about the delay line's output edge (11 ps at tt, dly 32)
+LANE_START = 50e-12
+LANE_PERIODS = 16  # the ss stage 2 still moved 1.2% a period after eight
+LANE_STEP = 1e-12
+LANE_SETTLED = 0.01  # largest change of a crossing's slope over the last period
+LANE_SWEEP = (20, 1e3, 1e12)  # points a decade, start, stop
+LANE_LOAD = 4e-15  # at each buffer output in the noise decks
+FLICKER_TOP = 1e7  # white and flicker are fitted below the self-bias loop's corner
+SWEEP_TAIL = 0.01  # the density at the sweep's top, as a share of its peak, at most
+STAGES = (("1", "pibuf"), ("2", "phbuf"))
 
 
 class NoiseError(MeasureError):
@@ -210,11 +222,89 @@ def group_of(device):
     device = device.lower()
     rules = [(r"xvco\.n(m|l|b|fix|kick|dummy)", "ring"), (r"xvco\.n(feed|settle|decap)|xvco\.rfilter", "feed"),
              (r"xvco\.ngm", "gm"), (r"xdac\.", "dac"), (r"xcp\.", "pump"), (r"xbias\.", "bias"),
-             (r"xbuf\.", "ring"), (r"xrefbuf\.|^rref", "reference"), (r"xpi|xphbuf", "lane")]
+             (r"xbuf\.", "ring"), (r"xrefbuf\.|^rref", "reference"), (r"x(pi|buf)[12][ab]\.", "lane")]
     for pattern, group in rules:
         if re.search(pattern, device):
             return group
     return "other"
+
+
+# LANE MEASUREMENTS
+
+def crossing_slopes(t, v, edge):
+    """Times and slopes (V/s) of every crossing of zero in one direction, each slope from the two samples
+    around it."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    above = v >= 0
+    index = np.nonzero((~above[:-1] & above[1:]) if edge == "rise" else (above[:-1] & ~above[1:]))[0]
+    slope = (v[index + 1] - v[index]) / (t[index + 1] - t[index])
+    return t[index] - v[index] / slope, slope
+
+
+def stage_crossing(table, nodes, stage, period, settled=LANE_SETTLED):
+    """A pi's last rising output crossing: its time, slope, the pi's input levels there, and the time and slope
+    of its buffer's slicer outputs (yp - yn) at their own crossing nearest to it."""
+    t = table["time"]
+    outp, outn = nodes["outputs"]
+    times, slopes = crossing_slopes(t, table[f"v({outp})"] - table[f"v({outn})"], "rise")
+    if times.size < 2 or times[-1] - times[-2] > 1.5 * period:
+        raise MeasureError(f"stage {stage}'s pi output has no two rising crossings a period apart")
+    if abs(slopes[-1] - slopes[-2]) > settled * slopes[-1]:
+        raise MeasureError(f"stage {stage}'s pi output slope moved {slopes[-2]:.4g} to {slopes[-1]:.4g} V/s "
+                           f"over the last period: not settled")
+    crossing, slope = times[-1], slopes[-1]
+
+    # The slicer can cross ahead of its input (31 ps at ff, N = 13), since the AC coupling and self-bias
+    # lead the phase, so the nearest crossing on either side is taken.
+    slicer = table[f"v(xbuf{stage}a.yp)"] - table[f"v(xbuf{stage}a.yn)"]
+    times, slopes = crossing_slopes(t, slicer, nodes["slicer"])
+    near = [(abs(time - crossing), time, abs(rate)) for time, rate in zip(times, slopes)
+            if abs(time - crossing) < period / 4]
+    if not near:
+        raise MeasureError(f"stage {stage}'s buffer slicer does not cross within a quarter period of its input")
+    _, delay, buffer_slope = min(near)
+    inputs = tuple(float(np.interp(crossing, t, table[f"v({node})"])) for node in nodes["inputs"])
+    return dict(time=crossing, slope=float(slope), buffer_slope=float(buffer_slope), inputs=inputs,
+                delay=float(delay - crossing))
+
+
+def edge_noise(frequency, density, slope, top=FLICKER_TOP, tail=SWEEP_TAIL):
+    """Per-edge variance (s^2) and flicker coefficient (s^2) of a crossing of slope V/s through a voltage noise
+    density (V^2/Hz): K/f fitted below top and taken apart, and the rest integrated over the sweep."""
+    frequency, density = np.asarray(frequency, float), np.asarray(density, float)
+    if not slope > 0:
+        raise NoiseError("a crossing needs a positive slope")
+    if density[-1] > tail * np.max(density):
+        raise NoiseError(f"the density at {frequency[-1]:.3g} Hz is still {density[-1] / np.max(density):.3f} of its "
+                         "peak: the sweep ends too low")
+    keep = frequency <= top
+    if np.count_nonzero(keep) < 4:
+        raise NoiseError(f"fewer than four frequencies below {top:g} Hz for the flicker fit")
+    _, flicker = white_flicker(frequency[keep], density[keep])
+    rest = np.maximum(density - flicker / frequency, 0.0)
+    variance = integrate(frequency, rest, frequency[0], frequency[-1]) + rest[0] * frequency[0]
+    return dict(variance=variance / slope ** 2, flicker=flicker / slope ** 2)
+
+
+PI_PARTS = [("loads", r"rl[pn]"), ("pairs", r"n[ab][pn]"), ("tails", r"rt[ab]\d?|ns[ab]\d")]
+
+
+def pi_parts(spectra, instance):
+    """Power densities of one pi's load resistors, steering pairs and tails, from its devices' spectra."""
+    parts = {part: 0.0 for part, _ in PI_PARTS}
+    found = False
+    for device, spectrum in spectra.items():
+        match = re.fullmatch(rf"[a-z]\.{instance}\.(\w+)", device)
+        if not match:
+            continue
+        part = next((part for part, pattern in PI_PARTS if re.fullmatch(pattern, match[1])), None)
+        if part is None:
+            raise NoiseError(f"{device} is no load, pair or tail of the interpolator")
+        parts[part] = parts[part] + spectrum
+        found = True
+    if not found:
+        raise NoiseError(f"the noise output holds no device of {instance}")
+    return {part: np.asarray(density, float) for part, density in parts.items()}
 
 
 # KICK RUN
@@ -383,9 +473,9 @@ def pump_state(vdd, up, dn):
     return {"vup": up * vdd, "vupb": (1 - up) * vdd, "vdn": dn * vdd, "vdnb": (1 - dn) * vdd}
 
 
-def held(node, volts, name=None, ac=False):
+def held(node, volts, name=None):
     name = name or node.replace(".", "_")
-    return [f"Vforce_{name} force_{name} 0 dc {volts:.6f}" + (" ac 1" if ac else ""), f"Vsense_{name} {node} force_{name} 0",
+    return [f"Vforce_{name} force_{name} 0 dc {volts:.6f}", f"Vsense_{name} {node} force_{name} 0",
             f"Hout_{name} out_{name} 0 Vsense_{name} 1"]
 
 
@@ -445,30 +535,105 @@ def pump_noise_deck(setup):
     return deck_text(lines, control)
 
 
-def buffer_noise_deck(setup):
-    """refbuf and the lane's phbuf at their trip points, and one interpolator charging its node x."""
+def reference_noise_deck(setup):
+    """refbuf at its trip point, driven through the reference's 50 Ohm."""
     vdd = setup.vdd
-    lines = [f"* cavquad reference buffer and lane noise, {setup.corner}", f'.include "{setup.header}"',
-             f'.include "{setup.netlist}"', "Vdd vdd 0 {vdd}", "Xbias pbias nbias pring vcm vdd 0 bias",
+    lines = [f"* cavquad reference buffer noise, {setup.corner}", f'.include "{setup.header}"',
+             f'.include "{setup.netlist}"', "Vdd vdd 0 {vdd}",
              f"Vref ref_src 0 dc {vdd / 2:.4g} ac 1", "Rref ref_src ref_in 50",
-             "Xrefbuf ref_in ref ref_ck vdd 0 refbuf", "Cload_ref ref 0 6f", "Cload_refck ref_ck 0 2f",
-             f"Vph ph_in 0 dc {vdd / 2:.4g} ac 1", "Xphbuf ph_in ph_out vdd 0 phbuf", "Cload_ph ph_out 0 4f",
-             "Va pa_in 0 0", "Vb pb_in 0 0", "Vpi0 pi_i0 0 {vdd}", "Vpi1 pi_i1 0 0",
-             "Xpi pa_in pb_in pi_i0 pi_i1 pbias nbias pi_out vdd 0 pi", "Cload_pi pi_out 0 4f"]
-    lines += held("xpi.x", vdd / 2, "x", ac=True)
+             "Xrefbuf ref_in ref ref_ck vdd 0 refbuf", "Cload_ref ref 0 6f", "Cload_refck ref_ck 0 2f"]
     control = [f"dc vref 0 {vdd:.4g} 0.001", f"meas dc ref_trip when v(ref)={vdd / 2:.4g}",
                "alter vref dc = $&ref_trip", "echo value ref_trip $&ref_trip"]
     sweep = noise_sweep("ref", "vref", stop=1e12)
     control += [sweep, "setplot previous", "wrdata refbuf_noise.txt onoise_spectrum inoise_spectrum"]
-    control += [f"dc vph 0 {vdd:.4g} 0.001", f"meas dc ph_trip when v(ph_out)={vdd / 2:.4g}",
-                "alter vph dc = $&ph_trip", "echo value ph_trip $&ph_trip"]
-    sweep = noise_sweep("ph_out", "vph", stop=1e12)
-    control += [sweep, "setplot previous", "wrdata phbuf_noise.txt onoise_spectrum inoise_spectrum"]
-    sweep = noise_sweep("out_x", "vph")
-    control += [sweep, "setplot previous", "wrdata pi_x_noise.txt onoise_spectrum"]
-    sweep = noise_sweep("xpi.y", "vforce_x", stop=1e12)
-    control += [sweep, "setplot previous", "wrdata pi_y_noise.txt onoise_spectrum inoise_spectrum",
-                "op", "let charge = v(out_x)", "echo value pi_current $&charge"]
+    return deck_text(lines, control)
+
+
+# LANE DECKS
+# The chain copies qgen from the delay line's outputs on, with qgen's instance and net names, so that a
+# stage's devices read the same in both. Stage 1 is xpi1a and its pibuf xbuf1a, stage 2 is xpi2a and the
+# phbuf xbuf2a that makes ck180 and ck0.
+
+LANE_INSTANCES = [
+    "xpi1a ck1p ck1n ck2p ck2n pi_i0 pi_i1 l1a l1c vdd 0 pi",
+    "xpi1b ck2p ck2n ck1n ck1p pi_i0 pi_i1 l1b l1d vdd 0 pi",
+    "xbuf1a l1a l1c s1a s1c vdd 0 pibuf",
+    "xbuf1b l1b l1d s1b s1d vdd 0 pibuf",
+    "xpi2a s1a s1c s1b s1d pi_i0 pi_i1 l2a l2c vdd 0 pi",
+    "xpi2b s1b s1d s1c s1a pi_i0 pi_i1 l2b l2d vdd 0 pi",
+    "xbuf2a l2c l2a dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 ck180 ck0 vdd 0 phbuf",
+    "xbuf2b l2b l2d dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 ck90 ck270 vdd 0 phbuf",
+]
+LANE_NETS = ["ck1p", "ck1n", "ck2p", "ck2n", "l1a", "l1b", "l1c", "l1d", "s1a", "s1b", "s1c", "s1d",
+             "l2a", "l2b", "l2c", "l2d", "ck0", "ck90", "ck180", "ck270"]
+# the pi's inputs (ap an bp bn), outputs (outp outn), its buffer's inputs (inp inn), and the way yp - yn
+# crosses as outp - outn rises
+STAGE_NODES = {
+    "1": dict(inputs=("ck1p", "ck1n", "ck2p", "ck2n"), outputs=("l1a", "l1c"), buffer=("l1a", "l1c"), slicer="fall"),
+    "2": dict(inputs=("s1a", "s1c", "s1b", "s1d"), outputs=("l2a", "l2c"), buffer=("l2c", "l2a"), slicer="rise"),
+}
+
+
+def lane_codes(vdd, modulus):
+    pi_i = lane.PI_CURRENT[modulus]
+    return [f"Vpi_i{bit} pi_i{bit} 0 {level * vdd:.4g}" for bit, level in enumerate(lane.bits(pi_i, 2))] + \
+        [f"Vdcc{bit} dcc{bit} 0 {level * vdd:.4g}" for bit, level in enumerate(lane.bits(lane.MID_DCC, 6))]
+
+
+def lane_stop(modulus):
+    return LANE_START + LANE_PERIODS / (modulus * F_REF)
+
+
+def lane_chain_deck(setup, modulus, table):
+    """Both interpolator stages and their buffers, fed four phases 90 degrees apart at N fref."""
+    vdd, period = setup.vdd, 1 / (modulus * F_REF)
+    lines = [f"* cavquad lane interpolators and buffers at N = {modulus}, {setup.corner}", f'.include "{setup.header}"',
+             f'.include "{setup.netlist}"', "Vdd vdd 0 {vdd}"]
+    for name, delay, low, high in (("ck1p", 0, 0, vdd), ("ck1n", 0, vdd, 0),
+                                   ("ck2p", period / 4, 0, vdd), ("ck2n", period / 4, vdd, 0)):
+        lines.append(f"V{name} {name} 0 pulse({low:.4g} {high:.4g} {LANE_START + delay:.6e} {LANE_EDGE:g} "
+                     f"{LANE_EDGE:g} {period / 2 - LANE_EDGE:.6e} {period:.6e})")
+    lines += lane_codes(vdd, modulus) + LANE_INSTANCES
+    lines += [f"Cw_{net} {net} 0 {{1f*wire*cscale}}" for net in LANE_NETS]
+    lines += [f"Cload_{net} {net} 0 {LANE_LOAD:g}" for net in ("ck0", "ck90", "ck180", "ck270")]
+
+    # the lane's operating point did not converge with its buffers at mid-rail, so the run starts from the lane
+    # bench's preset
+    preset = {node: level for node, level in lane.lane_preset(vdd, lane.PI_CURRENT[modulus], prefix="").items()
+              if node not in ("ckp", "ckn")}
+    lines.append(".ic " + lane.preset_text(preset))
+    saved = [f"v({node})" for stage in STAGE_NODES.values() for node in stage["inputs"] + stage["outputs"]]
+    saved += [f"v(xbuf{stage}a.{node})" for stage in STAGE_NODES for node in ("yp", "yn")]
+    lines += [".options method=trap", ".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(saved),
+              f"tran {LANE_STEP / 2:g} {lane_stop(modulus):.6e} 0 {LANE_STEP:g}", f"wrdata {table} " + " ".join(saved),
+              f"echo {common.DONE}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def lane_noise_deck(setup, modulus, points):
+    """Each stage's pi held at its crossing, loaded by its buffer through a sense source at the buffer's inp.
+
+    Two noise runs a stage: the pi's outputs, and the buffer's slicer outputs (yp, yn)."""
+    vdd = setup.vdd
+    lines = [f"* cavquad lane noise at the crossings, N = {modulus}, {setup.corner}", f'.include "{setup.header}"',
+             f'.include "{setup.netlist}"', "Vdd vdd 0 {vdd}"] + lane_codes(vdd, modulus)
+    count, start, stop = LANE_SWEEP
+    control = []
+    for stage, kind in STAGES:
+        nodes, volts = STAGE_NODES[stage], points[stage]["inputs"]
+        inputs = [f"in{stage}{name}" for name in ("ap", "an", "bp", "bn")]
+        lines += [f"V{node} {node} 0 {value:.6f}" for node, value in zip(inputs, volts)]
+        outp, outn = nodes["outputs"]
+        inp, inn = nodes["buffer"]
+        codes = " ".join(f"dcc{bit}" for bit in range(6)) + " " if kind == "phbuf" else ""
+        lines += [f"xpi{stage}a {' '.join(inputs)} pi_i0 pi_i1 {outp} {outn} vdd 0 pi",
+                  f"Vsense{stage} {inp} {inp}_in dc 0 ac 1",
+                  f"xbuf{stage}a {inp}_in {inn} {codes}o{stage}p o{stage}n vdd 0 {kind}"]
+        lines += [f"Cw_{net} {net} 0 {{1f*wire*cscale}}" for net in (outp, outn, f"o{stage}p", f"o{stage}n")]
+        lines += [f"Cload_o{stage}{side} o{stage}{side} 0 {LANE_LOAD:g}" for side in "pn"]
+        for output, name in ((f"{outp},{outn}", "pi"), (f"xbuf{stage}a.yp,xbuf{stage}a.yn", "buf")):
+            control += [f"noise v({output}) vsense{stage} dec {count} {start:g} {stop:g} 1", "setplot previous",
+                        f"wrdata lane_n{modulus}_{name}{stage}.txt all"]
     return deck_text(lines, control)
 
 
@@ -677,13 +842,6 @@ def worst_modulus(results):
     return max(results, key=lambda modulus: results[modulus]["rj"])
 
 
-def parameter(header, name):
-    found = re.findall(rf"(?im)^\.param\s+{name}\s*=\s*(\S+)", Path(header).read_text())
-    if len(found) != 1:
-        raise BenchError(f"the corner header sets {name} {len(found)} times, not once")
-    return float(found[0])
-
-
 def ring_part(setup, points, vring):
     deck, files = ring_noise_deck(setup, points, vring)
     text = run_ngspice(deck, setup.dir / "ring_noise.sp")
@@ -722,53 +880,85 @@ def pump_part(setup):
     return result
 
 
-def buffer_part(setup, cscale):
-    """Per-edge variance and flicker coefficient of the reference buffer and of one lane path."""
-    vdd = setup.vdd
-    text = run_ngspice(buffer_noise_deck(setup), setup.dir / "buffer_noise.sp")
-    values = printed_values(text, ["ref_trip", "ph_trip", "pi_current"])
-    below = lambda f: f <= 1e9  # noqa: E731  the input-referred density holds while the gain is flat
-
-    def input_referred(name, edge):
-        frequency, densities = read_noise(setup.dir / name)
-        keep = below(frequency)
-        white, flicker = white_flicker(frequency[keep], densities["inoise_spectrum"][keep] ** 2)
-        return edge_jitter(white, flicker, vdd / edge, 1 / (2 * edge))
-
-    reference = input_referred("refbuf_noise.txt", REF_EDGE)
-    phbuf = input_referred("phbuf_noise.txt", LANE_EDGE)
-
-    # interpolator: a change of its charging current moves the trip point by ramp * di / I, and the
-    # self-biased inverter's noise above its bias loop's corner counts against the ramp's slope
-    current = abs(values["pi_current"])
-    capacitance = 24e-15 * cscale
-    ramp = capacitance * vdd / 2 / current
-    ramp_f, densities = read_noise(setup.dir / "pi_x_noise.txt")
-    ramp_spectrum = densities["onoise_spectrum"] ** 2
-    frequency, densities = read_noise(setup.dir / "pi_y_noise.txt")
-    gain = float(np.interp(9.0, np.log10(frequency), densities["onoise_spectrum"] / densities["inoise_spectrum"]))
-    slope = gain * current / capacitance
-    inverter_variance = integrate(frequency, densities["onoise_spectrum"] ** 2, 1e8, frequency[-1]) / slope ** 2
-    return dict(reference=reference, phbuf=phbuf, ramp=ramp, pi_current=current, ramp_f=ramp_f,
-                ramp_spectrum=ramp_spectrum, inverter_variance=inverter_variance)
+def reference_part(setup):
+    """Per-edge variance and flicker coefficient of the reference buffer."""
+    text = run_ngspice(reference_noise_deck(setup), setup.dir / "reference_noise.sp")
+    printed_values(text, ["ref_trip"])
+    frequency, densities = read_noise(setup.dir / "refbuf_noise.txt")
+    # the input-referred density holds while the gain is flat
+    keep = frequency <= 1e9
+    white, flicker = white_flicker(frequency[keep], densities["inoise_spectrum"][keep] ** 2)
+    return edge_jitter(white, flicker, setup.vdd / REF_EDGE, 1 / (2 * REF_EDGE))
 
 
-def lane_density(buffers, f, f_out, stages=2):
-    """Timing density that one lane path adds: its interpolator stages, their inverters and phbuf."""
-    ramp = stages * (buffers["ramp"] / buffers["pi_current"]) ** 2 * \
-        log_interpolate(buffers["ramp_f"], buffers["ramp_spectrum"], f)
-    edges = sampled_white(stages * buffers["inverter_variance"] + buffers["phbuf"][0], f_out)
-    return ramp + edges + buffers["phbuf"][1] / f
+def lane_part(setup):
+    """Each lane stage's per-edge variance and flicker coefficient at every N, with the figures behind them."""
+    result = {}
+    for modulus in MODULI:
+        period = 1 / (modulus * F_REF)
+        name = f"lane_n{modulus}"
+        run_ngspice(lane_chain_deck(setup, modulus, f"{name}.txt"), setup.dir / f"{name}.sp")
+        table = common.read_run(setup.dir / f"{name}.txt", lane_stop(modulus))
+        points = {stage: stage_crossing(table, STAGE_NODES[stage], stage, period) for stage, _ in STAGES}
+        run_ngspice(lane_noise_deck(setup, modulus, points), setup.dir / f"{name}_noise.sp")
+        stages = {}
+        for stage, kind in STAGES:
+            point = points[stage]
+            frequency, densities = read_noise(setup.dir / f"{name}_pi{stage}.txt")
+            parts = pi_parts(device_spectra(densities), f"xpi{stage}a")
+            stages[f"pi{stage}"] = dict(edge_noise(frequency, sum(parts.values()), point["slope"]),
+                                        parts={part: integrate(frequency, density, frequency[0], frequency[-1])
+                                               for part, density in parts.items()})
+            frequency, densities = read_noise(setup.dir / f"{name}_buf{stage}.txt")
+            own = [density for device, density in device_spectra(densities).items()
+                   if re.match(rf"[a-z]\.xbuf{stage}a\.", device)]
+            if not own:
+                raise NoiseError(f"{name}_buf{stage}.txt holds no device of xbuf{stage}a")
+            slicer = edge_noise(frequency, sum(own), point["buffer_slope"])
+            carried = pi_parts(device_spectra(densities), f"xpi{stage}a")
+            stages[f"pi{stage}"]["at_slicer"] = edge_noise(frequency, sum(carried.values()), point["buffer_slope"])
+            # referred to the buffer's input through the gain that the edge itself sees, slope_y / slope_in
+            slicer["input_rms"] = math.sqrt(slicer["variance"]) * point["slope"]
+            stages[kind] = slicer
+        result[modulus] = dict(stages=stages, points=points)
+    return result
+
+
+def lane_density(stages, f, f_out):
+    """Timing density that one lane path adds: independent per-edge errors at f_out, and their flicker."""
+    if not stages:
+        raise NoiseError("a lane path needs at least one stage")
+    variance = sum(stage["variance"] for stage in stages)
+    flicker = sum(stage["flicker"] for stage in stages)
+    return sampled_white(variance, f_out) + flicker / np.asarray(f, float)
+
+
+def lane_figures(tag, result):
+    stages, points = result["stages"], result["points"]
+    for stage, kind in STAGES:
+        point = points[stage]
+        figure(f"lane_pi{stage}_slope_mv_per_ps_{tag}", point["slope"] * 1e-9)
+        figure(f"lane_pi{stage}_sigma_fs_{tag}", math.sqrt(stages[f"pi{stage}"]["variance"]) * 1e15)
+        carried = stages[f"pi{stage}"]["at_slicer"]["variance"]
+        figure(f"lane_pi{stage}_at_slicer_sigma_fs_{tag}", math.sqrt(carried) * 1e15)
+        figure(f"lane_{kind}_delay_ps_{tag}", point["delay"] * 1e12)
+        figure(f"lane_{kind}_edge_gain_{tag}", point["buffer_slope"] / point["slope"])
+        figure(f"lane_{kind}_input_uv_{tag}", stages[kind]["input_rms"] * 1e6)
+        figure(f"lane_{kind}_sigma_fs_{tag}", math.sqrt(stages[kind]["variance"]) * 1e15)
+    path = list(stages.values())
+    figure(f"lane_sigma_fs_{tag}", math.sqrt(sum(stage["variance"] for stage in path)) * 1e15)
+    parts = {part: sum(stages[f"pi{stage}"]["parts"][part] for stage, _ in STAGES) for part, _ in PI_PARTS}
+    for part, value in parts.items():
+        figure(f"lane_pi_{part}_pct_{tag}", value / sum(parts.values()) * 100)
 
 
 def main():
     setup = common.Setup("Noise budget: the ring's ISF from kicks, .noise of the sources, through the loop")
     begun = common.cpu_seconds()
     text = setup.netlist.read_text().lower()
-    for cell in ("vco", "idac", "outbuf", "bias", "cp", "refbuf", "pi", "phbuf"):
+    for cell in ("vco", "idac", "outbuf", "bias", "cp", "refbuf", "pi", "pibuf", "phbuf"):
         if f".subckt {cell} " not in text:
             raise BenchError(f"the netlist has no subcircuit {cell}")
-    cscale = parameter(setup.header, "cscale")
     print("noise: an estimate, not a simulation of random jitter: the ring's sensitivity comes from one noiseless "
           "transient with charge kicks, and the sources from .noise at bias points, combined by the ISF and the loop")
 
@@ -806,7 +996,8 @@ def main():
     # SOURCES FROM .NOISE
     ring = ring_part(setup, kicks["points"], kicks["vring"])
     pump = pump_part(setup)
-    buffers = buffer_part(setup, cscale)
+    reference_buffer = reference_part(setup)
+    lanes = lane_part(setup)
     for node, residual in node_residuals(coefficients, kicks["samples"]).items():
         figure(f"isf_residual_pct_{node}", residual * 100)
     ring_white, ring_flicker = ring_coefficients(coefficients, ring["samples"])
@@ -819,9 +1010,8 @@ def main():
     if ring["unassigned"] > 0.05:
         raise BenchError(f"{ring['unassigned'] * 100:.1f}% of the ring's noise enters no ring node's channel")
     figure("ring_white_a2_per_hz_node", ring_white / len(RING_NODES) / isf_rms ** 2)
-    figure("pi_ramp_ps", buffers["ramp"] * 1e12)
-    figure("lane_inverter_sigma_fs", math.sqrt(buffers["inverter_variance"]) * 1e15)
-    figure("lane_phbuf_sigma_fs", math.sqrt(buffers["phbuf"][0]) * 1e15)
+    for modulus, result in lanes.items():
+        lane_figures(f"n{modulus}", result)
 
     f = frequency_grid()
     radian = (2 * math.pi * f) ** 2
@@ -829,8 +1019,8 @@ def main():
     for group, spectrum in ring["vring"].items():
         density = kicks["hz_per_amp"] ** 2 * log_interpolate(ring["vring_f"], spectrum, f) / f ** 2
         free[group] = timing_from_phase(density, f0)
-    reference = reference_floor(REFERENCE_FLOOR_DBC) + sampled_white(buffers["reference"][0], F_REF) \
-        + buffers["reference"][1] / f
+    reference = reference_floor(REFERENCE_FLOOR_DBC) + sampled_white(reference_buffer[0], F_REF) \
+        + reference_buffer[1] / f
 
     # THROUGH THE LOOP AT EACH N
     results = {}
@@ -844,7 +1034,7 @@ def main():
         for group, (white, flicker) in pump["noise"][modulus].items():
             sources[f"{group}:pump"] = ("pump", (white * PUMP_ON * T_REF + flicker / f * PUMP_ON ** 2) / icp ** 2)
         sources["reference"] = ("reference", reference)
-        sources["lane"] = ("additive", lane_density(buffers, f, f_out))
+        sources["lane"] = ("additive", lane_density(list(lanes[modulus]["stages"].values()), f, f_out))
         result = closed_loop(sources, f, alpha, step_hz, f_out)
         percent, total = shares(result["output"], f)
         result.update(alpha=alpha, rj=math.sqrt(total), shares=percent, f_out=f_out, sources=sources)
@@ -858,6 +1048,7 @@ def main():
         fbw = alpha / (2 * math.pi * T_REF)
         figure(f"sigma_detector_fast_ps_{tag}", math.sqrt(integrate(f, result["error"], fbw, f[-1])) * 1e12)
         figure(f"sigma_steps_{tag}", result["steps"])
+        figure(f"lane_rj_fs_{tag}", math.sqrt(integrate(f, sources["lane"][1], BAND_LOW, BAND_HIGH)) * 1e15)
 
     worst = worst_modulus(results)
     print(f"noise: the detector jitter is iterated to a fixed point at each N, as the bang-bang gain "

@@ -1,6 +1,7 @@
 import math
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -210,6 +211,9 @@ def test_groups_of_devices():
     assert noise.group_of("r.xcp.rp") == "pump"
     assert noise.group_of("n.xbias.nfd") == "bias"
     assert noise.group_of("n.xrefbuf.nmp1") == "reference"
+    assert noise.group_of("n.xpi2a.nap") == "lane"
+    assert noise.group_of("r.xbuf1a.rfp") == "lane"
+    assert noise.group_of("n.xbuf.nmp1") == "ring"
     assert noise.group_of("n.xwhat.n1") == "other"
 
 
@@ -297,3 +301,129 @@ def test_linearity_ratio_of_the_large_kicks():
 def test_no_large_kicks_fails():
     with pytest.raises(MeasureError):
         noise.isf_from_samples([s for s in isf_samples(1.0) if s["charge"] == noise.KICK_CHARGE])
+
+
+# LANE
+
+def lane_table(slope=0.2, buffer=0.7, delay=8e-12, growth=0.0, f=4e9):
+    t = np.arange(0, 3e-9, 0.25e-12)
+    envelope = 1 + growth * f * t
+    return {"time": t,
+            "v(l1a)": 0.5 + 0.5 * slope * envelope * np.sin(2 * math.pi * f * t),
+            "v(l1c)": 0.5 - 0.5 * slope * envelope * np.sin(2 * math.pi * f * t),
+            "v(xbuf1a.yp)": 0.35 - 0.5 * buffer * np.sin(2 * math.pi * f * (t - delay)),
+            "v(xbuf1a.yn)": 0.35 + 0.5 * buffer * np.sin(2 * math.pi * f * (t - delay)),
+            "v(ck1p)": t * 1e8, "v(ck1n)": 0.7 - t * 1e8,
+            "v(ck2p)": np.full(t.size, 0.6), "v(ck2n)": np.full(t.size, 0.1)}
+
+
+def test_stage_crossing_reads_both_slopes_and_the_inputs_there():
+    table = lane_table()
+    point = noise.stage_crossing(table, noise.STAGE_NODES["1"], "1", 250e-12)
+    assert point["time"] == pytest.approx(2.75e-9, abs=1e-15)
+    assert point["slope"] == pytest.approx(0.2 * 2 * math.pi * 4e9, rel=1e-4)
+    assert point["buffer_slope"] == pytest.approx(0.7 * 2 * math.pi * 4e9, rel=1e-4)
+    assert point["delay"] == pytest.approx(8e-12, abs=1e-15)
+    assert point["inputs"] == pytest.approx((0.275, 0.7 - 0.275, 0.6, 0.1), abs=1e-9)
+    early = noise.stage_crossing(lane_table(delay=-3e-12), noise.STAGE_NODES["1"], "1", 250e-12)
+    assert early["delay"] == pytest.approx(-3e-12, abs=1e-15)
+    # stage 2's slicer rises where stage 1's falls, so stage 1's waveform has no stage-2 crossing near the edge
+    table = lane_table()
+    table.update({f"v(xbuf2a.{node})": table[f"v(xbuf1a.{node})"] for node in ("yp", "yn")})
+    table.update({"v(l2a)": table["v(l1a)"], "v(l2c)": table["v(l1c)"], "v(s1a)": table["v(ck1p)"],
+                  "v(s1c)": table["v(ck1n)"], "v(s1b)": table["v(ck2p)"], "v(s1d)": table["v(ck2n)"]})
+    with pytest.raises(MeasureError):
+        noise.stage_crossing(table, noise.STAGE_NODES["2"], "2", 250e-12)
+    table.update({"v(xbuf2a.yp)": table["v(xbuf1a.yn)"], "v(xbuf2a.yn)": table["v(xbuf1a.yp)"]})
+    assert noise.stage_crossing(table, noise.STAGE_NODES["2"], "2", 250e-12)["delay"] == pytest.approx(8e-12, abs=1e-15)
+
+
+def test_stage_crossing_refuses_an_unsettled_or_silent_stage():
+    with pytest.raises(MeasureError):
+        noise.stage_crossing(lane_table(growth=0.03), noise.STAGE_NODES["1"], "1", 250e-12)
+    silent = lane_table()
+    silent["v(xbuf1a.yp)"] = np.full(silent["time"].size, 0.7)
+    with pytest.raises(MeasureError):
+        noise.stage_crossing(silent, noise.STAGE_NODES["1"], "1", 250e-12)
+    flat = lane_table(slope=0.0)
+    with pytest.raises(MeasureError):
+        noise.stage_crossing(flat, noise.STAGE_NODES["1"], "1", 250e-12)
+
+
+def test_edge_noise_of_a_single_pole_and_flicker():
+    # W under a pole fp integrates to W fp pi / 2; the 0.25% short is the tail above 1 THz
+    f = np.logspace(3, 12, 181)
+    white, pole, flicker, slope = 4e-17, 4e9, 1e-12, 5e9
+    result = noise.edge_noise(f, white / (1 + (f / pole) ** 2) + flicker / f, slope)
+    assert result["variance"] == pytest.approx(white * pole * math.pi / 2 / slope ** 2, rel=5e-3)
+    assert result["flicker"] == pytest.approx(flicker / slope ** 2, rel=1e-3)
+    doubled = noise.edge_noise(f, white / (1 + (f / pole) ** 2) + flicker / f, 2 * slope)
+    assert doubled["variance"] == pytest.approx(result["variance"] / 4, rel=1e-9)
+
+
+def test_edge_noise_refuses_a_short_sweep_or_no_slope():
+    f = np.logspace(3, 12, 181)
+    with pytest.raises(MeasureError):
+        noise.edge_noise(f, 1e-17 / (1 + (f / 1e12) ** 2), 5e9)
+    with pytest.raises(MeasureError):
+        noise.edge_noise(f, 1e-17 / (1 + (f / 4e9) ** 2), 0.0)
+    with pytest.raises(MeasureError):
+        noise.edge_noise(f[f > 1e8], 1e-17 / (1 + (f[f > 1e8] / 4e9) ** 2), 5e9)
+
+
+def test_known_lane_noise_table_splits_the_pi_and_leaves_out_its_buffer():
+    frequency, densities = noise.read_noise(CASES / "lane_noise_known.txt")
+    parts = noise.pi_parts(noise.device_spectra(densities), "xpi1a")
+    assert set(parts) == {"loads", "pairs", "tails"}
+    slope = 5e9
+    result = noise.edge_noise(frequency, sum(parts.values()), slope)
+    assert result["variance"] == pytest.approx(5e-17 * 4e9 * math.pi / 2 / slope ** 2, rel=5e-3)
+    assert result["flicker"] == pytest.approx(1e-12 / slope ** 2, rel=1e-3)
+    loads = noise.integrate(frequency, parts["loads"], frequency[0], frequency[-1])
+    tails = noise.integrate(frequency, parts["tails"], frequency[0], frequency[-1])
+    assert loads / tails == pytest.approx(4.0, rel=1e-6)
+
+
+def test_lane_noise_garbled_or_without_the_pi_fails():
+    with pytest.raises(MeasureError):
+        noise.read_noise(CASES / "lane_noise_garbled.txt")
+    with pytest.raises(MeasureError):
+        noise.read_noise(CASES / "lane_noise_absent.txt")
+    frequency, densities = noise.read_noise(CASES / "lane_noise_no_pi.txt")
+    with pytest.raises(MeasureError):
+        noise.pi_parts(noise.device_spectra(densities), "xpi1a")
+
+
+def test_pi_parts_by_device_and_an_unknown_device_fails():
+    spectra = {"r.xpi1a.rlp": 1.0, "r.xpi1a.rln": 1.0, "n.xpi1a.nap": 2.0, "n.xpi1a.nbn": 0.5,
+               "r.xpi1a.rta0": 3.0, "n.xpi1a.nsb1": 4.0, "r.xpi1a.rtb": 0.25, "n.xbuf1a.nmp1p": 100.0,
+               "r.xpi2a.rlp": 50.0}
+    parts = noise.pi_parts(spectra, "xpi1a")
+    assert parts == {"loads": pytest.approx(2.0), "pairs": pytest.approx(2.5), "tails": pytest.approx(7.25)}
+    with pytest.raises(MeasureError):
+        noise.pi_parts(dict(spectra, **{"n.xpi1a.nextra": 1.0}), "xpi1a")
+
+
+def test_lane_density_adds_the_stages_at_the_output_rate():
+    f = noise.frequency_grid()
+    stages = [dict(variance=1e-26, flicker=0.0), dict(variance=3e-26, flicker=2e-33),
+              dict(variance=2e-26, flicker=0.0), dict(variance=4e-26, flicker=1e-33)]
+    density = noise.lane_density(stages, f, 4e9)
+    assert density == pytest.approx(2 * 1e-25 / 4e9 + 3e-33 / f, rel=1e-12)
+    assert noise.lane_density(stages, f, 3.25e9)[-1] > density[-1]
+    with pytest.raises(MeasureError):
+        noise.lane_density([], f, 4e9)
+
+
+def test_lane_decks_run_noise_on_the_sparse_solver():
+    setup = SimpleNamespace(vdd=0.7, corner="tt", header=Path("/h.spice"), netlist=Path("/c.spice"))
+    points = {"1": dict(inputs=(0.7, 0.0, 0.45, 0.25)), "2": dict(inputs=(0.7, 0.0, 0.5, 0.2))}
+    decks = [noise.lane_noise_deck(setup, 16, points), noise.reference_noise_deck(setup),
+             noise.lane_chain_deck(setup, 16, "lane_n16.txt")]
+    for deck in decks:
+        assert "klu" not in deck.lower()
+    lines = decks[0].splitlines()
+    assert "Vin1bp in1bp 0 0.450000" in lines
+    assert "Vsense2 l2c l2c_in dc 0 ac 1" in lines
+    assert sum(line.startswith("noise v(") for line in lines) == 4
+    assert "Vpi_i0 pi_i0 0 0.7" in lines and "Vpi_i1 pi_i1 0 0" in lines  # N = 16 takes pi_i = 1

@@ -19,7 +19,7 @@ import measure  # noqa: E402
 
 LABELS = {"free_ring": "ring, free running", "ring": "ring", "feed": "feed and its filter", "dac": "DAC",
           "gm": "gm cell", "pump": "pump and Rp", "bias": "bias", "reference": "reference and refbuf",
-          "lane": "lane (interpolators, phbuf)", "total": "total"}
+          "lane": "lane (interpolators and buffers)", "total": "total"}
 
 
 def main():

@@ -7,6 +7,8 @@ import numpy as np
 
 HERE = Path(__file__).resolve().parent
 HEAD = " frequency         frequency         onoise_n.xvco.nmpp1 onoise_n.xvco.nmpp1_id onoise_r.xcp.rp   onoise_spectrum\n"
+LANE_COLUMNS = ["frequency", "frequency", "onoise_r.xpi1a.rlp", "onoise_r.xpi1a.rlp_thermal", "onoise_n.xpi1a.nap",
+                "onoise_n.xpi1a.nap_1overf", "onoise_r.xpi1a.rta0", "onoise_n.xbuf1a.nmp1p", "onoise_spectrum"]
 
 
 def main():
@@ -22,5 +24,25 @@ def main():
                                                 + "".join(f" {a:.10e}  {b:.10e}\n" for a, b in zip(f, ring)))
 
 
+def lane():
+    """A pi's output noise: loads white 4e-17 V^2/Hz and tails 1e-17 under a 4 GHz pole, its pair 1e-12/f,
+    and a buffer device that the pi's sum must leave out."""
+    f = np.logspace(3, 12, 91)
+    pole = 1 / (1 + (f / 4e9) ** 2)
+    load, pair, tail, other = np.sqrt(4e-17 * pole), np.sqrt(1e-12 / f), np.sqrt(1e-17 * pole), np.sqrt(np.full(f.size, 1e-14))
+    total = np.sqrt(load ** 2 + pair ** 2 + tail ** 2 + other ** 2)
+    columns = [f, f, load, load, pair, pair, tail, other, total]
+    rows = ["".join(f" {column[index]:.10e}" for column in columns) + "\n" for index in range(f.size)]
+    head = " ".join(LANE_COLUMNS) + "\n"
+    (HERE / "lane_noise_known.txt").write_text(head + "".join(rows))
+    garbled = list(rows)
+    garbled[40] = garbled[40].replace("e-", "e--", 1)
+    (HERE / "lane_noise_garbled.txt").write_text(head + "".join(garbled))
+    buffer_only = [" frequency frequency onoise_n.xbuf1a.nmp1p onoise_spectrum\n"] + \
+        [f" {a:.10e} {a:.10e} {b:.10e} {b:.10e}\n" for a, b in zip(f, other)]
+    (HERE / "lane_noise_no_pi.txt").write_text("".join(buffer_only))
+
+
 if __name__ == "__main__":
     main()
+    lane()
