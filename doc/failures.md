@@ -973,6 +973,17 @@ The figures below come from one run before the changes in Logic and one after.
   257 ps at ss the phases left a 0.6 rad gap just before the nodes' rising edges, where the ISF peaks. The fit
   residual was 9% and the 2 fC kicks read 0.93 of the fit. Fix: a 3 ns run first finds the period and every
   node's edge, and the kicks are stratified in phase (residual 8.4%, linearity 1.04).
+- **Lane chain not settled at ss.** The noise bench's lane chain first ran eight periods, and at ss and
+  N = 16 the second stage's output slope still moved 1.2% over the last one (6.255 to 6.181 mV/ps), as the
+  buffers' self-bias settles more slowly with R and C at 1.2. Fix: sixteen periods. In a run by hand of 24
+  periods at ss (N = 13 and 19), both stages moved under 0.1% a period from the twelfth on.
+- **Slicer ahead of its input at ff.** The bench first looked for the buffer's slicer crossing after the
+  pi's output crossing, and at ff and N = 13 found none, because the slicer's AC coupling and self-bias lead
+  the phase and it crossed 31 ps ahead. Fix: the slicer's nearest crossing of the expected sense within a
+  quarter period, with its offset printed.
+- **Relative run folder.** `benches/noise.py --dir build/noise_ss` failed on its first deck, since ngspice
+  runs inside the folder and was handed a relative path, and the decks include the header and netlist by
+  path. Fix: the run folder is made absolute (every bench's by-hand runs).
 - **Noise plots read by name.** ngspice numbers its noise plots after other analyses' plots, so a deck that ran
   an AC or operating point first had no plot noise1. Fix: each analysis's density plot is taken with
   `setplot previous`, and a table with under four frequencies fails.

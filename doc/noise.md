@@ -28,13 +28,47 @@ short-circuit current noise into that node.
 | feed and its filter (Nfeed, Rfilter, Nsettle, decap), DAC, gm cell, bias, Rp through vfine | current into vring | the cycle's mean, as vring ripples 9 mV |
 | pump and its bias, both halves on for the PFD's reset pulse | current into vfine, gated by 92 ps a cycle (the model bench's reset pulse at ss) | N = 13, 16 and 19 |
 | reference | stated floor of -150 dBc/Hz at 250 MHz, plus refbuf's input noise against a 40 ps input edge | trip point |
-| lane | the interpolator's charging current over its ramp (two stages), its self-biased inverter above the bias loop's corner, and phbuf against a 20 ps edge | charging state, trip points |
+| lane: each interpolator's loads, pairs and tails, and each pibuf and phbuf slicer | the interpolator's differential output, and the slicer's yp − yn | the output's crossing in a transient of both stages at each N, and the slicers' self-biased point |
 
 Each density is split into W + K/f. Through the ISF s (rad/C), a node contributes
 S_phi(f) = [mean(s^2 W) + mean(s sqrt K)^2 / f] / (2 pi f)^2, the white part through the ISF's rms and
 the flicker part through its dc value (Hajimiri and Lee, "A General Theory of Phase Noise in Electrical
 Oscillators"), with the bias points' densities taking the noise's cyclostationary shape. Current into vring
 becomes frequency noise through the measured Hz/A.
+
+**Lane.** Each output phase passes two interpolator stages, one pibuf and one phbuf, so the lane adds four
+independent timing errors to every edge. A transient at each N gives the slopes. It copies qgen from the delay
+line's outputs on (xpi1a to xbuf2b with qgen's names and wire loads), fed four ideal phases 90 degrees apart
+at N times 250 MHz with 12 ps edges (the delay line's own are 11 ps at tt and dly 32, in a run by hand), pi_i
+at its default for N and the balance code at 32. The bench reads the last rising crossing of each stage's
+output (l1a − l1c and l2a − l2c) after sixteen periods, and refuses a slope that still moved more than 1% over
+the last period.
+
+The crossing is not where both pairs are half-steered. The output crosses a few picoseconds after the later
+input does, so the earlier input's pair is fully steered and the later one's partly (at tt and N = 16, stage 1
+saw 0.54 and 0.16 V on that pair in a run by hand). The noise deck holds each pi's inputs at the levels read
+at the crossing, with its own buffer as the load, and takes two noise runs a stage: the pi's output and the
+buffer's slicer outputs (yp − yn), each split by device. An interpolator's error is its own devices' noise at
+its output over the output's slope. A buffer's error is its own devices' noise at yp − yn over the slope
+there, which is the same as its input-referred noise over the interpolator's slope when the noise is referred
+to the input through slope_y / slope_in, the gain that the edge itself sees. The small-signal gain is no
+substitute, because the self-bias loop and the slicer's pole make it a band-pass that peaks near 3.5 GHz (28
+against an edge gain of 9.4 at tt and N = 16, in a run by hand).
+
+The slicer need not cross after its input. Its AC coupling and self-bias lead the phase, and at ff and N = 13
+both slicers cross about 31 ps ahead of their pi's zero crossing (`lane_*_delay_ps_*`). Each output crossing
+is therefore paired with the slicer's nearest crossing of the right sense within a quarter period. Where the
+slicer leads, the pi's slope at its zero crossing is not the slope at the decision, so the bench also prints
+each pi's noise carried to the slicer over the slicer's slope (`lane_pi*_at_slicer_sigma_fs_*`) as a check on
+the interpolators' figure.
+
+Each voltage density is split into K/f, fitted below 10 MHz, and the rest, which is integrated over the sweep
+(1 kHz to 1 THz, where it must have fallen under 1% of its peak). Over the squared slope, the rest gives the
+per-edge variance and K the flicker. The lane's timing density is 2 sigma^2 / fout, summed over the four
+stages, plus their flicker over f. Counting every stage at full weight is conservative. Stage 2 takes its edge
+from two first-stage paths at weights w and 1 − w, so their errors add with w^2 + (1 − w)^2, which is at most
+one. The interpolators' low-frequency noise is counted too, though the next buffer's AC coupling and self-bias
+take it away.
 
 **Loop.** Per reference cycle the proportional path removes alpha = Kf Icp Rp / fout of the error and the
 integral path adds beta = dfi Kbb Tref / fout to its frequency, with Kbb = sqrt(2/pi)/sigma and dfi a 1/256 LSB
@@ -46,7 +80,8 @@ depends on it, sigma is iterated to a fixed point. The ring's fractional-frequen
 taken for every N. The random jitter is the output's timing density plus the lane's, integrated from 10 kHz to
 125 MHz, at the worst of N = 13, 16 and 19.
 
-Not included: the PFD, divider and StrongARM noise, and the outbuf's own additive jitter.
+Not included: the PFD, divider and StrongARM noise, the outbuf's own additive jitter, the lane's duty corrector
+and delay line, and the inverters after each buffer's slicer.
 
 ## Result
 
@@ -99,6 +134,37 @@ the pole highest. The phase noise by source at ss and N = 16 is in `doc/plots/ph
 The model takes `sigma_detector_ps` (the least over N) as its detector jitter through
 `model/detector_jitter.txt`, since a smaller sigma gives the higher bang-bang gain. Most of that sigma is slow
 wander below the loop bandwidth, while the model draws its jitter afresh every cycle.
+
+## Current lane
+
+The tables above are from the former lane, whose interpolators integrated a current on a node with a
+self-biased inverter. The current lane (current-mode interpolators and AC-coupled pibuf and phbuf) was run
+with the noise bench by hand at each corner (`benches/noise.py --corner C --dir build/noise_C`, commit
+5681b03, schematic). The other sources read as in the CI run above (sigma at the detector 1.62, 1.51 and 1.80
+ps, least over N), and the worst N is still 13. Per-edge figures are for one output phase's path at N = 13.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| rj_ps, worst N = 13 | 1.86 | 1.75 | 2.14 |
+| rj_ps, former lane (CI run of commit f0cd9c1) | 2.01 | 1.84 | 2.25 |
+| rj_ps at N = 16 and 19 | 1.72, 1.59 | 1.61, 1.48 | 1.95, 1.77 |
+| lane's share of the variance (%) | 0.43 | 1.52 | 0.27 |
+| lane's jitter, 10 kHz to 125 MHz (fs) | 122 | 216 | 111 |
+| per-edge sigma of the path (fs) | 441 | 779 | 400 |
+| pi1, pibuf, pi2, phbuf (fs) | 142, 301, 102, 271 | 117, 530, 146, 540 | 120, 262, 66, 269 |
+| pi1 and pi2 carried to the slicer (fs) | 191, 169 | 301, 313 | 182, 174 |
+| pi1 and pi2 slopes at the crossing (mV/ps) | 5.24, 7.21 | 6.37, 5.21 | 6.31, 10.8 |
+| pibuf and phbuf edge gains | 10.8, 8.7 | 6.8, 8.2 | 8.3, 4.7 |
+| slicer crossing after the pi's (ps) | 6.0, 6.0 | 13.6, 13.8 | −30.8, −31.8 |
+| pi noise from loads, tails, pairs, both stages (%) | 79, 17, 4 | 80, 16, 4 | 75, 15, 10 |
+
+The lane's share fell from 10 to 14% to under 2%, and the estimate meets the specification at every corner
+with more margin than before. Of the path's own variance, 84 to 94% is the two slicers'. In each slicer about
+three quarters of the noise at yp − yn is the first inverters' channel noise, about 15% the 100k feedback
+resistors' and about 10% the cross pair's (from the same runs' device lists). Of each interpolator's noise,
+the 1.5k load resistors give three quarters. Taking the interpolators' noise as carried to the slicer instead,
+1.3 to 2.7 times the figure at their own outputs, would give 0.51, 1.89 and 0.34% of the variance and change
+rj_ps by under 0.01 ps.
 
 ## Filter choices
 
