@@ -319,7 +319,8 @@ def test_start_and_transistor_decks_are_written(tmp_path):
     preset = loop.reset_outputs(18, 905)
     deck = loop.transistor_deck(setup, tmp_path / "kit.spice", 4e-9, 44.3e-9, "transistor.txt", preset,
                                 coupling="v(xip.xpll.xoutbuf.inp)=0.52 v(xip.xpll.xoutbuf.inn)=0.1")
-    assert "v(xip.xqgen.ckp)={0.38*vdd}" in deck and "v(xip.xqgen.ckn)={0.52*vdd}" in deck
+    assert f"v(xip.xqgen.ckp)={0.38 * VDD:.5g}" in deck and f"v(xip.xqgen.ckn)={0.52 * VDD:.5g}" in deck
+    assert "v(xip.xqgen.xbuf2a.zp)=" in deck and "v(xip.xqgen.l1a)=" in deck
     assert "v(xip.xpll.xoutbuf.inn)=0.1" in deck and "v(xip.xpll.xoutbuf.inn)" in deck.split("save ")[1]
     lines = deck.splitlines()
     assert any(line.startswith("xip ") and line.endswith(" cavquad") for line in lines)
