@@ -28,14 +28,14 @@ Nxp2 yn yp vdd vdd pmos_lvt l=40n nfin=1 $ weak, so it aligns the sides without 
 Nxn2 yn yp vss vss nmos_lvt l=40n nfin=1 $ weak, so it aligns the sides without latching
 
 * OUTPUT DRIVERS
-Nmp2p zp yp vdd vdd pmos_lvt l=20n nfin=4 $ restores the edges
+Nmp2p zp yp vdd vdd pmos_lvt l=20n nfin=5 $ with the driver, 5/3 and 9/7 give equal rise and fall delays through both stages
 Nmn2p zp yp vss vss nmos_lvt l=20n nfin=3 $ restores the edges
-Nmp2n zn yn vdd vdd pmos_lvt l=20n nfin=4 $ restores the edges
+Nmp2n zn yn vdd vdd pmos_lvt l=20n nfin=5 $ same as the p side
 Nmn2n zn yn vss vss nmos_lvt l=20n nfin=3 $ restores the edges
 Nmp3p outp zn vdd vdd pmos_lvt l=20n nfin=9 $ drives two interpolator gates, or the serializer and detector
-Nmn3p outp zn vss vss nmos_lvt l=20n nfin=6 $ drives two interpolator gates, or the serializer and detector
+Nmn3p outp zn vss vss nmos_lvt l=20n nfin=7 $ drives two interpolator gates, or the serializer and detector
 Nmp3n outn zp vdd vdd pmos_lvt l=20n nfin=9 $ same as the p side
-Nmn3n outn zp vss vss nmos_lvt l=20n nfin=6 $ same as the p side
+Nmn3n outn zp vss vss nmos_lvt l=20n nfin=7 $ same as the p side
 
 * WIRE LOADS
 Cw_xp xp vss {0.15f*wire*cscale}
