@@ -3,7 +3,7 @@ export PYTHONDONTWRITEBYTECODE = 1
 
 CELLS := $(wildcard cells/*.sp)
 
-.PHONY: all build test pytest signoff loop vco model noise dac detector-jitter wire2 crossings qgen qgen-mismatch qgen-range clean
+.PHONY: all build test pytest signoff loop vco model noise dac detector-jitter wire2 crossings crossings-lane qgen qgen-mismatch qgen-range clean
 
 all: build
 
@@ -87,6 +87,17 @@ crossings: build
 	  "ff devices, 125 C, 0.665 V" build/crossings/ff_hot/spec/values.csv build/crossings/ff_hot.log \
 	  "ff devices, rscale and cscale 1.2" build/crossings/ff_rc_high/spec/values.csv build/crossings/ff_rc_high.log \
 	  "ss devices, rscale and cscale 0.8" build/crossings/ss_rc_low/spec/values.csv build/crossings/ss_rc_low.log
+
+crossings-lane: build
+	@mkdir -p build/crossings_lane
+	@signoff sim signoff/cavquad.toml qgen --corner ss --at temp=-40 --at vdd=0.665 --at duty_in=50 --out build/crossings_lane/ss_cold > build/crossings_lane/ss_cold.log 2>&1 & \
+	signoff sim signoff/cavquad.toml qgen --corner ff --at temp=125 --at vdd=0.665 --at duty_in=50 --out build/crossings_lane/ff_hot > build/crossings_lane/ff_hot.log 2>&1 & \
+	signoff sim signoff/cavquad.toml qgen --corner ff --at rscale=1.2 --at cscale=1.2 --at duty_in=50 --out build/crossings_lane/ff_rc_high > build/crossings_lane/ff_rc_high.log 2>&1 & \
+	signoff sim signoff/cavquad.toml qgen --corner ss --at rscale=0.8 --at cscale=0.8 --at duty_in=50 --out build/crossings_lane/ss_rc_low > build/crossings_lane/ss_rc_low.log 2>&1 & \
+	wait
+	$(PYTHON) tools/crossings_lane.py "commit $$(git rev-parse --short HEAD)" \
+	  "ss devices, -40 C, 0.665 V" build/crossings_lane/ss_cold "ff devices, 125 C, 0.665 V" build/crossings_lane/ff_hot \
+	  "ff devices, rscale and cscale 1.2" build/crossings_lane/ff_rc_high "ss devices, rscale and cscale 0.8" build/crossings_lane/ss_rc_low
 
 clean:
 	rm -rf build

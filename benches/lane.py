@@ -594,7 +594,7 @@ def replay_deck(setup, name, netlist, table, period, cells, codes=TRIM_CODES):
     """The two output phase buffers at each trim code, their inputs replaying the interpolators' outputs of the
     last period of a lane run, loaded as the lane loads them."""
     t = table["time"]
-    last = t >= t[-1] - period * (1 + 1e-6)
+    last = slice(max(int(np.searchsorted(t, t[-1] - period, side="right")) - 1, 0), None)
     lines = [f"* cavquad duty trim on replayed interpolator outputs, {name}, {setup.corner}",
              f'.include "{setup.header}"', f'.include "{netlist}"', "Vdd vdd 0 {vdd}", ""]
     for node in ("l2a", "l2b", "l2c", "l2d"):

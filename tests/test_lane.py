@@ -394,3 +394,15 @@ def test_replay_skews_read_each_code():
         for phase, delay in zip(lane.PHASES, delays):
             table[f"v(c{index}{phase})"] = trapezoid(t, delay, 0.5)
     assert lane.replay_skews(table, VDD, PERIOD) == pytest.approx([4.0, 0.0, -4.0], abs=0.05)
+
+
+def test_replay_deck_takes_a_whole_period_from_a_coarse_recording(tmp_path):
+    class Setup:
+        corner, vdd, header = "tt", VDD, tmp_path / "header.spice"
+
+    t = np.arange(0.0, 2e-9 + 1e-15, 3e-12)
+    table = {"time": t}
+    for node in ("l2a", "l2b", "l2c", "l2d"):
+        table[f"v(xqgen.{node})"] = 0.5 + 0.1 * np.sin(2 * np.pi * t / PERIOD)
+    deck = lane.replay_deck(Setup(), "replay", tmp_path / "lane.spice", table, PERIOD, ("phbuf_a", "phbuf_b"))
+    assert sum(line.startswith("Vl2") for line in deck.splitlines()) == 4 and "xc2xbuf2b" in deck

@@ -13,10 +13,10 @@ synthesisable SystemVerilog in `rtl/`, and the benches are plain ngspice decks a
                             |                  band search, lock, registers -> band ---> [vco] 4-stage ring
                             +- div <-[divider: TSPC 2/3 + counter]<- ck <-[outbuf]<--------+
                                                                       +--> qgen of each lane
- qgen: ck -[dcc]-[dcdl]- 0, theta, 180, theta+180 -[pi]-[pi]-[phbuf]- ck0 ck90 ck180 ck270 -> serializer
+ qgen: ck -[dcc]-[dcdl]- 0, theta, 180, theta+180 -[pi]-[pibuf]-[pi]-[phbuf, dcc trim]- ck0..ck270 -> serializer
        detectors: [dcd] on ck0..ck270 (rising-edge skew, chop swaps the phase pairs) + [strongarm] -> duty_hi,
-                  [qed]+[strongarm] -> quad_hi
- [bias]: resistor-referenced constant-gm mirror with start-up -> pump, lane; PTAT + Vgs/R line pring
+                  [qed] on ck1p, ck1n, ck2p, ck2n + [strongarm] -> quad_hi
+ [bias]: resistor-referenced constant-gm mirror with start-up -> pump; PTAT + Vgs/R line pring
         -> ring feed and DAC through one RC filter (pfeed); vcm from a biased follower
 ```
 

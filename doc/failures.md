@@ -920,6 +920,62 @@ The figures below come from one run before the changes in Logic and one after.
 - **At ss and N = 19 the duty search runs at θ = 122°** and ends at dcc 63 with cal_fail (4.46° after trim).
   The bench now runs to its end there. Open, with the ss interaction above.
 
+## Quadrature generator lane, current-mode interpolators
+
+The lane was rebuilt after the third design review (T-2 to T-5, T-10): current-mode interpolators with resistor
+loads and tails, AC-coupled self-biased phase buffers, the duty trim at the output buffers, the delay search
+ahead of the duty search. The entries below were met while building it, in by-hand runs of the schematic.
+
+- **The integrating interpolator's node drifts with the input duty (T-2, repeated).** The review's check at ss,
+  dcc 0 (pi 1a at 0.72 to 0.91 of vdd, pi 1c at 0.10 to 0.32) follows from the charge balance: with inputs at
+  duty d the node's mean current is I(2 - 4d), and nothing but the sources' triode region stops it. A common-mode
+  servo on (x_a + x_c)/2 would not stop it, since the complementary pair drifts differentially. Fix: each
+  interpolator steers resistor tails into resistor loads, which hold a DC level whatever the duty. The loads
+  span 0.60 to 0.99 of vdd, because the pairs' sources follow their rail-to-rail gates a Vgs down; the plan's 0.2
+  to 0.8 is not met by the loads, and no node rails or drifts. Open as a plan item: attenuated AC-coupled gates
+  would let the loads sit lower, at the cost of swing and of the tails' matching.
+- **The first phase buffers with a strong cross pair latched at ff.** With the cross pair at two fins the
+  transient stopped with a time step too small on the bias core 0.2 to 1.3 ns in, because the pair's
+  regeneration flipped the slicers' outputs against their inputs. Fix: a weak cross pair (one fin at 40 nm).
+- **Without its cross pair the buffer's duty moves with the slicer's trip** (52.5% at ss in a core deck). Fix:
+  the weak cross pair, and output driver ratios of 5/3 and 9/7, which brought the replayed outputs within 0.2%
+  of 50% at tt and ss (the lane's run at ss had read 51.5%).
+- **Stage 2 in its linear range turned the delay line's θ into quadrature error.** With stage 1 feeding stage 2
+  directly, θ = 80° gave 9 to 10° of spacing error, as unequal first-stage amplitudes pass through a linear
+  interpolator. Fix: buffers (pibuf) between the stages restore rail-to-rail edges, so stage 2 works on the
+  centres of the first stage's pulses. θ = 80° then gave 3.6 to 4°, which the delay search removes.
+- **Mirrored tails would mismatch the pairs' weights.** A 16-fin mirror in moderate inversion has about 7% current
+  sigma, about 2° of phase. Fix: resistor tails, whose current follows the switched pair's source.
+- **The AC-coupled nodes took nanoseconds to settle from the operating point.** The coupling
+  capacitors start with the charge of the static clock state, 0.1 V off their running level, and the duty
+  corrector's loop took about 5 ns at tt and 8 ns at ss (the corrector alone, 30 ns runs). Fix: the preset starts every interpolator load at its running
+  mean and the corrector's feedback at 0.49 of vdd (its level at every corner), and the corrector's filter
+  capacitor is halved to 30 fF, so that it settles within about 5 ns at ss.
+- **The operating point failed under mismatch with one set of holds and converged with another.** Seed 4 failed
+  with the duty corrector's outputs held at mid-rail, where every delay-line inverter sits at its trip; seed 3
+  failed with the delay lines and loads held, seeds 2, 5 and 6 with only the corrector's outputs held; the whole
+  lane at ff failed until the phase buffers' drivers were held as well as their slicers. Fix: the corrector's
+  outputs are held at logic levels, the drivers are held, and a failed point is tried again with only the
+  logic-level holds.
+- **The dcc code moved the skew the other way at ff** when it acted at the input corrector (-1.67, 0.38 and
+  1.90° at dcc 0, 32 and 63 against +4.5, 0.1 and -3.2° at tt), because the lane's AC coupling removes most of
+  the input duty and leaves a small second-order effect of either sign. Fix: the code moved to the output
+  buffers' balance (binary-weighted resistors into the two self-bias nodes), whose sign holds by construction.
+  The input corrector keeps its loop and no longer takes a code.
+- **Under mismatch the duty detector's offset exceeded the trim's reach.** Seeds 2 and 5 read -9.5 and +7.3°,
+  and -6.1 and +3.9° of skew at the two chop states, so a chopped search ended at a code end and set cal_fail.
+  The comparator's 8-fin pair has 7.5 mV of offset sigma, about 4° of skew at 1.9 mV a degree. Fix: a 32-fin pair
+  and twice the trim's reach (about 9° either way at tt).
+- **The duty trim follows θ.** At ss, dly 32 gives θ = 108°, and the lane there showed a spacing error of about
+  6° between the odd and the even phases, which the duty detector cannot see. Fix: the calibration searches dly
+  first and dcc after it, and the bench measures the trim's characteristic at the chosen dly.
+- **Under mismatch the spacing that the duty detector cannot see remains** (ck90 to ck180 against ck270 to ck0).
+  On seeds 1 to 5 with the 8-fin comparator, the trimmed figure was 2.16 to 2.89°, set by that spacing or by the
+  odd against the even phases. Open: a second detector on the rotated phases with its own trim, searched after
+  the duty trim.
+- **The replayed buffer decks cost more than a lane run** when their sources carried every recorded point,
+  because each point is a breakpoint. Fix: one period resampled at 64 points, the same grid on every source.
+
 ## Integration of the revised blocks
 
 - **The segmented DAC did not converge in the PLL decks.** The segmented DAC of four-gate stacks (367

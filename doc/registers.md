@@ -41,7 +41,7 @@ A flag raised in the same cycle as its write-1-to-clear stays set.
 - The integral step of gear g is 2^ki[g] fraction LSBs, and the fraction has 8 bits. The defaults 10, 7, 4 and 0 give 4, 1/2, 1/16 and 1/256 DAC LSB per decision.
 - After a cold acquisition, gears 0, 1 and 2 each end at a reversal of the decisions that follows an earlier one, both taken after half the dwell and the second after the whole dwell, and the accumulator is then loaded with the mean of the two reversal levels. A logic built for a warm start steps down after exactly dwell cycles in gears 1 and 2.
 - For the first 1024 tracking cycles after a cold gear-down, a run of four or more equal decisions in gear 3 steps by gear 2's step until the run ends. From the 512th of those cycles that step halves every 128 cycles, never below gear 3's.
-- dcc is offset binary, as the duty corrector's DAC takes it, with 32 meaning no correction. A higher code is taken to raise the duty of ck0.
+- dcc is offset binary, as the output phase buffers' balance takes it, with 32 balanced. A higher code widens ck180 and ck90 and narrows ck0 and ck270.
 - A higher dly code is taken to add delay, so quad_hi = 1 (θ above 90°) clears the trial bit.
 - pi_i follows N as below.
 
@@ -74,7 +74,7 @@ Lock starts the quadrature calibration (below). The band, dcc and dly codes free
 
 ## Quadrature calibration
 
-`cavquad_qcal` holds the duty and delay trims. It runs on the reference clock and can be simulated alone. The duty trim runs a 6-bit successive approximation on dcc twice, the second time with `chop` high, and keeps the rounded mean of the two results, so the duty comparator's offset cancels to first order. The delay trim then runs one search on dly. Each search starts at code 32 and tries one bit a decision from the MSB. Each decision takes four cycles, with `cmp_ck` at fref/2. The comparators are clocked one and three cycles after the code moves, and the decision is taken from the second, one cycle after it, which leaves the detectors' filters (τ about 1 ns) three cycles to settle. A calibration takes 18 decisions, 72 cycles (288 ns).
+`cavquad_qcal` holds the delay and duty trims. It runs on the reference clock and can be simulated alone. The delay trim runs one search on dly. The duty trim then runs a 6-bit successive approximation on dcc twice, the second time with `chop` high, and keeps the rounded mean of the two results, so the duty comparator's offset cancels to first order. The duty trim acts at the output phase buffers, whose error follows θ, so it comes second. Each search starts at code 32 and tries one bit a decision from the MSB. Each decision takes four cycles, with `cmp_ck` at fref/2. The comparators are clocked one and three cycles after the code moves, and the decision is taken from the second, one cycle after it, which leaves the detectors' filters (τ about 1 ns) three cycles to settle. A calibration takes 18 decisions, 72 cycles (288 ns).
 
 | Port | Direction | Use |
 |---|---|---|
@@ -86,7 +86,7 @@ Lock starts the quadrature calibration (below). The band, dcc and dly codes free
 | quad_hi | in | Quadrature comparator. 1 means θ is above 90°, and the trial bit of dly is cleared. |
 | override_dcc, override_dly | in | Drive dcc or dly from the written value. A calibration started under an override skips that search. |
 | dcc_write, dly_write [5:0] | in | Written codes |
-| dcc [5:0] | out | Duty code, offset binary. A higher code is taken to raise the duty of ck0. |
+| dcc [5:0] | out | Duty code, offset binary, 32 balanced. A higher code lowers the skew (ck0 to ck90 against ck180 to ck270). |
 | dly [5:0] | out | Delay code. A higher code is taken to add delay, so to raise θ. |
 | chop | out | High during the second duty search |
 | cmp_ck | out | Comparator clock at fref/2 during a search, low otherwise |
