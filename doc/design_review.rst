@@ -278,39 +278,53 @@ jitter) the cases T-1 to T-11. A finding whose cover is not built yet says so an
      - A CPU budget of about 420 CPU-minutes for ``signoff run``; the loop bench goes on from its settling
        run to the transistor run of the whole IP at every corner, within 50 CPU-minutes a corner.
      - The loop bench's transistor run inside ``signoff run`` at tt, ss and ff: rows reference_spur,
-       power, lock_count, lock_correction and model_agreement (figures in the README's results table, from
-       the CI run of commit 87e3d3b; model_agreement misses at tt with 20.16%, pending).
-       The three quadrature rows still come from ``make qgen`` and ``make qgen-mismatch`` only: pending
-       (``quadrature_benches_in_ci``).
+       power, lock_count, lock_correction and model_agreement. The qgen bench in ``signoff run`` at tt, ss and ff
+       with input duty 45, 50 and 55% (rows quadrature_error, duty_cycle, quadrature_error_untrimmed), one
+       command a point, and qgen_mismatch over eight seeds at tt (row quadrature_error_mismatch). Their figures
+       and costs are in ``doc/qgen.md``, generated from the CI run by ``tools/qgen_doc.py``.
    * - T-2
      - The interpolator's integrating node has no DC level, so the interpolators clip and the duty trim
        is weak and not monotonic at ss.
      - serious
      - Hold each integrating node at a common-mode level (complementary pairs sliced differentially,
        their mean servoed to vdd/2).
-     - Not built yet: pending with the quadrature rows (``quadrature_error``, ``duty_cycle``).
+     - The interpolators steer resistor tails into resistor loads, so every load node has a DC level whatever
+       the input duty and nothing integrates to a rail; buffers between the stages restore edges, so the
+       second stage works on the first stage's pulse centres. The qgen bench prints the swing of every load
+       (``swing_l1a_low`` to ``swing_l2d_high``). The loads span about 0.6 to 1.0 of vdd, above the plan's 0.2 to
+       0.8, since the pairs' sources follow their rail-to-rail gates (open, ``doc/failures.md``). The skew moves
+       monotonically with dcc at every corner, about 9 degrees either way at tt on the replayed outputs (bench
+       note lines), beyond the detector's offset under mismatch with the 32-fin comparator. The review's clipping
+       check on the former lane is recorded in ``doc/failures.md``.
    * - T-3
      - The output duty sits at 48.2 to 48.7% whatever the input, and the serializer turns it into
        bit-window error.
      - serious
      - Outputs at 50% by construction (a differential slicer, or each phase buffer set and reset by
        edges 180 degrees apart).
-     - Not built yet: pending (``duty_cycle``); the qgen bench does not print the serializer's window
-       error yet.
+     - The output buffers AC-couple both loads into self-biased slicers with a weak cross pair, and their
+       drivers are sized for equal rise and fall delays through both stages. Row duty_cycle at every corner and
+       input duty in ``signoff run``; the qgen bench prints ``window_error_deg`` and the four windows, from the
+       serializer's output with PRBS7 data.
    * - T-4
      - Under mismatch two of the three spacing errors are neither detected nor trimmed (6.15 degrees on
        seed 2 after the chopped searches).
      - serious
      - Larger slicer devices and output-referred trims for the other spacings, searched after the delay
        line.
-     - Not built yet: pending (``quadrature_error_mismatch``).
+     - A 32-fin comparator pair (about 2 degrees of skew of offset sigma) and twice the duty trim's reach.
+       The detection and trim of the other spacings is not built: row quadrature_error_mismatch over eight
+       seeds in ``signoff run``, each seed printed, misses listed (pending).
    * - T-5
      - The quadrature detector's decisions are modelled on the rising-edge spacing, while the XOR's mean
        follows the mean of the rising and falling spacings; the delay line's XOR loads are unbalanced.
      - serious
      - Trip points measured with the lane's own clocks, balanced loads, and one calibration on
        transistors that agrees with the bench's codes within one code.
-     - Not built yet: pending with the quadrature rows.
+     - The quadrature detector takes the delay line's own complements, so its four outputs carry equal gates
+       (12 fins each), and the bench models the decision on the XOR's mean (the copies' rising and falling
+       delays averaged); the trip is measured with 50%-duty clocks, where both delays agree. One full
+       calibration on transistors at tt is ``make qgen-transistor-cal``, with its result in ``doc/qgen.md``.
    * - T-6
      - The random jitter exceeded 4 ps at tt and ff (5.42 and 8.25 ps), set by the kT/C of the ring
        feed's filter.
@@ -358,8 +372,11 @@ jitter) the cases T-1 to T-11. A finding whose cover is not built yet says so an
      - Each lane carries a copy of the PLL's whole bias, whose PTAT current does not follow the lane's C
        times f, and whose ring-feed and vcm legs burn power in every lane.
      - minor
-     - A lane bias cell of its own.
-     - Not built yet: pending with the lane (``crossing_lane``) and the power row.
+     - A lane bias cell of its own, or none: the lane was rebuilt without biased currents.
+     - The lane has no bias cell: the interpolators take resistor tails, the input duty corrector no longer
+       takes a code, and the duty trim is a resistor DAC from the code bits, so no lane block draws a mirrored
+       current. The qgen bench at the four crossings of the specification's ranges (``make crossings-lane``, lane
+       section of ``doc/crossings.md``).
    * - T-11
      - The ss settling run was judged while its error still fell along a slow tail in the tracking gear.
      - minor
