@@ -3,7 +3,7 @@ export PYTHONDONTWRITEBYTECODE = 1
 
 CELLS := $(wildcard cells/*.sp)
 
-.PHONY: all build test pytest signoff loop vco model noise dac detector-jitter wire2 crossings qgen qgen-mismatch qgen-range clean
+.PHONY: all build test pytest signoff loop vco model noise dac detector-jitter wire2 crossings qgen qgen-mismatch qgen-range qgen-transistor-cal clean
 
 all: build
 
@@ -52,6 +52,11 @@ qgen: build
 
 qgen-mismatch: build
 	$(PYTHON) benches/qgen_mismatch.py --corner tt
+
+# QUADRATURE CALIBRATION ON TRANSISTORS
+# cavquad_qcal in d_cosim around the whole lane, one calibration from reset to done (about 40 CPU-minutes at tt).
+qgen-transistor-cal: build
+	$(PYTHON) benches/qcal_transistor.py --corner $(or $(CORNER),tt) --duty $(or $(DUTY),50)
 
 # QUADRATURE GENERATOR AT N = 13 AND 19
 # Every corner and both ends of N, at 50% input duty. A point that fails is logged and the sweep goes on.

@@ -178,13 +178,22 @@ def preset_text(levels):
 SAVED_LANE = PHASES + ["ck", "xqgen.ck1p", "xqgen.ck1n", "xqgen.ck2p", "xqgen.ck2n"] + [f"xqgen.{node}" for node in LOADS]
 
 
-def lane_deck(setup, name, duty_in, segments, modulus, stop, extra=""):
+def lane_deck(setup, name, duty_in, segments, modulus, stop, extra="", controls=None, saved=()):
     """The lane and its serializer, fed ck of the given duty through a source resistance.
 
-    segments lists (start, dcc, dly) in time order; the first starts at 0."""
+    segments lists (start, dcc, dly) in time order; the first starts at 0. controls, when given, stands in for
+    the static codes and detector controls and must drive dcc0 to dcc5, dly0 to dly5, pi_i0, pi_i1, chop and
+    cmp_ck; saved names further nodes to write."""
     period = 1 / (modulus * F_REF)
     pi_i = PI_CURRENT[modulus]
-    saved = " ".join(f"v({node})" for node in SAVED_LANE)
+    saved = " ".join(f"v({node})" for node in SAVED_LANE + list(saved))
+    if controls is None:
+        controls = f"""* STATIC CODES AND DETECTOR CONTROLS
+{code_sources("dcc", [(start, dcc) for start, dcc, _ in segments], 6, setup.vdd)}
+{code_sources("dly", [(start, dly) for start, _, dly in segments], 6, setup.vdd)}
+{code_sources("pi_i", [(0.0, pi_i)], 2, setup.vdd)}
+Vchop chop 0 0
+Vcmp_ck cmp_ck 0 0"""
     return f"""* cavquad lane, {name}, {setup.corner}
 .include "{setup.header}"
 .include "{setup.netlist}"
@@ -197,12 +206,7 @@ Vdds vdds 0 {{vdd}}
 * INPUT CLOCK
 {clock_source("ck", "ck", period, duty_in, period / 4)}
 
-* STATIC CODES AND DETECTOR CONTROLS
-{code_sources("dcc", [(start, dcc) for start, dcc, _ in segments], 6, setup.vdd)}
-{code_sources("dly", [(start, dly) for start, _, dly in segments], 6, setup.vdd)}
-{code_sources("pi_i", [(0.0, pi_i)], 2, setup.vdd)}
-Vchop chop 0 0
-Vcmp_ck cmp_ck 0 0
+{controls}
 
 xqgen ck {' '.join(f'dcc{bit}' for bit in range(6))} {' '.join(f'dly{bit}' for bit in range(6))} pi_i0 pi_i1 chop cmp_ck ck0 ck90 ck180 ck270 duty_hi quad_hi vdd 0 qgen
 
@@ -521,12 +525,15 @@ class Lane:
     def cell(self, instance):
         return self.names[instance]
 
+    def own_cells(self, deck):
+        """A lane deck with the lane's own netlist, its copies and their draw, in place of the cells and the top."""
+        return deck.replace(f'.include "{ROOT / "top" / "qgen.sp"}"\n', "").replace(f'.include "{self.setup.netlist}"',
+                                                                                  f'.include "{self.netlist}"')
+
     def run_lane(self, name, duty_in, dcc, dly, modulus):
         """Figures of the whole lane at fixed codes over the last LANE_WINDOW of the run."""
         period = 1 / (modulus * F_REF)
-        deck = lane_deck(self.setup, name + self.tag, duty_in, [(0.0, dcc, dly)], modulus, LANE_STOP)
-        deck = deck.replace(f'.include "{ROOT / "top" / "qgen.sp"}"\n', "").replace(f'.include "{self.setup.netlist}"',
-                                                                                  f'.include "{self.netlist}"')
+        deck = self.own_cells(lane_deck(self.setup, name + self.tag, duty_in, [(0.0, dcc, dly)], modulus, LANE_STOP))
         run_deck(deck, self.setup.dir / f"{name}{self.tag}.sp", self.fallbacks)
         table = common.read_run(self.setup.dir / f"{name}{self.tag}.txt", LANE_STOP)
         return lane_figures(table, self.setup.vdd, period, LANE_STOP - LANE_WINDOW, LANE_STOP)

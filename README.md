@@ -212,6 +212,7 @@ make dac              # the DAC's transfer and worst DNL over eight mismatch see
 make qgen             # the quadrature bench at CORNER and DUTY
 make qgen-mismatch    # the quadrature bench over eight mismatch seeds at tt
 make qgen-range       # the quadrature bench at N = 13 and 19 at every corner
+make qgen-transistor-cal  # one calibration by cavquad_qcal in d_cosim around the lane on transistors, CORNER and DUTY
 make detector-jitter  # the noise bench at every corner, then the model's table of detector jitter
 make wire2            # oscillator, model and loop benches with wire loads doubled, then doc/wire_loads.md
 make crossings        # oscillator, divider and model benches at the range crossings, then doc/crossings.md
