@@ -919,6 +919,10 @@ The figures below come from one run before the changes in Logic and one after.
   3.6° for linear interpolation), or the lane less mismatch.
 - **At ss and N = 19 the duty search runs at θ = 122°** and ends at dcc 63 with cal_fail (4.46° after trim).
   The bench now runs to its end there. Open, with the ss interaction above.
+- **A relative `--dir` left the bench's decks without device models.** The start-up file that loads the
+  BSIM-CMG model was named by a path relative to the folder that the bench started in, while ngspice runs in
+  the deck's folder, so `python3 benches/qgen.py --dir build/qgen_tt50` stopped on its first detector deck
+  (no model pmos_lvt). Fix: the run folder is made absolute in `benches/common.py`.
 
 ## Integration of the revised blocks
 
