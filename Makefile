@@ -54,7 +54,7 @@ qgen-mismatch: build
 	$(PYTHON) benches/qgen_mismatch.py --corner tt
 
 # QUADRATURE CALIBRATION ON TRANSISTORS
-# cavquad_qcal in d_cosim around the whole lane, one calibration from reset to done (about 40 CPU-minutes at tt).
+# cavquad_qcal in d_cosim around the whole lane, one calibration from reset to done (47 CPU-minutes at tt).
 qgen-transistor-cal: build
 	$(PYTHON) benches/qcal_transistor.py --corner $(or $(CORNER),tt) --duty $(or $(DUTY),50)
 

@@ -310,7 +310,10 @@ jitter) the cases T-1 to T-11. A finding whose cover is not built yet says so an
      - serious
      - Trip points measured with the lane's own clocks, balanced loads, and one calibration on
        transistors that agrees with the bench's codes within one code.
-     - Not built yet: pending with the quadrature rows.
+     - The calibration on transistors at tt and 50% input (``make qgen-transistor-cal``,
+       ``doc/qgen.md``): dcc 31 and dly 31 against the qgen bench's 30 and 31, the one code from the
+       duty detector's trip on the running lane. The rest is not built yet: pending with the quadrature
+       rows.
    * - T-6
      - The random jitter exceeded 4 ps at tt and ff (5.42 and 8.25 ps), set by the kT/C of the ring
        feed's filter.

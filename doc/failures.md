@@ -919,6 +919,14 @@ The figures below come from one run before the changes in Logic and one after.
   3.6° for linear interpolation), or the lane less mismatch.
 - **At ss and N = 19 the duty search runs at θ = 122°** and ends at dcc 63 with cal_fail (4.46° after trim).
   The bench now runs to its end there. Open, with the ss interaction above.
+- **The duty detector's trip on the running lane changes with the chop.** In the calibration on transistors at
+  tt and 50% input (`make qgen-transistor-cal`) the chop-low search placed the trip between -0.081 and +0.054°
+  of skew and the chop-high search between -0.483 and -0.349°, while the trip decks give -0.19 to 0° in both
+  states. The mean of the two searches cancels most of it, and dcc ended at 31 against the qgen bench's 30.
+  Open: which difference between the decks' 50% clocks and the phase buffers' outputs gives it.
+- **The qgen bench drives the lane's code pins through 300 ohm from ideal sources.** Driven by the kit buffers
+  as in the IP, dly5 swings between 0.68 and 0.74 V with the delayed chain's edges, and θ at dly 32 is 0.76°
+  lower (90.11 against 90.87° at tt). Open: the bench's lane decks would take the codes through the kit buffers.
 - **A relative `--dir` left the bench's decks without device models.** The start-up file that loads the
   BSIM-CMG model was named by a path relative to the folder that the bench started in, while ngspice runs in
   the deck's folder, so `python3 benches/qgen.py --dir build/qgen_tt50` stopped on its first detector deck
