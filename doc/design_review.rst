@@ -324,7 +324,9 @@ jitter) the cases T-1 to T-11. A finding whose cover is not built yet says so an
      - The quadrature detector takes the delay line's own complements, so its four outputs carry equal gates
        (12 fins each), and the bench models the decision on the XOR's mean (the copies' rising and falling
        delays averaged); the trip is measured with 50%-duty clocks, where both delays agree. One full
-       calibration on transistors at tt is ``make qgen-transistor-cal``, with its result in ``doc/qgen.md``.
+       calibration on transistors at tt and 50% input (``make qgen-transistor-cal``, ``doc/qgen_transistor_cal.md``) ended at
+       dcc 31 and dly 31 against the qgen bench's 30 and 31 on the same tree (commit 2f2a412), the one code from
+       the duty detector's trip on the running lane.
    * - T-6
      - The random jitter exceeded 4 ps at tt and ff (5.42 and 8.25 ps), set by the kT/C of the ring
        feed's filter.

@@ -106,7 +106,9 @@ with their own complements so that each of the four outputs carries the same gat
 XOR's mean, (θ_rise + θ_fall)/2, and the bench models it so.
 
 cavquad_qcal searches dly first and then dcc twice (chop low, then high), keeping the mean. The duty trim acts
-at the output buffers, whose error follows θ, so it is searched after the delay line.
+at the output buffers, whose error follows θ, so it is searched after the delay line. One full calibration
+on transistors at tt, with cavquad_qcal in d_cosim driving the lane, is recorded in `doc/qgen_transistor_cal.md`
+(`make qgen-transistor-cal`).
 
 ## Benches
 
