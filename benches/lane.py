@@ -114,21 +114,29 @@ def serializer_data(period, stop, vdd, ck0_rise):
 def window_widths(t, dout, reference, period, level):
     """Mean length in degrees of each of the serializer's four bit windows, from dout's single-1 pulses.
 
-    reference holds ck0's rising edges: window k opens about 90(k+1) degrees after one. A high pulse shorter than
-    one and a half windows is a single 1 and is credited to the window in which it begins. Its length includes
-    the difference of the serializer's own rise and fall delays."""
+    reference holds ck0's rising edges: window k opens 90(k+1) degrees after one, and dout follows it by the
+    serializer's own delay, taken as the pulses' common offset from that grid and assumed under 80 degrees. A
+    high pulse shorter than one and a half windows is a single 1 and is credited to the window in which it
+    begins. Its length includes the difference of the serializer's own rise and fall delays."""
     reference = _ordered_edges(reference, "ck0")
     rises, falls = measure.crossings(t, dout, level, "rise"), measure.crossings(t, dout, level, "fall")
-    widths = {slot: [] for slot in range(4)}
+    pulses = []
     for start in rises:
         earlier, later = reference[reference <= start], falls[falls > start]
         if earlier.size == 0 or later.size == 0:
             continue
         length = (later[0] - start) / period * 360
-        if length >= 135:
-            continue
-        phase = (start - earlier[-1]) / period * 360
-        widths[int(round(phase / 90 - 1)) % 4].append(length)
+        if length < 135:
+            pulses.append(((start - earlier[-1]) / period * 360, length))
+    if not pulses:
+        raise MeasureError("dout shows no single 1")
+    phases = np.array([phase for phase, _ in pulses])
+    offset = float(np.angle(np.mean(np.exp(2j * math.pi * phases / 90))) / (2 * math.pi) * 90 % 90)
+    if offset > 80:
+        offset -= 90  # a delay of zero read just under 90
+    widths = {slot: [] for slot in range(4)}
+    for phase, length in pulses:
+        widths[int(round((phase - offset) / 90) - 1) % 4].append(length)
     for slot, found in widths.items():
         if not found:
             raise MeasureError(f"no single 1 in window {slot}")
@@ -655,7 +663,9 @@ def fewer_holds(deck):
 def run_deck(deck, path, fallbacks):
     """Run a deck with trap integration, or once more with gear when trap stops with a time step too small.
 
-    At ff the 1 kohm clock nodes stopped trap within 50 ps of the start. Under mismatch the operating point
+    At ff the 1 kohm clock nodes stopped trap within 50 ps of the start, and one lane run stopped gear as well at
+    0.85 ns with a 2 ps step, which a 1 ps step passed; so a run that stops gear too is tried once more under
+    trap with half the step. Under mismatch the operating point
     failed on some seeds with one set of holds and converged with another (seed 3 with the delay lines and the
     interpolators' loads held, seeds 2, 5 and 6 with only the duty correctors' outputs held), so a failed point is
     tried again with the holds cut to those at logic levels. Each deck that needed either is added to
@@ -670,7 +680,23 @@ def run_deck(deck, path, fallbacks):
         if "timestep too small" not in text or "method=trap" not in deck:
             raise
     fallbacks.append(Path(path).stem + " (gear)")
-    return run_ngspice(deck.replace("method=trap", "method=gear"), path)
+    try:
+        return run_ngspice(deck.replace("method=trap", "method=gear"), path)
+    except BenchError as error:
+        finer = finer_step(deck)
+        if "timestep too small" not in str(error).lower() or finer is None:
+            raise
+    fallbacks.append(Path(path).stem + " (half the step)")
+    return run_ngspice(finer, path)
+
+
+def finer_step(deck):
+    """The deck with its transient's step and maximum step halved, or None when it has no such line."""
+    found = re.search(r"(?m)^tran (\S+) (\S+) 0 (\S+)$", deck)
+    if not found:
+        return None
+    step, stop, largest = found.groups()
+    return deck[:found.start()] + f"tran {float(step) / 2:.3g} {stop} 0 {float(largest) / 2:.3g}" + deck[found.end():]
 
 
 LANE_STOP = 9e-9

@@ -406,3 +406,29 @@ def test_replay_deck_takes_a_whole_period_from_a_coarse_recording(tmp_path):
         table[f"v(xqgen.{node})"] = 0.5 + 0.1 * np.sin(2 * np.pi * t / PERIOD)
     deck = lane.replay_deck(Setup(), "replay", tmp_path / "lane.spice", table, PERIOD, ("phbuf_a", "phbuf_b"))
     assert sum(line.startswith("Vl2") for line in deck.splitlines()) == 4 and "xc2xbuf2b" in deck
+
+
+@pytest.mark.parametrize("delay", [5e-12, 35e-12, 55e-12])
+def test_window_widths_take_the_serializer_delay(delay):
+    t = np.arange(0.0, 4e-9, 0.25e-12)
+    windows = [95.0, 88.0, 90.0, 86.0]
+    dout = serial_output(t, windows, lane.prbs7(60), start=0.1e-9 + delay)
+    found = lane.window_widths(t, dout, edges(0.1e-9, count=16), PERIOD, VDD / 2)
+    assert found == pytest.approx(windows, abs=0.2)
+
+
+def test_run_deck_halves_the_step_when_gear_stops_too(monkeypatch):
+    calls = []
+
+    def fake(deck, path):
+        calls.append(deck)
+        if "0 2e-12" in deck:
+            raise BenchError("ngspice failed on a.sp: doAnalyses: TRAN:  Timestep too small; time = 8e-10")
+        return "done"
+
+    monkeypatch.setattr(lane, "run_ngspice", fake)
+    fallbacks = []
+    deck = ".options method=trap\ntran 1e-12 9e-09 0 2e-12\n"
+    assert lane.run_deck(deck, Path("/tmp/a.sp"), fallbacks) == "done"
+    assert calls[-1] == ".options method=trap\ntran 5e-13 9e-09 0 1e-12\n"
+    assert fallbacks == ["a (gear)", "a (half the step)"]
