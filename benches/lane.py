@@ -313,14 +313,14 @@ echo {common.DONE}
 
 # DETECTOR TRIP POINTS
 
-TRIP_STEPS = 6
+TRIP_STEPS = 5
 TRIP_STEP = 2e-12  # 5 ps stopped with a time step too small on a clock node at ff
-SKEW_SPAN = (-10.0, 10.0)
+SKEW_SPAN = (-8.0, 8.0)  # the 32-fin comparator's offset sigma is about 2 degrees of skew
 THETA_SPAN = (75.0, 105.0)
 # The filters' slowest pole is 3.7 ns, so a clock that started late read as skew (0.9 degree at 6 ns and 0.5 at
 # 9 ns, the same in both chop states). Every clock now starts at its steady state and every filter node at its
 # mean, and the filters' difference then moves by under 0.2 mV (0.1 degree) between 2 and 9 ns at tt.
-DECISION_AT = 3.0e-9
+DECISION_AT = 2.5e-9
 DECISION_READ = 1.5e-9
 
 

@@ -156,13 +156,14 @@ def run_point(the_lane, duty_in, modulus=MODULUS, label=""):
     trips = the_lane.trip_points(modulus)
     points = the_lane.character(duty_in, modulus)
     untrimmed = the_lane.run_lane(f"untrimmed{label}", duty_in, lane.MID_DCC, lane.MID_DLY, modulus)
-    skews = the_lane.trim_skews(the_lane.last_table, modulus)
-    skew_table, theta_table = model_tables(skews, points, untrimmed)
-    first = calibrate(the_lane.setup.dir, skew_table, theta_table, trips)
+    untrimmed_table = the_lane.last_table
+    # the delay search comes first and does not read the skew, so the first run takes the skew as flat
+    _, theta_table = model_tables([untrimmed["skew"]] * len(lane.TRIM_CODES), points, untrimmed)
+    first = calibrate(the_lane.setup.dir, [untrimmed["skew"]] * 64, theta_table, trips)
     delayed = untrimmed
     if first["dly"] != lane.MID_DLY:
         delayed = the_lane.run_lane(f"delayed{label}", duty_in, lane.MID_DCC, first["dly"], modulus)
-        skews = the_lane.trim_skews(the_lane.last_table, modulus)
+    skews = the_lane.trim_skews(untrimmed_table if delayed is untrimmed else the_lane.last_table, modulus)
     skew_table, _ = model_tables(skews, points, delayed)
     codes = calibrate(the_lane.setup.dir, skew_table, theta_table, trips)
     if codes["dly"] != first["dly"]:

@@ -958,10 +958,10 @@ ahead of the duty search. The entries below were met while building it, in by-ha
   centres of the first stage's pulses. θ = 80° then gave 3.6 to 4°, which the delay search removes.
 - **Mirrored tails would mismatch the pairs' weights.** A 16-fin mirror in moderate inversion has about 7% current
   sigma, about 2° of phase. Fix: resistor tails, whose current follows the switched pair's source.
-- **The AC-coupled nodes took nanoseconds to settle from the operating point.** The coupling
-  capacitors start with the charge of the static clock state, 0.1 V off their running level, and the duty
-  corrector's loop took about 5 ns at tt and 8 ns at ss (the corrector alone, 30 ns runs). Fix: the preset starts every interpolator load at its running
-  mean and the corrector's feedback at 0.49 of vdd (its level at every corner), and the corrector's filter
+- **The AC-coupled nodes took nanoseconds to settle from the operating point.** The coupling capacitors start with
+  the charge of the static clock state, 0.1 V off their running level, and the duty corrector's loop took about 5
+  ns at tt and 8 ns at ss (the corrector alone, 30 ns runs). Fix: the preset starts every interpolator load at its
+  running mean and the corrector's feedback at 0.49 of vdd (its level at every corner), and the corrector's filter
   capacitor is halved to 30 fF, so that it settles within about 5 ns at ss.
 - **The operating point failed under mismatch with one set of holds and converged with another.** Seed 4 failed
   with the duty corrector's outputs held at mid-rail, where every delay-line inverter sits at its trip; seed 3
