@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 
+import copy
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import common
 import lane
@@ -11,6 +13,9 @@ from measure import MeasureError
 
 SEEDS = mismatch.SEEDS
 DUTY_IN = 0.5
+# Two seeds run side by side, each in its own folder, so that the eight seeds end within CI's time on a machine
+# shared with the other benches.
+WORKERS = 2
 
 
 def seeds():
@@ -31,12 +36,21 @@ def main():
     setup = common.Setup("quadrature generator over fixed mismatch seeds: calibration, then the lane at its codes")
     if setup.corner != "tt":
         raise BenchError(f"the mismatch run is made at tt, not {setup.corner}")
-    errors, failed = {}, []
-    for seed in chosen:
+    def run(seed):
         # a seed that cannot run fails the bench, after the other seeds have printed their figures
+        own = copy.copy(setup)
+        own.dir = setup.dir / f"seed{seed}"
+        own.dir.mkdir(exist_ok=True)
         try:
-            result = qgen.run_point(lane.Lane(setup, seed), DUTY_IN)
+            return seed, qgen.run_point(lane.Lane(own, seed), DUTY_IN), None
         except (BenchError, MeasureError) as error:
+            return seed, None, error
+
+    errors, failed = {}, []
+    with ThreadPoolExecutor(WORKERS) as pool:
+        outcomes = list(pool.map(run, chosen))
+    for seed, result, error in outcomes:
+        if error is not None:
             print(f"seed {seed} failed: {error}", file=sys.stderr)
             failed.append(seed)
             continue

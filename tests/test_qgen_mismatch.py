@@ -26,3 +26,35 @@ def test_seeds_outside_the_fixed_list_are_refused(monkeypatch, value):
     monkeypatch.setattr(sys, "argv", ["qgen_mismatch.py", "--seeds", value])
     with pytest.raises(BenchError):
         qgen_mismatch.seeds()
+
+
+def test_each_seed_runs_in_its_own_folder_and_the_worst_is_printed(monkeypatch, tmp_path, capsys):
+    import lane
+    import qgen
+
+    class Setup:
+        corner = "tt"
+
+        def __init__(self, description):
+            self.dir = tmp_path
+
+    class FakeLane:
+        def __init__(self, setup, seed):
+            self.folder, self.seed = setup.dir, seed
+
+    folders = {}
+
+    def run_point(the_lane, duty):
+        folders[the_lane.seed] = the_lane.folder
+        return {"trimmed": {1: 1.5, 2: 2.75, 3: 0.5}[the_lane.seed]}
+
+    monkeypatch.setattr(sys, "argv", ["qgen_mismatch.py", "--seeds", "1,2,3"])
+    monkeypatch.setattr(qgen_mismatch.common, "Setup", Setup)
+    monkeypatch.setattr(lane, "Lane", FakeLane)
+    monkeypatch.setattr(qgen, "run_point", run_point)
+    monkeypatch.setattr(qgen, "report", lambda result, prefix: None)
+    monkeypatch.setattr(qgen, "quadrature_error", lambda trimmed: trimmed)
+    qgen_mismatch.main()
+    out = capsys.readouterr().out
+    assert "qerr_deg = 2.75" in out and "worst_seed = 2" in out
+    assert folders == {seed: tmp_path / f"seed{seed}" for seed in (1, 2, 3)}

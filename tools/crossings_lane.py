@@ -8,6 +8,7 @@ spec/qgen/ holds the bench's printout (command.log). RUN names the tree that the
 doc/crossings.md is left as it is.
 """
 import sys
+import textwrap
 from pathlib import Path
 
 from qgen_doc import DocError, figures
@@ -38,10 +39,10 @@ def case_line(case, folder):
 
 
 def section(run, cases):
-    lines = [BEGIN, "", "## Quadrature lane", "",
-             f"The qgen bench at 50% input duty and N = 16 at each crossing, on {run}. Figures are from the schematic",
-             "lane on transistors at the codes that cavquad_qcal chose on that lane's characteristic. A case is met when",
-             "quadrature_error (2.5°) and duty_cycle (48 to 52%) hold and the calibration did not flag cal_fail.", "",
+    text = (f"The qgen bench at 50% input duty and N = 16 at each crossing, on {run}. Figures are from the schematic "
+            "lane on transistors at the codes that cavquad_qcal chose on that lane's characteristic. A case is met when "
+            "quadrature_error (2.5°) and duty_cycle (48 to 52%) hold and the calibration did not flag cal_fail.")
+    lines = [BEGIN, "", "## Quadrature lane", "", textwrap.fill(text, 114), "",
              "| Case | qerr (°) | duty_pct (%) | Untrimmed qerr (°) | dcc | dly | cal_fail | Window error (°) | "
              "Load swing (of vdd) | Status |", "|---|---|---|---|---|---|---|---|---|---|"]
     lines += [case_line(case, Path(folder)) for case, folder in cases]
