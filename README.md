@@ -70,15 +70,14 @@ The model takes its detector jitter from the noise budget (`model/detector_jitte
 `tools/detector_jitter.py` from noise bench runs by hand at commit 01ccba6, which the CI run repeats to the
 fourth digit). The model bench still prints the N = 13 case at 0.3 ps, where the peaking reads 1.24 dB at tt.
 
-The quadrature generator's rows are measured only by make targets, outside `signoff run`, because their
-runs do not fit CI's CPU budget yet. Their latest figures, all from the schematic, are listed in
-`signoff/pending`:
-
-- Quadrature generator (`make qgen`, every corner at 45, 50 and 55% input duty, results in `doc/qgen.md`):
-  0.58 to 0.73 degrees after trim at tt and 0.82 to 0.93 at ff. At ss the calibration ends with cal_fail
-  at every input duty (1.32 to 1.46 degrees on rising edges), because the duty search runs at the delay
-  line's middle code, where the detector's trip is out of the trim's reach, and the duty falls to 47.92% at
-  55% input. The mismatch run leaves 9.35 degrees on the worst of the four seeds run (7, 1, 2 and 4).
+The quadrature generator's rows are measured inside `signoff run` by the qgen bench (tt, ss and ff at 45, 50
+and 55% input duty) and the qgen_mismatch bench (eight seeds at tt); `doc/qgen.md` is generated from that run
+by `tools/qgen_doc.py`. The lane's interpolators steer resistor tails into resistor loads, so no node drifts
+with the input duty, and the duty trim balances the output phase buffers. The calibration searches the delay
+line first and the duty trim after it. The lane at the four crossings of the specification's ranges meets both
+rows (`make crossings-lane`, `doc/crossings.md`), and one calibration on transistors at tt agrees with the
+bench's codes within one code (`make qgen-transistor-cal`, `doc/qgen_transistor_cal.md`). Under mismatch the
+spacing that the duty detector cannot see stays untrimmed, and the row misses on half the seeds.
 
 ### Rows not met
 
@@ -86,8 +85,7 @@ Each attempt below is recorded in `doc/failures.md` under the section named.
 
 | Row | Best figure | Attempts recorded | Next step |
 |---|---|---|---|
-| quadrature_error, duty_cycle | 0.58 to 0.93 degrees at tt and ff; cal_fail at ss | three on the output-phase detector (Quadrature generator lane) after the first detector's | search the delay line before the duty, or centre the line nearer 90 degrees at ss |
-| quadrature_error_mismatch | 1.19 to 9.35 degrees over four seeds | two (chop on the phase pairs, steady-state detector clocks) | more trim reach than the lane's own skew under mismatch |
+| quadrature_error_mismatch | 1.25 to 3.85 degrees over the eight seeds, four of them above 2.5 (by hand at commit e7bc72d) | three (the first lane's chopped detector; the current-mode lane with an 8-fin comparator; with a 32-fin comparator and twice the trim's reach: Quadrature generator lane, current-mode interpolators) | a second detector on the rotated phases with its own trim, searched after the duty trim |
 | model_agreement | 15.3% at ss, 16.0% at ff, 20.2% at tt against 20 | three (the model at the transistors' code; from its own lock state, 12.2 / 14.8% on the binary DAC; the fit mended at N = 16: Transistor run) | a lower-impedance reference for the DAC's nref, whose drift after the ring's release the model does not carry, and the transistor run's code nearer its chosen offset |
 
 The ff transistor run needs a 3 ps step and gear, and the ff settling run reltol 1e-4, so the loop bench took
