@@ -676,6 +676,12 @@ The figures below come from one run before the changes in Logic and one after.
   6 early decisions, -41.9 and -42.1 dBc, 4.83 mW. Nothing changed in the bench. Open: the CPU needs a faster
   deck (fewer devices on the transistor run's path) or a start that trap can integrate.
 
+- **lock_count read 1 at tt with the current-mode lane** (loop bench by hand on the cells of commit 7b446d8).
+  The transistor run started 30.2 codes above the whole IP's own lock code against the 12 chosen, as in the
+  CI run of commit 87e3d3b (29.6 codes, 0 counted), and its error ran from +47.0 to -71.2 ps over the ten
+  cycles, so the tenth window counted 17. The start's offset, about the same before the lane changed, comes
+  from the expected lock code's bias (model_settling_vcm). Open, with that row.
+
 ## Integral-path DAC (idac)
 
 - **Low bits heavy at the main carry with the wider span.** With the diode at 29 fins and the former
