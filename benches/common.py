@@ -41,7 +41,8 @@ class Setup:
             self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
             self.vdd = float(os.environ["SIGNOFF_VDD"])
         else:
-            self.dir = Path(self.args.dir or ROOT / "build" / "runs" / Path(sys.argv[0]).stem / self.corner)
+            # ngspice runs in the deck's folder, so a folder given relative to here is made absolute
+            self.dir = Path(self.args.dir or ROOT / "build" / "runs" / Path(sys.argv[0]).stem / self.corner).resolve()
             self.dir.mkdir(parents=True, exist_ok=True)
             self.header = self.dir / "header.spice"
             self.header.write_text(corner_header.header(self.corner, self.args.wire or 1.0))
