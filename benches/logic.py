@@ -27,8 +27,7 @@ RESET = 0.1e-9
 TABLES = {"band_hz": range(32), "dac_rel": range(2048)}
 PER_MODULUS = ("i_up", "i_dn", "vcm_shift", "div_duty")
 SCALARS = ("kf_rel", "rp", "cp2", "t_reset", "pfd_skew", "bb_offset", "bb_dead", "feed_release", "feed_final",
-           "feed_tau", "lane_duty", "lane_dcc_step", "duty_trip0", "duty_trip1", "lane_theta0", "lane_theta_step",
-           "quad_trip", "theta_leak")
+           "feed_tau") + model.LANE_ENTRIES
 MODULI = range(13, 20)
 
 

@@ -1253,8 +1253,9 @@ def main():
     folder = copy.copy(setup)
     folder.dir = setup.dir / "model"
     folder.dir.mkdir(exist_ok=True)
-    # this bench runs the model at N = 16 only, so the fit's per-N runs are made there alone
-    fitted, report = model.fit_corner(folder, moduli=(N,))
+    # This bench runs the model at N = 16 only, so the fit's per-N runs are made there alone. Its model runs
+    # end before the logic clocks the lane's detectors, so the lane is not measured.
+    fitted, report = model.fit_corner(folder, moduli=(N,), with_lane=False)
     model.write_fit(folder.dir / "model_fit.txt", fitted)
     fit_path = folder.dir / "model_fit_run.txt"
     model.write_fit(fit_path, comparison_fit(fitted))

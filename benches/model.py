@@ -10,7 +10,9 @@ import common
 import dac_lines
 import decks
 import divider
+import lane
 import measure
+import qgen
 import vco
 from common import ROOT, BenchError, figure, run_ngspice
 from measure import MeasureError
@@ -64,9 +66,11 @@ DIVIDER_FREQUENCY = 4.0e9
 DIVIDER_STEPS = 20  # time points a ck cycle; counts and the high time need no finer
 DIVIDER_METHOD = "gear"  # trap stops with a time step too small on ck at ff
 
-# LANE, UNTIL ITS CHARACTERISTICS ARE MEASURED ON TRANSISTORS
-LANE_NOMINAL = dict(lane_duty=0.5, lane_dcc_step=0.0025, duty_trip0=0.5, duty_trip1=0.5,
-                    lane_theta0=75.0, lane_theta_step=30.0 / 63, quad_trip=90.0, theta_leak=1.0 / 6)
+# LANE
+LANE_DUTY = 0.5  # input duty of the lane's characteristic
+LANE_ENTRIES = ("skew_dcc32", "skew_step_low", "skew_step_high", "theta_dly32", "theta_step_low", "theta_step_high",
+                "skew_trip0", "skew_trip1", "quad_trip", "duty_above0", "duty_above1", "quad_above",
+                "spacing1", "spacing3")
 
 # MODEL RUNS
 LOCK_CYCLES = 2000  # 8 us
@@ -559,6 +563,72 @@ def divider_fit(windows, ck, rises, falls):
     return duties
 
 
+# LANE: THE QUADRATURE BENCH'S CHARACTERISTIC AT 50% INPUT AND N = 16
+
+def lane_run(setup):
+    """The lane's trip points, delay-line copies, one lane run at the mid codes and the duty trim replayed on it,
+    as the quadrature bench measures them, and the model's lane entries from them."""
+    the_lane = lane.Lane(setup)
+    trips = the_lane.trip_points(DETECTOR_MODULUS)
+    points = the_lane.character(LANE_DUTY, DETECTOR_MODULUS)
+    untrimmed = the_lane.run_lane("lane", LANE_DUTY, lane.MID_DCC, lane.MID_DLY, DETECTOR_MODULUS)
+    skews = the_lane.trim_skews(the_lane.last_table, DETECTOR_MODULUS)
+    skew_table, theta_table = qgen.model_tables(skews, points, untrimmed)
+    report = dict(trips=trips, points=points, skews=skews, untrimmed=untrimmed, fallbacks=the_lane.fallbacks)
+    return lane_fit(skew_table, theta_table, trips, untrimmed["rise_errors"]), report
+
+
+def two_slopes(table, name):
+    """Value at code 32 and the slope a code below and above it, of a 64-entry table that must be linear on
+    each side of 32."""
+    values = np.asarray(table, float)
+    if values.shape != (64,) or not np.all(np.isfinite(values)):
+        raise MeasureError(f"the {name} table needs 64 finite values")
+    low = (values[32] - values[0]) / 32
+    high = (values[63] - values[32]) / 31
+    codes = np.arange(64)
+    rebuilt = values[32] + np.where(codes < 32, low, high) * (codes - 32)
+    if np.max(np.abs(rebuilt - values)) > 1e-9:
+        raise MeasureError(f"the {name} table is not linear on each side of code 32")
+    return float(values[32]), float(low), float(high)
+
+
+def lane_fit(skew_table, theta_table, trips, rise_errors):
+    """The model's lane entries, in degrees: the skew against dcc and theta against dly (value at 32 and a slope
+    each side), the three trip points with the decision above each, and the ck90 to ck180 and ck270 to ck0
+    spacings of the lane at the mid codes, which the trim leaves in place.
+
+    skew_table, theta_table: qgen.model_tables. trips: Lane.trip_points. rise_errors: the four rising-edge
+    spacings less 90 of that lane run."""
+    fit = {}
+    fit["skew_dcc32"], fit["skew_step_low"], fit["skew_step_high"] = two_slopes(skew_table, "skew")
+    fit["theta_dly32"], fit["theta_step_low"], fit["theta_step_high"] = two_slopes(theta_table, "theta")
+    for label, trip, above in (("chop0", "skew_trip0", "duty_above0"), ("chop1", "skew_trip1", "duty_above1"),
+                               ("quad", "quad_trip", "quad_above")):
+        try:
+            level, decision = trips[label]
+        except (KeyError, TypeError, ValueError):
+            raise MeasureError(f"no trip point for {label}") from None
+        if not math.isfinite(level) or decision not in (0, 1):
+            raise MeasureError(f"the {label} trip point {level} with decision {decision} above it is unreadable")
+        fit[trip], fit[above] = float(level), int(decision)
+    errors = np.asarray(rise_errors, float)
+    if errors.shape != (4,) or not np.all(np.isfinite(errors)) or abs(errors.sum()) > 1e-6:
+        raise MeasureError("the lane's four spacing errors are missing or do not add up to one period")
+    fit["spacing1"], fit["spacing3"] = 90 + float(errors[1]), 90 + float(errors[3])
+    return fit
+
+
+def lane_spacings(fit, dcc, dly):
+    """The model's phase spacings at a pair of codes, degrees: ck0 to ck90, ck90 to ck180, ck180 to ck270, ck270
+    to ck0, then ck1p to ck2p and ck2p to ck1n at the interpolators' input. Returns them with the skew and theta."""
+    skew = fit["skew_dcc32"] + (dcc - 32) * (fit["skew_step_low"] if dcc < 32 else fit["skew_step_high"])
+    theta = fit["theta_dly32"] + (dly - 32) * (fit["theta_step_low"] if dly < 32 else fit["theta_step_high"])
+    pair = 360 - fit["spacing1"] - fit["spacing3"]
+    spacings = [(pair + skew) / 2, fit["spacing1"], (pair - skew) / 2, fit["spacing3"], theta, 180 - theta]
+    return spacings, skew, theta
+
+
 # FIT
 
 def write_fit(path, fit):
@@ -566,8 +636,11 @@ def write_fit(path, fit):
     lines += [f"dac_rel {code} {value:.12e}" for code, value in enumerate(fit["dac_rel"])]
     for name in ("i_up", "i_dn", "vcm_shift", "div_duty"):
         lines += [f"{name} {modulus} {fit[name][modulus]:.12e}" for modulus in sorted(fit[name])]
+    lane_names = [name for name in LANE_ENTRIES if name in fit]
+    if lane_names and len(lane_names) != len(LANE_ENTRIES):
+        raise BenchError(f"the fit holds {len(lane_names)} of the lane's {len(LANE_ENTRIES)} entries")
     for name in ("kf_rel", "rp", "cp2", "t_reset", "pfd_skew", "bb_offset", "bb_dead",
-                 "feed_release", "feed_final", "feed_tau") + tuple(LANE_NOMINAL):
+                 "feed_release", "feed_final", "feed_tau") + tuple(lane_names):
         value = fit[name]
         if not np.isfinite(value):
             raise BenchError(f"the fit's {name} is not finite")
@@ -575,8 +648,11 @@ def write_fit(path, fit):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def fit_corner(setup, moduli=MODULI):
-    """Every block measurement the model needs at this corner, and the fitted parameters, at each of moduli."""
+def fit_corner(setup, moduli=MODULI, with_lane=True):
+    """Every block measurement the model needs at this corner, and the fitted parameters, at each of moduli.
+
+    Without the lane the fit serves only runs that never clock the lane's detectors; the model stops if the
+    logic clocks them."""
     kit = setup.kit_cells(ROOT / "cells" / "pfd.sp")
     windows, release = ring_run(setup)
     at = {(one["band"], one["code"], one["offset"]): one for one in windows}
@@ -594,6 +670,7 @@ def fit_corner(setup, moduli=MODULI):
     detectors = detector_run(setup, kit)
     feed = feed_run(setup)
     duties = divider_duties(setup, moduli=moduli)
+    lane_entries, lane_report = lane_run(setup) if with_lane else ({}, None)
 
     # The charge slope of the skew run exceeds the pump's DC current (switching charge), so every
     # N's currents are scaled to it.
@@ -610,9 +687,9 @@ def fit_corner(setup, moduli=MODULI):
                t_reset=detectors["reset"], pfd_skew=skew, bb_offset=detectors["threshold"],
                bb_dead=0.0,
                feed_release=-slope * feed["release"] / centre["f"], feed_final=-slope * feed["final"] / centre["f"],
-               feed_tau=feed["tau"], **LANE_NOMINAL)
+               feed_tau=feed["tau"], **lane_entries)
     report = dict(band_error=band_error, feed_offset=release, lsb_hz=lsb,
-                  detectors=detectors, centre=centre, pumps=pumps, feed=feed, dynamic=dynamic)
+                  detectors=detectors, centre=centre, pumps=pumps, feed=feed, dynamic=dynamic, lane=lane_report)
     return fit, report
 
 
@@ -884,7 +961,20 @@ def print_fit(fit, report):
     figure("fit_feed_final_pct", fit["feed_final"] * 100)
     figure("fit_feed_tau_us", fit["feed_tau"] * 1e6)
     figure("feed_start_offset_mv", report["feed"]["start_offset"] * 1e3)
-    figure("lane_fitted", 0)
+    figure("lane_fitted", 1)
+    for name in LANE_ENTRIES:
+        unit = "" if name.startswith(("duty_above", "quad_above")) else "_deg"
+        figure(f"fit_{name}{unit}", fit[name])
+    lane_report = report["lane"]
+    figure("lane_skew_deg", lane_report["untrimmed"]["skew"])
+    figure("lane_theta_deg", lane_report["untrimmed"]["theta"])
+    figure("lane_qerr_deg", abs(lane.worst(lane_report["untrimmed"]["rise_errors"])))
+    for code, skew in zip(lane.TRIM_CODES, lane_report["skews"]):
+        print(f"lane: output phase buffers at dcc {code} on the replayed interpolator outputs, skew {skew:.3f} deg")
+    for (_, dly), (duty, theta) in zip(lane.CHARACTER_CODES, lane_report["points"]):
+        print(f"lane: delay-line copy at dly {dly}, theta {theta:.3f} deg, duty at the interpolator input {100 * duty:.3f} %")
+    if lane_report["fallbacks"]:
+        print(f"lane: runs that needed a fallback: {', '.join(lane_report['fallbacks'])}")
 
 
 def main():
@@ -898,8 +988,9 @@ def main():
                          "settled level when settle fell")
     fit_path = setup.dir / "model_fit.txt"
     write_fit(fit_path, fit)
-    print("model: the lane's duty, delay and detector characteristics are nominal, not fitted; "
-          "lock_us covers the PLL and the calibration sequence on them")
+    print(f"model: the lane's skew, theta and detector trip points are the quadrature bench's, measured on transistors "
+          f"(schematic) at {setup.corner}, {100 * LANE_DUTY:.0f}% input duty and N = {DETECTOR_MODULUS}; the skew is "
+          f"taken at dly {lane.MID_DLY} for every dly")
     sigma_judged = detector_jitter(DETECTOR_JITTER, setup.corner)
     sigmas = (sigma_judged,) + OTHER_SIGMAS
     print(f"model: detector jitter {sigma_judged * 1e12:.2f} ps rms for every row, the noise budget's figure at the "
@@ -915,8 +1006,10 @@ def main():
             locks[modulus] = None
         last = run["states"][-1]
         text = "none" if locks[modulus] is None else f"{locks[modulus] * 1e6:.3f} us"
+        _, skew, theta = lane_spacings(fit, last["dcc"], last["dly"])
         print(f"model_n{modulus}: lock {text}, band {last['band']}, dac {last['dac']}, dcc {last['dcc']}, "
-              f"dly {last['dly']}, cal_fail {int(any(state['fail'] for state in run['states']))}, assertions "
+              f"dly {last['dly']} (skew {skew:+.3f} deg, theta {theta:.3f} deg), "
+              f"cal_fail {int(any(state['fail'] for state in run['states']))}, assertions "
               f"{end['order']} phase order, {end['frozen']} frozen code, {end['lock']} lock losses")
         for state in run["states"]:
             print(f"model_n{modulus}_state: {state['t'] * 1e6:.3f} us, state {state['state']}, gear {state['gear']}, "

@@ -254,8 +254,8 @@ jitter) the cases T-1 to T-11. A finding whose cover is not built yet says so an
      - serious
      - Trip points of the dcd and qed cells with their StrongARMs feed the model.
      - The quadrature bench measures the dcd and qed trip points with their StrongARMs at each corner and
-       seed, and the calibration in ``cavquad_qcal`` decides on them. The model bench's lane is still
-       nominal (pending).
+       seed, and the calibration in ``cavquad_qcal`` decides on them. The model bench measures the same
+       trip points, with the lane's skew and theta, at its corner (50% input, N = 16).
    * - L-15
      - A DAC sized for 0.5 LSB of DNL sigma would fail its 1 LSB row on most seeds.
      - minor

@@ -33,8 +33,12 @@ module cavquad_model #(
   real feed_release;        // ring frequency error at release, relative
   real feed_final;          // ring frequency error with the feed filter settled
   real feed_tau;
-  real lane_duty, lane_dcc_step, duty_trip0, duty_trip1;
-  real lane_theta0, lane_theta_step, quad_trip, theta_leak;
+  real skew_dcc32, skew_step_low, skew_step_high;     // degrees, and degrees a code below and above 32
+  real theta_dly32, theta_step_low, theta_step_high;
+  real skew_trip0, skew_trip1, quad_trip;              // duty detector with chop low and high, quadrature detector
+  real duty_above0, duty_above1, quad_above;           // each decision above its trip, 0 or 1
+  real spacing1, spacing3;                             // ck90 to ck180 and ck270 to ck0, which dcc leaves in place
+  bit  lane_fitted;
 
   // RUN CONTROL
   real sigma;               // Gaussian jitter at the detector, s rms
@@ -125,9 +129,23 @@ module cavquad_model #(
     kf_rel = UNSET; rp = UNSET; cp2 = UNSET; t_reset = UNSET; pfd_skew = UNSET;
     bb_offset = UNSET; bb_dead = UNSET;
     feed_release = UNSET; feed_final = UNSET; feed_tau = UNSET;
-    lane_duty = UNSET; lane_dcc_step = UNSET; duty_trip0 = UNSET; duty_trip1 = UNSET;
-    lane_theta0 = UNSET; lane_theta_step = UNSET; quad_trip = UNSET; theta_leak = UNSET;
+    skew_dcc32 = UNSET; skew_step_low = UNSET; skew_step_high = UNSET;
+    theta_dly32 = UNSET; theta_step_low = UNSET; theta_step_high = UNSET;
+    skew_trip0 = UNSET; skew_trip1 = UNSET; quad_trip = UNSET;
+    duty_above0 = UNSET; duty_above1 = UNSET; quad_above = UNSET;
+    spacing1 = UNSET; spacing3 = UNSET;
   endtask
+
+  // every lane entry or none; a fit without the lane serves runs that never clock its detectors
+  function automatic int lane_entries();
+    real values [14];
+    int  count;
+    values = '{skew_dcc32, skew_step_low, skew_step_high, theta_dly32, theta_step_low, theta_step_high,
+               skew_trip0, skew_trip1, quad_trip, duty_above0, duty_above1, quad_above, spacing1, spacing3};
+    count = 0;
+    foreach (values[i]) if (values[i] != UNSET) count++;
+    return count;
+  endfunction
 
   // a fit may cover some N only; a run that reaches another stops
   function automatic bit modulus_fitted(input int m);
@@ -141,8 +159,11 @@ module cavquad_model #(
     return kf_rel != UNSET && rp != UNSET && cp2 != UNSET && t_reset != UNSET && pfd_skew != UNSET &&
            bb_offset != UNSET && bb_dead != UNSET &&
            feed_release != UNSET && feed_final != UNSET && feed_tau != UNSET &&
-           lane_duty != UNSET && lane_dcc_step != UNSET && duty_trip0 != UNSET && duty_trip1 != UNSET &&
-           lane_theta0 != UNSET && lane_theta_step != UNSET && quad_trip != UNSET && theta_leak != UNSET;
+           (lane_entries() == 0 || lane_entries() == 14);
+  endfunction
+
+  function automatic bit is_decision(input real value);
+    return value == 0.0 || value == 1.0;
   endfunction
 
   task automatic read_fit(input string path);
@@ -175,14 +196,20 @@ module cavquad_model #(
         else if (name == "feed_release")    feed_release = value;
         else if (name == "feed_final")      feed_final = value;
         else if (name == "feed_tau")        feed_tau = value;
-        else if (name == "lane_duty")       lane_duty = value;
-        else if (name == "lane_dcc_step")   lane_dcc_step = value;
-        else if (name == "duty_trip0")      duty_trip0 = value;
-        else if (name == "duty_trip1")      duty_trip1 = value;
-        else if (name == "lane_theta0")     lane_theta0 = value;
-        else if (name == "lane_theta_step") lane_theta_step = value;
+        else if (name == "skew_dcc32")      skew_dcc32 = value;
+        else if (name == "skew_step_low")   skew_step_low = value;
+        else if (name == "skew_step_high")  skew_step_high = value;
+        else if (name == "theta_dly32")     theta_dly32 = value;
+        else if (name == "theta_step_low")  theta_step_low = value;
+        else if (name == "theta_step_high") theta_step_high = value;
+        else if (name == "skew_trip0")      skew_trip0 = value;
+        else if (name == "skew_trip1")      skew_trip1 = value;
         else if (name == "quad_trip")       quad_trip = value;
-        else if (name == "theta_leak")      theta_leak = value;
+        else if (name == "duty_above0")     duty_above0 = value;
+        else if (name == "duty_above1")     duty_above1 = value;
+        else if (name == "quad_above")      quad_above = value;
+        else if (name == "spacing1")        spacing1 = value;
+        else if (name == "spacing3")        spacing3 = value;
         else $fatal(1, "model: unknown fit entry %s", name);
       end
     end
@@ -190,6 +217,9 @@ module cavquad_model #(
     if (!complete()) $fatal(1, "model: the fit %s leaves an entry unset", path);
     tau_p = rp * cp2;
     if (!(rp > 0.0 && cp2 > 0.0 && kf_rel > 0.0 && feed_tau > 0.0)) $fatal(1, "model: Rp, Cp2, Kf and the feed's time constant must be positive");
+    lane_fitted = lane_entries() != 0;
+    if (lane_fitted && !(is_decision(duty_above0) && is_decision(duty_above1) && is_decision(quad_above)))
+      $fatal(1, "model: the lane's decisions above its trips must be 0 or 1");
   endtask
 
   task automatic read_modulation(input string path);
@@ -301,21 +331,24 @@ module cavquad_model #(
   endtask
 
   // LANE
-  // Spacings ck0 to ck90, ck90 to ck180, ck180 to ck270 and back to ck0, in degrees.
-  real lane_d, lane_theta;
-  real spacing [0:3];
+  // Skew (ck0 to ck90 less ck180 to ck270) against dcc and theta (ck1p to ck2p, the XOR's mean) against dly,
+  // each linear on either side of code 32. Spacings ck0 to ck90, ck90 to ck180, ck180 to ck270 and back to ck0,
+  // then the interpolators' inputs ck1p to ck2p and ck2p to ck1n, in degrees.
+  real lane_skew, lane_theta;
+  real spacing [0:5];
   int  order_errors = 0;
 
   task automatic check_phase_order();
-    real residue;
-    lane_d     = lane_duty + lane_dcc_step * real'(int'(dcc) - 32);   // offset binary, 32 trims nothing
-    lane_theta = lane_theta0 + lane_theta_step * real'(dly);
-    residue    = (lane_theta - 90.0) * theta_leak;
-    spacing[0] = 180.0 * lane_d + residue;
-    spacing[1] = 90.0;
-    spacing[2] = 180.0 * (1.0 - lane_d) - residue;
-    spacing[3] = 90.0;
-    for (int i = 0; i < 4; i++)
+    if (!lane_fitted) $fatal(1, "model: the fit has no lane, and the logic reached it at %g s", now);
+    lane_skew  = skew_dcc32 + real'(int'(dcc) - 32) * ((dcc < 6'd32) ? skew_step_low : skew_step_high);
+    lane_theta = theta_dly32 + real'(int'(dly) - 32) * ((dly < 6'd32) ? theta_step_low : theta_step_high);
+    spacing[0] = (360.0 - spacing1 - spacing3 + lane_skew) / 2.0;
+    spacing[1] = spacing1;
+    spacing[2] = (360.0 - spacing1 - spacing3 - lane_skew) / 2.0;
+    spacing[3] = spacing3;
+    spacing[4] = lane_theta;
+    spacing[5] = 180.0 - lane_theta;
+    for (int i = 0; i < 6; i++)
       if (!(spacing[i] > 0.0)) begin
         order_errors++;
         $display("assert %0.3f ns: phases out of order, spacing %0d is %0.2f degrees", $realtime / 1000.0, i, spacing[i]);
@@ -325,8 +358,9 @@ module cavquad_model #(
   always @(posedge cmp_ck) begin : lane
     bit duty_decision, quad_decision;
     check_phase_order();
-    duty_decision = chop ? (lane_d < duty_trip1) : (lane_d > duty_trip0);
-    quad_decision = lane_theta > quad_trip;
+    if (chop) duty_decision = (lane_skew > skew_trip1) ? (duty_above1 != 0.0) : (duty_above1 == 0.0);
+    else      duty_decision = (lane_skew > skew_trip0) ? (duty_above0 != 0.0) : (duty_above0 == 0.0);
+    quad_decision = (lane_theta > quad_trip) ? (quad_above != 0.0) : (quad_above == 0.0);
     #(T_LANE * 1.0e12);
     duty_hi = duty_decision;
     quad_hi = quad_decision;

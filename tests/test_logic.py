@@ -56,7 +56,7 @@ def test_fit_read():
     assert len(fit["band_hz"]) == 32 and len(fit["dac_rel"]) == 2048
     assert sorted(fit["i_up"]) == list(range(13, 20))
     assert fit["bb_offset"] == pytest.approx(-1.5e-12)
-    assert fit["lane_theta0"] == pytest.approx(75.0)
+    assert fit["duty_above0"] in (0, 1) and 75 < fit["quad_trip"] < 105
 
 
 def test_warm_point_is_the_band_nearest_4_ghz():

@@ -9,8 +9,10 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
+import lane  # noqa: E402
 import loop  # noqa: E402
 import model  # noqa: E402
+import qgen  # noqa: E402
 from common import BenchError  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
@@ -223,6 +225,115 @@ def test_divider_duty_from_edges():
         model.divider_fit([(14, windows[0][1], windows[0][2])], ck, np.array(rises), np.array(falls))
 
 
+# LANE
+
+def lane_case():
+    """The quadrature bench's results for a lane whose skew is 0.2, -0.8 and -3.6 degrees at dcc 0, 32 and 63 on
+    the replay and -1.0 at the mid codes, and whose theta is 76, 91 and 104 degrees on the copies and 90 on the lane."""
+    skews = (0.2, -0.8, -3.6)
+    points = [(0.5, 76.0), (0.5, 91.0), (0.5, 104.0)]
+    untrimmed = dict(skew=-1.0, theta=90.0)
+    trips = {"chop0": (-0.09, 0), "chop1": (0.12, 1), "quad": (89.9, 1)}
+    # spacings 90.3, 89.5, 91.3 and 88.9 degrees: ck0 to ck90 less ck180 to ck270 is the lane's -1.0
+    rise_errors = [0.3, -0.5, 1.3, -1.1]
+    return skews, points, untrimmed, trips, rise_errors
+
+
+def test_lane_fit_from_the_quadrature_bench_tables():
+    skews, points, untrimmed, trips, rise_errors = lane_case()
+    skew_table, theta_table = qgen.model_tables(skews, points, untrimmed)
+    fit = model.lane_fit(skew_table, theta_table, trips, rise_errors)
+    assert fit["skew_dcc32"] == pytest.approx(-1.0)
+    assert fit["skew_step_low"] == pytest.approx(-1.0 / 32)
+    assert fit["skew_step_high"] == pytest.approx(-2.8 / 31)
+    assert fit["theta_dly32"] == pytest.approx(90.0)
+    assert fit["theta_step_low"] == pytest.approx(15.0 / 32)
+    assert fit["theta_step_high"] == pytest.approx(13.0 / 31)
+    assert (fit["skew_trip0"], fit["duty_above0"]) == (pytest.approx(-0.09), 0)
+    assert (fit["skew_trip1"], fit["duty_above1"]) == (pytest.approx(0.12), 1)
+    assert (fit["quad_trip"], fit["quad_above"]) == (pytest.approx(89.9), 1)
+    assert (fit["spacing1"], fit["spacing3"]) == (pytest.approx(89.5), pytest.approx(88.9))
+    for dcc in (0, 7, 32, 45, 63):
+        for dly in (0, 20, 32, 63):
+            _, skew, theta = model.lane_spacings(fit, dcc, dly)
+            assert skew == pytest.approx(skew_table[dcc], abs=1e-9)
+            assert theta == pytest.approx(theta_table[dly], abs=1e-9)
+
+
+def test_lane_spacings_at_the_mid_codes_are_the_lane_run():
+    skews, points, untrimmed, trips, rise_errors = lane_case()
+    fit = model.lane_fit(*qgen.model_tables(skews, points, untrimmed), trips, rise_errors)
+    spacings, _, _ = model.lane_spacings(fit, 32, 32)
+    assert spacings == pytest.approx([90.3, 89.5, 91.3, 88.9, 90.0, 90.0])
+    # dcc 0 raises the skew by 1 degree, half on ck0 to ck90 and half off ck180 to ck270
+    spacings, skew, theta = model.lane_spacings(fit, 0, 63)
+    assert skew == pytest.approx(0.0) and theta == pytest.approx(103.0)
+    assert spacings == pytest.approx([90.8, 89.5, 90.8, 88.9, 103.0, 77.0])
+
+
+@pytest.mark.parametrize("spoil", ["trip_missing", "decision_two", "table_short", "table_nan", "table_curved",
+                                   "spacings_unequal", "spacings_missing"])
+def test_lane_fit_refuses_a_missing_or_garbled_input(spoil):
+    skews, points, untrimmed, trips, rise_errors = lane_case()
+    skew_table, theta_table = qgen.model_tables(skews, points, untrimmed)
+    if spoil == "trip_missing":
+        del trips["quad"]
+    elif spoil == "decision_two":
+        trips["chop1"] = (0.12, 2)
+    elif spoil == "table_short":
+        skew_table = skew_table[:63]
+    elif spoil == "table_nan":
+        theta_table[5] = float("nan")
+    elif spoil == "table_curved":
+        theta_table = [90.0 + 0.01 * (code - 32) ** 2 for code in range(64)]
+    elif spoil == "spacings_unequal":
+        rise_errors = [0.3, -0.5, 1.3, -0.1]
+    else:
+        rise_errors = rise_errors[:3]
+    with pytest.raises(MeasureError):
+        model.lane_fit(skew_table, theta_table, trips, rise_errors)
+
+
+def test_fit_with_part_of_the_lane_is_not_written(tmp_path):
+    fit = round_fit()
+    del fit["spacing3"]
+    with pytest.raises(BenchError):
+        model.write_fit(tmp_path / "fit.txt", fit)
+
+
+def test_lane_run_reuses_the_quadrature_bench_at_50_percent_and_n_16(tmp_path, monkeypatch):
+    skews, points, untrimmed, trips, rise_errors = lane_case()
+    calls = []
+
+    class Lane:
+        def __init__(self, setup):
+            self.fallbacks = []
+            self.last_table = "table"
+
+        def trip_points(self, modulus):
+            calls.append(("trip_points", modulus))
+            return trips
+
+        def character(self, duty_in, modulus):
+            calls.append(("character", duty_in, modulus))
+            return points
+
+        def run_lane(self, name, duty_in, dcc, dly, modulus):
+            calls.append(("run_lane", duty_in, dcc, dly, modulus))
+            return untrimmed | dict(rise_errors=rise_errors)
+
+        def trim_skews(self, table, modulus):
+            calls.append(("trim_skews", table, modulus))
+            return skews
+
+    monkeypatch.setattr(model.lane, "Lane", Lane)
+    fit, report = model.lane_run(Place(tmp_path))
+    assert calls == [("trip_points", 16), ("character", 0.5, 16), ("run_lane", 0.5, 32, 32, 16),
+                     ("trim_skews", "table", 16)]
+    assert fit["skew_step_high"] == pytest.approx(-2.8 / 31) and fit["theta_dly32"] == pytest.approx(90.0)
+    assert report["skews"] == skews
+
+
 # JITTER TRANSFER
 
 def test_transfer_of_a_known_gain_and_delay():
@@ -311,6 +422,11 @@ def test_garbled_trace_fails():
 
 # THE MODEL ITSELF, ON A FIT WITH ROUND NUMBERS
 
+ROUND_LANE = dict(skew_dcc32=-1.0, skew_step_low=-0.03, skew_step_high=-0.09, theta_dly32=92.0, theta_step_low=0.5,
+                  theta_step_high=0.45, skew_trip0=-0.1, skew_trip1=-0.1, quad_trip=89.9, duty_above0=0, duty_above1=1,
+                  quad_above=1, spacing1=89.5, spacing3=90.5)
+
+
 def round_fit(kf_rel=0.5, icp=160e-6, rp=1600.0):
     return dict(band_hz=[6.2e9 * 0.965 ** band for band in range(32)],
                 dac_rel=[(code - 1024) * 6.84e-5 for code in range(2048)],
@@ -318,7 +434,7 @@ def round_fit(kf_rel=0.5, icp=160e-6, rp=1600.0):
                 i_up={m: icp * m / 16 for m in model.MODULI}, i_dn={m: icp * m / 16 for m in model.MODULI},
                 vcm_shift={m: 0.0 for m in model.MODULI}, div_duty={m: 0.5 for m in model.MODULI},
                 t_reset=60e-12, pfd_skew=0.0, bb_offset=0.0, bb_dead=0.0,
-                feed_release=0.0, feed_final=0.0, feed_tau=1e-6, **model.LANE_NOMINAL)
+                feed_release=0.0, feed_final=0.0, feed_tau=1e-6, **ROUND_LANE)
 
 
 class Place:
@@ -425,6 +541,10 @@ def test_transfer_of_a_pair_drops_what_both_runs_share():
     assert abs(model.transfer(*plus, start, bin_)) > 1.5
 
 
+def fit_scalars(path):
+    return {words[0]: float(words[2]) for words in map(str.split, Path(path).read_text().splitlines()) if words[1] == "0"}
+
+
 @needs_icarus
 def test_cold_start_on_the_tt_fit_locks_and_holds(tmp_path):
     run = model.cold_start(Place(tmp_path), CASES / "model_fit_tt.txt", 13, model.detector_jitter(model.DETECTOR_JITTER, "tt"))
@@ -432,8 +552,64 @@ def test_cold_start_on_the_tt_fit_locks_and_holds(tmp_path):
     assert time is not None and time < 4.5e-6
     assert not any(state["lol"] for state in run["states"])
     assert run["end"] == dict(order=0, frozen=0, lock=0, t=run["end"]["t"])
-    # the duty trim ends near 32 on the nominal lane, which needs no correction
-    assert abs(run["states"][-1]["dcc"] - 32) <= 1
+    # the lane's codes are those of the quadrature bench's calibration harness on the same characteristic
+    fit = fit_scalars(CASES / "model_fit_tt.txt")
+    skews = [model.lane_spacings(fit, code, 32)[1] for code in range(64)]
+    thetas = [model.lane_spacings(fit, 32, code)[2] for code in range(64)]
+    trips = {"chop0": (fit["skew_trip0"], int(fit["duty_above0"])), "chop1": (fit["skew_trip1"], int(fit["duty_above1"])),
+             "quad": (fit["quad_trip"], int(fit["quad_above"]))}
+    codes = qgen.calibrate(tmp_path, skews, thetas, trips)
+    assert (run["states"][-1]["dcc"], run["states"][-1]["dly"]) == (codes["dcc"], codes["dly"])
+
+
+@needs_icarus
+def test_cold_start_calibrates_the_round_lane(tmp_path):
+    # skew -1.0 - 0.03 (dcc - 32) meets its trip of -0.1 at dcc 2, theta 92 + 0.5 (dly - 32) meets 89.9 at 27.8
+    model.write_fit(tmp_path / "fit.txt", round_fit())
+    run = model.cold_start(Place(tmp_path), tmp_path / "fit.txt", 16, 2e-12)
+    last = run["states"][-1]
+    assert last["done"] and not last["fail"]
+    assert abs(last["dcc"] - 2) <= 1 and last["dly"] in (27, 28)
+    assert run["end"]["order"] == 0
+
+
+@needs_icarus
+@pytest.mark.parametrize("change", [dict(spacing1=185.0, spacing3=180.0), dict(theta_dly32=185.0, quad_trip=189.9)])
+def test_phases_out_of_order_are_counted(tmp_path, change):
+    # ck0 to ck90 at (-5 - 1) / 2 degrees, or ck2p to ck1n at -5 degrees
+    model.write_fit(tmp_path / "fit.txt", round_fit() | change)
+    run = model.cold_start(Place(tmp_path), tmp_path / "fit.txt", 16, 2e-12)
+    assert run["end"]["order"] > 0
+
+
+@needs_icarus
+def test_cold_start_with_swapped_duty_senses_ends_at_a_code_end(tmp_path):
+    # each chopped search then runs away from its trip
+    model.write_fit(tmp_path / "fit.txt", round_fit() | dict(duty_above0=1, duty_above1=0))
+    run = model.cold_start(Place(tmp_path), tmp_path / "fit.txt", 16, 2e-12)
+    assert run["states"][-1]["dcc"] == 63 and any(state["fail"] for state in run["states"])
+
+
+@needs_icarus
+@pytest.mark.parametrize("entry, replacement, message", [("spacing3", "", "leaves an entry unset"),
+                                                         ("duty_above1", "duty_above1 0 0.5", "must be 0 or 1")])
+def test_fit_with_a_lane_entry_missing_or_garbled_stops_the_model(tmp_path, entry, replacement, message):
+    model.write_fit(tmp_path / "fit.txt", round_fit())
+    lines = [replacement if line.split()[0] == entry else line for line in (tmp_path / "fit.txt").read_text().splitlines()]
+    (tmp_path / "fit.txt").write_text("\n".join(line for line in lines if line) + "\n")
+    with pytest.raises(BenchError, match=message):
+        model.trajectory(Place(tmp_path), tmp_path / "fit.txt", dict(modulus=16, band=12, code=868, fine=0.0, error=0.0), 4)
+
+
+@needs_icarus
+def test_fit_without_the_lane_serves_short_runs_only(tmp_path):
+    fit = {name: value for name, value in round_fit().items() if name not in model.LANE_ENTRIES}
+    model.write_fit(tmp_path / "fit.txt", fit)
+    assert "skew_dcc32" not in (tmp_path / "fit.txt").read_text()
+    state = dict(modulus=16, band=12, code=868, fine=0.0, error=10e-12)
+    assert model.trajectory(Place(tmp_path), tmp_path / "fit.txt", state, 4).size >= 4
+    with pytest.raises(BenchError, match="the fit has no lane"):
+        model.cold_start(Place(tmp_path), tmp_path / "fit.txt", 16, 2e-12)
 
 
 # DETECTOR JITTER TABLE

@@ -736,17 +736,21 @@ module loop_case #(
         release dut.early;
       end
 
-      // 62% needs 48 codes of the 32 that the corrector has below its middle
+      // a skew 10 degrees below both trips at every code
       DUTY_RANGE: begin
-        dut.lane_duty = 0.62;
+        dut.skew_step_low  = 0.0;
+        dut.skew_step_high = 0.0;
+        dut.skew_dcc32     = (dut.skew_trip0 < dut.skew_trip1 ? dut.skew_trip0 : dut.skew_trip1) - 10.0;
         watch_calibration(LIMIT);
         check($sformatf("cal_fail, dcc %0d at its low end", dut.dcc), dut.cal_fail === 1'b1 && dut.dcc === 6'd0);
         check($sformatf("calibration ended in %0d ns, within 4.5 us", taken * 4), dut.cal_done === 1'b1 && taken < TIMEOUT);
       end
 
-      // theta 50 to 80 degrees never reaches the detector's 90
+      // theta 10 degrees below the trip at every code
       DELAY_RANGE: begin
-        dut.lane_theta0 = 50.0;
+        dut.theta_step_low  = 0.0;
+        dut.theta_step_high = 0.0;
+        dut.theta_dly32     = dut.quad_trip - 10.0;
         watch_calibration(LIMIT);
         check($sformatf("cal_fail, dly %0d at its high end", dut.dly), dut.cal_fail === 1'b1 && dut.dly === 6'd63);
         check($sformatf("calibration ended in %0d ns, within 4.5 us", taken * 4), dut.cal_done === 1'b1 && taken < TIMEOUT);

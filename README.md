@@ -115,7 +115,8 @@ names its run. It goes on from the model bench's fit, in one script, and every p
 `cpu_transistor_s`, `cpu_model_s`, and `cpu_s` in all).
 
 - **Model fit.** The model bench's block runs at the corner (`model.fit_corner`), made at N = 16 only, since
-  the loop runs there. Its band table picks the band nearest 4 GHz at the DAC's centre.
+  the loop runs there, and without the lane, whose detectors its model runs never clock. Its band table picks
+  the band nearest 4 GHz at the DAC's centre.
 - **Preset.** The PLL alone runs free with the pump idle (icp = 0) at that band, from an operating point
   taken with `settle` holding the ring. The centre code runs first for 7 ns, so the output buffer's input
   couplings settle before its window is read, then codes 768 and 1280. The run gives the code for 4 GHz,

@@ -20,11 +20,23 @@ Between events i is constant, so v and the divided phase theta (in div periods, 
 - feed(t) is the ring's relative frequency error from its feed filter after `settle` falls: feed_release e^(-t/tau) + feed_final (1 - e^(-t/tau)). Warm starts take the settled value.
 - The ring is held, with no div edges, while `settle` is high.
 - The divider's ratio is the logic's n, taken at div's rising edge and at once while the ring is held, and the pump's currents and vcm shift follow n at once. N0 only sets n's reset value.
-- The lane's duty at the interpolator is lane_duty + lane_dcc_step (dcc - 32), since dcc is offset binary, and its delay-line angle is lane_theta0 + lane_theta_step dly. The duty detector trips at duty_trip0 (chop low) and duty_trip1 (chop high, inputs swapped), and the quadrature detector at quad_trip. The four outputs are spaced 180 d + r, 90, 180 (1 - d) - r and 90 degrees, with r = theta_leak (theta - 90).
+
+The lane is described by the two quantities that its detectors compare, in degrees. The skew is the spacing from ck0 to ck90 less the spacing from ck180 to ck270, and theta is the XOR's mean between ck1p and ck2p, (theta_rise + theta_fall) / 2. Each is linear on either side of code 32:
+
+    skew  = skew_dcc32  + skew_step  (dcc - 32)
+    theta = theta_dly32 + theta_step (dly - 32)
+
+where a step takes its low value below code 32 and its high value above it (dcc is offset binary, so 32 trims nothing).
+
+- The duty detector gives duty_above0 when the skew is above skew_trip0 with chop low, and duty_above1 when it is above skew_trip1 with chop high, and the opposite decision below. The quadrature detector gives quad_above when theta is above quad_trip. The decisions reach the logic T_LANE (200 ps) after cmp_ck rises.
+- The duty trim moves ck0 and ck180 against each other and ck90 and ck270 against each other, so it leaves the ck90 to ck180 and ck270 to ck0 spacings in place. With s1 = spacing1 and s3 = spacing3, the four outputs are spaced (360 - s1 - s3 + skew) / 2, s1, (360 - s1 - s3 - skew) / 2 and s3, and the interpolators' inputs theta (ck1p to ck2p) and 180 - theta (ck2p to ck1n). The phase-order assertion requires all six to be positive.
+- The skew does not follow dly in the model, because it is measured at dly 32 only.
 
 ## Parameters
 
-Every parameter is measured at the bench's corner, except the lane's, which are nominal until the lane's transistor characteristics are available. The fit file holds one `name index value` line for each entry, and the model stops if one is missing or unknown.
+Every parameter is measured at the bench's corner. The fit file holds one `name index value` line for each entry, and the model stops if one is missing or unknown.
+
+The lane's entries are measured at 50% input duty and N = 16 and serve every N. The bench takes them with the quadrature bench's own functions (`lane.Lane`, `trip_points`, `character`, `run_lane`, `trim_skews` and `qgen.model_tables`), so the model's calibration acts on the characteristic that the qgen bench's calibration sees before its second lane run. A fit holds all of the lane's entries or none of them. The loop bench's fit has none, because its model runs end before the logic clocks the lane's detectors, and the model stops if the logic clocks them on such a fit.
 
 | Entry | Source |
 |---|---|
@@ -38,7 +50,10 @@ Every parameter is measured at the bench's corner, except the lane's, which are 
 | bb_dead | 0: the skew run resolves the detector to its 1 ps step only |
 | div_duty | the transistor divider driven at 4 GHz, one settled period at each N |
 | feed_release, feed_final, feed_tau | bias, ring feed and DAC from power-up with the ring stopped (vring held at 0 V), through the bias wait and 4 us beyond; the settled value from an operating point with `settle` low, and one exponential towards it fitted from 5 ns after release |
-| lane entries | nominal: duty 50%, 0.25% a dcc step, trips at 50%, theta from 75 to 105 degrees, quad trip at 90 degrees, residue over 6 |
+| skew_dcc32, skew_step_low, skew_step_high | the whole lane (`top/qgen.sp`) with its serializer at dcc 32 and dly 32 for 9 ns, rising edges over the last 2 ns, moved by the output phase buffers' skew at dcc 0, 32 and 63 with their inputs replaying the last period of the interpolators' outputs |
+| theta_dly32, theta_step_low, theta_step_high | theta of the same lane run, moved by the theta of copies of the duty corrector and delay line at dly 0, 32 and 63, each loaded by the first interpolator stage and the quadrature detector |
+| skew_trip0, skew_trip1, quad_trip, duty_above0, duty_above1, quad_above | the lane's duty detector in both chop states and its quadrature detector, each on its StrongARM and clocked once, bisected over -10 to 10 degrees of skew and 75 to 105 degrees of theta |
+| spacing1, spacing3 | the ck90 to ck180 and ck270 to ck0 spacings of the lane run at the mid codes |
 
 ## Runs
 
