@@ -628,6 +628,8 @@ def replay_skews(table, vdd, period, count=len(TRIM_CODES)):
 # CHARACTERISTIC OF ONE LANE
 
 OP_FAILED = ("transient op failed", "initial timepoint")
+SHUNT = "rshunt=1e10"
+LOWER_SHUNT = "rshunt=1e9"
 
 
 def fewer_holds(deck):
@@ -650,12 +652,26 @@ def run_deck(deck, path, fallbacks):
     tried again with the holds cut to the duty correctors' outputs. Each deck that needed either is added to
     fallbacks, which the benches print."""
     try:
+        return run_with_shunt(deck, path, fallbacks)
+    except BenchError as error:
+        text = str(error).lower()
+        if not any(words in text for words in OP_FAILED) or SHUNT not in deck:
+            raise
+    # At ff the whole lane at dcc 32 and dly 32 found no operating point with any holds under trap or gear, and
+    # found one with every node shunted by 1 Gohm, which moved the tt lane's spacings by under 0.01 degree.
+    fallbacks.append(Path(path).stem + " (1 Gohm shunt)")
+    return run_with_shunt(deck.replace(SHUNT, LOWER_SHUNT), path, fallbacks)
+
+
+def run_with_shunt(deck, path, fallbacks):
+    """run_deck's tries at the deck's own shunt: the holds cut, then gear."""
+    try:
         return run_ngspice(deck, path)
     except BenchError as error:
         text = str(error).lower()
         if any(words in text for words in OP_FAILED) and fewer_holds(deck):
             fallbacks.append(Path(path).stem + " (fewer holds)")
-            return run_deck(fewer_holds(deck), path, fallbacks)
+            return run_with_shunt(fewer_holds(deck), path, fallbacks)
         if "timestep too small" not in text or "method=trap" not in deck:
             raise
     fallbacks.append(Path(path).stem + " (gear)")

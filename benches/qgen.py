@@ -211,7 +211,7 @@ def report(result, prefix=""):
         figure(f"{prefix}rise_error_{index}_deg", trimmed["rise_errors"][index])
         figure(f"{prefix}fall_error_{index}_deg", trimmed["fall_errors"][index])
     if result["fallbacks"]:
-        print(f"note: runs that needed a fallback (fewer operating-point holds, or gear after trap stopped): {', '.join(result['fallbacks'])}")
+        print(f"note: runs that needed a fallback (fewer operating-point holds, gear after trap stopped, or a 1 Gohm shunt): {', '.join(result['fallbacks'])}")
     for code, skew in zip(lane.TRIM_CODES, result["skews"]):
         print(f"note: output phase buffers at dcc {code} on the replayed interpolator outputs: skew {skew:.3f} deg")
     for (dcc, dly), (duty, theta) in zip(lane.CHARACTER_CODES, result["points"]):

@@ -282,6 +282,37 @@ def test_run_deck_gives_up_when_no_hold_is_left_to_cut(monkeypatch):
         lane.run_deck(".ic v(xqgen.ckp)=0\n.options method=trap\n", Path("/tmp/a.sp"), [])
 
 
+def test_run_deck_lowers_the_shunt_when_every_operating_point_fails(monkeypatch):
+    calls = []
+
+    def fake(deck, path):
+        calls.append(deck)
+        if "rshunt=1e10" in deck:
+            raise BenchError("ngspice failed on a.sp: Error: Transient op failed, timestep too small")
+        return "done"
+
+    monkeypatch.setattr(lane, "run_ngspice", fake)
+    fallbacks = []
+    deck = ".ic v(xqgen.ckp)=0 v(xqgen.l1a)=0.5\n.options rshunt=1e10 method=trap\n"
+    assert lane.run_deck(deck, Path("/tmp/a.sp"), fallbacks) == "done"
+    assert calls[-1] == ".ic v(xqgen.ckp)=0 v(xqgen.l1a)=0.5\n.options rshunt=1e9 method=trap\n"
+    assert fallbacks == ["a (fewer holds)", "a (gear)", "a (1 Gohm shunt)"]
+    assert len(calls) == 4
+
+
+def test_run_deck_lowers_the_shunt_only_for_an_operating_point(monkeypatch):
+    calls = []
+
+    def fake(deck, path):
+        calls.append(deck)
+        raise BenchError("ngspice failed on a.sp: doAnalyses: TRAN:  Timestep too small; time = 4e-11")
+
+    monkeypatch.setattr(lane, "run_ngspice", fake)
+    with pytest.raises(BenchError):
+        lane.run_deck(".options rshunt=1e10 method=trap\n", Path("/tmp/a.sp"), [])
+    assert not any("rshunt=1e9" in deck for deck in calls)
+
+
 def test_run_deck_passes_other_failures_on(monkeypatch):
     def fake(deck, path):
         raise BenchError("ngspice failed on a.sp: Error: unknown subckt")

@@ -919,6 +919,13 @@ The figures below come from one run before the changes in Logic and one after.
   3.6° for linear interpolation), or the lane less mismatch.
 - **At ss and N = 19 the duty search runs at θ = 122°** and ends at dcc 63 with cal_fail (4.46° after trim).
   The bench now runs to its end there. Open, with the ss interaction above.
+- **No operating point of the whole lane at ff.** The model bench's lane run at ff (50% input duty, N = 16,
+  dcc and dly at 32) found none with the lane's holds, with the holds cut to the duty corrector's outputs, or
+  under gear, and ngspice reported singular matrices at internal nodes of the duty corrector and the delay
+  banks. The trip and copy decks of the same run converged. With every node shunted by 1 Gohm instead of
+  10 Gohm the point converged, and the same change moved the tt lane run's spacings by under 0.01° (skew
+  -0.300° against -0.298°). Fix (bench): a lane deck whose every try fails at its operating point is run once
+  more with the 1 Gohm shunt, and the benches print that fallback. The cause in the circuit is not analysed.
 
 ## Integration of the revised blocks
 
