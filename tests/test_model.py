@@ -9,7 +9,6 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-import lane  # noqa: E402
 import loop  # noqa: E402
 import model  # noqa: E402
 import qgen  # noqa: E402

@@ -30,7 +30,7 @@ where a step takes its low value below code 32 and its high value above it (dcc 
 
 - The duty detector gives duty_above0 when the skew is above skew_trip0 with chop low, and duty_above1 when it is above skew_trip1 with chop high, and the opposite decision below. The quadrature detector gives quad_above when theta is above quad_trip. The decisions reach the logic T_LANE (200 ps) after cmp_ck rises.
 - The duty trim moves ck0 and ck180 against each other and ck90 and ck270 against each other, so it leaves the ck90 to ck180 and ck270 to ck0 spacings in place. With s1 = spacing1 and s3 = spacing3, the four outputs are spaced (360 - s1 - s3 + skew) / 2, s1, (360 - s1 - s3 - skew) / 2 and s3, and the interpolators' inputs theta (ck1p to ck2p) and 180 - theta (ck2p to ck1n). The phase-order assertion requires all six to be positive.
-- The skew does not follow dly in the model, because it is measured at dly 32 only.
+- The skew, s1 and s3 do not follow dly in the model, because they are measured at dly 32 only. At ss theta is 106 degrees there, far from the 90 degrees that the delay search sets (see Results).
 
 ## Parameters
 
@@ -107,3 +107,29 @@ lock. On 400k/3.2p (-0.095% / -0.162% / -0.040% with tau of 1.5 to 2.2 us) the m
 3.80 / 4.00 / 3.51 us and peaking of 0.11 / 0.29 / 0.09 dB with the budget's jitter (by hand). On 400k/14p
 the drift of -0.18% at ss with a time constant near 8 us outlasted the tracking assist, and every N at ss
 lost lock at 7.97 us (by hand, on that circuit); see `doc/failures.md`, Ring feed and fine path.
+
+### Lane
+
+From `python3 benches/model.py --corner tt --dir build/model_tt` and the same at ss, one run each on commit
+9561712, and at ff on commit e233fd1, whose lane run needed the 1 Gohm shunt to find its operating point
+(schematic, 50% input duty, N = 16). At every corner duty_hi is low above its trip with chop low and high above
+it with chop high, and quad_hi is high above its trip.
+
+| Corner | skew at dcc 32 (deg) | skew step below / above 32 (deg a code) | theta at dly 32 (deg) | theta step below / above 32 (deg a code) | skew trips, chop low / high (deg) | theta trip (deg) | spacing1 / spacing3 (deg) | dcc, dly after calibration | cpu_s without / with the lane |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | -0.30 | -0.283 / -0.283 | 90.87 | 1.868 / 1.367 | -0.78 / -0.78 | 90.23 | 89.76 / 90.00 | 33, 31 | 507 / 775 |
+| ss | -2.22 | -0.336 / -0.336 | 106.12 | 2.003 / 1.460 | -0.47 / -0.47 | 90.23 | 84.13 / 83.54 | 26, 24 | 503 / 812 |
+| ff | +0.03 | -0.651 / -0.654 | 81.98 | 1.854 / 1.417 | -0.78 / -0.78 | 90.23 | 90.61 / 90.83 | 33, 37 | 483 / 748 |
+
+The calibration ends at the same codes at every N, and with no phase-order assertion. In the model the skew at
+those codes is -0.58, -0.21 and -0.63 degrees (tt, ss, ff), and theta 89.00, 90.10 and 89.06 degrees. Every
+other figure of the bench (bandwidth, peaking, lock time at each N) came out the same as in runs of commit
+60dafd1 with the nominal lane at the same corners (6.17 to 9.01 MHz, 0.44 dB and 3.55 us at tt, 4.67 to
+6.63 MHz, 0.75 dB and 3.70 us at ss, 6.15 to 9.05 MHz, 0.41 dB and 3.56 us at ff), because the calibration
+takes a fixed number of cycles whatever it decides and ends without cal_fail. The lane's runs added 268, 309
+and 265 CPU-seconds (tt, ss, ff).
+
+At ss the lane runs at theta = 106 degrees at the mid codes, where its worst rising spacing is 7.27 degrees
+from 90 (0.27 at tt and 0.83 at ff). The model keeps that lane run's skew, s1 and s3 at dly 24, where its delay search ends.
+The quadrature bench runs the lane again at the dly that its delay search chooses, and the same here would
+take one more lane run and replay at each corner where dly moves from 32.

@@ -4,7 +4,7 @@
 
     PYTHONPATH=benches python3 -c "import common, model; setup = common.Setup('fit'); model.write_fit('tests/cases/model_fit_tt.txt', model.fit_corner(setup)[0])" --corner tt --dir $PWD/build/runs/model_fit/tt
 
-The run took 10.3 CPU-minutes, of which the lane took about 5.5. The model's fit reader takes no comment line, so the command is kept here instead of in the file.
+The run took 10.3 CPU-minutes (4.4 before the lane was measured in it). The model's fit reader takes no comment line, so the command is kept here instead of in the file.
 
 - The lane's entries are measured on the lane's transistors (schematic) at 50% input duty and N = 16, as in the model bench. Its other entries came out the same as in the fit that this one replaced.
 - The logic bench closes its loops around the model on this fit, and places its warm starts at the lock point that the model bench's `warm_state` gives for N = 16.
