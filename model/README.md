@@ -20,11 +20,23 @@ Between events i is constant, so v and the divided phase theta (in div periods, 
 - feed(t) is the ring's relative frequency error from its feed filter after `settle` falls: feed_release e^(-t/tau) + feed_final (1 - e^(-t/tau)). Warm starts take the settled value.
 - The ring is held, with no div edges, while `settle` is high.
 - The divider's ratio is the logic's n, taken at div's rising edge and at once while the ring is held, and the pump's currents and vcm shift follow n at once. N0 only sets n's reset value.
-- The lane's duty at the interpolator is lane_duty + lane_dcc_step (dcc - 32), since dcc is offset binary, and its delay-line angle is lane_theta0 + lane_theta_step dly. The duty detector trips at duty_trip0 (chop low) and duty_trip1 (chop high, inputs swapped), and the quadrature detector at quad_trip. The four outputs are spaced 180 d + r, 90, 180 (1 - d) - r and 90 degrees, with r = theta_leak (theta - 90).
+
+The lane is described by the two quantities that its detectors compare, in degrees. The skew is the spacing from ck0 to ck90 less the spacing from ck180 to ck270, and theta is the XOR's mean between ck1p and ck2p, (theta_rise + theta_fall) / 2. Each is linear on either side of code 32:
+
+    skew  = skew_dcc32  + skew_step  (dcc - 32)
+    theta = theta_dly32 + theta_step (dly - 32)
+
+where a step takes its low value below code 32 and its high value above it (dcc is offset binary, so 32 trims nothing).
+
+- The duty detector gives duty_above0 when the skew is above skew_trip0 with chop low, and duty_above1 when it is above skew_trip1 with chop high, and the opposite decision below. The quadrature detector gives quad_above when theta is above quad_trip. The decisions reach the logic T_LANE (200 ps) after cmp_ck rises.
+- The duty trim moves ck0 and ck180 against each other and ck90 and ck270 against each other, so it leaves the ck90 to ck180 and ck270 to ck0 spacings in place. With s1 = spacing1 and s3 = spacing3, the four outputs are spaced (360 - s1 - s3 + skew) / 2, s1, (360 - s1 - s3 - skew) / 2 and s3, and the interpolators' inputs theta (ck1p to ck2p) and 180 - theta (ck2p to ck1n). The phase-order assertion requires all six to be positive.
+- The skew, s1 and s3 do not follow dly in the model, because they are measured at dly 32 only. At ss theta is 106 degrees there, far from the 90 degrees that the delay search sets (see Results).
 
 ## Parameters
 
-Every parameter is measured at the bench's corner, except the lane's, which are nominal until the lane's transistor characteristics are available. The fit file holds one `name index value` line for each entry, and the model stops if one is missing or unknown.
+Every parameter is measured at the bench's corner. The fit file holds one `name index value` line for each entry, and the model stops if one is missing or unknown.
+
+The lane's entries are measured at 50% input duty and N = 16 and serve every N. The bench takes them with the quadrature bench's own functions (`lane.Lane`, `trip_points`, `character`, `run_lane`, `trim_skews` and `qgen.model_tables`), so the model's calibration acts on the characteristic that the qgen bench's calibration sees before its second lane run. A fit holds all of the lane's entries or none of them. The loop bench's fit has none, because its model runs end before the logic clocks the lane's detectors, and the model stops if the logic clocks them on such a fit.
 
 | Entry | Source |
 |---|---|
@@ -38,7 +50,10 @@ Every parameter is measured at the bench's corner, except the lane's, which are 
 | bb_dead | 0: the skew run resolves the detector to its 1 ps step only |
 | div_duty | the transistor divider driven at 4 GHz, one settled period at each N |
 | feed_release, feed_final, feed_tau | bias, ring feed and DAC from power-up with the ring stopped (vring held at 0 V), through the bias wait and 4 us beyond; the settled value from an operating point with `settle` low, and one exponential towards it fitted from 5 ns after release |
-| lane entries | nominal: duty 50%, 0.25% a dcc step, trips at 50%, theta from 75 to 105 degrees, quad trip at 90 degrees, residue over 6 |
+| skew_dcc32, skew_step_low, skew_step_high | the whole lane (`top/qgen.sp`) with its serializer at dcc 32 and dly 32 for 9 ns, rising edges over the last 2 ns, moved by the output phase buffers' skew at dcc 0, 32 and 63 with their inputs replaying the last period of the interpolators' outputs |
+| theta_dly32, theta_step_low, theta_step_high | theta of the same lane run, moved by the theta of copies of the duty corrector and delay line at dly 0, 32 and 63, each loaded by the first interpolator stage and the quadrature detector |
+| skew_trip0, skew_trip1, quad_trip, duty_above0, duty_above1, quad_above | the lane's duty detector in both chop states and its quadrature detector, each on its StrongARM and clocked once, bisected over -10 to 10 degrees of skew and 75 to 105 degrees of theta |
+| spacing1, spacing3 | the ck90 to ck180 and ck270 to ck0 spacings of the lane run at the mid codes |
 
 ## Runs
 
@@ -92,3 +107,29 @@ lock. On 400k/3.2p (-0.095% / -0.162% / -0.040% with tau of 1.5 to 2.2 us) the m
 3.80 / 4.00 / 3.51 us and peaking of 0.11 / 0.29 / 0.09 dB with the budget's jitter (by hand). On 400k/14p
 the drift of -0.18% at ss with a time constant near 8 us outlasted the tracking assist, and every N at ss
 lost lock at 7.97 us (by hand, on that circuit); see `doc/failures.md`, Ring feed and fine path.
+
+### Lane
+
+From `python3 benches/model.py --corner tt --dir build/model_tt` and the same at ss, one run each on commit
+9561712, and at ff on commit e233fd1, whose lane run needed the 1 Gohm shunt to find its operating point
+(schematic, 50% input duty, N = 16). At every corner duty_hi is low above its trip with chop low and high above
+it with chop high, and quad_hi is high above its trip.
+
+| Corner | skew at dcc 32 (deg) | skew step below / above 32 (deg a code) | theta at dly 32 (deg) | theta step below / above 32 (deg a code) | skew trips, chop low / high (deg) | theta trip (deg) | spacing1 / spacing3 (deg) | dcc, dly after calibration | cpu_s without / with the lane |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | -0.30 | -0.283 / -0.283 | 90.87 | 1.868 / 1.367 | -0.78 / -0.78 | 90.23 | 89.76 / 90.00 | 33, 31 | 507 / 775 |
+| ss | -2.22 | -0.336 / -0.336 | 106.12 | 2.003 / 1.460 | -0.47 / -0.47 | 90.23 | 84.13 / 83.54 | 26, 24 | 503 / 812 |
+| ff | +0.03 | -0.651 / -0.654 | 81.98 | 1.854 / 1.417 | -0.78 / -0.78 | 90.23 | 90.61 / 90.83 | 33, 37 | 483 / 748 |
+
+The calibration ends at the same codes at every N, and with no phase-order assertion. In the model the skew at
+those codes is -0.58, -0.21 and -0.63 degrees (tt, ss, ff), and theta 89.00, 90.10 and 89.06 degrees. Every
+other figure of the bench (bandwidth, peaking, lock time at each N) came out the same as in runs of commit
+60dafd1 with the nominal lane at the same corners (6.17 to 9.01 MHz, 0.44 dB and 3.55 us at tt, 4.67 to
+6.63 MHz, 0.75 dB and 3.70 us at ss, 6.15 to 9.05 MHz, 0.41 dB and 3.56 us at ff), because the calibration
+takes a fixed number of cycles whatever it decides and ends without cal_fail. The lane's runs added 268, 309
+and 265 CPU-seconds (tt, ss, ff).
+
+At ss the lane runs at theta = 106 degrees at the mid codes, where its worst rising spacing is 7.27 degrees
+from 90 (0.27 at tt and 0.83 at ff). The model keeps that lane run's skew, s1 and s3 at dly 24, where its delay search ends.
+The quadrature bench runs the lane again at the dly that its delay search chooses, and the same here would
+take one more lane run and replay at each corner where dly moves from 32.
