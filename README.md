@@ -33,7 +33,7 @@ dump that keeps the sink running.
 ## Results
 
 Every figure below comes from the schematic (no analog block is drawn on this kit) and, unless it says
-otherwise, from the CI run of commit 87e3d3b recorded at the end of this file, where `signoff run` measured
+otherwise, from the CI run of commit c4760b7 recorded at the end of this file, where `signoff run` measured
 every row at its corners. The rows are those of `signoff/cavquad.limits.toml` and the project's own rows in
 `signoff/cavquad.toml`; what is not met yet stands in `signoff/pending` with its figure and cause.
 
@@ -48,14 +48,17 @@ every row at its corners. The rows are those of `signoff/cavquad.limits.toml` an
 | loop_bandwidth | 2 to 12 MHz | 6.17 to 9.01 / 4.67 to 6.63 / 6.15 to 9.05 MHz over N | `benches/model.py`, the real-number model, every N |
 | peaking | 2 dB or less | 0.44 / 0.75 / 0.41 dB (N = 13 / 13 / 14) | same runs, at the noise budget's jitter at the detector (1.62 / 1.51 / 1.80 ps) |
 | lock_time | 5 us or less | 3.55 / 3.70 / 3.56 us, worst N | same runs, cold start at every N |
-| random_jitter | 4 ps rms or less at ss | 1.84 ps at ss (worst of N = 13, 16, 19); an estimate | `benches/noise.py`: the ring's ISF from charge kicks and `.noise` of the sources, through the loop |
-| random_jitter_corners | 4 ps rms or less at every corner | 2.01 / 1.84 / 2.25 ps, all at N = 13, also under the 3.5 ps stretch row; an estimate | same runs |
+| random_jitter | 4 ps rms or less at ss | 1.75 ps at ss (worst of N = 13, 16, 19); an estimate | `benches/noise.py`: the ring's ISF from charge kicks and `.noise` of the sources, through the loop |
+| random_jitter_corners | 4 ps rms or less at every corner | 1.86 / 1.75 / 2.14 ps, all at N = 13, also under the 3.5 ps stretch row; an estimate | same runs |
 | lock_typical, lock | 10 ps or less | 2.78 / 6.77 / 4.71 ps | `benches/loop.py`, settling run |
-| lock_count | 0 | 0 / 0 / 0 | `benches/loop.py`, transistor run of the whole IP and the serializer |
-| lock_correction | 0, with three or more judged decisions of each sign | 0 / 0 / 0 (3 and 6, 4 and 6, 3 and 6 judged late and early) | same runs |
-| reference_spur | -35 dBc or less | -43.7 / -44.9 / -41.9 dBc | same runs, over the last nine cycles at the quadrature outputs |
-| power | 24 mW or less at tt | 4.01 mW at tt (3.57 / 4.83 at ss / ff) | same runs, PLL and one lane with its serializer |
-| model_agreement | 20% or less | 20.2 / 15.3 / 16.0%, not met at tt | same runs against the model stepped from its own lock state |
+| lock_count | 0 | 1 / 0 / 1, not met at tt and ff | `benches/loop.py`, transistor run of the whole IP and the serializer |
+| lock_correction | 0, with three or more judged decisions of each sign | 0 / 1 / 0 (3 and 6, 4 and 6, 3 and 6 judged late and early), not met at ss | same runs |
+| reference_spur | -35 dBc or less | -44.3 / -48.0 / -42.6 dBc | same runs, over the last nine cycles at the quadrature outputs |
+| power | 24 mW or less at tt | 3.66 mW at tt (3.10 / 4.62 at ss / ff) | same runs, PLL and one lane with its serializer |
+| model_agreement | 20% or less | 20.9 / 15.4 / 15.2%, not met at tt | same runs against the model stepped from its own lock state |
+| quadrature_error | 2.5 degrees or less | 0.94 to 0.98 / 0.48 to 0.93 / 2.09 to 2.45 degrees over 45, 50 and 55% input duty | `benches/qgen.py`: the lane on transistors at the codes that cavquad_qcal chose on its measured characteristic |
+| duty_cycle | 48 to 52% | 49.42 to 49.43 / 50.10 to 50.14 / 49.53 to 49.60% (the phase farthest from 50%) | same runs |
+| quadrature_error_mismatch | 2.5 degrees or less at tt | 3.47 degrees on seed 1 (1.25 to 3.47 over eight seeds, four above 2.5), not met | `benches/qgen_mismatch.py`, the same at tt and 50% with delvtrand on every transistor |
 | logic_bench, logic_reset | 0 | 0 failures, one listed miss (ring 7% slow), 0 unknown outputs | `benches/logic.py`, the logic around the model in Icarus on the committed tt fit |
 | logic slack and routing | 0 or more, 0 | 0.618 ns setup, 0.053 ns hold, 0 violations | `flow/run.py`, the stock OpenROAD flow's routed logic |
 
@@ -86,7 +89,9 @@ Each attempt below is recorded in `doc/failures.md` under the section named.
 | Row | Best figure | Attempts recorded | Next step |
 |---|---|---|---|
 | quadrature_error_mismatch | 1.25 to 3.85 degrees over the eight seeds, four of them above 2.5 (by hand at commit e7bc72d) | three (the first lane's chopped detector; the current-mode lane with an 8-fin comparator; with a 32-fin comparator and twice the trim's reach: Quadrature generator lane, current-mode interpolators) | a second detector on the rotated phases with its own trim, searched after the duty trim |
-| model_agreement | 15.3% at ss, 16.0% at ff, 20.2% at tt against 20 | three (the model at the transistors' code; from its own lock state, 12.2 / 14.8% on the binary DAC; the fit mended at N = 16: Transistor run) | a lower-impedance reference for the DAC's nref, whose drift after the ring's release the model does not carry, and the transistor run's code nearer its chosen offset |
+| lock_count | 1 at tt and ff (0 at ss) | none yet: the transistor run starts about 30 codes off its own lock code against the 12 chosen, the settling run's bias (Transistor run) | mend the expected lock code's bias (model_settling_vcm) |
+| lock_correction | 1 at ss (0 at tt and ff) | none yet: the PFD and pump decide about 4 ps off the detector at ss (Transistor run) | align the PFD's and the detector's inputs at ss |
+| model_agreement | 15.4% at ss, 15.2% at ff, 20.9% at tt against 20 | three (the model at the transistors' code; from its own lock state, 12.2 / 14.8% on the binary DAC; the fit mended at N = 16: Transistor run) | a lower-impedance reference for the DAC's nref, whose drift after the ring's release the model does not carry, and the transistor run's code nearer its chosen offset |
 
 The ff transistor run needs a 3 ps step and gear, and the ff settling run reltol 1e-4, so the loop bench took
 74.9 CPU-minutes at ff in that run, over its 50 a corner (pending `loop_cpu_ff`). An earlier CI run, of commit
@@ -178,7 +183,8 @@ and holds the ring stopped with one edge stored in it. The register map is in `d
 - `doc/design_review.rst`: the findings of the plan's review and what covers each.
 - `doc/failures.md`: each design failure met, with its cause and fix.
 - `doc/registers.md`: the register map and the quadrature calibration's ports.
-- `doc/qgen.md`: the quadrature generator's make-target runs, failures included.
+- `doc/qgen.md`: the quadrature generator, its benches and its results in the CI run (generated by
+  `tools/qgen_doc.py`); `doc/qgen_transistor_cal.md`: one calibration on transistors at tt.
 - `doc/noise.md`: the noise budget, its method, its result at every corner and what dominates it.
 - `doc/crossings.md`: the rows at the crossings of the specification's ranges (generated).
 - `model/README.md`: the real-number model's equations, parameters and runs.
@@ -188,15 +194,18 @@ and holds the ring stopped with one edge stored in it. The register map is in `d
   bench's `phase_noise.txt`). All three are generated files, made by those scripts from the CI run of
   commit f0cd9c1 (schematic).
 
-The last full run of `.ci/run` here, on commit 87e3d3b in a fresh clone with an empty HOME on 8 cores, took
-5466 s (91.1 minutes) of wall time and about 270 CPU-minutes in all (user 267.4, sys 2.2; pytest and the
-planted faults included), and ended SIGNOFF OPEN: 22 of 26 rows passed, the quadrature rows and
-model_agreement (20.16% at tt) failed under their pending rows, and both planted faults were caught (398 s).
-Its `cpu_s` figures were 39.1 / 32.2 / 74.9 CPU-minutes for the loop bench (tt / ss / ff), 9.7 / 10.4 / 9.9
-for the oscillator bench, 8.0 / 7.7 / 8.1 for the model bench, 3.9 / 4.0 / 4.6 for the noise bench, 4.7 /
-4.7 / 4.8 for the divider bench, 16 s for the DAC bench, 21 s for the logic bench and 21.6 CPU-minutes for
-the flow on two threads. The loop bench at ff sets the wall time. Every figure that the run of commit f0cd9c1
-also made came out the same in this one, apart from the ff transistor run's and the CPU times.
+The last full run of `.ci/run` here, on commit c4760b7 in a fresh clone with an empty HOME on 8 cores, took
+5215 s (86.9 minutes) of wall time and about 411 CPU-minutes in all (user 408.0, sys 2.7; pytest and the
+planted faults included), and ended SIGNOFF FAIL: 22 of 26 rows passed, and lock_correction at ss (one pump
+decision 0.39 ps the wrong way at an error of +3.66 ps) failed with no pending row. lock_count (tt and ff),
+model_agreement (20.89% at tt) and quadrature_error_mismatch (3.47 degrees) failed under their pending rows,
+and both planted faults were caught (339 s). The lock_correction row now stands in `signoff/pending` too, and
+the model's lane fitted to the quadrature bench (merged after that run) was not part of it. Its `cpu_s`
+figures were 41.5 / 32.9 / 63.5 CPU-minutes for the loop bench (tt / ss / ff), 12.0 / 12.7 / 12.0 for the
+oscillator bench, 9.6 / 9.1 / 9.7 for the model bench, 6.1 / 6.2 / 6.3 for the noise bench, 4.4 / 4.1 / 4.3
+for the divider bench, 7.8 to 10.7 a point for the qgen bench (nine points, 81 in all), 53.1 for
+qgen_mismatch, 16 s for the DAC bench, 21 s for the logic bench and 21.9 CPU-minutes for the flow on two
+threads.
 
 ## Commands
 

@@ -682,6 +682,11 @@ The figures below come from one run before the changes in Logic and one after.
   cycles, so the tenth window counted 17. The start's offset, about the same before the lane changed, comes
   from the expected lock code's bias (model_settling_vcm). Open, with that row.
 
+- **lock_correction read 1 at ss** (CI run of commit c4760b7). In cycle 3 of the transistor run the error at
+  the bang-bang detector's inputs was +3.66 ps, beyond the 3 ps dead band, while the pump's up less dn was
+  -0.39 ps, so the PFD and pump decide about 4 ps off the detector at ss. The CI run of commit 87e3d3b judged
+  no decision that close at ss. Open.
+
 ## Integral-path DAC (idac)
 
 - **Low bits heavy at the main carry with the wider span.** With the diode at 29 fins and the former
