@@ -41,21 +41,20 @@ The qgen bench runs at one corner and one input duty (the rows' duty_in of 45, 5
 pi_i = 1. ck comes from a pulse with 20 ps edges through 1 kΩ, and the serializer loads the four phases on its
 own supply with PRBS7 data. A point has these steps:
 
-1. The trip points of the lane's own detectors, by bisection over six steps after one run at the span's top,
+1. The trip points of the lane's own detectors, by bisection over five steps after one run at the span's top,
    each deck holding the three detectors on their comparators with the filters preset to their inputs' mean.
 2. Copies of the lane's dcc and dcdl at dly 0, 32 and 63, loaded by copies of the first interpolator stage and
    the quadrature detector. They give θ (the XOR's mean) and the duty at the interpolator input.
 3. The whole lane at the mid codes (32, 32), 9 ns from a preset operating point, figures over its last 2 ns.
-4. The output buffers at dcc 0, 32 and 63, their inputs replaying one period of the lane's interpolator
-   outputs. They give the skew's change with dcc.
-5. cavquad_qcal in Icarus on that characteristic: the delay search sets dly, the lane runs again at that dly,
-   the replay is repeated on its outputs, and the calibration runs again for dcc.
+4. cavquad_qcal in Icarus: its delay search on θ sets dly, and the lane runs again at that dly (when it is not 32).
+5. The output buffers at dcc 0, 32 and 63, their inputs replaying one period of that run's interpolator
+   outputs. They give the skew's change with dcc, and cavquad_qcal runs again for dcc.
 6. The whole lane at the chosen codes for 11 ns. Its quadrature figures come from the last 2 ns and the
    serializer's windows (dout's single-1 pulses, window k between the rise of ck(k+90) and the fall of ck(k))
    from the last 5 ns.
 
-qgen_mismatch runs the same at tt and 50% for seeds 1 to 8, with delvtrand of 15 mV/√nfin on every transistor
-of a copy of each cell instance.
+qgen_mismatch runs the same at tt and 50% for seeds 1 to 8, two at a time in folders of their own, with
+delvtrand of 15 mV/√nfin on every transistor of a copy of each cell instance.
 
 | Figure | Meaning |
 |---|---|
