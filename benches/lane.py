@@ -667,11 +667,10 @@ def run_deck(deck, path, fallbacks):
 
     At ff the 1 kohm clock nodes stopped trap within 50 ps of the start, and one lane run stopped gear as well at
     0.85 ns with a 2 ps step, which a 1 ps step passed; so a run that stops gear too is tried once more under
-    trap with half the step. Under mismatch the operating point
-    failed on some seeds with one set of holds and converged with another (seed 3 with the delay lines and the
-    interpolators' loads held, seeds 2, 5 and 6 with only the duty correctors' outputs held), so a failed point is
-    tried again with the holds cut to those at logic levels. Each deck that needed either is added to
-    fallbacks, which the benches print."""
+    trap with half the step. Under mismatch the operating point failed on some seeds with one set of holds and
+    converged with another (seed 3 with the delay lines and the interpolators' loads held, seeds 2, 5 and 6 with
+    only the duty correctors' outputs held), so a failed point is tried again with the holds cut to those at
+    logic levels. Each deck that needed either is added to fallbacks, which the benches print."""
     try:
         return run_with_shunt(deck, path, fallbacks)
     except BenchError as error:
@@ -690,9 +689,10 @@ def run_with_shunt(deck, path, fallbacks):
         return run_ngspice(deck, path)
     except BenchError as error:
         text = str(error).lower()
-        if any(words in text for words in OP_FAILED) and fewer_holds(deck):
+        cut = fewer_holds(deck)
+        if any(words in text for words in OP_FAILED) and cut:
             fallbacks.append(Path(path).stem + " (fewer holds)")
-            return run_with_shunt(fewer_holds(deck), path, fallbacks)
+            return run_with_shunt(cut, path, fallbacks)
         if "timestep too small" not in text or "method=trap" not in deck:
             raise
     fallbacks.append(Path(path).stem + " (gear)")

@@ -126,20 +126,26 @@ def parse_calibration(text):
 
 # MODEL OF THE LANE FOR THE CALIBRATION
 
-def model_tables(skews, points, untrimmed, sweep=lane.TRIM_CODES, codes=lane.CHARACTER_CODES):
-    """Skew seen by the duty detector and theta for every port code.
+def skew_model(skews, run, sweep=lane.TRIM_CODES):
+    """Skew seen by the duty detector (ck0 to ck90 less ck180 to ck270 spacing, degrees) for every dcc code: the
+    whole lane's at dcc 32 in the run, moved by the output phase buffers' change with dcc on the replayed
+    interpolator outputs, piecewise linear between the measured codes."""
+    skew_mid = lane.interpolate(sweep, skews, lane.MID_DCC)
+    return [run["skew"] + lane.interpolate(sweep, skews, code) - skew_mid for code in range(64)]
 
-    The skew (ck0 to ck90 less ck180 to ck270 spacing, degrees) is the whole lane's at the mid codes, moved by the
-    output phase buffers' change with dcc on the replayed interpolator outputs; theta (the XOR's mean) follows the
-    delay line copies' curve, moved to the lane's own value at the mid codes. Both are piecewise linear between
-    the measured codes."""
+
+def theta_model(points, run, codes=lane.CHARACTER_CODES):
+    """theta (the XOR's mean) for every dly code: the delay line copies' curve, moved to the lane's own value at the
+    mid codes in the run, piecewise linear between the measured codes."""
     dlys = [dly for _, dly in codes]
     thetas = [theta for _, theta in points]
     theta_mid = lane.interpolate(dlys, thetas, lane.MID_DLY)
-    skew_mid = lane.interpolate(sweep, skews, lane.MID_DCC)
-    skew_table = [untrimmed["skew"] + lane.interpolate(sweep, skews, code) - skew_mid for code in range(64)]
-    theta_table = [untrimmed["theta"] + lane.interpolate(dlys, thetas, code) - theta_mid for code in range(64)]
-    return skew_table, theta_table
+    return [run["theta"] + lane.interpolate(dlys, thetas, code) - theta_mid for code in range(64)]
+
+
+def model_tables(skews, points, untrimmed, sweep=lane.TRIM_CODES, codes=lane.CHARACTER_CODES):
+    """The skew and theta tables of one lane run (skew_model and theta_model)."""
+    return skew_model(skews, untrimmed, sweep), theta_model(points, untrimmed, codes)
 
 
 def quadrature_error(figures, edges="rise_errors"):
@@ -158,13 +164,13 @@ def run_point(the_lane, duty_in, modulus=MODULUS, label=""):
     untrimmed = the_lane.run_lane(f"untrimmed{label}", duty_in, lane.MID_DCC, lane.MID_DLY, modulus)
     untrimmed_table = the_lane.last_table
     # the delay search comes first and does not read the skew, so the first run takes the skew as flat
-    _, theta_table = model_tables([untrimmed["skew"]] * len(lane.TRIM_CODES), points, untrimmed)
+    theta_table = theta_model(points, untrimmed)
     first = calibrate(the_lane.setup.dir, [untrimmed["skew"]] * 64, theta_table, trips)
     delayed = untrimmed
     if first["dly"] != lane.MID_DLY:
         delayed = the_lane.run_lane(f"delayed{label}", duty_in, lane.MID_DCC, first["dly"], modulus)
     skews = the_lane.trim_skews(untrimmed_table if delayed is untrimmed else the_lane.last_table, modulus)
-    skew_table, _ = model_tables(skews, points, delayed)
+    skew_table = skew_model(skews, delayed)
     codes = calibrate(the_lane.setup.dir, skew_table, theta_table, trips)
     if codes["dly"] != first["dly"]:
         raise BenchError(f"the delay search chose dly {codes['dly']} on its second run against {first['dly']} on its first")

@@ -124,8 +124,8 @@ module cavquad_qcal (
     endcase
 
     // A search is skipped under its override, since the comparator then sees the written
-    // code and the search would run to an end. The duty trim acts at the output phase buffers, whose error follows theta, so it is
-    // searched after the delay line.
+    // code and the search would run to an end. The duty trim acts at the output phase
+    // buffers, whose error follows theta, so it is searched after the delay line.
     if (start) begin
       if (!override_dly)      stage_next = DELAY;
       else if (!override_dcc) stage_next = DUTY;
