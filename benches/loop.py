@@ -922,13 +922,16 @@ def transistor_run(setup, kit, start, delay):
 def window_counts(refs, divs, cks):
     """Rising ck edges in each reference period, in windows fixed to the reference.
 
-    The windows are the reference periods moved so that their edges fall half a ring period ahead of
-    the ck edge that clocked the div edge nearest the first reference edge. A ring off frequency slips
-    a count, which a count between div edges cannot show."""
+    Each window starts half a ring period ahead of where the ck edge that clocks div would lie at zero
+    error: the ck edge that clocked the div edge nearest the first reference edge, less that div edge's
+    error. A count slips once the error passes half a ring period either way, which a count between div
+    edges cannot show."""
     refs, divs, cks = (np.asarray(edges, float) for edges in (refs, divs, cks))
     if refs.size < 2 or divs.size == 0 or cks.size < 3:
         raise MeasureError("a count needs two reference edges, a div edge and three ck edges")
     first = divs[np.argmin(np.abs(divs - refs[0]))]
+    if abs(first - refs[0]) >= (refs[1] - refs[0]) / 2:
+        raise MeasureError("no div edge lies within half a reference period of the first reference edge")
     before = cks[cks < first]
     if before.size < 2:
         raise MeasureError("no ck edge clocks the first div edge")
@@ -936,7 +939,8 @@ def window_counts(refs, divs, cks):
         np.count_nonzero((cks >= refs[0]) & (cks < refs[1])) > 1 else before[-1] - before[-2]
     if not 0 < first - before[-1] < period:
         raise MeasureError("the div edge lags its ck edge by more than a ring period")
-    shift = before[-1] - period / 2 - refs[0]
+    # the ck edge at zero error, less half a ring period, against the first reference edge
+    shift = before[-1] - (first - refs[0]) - period / 2 - refs[0]
     return [int(np.count_nonzero((cks >= start + shift) & (cks < end + shift))) for start, end in zip(refs[:-1], refs[1:])]
 
 

@@ -61,6 +61,20 @@ def test_counts_slip_off_frequency():
     assert loop.N - 1 in slow
 
 
+def test_counts_anchor_at_zero_error():
+    # a start at +47 ps that settles to -85 ps stays within half a ring period (125 ps) of the reference
+    settling = np.linspace(47, -85, 11)
+    assert loop.window_counts(*edge_set(settling)) == [loop.N] * 10
+    # a start at +40 ps that drifts to +164 ps passes it, so a count slips late in the run
+    drifting = np.linspace(40, 164, 11)
+    counts = loop.window_counts(*edge_set(drifting))
+    assert counts[:5] == [loop.N] * 5
+    assert sum(count != loop.N for count in counts) == 1
+    assert loop.N - 1 in counts
+    # the mirror drift, from -40 to -164 ps, slips the other way
+    assert loop.N + 1 in loop.window_counts(*edge_set(-drifting))
+
+
 def test_counts_refuse_missing_edges():
     refs, divs, cks = edge_set([0] * 4)
     with pytest.raises(MeasureError):
@@ -69,6 +83,13 @@ def test_counts_refuse_missing_edges():
         loop.window_counts(refs, [], cks)
     with pytest.raises(MeasureError):
         loop.window_counts(refs, divs, cks[cks > refs[1]])
+    with pytest.raises(MeasureError):
+        loop.window_counts([], divs, cks)
+    with pytest.raises(MeasureError):
+        loop.window_counts(refs, divs, [])
+    # a div edge half a reference period from the first reference edge belongs to no cycle
+    with pytest.raises(MeasureError):
+        loop.window_counts(refs, divs + PERIOD / 2, cks + PERIOD / 2)
 
 
 # DECISIONS
