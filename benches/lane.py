@@ -313,14 +313,17 @@ echo {common.DONE}
 
 # DETECTOR TRIP POINTS
 
-TRIP_STEPS = 5
+TRIP_STEPS = 7  # brackets of 0.125 degree of skew and 0.23 degree of theta
 TRIP_STEP = 2e-12  # 5 ps stopped with a time step too small on a clock node at ff
 SKEW_SPAN = (-8.0, 8.0)  # the 32-fin comparator's offset sigma is about 2 degrees of skew
 THETA_SPAN = (75.0, 105.0)
-# The filters' slowest pole is 3.7 ns, so a clock that started late read as skew (0.9 degree at 6 ns and 0.5 at
-# 9 ns, the same in both chop states). Every clock now starts at its steady state and every filter node at its
-# mean, and the filters' difference then moves by under 0.2 mV (0.1 degree) between 2 and 9 ns at tt.
-DECISION_AT = 2.5e-9
+# The filters start at the linear mean of their inputs, which is not their settled level. Decided at 2.5, 6,
+# 9, 15 and 20 ns, the skew trips read -0.69, -0.31, -0.19, -0.06 and -0.06 degrees at tt and -1.19, -0.31,
+# -0.19, -0.06 and -0.06 at ff, the same in both chop states, and theta 90.35 at 2.5 ns against 89.88 from
+# 15 ns on (seven steps, tools/trip_settling.py --at 2.5,6,9,15,20 on
+# commit a584d3f with the decision time made a parameter, schematic). 15 ns is settled to
+# within one bracket.
+DECISION_AT = 15e-9
 DECISION_READ = 1.5e-9
 
 
@@ -330,7 +333,8 @@ def skew_edges(skew):
     return [0.0, 90.0 + skew / 2, 180.0, 270.0 - skew / 2]
 
 
-def detector_deck(setup, name, netlist, modulus, skew_chop0, skew_chop1, theta, cells=("dcd", "strongarm", "qed", "strongarm")):
+def detector_deck(setup, name, netlist, modulus, skew_chop0, skew_chop1, theta, cells=("dcd", "strongarm", "qed", "strongarm"),
+                  decision_at=DECISION_AT):
     """Duty detector in both chop states and the quadrature detector, each on its own comparator, fed clocks
     with real edges and 50% duty through a source resistance and clocked once, as the logic clocks them."""
     period = 1 / (modulus * F_REF)
@@ -364,14 +368,13 @@ def detector_deck(setup, name, netlist, modulus, skew_chop0, skew_chop1, theta, 
     xor = theta / 180
     presets += [f"v(xqed.ax)={xor * vdd:.5g}", f"v(q_vqp)={xor * vdd:.5g}",
                 f"v(xqed.ay)={(1 - xor) * vdd:.5g}", f"v(q_vqn)={(1 - xor) * vdd:.5g}"]
-    stop = DECISION_AT + DECISION_READ
+    stop = decision_at + DECISION_READ
     lines += ["", "* COMPARATOR CLOCK, ONE DECISION",
-              f"Vcmp cmp_src 0 PULSE(0 {{vdd}} {DECISION_AT:.4g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} 1n 8n)",
+              f"Vcmp cmp_src 0 PULSE(0 {{vdd}} {decision_at:.4g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} 1n 8n)",
               f"Rcmp cmp_src cmp_ck {SOURCE_OHMS}",
               "Cw_cmp_ck cmp_ck 0 {1f*wire*cscale}",
               "",
-              "* The filters start at the mean of their inputs, so that one decision after six time constants reads",
-              "* the settled value.",
+              "* The filters start at the linear mean of their inputs and settle from there before the decision.",
               ".ic " + " ".join(presets),
               ".options rshunt=1e10 method=trap",
               ".control",
@@ -411,8 +414,9 @@ def bisect(spans, steps, evaluate):
 
     spans maps each comparator to its (low, high) input span, and evaluate(values) gives each one's decision
     at the input values asked. The decision at the span's top gives the sense, and the bisection starts there.
-    Returns, for each, the trip point and the decision above it. Fails when a comparator never decided the
-    other way, so that its trip point may lie below its span."""
+    Returns, for each, the trip point (the final bracket's middle) and the decision above it, and the final
+    brackets. Fails when a comparator never decided the other way, so that its trip point may lie outside its
+    span."""
     highs = evaluate({label: span[1] for label, span in spans.items()})
     bounds = {label: list(span) for label, span in spans.items()}
     crossed = {label: False for label in spans}
@@ -427,7 +431,8 @@ def bisect(spans, steps, evaluate):
         if not crossed[label]:
             raise MeasureError(f"comparator {label} decided {highs[label]} everywhere in {spans[label]}, "
                                "so its trip point lies outside the span")
-    return {label: (sum(bound) / 2, highs[label]) for label, bound in bounds.items()}
+    trips = {label: (sum(bound) / 2, highs[label]) for label, bound in bounds.items()}
+    return trips, {label: tuple(bound) for label, bound in bounds.items()}
 
 
 # ONE SUBCIRCUIT A LANE INSTANCE
@@ -767,22 +772,24 @@ class Lane:
         run_deck(replay_deck(self.setup, name, self.netlist, table, period, cells), self.setup.dir / f"{name}.sp", self.fallbacks)
         return replay_skews(common.read_run(self.setup.dir / f"{name}.txt", REPLAY_STOP), self.setup.vdd, period)
 
-    def trip_points(self, modulus):
+    def trip_points(self, modulus, decision_at=DECISION_AT, steps=TRIP_STEPS, label="trip"):
         """Trip points of the lane's own detectors: the skew (ck0 to ck90 less ck180 to ck270 spacing, degrees)
-        in both chop states, and theta between ck1p and ck2p, with the decision above each."""
+        in both chop states, and theta between ck1p and ck2p, with the decision above each. The final brackets
+        are kept in trip_brackets."""
         cells = (self.cell("xdcd"), self.cell("xduty"), self.cell("xqed"), self.cell("xquad"))
         count = [0]
 
         def evaluate(values):
             count[0] += 1
-            name = f"trip{count[0]}{self.tag}"
+            name = f"{label}{count[0]}{self.tag}"
             deck = detector_deck(self.setup, name, self.netlist, modulus, values["chop0"], values["chop1"],
-                                 values["quad"], cells)
+                                 values["quad"], cells, decision_at)
             text = run_deck(deck, self.setup.dir / f"{name}.sp", self.fallbacks)
             found = decisions(text, self.setup.vdd)
             return {"chop0": found["c0"], "chop1": found["c1"], "quad": found["q"]}
 
-        return bisect({"chop0": SKEW_SPAN, "chop1": SKEW_SPAN, "quad": THETA_SPAN}, TRIP_STEPS, evaluate)
+        trips, self.trip_brackets = bisect({"chop0": SKEW_SPAN, "chop1": SKEW_SPAN, "quad": THETA_SPAN}, steps, evaluate)
+        return trips
 
     def character(self, duty_in, modulus):
         """Duty at the interpolator input and theta at each of CHARACTER_CODES, from copies of the lane's

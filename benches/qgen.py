@@ -111,6 +111,15 @@ def calibrate(folder, skews, thetas, trips):
     return parse_calibration(ran.stdout)
 
 
+def calibration_failure(codes):
+    """Why a calibration's codes are no trimmed lane, or None when it ended with cal_done and without cal_fail."""
+    if codes["done"] != 1:
+        return f"the calibration did not raise cal_done within {CAL_LIMIT_NS} ns (dcc {codes['dcc']}, dly {codes['dly']})"
+    if codes["fail"]:
+        return f"the calibration raised cal_fail, a search ended at its range end (dcc {codes['dcc']}, dly {codes['dly']})"
+    return None
+
+
 def parse_calibration(text):
     """dcc, dly, done, fail and the decision count from the harness's closing line."""
     if "ERROR" in text:
@@ -159,10 +168,14 @@ def run_point(the_lane, duty_in, modulus=MODULUS, label=""):
     The calibration searches dly first and then dcc, whose effect follows theta, so the duty trim's characteristic
     is taken from a lane run at the dly that the delay search chooses: the calibration is run once on the lane at
     the mid codes to find dly, and again with the skew measured there."""
+    cpu = {"start": common.cpu_seconds()}
     trips = the_lane.trip_points(modulus)
+    cpu["trips"] = common.cpu_seconds()
     points = the_lane.character(duty_in, modulus)
+    cpu["character"] = common.cpu_seconds()
     untrimmed = the_lane.run_lane(f"untrimmed{label}", duty_in, lane.MID_DCC, lane.MID_DLY, modulus)
     untrimmed_table = the_lane.last_table
+    cpu["untrimmed"] = common.cpu_seconds()
     # the delay search comes first and does not read the skew, so the first run takes the skew as flat
     theta_table = theta_model(points, untrimmed)
     first = calibrate(the_lane.setup.dir, [untrimmed["skew"]] * 64, theta_table, trips)
@@ -175,8 +188,13 @@ def run_point(the_lane, duty_in, modulus=MODULUS, label=""):
     if codes["dly"] != first["dly"]:
         raise BenchError(f"the delay search chose dly {codes['dly']} on its second run against {first['dly']} on its first")
     dcc = codes["dcc"]
+    cpu["delayed_and_replay"] = common.cpu_seconds()
     trimmed = the_lane.run_lane(f"trimmed{label}", duty_in, dcc, codes["dly"], modulus, delay=untrimmed["delay"])
-    return dict(trips=trips, points=points, untrimmed=untrimmed, delayed=delayed, trimmed=trimmed, codes=codes, dcc=dcc,
+    cpu["trimmed"] = common.cpu_seconds()
+    steps = list(cpu.values())
+    return dict(trips=trips, brackets=the_lane.trip_brackets, cpu={name: later - earlier for name, earlier, later in
+                                                                   zip(list(cpu)[1:], steps, steps[1:])},
+                points=points, untrimmed=untrimmed, delayed=delayed, trimmed=trimmed, codes=codes, dcc=dcc,
                 fallbacks=the_lane.fallbacks, skews=skews, predicted_skew=skew_table[codes["dcc"]],
                 predicted_theta=theta_table[codes["dly"]])
 
@@ -196,6 +214,13 @@ def report(result, prefix=""):
     figure(f"{prefix}trip_skew_chop0_deg", trips["chop0"][0])
     figure(f"{prefix}trip_skew_chop1_deg", trips["chop1"][0])
     figure(f"{prefix}trip_quad_deg", trips["quad"][0])
+    for name, (low, high) in result["brackets"].items():
+        print(f"note: {prefix}trip {name} {trips[name][0]:.4f} deg, final bracket {low:.4f} to {high:.4f} deg, "
+              f"decided at {lane.DECISION_AT * 1e9:g} ns")
+    # the mismatch bench runs two seeds side by side in one process, so its steps' CPU is not printed
+    if not prefix:
+        for name, seconds in result["cpu"].items():
+            figure(f"cpu_{name}_s", seconds)
     figure(f"{prefix}duty_ck_pct", 100 * trimmed["duty_ck"])
     figure(f"{prefix}duty_pi_in_pct", 100 * trimmed["duty_pi_in"])
     figure(f"{prefix}theta_deg", trimmed["theta"])
@@ -272,6 +297,11 @@ def main():
     figure("modulus", ratio)
     figure("pi_i", lane.PI_CURRENT[ratio])
     figure("cpu_s", common.cpu_seconds())
+
+    # the lane is measured at a failed calibration's codes too, and its figures printed, but never passes
+    failure = calibration_failure(result["codes"])
+    if failure:
+        raise BenchError(failure)
 
 
 if __name__ == "__main__":

@@ -46,7 +46,7 @@ def main():
         except (BenchError, MeasureError) as error:
             return seed, None, error
 
-    errors, failed = {}, []
+    errors, failed, uncalibrated = {}, [], []
     with ThreadPoolExecutor(WORKERS) as pool:
         outcomes = list(pool.map(run, chosen))
     for seed, result, error in outcomes:
@@ -56,15 +56,27 @@ def main():
             continue
         qgen.report(result, prefix=f"seed{seed}_")
         errors[seed] = qgen.quadrature_error(result["trimmed"])
-    if failed:
-        raise BenchError(f"seeds {failed} did not run to their figures")
-    worst = max(errors, key=errors.get)
-    print("note: delvtrand of 15 mV over the root of the fin count on every transistor of the lane and its "
-          "detectors, one draw an instance; codes from the logic's quadrature calibration (cavquad_qcal in Icarus) "
-          "acting on each seed's transistor-measured characteristic; figures from the lane on transistors (schematic)")
-    figure("qerr_deg", errors[worst])
-    figure("worst_seed", worst)
+        failure = qgen.calibration_failure(result["codes"])
+        if failure:
+            print(f"seed {seed}: {failure}", file=sys.stderr)
+            uncalibrated.append(seed)
+    if errors:
+        worst = max(errors, key=errors.get)
+        print("note: delvtrand of 15 mV over the root of the fin count on every transistor of the lane and its "
+              "detectors, one draw an instance; codes from the logic's quadrature calibration (cavquad_qcal in Icarus) "
+              "acting on each seed's transistor-measured characteristic; figures from the lane on transistors (schematic)")
+        figure("qerr_deg", errors[worst])
+        figure("worst_seed", worst)
     figure("cpu_s", common.cpu_seconds())
+
+    # a seed without a calibration is printed with its figures and fails the bench, as does one that did not run
+    problems = []
+    if failed:
+        problems.append(f"seeds {failed} did not run to their figures")
+    if uncalibrated:
+        problems.append(f"seeds {uncalibrated} ended their calibration without cal_done or with cal_fail")
+    if problems:
+        raise BenchError("; ".join(problems))
 
 
 if __name__ == "__main__":

@@ -173,10 +173,17 @@ def test_interpolate_refuses_garbled_points():
 # DETECTOR TRIP POINTS
 
 def test_bisect_finds_trip_points_of_either_sense():
-    trips = lane.bisect({"rising": (0.44, 0.56), "falling": (75.0, 105.0)}, 12,
-                        lambda values: {"rising": int(values["rising"] > 0.5031), "falling": int(values["falling"] < 88.2)})
+    trips, brackets = lane.bisect({"rising": (0.44, 0.56), "falling": (75.0, 105.0)}, 12,
+                                  lambda values: {"rising": int(values["rising"] > 0.5031), "falling": int(values["falling"] < 88.2)})
     assert trips["rising"][0] == pytest.approx(0.5031, abs=1e-4) and trips["rising"][1] == 1
     assert trips["falling"][0] == pytest.approx(88.2, abs=0.02) and trips["falling"][1] == 0
+    assert brackets["rising"][0] <= 0.5031 <= brackets["rising"][1]
+    assert brackets["falling"][1] - brackets["falling"][0] == pytest.approx(30.0 / 2 ** 12)
+
+
+def test_the_bench_brackets_are_fine_enough():
+    assert (lane.SKEW_SPAN[1] - lane.SKEW_SPAN[0]) / 2 ** lane.TRIP_STEPS <= 0.15
+    assert (lane.THETA_SPAN[1] - lane.THETA_SPAN[0]) / 2 ** lane.TRIP_STEPS <= 0.25
 
 
 def test_bisect_refuses_a_trip_point_outside_the_span():

@@ -87,6 +87,25 @@ def test_code_at_the_end_sets_cal_fail(tmp_path):
     assert codes["dcc"] == 63 and codes["fail"] == 1
 
 
+@needs_icarus
+@pytest.mark.parametrize("table", ["skew", "theta"])
+def test_a_railing_characteristic_fails_the_point(tmp_path, table):
+    skews, thetas = linear_lane()
+    if table == "skew":
+        skews = [5.0] * 64
+    else:
+        thetas = [95.0] * 64
+    codes = qgen.calibrate(tmp_path, skews, thetas, TRIPS)
+    assert codes["fail"] == 1
+    assert "cal_fail" in qgen.calibration_failure(codes)
+
+
+def test_a_calibration_without_done_or_with_fail_is_refused():
+    assert qgen.calibration_failure(dict(dcc=32, dly=30, done=1, fail=0)) is None
+    assert "cal_done" in qgen.calibration_failure(dict(dcc=32, dly=30, done=0, fail=0))
+    assert "cal_fail" in qgen.calibration_failure(dict(dcc=63, dly=30, done=1, fail=1))
+
+
 # MODEL TABLES AND FIGURES
 
 def test_model_tables_follow_the_lane_runs_and_the_copies():
