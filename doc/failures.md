@@ -687,6 +687,17 @@ The figures below come from one run before the changes in Logic and one after.
   -0.39 ps, so the PFD and pump decide about 4 ps off the detector at ss. The CI run of commit 87e3d3b judged
   no decision that close at ss. Open.
 
+- **Count windows anchored at the start's error.** The windows sat half a ring period from the ck edge that
+  clocked the first div edge, so a start at +47 ps that ran to -78 ps counted 17 in the tenth window (tt and
+  ff in the CI run of commit c4760b7) while its error never left half a period of the reference. Fix: each
+  window is anchored half a ring period from where that ck edge lies at zero error (the ck edge less its div
+  edge's error). By hand on commit f2d3bf2 the loop bench counted 0 errors at tt, ss and ff.
+- **vfine carries charge from cycle to cycle.** In the same runs vfine ran 0, +0.9 and -1.1 mV over the first
+  cycles at tt and ended at -2.3 mV at ss and -2.6 mV at ff, so the straight-line fit that reads the
+  transistors' own lock code moves by 4.5 codes with the cycles fitted (30.6 to 35.1 codes at tt). This is
+  the likeliest cause of the expected lock code's 18.1 / 14.4 / 17.8 code bias (pending model_settling_vcm).
+  Not mended yet.
+
 ## Integral-path DAC (idac)
 
 - **Low bits heavy at the main carry with the wider span.** With the diode at 29 fins and the former
@@ -1005,6 +1016,19 @@ ahead of the duty search. The entries below were met while building it, in by-ha
   10 Gohm the point converged, and the same change moved the tt lane run's spacings by under 0.01° (skew
   -0.300° against -0.298°). Fix (bench): a lane deck whose every try fails at its operating point is run once
   more with the 1 Gohm shunt, and the benches print that fallback. The cause in the circuit is not analysed.
+
+- **Trips read before the detectors' filters settled.** The trip decks decided at 2.5 ns, where the filters,
+  started at the linear mean of their inputs, had not settled: the skew trip read -0.69 degree at tt and -1.19
+  at ff against -0.06 from 15 ns on, the same in both chop states, so the chopped search kept the error and the
+  codes inherited it. Fix: the decision at 15 ns, where searches at 15 and 20 ns agree
+  (`tools/trip_settling.py --at 2.5,6,9,15,20`, seven steps, schematic). At ff and 50% the bench then chose
+  dcc 32 against 34 and gave 1.87 degrees against 2.09.
+- **The trip bisection's midpoint taken as exact.** Five steps left 0.5 degree of skew and 0.94 degree of
+  theta in the final bracket, near one dcc code at ff. Fix: seven steps (0.125 and 0.23 degree), each trip
+  printed with its final bracket.
+- **A failed calibration still measured as a pass.** The bench measured the lane at whatever codes the logic
+  left, with or without cal_done. Fix: a point without cal_done or with cal_fail fails the qgen bench after
+  printing its figures, and qgen_mismatch prints every seed and then fails naming each such seed.
 
 ## Integration of the revised blocks
 
