@@ -5,7 +5,7 @@ The plan was reviewed before any design work by reviewers who had only the speci
 plan. Each finding below gives the case that fails, its severity, the fix taken into the architecture,
 and the test or run that now covers it. A second reading of the plan added the cases R-1 to R-5, and the
 review of the first loop the cases L-1 to L-16, and the third review (the lane, the transistor run and the
-jitter) the cases T-1 to T-11. A finding whose cover is not built yet says so and stands in
+jitter) the cases T-1 to T-11, and the fourth review (the figures' meaning) the cases F-1 to F-9. A finding whose cover is not built yet says so and stands in
 ``signoff/pending``.
 
 .. list-table::
@@ -384,3 +384,58 @@ jitter) the cases T-1 to T-11. A finding whose cover is not built yet says so an
      - minor
      - Nothing to change in the row; the datasheet says so.
      - The datasheet (pending, ``datasheet``).
+   * - F-1
+     - The duty detector's trips were decided at 2.5 ns, before its filters settled: -0.75 degree at tt and
+       -1.25 at ff against -0.25 settled, the same in both chop states.
+     - serious
+     - Decision at 15 ns, where seven-step searches at 15 and 20 ns agree at tt and ff
+       (``tools/trip_settling.py``), with the measured movement in the comment.
+     - Rows quadrature_error and quadrature_error_mismatch (``signoff sim`` on commit a9bfbe1: 0.44 to
+       1.87 degrees over the corners and duties, 3.85 on seed 8). The test of the trip against a deck three
+       times as long is not written (pending ``trip_settled_test``).
+   * - F-2
+     - Five bisection steps left 0.5 degree of skew and 0.94 of theta, the midpoint taken as exact.
+     - serious
+     - Seven steps (0.125 and 0.23 degree), each trip printed with its final bracket.
+     - The qgen bench's trip figures and brackets; a test of the bench's bracket widths.
+   * - F-3
+     - lock_count's windows were anchored at the start's error, so a start at +47 ps that ran to -78 ps
+       counted a slip.
+     - serious
+     - Windows anchored half a ring period from where the ck edge lies at zero error.
+     - Tests with the two synthetic trajectories in ``tests/test_loop_transistor.py``; row lock_count (0 at
+       tt, ss and ff by hand on commit f2d3bf2). The start still lies 18.1 / 14.4 / 17.8 codes from the
+       transistors' own lock code (pending ``model_settling_vcm``).
+   * - F-4
+     - The calibration makes the lane worse where it starts good (the quadrature detector reads theta, the
+       row reads the outputs).
+     - serious
+     - Detectors on the output phases for all three spacings and a third trim: not built yet.
+     - Pending ``quadrature_error_mismatch``, the next attempt at that row.
+   * - F-5
+     - A failed calibration still yielded passing rows.
+     - serious
+     - A point without cal_done or with cal_fail fails the qgen bench, and qgen_mismatch fails naming the
+       seed after printing every seed.
+     - Tests with railing skew and theta tables in ``tests/test_qgen.py``.
+   * - F-6
+     - At ss the pump and the detector disagree by about 4 ps (one pump decision against a +3.66 ps error).
+     - serious
+     - A block bench of the pump's and the detector's balance points and a mend of the PFD and pump: not
+       built yet.
+     - Pending ``pump_detector_balance`` and ``lock_correction`` (1 at ss).
+   * - F-7
+     - window_error_deg is mostly the bench's serializer (2.0 degrees with ideal phases at tt).
+     - minor
+     - The figure from the phases' own edges, with an ideal-phase serializer run beside it: not built yet.
+     - Pending ``qgen_window_edges``.
+   * - F-8
+     - The lane's code pins are driven through 300 ohm from ideal sources.
+     - minor
+     - The kit's buffers in the bench: not built yet.
+     - Pending ``qgen_code_buffers``.
+   * - F-9
+     - The ff loop bench is CI's critical path.
+     - minor
+     - The loop bench first in ``signoff/cavquad.toml``; no cut in its CPU yet.
+     - Pending ``loop_cpu_ff`` (1771 CPU-seconds at ff by hand on commit f2d3bf2).
