@@ -82,6 +82,14 @@ rows (`make crossings-lane`, `doc/crossings.md`), and one calibration on transis
 bench's codes within one code (`make qgen-transistor-cal`, `doc/qgen_transistor_cal.md`). Under mismatch the
 spacing that the duty detector cannot see stays untrimmed, and the row misses on half the seeds.
 
+Two later runs change these figures, and neither is a CI run. The loop bench by hand at tt, ss and ff on
+commit f2d3bf2 counts its windows from where the ck edge lies at zero error, and gives count_errors 0 / 0 / 0
+with the other loop figures as above. `signoff sim` of the qgen, qgen_mismatch and model benches on commit
+a9bfbe1 decides the detectors' trips at 15 ns with seven bisection steps. It gives quadrature_error 0.73 to
+0.78 / 0.44 to 0.50 / 1.68 to 1.87 degrees and duty_cycle 49.50 to 49.51 / 50.05 to 50.08 / 49.72 to 49.74%,
+and quadrature_error_mismatch 3.85 degrees on seed 8, with five seeds above 2.5. The model rows are unchanged
+from the table.
+
 ### Rows not met
 
 Each attempt below is recorded in `doc/failures.md` under the section named.
