@@ -589,7 +589,7 @@ def test_first_point_refuses_garbled_or_missing_files(name):
         loop.read_first_point(CASES / name)
 
 
-needs_ngspice = pytest.mark.skipif(__import__("shutil").which("ngspice") is None, reason="ngspice is not installed")
+needs_ngspice = pytest.mark.tools("ngspice")
 
 
 @needs_ngspice

@@ -1,5 +1,4 @@
 import math
-import shutil
 import sys
 from pathlib import Path
 
@@ -441,7 +440,7 @@ class Place:
         self.dir = path
 
 
-needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
+needs_icarus = pytest.mark.tools("iverilog")
 
 
 @needs_icarus

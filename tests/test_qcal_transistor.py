@@ -1,5 +1,4 @@
 import re
-import shutil
 import sys
 from pathlib import Path
 
@@ -17,8 +16,7 @@ from measure import MeasureError  # noqa: E402
 CASES = ROOT / "tests" / "cases"
 VDD = 0.7
 PERIOD = 250e-12
-needs_cosim = pytest.mark.skipif(shutil.which("iverilog") is None or shutil.which("ngspice") is None,
-                                 reason="Icarus or ngspice is not installed")
+needs_cosim = pytest.mark.tools("iverilog", "ngspice")
 
 
 def trapezoid(t, delay, duty=0.5, edge=10e-12, period=PERIOD):

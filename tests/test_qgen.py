@@ -1,4 +1,3 @@
-import shutil
 import sys
 from pathlib import Path
 
@@ -13,7 +12,7 @@ from measure import MeasureError  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 TRIPS = {"chop0": (0.15, 0), "chop1": (-0.15, 1), "quad": (90.0, 1)}
-needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
+needs_icarus = pytest.mark.tools("iverilog")
 
 
 def linear_lane(slope=-0.1, centre=0.0):
