@@ -16,7 +16,7 @@ MID_DLY = 32
 
 CLOCK_EDGE = 20e-12
 SOURCE_OHMS = 1000
-CODE_OHMS = 300
+CODE_BUFFER = "BUFx2_ASAP7_75t_R"  # the IP's buffer on every lane control (top/cavquad.sp)
 CODE_RISE = (50e-12, 100e-12)
 STEP = 2e-12
 PHASES = ["ck0", "ck90", "ck180", "ck270"]
@@ -26,31 +26,53 @@ def bits(value, count):
     return [(value >> bit) & 1 for bit in range(count)]
 
 
-def clock_source(name, node, period, duty, start):
-    """A clock of the given duty with real edges through a source resistance, duty taken at mid-swing."""
+def pulse_source(name, node, low, high_level, delay, width, period, ohms):
+    if ohms is None:
+        return f"V{name} {node} 0 PULSE({low} {high_level} {delay:.6g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} {width:.6g} {period:.6g})"
+    return (f"V{name} {node}_src 0 PULSE({low} {high_level} {delay:.6g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} {width:.6g} {period:.6g})\n"
+            f"R{name} {node}_src {node} {ohms}")
+
+
+def clock_source(name, node, period, duty, start, ohms=SOURCE_OHMS):
+    """A clock of the given duty with real edges through a source resistance (none when ohms is None), duty
+    taken at mid-swing."""
     high = duty * period - CLOCK_EDGE
     if high <= 0 or high >= period - 2 * CLOCK_EDGE:
         raise BenchError(f"duty {duty} does not fit a period of {period:g} s with {CLOCK_EDGE:g} s edges")
-    return (f"V{name} {node}_src 0 PULSE(0 {{vdd}} {start:.6g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} {high:.6g} {period:.6g})\n"
-            f"R{name} {node}_src {node} {SOURCE_OHMS}")
+    return pulse_source(name, node, 0, "{vdd}", start, high, period, ohms)
 
 
-def steady_clock(name, node, period, duty, rise):
+def steady_clock(name, node, period, duty, rise, ohms=SOURCE_OHMS):
     """clock_source for a clock whose mid-swing rise falls at rise modulo the period, already at its steady state
     from time 0: a clock that is high at 0 starts high and first falls."""
     rise = rise % period
     fall = (rise + duty * period) % period
     if fall > rise:
-        return clock_source(name, node, period, duty, rise)
+        return clock_source(name, node, period, duty, rise, ohms)
     high = (1 - duty) * period - CLOCK_EDGE
     if high <= 0 or high >= period - 2 * CLOCK_EDGE:
         raise BenchError(f"duty {duty} does not fit a period of {period:g} s with {CLOCK_EDGE:g} s edges")
-    return (f"V{name} {node}_src 0 PULSE({{vdd}} 0 {fall:.6g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} {high:.6g} {period:.6g})\n"
-            f"R{name} {node}_src {node} {SOURCE_OHMS}")
+    return pulse_source(name, node, "{vdd}", 0, fall, high, period, ohms)
+
+
+def code_buffer_cell():
+    """CODE_BUFFER's netlist from the kit's CDL view, which the IP's benches simulate in place of the extracted
+    one (its inner node stopped the time steps)."""
+    if not common.KIT_CDL.is_file():
+        raise BenchError(f"{common.KIT_CDL} is missing: run make build")
+    found = re.search(rf"(?ims)^\.subckt\s+{CODE_BUFFER}\s.*?^\.ends\b[^\n]*\n", common.KIT_CDL.read_text())
+    if not found:
+        raise BenchError(f"the kit has no cell {CODE_BUFFER}")
+    return found[0]
+
+
+def buffered(name, source):
+    """An ideal source on name_drive and CODE_BUFFER from there to the pin, as the IP drives the lane's controls."""
+    return f"V{name} {name}_drive 0 {source}\nxb_{name} 0 vdd {name}_drive {name} {CODE_BUFFER}"
 
 
 def code_sources(prefix, codes, count, vdd):
-    """Code bits through a source resistance, as a list of (start, code) segments.
+    """Code bits through kit buffers from ideal sources, as a list of (start, code) segments.
 
     The lane's operating point converged only with every code low (the delay banks are MOS gates whose drain
     and source share a node), so the bits start low and the first code rises over CODE_RISE."""
@@ -65,7 +87,7 @@ def code_sources(prefix, codes, count, vdd):
         if len(points) == 1:
             points.append((CODE_RISE[1], 0.0))
         text = " ".join(f"{t:.7g} {v:.4g}" for t, v in points)
-        lines.append(f"V{prefix}{bit} {prefix}{bit}_drive 0 pwl({text})\nR{prefix}{bit} {prefix}{bit}_drive {prefix}{bit} {CODE_OHMS}")
+        lines.append(buffered(f"{prefix}{bit}", f"pwl({text})"))
     return "\n".join(lines)
 
 
@@ -141,6 +163,41 @@ def window_widths(t, dout, reference, period, level):
         if not found:
             raise MeasureError(f"no single 1 in window {slot}")
     return [float(np.mean(widths[slot])) for slot in range(4)]
+
+
+def phase_windows(rises, falls, period):
+    """Mean length in degrees of the four bit windows that the phases give: window k from the rise of ck(k+90)
+    to the next fall of ck(k), which must be high when ck(k+90) rises. Each phase's rises and falls must
+    alternate."""
+    if len(rises) != 4 or len(falls) != 4:
+        raise MeasureError(f"four phases are needed, not {len(rises)} rising and {len(falls)} falling")
+    if period <= 0:
+        raise MeasureError("the period must be positive")
+    for index, phase in enumerate(PHASES):
+        _alternating(rises[index], falls[index], phase)
+    windows = []
+    for slot in range(4):
+        opens = _ordered_edges(rises[(slot + 1) % 4], PHASES[(slot + 1) % 4])
+        high_from, high_to = np.asarray(rises[slot], float), np.asarray(falls[slot], float)
+        lengths = []
+        for start in opens:
+            risen, fallen, closes = high_from[high_from < start], high_to[high_to < start], high_to[high_to > start]
+            if risen.size == 0 or closes.size == 0:
+                continue  # the run's first and last edges
+            if fallen.size and fallen[-1] > risen[-1]:
+                raise MeasureError(f"{PHASES[slot]} is low when {PHASES[(slot + 1) % 4]} rises, so window {slot} never opens")
+            lengths.append((closes[0] - start) / period * 360)
+        if len(lengths) < 2:
+            raise MeasureError(f"fewer than two whole windows {slot} in the run")
+        windows.append(float(np.mean(lengths)))
+    return windows
+
+
+def _alternating(rises, falls, name):
+    rises, falls = _ordered_edges(rises, f"{name}'s rising"), _ordered_edges(falls, f"{name}'s falling")
+    edges = sorted([(time, 1) for time in rises] + [(time, 0) for time in falls])
+    if any(first[1] == second[1] for first, second in zip(edges, edges[1:])):
+        raise MeasureError(f"the rising and falling edges of {name} do not alternate")
 
 
 # EDGE MEASUREMENTS
@@ -272,8 +329,8 @@ def lane_deck(setup, name, duty_in, segments, modulus, stop, extra="", delay=Non
 {code_sources("dcc", [(start, dcc) for start, dcc, _ in segments], 6, setup.vdd)}
 {code_sources("dly", [(start, dly) for start, _, dly in segments], 6, setup.vdd)}
 {code_sources("pi_i", [(0.0, pi_i)], 2, setup.vdd)}
-Vchop chop 0 0
-Vcmp_ck cmp_ck 0 0"""
+{buffered("chop", "0")}
+{buffered("cmp_ck", "0")}"""
     return f"""* cavquad lane, {name}, {setup.corner}
 .include "{setup.header}"
 .include "{setup.netlist}"
@@ -290,11 +347,7 @@ Vdds vdds 0 {{vdd}}
 
 xqgen ck {' '.join(f'dcc{bit}' for bit in range(6))} {' '.join(f'dly{bit}' for bit in range(6))} pi_i0 pi_i1 chop cmp_ck ck0 ck90 ck180 ck270 duty_hi quad_hi vdd 0 qgen
 
-* SERIALIZER WITH PRBS7 DATA
-{serializer_data(period, stop, setup.vdd, period / 4 + (period / 2 if delay is None else delay))}
-xser ck0 ck90 ck180 ck270 d0 d1 d2 d3 dout vdds 0 serializer
-Cw_dout dout 0 {{1f*wire*cscale}}
-Cdout dout 0 {{4f*cscale}} $ line driver input
+{serializer_block(period, stop, setup.vdd, period / 4 + (period / 2 if delay is None else delay))}
 
 * The operating point is taken from the lane's preset (lane_preset).
 .ic {preset_text(lane_preset(setup.vdd, pi_i))}
@@ -305,6 +358,45 @@ set wr_vecnames
 save {saved} i(vdd)
 tran {STEP / 2:.3g} {stop:.6g} 0 {STEP:.3g}
 wrdata {name}.txt {saved} i(vdd)
+echo {common.DONE}
+.endc
+.end
+"""
+
+
+def serializer_block(period, stop, vdd, ck0_rise):
+    return f"""* SERIALIZER WITH PRBS7 DATA
+{serializer_data(period, stop, vdd, ck0_rise)}
+xser ck0 ck90 ck180 ck270 d0 d1 d2 d3 dout vdds 0 serializer
+Cw_dout dout 0 {{1f*wire*cscale}}
+Cdout dout 0 {{4f*cscale}} $ line driver input"""
+
+
+def serializer_deck(setup, name, modulus, stop):
+    """The bench's serializer alone, fed four ideal 50% phases exactly 90 degrees apart with CLOCK_EDGE edges,
+    with the data and the loads of lane_deck."""
+    period = 1 / (modulus * F_REF)
+    start = period / 4
+    clocks = "\n".join(steady_clock(phase, phase, period, 0.5, start + index * period / 4, ohms=None)
+                       for index, phase in enumerate(PHASES))
+    saved = " ".join(f"v({node})" for node in PHASES + ["dout"])
+    return f"""* cavquad serializer on ideal phases, {name}, {setup.corner}
+.include "{setup.header}"
+.include "{ROOT / 'benches' / 'serializer.sp'}"
+Vdds vdds 0 {{vdd}}
+
+* IDEAL PHASES
+{clocks}
+
+{serializer_block(period, stop, setup.vdd, start)}
+
+.options method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+save {saved}
+tran {STEP / 2:.3g} {stop:.6g} 0 {STEP:.3g}
+wrdata {name}.txt {saved}
 echo {common.DONE}
 .endc
 .end
@@ -336,7 +428,8 @@ def skew_edges(skew):
 def detector_deck(setup, name, netlist, modulus, skew_chop0, skew_chop1, theta, cells=("dcd", "strongarm", "qed", "strongarm"),
                   decision_at=DECISION_AT):
     """Duty detector in both chop states and the quadrature detector, each on its own comparator, fed clocks
-    with real edges and 50% duty through a source resistance and clocked once, as the logic clocks them."""
+    with real edges and 50% duty through a source resistance and clocked once, as the logic clocks them. With
+    skew_chop1 None the chop-high detector is left out."""
     period = 1 / (modulus * F_REF)
     dcd, duty_cmp, qed, quad_cmp = cells
     vdd = setup.vdd
@@ -344,7 +437,10 @@ def detector_deck(setup, name, netlist, modulus, skew_chop0, skew_chop1, theta, 
     lines = [f"* cavquad detector trip points, {name}, {setup.corner}",
              f'.include "{setup.header}"', f'.include "{netlist}"', "Vdd vdd 0 {vdd}", "", "* CLOCKS"]
     presets = []
+    labels = ["c0", "q"] if skew_chop1 is None else ["c0", "c1", "q"]
     for label, skew, chop in (("c0", skew_chop0, 0), ("c1", skew_chop1, 1)):
+        if label not in labels:
+            continue
         edges = skew_edges(skew)
         for phase, edge in zip(PHASES, edges):
             lines.append(steady_clock(f"{label}{phase}", f"{label}_{phase}", period, 0.5, start + edge / 360 * period))
@@ -380,7 +476,7 @@ def detector_deck(setup, name, netlist, modulus, skew_chop0, skew_chop1, theta, 
               ".control",
               f"tran {TRIP_STEP / 2:.3g} {stop:.6g} 0 {TRIP_STEP:.3g}",
               "let missing = 0"]
-    for label in ("c0", "c1", "q"):
+    for label in labels:
         lines += [f"let {label}_level = -1",
                   f"meas tran {label}_level find v({label}_out) at={stop * 0.999:.6g}",
                   f"if {label}_level < 0", "  let missing = missing + 1", "end",
@@ -389,8 +485,8 @@ def detector_deck(setup, name, netlist, modulus, skew_chop0, skew_chop1, theta, 
     return "\n".join(lines)
 
 
-def decisions(text, vdd):
-    """The three comparator outputs of a detector run, as 1 or 0, refused when one sits near mid-rail."""
+def decisions(text, vdd, labels=("c0", "c1", "q")):
+    """The comparator outputs of a detector run, as 1 or 0, refused when one sits near mid-rail."""
     found = {}
     for line in text.splitlines():
         words = line.split()
@@ -399,8 +495,8 @@ def decisions(text, vdd):
                 found[words[1]] = float(words[2])
             except ValueError:
                 raise MeasureError(f"a decision that is not a number: {line.strip()}") from None
-    if set(found) != {"c0", "c1", "q"}:
-        raise MeasureError(f"the detector run printed decisions for {sorted(found)}, not c0, c1 and q")
+    if set(found) != set(labels):
+        raise MeasureError(f"the detector run printed decisions for {sorted(found)}, not {', '.join(labels)}")
     out = {}
     for label, level in found.items():
         if 0.25 * vdd < level < 0.75 * vdd:
@@ -544,10 +640,11 @@ def character_points(table, vdd, period, count):
 # LANE FIGURES
 
 def lane_figures(table, vdd, period, start, stop, windows_from=None):
-    """Spacing errors (rising and falling edges), phase duties, the skew that the duty detector sees (ck0 to
-    ck90 less ck180 to ck270 spacing, degrees), the duty and theta at the interpolator input and the first
-    stage's swing, between start and stop. The serializer's windows are taken from windows_from on, when given, and
-    the lane's delay from ck to ck0 is returned with them."""
+    """Spacing errors (rising and falling edges), phase duties, the bit windows that the phases give, the skew
+    that the duty detector sees (ck0 to ck90 less ck180 to ck270 spacing, degrees), the duty and theta at the
+    interpolator input and the first stage's swing, between start and stop. The serializer's own windows, from
+    its dout pulses, are taken from windows_from on, when given, and the lane's delay from ck to ck0 is returned
+    with them."""
     t = table["time"]
     if t[0] > start or t[-1] < stop * (1 - 1e-9):
         raise MeasureError(f"the run does not cover {start:.4g} s to {stop:.4g} s")
@@ -559,10 +656,10 @@ def lane_figures(table, vdd, period, start, stop, windows_from=None):
     falls = [measure.crossings(t, wave[phase], level, "fall") for phase in PHASES]
     duties = [measure.duty(t, wave[phase], level) for phase in PHASES]
     if windows_from is None:
-        windows = None
+        serializer_windows = None
     else:
         later = table["time"] >= windows_from
-        windows = window_widths(table["time"][later], table["v(dout)"][later],
+        serializer_windows = window_widths(table["time"][later], table["v(dout)"][later],
                                 measure.crossings(table["time"][later], table["v(ck0)"][later], level, "rise"), period, level)
     delay = period * mean_phase(rises[0], measure.crossings(t, wave["ck"], level, "rise"), period)
     swings = {node: (float(wave[f"xqgen.{node}"].min() / vdd), float(wave[f"xqgen.{node}"].max() / vdd)) for node in LOADS}
@@ -571,7 +668,8 @@ def lane_figures(table, vdd, period, start, stop, windows_from=None):
         rise_errors=rise_errors,
         fall_errors=spacing_errors(falls, period),
         duties=duties,
-        windows=windows,
+        windows=phase_windows(rises, falls, period),
+        serializer_windows=serializer_windows,
         delay=delay,
         skew=rise_errors[0] - rise_errors[2],
         duty_ck=measure.duty(t, wave["ck"], level),
@@ -741,7 +839,7 @@ class Lane:
         if seed is not None:
             copies = mismatch.with_mismatch(copies, seed)
         self.netlist = setup.dir / f"lane{tag}.spice"
-        self.netlist.write_text(cells + "\n" + copies)
+        self.netlist.write_text(cells + "\n" + copies + "\n" + code_buffer_cell())
         self.tag = tag
         self.fallbacks = []
 
@@ -764,6 +862,20 @@ class Lane:
         self.last_table = table
         return lane_figures(table, self.setup.vdd, period, stop - LANE_WINDOW, stop, None if delay is None else stop - WINDOWS_SPAN)
 
+    def ideal_serializer(self, modulus):
+        """The serializer's own windows, fed ideal phases, over the last WINDOWS_SPAN of a run as long as the
+        trimmed lane's, and the windows that the phases give."""
+        name = f"serializer_ideal{self.tag}"
+        period = 1 / (modulus * F_REF)
+        run_deck(serializer_deck(self.setup, name, modulus, WINDOWS_STOP), self.setup.dir / f"{name}.sp", self.fallbacks)
+        table = common.read_run(self.setup.dir / f"{name}.txt", WINDOWS_STOP)
+        later = table["time"] >= WINDOWS_STOP - WINDOWS_SPAN
+        t, level = table["time"][later], self.setup.vdd / 2
+        wave = {phase: table[f"v({phase})"][later] for phase in PHASES}
+        phases = phase_windows([measure.crossings(t, wave[phase], level, "rise") for phase in PHASES],
+                               [measure.crossings(t, wave[phase], level, "fall") for phase in PHASES], period)
+        return window_widths(t, table["v(dout)"][later], measure.crossings(t, wave["ck0"], level, "rise"), period, level), phases
+
     def trim_skews(self, table, modulus):
         """The skew at each of TRIM_CODES, from the output phase buffers on the interpolators' outputs of a lane run."""
         name = f"replay{self.tag}"
@@ -772,24 +884,32 @@ class Lane:
         run_deck(replay_deck(self.setup, name, self.netlist, table, period, cells), self.setup.dir / f"{name}.sp", self.fallbacks)
         return replay_skews(common.read_run(self.setup.dir / f"{name}.txt", REPLAY_STOP), self.setup.vdd, period)
 
-    def trip_points(self, modulus, decision_at=DECISION_AT, steps=TRIP_STEPS, label="trip"):
+    def trip_points(self, modulus, decision_at=DECISION_AT, steps=TRIP_STEPS, label="trip", spans=None):
         """Trip points of the lane's own detectors: the skew (ck0 to ck90 less ck180 to ck270 spacing, degrees)
-        in both chop states, and theta between ck1p and ck2p, with the decision above each. The final brackets
-        are kept in trip_brackets."""
-        cells = (self.cell("xdcd"), self.cell("xduty"), self.cell("xqed"), self.cell("xquad"))
+        in both chop states, and theta between ck1p and ck2p, with the decision above each. spans, when given,
+        replaces the bench's (SKEW_SPAN, THETA_SPAN) and may leave chop1 out. The final brackets are kept in
+        trip_brackets."""
+        if spans is None:
+            spans = {"chop0": SKEW_SPAN, "chop1": SKEW_SPAN, "quad": THETA_SPAN}
         count = [0]
 
         def evaluate(values):
             count[0] += 1
-            name = f"{label}{count[0]}{self.tag}"
-            deck = detector_deck(self.setup, name, self.netlist, modulus, values["chop0"], values["chop1"],
-                                 values["quad"], cells, decision_at)
-            text = run_deck(deck, self.setup.dir / f"{name}.sp", self.fallbacks)
-            found = decisions(text, self.setup.vdd)
-            return {"chop0": found["c0"], "chop1": found["c1"], "quad": found["q"]}
+            return self.decide(modulus, values, decision_at, f"{label}{count[0]}{self.tag}")
 
-        trips, self.trip_brackets = bisect({"chop0": SKEW_SPAN, "chop1": SKEW_SPAN, "quad": THETA_SPAN}, steps, evaluate)
+        trips, self.trip_brackets = bisect(spans, steps, evaluate)
         return trips
+
+    def decide(self, modulus, values, decision_at, name):
+        """One detector run's decisions at the skew in each chop state (chop0, and chop1 unless left out) and at
+        theta (quad)."""
+        cells = (self.cell("xdcd"), self.cell("xduty"), self.cell("xqed"), self.cell("xquad"))
+        deck = detector_deck(self.setup, name, self.netlist, modulus, values["chop0"], values.get("chop1"), values["quad"],
+                             cells, decision_at)
+        text = run_deck(deck, self.setup.dir / f"{name}.sp", self.fallbacks)
+        labels = {"chop0": "c0", "chop1": "c1", "quad": "q"}
+        found = decisions(text, self.setup.vdd, [labels[key] for key in values])
+        return {key: found[labels[key]] for key in values}
 
     def character(self, duty_in, modulus):
         """Duty at the interpolator input and theta at each of CHARACTER_CODES, from copies of the lane's

@@ -87,8 +87,8 @@ def controls(vdd, pi_i):
 
 def calibration_deck(the_lane, duty_in, modulus, stop):
     setup = the_lane.setup
-    kit = setup.dir / "kit_cells.spice"
-    deck = lane.lane_deck(setup, "qcal", duty_in, [], modulus, stop, extra=f'.include "{kit}"',
+    # the lane's netlist carries the kit buffer (lane.CODE_BUFFER, the same cell as INTERFACE_BUFFER)
+    deck = lane.lane_deck(setup, "qcal", duty_in, [], modulus, stop,
                           controls=controls(setup.vdd, lane.PI_CURRENT[modulus]), saved=SAVED)
     return the_lane.own_cells(deck)
 
@@ -191,8 +191,6 @@ def run(the_lane, duty_in, modulus, cycles=RUN_CYCLES):
     stop = START_EDGE + cycles * T_REF
     deck = calibration_deck(the_lane, duty_in, modulus, stop)
     path = setup.dir / "qcal.sp"
-    path.write_text(deck)
-    setup.kit_cells(path, plain=[INTERFACE_BUFFER])
     run_ngspice(deck, path)
     table = common.read_run(setup.dir / "qcal.txt", stop)
     if not report.is_file():

@@ -162,6 +162,13 @@ def quadrature_error(figures, edges="rise_errors"):
     return abs(lane.worst(figures[edges]))
 
 
+def window_error(windows):
+    """Worst departure of the four bit windows from 90 degrees."""
+    if windows is None or len(windows) != 4:
+        raise MeasureError("four bit windows are needed")
+    return abs(lane.worst([width - 90 for width in windows]))
+
+
 def run_point(the_lane, duty_in, modulus=MODULUS, label=""):
     """Trip points, characteristic, calibration and the transistor runs of one lane at one input duty.
 
@@ -233,9 +240,12 @@ def report(result, prefix=""):
     for node, (low, high) in trimmed["swings"].items():
         figure(f"{prefix}swing_{node}_low", low)
         figure(f"{prefix}swing_{node}_high", high)
-    figure(f"{prefix}window_error_deg", abs(lane.worst([width - 90 for width in trimmed["windows"]])))
+    figure(f"{prefix}window_error_deg", window_error(trimmed["windows"]))
     for index, width in enumerate(trimmed["windows"]):
         figure(f"{prefix}window_{index}_deg", width)
+    figure(f"{prefix}serializer_window_error_deg", window_error(trimmed["serializer_windows"]))
+    for index, width in enumerate(trimmed["serializer_windows"]):
+        figure(f"{prefix}serializer_window_{index}_deg", width)
     figure(f"{prefix}lane_delay_ps", trimmed["delay"] * 1e12)
     for index, phase in enumerate(lane.PHASES):
         figure(f"{prefix}duty_{phase}_pct", 100 * trimmed["duties"][index])
@@ -290,9 +300,20 @@ def main():
     setup = common.Setup("quadrature generator: calibration on the lane's characteristic, then the lane at its codes")
     the_lane = lane.Lane(setup)
     result = run_point(the_lane, duty / 100, ratio)
+    before = common.cpu_seconds()
+    serializer, sources = the_lane.ideal_serializer(ratio)
     print("note: codes from the logic's quadrature calibration (cavquad_qcal in Icarus) acting on the lane's "
-          "transistor-measured characteristic; figures from the lane on transistors (schematic) at those codes")
+          "transistor-measured characteristic; figures from the lane on transistors (schematic) at those codes, "
+          "its code pins driven through kit buffers; window_error_deg from the phases' edges, the serializer's "
+          "figures from its dout pulses")
     report(result)
+
+    # the serializer alone on ideal phases
+    figure("serializer_ideal_window_error_deg", window_error(serializer))
+    for index, width in enumerate(serializer):
+        figure(f"serializer_ideal_window_{index}_deg", width)
+    print(f"note: the ideal phases' own windows {', '.join(f'{width:.3f}' for width in sources)} deg")
+    figure("cpu_serializer_ideal_s", common.cpu_seconds() - before)
     figure("duty_in_pct", duty)
     figure("modulus", ratio)
     figure("pi_i", lane.PI_CURRENT[ratio])
