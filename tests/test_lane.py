@@ -213,6 +213,26 @@ def test_decisions_read_from_a_run_log():
     assert lane.decisions(text, VDD) == {"c0": 1, "c1": 0, "q": 1}
 
 
+def test_decisions_of_a_run_with_one_chop_state():
+    text = (CASES / "qgen_detector_one_chop.log").read_text()
+    assert lane.decisions(text, VDD, ("c0", "q")) == {"c0": 0, "q": 1}
+    with pytest.raises(MeasureError):
+        lane.decisions(text, VDD)
+    with pytest.raises(MeasureError):
+        lane.decisions((CASES / "qgen_detector_run.log").read_text(), VDD, ("c0", "q"))
+
+
+def test_detector_deck_leaves_the_chop_high_detector_out():
+    class Setup:
+        corner, vdd, header = "tt", VDD, Path("header.spice")
+
+    both = lane.detector_deck(Setup(), "trip", Path("lane.spice"), 16, -0.5, 0.5, 90.0, decision_at=45e-9)
+    one = lane.detector_deck(Setup(), "trip", Path("lane.spice"), 16, -0.5, None, 90.0, decision_at=45e-9)
+    assert "xc1dcd" in both and "echo decision c1" in both
+    assert "c1_" not in one and "xc0dcd" in one and "echo decision q" in one
+    assert "PULSE(0 {vdd} 4.5e-08" in one and "tran 1e-12 4.65e-08 0 2e-12" in one
+
+
 def test_decisions_refuse_undecided_missing_and_garbled():
     for name in ("qgen_detector_undecided.log", "qgen_detector_missing.log", "qgen_detector_garbled.log"):
         with pytest.raises(MeasureError):
@@ -232,6 +252,47 @@ def test_code_sources_hold_bits_low_until_after_the_operating_point():
     assert lines["Vdly0"].startswith("dly0_drive 0 pwl(0 0 5e-11 0 1e-10 0.7 1e-08 0.7 1.005e-08 0)")
     assert lines["Vdly1"].startswith("dly1_drive 0 pwl(0 0 1e-08 0 1.005e-08 0.7)")
     assert lines["Vdly2"].startswith("dly2_drive 0 pwl(0 0 5e-11 0 1e-10 0.7 1e-08 0.7 1.005e-08 0)")
+
+
+def test_code_sources_drive_each_pin_through_the_kit_buffer():
+    text = lane.code_sources("dly", [(0.0, 5)], 3, VDD)
+    for bit in range(3):
+        assert f"xb_dly{bit} 0 vdd dly{bit}_drive dly{bit} {lane.CODE_BUFFER}" in text.splitlines()
+    assert not [line for line in text.splitlines() if line.startswith("R")]
+
+
+def test_lane_deck_buffers_every_control_of_the_lane():
+    class Setup:
+        corner, vdd, header, netlist = "tt", VDD, Path("header.spice"), Path("cells.spice")
+
+    deck = lane.lane_deck(Setup(), "lane", 0.5, [(0.0, 32, 32)], 16, 1e-9)
+    pins = deck.split("\nxqgen ck ")[1].split()[:16]
+    assert pins[-2:] == ["chop", "cmp_ck"]
+    for pin in pins:
+        assert f"\nxb_{pin} 0 vdd {pin}_drive {pin} {lane.CODE_BUFFER}\n" in deck
+        assert f"\nR{pin} " not in deck
+
+
+def test_the_bench_buffers_the_lane_as_the_ip_does():
+    import loop
+    top = (ROOT / "top" / "cavquad.sp").read_text()
+    buffers = {words[4]: words[5] for words in (line.split() for line in top.splitlines()) if words and words[0].startswith("xb_")}
+    instance = next(line.split() for line in top.splitlines() if line.startswith("xqgen "))
+    controls = instance[2:18]
+    assert controls[0] == "b_dcc0" and controls[-1] == "b_cmp_ck"
+    assert {buffers[pin] for pin in controls} == {lane.CODE_BUFFER} == {loop.INTERFACE_BUFFER}
+
+
+def test_code_buffer_cell_from_the_kit_and_refused_without_it(tmp_path, monkeypatch):
+    cell = lane.code_buffer_cell()
+    assert cell.startswith(f".subckt {lane.CODE_BUFFER} VSS VDD A Y") and cell.rstrip().endswith(".ends")
+    assert cell.count("nfin=") == 4
+    monkeypatch.setattr(lane.common, "KIT_CDL", tmp_path / "nokit.sp")
+    with pytest.raises(BenchError):
+        lane.code_buffer_cell()
+    (tmp_path / "nokit.sp").write_text(".subckt INVx1_ASAP7_75t_R VSS VDD A Y\n.ends\n")
+    with pytest.raises(BenchError):
+        lane.code_buffer_cell()
 
 
 def test_instance_copies_give_each_instance_its_own_cell():
@@ -470,3 +531,94 @@ def test_run_deck_halves_the_step_when_gear_stops_too(monkeypatch):
     assert lane.run_deck(deck, Path("/tmp/a.sp"), fallbacks) == "done"
     assert calls[-1] == ".options method=trap\ntran 5e-13 9e-09 0 1e-12\n"
     assert fallbacks == ["a (gear)", "a (half the step)"]
+
+
+# WINDOWS FROM THE PHASES' EDGES
+
+def phase_edges(delays, duties, count=8, period=PERIOD):
+    rises = [edges(delay, count, period) for delay in delays]
+    falls = [edges(delay + duty * period, count, period) for delay, duty in zip(delays, duties)]
+    return rises, falls
+
+
+def test_phase_windows_known_answer():
+    # window k from the rise of ck(k+90) to the fall of ck(k): 198 less 86.4, 266.4 less 180, 342 less 273.6, 453.6 less 360
+    delays = [0.0, 60e-12, 125e-12, 190e-12]  # 0, 86.4, 180, 273.6 degrees
+    duties = [0.55, 0.5, 0.45, 0.5]
+    rises, falls = phase_edges(delays, duties)
+    windows = lane.phase_windows(rises, falls, PERIOD)
+    assert windows == pytest.approx([111.6, 86.4, 68.4, 93.6], abs=1e-6)
+
+
+def test_phase_windows_of_ideal_phases_are_90():
+    rises, falls = phase_edges([0.0, 62.5e-12, 125e-12, 187.5e-12], [0.5] * 4)
+    assert lane.phase_windows(rises, falls, PERIOD) == pytest.approx([90.0] * 4, abs=1e-9)
+
+
+def test_phase_windows_catch_swapped_rises_and_falls():
+    rises, falls = phase_edges([0.0, 62.5e-12, 125e-12, 187.5e-12], [0.5] * 4)
+    rises[0], falls[0] = falls[0], rises[0]
+    with pytest.raises(MeasureError):
+        lane.phase_windows(rises, falls, PERIOD)
+    # every phase swapped at 55% duty reads the low windows, 72 degrees, not the 108 of the high ones
+    rises, falls = phase_edges([0.0, 62.5e-12, 125e-12, 187.5e-12], [0.55] * 4)
+    assert lane.phase_windows(rises, falls, PERIOD) == pytest.approx([108.0] * 4, abs=1e-6)
+    assert lane.phase_windows(falls, rises, PERIOD) == pytest.approx([72.0] * 4, abs=1e-6)
+
+
+def test_window_error_takes_the_worst_window_in_both_orders():
+    import qgen
+    assert qgen.window_error([90.5, 87.5, 91.0, 92.0]) == pytest.approx(2.5)
+    assert qgen.window_error([92.0, 91.0, 87.5, 90.5]) == pytest.approx(2.5)
+    assert qgen.window_error([92.75, 88.0, 90.0, 90.0]) == pytest.approx(2.75)
+    assert qgen.window_error([90.0, 90.0, 88.0, 92.75]) == pytest.approx(2.75)
+
+
+def test_lane_figures_give_both_window_figures_per_slot():
+    # a late ck180 narrows window 1 and widens window 2; the serializer's windows follow the same slots
+    delays = [0.0, 62.5e-12, 130e-12, 187.5e-12]
+    table = lane_table(delays, [0.5] * 4, stop=6e-9)
+    figures = lane.lane_figures(table, VDD, PERIOD, 0.5e-9, 5.9e-9, windows_from=0.5e-9)
+    assert figures["windows"] == pytest.approx([90.0, 82.8, 97.2, 90.0], abs=0.05)
+    assert figures["serializer_windows"] == pytest.approx([90.0, 82.8, 97.2, 90.0], abs=0.5)  # dout sampled at 0.5 ps
+    assert lane.lane_figures(table, VDD, PERIOD, 0.5e-9, 5.9e-9)["serializer_windows"] is None
+
+
+def test_phase_windows_refuse_missing_edges():
+    rises, falls = phase_edges([0.0, 62.5e-12, 125e-12, 187.5e-12], [0.5] * 4)
+    with pytest.raises(MeasureError):
+        lane.phase_windows(rises[:3], falls[:3], PERIOD)
+    gapped = [rises[0], falls[0]]
+    gapped[1] = np.delete(falls[0], 3)  # one fall of ck0 lost
+    with pytest.raises(MeasureError):
+        lane.phase_windows([gapped[0]] + rises[1:], [gapped[1]] + falls[1:], PERIOD)
+    with pytest.raises(MeasureError):
+        lane.phase_windows([np.array([])] + rises[1:], falls, PERIOD)
+    with pytest.raises(MeasureError):
+        lane.phase_windows([edges(0.0, 1)] + rises[1:], [edges(125e-12, 1)] + falls[1:], PERIOD)
+    import qgen
+    with pytest.raises(MeasureError):
+        qgen.window_error(None)
+    with pytest.raises(MeasureError):
+        qgen.window_error([90.0, 90.0, 90.0])
+
+
+def test_serializer_deck_feeds_ideal_phases():
+    class Setup:
+        corner, vdd, header = "tt", VDD, Path("header.spice")
+
+    deck = lane.serializer_deck(Setup(), "serializer_ideal", 16, 11e-9)
+    period = 1 / (16 * lane.F_REF)
+    rises = {}
+    for phase in lane.PHASES:
+        line = next(line for line in deck.splitlines() if line.startswith(f"V{phase} {phase} 0 PULSE("))
+        low, high, delay, rise, fall, width, repeat = line.split("PULSE(")[1].rstrip(")").split()
+        assert float(repeat) == pytest.approx(period) and float(rise) == float(fall) == lane.CLOCK_EDGE
+        # mid-swing high time is width plus one edge, so the duty is exactly one half
+        assert (float(width) + lane.CLOCK_EDGE) / period == pytest.approx(0.5)
+        middle = float(delay) + lane.CLOCK_EDGE / 2
+        rises[phase] = middle if low == "0" else middle + period / 2
+    spacings = [(rises[lane.PHASES[(index + 1) % 4]] - rises[lane.PHASES[index]]) % period / period * 360 for index in range(4)]
+    assert spacings == pytest.approx([90.0] * 4, abs=1e-9)
+    assert not [line for line in deck.splitlines() if line.startswith("R") and " ck" in line]
+    assert "xser ck0 ck90 ck180 ck270 d0 d1 d2 d3 dout vdds 0 serializer" in deck
