@@ -71,6 +71,17 @@ def buffered(name, source):
     return f"V{name} {name}_drive 0 {source}\nxb_{name} 0 vdd {name}_drive {name} {CODE_BUFFER}"
 
 
+def buffered_pins(text):
+    """The pins that buffered() drives in a deck."""
+    return re.findall(rf"(?m)^xb_(\S+) 0 vdd \1_drive \1 {CODE_BUFFER}$", text)
+
+
+def code_holds(text):
+    """.ic items holding every buffered pin of a deck low, where every code and control starts. The kit buffer's
+    extracted netlist left the lane's operating point without a solution at tt unless its output was held."""
+    return " ".join(f"v({pin})=0" for pin in buffered_pins(text))
+
+
 def code_sources(prefix, codes, count, vdd):
     """Code bits through kit buffers from ideal sources, as a list of (start, code) segments.
 
@@ -350,7 +361,7 @@ xqgen ck {' '.join(f'dcc{bit}' for bit in range(6))} {' '.join(f'dly{bit}' for b
 {serializer_block(period, stop, setup.vdd, period / 4 + (period / 2 if delay is None else delay))}
 
 * The operating point is taken from the lane's preset (lane_preset).
-.ic {preset_text(lane_preset(setup.vdd, pi_i))}
+.ic {preset_text(lane_preset(setup.vdd, pi_i))} {code_holds(controls)}
 .options rshunt=1e10 method=trap
 .control
 set wr_singlescale
@@ -604,6 +615,7 @@ def character_deck(setup, name, netlist, duty_in, modulus, codes=CHARACTER_CODES
                     f"v(xk{index}dcc.fb)={corrector:.5g} v(xk{index}dcc.d)={corrector:.5g} "
                     f"v(k{index}ck2n)={{vdd}} " + " ".join(f"v(k{index}{node})={middle:.5g}" for node in ("l1a", "l1b", "l1c", "l1d"))
                     for index in range(len(codes)))
+    held += " " + code_holds("\n".join(lines))
     lines += ["", "* The duty correctors' outputs sit at mid-rail with high gain at DC, and with mismatch the operating",
               "* point did not converge from there, so it is taken with them and the delay lines held at logic levels,",
               "* and the interpolators' loads at their running mean.",
@@ -727,6 +739,7 @@ def replay_deck(setup, name, netlist, table, period, cells, codes=TRIM_CODES):
         for phase in PHASES:
             lines += [f"Cw_{tag}{phase} {tag}{phase} 0 {{1f*wire*cscale}}", f"Cl_{tag}{phase} {tag}{phase} 0 {{8f*cscale}}"]
             saved.append(f"v({tag}{phase})")
+    held.append(code_holds("\n".join(lines)))
     lines += ["", "* the serializer's and the duty detector's gates on each phase, about 8 fF",
               f".ic {' '.join(held)}", ".options rshunt=1e10 method=trap", ".control", "set wr_singlescale",
               "set wr_vecnames", f"save {' '.join(saved)}", f"tran {STEP / 2:.3g} {REPLAY_STOP:.6g} 0 {STEP:.3g}",
@@ -754,12 +767,13 @@ LOWER_SHUNT = "rshunt=1e9"
 
 
 def fewer_holds(deck):
-    """The deck's operating-point holds cut to those at logic levels (the duty correctors' outputs and the phase
-    buffers' slicers and drivers), or None when nothing is left to cut."""
+    """The deck's operating-point holds cut to those at logic levels (the duty correctors' outputs, the phase
+    buffers' slicers and drivers and the buffered code pins), or None when nothing is left to cut."""
     found = re.search(r"(?m)^\.ic (.*)$", deck)
     if not found:
         return None
-    kept = [item for item in found[1].split() if re.match(r"v\((\w+\.)?(k\d+)?ck[pn]\)=|v\(\S+\.[yz][pn]\)=", item)]
+    pins = {f"v({pin})=0" for pin in buffered_pins(deck)}
+    kept = [item for item in found[1].split() if re.match(r"v\((\w+\.)?(k\d+)?ck[pn]\)=|v\(\S+\.[yz][pn]\)=", item) or item in pins]
     if len(kept) == len(found[1].split()) or not kept:
         return None
     return deck[:found.start()] + ".ic " + " ".join(kept) + deck[found.end():]

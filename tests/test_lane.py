@@ -273,6 +273,18 @@ def test_lane_deck_buffers_every_control_of_the_lane():
         assert f"\nR{pin} " not in deck
 
 
+def test_buffered_pins_start_held_low_and_keep_their_holds():
+    class Setup:
+        corner, vdd, header, netlist = "tt", VDD, Path("header.spice"), Path("cells.spice")
+
+    deck = lane.lane_deck(Setup(), "lane", 0.5, [(0.0, 32, 32)], 16, 1e-9)
+    held = deck.split("\n.ic ")[1].split("\n")[0].split()
+    pins = [f"dcc{bit}" for bit in range(6)] + [f"dly{bit}" for bit in range(6)] + ["pi_i0", "pi_i1", "chop", "cmp_ck"]
+    assert [f"v({pin})=0" for pin in pins] == [item for item in held if item.split("(")[1].split(")")[0] in pins]
+    cut = lane.fewer_holds(deck).split("\n.ic ")[1].split("\n")[0].split()
+    assert all(f"v({pin})=0" in cut for pin in pins) and "v(xqgen.l1a)=0.5425" not in " ".join(cut)
+
+
 def test_the_bench_buffers_the_lane_as_the_ip_does():
     import loop
     top = (ROOT / "top" / "cavquad.sp").read_text()
