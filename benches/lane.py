@@ -352,7 +352,10 @@ Vdd vdd 0 {{vdd}}
 Vdds vdds 0 {{vdd}}
 
 * INPUT CLOCK
+* ck's wire as top/pll.sp has it: without it trap stopped at ff on the bare 1 kohm node as the delay banks
+* kicked the buffered dly pins.
 {clock_source("ck", "ck", period, duty_in, period / 4)}
+Cw_ck ck 0 {{1f*wire*cscale}}
 
 {controls}
 
