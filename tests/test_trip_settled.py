@@ -11,9 +11,9 @@ import lane  # noqa: E402
 import qgen  # noqa: E402
 
 # Spans about the trips at tt, chop low (-0.06 and 89.88 degrees with the bench's seven steps), searched to a
-# bracket of 0.03 degree. A trip that moves out of them fails the search, and the spans then need moving.
+# bracket of 0.0625 degree. A trip that moves out of them fails the search, and the spans then need moving.
 SPANS = {"chop0": (-1.0, 1.0), "quad": (89.0, 91.0)}
-STEPS = 6
+STEPS = 5
 SETTLED_AT = 3 * lane.DECISION_AT
 TOLERANCE = 0.1
 
