@@ -363,9 +363,11 @@ xqgen ck {' '.join(f'dcc{bit}' for bit in range(6))} {' '.join(f'dly{bit}' for b
 
 {serializer_block(period, stop, setup.vdd, period / 4 + (period / 2 if delay is None else delay))}
 
-* The operating point is taken from the lane's preset (lane_preset).
+* The operating point is taken from the lane's preset (lane_preset). With the dly pins on kit buffers trap
+* stopped at ff (trouble at ck) and so did gear, where a charge tolerance of 1e-16 ran through; at tt it cost no
+* CPU and moved the spacings by under 0.02 degree.
 .ic {preset_text(lane_preset(setup.vdd, pi_i))} {code_holds(controls)}
-.options rshunt=1e10 method=trap
+.options rshunt=1e10 method=trap chgtol=1e-16
 .control
 set wr_singlescale
 set wr_vecnames
