@@ -56,8 +56,8 @@ def steady_clock(name, node, period, duty, rise, ohms=SOURCE_OHMS):
 
 
 def code_buffer_cell():
-    """CODE_BUFFER's netlist from the kit's CDL view, which the IP's benches simulate in place of the extracted
-    one (its inner node stopped the time steps)."""
+    """CODE_BUFFER's netlist from the kit's CDL view, as the IP's benches simulate it. With the extracted view the
+    lane's operating point failed at tt and its runs crawled at ss and ff."""
     if not common.KIT_CDL.is_file():
         raise BenchError(f"{common.KIT_CDL} is missing: run make build")
     found = re.search(rf"(?ims)^\.subckt\s+{CODE_BUFFER}\s.*?^\.ends\b[^\n]*\n", common.KIT_CDL.read_text())
@@ -77,8 +77,8 @@ def buffered_pins(text):
 
 
 def code_holds(text):
-    """.ic items holding every buffered pin of a deck low, where every code and control starts. The kit buffer's
-    extracted netlist left the lane's operating point without a solution at tt unless its output was held."""
+    """.ic items holding every buffered pin of a deck low, where every code and control starts. Without them the
+    delay-line copies found no operating point at tt."""
     return " ".join(f"v({pin})=0" for pin in buffered_pins(text))
 
 
@@ -352,8 +352,7 @@ Vdd vdd 0 {{vdd}}
 Vdds vdds 0 {{vdd}}
 
 * INPUT CLOCK
-* ck's wire as top/pll.sp has it: without it trap stopped at ff on the bare 1 kohm node as the delay banks
-* kicked the buffered dly pins.
+* ck's wire as top/pll.sp has it
 {clock_source("ck", "ck", period, duty_in, period / 4)}
 Cw_ck ck 0 {{1f*wire*cscale}}
 

@@ -946,9 +946,9 @@ The figures below come from one run before the changes in Logic and one after.
   of skew and the chop-high search between -0.483 and -0.349°, while the trip decks give -0.19 to 0° in both
   states. The mean of the two searches cancels most of it, and dcc ended at 31 against the qgen bench's 30.
   Open: which difference between the decks' 50% clocks and the phase buffers' outputs gives it.
-- **The qgen bench drives the lane's code pins through 300 ohm from ideal sources.** Driven by the kit buffers
+- **The qgen bench drove the lane's code pins through 300 ohm from ideal sources.** Driven by the kit buffers
   as in the IP, dly5 swings between 0.68 and 0.74 V with the delayed chain's edges, and θ at dly 32 is 0.76°
-  lower (90.11 against 90.87° at tt). Open: the bench's lane decks would take the codes through the kit buffers.
+  lower (90.11 against 90.87° at tt). Fix: the kit buffers in every lane deck (see the current-mode lane below).
 - **A relative `--dir` left the bench's decks without device models.** The start-up file that loads the
   BSIM-CMG model was named by a path relative to the folder that the bench started in, while ngspice runs in
   the deck's folder, so `python3 benches/qgen.py --dir build/qgen_tt50` stopped on its first detector deck
@@ -1022,13 +1022,40 @@ ahead of the duty search. The entries below were met while building it, in by-ha
   at ff against -0.06 from 15 ns on, the same in both chop states, so the chopped search kept the error and the
   codes inherited it. Fix: the decision at 15 ns, where searches at 15 and 20 ns agree
   (`tools/trip_settling.py --at 2.5,6,9,15,20`, seven steps, schematic). At ff and 50% the bench then chose
-  dcc 32 against 34 and gave 1.87 degrees against 2.09.
+  dcc 32 against 34 and gave 1.87 degrees against 2.09. A test at tt (tests/test_trip_settled.py, 175
+  CPU-seconds) finds the chop-low skew trip and the theta trip at 15 ns to 0.06 degree and checks that a deck
+  deciding at 45 ns flips within 0.1 degree of each.
 - **The trip bisection's midpoint taken as exact.** Five steps left 0.5 degree of skew and 0.94 degree of
   theta in the final bracket, near one dcc code at ff. Fix: seven steps (0.125 and 0.23 degree), each trip
   printed with its final bracket.
 - **A failed calibration still measured as a pass.** The bench measured the lane at whatever codes the logic
   left, with or without cal_done. Fix: a point without cal_done or with cal_fail fails the qgen bench after
   printing its figures, and qgen_mismatch prints every seed and then fails naming each such seed.
+- **window_error_deg measured the bench's serializer.** It came from dout's single-1 pulses, and the serializer
+  alone on ideal phases (50%, exactly 90 degrees apart) gives windows of 90.49, 89.99, 89.28 and 88.24 degrees
+  at tt (1.76 degrees; 2.65 at ss and 1.71 at ff). Fix: window_error_deg from the phases' own edges (fall of
+  ck(k) less rise of ck(k+90)), with the dout figure printed beside it as serializer_window_error_deg and the
+  ideal-phase run as serializer_ideal_window_error_deg. At 50% input the phases' windows give 2.22 degrees at
+  tt, 0.60 at ss and 2.63 at ff, where dout's pulses give 4.47, 3.53 and 3.78 (python3 benches/qgen.py --duty
+  50 on commit 277f04a, schematic).
+- **The lane decks drove the code pins through 300 ohm from ideal sources.** Fix: every code and control pin of
+  the lane, the delay-line copies and the replayed output buffers is driven from an ideal source through
+  BUFx2_ASAP7_75t_R in its CDL view, the cell that top/cavquad.sp puts on every lane control. At tt and 50% the
+  lane at the codes it had chosen before (dcc 31, dly 31) then read θ = 88.94 against 89.31 degrees and qerr 0.95
+  against 0.73 (0.64 against 0.41 untrimmed). At ss the delay search moved from dly 23 to 24 and qerr from 0.48
+  to 0.80 degree, and at ff qerr moved from 1.87 to 2.11 (python3 benches/qgen.py --duty 50 on commits 3022e95
+  and 277f04a, the latter with the deck changes of the next entries, schematic).
+- **No operating point of the delay-line copies with the kit buffers.** Fix: every buffered pin is held low
+  through the operating point, where every code starts.
+- **Trap stopped at ff with the dly pins on kit buffers**, at 1.36 ns of the untrimmed run and 8.55 ns of the
+  trimmed one, each time at node ck, and gear stopped too, so the bench fell back to half the step and took 547
+  CPU-seconds against 364. The delay banks kick the dly pins (dly5 0.71 to 0.78 V at ff), and ck was a bare
+  1 kohm node in the lane deck. Fix: ck's 1 fF wire of top/pll.sp in the deck (462 CPU-seconds, two runs still
+  fell back) and a charge tolerance of 1e-16 in the lane deck, which at tt took no more CPU and moved the
+  spacings by under 0.02 degree. The bench then took 341, 328 and 386 CPU-seconds at tt, ss and ff against 352,
+  340 and 364 without the buffers, and only the copies' deck fell back at ff (fewer holds), as before. A 1.5 ps
+  step (43 s against 31 s for one lane run) and the buffer's extracted view (no operating point at tt, runs
+  crawling at ss and ff) were tried and not kept.
 
 ## Integration of the revised blocks
 

@@ -38,20 +38,28 @@ on transistors at tt, with cavquad_qcal in d_cosim driving the lane, is recorded
 ## Benches
 
 The qgen bench runs at one corner and one input duty (the rows' duty_in of 45, 50 and 55%), at N = 16 with
-pi_i = 1. ck comes from a pulse with 20 ps edges through 1 kΩ, and the serializer loads the four phases on its
-own supply with PRBS7 data. A point has these steps:
+pi_i = 1. ck comes from a pulse with 20 ps edges through 1 kΩ onto ck's wire load of top/pll.sp, every code and
+control pin of the lane is driven by the IP's kit buffer (BUFx2_ASAP7_75t_R, CDL view) from an ideal source, and
+the serializer loads the four phases on its own supply with PRBS7 data. A point has these steps:
 
-1. The trip points of the lane's own detectors, by bisection over five steps after one run at the span's top,
-   each deck holding the three detectors on their comparators with the filters preset to their inputs' mean.
+1. The trip points of the lane's own detectors, by bisection over seven steps after one run at the span's top,
+   each deck holding the three detectors on their comparators with the filters preset to their inputs' mean,
+   and one comparator clock at 15 ns. At tt the skew trip (chop low) and the θ trip read there lie within 0.1°
+   of those of a deck three times as long (tests/test_trip_settled.py, about 3 CPU-minutes).
 2. Copies of the lane's dcc and dcdl at dly 0, 32 and 63, loaded by copies of the first interpolator stage and
    the quadrature detector. They give θ (the XOR's mean) and the duty at the interpolator input.
 3. The whole lane at the mid codes (32, 32), 9 ns from a preset operating point, figures over its last 2 ns.
 4. cavquad_qcal in Icarus: its delay search on θ sets dly, and the lane runs again at that dly (when it is not 32).
 5. The output buffers at dcc 0, 32 and 63, their inputs replaying one period of that run's interpolator
    outputs. They give the skew's change with dcc, and cavquad_qcal runs again for dcc.
-6. The whole lane at the chosen codes for 11 ns. Its quadrature figures come from the last 2 ns and the
-   serializer's windows (dout's single-1 pulses, window k between the rise of ck(k+90) and the fall of ck(k))
-   from the last 5 ns.
+6. The whole lane at the chosen codes for 11 ns. Its quadrature figures and the bit windows that the phases
+   give (window k from the rise of ck(k+90) to the fall of ck(k)) come from the last 2 ns, and the serializer's
+   own windows (dout's single-1 pulses) from the last 5 ns.
+
+The qgen bench also runs the serializer alone for 11 ns on ideal phases (50%, exactly 90° apart, 20 ps edges),
+with the same data and loads, about 3 CPU-seconds. At tt its windows read 90.49, 89.99, 89.28 and 88.24°
+(serializer_ideal_window_error_deg 1.76°, 2.65° at ss and 1.71° at ff, python3 benches/qgen.py --duty 50 on
+commit 277f04a), so the serializer's dout pulses carry about 2° of their own on top of the lane's windows.
 
 qgen_mismatch runs the same at tt and 50% for seeds 1 to 8, two at a time in folders of their own, with
 delvtrand of 15 mV/√nfin on every transistor of a copy of each cell instance.
@@ -62,7 +70,9 @@ delvtrand of 15 mV/√nfin on every transistor of a copy of each cell instance.
 | qerr_fall_deg | The same for the falling edges |
 | qerr_untrimmed_deg | qerr_deg at the mid codes (32, 32) |
 | duty_pct | The phase duty farthest from 50%, after trim |
-| window_error_deg | Worst departure of the serializer's four bit windows from 90° |
+| window_error_deg | Worst departure from 90° of the four bit windows that the phases' edges give |
+| serializer_window_error_deg | The same for the serializer's windows from dout's pulses on the lane |
+| serializer_ideal_window_error_deg | The same for the serializer on ideal phases (qgen bench only) |
 | dcc, dly, cal_done, cal_fail | The calibration's result |
 | trip_skew_chop0_deg, trip_skew_chop1_deg, trip_quad_deg | The detectors' trip points |
 | skew_deg, model_skew_error_deg, model_theta_error_deg | The skew at the chosen codes, and measured less modelled |
