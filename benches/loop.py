@@ -173,6 +173,46 @@ def coupling_hold(state, prefix):
     return " ".join(f"v({prefix}xoutbuf.{one['node']})={one['held'] - one['charge']:.6f}" for one in state.values())
 
 
+# DAC REFERENCE STARTED AT ITS RUNNING LEVEL
+
+REFERENCE_NODE = "xidac.nref"
+REFERENCE_LENGTH = 3.0e-9
+REFERENCE_FIT = (0.5e-9, 2.5e-9)  # after the release, once the kick has risen
+
+
+def reference_kick(data, half, prefix):
+    """The DAC reference's level with the ring held, and the kick it takes as the ring is released, from a run
+    that saved it and settle.
+
+    vring rises by about 60 mV at the release and the sinks' drains couple it into nref, which then returns to
+    its held level with its own time constant of about 10 ns. The kick is read back to the release from an
+    exponential fitted over REFERENCE_FIT."""
+    name = f"v({prefix}{REFERENCE_NODE})"
+    if "time" not in data or name not in data or "v(settle)" not in data:
+        raise MeasureError(f"the run did not save {name} and v(settle)")
+    t, level = np.asarray(data["time"], float), np.asarray(data[name], float)
+    released = measure.crossings(t, data["v(settle)"], half, "fall")
+    if released.size != 1:
+        raise MeasureError(f"settle fell {released.size} times, not once")
+    held = float(level[0])
+    inside = (t >= released[0] + REFERENCE_FIT[0]) & (t <= released[0] + REFERENCE_FIT[1])
+    if np.count_nonzero(inside) < 10:
+        raise MeasureError("the run holds too few points after the release to read the reference's kick")
+    rise = level[inside] - held
+    if not (np.all(rise > 0) or np.all(rise < 0)):
+        raise MeasureError("the reference crosses its held level after the release")
+    slope, intercept = np.polyfit(t[inside] - released[0], np.log(np.abs(rise)), 1)
+    if not slope < 0:
+        raise MeasureError("the reference's kick does not decay")
+    return dict(held=held, kick=math.copysign(math.exp(intercept), rise[0]), tau=float(-1 / slope))
+
+
+def reference_hold(reference, prefix):
+    """.ic term that starts the DAC reference its kick away from its held level, so that the release brings it to
+    the level it runs at."""
+    return f"v({prefix}{REFERENCE_NODE})={reference['held'] - reference['kick']:.6f}"
+
+
 # FREE RUN OF THE PLL, PUMP IDLE
 
 @dataclass
@@ -189,10 +229,10 @@ class Window:
         return self.settle or (1.0e-9 if self.first else 0.4e-9)
 
 
-def free_deck(setup, kit, windows, starts, stop, table, as_transistor=False, transistor_step=None, coupling=""):
+def free_deck(setup, kit, windows, starts, stop, table, as_transistor=False, transistor_step=None, held=""):
     """The PLL alone with the pump idle; with as_transistor, released and integrated as the transistor run is.
 
-    coupling holds .ic terms for the output buffer's couplings (coupling_hold)."""
+    held holds .ic terms for the output buffer's couplings and the DAC reference (coupling_hold, reference_hold)."""
     levels = {name: [] for name in CONTROLS}
     for window in windows:
         values = dict(zip(CONTROLS, bits(window.band, 5) + dac_lines.levels(window.code) + [0] * 5 + bits(N, 5)))
@@ -204,6 +244,7 @@ def free_deck(setup, kit, windows, starts, stop, table, as_transistor=False, tra
     feed, source = feed_nodes(setup)
     couplings = coupling_nodes(setup.netlist.read_text())
     saved = f"v(ck) v(xpll.div) v(xpll.vring) v(xpll.vfine) v(xpll.vcm) v({source}) v({feed}) v(settle) " + \
+        f"v(xpll.{REFERENCE_NODE}) " + \
         " ".join(f"v(xpll.{port}) v(xpll.xoutbuf.{node})" for port, node in couplings.items())
     if as_transistor:
         release = f"""Vsettle settle_drive 0 pwl(0 {{vdd}} {BRIDGE_RELEASE:.4g} {{vdd}} {BRIDGE_RELEASE + BRIDGE_EDGE:.4g} 0)
@@ -236,7 +277,7 @@ Rref ref_src ref_in 50
 
 * The divider's dynamic nodes have no DC solution while the held ring leaves ck at mid-rail, so the
 * operating point holds them at 0 and the transient releases them.
-.ic {hold}{" " + coupling if coupling else ""}
+.ic {hold}{" " + held if held else ""}
 .options rshunt=1e10 {options}
 .control
 set wr_singlescale
@@ -250,16 +291,16 @@ echo {common.DONE}
 """
 
 
-def free_run(setup, kit, name, windows, as_transistor=False, coupling=""):
+def free_run(setup, kit, name, windows, as_transistor=False, held=""):
     starts = RELEASE + np.concatenate(([0.0], np.cumsum([window.length for window in windows])[:-1]))
     stop = float(starts[-1] + windows[-1].length)
     table = setup.dir / f"{name}.txt"
     step = None
     if as_transistor:
-        step = run_tight(lambda step: free_deck(setup, kit, windows, starts, stop, table.name, True, step, coupling),
+        step = run_tight(lambda step: free_deck(setup, kit, windows, starts, stop, table.name, True, step, held),
                          setup.dir / f"{name}.sp", TRANSISTOR_STEPS)
     else:
-        run_ngspice(free_deck(setup, kit, windows, starts, stop, table.name, coupling=coupling), setup.dir / f"{name}.sp")
+        run_ngspice(free_deck(setup, kit, windows, starts, stop, table.name, held=held), setup.dir / f"{name}.sp")
     data = common.read_run(table, stop)
     t, half = data["time"], setup.vdd / 2
 
@@ -551,8 +592,8 @@ echo {common.DONE}
 DIVIDER_START = 3.5e-9  # the counter has left its held start state
 CALIBRATION_CODES = (768, 1024, 1280)
 CALIBRATION_WINDOW = 2.5e-9
-CALIBRATION_FIRST = 7.0e-9
-CALIBRATION_SETTLE = 5.0e-9  # the output buffer's couplings settle with tau near 2.5 ns
+CALIBRATION_FIRST = 11.0e-9
+CALIBRATION_SETTLE = 9.0e-9  # the output buffer's couplings settle with tau near 2.5 to 4 ns
 
 
 def pump_vcm_shift(setup):
@@ -570,16 +611,26 @@ def pump_vcm_shift(setup):
     return pump - idle
 
 
-def preset(setup, kit, band):
+def reference_run(setup, kit, band):
+    """The DAC reference's held level and release kick, from a short free run at the centre code."""
+    run = free_run(setup, kit, "free_reference", [Window(band, CALIBRATION_CODES[1], REFERENCE_LENGTH, first=True)])
+    try:
+        return reference_kick(run["data"], setup.vdd / 2, "xpll.")
+    except MeasureError as error:
+        raise BenchError(f"free_reference: {error}") from None
+
+
+def preset(setup, kit, band, reference):
     """The code that gives 4 GHz at the band that the model's fit picks, from one free run with the pump idle.
 
-    The centre code runs first and long enough for the output buffer's couplings to settle, so that every
-    window reads the ring itself; the run also gives the couplings' running charge."""
+    The DAC reference starts where its release kick takes it to its running level (reference_hold), and the
+    centre code runs first and long enough for the output buffer's couplings to settle, so that every window
+    reads the settled ring; the run also gives the couplings' running charge."""
     codes = CALIBRATION_CODES
     order = [codes[1], codes[0], codes[2]]
     windows = [Window(band, order[0], CALIBRATION_FIRST, first=True, settle=CALIBRATION_SETTLE)]
     windows += [Window(band, code, CALIBRATION_WINDOW) for code in order[1:]]
-    calibration = free_run(setup, kit, "free_band", windows)
+    calibration = free_run(setup, kit, "free_band", windows, held=reference_hold(reference, "xpll."))
     at = {one["code"]: one for one in calibration["windows"]}
     slope = (at[codes[-1]]["f"] - at[codes[0]]["f"]) / (codes[-1] - codes[0])
     if slope <= 0:
@@ -815,11 +866,12 @@ def run_tight(deck, path, steps):
                         lambda step: f"at a {step * 1e12:g} ps maximum step")
 
 
-def start_preset(setup, kit, band, code, coupling):
+def start_preset(setup, kit, band, code, coupling, reference):
     """First div edge after the release, from the PLL alone with the pump idle, released and integrated
-    as the transistor run is, its output buffer's couplings started as coupling gives."""
+    as the transistor run is, its output buffer's couplings started as coupling gives and its DAC reference
+    as reference gives."""
     run = free_run(setup, kit, "free_start", [Window(band, code, START_LENGTH, first=True)], as_transistor=True,
-                   coupling=coupling_hold(coupling, "xpll."))
+                   held=coupling_hold(coupling, "xpll.") + " " + reference_hold(reference, "xpll."))
     data, half = run["data"], setup.vdd / 2
     released = measure.crossings(data["time"], data["v(settle)"], half, "fall")
     if released.size != 1:
@@ -840,7 +892,7 @@ def reset_outputs(band, code):
     return levels | {"settle": 1} | dict(zip(LANE_CONTROLS, lane))
 
 
-def transistor_deck(setup, kit, first_edge, stop, table, preset, step=TRANSISTOR_STEPS[0], coupling=""):
+def transistor_deck(setup, kit, first_edge, stop, table, preset, step=TRANSISTOR_STEPS[0], held=""):
     cavquad = (ROOT / "top" / "cavquad.sp").read_text()
     serializer = ROOT / "benches" / "serializer.sp"
     controls = CONTROLS + ["settle"] + LANE_CONTROLS
@@ -850,7 +902,8 @@ def transistor_deck(setup, kit, first_edge, stop, table, preset, step=TRANSISTOR
         lane.preset_text(lane.lane_preset(setup.vdd, lane.PI_CURRENT[N], prefix="xip.xqgen.", corrector=(0.38, 0.52)))
     edge = first_edge - REF_EDGE / 2
     saved = ["v(xip.xpll.ref)", "v(xip.xpll.div)", "v(xip.ck)", "v(xip.xpll.up)", "v(xip.xpll.dn)", "v(early)",
-             "v(xip.xpll.vfine)", "v(xip.xpll.vcm)", "v(xip.b_settle)", "i(vdd)", "i(vdds)"] + \
+             "v(xip.xpll.vfine)", "v(xip.xpll.vcm)", f"v(xip.xpll.{REFERENCE_NODE})", "v(xip.b_settle)", "i(vdd)",
+             "i(vdds)"] + \
         [f"v({name})" for name in QUADRATURE] + [f"v({name})" for name in CONTROLS] + [f"v(f_{name})" for name in FLAGS] + \
         [f"v({name}_logic)" for name in preset] + \
         [f"v(xip.xpll.{port}) v(xip.xpll.xoutbuf.{node})" for port, node in coupling_nodes(setup.netlist.read_text()).items()]
@@ -881,10 +934,11 @@ Vrst v_rst_n 0 PWL(0 0 {RESET_RELEASE:.4g} 0 {RESET_RELEASE + CONTROL_EDGE:.4g} 
 {instance("xser", "serializer", serializer.read_text())}
 Cdout dout 0 {{4f*cscale}}
 
-* divider output at the level its retiming stage holds, lane held, PFD idle, couplings at their running charge
+* divider output at the level its retiming stage holds, lane held, PFD idle, couplings at their running charge,
+* DAC reference where its release kick takes it to its running level
 * The PFD's reset is held through the operating point as well, since with its outputs alone held a flip-flop
 * could keep the other state inside and set up at release (4 ns of up at ss).
-.ic {hold} v(xip.xpll.xpfd.qnu)={{vdd}} v(xip.xpll.xpfd.qnd)={{vdd}} v(xip.xpll.xpfd.rstn)=0{" " + coupling if coupling else ""}
+.ic {hold} v(xip.xpll.xpfd.qnu)={{vdd}} v(xip.xpll.xpfd.qnd)={{vdd}} v(xip.xpll.xpfd.rstn)=0{" " + held if held else ""}
 .options rshunt=1e10 {transistor_options(step)}
 .control
 set wr_singlescale
@@ -907,8 +961,8 @@ def transistor_run(setup, kit, start, delay):
     table = setup.dir / "transistor.txt"
     preset = reset_outputs(start["band"], start["code"])
     steps = TRANSISTOR_STEPS[TRANSISTOR_STEPS.index(start["step"]):]
-    coupling = coupling_hold(start["coupling"], "xip.xpll.")
-    step = run_tight(lambda step: transistor_deck(setup, kit, first_edge, stop, table.name, preset, step, coupling),
+    held = coupling_hold(start["coupling"], "xip.xpll.") + " " + reference_hold(start["reference"], "xip.xpll.")
+    step = run_tight(lambda step: transistor_deck(setup, kit, first_edge, stop, table.name, preset, step, held),
                      setup.dir / "transistor.sp", steps)
     figure("transistor_step_ps", step * 1e12)
     data = common.read_run(table, stop)
@@ -1093,6 +1147,7 @@ def write_trace(path, run, start, cycles):
 # START CHOSEN FROM THE MODEL
 
 START_ERRORS = (20e-12, 25e-12, 30e-12, 35e-12, 40e-12)
+LOCK_CODE_MISS = 4  # codes between the expected lock code and the transistors' own
 START_OFFSETS = tuple(range(0, 33, 2))  # DAC codes above the lock code, ring fast against the lagging start
 DECISION_MARGIN = 2e-12
 WANTED_DECISIONS = 4
@@ -1209,6 +1264,9 @@ def transistor_report(setup, data, first, start):
     errors, reason = sign_error_figure(judged)
     if reason:
         print(f"sign_errors: {reason}")
+    if min(judged["late"], judged["early"]) < WANTED_DECISIONS:
+        print(f"judged: {judged['late']} late and {judged['early']} early decisions beyond the dead band, fewer than "
+              f"{WANTED_DECISIONS} of a sign")
     window = (run["refs"][0], run["refs"][-1])
     t = data["time"]
     spurs = {}
@@ -1226,6 +1284,9 @@ def transistor_report(setup, data, first, start):
     figure("transistor_start_error_ps", run["errors"][0] * 1e12)
     figure("transistor_end_error_ps", run["errors"][-1] * 1e12)
     figure("transistor_start_fine_mv", run["fine"][0] * 1e3)
+    reference = data[f"v(xip.xpll.{REFERENCE_NODE})"]
+    first_cycle, last_cycle = ((t >= run["refs"][index]) & (t < run["refs"][index + 1]) for index in (0, -2))
+    figure("transistor_reference_drift_mv", (np.mean(reference[last_cycle]) - np.mean(reference[first_cycle])) * 1e3)
     figure("count_errors", sum(count != N for count in run["counts"]))
     figure("judged_late", judged["late"])
     figure("judged_early", judged["early"])
@@ -1275,14 +1336,20 @@ def main():
     mark = common.cpu_seconds()
 
     # PRESET
-    found = preset(setup, kit, lock["band"])
-    print("preset: PLL alone on transistors (schematic), pump idle, at the model's band")
+    reference = reference_run(setup, kit, lock["band"])
+    print("DAC reference: held level and release kick, from a free run of the PLL alone on transistors (schematic)")
+    figure("reference_held_mv", reference["held"] * 1e3)
+    figure("reference_kick_mv", reference["kick"] * 1e3)
+    figure("reference_tau_ns", reference["tau"] * 1e9)
+    found = preset(setup, kit, lock["band"], reference)
+    print("preset: PLL alone on transistors (schematic), pump idle, at the model's band, the DAC reference started "
+          "at its running level")
     figure("feed_offset_mv", found["feed_offset"] * 1e3)
     if found["feed_offset"] > FEED_LIMIT:
         raise BenchError(f"the feed filter was {found['feed_offset'] * 1e3:.3f} mV from pbias when the ring was released")
     figure("free_fine_offset_mv", found["fine_offset"] * 1e3)
     figure("preset_band", found["band"])
-    figure("preset_dac", found["code"])
+    figure("preset_dac", found["exact"])
     figure("dac_step_mhz", found["slope"] / 1e6)
     figure("div_duty_pct", found["divider"]["duty"] * 100)
     figure("div_rise_ps", found["divider"]["rise"] * 1e12)
@@ -1322,10 +1389,11 @@ def main():
     mark = common.cpu_seconds()
 
     # START OF THE TRANSISTOR RUN
-    # The settling run's ring model takes vfine against a fixed vcm, so its settled code carries the pump's
-    # vcm shift times the gm cell's gain, of which the whole IP's differential gm cell sees only the part
-    # that the model's fit refers to vfine (35 codes against 5 at ss). The expected lock code drops the rest.
-    expected = float(np.mean(run["codes"][CYCLES - WINDOW:])) + fit["gm"] * (shift - fitted["vcm_shift"][N]) / lsb
+    # The whole IP's lock code is the preset's code for 4 GHz, settled and with the pump off, less the enabled
+    # pump's offset in lock (its shift of the fine path and the net charge at the detector's threshold). The
+    # settling run's code is shown beside it: its ring model, fitted to the preset, takes vfine against a fixed vcm.
+    expected = found["exact"] - model.lock_offset(fitted, N) * F_TARGET / found["slope"]
+    settling_expected = float(np.mean(run["codes"][CYCLES - WINDOW:])) + fit["gm"] * (shift - fitted["vcm_shift"][N]) / lsb
     predictions = predicted_starts(folder, fit_path, lock, TRANSISTOR_CYCLES)
     (error, offset), counts, margin = choose_start(predictions)
     code = int(round(expected + offset))
@@ -1344,9 +1412,9 @@ def main():
     figure("cpu_start_choice_s", common.cpu_seconds() - mark)
     mark = common.cpu_seconds()
 
-    preset_start = start_preset(setup, kit, found["band"], code, found["coupling"])
+    preset_start = start_preset(setup, kit, found["band"], code, found["coupling"], reference)
     print("transistor run preset: PLL alone on transistors (schematic), pump idle, released and integrated as in "
-          "the transistor run, the output buffer's couplings started at their running charge")
+          "the transistor run, the output buffer's couplings and the DAC reference started at their running levels")
     figure("start_feed_offset_mv", preset_start["feed_offset"] * 1e3)
     if preset_start["feed_offset"] > FEED_LIMIT:
         raise BenchError(f"the feed filter was {preset_start['feed_offset'] * 1e3:.3f} mV from pbias at the start run's release")
@@ -1355,16 +1423,17 @@ def main():
     figure("start_fine_offset_mv", preset_start["fine"] * 1e3)
     figure("start_f_offset_pct", (preset_start["f"] / F_TARGET - 1) * 100)
     figure("start_step_ps", preset_start["step"] * 1e12)
-    # The PLL alone at the start run's 5 ps step runs 0.1 to 0.2% slower than at the preset's 2.5 ps, but the
-    # whole IP's lane keeps its steps near 3 ps, so its code is set from the settling run and this is shown only.
+    # shown only: the start run reads its ring from 1 ns after the release, while the couplings still settle
     figure("start_idle_dac", code - (preset_start["f"] - F_TARGET) / found["slope"])
+    figure("settling_lock_dac_expected", settling_expected)
     figure("transistor_lock_dac_expected", expected)
     figure("transistor_dac", code)
+    figure("transistor_start_offset_planned", code - expected)
     figure("cpu_start_s", common.cpu_seconds() - mark)
     mark = common.cpu_seconds()
 
     # TRANSISTOR RUN
-    start = dict(band=found["band"], code=code, error=error) | preset_start
+    start = dict(band=found["band"], code=code, error=error, reference=reference) | preset_start
     data, first = transistor_run(setup, kit, start, delay)
     run = transistor_report(setup, data, first, start)
     figure("cpu_transistor_s", common.cpu_seconds() - mark)
@@ -1376,7 +1445,11 @@ def main():
     print("transistor_lock_dac: the code at which the transistor run's own errors, fitted cycle to cycle, would hold "
           "at the detector's threshold, with the DAC slope of the preset run")
     figure("transistor_lock_dac", measured)
-    figure("transistor_dac_offset", code - measured)
+    figure("transistor_start_offset_codes", code - measured)
+    figure("transistor_lock_dac_miss", expected - measured)
+    if abs(expected - measured) > LOCK_CODE_MISS:
+        print(f"transistor_lock_dac_miss: the expected lock code lies {expected - measured:+.1f} codes from the "
+              f"transistors' own, more than {LOCK_CODE_MISS}")
     figure("model_lock_offset", lock["code"] + lock["fraction"] - measured)
     model_report(folder, fit_path, lock, run, code - measured)
     figure("cpu_model_s", common.cpu_seconds() - mark)

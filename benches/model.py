@@ -782,6 +782,15 @@ def lock_time(states, reset):
     return None
 
 
+def lock_offset(fit, modulus):
+    """The ring's relative frequency offset in lock from the enabled pump, against the pump off: its shift of
+    the fine path and the net charge it leaves each cycle with div at the detector's threshold."""
+    up, dn, reset = fit["i_up"][modulus], fit["i_dn"][modulus], fit["t_reset"]
+    lag = fit["bb_offset"] - fit["pfd_skew"]
+    charge = up * (lag + reset) - dn * reset if lag >= 0 else up * reset - dn * (reset - lag)
+    return fit["kf_rel"] * (fit["vcm_shift"][modulus] + charge * fit["rp"] / T_REF)
+
+
 def warm_state(fit, modulus):
     """Band the search keeps for N, and the DAC code with fraction that puts the ring on target in lock.
 
@@ -790,10 +799,7 @@ def warm_state(fit, modulus):
     the settled feed filter."""
     target = modulus * F_REF
     band = min(range(32), key=lambda one: abs(math.log(fit["band_hz"][one] / target)))
-    up, dn, reset = fit["i_up"][modulus], fit["i_dn"][modulus], fit["t_reset"]
-    lag = fit["bb_offset"] - fit["pfd_skew"]
-    charge = up * (lag + reset) - dn * reset if lag >= 0 else up * reset - dn * (reset - lag)
-    offset = fit["kf_rel"] * (fit["vcm_shift"][modulus] + charge * fit["rp"] / T_REF) + fit["feed_final"]
+    offset = lock_offset(fit, modulus) + fit["feed_final"]
     needed = target / fit["band_hz"][band] - 1 - offset
     relative = np.asarray(fit["dac_rel"], float)
     index = int(np.clip(np.searchsorted(relative, needed) - 1, 0, 2046))

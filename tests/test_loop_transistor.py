@@ -335,11 +335,11 @@ def test_start_and_transistor_decks_are_written(tmp_path):
     assert "v(xpll.xoutbuf.inp)" in start and "v(xpll.xoutbuf.inp)=" not in start
     held = loop.free_deck(setup, tmp_path / "kit.spice", [loop.Window(18, 896, loop.START_LENGTH, first=True)],
                           [loop.RELEASE], loop.RELEASE + loop.START_LENGTH, "start.txt", as_transistor=True,
-                          coupling="v(xpll.xoutbuf.inp)=0.52")
+                          held="v(xpll.xoutbuf.inp)=0.52")
     assert any(line.startswith(".ic ") and line.endswith(" v(xpll.xoutbuf.inp)=0.52") for line in held.splitlines())
     preset = loop.reset_outputs(18, 905)
     deck = loop.transistor_deck(setup, tmp_path / "kit.spice", 4e-9, 44.3e-9, "transistor.txt", preset,
-                                coupling="v(xip.xpll.xoutbuf.inp)=0.52 v(xip.xpll.xoutbuf.inn)=0.1")
+                                held="v(xip.xpll.xoutbuf.inp)=0.52 v(xip.xpll.xoutbuf.inn)=0.1")
     assert f"v(xip.xqgen.ckp)={0.38 * VDD:.5g}" in deck and f"v(xip.xqgen.ckn)={0.52 * VDD:.5g}" in deck
     assert "v(xip.xqgen.xbuf2a.zp)=" in deck and "v(xip.xqgen.l1a)=" in deck
     assert "v(xip.xpll.xoutbuf.inn)=0.1" in deck and "v(xip.xpll.xoutbuf.inn)" in deck.split("save ")[1]
