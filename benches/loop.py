@@ -196,7 +196,7 @@ def reference_kick(data, half, prefix):
         raise MeasureError(f"settle fell {released.size} times, not once")
     held = float(level[0])
     inside = (t >= released[0] + REFERENCE_FIT[0]) & (t <= released[0] + REFERENCE_FIT[1])
-    if np.count_nonzero(inside) < 10:
+    if t[-1] < released[0] + REFERENCE_FIT[1] or np.count_nonzero(inside) < 10:
         raise MeasureError("the run holds too few points after the release to read the reference's kick")
     rise = level[inside] - held
     if not (np.all(rise > 0) or np.all(rise < 0)):
@@ -761,6 +761,10 @@ def transistor_options(step):
 
 
 GUESS_OPTIONS = "method=trap klu"  # the whole IP's guess took 15 CPU-seconds with KLU against 171 without
+# Shunts of the guess, each tried when the one before finds no operating point: the whole IP's guess at ff,
+# DAC 1061, failed through gmin and source stepping at 1e10 (and without KLU, with gear or with gmin 1e-10),
+# and converged at 1e9 and 1e8.
+GUESS_SHUNTS = ("rshunt=1e10", "rshunt=1e9")
 GUESS_TERMS = 40  # nodes a .nodeset line
 TRANSISTOR_TAIL = 0.2e-9
 START_LENGTH = 5.5e-9
@@ -814,11 +818,16 @@ def with_nodeset(deck, path):
     At reltol 1e-4 the operating point of a deck whose ring is held can fail through gmin and source
     stepping (the PLL alone at tt, DAC code 1125), while the same point found at the default tolerance
     converges; given as a nodeset it lets the tight point converge in a few iterations. Nodes that .ic
-    holds are left to it."""
+    holds are left to it.
+
+    The guess leaves the DAC reference to its own level: held at its kicked start, the whole IP's operating
+    point failed at ff through gmin and source stepping even at the default tolerance."""
     guess = Path(path).with_name(Path(path).stem + "_guess")
     lines = []
     for line in deck.splitlines():
-        if line.startswith(".options "):
+        if line.startswith(".ic "):
+            line = re.sub(r" v\([^)\s]*" + re.escape(REFERENCE_NODE) + r"\)=\S+", "", line)
+        elif line.startswith(".options "):
             for options in (TRANSISTOR_OPTIONS, LAST_STEP_OPTIONS):
                 line = line.replace(options, GUESS_OPTIONS)
         elif line.startswith("tran "):
@@ -828,9 +837,16 @@ def with_nodeset(deck, path):
         lines.append(line)
     text = "\n".join(lines) + "\n"
     ran = any(f".options rshunt=1e10 {options}\n" in deck for options in (TRANSISTOR_OPTIONS, LAST_STEP_OPTIONS))
-    if not ran or text.count(GUESS_OPTIONS) != 1 or "write " not in text:
+    if not ran or text.count(f".options {GUESS_SHUNTS[0]} {GUESS_OPTIONS}\n") != 1 or "write " not in text:
         raise BenchError(f"the deck for {Path(path).name} has no transient at the transistor run's options")
-    run_ngspice(text, guess.with_suffix(".sp"))
+    for shunt in GUESS_SHUNTS:
+        try:
+            run_ngspice(text.replace(f".options {GUESS_SHUNTS[0]} ", f".options {shunt} "), guess.with_suffix(".sp"))
+            break
+        except BenchError as error:
+            if "Transient op failed" not in str(error) or shunt == GUESS_SHUNTS[-1]:
+                raise
+            print(f"{guess.name}: no operating point with {shunt}; run again with the next shunt")
     voltages = read_first_point(guess.with_suffix(".raw"))
     held = {match.lower() for line in deck.splitlines() if line.startswith(".ic ")
             for match in re.findall(r"v\(([^)]+)\)", line)}

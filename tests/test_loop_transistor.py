@@ -1,5 +1,6 @@
 import json
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -337,9 +338,12 @@ def test_start_and_transistor_decks_are_written(tmp_path):
                           [loop.RELEASE], loop.RELEASE + loop.START_LENGTH, "start.txt", as_transistor=True,
                           held="v(xpll.xoutbuf.inp)=0.52")
     assert any(line.startswith(".ic ") and line.endswith(" v(xpll.xoutbuf.inp)=0.52") for line in held.splitlines())
+    assert "v(xpll.xidac.nref)" in held.split("save ")[1]
     preset = loop.reset_outputs(18, 905)
     deck = loop.transistor_deck(setup, tmp_path / "kit.spice", 4e-9, 44.3e-9, "transistor.txt", preset,
-                                held="v(xip.xpll.xoutbuf.inp)=0.52 v(xip.xpll.xoutbuf.inn)=0.1")
+                                held="v(xip.xpll.xoutbuf.inp)=0.52 v(xip.xpll.xoutbuf.inn)=0.1 v(xip.xpll.xidac.nref)=0.35")
+    assert any(line.startswith(".ic ") and line.endswith(" v(xip.xpll.xidac.nref)=0.35") for line in deck.splitlines())
+    assert "v(xip.xpll.xidac.nref)" in deck.split("save ")[1]
     assert f"v(xip.xqgen.ckp)={0.38 * VDD:.5g}" in deck and f"v(xip.xqgen.ckn)={0.52 * VDD:.5g}" in deck
     assert "v(xip.xqgen.xbuf2a.zp)=" in deck and "v(xip.xqgen.l1a)=" in deck
     assert "v(xip.xpll.xoutbuf.inn)=0.1" in deck and "v(xip.xpll.xoutbuf.inn)" in deck.split("save ")[1]
@@ -548,6 +552,48 @@ def test_lock_code_refuses_bad_runs():
         loop.lock_code(settling(5e-12, -0.1, 1e-12), 1010, -0.44e-12, 0.0)
 
 
+# DAC REFERENCE
+
+def reference_table(kick, held=0.3624, tau=10e-9, release=0.12e-9, stop=3.2e-9):
+    """A run whose reference rests at held until settle falls, then jumps by kick within 0.3 ns and decays."""
+    t = np.linspace(0.0, stop, 1601)
+    settle = np.where(t < release, VDD, 0.0)
+    after = np.clip((t - release) / 0.3e-9, 0.0, 1.0)
+    nref = held + kick * after * np.exp(-np.clip(t - release, 0.0, None) / tau)
+    return {"time": t, "v(xpll.xidac.nref)": nref, "v(settle)": settle}
+
+
+def test_reference_kick_of_a_known_run():
+    for kick in (10.9e-3, -4e-3):
+        found = loop.reference_kick(reference_table(kick), VDD / 2, "xpll.")
+        assert found["held"] == pytest.approx(0.3624) and found["tau"] == pytest.approx(10e-9, rel=1e-3)
+        assert found["kick"] == pytest.approx(kick, rel=1e-3)
+        name, value = loop.reference_hold(found, "xip.xpll.").split("=")
+        assert name == "v(xip.xpll.xidac.nref)" and float(value) == pytest.approx(0.3624 - kick, abs=2e-6)
+    # a shorter time constant is read as such, not as a smaller kick
+    fast = loop.reference_kick(reference_table(10.9e-3, tau=3e-9), VDD / 2, "xpll.")
+    assert fast["kick"] == pytest.approx(10.9e-3, rel=1e-3) and fast["tau"] == pytest.approx(3e-9, rel=1e-3)
+
+
+def test_reference_kick_refuses_bad_runs():
+    good = reference_table(10.9e-3)
+    with pytest.raises(MeasureError):
+        loop.reference_kick({key: value for key, value in good.items() if key != "v(xpll.xidac.nref)"}, VDD / 2, "xpll.")
+    with pytest.raises(MeasureError):
+        loop.reference_kick(good, VDD / 2, "xip.xpll.")
+    twice = dict(good, **{"v(settle)": np.where((good["time"] < 0.12e-9) | ((good["time"] > 1e-9) & (good["time"] < 1.5e-9)),
+                                                VDD, 0.0)})
+    with pytest.raises(MeasureError):
+        loop.reference_kick(twice, VDD / 2, "xpll.")
+    with pytest.raises(MeasureError):
+        loop.reference_kick(reference_table(10.9e-3, stop=1.0e-9), VDD / 2, "xpll.")
+    with pytest.raises(MeasureError):
+        loop.reference_kick(reference_table(10.9e-3, tau=-10e-9), VDD / 2, "xpll.")
+    crossing = dict(good, **{"v(xpll.xidac.nref)": good["v(xpll.xidac.nref)"] - 12e-3 * (good["time"] > 2e-9)})
+    with pytest.raises(MeasureError):
+        loop.reference_kick(crossing, VDD / 2, "xpll.")
+
+
 # OUTPUT BUFFER COUPLINGS
 
 def test_coupling_nodes_of_the_output_buffer():
@@ -622,6 +668,74 @@ echo {common.DONE}
     assert loop.GUESS_OPTIONS in guess and options not in guess and options in out
     with pytest.raises(BenchError):
         loop.with_nodeset(deck.replace(options, "method=gear"), tmp_path / "other.sp")
+
+
+def test_guess_leaves_the_dac_reference_to_its_own_level(tmp_path):
+    deck = f"""* reference
+.subckt half top
+R1 top nref 1k
+R2 nref 0 1k
+Cn nref 0 1p
+.ends
+Vdd vdd 0 1
+xidac vdd half
+R3 vdd mid 1k
+R4 mid 0 1k
+.ic v(xidac.nref)=0.3 v(mid)=0.4
+.options rshunt=1e10 {loop.TRANSISTOR_OPTIONS}
+.control
+save v(mid)
+tran 1p 10p 0 1p
+wrdata out.txt v(mid)
+echo {common.DONE}
+.endc
+.end
+"""
+    out = loop.with_nodeset(deck, tmp_path / "reference.sp")
+    guess = (tmp_path / "reference_guess.sp").read_text()
+    assert ".ic v(mid)=0.4\n" in guess and "nref" not in guess.split(".ic ")[1].splitlines()[0]
+    assert ".ic v(xidac.nref)=0.3 v(mid)=0.4\n" in out
+    nodeset = " ".join(line for line in out.splitlines() if line.startswith(".nodeset "))
+    assert "v(vdd)=" in nodeset and "nref" not in nodeset and "v(mid)" not in nodeset
+
+
+def test_guess_takes_the_next_shunt_only_when_no_operating_point_is_found(tmp_path, monkeypatch):
+    deck = f"""* divider
+Vdd vdd 0 1
+R1 vdd mid 1k
+R2 mid 0 1k
+.options rshunt=1e10 {loop.TRANSISTOR_OPTIONS}
+.control
+save v(mid)
+tran 1p 10p 0 1p
+wrdata out.txt v(mid)
+echo {common.DONE}
+.endc
+.end
+"""
+    real, tried = loop.run_ngspice, []
+
+    def failing(text, path, reason="Error: Transient op failed, timestep too small"):
+        shunt = re.search(r"(?m)^\.options (rshunt=\S+)", text)[1]
+        tried.append(shunt)
+        if shunt in failing.refused:
+            raise BenchError(f"ngspice failed on {Path(path).name}: {reason}; see log")
+        return real(text, path)
+
+    monkeypatch.setattr(loop, "run_ngspice", failing)
+    failing.refused = {"rshunt=1e10"}
+    out = loop.with_nodeset(deck, tmp_path / "divider.sp")
+    assert tried == ["rshunt=1e10", "rshunt=1e9"] and ".nodeset v(" in out
+    assert ".options rshunt=1e10 " in out and "rshunt=1e9" not in out
+    # the last shunt failing, or any other failure, stops the bench
+    failing.refused = set(loop.GUESS_SHUNTS)
+    with pytest.raises(BenchError, match="op failed"):
+        loop.with_nodeset(deck, tmp_path / "again.sp")
+    tried.clear()
+    monkeypatch.setattr(loop, "run_ngspice", lambda text, path: failing(text, path, "Error: unknown subckt"))
+    with pytest.raises(BenchError, match="unknown subckt"):
+        loop.with_nodeset(deck, tmp_path / "other.sp")
+    assert tried == ["rshunt=1e10"]
 
 
 def test_run_tight_steps_down_only_on_a_time_step_too_small(tmp_path, monkeypatch):

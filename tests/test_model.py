@@ -528,6 +528,20 @@ def test_warm_state_takes_the_pump_charge_at_the_detector_threshold():
         assert moved == pytest.approx(sign * shift, rel=1e-3)
 
 
+def test_lock_offset_of_the_vcm_shift_and_the_threshold_charge():
+    assert model.lock_offset(round_fit(), 16) == pytest.approx(0.0, abs=1e-12)
+    # a 1 mV shift of the fine path, and div 2 ps behind the PFD's zero (+Icp 2 ps a cycle into Rp)
+    shifted = round_fit() | dict(vcm_shift={m: 1e-3 for m in model.MODULI})
+    assert model.lock_offset(shifted, 16) == pytest.approx(0.5e-3)
+    charge = 0.5 * 160e-6 * 2e-12 * 1600 / T
+    assert model.lock_offset(round_fit() | dict(bb_offset=2e-12), 16) == pytest.approx(charge)
+    assert model.lock_offset(round_fit() | dict(bb_offset=-2e-12), 16) == pytest.approx(-charge)
+    # N = 13 runs the pump at 13/16 of its current
+    assert model.lock_offset(round_fit() | dict(bb_offset=2e-12), 13) == pytest.approx(charge * 13 / 16)
+    with pytest.raises(KeyError):
+        model.lock_offset(round_fit() | dict(vcm_shift={}), 16)
+
+
 def test_transfer_of_a_pair_drops_what_both_runs_share():
     start, bin_ = 100, 16
     k = np.arange(start + model.PM_SKIP + model.PM_LENGTH + 10)
