@@ -820,8 +820,7 @@ def with_nodeset(deck, path):
     converges; given as a nodeset it lets the tight point converge in a few iterations. Nodes that .ic
     holds are left to it.
 
-    The guess leaves the DAC reference to its own level: held at its kicked start, the whole IP's operating
-    point failed at ff through gmin and source stepping even at the default tolerance."""
+    The guess leaves the DAC reference free, since the deck's .ic holds it and the guess gives only a nodeset."""
     guess = Path(path).with_name(Path(path).stem + "_guess")
     lines = []
     for line in deck.splitlines():

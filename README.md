@@ -129,9 +129,12 @@ names its run. It goes on from the model bench's fit, in one script, and every p
   the loop runs there, and without the lane, whose detectors its model runs never clock. Its band table picks
   the band nearest 4 GHz at the DAC's centre.
 - **Preset.** The PLL alone runs free with the pump idle (icp = 0) at that band, from an operating point
-  taken with `settle` holding the ring. The centre code runs first for 7 ns, so the output buffer's input
-  couplings settle before its window is read, then codes 768 and 1280. The run gives the code for 4 GHz,
-  the DAC's slope, vring, the divider's output waveform and the couplings' running charge.
+  taken with `settle` holding the ring. A 3 ns run first reads the DAC reference's (nref's) held level and
+  the kick that the ring's release gives it, and every later transistor deck starts nref that kick below its
+  held level, so that it runs settled from the release instead of over its 10 ns time constant. The centre
+  code runs first for 11 ns, so the output buffer's input couplings settle before its window is read, then
+  codes 768 and 1280. The run gives the code for 4 GHz, the DAC's slope, vring, the divider's output
+  waveform and the couplings' running charge.
 - **Fit.** The ring's frequency and its net load on vring come from a run with vring pinned by a source,
   with vfine stepped for the gm cell's share, and pass through the free-running preset point, where the
   DAC's current is taken from an operating point with its reference on the feed line.
@@ -146,21 +149,24 @@ names its run. It goes on from the model bench's fit, in one script, and every p
 - **Start of the transistor run.** The model, started at its own lock state, is run from 85 starts (a first
   error of 20 to 40 ps with the ring lagging, and the DAC 0 to 32 codes fast), and the start whose fourth
   decision of each sign lies farthest beyond the 3 ps dead band is taken. The bench prints that start, the
-  model's errors and its decision counts. A start run of the PLL alone, released and integrated as the
-  transistor run is, gives the first div edge and the ring's frequency at that integration, which sets the
-  transistor run's code from the settled code less the part of the pump's vcm shift that the
-  differential gm cell does not see.
+  model's errors and its decision counts. The transistor run's code is the whole IP's expected lock code,
+  the preset's code for 4 GHz less the enabled pump's offset in lock (its shift of the fine path and the
+  charge at the detector's threshold, `model.lock_offset`), plus that offset. A start run of the PLL alone,
+  released and integrated as the transistor run is, gives the first div edge.
 - **Transistor run.** Ten reference cycles of the whole IP and the serializer on transistors, the logic warm
   in the tracking gear. The output buffer's couplings start at their running charge, the divider's and the
   lane's outputs are held through the operating point, and the operating point at reltol 1e-4 starts from a
-  nodeset found at the default tolerance. The start run and the transistor run share a ladder of maximum
+  nodeset found at the default tolerance (with a 1e9 shunt when 1e10 finds no point). The start run and the transistor run share a ladder of maximum
   steps, 5, 4 and 3 ps, each tried when the one before stops with a time step too small: tt and ss run at
   5 ps, and ff needs 3 ps, where the transistor run turns to gear (trap stopped it 24 ns in) while the start
   run stays under trap (under gear its divider left the held state early). The run gives count_errors (ck edges in windows fixed to the
   reference), sign_errors (decisions of the pump and the detector beyond the 3 ps dead band, judged when
   three or more of each sign lie there), spur_dbc (over the last nine cycles, since the lane settles from
   its held start in the first), power_mw, and the transistors' own lock code, read from their errors cycle
-  to cycle with the preset's DAC slope.
+  to cycle with the preset's DAC slope. It prints the decisions judged of each sign, and says so when fewer
+  than four of a sign lie beyond the dead band, and the start's offset from the transistors' own lock code
+  (`transistor_start_offset_codes`) beside the planned one and the expected code's miss, which it names
+  when it exceeds 4 codes.
 - **Model comparison.** The model starts at its own lock code with the transistors' offset from theirs, the
   same first error and the same vfine, and `model_error_pct` is the largest difference of the two error
   trajectories in percent of the transistors' largest error. The bench prints both lock codes and their

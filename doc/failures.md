@@ -568,7 +568,8 @@ The figures below come from one run before the changes in Logic and one after.
   decisions beyond the dead band. The whole IP's lane holds its steps near 3 ps (2.9 ps on average at ss),
   so the ring there does not slow as the PLL alone does, and the settling run's code, less the vcm part,
   came within 2.6 (tt) and 0.6 (ss) codes of the runs' own lock codes. Fix: the run's code is set from the
-  settling run, and the start run's idle code is printed beside it.
+  settling run, and the start run's idle code is printed beside it. Since replaced: the preset's reading
+  carried the DAC reference's settling (below), and the code now comes from the preset.
 - **Open: the start run stops at 5 and 4 ps at ff.** At ff the start run (the PLL alone at the transistor
   run's options) stops with a time step too small at 5 ps and at 4 ps, each time naming ref_in, which sits at
   about 0.1 nV behind its 50 ohm source, and runs at 3 ps, so the ff transistor run runs at 3 ps as well.
@@ -696,7 +697,33 @@ The figures below come from one run before the changes in Logic and one after.
   cycles at tt and ended at -2.3 mV at ss and -2.6 mV at ff, so the straight-line fit that reads the
   transistors' own lock code moves by 4.5 codes with the cycles fitted (30.6 to 35.1 codes at tt). This is
   the likeliest cause of the expected lock code's 18.1 / 14.4 / 17.8 code bias (pending model_settling_vcm).
-  Not mended yet.
+  It was not: both came from the DAC reference's settling, in the next note.
+- **The DAC reference settled for 20 ns after the ring's release.** With the ring held, vring sits about
+  60 mV below its running level (405 against 464 mV at tt), and at the release the sinks' drains couple that
+  step into nref, which jumps by 10.5 to 11.0 mV and returns to its held level with its own time constant
+  (7 to 12 ns, idac.sp). The DAC sinks more while nref is high, so every run's ring sped up by about 0.5%
+  over its first 20 ns: a free run of the PLL alone at tt (band 16, DAC 1033, 2.5 ps) read 3.994 GHz 1 ns
+  after release, 4.0106 at 9 ns and 4.0173 at 29 ns. The preset read its centre code 5 to 7 ns after release,
+  so its code for 4 GHz, the behavioural ring fitted to it and the settling run's code all lay 20 to 25 codes
+  above the settled ring's. In the transistor run the ring, less vfine's share, rose from 18.6 to 38.3 codes
+  above 4 GHz over the first six cycles at tt (19.0 to 34.5 at ff, 22.1 to 39.9 at ss; loop bench by hand
+  at commit 3022e95, schematic), which the straight-line fit of the lock code took in part as an offset and
+  in part as vfine's charge. Fix: a 3 ns free run of the PLL alone reads nref's held level and its kick (an
+  exponential fitted 0.5 to 2.5 ns after the release and read back to it), and the preset, the start run and
+  the transistor run start nref that kick below its held level by `.ic`, so that the release leaves it at
+  its running level. The preset holds its centre code 9 ns before its window, for the couplings. The
+  transistor run's code is the preset's code for 4 GHz less the enabled pump's offset in lock (its shift
+  of the fine path and the charge at the detector's threshold, as the model's warm start takes them), plus
+  the offset chosen from the model. With that, nref moved by 0.26 mV or less over the transistor run, the
+  ring less vfine's share stayed within 1.5 codes from the second cycle on, and the two fits of the lock
+  code (from the first or the second cycle) agreed within 0.4 codes.
+- **No operating point of the whole IP at ff, DAC 1061.** The first ff run with the reference held stopped
+  in the operating-point guess (default tolerance): gmin and source stepping failed, as they did on the same
+  guess with the reference left free, without KLU, under gear and with gmin at 1e-10, while the guess at the
+  former code (1083) had converged. Fix: the guess is tried again with a 1e9 shunt on every node when 1e10
+  finds no point; the ff guess then converged, and the deck at 1e10 and reltol 1e-4 found its operating
+  point from that nodeset within 4 CPU-seconds. The guess also leaves the reference free, since it is only a
+  nodeset and `.ic` holds the reference in the deck itself.
 
 ## Integral-path DAC (idac)
 
