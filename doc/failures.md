@@ -714,9 +714,15 @@ The figures below come from one run before the changes in Logic and one after.
   its running level. The preset holds its centre code 9 ns before its window, for the couplings. The
   transistor run's code is the preset's code for 4 GHz less the enabled pump's offset in lock (its shift
   of the fine path and the charge at the detector's threshold, as the model's warm start takes them), plus
-  the offset chosen from the model. With that, nref moved by 0.26 mV or less over the transistor run, the
-  ring less vfine's share stayed within 1.5 codes from the second cycle on, and the two fits of the lock
-  code (from the first or the second cycle) agreed within 0.4 codes.
+  the offset chosen from the model. By hand at commit 5e9f72a (python3 benches/loop.py, schematic) nref
+  then moved by 0.27 mV or less over the transistor run, the ring less vfine's share stayed within 0.7
+  codes from the second cycle on, and the two fits of the lock code (from the first or the second cycle)
+  agreed within 0.4 codes. The expected lock code lay 2.27 / 2.52 / 1.94 codes above the transistors' own
+  at tt / ss / ff, the starts 13.8 / 18.2 / 14.4 codes above it (11.6 / 15.7 / 12.5 planned), with 5 / 4 / 5
+  late and 4 / 5 / 5 early decisions judged, none against the error's sign, and model_error_pct read 2.22 /
+  2.14 / 2.14% (15.2 to 20.9% before). In that tt run the start run stopped at 5 ps with a time step too
+  small, which it had not done on the same code and nodes one commit earlier, so the tt transistor run ran
+  at 4 ps (724 CPU-seconds against 638).
 - **No operating point of the whole IP at ff, DAC 1061.** The first ff run with the reference held stopped
   in the operating-point guess (default tolerance): gmin and source stepping failed, as they did on the same
   guess with the reference left free, without KLU, under gear and with gmin at 1e-10, while the guess at the
