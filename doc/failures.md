@@ -721,8 +721,8 @@ The figures below come from one run before the changes in Logic and one after.
   at tt / ss / ff, the starts 13.8 / 18.2 / 14.4 codes above it (11.6 / 15.7 / 12.5 planned), with 5 / 4 / 5
   late and 4 / 5 / 5 early decisions judged, none against the error's sign, and model_error_pct read 2.22 /
   2.14 / 2.14% (15.2 to 20.9% before). In that tt run the start run stopped at 5 ps with a time step too
-  small, which it had not done on the same code and nodes one commit earlier, so the tt transistor run ran
-  at 4 ps (724 CPU-seconds against 638).
+  small, which it had not done at the same code one commit earlier (guess with the reference held), so the
+  tt transistor run ran at 4 ps (724 CPU-seconds against 638).
 - **No operating point of the whole IP at ff, DAC 1061.** The first ff run with the reference held stopped
   in the operating-point guess (default tolerance): gmin and source stepping failed, as they did on the same
   guess with the reference left free, without KLU, under gear and with gmin at 1e-10, while the guess at the
