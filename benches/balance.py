@@ -24,9 +24,10 @@ FLIP_STEPS = 6  # halves the sweep's 4 ps bracket to 0.0625 ps
 DECISION_READ = loop.DECISION_READ
 WINDOW = (-0.25, 0.75)  # charge window about each reference edge, in periods, clear of every edge
 TAIL = 0.1e-9  # past the last window, for the buffers' delay
-# At tt a 5 ps maximum step moved the skews by 0.04 ps and the zero-charge skew by 0.013 ps against 1 ps,
-# for 40% of its CPU; the default reltol moved the skews by 0.25 ps.
-STEP = 5e-12
+# Maximum steps, each tried when the one before stops with a time step too small. At tt a 5 ps maximum step
+# moved the skews by 0.04 ps and the zero-charge skew by 0.013 ps against 1 ps, for 40% of its CPU; the
+# default reltol moved the skews by 0.25 ps.
+STEPS = (5e-12, 4e-12, 3e-12)
 # Gear with a tight charge tolerance, for the PFD's kit flip-flops as they reset (loop.SETTLE_OPTIONS)
 OPTIONS = "method=gear reltol=1e-4 chgtol=1e-16 klu"
 BLOCKS = ("refbuf", "pfd", "bbpd", "cp", "bias")
@@ -103,14 +104,13 @@ def bisect_flip(decide, early, late, steps=FLIP_STEPS):
 
 
 def decision(level, vdd):
-    """Early (1) or late (0) from the detector's output level; an undecided level fails."""
+    """Early (1) or late (0) from the detector's output level, read at half the supply as the logic reads it.
+
+    Within a few femtoseconds of the flip the detector can still sit near mid-rail at the read, and the
+    logic then takes whichever side of half the supply it lies on."""
     if not np.isfinite(level):
         raise MeasureError("the detector's output level is not finite")
-    if level > 0.8 * vdd:
-        return 1
-    if level < 0.2 * vdd:
-        return 0
-    raise MeasureError(f"the detector's output sits at {level:.3f} V, undecided")
+    return int(level >= vdd / 2)
 
 
 def cycles(data, vdd, count, charge=True):
@@ -133,8 +133,8 @@ def cycles(data, vdd, count, charge=True):
         read = ref + DECISION_READ * T_REF
         if read > t[-1]:
             raise MeasureError(f"the decision after the edge at {ref:.4g} s falls past the run")
-        row = dict(skew=float(skew), charge=None,
-                   early=decision(float(np.interp(read, t, data["v(early)"])), vdd))
+        level = float(np.interp(read, t, data["v(early)"]))
+        row = dict(skew=float(skew), charge=None, early=decision(level, vdd), settled=abs(level - half) > 0.3 * vdd)
         if charge:
             begin, end = ref + WINDOW[0] * T_REF, ref + WINDOW[1] * T_REF
             if begin < t[0] or end > t[-1]:
@@ -187,7 +187,7 @@ def divider_output(netlist):
     return f".subckt divider_output {driver} div div_ck vdd vss\n" + "\n".join(lines) + "\n.ends\n"
 
 
-def deck(setup, kit, skews, table, charge=True):
+def deck(setup, kit, skews, table, charge=True, step=STEPS[0]):
     """One reference cycle for each skew (div less ref at the sources, positive when div lags).
 
     The run starts with ref and div high, as half a period into a cycle, so that the first edges see the
@@ -239,7 +239,7 @@ Vsense vfine vcm 0
 set wr_singlescale
 set wr_vecnames
 save {saved}
-tran {STEP / 10:.3g} {stop:.10g} 0 {STEP:.3g}
+tran {step / 10:.3g} {stop:.10g} 0 {step:.3g}
 wrdata {table} {saved}
 echo {common.DONE}
 .endc
@@ -249,9 +249,14 @@ echo {common.DONE}
 
 def run(setup, kit, name, skews, charge=True):
     path = setup.dir / f"{name}.sp"
-    text, stop = deck(setup, kit, skews, f"{name}.txt", charge)
-    run_ngspice(text, path)
-    data = common.read_run(setup.dir / f"{name}.txt", stop)
+    stops = {}
+
+    def attempt(step):
+        text, stops[step] = deck(setup, kit, skews, f"{name}.txt", charge, step)
+        run_ngspice(text, path)
+
+    step = loop.first_to_end(attempt, STEPS, path.name, lambda step: f"at a {step * 1e12:g} ps maximum step")
+    data = common.read_run(setup.dir / f"{name}.txt", stops[step])
     try:
         return cycles(data, setup.vdd, len(skews), charge)
     except MeasureError as error:
@@ -280,7 +285,8 @@ def main():
         name = f"flip{len(found) - len(sources)}"
         result = run(setup, kit, name, [source], charge=False)[-1]
         found[source] = result
-        print(f"{name}: source skew {source * 1e12:.4f} ps, skew {result['skew'] * 1e12:.4f} ps, early {result['early']}")
+        print(f"{name}: source skew {source * 1e12:.4f} ps, skew {result['skew'] * 1e12:.4f} ps, early {result['early']}"
+              + ("" if result["settled"] else " (still near mid-rail at the read)"))
         return result["early"]
 
     early, late, _ = bisect_flip(decide, early, late)

@@ -96,15 +96,14 @@ def test_flip_bracket_refuses_a_wrong_or_garbled_sweep(early):
         balance.flip_bracket(np.arange(5) * PS, early)
 
 
-@pytest.mark.parametrize("level, expected", [(0.69, 1), (0.01, 0)])
+@pytest.mark.parametrize("level, expected", [(0.69, 1), (0.01, 0), (0.36, 1), (0.34, 0)])
 def test_decision_levels(level, expected):
     assert balance.decision(level, VDD) == expected
 
 
-@pytest.mark.parametrize("level", [0.35, np.nan])
-def test_an_undecided_level_fails(level):
+def test_an_unread_level_fails():
     with pytest.raises(MeasureError):
-        balance.decision(level, VDD)
+        balance.decision(np.nan, VDD)
 
 
 # CYCLES FROM A RUN'S TABLE
