@@ -20,12 +20,12 @@ Nd3n rstn rd2 vss vss nmos_lvt l=20n nfin=2 $ drives both reset pins
 * UP DRIVER
 * upb comes from an inverter and up from an always-on transmission gate of equal delay, and a weak
 * latch between them pulls the two crossings together.
-Nu1p yu qnu vdd vdd pmos_lvt l=20n nfin=2 $ restores the flip-flop edge
-Nu1n yu qnu vss vss nmos_lvt l=20n nfin=2 $ restores the flip-flop edge
-Nu2p upb yu vdd vdd pmos_lvt l=20n nfin=3 $ drives pump switch gates
-Nu2n upb yu vss vss nmos_lvt l=20n nfin=3 $ drives pump switch gates
-Nutn up vdd yu vss nmos_lvt l=20n nfin=2 $ pass gate, sized to match inverter delay
-Nutp up vss yu vdd pmos_lvt l=20n nfin=2 $ pass gate, sized to match inverter delay
+Nu1p yu qnu vdd vdd pmos_lvt l=20n nfin=3 $ 1.5x Nd1pa, for the larger load of the up switches
+Nu1n yu qnu vss vss nmos_lvt l=20n nfin=4 $ ends up earlier, for the pump's zero-charge skew at the detector's flip
+Nu2p upb yu vdd vdd pmos_lvt l=20n nfin=5 $ drives 96 PMOS switch fins, 1.5x the dn side's 64
+Nu2n upb yu vss vss nmos_lvt l=20n nfin=5 $ drives 96 PMOS switch fins, 1.5x the dn side's 64
+Nutn up vdd yu vss nmos_lvt l=20n nfin=3 $ pass gate, 1.5x the dn side's for its load
+Nutp up vss yu vdd pmos_lvt l=20n nfin=3 $ pass gate, 1.5x the dn side's for its load
 Nulap upb up vdd vdd pmos_lvt l=20n nfin=1 $ weak crossing latch
 Nulan upb up vss vss nmos_lvt l=20n nfin=1 $ weak crossing latch
 Nulbp up upb vdd vdd pmos_lvt l=20n nfin=1 $ weak crossing latch
