@@ -104,6 +104,46 @@ open are not fixed and are tracked in `signoff/pending` where they touch a row.
   third pole (under the quadrature generator lane).
 - **Open: the bang-bang flip point moves 0.6 ps** with how long div was low, likely from an unprecharged tail.
 
+## Pump and detector balance
+
+The balance bench (`benches/balance.py`) puts refbuf, PFD, pump, detector and bias on transistors as the top
+connects them, drives div through the divider's own output drivers and sweeps the skew (div less ref at the
+detectors' inputs, positive when div lags). It finds the skew where the pump's net charge a reference cycle
+into vfine (held at vcm) crosses zero and the skew where the detector's decision flips. Figures below are
+schematic runs of `python3 benches/balance.py --corner C` unless named otherwise.
+
+- **Open: the pump decides 6.5 ps off the detector at ss.** On commit a020def (signoff sim) the pump's zero
+  lay at -2.92 / +6.41 / -4.82 ps and the detector flipped at -1.18 / -0.13 / -0.93 ps (tt / ss / ff), so
+  the balance was 1.74 / 6.55 / 3.90 ps. Two causes add at ss. The up drivers are slower than the dn drivers,
+  because up and upb carry 48-fin PMOS switch gates against 32-fin NMOS gates on dn and dnb, and yu sees the
+  up load through the pass gate: at zero skew up turned on 9.5 ps after dn and off 4.4 ps after it, so its
+  pulse was 4.7 ps narrower. The sink is also 9.7% stronger than the source at vfine = vcm at ss (173.5
+  against 156.7 uA at code 16, -1.2% at tt, +2.2% at ff), because vcm sits at 0.360 V on a 0.665 V supply
+  and the source bank is left about 0.25 V. The three attempts below changed only the PFD's up driver.
+  - Attempt 1, up driver sized 1.5 times the dn driver for its load (Nu1 3 fins, Nu2 5, pass gate 3): 1.58 /
+    4.64 / 4.29 ps at ss / tt / ff (zero -1.72 / -5.89 / -5.79 ps). Up now turned on 11.7 ps before dn at ss
+    and 8.2 ps at tt, so the stage overshot.
+  - Attempt 2, attempt 1 with the dn driver's first pull-down (Nd1na) at 1 fin, so that dn ends later: the
+    pump's charge stayed negative over the whole sweep at tt and ss (zero beyond +16 ps at tt), so the bench
+    failed; withdrawn.
+  - Attempt 3, attempt 1 with the up driver's first pull-down (Nu1n) at 4 fins, so that up ends earlier:
+    3.00 / 1.25 / 2.30 ps (zero +2.87 / -2.49 / -3.17 ps, flip -0.13 / -1.25 / -0.87 ps), the ss figure
+    0.0002 ps over the row. Nu1n was chosen from sweeps of the pump alone: at tt 3, 4 and 6 fins put the
+    zero at -5.89, -2.49 and +1.12 ps, and 5 fins put it at +5.75 ps at ss and -1.57 ps at ff. These are the
+    cells now. In `benches/blocks/pfd_cp_tb.sp` at ss the up and dn pulses at zero error are 99.8 and 98.7 ps
+    wide (93.3 and 97.7 before), the zero-charge phase is 1.89 ps (5.26), the slope 158.0 uA (159.0) and the
+    free vfine ripple 0.95 mV p-p (1.43). Up now leads dn by 11.1 ps as they turn on and 9.9 ps as they turn
+    off, where dn led by 8.3 and 3.9 ps, so the widths match at the cost of the edges' alignment.
+  Every lever in the driver is a delay, which grows by about half at ss, while the sink's excess is largest
+  at ss, so the pump's zero less the detector's flip still spans 4.4 ps from ss to ff and no driver size
+  brings all three corners under 3 ps with margin. The next step is a pump whose source and sink match at
+  vfine at every corner (a replica-biased sink or cascoded banks), after which the driver timing alone sets
+  the balance. With attempt 3 every run at ff stops with a time step too small at a 5 ps maximum step and
+  runs at 4 ps, so the bench tries 5, 4 and 3 ps in turn.
+- **The detector sat near mid-rail at its read.** With attempt 3 at ff one bisection step at -0.90 ps left
+  early at 0.50 to 0.60 V for the whole 1.8 ns to the read, being within femtoseconds of the flip. Fix: the
+  bench reads the decision at half the supply, as the logic's bridge does, and marks such a step.
+
 ## Duty corrector and delay line
 
 - **A 10 uA DAC unit was far too coarse** for a resistor-feedback inverter. Fix: the switched units sum into a
