@@ -21,6 +21,7 @@ DIV_EDGE = 20e-12  # at the stand-in for the retiming stage
 SWEEP = np.arange(-16, 16.5, 4) * 1e-12  # div less ref at the sources, with DIV_LEAD taken off
 DIV_LEAD = 10e-12  # the divider's drivers are about 10 ps slower than the reference buffer
 FLIP_STEPS = 6  # halves the sweep's 4 ps bracket to 0.0625 ps
+FLIP_RESOLUTION = 0.1e-12
 DECISION_READ = loop.DECISION_READ
 WINDOW = (-0.25, 0.75)  # charge window about each reference edge, in periods, clear of every edge
 TAIL = 0.1e-9  # past the last window, for the buffers' delay
@@ -291,6 +292,9 @@ def main():
 
     early, late, _ = bisect_flip(decide, early, late)
     ends = [found[early]["skew"], found[late]["skew"]]
+    if abs(ends[1] - ends[0]) > FLIP_RESOLUTION:
+        raise BenchError(f"the detector's final bracket spans {abs(ends[1] - ends[0]) * 1e12:.3f} ps at its inputs, "
+                         f"over {FLIP_RESOLUTION * 1e12:g} ps")
     flip = float(np.mean(ends))
 
     # FIGURES
