@@ -53,7 +53,7 @@ every row at its corners. The rows are those of `signoff/cavquad.limits.toml` an
 | lock_typical, lock | 10 ps or less | 2.78 / 6.77 / 4.71 ps | `benches/loop.py`, settling run |
 | lock_count | 0 | 1 / 0 / 1, not met at tt and ff | `benches/loop.py`, transistor run of the whole IP and the serializer |
 | lock_correction | 0, with three or more judged decisions of each sign | 0 / 1 / 0 (3 and 6, 4 and 6, 3 and 6 judged late and early), not met at ss | same runs |
-| pump_detector_balance (project row) | 3 ps or less | 1.25 / 3.00 / 2.30 ps, not met at ss (0.0002 ps over) | `benches/balance.py`: refbuf, PFD, pump and detector on transistors, the skew where the pump's net charge crosses zero against the detector's flip (signoff sim on commit 33a3ff9, whose PFD the loop bench's rows have not run on) |
+| pump_detector_balance (project row) | 3 ps or less | 1.25 / 3.00 / 2.30 ps, not met at ss (0.0002 ps over) | `benches/balance.py`: refbuf, PFD, pump and detector on transistors, the skew where the pump's net charge crosses zero against the detector's flip (signoff sim on commit 9c3a120, whose PFD the loop bench's rows have not run on) |
 | reference_spur | -35 dBc or less | -44.3 / -48.0 / -42.6 dBc | same runs, over the last nine cycles at the quadrature outputs |
 | power | 24 mW or less at tt | 3.66 mW at tt (3.10 / 4.62 at ss / ff) | same runs, PLL and one lane with its serializer |
 | model_agreement | 20% or less | 20.9 / 15.4 / 15.2%, not met at tt | same runs against the model stepped from its own lock state |

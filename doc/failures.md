@@ -134,7 +134,7 @@ schematic runs of `python3 benches/balance.py --corner C` unless named otherwise
     wide (93.3 and 97.7 before), the zero-charge phase is 1.89 ps (5.26), the slope 158.0 uA (159.0) and the
     free vfine ripple 0.95 mV p-p (1.43). Up now leads dn by 11.1 ps as they turn on and 9.9 ps as they turn
     off, where dn led by 8.3 and 3.9 ps, so the widths match at the cost of the edges' alignment. The loop
-    bench on these cells (`python3 benches/loop.py --corner C`, commit 33a3ff9) gave sign_errors 0 at tt, ss
+    bench on these cells (`python3 benches/loop.py --corner C`, commit 9c3a120) gave sign_errors 0 at tt, ss
     and ff (3 late and 6 early decisions judged at each), count_errors 0 at all three, spur -44.3 / -48.5 /
     -42.5 dBc and model_error 20.4 / 15.5 / 15.5% (tt / ss / ff).
   Every lever in the driver is a delay, which grows by about half at ss, while the sink's excess is largest
