@@ -68,19 +68,18 @@ qgen-range: build
 	  echo "N = $$ratio, $$corner: exit $$?"; done; done
 
 # DOUBLED WIRE LOADS
-# The oscillator, model and loop benches at every corner with every wire load doubled, then the
-# margin table against a whole signoff run at wire = 1 (WIRE1, its values.csv). The quadrature benches
-# are make targets of their own and are not part of this sweep. A row that misses at wire = 2 must still
+# Every bench with an analog row, at every corner with every wire load doubled, then the margin table
+# against a whole signoff run at wire = 1 (WIRE1, its values.csv). A row that misses at wire = 2 must still
 # reach the table, so the sweep's exit status is not taken; a sweep with no values.csv fails the table.
 WIRE1 ?= build/signoff/cavquad/spec/values.csv
 wire2: build
-	-signoff sim signoff/cavquad.toml vco model loop --at wire=2 -j $(or $(JOBS),8) --out build/wire2
+	-signoff sim signoff/cavquad.toml loop qgen_mismatch balance vco model qgen --at wire=2 -j $(or $(JOBS),8) --out build/wire2
 	$(PYTHON) tools/wire_loads.py "signoff run, $(WIRE1)" $(WIRE1) "make wire2" build/wire2/spec/values.csv
 
 # CROSSINGS OF THE SPECIFICATION'S RANGES
 # The shortest bench of each analog block that has one in signoff run, once at each crossing, the four
 # cases side by side. A case whose runs fail is logged and the table is still written from the others.
-CROSSING_BENCHES = vco divider model
+CROSSING_BENCHES = vco divider model balance
 crossings: build
 	@mkdir -p build/crossings
 	@signoff sim signoff/cavquad.toml $(CROSSING_BENCHES) --corner ss --at temp=-40 --at vdd=0.665 -j 2 --out build/crossings/ss_cold > build/crossings/ss_cold.log 2>&1 & \

@@ -391,8 +391,8 @@ jitter) the cases T-1 to T-11, and the fourth review (the figures' meaning) the 
      - Decision at 15 ns, where seven-step searches at 15 and 20 ns agree at tt and ff
        (``tools/trip_settling.py``), with the measured movement in the comment.
      - Rows quadrature_error and quadrature_error_mismatch (``signoff sim`` on commit a9bfbe1: 0.44 to
-       1.87 degrees over the corners and duties, 3.85 on seed 8). The test of the trip against a deck three
-       times as long is not written (pending ``trip_settled_test``).
+       1.87 degrees over the corners and duties, 3.85 on seed 8); ``tests/test_trip_settled.py``, which holds the
+       skew and theta trips at 15 ns within 0.1 degree of 45 ns decks at tt (175 CPU-seconds).
    * - F-2
      - Five bisection steps left 0.5 degree of skew and 0.94 of theta, the midpoint taken as exact.
      - serious
@@ -404,8 +404,9 @@ jitter) the cases T-1 to T-11, and the fourth review (the figures' meaning) the 
      - serious
      - Windows anchored half a ring period from where the ck edge lies at zero error.
      - Tests with the two synthetic trajectories in ``tests/test_loop_transistor.py``; row lock_count (0 at
-       tt, ss and ff by hand on commit f2d3bf2). The start still lies 18.1 / 14.4 / 17.8 codes from the
-       transistors' own lock code (pending ``model_settling_vcm``).
+       tt, ss and ff by hand on commit f2d3bf2). The DAC reference, started at its running level, puts the
+       expected lock code within 2.27 / 2.52 / 1.94 codes of the transistors' own at tt / ss / ff (by hand on
+       commit 5e9f72a).
    * - F-4
      - The calibration makes the lane worse where it starts good (the quadrature detector reads theta, the
        row reads the outputs).
@@ -421,21 +422,26 @@ jitter) the cases T-1 to T-11, and the fourth review (the figures' meaning) the 
    * - F-6
      - At ss the pump and the detector disagree by about 4 ps (one pump decision against a +3.66 ps error).
      - serious
-     - A block bench of the pump's and the detector's balance points and a mend of the PFD and pump: not
-       built yet.
-     - Pending ``pump_detector_balance`` and ``lock_correction`` (1 at ss).
+     - The balance bench (``benches/balance.py``) finds the pump's zero-charge skew and the detector's flip on
+       transistors. The up driver was resized for its 48-fin switch load, which brought ss from 6.55 to
+       3.0002 ps. The rest at ss is the sink's 9.7% excess over the source, which no driver size removes.
+     - Row pump_detector_balance in ``signoff run`` (pending at ss, three attempts in ``doc/failures.md``); row
+       lock_correction (0 at tt, ss and ff by hand on the resized driver).
    * - F-7
      - window_error_deg is mostly the bench's serializer (2.0 degrees with ideal phases at tt).
      - minor
-     - The figure from the phases' own edges, with an ideal-phase serializer run beside it: not built yet.
-     - Pending ``qgen_window_edges``.
+     - window_error_deg from the fall of ck(k) less the rise of ck(k+90), with the serializer's own figure and
+       its run on ideal phases printed beside it.
+     - Tests of the phases' windows in ``tests/test_lane.py``; the qgen bench's figures.
    * - F-8
      - The lane's code pins are driven through 300 ohm from ideal sources.
      - minor
-     - The kit's buffers in the bench: not built yet.
-     - Pending ``qgen_code_buffers``.
+     - Every code and control pin driven through the IP's kit buffer (BUFx2), which moved theta at dly 31 by
+       0.37 degree at tt and qerr from 0.73 to 0.95 degree.
+     - A test that the lane's buffer is the one ``top/cavquad.sp`` uses; rows quadrature_error and
+       quadrature_error_mismatch.
    * - F-9
      - The ff loop bench is CI's critical path.
      - minor
-     - The loop bench first in ``signoff/cavquad.toml``; no cut in its CPU yet.
-     - Pending ``loop_cpu_ff`` (1771 CPU-seconds at ff by hand on commit f2d3bf2).
+     - The loop bench first in ``signoff/cavquad.toml``; no cut in its CPU.
+     - The bench's cpu_s at ff (1847 CPU-seconds by hand on commit 5e9f72a, on the 8-core machine of CI).

@@ -18,7 +18,8 @@ DUTIES = (45, 50, 55)
 SEEDS = range(1, 9)
 POINT_FIGURES = ("qerr_deg", "qerr_fall_deg", "duty_pct", "qerr_untrimmed_deg", "dcc", "dly", "cal_fail",
                  "trip_skew_chop0_deg", "trip_skew_chop1_deg", "trip_quad_deg", "skew_deg", "model_skew_error_deg",
-                 "model_theta_error_deg", "theta_deg", "window_error_deg", "pi_swing_low", "pi_swing_high", "cpu_s")
+                 "model_theta_error_deg", "theta_deg", "window_error_deg", "serializer_window_error_deg",
+                 "serializer_ideal_window_error_deg", "pi_swing_low", "pi_swing_high", "cpu_s")
 
 
 class DocError(Exception):
@@ -46,7 +47,8 @@ def figures(text, prefix=""):
 def point(text, prefix=""):
     """A point's figures; a mismatch seed's printout (with a prefix) has no cpu_s of its own."""
     values = figures(text, prefix)
-    missing = [name for name in POINT_FIGURES if name not in values and not (prefix and name == "cpu_s")]
+    own = ("cpu_s", "serializer_ideal_window_error_deg")
+    missing = [name for name in POINT_FIGURES if name not in values and not (prefix and name in own)]
     if missing:
         raise DocError(f"the printout lacks {', '.join(missing)}")
     return values
@@ -64,17 +66,20 @@ def number(value, digits=2):
 
 def point_row(label, values):
     cpu = f"{values['cpu_s']:.0f}" if "cpu_s" in values else ""
+    ideal = number(values["serializer_ideal_window_error_deg"]) if "serializer_ideal_window_error_deg" in values else ""
     return (f"| {label} | {number(values['qerr_deg'])} | {number(values['qerr_fall_deg'])} | {number(values['duty_pct'])} | "
             f"{number(values['qerr_untrimmed_deg'])} | {values['dcc']:.0f} | {values['dly']:.0f} | {values['cal_fail']:.0f} | "
             f"{values['trip_skew_chop0_deg']:+.2f} / {values['trip_skew_chop1_deg']:+.2f} | {number(values['trip_quad_deg'], 1)} | "
             f"{values['skew_deg']:+.2f} | {values['model_skew_error_deg']:+.2f} | {number(values['theta_deg'], 1)} | "
-            f"{number(values['window_error_deg'])} | {number(values['pi_swing_low'])} to {number(values['pi_swing_high'])} | "
+            f"{number(values['window_error_deg'])} | {number(values['serializer_window_error_deg'])} | {ideal} | "
+            f"{number(values['pi_swing_low'])} to {number(values['pi_swing_high'])} | "
             f"{cpu} |")
 
 
 HEADER = ("| {what} | qerr (°) | Falling edges (°) | duty_pct (%) | Untrimmed qerr (°) | dcc | dly | cal_fail | "
           "Skew trips, chop low / high (°) | θ trip (°) | Skew after trim (°) | Model skew error (°) | θ (°) | "
-          "Window error (°) | Load swing (of vdd) | cpu_s |\n|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|")
+          "Window error (°) | Serializer's window error (°) | Serializer on ideal phases (°) | Load swing (of vdd) | cpu_s |"
+          "\n|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|")
 
 DESIGN = """# Quadrature generator
 

@@ -33,9 +33,9 @@ dump that keeps the sink running.
 ## Results
 
 Every figure below comes from the schematic (no analog block is drawn on this kit) and, unless it says
-otherwise, from the CI run of commit c4760b7 recorded at the end of this file, where `signoff run` measured
-every row at its corners. The rows are those of `signoff/cavquad.limits.toml` and the project's own rows in
-`signoff/cavquad.toml`; what is not met yet stands in `signoff/pending` with its figure and cause.
+otherwise, from the clean-clone CI run of commit 0a8bb2a recorded at the end of this file, where `signoff run`
+measured every row at its corners. The rows are those of `signoff/cavquad.limits.toml` and the project's own
+rows in `signoff/cavquad.toml`; what is not met yet stands in `signoff/pending` with its figure and cause.
 
 | Row | Limit | tt / ss / ff | Run |
 |---|---|---|---|
@@ -45,51 +45,51 @@ every row at its corners. The rows are those of `signoff/cavquad.limits.toml` an
 | tracking_room | 1% or more | 6.52 / 2.86 / 2.48% | same runs |
 | divider_counts (project row) | 0 | 0 / 0 / 0 | `benches/divider.py` |
 | dac_dnl (project row) | 1 LSB or less at tt | 0.459 LSB at tt | `benches/dac.py`, operating points, worst of eight mismatch seeds |
-| loop_bandwidth | 2 to 12 MHz | 6.17 to 9.01 / 4.67 to 6.63 / 6.15 to 9.05 MHz over N | `benches/model.py`, the real-number model, every N |
-| peaking | 2 dB or less | 0.44 / 0.75 / 0.41 dB (N = 13 / 13 / 14) | same runs, at the noise budget's jitter at the detector (1.62 / 1.51 / 1.80 ps) |
-| lock_time | 5 us or less | 3.55 / 3.70 / 3.56 us, worst N | same runs, cold start at every N |
+| loop_bandwidth | 2 to 12 MHz | 8.97 / 6.72 / 8.92 MHz (the row's figure at each corner) | `benches/model.py`, the real-number model, every N |
+| peaking | 2 dB or less | 0.43 / 0.57 / 0.34 dB | same runs, at the noise budget's jitter at the detector |
+| lock_time | 5 us or less | 3.56 / 3.77 / 3.59 us, worst N | same runs, cold start at every N |
 | random_jitter | 4 ps rms or less at ss | 1.75 ps at ss (worst of N = 13, 16, 19); an estimate | `benches/noise.py`: the ring's ISF from charge kicks and `.noise` of the sources, through the loop |
-| random_jitter_corners | 4 ps rms or less at every corner | 1.86 / 1.75 / 2.14 ps, all at N = 13, also under the 3.5 ps stretch row; an estimate | same runs |
-| lock_typical, lock | 10 ps or less | 2.78 / 6.77 / 4.71 ps | `benches/loop.py`, settling run |
-| lock_count | 0 | 1 / 0 / 1, not met at tt and ff | `benches/loop.py`, transistor run of the whole IP and the serializer |
-| lock_correction | 0, with three or more judged decisions of each sign | 0 / 1 / 0 (3 and 6, 4 and 6, 3 and 6 judged late and early), not met at ss | same runs |
-| pump_detector_balance (project row) | 3 ps or less | 1.25 / 3.00 / 2.30 ps, not met at ss (0.0002 ps over) | `benches/balance.py`: refbuf, PFD, pump and detector on transistors, the skew where the pump's net charge crosses zero against the detector's flip (signoff sim on commit 9c3a120, whose PFD the loop bench's rows have not run on) |
-| reference_spur | -35 dBc or less | -44.3 / -48.0 / -42.6 dBc | same runs, over the last nine cycles at the quadrature outputs |
-| power | 24 mW or less at tt | 3.66 mW at tt (3.10 / 4.62 at ss / ff) | same runs, PLL and one lane with its serializer |
-| model_agreement | 20% or less | 20.9 / 15.4 / 15.2%, not met at tt | same runs against the model stepped from its own lock state |
-| quadrature_error | 2.5 degrees or less | 0.94 to 0.98 / 0.48 to 0.93 / 2.09 to 2.45 degrees over 45, 50 and 55% input duty | `benches/qgen.py`: the lane on transistors at the codes that cavquad_qcal chose on its measured characteristic |
-| duty_cycle | 48 to 52% | 49.42 to 49.43 / 50.10 to 50.14 / 49.53 to 49.60% (the phase farthest from 50%) | same runs |
-| quadrature_error_mismatch | 2.5 degrees or less at tt | 3.47 degrees on seed 1 (1.25 to 3.47 over eight seeds, four above 2.5), not met | `benches/qgen_mismatch.py`, the same at tt and 50% with delvtrand on every transistor |
+| random_jitter_corners | 4 ps rms or less at every corner | 1.86 / 1.75 / 2.14 ps, also under the 3.5 ps stretch row; an estimate | same runs |
+| lock_typical, lock | 10 ps or less | 3.04 / 2.91 / 4.05 ps | `benches/loop.py`, settling run |
+| lock_count | 0 | 0 / 0 / 0 | `benches/loop.py`, transistor run of the whole IP and the serializer |
+| lock_correction | 0, with three or more judged decisions of each sign | 0 / 0 / 0 | same runs |
+| pump_detector_balance (project row) | 3 ps or less | 1.25 / 3.0002 / 2.30 ps, not met at ss | `benches/balance.py`: refbuf, PFD, pump and detector on transistors, the skew where the pump's net charge crosses zero against the detector's flip |
+| reference_spur | -35 dBc or less | -66.6 / -57.2 / -66.0 dBc | `benches/loop.py`, transistor run, over the last nine cycles at the quadrature outputs |
+| power | 24 mW or less at tt | 3.65 mW at tt | same runs, PLL and one lane with its serializer |
+| model_agreement | 20% or less | 2.29 / 2.20 / 2.31% | same runs against the model stepped from its own lock state |
+| quadrature_error | 2.5 degrees or less | 0.95 to 0.96 / 0.77 to 0.82 / 1.99 to 2.22 degrees over 45, 50 and 55% input duty | `benches/qgen.py`: the lane on transistors at the codes that cavquad_qcal chose on its measured characteristic |
+| duty_cycle | 48 to 52% | 49.51 / 50.06 to 50.09 / 49.69 to 49.71% (the phase farthest from 50%) | same runs |
+| quadrature_error_mismatch | 2.5 degrees or less at tt | 3.17 degrees on seed 8 (1.45 to 3.17 over eight seeds, five above 2.5), not met | `benches/qgen_mismatch.py`, the same at tt and 50% with delvtrand on every transistor |
 | logic_bench, logic_reset | 0 | 0 failures, one listed miss (ring 7% slow), 0 unknown outputs | `benches/logic.py`, the logic around the model in Icarus on the committed tt fit |
-| logic slack and routing | 0 or more, 0 | 0.618 ns setup, 0.053 ns hold, 0 violations | `flow/run.py`, the stock OpenROAD flow's routed logic |
+| logic slack and routing | 0 or more, 0 | 0.616 ns setup, 0.051 ns hold, 0 violations | `flow/run.py`, the stock OpenROAD flow's routed logic |
 
 The oscillator figures are measured at both ends of the temperature range at each corner's process and
 supply. At the 4 GHz band the oscillator bench gives Kf of 2.24 / 1.41 / 2.59 GHz/V and supply pushing of
 0.57 / 3.49 / -0.94 GHz/V, and the start from rest, released after the logic's 192 ns bias wait (210 ns from
 power-up), finds pfeed within 0.00003 / 0.012 / 0.0003 mV of its settled source. The DAC spans 22.8 / 19.4 /
 24.4% of fout at the 4 GHz band; its LSB is 0.369 / 0.348 / 0.427 uA, 443 / 360 / 470 kHz (noise bench), and
-it takes 3 to 4% of the random jitter's variance, against about half for the former binary DAC.
+it takes 3 to 4% of the random jitter's variance, against about half for the former binary DAC. These
+paragraph figures come from earlier runs of the same benches and were not re-read from this CI run.
 
 The model takes its detector jitter from the noise budget (`model/detector_jitter.txt`, written by
-`tools/detector_jitter.py` from noise bench runs by hand at commit 01ccba6, which the CI run repeats to the
-fourth digit). The model bench still prints the N = 13 case at 0.3 ps, where the peaking reads 1.24 dB at tt.
+`tools/detector_jitter.py` from noise bench runs by hand at commit 01ccba6).
+
+The loop bench's transistor run starts 14.6 / 18.3 / 14.4 codes above the whole IP's own lock code
+(`transistor_start_offset_codes`), and the expected lock code misses that code by 2.17 / 2.64 / 1.94 codes. The
+decisions judged were 5 late and 5 early at tt. Both figures moved once the DAC reference was started at its
+running level (doc/failures.md, Transistor run): before, the expected code lay 14 to 18 codes off and
+model_agreement read 20.9 / 15.4 / 15.2%.
 
 The quadrature generator's rows are measured inside `signoff run` by the qgen bench (tt, ss and ff at 45, 50
-and 55% input duty) and the qgen_mismatch bench (eight seeds at tt); `doc/qgen.md` is generated from that run
-by `tools/qgen_doc.py`. The lane's interpolators steer resistor tails into resistor loads, so no node drifts
-with the input duty, and the duty trim balances the output phase buffers. The calibration searches the delay
-line first and the duty trim after it. The lane at the four crossings of the specification's ranges meets both
-rows (`make crossings-lane`, `doc/crossings.md`), and one calibration on transistors at tt agrees with the
-bench's codes within one code (`make qgen-transistor-cal`, `doc/qgen_transistor_cal.md`). Under mismatch the
-spacing that the duty detector cannot see stays untrimmed, and the row misses on half the seeds.
-
-Two later runs change these figures, and neither is a CI run. The loop bench by hand at tt, ss and ff on
-commit f2d3bf2 counts its windows from where the ck edge lies at zero error, and gives count_errors 0 / 0 / 0
-with the other loop figures as above. `signoff sim` of the qgen, qgen_mismatch and model benches on commit
-a9bfbe1 decides the detectors' trips at 15 ns with seven bisection steps. It gives quadrature_error 0.73 to
-0.78 / 0.44 to 0.50 / 1.68 to 1.87 degrees and duty_cycle 49.50 to 49.51 / 50.05 to 50.08 / 49.72 to 49.74%,
-and quadrature_error_mismatch 3.85 degrees on seed 8, with five seeds above 2.5. The model rows are unchanged
-from the table.
+and 55% input duty) and the qgen_mismatch bench (eight seeds at tt); `doc/qgen.md` is generated from this CI
+run by `tools/qgen_doc.py`. The lane's interpolators steer resistor tails into resistor loads, so no node drifts
+with the input duty, and the duty trim balances the output phase buffers. The detectors' trips are decided at
+15 ns, after their filters settle, with seven bisection steps, and every code pin is driven through the IP's
+kit buffer. The calibration searches the delay line first and the duty trim after it, and a point that ends
+without cal_done or with cal_fail fails the bench. window_error_deg is taken from the phases' own edges
+(2.22 / 0.60 / 2.63 degrees at 50%); the serializer's dout pulses add its own error (1.76 / 2.65 / 1.71 degrees
+on ideal phases). Under mismatch the spacing that the duty detector cannot see stays untrimmed, and the row
+misses on five seeds.
 
 ### Rows not met
 
@@ -97,16 +97,8 @@ Each attempt below is recorded in `doc/failures.md` under the section named.
 
 | Row | Best figure | Attempts recorded | Next step |
 |---|---|---|---|
-| quadrature_error_mismatch | 1.25 to 3.85 degrees over the eight seeds, four of them above 2.5 (by hand at commit e7bc72d) | three (the first lane's chopped detector; the current-mode lane with an 8-fin comparator; with a 32-fin comparator and twice the trim's reach: Quadrature generator lane, current-mode interpolators) | a second detector on the rotated phases with its own trim, searched after the duty trim |
-| lock_count | 1 at tt and ff (0 at ss) | none yet: the transistor run starts about 30 codes off its own lock code against the 12 chosen, the settling run's bias (Transistor run) | mend the expected lock code's bias (model_settling_vcm) |
-| lock_correction | 1 at ss (0 at tt and ff) | none yet: the PFD and pump decide about 4 ps off the detector at ss (Transistor run) | align the PFD's and the detector's inputs at ss |
-| model_agreement | 15.4% at ss, 15.2% at ff, 20.9% at tt against 20 | three (the model at the transistors' code; from its own lock state, 12.2 / 14.8% on the binary DAC; the fit mended at N = 16: Transistor run) | a lower-impedance reference for the DAC's nref, whose drift after the ring's release the model does not carry, and the transistor run's code nearer its chosen offset |
-
-The ff transistor run needs a 3 ps step and gear, and the ff settling run reltol 1e-4, so the loop bench took
-74.9 CPU-minutes at ff in that run, over its 50 a corner (pending `loop_cpu_ff`). An earlier CI run, of commit
-f0cd9c1, ran the ff start run under gear as well; its divider left the held state four ck cycles early, the
-transistor run started 1018 ps off its chosen error and failed at ff (doc/failures.md, Transistor run). The
-present bench keeps the start run under trap.
+| quadrature_error_mismatch | 1.45 to 3.17 degrees over the eight seeds, five of them above 2.5 | three (the first lane's chopped detector; the current-mode lane with an 8-fin comparator; with a 32-fin comparator and twice the trim's reach: Quadrature generator lane, current-mode interpolators) | detectors on the output phases for all three spacings, with a third trim |
+| pump_detector_balance | 3.0002 ps at ss (1.25 at tt, 2.30 at ff) | three (the up driver 1.5 times the dn driver; with the dn driver's first pull-down at 1 fin; with the up driver's first pull-down at 4 fins: Pump and detector balance) | a pump whose source and sink currents match at vfine at every corner (the sink is 9.7% stronger at ss) |
 
 ### Margins
 
@@ -209,18 +201,30 @@ and holds the ring stopped with one edge stored in it. The register map is in `d
   bench's `phase_noise.txt`). All three are generated files, made by those scripts from the CI run of
   commit f0cd9c1 (schematic).
 
-The last full run of `.ci/run` here, on commit c4760b7 in a fresh clone with an empty HOME on 8 cores, took
-5215 s (86.9 minutes) of wall time and about 411 CPU-minutes in all (user 408.0, sys 2.7; pytest and the
-planted faults included), and ended SIGNOFF FAIL: 22 of 26 rows passed, and lock_correction at ss (one pump
-decision 0.39 ps the wrong way at an error of +3.66 ps) failed with no pending row. lock_count (tt and ff),
-model_agreement (20.89% at tt) and quadrature_error_mismatch (3.47 degrees) failed under their pending rows,
-and both planted faults were caught (339 s). The lock_correction row now stands in `signoff/pending` too, and
-the model's lane fitted to the quadrature bench (merged after that run) was not part of it. Its `cpu_s`
-figures were 41.5 / 32.9 / 63.5 CPU-minutes for the loop bench (tt / ss / ff), 12.0 / 12.7 / 12.0 for the
-oscillator bench, 9.6 / 9.1 / 9.7 for the model bench, 6.1 / 6.2 / 6.3 for the noise bench, 4.4 / 4.1 / 4.3
-for the divider bench, 7.8 to 10.7 a point for the qgen bench (nine points, 81 in all), 53.1 for
-qgen_mismatch, 16 s for the DAC bench, 21 s for the logic bench and 21.9 CPU-minutes for the flow on two
-threads.
+The last full run of `.ci/run` here, on commit 0a8bb2a in a fresh clone with an empty HOME on 8 cores, took
+2640 s (44.0 minutes) of wall time and about 233 CPU-minutes in all (user 231.2, sys 1.6; pytest and the
+planted faults included), and ended SIGNOFF OPEN: 25 of 27 rows passed, and quadrature_error_mismatch (3.17
+degrees) and pump_detector_balance (3.0002 ps at ss) failed under their pending rows. pytest passed 520 tests
+in 196 s, and both planted faults were caught (153 s). Its `cpu_s` figures were, at tt / ss / ff:
+
+| Bench | CPU-minutes |
+|---|---|
+| loop | 16.7 / 13.3 / 32.5 (ff: transistor run at 3 ps after a stop at 4 ps) |
+| balance | 1.4 / 1.0 / 1.3 |
+| vco | 4.4 / 4.7 / 4.4 |
+| divider | 2.2 / 2.2 / 2.3 |
+| model | 7.5 / 7.3 / 7.9 |
+| noise | 2.4 / 2.4 / 2.3 |
+| qgen, three input duties a corner | 15.9 / 15.1 / 18.5 |
+| qgen_mismatch, eight seeds at tt | 46.0 |
+| dac, logic | 0.1, 0.1 |
+| flow, two threads | 9.4 |
+| planted faults band_weight and dac_wrap | 2.6 (wall) |
+
+The two planted faults not built yet, a circuit fault caught by the model bench (about 8 CPU-minutes at one
+corner) and a flow fault (about 9.4 CPU-minutes), would bring the whole to about 250 CPU-minutes. The longest
+job, the ff loop bench, starts first and ended inside the run's 44 minutes, so the estimate with four faults
+stays near 50 minutes, within the 100 that CI allows itself here.
 
 ## Commands
 
