@@ -87,7 +87,7 @@ crossings: build
 	signoff sim signoff/cavquad.toml $(CROSSING_BENCHES) --corner ff --at rscale=1.2 --at cscale=1.2 -j 2 --out build/crossings/ff_rc_high > build/crossings/ff_rc_high.log 2>&1 & \
 	signoff sim signoff/cavquad.toml $(CROSSING_BENCHES) --corner ss --at rscale=0.8 --at cscale=0.8 -j 2 --out build/crossings/ss_rc_low > build/crossings/ss_rc_low.log 2>&1 & \
 	wait
-	$(PYTHON) tools/crossings.py "ss devices, -40 C, 0.665 V" build/crossings/ss_cold/spec/values.csv build/crossings/ss_cold.log \
+	$(PYTHON) tools/crossings.py "commit $$(git rev-parse --short HEAD)" "ss devices, -40 C, 0.665 V" build/crossings/ss_cold/spec/values.csv build/crossings/ss_cold.log \
 	  "ff devices, 125 C, 0.665 V" build/crossings/ff_hot/spec/values.csv build/crossings/ff_hot.log \
 	  "ff devices, rscale and cscale 1.2" build/crossings/ff_rc_high/spec/values.csv build/crossings/ff_rc_high.log \
 	  "ss devices, rscale and cscale 0.8" build/crossings/ss_rc_low/spec/values.csv build/crossings/ss_rc_low.log

@@ -68,3 +68,33 @@ def test_crossings_lists_rows_not_measured():
     assert crossings.unmeasured("ff hot", log) == [
         "| ff hot | lock_time | 1 of 1 runs gave no value: at ff, the command of bench model exited with 1 |"]
     assert crossings.unmeasured("ff hot", "row range_low, met\n") == []
+
+
+def test_places_meet_without_the_wire_load(tmp_path):
+    path = write(tmp_path / "w.csv", [("quadrature_error", "tt duty_in=45 wire=2.0", 1.1), ("quadrature_error", "ss wire=2", 0.9)])
+    assert wire_loads.read_values([path]) == {"quadrature_error": {"tt duty_in=45": 1.1, "ss": 0.9}}
+
+
+def test_table_orders_places_by_corner_and_keeps_a_place_run_at_one_load():
+    specs = [dict(name="q", max=2.5, unit="deg")]
+    first = {"q": {"ff duty_in=45": 2.0, "tt duty_in=45": 1.0}}
+    second = {"q": {"tt duty_in=45": 1.5, "ss duty_in=45": 1.2}}
+    rows = [line for line in wire_loads.table(specs, first, second).splitlines() if line.startswith("| q ")]
+    assert [row.split(" | ")[2] for row in rows] == ["tt duty_in=45", "ss duty_in=45", "ff duty_in=45"]
+    assert "| q | <= 2.5 deg | ss duty_in=45 | not run |  | 1.2 | +1.3 (+52.0%) |" in rows
+
+
+def test_least_margin_is_the_worst_place_in_either_order():
+    specs = [dict(name="range_low", max=3.25), dict(name="untrimmed"), dict(name="s", max=1, stretch=True)]
+    for values in ({"tt": 2.8, "ss": 3.1}, {"ss": 3.1, "tt": 2.8}):
+        found = wire_loads.least(specs, {"range_low": values, "untrimmed": {"tt": 9.0}, "s": {"tt": 5.0}})
+        assert [item[:3] for item in found] == [("range_low", "ss", 3.1)]
+
+
+def test_project_rows_are_read_beside_the_locked_ones(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "range_low"\nfigure = "vco.f_low_ghz"\nmax = 3.25\n')
+    configuration = tmp_path / "project.toml"
+    configuration.write_text('[[spec]]\nname = "pump_detector_balance"\nfigure = "balance.balance_ps"\nmax = 3\n')
+    specs = wire_loads.load_specs(limits, configuration)
+    assert [(spec["name"], spec.get("own", False)) for spec in specs] == [("range_low", False), ("pump_detector_balance", True)]

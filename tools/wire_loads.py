@@ -10,8 +10,25 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "cavquad.limits.toml"
+CONFIGURATION = ROOT / "signoff" / "cavquad.toml"
 TARGET = ROOT / "doc" / "wire_loads.md"
 CORNERS = ("tt", "ss", "ff")
+
+
+def load_specs(limits=LIMITS, configuration=CONFIGURATION):
+    """The locked rows, then the project's own rows of the configuration."""
+    own = [dict(spec, own=True) for spec in tomllib.loads(Path(configuration).read_text()).get("spec", [])]
+    return tomllib.loads(Path(limits).read_text())["spec"] + own
+
+
+def place(where):
+    """A run's place without the swept wire load, so that both loads' figures meet: 'tt duty_in=45 wire=2.0'."""
+    return " ".join(word for word in where.split() if not word.startswith("wire="))
+
+
+def order(where):
+    corner = where.split()[0] if where else ""
+    return (CORNERS.index(corner) if corner in CORNERS else len(CORNERS), where)
 
 
 def read_values(paths):
@@ -25,7 +42,7 @@ def read_values(paths):
             for line in reader:
                 if not line["value"]:
                     continue
-                corner = line["where"]
+                corner = place(line["where"])
                 if corner in values.setdefault(line["row"], {}):
                     raise ValueError(f"{path}: {line['row']} at {corner} given twice")
                 values[line["row"]][corner] = float(line["value"])
@@ -55,32 +72,47 @@ def limit_text(spec):
     return " and ".join(parts) + (f" {spec['unit']}" if spec.get("unit") else "")
 
 
+def bounded(spec):
+    return "min" in spec or "max" in spec
+
+
 def table(specs, first, second):
-    lines = ["| Row | Limit | Corner | wire = 1 | margin | wire = 2 | margin |", "|---|---|---|---|---|---|---|"]
+    lines = ["| Row | Limit | Where | wire = 1 | margin | wire = 2 | margin |", "|---|---|---|---|---|---|---|"]
     for spec in specs:
         name = spec["name"]
-        if spec.get("stretch") or name not in second:
+        if spec.get("stretch") or not bounded(spec) or name not in second:
             continue
-        for corner in CORNERS:
+        label = name + (" (project row)" if spec.get("own") else "")
+        for where in sorted(set(first.get(name, {})) | set(second[name]), key=order):
             cells = []
             for values in (first, second):
-                value = values.get(name, {}).get(corner)
+                value = values.get(name, {}).get(where)
                 if value is None:
                     cells += ["not run", ""]
                 else:
                     distance, share = margin(spec, value)
                     cells += [f"{value:.4g}", f"{distance:+.3g} ({share:+.1f}%)"]
-            if cells[0] == cells[2] == "not run":
-                continue
-            lines.append(f"| {name} | {limit_text(spec)} | {corner} | " + " | ".join(cells) + " |")
+            lines.append(f"| {label} | {limit_text(spec)} | {where} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
+
+
+def least(specs, values):
+    """Each bounded row's least margin over its places, as (row, place, value, distance, share)."""
+    found = []
+    for spec in specs:
+        name = spec["name"]
+        if spec.get("stretch") or not bounded(spec) or name not in values:
+            continue
+        where, value = min(values[name].items(), key=lambda item: margin(spec, item[1])[1])
+        found.append((name, where, value) + margin(spec, value))
+    return found
 
 
 def main(argv):
     if len(argv) < 5:
         sys.exit(__doc__)
     first_run, first_path, second_run, second_paths = argv[1], argv[2], argv[3], argv[4:]
-    specs = tomllib.loads(LIMITS.read_text())["spec"]
+    specs = load_specs()
     first, second = read_values([first_path]), read_values(second_paths)
     text = [
         "# Doubled wire loads",
@@ -91,7 +123,8 @@ def main(argv):
         f"- wire = 2: {second_run}.",
         "",
         "Every figure is from the schematic. A margin is the distance to the nearer bound, positive when the row",
-        "is met, in the row's unit and in % of that bound. Rows whose bench was not run at wire = 2 are left out.",
+        "is met, in the row's unit and in % of that bound. Rows whose bench was not run at wire = 2 are left out,",
+        "and so are the stretch rows and the rows without a bound.",
         "",
         table(specs, first, second),
         "",
