@@ -98,3 +98,19 @@ def test_project_rows_are_read_beside_the_locked_ones(tmp_path):
     configuration.write_text('[[spec]]\nname = "pump_detector_balance"\nfigure = "balance.balance_ps"\nmax = 3\n')
     specs = wire_loads.load_specs(limits, configuration)
     assert [(spec["name"], spec.get("own", False)) for spec in specs] == [("range_low", False), ("pump_detector_balance", True)]
+
+
+def test_least_table_gives_each_load_its_worst_place():
+    specs = [dict(name="range_low", max=3.25, unit="GHz"), dict(name="lock", max=10, unit="ps")]
+    first = {"range_low": {"tt": 2.8, "ss": 2.7}, "lock": {"tt": 3.0}}
+    second = {"range_low": {"tt": 2.9, "ss": 3.0}}
+    text = wire_loads.least_table(specs, first, second)
+    assert "| range_low | <= 3.25 GHz | +0.45 (+13.8%) at tt | +0.25 (+7.7%) at ss |" in text
+    assert "| lock " not in text
+
+
+def test_a_zero_bound_shows_no_share_and_the_least_is_the_largest_count():
+    specs = [dict(name="lock_count", max=0)]
+    for values in ({"tt": 0.0, "ss": 1.0}, {"ss": 1.0, "tt": 0.0}):
+        assert wire_loads.least_table(specs, {"lock_count": values}, {"lock_count": values}).splitlines()[-1] == \
+            "| lock_count | <= 0 | -1 at ss | -1 at ss |"

@@ -10,7 +10,7 @@ sim.log is signoff sim's printout for the case, whose rows that were not measure
 import sys
 from pathlib import Path
 
-from wire_loads import bounded, limit_text, load_specs, margin, read_values
+from wire_loads import bounded, limit_text, load_specs, margin, margin_text, read_values
 
 ROOT = Path(__file__).resolve().parent.parent
 TARGET = ROOT / "doc" / "crossings.md"
@@ -26,7 +26,7 @@ def table(specs, cases):
                 distance, share = margin(spec, value)
                 status = "met" if distance >= 0 else "missed"
                 lines.append(f"| {case} ({where}) | {spec['name']} | {limit_text(spec)} | {value:.4g} | "
-                             f"{distance:+.3g} ({share:+.1f}%) | {status} |")
+                             f"{margin_text(distance, share)} | {status} |")
     return "\n".join(lines)
 
 

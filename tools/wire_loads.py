@@ -63,6 +63,11 @@ def margin(spec, value):
     return distance, share
 
 
+def margin_text(distance, share):
+    """A margin in the row's unit, with its share of the bound where the bound is not zero."""
+    return f"{distance:+.3g}" if share != share else f"{distance:+.3g} ({share:+.1f}%)"
+
+
 def limit_text(spec):
     parts = []
     if "min" in spec:
@@ -91,7 +96,7 @@ def table(specs, first, second):
                     cells += ["not run", ""]
                 else:
                     distance, share = margin(spec, value)
-                    cells += [f"{value:.4g}", f"{distance:+.3g} ({share:+.1f}%)"]
+                    cells += [f"{value:.4g}", margin_text(distance, share)]
             lines.append(f"| {label} | {limit_text(spec)} | {where} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
@@ -103,9 +108,27 @@ def least(specs, values):
         name = spec["name"]
         if spec.get("stretch") or not bounded(spec) or name not in values:
             continue
-        where, value = min(values[name].items(), key=lambda item: margin(spec, item[1])[1])
+        where, value = min(values[name].items(), key=lambda item: margin(spec, item[1])[0])
         found.append((name, where, value) + margin(spec, value))
     return found
+
+
+def least_table(specs, first, second):
+    lines = ["| Row | Limit | Least margin at wire = 1 | Least margin at wire = 2 |", "|---|---|---|---|"]
+    worst = [{name: (where, distance, share) for name, where, _, distance, share in least(specs, values)}
+             for values in (first, second)]
+    for spec in specs:
+        if spec["name"] not in worst[1]:
+            continue
+        cells = []
+        for found in worst:
+            if spec["name"] in found:
+                where, distance, share = found[spec["name"]]
+                cells.append(f"{margin_text(distance, share)} at {where}")
+            else:
+                cells.append("not run")
+        lines.append(f"| {spec['name']} | {limit_text(spec)} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
 
 
 def main(argv):
@@ -125,6 +148,12 @@ def main(argv):
         "Every figure is from the schematic. A margin is the distance to the nearer bound, positive when the row",
         "is met, in the row's unit and in % of that bound. Rows whose bench was not run at wire = 2 are left out,",
         "and so are the stretch rows and the rows without a bound.",
+        "",
+        "## Least margins",
+        "",
+        least_table(specs, first, second),
+        "",
+        "## Every place",
         "",
         table(specs, first, second),
         "",
