@@ -68,7 +68,7 @@ qgen-range: build
 	  echo "N = $$ratio, $$corner: exit $$?"; done; done
 
 # DOUBLED WIRE LOADS
-# Every bench with an analog row, at every corner with every wire load doubled, then the margin table
+# The oscillator, model, loop, balance and quadrature benches at every corner with every wire load doubled, then the margin table
 # against a whole signoff run at wire = 1 (WIRE1, its values.csv). A row that misses at wire = 2 must still
 # reach the table, so the sweep's exit status is not taken; a sweep with no values.csv fails the table.
 WIRE1 ?= build/signoff/cavquad/spec/values.csv

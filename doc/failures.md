@@ -1201,3 +1201,26 @@ ahead of the duty search. The entries below were met while building it, in by-ha
   an AC or operating point first had no plot noise1. Fix: each analysis's density plot is taken with
   `setplot previous`, and a table with under four frequencies fails.
 
+
+## Margins: doubled wire loads and range crossings
+
+The runs are `make wire2` and `make crossings` on commit 0a8bb2a, schematic, against the clean-clone CI run of
+the same commit (`doc/wire_loads.md`, `doc/crossings.md`).
+
+- **Balance at ff with doubled loads.** pump_detector_balance reads 3.32 ps at ff (2.30 at wire = 1), while ss
+  falls to 0.49 ps. The PFD drivers' delays grow with their wire loads, and the pump's source and sink
+  mismatch does not, so the two terms no longer cancel at the same corner. Not mended. The fix is the pump
+  whose currents match at every corner, the next attempt at the balance row.
+- **Mismatch with doubled loads.** quadrature_error_mismatch reads 3.87 degrees at wire = 2 against 3.17. The
+  cause is the same untrimmed spacings as at wire = 1, and it waits on the output-phase detectors.
+- **Balance at the crossings.** The balance misses at ss and -40 C (3.16 ps), ss with R and C at 0.8
+  (11.93 ps) and ff with R and C at 1.2 (4.51 ps). The first is the ss pump mismatch. The other two were not
+  analysed.
+- **Balance bench timed out at ff with R and C at 1.2.** The four crossings ran at low priority beside the
+  wire-load sweep, and the balance bench passed signoff's 10-minute patience. Run again alone, it ended
+  normally. Fix: none needed in the bench, but the crossings should not share the machine with another sweep.
+- **ss with R and C at 0.8.** The ring's capacitors shrink, every band runs fast and the lowest band stops at
+  3.44 GHz, so range_low and tracking_room (-7.71%) miss and the model holds no lock in 8 us. No mend tried.
+- **ff with R and C at 1.2.** The oscillator bench stops on its own settling check (the ring moved 0.060%
+  over the last two periods of a window against 0.05%), and the model bench's ring window at band 24, code 512
+  gives two edges. Neither cause was analysed.
