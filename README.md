@@ -127,6 +127,10 @@ and the balance (11.9 ps). With both at 1.2 on ff devices, the oscillator and mo
 balance reads 4.51 ps. These stand in `signoff/pending` under `wire2_*` and `crossing_*` with their causes
 where known. No circuit was mended for them yet.
 
+The two rows that moved most with doubled loads run in `signoff run` at one corner each as project rows:
+wire2_lock at tt (4.50 ps against 10) and wire2_pump_detector_balance at ff (3.32 ps against 3, pending). The
+other corners and rows at wire = 2 stay a make target, whose results are the table above.
+
 ## Closed loop
 
 The loop bench (`benches/loop.py`) takes the specification's two-run form, and each figure that it prints
@@ -218,11 +222,15 @@ and holds the ring stopped with one edge stored in it. The register map is in `d
   bench's `phase_noise.txt`). All three are generated files, made by those scripts from the CI run of
   commit f0cd9c1 (schematic).
 
-The last full run of `.ci/run` here, on commit 0a8bb2a in a fresh clone with an empty HOME on 8 cores, took
-2640 s (44.0 minutes) of wall time and about 233 CPU-minutes in all (user 231.2, sys 1.6; pytest and the
-planted faults included), and ended SIGNOFF OPEN: 25 of 27 rows passed, and quadrature_error_mismatch (3.17
-degrees) and pump_detector_balance (3.0002 ps at ss) failed under their pending rows. pytest passed 520 tests
-in 196 s, and both planted faults were caught (153 s). Its `cpu_s` figures were, at tt / ss / ff:
+The last full run of `.ci/run` here, on commit d83b3e3 in a fresh clone with an empty HOME on 8 cores, took
+2658 s (44.3 minutes) of wall time and about 250 CPU-minutes in all (user 248.7, sys 1.7; pytest and the
+planted faults included), and ended SIGNOFF OPEN: 26 of 29 rows passed, and quadrature_error_mismatch (3.17
+degrees), pump_detector_balance (3.0002 ps at ss) and wire2_pump_detector_balance (3.32 ps at ff with doubled
+loads) failed under their pending rows. pytest passed 526 tests in 180 s, and both planted faults were caught
+(136 s). Its rows' figures equal those of the CI run of commit 0a8bb2a in the results table, to the digits
+given there; the two doubled-load rows are new in it. Its `cpu_s` figures were, at tt / ss / ff, as below
+(from the run of 0a8bb2a; the run of d83b3e3 gave loop 16.7 / 13.4 / 33.3, the loop at wire = 2 at tt 17.2,
+the balance at wire = 2 at ff 1.0, qgen_mismatch 46.2 and the flow 9.0):
 
 | Bench | CPU-minutes |
 |---|---|
