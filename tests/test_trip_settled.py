@@ -1,7 +1,8 @@
 import os
-import shutil
 import sys
 from pathlib import Path
+
+import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
@@ -18,9 +19,9 @@ SETTLED_AT = 3 * lane.DECISION_AT
 TOLERANCE = 0.1
 
 
+@pytest.mark.tools("ngspice")
 def test_trips_at_the_decision_time_hold_in_a_deck_three_times_as_long(tmp_path, monkeypatch):
-    # needs ngspice, the kit's models and make build; a missing one fails the test
-    assert shutil.which("ngspice"), "ngspice is not installed"
+    # needs the kit's models and make build too; a missing one fails the test
     assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
     assert common.KIT_CDL.is_file(), f"{common.KIT_CDL} is missing: run make build"
     for name in ("SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_CORNER"):
