@@ -64,7 +64,7 @@ A flag raised in the same cycle as its write-1-to-clear stays set.
 
 ## Sequence
 
-After reset the sequencer holds `settle` high for 25 cycles (100 ns) with the pump off (icp output 0) and the accumulator at 1024.0. The band search then counts div_ck over 64 reference cycles for each band bit from the MSB, keeping a bit while the count is at least 64, and finally counts the band found and the next slower one and keeps the nearer. The pump stays off for all seven counts.
+After reset the sequencer holds `settle` high for BIAS_CYCLES cycles (48, 192 ns) with the pump off (icp output 0) and the accumulator at 1024.0. The band search then counts div_ck over 64 reference cycles for each band bit from the MSB, keeping a bit while the count is at least 64, and finally counts the band found and the next slower one and keeps the nearer. The pump stays off for all seven counts.
 
 Acquisition runs in gear 0 until the decisions have reversed four times (at most 255 cycles). If the DAC then lies more than 494 codes (5% of fout at a span of 20.7%) from 1024, the band steps once towards the DAC centre, the accumulator returns to 1024.0 and acquisition repeats. Gears 1 and 2 then last `dwell` cycles each, and gear 3 tracks from then on.
 
