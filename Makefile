@@ -3,7 +3,7 @@ export PYTHONDONTWRITEBYTECODE = 1
 
 CELLS := $(wildcard cells/*.sp)
 
-.PHONY: all build test pytest signoff loop vco model noise dac detector-jitter wire2 crossings crossings-lane qgen qgen-mismatch qgen-range qgen-transistor-cal clean
+.PHONY: all build test pytest signoff loop vco model noise dac detector-jitter wire2 crossings crossings-lane qgen qgen-hold qgen-mismatch qgen-range qgen-transistor-cal clean
 
 all: build
 
@@ -48,7 +48,11 @@ detector-jitter: build
 	$(PYTHON) tools/detector_jitter.py "make detector-jitter" tt=build/runs/noise/tt.log ss=build/runs/noise/ss.log ff=build/runs/noise/ff.log
 
 qgen: build
-	$(PYTHON) benches/qgen.py --corner $(or $(CORNER),tt) --duty $(or $(DUTY),50)
+	$(PYTHON) benches/qgen.py --corner $(or $(CORNER),tt) --duty $(or $(DUTY),50) --data $(or $(DATA),prbs7)
+
+# FROZEN CODES: CALIBRATION AT THE CORNER, THEN THE LANE AT THE ENDS OF TEMPERATURE AND SUPPLY
+qgen-hold: build
+	$(PYTHON) benches/qgen_hold.py --corner $(or $(CORNER),tt)
 
 qgen-mismatch: build
 	$(PYTHON) benches/qgen_mismatch.py --corner tt

@@ -107,6 +107,10 @@ def code_sources(prefix, codes, count, vdd):
 DATA_EDGE = 20e-12
 # From this seed state every window holds a single 1 within the last 5 ns of an 11 ns run at every N.
 PRBS_STATE = 1
+# The serializer's data: PRBS7, or 1, 0, 1, 0 on d0 to d3 (dout toggling every bit, as a forwarded clock or a
+# training sequence sends). Toggling data has a single 1 only in windows 0 and 2, so its windows are read from
+# the single-bit pulses of either level.
+PATTERNS = {"prbs7": ("high",), "toggle": ("high", "low")}
 
 
 def prbs7(count, state=0x7F):
@@ -121,12 +125,21 @@ def prbs7(count, state=0x7F):
     return bits_out
 
 
-def serializer_data(period, stop, vdd, ck0_rise):
-    """PRBS7 data on d0 to d3, bit 4c + k on dk in ck0's cycle c, ck0 rising at ck0_rise modulo the period. Window k
-    is open from 90(k+1) to 90(k+2) degrees after ck0 rises, so dk changes 180 degrees from its window's middle,
-    where a lane delay off by up to a third of a period still leaves it settled when it is selected."""
+def data_bits(pattern, count):
+    """count bits of the serializer's data in the named pattern."""
+    if pattern == "prbs7":
+        return prbs7(count, state=PRBS_STATE)
+    if pattern == "toggle":
+        return [1 - index % 2 for index in range(count)]
+    raise BenchError(f"no data pattern {pattern!r}; known: {', '.join(PATTERNS)}")
+
+
+def serializer_data(period, stop, vdd, ck0_rise, pattern="prbs7"):
+    """The pattern's data on d0 to d3, bit 4c + k on dk in ck0's cycle c, ck0 rising at ck0_rise modulo the period.
+    Window k is open from 90(k+1) to 90(k+2) degrees after ck0 rises, so dk changes 180 degrees from its window's
+    middle, where a lane delay off by up to a third of a period still leaves it settled when it is selected."""
     count = int(stop / period) + 3
-    sequence = prbs7(4 * count, state=PRBS_STATE)
+    sequence = data_bits(pattern, 4 * count)
     first = ck0_rise % period
     lines = []
     for slot in range(4):
@@ -144,25 +157,31 @@ def serializer_data(period, stop, vdd, ck0_rise):
     return "\n".join(lines)
 
 
-def window_widths(t, dout, reference, period, level):
-    """Mean length in degrees of each of the serializer's four bit windows, from dout's single-1 pulses.
+def window_widths(t, dout, reference, period, level, levels=("high",)):
+    """Mean length in degrees of each of the serializer's four bit windows, from dout's single-bit pulses of the
+    given levels (high for single 1s, low for single 0s).
 
     reference holds ck0's rising edges: window k opens 90(k+1) degrees after one, and dout follows it by the
     serializer's own delay, taken as the pulses' common offset from that grid and assumed under 80 degrees. A
-    high pulse shorter than one and a half windows is a single 1 and is credited to the window in which it
-    begins. Its length includes the difference of the serializer's own rise and fall delays."""
+    pulse shorter than one and a half windows is a single bit and is credited to the window in which it
+    begins. Its length includes the difference of the serializer's own rise and fall delays, with opposite signs
+    for the two levels."""
+    if not levels or set(levels) - {"high", "low"}:
+        raise MeasureError(f"pulse levels are high and low, not {levels!r}")
     reference = _ordered_edges(reference, "ck0")
     rises, falls = measure.crossings(t, dout, level, "rise"), measure.crossings(t, dout, level, "fall")
     pulses = []
-    for start in rises:
-        earlier, later = reference[reference <= start], falls[falls > start]
-        if earlier.size == 0 or later.size == 0:
-            continue
-        length = (later[0] - start) / period * 360
-        if length < 135:
-            pulses.append(((start - earlier[-1]) / period * 360, length))
+    for kind in levels:
+        starts, ends = (rises, falls) if kind == "high" else (falls, rises)
+        for start in starts:
+            earlier, later = reference[reference <= start], ends[ends > start]
+            if earlier.size == 0 or later.size == 0:
+                continue
+            length = (later[0] - start) / period * 360
+            if length < 135:
+                pulses.append(((start - earlier[-1]) / period * 360, length))
     if not pulses:
-        raise MeasureError("dout shows no single 1")
+        raise MeasureError("dout shows no single bit")
     phases = np.array([phase for phase, _ in pulses])
     offset = float(np.angle(np.mean(np.exp(2j * math.pi * phases / 90))) / (2 * math.pi) * 90 % 90)
     if offset > 80:
@@ -172,7 +191,7 @@ def window_widths(t, dout, reference, period, level):
         widths[int(round((phase - offset) / 90) - 1) % 4].append(length)
     for slot, found in widths.items():
         if not found:
-            raise MeasureError(f"no single 1 in window {slot}")
+            raise MeasureError(f"no single bit of the measured levels in window {slot}")
     return [float(np.mean(widths[slot])) for slot in range(4)]
 
 
@@ -325,8 +344,9 @@ def preset_text(levels):
 SAVED_LANE = PHASES + ["dout", "ck", "xqgen.ck1p", "xqgen.ck1n", "xqgen.ck2p", "xqgen.ck2n"] + [f"xqgen.{node}" for node in LOADS]
 
 
-def lane_deck(setup, name, duty_in, segments, modulus, stop, extra="", delay=None, controls=None, saved=()):
-    """The lane and its serializer, fed ck of the given duty through a source resistance.
+def lane_deck(setup, name, duty_in, segments, modulus, stop, extra="", delay=None, controls=None, saved=(), pattern="prbs7"):
+    """The lane and its serializer with data in the given pattern, fed ck of the given duty through a source
+    resistance.
 
     segments lists (start, dcc, dly) in time order; the first starts at 0. delay is the lane's delay from ck to ck0,
     which times the serializer's data, or None for a first guess of half a period. controls, when given, stands in
@@ -360,7 +380,7 @@ Cw_ck ck 0 {{1f*wire*cscale}}
 
 xqgen ck {' '.join(f'dcc{bit}' for bit in range(6))} {' '.join(f'dly{bit}' for bit in range(6))} pi_i0 pi_i1 chop cmp_ck ck0 ck90 ck180 ck270 duty_hi quad_hi vdd 0 qgen
 
-{serializer_block(period, stop, setup.vdd, period / 4 + (period / 2 if delay is None else delay))}
+{serializer_block(period, stop, setup.vdd, period / 4 + (period / 2 if delay is None else delay), pattern)}
 
 * The operating point is taken from the lane's preset (lane_preset). With the dly pins on kit buffers trap
 * stopped at ff (trouble at ck) and so did gear, where a charge tolerance of 1e-16 ran through; at tt it cost no
@@ -379,15 +399,15 @@ echo {common.DONE}
 """
 
 
-def serializer_block(period, stop, vdd, ck0_rise):
-    return f"""* SERIALIZER WITH PRBS7 DATA
-{serializer_data(period, stop, vdd, ck0_rise)}
+def serializer_block(period, stop, vdd, ck0_rise, pattern="prbs7"):
+    return f"""* SERIALIZER, {pattern.upper()} DATA
+{serializer_data(period, stop, vdd, ck0_rise, pattern)}
 xser ck0 ck90 ck180 ck270 d0 d1 d2 d3 dout vdds 0 serializer
 Cw_dout dout 0 {{1f*wire*cscale}}
 Cdout dout 0 {{4f*cscale}} $ line driver input"""
 
 
-def serializer_deck(setup, name, modulus, stop):
+def serializer_deck(setup, name, modulus, stop, pattern="prbs7"):
     """The bench's serializer alone, fed four ideal 50% phases exactly 90 degrees apart with CLOCK_EDGE edges,
     with the data and the loads of lane_deck."""
     period = 1 / (modulus * F_REF)
@@ -403,7 +423,7 @@ Vdds vdds 0 {{vdd}}
 * IDEAL PHASES
 {clocks}
 
-{serializer_block(period, stop, setup.vdd, start)}
+{serializer_block(period, stop, setup.vdd, start, pattern)}
 
 .options method=trap
 .control
@@ -655,12 +675,12 @@ def character_points(table, vdd, period, count):
 
 # LANE FIGURES
 
-def lane_figures(table, vdd, period, start, stop, windows_from=None):
+def lane_figures(table, vdd, period, start, stop, windows_from=None, levels=("high",)):
     """Spacing errors (rising and falling edges), phase duties, the bit windows that the phases give, the skew
     that the duty detector sees (ck0 to ck90 less ck180 to ck270 spacing, degrees), the duty and theta at the
     interpolator input and the first stage's swing, between start and stop. The serializer's own windows, from
-    its dout pulses, are taken from windows_from on, when given, and the lane's delay from ck to ck0 is returned
-    with them."""
+    its dout pulses of the given levels, are taken from windows_from on, when given, and the lane's delay from ck
+    to ck0 is returned with them."""
     t = table["time"]
     if t[0] > start or t[-1] < stop * (1 - 1e-9):
         raise MeasureError(f"the run does not cover {start:.4g} s to {stop:.4g} s")
@@ -676,7 +696,8 @@ def lane_figures(table, vdd, period, start, stop, windows_from=None):
     else:
         later = table["time"] >= windows_from
         serializer_windows = window_widths(table["time"][later], table["v(dout)"][later],
-                                measure.crossings(table["time"][later], table["v(ck0)"][later], level, "rise"), period, level)
+                                measure.crossings(table["time"][later], table["v(ck0)"][later], level, "rise"), period, level,
+                                levels)
     delay = period * mean_phase(rises[0], measure.crossings(t, wave["ck"], level, "rise"), period)
     swings = {node: (float(wave[f"xqgen.{node}"].min() / vdd), float(wave[f"xqgen.{node}"].max() / vdd)) for node in LOADS}
     rise_errors = spacing_errors(rises, period)
@@ -843,14 +864,18 @@ WINDOWS_SPAN = 5e-9
 
 
 class Lane:
-    """The lane's netlist at a corner, with one mismatch draw on every instance when a seed is given."""
+    """The lane's netlist at a corner, with one mismatch draw on every instance when a seed is given, and the
+    serializer's data pattern."""
 
-    def __init__(self, setup, seed=None):
+    def __init__(self, setup, seed=None, pattern="prbs7"):
         import mismatch
         # ngspice runs in the deck's folder, so every path that a deck includes is made absolute
         setup.dir, setup.header, setup.netlist = setup.dir.resolve(), setup.header.resolve(), setup.netlist.resolve()
+        if pattern not in PATTERNS:
+            raise BenchError(f"no data pattern {pattern!r}; known: {', '.join(PATTERNS)}")
         self.setup = setup
         self.seed = seed
+        self.pattern = pattern
         cells = setup.netlist.read_text()
         tag = "" if seed is None else f"_seed{seed}"
         copies, self.names = instance_copies(cells, (ROOT / "top" / "qgen.sp").read_text())
@@ -874,25 +899,29 @@ class Lane:
         over the last WINDOWS_SPAN when the lane's delay is given."""
         period = 1 / (modulus * F_REF)
         stop = LANE_STOP if delay is None else WINDOWS_STOP
-        deck = self.own_cells(lane_deck(self.setup, name + self.tag, duty_in, [(0.0, dcc, dly)], modulus, stop, delay=delay))
+        deck = self.own_cells(lane_deck(self.setup, name + self.tag, duty_in, [(0.0, dcc, dly)], modulus, stop, delay=delay,
+                                        pattern=self.pattern))
         run_deck(deck, self.setup.dir / f"{name}{self.tag}.sp", self.fallbacks)
         table = common.read_run(self.setup.dir / f"{name}{self.tag}.txt", stop)
         self.last_table = table
-        return lane_figures(table, self.setup.vdd, period, stop - LANE_WINDOW, stop, None if delay is None else stop - WINDOWS_SPAN)
+        return lane_figures(table, self.setup.vdd, period, stop - LANE_WINDOW, stop, None if delay is None else stop - WINDOWS_SPAN,
+                            PATTERNS[self.pattern])
 
     def ideal_serializer(self, modulus):
         """The serializer's own windows, fed ideal phases, over the last WINDOWS_SPAN of a run as long as the
         trimmed lane's, and the windows that the phases give."""
         name = f"serializer_ideal{self.tag}"
         period = 1 / (modulus * F_REF)
-        run_deck(serializer_deck(self.setup, name, modulus, WINDOWS_STOP), self.setup.dir / f"{name}.sp", self.fallbacks)
+        run_deck(serializer_deck(self.setup, name, modulus, WINDOWS_STOP, self.pattern), self.setup.dir / f"{name}.sp", self.fallbacks)
         table = common.read_run(self.setup.dir / f"{name}.txt", WINDOWS_STOP)
         later = table["time"] >= WINDOWS_STOP - WINDOWS_SPAN
         t, level = table["time"][later], self.setup.vdd / 2
         wave = {phase: table[f"v({phase})"][later] for phase in PHASES}
         phases = phase_windows([measure.crossings(t, wave[phase], level, "rise") for phase in PHASES],
                                [measure.crossings(t, wave[phase], level, "fall") for phase in PHASES], period)
-        return window_widths(t, table["v(dout)"][later], measure.crossings(t, wave["ck0"], level, "rise"), period, level), phases
+        windows = window_widths(t, table["v(dout)"][later], measure.crossings(t, wave["ck0"], level, "rise"), period, level,
+                                PATTERNS[self.pattern])
+        return windows, phases
 
     def trim_skews(self, table, modulus):
         """The skew at each of TRIM_CODES, from the output phase buffers on the interpolators' outputs of a lane run."""

@@ -294,18 +294,36 @@ def duty_in_percent():
     return duty
 
 
+def data_pattern():
+    """The serializer's data: --data PATTERN by hand, else toggling data where the row's data_toggle is 1, else PRBS7."""
+    value = option("--data")
+    if value is not None:
+        if value not in lane.PATTERNS:
+            raise BenchError(f"--data takes {' or '.join(lane.PATTERNS)}, not {value!r}")
+        return value
+    value = os.environ.get("SIGNOFF_DATA_TOGGLE", "0")
+    try:
+        toggle = float(value)
+    except ValueError:
+        raise BenchError(f"data_toggle is 0 or 1, not {value!r}") from None
+    if toggle not in (0, 1):
+        raise BenchError(f"data_toggle is 0 or 1, not {value!r}")
+    return "toggle" if toggle else "prbs7"
+
+
 def main():
     duty = duty_in_percent()
     ratio = modulus()
+    pattern = data_pattern()
     setup = common.Setup("quadrature generator: calibration on the lane's characteristic, then the lane at its codes")
-    the_lane = lane.Lane(setup)
+    the_lane = lane.Lane(setup, pattern=pattern)
     result = run_point(the_lane, duty / 100, ratio)
     before = common.cpu_seconds()
     serializer, sources = the_lane.ideal_serializer(ratio)
     print("note: codes from the logic's quadrature calibration (cavquad_qcal in Icarus) acting on the lane's "
           "transistor-measured characteristic; figures from the lane on transistors (schematic) at those codes, "
           "its code pins driven through kit buffers; window_error_deg from the phases' edges, the serializer's "
-          "figures from its dout pulses")
+          f"figures from its dout pulses ({pattern} data, single-bit pulses of the {' and '.join(lane.PATTERNS[pattern])} level)")
     report(result)
 
     # the serializer alone on ideal phases
@@ -315,6 +333,7 @@ def main():
     print(f"note: the ideal phases' own windows {', '.join(f'{width:.3f}' for width in sources)} deg")
     figure("cpu_serializer_ideal_s", common.cpu_seconds() - before)
     figure("duty_in_pct", duty)
+    figure("data_toggle", int(pattern == "toggle"))
     figure("modulus", ratio)
     figure("pi_i", lane.PI_CURRENT[ratio])
     figure("cpu_s", common.cpu_seconds())

@@ -463,6 +463,59 @@ def test_window_widths_refuse_a_slot_without_a_single_one():
         lane.window_widths(t, dout, edges(0.1e-9, count=16), PERIOD, VDD / 2)
 
 
+def boundary_output(t, windows, sequence, start=0.1e-9, period=PERIOD, edge=4e-12):
+    """dout of a serializer whose window k ends where window k + 1 begins: window 0 opens 90 degrees after ck0
+    rises, and the four windows, which must add up to 360 degrees, follow it in turn."""
+    assert sum(windows) == pytest.approx(360)
+    level = np.zeros_like(t)
+    bounds = np.cumsum([90.0] + list(windows))
+    for index, bit in enumerate(sequence):
+        cycle, slot = divmod(index, 4)
+        opens = start + cycle * period + bounds[slot] / 360 * period
+        closes = start + cycle * period + bounds[slot + 1] / 360 * period
+        level = np.where((t >= opens) & (t < closes), bit, level)
+    # edges of about the given length, centred on each change by an odd number of samples
+    samples = int(round(edge / (t[1] - t[0]))) | 1
+    return VDD * np.convolve(level, np.ones(samples) / samples, mode="same")
+
+
+@pytest.mark.parametrize("windows", [[95.0, 88.0, 90.0, 87.0], [87.0, 90.0, 88.0, 95.0]])
+def test_window_widths_of_toggling_data_from_both_levels(windows):
+    # a fine grid, so that the windows' ends fall within 0.04 degree of where they are asked
+    t = np.arange(0.0, 4e-9, 0.025e-12)
+    dout = boundary_output(t, windows, lane.data_bits("toggle", 60))
+    found = lane.window_widths(t, dout, edges(0.1e-9, count=16), PERIOD, VDD / 2, lane.PATTERNS["toggle"])
+    assert found == pytest.approx(windows, abs=0.2)
+
+
+def test_window_widths_of_toggling_data_refused_from_single_ones_alone():
+    t = np.arange(0.0, 4e-9, 0.25e-12)
+    dout = boundary_output(t, [90.0] * 4, lane.data_bits("toggle", 60))
+    with pytest.raises(MeasureError):
+        lane.window_widths(t, dout, edges(0.1e-9, count=16), PERIOD, VDD / 2)
+
+
+@pytest.mark.parametrize("levels", [(), ("middle",), ("high", "mid")])
+def test_window_widths_refuse_unknown_levels(levels):
+    t = np.arange(0.0, 4e-9, 0.25e-12)
+    dout = boundary_output(t, [90.0] * 4, lane.data_bits("toggle", 60))
+    with pytest.raises(MeasureError):
+        lane.window_widths(t, dout, edges(0.1e-9, count=16), PERIOD, VDD / 2, levels)
+
+
+def test_toggling_data_holds_one_zero_one_zero_on_the_four_inputs():
+    assert lane.data_bits("toggle", 8) == [1, 0, 1, 0, 1, 0, 1, 0]
+    text = lane.serializer_data(PERIOD, 3e-9, VDD, 30e-12, "toggle")
+    for slot, bit in enumerate((1, 0, 1, 0)):
+        points = text.split(f"Vd{slot} ")[1].split("pwl(")[1].split(")")[0].split()
+        assert [float(value) for value in points[1::2]] == [bit * VDD]
+
+
+def test_data_bits_refuse_an_unknown_pattern():
+    with pytest.raises(BenchError):
+        lane.data_bits("prbs9", 8)
+
+
 @pytest.mark.parametrize("ck0_rise", [30e-12, 170e-12])
 def test_serializer_data_changes_away_from_each_window(ck0_rise):
     text = lane.serializer_data(PERIOD, 3e-9, VDD, ck0_rise)

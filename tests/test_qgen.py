@@ -161,3 +161,30 @@ def test_modulus_refuses_values_outside_13_to_19(monkeypatch, value):
     monkeypatch.setattr(sys, "argv", ["qgen.py", "--modulus", value])
     with pytest.raises(BenchError):
         qgen.modulus()
+
+
+# DATA PATTERN
+
+@pytest.mark.parametrize("value, pattern", [(None, "prbs7"), ("0", "prbs7"), ("1", "toggle"), ("1.0", "toggle")])
+def test_data_pattern_from_the_row(monkeypatch, value, pattern):
+    monkeypatch.setattr(sys, "argv", ["qgen.py"])
+    if value is None:
+        monkeypatch.delenv("SIGNOFF_DATA_TOGGLE", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_DATA_TOGGLE", value)
+    assert qgen.data_pattern() == pattern
+
+
+def test_data_pattern_by_hand_wins(monkeypatch):
+    monkeypatch.setattr(sys, "argv", ["qgen.py", "--data", "toggle", "--duty", "50"])
+    monkeypatch.setenv("SIGNOFF_DATA_TOGGLE", "0")
+    assert qgen.data_pattern() == "toggle"
+    assert sys.argv == ["qgen.py", "--duty", "50"]
+
+
+@pytest.mark.parametrize("argv, value", [(["qgen.py"], "2"), (["qgen.py"], "yes"), (["qgen.py", "--data", "prbs9"], "0")])
+def test_data_pattern_refuses_an_unknown_value(monkeypatch, argv, value):
+    monkeypatch.setattr(sys, "argv", argv)
+    monkeypatch.setenv("SIGNOFF_DATA_TOGGLE", value)
+    with pytest.raises(BenchError):
+        qgen.data_pattern()

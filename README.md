@@ -261,7 +261,8 @@ make loop             # the loop bench at CORNER (tt by default): model fit, set
 make model            # the model bench at CORNER: block fits, then the model at every N
 make noise            # the noise budget at CORNER (ss by default): ISF from kicks, .noise, the loop
 make dac              # the DAC's transfer and worst DNL over eight mismatch seeds at CORNER (tt by default)
-make qgen             # the quadrature bench at CORNER and DUTY
+make qgen             # the quadrature bench at CORNER and DUTY, DATA=toggle for 1, 0, 1, 0 on the serializer
+make qgen-hold        # calibration at CORNER, then the lane with its codes held at the ends of temperature and supply
 make qgen-mismatch    # the quadrature bench over eight mismatch seeds at tt
 make qgen-range       # the quadrature bench at N = 13 and 19 at every corner
 make qgen-transistor-cal  # one calibration by cavquad_qcal in d_cosim around the lane on transistors, CORNER and DUTY
