@@ -54,7 +54,7 @@ SIGMA_ITERATIONS = 50
 DAC_STEP_FRACTION = 1 / 256  # integral step per decision in the tracking gear, in DAC LSBs
 
 # LANE
-LANE_EDGE = 12e-12  # 0 to 100%, about the delay line's output edge (11 ps at tt, dly 32)
+LANE_EDGE = 12e-12  # 0 to 100%, about the delay line's output edge (9 to 10 ps from 10 to 90% at tt, dly 24)
 LANE_START = 50e-12
 LANE_PERIODS = 16  # the ss stage 2 still moved 1.2% a period after eight
 LANE_STEP = 1e-12

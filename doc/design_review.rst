@@ -5,7 +5,7 @@ The plan was reviewed before any design work by reviewers who had only the speci
 plan. Each finding below gives the case that fails, its severity, the fix taken into the architecture,
 and the test or run that now covers it. A second reading of the plan added the cases R-1 to R-5, and the
 review of the first loop the cases L-1 to L-16, and the third review (the lane, the transistor run and the
-jitter) the cases T-1 to T-11, and the fourth review (the figures' meaning) the cases F-1 to F-9. A finding whose cover is not built yet says so and stands in
+jitter) the cases T-1 to T-11, and the fourth review (the figures' meaning) the cases F-1 to F-9, and the quadrature generator with frozen codes the case Q-1. A finding whose cover is not built yet says so and stands in
 ``signoff/pending``.
 
 .. list-table::
@@ -445,3 +445,9 @@ jitter) the cases T-1 to T-11, and the fourth review (the figures' meaning) the 
      - minor
      - The loop bench first in ``signoff/cavquad.toml``; no cut in its CPU.
      - The bench's cpu_s at ff (1847 CPU-seconds by hand on commit 5e9f72a, on the 8-core machine of CI).
+   * - Q-1
+     - Codes frozen after calibration: temperature and supply moved theta, and the outputs followed (6.40
+       degrees at ss).
+     - serious
+     - Delay-line stages set by ideal resistors, so theta holds within about 2 degrees.
+     - qgen_hold rows at every corner; quadrature_error_toggle.

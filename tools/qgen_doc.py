@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
-"""Write doc/qgen.md from the qgen and qgen_mismatch runs of one signoff run.
+"""Write doc/qgen.md from the qgen, qgen_hold and qgen_mismatch runs of one signoff run.
 
 usage: tools/qgen_doc.py SIGNOFF_FOLDER RUN
 
 SIGNOFF_FOLDER is signoff's output folder (build/signoff/cavquad), whose spec/qgen/CORNER_duty_in_D/command.log
-and spec/qgen_mismatch/tt/command.log hold the benches' printout. RUN names the run in the document.
+(and ff_duty_in_D_data_toggle_1 for toggling data), spec/qgen_hold/CORNER/command.log and
+spec/qgen_mismatch/tt/command.log hold the benches' printout. RUN names the run in the document.
 """
 import re
 import sys
@@ -16,6 +17,8 @@ TARGET = ROOT / "doc" / "qgen.md"
 CORNERS = ("tt", "ss", "ff")
 DUTIES = (45, 50, 55)
 SEEDS = range(1, 9)
+TOGGLE_CORNERS = ("ff",)
+HOLD_GROUPS = ("temperature", "supply", "crossings")
 POINT_FIGURES = ("qerr_deg", "qerr_fall_deg", "duty_pct", "qerr_untrimmed_deg", "dcc", "dly", "cal_fail",
                  "trip_skew_chop0_deg", "trip_skew_chop1_deg", "trip_quad_deg", "skew_deg", "model_skew_error_deg",
                  "model_theta_error_deg", "theta_deg", "window_error_deg", "serializer_window_error_deg",
@@ -60,6 +63,39 @@ def read(path):
     return path.read_text(errors="replace")
 
 
+def point_log(folder, corner, duty, toggle=False):
+    """The command.log of a qgen point, as signoff run (duty_in_45) or signoff sim (duty_in_45.0) names it."""
+    extras = ("_data_toggle_1", "_data_toggle_1.0") if toggle else ("",)
+    names = [folder / "spec" / "qgen" / f"{corner}_duty_in_{label}{extra}" / "command.log"
+             for label in (duty, f"{duty:.1f}") for extra in extras]
+    return read(next((name for name in names if name.is_file()), names[0]))
+
+
+def held(text):
+    """A qgen_hold printout: its own point's qerr, codes and groups, and each held point's figures by tag."""
+    values = figures(text)
+    wanted = ["qerr_deg", "dcc", "dly", "cal_fail", "cpu_s"] + [f"qerr_{group}_deg" for group in HOLD_GROUPS]
+    missing = [name for name in wanted if name not in values]
+    if missing:
+        raise DocError(f"the qgen_hold printout lacks {', '.join(missing)}")
+    tags = [match for match in re.findall(r"(?m)^qerr_(m?\d+c_\dv\d+)_deg = ", text)]
+    if not tags:
+        raise DocError("the qgen_hold printout holds no held point")
+    points = {}
+    for tag in tags:
+        names = [f"qerr_{tag}_deg", f"theta_{tag}_deg", f"duty_{tag}_pct"]
+        if any(name not in values for name in names):
+            raise DocError(f"the qgen_hold printout lacks a figure of {tag}")
+        points[tag] = [values[name] for name in names]
+    return values, points
+
+
+def tag_label(tag):
+    """-40 C, 0.665 V for m40c_0v665."""
+    temp, supply = tag.split("c_")
+    return f"{temp.replace('m', '-')} C, {supply.replace('v', '.')} V"
+
+
 def number(value, digits=2):
     return f"{value:.{digits}f}"
 
@@ -85,15 +121,20 @@ DESIGN = """# Quadrature generator
 
 Each lane takes the PLL's clock ck and makes ck0, ck90, ck180 and ck270 for its 4:1 serializer. The input duty
 corrector (dcc) holds ckp and ckn near 50% with its own loop. The delay line (dcdl) makes 0°, θ, 180° and
-θ + 180° from two inverter chains, the second with MOS-gate banks set by dly. Two stages of current-mode
-interpolators (pi) follow, with a phase buffer after each (pibuf between the stages, phbuf at the outputs).
+θ + 180° from a reference and a delayed chain of four RC stages each, an inverter into an ideal resistor into
+a node loaded by MOS-gate banks, set by dly in the delayed chain and held off in the reference chain. The
+resistors set the stages' delays, so θ at a frozen code moves about 2° over temperature and supply. Two
+stages of current-mode interpolators (pi) follow, with a phase buffer after each (pibuf between the stages,
+phbuf at the outputs).
 
 Each pi has two NMOS pairs whose rail-to-rail complementary inputs steer resistor tails into two resistor
 loads. The loads' RC (about 40 ps at tt) makes the summed current ramp between the two inputs' crossings, so the
 loads cross midway between them and hold a DC level set by their resistors, whatever the input duty. Nothing
 integrates, so nothing drifts to a rail. The first stage takes 0° with θ and θ with 180°, whose midpoints lie
 90° apart for any θ. Its buffers restore rail-to-rail edges, and the second stage interpolates adjacent
-first-stage phases.
+first-stage phases. The loads nearly settle between the two crossings, so a crossing leans toward the later
+input, and away from θ = 90° the odd and even output spacings part by 0.4 to 0.6° a degree of θ: the
+calibration sets θ near 90°, and the delay line holds it there once the codes freeze.
 
 Each buffer AC-couples the two loads into self-biased inverters with a weak cross pair between the two sides.
 A slicer's threshold then moves the two edges of its pulse by equal times in opposite directions, and the
@@ -123,7 +164,8 @@ on transistors at tt, with cavquad_qcal in d_cosim driving the lane, is recorded
 The qgen bench runs at one corner and one input duty (the rows' duty_in of 45, 50 and 55%), at N = 16 with
 pi_i = 1. ck comes from a pulse with 20 ps edges through 1 kΩ onto ck's wire load of top/pll.sp, every code and
 control pin of the lane is driven by the IP's kit buffer (BUFx2_ASAP7_75t_R, CDL view) from an ideal source, and
-the serializer loads the four phases on its own supply with PRBS7 data. A point has these steps:
+the serializer loads the four phases on its own supply with PRBS7 data, or with 1, 0, 1, 0 on its inputs where
+the row's data_toggle is 1. A point has these steps:
 
 1. The trip points of the lane's own detectors, by bisection over seven steps after one run at the span's top,
    each deck holding the three detectors on their comparators with the filters preset to their inputs' mean,
@@ -137,12 +179,17 @@ the serializer loads the four phases on its own supply with PRBS7 data. A point 
    outputs. They give the skew's change with dcc, and cavquad_qcal runs again for dcc.
 6. The whole lane at the chosen codes for 11 ns. Its quadrature figures and the bit windows that the phases
    give (window k from the rise of ck(k+90) to the fall of ck(k)) come from the last 2 ns, and the serializer's
-   own windows (dout's single-1 pulses) from the last 5 ns.
+   own windows (dout's single-1 pulses, and its single-0 pulses with toggling data) from the last 5 ns.
 
 The qgen bench also runs the serializer alone for 11 ns on ideal phases (50%, exactly 90° apart, 20 ps edges),
 with the same data and loads, about 3 CPU-seconds. At tt its windows read 90.49, 89.99, 89.28 and 88.24°
 (serializer_ideal_window_error_deg 1.76°, 2.65° at ss and 1.71° at ff, python3 benches/qgen.py --duty 50 on
 commit 277f04a), so the serializer's dout pulses carry about 2° of their own on top of the lane's windows.
+
+qgen_hold calibrates the lane in the same way at 50% input duty, at the corner's own temperature and supply,
+and then runs the whole lane at those codes for 11 ns with the temperature and supply moved: both ends of -40
+to 125 °C at the corner's supply, both ends of 0.665 to 0.735 V at the corner's temperature, and the four
+crossings, each point once. The codes freeze at done in the IP, so the rows hold every such point.
 
 qgen_mismatch runs the same at tt and 50% for seeds 1 to 8, two at a time in folders of their own, with
 delvtrand of 15 mV/√nfin on every transistor of a copy of each cell instance.
@@ -168,19 +215,34 @@ def document(folder, run):
     for corner in CORNERS:
         for duty in DUTIES:
             # signoff run names the point CORNER_duty_in_45, signoff sim CORNER_duty_in_45.0
-            names = [folder / "spec" / "qgen" / f"{corner}_duty_in_{label}" / "command.log" for label in (duty, f"{duty:.1f}")]
-            points[corner, duty] = point(read(next((name for name in names if name.is_file()), names[0])))
+            points[corner, duty] = point(point_log(folder, corner, duty))
+    toggled = {(corner, duty): point(point_log(folder, corner, duty, toggle=True)) for corner in TOGGLE_CORNERS for duty in DUTIES}
+    holds = {corner: held(read(folder / "spec" / "qgen_hold" / corner / "command.log")) for corner in CORNERS}
     mismatch_text = read(folder / "spec" / "qgen_mismatch" / "tt" / "command.log")
     seeds = {seed: point(mismatch_text, f"seed{seed}_") for seed in SEEDS if f"seed{seed}_qerr_deg" in mismatch_text}
     total = figures(mismatch_text)
     if "qerr_deg" not in total or "cpu_s" not in total:
         raise DocError("the mismatch printout lacks its worst qerr_deg or cpu_s")
 
-    note = (f"Generated by `tools/qgen_doc.py` from the qgen and qgen_mismatch runs of {run}; do not edit by hand. "
+    note = (f"Generated by `tools/qgen_doc.py` from the qgen, qgen_hold and qgen_mismatch runs of {run}; do not edit by hand. "
             "Every figure is from the schematic lane on transistors at the codes that cavquad_qcal chose in Icarus on "
             "that lane's characteristic.")
     lines = [DESIGN, "## Results", "", textwrap.fill(note, 114), "", HEADER.format(what="Corner, duty in")]
     lines += [point_row(f"{corner}, {duty}%", points[corner, duty]) for corner in CORNERS for duty in DUTIES]
+    lines += ["", "### Toggling data", "", "The serializer's data at 1, 0, 1, 0; its windows from single-bit pulses of "
+              "both levels.", "", HEADER.format(what="Corner, duty in")]
+    lines += [point_row(f"{corner}, {duty}%", toggled[corner, duty]) for corner in TOGGLE_CORNERS for duty in DUTIES]
+    lines += ["", "### Frozen codes", "",
+              textwrap.fill("Calibrated at the corner's own temperature and supply at 50% input duty, then run with those "
+                            "codes at the points below. Each cell gives qerr (°), θ (°) and the duty farthest from 50% (%).", 114),
+              "", "| Corner | Own point qerr (°) | dcc, dly | " + " | ".join(f"{group} worst (°)" for group in HOLD_GROUPS) +
+              " | Held points | cpu_s |", "|---|---|---|---|---|---|---|---|"]
+    for corner, (values, held_points) in holds.items():
+        cells = "; ".join(f"{tag_label(tag)}: {number(error)}, {number(theta, 1)}, {number(duty)}"
+                          for tag, (error, theta, duty) in held_points.items())
+        lines.append(f"| {corner} | {number(values['qerr_deg'])} | {values['dcc']:.0f}, {values['dly']:.0f} | " +
+                     " | ".join(number(values[f"qerr_{group}_deg"]) for group in HOLD_GROUPS) +
+                     f" | {cells} | {values['cpu_s']:.0f} |")
     lines += ["", "### Mismatch (tt, 50% input duty)", "", HEADER.format(what="Seed")]
     lines += [point_row(str(seed), values) for seed, values in seeds.items()]
     missing = [str(seed) for seed in SEEDS if seed not in seeds]
@@ -196,6 +258,13 @@ def document(folder, run):
               f"{'yes' if points[worst_point]['qerr_deg'] <= 2.5 else 'no'} |",
               f"| duty_cycle | 48 to 52% | {number(points[worst_duty]['duty_pct'])}% | {worst_duty[0]}, {worst_duty[1]}% | "
               f"{'yes' if 48 <= points[worst_duty]['duty_pct'] <= 52 else 'no'} |"]
+    worst_toggle = max(toggled, key=lambda key: toggled[key]["qerr_deg"])
+    lines.append(f"| quadrature_error_toggle | 2.5° | {number(toggled[worst_toggle]['qerr_deg'])}° | "
+                 f"{worst_toggle[0]}, {worst_toggle[1]}% | {'yes' if toggled[worst_toggle]['qerr_deg'] <= 2.5 else 'no'} |")
+    for group in HOLD_GROUPS:
+        corner = max(holds, key=lambda name: holds[name][0][f"qerr_{group}_deg"])
+        worst = holds[corner][0][f"qerr_{group}_deg"]
+        lines.append(f"| quadrature_error_held_{group} | 2.5° | {number(worst)}° | {corner} | {'yes' if worst <= 2.5 else 'no'} |")
     if worst_seed is not None:
         met = seeds[worst_seed]["qerr_deg"] <= 2.5 and not missing
         lines.append(f"| quadrature_error_mismatch | 2.5° | {number(seeds[worst_seed]['qerr_deg'])}° | seed {worst_seed} | "

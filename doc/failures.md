@@ -1224,3 +1224,52 @@ the same commit (`doc/wire_loads.md`, `doc/crossings.md`).
 - **ff with R and C at 1.2.** The oscillator bench stops on its own settling check (the ring moved 0.060%
   over the last two periods of a window against 0.05%), and the model bench's ring window at band 24, code 512
   gives two edges. Neither cause was analysed.
+
+## Quadrature generator with frozen codes
+
+The calibration trims the lane once and freezes dly and dcc, and the die then moves over -40 to 125 C and
+0.665 to 0.735 V. The qgen_hold bench runs the lane at those ends with the corner's codes.
+
+- **The outputs followed theta once dly was frozen.** On the lane of commit 36e5885 (signoff sim of qgen_hold,
+  schematic) the held error reached 5.34 degrees at tt (-40 C, 0.735 V), 6.40 at ss (-40 C, 0.735 V) and 2.87 at
+  ff (125 C, 0.735 V), against 0.95, 0.80 and 2.11 at the calibration point. Two causes added up. The delay
+  line's theta at a fixed code moved about 9% of the bank's delay over the ranges (tt, dly 32: 82.5 to 98.4
+  degrees), since each stage's delay came from an inverter's on-resistance. And the interpolators pass 0.4 to
+  0.6 degree of odd against even spacing error a degree of theta: with RL*CL near 40 ps the loads nearly settle
+  between the two inputs' crossings, so a crossing follows the later input. In an interpolator deck fed ideal
+  phases at tt, theta = 80 degrees gave 7.4 degrees between the first stage's phases and 5.5 at the outputs.
+- **At ff the outputs were 2.3 degrees off at theta = 90.** The same runs gave 0.41 degree at dly 32 (theta
+  82) and 2.17 at dly 37 (theta 90), where the calibration stops, and 2.57 at 55% input duty with the
+  serializer's data at 1, 0, 1, 0. The interpolator deck on ideal phases read 0.15 degree at theta = 90, so
+  the offset came from the delay line's edges, whose rises lagged their falls at ff (ck2p high for 47% and
+  ck2n for 45%) and left both gates of a pair low for about 10 ps. The delay line below, whose weak cross pairs
+  tie each chain's two sides together ahead of its drivers, removed it (0.39 degree at ff and 50%).
+- **First attempt: load capacitance of the interpolators.** With the lane by hand at the frozen codes of the
+  calibration at each corner's point (old delay line), CL of 60, 80, 100, 120 and 150 fF gave 3.86, 3.13, 2.49,
+  2.02 and 1.68 degrees at ff, 125 C, 0.665 V, and 1.27, 0.91, 0.73, 0.85 and 1.53 at ss, -40 C, 0.735 V. Past
+  100 fF the ss loads swing under 30 mV a side and the phase buffers' delay starts to follow the amplitude.
+  100 fF alone left the ff held point at 2.50 degrees (qgen_hold by hand at ff). Also tried: 100 fF on the first
+  stage with 20 fF on the second (-1.45 degrees at ff, -2.32 at ss, the second stage then flips its sign at
+  ff), and RL of 2k with 80 fF for more swing (2.60 degrees at ff). None kept.
+- **Second attempt: a delay line with resistor-set stages (kept).** Each chain is four stages of an inverter
+  into an ideal resistor (12k, 10k on the last) into a node loaded by the MOS-gate bank, with the reference
+  chain carrying the same bank devices held off and weak cross pairs ahead of the drivers. On copies of the
+  duty corrector and delay line at N = 16, theta at the code nearest 90 degrees moves 86.8 to 88.4 degrees at
+  tt, 88.7 to 90.8 at ss and 87.7 to 89.7 at ff over the held points. Steps are 1.5 to 3.0 degrees a code at
+  N = 19, theta at dly 0 is at most 51 degrees at N = 19 and at dly 63 at least 142 degrees at N = 13. The first
+  try, 10k in series with each weak inverter of the old chains, cut the drift 2 to 2.6 times but raised theta
+  at dly 0 to 70 degrees at ss and N = 16 and stopped the delayed chain at ss and N = 19. Four stages at 12k with
+  the bank spread over them gave steps of 3.4 to 3.8 degrees where bit 2 turned on. With bit 3 moved to the
+  last stage, 9k there left it light (1.3 degrees from code 7 to 8, 3.5 from 15 to 16 at ff), and 10k brought
+  every step to 3.0 degrees or less. The character deck's operating point at ss, -40 C, 0.735 V and N = 19
+  does not converge, on the old delay line too; no bench runs that point.
+- **Third attempt: both together, not kept.** The new delay line with 100 fF loads held every point within
+  0.25 / 0.32 / 0.40 degree at tt / ss / ff (qgen_hold by hand), but qgen_mismatch at tt read 1.30, 3.87,
+  1.62, 1.40, 3.49, 3.23, 1.22 and 2.18 degrees on seeds 1 to 8, against a worst of 3.17 on the CI lane; seed
+  2's error lies in the untrimmed ck90 to ck180 against ck270 to ck0 spacing, and the cause was not analysed further. At 50 fF the ff held worst
+  was 0.93 and seeds 2 and 5 read 3.67 and 2.10. The loads went back to 20 fF.
+- **Result.** The new delay line with the 20 fF loads, by hand on the schematic (qgen_hold at tt, ss and ff,
+  the qgen bench at ff, 55% with the serializer's data at 1, 0, 1, 0, and qgen_mismatch): the held worst is
+  1.45 degrees at tt (-40 C, 0.735 V), 0.56 at ss (-40 C, 0.735 V) and 0.71 at ff, the calibration points
+  read 0.78 / 0.34 / 0.39, the toggling data 0.81 at ff and 55%, and qgen_mismatch at tt 1.05, 3.27, 0.92,
+  0.57, 0.77, 1.26, 1.40 and 1.51 degrees on seeds 1 to 8 (seed 2 still above 2.5).

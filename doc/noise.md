@@ -39,10 +39,10 @@ becomes frequency noise through the measured Hz/A.
 **Lane.** Each output phase passes two interpolator stages, one pibuf and one phbuf, so the lane adds four
 independent timing errors to every edge. A transient at each N gives the slopes. It copies qgen from the delay
 line's outputs on (xpi1a to xbuf2b with qgen's names and wire loads), fed four ideal phases 90 degrees apart
-at N times 250 MHz with 12 ps edges (the delay line's own are 11 ps at tt and dly 32, in a run by hand), pi_i
-at its default for N and the balance code at 32. The bench reads the last rising crossing of each stage's
-output (l1a − l1c and l2a − l2c) after sixteen periods, and refuses a slope that still moved more than 1% over
-the last period.
+at N times 250 MHz with 12 ps edges (the delay line's own take 9 to 10 ps from 10 to 90%, about 12 ps end to
+end, at tt and dly 24 in a qgen_hold run by hand), pi_i at its default for N and the balance code at 32. The
+bench reads the last rising crossing of each stage's output (l1a − l1c and l2a − l2c) after sixteen periods,
+and refuses a slope that still moved more than 1% over the last period.
 
 The crossing is not where both pairs are half-steered. The output crosses a few picoseconds after the later
 input does, so the earlier input's pair is fully steered and the later one's partly (at tt and N = 16, stage 1

@@ -38,7 +38,8 @@ Made by `make qgen-transistor-cal` (run folder `build/runs/qcal_transistor/tt`) 
 `python3 benches/qgen.py --corner tt --duty 50 --dir build/qgen_tt50`, both on the schematic at N = 16. They
 ran on commit 2f2a412: the current-mode lane with the duty trim at the output phase buffers, where cavquad_qcal
 still searched dcc before dly and the comparators had 8-fin pairs. The calibration now searches dly first and
-the comparators have 32-fin pairs; the run was not repeated on them.
+the comparators have 32-fin pairs, and the delay line's stages are set by resistors; the run was not
+repeated on them.
 
 | Run | dcc | dly | cal_done | cal_fail | Decisions | Length | cpu_s |
 |---|---|---|---|---|---|---|---|
