@@ -98,10 +98,10 @@ crossings: build
 
 crossings-lane: build
 	@mkdir -p build/crossings_lane
-	@signoff sim signoff/cavquad.toml qgen --corner ss --at temp=-40 --at vdd=0.665 --at duty_in=50 --out build/crossings_lane/ss_cold > build/crossings_lane/ss_cold.log 2>&1 & \
-	signoff sim signoff/cavquad.toml qgen --corner ff --at temp=125 --at vdd=0.665 --at duty_in=50 --out build/crossings_lane/ff_hot > build/crossings_lane/ff_hot.log 2>&1 & \
-	signoff sim signoff/cavquad.toml qgen --corner ff --at rscale=1.2 --at cscale=1.2 --at duty_in=50 --out build/crossings_lane/ff_rc_high > build/crossings_lane/ff_rc_high.log 2>&1 & \
-	signoff sim signoff/cavquad.toml qgen --corner ss --at rscale=0.8 --at cscale=0.8 --at duty_in=50 --out build/crossings_lane/ss_rc_low > build/crossings_lane/ss_rc_low.log 2>&1 & \
+	@signoff sim signoff/cavquad.toml qgen --corner ss --at temp=-40 --at vdd=0.665 --at duty_in=50 --at data_toggle=0 --out build/crossings_lane/ss_cold > build/crossings_lane/ss_cold.log 2>&1 & \
+	signoff sim signoff/cavquad.toml qgen --corner ff --at temp=125 --at vdd=0.665 --at duty_in=50 --at data_toggle=0 --out build/crossings_lane/ff_hot > build/crossings_lane/ff_hot.log 2>&1 & \
+	signoff sim signoff/cavquad.toml qgen --corner ff --at rscale=1.2 --at cscale=1.2 --at duty_in=50 --at data_toggle=0 --out build/crossings_lane/ff_rc_high > build/crossings_lane/ff_rc_high.log 2>&1 & \
+	signoff sim signoff/cavquad.toml qgen --corner ss --at rscale=0.8 --at cscale=0.8 --at duty_in=50 --at data_toggle=0 --out build/crossings_lane/ss_rc_low > build/crossings_lane/ss_rc_low.log 2>&1 & \
 	wait
 	$(PYTHON) tools/crossings_lane.py "commit $$(git rev-parse --short HEAD)" \
 	  "ss devices, -40 C, 0.665 V" build/crossings_lane/ss_cold "ff devices, 125 C, 0.665 V" build/crossings_lane/ff_hot \
