@@ -55,15 +55,15 @@ A bench that stops gives none of its rows at that case; signoff's reason is quot
 
 ## Quadrature lane
 
-The qgen bench at 50% input duty and N = 16 at each crossing, on commit 0a8bb2a. Figures are from the schematic
+The qgen bench at 50% input duty and N = 16 at each crossing, on commit 193e9c2. Figures are from the schematic
 lane on transistors at the codes that cavquad_qcal chose on that lane's characteristic. A case is met when
 quadrature_error (2.5°) and duty_cycle (48 to 52%) hold and the calibration did not flag cal_fail.
 
 | Case | qerr (°) | duty_pct (%) | Untrimmed qerr (°) | dcc | dly | cal_fail | Window error (°) | Load swing (of vdd) | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| ss devices, -40 C, 0.665 V | 0.12 | 49.45 | 1.27 | 31 | 30 | 0 | 2.15 | 0.66 to 0.94 | met |
-| ff devices, 125 C, 0.665 V | 0.74 | 50.44 | 0.93 | 31 | 29 | 0 | 1.72 | 0.61 to 0.99 | met |
-| ff devices, rscale and cscale 1.2 | 0.56 | 49.44 | 3.59 | 30 | 37 | 0 | 2.21 | 0.63 to 0.95 | met |
-| ss devices, rscale and cscale 0.8 | 0.49 | 50.17 | 1.34 | 32 | 24 | 0 | 0.87 | 0.63 to 0.99 | met |
+| ss devices, -40 C, 0.665 V | 0.40 | 49.44 | 3.80 | 31 | 27 | 0 | 2.42 | 0.66 to 0.94 | met |
+| ff devices, 125 C, 0.665 V | 0.24 | 50.38 | 0.78 | 31 | 21 | 0 | 1.52 | 0.61 to 0.99 | met |
+| ff devices, rscale and cscale 1.2 | 0.84 | 49.40 | 18.28 | 30 | 13 | 0 | 2.69 | 0.61 to 0.96 | met |
+| ss devices, rscale and cscale 0.8 | 0.11 | 50.15 | 0.75 | 32 | 35 | 0 | 0.48 | 0.63 to 0.99 | met |
 
 <!-- end of lane -->
