@@ -66,7 +66,7 @@ def test_document_takes_the_worst_point_and_seed(tmp_path):
             worse = PRINTOUT.replace("qerr_deg = 0.5", "qerr_deg = 2.75") if (corner, duty) == ("ss", 55) else PRINTOUT
             (folder / "command.log").write_text(worse)
     for duty in qgen_doc.DUTIES:
-        folder = tmp_path / "spec" / "qgen" / f"ff_duty_in_{duty}_data_toggle_1"
+        folder = tmp_path / "spec" / "qgen" / f"ff_data_toggle_1_duty_in_{duty}"
         folder.mkdir(parents=True)
         (folder / "command.log").write_text(PRINTOUT.replace("qerr_deg = 0.5", "qerr_deg = 1.5") if duty == 45 else PRINTOUT)
     for corner in qgen_doc.CORNERS:

@@ -65,9 +65,10 @@ def read(path):
 
 def point_log(folder, corner, duty, toggle=False):
     """The command.log of a qgen point, as signoff run (duty_in_45) or signoff sim (duty_in_45.0) names it."""
-    extras = ("_data_toggle_1", "_data_toggle_1.0") if toggle else ("",)
-    names = [folder / "spec" / "qgen" / f"{corner}_duty_in_{label}{extra}" / "command.log"
-             for label in (duty, f"{duty:.1f}") for extra in extras]
+    # signoff names a point by its variables in alphabetical order: ff_data_toggle_1_duty_in_45
+    toggles = ("data_toggle_1_", "data_toggle_1.0_") if toggle else ("",)
+    names = [folder / "spec" / "qgen" / f"{corner}_{extra}duty_in_{label}" / "command.log"
+             for label in (duty, f"{duty:.1f}") for extra in toggles]
     return read(next((name for name in names if name.is_file()), names[0]))
 
 

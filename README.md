@@ -33,7 +33,7 @@ dump that keeps the sink running.
 ## Results
 
 Every figure below comes from the schematic (no analog block is drawn on this kit) and, unless it says
-otherwise, from the clean-clone CI run of commit 0a8bb2a recorded at the end of this file, where `signoff run`
+otherwise, from the clean-clone CI run of commit 3183056 recorded at the end of this file, where `signoff run`
 measured every row at its corners. The rows are those of `signoff/cavquad.limits.toml` and the project's own
 rows in `signoff/cavquad.toml`; what is not met yet stands in `signoff/pending` with its figure and cause.
 
@@ -54,12 +54,16 @@ rows in `signoff/cavquad.toml`; what is not met yet stands in `signoff/pending` 
 | lock_count | 0 | 0 / 0 / 0 | `benches/loop.py`, transistor run of the whole IP and the serializer |
 | lock_correction | 0, with three or more judged decisions of each sign | 0 / 0 / 0 | same runs |
 | pump_detector_balance (project row) | 3 ps or less | 1.25 / 3.0002 / 2.30 ps, not met at ss | `benches/balance.py`: refbuf, PFD, pump and detector on transistors, the skew where the pump's net charge crosses zero against the detector's flip |
-| reference_spur | -35 dBc or less | -66.6 / -57.2 / -66.0 dBc | `benches/loop.py`, transistor run, over the last nine cycles at the quadrature outputs |
-| power | 24 mW or less at tt | 3.65 mW at tt | same runs, PLL and one lane with its serializer |
-| model_agreement | 20% or less | 2.29 / 2.20 / 2.31% | same runs against the model stepped from its own lock state |
-| quadrature_error | 2.5 degrees or less | 0.95 to 0.96 / 0.77 to 0.82 / 1.99 to 2.22 degrees over 45, 50 and 55% input duty | `benches/qgen.py`: the lane on transistors at the codes that cavquad_qcal chose on its measured characteristic |
-| duty_cycle | 48 to 52% | 49.51 / 50.06 to 50.09 / 49.69 to 49.71% (the phase farthest from 50%) | same runs |
-| quadrature_error_mismatch | 2.5 degrees or less at tt | 3.17 degrees on seed 8 (1.45 to 3.17 over eight seeds, five above 2.5), not met | `benches/qgen_mismatch.py`, the same at tt and 50% with delvtrand on every transistor |
+| reference_spur | -35 dBc or less | -65.9 / -55.6 / -61.7 dBc | `benches/loop.py`, transistor run, over the last nine cycles at the quadrature outputs |
+| power | 24 mW or less at tt | 3.69 mW at tt | same runs, PLL and one lane with its serializer |
+| model_agreement | 20% or less | 2.55 / 2.27 / 1.12% | same runs against the model stepped from its own lock state |
+| quadrature_error | 2.5 degrees or less | 0.78 to 0.84 / 0.31 to 0.45 / 0.25 to 0.42 degrees over 45, 50 and 55% input duty | `benches/qgen.py`: the lane on transistors at the codes that cavquad_qcal chose on its measured characteristic |
+| duty_cycle | 48 to 52% | 49.48 to 49.49 / 50.04 to 50.07 / 49.74 to 49.78% (the phase farthest from 50%) | same runs |
+| quadrature_error_toggle (project row) | 2.5 degrees or less at ff | 0.63 to 0.81 degrees at ff over 45, 50 and 55% | `benches/qgen.py` with the serializer's data at 1, 0, 1, 0 |
+| quadrature_error_held_temperature (project row) | 2.5 degrees or less | 0.75 / 0.43 / 0.68 degrees | `benches/qgen_hold.py`: calibration at the corner's own point, then the lane at those codes at -40 and 125 C |
+| quadrature_error_held_supply (project row) | 2.5 degrees or less | 1.09 / 0.36 / 0.67 degrees | same runs, at 0.665 and 0.735 V |
+| quadrature_error_held_crossings (project row) | 2.5 degrees or less | 1.45 / 0.56 / 0.71 degrees | same runs, at the four crossings of temperature and supply |
+| quadrature_error_mismatch | 2.5 degrees or less at tt | 3.27 degrees on seed 2 (0.57 to 3.27 over eight seeds, one above 2.5), not met | `benches/qgen_mismatch.py`, the same at tt and 50% with delvtrand on every transistor |
 | logic_bench, logic_reset | 0 | 0 failures, one listed miss (ring 7% slow), 0 unknown outputs | `benches/logic.py`, the logic around the model in Icarus on the committed tt fit |
 | logic slack and routing | 0 or more, 0 | 0.616 ns setup, 0.051 ns hold, 0 violations | `flow/run.py`, the stock OpenROAD flow's routed logic |
 
@@ -74,22 +78,25 @@ paragraph figures come from earlier runs of the same benches and were not re-rea
 The model takes its detector jitter from the noise budget (`model/detector_jitter.txt`, written by
 `tools/detector_jitter.py` from noise bench runs by hand at commit 01ccba6).
 
-The loop bench's transistor run starts 14.6 / 18.3 / 14.4 codes above the whole IP's own lock code
-(`transistor_start_offset_codes`), and the expected lock code misses that code by 2.17 / 2.64 / 1.94 codes. The
-decisions judged were 5 late and 5 early at tt. Both figures moved once the DAC reference was started at its
+The loop bench's transistor run starts 13.5 / 19.3 / 12.3 codes above the whole IP's own lock code
+(`transistor_start_offset_codes`), and the expected lock code misses that code by 1.14 / 3.60 / 0.45 codes. The
+decisions judged were 5 late and 4 early at tt. Both figures moved once the DAC reference was started at its
 running level (doc/failures.md, Transistor run): before, the expected code lay 14 to 18 codes off and
 model_agreement read 20.9 / 15.4 / 15.2%.
 
 The quadrature generator's rows are measured inside `signoff run` by the qgen bench (tt, ss and ff at 45, 50
-and 55% input duty) and the qgen_mismatch bench (eight seeds at tt); `doc/qgen.md` is generated from this CI
-run by `tools/qgen_doc.py`. The lane's interpolators steer resistor tails into resistor loads, so no node drifts
-with the input duty, and the duty trim balances the output phase buffers. The detectors' trips are decided at
-15 ns, after their filters settle, with seven bisection steps, and every code pin is driven through the IP's
-kit buffer. The calibration searches the delay line first and the duty trim after it, and a point that ends
-without cal_done or with cal_fail fails the bench. window_error_deg is taken from the phases' own edges
-(2.22 / 0.60 / 2.63 degrees at 50%); the serializer's dout pulses add its own error (1.76 / 2.65 / 1.71 degrees
-on ideal phases). Under mismatch the spacing that the duty detector cannot see stays untrimmed, and the row
-misses on five seeds.
+and 55% input duty, and ff with the serializer's data at 1, 0, 1, 0), the qgen_hold bench (the calibration's
+codes held at the ends and crossings of temperature and supply, at each corner) and the qgen_mismatch bench
+(eight seeds at tt); `doc/qgen.md` is generated from this CI run by `tools/qgen_doc.py`. Each stage of the
+delay line is an inverter into an ideal resistor into the MOS-gate bank's node, so theta at a frozen code moves
+about 2 degrees over temperature and supply, and the held rows stay within 1.45 degrees. The lane's
+interpolators steer resistor tails into resistor loads, so no node drifts with the input duty, and the duty trim
+balances the output phase buffers. The detectors' trips are decided at 15 ns, after their filters settle, with
+seven bisection steps, and every code pin is driven through the IP's kit buffer. The calibration searches the
+delay line first and the duty trim after it, and a point that ends without cal_done or with cal_fail fails the
+bench. window_error_deg is taken from the phases' own edges (1.83 / 0.30 / 1.15 degrees at 50%); the
+serializer's dout pulses add its own error (1.76 / 2.65 / 1.71 degrees on ideal phases). Under mismatch the
+spacing that the duty detector cannot see stays untrimmed, and the row misses on seed 2.
 
 ### Rows not met
 
@@ -97,14 +104,19 @@ Each attempt below is recorded in `doc/failures.md` under the section named.
 
 | Row | Best figure | Attempts recorded | Next step |
 |---|---|---|---|
-| quadrature_error_mismatch | 1.45 to 3.17 degrees over the eight seeds, five of them above 2.5 | three (the first lane's chopped detector; the current-mode lane with an 8-fin comparator; with a 32-fin comparator and twice the trim's reach: Quadrature generator lane, current-mode interpolators) | detectors on the output phases for all three spacings, with a third trim |
+| quadrature_error_mismatch | 3.27 degrees on seed 2 (0.57 to 3.27 over the eight seeds, one above 2.5); 3.17 with five above on the former delay line | three (the first lane's chopped detector; the current-mode lane with an 8-fin comparator; with a 32-fin comparator and twice the trim's reach: Quadrature generator lane, current-mode interpolators) | detectors on the output phases for all three spacings, with a third trim |
 | pump_detector_balance | 3.0002 ps at ss (1.25 at tt, 2.30 at ff) | three (the up driver 1.5 times the dn driver; with the dn driver's first pull-down at 1 fin; with the up driver's first pull-down at 4 fins: Pump and detector balance) | a pump whose source and sink currents match at vfine at every corner (the sink is 9.7% stronger at ss) |
+
+The qgen_mismatch bench also took 57.9 CPU-minutes in the CI run, over the 50 allowed one bench at one corner
+(`signoff/pending`, qgen_mismatch_cpu): the delay line with resistor-set stages adds about 33 CPU-seconds a
+seed, and the rest was not traced. Not mended yet.
 
 ### Margins
 
 `make wire2` reruns the oscillator, model, loop, balance, qgen and qgen_mismatch benches with every wire load doubled, and
 `doc/wire_loads.md` (generated by `tools/wire_loads.py`) sets each row's figure and margin beside the CI run at
-wire = 1. Both runs are on commit 0a8bb2a. The loop is designed from the oscillator measured at each load,
+wire = 1. Both runs are on commit 0a8bb2a, before the delay line with resistor-set stages; the lane's rows in
+them were not rerun on it. The loop is designed from the oscillator measured at each load,
 since the model and loop benches measure their own ring. The least margins move little:
 
 | Row | Least margin at wire = 1 | Least margin at wire = 2 |
@@ -122,7 +134,8 @@ since the model and loop benches measure their own ring. The least margins move 
 at each crossing of the specification's ranges, and `doc/crossings.md` (generated by `tools/crossings.py` and
 `tools/crossings_lane.py`) gives every figure and margin. ff devices at 125 C and 0.665 V meet every row, and
 ss devices at -40 C and 0.665 V meet every row but the pump-detector balance (3.16 ps). The lane meets its rows
-at all four. ss devices with rscale and cscale at 0.8 miss range_low (3.44 GHz), tracking_room (-7.71%), lock
+at all four (`make crossings-lane` on commit 193e9c2, with the delay line of resistor-set stages; the other
+benches on commit 0a8bb2a). ss devices with rscale and cscale at 0.8 miss range_low (3.44 GHz), tracking_room (-7.71%), lock
 and the balance (11.9 ps). With both at 1.2 on ff devices, the oscillator and model benches stop and the
 balance reads 4.51 ps. These stand in `signoff/pending` under `wire2_*` and `crossing_*` with their causes
 where known. No circuit was mended for them yet.
@@ -222,34 +235,33 @@ and holds the ring stopped with one edge stored in it. The register map is in `d
   bench's `phase_noise.txt`). All three are generated files, made by those scripts from the CI run of
   commit f0cd9c1 (schematic).
 
-The last full run of `.ci/run` here, on commit d83b3e3 in a fresh clone with an empty HOME on 8 cores, took
-2658 s (44.3 minutes) of wall time and about 250 CPU-minutes in all (user 248.7, sys 1.7; pytest and the
-planted faults included), and ended SIGNOFF OPEN: 26 of 29 rows passed, and quadrature_error_mismatch (3.17
-degrees), pump_detector_balance (3.0002 ps at ss) and wire2_pump_detector_balance (3.32 ps at ff with doubled
-loads) failed under their pending rows. pytest passed 526 tests in 180 s, and both planted faults were caught
-(136 s). Its rows' figures equal those of the CI run of commit 0a8bb2a in the results table, to the digits
-given there; the two doubled-load rows are new in it. Its `cpu_s` figures were, at tt / ss / ff, as below
-(from the run of 0a8bb2a; the run of d83b3e3 gave loop 16.7 / 13.4 / 33.3, the loop at wire = 2 at tt 17.2,
-the balance at wire = 2 at ff 1.0, qgen_mismatch 46.2 and the flow 9.0):
+The last full run of `.ci/run` here, on commit 3183056 in a fresh clone with an empty HOME on 8 cores, took
+3431 s (57.2 minutes) of wall time, 3426 s of it in `make test`, and about 378 CPU-minutes in all (user 375.8,
+sys 2.1; pytest and the planted faults included), and ended SIGNOFF OPEN: 30 of 33 rows passed, and
+quadrature_error_mismatch (3.27 degrees), pump_detector_balance (3.0002 ps at ss) and
+wire2_pump_detector_balance (3.32 ps at ff with doubled loads) failed under their pending rows. pytest passed
+558 tests in 186 s, and both planted faults were caught (168 s). Its `cpu_s` figures were, at tt / ss / ff:
 
 | Bench | CPU-minutes |
 |---|---|
-| loop | 16.7 / 13.3 / 32.5 (ff: transistor run at 3 ps after a stop at 4 ps) |
-| balance | 1.4 / 1.0 / 1.3 |
-| vco | 4.4 / 4.7 / 4.4 |
-| divider | 2.2 / 2.2 / 2.3 |
-| model | 7.5 / 7.3 / 7.9 |
-| noise | 2.4 / 2.4 / 2.3 |
-| qgen, three input duties a corner | 15.9 / 15.1 / 18.5 |
-| qgen_mismatch, eight seeds at tt | 46.0 |
+| loop | 21.8 / 16.8 / 38.1; at wire = 2, tt 21.2 |
+| balance | 1.5 / 1.1 / 1.4; at wire = 2, ff 1.1 |
+| vco | 4.4 / 4.8 / 4.5 |
+| divider | 2.2 / 2.2 / 2.2 |
+| model | 9.1 / 8.5 / 10.2 |
+| noise | 2.5 / 2.4 / 2.4 |
+| qgen, three input duties a corner (one run each, 6.3 to 10.6) | 22.6 / 19.6 / 26.6 |
+| qgen with data at 1, 0, 1, 0, three input duties at ff (10.3 to 11.8 each) | 32.9 at ff |
+| qgen_hold, one calibration and the held points | 16.0 / 9.3 / 12.2 |
+| qgen_mismatch, eight seeds at tt | 57.9, over the 50 allowed (pending) |
 | dac, logic | 0.1, 0.1 |
-| flow, two threads | 9.4 |
-| planted faults band_weight and dac_wrap | 2.6 (wall) |
+| flow, two threads | 10.2 |
+| planted faults band_weight and dac_wrap | 2.8 (wall) |
 
-The two planted faults not built yet, a circuit fault caught by the model bench (about 8 CPU-minutes at one
-corner) and a flow fault (about 9.4 CPU-minutes), would bring the whole to about 250 CPU-minutes. The longest
-job, the ff loop bench, starts first and ended inside the run's 44 minutes, so the estimate with four faults
-stays near 50 minutes, within the 100 that CI allows itself here.
+The two planted faults not built yet, a circuit fault caught by the model bench (about 9 CPU-minutes at one
+corner) and a flow fault (about 10 CPU-minutes), would bring the whole to about 400 CPU-minutes, under the
+budget of about 420. The longest job, the ff loop bench, starts first and ended inside the run's 57 minutes,
+so the estimate with four faults stays near 60 minutes, within the 100 that CI allows itself here.
 
 ## Commands
 

@@ -1273,3 +1273,8 @@ The calibration trims the lane once and freezes dly and dcc, and the die then mo
   1.45 degrees at tt (-40 C, 0.735 V), 0.56 at ss (-40 C, 0.735 V) and 0.71 at ff, the calibration points
   read 0.78 / 0.34 / 0.39, the toggling data 0.81 at ff and 55%, and qgen_mismatch at tt 1.05, 3.27, 0.92,
   0.57, 0.77, 1.26, 1.40 and 1.51 degrees on seeds 1 to 8 (seed 2 still above 2.5).
+- **Cost.** In the clean-clone CI run of commit 3183056 the rows held (held worst 1.45 / 0.56 / 0.71 degrees,
+  toggling data 0.63 to 0.81 at ff), but qgen_mismatch took 57.9 CPU-minutes against the 50 allowed one bench
+  (46.0 in the CI run of commit 0a8bb2a). Run alone on seed 2, the new delay line's 104 transistors (56 before)
+  cost 48 against 42 CPU-seconds in the untrimmed lane and 33 against 22 in the delay-line copies; the rest of
+  the rise was not traced. Not mended yet (`signoff/pending`, qgen_mismatch_cpu).

@@ -110,26 +110,21 @@ lost lock at 7.97 us (by hand, on that circuit); see `doc/failures.md`, Ring fee
 
 ### Lane
 
-From `python3 benches/model.py --corner tt --dir build/model_tt` and the same at ss, one run each on commit
-9561712, and at ff on commit e233fd1, whose lane run needed the 1 Gohm shunt to find its operating point
-(schematic, 50% input duty, N = 16). At every corner duty_hi is low above its trip with chop low and high above
-it with chop high, and quad_hi is high above its trip.
+From the model bench inside `signoff run` in the clean-clone CI run of commit 3183056 (schematic, 50% input
+duty, N = 16); the lane run at ff needed its gear fallback. At every corner duty_hi is low above its trip with
+chop low and high above it with chop high, and quad_hi is high above its trip.
 
-| Corner | skew at dcc 32 (deg) | skew step below / above 32 (deg a code) | theta at dly 32 (deg) | theta step below / above 32 (deg a code) | skew trips, chop low / high (deg) | theta trip (deg) | spacing1 / spacing3 (deg) | dcc, dly after calibration | cpu_s without / with the lane |
+| Corner | skew at dcc 32 (deg) | skew step below / above 32 (deg a code) | theta at dly 32 (deg) | theta step below / above 32 (deg a code) | skew trips, chop low / high (deg) | theta trip (deg) | spacing1 / spacing3 (deg) | dcc, dly after calibration | cpu_s |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | -0.30 | -0.283 / -0.283 | 90.87 | 1.868 / 1.367 | -0.78 / -0.78 | 90.23 | 89.76 / 90.00 | 33, 31 | 507 / 775 |
-| ss | -2.22 | -0.336 / -0.336 | 106.12 | 2.003 / 1.460 | -0.47 / -0.47 | 90.23 | 84.13 / 83.54 | 26, 24 | 503 / 812 |
-| ff | +0.03 | -0.651 / -0.654 | 81.98 | 1.854 / 1.417 | -0.78 / -0.78 | 90.23 | 90.61 / 90.83 | 33, 37 | 483 / 748 |
+| tt | -0.19 | -0.288 / -0.289 | 103.90 | 1.990 / 1.579 | -0.06 / -0.06 | 89.88 | 81.95 / 82.52 | 31, 24 | 545 |
+| ss | -0.20 | -0.337 / -0.338 | 98.74 | 1.889 / 1.492 | -0.06 / -0.06 | 90.12 | 86.97 / 86.06 | 31, 27 | 507 |
+| ff | +1.02 | -0.596 / -0.601 | 112.43 | 2.154 / 1.677 | -0.06 / -0.06 | 89.88 | 87.10 / 86.06 | 33, 21 | 611 |
 
 The calibration ends at the same codes at every N, and with no phase-order assertion. In the model the skew at
-those codes is -0.58, -0.21 and -0.63 degrees (tt, ss, ff), and theta 89.00, 90.10 and 89.06 degrees. Every
-other figure of the bench (bandwidth, peaking, lock time at each N) came out the same as in runs of commit
-60dafd1 with the nominal lane at the same corners (6.17 to 9.01 MHz, 0.44 dB and 3.55 us at tt, 4.67 to
-6.63 MHz, 0.75 dB and 3.70 us at ss, 6.15 to 9.05 MHz, 0.41 dB and 3.56 us at ff), because the calibration
-takes a fixed number of cycles whatever it decides and ends without cal_fail. The lane's runs added 268, 309
-and 265 CPU-seconds (tt, ss, ff).
+those codes is +0.10, +0.14 and +0.42 degrees (tt, ss, ff), and theta 87.97, 89.29 and 88.73 degrees; the
+quadrature bench's own calibration chose dcc 31, 32 and 33 with dly 24, 27 and 21 in the same run.
 
-At ss the lane runs at theta = 106 degrees at the mid codes, where its worst rising spacing is 7.27 degrees
-from 90 (0.27 at tt and 0.83 at ff). The model keeps that lane run's skew, s1 and s3 at dly 24, where its delay search ends.
-The quadrature bench runs the lane again at the dly that its delay search chooses, and the same here would
-take one more lane run and replay at each corner where dly moves from 32.
+The lane runs at theta = 103.9 / 98.7 / 112.4 degrees at the mid codes, where its worst rising spacing is
+8.05 / 3.94 / 3.94 degrees from 90. The model keeps that lane run's skew, s1 and s3 at the dly where its delay
+search ends. The quadrature bench runs the lane again at the dly that its delay search chooses, and the same
+here would take one more lane run and replay at each corner.
