@@ -4,7 +4,7 @@
 usage: tools/qgen_doc.py SIGNOFF_FOLDER RUN
 
 SIGNOFF_FOLDER is signoff's output folder (build/signoff/cavquad), whose spec/qgen/CORNER_duty_in_D/command.log
-(and ff_duty_in_D_data_toggle_1 for toggling data), spec/qgen_hold/CORNER/command.log and
+(and CORNER_data_toggle_1_duty_in_D for toggling data), spec/qgen_hold/CORNER/command.log and
 spec/qgen_mismatch/tt/command.log hold the benches' printout. RUN names the run in the document.
 """
 import re
@@ -79,7 +79,7 @@ def held(text):
     missing = [name for name in wanted if name not in values]
     if missing:
         raise DocError(f"the qgen_hold printout lacks {', '.join(missing)}")
-    tags = [match for match in re.findall(r"(?m)^qerr_(m?\d+c_\dv\d+)_deg = ", text)]
+    tags = re.findall(r"(?m)^qerr_(m?\d+c_\dv\d+)_deg = ", text)
     if not tags:
         raise DocError("the qgen_hold printout holds no held point")
     points = {}
@@ -215,7 +215,6 @@ def document(folder, run):
     points = {}
     for corner in CORNERS:
         for duty in DUTIES:
-            # signoff run names the point CORNER_duty_in_45, signoff sim CORNER_duty_in_45.0
             points[corner, duty] = point(point_log(folder, corner, duty))
     toggled = {(corner, duty): point(point_log(folder, corner, duty, toggle=True)) for corner in TOGGLE_CORNERS for duty in DUTIES}
     holds = {corner: held(read(folder / "spec" / "qgen_hold" / corner / "command.log")) for corner in CORNERS}
